@@ -1,0 +1,39 @@
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python
+PROFILE ?= ci
+JOBS ?= $(shell nproc)
+VEMTA := PYTHONPATH=$(CURDIR) $(PYTHON) -m vemta --jobs $(JOBS)
+
+.PHONY: audit check install test devices fit run signoff pending
+
+audit: install
+	$(VEMTA) run --profile $(PROFILE)
+
+check: install test run signoff pending
+
+install: $(VENV)/.installed
+
+# dependencies only: the package runs from the work tree, so a patched copy runs its own code
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $$(python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+	touch $@
+
+test: install
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+
+devices: install
+	$(VEMTA) devices --profile $(PROFILE)
+
+fit: install
+	$(VEMTA) fit --profile $(PROFILE)
+
+run: install
+	$(VEMTA) run --profile $(PROFILE)
+
+signoff: install
+	signoff run signoff/devices.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending

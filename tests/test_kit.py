@@ -1,0 +1,76 @@
+import pytest
+
+from vemta import config as configuration
+from vemta.kit import Kit, KitError, library_sections, loaded_sections
+
+
+def settings(**kit):
+    base = {"name": "ihp-sg13g2", "models": "libs.tech/ngspice/models/cornerMOSlv.lib",
+            "spiceinit": "libs.tech/ngspice/.spiceinit", "nominal": "mos_tt", "mismatch": "mos_tt_mismatch"}
+    base.update(kit)
+    return {"kit": base}
+
+
+def test_kit_sections_found():
+    kit = Kit(settings())
+    assert {"mos_tt", "mos_tt_mismatch", "mos_ss_mismatch", "mos_ff_mismatch", "mos_tt_stat"} <= set(kit.sections)
+    assert "sg13g2_moslv_mod_mismatch.lib" in kit.sections["mos_tt_mismatch"]
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(KitError, match="kit 'nokit' not found"):
+        Kit(settings(name="nokit"))
+
+
+def test_unknown_section_fails():
+    with pytest.raises(KitError, match="no section 'mos_xx_mismatch'"):
+        Kit(settings(mismatch="mos_xx_mismatch"))
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        Kit(settings())
+
+
+def test_report_line_names_every_section(tmp_path):
+    kit = Kit(settings())
+    deck = f"title\n{kit.library_line('mos_tt')}\n{kit.library_line('mos_tt_mismatch')}\n"
+    lines = kit.describe(deck)
+    assert len(lines) == 2
+    assert lines[0].startswith("cornerMOSlv.lib mos_tt ")
+    assert "sg13g2_moslv_mismatch.lib" in lines[1]
+    assert [section for _, section in loaded_sections(deck)] == ["mos_tt", "mos_tt_mismatch"]
+
+
+def test_library_sections_parse(tmp_path):
+    path = tmp_path / "corner.lib"
+    path.write_text(".LIB one\n.include a.lib\n.ENDL one\n* .lib commented\n.lib two\n.endl two\n")
+    assert library_sections(path) == {"one": ["a.lib"], "two": []}
+
+
+def test_config_missing_file_fails(tmp_path):
+    with pytest.raises(configuration.ConfigError, match="no such configuration"):
+        configuration.load(tmp_path / "absent.toml")
+
+
+def test_config_garbled_fails(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text("[kit\nname = 1\n")
+    with pytest.raises(configuration.ConfigError):
+        configuration.load(path)
+
+
+def test_config_missing_section_fails(tmp_path):
+    path = tmp_path / "short.toml"
+    path.write_text("[kit]\nname = 'ihp-sg13g2'\n")
+    with pytest.raises(configuration.ConfigError, match=r"\[devices\]"):
+        configuration.load(path)
+
+
+def test_unknown_profile_fails():
+    config = configuration.load("vemta.toml")
+    with pytest.raises(configuration.ConfigError, match="unknown profile 'nightly'"):
+        configuration.profile(config, "nightly")
+    assert configuration.profile(config, "ci").samples == 200
+    assert configuration.profile(config, "full").samples == 520

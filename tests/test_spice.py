@@ -1,0 +1,86 @@
+import numpy
+import pytest
+
+from vemta import config as configuration
+from vemta import raw, spice
+from vemta.kit import Kit
+
+DIVIDER = """* divider {value}
+v1 in 0 1
+r1 in mid 1k
+r2 mid 0 {value}
+.control
+set num_threads=1
+set filetype=binary
+op
+write out.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit(configuration.load("vemta.toml"))
+
+
+def measure_mid(path, task):
+    return {"mid": raw.read(path)[0].data["v(mid)"]}
+
+
+def test_simulate_reads_raw_and_counts_time(kit, tmp_path):
+    path, seconds = spice.simulate(DIVIDER.format(value="1k"), tmp_path / "run", kit)
+    assert raw.read(path)[0].data["v(mid)"][0] == pytest.approx(0.5)
+    assert seconds >= 0
+    assert (tmp_path / "run" / ".spiceinit").is_file()
+
+
+def test_broken_deck_fails_with_deck_and_log(kit, tmp_path):
+    deck = DIVIDER.format(value="1k").replace("r2 mid 0 1k", "x2 mid 0 no_such_subckt")
+    with pytest.raises(spice.SimulationError) as caught:
+        spice.simulate(deck, tmp_path / "run", kit)
+    text = str(caught.value)
+    assert "deck.sp" in text and "run.log" in text
+
+
+def test_deck_without_raw_fails(kit, tmp_path):
+    deck = DIVIDER.format(value="1k").replace("write out.raw", "")
+    with pytest.raises(spice.SimulationError, match="wrote no out.raw"):
+        spice.simulate(deck, tmp_path / "run", kit)
+
+
+def tasks_for(values, tmp_path):
+    return [{"key": f"k{index}", "deck": DIVIDER.format(value=value), "label": f"r2 = {value}",
+             "cache": str(tmp_path / "cache" / f"k{index}.npz")} for index, value in enumerate(values)]
+
+
+def test_pool_resumes_from_cache(kit, tmp_path):
+    tasks = tasks_for(["1k", "3k"], tmp_path)
+    spice.save_atomic(tasks[0]["cache"], {"mid": numpy.array([0.25]), "core_seconds": numpy.array(0.0)})
+    results, counts = spice.run_all("test", tasks, kit, measure_mid, tmp_path / "work", 2)
+    assert counts["cached"] == 1 and counts["simulated"] == 1
+    # the cached value is taken as it was written, not simulated again
+    assert results[0]["mid"][0] == 0.25
+    assert results[1]["mid"][0] == pytest.approx(0.75)
+    assert not list((tmp_path / "cache").glob(".*.tmp"))
+
+
+def test_pool_failure_stops_stage_and_keeps_nothing(kit, tmp_path):
+    tasks = tasks_for(["1k", "1k"], tmp_path)
+    tasks[1]["deck"] = tasks[1]["deck"].replace("r2 mid 0 1k", "r2 mid 0")
+    with pytest.raises(spice.SimulationError):
+        spice.run_all("test", tasks, kit, measure_mid, tmp_path / "work", 2)
+    assert not (tmp_path / "cache" / "k1.npz").exists()
+
+
+def failing_measure(path, task):
+    raise ValueError("no crossing")
+
+
+def test_measurement_failure_keeps_deck_and_log(kit, tmp_path):
+    tasks = tasks_for(["1k"], tmp_path)
+    with pytest.raises(spice.SimulationError, match="no crossing"):
+        spice.run_all("test", tasks, kit, failing_measure, tmp_path / "work", 1)
+    assert (tmp_path / "work" / "failed" / "k0" / "deck.sp").is_file()
+    assert (tmp_path / "work" / "failed" / "k0" / "run.log").is_file()
+    assert not (tmp_path / "cache" / "k0.npz").exists()

@@ -1,0 +1,3 @@
+from vemta.cli import main
+
+raise SystemExit(main())

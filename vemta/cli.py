@@ -1,0 +1,84 @@
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from vemta import config as configuration
+from vemta import devices, spice
+from vemta.kit import Kit, KitError
+
+
+def jobs_default():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def manifest_path(build, profile):
+    return Path(build) / "runs" / profile / "manifest.json"
+
+
+def update_manifest(build, profile, stage, entry):
+    path = manifest_path(build, profile)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    manifest = json.loads(path.read_text()) if path.is_file() else {"profile": profile, "stages": {}}
+    manifest["stages"][stage] = entry
+    temporary = path.with_name(f".manifest.{os.getpid()}")
+    temporary.write_text(json.dumps(manifest, indent=1))
+    os.replace(temporary, path)
+    return manifest
+
+
+def command_devices(arguments, config):
+    kit = Kit(config)
+    profile = configuration.profile(config, arguments.profile)
+    started = time.monotonic()
+    meta = devices.run(config, kit, profile, arguments.build, arguments.jobs)
+    meta["wall_seconds"] = time.monotonic() - started
+    update_manifest(arguments.build, profile.name, "devices", meta)
+    for line in meta["sections_loaded"]:
+        print(f"sections loaded: {line}")
+    print(f"devices: {meta['runs']} samples ({meta['simulated']} simulated, {meta['cached']} cached), "
+          f"{meta['core_seconds']:.0f} core-s")
+    return 0
+
+
+def command_fit(arguments, config):
+    from vemta import pelgrom, report
+
+    profile = configuration.profile(config, arguments.profile)
+    result = pelgrom.run(config, arguments.build)
+    update_manifest(arguments.build, profile.name, "fit", {"proof_worst": result["proof"]["worst"]})
+    report.devices(config, arguments.build, profile.name, result, arguments.report)
+    failures = pelgrom.failures(result)
+    print(pelgrom.summary(result))
+    for line in failures:
+        print(f"FAIL {line}")
+    return 1 if failures else 0
+
+
+def command_run(arguments, config):
+    status = command_devices(arguments, config)
+    return status or command_fit(arguments, config)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vemta")
+    parser.add_argument("--config", default="vemta.toml")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=jobs_default())
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, handler, text in (("devices", command_devices, "pair Monte Carlo on the kit's mismatch section"),
+                                ("fit", command_fit, "Pelgrom and TCM fit, hand calculations and proof"),
+                                ("run", command_run, "devices and fit in one go")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("--profile", default="ci")
+        sub.add_argument("--report", default="reports/devices.md")
+        sub.set_defaults(handler=handler)
+    arguments = parser.parse_args(argv)
+    try:
+        config = configuration.load(arguments.config)
+        return arguments.handler(arguments, config)
+    except (configuration.ConfigError, KitError, spice.SimulationError, devices.MeasurementError) as error:
+        print(f"vemta: {error}", file=sys.stderr)
+        return 2

@@ -1,0 +1,178 @@
+import inspect
+import json
+import os
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+import numpy
+
+from vemta import raw, spice
+
+POLARITIES = ("nmos", "pmos")
+FIGURES = ("dVth", "dIdsat", "dIoff")
+UNITS = {"dVth": "mV", "dIdsat": "%", "dIoff": "%"}
+
+
+class MeasurementError(Exception):
+    pass
+
+
+@dataclass
+class Layout:
+    widths: list
+    lengths: list
+    temperatures: list
+    pairs: int
+    vdd: float
+    vds_linear: float
+    step: float
+    criterion: float
+    fit_geometries: int
+
+    @property
+    def devices(self):
+        return 2 * self.pairs
+
+
+def layout(config):
+    devices = config["devices"]
+    geometries = [tuple(map(float, entry)) for entry in devices["grid"]] + [tuple(map(float, devices["held_out"]))]
+    for width, length in geometries:
+        if width <= 0 or length <= 0:
+            raise ValueError(f"geometry W={width} L={length} is not positive")
+    temperatures = [float(t) for t in devices["fit_temperatures"] + devices["held_out_temperatures"]]
+    return Layout([g[0] for g in geometries], [g[1] for g in geometries], temperatures,
+                  int(devices["pairs"]), float(devices["vdd"]), float(devices["vds_linear"]),
+                  float(devices["sweep_step"]), float(devices["criterion"]), len(devices["grid"]))
+
+
+def ammeter(polarity, geometry, device):
+    return f"v{polarity[0]}{geometry}_{device}"
+
+
+def deck(config, kit, section, sample, seed, raw_name="out.raw"):
+    plan = layout(config)
+    models = {"nmos": config["devices"]["nmos"], "pmos": config["devices"]["pmos"]}
+    lines, saves = [], []
+    for index, (width, length) in enumerate(zip(plan.widths, plan.lengths)):
+        for device in range(plan.devices):
+            for polarity in POLARITIES:
+                name = ammeter(polarity, index, device)
+                node = f"{polarity[0]}{index}_{device}"
+                if polarity == "nmos":
+                    lines.append(f"x{node} {node} gn 0 0 {models[polarity]} w={width}u l={length}u")
+                    lines.append(f"{name} dn {node} 0")
+                else:
+                    lines.append(f"x{node} {node} gp vdd vdd {models[polarity]} w={width}u l={length}u")
+                    lines.append(f"{name} dp {node} 0")
+                saves.append(f"i({name})")
+    template = resources.files("vemta.decks").joinpath("pairs.sp").read_text()
+    return template.format(
+        sample=sample, seed=seed, library=kit.library_line(section), vdd=plan.vdd,
+        vds_linear=plan.vds_linear, step=plan.step, devices="\n".join(lines), saves=" ".join(saves),
+        temperatures=" ".join(f"{t:g}" for t in plan.temperatures), raw=raw_name)
+
+
+def threshold(gate, current, target):
+    above = numpy.nonzero(current >= target)[0]
+    if above.size == 0:
+        raise MeasurementError(f"current never reaches {target:.3g} A in the sweep up to {gate[-1]:.3g} V")
+    index = above[0]
+    if index == 0:
+        raise MeasurementError(f"current {current[0]:.3g} A already exceeds {target:.3g} A at {gate[0]:.3g} V")
+    low, high = current[index - 1], current[index]
+    if low <= 0:
+        raise MeasurementError(f"current {low:.3g} A below the crossing is not positive")
+    fraction = (numpy.log(target) - numpy.log(low)) / (numpy.log(high) - numpy.log(low))
+    return gate[index - 1] + fraction * (gate[index] - gate[index - 1])
+
+
+def measure(raw_path, task):
+    plan = Layout(**task["layout"])
+    plots = raw.read(raw_path)
+    expected = 2 * len(plan.temperatures)
+    if len(plots) != expected:
+        raise MeasurementError(f"{raw_path}: {len(plots)} plots, expected {expected}")
+    points = int(round(plan.vdd / plan.step)) + 1
+    shape = (len(plan.temperatures), len(POLARITIES), len(plan.widths), plan.devices)
+    vth, idsat, ioff, ilinear = (numpy.empty(shape) for _ in range(4))
+    for t, temperature in enumerate(plan.temperatures):
+        sweep, corners = plots[2 * t], plots[2 * t + 1]
+        gate = sweep.data.get("v(v-sweep)")
+        if gate is None or gate.size != points:
+            raise MeasurementError(f"sweep at {temperature:g} C has no gate vector of {points} points")
+        if corners.data["v(v-sweep)"].size != 2:
+            raise MeasurementError(f"bias plot at {temperature:g} C does not hold two points")
+        for p, polarity in enumerate(POLARITIES):
+            for g, (width, length) in enumerate(zip(plan.widths, plan.lengths)):
+                target = plan.criterion * width / length
+                for d in range(plan.devices):
+                    vector = f"i({ammeter(polarity, g, d)})"
+                    try:
+                        vth[t, p, g, d] = threshold(gate, numpy.abs(sweep.data[vector]), target)
+                    except (MeasurementError, KeyError) as error:
+                        raise MeasurementError(f"{polarity} W={width} L={length} device {d} at "
+                                               f"{temperature:g} C: {error}") from error
+                    ilinear[t, p, g, d] = abs(sweep.data[vector][-1])
+                    current = numpy.abs(corners.data[vector])
+                    ioff[t, p, g, d], idsat[t, p, g, d] = current[0], current[1]
+    return {"vth": vth, "idsat": idsat, "ioff": ioff, "ilinear": ilinear}
+
+
+def pair_figures(vth, idsat, ioff):
+    first, second = slice(0, None, 2), slice(1, None, 2)
+
+    def relative(values):
+        a, b = values[..., first], values[..., second]
+        return 100.0 * (a - b) / (0.5 * (a + b))
+
+    return {"dVth": 1e3 * (vth[..., first] - vth[..., second]),
+            "dIdsat": relative(idsat), "dIoff": relative(ioff)}
+
+
+def measurement_version():
+    return spice.digest(inspect.getsource(measure), inspect.getsource(threshold), inspect.getsource(raw))
+
+
+def run(config, kit, profile, build, jobs, section=None):
+    section = section or kit.mismatch
+    plan = layout(config)
+    build = Path(build)
+    version = measurement_version()
+    tasks = []
+    for sample in range(profile.samples):
+        seed = profile.seed + sample
+        text = deck(config, kit, section, sample, seed)
+        key = spice.digest(text, version)
+        tasks.append({"key": key, "deck": text, "label": f"sample {sample} (seed {seed})",
+                      "cache": str(build / "cache" / "devices" / f"{key}.npz"),
+                      "layout": plan.__dict__})
+    text = deck(config, kit, kit.nominal, "nominal", profile.seed)
+    key = spice.digest(text, version)
+    tasks.append({"key": key, "deck": text, "label": "nominal devices", "layout": plan.__dict__,
+                  "cache": str(build / "cache" / "devices" / f"{key}.npz")})
+    results, counts = spice.run_all("devices", tasks, kit, measure, build / "work" / "devices", jobs)
+    nominal, results = results[-1], results[:-1]
+
+    stacked = {name: numpy.stack([result[name] for result in results]) for name in ("vth", "idsat", "ioff")}
+    core_seconds = numpy.array([float(result["core_seconds"]) for result in results])
+    out = build / "devices"
+    out.mkdir(parents=True, exist_ok=True)
+    spice.save_atomic(out / "figures.npz", stacked)
+    spice.save_atomic(out / "nominal.npz", {name: nominal[name] for name in ("vth", "idsat", "ioff", "ilinear")})
+    meta = {
+        "profile": profile.name, "samples": profile.samples,
+        "seeds": [profile.seed, profile.seed + profile.samples - 1],
+        "section": section, "nominal_section": kit.nominal,
+        "sections_loaded": kit.describe(tasks[0]["deck"]) + kit.describe(tasks[-1]["deck"]),
+        "widths": plan.widths, "lengths": plan.lengths, "fit_geometries": plan.fit_geometries,
+        "temperatures": plan.temperatures, "pairs": plan.pairs,
+        "kit": kit.name, "ngspice": spice.version(), "budget_core_seconds": profile.budget_devices,
+        "core_seconds": float(core_seconds.sum() + float(nominal["core_seconds"])), "core_seconds_per_run": float(core_seconds.mean()),
+        **counts,
+    }
+    temporary = out / f".devices.json.{os.getpid()}"
+    temporary.write_text(json.dumps(meta, indent=1))
+    os.replace(temporary, out / "devices.json")
+    return meta

@@ -1,0 +1,35 @@
+# Vemta
+
+Vemta measures random mismatch of the IHP sg13g2 low-voltage transistors in ngspice, over temperature, and fits the
+temperature-aware Pelgrom model of "Modeling of Temperature Variations in MOSFET Mismatch for Circuit Simulations"
+(sections 2 and 4). Later releases apply the model to the kit's sequential cells and write Liberty with LVF sigma
+tables, AOCV derate tables and a findings report. Release 1 (device Monte Carlo, fit and proof) is what exists now.
+
+## Commands
+
+    make audit    # installs what is missing and runs the default (ci) profile
+    make check    # unit tests, the ci profile and every signoff run of CI
+
+`make check` is the test command, and `.ci/run` calls it. `vemta devices`, `vemta fit` and
+`vemta run --profile ci|full` run the stages one by one (`build/venv/bin/python -m vemta --help`).
+Sample counts, seeds, the geometry grid and the temperatures are in `vemta.toml`.
+
+## Requirements
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, in batch mode, one thread a run |
+| ihp-sg13g2 under `$PDK_ROOT` | the devices, `cornerMOSlv.lib` and the kit's `.spiceinit` |
+| Python 3.11 with NumPy and SciPy | measurement and fitting (`make install` makes `build/venv`) |
+| spicelib, pytest | the test suite (spicelib cross-checks the raw reader) |
+| `signoff` | the sign-off command that the project needs |
+
+`signoff` is the project's sign-off. It is configured in `signoff/*.toml`, and only a run that ends in
+SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending`, which CI prints.
+
+## Outputs
+
+Everything is written under `build/` and nothing there is committed. `build/cache/` keeps each parsed sample
+under the hash of its deck, written by rename, so an interrupted run loses nothing and a rerun simulates only
+what is missing. A failed ngspice run or measurement stops the stage with its deck, log and error lines, and
+no value is filled in for it. `reports/devices.md` is the short committed report of the last CI-profile run.
