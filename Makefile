@@ -4,12 +4,12 @@ PROFILE ?= ci
 JOBS ?= $(shell nproc)
 VEMTA := PYTHONPATH=$(CURDIR) $(PYTHON) -m vemta --jobs $(JOBS)
 
-.PHONY: audit check install test devices fit run signoff pending
+.PHONY: audit check install test devices fit run signoff
 
 audit: install
 	$(VEMTA) run --profile $(PROFILE)
 
-check: install test run signoff pending
+check: install test run signoff
 
 install: $(VENV)/.installed
 
@@ -33,7 +33,3 @@ run: install
 
 signoff: install
 	signoff run signoff/devices.toml
-
-pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending

@@ -8,6 +8,7 @@ from pathlib import Path
 from vemta import config as configuration
 from vemta import devices, spice
 from vemta.kit import Kit, KitError
+from vemta.pelgrom import FitError
 
 
 def jobs_default():
@@ -35,10 +36,10 @@ def command_devices(arguments, config):
     started = time.monotonic()
     meta = devices.run(config, kit, profile, arguments.build, arguments.jobs)
     meta["wall_seconds"] = time.monotonic() - started
-    update_manifest(arguments.build, profile.name, "devices", meta)
+    update_manifest(arguments.build, profile.name, "devices", {**meta, "configuration": config})
     for line in meta["sections_loaded"]:
         print(f"sections loaded: {line}")
-    print(f"devices: {meta['runs']} samples ({meta['simulated']} simulated, {meta['cached']} cached), "
+    print(f"devices: {meta['runs']} decks ({meta['simulated']} simulated, {meta['cached']} cached), "
           f"{meta['core_seconds']:.0f} core-s")
     return 0
 
@@ -47,8 +48,12 @@ def command_fit(arguments, config):
     from vemta import pelgrom, report
 
     profile = configuration.profile(config, arguments.profile)
+    started = time.process_time()
     result = pelgrom.run(config, arguments.build)
-    update_manifest(arguments.build, profile.name, "fit", {"proof_worst": result["proof"]["worst"]})
+    result["fit_core_seconds"] = time.process_time() - started
+    update_manifest(arguments.build, profile.name, "fit", {"core_seconds": result["fit_core_seconds"],
+                                                           "proof_worst": result["proof"]["worst"],
+                                                           "proof_passed": result["proof"]["passed"]})
     report.devices(config, arguments.build, profile.name, result, arguments.report)
     failures = pelgrom.failures(result)
     print(pelgrom.summary(result))
@@ -79,6 +84,7 @@ def main(argv=None):
     try:
         config = configuration.load(arguments.config)
         return arguments.handler(arguments, config)
-    except (configuration.ConfigError, KitError, spice.SimulationError, devices.MeasurementError) as error:
+    except (configuration.ConfigError, KitError, spice.SimulationError, devices.MeasurementError,
+            FitError) as error:
         print(f"vemta: {error}", file=sys.stderr)
         return 2

@@ -141,10 +141,11 @@ def devices(config, build, profile, result, path):
     budget = meta.get("budget_core_seconds")
     rows = [["devices", f"{meta['samples'] + 1} decks", f"{meta['core_seconds']:.0f}",
              f"{meta['core_seconds_per_run']:.1f}", f"{budget:g}" if budget else "none set",
-             ("over" if budget and meta["core_seconds"] > budget else "within") if budget else ""]]
+             ("over" if budget and meta["core_seconds"] > budget else "within") if budget else ""],
+            ["fit", "six fits, hand calculations, proof", f"{result['fit_core_seconds']:.1f}", "", "none set", ""]]
     out.append(table(["stage", "work", "core-seconds", "per deck", "budget", ""], rows) + "\n")
-    out.append("Core-seconds are the ngspice processes' user and system time, summed over the runs that made "
-               "the cache; the nominal deck is included.\n")
+    out.append("Device core-seconds are the ngspice processes' user and system time, summed over the runs that made "
+               "the cache, the nominal deck included. The fit's are its own processor time.\n")
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

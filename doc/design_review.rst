@@ -1,0 +1,136 @@
+Design review
+=============
+
+Each row is a case that fails the design as it was planned, its severity, the fix or the reason for none, and
+the test or run that covers it. R1 to R10 come from the review of the plan before any design work. R11 to R14
+were found while release 1 was built and run. C1 to C4 are cases from a second reading of the plan, checked
+against the specification and, where release 1 reaches them, against measured runs. A row whose part is not
+built yet names that part, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The kit-table median gate never ran in CI, because the only CI corner was a low corner that the kit
+       does not ship.
+     - high
+     - CI characterises at slow_1p08V_125C, and every CI configuration holds a shipped corner.
+     - Not built: ``signoff/lib_ci.toml`` (pending row ``vemta:signoff:lib_ci``).
+   * - R2
+     - An AOCV derate of 1 +/- 3 (s/m)/sqrt(D) understates a path led by a slow flop by 0.06 at depth 4.
+     - high
+     - Each depth entry is 1 +/- 3 sqrt(sum s_i^2)/sum m_i over a stated reference path.
+     - Not built: ``vemta aocv`` (pending row ``vemta:stage:aocv``).
+   * - R3
+     - The ns-for-ps fault could not fail on value, because the sigma check read the sigma stage's own tables.
+     - high
+     - The sigma gate reads the ocv_sigma tables back from the written Liberty, scaled by its time_unit.
+     - Not built: ``vemta verify`` and fault S5.4 (pending rows).
+   * - R4
+     - Low corners copied the typ header's operating conditions, which signoff refuses.
+     - high
+     - Thresholds and templates come from the shipped header, conditions and voltage_map from the corner.
+     - Not built: ``vemta liberty`` (pending row ``vemta:stage:liberty``).
+   * - R5
+     - CI did not fit its 45 minutes.
+     - high
+     - Stage budgets in core-seconds, measured per stage in the run manifest. The device stage measured
+       2370 core-s against its 1200 (see C4).
+     - ``build/runs/ci/manifest.json`` and the cost table of ``reports/devices.md``.
+   * - R6
+     - The full profile took about 6.8 hours on 8 cores.
+     - high
+     - Screened sensitivities, sized windows and one committed fragment per cell and corner.
+     - Not built (pending row ``vemta:budget:full_profile``).
+   * - R7
+     - The sigma gate had no statistical headroom at 200 samples.
+     - high
+     - 800 samples at judged points in the full profile, and each error printed with its standard error.
+     - Not built: ``vemta verify``.
+   * - R8
+     - Two device faults and the device proof were left to sample noise.
+     - high
+     - Ten pairs a geometry in every sample deck, the TCM hand check on the paired two-temperature slope,
+       the kparw and kparl hand check on the figure where they differ by four standard errors or more, and
+       the mean-square bench in ``signoff/devices.toml``.
+     - The ``[[fault]]`` entries ``tcm_sign`` and ``kparw_kparl_swap`` and the spec rows of
+       ``signoff/devices.toml``; ``tests/test_pelgrom.py``.
+   * - R9
+     - ``[[rebuilt]]`` compared a 200-sample library with a 520-sample one.
+     - medium
+     - The committed CI Liberty comes from a CI-profile run with the same seeds and counts.
+     - Not built: ``signoff/lib_ci.toml``.
+   * - R10
+     - The Vth sweep could miss its crossing at the temperature limits.
+     - medium
+     - The sweep runs from 0 to VDD for each polarity, and an unbracketed crossing fails the sample.
+     - ``tests/test_threshold.py`` (crossings below and above the sweep) and the CI device run, which
+       measures every device at -40, 27, 75, 100 and 125 C.
+   * - R11
+     - The Pelgrom form kpar/sqrt((W + kparw)(L + kparl)) misses pmos sigma(dIdsat) at the held-out
+       geometry by +20.4 % at 100 C (CI run, 200 samples), so the proof fails. The kit draws each device's
+       length with an absolute sigma of 2 nm, whose effect no width averages out, and at L = 0.13 um
+       sigma(dIdsat) of the pmos flattens near 3.8 % from W = 3 um up.
+     - high
+     - A drawn-length term is added in quadrature, (kpardl/L^2)^2, beside the paper's Pelgrom term. The
+       worst proof error fell to 3.7 %, and chi2/dof of nmos dVth from 11.6 to 0.3. This changes the model of
+       the plan, and the hand check of kparw and kparl subtracts the fitted term before its two-point
+       solution.
+     - The proof of ``vemta fit`` in the CI run and ``tests/test_pelgrom.py``.
+   * - R12
+     - The TCM hand check at the geometry with the most significant paired slope failed on figures whose
+       fitted TCM is indistinguishable from zero (dVth and dIdsat, ratios 0.06 to 0.43), because the paired
+       slopes are measured far more tightly than a single TCM can follow across geometries.
+     - medium
+     - A figure is judged only where its fitted TCM lies four standard errors from zero, and at least one
+       figure must be judged. In the CI run only nmos dIoff qualifies.
+     - ``tests/test_pelgrom.py`` (just inside and just past four standard errors).
+   * - R13
+     - A hand check that evaluates the model through ``predict`` cannot see a fault planted in ``predict``,
+       because the fit absorbs the fault and ``predict`` undoes it.
+     - high
+     - The TCM check computes the slope of the written coefficients from the published form, written out
+       in the check itself.
+     - The ``tcm_sign`` fault entry, caught on value.
+   * - R14
+     - ngspice drops an instance line that it can't parse with only a warning and simulates the rest.
+     - medium
+     - The runner treats "ignored", "not a valid" and "unknown" in the log as a failed run.
+     - ``tests/test_spice.py``.
+   * - C1
+     - An arc whose sensitivity model misses is left out of the written library, and the audit reads only
+       that library, so the cells with the worst spread are the likeliest to vanish from the findings.
+     - high
+     - The audit must fail when an S3.1 cell, an LVF arc or a low corner is absent, and the direct Monte
+       Carlo sigma is reported where the sensitivity model misses.
+     - Not built: ``vemta audit`` (the rule stands in the pending row ``vemta:stage:audit``).
+   * - C2
+     - AOCV tables keyed to the launching flop hold whole-path derates, but a timer applies a table to the
+       cell being derated. With a 200 ps flop of sigma 5 ps and seven 20 ps inverters of sigma 1.5 ps, the
+       depth-8 derate 1.056 applied to the flop alone adds 11 ps where the path needs 19 ps, a ratio
+       optimistic by 0.023.
+     - high
+     - Tables for sg13g2_inv_1 as well as the flops, and a check that applies the file cell by cell along
+       each path and holds the ratio to 0.02.
+     - Not built: ``vemta aocv`` (pending row ``vemta:stage:aocv``).
+   * - C3
+     - With no threshold, an error of 3 % at 75 C, well inside the sigma bound, turns a steadily falling
+       sigma/mean (2.60, 2.55, 2.50, 2.45 %) into a trend that reverses twice.
+     - medium
+     - A reversal is reported only where both slopes exceed their standard errors, with direct Monte Carlo
+       on common seeds deciding doubtful points.
+     - Not built: ``vemta audit`` (pending row ``vemta:finding:reversing_trend``).
+   * - C4
+     - The device stage budget of 1200 core-s is half of what 200 decks take.
+     - medium
+     - None yet. Measured 11.8 core-s a deck, 2370 core-s for the CI run. The 200 samples stay, because the kparw and kparl
+       separation of 4.1 standard errors would fall to about 2.9 at 100 samples by the square-root rule
+       (not run), and the swap check would lose its figure. The AOCV and full-profile
+       parts of the case are not built and not measured.
+     - ``reports/devices.md`` and the pending row ``vemta:budget:devices``.
