@@ -4,7 +4,7 @@ PROFILE ?= ci
 JOBS ?= $(shell nproc)
 VEMTA := PYTHONPATH=$(CURDIR) $(PYTHON) -m vemta --jobs $(JOBS)
 
-.PHONY: audit check install test devices fit run signoff
+.PHONY: audit check install test devices fit run signoff full
 
 audit: install
 	$(VEMTA) run --profile $(PROFILE)
@@ -33,3 +33,10 @@ run: install
 
 signoff: install
 	signoff run signoff/devices.toml
+
+# the committed model, report and manual figures come from the full profile
+full: install
+	$(VEMTA) --build build/full run --profile full --report reports/devices-full.md
+	mkdir -p models doc/images
+	cp build/full/fit/mismatch.lib models/mismatch.lib
+	cp build/full/report/pelgrom_dvth_nmos.png build/full/report/length_didsat.png build/full/report/errors.png doc/images/

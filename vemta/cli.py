@@ -8,7 +8,10 @@ from pathlib import Path
 from vemta import config as configuration
 from vemta import devices, spice
 from vemta.kit import Kit, KitError
+from vemta.mismatch import RewriteError
 from vemta.pelgrom import FitError
+from vemta.plots import PlotError
+from vemta.report import ReportError
 
 
 def jobs_default():
@@ -45,16 +48,13 @@ def command_devices(arguments, config):
 
 
 def command_fit(arguments, config):
-    from vemta import pelgrom, report
+    from vemta import pelgrom
 
     profile = configuration.profile(config, arguments.profile)
-    started = time.process_time()
     result = pelgrom.run(config, arguments.build)
-    result["fit_core_seconds"] = time.process_time() - started
     update_manifest(arguments.build, profile.name, "fit", {"core_seconds": result["fit_core_seconds"],
                                                            "proof_worst": result["proof"]["worst"],
                                                            "proof_passed": result["proof"]["passed"]})
-    report.devices(config, arguments.build, profile.name, result, arguments.report)
     failures = pelgrom.failures(result)
     print(pelgrom.summary(result))
     for line in failures:
@@ -62,9 +62,35 @@ def command_fit(arguments, config):
     return 1 if failures else 0
 
 
+def command_inject(arguments, config):
+    from vemta import inject
+
+    kit = Kit(config)
+    profile = configuration.profile(config, arguments.profile)
+    result = inject.run(config, kit, profile, arguments.build, arguments.jobs)
+    update_manifest(arguments.build, profile.name, "inject", {key: value for key, value in result.items() if key != "rows"})
+    worst = max(result["rows"], key=lambda row: abs(row["error"]))
+    print(f"inject: the model's own Monte Carlo at the held-out geometry, worst error {worst['error']:+.1%} "
+          f"+/- {worst['error_se']:.1%} ({worst['polarity']} {worst['figure']} at {worst['temperature']:g} C)")
+    return 0
+
+
+def command_report(arguments, config):
+    from vemta import plots, report
+
+    profile = configuration.profile(config, arguments.profile)
+    report.devices(config, arguments.build, profile.name, arguments.report)
+    written = plots.plot(Path(arguments.build) / "fit" / "result.json", Path(arguments.build) / "report")
+    print(f"report: {arguments.report} and {len(written)} plots in {Path(arguments.build) / 'report'}")
+    return 0
+
+
 def command_run(arguments, config):
-    status = command_devices(arguments, config)
-    return status or command_fit(arguments, config)
+    for step in (command_devices, command_fit, command_inject, command_report):
+        status = step(arguments, config)
+        if status:
+            return status
+    return 0
 
 
 def main(argv=None):
@@ -74,8 +100,10 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=jobs_default())
     commands = parser.add_subparsers(dest="command", required=True)
     for name, handler, text in (("devices", command_devices, "pair Monte Carlo on the kit's mismatch section"),
-                                ("fit", command_fit, "Pelgrom and TCM fit, hand calculations and proof"),
-                                ("run", command_run, "devices and fit in one go")):
+                                ("fit", command_fit, "Pelgrom and TCM fit, model parameters, hand calculations and proof"),
+                                ("inject", command_inject, "the model's own Monte Carlo through the netlist rewriter"),
+                                ("report", command_report, "the short report and the plots"),
+                                ("run", command_run, "every stage in order")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--profile", default="ci")
         sub.add_argument("--report", default="reports/devices.md")
@@ -85,6 +113,6 @@ def main(argv=None):
         config = configuration.load(arguments.config)
         return arguments.handler(arguments, config)
     except (configuration.ConfigError, KitError, spice.SimulationError, devices.MeasurementError,
-            FitError) as error:
+            FitError, ReportError, PlotError, RewriteError) as error:
         print(f"vemta: {error}", file=sys.stderr)
         return 2

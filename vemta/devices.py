@@ -51,9 +51,65 @@ def ammeter(polarity, geometry, device):
     return f"v{polarity[0]}{geometry}_{device}"
 
 
-def deck(config, kit, section, sample, seed, raw_name="out.raw"):
+# finite-difference steps of the sensitivity deck: gate offset (V) and relative width
+OFFSET_STEP = 0.01
+WIDTH_STEP = 0.02
+SENSITIVITY_SWEEP_STEP = 0.001
+VARIANTS = (("base", 0.0, 0.0), ("offset_up", OFFSET_STEP, 0.0), ("offset_down", -OFFSET_STEP, 0.0),
+            ("width_up", 0.0, WIDTH_STEP), ("width_down", 0.0, -WIDTH_STEP))
+
+
+def offset_device(polarity, node, width, length, model, offset, relative_width):
+    # the inner gate sits offset below the outer one for an nmos and above it for a pmos,
+    # so a positive offset raises abs(Vth) of either
+    gate, source = ("gn", "0") if polarity == "nmos" else ("gp", "vdd")
+    value = offset if polarity == "nmos" else -offset
+    return [f"x{node} {node} gate_{node} {source} {source} {model} w={width * (1 + relative_width):.9g}u l={length}u",
+            f"voffset_{node} {gate} gate_{node} dc {value:.9g}",
+            f"v{node} {'dn' if polarity == 'nmos' else 'dp'} {node} 0"]
+
+
+def sensitivity_deck(config, kit, seed, raw_name="out.raw"):
     plan = layout(config)
     models = {"nmos": config["devices"]["nmos"], "pmos": config["devices"]["pmos"]}
+    lines, saves = [], []
+    for index, (width, length) in enumerate(zip(plan.widths, plan.lengths)):
+        for variant, (_, offset, relative_width) in enumerate(VARIANTS):
+            for polarity in POLARITIES:
+                node = f"{polarity[0]}{index}_{variant}"
+                lines += offset_device(polarity, node, width, length, models[polarity], offset, relative_width)
+                saves.append(f"i(v{node})")
+    template = resources.files("vemta.decks").joinpath("pairs.sp").read_text()
+    return template.format(
+        sample="sensitivity", seed=seed, library=kit.library_line(kit.nominal), vdd=plan.vdd,
+        vds_linear=plan.vds_linear, step=SENSITIVITY_SWEEP_STEP, devices="\n".join(lines),
+        saves=" ".join(saves), temperatures=" ".join(f"{t:g}" for t in plan.temperatures), raw=raw_name)
+
+
+def measure_sensitivity(raw_path, task):
+    plan = Layout(**task["layout"])
+    plots = raw.read(raw_path)
+    if len(plots) != 2 * len(plan.temperatures):
+        raise MeasurementError(f"{raw_path}: {len(plots)} plots, expected {2 * len(plan.temperatures)}")
+    shape = (len(plan.temperatures), len(POLARITIES), len(plan.widths), len(VARIANTS))
+    vth, idsat = numpy.empty(shape), numpy.empty(shape)
+    for t, temperature in enumerate(plan.temperatures):
+        sweep, corners = plots[2 * t], plots[2 * t + 1]
+        gate = sweep.data["v(v-sweep)"]
+        for p, polarity in enumerate(POLARITIES):
+            for g, (width, length) in enumerate(zip(plan.widths, plan.lengths)):
+                for v, name in enumerate(VARIANTS):
+                    vector = f"i(v{polarity[0]}{g}_{v})"
+                    try:
+                        vth[t, p, g, v] = threshold(gate, numpy.abs(sweep.data[vector]), plan.criterion * width / length)
+                    except MeasurementError as error:
+                        raise MeasurementError(f"{polarity} W={width} L={length} {name[0]} at {temperature:g} C: "
+                                               f"{error}") from error
+                    idsat[t, p, g, v] = abs(corners.data[vector][1])
+    return {"vth": vth, "idsat": idsat}
+
+
+def pair_lines(plan, models):
     lines, saves = [], []
     for index, (width, length) in enumerate(zip(plan.widths, plan.lengths)):
         for device in range(plan.devices):
@@ -67,6 +123,13 @@ def deck(config, kit, section, sample, seed, raw_name="out.raw"):
                     lines.append(f"x{node} {node} gp vdd vdd {models[polarity]} w={width}u l={length}u")
                     lines.append(f"{name} dp {node} 0")
                 saves.append(f"i({name})")
+    return lines, saves
+
+
+def deck(config, kit, section, sample, seed, raw_name="out.raw"):
+    plan = layout(config)
+    models = {"nmos": config["devices"]["nmos"], "pmos": config["devices"]["pmos"]}
+    lines, saves = pair_lines(plan, models)
     template = resources.files("vemta.decks").joinpath("pairs.sp").read_text()
     return template.format(
         sample=sample, seed=seed, library=kit.library_line(section), vdd=plan.vdd,
@@ -155,12 +218,22 @@ def run(config, kit, profile, build, jobs, section=None):
     results, counts = spice.run_all("devices", tasks, kit, measure, build / "work" / "devices", jobs)
     nominal, results = results[-1], results[:-1]
 
+    text = sensitivity_deck(config, kit, profile.seed)
+    key = spice.digest(text, inspect.getsource(measure_sensitivity), inspect.getsource(threshold), inspect.getsource(raw))
+    sensitivity_task = {"key": key, "deck": text, "label": "sensitivities", "layout": plan.__dict__,
+                        "cache": str(build / "cache" / "devices" / f"{key}.npz")}
+    (sensitivity,), sensitivity_counts = spice.run_all("sensitivities", [sensitivity_task], kit, measure_sensitivity,
+                                                        build / "work" / "devices", jobs)
+
     stacked = {name: numpy.stack([result[name] for result in results]) for name in ("vth", "idsat", "ioff")}
     core_seconds = numpy.array([float(result["core_seconds"]) for result in results])
     out = build / "devices"
     out.mkdir(parents=True, exist_ok=True)
     spice.save_atomic(out / "figures.npz", stacked)
     spice.save_atomic(out / "nominal.npz", {name: nominal[name] for name in ("vth", "idsat", "ioff", "ilinear")})
+    spice.save_atomic(out / "sensitivity.npz", {"vth": sensitivity["vth"], "idsat": sensitivity["idsat"],
+                                                 "offset_step": numpy.array(OFFSET_STEP),
+                                                 "width_step": numpy.array(WIDTH_STEP)})
     meta = {
         "profile": profile.name, "samples": profile.samples,
         "seeds": [profile.seed, profile.seed + profile.samples - 1],
@@ -169,7 +242,8 @@ def run(config, kit, profile, build, jobs, section=None):
         "widths": plan.widths, "lengths": plan.lengths, "fit_geometries": plan.fit_geometries,
         "temperatures": plan.temperatures, "pairs": plan.pairs,
         "kit": kit.name, "ngspice": spice.version(), "budget_core_seconds": profile.budget_devices,
-        "core_seconds": float(core_seconds.sum() + float(nominal["core_seconds"])), "core_seconds_per_run": float(core_seconds.mean()),
+        "core_seconds": float(core_seconds.sum() + float(nominal["core_seconds"]) + float(sensitivity["core_seconds"])),
+        "sensitivity_core_seconds": float(sensitivity["core_seconds"]), "core_seconds_per_run": float(core_seconds.mean()),
         **counts,
     }
     temporary = out / f".devices.json.{os.getpid()}"

@@ -1,5 +1,6 @@
 import json
 import os
+import time
 from pathlib import Path
 
 import numpy
@@ -181,6 +182,7 @@ def tcm_check(entry, pairs, widths, lengths, index_low, index_high, temperatures
 
 
 def run(config, build):
+    started = time.process_time()
     build = Path(build)
     settings = config["devices"]
     meta_path, figures_path = build / "devices" / "devices.json", build / "devices" / "figures.npz"
@@ -231,21 +233,38 @@ def run(config, build):
 
     proof = judge_proof(proof_rows, bound)
     swap = width_length_check(entries, sigma_at_tref, widths[:fit_count], lengths[:fit_count])
+
+    from vemta import parameters
+    sensitivity_path = build / "devices" / "sensitivity.npz"
+    if not sensitivity_path.is_file():
+        raise FitError(f"{sensitivity_path} is missing: run 'vemta devices' first")
+    with numpy.load(sensitivity_path) as archive:
+        sensitivity = {name: archive[name] for name in archive.files}
+    model_parameters = parameters.run(pairs, sensitivity, widths, lengths, temperatures, fit_count, fit_index, tref)
     model = {"tref": tref, "form": "sqrt((kpar + tcm (T - tref))^2 / ((W + kparw) (L + kparl)) + (kpardl / L^2)^2), "
                                    "W and L in um",
              "profile": meta["profile"], "samples": meta["samples"], "seeds": meta["seeds"],
              "figures": {polarity: {figure: {**entries[(polarity, figure)]["coefficients"],
                                              "unit": UNITS[figure]} for figure in FIGURES}
-                         for polarity in POLARITIES}}
+                         for polarity in POLARITIES},
+             "parameters": {polarity: {name: {**model_parameters["entries"][f"{polarity} {name}"]["coefficients"],
+                                              "unit": parameters.UNITS[name]} for name in parameters.PARAMETERS}
+                            for polarity in POLARITIES}}
     out = build / "fit"
     out.mkdir(parents=True, exist_ok=True)
     temporary = out / f".model.json.{os.getpid()}"
     temporary.write_text(json.dumps(model, indent=1))
     os.replace(temporary, out / "model.json")
+    from vemta import models
+    models.write_include(model, out / "mismatch.lib")
     result = {"meta": meta, "entries": {f"{k[0]} {k[1]}": v for k, v in entries.items()},
+              "parameters": model_parameters,
               "proof": proof, "cold": cold_rows, "tcm": tcm_rows, "swap": swap, "model": model,
-              "sigmas": {figure: [s.tolist(), e.tolist()] for figure, (s, e) in sigmas.items()}}
-    (out / "result.json").write_text(json.dumps(result, indent=1, default=float))
+              "sigmas": {figure: [s.tolist(), e.tolist()] for figure, (s, e) in sigmas.items()},
+              "fit_core_seconds": time.process_time() - started}
+    temporary = out / f".result.json.{os.getpid()}"
+    temporary.write_text(json.dumps(result, indent=1, default=float))
+    os.replace(temporary, out / "result.json")
     return result
 
 

@@ -39,7 +39,23 @@ def temperature_relations(build, meta, tref):
     return rows
 
 
-def devices(config, build, profile, result, path):
+def load(path, command):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing: run 'vemta {command}' first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} is not JSON: {error}") from error
+
+
+class ReportError(Exception):
+    pass
+
+
+def devices(config, build, profile, path):
+    result = load(Path(build) / "fit" / "result.json", "fit")
+    injected = load(Path(build) / "inject" / "result.json", "inject")
     meta, proof, model = result["meta"], result["proof"], result["model"]
     tref = model["tref"]
     relations = temperature_relations(build, meta, tref)
@@ -71,6 +87,33 @@ def devices(config, build, profile, result, path):
                      f"{entry['chi2_per_dof']:.1f}", ", ".join(entry["at_bound"]) or "none"])
     out.append(table(["polarity", "figure", "kpar unit", "kpar", "kparw (um)", "kparl (um)", "TCM (kpar unit/K)",
                       "kpardl (unit um^2)", "chi2/dof", "at a bound"], rows) + "\n")
+
+    out.append("## Model parameters\n")
+    model_parameters = result["parameters"]
+    out.append("sigma_VTH0 and sigma_beta of one device come from the pair sigmas of dVth and dIdsat by backward "
+               "propagation of variance. The sensitivities of Vth and Idsat to a gate offset of +/-10 mV and a width "
+               "change of +/-2 % are simulated by central differences on the nominal devices with a 1 mV sweep, and "
+               "the 2 x 2 system of variances is solved at each geometry and temperature. sigma_VTH0 is in mV, "
+               "sigma_beta in %, and both are fitted with the form above. The kit's sg13_lv_nmos and sg13_lv_pmos take "
+               "no delvto or factuo from the instance line, so the approach that runs applies VTH0 as a DC source in "
+               "series with each gate lead and beta as a width change w' = w (1 + dbeta/beta). The fitted model is "
+               "written as the ngspice include `build/fit/mismatch.lib`.\n")
+    rows = []
+    for key, entry in model_parameters["entries"].items():
+        polarity, name = key.split()
+        c, e = entry["coefficients"], entry["errors"]
+        rows.append([polarity, name, *(f"{c[n]:.4g} +/- {e[n]:.2g}" for n in ("kpar", "kparw", "kparl", "tcm", "kpardl")),
+                     f"{entry['chi2_per_dof']:.1f}", ", ".join(entry["at_bound"]) or "none"])
+    out.append(table(["polarity", "parameter", "kpar (unit um)", "kparw (um)", "kparl (um)", "TCM (unit um/K)",
+                      "kpardl (unit um^2)", "chi2/dof", "at a bound"], rows) + "\n")
+    out.append("A coefficient at its bound (kpardl at zero) has no meaningful standard error.\n")
+    left_out = model_parameters["left_out"]
+    if left_out:
+        points = ", ".join(f"{p['polarity']} {p['width']:g}/{p['length']:g} at {p['temperature']:g} C" for p in left_out)
+        out.append(f"The system has no positive solution at {len(left_out)} points, which stay out of the fit: {points}. "
+                   "At the kit's minimum width a width change also moves Vth (by "
+                   f"{1e3 * model_parameters['slopes']['vth_width'][0][0][0] * 0.01:+.2f} mV for +1 % on the nmos at "
+                   "27 C), so it is no pure current-factor change there.\n")
 
     out.append("## Temperature relations of the nominal devices\n")
     out.append(f"Vth(T) = Vth(T0) - kappa (T - T0) and mu(T) = mu(T0) (T/T0)^-m on the `{meta['nominal_section']}` "
@@ -137,18 +180,34 @@ def devices(config, build, profile, result, path):
     out.append(f"Worst error at the proof temperature: {proof['worst']:.1%} +/- {proof['worst_se']:.1%} "
                f"({proof['worst_row']}); the proof {verdict}.\n")
 
+    out.append("## The model's own Monte Carlo\n")
+    out.append(f"The held-out pairs ({injected['pairs']} a polarity, W = {held[0]:g} um, L = {held[1]:g} um) are run through "
+               "the netlist rewriter on the kit's nominal devices with `build/fit/mismatch.lib`: a gate-lead source "
+               "and a width factor per transistor, drawn from a Gaussian truncated at 3 sigma "
+               f"({injected['samples']} samples, seeds {injected['seed_range'][0]} to {injected['seed_range'][1]}). "
+               f"A truncated draw realizes {injected['truncated_sigma']:.4f} of its sigma, so the error is "
+               f"model / ({injected['truncated_sigma']:.4f} kit) - 1, against the kit's mismatch section in the "
+               "device run above. A miss above 15 % is listed in `signoff/pending`.\n")
+    rows = [[r["polarity"], r["figure"], f"{r['temperature']:g}", f"{r['model']:.4g}", f"{r['kit']:.4g}",
+             f"{r['error']:+.1%} +/- {r['error_se']:.1%}", "miss" if abs(r["error"]) > 0.15 else ""]
+            for r in injected["rows"]]
+    out.append(table(["polarity", "figure", "T (C)", "model sigma", "kit sigma", "error", ""], rows) + "\n")
+
     out.append("## Cost\n")
     budget = meta.get("budget_core_seconds")
     rows = [["devices", f"{meta['samples'] + 1} decks", f"{meta['core_seconds']:.0f}",
              f"{meta['core_seconds_per_run']:.1f}", f"{budget:g}" if budget else "none set",
              ("over" if budget and meta["core_seconds"] > budget else "within") if budget else ""],
-            ["fit", "six fits, hand calculations, proof", f"{result['fit_core_seconds']:.1f}", "", "none set", ""]]
+            ["fit", "ten fits, hand calculations, proof", f"{result['fit_core_seconds']:.1f}", "", "none set", ""],
+            ["inject", f"{injected['samples']} decks", f"{injected['core_seconds']:.0f}",
+             f"{injected['core_seconds'] / injected['samples']:.2f}", "none set", ""]]
     out.append(table(["stage", "work", "core-seconds", "per deck", "budget", ""], rows) + "\n")
     out.append("Device core-seconds are the ngspice processes' user and system time, summed over the runs that made "
                "the cache, the nominal deck included. The fit's are its own processor time.\n")
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    out = [line.rstrip() for line in out]
     temporary = path.with_name(f".{path.name}.{os.getpid()}")
     temporary.write_text("\n".join(out))
     os.replace(temporary, path)
