@@ -3,7 +3,7 @@ Design review
 
 Each row is a case that fails the design as it was planned, its severity, the fix or the reason for none, and
 the test or run that covers it. R1 to R10 come from the review of the plan before any design work. R11 to R14
-were found while release 1 was built and run. C1 to C4 are cases from a second reading of the plan, checked
+were found while the first part of release 1 was built and run, and R15 to R18 with its second part. C1 to C4 are cases from a second reading of the plan, checked
 against the specification and, where release 1 reaches them, against measured runs. A row whose part is not
 built yet names that part, and the part stands in ``signoff/pending``.
 
@@ -41,7 +41,7 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - CI did not fit its 45 minutes.
      - high
      - Stage budgets in core-seconds, measured per stage in the run manifest. The device stage measured
-       2370 core-s against its 1200 (see C4).
+       2383 core-s against its 1200 (see C4).
      - ``build/runs/ci/manifest.json`` and the cost table of ``reports/devices.md``.
    * - R6
      - The full profile took about 6.8 hours on 8 cores.
@@ -103,6 +103,35 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - medium
      - The runner treats "ignored", "not a valid" and "unknown" in the log as a failed run.
      - ``tests/test_spice.py``.
+   * - R15
+     - Backward propagation of variance has no positive solution at W = 0.15 um, because at the kit's minimum
+       width a width change of +1 % also moves Vth by +1.1 mV (nmos), so it is no pure current-factor change.
+     - medium
+     - Such points are left out of the VTH0 and beta fits and named in the report. None is filled in.
+     - ``tests/test_parameters.py`` (a point with no positive solution) and pending row
+       ``vemta:parameters:minimum_width``.
+   * - R16
+     - The kparw and kparl swap check judged nmos dVth at 4.1 standard errors in the CI sample, but the
+       520-sample run shows no figure above 1.9, so the CI catch of the swap rests on a sampling excursion.
+     - medium
+     - None in the design: the kit's delvto follows a pure area law and its w and l draws go into kpardl, so no
+       figure carries a real difference. The fault stays planted and the weakness stands on the pending list.
+     - ``reports/devices-full.md`` and pending row ``vemta:fault:kparw_kparl_swap``.
+   * - R17
+     - At long L the pmos drain current at Vgs = 0 is mostly gate and junction leakage without mismatch, so
+       sigma(dIoff) follows no area law and the pmos dIoff fit has chi2/dof near 900.
+     - low
+     - None: Ioff is defined at the drain. The proof at the held-out geometry is unaffected (-1.8 % in the full
+       profile).
+     - A nominal run of W 10 um, L 5 um at -40 C (5.4 pA at the drain, 0.03 pA at the source) and pending row
+       ``vemta:devices:pmos_ioff_leakage``.
+   * - R18
+     - The model's own Monte Carlo through the rewriter misses the kit at -40 C on pmos dIdsat (+16.5 %, full
+       profile) and on nmos dIoff (-17.1 %, CI profile), while it agrees within 12 % at 100 C.
+     - medium
+     - None yet. The cause was not isolated; beta carries the kit's length draw as a width change, and
+       that stand-in was not checked at -40 C on its own.
+     - ``vemta inject`` and pending rows ``vemta:inject:*``.
    * - C1
      - An arc whose sensitivity model misses is left out of the written library, and the audit reads only
        that library, so the cells with the worst spread are the likeliest to vanish from the findings.
@@ -129,8 +158,7 @@ built yet names that part, and the part stands in ``signoff/pending``.
    * - C4
      - The device stage budget of 1200 core-s is half of what 200 decks take.
      - medium
-     - None yet. Measured 11.8 core-s a deck, 2370 core-s for the CI run. The 200 samples stay, because the kparw and kparl
-       separation of 4.1 standard errors would fall to about 2.9 at 100 samples by the square-root rule
-       (not run), and the swap check would lose its figure. The AOCV and full-profile
-       parts of the case are not built and not measured.
+     - None yet. Measured 11.8 core-s a deck, 2383 core-s for the CI device stage, and 24 min for the whole
+       of ``.ci/run`` on 2 cores. The 200 samples that the plan sets stay. The AOCV and full-profile parts of the
+       case are not built and not measured.
      - ``reports/devices.md`` and the pending row ``vemta:budget:devices``.

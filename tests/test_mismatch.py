@@ -1,9 +1,7 @@
 import numpy
 import pytest
 
-from vemta import config as configuration
 from vemta import mismatch, raw, spice
-from vemta.kit import Kit
 
 CELLS = """* cells under test
 .subckt sg13g2_inv_1 Y A VDD VSS
@@ -68,11 +66,6 @@ write out.raw
 .endc
 .end
 """
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit(configuration.load("vemta.toml"))
 
 
 def test_every_transistor_gets_one_source_and_one_width(kit, tmp_path):

@@ -1,9 +1,7 @@
 import numpy
 import pytest
 
-from vemta import config as configuration
 from vemta import raw, spice
-from vemta.kit import Kit
 
 DIVIDER = """* divider {value}
 v1 in 0 1
@@ -17,11 +15,6 @@ write out.raw
 .endc
 .end
 """
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit(configuration.load("vemta.toml"))
 
 
 def measure_mid(path, task):

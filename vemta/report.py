@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy
 
 from vemta.devices import FIGURES, POLARITIES, UNITS
+from vemta.parameters import UNITS as PARAMETER_UNITS
 
 
 def table(header, rows):
@@ -15,6 +16,18 @@ def table(header, rows):
 
 def signed(value, digits=4):
     return f"{value:+.{digits}g}"
+
+
+def coefficient_table(entries, kind, unit):
+    rows = []
+    for key, entry in entries.items():
+        polarity, name = key.split()
+        c, e = entry["coefficients"], entry["errors"]
+        rows.append([polarity, name, unit(name),
+                     *(f"{c[n]:.4g} +/- {e[n]:.2g}" for n in ("kpar", "kparw", "kparl", "tcm", "kpardl")),
+                     f"{entry['chi2_per_dof']:.1f}", ", ".join(entry["at_bound"]) or "none"])
+    return table(["polarity", kind, "unit", "kpar (unit um)", "kparw (um)", "kparl (um)", "TCM (unit um/K)",
+                  "kpardl (unit um^2)", "chi2/dof", "at a bound"], rows)
 
 
 def temperature_relations(build, meta, tref):
@@ -78,15 +91,7 @@ def devices(config, build, profile, path):
                "The first term is the Pelgrom term of the paper. The second carries the kit's draw of each "
                "device's drawn length, whose absolute sigma no width averages out. Each value is followed by its "
                "standard error, scaled by sqrt(chi2/dof) where that exceeds 1.\n")
-    rows = []
-    for key, entry in result["entries"].items():
-        polarity, figure = key.split()
-        c, e = entry["coefficients"], entry["errors"]
-        rows.append([polarity, figure, UNITS[figure] + " um",
-                     *(f"{c[n]:.4g} +/- {e[n]:.2g}" for n in ("kpar", "kparw", "kparl", "tcm", "kpardl")),
-                     f"{entry['chi2_per_dof']:.1f}", ", ".join(entry["at_bound"]) or "none"])
-    out.append(table(["polarity", "figure", "kpar unit", "kpar", "kparw (um)", "kparl (um)", "TCM (kpar unit/K)",
-                      "kpardl (unit um^2)", "chi2/dof", "at a bound"], rows) + "\n")
+    out.append(coefficient_table(result["entries"], "figure", lambda figure: UNITS[figure]) + "\n")
 
     out.append("## Model parameters\n")
     model_parameters = result["parameters"]
@@ -98,14 +103,7 @@ def devices(config, build, profile, path):
                "no delvto or factuo from the instance line, so the approach that runs applies VTH0 as a DC source in "
                "series with each gate lead and beta as a width change w' = w (1 + dbeta/beta). The fitted model is "
                "written as the ngspice include `build/fit/mismatch.lib`.\n")
-    rows = []
-    for key, entry in model_parameters["entries"].items():
-        polarity, name = key.split()
-        c, e = entry["coefficients"], entry["errors"]
-        rows.append([polarity, name, *(f"{c[n]:.4g} +/- {e[n]:.2g}" for n in ("kpar", "kparw", "kparl", "tcm", "kpardl")),
-                     f"{entry['chi2_per_dof']:.1f}", ", ".join(entry["at_bound"]) or "none"])
-    out.append(table(["polarity", "parameter", "kpar (unit um)", "kparw (um)", "kparl (um)", "TCM (unit um/K)",
-                      "kpardl (unit um^2)", "chi2/dof", "at a bound"], rows) + "\n")
+    out.append(coefficient_table(model_parameters["entries"], "parameter", lambda name: PARAMETER_UNITS[name]) + "\n")
     out.append("A coefficient at its bound (kpardl at zero) has no meaningful standard error.\n")
     left_out = model_parameters["left_out"]
     if left_out:
@@ -207,7 +205,6 @@ def devices(config, build, profile, path):
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    out = [line.rstrip() for line in out]
     temporary = path.with_name(f".{path.name}.{os.getpid()}")
     temporary.write_text("\n".join(out))
     os.replace(temporary, path)

@@ -2,17 +2,20 @@
 
 Vemta measures random mismatch of the IHP sg13g2 low-voltage transistors in ngspice, over temperature, and fits the
 temperature-aware Pelgrom model of "Modeling of Temperature Variations in MOSFET Mismatch for Circuit Simulations"
-(sections 2 and 4). Later releases apply the model to the kit's sequential cells and write Liberty with LVF sigma
-tables, AOCV derate tables and a findings report. Release 1 (device Monte Carlo, fit and proof) is what exists now.
+(sections 2 and 4). It turns the fit into per-transistor VTH0 and beta mismatch, applied through a netlist
+rewriter, and checks both against the kit's own mismatch section. Later releases apply the model to the kit's
+sequential cells and write Liberty with LVF sigma tables, AOCV derate tables and a findings report. Release 1
+is what exists now, and `doc/` is its reference manual.
 
 ## Commands
 
     make audit    # installs what is missing and runs the default (ci) profile
     make check    # unit tests, the ci profile and every signoff run of CI
 
-`make check` is the test command, and `.ci/run` calls it. `vemta devices`, `vemta fit` and
-`vemta run --profile ci|full` run the stages one by one (`build/venv/bin/python -m vemta --help`).
-Sample counts, seeds, the geometry grid and the temperatures are in `vemta.toml`.
+`make check` is the test command, and `.ci/run` calls it. `vemta devices`, `vemta fit`, `vemta inject` and
+`vemta report` run the stages one by one, and `vemta run --profile ci|full` runs them in order
+(`build/venv/bin/python -m vemta --help`). `make full` runs the full profile and refreshes the committed model,
+report and manual figures. Sample counts, seeds, the geometry grid and the temperatures are in `vemta.toml`.
 
 ## Requirements
 
@@ -20,7 +23,7 @@ Sample counts, seeds, the geometry grid and the temperatures are in `vemta.toml`
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread a run |
 | ihp-sg13g2 under `$PDK_ROOT` | the devices, `cornerMOSlv.lib` and the kit's `.spiceinit` |
-| Python 3.11 with NumPy and SciPy | measurement and fitting (`make install` makes `build/venv`) |
+| Python 3.11 with NumPy, SciPy and matplotlib | measurement, fitting and plots (`make install` makes `build/venv`) |
 | spicelib, pytest | the test suite (spicelib cross-checks the raw reader) |
 | `signoff` | the sign-off command that the project needs |
 
@@ -32,4 +35,5 @@ SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending`, whi
 Everything is written under `build/` and nothing there is committed. `build/cache/` keeps each parsed sample
 under the hash of its deck, written by rename, so an interrupted run loses nothing and a rerun simulates only
 what is missing. A failed ngspice run or measurement stops the stage with its deck, log and error lines, and
-no value is filled in for it. `reports/devices.md` is the short committed report of the last CI-profile run.
+no value is filled in for it. The committed outputs name the run that made them: `reports/devices.md` (CI
+profile), `reports/devices-full.md`, `models/mismatch.lib` and `doc/images/` (full profile).
