@@ -81,8 +81,9 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - A drawn-length term is added in quadrature, (kpardl/L^2)^2, beside the paper's Pelgrom term. The
        worst proof error fell to 3.7 %, and chi2/dof of nmos dVth from 11.6 to 0.3. This changes the model of
        the plan, and the hand check of kparw and kparl subtracts the fitted term before its two-point
-       solution.
-     - The proof of ``vemta fit`` in the CI run and ``tests/test_pelgrom.py``.
+       solution. The form was chosen with the failed proof in view, so the CI sample's proof no longer judges
+       the choice blind. The 520-sample run, drawn afterwards with other seeds, gave a worst error of 5.5 %.
+     - The proof of ``vemta fit`` in the CI run, the full-profile run and ``tests/test_pelgrom.py``.
    * - R12
      - The TCM hand check at the geometry with the most significant paired slope failed on figures whose
        fitted TCM is indistinguishable from zero (dVth and dIdsat, ratios 0.06 to 0.43), because the paired

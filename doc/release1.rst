@@ -87,7 +87,9 @@ with W and L in um. The first term is the Pelgrom term of the paper with its wid
 carries the linear temperature term on kpar, so that short devices change more with temperature than long ones.
 The second term is not in the paper. The kit draws each device's drawn length with an absolute sigma of 2 nm,
 which no width averages out, so at L = 0.13 um the pmos sigma(dIdsat) stays near 3.8 % from W = 3 um up. Without
-the term the proof missed by 20.4 % (see R11 of the design review). The fit uses
+the term the proof missed by 20.4 % (see R11 of the design review). The held-out geometry never enters the
+fit, but the term was added after the proof had failed there, so the form was chosen with that result in view.
+The full-profile samples (seeds 20000 to 20519) were drawn after the form was fixed. The fit uses
 ``scipy.optimize.least_squares`` with the standard error of each measured sigma as weight, and each coefficient's
 standard error is scaled by sqrt(chi2/dof) where that exceeds 1.
 

@@ -37,3 +37,10 @@ def test_first_upward_crossing_is_taken():
     gate = numpy.array([0.0, 0.1, 0.2, 0.3])
     current = numpy.array([1e-9, 1e-6, 1e-8, 1e-5])
     assert threshold(gate, current, 1e-7) < 0.1
+
+
+def test_crossing_in_the_last_interval():
+    gate = numpy.array([1.17, 1.18, 1.19, 1.20])
+    current = numpy.array([1e-9, 2e-9, 4e-9, 4e-8])
+    # a tenth of the way up in log from 4e-9 to 4e-8
+    assert threshold(gate, current, 4e-9 * 10 ** 0.1) == pytest.approx(1.191, abs=1e-12)

@@ -30,7 +30,7 @@ def coefficient_table(entries, kind, unit):
                   "kpardl (unit um^2)", "chi2/dof", "at a bound"], rows)
 
 
-def temperature_relations(build, meta, tref):
+def temperature_relations(build, meta, tref, vdd):
     with numpy.load(Path(build) / "devices" / "nominal.npz") as archive:
         vth, ilinear = archive["vth"], archive["ilinear"]
     temperatures = numpy.array(meta["temperatures"])
@@ -38,7 +38,6 @@ def temperature_relations(build, meta, tref):
     kelvin = temperatures[fit] + 273.15
     reference = list(temperatures).index(tref)
     rows = []
-    vdd = 1.2
     for p, polarity in enumerate(POLARITIES):
         for g, (width, length) in enumerate(zip(meta["widths"], meta["lengths"])):
             threshold = vth[fit, p, g, 0]
@@ -71,7 +70,7 @@ def devices(config, build, profile, path):
     injected = load(Path(build) / "inject" / "result.json", "inject")
     meta, proof, model = result["meta"], result["proof"], result["model"]
     tref = model["tref"]
-    relations = temperature_relations(build, meta, tref)
+    relations = temperature_relations(build, meta, tref, float(config["devices"]["vdd"]))
     held = (meta["widths"][-1], meta["lengths"][-1])
     out = []
     out.append("# Device mismatch against temperature\n")
