@@ -279,5 +279,7 @@ Limits
 Not run
 -------
 
-The -40 C remedy of the plan (fitting -40 C and holding out another temperature) was not run. No cell was
+The -40 C remedy of the plan, in which -40 C joins the fit, was tried once on the CI-profile device figures and
+not adopted: the worst error of the 100 C proof rose from 3.7 % to 12.3 % (dIoff), because no straight line in
+temperature follows dIoff from -40 to 125 C. No cell was
 simulated with the model yet; that is release 2.
