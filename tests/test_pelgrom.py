@@ -191,3 +191,13 @@ def test_sigma_needs_pairs():
 def test_run_without_devices_fails(tmp_path):
     with pytest.raises(FitError, match="run 'vemta devices' first"):
         pelgrom.run({"devices": {"tref": 27}}, tmp_path)
+
+
+def test_jackknife_slope_against_formula():
+    # the hot devices are the cold ones scaled by 1.098, so the slope is 0.001 sigma per kelvin and its
+    # error is 0.001 times that of sigma, sigma / sqrt(2 N) for Gaussian pairs
+    generator = numpy.random.default_rng(11)
+    low = generator.standard_normal((400, 10))
+    slope, error = pelgrom.jackknife_slope(low, 1.098 * low, 98.0)
+    assert slope == pytest.approx(0.001 * low.std(ddof=1), rel=1e-9)
+    assert error == pytest.approx(0.001 / numpy.sqrt(2 * 4000), rel=0.15)

@@ -77,3 +77,14 @@ def test_measurement_failure_keeps_deck_and_log(kit, tmp_path):
     assert (tmp_path / "work" / "failed" / "k0" / "deck.sp").is_file()
     assert (tmp_path / "work" / "failed" / "k0" / "run.log").is_file()
     assert not (tmp_path / "cache" / "k0.npz").exists()
+
+
+def test_core_seconds_against_wall_time(kit, tmp_path):
+    import time
+
+    deck = DIVIDER.format(value="1k").replace("op\n", "dc v1 0 1 1e-5\n")
+    started = time.monotonic()
+    _, seconds = spice.simulate(deck, tmp_path / "run", kit)
+    wall = time.monotonic() - started
+    # one thread: processor time may not exceed the wall time, and the sweep keeps it busy most of that time
+    assert 0.5 * wall < seconds <= wall * 1.05
