@@ -6,16 +6,17 @@ from pathlib import Path
 
 import numpy
 
+from vemta import config as configuration
 from vemta import raw
 from vemta.devices import FIGURES, POLARITIES, MeasurementError, pair_figures, threshold
 from vemta.pelgrom import FitError, predict
 
-WIDTH = 0.42
-LENGTH = 0.13
+# the bench deck holds ten pairs a polarity at the held-out geometry of vemta.toml
+SETTINGS = configuration.load("vemta.toml")["devices"]
+WIDTH, LENGTH = (float(size) for size in SETTINGS["held_out"])
 DEVICES = 20
-# drain current per square that defines Vth (A)
-CRITERION = 100e-9
-STEP = 0.01
+CRITERION = float(SETTINGS["criterion"])
+STEP = float(SETTINGS["sweep_step"])
 RAW_NAME = "pairs.raw"
 MODEL = "build/fit/model.json"
 

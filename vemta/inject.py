@@ -22,11 +22,16 @@ def plan_for(config):
                    fit_geometries=0)
 
 
-def sample_deck(config, kit, include, sample, seed):
+def rewritten(config):
     plan = plan_for(config)
     models = {"nmos": config["devices"]["nmos"], "pmos": config["devices"]["pmos"]}
     lines, saves = devices.pair_lines(plan, models)
     text, transistors = mismatch.rewrite("\n".join(lines), models)
+    return plan, text, transistors, saves
+
+
+def sample_deck(config, kit, include, sample, seed, netlist=None):
+    plan, text, transistors, saves = netlist or rewritten(config)
     draws = mismatch.draw(2 * len(transistors), seed).reshape(2, len(transistors))
     parameters = []
     for transistor, offset, current in zip(transistors, draws[0], draws[1]):
@@ -57,9 +62,10 @@ def run(config, kit, profile, build, jobs):
     version = spice.digest(inspect.getsource(devices.measure), inspect.getsource(devices.threshold),
                            inspect.getsource(mismatch))
     tasks = []
+    netlist = rewritten(config)
     for sample in range(profile.samples):
         seed = profile.seed + SEED_OFFSET + sample
-        text, plan = sample_deck(config, kit, include, sample, seed)
+        text, plan = sample_deck(config, kit, include, sample, seed, netlist)
         key = spice.digest(text, include.read_text(), version)
         tasks.append({"key": key, "deck": text, "label": f"model sample {sample} (seed {seed})",
                       "cache": str(build / "cache" / "inject" / f"{key}.npz"), "layout": plan.__dict__})
