@@ -4,7 +4,7 @@ PROFILE ?= ci
 JOBS ?= $(shell nproc)
 VEMTA := PYTHONPATH=$(CURDIR) $(PYTHON) -m vemta --jobs $(JOBS)
 
-.PHONY: audit check install test devices fit run signoff full
+.PHONY: audit check install test devices fit run signoff full ci-report seed-study
 
 audit: install
 	$(VEMTA) run --profile $(PROFILE)
@@ -28,6 +28,7 @@ devices: install
 fit: install
 	$(VEMTA) fit --profile $(PROFILE)
 
+# the ci run's report goes to build/report/devices.md; the committed one changes only through ci-report
 run: install
 	$(VEMTA) run --profile $(PROFILE)
 
@@ -40,3 +41,17 @@ full: install
 	mkdir -p models doc/images
 	cp build/full/fit/mismatch.lib models/mismatch.lib
 	cp build/full/report/pelgrom_dvth_nmos.png build/full/report/length_didsat.png build/full/report/errors.png doc/images/
+
+ci-report: install
+	$(VEMTA) run --profile ci --report reports/devices.md
+
+# the ci profile at base seeds other than its own, for the swap check's separation
+STUDY_SEEDS ?= 31000 41000 51000 61000
+seed-study: install
+	$(VEMTA) devices --profile ci
+	$(VEMTA) fit --profile ci || true
+	for seed in $(STUDY_SEEDS); do \
+		$(VEMTA) --build build/seeds/$$seed devices --profile ci --seed $$seed || exit 1; \
+		$(VEMTA) --build build/seeds/$$seed fit --profile ci --seed $$seed; \
+	done
+	$(VEMTA) study build $(addprefix build/seeds/,$(STUDY_SEEDS)) --report reports/seed-study.md

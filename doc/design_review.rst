@@ -4,7 +4,8 @@ Design review
 Each row is a case that fails the design as it was planned, its severity, the fix or the reason for none, and
 the test or run that covers it. R1 to R10 come from the review of the plan before any design work. R11 to R14
 were found while the first part of release 1 was built and run, and R15 to R18 with its second part. C1 to C4 are cases from a second reading of the plan, checked
-against the specification and, where release 1 reaches them, against measured runs. A row whose part is not
+against the specification and, where release 1 reaches them, against measured runs. E1 was found on the landed
+release 1. A row whose part is not
 built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -60,7 +61,7 @@ built yet names that part, and the part stands in ``signoff/pending``.
        the kparw and kparl hand check on the figure where they differ by four standard errors or more, and
        the mean-square bench in ``signoff/devices.toml``.
      - The ``[[fault]]`` entries ``tcm_sign`` and ``kparw_kparl_swap`` and the spec rows of
-       ``signoff/devices.toml``; ``tests/test_pelgrom.py``.
+       ``signoff/devices.toml``; ``tests/test_fitting.py``.
    * - R9
      - ``[[rebuilt]]`` compared a 200-sample library with a 520-sample one.
      - medium
@@ -83,7 +84,7 @@ built yet names that part, and the part stands in ``signoff/pending``.
        the plan, and the hand check of kparw and kparl subtracts the fitted term before its two-point
        solution. The form was chosen with the failed proof in view, so the CI sample's proof no longer judges
        the choice blind. The 520-sample run, drawn afterwards with other seeds, gave a worst error of 5.5 %.
-     - The proof of ``vemta fit`` in the CI run, the full-profile run and ``tests/test_pelgrom.py``.
+     - The proof of ``vemta fit`` in the CI run, the full-profile run and ``tests/test_fitting.py``.
    * - R12
      - The TCM hand check at the geometry with the most significant paired slope failed on figures whose
        fitted TCM is indistinguishable from zero (dVth and dIdsat, ratios 0.06 to 0.43), because the paired
@@ -91,7 +92,7 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - medium
      - A figure is judged only where its fitted TCM lies four standard errors from zero, and at least one
        figure must be judged. In the CI run only nmos dIoff qualifies.
-     - ``tests/test_pelgrom.py`` (just inside and just past four standard errors).
+     - ``tests/test_fitting.py`` (just inside and just past four standard errors).
    * - R13
      - A hand check that evaluates the model through ``predict`` cannot see a fault planted in ``predict``,
        because the fit absorbs the fault and ``predict`` undoes it.
@@ -163,3 +164,24 @@ built yet names that part, and the part stands in ``signoff/pending``.
        of ``.ci/run`` on 2 cores. The 200 samples that the plan sets stay. The AOCV and full-profile parts of the
        case are not built and not measured.
      - ``reports/devices.md`` and the pending row ``vemta:budget:devices``.
+   * - E1
+     - The kparw and kparl swap is caught only at the CI profile's own seed. At base seed 31000, with nothing
+       else changed, the largest separation is 3.7 standard errors (pmos dVth), the hand calculation is not
+       judged, and ``signoff run signoff/devices.toml`` fails its faults check with the patch surviving.
+     - high
+     - None adopted, because every lever that was measured either leaves the separation below four or weakens
+       the model where the cells use it. More pairs: doubling them at 0.15/0.13 and 10/0.13 um lowers the
+       standard error of kparw - kparl on pmos dVth only from 0.0052 to 0.0049 um (the fit's information at
+       the full-profile coefficients), because both terms trade against kpar and kpardl, and the full profile puts
+       the difference itself at 0.0001 um (nmos) and 0.0099 um (pmos). VTH0 and beta: at most 3.6 standard
+       errors, and beta's two-point solutions disagree with its own fit (sigma_beta of the nmos at W 10 um is
+       0.10 % at L 0.13 um and 0.38 % at 0.35 um, so 1/sigma^2 does not rise), so judging beta would fail the
+       clean copy. Grid near the short and narrow corners (0.2/0.13, 0.6/0.13, 10/0.18, 10/0.25, 0.3/0.35,
+       3/0.25, a pilot of 200 samples from seed 70000): no electrical figure above 3.6. Narrow long devices
+       (0.15/1 and 0.15/5, a pilot of 200 samples from seed 80000) carry the kit's width draw into Vth and
+       Ioff, and reach 5.6 (nmos dIoff, 0.15/1 added) and 7.1 (pmos dVth, 0.15/5 in place of 0.3/1), but they
+       raise the proof's worst error at the held-out 0.42/0.13 um from 3.7 % to 6.1 % and 12.8 %, while every
+       device of the S3.1 cells has L = 0.13 um. The pilots were fitted with the seed-1000 sigmas by the fit of
+       ``vemta fit`` in a script that is not part of the repository.
+     - ``reports/seed-study.md`` (``make seed-study``, base seeds 31000, 41000, 51000 and 61000) and the pending
+       row ``vemta:fault:kparw_kparl_swap``.

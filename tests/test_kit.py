@@ -74,3 +74,15 @@ def test_unknown_profile_fails():
         configuration.profile(config, "nightly")
     assert configuration.profile(config, "ci").samples == 200
     assert configuration.profile(config, "full").samples == 520
+
+
+def test_seed_replaces_the_profile_seed():
+    config = configuration.load("vemta.toml")
+    assert configuration.profile(config, "ci", seed=31000).seed == 31000
+    assert configuration.profile(config, "ci").seed == config["profile"]["ci"]["seed"]
+
+
+@pytest.mark.parametrize("seed", [-1, "31000", 3.5])
+def test_garbled_seed_fails(seed):
+    with pytest.raises(configuration.ConfigError, match="seed"):
+        configuration.profile(configuration.load("vemta.toml"), "ci", seed=seed)

@@ -1,3 +1,5 @@
+import json
+
 import numpy
 import pytest
 
@@ -31,3 +33,53 @@ def test_garbled_result_fails(tmp_path):
     (tmp_path / "fit" / "result.json").write_text("{not json")
     with pytest.raises(report.ReportError, match="not JSON"):
         report.devices({}, tmp_path, "ci", tmp_path / "out.md")
+
+
+def study_run(folder, seed, separations, judged=True, samples=200):
+    best = max(separations, key=separations.get)
+    swap = {"separations": separations, "figure": best, "judged": judged, "passed": judged}
+    if judged:
+        swap.update(kparw={"ratio": 0.8}, kparl={"ratio": 1.3})
+    entry = {"coefficients": {"kparw": -0.01, "kparl": 0.01}, "covariance": numpy.diag([1, 1e-6, 1e-6, 1, 1]).tolist()}
+    result = {"meta": {"profile": "ci", "samples": samples, "seeds": [seed, seed + samples - 1], "widths": [1.0],
+                       "lengths": [1.0], "pairs": 10},
+              "swap": swap, "proof": {"worst": 0.03, "worst_row": "pmos dIdsat"},
+              "parameters": {"entries": {"nmos beta": entry}}}
+    (folder / "fit").mkdir(parents=True)
+    (folder / "fit" / "result.json").write_text(json.dumps(result))
+    return folder
+
+
+def study_rows(path):
+    return [line for line in path.read_text().splitlines() if line.startswith("| 3") or line.startswith("| 4")]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_seed_study_largest_separation_in_both_orders(tmp_path, order):
+    values = {"a": 4.6, "b": 1.2}
+    separations = {key: values[key] for key in order}
+    run = study_run(tmp_path / "one", 31000, separations)
+    report.seed_study([run], tmp_path / "study.md")
+    row = study_rows(tmp_path / "study.md")[0]
+    assert "| a | 4.6 |" in row and "pass" in row
+
+
+def test_seed_study_names_an_unjudged_seed(tmp_path):
+    runs = [study_run(tmp_path / "one", 31000, {"a": 4.1, "b": 1.0}),
+            study_run(tmp_path / "two", 41000, {"a": 3.9, "b": 1.0}, judged=False)]
+    report.seed_study(runs, tmp_path / "study.md")
+    rows = study_rows(tmp_path / "study.md")
+    assert "pass" in rows[0] and "| 3.9 |" in rows[1] and "not judged" in rows[1]
+    # the model parameters' separation, 0.02 over sqrt(2e-6), is reported beside
+    assert "| 14.1 |" in (tmp_path / "study.md").read_text()
+
+
+def test_seed_study_refuses_runs_that_differ_in_more_than_the_seed(tmp_path):
+    runs = [study_run(tmp_path / "one", 31000, {"a": 4.1}), study_run(tmp_path / "two", 41000, {"a": 4.1}, samples=150)]
+    with pytest.raises(report.ReportError, match="differ"):
+        report.seed_study(runs, tmp_path / "study.md")
+
+
+def test_seed_study_missing_run_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="run 'vemta fit' first"):
+        report.seed_study([tmp_path / "none"], tmp_path / "study.md")

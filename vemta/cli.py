@@ -33,9 +33,13 @@ def update_manifest(build, profile, stage, entry):
     return manifest
 
 
+def chosen_profile(arguments, config):
+    return configuration.profile(config, arguments.profile, seed=arguments.seed)
+
+
 def command_devices(arguments, config):
     kit = Kit(config)
-    profile = configuration.profile(config, arguments.profile)
+    profile = chosen_profile(arguments, config)
     started = time.monotonic()
     meta = devices.run(config, kit, profile, arguments.build, arguments.jobs)
     meta["wall_seconds"] = time.monotonic() - started
@@ -48,15 +52,15 @@ def command_devices(arguments, config):
 
 
 def command_fit(arguments, config):
-    from vemta import pelgrom
+    from vemta import fitting
 
-    profile = configuration.profile(config, arguments.profile)
-    result = pelgrom.run(config, arguments.build)
+    profile = chosen_profile(arguments, config)
+    result = fitting.run(config, arguments.build)
     update_manifest(arguments.build, profile.name, "fit", {"core_seconds": result["fit_core_seconds"],
                                                            "proof_worst": result["proof"]["worst"],
                                                            "proof_passed": result["proof"]["passed"]})
-    failures = pelgrom.failures(result)
-    print(pelgrom.summary(result))
+    failures = fitting.failures(result)
+    print(fitting.summary(result))
     for line in failures:
         print(f"FAIL {line}")
     return 1 if failures else 0
@@ -66,7 +70,7 @@ def command_inject(arguments, config):
     from vemta import inject
 
     kit = Kit(config)
-    profile = configuration.profile(config, arguments.profile)
+    profile = chosen_profile(arguments, config)
     result = inject.run(config, kit, profile, arguments.build, arguments.jobs)
     update_manifest(arguments.build, profile.name, "inject", {key: value for key, value in result.items() if key != "rows"})
     worst = max(result["rows"], key=lambda row: abs(row["error"]))
@@ -78,10 +82,20 @@ def command_inject(arguments, config):
 def command_report(arguments, config):
     from vemta import plots, report
 
-    profile = configuration.profile(config, arguments.profile)
-    report.devices(config, arguments.build, profile.name, arguments.report)
+    profile = chosen_profile(arguments, config)
+    path = arguments.report or Path(arguments.build) / "report" / "devices.md"
+    report.devices(config, arguments.build, profile.name, path)
     written = plots.plot(Path(arguments.build) / "fit" / "result.json", Path(arguments.build) / "report")
-    print(f"report: {arguments.report} and {len(written)} plots in {Path(arguments.build) / 'report'}")
+    print(f"report: {path} and {len(written)} plots in {Path(arguments.build) / 'report'}")
+    return 0
+
+
+def command_study(arguments, config):
+    from vemta import report
+
+    runs = report.seed_study(arguments.builds, arguments.report or "reports/seed-study.md")
+    judged = sum(result["swap"]["judged"] for result in runs)
+    print(f"study: {len(runs)} runs, the swap check judged in {judged}")
     return 0
 
 
@@ -106,8 +120,13 @@ def main(argv=None):
                                 ("run", command_run, "every stage in order")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--profile", default="ci")
-        sub.add_argument("--report", default="reports/devices.md")
+        sub.add_argument("--report", help="report path (default BUILD/report/devices.md)")
+        sub.add_argument("--seed", type=int, help="base seed in place of the profile's own")
         sub.set_defaults(handler=handler)
+    study = commands.add_parser("study", help="the swap check's separation at several base seeds")
+    study.add_argument("builds", nargs="+", help="build folders of runs that differ only in their seed")
+    study.add_argument("--report", help="report path (default reports/seed-study.md)")
+    study.set_defaults(handler=command_study)
     arguments = parser.parse_args(argv)
     try:
         config = configuration.load(arguments.config)

@@ -30,7 +30,7 @@ def load(path="vemta.toml"):
     return config
 
 
-def profile(config, name):
+def profile(config, name, seed=None):
     profiles = config["profile"]
     if name not in profiles:
         raise ConfigError(f"unknown profile '{name}', known: {', '.join(sorted(profiles))}")
@@ -38,4 +38,6 @@ def profile(config, name):
     samples = entry.get("samples")
     if not isinstance(samples, int) or samples < 2:
         raise ConfigError(f"profile '{name}': samples must be an integer of at least 2")
-    return Profile(name, samples, int(entry["seed"]), entry.get("budget_devices"))
+    if seed is not None and (not isinstance(seed, int) or seed < 0):
+        raise ConfigError(f"seed must be a non-negative integer, not {seed!r}")
+    return Profile(name, samples, int(entry["seed"]) if seed is None else seed, entry.get("budget_devices"))
