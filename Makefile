@@ -45,13 +45,16 @@ full: install
 ci-report: install
 	$(VEMTA) run --profile ci --report reports/devices.md
 
-# the ci profile at base seeds other than its own, for the swap check's separation
+# the ci profile at base seeds other than its own, for the swap check's separation; vemta fit exits 1
+# when a check fails, which the study reports, and 2 on an error, which stops it
 STUDY_SEEDS ?= 31000 41000 51000 61000
 seed-study: install
 	$(VEMTA) devices --profile ci
-	$(VEMTA) fit --profile ci || true
+	rm -f build/fit/result.json
+	$(VEMTA) fit --profile ci; [ $$? -le 1 ]
 	for seed in $(STUDY_SEEDS); do \
 		$(VEMTA) --build build/seeds/$$seed devices --profile ci --seed $$seed || exit 1; \
-		$(VEMTA) --build build/seeds/$$seed fit --profile ci --seed $$seed; \
+		rm -f build/seeds/$$seed/fit/result.json; \
+		$(VEMTA) --build build/seeds/$$seed fit --profile ci --seed $$seed; [ $$? -le 1 ] || exit 1; \
 	done
 	$(VEMTA) study build $(addprefix build/seeds/,$(STUDY_SEEDS)) --report reports/seed-study.md

@@ -4,8 +4,8 @@ Design review
 Each row is a case that fails the design as it was planned, its severity, the fix or the reason for none, and
 the test or run that covers it. R1 to R10 come from the review of the plan before any design work. R11 to R14
 were found while the first part of release 1 was built and run, and R15 to R18 with its second part. C1 to C4 are cases from a second reading of the plan, checked
-against the specification and, where release 1 reaches them, against measured runs. E1 was found on the landed
-release 1. A row whose part is not
+against the specification and, where release 1 reaches them, against measured runs. E1 and E2 were found on the
+landed release 1. A row whose part is not
 built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -160,9 +160,10 @@ built yet names that part, and the part stands in ``signoff/pending``.
    * - C4
      - The device stage budget of 1200 core-s is half of what 200 decks take.
      - medium
-     - None yet. Measured 11.8 core-s a deck, 2383 core-s for the CI device stage, and 24 min for the whole
-       of ``.ci/run`` on 2 cores. The 200 samples that the plan sets stay. The AOCV and full-profile parts of the
-       case are not built and not measured.
+     - The plan rebaselined the device row at 2400 core-s, and ``vemta.toml`` holds that budget. Measured
+       11.8 core-s a deck and 2383 core-s for the stage on a loaded 2-core run, 2129 on an idle 8-core one.
+       The 200 samples that the plan sets stay. The AOCV and full-profile parts of the case are not built and
+       not measured.
      - ``reports/devices.md`` and the pending row ``vemta:budget:devices``.
    * - E1
      - The kparw and kparl swap is caught only at the CI profile's own seed. At base seed 31000, with nothing
@@ -185,3 +186,14 @@ built yet names that part, and the part stands in ``signoff/pending``.
        ``vemta fit`` in a script that is not part of the repository.
      - ``reports/seed-study.md`` (``make seed-study``, base seeds 31000, 41000, 51000 and 61000) and the pending
        row ``vemta:fault:kparw_kparl_swap``.
+   * - E2
+     - The swap check fails the clean fit at two of the four study seeds. At base seeds 51000 and 61000 it is
+       judged on pmos dVth (5.7 and 4.1 standard errors), and the two-point kparl is 0.0333 and 0.0345 um
+       against fitted 0.0158 and 0.0091 um (ratios 0.47 and 0.26), so ``vemta fit`` exits 1. The terms of dVth
+       are about 0.01 um, near the noise of a two-point solution at 2000 pairs a geometry (about 0.007 um, estimated
+       from the standard error of 1.6 % on each sigma), and the two-point kparl also depends on the fitted kpardl that
+       it takes out, with which the fit trades kparl.
+     - high
+     - None yet. The ratio limits of 0.5 to 2 are the plan's and are kept. Four times the pairs at the
+       three two-point geometries would halve that noise and add about 80 % to the device stage.
+     - ``reports/seed-study.md`` and the pending row ``vemta:fit:swap_check_clean_fail``.

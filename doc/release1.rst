@@ -272,9 +272,37 @@ Limits
 - At long L the pmos drain current at Vgs = 0 is mostly gate and junction leakage, which carries no mismatch
   (at W 10 um, L 5 um and -40 C, 5.4 pA at the drain against 0.03 pA at the source). sigma(dIoff) of those
   devices follows no area law, and the pmos dIoff fit has chi2/dof of 891.
-- In the full profile kparw and kparl differ by at most 1.9 standard errors on every figure, so a swap of the two
-  can't be seen there. The CI sample shows 4.1 on nmos dVth, and the swap fault is caught on it, but the
-  full-profile run does not confirm that separation.
+- The kit draws VTH0 by a pure area law, so kparw and kparl of the threshold figures are about 0.01 um, and
+  where the current figures carry larger terms the form does not follow them. The swap check is therefore a
+  matter of the sample. At the CI profile's own seed it is judged on nmos dVth at 4.1 standard errors and
+  catches the swap fault. The same profile at four other base seeds (``make seed-study``, 200 samples each,
+  ``reports/seed-study.md``) gives:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - base seed
+       - largest separation
+       - swap check
+     * - 1000
+       - 4.1 (nmos dVth)
+       - judged, pass
+     * - 31000
+       - 3.7 (pmos dVth)
+       - not judged
+     * - 41000
+       - 3.5 (pmos dVth)
+       - not judged
+     * - 51000
+       - 5.7 (pmos dVth)
+       - judged, fails the clean fit (kparl ratio 0.47)
+     * - 61000
+       - 4.1 (pmos dVth)
+       - judged, fails the clean fit (kparw ratio 0.46, kparl 0.26)
+
+  The full profile (520 samples) reaches 1.9 at most. Narrow long devices (0.15/1 and 0.15/5 um) make the
+  terms visible, but they move the proof at the held-out geometry from 3.7 % to 6.1 % and 12.8 %, and no cell
+  uses such a device, so they are not in the grid (design review E1 names the pilot runs).
 
 Not run
 -------

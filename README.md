@@ -14,8 +14,13 @@ is what exists now, and `doc/` is its reference manual.
 
 `make check` is the test command, and `.ci/run` calls it. `vemta devices`, `vemta fit`, `vemta inject` and
 `vemta report` run the stages one by one, and `vemta run --profile ci|full` runs them in order
-(`build/venv/bin/python -m vemta --help`). `make full` runs the full profile and refreshes the committed model,
-report and manual figures. Sample counts, seeds, the geometry grid and the temperatures are in `vemta.toml`.
+(`build/venv/bin/python -m vemta --help`). Sample counts, seeds, the geometry grid and the temperatures are in
+`vemta.toml`, and `--seed N` runs a profile from another base seed.
+
+Each committed report changes only through its own target: `make ci-report` rewrites `reports/devices.md`,
+`make full` the full-profile report, model and manual figures, and `make seed-study` runs the CI profile at four
+other base seeds and writes `reports/seed-study.md` with `vemta study`. The CI run of `make check` writes its
+report to `build/report/devices.md`.
 
 ## Requirements
 
@@ -36,4 +41,5 @@ Everything is written under `build/` and nothing there is committed. `build/cach
 under the hash of its deck, written by rename, so an interrupted run loses nothing and a rerun simulates only
 what is missing. A failed ngspice run or measurement stops the stage with its deck, log and error lines, and
 no value is filled in for it. The committed outputs name the run that made them: `reports/devices.md` (CI
-profile), `reports/devices-full.md`, `models/mismatch.lib` and `doc/images/` (full profile).
+profile), `reports/seed-study.md` (CI profile at other base seeds), `reports/devices-full.md`,
+`models/mismatch.lib` and `doc/images/` (full profile).
