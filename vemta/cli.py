@@ -8,6 +8,7 @@ from pathlib import Path
 from vemta import config as configuration
 from vemta import devices, spice
 from vemta.kit import Kit, KitError
+from vemta.liberty import LibertyError
 from vemta.mismatch import RewriteError
 from vemta.pelgrom import FitError
 from vemta.plots import PlotError
@@ -85,6 +86,28 @@ def command_report(arguments, config):
     return 0
 
 
+def command_liberty(arguments, config):
+    from vemta import liberty
+
+    kit = Kit(config)
+    profile = configuration.profile(config, arguments.profile)
+    entry = config["profile"][profile.name]
+    cells, corners = entry.get("cells"), entry.get("corners")
+    if not cells or not corners:
+        raise configuration.ConfigError(f"profile '{profile.name}' names no cells or no corners")
+    written = []
+    for name in corners:
+        if name not in config.get("corners", {}):
+            raise configuration.ConfigError(f"profile '{profile.name}' names corner '{name}', which [corners] lacks")
+        corner = {**config["corners"][name], "name": name}
+        output = Path(arguments.build) / "lib" / profile.name / f"{name}.lib"
+        liberty.write(corner, cells, Path(arguments.build) / "characterize", kit.root, output, profile.name)
+        written.append(str(output))
+        print(f"liberty: {output} ({len(cells)} cells)")
+    update_manifest(arguments.build, profile.name, "liberty", {"cells": cells, "corners": corners, "libraries": written})
+    return 0
+
+
 def command_run(arguments, config):
     for step in (command_devices, command_fit, command_inject, command_report):
         status = step(arguments, config)
@@ -103,6 +126,7 @@ def main(argv=None):
                                 ("fit", command_fit, "Pelgrom and TCM fit, model parameters, hand calculations and proof"),
                                 ("inject", command_inject, "the model's own Monte Carlo through the netlist rewriter"),
                                 ("report", command_report, "the short report and the plots"),
+                                ("liberty", command_liberty, "one Liberty library a corner from the characterised cells"),
                                 ("run", command_run, "every stage in order")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--profile", default="ci")
@@ -112,7 +136,7 @@ def main(argv=None):
     try:
         config = configuration.load(arguments.config)
         return arguments.handler(arguments, config)
-    except (configuration.ConfigError, KitError, spice.SimulationError, devices.MeasurementError,
+    except (configuration.ConfigError, KitError, LibertyError, spice.SimulationError, devices.MeasurementError,
             FitError, ReportError, PlotError, RewriteError) as error:
         print(f"vemta: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,717 @@
+import json
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vemta import lef, verilog
+
+STDCELL = "libs.ref/sg13g2_stdcell"
+SHIPPED = re.compile(r"sg13g2_stdcell_(typ|slow|fast)_(\d+)p(\d+)V_(m?)(\d+)C\.lib")
+PROCESS_OF_NAME = {"typ": "tt", "slow": "ss", "fast": "ff"}
+VALID_TEMPERATURES = (-40, 125)
+
+THRESHOLDS = {
+    "input_rise": "input_threshold_pct_rise", "input_fall": "input_threshold_pct_fall",
+    "output_rise": "output_threshold_pct_rise", "output_fall": "output_threshold_pct_fall",
+    "slew_lower_rise": "slew_lower_threshold_pct_rise", "slew_upper_rise": "slew_upper_threshold_pct_rise",
+    "slew_lower_fall": "slew_lower_threshold_pct_fall", "slew_upper_fall": "slew_upper_threshold_pct_fall",
+}
+UNITS = ("time_unit", "voltage_unit", "leakage_power_unit", "capacitive_load_unit")
+CONDITIONS = ("nom_process", "nom_temperature", "nom_voltage", "operating_conditions", "default_operating_conditions",
+              "voltage_map")
+PROVENANCE = ("comment", "date", "revision")
+PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+DELAY = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT = ("constrained_pin_transition", "related_pin_transition")
+PULSE = ("constrained_pin_transition",)
+POWER = ("input_transition_time", "total_output_net_capacitance")
+INPUT_POWER = ("input_transition_time",)
+
+
+class LibertyError(Exception):
+    pass
+
+
+# shipped header
+
+@dataclass
+class Group:
+    kind: str
+    names: list
+    line: int
+    items: list = field(default_factory=list)
+
+    def simple(self, name):
+        for item in self.items:
+            if item[0] == "simple" and item[1] == name:
+                return item[2]
+        return None
+
+    def complex(self, name):
+        for item in self.items:
+            if item[0] == "complex" and item[1] == name:
+                return item[2]
+        return None
+
+    def groups(self, kind):
+        return [item[1] for item in self.items if item[0] == "group" and item[1].kind == kind]
+
+
+TOKEN = re.compile(r'\s+|\\\n|/\*.*?\*/|"(?:[^"\\\n]|\\.)*"|[(){}:;,]|[^\s(){}:;,"\\]+', re.S)
+
+
+def tokens(text):
+    found, at, line = [], 0, 1
+    while at < len(text):
+        match = TOKEN.match(text, at)
+        if not match:
+            raise LibertyError(f"line {line}: cannot read '{text[at:at + 20].splitlines()[0]}'")
+        word = match.group(0)
+        if not (word.isspace() or word.startswith("/*") or word == "\\\n"):
+            found.append((word, line))
+        line += word.count("\n")
+        at = match.end()
+    return found
+
+
+def header_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such shipped Liberty file")
+    lines = []
+    with path.open(errors="replace") as handle:
+        for line in handle:
+            if re.match(r"\s*cell\s*\(", line):
+                return "".join(lines)
+            lines.append(line)
+    raise LibertyError(f"{path}: no cell group follows the header, so the file is cut off or is not a cell library")
+
+
+def parse_header(text, source="header"):
+    words = tokens(text)
+    at = 0
+
+    def expect(wanted):
+        nonlocal at
+        if at >= len(words) or words[at][0] != wanted:
+            seen = words[at][0] if at < len(words) else "the end of the header"
+            line = words[min(at, len(words) - 1)][1] if words else 1
+            raise LibertyError(f"{source}, line {line}: expected '{wanted}', found '{seen}'")
+        at += 1
+
+    def arguments():
+        nonlocal at
+        expect("(")
+        values = []
+        while at < len(words) and words[at][0] != ")":
+            word = words[at][0]
+            if word in "{};:(":
+                raise LibertyError(f"{source}, line {words[at][1]}: '{word}' inside an argument list")
+            if word != ",":
+                values.append(word)
+            at += 1
+        expect(")")
+        return values
+
+    if not words or words[0][0] != "library":
+        raise LibertyError(f"{source}: the header does not open with a library group")
+    at = 1
+    library = Group("library", arguments(), words[0][1])
+    expect("{")
+    stack = [library]
+    while at < len(words):
+        word, line = words[at]
+        if word == "}":
+            if len(stack) == 1:
+                raise LibertyError(f"{source}, line {line}: the library group closes before its first cell (a brace too many)")
+            stack.pop()
+            at += 1
+            continue
+        if not re.fullmatch(r"[A-Za-z_][\w.]*", word):
+            raise LibertyError(f"{source}, line {line}: '{word}' where an attribute or a group should start")
+        at += 1
+        if at < len(words) and words[at][0] == ":":
+            at += 1
+            start = at
+            while at < len(words) and words[at][0] not in ";{}()":
+                at += 1
+            if at == start:
+                raise LibertyError(f"{source}, line {line}: attribute {word} has no value")
+            value = " ".join(part for part, _ in words[start:at])
+            expect(";")
+            stack[-1].items.append(("simple", word, value))
+        elif at < len(words) and words[at][0] == "(":
+            values = arguments()
+            if at < len(words) and words[at][0] == "{":
+                at += 1
+                group = Group(word, values, line)
+                stack[-1].items.append(("group", group))
+                stack.append(group)
+            else:
+                expect(";")
+                stack[-1].items.append(("complex", word, values))
+        else:
+            raise LibertyError(f"{source}, line {line}: '{word}' is neither an attribute nor a group")
+    if len(stack) > 1:
+        group = stack[-1]
+        raise LibertyError(f"{source}, line {group.line}: group {group.kind} ({', '.join(group.names)}) is not closed before the first cell")
+    check_header(library, source)
+    return library
+
+
+def numbers(text, what):
+    try:
+        values = [float(part) for part in text.strip('"').replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"{what} is not made of numbers: {text}") from None
+    if not values or not all(math.isfinite(value) for value in values):
+        raise LibertyError(f"{what} is not made of numbers: {text}")
+    return values
+
+
+def check_header(library, source):
+    missing = [name for name in UNITS if library.simple(name) is None and library.complex(name) is None]
+    missing += [name for name in THRESHOLDS.values() if library.simple(name) is None]
+    if missing:
+        raise LibertyError(f"{source}: the header lacks {', '.join(missing)}")
+    for name in THRESHOLDS.values():
+        value = numbers(library.simple(name), f"{source}: {name}")[0]
+        if not 0 < value < 100:
+            raise LibertyError(f"{source}: {name} is {value}, outside 0 to 100")
+    templates = [group for kind in ("lu_table_template", "power_lut_template") for group in library.groups(kind)]
+    if not templates:
+        raise LibertyError(f"{source}: the header holds no table template")
+    for group in templates:
+        template_axes(group, source)
+
+
+def template_axes(group, source):
+    axes = []
+    for k in (1, 2, 3):
+        variable = group.simple(f"variable_{k}")
+        index = group.complex(f"index_{k}")
+        if variable is None:
+            break
+        if not index:
+            raise LibertyError(f"{source}: template {group.names[0]} has variable_{k} and no index_{k}")
+        values = numbers(" ".join(index), f"{source}: index_{k} of template {group.names[0]}")
+        if any(b <= a for a, b in zip(values, values[1:])):
+            raise LibertyError(f"{source}: index_{k} of template {group.names[0]} does not rise")
+        axes.append((variable, tuple(values)))
+    if not axes:
+        raise LibertyError(f"{source}: template {group.names[0]} has no variable_1")
+    return axes
+
+
+def unit_scale(library, name):
+    if name == "capacitive_load_unit":
+        value, prefix = library.complex(name)
+        found = re.fullmatch(r"([munpf]?)f", prefix.strip('"').lower())
+        scale = float(value) * PREFIX[found.group(1)] if found else None
+    else:
+        found = re.fullmatch(r'"?(\d+\.?\d*)\s*([munpf]?)(s|v|w|a)"?', library.simple(name).strip().lower())
+        scale = float(found.group(1)) * PREFIX[found.group(2)] if found else None
+    if scale is None:
+        raise LibertyError(f"the header's {name} cannot be read")
+    return scale
+
+
+def shipped_header(kit_root, corner):
+    folder = Path(kit_root) / STDCELL / "lib"
+    named = corner.get("shipped")
+    if isinstance(named, str) and named:
+        return folder / f"{named}.lib"
+    found = []
+    for path in sorted(folder.glob("sg13g2_stdcell_*.lib")):
+        match = SHIPPED.fullmatch(path.name)
+        if match and PROCESS_OF_NAME[match.group(1)] == corner["process"]:
+            vdd = float(f"{match.group(2)}.{match.group(3)}")
+            temperature = -float(match.group(5)) if match.group(4) else float(match.group(5))
+            found.append((abs(vdd - corner["vdd"]), abs(temperature - corner["temperature"]), path))
+    if not found:
+        raise LibertyError(f"the kit ships no Liberty of process {corner['process']} under {folder}")
+    return min(found)[2]
+
+
+# cell views
+
+def kit_views(kit_root, cell):
+    root = Path(kit_root) / STDCELL
+    try:
+        module = verilog.read(root / "verilog" / "sg13g2_stdcell.v", cell)
+        macro = lef.read(root / "lef" / "sg13g2_stdcell.lef", cell)
+    except (verilog.VerilogError, lef.LefError) as error:
+        raise LibertyError(f"{cell}: {error}") from error
+    return module, macro
+
+
+# templates
+
+class Templates:
+    def __init__(self, library):
+        self.known, self.names, self.added = {}, set(), []
+        for kind in ("lu_table_template", "power_lut_template"):
+            for group in library.groups(kind):
+                axes = template_axes(group, "header")
+                self.known.setdefault((kind, tuple((variable, rounded(index)) for variable, index in axes)), group.names[0])
+                self.names.add(group.names[0])
+
+    def name(self, kind, variables, indices, stem):
+        key = (kind, tuple((variable, rounded(index)) for variable, index in zip(variables, indices)))
+        if key not in self.known:
+            name = base = f"{stem}_{'x'.join(str(len(index)) for index in indices)}"
+            count = 1
+            while name in self.names:
+                count += 1
+                name = f"{base}_{count}"
+            self.known[key] = name
+            self.names.add(name)
+            self.added.append((kind, name, variables, indices))
+        return self.known[key]
+
+
+def rounded(values):
+    return tuple(float(f"{value:.6g}") for value in values)
+
+
+# writing
+
+def number(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def table_lines(kind, template, rows, depth):
+    pad = "  " * depth
+    if template == "scalar":
+        return [f"{pad}{kind} (scalar) {{", f'{pad}  values ("{number(rows)}");', f"{pad}}}"]
+    if rows and not isinstance(rows[0], list):
+        rows = [rows]
+    body = ['"' + ", ".join(number(value) for value in row) + '"' for row in rows]
+    joint = ", \\\n" + pad + "    "
+    return [f"{pad}{kind} ({template}) {{", f"{pad}  values ({joint.join(body)});", f"{pad}}}"]
+
+
+def check_table(values, index_1, index_2, what):
+    if index_2 is None:
+        shape_ok = isinstance(values, list) and len(values) == len(index_1) and all(isinstance(v, (int, float)) for v in values)
+        flat = values if shape_ok else []
+    else:
+        shape_ok = (isinstance(values, list) and len(values) == len(index_1)
+                    and all(isinstance(row, list) and len(row) == len(index_2) for row in values))
+        flat = [value for row in values for value in row] if shape_ok else []
+    if not shape_ok:
+        size = f"{len(index_1)}" if index_2 is None else f"{len(index_1)} x {len(index_2)}"
+        raise LibertyError(f"{what}: the table is not {size} as its indices say")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in flat):
+        raise LibertyError(f"{what}: the table holds a value that is not a finite number")
+
+
+def index(values, what):
+    if not isinstance(values, list) or not values or not all(isinstance(v, (int, float)) for v in values):
+        raise LibertyError(f"{what}: the index is missing or is not a list of numbers")
+    if any(b <= a for a, b in zip(values, values[1:])) or values[0] < 0:
+        raise LibertyError(f"{what}: the index does not rise from zero or above")
+    return values
+
+
+def scaled(rows, factor):
+    if isinstance(rows, list):
+        return [scaled(row, factor) for row in rows]
+    return rows * factor
+
+
+@dataclass
+class Scales:
+    time: float
+    capacitance: float
+    leakage: float
+    energy: float
+
+
+def json_unit(text, kind, what):
+    found = re.fullmatch(rf"([munpf]?){kind}", str(text))
+    if not found:
+        raise LibertyError(f"{what}: unit '{text}' is not a {kind} unit")
+    return PREFIX[found.group(1)]
+
+
+class CellWriter:
+    def __init__(self, data, module, macro, templates, scales, source, say):
+        self.data, self.module, self.macro = data, module, macro
+        self.templates, self.scales, self.source, self.say = templates, scales, source, say
+        self.cell = data["cell"]
+
+    def left_out(self, what):
+        self.say(f"liberty: {self.cell}: {what} not in {self.source}, left out")
+
+    def table(self, kind, group_kind, variables, stem, indices, rows, factor, depth, what):
+        check_table(rows, indices[0], indices[1] if len(indices) > 1 else None, what)
+        scales = [self.scales.capacitance if "capacitance" in variable else self.scales.time for variable in variables]
+        template = self.templates.name(group_kind, variables, [tuple(scaled(list(values), scale)) for values, scale in zip(indices, scales)], stem)
+        return table_lines(kind, template, scaled(rows, factor), depth)
+
+    def lines(self):
+        data, module = self.data, self.module
+        out = [f"  cell ({self.cell}) {{", f"    area : {number(self.macro.area)};"]
+        leakage = data.get("leakage")
+        if leakage is None:
+            self.left_out("leakage")
+        else:
+            factor = json_unit(leakage.get("unit"), "W", f"{self.cell} leakage") / self.scales.leakage
+            if "cell" in leakage:
+                out.append(f"    cell_leakage_power : {number(leakage['cell'] * factor)};")
+            for state in leakage.get("states", []):
+                self.check_when(state.get("when"), "a leakage state")
+                out += ["    leakage_power () {", f'      when : "{state["when"]}";',
+                        f"      value : {number(state['value'] * factor)};", "    }"]
+        for name, use in self.macro.uses.items():
+            if use in ("POWER", "GROUND"):
+                out += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};",
+                        f"      pg_type : primary_{use.lower()};", "    }"]
+        out += self.storage_lines()
+        for pin in module.inputs + module.outputs:
+            out += self.pin_lines(pin)
+        out.append("  }")
+        return out
+
+    def supplies(self):
+        power = [name for name, use in self.macro.uses.items() if use == "POWER"]
+        ground = [name for name, use in self.macro.uses.items() if use == "GROUND"]
+        if len(power) != 1 or len(ground) != 1:
+            raise LibertyError(f"{self.cell}: the LEF has {len(power)} power and {len(ground)} ground pins; one of each is needed")
+        return power[0], ground[0]
+
+    def storage_lines(self):
+        storage = self.module.storage
+        if storage is None:
+            return []
+        pairs = [("clocked_on", storage.clock), ("next_state", storage.data)] if storage.kind == "ff" else \
+                [("enable", storage.clock), ("data_in", storage.data)]
+        pairs += [(key, term) for key, term in (("clear", storage.clear), ("preset", storage.preset)) if term is not None]
+        out = [f"    {storage.kind} (IQ, IQN) {{"]
+        out += [f'      {key} : "{verilog.text(term)}";' for key, term in pairs]
+        if storage.both is not None:
+            first, second = ("H", "L") if storage.both else ("L", "H")
+            out += [f"      clear_preset_var1 : {first};", f"      clear_preset_var2 : {second};"]
+        out.append("    }")
+        return out
+
+    def check_when(self, when, what):
+        if not isinstance(when, str) or not when.strip():
+            raise LibertyError(f"{self.cell}: {what} has no when condition")
+        names = set(re.findall(r"[A-Za-z_]\w*", when))
+        unknown = names - set(self.module.inputs + self.module.outputs)
+        if unknown or re.search(r"[^\w\s!&|^()]", when):
+            raise LibertyError(f"{self.cell}: the condition '{when}' of {what} names no pin of the cell or cannot be read")
+
+    def pin_lines(self, pin):
+        module, data = self.module, self.data
+        power, ground = self.supplies()
+        output = pin in module.outputs
+        out = [f"    pin ({pin}) {{", f"      direction : {'output' if output else 'input'};",
+               f"      related_power_pin : {power};", f"      related_ground_pin : {ground};"]
+        if output:
+            out.append(f'      function : "{verilog.text(module.functions[pin])}";')
+            loads = [arc["index_2"][-1] for arc in data.get("arcs", []) if arc.get("pin") == pin and "index_2" in arc]
+            if loads:
+                out.append(f"      max_capacitance : {number(max(loads) * self.scales.capacitance)};")
+        else:
+            if module.storage and pin in verilog.pins_of(module.storage.clock):
+                out.append("      clock : true;")
+            capacitance = data.get("capacitance", {}).get(pin)
+            if capacitance is None:
+                self.left_out(f"the capacitance of {pin}")
+            else:
+                factor = self.scales.capacitance
+                values = [capacitance[edge] for edge in ("rise", "fall") if edge in capacitance]
+                if not values:
+                    raise LibertyError(f"{self.cell}: the capacitance of {pin} has neither rise nor fall")
+                out.append(f"      capacitance : {number(max(values) * factor)};")
+                out += [f"      {edge}_capacitance : {number(capacitance[edge] * factor)};" for edge in ("rise", "fall") if edge in capacitance]
+        out += self.power_lines(pin)
+        for arc in data.get("arcs", []):
+            if arc.get("pin") == pin:
+                out += self.arc_lines(arc)
+        for entry in data.get("constraints", []):
+            if entry.get("pin") == pin:
+                out += self.constraint_lines(entry)
+        for entry in data.get("min_pulse_width", []):
+            if entry.get("pin") == pin:
+                out += self.pulse_lines(entry)
+        out.append("    }")
+        return out
+
+    def arc_lines(self, arc):
+        related, pin, kind = arc.get("related_pin"), arc.get("pin"), arc.get("timing_type")
+        what = f"{self.cell} {related} to {pin} ({kind})"
+        edges = {"rising_edge": ("rise", "fall"), "falling_edge": ("rise", "fall"), "clear": ("fall",), "preset": ("rise",),
+                 "combinational": ("rise", "fall")}
+        if kind not in edges:
+            raise LibertyError(f"{what}: timing_type is not one that the writer knows")
+        if related not in self.module.inputs:
+            raise LibertyError(f"{what}: {related} is not an input of the cell")
+        sense = self.expected_sense(arc, what)
+        if arc.get("timing_sense") != sense:
+            raise LibertyError(f"{what}: timing_sense is {arc.get('timing_sense')}, and the function gives {sense}")
+        wrong = [key for edge in ("rise", "fall") if edge not in edges[kind]
+                 for key in (f"cell_{edge}", f"{edge}_transition") if key in arc]
+        if wrong:
+            raise LibertyError(f"{what}: a {kind} arc carries {', '.join(wrong)}; only {' and '.join(edges[kind])} tables belong to it")
+        indices = (index(arc.get("index_1"), f"{what} index_1"), index(arc.get("index_2"), f"{what} index_2"))
+        out = ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};",
+               f"        timing_sense : {sense};"]
+        if arc.get("when"):
+            self.check_when(arc["when"], what)
+            out.append(f'        when : "{arc["when"]}";')
+        written = 0
+        for edge in edges[kind]:
+            for key in (f"cell_{edge}", f"{edge}_transition"):
+                if key in arc:
+                    out += self.table(key, "lu_table_template", DELAY, "delay_template", indices, arc[key], self.scales.time, 4,
+                                      f"{what} {key}")
+                    written += 1
+                else:
+                    self.left_out(f"{key} of {related} to {pin}")
+        if not written:
+            raise LibertyError(f"{what}: the arc holds no table")
+        return out + ["      }"]
+
+    def expected_sense(self, arc, what):
+        kind, related, pin = arc["timing_type"], arc["related_pin"], arc["pin"]
+        storage = self.module.storage
+        if kind in ("rising_edge", "falling_edge"):
+            if storage is None or storage.kind != "ff" or related not in verilog.pins_of(storage.clock):
+                raise LibertyError(f"{what}: {related} clocks no flip-flop of the cell")
+            return "non_unate"
+        if kind == "combinational":
+            return arc.get("timing_sense")
+        controls = [(term, stored) for term, stored in ((storage and storage.clear, 0), (storage and storage.preset, 1))
+                    if term is not None and related in verilog.pins_of(term)]
+        if len(controls) != 1:
+            raise LibertyError(f"{what}: {related} is neither the clear nor the preset of the cell's storage")
+        control, stored = controls[0]
+        quiet = {name: 1 for name in self.module.inputs}
+        asserted = next(level for level in (0, 1) if verilog.evaluate(control, {**quiet, related: level}) == 1)
+        level = verilog.evaluate(self.module.functions[pin], {**quiet, "IQ": stored, "IQN": 1 - stored, related: asserted})
+        if level != (0 if kind == "clear" else 1):
+            raise LibertyError(f"{what}: asserting {related} drives {pin} to {level}, so the arc must be "
+                               f"{'preset' if level else 'clear'} (OpenSTA builds a clear arc from its fall tables only)")
+        return "positive_unate" if asserted == level else "negative_unate"
+
+    def constraint_lines(self, entry):
+        pin, related, kind = entry.get("pin"), entry.get("related_pin"), entry.get("timing_type")
+        what = f"{self.cell} {kind} of {pin} to {related}"
+        if not re.fullmatch(r"(setup|hold|recovery|removal)_(rising|falling)", str(kind)):
+            raise LibertyError(f"{what}: timing_type is not a setup, hold, recovery or removal")
+        if related not in self.module.inputs:
+            raise LibertyError(f"{what}: {related} is not an input of the cell")
+        indices = (index(entry.get("index_1"), f"{what} index_1"), index(entry.get("index_2"), f"{what} index_2"))
+        out = ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+        tables = [key for key in ("rise_constraint", "fall_constraint") if key in entry]
+        if not tables:
+            raise LibertyError(f"{what}: neither rise_constraint nor fall_constraint is given")
+        for key in tables:
+            out += self.table(key, "lu_table_template", CONSTRAINT, "constraint_template", indices, entry[key],
+                              self.scales.time, 4, f"{what} {key}")
+        return out + ["      }"]
+
+    def pulse_lines(self, entry):
+        pin = entry["pin"]
+        what = f"{self.cell} min_pulse_width of {pin}"
+        out = ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+        written = 0
+        for level, key in (("high", "rise_constraint"), ("low", "fall_constraint")):
+            if level not in entry:
+                continue
+            value = entry[level]
+            if isinstance(value, list):
+                indices = (index(entry.get("index_1"), f"{what} index_1"),)
+                out += self.table(key, "lu_table_template", PULSE, "pulse_template", indices, value, self.scales.time, 4,
+                                  f"{what} {level}")
+            else:
+                if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                    raise LibertyError(f"{what}: the {level} width is not a positive number")
+                out += table_lines(key, "scalar", value * self.scales.time, 4)
+            written += 1
+        if not written:
+            raise LibertyError(f"{what}: neither a high nor a low width is given")
+        return out + ["      }"]
+
+    def power_lines(self, pin):
+        power = self.data.get("internal_power")
+        if power is None:
+            if pin == self.module.outputs[0]:
+                self.left_out("internal_power")
+            return []
+        factor = json_unit(power.get("unit"), "J", f"{self.cell} internal_power") / self.scales.energy
+        out = []
+        for entry in power.get("arcs", []):
+            if entry.get("pin") != pin:
+                continue
+            what = f"{self.cell} internal power of {pin} from {entry.get('related_pin')}"
+            indices = (index(entry.get("index_1"), f"{what} index_1"), index(entry.get("index_2"), f"{what} index_2"))
+            out += ["      internal_power () {", f'        related_pin : "{entry["related_pin"]}";']
+            if entry.get("when"):
+                self.check_when(entry["when"], what)
+                out.append(f'        when : "{entry["when"]}";')
+            for key in ("rise_power", "fall_power"):
+                if key in entry:
+                    out += self.table(key, "power_lut_template", POWER, "power_template", indices, entry[key], factor, 4, f"{what} {key}")
+            out.append("      }")
+        for entry in power.get("inputs", []):
+            if entry.get("pin") != pin:
+                continue
+            what = f"{self.cell} internal power of input {pin}"
+            indices = (index(entry.get("index_1"), f"{what} index_1"),)
+            out.append("      internal_power () {")
+            if entry.get("when"):
+                self.check_when(entry["when"], what)
+                out.append(f'        when : "{entry["when"]}";')
+            for key in ("rise_power", "fall_power"):
+                if key in entry:
+                    out += self.table(key, "power_lut_template", INPUT_POWER, "input_power_template", indices, entry[key], factor, 4,
+                                      f"{what} {key}")
+            out.append("      }")
+        return out
+
+
+def header_lines(library, corner, templates, name, comment):
+    out = [f"library ({name}) {{", f'  comment : "{comment}";']
+    conditions_written = False
+    last_template = max((at for at, item in enumerate(library.items)
+                         if item[0] == "group" and item[1].kind in ("lu_table_template", "power_lut_template")), default=None)
+    for at, item in enumerate(library.items):
+        key = item[1].kind if item[0] == "group" else item[1]
+        if key in PROVENANCE:
+            continue
+        if key in CONDITIONS:
+            if not conditions_written:
+                out += condition_lines(corner)
+                conditions_written = True
+            continue
+        out += item_lines(item, 1)
+        if at == last_template:
+            out += added_templates(templates)
+    if not conditions_written:
+        out += condition_lines(corner)
+    return out
+
+
+def condition_lines(corner):
+    name = corner["name"]
+    vdd, temperature = number(corner["vdd"]), number(corner["temperature"])
+    return ["  nom_process : 1;", f"  nom_temperature : {temperature};", f"  nom_voltage : {vdd};",
+            f"  voltage_map (VDD, {vdd});", "  voltage_map (VSS, 0);",
+            f"  operating_conditions ({name}) {{", "    process : 1;", f'    process_label : "{corner["process"]}";',
+            f"    temperature : {temperature};", f"    voltage : {vdd};", "  }",
+            f"  default_operating_conditions : {name};"]
+
+
+def item_lines(item, depth):
+    pad = "  " * depth
+    if item[0] == "simple":
+        return [f"{pad}{item[1]} : {item[2]};"]
+    if item[0] == "complex":
+        return [f"{pad}{item[1]} ({', '.join(item[2])});"]
+    group = item[1]
+    out = [f"{pad}{group.kind} ({', '.join(group.names)}) {{"]
+    for inner in group.items:
+        out += item_lines(inner, depth + 1)
+    return out + [f"{pad}}}"]
+
+
+def added_templates(templates):
+    out = []
+    for kind, name, variables, indices in templates.added:
+        out.append(f"  {kind} ({name}) {{")
+        out += [f"    variable_{k} : {variable};" for k, variable in enumerate(variables, 1)]
+        out += [f'    index_{k} ("{", ".join(number(value) for value in values)}");' for k, values in enumerate(indices, 1)]
+        out.append("  }")
+    return out
+
+
+def check_data(data, cell, corner, library, source):
+    if data.get("cell") != cell:
+        raise LibertyError(f"{source}: holds cell {data.get('cell')}, not {cell}")
+    stated = data.get("corner", {})
+    if stated.get("name") != corner["name"]:
+        raise LibertyError(f"{source}: holds corner {stated.get('name')}, not {corner['name']}")
+    for key in ("vdd", "temperature"):
+        if not isinstance(stated.get(key), (int, float)) or abs(stated[key] - corner[key]) > 1e-9:
+            raise LibertyError(f"{source}: {key} is {stated.get(key)}, and the corner {corner['name']} has {corner[key]}")
+    if stated.get("process") != corner["process"]:
+        raise LibertyError(f"{source}: process is {stated.get('process')}, and the corner {corner['name']} has {corner['process']}")
+    thresholds = data.get("thresholds")
+    if not isinstance(thresholds, dict):
+        raise LibertyError(f"{source}: no thresholds")
+    for key, attribute in THRESHOLDS.items():
+        wanted = numbers(library.simple(attribute), attribute)[0]
+        if not isinstance(thresholds.get(key), (int, float)) or abs(thresholds[key] - wanted) > 1e-9:
+            raise LibertyError(f"{source}: threshold {key} is {thresholds.get(key)}, and the header's {attribute} is {number(wanted)}")
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no characterisation; vemta characterize writes it")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LibertyError(f"{path}: not JSON ({error})") from error
+
+
+def write(corner, cells, characterized, kit_root, output, profile, say=print):
+    """Write the library of one corner from the characterised JSON of each cell, and return its path."""
+    header_path = shipped_header(kit_root, corner)
+    library = parse_header(header_text(header_path), header_path.name)
+    scales = Scales(1e-9 / unit_scale(library, "time_unit"), 1e-12 / unit_scale(library, "capacitive_load_unit"),
+                    unit_scale(library, "leakage_power_unit"),
+                    unit_scale(library, "capacitive_load_unit") * unit_scale(library, "voltage_unit") ** 2)
+    templates = Templates(library)
+    body, runs = [], []
+    for cell in cells:
+        source = Path(characterized) / corner["name"] / f"{cell}.json"
+        data = read_json(source)
+        check_data(data, cell, corner, library, source)
+        module, macro = kit_views(kit_root, cell)
+        body += CellWriter(data, module, macro, templates, scales, source, say).lines()
+        runs.append(f"{cell} from run {data.get('run', 'unnamed')} ({data.get('manifest', 'no manifest')})")
+    extrapolated = not VALID_TEMPERATURES[0] <= corner["temperature"] <= VALID_TEMPERATURES[1]
+    note = (f"; {number(corner['temperature'])} C lies outside {VALID_TEMPERATURES[0]} to {VALID_TEMPERATURES[1]} C, "
+            "so every table is model extrapolation") if extrapolated else ""
+    comment = f"vemta liberty, profile {profile}, corner {corner['name']}{note}"
+    lines = ["/* generated by vemta liberty (vemta/liberty.py), profile " + profile + ", corner " + corner["name"],
+             *[f"   {run}" for run in runs],
+             f"   units, thresholds and templates from the header of {header_path.name} ({Path(kit_root).name})",
+             *([f"   model extrapolation: {number(corner['temperature'])} C lies outside the models' -40 to 125 C"] if extrapolated else []),
+             "*/"]
+    lines += header_lines(library, corner, templates, f"vemta_{corner['name']}", comment)
+    lines += body + ["}", ""]
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    temporary = output.with_name(f".{output.name}.{os.getpid()}")
+    temporary.write_text("\n".join(lines))
+    os.replace(temporary, output)
+    return output
+
+
+# table lookup as OpenSTA does it: linear in each axis, extrapolated past the ends
+
+def interpolate(index_1, index_2, values, x, y):
+    def bracket(axis, point):
+        if len(axis) == 1:
+            return 0, 0, 0.0
+        low = 0
+        while low < len(axis) - 2 and point > axis[low + 1]:
+            low += 1
+        return low, low + 1, (point - axis[low]) / (axis[low + 1] - axis[low])
+
+    i, j, s = bracket(index_1, x)
+    k, m, t = bracket(index_2, y)
+    below = values[i][k] + (values[i][m] - values[i][k]) * t
+    above = values[j][k] + (values[j][m] - values[j][k]) * t
+    return below + (above - below) * s
