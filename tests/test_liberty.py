@@ -1,0 +1,240 @@
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from vemta import liberty
+from vemta.liberty import LibertyError
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+SLOW = {"name": "slow_1p08V_125C", "process": "ss", "section": "mos_ss", "vdd": 1.08, "temperature": 125,
+        "shipped": "sg13g2_stdcell_slow_1p08V_125C"}
+LOW = {"name": "low_1p08V_27C", "process": "tt", "section": "mos_tt", "vdd": 1.08, "temperature": 27, "shipped": False}
+
+
+def characterisation(corner=SLOW):
+    data = json.loads((CASES / "sg13g2_dfrbp_1.json").read_text())
+    data["corner"] = {key: corner[key] for key in ("name", "process", "vdd", "temperature")}
+    return data
+
+
+def write(tmp_path, kit, data, corner=SLOW, cells=("sg13g2_dfrbp_1",), messages=None):
+    folder = tmp_path / "characterize" / corner["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{data['cell']}.json").write_text(json.dumps(data))
+    output = tmp_path / "lib" / f"{corner['name']}.lib"
+    say = messages.append if messages is not None else (lambda text: None)
+    liberty.write(corner, list(cells), tmp_path / "characterize", kit.root, output, "tests", say)
+    return output.read_text()
+
+
+def attribute(text, name):
+    return re.findall(rf"^\s*{name}\s*:\s*([^;]+);", text, re.M)
+
+
+# header
+
+def test_low_corner_takes_typ_header_and_own_conditions(tmp_path, kit):
+    assert liberty.shipped_header(kit.root, LOW).name == "sg13g2_stdcell_typ_1p20V_25C.lib"
+    text = write(tmp_path, kit, characterisation(LOW), LOW)
+    assert attribute(text, "nom_voltage") == ["1.08"]
+    assert attribute(text, "nom_temperature") == ["27"]
+    assert attribute(text, "voltage") == ["1.08"]
+    assert attribute(text, "temperature") == ["27"]
+    assert "voltage_map (VDD, 1.08);" in text
+    assert attribute(text, "default_operating_conditions") == ["low_1p08V_27C"]
+    assert "typ_1p20V_25C.lib" in text.splitlines()[2]
+    assert "1.2" not in attribute(text, "nom_voltage") + attribute(text, "voltage")
+
+
+def test_nearest_header_by_supply():
+    kit_root = Path(__import__("os").environ["PDK_ROOT"]) / "ihp-sg13g2"
+    near_high = dict(LOW, vdd=1.45)
+    assert liberty.shipped_header(kit_root, near_high).name == "sg13g2_stdcell_typ_1p50V_25C.lib"
+    assert liberty.shipped_header(kit_root, dict(LOW, vdd=1.30)).name == "sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert liberty.shipped_header(kit_root, dict(LOW, process="ff", vdd=1.32)).name == "sg13g2_stdcell_fast_1p32V_m40C.lib"
+
+
+def test_first_lines_name_generator_and_run(tmp_path, kit):
+    text = write(tmp_path, kit, characterisation())
+    first = text.splitlines()[:3]
+    assert "vemta liberty (vemta/liberty.py)" in first[0]
+    assert "from run tests" in first[1]
+
+
+def test_header_keeps_units_thresholds_and_templates(tmp_path, kit):
+    text = write(tmp_path, kit, characterisation())
+    assert attribute(text, "time_unit") == ['"1ns"']
+    assert attribute(text, "slew_upper_threshold_pct_rise") == ["80"]
+    assert "lu_table_template (TIMING_DELAY_7x7ds1)" in text
+    assert "cell_rise (TIMING_DELAY_7x7ds1)" in text
+    assert text.count("cell (") == 1
+
+
+def test_refined_grid_gets_its_own_template(tmp_path, kit):
+    data = characterisation()
+    arc = data["arcs"][0]
+    arc["index_1"] = arc["index_1"][:6] + [1.9, arc["index_1"][6]]
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        arc[key] = arc[key][:6] + [[value + 0.01 for value in arc[key][6]], [value + 0.02 for value in arc[key][6]]]
+    text = write(tmp_path, kit, data)
+    assert "lu_table_template (delay_template_8x7)" in text
+    assert '1.263, 1.9, 2.5074' in text
+    assert "cell_rise (TIMING_DELAY_7x7ds1)" in text
+
+
+def test_extrapolated_temperature_is_marked(tmp_path, kit):
+    hot = dict(LOW, name="low_1p08V_150C", temperature=150)
+    text = write(tmp_path, kit, characterisation(hot), hot)
+    assert "model extrapolation" in text.splitlines()[3]
+    assert "model extrapolation" in attribute(text, "comment")[0]
+
+
+def test_garbled_header_fails():
+    with pytest.raises(LibertyError, match="not closed"):
+        liberty.parse_header(liberty.header_text(CASES / "garbled_header.lib"), "garbled_header.lib")
+
+
+def test_damaged_kit_header_fails(tmp_path, kit):
+    text = liberty.shipped_header(kit.root, SLOW).read_text()
+    extra = text.replace("  }\n  lu_table_template (TIMING_DELAY_7x7ds1)", "  }\n  }\n  lu_table_template (TIMING_DELAY_7x7ds1)", 1)
+    missing = text.replace('  time_unit : "1ns";\n', '  time_unit : "1ns"\n', 1)
+    for damaged in (extra, missing):
+        assert damaged != text
+        path = tmp_path / "damaged.lib"
+        path.write_text(damaged)
+        with pytest.raises(LibertyError):
+            liberty.parse_header(liberty.header_text(path), path.name)
+
+
+def test_header_without_cells_fails(tmp_path):
+    path = tmp_path / "cut.lib"
+    path.write_text((CASES / "garbled_header.lib").read_text().split("cell (")[0])
+    with pytest.raises(LibertyError, match="no cell group"):
+        liberty.header_text(path)
+
+
+def test_header_without_thresholds_fails():
+    text = liberty.header_text(CASES / "garbled_header.lib").replace("  output_threshold_pct_rise : 50;\n", "")
+    text = text.replace("    variable_2 : total_output_net_capacitance;\n  lu_table", "    variable_2 : total_output_net_capacitance;\n  }\n  lu_table")
+    with pytest.raises(LibertyError, match="output_threshold_pct_rise"):
+        liberty.parse_header(text)
+
+
+# characterisation input
+
+def test_missing_characterisation_fails(tmp_path, kit):
+    with pytest.raises(LibertyError, match="no characterisation"):
+        liberty.write(SLOW, ["sg13g2_dfrbp_1"], tmp_path, kit.root, tmp_path / "out.lib", "tests")
+
+
+def test_unknown_cell_fails(tmp_path, kit):
+    data = characterisation()
+    data["cell"] = "nokit_dfrbp_1"
+    with pytest.raises(LibertyError, match="nokit_dfrbp_1"):
+        write(tmp_path, kit, data, cells=("nokit_dfrbp_1",))
+
+
+def test_other_thresholds_fail(tmp_path, kit):
+    data = characterisation()
+    data["thresholds"]["slew_upper_fall"] = 90
+    with pytest.raises(LibertyError, match="slew_upper_fall"):
+        write(tmp_path, kit, data)
+
+
+def test_stale_corner_fails(tmp_path, kit):
+    data = characterisation()
+    data["corner"]["vdd"] = 1.2
+    with pytest.raises(LibertyError, match="vdd"):
+        write(tmp_path, kit, data)
+
+
+def test_reset_to_q_n_written_as_clear_fails(tmp_path, kit):
+    data = characterisation()
+    arc = next(arc for arc in data["arcs"] if arc["pin"] == "Q_N" and arc["related_pin"] == "RESET_B")
+    arc["timing_type"] = "clear"
+    with pytest.raises(LibertyError, match="must be preset"):
+        write(tmp_path, kit, data)
+
+
+def test_clear_arc_with_rise_table_fails(tmp_path, kit):
+    data = characterisation()
+    arc = next(arc for arc in data["arcs"] if arc["pin"] == "Q" and arc["related_pin"] == "RESET_B")
+    arc["cell_rise"] = copy.deepcopy(arc["cell_fall"])
+    with pytest.raises(LibertyError, match="carries cell_rise"):
+        write(tmp_path, kit, data)
+
+
+def test_clear_and_preset_tables(tmp_path, kit):
+    text = write(tmp_path, kit, characterisation())
+    q_n = text[text.index("pin (Q_N)"):]
+    reset = q_n[q_n.index('related_pin : "RESET_B"'):]
+    assert re.match(r'related_pin : "RESET_B";\s+timing_type : preset;\s+timing_sense : negative_unate;\s+cell_rise', reset)
+    assert "cell_fall" not in reset.split("}\n      }")[0]
+
+
+def test_wrong_table_shape_fails(tmp_path, kit):
+    data = characterisation()
+    data["arcs"][0]["cell_rise"][3].pop()
+    with pytest.raises(LibertyError, match="not 7 x 7"):
+        write(tmp_path, kit, data)
+
+
+def test_absent_stage_is_left_out_and_said(tmp_path, kit):
+    data = characterisation()
+    del data["internal_power"]
+    messages = []
+    text = write(tmp_path, kit, data, messages=messages)
+    assert "internal_power" not in text
+    assert any("internal_power" in line and "left out" in line for line in messages)
+
+
+def test_pins_function_and_area(tmp_path, kit):
+    text = write(tmp_path, kit, characterisation())
+    text = text[text.index("cell ("):]
+    assert attribute(text, "area") == ["52.6176"]
+    assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text
+    assert attribute(text, "related_power_pin") == ["VDD"] * 5
+    assert attribute(text, "related_ground_pin") == ["VSS"] * 5
+    assert attribute(text, "clear") == ['"!RESET_B"']
+    assert attribute(text, "next_state") == ['"D"']
+    assert attribute(text, "function") == ['"IQ"', '"IQN"']
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0021, 0.0017), (0.0017, 0.0021)])
+def test_capacitance_is_the_greater_edge(tmp_path, kit, rise, fall):
+    data = characterisation()
+    data["capacitance"]["D"] = {"rise": rise, "fall": fall}
+    text = write(tmp_path, kit, data)
+    pin = text[text.index("pin (D)"):text.index("pin (RESET_B)")]
+    assert attribute(pin, "capacitance") == ["0.0021"]
+
+
+# interpolation
+
+TABLE = {"index_1": [0.1, 0.3, 0.7], "index_2": [0.01, 0.05, 0.2],
+         "values": [[1.0, 2.0, 4.0], [3.0, 5.0, 11.0], [6.0, 9.0, 20.0]]}
+
+
+def test_interpolation_on_the_grid():
+    assert liberty.interpolate(TABLE["index_1"], TABLE["index_2"], TABLE["values"], 0.3, 0.05) == pytest.approx(5.0)
+    assert liberty.interpolate(TABLE["index_1"], TABLE["index_2"], TABLE["values"], 0.7, 0.2) == pytest.approx(20.0)
+
+
+def test_interpolation_off_the_grid_in_the_last_interval():
+    # x = 0.6 is three quarters of 0.3..0.7, y = 0.15 is two thirds of 0.05..0.2
+    # row 0.3: 5 + 6 * 2/3 = 9, row 0.7: 9 + 11 * 2/3 = 16.3333, then 9 + 7.3333 * 0.75 = 14.5
+    assert liberty.interpolate(TABLE["index_1"], TABLE["index_2"], TABLE["values"], 0.6, 0.15) == pytest.approx(14.5)
+
+
+def test_interpolation_off_the_grid_in_the_first_interval():
+    # x = 0.15 is a quarter of 0.1..0.3, y = 0.02 is a quarter of 0.01..0.05
+    # row 0.1: 1.25, row 0.3: 3.5, then 1.25 + 2.25 * 0.25 = 1.8125
+    assert liberty.interpolate(TABLE["index_1"], TABLE["index_2"], TABLE["values"], 0.15, 0.02) == pytest.approx(1.8125)
+
+
+def test_interpolation_past_the_last_index_extrapolates():
+    # y = 0.35 is twice the last interval: row 0.7 gives 20 + 11 = 31 at x = 0.7
+    assert liberty.interpolate(TABLE["index_1"], TABLE["index_2"], TABLE["values"], 0.7, 0.35) == pytest.approx(31.0)

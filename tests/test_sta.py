@@ -1,0 +1,118 @@
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vemta import liberty
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "liberty"
+TCL = ROOT / "vemta" / "tcl"
+CORNER = {"name": "slow_1p08V_125C", "process": "ss", "section": "mos_ss", "vdd": 1.08, "temperature": 125,
+          "shipped": "sg13g2_stdcell_slow_1p08V_125C"}
+ROLES = {"rising_edge": "Reg Clk to Q", "falling_edge": "Reg Clk to Q", "clear": "Reg Set/Clr", "preset": "Reg Set/Clr",
+         "min_pulse_width": "width", "combinational": "combinational"}
+
+
+def run(command, folder, **variables):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120,
+                            env={**os.environ, **{key: str(value) for key, value in variables.items()}})
+    assert result.returncode == 0, f"{command[0]} failed:\n{result.stdout}\n{result.stderr}"
+    return result.stdout
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory, kit):
+    folder = tmp_path_factory.mktemp("sta")
+    (folder / "characterize" / CORNER["name"]).mkdir(parents=True)
+    (folder / "characterize" / CORNER["name"] / "sg13g2_dfrbp_1.json").write_bytes((CASES / "sg13g2_dfrbp_1.json").read_bytes())
+    return liberty.write(CORNER, ["sg13g2_dfrbp_1"], folder / "characterize", kit.root, folder / f"{CORNER['name']}.lib", "tests")
+
+
+@pytest.fixture(scope="module")
+def netlist(library):
+    output = library.parent / "shift_register.v"
+    run(["yosys", "-q", "-c", str(TCL / "map.tcl")], library.parent, VEMTA_LIBERTY=library,
+        VEMTA_DESIGN=CASES / "shift_register.v", VEMTA_TOP="shift_register", VEMTA_NETLIST=output)
+    return output
+
+
+def written_arcs(text):
+    arcs, pin, timing, related = set(), None, False, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["pin"]:
+            pin = re.search(r"\((\w+)\)", line).group(1)
+        elif words[:2] == ["timing", "()"]:
+            timing, related = True, None
+        elif words[:2] == ["internal_power", "()"]:
+            timing = False
+        elif timing and words[:1] == ["related_pin"]:
+            related = words[2].strip('";')
+        elif timing and words[:1] == ["timing_type"]:
+            kind = words[2].rstrip(";")
+            arcs.add((related, pin, ROLES.get(kind, kind.split("_")[0])))
+    return arcs
+
+
+def listed_arcs(library_path):
+    script = library_path.parent / "arcs.tcl"
+    script.write_text(f"read_liberty {library_path}\nreport_lib_cell vemta_{CORNER['name']}/sg13g2_dfrbp_1\n")
+    text = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], library_path.parent)
+    assert not re.search(r"(?im)^\s*\[?(warning|error)", text), text
+    arcs, lines = set(), text.split("Timing arcs", 1)[1].splitlines()
+    for at, line in enumerate(lines):
+        found = re.fullmatch(r" (\w+) -> (\w+)", line)
+        if found:
+            arcs.add((found.group(1), found.group(2), lines[at + 1].strip()))
+    return arcs
+
+
+def unlisted(library_path):
+    return written_arcs(library_path.read_text()) - listed_arcs(library_path)
+
+
+def test_every_flop_is_dfrbp_1(netlist):
+    text = netlist.read_text()
+    instances = re.findall(r"^\s*(\S+)\s+\S+\s*\(\s*$", text, re.M)
+    assert len(instances) == 4
+    assert set(instances) == {"sg13g2_dfrbp_1"}
+
+
+def test_every_written_arc_is_listed(library):
+    assert len(written_arcs(library.read_text())) == 10
+    assert unlisted(library) == set()
+
+
+def test_preset_written_as_clear_is_not_listed(library):
+    wrong = library.with_name("clear_for_preset.lib")
+    wrong.write_text(library.read_text().replace("timing_type : preset;", "timing_type : clear;"))
+    assert unlisted(wrong) == {("RESET_B", "Q_N", "Reg Set/Clr")}
+
+
+@pytest.mark.parametrize("slew, load", [(0.2, 0.05), (2.1, 0.25)])
+def test_clock_to_q_delay_equals_table(library, netlist, slew, load):
+    text = run(["sta", "-no_init", "-no_splash", "-exit", str(TCL / "time.tcl")], library.parent, VEMTA_LIBERTY=library,
+               VEMTA_NETLIST=netlist, VEMTA_TOP="shift_register", VEMTA_CLOCK="clk", VEMTA_CLOCK_SLEW=slew, VEMTA_LOAD=load)
+    assert not re.search(r"(?im)^\s*\[?(warning|error)", text), text
+    arc = next(arc for arc in json.loads((CASES / "sg13g2_dfrbp_1.json").read_text())["arcs"]
+               if (arc["related_pin"], arc["pin"]) == ("CLK", "Q"))
+    paths = text.split("Startpoint:")[1:]
+    assert len(paths) == 2
+    edges = set()
+    for path in paths:
+        clock = re.search(r"^\s+([\d.]+)\s+[\d.]+\s+[\d.]+ \^ \S+/CLK \(sg13g2_dfrbp_1\)$", path, re.M)
+        output = re.search(r"^\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+[\d.]+ ([\^v]) \S+/Q \(sg13g2_dfrbp_1\)$", path, re.M)
+        assert clock and output, path
+        at_slew, at_load = float(clock.group(1)), float(output.group(1))
+        assert at_slew == pytest.approx(slew) and at_load == pytest.approx(load)
+        edge = "rise" if output.group(4) == "^" else "fall"
+        edges.add(edge)
+        expected = liberty.interpolate(arc["index_1"], arc["index_2"], arc[f"cell_{edge}"], at_slew, at_load)
+        assert float(output.group(3)) == pytest.approx(expected, abs=2e-6)
+        expected = liberty.interpolate(arc["index_1"], arc["index_2"], arc[f"{edge}_transition"], at_slew, at_load)
+        assert float(output.group(2)) == pytest.approx(expected, abs=2e-6)
+    assert edges == {"rise", "fall"}
