@@ -238,3 +238,10 @@ def test_interpolation_off_the_grid_in_the_first_interval():
 def test_interpolation_past_the_last_index_extrapolates():
     # y = 0.35 is twice the last interval: row 0.7 gives 20 + 11 = 31 at x = 0.7
     assert liberty.interpolate(TABLE["index_1"], TABLE["index_2"], TABLE["values"], 0.7, 0.35) == pytest.approx(31.0)
+
+
+def test_entry_for_unknown_pin_fails(tmp_path, kit):
+    data = characterisation()
+    data["arcs"][1]["pin"] = "QN"
+    with pytest.raises(LibertyError, match="QN"):
+        write(tmp_path, kit, data)

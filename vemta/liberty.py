@@ -356,6 +356,14 @@ class CellWriter:
 
     def lines(self):
         data, module = self.data, self.module
+        pins = set(module.inputs + module.outputs)
+        named = [entry.get("pin") for key in ("arcs", "constraints", "min_pulse_width") for entry in data.get(key, [])]
+        named += list(data.get("capacitance", {}))
+        named += [entry.get("pin") for key in ("arcs", "inputs") for entry in (data.get("internal_power") or {}).get(key, [])]
+        if unknown := sorted({str(pin) for pin in named} - pins):
+            raise LibertyError(f"{self.source}: names {', '.join(unknown)}, which the Verilog model of {self.cell} lacks")
+        for entry in data.get("missed", []):
+            self.say(f"liberty: {self.cell}: left out by vemta characterize: {entry}")
         out = [f"  cell ({self.cell}) {{", f"    area : {number(self.macro.area)};"]
         leakage = data.get("leakage")
         if leakage is None:
@@ -366,6 +374,8 @@ class CellWriter:
                 out.append(f"    cell_leakage_power : {number(leakage['cell'] * factor)};")
             for state in leakage.get("states", []):
                 self.check_when(state.get("when"), "a leakage state")
+                if not isinstance(state.get("value"), (int, float)) or not math.isfinite(state["value"]):
+                    raise LibertyError(f"{self.cell}: the leakage when {state['when']} is not a number")
                 out += ["    leakage_power () {", f'      when : "{state["when"]}";',
                         f"      value : {number(state['value'] * factor)};", "    }"]
         for name, use in self.macro.uses.items():
@@ -511,6 +521,9 @@ class CellWriter:
             raise LibertyError(f"{what}: {related} is not an input of the cell")
         indices = (index(entry.get("index_1"), f"{what} index_1"), index(entry.get("index_2"), f"{what} index_2"))
         out = ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+        if entry.get("when"):
+            self.check_when(entry["when"], what)
+            out.append(f'        when : "{entry["when"]}";')
         tables = [key for key in ("rise_constraint", "fall_constraint") if key in entry]
         if not tables:
             raise LibertyError(f"{what}: neither rise_constraint nor fall_constraint is given")
