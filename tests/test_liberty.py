@@ -105,7 +105,7 @@ def test_damaged_kit_header_fails(tmp_path, kit):
         assert damaged != text
         path = tmp_path / "damaged.lib"
         path.write_text(damaged)
-        with pytest.raises(LibertyError):
+        with pytest.raises(LibertyError, match="brace too many|expected ';'"):
             liberty.parse_header(liberty.header_text(path), path.name)
 
 

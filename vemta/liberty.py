@@ -60,6 +60,7 @@ class Group:
         return [item[1] for item in self.items if item[0] == "group" and item[1].kind == kind]
 
 
+PUNCTUATION = set("(){}:;,")
 TOKEN = re.compile(r'\s+|\\\n|/\*.*?\*/|"(?:[^"\\\n]|\\.)*"|[(){}:;,]|[^\s(){}:;,"\\]+', re.S)
 
 
@@ -108,7 +109,7 @@ def parse_header(text, source="header"):
         values = []
         while at < len(words) and words[at][0] != ")":
             word = words[at][0]
-            if word in "{};:(":
+            if word in PUNCTUATION - {","}:
                 raise LibertyError(f"{source}, line {words[at][1]}: '{word}' inside an argument list")
             if word != ",":
                 values.append(word)
@@ -135,12 +136,10 @@ def parse_header(text, source="header"):
         at += 1
         if at < len(words) and words[at][0] == ":":
             at += 1
-            start = at
-            while at < len(words) and words[at][0] not in ";{}()":
-                at += 1
-            if at == start:
+            if at >= len(words) or words[at][0] in PUNCTUATION:
                 raise LibertyError(f"{source}, line {line}: attribute {word} has no value")
-            value = " ".join(part for part, _ in words[start:at])
+            value = words[at][0]
+            at += 1
             expect(";")
             stack[-1].items.append(("simple", word, value))
         elif at < len(words) and words[at][0] == "(":
