@@ -245,3 +245,8 @@ def test_entry_for_unknown_pin_fails(tmp_path, kit):
     data["arcs"][1]["pin"] = "QN"
     with pytest.raises(LibertyError, match="QN"):
         write(tmp_path, kit, data)
+
+
+def test_configured_header_is_taken(kit):
+    named = dict(LOW, header="sg13g2_stdcell_typ_1p50V_25C")
+    assert liberty.shipped_header(kit.root, named).name == "sg13g2_stdcell_typ_1p50V_25C.lib"
