@@ -250,3 +250,14 @@ def test_entry_for_unknown_pin_fails(tmp_path, kit):
 def test_configured_header_is_taken(kit):
     named = dict(LOW, header="sg13g2_stdcell_typ_1p50V_25C")
     assert liberty.shipped_header(kit.root, named).name == "sg13g2_stdcell_typ_1p50V_25C.lib"
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.35), (0.35, 0.3)])
+def test_max_capacitance_is_the_greatest_last_load(tmp_path, kit, first, second):
+    data = characterisation()
+    arcs = [arc for arc in data["arcs"] if arc["pin"] == "Q"]
+    for arc, last in zip(arcs, (first, second)):
+        arc["index_2"] = arc["index_2"][:-1] + [last]
+    text = write(tmp_path, kit, data)
+    pin = text[text.index("pin (Q)"):text.index("pin (Q_N)")]
+    assert attribute(pin, "max_capacitance") == ["0.35"]
