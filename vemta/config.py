@@ -39,3 +39,71 @@ def profile(config, name):
     if not isinstance(samples, int) or samples < 2:
         raise ConfigError(f"profile '{name}': samples must be an integer of at least 2")
     return Profile(name, samples, int(entry["seed"]), entry.get("budget_devices"))
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    section: str
+    vdd: float
+    temperature: float
+    header: str
+    shipped: str | None
+    valid_temperatures: tuple
+
+    @property
+    def extrapolated(self):
+        low, high = self.valid_temperatures
+        return not low <= self.temperature <= high
+
+    def describe(self):
+        return {"name": self.name, "process": self.process, "section": self.section, "vdd": self.vdd,
+                "temperature": self.temperature, "extrapolated": self.extrapolated, "shipped": self.shipped,
+                "header": self.header}
+
+
+def characterize_settings(config):
+    if "characterize" not in config:
+        raise ConfigError("section [characterize] is missing")
+    return config["characterize"]
+
+
+def corners(config):
+    settings = characterize_settings(config)
+    valid = settings.get("valid_temperatures")
+    if not isinstance(valid, list) or len(valid) != 2 or not valid[0] < valid[1]:
+        raise ConfigError("[characterize] valid_temperatures must be [lowest, highest] in C")
+    entries = config.get("corners")
+    if not entries:
+        raise ConfigError("section [corners] is missing or empty")
+    result = {}
+    for name, entry in entries.items():
+        missing = [key for key in ("process", "section", "vdd", "temperature", "header") if key not in entry]
+        if missing:
+            raise ConfigError(f"corner '{name}' lacks {', '.join(missing)}")
+        vdd = float(entry["vdd"])
+        if not 0 < vdd < 5:
+            raise ConfigError(f"corner '{name}': vdd {vdd} V is not a supply of this kit")
+        result[name] = Corner(name, entry["process"], entry["section"], vdd, float(entry["temperature"]),
+                              entry["header"], entry.get("shipped"), (float(valid[0]), float(valid[1])))
+    return result
+
+
+def profile_selection(config, name):
+    entry = config["profile"].get(name)
+    if entry is None:
+        raise ConfigError(f"unknown profile '{name}', known: {', '.join(sorted(config['profile']))}")
+    known_corners = corners(config)
+    known_cells = characterize_settings(config).get("cells", [])
+    selected_cells = entry.get("cells")
+    selected_corners = entry.get("corners")
+    if not selected_cells or not selected_corners:
+        raise ConfigError(f"profile '{name}' names no cells or no corners to characterise")
+    for cell in selected_cells:
+        if cell not in known_cells:
+            raise ConfigError(f"profile '{name}': cell {cell} is not in [characterize] cells")
+    for corner in selected_corners:
+        if corner not in known_corners:
+            raise ConfigError(f"profile '{name}': corner {corner} is not in [corners]")
+    return list(selected_cells), [known_corners[corner] for corner in selected_corners], entry.get("budget_characterize")

@@ -1,0 +1,90 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    netlist: Path
+    subcircuit: str = field(repr=False, default="")
+
+    @property
+    def supplies(self):
+        return [port for port in self.ports if port in ("VDD", "VSS")]
+
+    @property
+    def kind(self):
+        signals = set(self.inputs), set(self.outputs)
+        if signals[0] == {"CLK", "D", "RESET_B"} and "Q" in signals[1] and signals[1] <= {"Q", "Q_N"}:
+            return "reset_flop"
+        return None
+
+
+def kit_subcircuits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"the kit's cell netlist {path} is missing")
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(errors="replace"),
+                                                   re.MULTILINE | re.IGNORECASE)}
+
+
+def verilog_modules(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"the kit's Verilog models {path} are missing")
+    return verilog_ports(path.read_text(errors="replace"))
+
+
+def verilog_ports(text):
+    modules = {}
+    for match in re.finditer(r"^\s*module\s+(\w+)\s*\((.*?)\)\s*;(.*?)^\s*endmodule", text, re.MULTILINE | re.DOTALL):
+        name, body = match[1], match[3]
+        directions = {}
+        for direction, names in re.findall(r"^\s*(input|output|inout)\b([^;]*);", body, re.MULTILINE):
+            for port in re.split(r"[\s,]+", names.strip()):
+                if port:
+                    directions[port] = direction
+        modules[name] = directions
+    return modules
+
+
+def subcircuit(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"cell {name}: netlist {path} is missing (extract it with "
+                        f"'signoff extract signoff/lib_ci.toml {name} --to {path.parent}')")
+    text = path.read_text(errors="replace")
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\s*\.ends\b[^\n]*",
+                      text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise CellError(f"cell {name}: {path} holds no subcircuit of that name")
+    return match[1].split(), match[0]
+
+
+def find(name, kit_netlist, kit_verilog, netlist):
+    missing = []
+    if name.lower() not in kit_subcircuits(kit_netlist):
+        missing.append(f"the kit's netlist {Path(kit_netlist).name}")
+    modules = verilog_modules(kit_verilog)
+    if name not in modules:
+        missing.append(f"the kit's Verilog {Path(kit_verilog).name}")
+    if missing:
+        raise CellError(f"cell {name} is not in {' or '.join(missing)}")
+
+    ports, text = subcircuit(netlist, name)
+    directions = modules[name]
+    signals = [port for port in ports if port not in ("VDD", "VSS")]
+    unknown = [port for port in signals if port not in directions]
+    if unknown or not {"VDD", "VSS"} <= set(ports):
+        raise CellError(f"cell {name}: netlist ports {' '.join(ports)} disagree with the Verilog ports "
+                        f"{' '.join(directions)}")
+    return Cell(name, ports, [p for p in signals if directions[p] == "input"],
+                [p for p in signals if directions[p] == "output"], Path(netlist), text)

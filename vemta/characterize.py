@@ -1,0 +1,894 @@
+import inspect
+import json
+import os
+import re
+import time
+from importlib import resources
+from pathlib import Path
+
+import numpy
+
+from vemta import cells, config as configuration, measure, raw, spice
+from vemta.measure import Bisection, MeasurementError
+
+# edge times and ramps are in ns, loads in pF, energies in pJ, leakage in pW
+
+# ramp of the edges that only set up a state
+FAST = 0.02
+# an output settles within this time after its input edge ends, plus the per-pF term
+SETTLE = 0.4
+SETTLE_PER_PF = 12.0
+# clock low time that lets the master take D before the next measured edge
+CLOCK_LOW = 0.6
+# the first clock edge comes this long after the reset is released, and measured edges start at START
+PREPARE = 0.5
+START = 1.4
+# the searches run after the test edge until the output has settled
+SEARCH_TAIL = 1.2
+SEARCH_STEP = 0.01
+# search intervals reach this far beyond the overlap of the two ramps
+SEARCH_EARLY = 0.4
+SEARCH_LATE = 0.8
+PULSE_LONGEST = 1.5
+INPUT_HOLD = 0.8
+
+
+class HeaderError(Exception):
+    pass
+
+
+# shipped Liberty header
+
+THRESHOLD_KEYS = {
+    "input_rise": "input_threshold_pct_rise", "input_fall": "input_threshold_pct_fall",
+    "output_rise": "output_threshold_pct_rise", "output_fall": "output_threshold_pct_fall",
+    "slew_lower_rise": "slew_lower_threshold_pct_rise", "slew_upper_rise": "slew_upper_threshold_pct_rise",
+    "slew_lower_fall": "slew_lower_threshold_pct_fall", "slew_upper_fall": "slew_upper_threshold_pct_fall",
+}
+
+
+def read_header(path):
+    path = Path(path)
+    if not path.is_file():
+        raise HeaderError(f"shipped Liberty {path} is missing")
+    text = path.read_text(errors="replace")
+    cut = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
+    if not cut:
+        raise HeaderError(f"{path}: no cell group, so the header's end is unknown")
+    return parse_header(text[:cut.start()], path.name)
+
+
+def parse_header(head, name="header"):
+    if not re.search(r"^\s*library\s*\(", head, re.MULTILINE):
+        raise HeaderError(f"{name}: no library group")
+    attributes = dict(re.findall(r"^\s*(\w+)\s*:\s*\"?([^;\"\n]*?)\"?\s*;", head, re.MULTILINE))
+    thresholds = {}
+    for key, attribute in THRESHOLD_KEYS.items():
+        try:
+            value = float(attributes[attribute])
+        except (KeyError, ValueError):
+            raise HeaderError(f"{name}: {attribute} is missing or unreadable") from None
+        if not 0 < value < 100:
+            raise HeaderError(f"{name}: {attribute} = {value} is not a percentage")
+        thresholds[key] = value
+    for edge in ("rise", "fall"):
+        if not thresholds[f"slew_lower_{edge}"] < thresholds[f"slew_upper_{edge}"]:
+            raise HeaderError(f"{name}: slew thresholds of {edge} are not in order")
+    if attributes.get("time_unit") != "1ns":
+        raise HeaderError(f"{name}: time_unit {attributes.get('time_unit')!r}, expected 1ns")
+    load_unit = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", head)
+    if not load_unit or load_unit[1].lower() != "pf":
+        raise HeaderError(f"{name}: capacitive_load_unit is not (1,pf)")
+    leakage_unit = attributes.get("leakage_power_unit")
+    if leakage_unit != "1pW":
+        raise HeaderError(f"{name}: leakage_power_unit {leakage_unit!r}, expected 1pW")
+    derate = float(attributes.get("slew_derate_from_library", 1.0))
+
+    templates = {}
+    for kind, template, body in re.findall(r"(lu_table_template|power_lut_template)\s*\(\s*(\w+)\s*\)\s*\{(.*?)\}",
+                                           head, re.DOTALL):
+        variables = dict(re.findall(r"(variable_\d)\s*:\s*(\w+)\s*;", body))
+        indices = {}
+        for number, values in re.findall(r"index_(\d)\s*\(\s*\"([^\"]*)\"\s*\)", body):
+            try:
+                indices[number] = [float(value) for value in values.split(",")]
+            except ValueError:
+                raise HeaderError(f"{name}: template {template} has an unreadable index_{number}") from None
+        templates[template] = {"kind": kind, "variables": variables, "indices": indices}
+
+    def template(variable_1, variable_2, kind="lu_table_template"):
+        for template_name, entry in templates.items():
+            variables = entry["variables"]
+            if (entry["kind"] == kind and variables.get("variable_1") == variable_1
+                    and variables.get("variable_2") == variable_2):
+                indices = entry["indices"]
+                wanted = ["1"] + (["2"] if variable_2 else [])
+                if any(number not in indices or len(indices[number]) < 2 for number in wanted):
+                    raise HeaderError(f"{name}: template {template_name} lacks its indices")
+                for number in wanted:
+                    if list(numpy.sort(indices[number])) != indices[number] or len(set(indices[number])) != len(indices[number]):
+                        raise HeaderError(f"{name}: template {template_name} index_{number} is not increasing")
+                return template_name, [indices[number] for number in wanted]
+        raise HeaderError(f"{name}: no {kind} over {variable_1}" + (f" and {variable_2}" if variable_2 else ""))
+
+    delay = template("input_net_transition", "total_output_net_capacitance")
+    constraint = template("constrained_pin_transition", "related_pin_transition")
+    passive = template("input_transition_time", None, "power_lut_template")
+    return {"thresholds": thresholds, "derate": derate, "delay": delay, "constraint": constraint,
+            "passive": passive, "library": re.search(r"library\s*\(\s*(\w+)", head)[1]}
+
+
+# stimulus and deck text
+
+def ramp(slew, thresholds, derate, edge="rise"):
+    swing = (thresholds[f"slew_upper_{edge}"] - thresholds[f"slew_lower_{edge}"]) / 100.0
+    return slew * derate / swing
+
+
+def settle(load):
+    return SETTLE + SETTLE_PER_PF * load
+
+
+def arc_step(load):
+    # the step follows the expected output edge; a 2 ps step holds the light-load slew within 0.2 %
+    return min(0.02, max(0.002, (0.025 + 6.5 * load) / 12.0))
+
+
+def waveform(pin, edges, vdd):
+    levels, times = edges
+    if not times:
+        return f"dc {{{pin}_l0*{vdd}}}"
+    words = [f"0 {{{pin}_l0*{vdd}}}"]
+    for k in range(len(times)):
+        words.append(f"{{{pin}_t{k}*1e-9}} {{{pin}_l{k}*{vdd}}}")
+        words.append(f"{{({pin}_t{k}+{pin}_r{k})*1e-9}} {{{pin}_l{k + 1}*{vdd}}}")
+    return "pwl(" + " ".join(words) + ")"
+
+
+def point_parameters(point):
+    values = {}
+    for pin, (levels, times) in point["pins"].items():
+        if len(levels) != len(times) + 1:
+            raise ValueError(f"{pin}: {len(levels)} levels for {len(times)} edges")
+        end = 0.0
+        for k, (start, length) in enumerate(times):
+            if start <= end or length <= 0:
+                raise ValueError(f"{pin}: edge {k} at {start:.6g} ns overlaps the one before (ends {end:.6g} ns)")
+            values[f"{pin}_t{k}"] = start
+            values[f"{pin}_r{k}"] = length
+            end = start + length
+        if end >= point["stop"]:
+            raise ValueError(f"{pin}: last edge ends at {end:.6g} ns, after the window ({point['stop']:.6g} ns)")
+        for k, level in enumerate(levels):
+            values[f"{pin}_l{k}"] = level
+    for pin, load in point.get("loads", {}).items():
+        values[f"c_{pin}"] = load
+    return values
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def deck_text(cell, corner, title, points, saves):
+    first = point_parameters(points[0])
+    shape = {pin: len(times) for pin, (levels, times) in points[0]["pins"].items()}
+    steps = []
+    for point in points:
+        if {pin: len(times) for pin, (levels, times) in point["pins"].items()} != shape:
+            raise ValueError(f"{title}: points of one deck must share their edge count")
+        values = point_parameters(point)
+        if set(values) != set(first):
+            raise ValueError(f"{title}: points of one deck must share their parameters")
+        steps += [f"alterparam {name}={number(value)}" for name, value in values.items()]
+        steps += ["reset", f"tran {number(point['step'])}n {number(point['stop'])}n", "write out.raw", "destroy all"]
+
+    nodes = {port: port.lower() for port in cell.ports}
+    sources = [f"v{pin} {pin} 0 {waveform(pin, edges, corner.vdd)}" for pin, edges in points[0]["pins"].items()]
+    loads = [f"c{pin} {pin} 0 {{c_{pin}*1e-12}}" for pin in points[0].get("loads", {})]
+    template = resources.files("vemta.decks").joinpath("cell_transient.sp").read_text()
+    return template.format(
+        title=title, section=corner.section, temperature=number(corner.temperature),
+        subcircuit=cell.subcircuit.strip(), parameters=" ".join(f"{name}={number(value)}" for name, value in first.items()),
+        vdd=number(corner.vdd), sources="\n".join(sources), connections=" ".join(nodes[port] for port in cell.ports),
+        cell=cell.name, loads="\n".join(loads), saves=" ".join(saves), steps="\n".join(steps))
+
+
+# measurements on one point's plot
+
+def level_at(time, wave, moment):
+    return float(numpy.interp(moment, time, wave))
+
+
+def check_start(time, wave, moment, rising, vdd, what):
+    value = level_at(time, wave, moment)
+    if (rising and value > 0.1 * vdd) or (not rising and value < 0.9 * vdd):
+        raise MeasurementError(f"{what} is at {value:.3g} V when its edge should start, not at the "
+                               f"{'low' if rising else 'high'} rail")
+
+
+def edge_delay(data, edge, fractions, vdd):
+    time = data["time"]
+    edge_in = "rise" if edge["input_rising"] else "fall"
+    edge_out = "rise" if edge["output_rising"] else "fall"
+    start, stop = edge["start"], edge["stop"]
+    check_start(time, data[f"v({edge['output']})"], start, edge["output_rising"], vdd, edge["output"])
+    moment_in = measure.crossing(time, data[f"v({edge['input']})"], fractions[f"input_{edge_in}"] * vdd,
+                                 edge["input_rising"], start, stop)
+    moment_out = measure.crossing(time, data[f"v({edge['output']})"], fractions[f"output_{edge_out}"] * vdd,
+                                  edge["output_rising"], start, stop)
+    return moment_in, moment_out
+
+
+def measure_edge(data, edge, fractions, derate, vdd):
+    time = data["time"]
+    moment_in, moment_out = edge_delay(data, edge, fractions, vdd)
+    edge_out = "rise" if edge["output_rising"] else "fall"
+    slew = measure.transition(time, data[f"v({edge['output']})"], fractions[f"slew_lower_{edge_out}"] * vdd,
+                              fractions[f"slew_upper_{edge_out}"] * vdd, edge["output_rising"], edge["start"],
+                              edge["stop"]) / derate
+    energy = supply_energy(data, edge["start"], edge["stop"], vdd)
+    output = data[f"v({edge['output']})"]
+    charged = level_at(time, output, edge["stop"]) - level_at(time, output, edge["start"])
+    energy -= edge.get("load", 0.0) * 1e-12 * vdd * max(charged, 0.0)
+    return [(moment_out - moment_in) * 1e9, slew * 1e9, energy * 1e12]
+
+
+def supply_energy(data, start, stop, vdd):
+    # the lesser supply current at the window's ends stands for the leakage, taken out over the window
+    time, current = data["time"], -data["i(vvdd)"]
+    leakage = min(level_at(time, current, start), level_at(time, current, stop), key=abs)
+    return vdd * (measure.integral(time, current, start, stop) - leakage * (stop - start))
+
+
+def measure_search(data, edge, fractions, vdd):
+    """Whether the output did what the search's test expects, and its delay."""
+    time = data["time"]
+    output = data[f"v({edge['output']})"]
+    final = level_at(time, output, edge["stop"])
+    if edge.get("forbid"):
+        check_start(time, output, edge["start"], edge["output_rising"], vdd, edge["output"])
+        try:
+            measure.crossing(time, output, 0.5 * vdd, edge["output_rising"], edge["start"], edge["stop"])
+            return [0.0, numpy.nan]
+        except MeasurementError:
+            held = final < 0.1 * vdd if edge["output_rising"] else final > 0.9 * vdd
+            return [1.0 if held else 0.0, numpy.nan]
+    try:
+        moment_in, moment_out = edge_delay(data, edge, fractions, vdd)
+    except MeasurementError as error:
+        if "should start" in str(error):
+            raise
+        return [0.0, numpy.nan]
+    settled = final > 0.9 * vdd if edge["output_rising"] else final < 0.1 * vdd
+    return [1.0 if settled else 0.0, (moment_out - moment_in) * 1e9]
+
+
+def measure_input(data, info, vdd):
+    time = data["time"]
+    values = []
+    for name in ("rise", "fall"):
+        start, stop = info[name]
+        for output in info["outputs"]:
+            wave = data[f"v({output})"]
+            if numpy.ptp(wave[(time >= start * 1e-9) & (time <= stop * 1e-9)]) > 0.1 * vdd:
+                raise MeasurementError(f"output {output} switched while {info['pin']} {name}s alone")
+        charge = -measure.integral(time, data[f"i(v{info['pin']})"], start * 1e-9, stop * 1e-9)
+        values += [abs(charge) / vdd * 1e12, supply_energy(data, start * 1e-9, stop * 1e-9, vdd) * 1e12]
+    return values
+
+
+def measure_leakage(data, info, vdd):
+    time = data["time"]
+    start, stop = info["window"][0] * 1e-9, info["window"][1] * 1e-9
+    for output, level in info["levels"].items():
+        value = level_at(time, data[f"v({output})"], stop)
+        if abs(value - level * vdd) > 0.1 * vdd:
+            raise MeasurementError(f"state {info['when']}: {output} is at {value:.3g} V")
+    current = -measure.integral(time, data["i(vvdd)"], start, stop) / (stop - start)
+    return [vdd * current * 1e12]
+
+
+def scaled(edge):
+    return {**edge, "start": edge["start"] * 1e-9, "stop": edge["stop"] * 1e-9}
+
+
+def measure_task(raw_path, task):
+    plots = raw.read(raw_path)
+    points = task["points"]
+    if len(plots) != len(points):
+        raise MeasurementError(f"{len(plots)} plots for {len(points)} points")
+    fractions = {key: value / 100.0 for key, value in task["thresholds"].items()}
+    vdd = task["vdd"]
+    rows = []
+    for number_, (plot, point) in enumerate(zip(plots, points)):
+        data = plot.data
+        info = point["info"]
+        try:
+            if task["kind"] == "edges":
+                row = []
+                for edge in info["edges"]:
+                    row += measure_edge(data, scaled(edge), fractions, task["derate"], vdd)
+            elif task["kind"] == "search":
+                row = measure_search(data, scaled(info["edge"]), fractions, vdd)
+            elif task["kind"] == "input":
+                row = measure_input(data, info, vdd)
+            elif task["kind"] == "leakage":
+                row = measure_leakage(data, info, vdd)
+            else:
+                raise MeasurementError(f"unknown measurement {task['kind']}")
+        except MeasurementError as error:
+            raise MeasurementError(f"point {number_} ({info.get('label', '')}): {error}") from error
+        rows.append(row)
+    return {"values": numpy.array(rows, dtype=float)}
+
+
+def measurement_version():
+    functions = (measure_task, measure_edge, edge_delay, check_start, supply_energy, measure_search, measure_input,
+                 measure_leakage, level_at, scaled)
+    return spice.digest(*(inspect.getsource(function) for function in functions), inspect.getsource(measure),
+                        inspect.getsource(raw))
+
+
+# stimulus of a flop with an active-low reset
+
+class ResetFlop:
+    def __init__(self, cell, header):
+        self.cell = cell
+        self.thresholds = header["thresholds"]
+        self.derate = header["derate"]
+        self.outputs = [pin.lower() for pin in cell.outputs]
+
+    def ramp(self, slew, edge):
+        return ramp(slew, self.thresholds, self.derate, edge)
+
+    def clock_arc(self, output, slew, load):
+        length = self.ramp(slew, "rise")
+        first = PREPARE
+        first_end = first + length + settle(load)
+        clock_fall = first_end + 0.05
+        second = clock_fall + FAST + CLOCK_LOW
+        stop = second + length + settle(load)
+        pins = {"reset_b": ([0, 1], [(0.02, FAST)]),
+                "d": ([1, 0], [(first_end, FAST)]),
+                "clk": ([0, 1, 0, 1], [(first, length), (clock_fall, FAST), (second, length)])}
+        rising = output == "q"
+        edges = [{"input": "clk", "input_rising": True, "output": output, "output_rising": rising,
+                  "start": first, "stop": first_end, "load": load},
+                 {"input": "clk", "input_rising": True, "output": output, "output_rising": not rising,
+                  "start": second, "stop": stop, "load": load}]
+        return {"pins": pins, "loads": {output: load}, "stop": stop, "step": arc_step(load),
+                "info": {"edges": edges, "label": f"CLK to {output.upper()} at {slew:g} ns, {load:g} pF"}}
+
+    def reset_arc(self, output, state, slew, load):
+        clock, data = state
+        length = self.ramp(slew, "fall")
+        clock_set = PREPARE + FAST + settle(load)
+        assert_at = clock_set + 0.05 + FAST + 0.5
+        stop = assert_at + length + settle(load)
+        pins = {"reset_b": ([0, 1, 0], [(0.02, FAST), (assert_at, length)]),
+                "clk": ([0, 1, clock], [(PREPARE, FAST), (clock_set, FAST)]),
+                "d": ([1, data], [(clock_set + 0.05, FAST)])}
+        edges = [{"input": "reset_b", "input_rising": False, "output": output, "output_rising": output == "q_n",
+                  "start": assert_at, "stop": stop, "load": load}]
+        return {"pins": pins, "loads": {output: load}, "stop": stop, "step": arc_step(load),
+                "info": {"edges": edges, "label": f"RESET_B to {output.upper()} with CLK={clock} D={data} at "
+                                                  f"{slew:g} ns, {load:g} pF"}}
+
+    def constraint(self, kind, edge, constrained_slew, related_slew, offset, load):
+        data_ramp = self.ramp(constrained_slew, edge)
+        clock_ramp = self.ramp(related_slew, "rise")
+        # setup and recovery: offset is how long the data edge leads the clock; hold and removal: how long it trails
+        if kind in ("setup", "recovery"):
+            clock_mid = START + max(clock_ramp / 2, offset + data_ramp / 2)
+            data_mid = clock_mid - offset
+        else:
+            clock_mid = START + max(clock_ramp / 2, data_ramp / 2 - offset)
+            data_mid = clock_mid + offset
+        clock_start = clock_mid - clock_ramp / 2
+        data_start = data_mid - data_ramp / 2
+        stop = max(clock_start + clock_ramp, data_start + data_ramp) + SEARCH_TAIL
+        rise = edge == "rise"
+        pins = {"clk": ([0, 1, 0, 1], [(PREPARE, FAST), (PREPARE + 0.4, FAST), (clock_start, clock_ramp)])}
+        if kind in ("setup", "hold"):
+            pins["reset_b"] = ([0, 1], [(0.02, FAST)])
+            if kind == "setup":
+                pins["d"] = ([0, 0, 1] if rise else [1, 1, 0], [(PREPARE + 0.5, FAST), (data_start, data_ramp)])
+                output_rising = rise
+            else:
+                pins["d"] = ([1, 0, 1] if rise else [0, 1, 0], [(PREPARE + 0.5, FAST), (data_start, data_ramp)])
+                output_rising = not rise
+        else:
+            pins["reset_b"] = ([0, 1], [(data_start, data_ramp)])
+            pins["d"] = ([1], [])
+            output_rising = True
+        test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": output_rising,
+                "start": clock_start, "stop": stop, "forbid": kind == "removal"}
+        return {"pins": pins, "loads": {"q": load}, "stop": stop, "step": SEARCH_STEP,
+                "info": {"edge": test, "label": f"{kind} {edge} at {constrained_slew:g}/{related_slew:g} ns, "
+                                                 f"offset {offset:.5f} ns"}}
+
+    def pulse(self, kind, slew, width, load):
+        length = self.ramp(slew, "rise")
+        stop = START + width + length + SEARCH_TAIL
+        if kind == "clk_high":
+            pins = {"clk": ([0, 1, 0], [(START, length), (START + width, length)]),
+                    "reset_b": ([0, 1], [(0.02, FAST)]), "d": ([1], [])}
+            test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": True}
+        elif kind == "clk_low":
+            pins = {"clk": ([1, 0, 1], [(START, length), (START + width, length)]),
+                    "reset_b": ([0, 1], [(0.02, FAST)]), "d": ([1], [])}
+            test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": True}
+        else:
+            pins = {"reset_b": ([0, 1, 0, 1], [(0.02, FAST), (START, length), (START + width, length)]),
+                    "clk": ([0, 1, 0], [(PREPARE, FAST), (PREPARE + 0.4, FAST)]), "d": ([1], [])}
+            test = {"input": "reset_b", "input_rising": False, "output": "q", "output_rising": False}
+        test.update(start=START, stop=stop)
+        return {"pins": pins, "loads": {"q": load}, "stop": stop, "step": SEARCH_STEP,
+                "info": {"edge": test, "label": f"{kind} pulse of {width:.5f} ns at {slew:g} ns"}}
+
+    def input(self, pin, slew):
+        rise, fall = self.ramp(slew, "rise"), self.ramp(slew, "fall")
+        quiet = {"reset_b": ([0, 1], [(0.02, FAST)]), "clk": ([0], []), "d": ([0], [])}
+        if pin == "reset_b":
+            middle = START + fall + INPUT_HOLD
+            stop = middle + rise + INPUT_HOLD
+            quiet["reset_b"] = ([0, 1, 0, 1], [(0.02, FAST), (START, fall), (middle, rise)])
+            windows = {"fall": [START, middle], "rise": [middle, stop]}
+        else:
+            middle = START + rise + INPUT_HOLD
+            stop = middle + fall + INPUT_HOLD
+            quiet[pin] = ([0, 1, 0], [(START, rise), (middle, fall)])
+            windows = {"rise": [START, middle], "fall": [middle, stop]}
+        return {"pins": quiet, "stop": stop + 0.01, "step": 0.005,
+                "info": {"pin": pin, **windows, "outputs": self.outputs, "label": f"{pin.upper()} alone at {slew:g} ns"}}
+
+    def leakage(self, state):
+        clock, data, reset, stored = state
+        stored = stored if reset else 0
+        when = [("" if clock else "!") + "CLK", ("" if data else "!") + "D", ("" if reset else "!") + "RESET_B",
+                ("" if stored else "!") + "Q"]
+        levels = {"q": stored}
+        if "q_n" in self.outputs:
+            when.append(("!" if stored else "") + "Q_N")
+            levels["q_n"] = 1 - stored
+        pins = {"reset_b": ([0, reset], [(0.02, FAST)]),
+                "clk": ([0, 1, clock], [(PREPARE, FAST), (PREPARE + 0.4, FAST)]),
+                "d": ([stored, data], [(PREPARE + 0.5, FAST)])}
+        return {"pins": pins, "stop": 3.0, "step": 0.05,
+                "info": {"window": [2.6, 3.0], "levels": levels, "when": "&".join(when), "label": "&".join(when)}}
+
+    def leakage_states(self):
+        states = []
+        for reset in (0, 1):
+            for stored in ((0,) if not reset else (1, 0)):
+                for clock in (0, 1):
+                    for data in (0, 1):
+                        states.append((clock, data, reset, stored))
+        return states
+
+
+# searches
+
+def passes(row, reference, pushout, forbid):
+    settled, delay = row
+    if not settled:
+        return False
+    if forbid or reference is None:
+        return True
+    return bool(delay <= (1.0 + pushout) * reference)
+
+
+def measure_bracket(raw_path, task):
+    rows = measure_task(raw_path, {**task, "kind": "search"})["values"]
+    count = len(rows) // 2
+    for k in range(count):
+        low, high = rows[k], rows[count + k]
+        label = task["points"][count + k]["info"]["label"]
+        if not passes(high, None, task["pushout"], task["forbid"]):
+            raise MeasurementError(f"search not bracketed: the test fails at the high end ({label})")
+        reference = None if task["forbid"] else high[1]
+        if passes(low, reference, task["pushout"], task["forbid"]):
+            raise MeasurementError(f"search not bracketed: the test passes at the low end "
+                                   f"({task['points'][k]['info']['label']})")
+    return {"values": rows}
+
+
+def measure_any(raw_path, task):
+    if task["kind"] == "bracket":
+        return measure_bracket(raw_path, task)
+    return measure_task(raw_path, task)
+
+
+class Stage:
+    def __init__(self, kit, cell, corner, header, build):
+        self.kit = kit
+        self.cell = cell
+        self.corner = corner
+        self.header = header
+        self.cache = Path(build) / "cache" / "characterize"
+        self.version = spice.digest(measurement_version(), inspect.getsource(measure_bracket),
+                                    inspect.getsource(passes))
+        nodes = [f"v({port.lower()})" for port in cell.inputs + cell.outputs]
+        self.saves = nodes + ["i(vvdd)"]
+
+    def task(self, name, kind, points, **extra):
+        saves = list(self.saves)
+        if kind == "input":
+            saves.append(f"i(v{points[0]['info']['pin']})")
+        text = deck_text(self.cell, self.corner, f"{self.cell.name} {self.corner.name} {name}", points, saves)
+        key = spice.digest(text, self.version, json.dumps(extra, sort_keys=True))
+        return {"key": key, "deck": text, "label": f"{self.cell.name} {self.corner.name} {name}",
+                "cache": str(self.cache / f"{key}.npz"), "kind": kind, "points": points,
+                "thresholds": self.header["thresholds"], "derate": self.header["derate"],
+                "vdd": self.corner.vdd, **extra}
+
+
+def simulate_points(stage, name, builder, keys, values):
+    """Simulate the points not yet in values, one deck a state, and store their rows."""
+    missing = [key for key in dict.fromkeys(keys) if key not in values]
+    if not missing:
+        return
+    groups = {}
+    for key in missing:
+        groups.setdefault(key[0], []).append(key)
+    tasks = [stage.task(f"{name} {state_label(state)}".strip(), "edges", [builder(*key) for key in group])
+             for state, group in groups.items()]
+    results = yield tasks
+    for group, result in zip(groups.values(), results):
+        for key, row in zip(group, result["values"]):
+            values[key] = row
+
+
+def state_label(state):
+    if state is None:
+        return ""
+    return "CLK={} D={}".format(*state)
+
+
+def combine(values, states, slew, load, edges):
+    """Per edge, the row of the side state with the longest delay."""
+    row = []
+    for edge in range(edges):
+        candidates = [values[(state, slew, load)][3 * edge:3 * edge + 3] for state in states]
+        row += list(max(candidates, key=lambda candidate: candidate[0]))
+    return row
+
+
+def midpoint_misses(left, middle, right, refine, floor):
+    """Per edge, the worst miss of linear interpolation at the midpoint among delay and slew."""
+    worst = 0.0
+    flagged = False
+    for quantity in range(len(middle)):
+        if quantity % 3 == 2:
+            continue
+        expected = 0.5 * (left[quantity] + right[quantity])
+        miss = abs(middle[quantity] - expected)
+        relative = miss / abs(middle[quantity])
+        worst = max(worst, relative)
+        if relative > refine and miss > floor:
+            flagged = True
+    return flagged, worst
+
+
+def table_process(stage, name, builder, states, slews, loads, edges, settings):
+    values = {}
+
+    # screening of side states at the grid corners
+    if len(states) > 1:
+        corners = [(state, slew, load) for state in states for slew in (slews[0], slews[-1])
+                   for load in (loads[0], loads[-1])]
+        yield from simulate_points(stage, f"{name} screening", builder, corners, values)
+        chosen = set()
+        for slew in (slews[0], slews[-1]):
+            for load in (loads[0], loads[-1]):
+                for edge in range(edges):
+                    delays = {state: values[(state, slew, load)][3 * edge] for state in states}
+                    slowest = max(delays.values())
+                    chosen |= {state for state, delay in delays.items() if delay >= slowest * (1 - 0.005)}
+        states = [state for state in states if state in chosen]
+
+    yield from simulate_points(stage, name, builder,
+                               [(state, slew, load) for state in states for slew in slews for load in loads], values)
+
+    # probes between the grid points on the first, middle and last row and column
+    probes = []
+    for j in sorted({0, len(loads) // 2, len(loads) - 1}):
+        for i in range(len(slews) - 1):
+            probes.append(("slew", i, j, (0.5 * (slews[i] + slews[i + 1]), loads[j])))
+    for i in sorted({0, len(slews) // 2, len(slews) - 1}):
+        for j in range(len(loads) - 1):
+            probes.append(("load", i, j, (slews[i], 0.5 * (loads[j] + loads[j + 1]))))
+    yield from simulate_points(stage, f"{name} probes", builder,
+                               [(state, *probe[3]) for state in states for probe in probes], values)
+    added = {"slew": set(), "load": set()}
+    worst = {"slew": 0.0, "load": 0.0}
+    for axis, i, j, (slew, load) in probes:
+        middle = combine(values, states, slew, load, edges)
+        if axis == "slew":
+            left = combine(values, states, slews[i], loads[j], edges)
+            right = combine(values, states, slews[i + 1], loads[j], edges)
+        else:
+            left = combine(values, states, slews[i], loads[j], edges)
+            right = combine(values, states, slews[i], loads[j + 1], edges)
+        flagged, miss = midpoint_misses(left, middle, right, settings["refine"], settings["refine_floor"])
+        worst[axis] = max(worst[axis], miss)
+        if flagged:
+            added[axis].add(slew if axis == "slew" else load)
+    index_1 = sorted(set(slews) | added["slew"])
+    index_2 = sorted(set(loads) | added["load"])
+
+    yield from simulate_points(stage, f"{name} added points", builder,
+                               [(state, slew, load) for state in states for slew in index_1 for load in index_2], values)
+    table = numpy.array([[combine(values, states, slew, load, edges) for load in index_2] for slew in index_1])
+    return {"index_1": index_1, "index_2": index_2, "table": table, "states": states,
+            "probe_miss": worst, "added": {axis: sorted(points) for axis, points in added.items()}}
+
+
+def search_process(stage, name, builder, grid, bracket, settings, forbid=False):
+    """Bisection at every grid point at once: one deck a round holds the probes of the unfinished points."""
+    resolution = settings["resolution"]
+    pushout = settings["pushout"]
+    ends = [bracket(*point) for point in grid]
+    points = [builder(*point, low) for point, (low, high) in zip(grid, ends)]
+    points += [builder(*point, high) for point, (low, high) in zip(grid, ends)]
+    (result,) = yield [stage.task(f"{name} bracket", "bracket", points, pushout=pushout, forbid=forbid)]
+    rows = result["values"]
+    count = len(grid)
+    references = [None if forbid else rows[count + k][1] for k in range(count)]
+    searches = []
+    for k, (low, high) in enumerate(ends):
+        search = Bisection(low, high, resolution, f"{name} {grid[k]}")
+        search.bracket(passes(rows[k], references[k], pushout, forbid), passes(rows[count + k], None, pushout, forbid))
+        searches.append(search)
+
+    rounds = 0
+    while not all(search.done for search in searches):
+        active = [k for k, search in enumerate(searches) if not search.done]
+        probes = {k: searches[k].probe() for k in active}
+        (result,) = yield [stage.task(f"{name} round {rounds}", "search",
+                                      [builder(*grid[k], probes[k]) for k in active])]
+        for k, row in zip(active, result["values"]):
+            searches[k].update(probes[k], passes(row, references[k], pushout, forbid))
+        rounds += 1
+    return {"values": [search.result for search in searches], "references": references, "rounds": rounds + 1}
+
+
+def single_process(stage, name, kind, points):
+    (result,) = yield [stage.task(name, kind, points)]
+    return result["values"]
+
+
+def drive(processes, kit, work, jobs):
+    running = {}
+    finished = {}
+    for name, generator in processes.items():
+        try:
+            running[name] = (generator, next(generator))
+        except StopIteration as stop:
+            finished[name] = stop.value
+    core_seconds = 0.0
+    simulated = 0.0
+    counts = {"decks": 0, "simulated": 0, "cached": 0}
+    while running:
+        batch, owners = [], []
+        for name, (generator, tasks) in running.items():
+            batch += tasks
+            owners += [name] * len(tasks)
+        results, summary = spice.run_all("characterize", batch, kit, measure_any, work, jobs)
+        core_seconds += sum(float(result["core_seconds"]) for result in results)
+        simulated += summary["simulated_core_seconds"]
+        counts["decks"] += summary["runs"]
+        counts["simulated"] += summary["simulated"]
+        counts["cached"] += summary["cached"]
+        for name in list(running):
+            generator, _ = running[name]
+            mine = [result for result, owner in zip(results, owners) if owner == name]
+            try:
+                running[name] = (generator, generator.send(mine))
+            except StopIteration as stop:
+                finished[name] = stop.value
+                del running[name]
+    return finished, {"core_seconds": core_seconds, "simulated_core_seconds": simulated, **counts}
+
+
+# stage
+
+CONSTRAINTS = (("setup", "D", "setup_rising", ("rise", "fall")), ("hold", "D", "hold_rising", ("rise", "fall")),
+               ("recovery", "RESET_B", "recovery_rising", ("rise",)), ("removal", "RESET_B", "removal_rising", ("rise",)))
+PULSES = (("clk_high", "CLK", "high"), ("clk_low", "CLK", "low"), ("reset_low", "RESET_B", "low"))
+
+
+def kit_paths(kit, settings):
+    return kit.root / settings["kit_netlist"], kit.root / settings["kit_verilog"]
+
+
+def find_cell(kit, settings, name):
+    netlist, verilog = kit_paths(kit, settings)
+    return cells.find(name, netlist, verilog, settings["netlist"].format(cell=name))
+
+
+def processes_for(stage, flop, settings):
+    _, (slews, loads) = stage.header["delay"]
+    _, (constrained, related) = stage.header["constraint"]
+    _, (passive,) = stage.header["passive"]
+    processes = {}
+
+    for output in flop.outputs:
+        processes[f"clk_{output}"] = table_process(
+            stage, f"CLK to {output.upper()}", lambda state, slew, load, output=output: flop.clock_arc(output, slew, load),
+            [None], slews, loads, 2, settings)
+        processes[f"reset_{output}"] = table_process(
+            stage, f"RESET_B to {output.upper()}",
+            lambda state, slew, load, output=output: flop.reset_arc(output, state, slew, load),
+            [(0, 0), (0, 1), (1, 0), (1, 1)], slews, loads, 1, settings)
+
+    load = loads[0]
+    for kind, pin, timing_type, edges in CONSTRAINTS:
+        for edge in edges:
+            grid = [(kind, edge, c, r) for c in constrained for r in related]
+
+            def bracket(kind, edge, c, r):
+                overlap = 0.5 * (flop.ramp(c, edge) + flop.ramp(r, "rise"))
+                return -overlap - SEARCH_EARLY, overlap + SEARCH_LATE
+
+            processes[f"{kind}_{edge}"] = search_process(
+                stage, f"{kind} {pin} {edge}", lambda kind, edge, c, r, offset: flop.constraint(kind, edge, c, r, offset, load),
+                grid, bracket, settings, forbid=kind == "removal")
+
+    pulse_slew = constrained[0]
+    for kind, pin, level in PULSES:
+        processes[f"pulse_{kind}"] = search_process(
+            stage, f"pulse {kind}", lambda kind, slew, width: flop.pulse(kind, slew, width, load),
+            [(kind, pulse_slew)], lambda kind, slew: (flop.ramp(slew, "rise") + 0.001, PULSE_LONGEST), settings)
+
+    for pin in flop.cell.inputs:
+        node = pin.lower()
+        processes[f"input_{node}"] = single_process(stage, f"{pin} alone", "input",
+                                                    [flop.input(node, slew) for slew in passive])
+    states = flop.leakage_states()
+    processes["leakage"] = single_process(stage, "leakage", "leakage", [flop.leakage(state) for state in states])
+    return processes
+
+
+def table_list(array):
+    return [[round(float(value), 6) for value in row] for row in array]
+
+
+def assemble(cell, corner, flop, header, results, settings, paths):
+    _, (constrained, related) = header["constraint"]
+    _, (passive,) = header["passive"]
+    arcs, power_arcs, notes = [], [], []
+    for output in flop.outputs:
+        pin = output.upper()
+        clock = results[f"clk_{output}"]
+        table = clock["table"]
+        # edge 0 is Q rising (Q_N falling), edge 1 the other
+        first_rising = output == "q"
+        rise = slice(0, 3) if first_rising else slice(3, 6)
+        fall = slice(3, 6) if first_rising else slice(0, 3)
+        arcs.append({"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge", "timing_sense": "non_unate",
+                     "index_1": clock["index_1"], "index_2": clock["index_2"],
+                     "cell_rise": table_list(table[:, :, rise][:, :, 0]),
+                     "rise_transition": table_list(table[:, :, rise][:, :, 1]),
+                     "cell_fall": table_list(table[:, :, fall][:, :, 0]),
+                     "fall_transition": table_list(table[:, :, fall][:, :, 1])})
+        power_arcs.append({"pin": pin, "related_pin": "CLK", "index_1": clock["index_1"], "index_2": clock["index_2"],
+                           "rise_power": table_list(table[:, :, rise][:, :, 2]),
+                           "fall_power": table_list(table[:, :, fall][:, :, 2])})
+        notes.append(f"CLK to {pin}: midpoint probes missed interpolation by at most "
+                     f"{clock['probe_miss']['slew']:.1%} (slew axis) and {clock['probe_miss']['load']:.1%} (load axis); "
+                     f"added slews {clock['added']['slew']}, loads {clock['added']['load']}")
+
+        reset = results[f"reset_{output}"]
+        table = reset["table"]
+        # RESET_B low drives Q low (clear) and Q_N high (preset)
+        if output == "q":
+            arcs.append({"related_pin": "RESET_B", "pin": pin, "timing_type": "clear", "timing_sense": "positive_unate",
+                         "index_1": reset["index_1"], "index_2": reset["index_2"],
+                         "cell_fall": table_list(table[:, :, 0]), "fall_transition": table_list(table[:, :, 1])})
+            power_arcs.append({"pin": pin, "related_pin": "RESET_B", "index_1": reset["index_1"],
+                               "index_2": reset["index_2"], "fall_power": table_list(table[:, :, 2])})
+        else:
+            arcs.append({"related_pin": "RESET_B", "pin": pin, "timing_type": "preset", "timing_sense": "negative_unate",
+                         "index_1": reset["index_1"], "index_2": reset["index_2"],
+                         "cell_rise": table_list(table[:, :, 0]), "rise_transition": table_list(table[:, :, 1])})
+            power_arcs.append({"pin": pin, "related_pin": "RESET_B", "index_1": reset["index_1"],
+                               "index_2": reset["index_2"], "rise_power": table_list(table[:, :, 2])})
+        notes.append(f"RESET_B to {pin}: slowest side states {[state_label(state) for state in reset['states']]}; "
+                     f"midpoint probes missed by at most {reset['probe_miss']['slew']:.1%} (slew) and "
+                     f"{reset['probe_miss']['load']:.1%} (load); added slews {reset['added']['slew']}, "
+                     f"loads {reset['added']['load']}")
+
+    constraints = []
+    shape = (len(constrained), len(related))
+    for kind, pin, timing_type, edges in CONSTRAINTS:
+        entry = {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "index_1": constrained,
+                 "index_2": related, "resolution": settings["resolution"]}
+        for edge in edges:
+            values = numpy.array(results[f"{kind}_{edge}"]["values"]).reshape(shape)
+            entry[f"{edge}_constraint"] = table_list(values)
+        constraints.append(entry)
+
+    widths = {}
+    for kind, pin, level in PULSES:
+        widths.setdefault(pin, {"pin": pin, "slew": constrained[0], "resolution": settings["resolution"]})
+        widths[pin][level] = round(float(results[f"pulse_{kind}"]["values"][0]), 6)
+
+    capacitance, inputs = {}, []
+    for pin in flop.cell.inputs:
+        rows = results[f"input_{pin.lower()}"]
+        capacitance[pin] = {"rise": round(float(rows[0][0]), 7), "fall": round(float(rows[0][2]), 7),
+                            "slew": passive[0]}
+        inputs.append({"pin": pin, "index_1": passive, "rise_power": [round(float(row[1]), 7) for row in rows],
+                       "fall_power": [round(float(row[3]), 7) for row in rows],
+                       "when": "outputs held"})
+
+    states = flop.leakage_states()
+    leakage_rows = results["leakage"]
+    leakage = {"unit": "pW", "states": [{"when": flop.leakage(state)["info"]["when"], "value": round(float(row[0]), 3)}
+                                        for state, row in zip(states, leakage_rows)]}
+    leakage["cell"] = round(float(numpy.mean(leakage_rows[:, 0])), 3)
+
+    record = {"cell": cell.name, "corner": {key: value for key, value in corner.describe().items()},
+              "netlist": str(cell.netlist), "parasitics": settings["parasitics"], "run": paths["run"],
+              "header": header["library"],
+              "thresholds": header["thresholds"], "arcs": arcs, "constraints": constraints,
+              "min_pulse_width": list(widths.values()), "capacitance": capacitance, "leakage": leakage,
+              "internal_power": {"unit": "pJ", "arcs": power_arcs, "inputs": inputs},
+              "definitions": {
+                  "constraint": f"least offset, to {settings['resolution'] * 1e3:g} ps, at which the flop takes the "
+                                f"new value with CLK to Q within {settings['pushout']:.0%} of its delay at the "
+                                f"interval's far end; removal: Q stays low through the clock edge",
+                  "capacitance": "charge drawn from the pin's driver over one edge, divided by VDD, at the first "
+                                 "passive index, with the outputs held",
+                  "energy": "supply energy over the edge's window, less the leakage and the charge that the "
+                            "supply puts on the load"},
+              "notes": notes}
+    if corner.extrapolated:
+        record["notes"].insert(0, f"model extrapolation: {corner.temperature:g} C lies outside the models' "
+                                  f"{corner.valid_temperatures[0]:g} to {corner.valid_temperatures[1]:g} C")
+    return record
+
+
+def write_json(path, record):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(json.dumps(record, indent=1))
+    os.replace(temporary, path)
+
+
+def run(config, kit, profile_name, build, jobs, manifest):
+    settings = configuration.characterize_settings(config)
+    cell_names, corners, budget = configuration.profile_selection(config, profile_name)
+    build = Path(build)
+    started = time.monotonic()
+    cells_found = {name: find_cell(kit, settings, name) for name in cell_names}
+    for corner in corners:
+        kit.check_section(corner.section)
+
+    written, costs = [], {}
+    for corner in corners:
+        header = read_header(kit.root / settings["liberty"].format(header=corner.header))
+        for name, cell in cells_found.items():
+            if cell.kind != "reset_flop":
+                raise cells.CellError(f"cell {name}: no characterisation plan for its pins "
+                                      f"({', '.join(cell.inputs)} to {', '.join(cell.outputs)}) yet")
+            stage = Stage(kit, cell, corner, header, build)
+            flop = ResetFlop(cell, header)
+            results, cost = drive(processes_for(stage, flop, settings), kit, build / "work" / "characterize", jobs)
+            record = assemble(cell, corner, flop, header, results, settings,
+                              {"run": profile_name})
+            record["core_seconds"] = round(cost["core_seconds"], 1)
+            record["manifest"] = str(manifest)
+            path = build / "characterize" / corner.name / f"{name}.json"
+            write_json(path, record)
+            written.append(str(path))
+            costs[f"{corner.name}/{name}"] = cost
+    core_seconds = sum(cost["core_seconds"] for cost in costs.values())
+    return {"written": written, "core_seconds": core_seconds,
+            "simulated_core_seconds": sum(cost["simulated_core_seconds"] for cost in costs.values()),
+            "budget_core_seconds": budget, "wall_seconds": time.monotonic() - started, "jobs": jobs,
+            "cells": cell_names, "corners": [corner.describe() for corner in corners], "runs": costs,
+            "kit": kit.name, "ngspice": spice.version()}
