@@ -261,3 +261,19 @@ def test_max_capacitance_is_the_greatest_last_load(tmp_path, kit, first, second)
     text = write(tmp_path, kit, data)
     pin = text[text.index("pin (Q)"):text.index("pin (Q_N)")]
     assert attribute(pin, "max_capacitance") == ["0.35"]
+
+
+def test_input_power_description_is_no_condition(tmp_path, kit):
+    data = characterisation()
+    data["internal_power"]["inputs"][0]["when"] = "outputs held"
+    messages = []
+    text = write(tmp_path, kit, data, messages=messages)
+    assert "outputs held" not in text
+    assert any("outputs held" in line for line in messages)
+
+
+def test_leakage_condition_of_unknown_pin_fails(tmp_path, kit):
+    data = characterisation()
+    data["leakage"]["states"][0]["when"] = "!CLK & SET_B"
+    with pytest.raises(LibertyError, match="SET_B"):
+        write(tmp_path, kit, data)

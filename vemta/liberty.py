@@ -408,12 +408,14 @@ class CellWriter:
         out.append("    }")
         return out
 
+    def is_condition(self, when):
+        names = set(re.findall(r"[A-Za-z_]\w*", when))
+        return bool(names) and names <= set(self.module.inputs + self.module.outputs) and not re.search(r"[^\w\s!&|^()]", when)
+
     def check_when(self, when, what):
         if not isinstance(when, str) or not when.strip():
             raise LibertyError(f"{self.cell}: {what} has no when condition")
-        names = set(re.findall(r"[A-Za-z_]\w*", when))
-        unknown = names - set(self.module.inputs + self.module.outputs)
-        if unknown or re.search(r"[^\w\s!&|^()]", when):
+        if not self.is_condition(when):
             raise LibertyError(f"{self.cell}: the condition '{when}' of {what} names no pin of the cell or cannot be read")
 
     def pin_lines(self, pin):
@@ -579,9 +581,11 @@ class CellWriter:
             what = f"{self.cell} internal power of input {pin}"
             indices = (index(entry.get("index_1"), f"{what} index_1"),)
             out.append("      internal_power () {")
-            if entry.get("when"):
-                self.check_when(entry["when"], what)
+            # an input's own energy is the energy when no output switches, so a description is no condition
+            if entry.get("when") and self.is_condition(entry["when"]):
                 out.append(f'        when : "{entry["when"]}";')
+            elif entry.get("when"):
+                self.say(f"liberty: {self.cell}: input power of {pin} '{entry['when']}' is written with no condition")
             for key in ("rise_power", "fall_power"):
                 if key in entry:
                     out += self.table(key, "power_lut_template", INPUT_POWER, "input_power_template", indices, entry[key], factor, 4,
