@@ -2,7 +2,9 @@ import inspect
 import json
 import os
 import re
+import sys
 import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from importlib import resources
 from pathlib import Path
 
@@ -660,36 +662,56 @@ def single_process(stage, name, kind, points):
 
 
 def drive(processes, kit, work, jobs):
-    running = {}
-    finished = {}
-    for name, generator in processes.items():
+    """Run the processes side by side; each one gets its results as soon as its own decks are done."""
+    finished, waiting, futures = {}, {}, {}
+    cost = {"core_seconds": 0.0, "simulated_core_seconds": 0.0, "decks": 0, "simulated": 0, "cached": 0}
+    started = time.monotonic()
+
+    def submit(name, generator, tasks):
+        results = [None] * len(tasks)
+        waiting[name] = (generator, tasks, results)
+        for index, task in enumerate(tasks):
+            if Path(task["cache"]).is_file():
+                results[index] = spice.load_cached(task["cache"])
+                cost["cached"] += 1
+            else:
+                futures[pool.submit(spice._work, (task, work, kit, measure_any))] = (name, index)
+        if all(result is not None for result in results):
+            advance(name)
+
+    def advance(name):
+        generator, tasks, results = waiting.pop(name)
+        cost["decks"] += len(results)
+        cost["core_seconds"] += sum(float(result["core_seconds"]) for result in results)
         try:
-            running[name] = (generator, next(generator))
+            submit(name, generator, generator.send(results) if tasks else next(generator))
         except StopIteration as stop:
             finished[name] = stop.value
-    core_seconds = 0.0
-    simulated = 0.0
-    counts = {"decks": 0, "simulated": 0, "cached": 0}
-    while running:
-        batch, owners = [], []
-        for name, (generator, tasks) in running.items():
-            batch += tasks
-            owners += [name] * len(tasks)
-        results, summary = spice.run_all("characterize", batch, kit, measure_any, work, jobs)
-        core_seconds += sum(float(result["core_seconds"]) for result in results)
-        simulated += summary["simulated_core_seconds"]
-        counts["decks"] += summary["runs"]
-        counts["simulated"] += summary["simulated"]
-        counts["cached"] += summary["cached"]
-        for name in list(running):
-            generator, _ = running[name]
-            mine = [result for result, owner in zip(results, owners) if owner == name]
-            try:
-                running[name] = (generator, generator.send(mine))
-            except StopIteration as stop:
-                finished[name] = stop.value
-                del running[name]
-    return finished, {"core_seconds": core_seconds, "simulated_core_seconds": simulated, **counts}
+            sys.stderr.write(f"characterize: {name} done, {time.monotonic() - started:.0f} s\n")
+
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for name, generator in processes.items():
+            waiting[name] = (generator, [], [])
+            advance(name)
+        while futures:
+            done, _ = wait(list(futures), return_when=FIRST_COMPLETED)
+            for future in done:
+                name, index = futures.pop(future)
+                error = future.exception()
+                if error is not None:
+                    for other in futures:
+                        other.cancel()
+                    raise error
+                generator, tasks, results = waiting[name]
+                results[index] = spice.load_cached(tasks[index]["cache"])
+                seconds = future.result()[1]
+                cost["simulated_core_seconds"] += seconds
+                cost["simulated"] += 1
+                if all(result is not None for result in results):
+                    advance(name)
+    if waiting:
+        raise MeasurementError(f"processes {', '.join(waiting)} stopped without finishing")
+    return finished, cost
 
 
 # stage
@@ -735,6 +757,9 @@ def processes_for(stage, flop, settings):
             processes[f"{kind}_{edge}"] = search_process(
                 stage, f"{kind} {pin} {edge}", lambda kind, edge, c, r, offset: flop.constraint(kind, edge, c, r, offset, load),
                 grid, bracket, settings, forbid=kind == "removal")
+
+    for kind in ("setup", "hold"):
+        processes[f"check_{kind}"] = check_process(stage, flop, kind, "rise", (1, 1), load, settings)
 
     pulse_slew = constrained[0]
     for kind, pin, level in PULSES:
@@ -845,10 +870,15 @@ def assemble(cell, corner, flop, header, results, settings, paths):
                   "energy": "supply energy over the edge's window, less the leakage and the charge that the "
                             "supply puts on the load"},
               "notes": notes}
-    if corner.extrapolated:
-        record["notes"].insert(0, f"model extrapolation: {corner.temperature:g} C lies outside the models' "
-                                  f"{corner.valid_temperatures[0]:g} to {corner.valid_temperatures[1]:g} C")
+    record["notes"] = corner_notes(corner) + record["notes"]
     return record
+
+
+def corner_notes(corner):
+    if not corner.extrapolated:
+        return []
+    low, high = corner.valid_temperatures
+    return [f"model extrapolation: {corner.temperature:g} C lies outside the models' {low:g} to {high:g} C"]
 
 
 def write_json(path, record):
@@ -868,7 +898,7 @@ def run(config, kit, profile_name, build, jobs, manifest):
     for corner in corners:
         kit.check_section(corner.section)
 
-    written, costs = [], {}
+    written, costs, failures = [], {}, []
     for corner in corners:
         header = read_header(kit.root / settings["liberty"].format(header=corner.header))
         for name, cell in cells_found.items():
@@ -880,6 +910,8 @@ def run(config, kit, profile_name, build, jobs, manifest):
             results, cost = drive(processes_for(stage, flop, settings), kit, build / "work" / "characterize", jobs)
             record = assemble(cell, corner, flop, header, results, settings,
                               {"run": profile_name})
+            record["checks"], failed = compare_checks(record, results, settings)
+            failures += [f"{name} {corner.name}: {line}" for line in failed]
             record["core_seconds"] = round(cost["core_seconds"], 1)
             record["manifest"] = str(manifest)
             path = build / "characterize" / corner.name / f"{name}.json"
@@ -887,8 +919,85 @@ def run(config, kit, profile_name, build, jobs, manifest):
             written.append(str(path))
             costs[f"{corner.name}/{name}"] = cost
     core_seconds = sum(cost["core_seconds"] for cost in costs.values())
-    return {"written": written, "core_seconds": core_seconds,
+    return {"written": written, "core_seconds": core_seconds, "failures": failures,
             "simulated_core_seconds": sum(cost["simulated_core_seconds"] for cost in costs.values()),
             "budget_core_seconds": budget, "wall_seconds": time.monotonic() - started, "jobs": jobs,
             "cells": cell_names, "corners": [corner.describe() for corner in corners], "runs": costs,
             "kit": kit.name, "ngspice": spice.version()}
+
+
+# own checks where signoff compares only within a factor
+
+CHECK_LEVELS = {("setup", "rise"): (0, 0, 1, True), ("setup", "fall"): (1, 1, 0, False),
+                ("hold", "rise"): (1, 0, 1, False), ("hold", "fall"): (0, 1, 0, True)}
+
+
+def check_task(stage, flop, kind, edge, constrained, related, load, offsets, task_kind, **extra):
+    first, before, after, output_rising = CHECK_LEVELS[(kind, edge)]
+    clock_ramp = flop.ramp(related, "rise")
+    data_ramp = flop.ramp(constrained, edge)
+    points, steps = [], []
+    for offset in offsets:
+        stop = 4.0 + abs(offset) + max(clock_ramp, data_ramp) + SEARCH_TAIL
+        test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": output_rising,
+                "start": 4.0 - clock_ramp / 2, "stop": stop}
+        points.append({"info": {"edge": test, "label": f"check {kind} {edge} offset {offset:.5f} ns"}})
+        steps += [f"alterparam offset={number(offset)}", "reset", f"tran {number(SEARCH_STEP)}n {number(stop)}n",
+                  "write out.raw", "destroy all"]
+    template = resources.files("vemta.decks").joinpath("cell_constraint_check.sp").read_text()
+    cell = stage.cell
+    text = template.format(
+        title=f"{cell.name} {stage.corner.name} check of {kind} {edge} at {constrained:g}/{related:g} ns",
+        section=stage.corner.section, temperature=number(stage.corner.temperature), subcircuit=cell.subcircuit.strip(),
+        offset=number(offsets[0]), vdd=number(stage.corner.vdd), clock_ramp=number(clock_ramp),
+        data_ramp=number(data_ramp), sign=1 if kind == "setup" else -1, first=first, before=before, after=after,
+        connections=" ".join(port.lower() for port in cell.ports), cell=cell.name, load=number(load),
+        steps="\n".join(steps))
+    key = spice.digest(text, stage.version, json.dumps(extra, sort_keys=True))
+    return {"key": key, "deck": text, "label": f"{cell.name} {stage.corner.name} check {kind} {edge}",
+            "cache": str(stage.cache / f"{key}.npz"), "kind": task_kind, "points": points,
+            "thresholds": stage.header["thresholds"], "derate": stage.header["derate"], "vdd": stage.corner.vdd,
+            **extra}
+
+
+def check_process(stage, flop, kind, edge, index, load, settings):
+    """The same search in a deck of its own, at a tenth of the resolution."""
+    _, (constrained_slews, related_slews) = stage.header["constraint"]
+    constrained, related = constrained_slews[index[0]], related_slews[index[1]]
+    resolution = settings["resolution"] / 10
+    pushout = settings["pushout"]
+    overlap = 0.5 * (flop.ramp(constrained, edge) + flop.ramp(related, "rise"))
+    low, high = -overlap - SEARCH_EARLY, overlap + SEARCH_LATE
+    (result,) = yield [check_task(stage, flop, kind, edge, constrained, related, load, [low, high], "bracket",
+                                  pushout=pushout, forbid=False)]
+    reference = result["values"][1][1]
+    search = Bisection(low, high, resolution, f"check {kind} {edge}")
+    search.bracket(passes(result["values"][0], reference, pushout, False),
+                   passes(result["values"][1], None, pushout, False))
+    while not search.done:
+        probe = search.probe()
+        (result,) = yield [check_task(stage, flop, kind, edge, constrained, related, load, [probe], "search")]
+        search.update(probe, passes(result["values"][0], reference, pushout, False))
+    return {"value": search.result, "resolution": resolution, "index": index}
+
+
+def compare_checks(record, results, settings):
+    """Each fine search must land within both resolutions and a step of the stage's own value."""
+    checks, failures = [], []
+    bound = settings["resolution"] * 1.1 + 0.001
+    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        fine = results[f"check_{kind}"]
+        entry = next(item for item in record["constraints"] if item["timing_type"] == timing_type)
+        i, j = fine["index"]
+        coarse = entry["rise_constraint"][i][j]
+        other = entry["fall_constraint"][i][j]
+        difference = fine["value"] - coarse
+        passed = abs(difference) <= bound
+        checks.append({"what": f"{timing_type} rise_constraint of D at index ({i}, {j})", "stage": coarse,
+                       "fine": round(fine["value"], 6), "fine_resolution": fine["resolution"],
+                       "difference": round(difference, 6), "bound": bound, "passed": passed,
+                       "other_edge": other, "swap_visible": abs(other - fine["value"]) > bound})
+        if not passed:
+            failures.append(f"{timing_type} of D: the stage found {coarse:.4f} ns, the fine search "
+                            f"{fine['value']:.4f} ns, more than {bound * 1e3:.1f} ps apart")
+    return checks, failures

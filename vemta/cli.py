@@ -7,7 +7,10 @@ from pathlib import Path
 
 from vemta import config as configuration
 from vemta import devices, spice
+from vemta.cells import CellError
+from vemta.characterize import HeaderError
 from vemta.kit import Kit, KitError
+from vemta.measure import MeasurementError
 from vemta.liberty import LibertyError
 from vemta.mismatch import RewriteError
 from vemta.pelgrom import FitError
@@ -110,6 +113,27 @@ def command_liberty(arguments, config):
     return 0
 
 
+def command_characterize(arguments, config):
+    from vemta import characterize
+
+    kit = Kit(config)
+    manifest = manifest_path(arguments.build, arguments.profile)
+    result = characterize.run(config, kit, arguments.profile, arguments.build, arguments.jobs, manifest)
+    update_manifest(arguments.build, arguments.profile, "characterize", result)
+    for corner in result["corners"]:
+        if corner["extrapolated"]:
+            print(f"characterize: {corner['name']} at {corner['temperature']:g} C is model extrapolation")
+    for path in result["written"]:
+        print(f"characterize: wrote {path}")
+    budget = result["budget_core_seconds"]
+    print(f"characterize: {result['core_seconds']:.0f} core-s ({result['simulated_core_seconds']:.0f} simulated in this "
+          f"run), {result['wall_seconds']:.0f} s on {result['jobs']} jobs"
+          + (f", budget {budget:.0f} core-s" if budget else ""))
+    for line in result["failures"]:
+        print(f"FAIL {line}")
+    return 1 if result["failures"] else 0
+
+
 def command_run(arguments, config):
     for step in (command_devices, command_fit, command_inject, command_report):
         status = step(arguments, config)
@@ -134,11 +158,18 @@ def main(argv=None):
         sub.add_argument("--profile", default="ci")
         sub.add_argument("--report", default="reports/devices.md")
         sub.set_defaults(handler=handler)
+
+    # release 2 stages
+    sub = commands.add_parser("characterize", help="nominal NLDM tables, constraints, capacitance, leakage and power")
+    sub.add_argument("--profile", default="ci")
+    sub.set_defaults(handler=command_characterize)
+
     arguments = parser.parse_args(argv)
     try:
         config = configuration.load(arguments.config)
         return arguments.handler(arguments, config)
     except (configuration.ConfigError, KitError, LibertyError, spice.SimulationError, devices.MeasurementError,
-            FitError, ReportError, PlotError, RewriteError) as error:
+            FitError, ReportError, PlotError, RewriteError, CellError, HeaderError,
+            MeasurementError) as error:
         print(f"vemta: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,171 @@
+from pathlib import Path
+
+import numpy
+import pytest
+
+from vemta import characterize
+from vemta.measure import Bisection, MeasurementError, crossing, integral, transition
+
+CASES = Path(__file__).parent / "cases" / "characterize"
+
+
+def ramp_wave(levels):
+    time = numpy.arange(len(levels), dtype=float)
+    return time, numpy.array(levels, dtype=float)
+
+
+# threshold crossings
+
+def test_rising_and_falling_crossings_interpolate():
+    time, wave = ramp_wave([0.0, 0.0, 1.0, 1.0, 0.2, 0.2])
+    assert crossing(time, wave, 0.5, True) == pytest.approx(1.5)
+    assert crossing(time, wave, 0.25, True) == pytest.approx(1.25)
+    assert crossing(time, wave, 0.6, False) == pytest.approx(3.5)
+
+
+def test_first_crossing_after_start_in_both_orders():
+    time, wave = ramp_wave([0.0, 1.0, 0.0, 0.6, 0.6])
+    assert crossing(time, wave, 0.5, True) == pytest.approx(0.5)
+    assert crossing(time, wave, 0.5, True, start=1.0) == pytest.approx(2 + 0.5 / 0.6)
+    time, wave = ramp_wave([0.0, 0.6, 0.0, 1.0, 1.0])
+    assert crossing(time, wave, 0.5, True) == pytest.approx(0.5 / 0.6)
+    assert crossing(time, wave, 0.5, True, start=1.0) == pytest.approx(2.5)
+
+
+def test_crossing_just_outside_the_window_fails():
+    time, wave = ramp_wave([0.0, 0.0, 1.0, 1.0])
+    assert crossing(time, wave, 0.5, True, stop=1.5001) == pytest.approx(1.5)
+    with pytest.raises(MeasurementError, match="no rising crossing"):
+        crossing(time, wave, 0.5, True, stop=1.4999)
+    with pytest.raises(MeasurementError, match="no rising crossing"):
+        crossing(time, wave, 0.5, True, start=1.5001)
+    with pytest.raises(MeasurementError, match="no falling crossing"):
+        crossing(time, wave, 0.5, False)
+
+
+def test_window_past_the_simulation_fails():
+    time, wave = ramp_wave([0.0, 1.0, 1.0])
+    with pytest.raises(MeasurementError, match="after the simulation"):
+        crossing(time, wave, 0.5, True, stop=2.5)
+
+
+def test_transition_of_rise_and_fall():
+    time, wave = ramp_wave([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    assert transition(time, wave, 0.2, 0.8, True) == pytest.approx(0.6)
+    assert transition(time, wave, 0.2, 0.8, False) == pytest.approx(0.6)
+    time, wave = ramp_wave([0.0, 0.0, 0.5, 1.0])
+    assert transition(time, wave, 0.2, 0.8, True) == pytest.approx((2 + 0.3 / 0.5) - (1 + 0.2 / 0.5))
+
+
+def test_integral_with_interpolated_ends():
+    time, values = ramp_wave([0.0, 2.0, 2.0, 0.0])
+    assert integral(time, values, 0.5, 2.5) == pytest.approx(0.5 * 1.5 + 2.0 + 0.5 * 1.5)
+    with pytest.raises(MeasurementError):
+        integral(time, values, -0.1, 1.0)
+
+
+# constraint search
+
+def search(boundary, low, high, resolution):
+    bisection = Bisection(low, high, resolution, "test")
+    bisection.bracket(low >= boundary, high >= boundary)
+    while not bisection.done:
+        probe = bisection.probe()
+        bisection.update(probe, probe >= boundary)
+    return bisection.result
+
+
+@pytest.mark.parametrize("boundary", [0.3, -0.27, 0.999, -0.999, 0.0001])
+def test_search_ends_on_the_passing_side_within_resolution(boundary):
+    result = search(boundary, -1.0, 1.0, 0.002)
+    assert boundary <= result <= boundary + 0.002
+
+
+def test_search_stops_at_the_resolution_and_not_before():
+    bisection = Bisection(0.0, 1.0, 0.25, "test")
+    bisection.bracket(False, True)
+    bisection.update(0.5, True)
+    assert not bisection.done
+    bisection.update(0.25, False)
+    assert bisection.done and bisection.result == 0.5
+    # an interval just past the resolution is not finished
+    bisection = Bisection(0.0, 0.2501, 0.25, "test")
+    bisection.bracket(False, True)
+    assert not bisection.done
+    bisection = Bisection(0.0, 0.2499, 0.25, "test")
+    bisection.bracket(False, True)
+    assert bisection.done
+
+
+@pytest.mark.parametrize("low_passed, high_passed, where", [(True, True, "low end"), (False, False, "high end")])
+def test_unbracketed_search_fails(low_passed, high_passed, where):
+    bisection = Bisection(-1.0, 1.0, 0.002, "setup D rise")
+    with pytest.raises(MeasurementError, match=f"not bracketed.*{where}"):
+        bisection.bracket(low_passed, high_passed)
+
+
+def test_unfinished_search_has_no_result():
+    bisection = Bisection(-1.0, 1.0, 0.002, "hold")
+    bisection.bracket(False, True)
+    with pytest.raises(MeasurementError, match="not finished"):
+        bisection.result
+
+
+def test_pushout_limit_just_inside_and_just_past():
+    assert characterize.passes([1.0, 0.1099], 0.1, 0.10, False)
+    assert not characterize.passes([1.0, 0.1101], 0.1, 0.10, False)
+    assert not characterize.passes([0.0, 0.1], 0.1, 0.10, False)
+    assert characterize.passes([1.0, numpy.nan], None, 0.10, True)
+
+
+# side states and grid refinement
+
+def test_slowest_side_state_in_both_orders():
+    values = {("a", 1, 1): [0.30, 0.05, 1.0], ("b", 1, 1): [0.31, 0.04, 2.0]}
+    assert characterize.combine(values, ["a", "b"], 1, 1, 1) == [0.31, 0.04, 2.0]
+    values = {("a", 1, 1): [0.31, 0.05, 1.0], ("b", 1, 1): [0.30, 0.04, 2.0]}
+    assert characterize.combine(values, ["a", "b"], 1, 1, 1) == [0.31, 0.05, 1.0]
+
+
+def test_midpoint_miss_flags_only_past_both_limits():
+    left, right = [1.0, 1.0, 0.0], [2.0, 1.0, 0.0]
+    flagged, worst = characterize.midpoint_misses(left, [1.5 * 1.03, 1.0, 9.0], right, 0.02, 0.0008)
+    assert flagged and worst == pytest.approx(0.03 / 1.03)
+    flagged, _ = characterize.midpoint_misses(left, [1.5 * 1.01, 1.0, 9.0], right, 0.02, 0.0008)
+    assert not flagged
+    # below the absolute floor a relative miss does not add a point
+    flagged, _ = characterize.midpoint_misses([0.001, 1, 0], [0.0013, 1, 0], [0.001, 1, 0], 0.02, 0.0008)
+    assert not flagged
+
+
+# shipped header
+
+def test_header_of_the_slow_corner(kit):
+    header = characterize.read_header(kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib")
+    assert header["thresholds"]["input_rise"] == 50 and header["thresholds"]["slew_upper_fall"] == 80
+    name, (slews, loads) = header["delay"]
+    assert len(slews) == 7 and len(loads) == 7 and slews[0] < slews[-1]
+    assert header["constraint"][1][0] == header["constraint"][1][1]
+
+
+def test_garbled_header_fails():
+    text = (CASES / "garbled_header.lib").read_text()
+    with pytest.raises(characterize.HeaderError, match="slew_upper_threshold_pct_rise"):
+        characterize.parse_header(text, "garbled_header.lib")
+
+
+def test_header_without_delay_template_fails():
+    text = (CASES / "garbled_header.lib").read_text().replace("0.555 pct", "80")
+    with pytest.raises(characterize.HeaderError, match="no lu_table_template over input_net_transition"):
+        characterize.parse_header(text.replace("input_net_transition", "input_transition"), "header")
+
+
+# deck stimulus
+
+def test_overlapping_edges_are_refused():
+    point = {"pins": {"clk": ([0, 1, 0], [(1.0, 0.5), (1.4, 0.1)])}, "stop": 3.0}
+    with pytest.raises(ValueError, match="overlaps"):
+        characterize.point_parameters(point)
+    point = {"pins": {"clk": ([0, 1], [(1.0, 0.5)])}, "stop": 1.2}
+    with pytest.raises(ValueError, match="after the window"):
+        characterize.point_parameters(point)

@@ -1,0 +1,72 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vemta import characterize, spice
+from vemta import config as configuration
+
+# gate oxide of sg13_lv_nmos and sg13_lv_pmos (toxo, m) and their overlap lengths with pre_layout=0 (lov, m)
+OXIDE = {"sg13_lv_nmos": (2.2404e-9, 2.9423e-8 - 9e-9), "sg13_lv_pmos": (1.9704e-9, 2.5254e-8 - 8.85e-9)}
+PERMITTIVITY = 3.9 * 8.854e-12
+
+
+@pytest.fixture(scope="module")
+def flop_stage(kit, tmp_path_factory):
+    config = configuration.load("vemta.toml")
+    settings = dict(configuration.characterize_settings(config))
+    netlist = Path(settings["netlist"].format(cell="sg13g2_dfrbp_1"))
+    if not netlist.is_file():
+        folder = tmp_path_factory.mktemp("extracted")
+        subprocess.run(["signoff", "extract", "signoff/lib_ci.toml", "sg13g2_dfrbp_1", "--to", str(folder)], check=True,
+                       capture_output=True)
+        settings["netlist"] = str(folder / "{cell}.spice")
+    corner = configuration.corners(config)["slow_1p08V_125C"]
+    header = characterize.read_header(kit.root / settings["liberty"].format(header=corner.header))
+    cell = characterize.find_cell(kit, settings, "sg13g2_dfrbp_1")
+    stage = characterize.Stage(kit, cell, corner, header, tmp_path_factory.mktemp("build"))
+    return stage, characterize.ResetFlop(cell, header)
+
+
+def hand_capacitance(subcircuit, pin, opposite):
+    """Wiring to quiet nets, twice the coupling to the net that swings the other way, and for each gate
+    two thirds of its oxide capacitance plus both overlaps."""
+    total = 0.0
+    for line in subcircuit.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].upper().startswith("C") and pin in words[1:3]:
+            other = words[2] if words[1] == pin else words[1]
+            total += float(words[3]) * (2 if other == opposite else 1)
+        elif words[0].upper().startswith("X") and len(words) > 5 and words[2] == pin:
+            model = words[5]
+            width = float(re.search(r"\bw=([\d.]+)u", line)[1]) * 1e-6
+            length = float(re.search(r"\bl=([\d.]+)u", line)[1]) * 1e-6
+            oxide, overlap = OXIDE[model]
+            area_capacitance = PERMITTIVITY / oxide
+            total += area_capacitance * width * (2 / 3 * length + 2 * overlap)
+    return total * 1e12
+
+
+def test_d_capacitance_against_hand_calculation(flop_stage, kit, tmp_path):
+    stage, flop = flop_stage
+    slew = stage.header["passive"][1][0][0]
+    task = stage.task("hand check", "input", [flop.input("d", slew)])
+    raw_path, _ = spice.simulate(task["deck"], tmp_path / "run", kit)
+    rise, _, fall, _ = characterize.measure_task(raw_path, task)["values"][0]
+    expected = hand_capacitance(stage.cell.subcircuit, "D", "db")
+    # a factor of 2 either way falls outside
+    assert 0.67 < rise / expected < 1.5, (rise, expected)
+    assert 0.67 < fall / expected < 1.5, (fall, expected)
+
+
+def test_hand_calculation_sums_wiring_and_gates():
+    subcircuit = "\n".join([
+        "Cw1 A VSS 1e-15", "Cw2 A n1 0.5e-15", "Cw3 B VSS 9e-15",
+        "X1 n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u", "X2 n1 B VSS VSS sg13_lv_nmos w=1u l=0.13u"])
+    oxide, overlap = OXIDE["sg13_lv_pmos"]
+    gate = PERMITTIVITY / oxide * 1e-6 * (2 / 3 * 0.13e-6 + 2 * overlap)
+    assert hand_capacitance(subcircuit, "A", "n1") == pytest.approx((1e-15 + 1e-15 + gate) * 1e12)
