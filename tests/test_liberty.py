@@ -277,3 +277,12 @@ def test_leakage_condition_of_unknown_pin_fails(tmp_path, kit):
     data["leakage"]["states"][0]["when"] = "!CLK & SET_B"
     with pytest.raises(LibertyError, match="SET_B"):
         write(tmp_path, kit, data)
+
+
+def test_pulse_width_keeps_its_slew(tmp_path, kit):
+    data = characterisation()
+    data["min_pulse_width"][1]["slew"] = 0.0186
+    text = write(tmp_path, kit, data)
+    assert re.search(r'lu_table_template \(pulse_template_1\) \{\s+variable_1 : constrained_pin_transition;\s+index_1 \("0.0186"\);', text)
+    reset = text[text.index("pin (RESET_B)"):]
+    assert re.search(r'timing_type : min_pulse_width;\s+fall_constraint \(pulse_template_1\) \{\s+values \("0.213"\);', reset)

@@ -543,12 +543,17 @@ class CellWriter:
             value = entry[level]
             if isinstance(value, list):
                 indices = (index(entry.get("index_1"), f"{what} index_1"),)
-                out += self.table(key, "lu_table_template", PULSE, "pulse_template", indices, value, self.scales.time, 4,
-                                  f"{what} {level}")
+            elif not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise LibertyError(f"{what}: the {level} width is not a positive number")
+            elif "slew" in entry:
+                # one width at the slew it was searched at, so that a reader knows that slew
+                indices, value = (index([entry["slew"]], f"{what} slew"),), [value]
             else:
-                if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-                    raise LibertyError(f"{what}: the {level} width is not a positive number")
                 out += table_lines(key, "scalar", value * self.scales.time, 4)
+                written += 1
+                continue
+            out += self.table(key, "lu_table_template", PULSE, "pulse_template", indices, value, self.scales.time, 4,
+                              f"{what} {level}")
             written += 1
         if not written:
             raise LibertyError(f"{what}: neither a high nor a low width is given")
