@@ -286,3 +286,10 @@ def test_pulse_width_keeps_its_slew(tmp_path, kit):
     assert re.search(r'lu_table_template \(pulse_template_1\) \{\s+variable_1 : constrained_pin_transition;\s+index_1 \("0.0186"\);', text)
     reset = text[text.index("pin (RESET_B)"):]
     assert re.search(r'timing_type : min_pulse_width;\s+fall_constraint \(pulse_template_1\) \{\s+values \("0.213"\);', reset)
+
+
+def test_other_header_fails(tmp_path, kit):
+    data = characterisation()
+    data["header"] = "sg13g2_stdcell_slow_1p35V_125C"
+    with pytest.raises(LibertyError, match="slow_1p35V_125C"):
+        write(tmp_path, kit, data)

@@ -697,6 +697,8 @@ def write(corner, cells, characterized, kit_root, output, profile, say=print, va
         source = Path(characterized) / corner["name"] / f"{cell}.json"
         data = read_json(source)
         check_data(data, cell, corner, library, source)
+        if data.get("header", header_path.stem) != header_path.stem:
+            raise LibertyError(f"{source}: characterised on the header of {data['header']}, and the corner's is {header_path.stem}")
         module, macro = kit_views(kit_root, cell)
         body += CellWriter(data, module, macro, templates, scales, source, say).lines()
         runs.append(f"{cell} from run {data.get('run', 'unnamed')} ({data.get('manifest', 'no manifest')})")
