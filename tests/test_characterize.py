@@ -169,3 +169,72 @@ def test_overlapping_edges_are_refused():
     point = {"pins": {"clk": ([0, 1], [(1.0, 0.5)])}, "stop": 1.2}
     with pytest.raises(ValueError, match="after the window"):
         characterize.point_parameters(point)
+
+
+# searches over a grid, driven without ngspice
+
+class FakeStage:
+    def task(self, name, kind, points, **extra):
+        return {"kind": kind, "points": points}
+
+
+def drive_search(boundary, grid, full, seeds=None):
+    def builder(c, r, offset):
+        return {"c": c, "r": r, "offset": offset}
+
+    def rows(task):
+        values = [[1.0 if point["offset"] >= boundary(point["c"], point["r"]) else 0.0, 0.4]
+                  for point in task["points"]]
+        if task["kind"] == "bracket":
+            half = len(values) // 2
+            if any(row[0] for row in values[:half]) or not all(row[0] for row in values[half:]):
+                raise MeasurementError("search not bracketed")
+        return {"values": numpy.array(values)}
+
+    settings = {"resolution": 0.002, "pushout": 0.1}
+    process = characterize.search_process(FakeStage(), "test", builder, grid, lambda c, r: full, settings,
+                                          seeds=seeds, coordinates=grid)
+    tasks = next(process)
+    try:
+        while True:
+            tasks = process.send([rows(task) for task in tasks])
+    except StopIteration as stop:
+        return stop.value
+
+
+GRID = [(c, r) for c in (0.0, 0.5, 1.0, 2.5) for r in (0.0, 0.5, 1.0, 2.5)]
+CORNERS = [k for k, (c, r) in enumerate(GRID) if c in (0.0, 2.5) and r in (0.0, 2.5)]
+
+
+@pytest.mark.parametrize("seeds", [None, CORNERS])
+def test_grid_search_finds_every_boundary(seeds):
+    def boundary(c, r):
+        return 0.1 + 0.3 * c - 0.2 * r + 0.15 * c * c
+
+    result = drive_search(boundary, GRID, (-2.0, 2.0), seeds)
+    for (c, r), value in zip(GRID, result["values"]):
+        assert boundary(c, r) <= value <= boundary(c, r) + 0.002
+
+
+def test_grid_search_widens_a_missed_interval():
+    def boundary(c, r):
+        return 0.9 if (c, r) == (1.0, 1.0) else 0.1 * c
+
+    result = drive_search(boundary, GRID, (-2.0, 2.0), CORNERS)
+    assert 0.9 <= result["values"][GRID.index((1.0, 1.0))] <= 0.902
+
+
+def test_grid_search_outside_the_whole_interval_fails():
+    def boundary(c, r):
+        return 3.0 if (c, r) == (0.5, 0.5) else 0.1 * c
+
+    with pytest.raises(MeasurementError, match="not bracketed"):
+        drive_search(boundary, GRID, (-2.0, 2.0), CORNERS)
+
+
+def test_bilinear_interpolation_off_the_grid():
+    corners = {(0.0, 0.0): 1.0, (2.0, 0.0): 3.0, (0.0, 4.0): 5.0, (2.0, 4.0): 11.0}
+    assert characterize.interpolate(corners, [(1.0, 1.0)]) == [pytest.approx(3.5)]
+    assert characterize.interpolate(corners, [(2.0, 4.0), (0.0, 4.0)]) == [pytest.approx(11.0), pytest.approx(5.0)]
+    assert characterize.interpolate(corners, [(1.5, 3.0)]) == [pytest.approx(
+        0.25 * 0.25 * 1 + 0.75 * 0.25 * 3 + 0.25 * 0.75 * 5 + 0.75 * 0.75 * 11)]

@@ -27,7 +27,11 @@ PREPARE = 0.5
 START = 1.4
 # the searches run after the test edge until the output has settled
 SEARCH_TAIL = 1.2
-SEARCH_STEP = 0.01
+# rounds of grid refinement between the shipped indices
+REFINE_DEPTH = 3
+SEARCH_AFTER_CLOCK = 1.1
+SEARCH_AFTER_DATA = 0.5
+SEARCH_STEP = 0.04
 # search intervals reach this far beyond the overlap of the two ramps
 SEARCH_EARLY = 0.4
 SEARCH_LATE = 0.8
@@ -131,9 +135,9 @@ def settle(load):
     return SETTLE + SETTLE_PER_PF * load
 
 
-def arc_step(load):
-    # the step follows the expected output edge; a 2 ps step holds the light-load slew within 0.2 %
-    return min(0.02, max(0.002, (0.025 + 6.5 * load) / 12.0))
+# gear integration with a tight truncation error limit (trtol 0.15) sets the step on the edges; against a
+# 1 ps fixed step it kept delays within 0.5 ps and slews within 0.4 ps or 0.2 %, with this largest step
+ARC_STEP = 0.04
 
 
 def waveform(pin, edges, vdd):
@@ -230,9 +234,10 @@ def measure_edge(data, edge, fractions, derate, vdd):
                               fractions[f"slew_upper_{edge_out}"] * vdd, edge["output_rising"], edge["start"],
                               edge["stop"]) / derate
     energy = supply_energy(data, edge["start"], edge["stop"], vdd)
-    output = data[f"v({edge['output']})"]
-    charged = level_at(time, output, edge["stop"]) - level_at(time, output, edge["start"])
-    energy -= edge.get("load", 0.0) * 1e-12 * vdd * max(charged, 0.0)
+    for output, load in edge.get("loads", {}).items():
+        wave = data[f"v({output})"]
+        charged = level_at(time, wave, edge["stop"]) - level_at(time, wave, edge["start"])
+        energy -= load * 1e-12 * vdd * max(charged, 0.0)
     return [(moment_out - moment_in) * 1e9, slew * 1e9, energy * 1e12]
 
 
@@ -344,7 +349,11 @@ class ResetFlop:
     def ramp(self, slew, edge):
         return ramp(slew, self.thresholds, self.derate, edge)
 
-    def clock_arc(self, output, slew, load):
+    def loads(self, load):
+        # every output carries the load, as signoff's benches do
+        return {output: load for output in self.outputs}
+
+    def clock_arc(self, slew, load):
         length = self.ramp(slew, "rise")
         first = PREPARE
         first_end = first + length + settle(load)
@@ -354,15 +363,16 @@ class ResetFlop:
         pins = {"reset_b": ([0, 1], [(0.02, FAST)]),
                 "d": ([1, 0], [(first_end, FAST)]),
                 "clk": ([0, 1, 0, 1], [(first, length), (clock_fall, FAST), (second, length)])}
-        rising = output == "q"
-        edges = [{"input": "clk", "input_rising": True, "output": output, "output_rising": rising,
-                  "start": first, "stop": first_end, "load": load},
-                 {"input": "clk", "input_rising": True, "output": output, "output_rising": not rising,
-                  "start": second, "stop": stop, "load": load}]
-        return {"pins": pins, "loads": {output: load}, "stop": stop, "step": arc_step(load),
-                "info": {"edges": edges, "label": f"CLK to {output.upper()} at {slew:g} ns, {load:g} pF"}}
+        edges = []
+        for start, end, stored in ((first, first_end, True), (second, stop, False)):
+            for output in self.outputs:
+                edges.append({"input": "clk", "input_rising": True, "output": output,
+                              "output_rising": stored == (output == "q"), "start": start, "stop": end,
+                              "loads": self.loads(load)})
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": ARC_STEP,
+                "info": {"edges": edges, "label": f"CLK at {slew:g} ns, {load:g} pF"}}
 
-    def reset_arc(self, output, state, slew, load):
+    def reset_arc(self, state, slew, load):
         clock, data = state
         length = self.ramp(slew, "fall")
         clock_set = PREPARE + FAST + settle(load)
@@ -372,10 +382,9 @@ class ResetFlop:
                 "clk": ([0, 1, clock], [(PREPARE, FAST), (clock_set, FAST)]),
                 "d": ([1, data], [(clock_set + 0.05, FAST)])}
         edges = [{"input": "reset_b", "input_rising": False, "output": output, "output_rising": output == "q_n",
-                  "start": assert_at, "stop": stop, "load": load}]
-        return {"pins": pins, "loads": {output: load}, "stop": stop, "step": arc_step(load),
-                "info": {"edges": edges, "label": f"RESET_B to {output.upper()} with CLK={clock} D={data} at "
-                                                  f"{slew:g} ns, {load:g} pF"}}
+                  "start": assert_at, "stop": stop, "loads": self.loads(load)} for output in self.outputs]
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": ARC_STEP,
+                "info": {"edges": edges, "label": f"RESET_B with CLK={clock} D={data} at {slew:g} ns, {load:g} pF"}}
 
     def constraint(self, kind, edge, constrained_slew, related_slew, offset, load):
         data_ramp = self.ramp(constrained_slew, edge)
@@ -389,7 +398,7 @@ class ResetFlop:
             data_mid = clock_mid + offset
         clock_start = clock_mid - clock_ramp / 2
         data_start = data_mid - data_ramp / 2
-        stop = max(clock_start + clock_ramp, data_start + data_ramp) + SEARCH_TAIL
+        stop = max(clock_mid + SEARCH_AFTER_CLOCK, data_start + data_ramp + SEARCH_AFTER_DATA)
         rise = edge == "rise"
         pins = {"clk": ([0, 1, 0, 1], [(PREPARE, FAST), (PREPARE + 0.4, FAST), (clock_start, clock_ramp)])}
         if kind in ("setup", "hold"):
@@ -406,7 +415,7 @@ class ResetFlop:
             output_rising = True
         test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": output_rising,
                 "start": clock_start, "stop": stop, "forbid": kind == "removal"}
-        return {"pins": pins, "loads": {"q": load}, "stop": stop, "step": SEARCH_STEP,
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": SEARCH_STEP,
                 "info": {"edge": test, "label": f"{kind} {edge} at {constrained_slew:g}/{related_slew:g} ns, "
                                                  f"offset {offset:.5f} ns"}}
 
@@ -426,7 +435,7 @@ class ResetFlop:
                     "clk": ([0, 1, 0], [(PREPARE, FAST), (PREPARE + 0.4, FAST)]), "d": ([1], [])}
             test = {"input": "reset_b", "input_rising": False, "output": "q", "output_rising": False}
         test.update(start=START, stop=stop)
-        return {"pins": pins, "loads": {"q": load}, "stop": stop, "step": SEARCH_STEP,
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": SEARCH_STEP,
                 "info": {"edge": test, "label": f"{kind} pulse of {width:.5f} ns at {slew:g} ns"}}
 
     def input(self, pin, slew):
@@ -445,6 +454,10 @@ class ResetFlop:
         return {"pins": quiet, "stop": stop + 0.01, "step": 0.005,
                 "info": {"pin": pin, **windows, "outputs": self.outputs, "label": f"{pin.upper()} alone at {slew:g} ns"}}
 
+    def input_condition(self, pin):
+        held = {"CLK": "!D&RESET_B&!Q", "D": "!CLK&RESET_B&!Q", "RESET_B": "!CLK&!D&!Q"}[pin]
+        return held + ("&Q_N" if "q_n" in self.outputs else "")
+
     def leakage(self, state):
         clock, data, reset, stored = state
         stored = stored if reset else 0
@@ -457,8 +470,9 @@ class ResetFlop:
         pins = {"reset_b": ([0, reset], [(0.02, FAST)]),
                 "clk": ([0, 1, clock], [(PREPARE, FAST), (PREPARE + 0.4, FAST)]),
                 "d": ([stored, data], [(PREPARE + 0.5, FAST)])}
-        return {"pins": pins, "stop": 3.0, "step": 0.05,
-                "info": {"window": [2.6, 3.0], "levels": levels, "when": "&".join(when), "label": "&".join(when)}}
+        # a weakly held node takes about 50 ns to settle in some states
+        return {"pins": pins, "stop": 200.0, "step": 0.5,
+                "info": {"window": [190.0, 200.0], "levels": levels, "when": "&".join(when), "label": "&".join(when)}}
 
     def leakage_states(self):
         states = []
@@ -593,67 +607,151 @@ def table_process(stage, name, builder, states, slews, loads, edges, settings):
     yield from simulate_points(stage, name, builder,
                                [(state, slew, load) for state in states for slew in slews for load in loads], values)
 
-    # probes between the grid points on the first, middle and last row and column
-    probes = []
-    for j in sorted({0, len(loads) // 2, len(loads) - 1}):
-        for i in range(len(slews) - 1):
-            probes.append(("slew", i, j, (0.5 * (slews[i] + slews[i + 1]), loads[j])))
-    for i in sorted({0, len(slews) // 2, len(slews) - 1}):
-        for j in range(len(loads) - 1):
-            probes.append(("load", i, j, (slews[i], 0.5 * (loads[j] + loads[j + 1]))))
-    yield from simulate_points(stage, f"{name} probes", builder,
-                               [(state, *probe[3]) for state in states for probe in probes], values)
-    added = {"slew": set(), "load": set()}
+    # probes between the grid points on the first, middle and last row and column; an interval that misses
+    # gets its midpoint, and the new halves are probed in turn
+    rows = sorted({loads[0], loads[len(loads) // 2], loads[-1]})
+    columns = sorted({slews[0], slews[len(slews) // 2], slews[-1]})
+    index_1, index_2 = list(slews), list(loads)
+    probed = set()
     worst = {"slew": 0.0, "load": 0.0}
-    for axis, i, j, (slew, load) in probes:
-        middle = combine(values, states, slew, load, edges)
-        if axis == "slew":
-            left = combine(values, states, slews[i], loads[j], edges)
-            right = combine(values, states, slews[i + 1], loads[j], edges)
-        else:
-            left = combine(values, states, slews[i], loads[j], edges)
-            right = combine(values, states, slews[i], loads[j + 1], edges)
-        flagged, miss = midpoint_misses(left, middle, right, settings["refine"], settings["refine_floor"])
-        worst[axis] = max(worst[axis], miss)
-        if flagged:
-            added[axis].add(slew if axis == "slew" else load)
-    index_1 = sorted(set(slews) | added["slew"])
-    index_2 = sorted(set(loads) | added["load"])
+    for depth in range(REFINE_DEPTH):
+        probes = []
+        for axis, axis_values, others in (("slew", index_1, rows), ("load", index_2, columns)):
+            for left, right in zip(axis_values, axis_values[1:]):
+                if (axis, left, right) not in probed:
+                    probed.add((axis, left, right))
+                    probes += [(axis, left, right, other) for other in others]
+        if not probes:
+            break
+        points = [(0.5 * (left + right), other) if axis == "slew" else (other, 0.5 * (left + right))
+                  for axis, left, right, other in probes]
+        yield from simulate_points(stage, f"{name} probes {depth}", builder,
+                                   [(state, *point) for state in states for point in points], values)
+        added = {"slew": set(), "load": set()}
+        for (axis, left, right, other), point in zip(probes, points):
+            ends = [(left, other), (right, other)] if axis == "slew" else [(other, left), (other, right)]
+            flagged, miss = midpoint_misses(combine(values, states, *ends[0], edges),
+                                            combine(values, states, *point, edges),
+                                            combine(values, states, *ends[1], edges),
+                                            settings["refine"], settings["refine_floor"])
+            if depth == 0:
+                worst[axis] = max(worst[axis], miss)
+            if flagged:
+                added[axis].add(0.5 * (left + right))
+        index_1 = sorted(set(index_1) | added["slew"])
+        index_2 = sorted(set(index_2) | added["load"])
 
     yield from simulate_points(stage, f"{name} added points", builder,
                                [(state, slew, load) for state in states for slew in index_1 for load in index_2], values)
     table = numpy.array([[combine(values, states, slew, load, edges) for load in index_2] for slew in index_1])
-    return {"index_1": index_1, "index_2": index_2, "table": table, "states": states,
-            "probe_miss": worst, "added": {axis: sorted(points) for axis, points in added.items()}}
+    return {"index_1": index_1, "index_2": index_2, "table": table, "states": states, "probe_miss": worst,
+            "added": {"slew": sorted(set(index_1) - set(slews)), "load": sorted(set(index_2) - set(loads))}}
 
 
-def search_process(stage, name, builder, grid, bracket, settings, forbid=False):
-    """Bisection at every grid point at once: one deck a round holds the probes of the unfinished points."""
+def search_process(stage, name, builder, grid, bracket, settings, forbid=False, seeds=None, coordinates=None):
+    """Bisection at every grid point, one deck a round holding the probes of the unfinished points.
+
+    The seed points are searched over their whole interval. The others start from an interval around the
+    value interpolated between the seeds, widened where it does not bracket, and the whole interval is the
+    last resort, checked in a deck that fails with its log."""
     resolution = settings["resolution"]
     pushout = settings["pushout"]
-    ends = [bracket(*point) for point in grid]
-    points = [builder(*point, low) for point, (low, high) in zip(grid, ends)]
-    points += [builder(*point, high) for point, (low, high) in zip(grid, ends)]
-    (result,) = yield [stage.task(f"{name} bracket", "bracket", points, pushout=pushout, forbid=forbid)]
-    rows = result["values"]
-    count = len(grid)
-    references = [None if forbid else rows[count + k][1] for k in range(count)]
-    searches = []
-    for k, (low, high) in enumerate(ends):
-        search = Bisection(low, high, resolution, f"{name} {grid[k]}")
-        search.bracket(passes(rows[k], references[k], pushout, forbid), passes(rows[count + k], None, pushout, forbid))
-        searches.append(search)
+    full = [bracket(*point) for point in grid]
+    first = list(range(len(grid))) if seeds is None else list(seeds)
+    rest = [k for k in range(len(grid)) if k not in first]
+    references = [None] * len(grid)
+    searches = {}
 
+    def checked(indices, lows, highs, label):
+        points = [builder(*grid[k], lows[k]) for k in indices] + [builder(*grid[k], highs[k]) for k in indices]
+        (result,) = yield [stage.task(f"{name} {label}", "bracket", points, pushout=pushout, forbid=forbid)]
+        rows = result["values"]
+        for n, k in enumerate(indices):
+            if references[k] is None and not forbid:
+                references[k] = rows[len(indices) + n][1]
+            searches[k] = Bisection(lows[k], highs[k], resolution, f"{name} {grid[k]}")
+            searches[k].bracket(passes(rows[n], references[k], pushout, forbid),
+                                passes(rows[len(indices) + n], None, pushout, forbid))
+
+    yield from checked(first, {k: full[k][0] for k in first}, {k: full[k][1] for k in first}, "bracket")
+    rounds = yield from bisect(stage, name, builder, grid, searches, references, pushout, forbid)
+
+    if rest:
+        predicted = interpolate({coordinates[k]: searches[k].result for k in first}, [coordinates[k] for k in rest])
+        seeds_found = [searches[k].result for k in first]
+        margin = max(0.03, 0.1 * (max(seeds_found) - min(seeds_found)))
+        lows = {k: max(full[k][0], value - margin) for k, value in zip(rest, predicted)}
+        highs = {k: min(full[k][1], value + margin) for k, value in zip(rest, predicted)}
+        pending = list(rest)
+        while pending:
+            extra = [] if forbid else [k for k in pending if references[k] is None]
+            points = ([builder(*grid[k], full[k][1]) for k in extra] + [builder(*grid[k], lows[k]) for k in pending]
+                      + [builder(*grid[k], highs[k]) for k in pending])
+            (result,) = yield [stage.task(f"{name} interval {rounds}", "search", points)]
+            rows = list(result["values"])
+            broken = []
+            for k in extra:
+                row = rows.pop(0)
+                if passes(row, None, pushout, forbid):
+                    references[k] = row[1]
+                else:
+                    broken.append(k)
+            if broken:
+                # the far end fails, so the whole interval is checked again in a deck that keeps its log
+                yield from checked(broken, {k: full[k][0] for k in broken}, {k: full[k][1] for k in broken},
+                                   "whole interval")
+            low_rows, high_rows = rows[:len(pending)], rows[len(pending):]
+            widen = []
+            for k, low_row, high_row in zip(pending, low_rows, high_rows):
+                if k in broken:
+                    continue
+                low_passed = passes(low_row, references[k], pushout, forbid)
+                high_passed = passes(high_row, None if forbid else references[k], pushout, forbid)
+                if not low_passed and high_passed:
+                    searches[k] = Bisection(lows[k], highs[k], resolution, f"{name} {grid[k]}")
+                    searches[k].bracket(False, True)
+                    continue
+                if low_passed:
+                    lows[k] = max(full[k][0], lows[k] - 4 * margin)
+                if not high_passed:
+                    highs[k] = min(full[k][1], highs[k] + 4 * margin)
+                widen.append(k)
+            exhausted = [k for k in widen if (lows[k], highs[k]) == full[k]]
+            if exhausted:
+                yield from checked(exhausted, lows, highs, "whole interval")
+            pending = [k for k in widen if k not in exhausted]
+            rounds += 1
+        rounds += yield from bisect(stage, name, builder, grid, searches, references, pushout, forbid)
+
+    return {"values": [searches[k].result for k in range(len(grid))], "references": references, "rounds": rounds}
+
+
+def bisect(stage, name, builder, grid, searches, references, pushout, forbid):
     rounds = 0
-    while not all(search.done for search in searches):
-        active = [k for k, search in enumerate(searches) if not search.done]
+    while not all(search.done for search in searches.values()):
+        active = [k for k, search in searches.items() if not search.done]
         probes = {k: searches[k].probe() for k in active}
         (result,) = yield [stage.task(f"{name} round {rounds}", "search",
                                       [builder(*grid[k], probes[k]) for k in active])]
         for k, row in zip(active, result["values"]):
             searches[k].update(probes[k], passes(row, references[k], pushout, forbid))
         rounds += 1
-    return {"values": [search.result for search in searches], "references": references, "rounds": rounds + 1}
+    return rounds
+
+
+def interpolate(corners, points):
+    """Bilinear interpolation between the four corner values of a grid."""
+    xs = sorted({x for x, _ in corners})
+    ys = sorted({y for _, y in corners})
+    if len(xs) != 2 or len(ys) != 2 or len(corners) != 4:
+        raise ValueError("interpolation needs the four corners of the grid")
+    values = []
+    for x, y in points:
+        u = (x - xs[0]) / (xs[1] - xs[0])
+        v = (y - ys[0]) / (ys[1] - ys[0])
+        values.append((1 - u) * (1 - v) * corners[(xs[0], ys[0])] + u * (1 - v) * corners[(xs[1], ys[0])]
+                      + (1 - u) * v * corners[(xs[0], ys[1])] + u * v * corners[(xs[1], ys[1])])
+    return values
 
 
 def single_process(stage, name, kind, points):
@@ -736,19 +834,18 @@ def processes_for(stage, flop, settings):
     _, (passive,) = stage.header["passive"]
     processes = {}
 
-    for output in flop.outputs:
-        processes[f"clk_{output}"] = table_process(
-            stage, f"CLK to {output.upper()}", lambda state, slew, load, output=output: flop.clock_arc(output, slew, load),
-            [None], slews, loads, 2, settings)
-        processes[f"reset_{output}"] = table_process(
-            stage, f"RESET_B to {output.upper()}",
-            lambda state, slew, load, output=output: flop.reset_arc(output, state, slew, load),
-            [(0, 0), (0, 1), (1, 0), (1, 1)], slews, loads, 1, settings)
+    measured = len(flop.outputs)
+    processes["clk"] = table_process(stage, "CLK arcs", lambda state, slew, load: flop.clock_arc(slew, load),
+                                     [None], slews, loads, 2 * measured, settings)
+    processes["reset"] = table_process(stage, "RESET_B arcs", flop.reset_arc, [(0, 0), (0, 1), (1, 0), (1, 1)],
+                                       slews, loads, measured, settings)
 
     load = loads[0]
     for kind, pin, timing_type, edges in CONSTRAINTS:
         for edge in edges:
             grid = [(kind, edge, c, r) for c in constrained for r in related]
+            corners = [k for k, (_, _, c, r) in enumerate(grid)
+                       if c in (constrained[0], constrained[-1]) and r in (related[0], related[-1])]
 
             def bracket(kind, edge, c, r):
                 overlap = 0.5 * (flop.ramp(c, edge) + flop.ramp(r, "rise"))
@@ -756,7 +853,8 @@ def processes_for(stage, flop, settings):
 
             processes[f"{kind}_{edge}"] = search_process(
                 stage, f"{kind} {pin} {edge}", lambda kind, edge, c, r, offset: flop.constraint(kind, edge, c, r, offset, load),
-                grid, bracket, settings, forbid=kind == "removal")
+                grid, bracket, settings, forbid=kind == "removal", seeds=corners,
+                coordinates=[(c, r) for _, _, c, r in grid])
 
     for kind in ("setup", "hold"):
         processes[f"check_{kind}"] = check_process(stage, flop, kind, "rise", (1, 1), load, settings)
@@ -784,14 +882,14 @@ def assemble(cell, corner, flop, header, results, settings, paths):
     _, (constrained, related) = header["constraint"]
     _, (passive,) = header["passive"]
     arcs, power_arcs, notes = [], [], []
-    for output in flop.outputs:
+    clock, reset = results["clk"], results["reset"]
+    count = len(flop.outputs)
+    for n, output in enumerate(flop.outputs):
         pin = output.upper()
-        clock = results[f"clk_{output}"]
+        # the first clock edge stores a 1, the second a 0; each edge measures every output in turn
+        first, second = slice(3 * n, 3 * n + 3), slice(3 * (count + n), 3 * (count + n) + 3)
+        rise, fall = (first, second) if output == "q" else (second, first)
         table = clock["table"]
-        # edge 0 is Q rising (Q_N falling), edge 1 the other
-        first_rising = output == "q"
-        rise = slice(0, 3) if first_rising else slice(3, 6)
-        fall = slice(3, 6) if first_rising else slice(0, 3)
         arcs.append({"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge", "timing_sense": "non_unate",
                      "index_1": clock["index_1"], "index_2": clock["index_2"],
                      "cell_rise": table_list(table[:, :, rise][:, :, 0]),
@@ -801,29 +899,21 @@ def assemble(cell, corner, flop, header, results, settings, paths):
         power_arcs.append({"pin": pin, "related_pin": "CLK", "index_1": clock["index_1"], "index_2": clock["index_2"],
                            "rise_power": table_list(table[:, :, rise][:, :, 2]),
                            "fall_power": table_list(table[:, :, fall][:, :, 2])})
-        notes.append(f"CLK to {pin}: midpoint probes missed interpolation by at most "
-                     f"{clock['probe_miss']['slew']:.1%} (slew axis) and {clock['probe_miss']['load']:.1%} (load axis); "
-                     f"added slews {clock['added']['slew']}, loads {clock['added']['load']}")
 
-        reset = results[f"reset_{output}"]
-        table = reset["table"]
         # RESET_B low drives Q low (clear) and Q_N high (preset)
-        if output == "q":
-            arcs.append({"related_pin": "RESET_B", "pin": pin, "timing_type": "clear", "timing_sense": "positive_unate",
-                         "index_1": reset["index_1"], "index_2": reset["index_2"],
-                         "cell_fall": table_list(table[:, :, 0]), "fall_transition": table_list(table[:, :, 1])})
-            power_arcs.append({"pin": pin, "related_pin": "RESET_B", "index_1": reset["index_1"],
-                               "index_2": reset["index_2"], "fall_power": table_list(table[:, :, 2])})
-        else:
-            arcs.append({"related_pin": "RESET_B", "pin": pin, "timing_type": "preset", "timing_sense": "negative_unate",
-                         "index_1": reset["index_1"], "index_2": reset["index_2"],
-                         "cell_rise": table_list(table[:, :, 0]), "rise_transition": table_list(table[:, :, 1])})
-            power_arcs.append({"pin": pin, "related_pin": "RESET_B", "index_1": reset["index_1"],
-                               "index_2": reset["index_2"], "rise_power": table_list(table[:, :, 2])})
-        notes.append(f"RESET_B to {pin}: slowest side states {[state_label(state) for state in reset['states']]}; "
-                     f"midpoint probes missed by at most {reset['probe_miss']['slew']:.1%} (slew) and "
-                     f"{reset['probe_miss']['load']:.1%} (load); added slews {reset['added']['slew']}, "
-                     f"loads {reset['added']['load']}")
+        table = reset["table"][:, :, 3 * n:3 * n + 3]
+        edge, timing_type, sense = (("fall", "clear", "positive_unate") if output == "q"
+                                    else ("rise", "preset", "negative_unate"))
+        arcs.append({"related_pin": "RESET_B", "pin": pin, "timing_type": timing_type, "timing_sense": sense,
+                     "index_1": reset["index_1"], "index_2": reset["index_2"],
+                     f"cell_{edge}": table_list(table[:, :, 0]), f"{edge}_transition": table_list(table[:, :, 1])})
+        power_arcs.append({"pin": pin, "related_pin": "RESET_B", "index_1": reset["index_1"],
+                           "index_2": reset["index_2"], f"{edge}_power": table_list(table[:, :, 2])})
+    for name, entry in (("CLK", clock), ("RESET_B", reset)):
+        notes.append(f"{name} arcs: midpoint probes missed linear interpolation by at most "
+                     f"{entry['probe_miss']['slew']:.1%} on the slew axis and {entry['probe_miss']['load']:.1%} on "
+                     f"the load axis; added slews {entry['added']['slew']}, loads {entry['added']['load']}")
+    notes.append(f"RESET_B arcs: slowest side states {[state_label(state) for state in reset['states']]}")
 
     constraints = []
     shape = (len(constrained), len(related))
@@ -847,7 +937,7 @@ def assemble(cell, corner, flop, header, results, settings, paths):
                             "slew": passive[0]}
         inputs.append({"pin": pin, "index_1": passive, "rise_power": [round(float(row[1]), 7) for row in rows],
                        "fall_power": [round(float(row[3]), 7) for row in rows],
-                       "when": "outputs held"})
+                       "when": flop.input_condition(pin)})
 
     states = flop.leakage_states()
     leakage_rows = results["leakage"]
@@ -951,7 +1041,8 @@ def check_task(stage, flop, kind, edge, constrained, related, load, offsets, tas
         section=stage.corner.section, temperature=number(stage.corner.temperature), subcircuit=cell.subcircuit.strip(),
         offset=number(offsets[0]), vdd=number(stage.corner.vdd), clock_ramp=number(clock_ramp),
         data_ramp=number(data_ramp), sign=1 if kind == "setup" else -1, first=first, before=before, after=after,
-        connections=" ".join(port.lower() for port in cell.ports), cell=cell.name, load=number(load),
+        connections=" ".join(port.lower() for port in cell.ports), cell=cell.name,
+        loads="\n".join(f"c{output} {output} 0 {number(load)}p" for output in flop.outputs),
         steps="\n".join(steps))
     key = spice.digest(text, stage.version, json.dumps(extra, sort_keys=True))
     return {"key": key, "deck": text, "label": f"{cell.name} {stage.corner.name} check {kind} {edge}",

@@ -1,6 +1,7 @@
 * vemta {title}
 .lib cornerMOSlv.lib {section}
 .temp {temperature}
+.option method=gear trtol=0.15 chgtol=1e-16
 
 {subcircuit}
 
@@ -14,7 +15,7 @@ vreset_b reset_b 0 pwl(0 0 20p 0 40p {{vdd}})
 vclk clk 0 pwl(0 0 0.5n 0 0.52n {{vdd}} 0.9n {{vdd}} 0.92n 0 {{4e-9 - clock*0.5e-9}} 0 {{4e-9 + clock*0.5e-9}} {{vdd}})
 vd d 0 pwl(0 {{{first}*vdd}} 1.0n {{{first}*vdd}} 1.02n {{{before}*vdd}} {{middle - data*0.5e-9}} {{{before}*vdd}} {{middle + data*0.5e-9}} {{{after}*vdd}})
 xcell {connections} {cell}
-cq q 0 {load}p
+{loads}
 
 .save v(clk) v(d) v(reset_b) v(q) v(q_n) i(vvdd)
 
