@@ -238,3 +238,49 @@ def test_bilinear_interpolation_off_the_grid():
     assert characterize.interpolate(corners, [(2.0, 4.0), (0.0, 4.0)]) == [pytest.approx(11.0), pytest.approx(5.0)]
     assert characterize.interpolate(corners, [(1.5, 3.0)]) == [pytest.approx(
         0.25 * 0.25 * 1 + 0.75 * 0.25 * 3 + 0.25 * 0.75 * 5 + 0.75 * 0.75 * 11)]
+
+
+# stimulus of the reset flop
+
+HEADER = {"thresholds": {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50,
+                         "slew_lower_rise": 20, "slew_upper_rise": 80, "slew_lower_fall": 20, "slew_upper_fall": 80},
+          "derate": 1.0}
+
+
+class FlopCell:
+    inputs = ["CLK", "D", "RESET_B"]
+    outputs = ["Q", "Q_N"]
+
+
+def test_clock_arc_loads_both_outputs_and_measures_each_edge():
+    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    point = flop.clock_arc(0.6, 0.1)
+    assert point["loads"] == {"q": 0.1, "q_n": 0.1}
+    edges = [(edge["output"], edge["output_rising"]) for edge in point["info"]["edges"]]
+    assert edges == [("q", True), ("q_n", False), ("q", False), ("q_n", True)]
+    # a 20 to 80 % slew of 0.6 ns is a straight ramp of 1 ns
+    assert point["pins"]["clk"][1][0][1] == pytest.approx(1.0)
+    characterize.point_parameters(point)
+
+
+def test_reset_arc_clears_q_and_presets_q_n():
+    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    point = flop.reset_arc((1, 0), 0.3, 0.01)
+    edges = [(edge["input"], edge["input_rising"], edge["output"], edge["output_rising"])
+             for edge in point["info"]["edges"]]
+    assert edges == [("reset_b", False, "q", False), ("reset_b", False, "q_n", True)]
+    assert point["pins"]["clk"][0][-1] == 1 and point["pins"]["d"][0][-1] == 0
+
+
+@pytest.mark.parametrize("kind, edge, leads", [("setup", "rise", True), ("hold", "rise", False),
+                                               ("recovery", "rise", True), ("removal", "rise", False)])
+def test_constraint_offset_places_the_data_edge(kind, edge, leads):
+    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    offset = 0.25
+    point = flop.constraint(kind, edge, 0.3, 0.6, offset, 0.001)
+    pin = "d" if kind in ("setup", "hold") else "reset_b"
+    data_start, data_ramp = point["pins"][pin][1][-1]
+    clock_start, clock_ramp = point["pins"]["clk"][1][-1]
+    lead = (clock_start + clock_ramp / 2) - (data_start + data_ramp / 2)
+    assert lead == pytest.approx(offset if leads else -offset)
+    characterize.point_parameters(point)

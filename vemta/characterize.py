@@ -31,7 +31,7 @@ SEARCH_TAIL = 1.2
 REFINE_DEPTH = 3
 SEARCH_AFTER_CLOCK = 1.1
 SEARCH_AFTER_DATA = 0.5
-SEARCH_STEP = 0.04
+SEARCH_STEP = 0.02
 # search intervals reach this far beyond the overlap of the two ramps
 SEARCH_EARLY = 0.4
 SEARCH_LATE = 0.8
@@ -136,8 +136,12 @@ def settle(load):
 
 
 # gear integration with a tight truncation error limit (trtol 0.15) sets the step on the edges; against a
-# 1 ps fixed step it kept delays within 0.5 ps and slews within 0.4 ps or 0.2 %, with this largest step
+# 1 ps fixed step it kept delays within 0.5 ps and slews within 0.4 ps or 0.2 %, with this largest step.
+# Trapezoidal integration leaves a drifting supply current of tens of nA once the cell is quiet, so every
+# deck that integrates the supply uses gear. The searches only decide pass or fail and keep the cheaper
+# trapezoidal rule with a fixed largest step.
 ARC_STEP = 0.04
+ACCURATE = ".option method=gear trtol=0.15 chgtol=1e-16"
 
 
 def waveform(pin, edges, vdd):
@@ -176,7 +180,7 @@ def number(value):
     return f"{value:.10g}"
 
 
-def deck_text(cell, corner, title, points, saves):
+def deck_text(cell, corner, title, points, saves, options):
     first = point_parameters(points[0])
     shape = {pin: len(times) for pin, (levels, times) in points[0]["pins"].items()}
     steps = []
@@ -194,7 +198,7 @@ def deck_text(cell, corner, title, points, saves):
     loads = [f"c{pin} {pin} 0 {{c_{pin}*1e-12}}" for pin in points[0].get("loads", {})]
     template = resources.files("vemta.decks").joinpath("cell_transient.sp").read_text()
     return template.format(
-        title=title, section=corner.section, temperature=number(corner.temperature),
+        title=title, section=corner.section, temperature=number(corner.temperature), options=options,
         subcircuit=cell.subcircuit.strip(), parameters=" ".join(f"{name}={number(value)}" for name, value in first.items()),
         vdd=number(corner.vdd), sources="\n".join(sources), connections=" ".join(nodes[port] for port in cell.ports),
         cell=cell.name, loads="\n".join(loads), saves=" ".join(saves), steps="\n".join(steps))
@@ -398,7 +402,8 @@ class ResetFlop:
             data_mid = clock_mid + offset
         clock_start = clock_mid - clock_ramp / 2
         data_start = data_mid - data_ramp / 2
-        stop = max(clock_mid + SEARCH_AFTER_CLOCK, data_start + data_ramp + SEARCH_AFTER_DATA)
+        stop = max(clock_mid + SEARCH_AFTER_CLOCK, clock_start + clock_ramp + 0.01,
+                   data_start + data_ramp + SEARCH_AFTER_DATA)
         rise = edge == "rise"
         pins = {"clk": ([0, 1, 0, 1], [(PREPARE, FAST), (PREPARE + 0.4, FAST), (clock_start, clock_ramp)])}
         if kind in ("setup", "hold"):
@@ -532,7 +537,8 @@ class Stage:
         saves = list(self.saves)
         if kind == "input":
             saves.append(f"i(v{points[0]['info']['pin']})")
-        text = deck_text(self.cell, self.corner, f"{self.cell.name} {self.corner.name} {name}", points, saves)
+        options = "" if kind in ("search", "bracket") else ACCURATE
+        text = deck_text(self.cell, self.corner, f"{self.cell.name} {self.corner.name} {name}", points, saves, options)
         key = spice.digest(text, self.version, json.dumps(extra, sort_keys=True))
         return {"key": key, "deck": text, "label": f"{self.cell.name} {self.corner.name} {name}",
                 "cache": str(self.cache / f"{key}.npz"), "kind": kind, "points": points,

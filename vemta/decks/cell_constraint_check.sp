@@ -1,7 +1,6 @@
 * vemta {title}
 .lib cornerMOSlv.lib {section}
 .temp {temperature}
-.option method=gear trtol=0.15 chgtol=1e-16
 
 {subcircuit}
 

@@ -1,7 +1,7 @@
 * vemta {title}
 .lib cornerMOSlv.lib {section}
 .temp {temperature}
-.option method=gear trtol=0.15 chgtol=1e-16
+{options}
 
 {subcircuit}
 
