@@ -284,3 +284,36 @@ def test_constraint_offset_places_the_data_edge(kind, edge, leads):
     lead = (clock_start + clock_ramp / 2) - (data_start + data_ramp / 2)
     assert lead == pytest.approx(offset if leads else -offset)
     characterize.point_parameters(point)
+
+
+# search measurement on a made-up waveform
+
+def search_data(output_levels):
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    return {"time": time, "v(clk)": numpy.array([0.0, 0.0, 1.0, 1.0, 1.0]),
+            "v(q)": numpy.array(output_levels, dtype=float)}
+
+
+FRACTIONS = {key: value / 100 for key, value in HEADER["thresholds"].items()}
+TEST_EDGE = {"input": "clk", "input_rising": True, "output": "q", "output_rising": True, "start": 0.5e-9, "stop": 4e-9}
+
+
+def test_search_measurement_passes_fails_and_refuses_a_bad_window():
+    row = characterize.measure_search(search_data([0, 0, 0, 1, 1]), TEST_EDGE, FRACTIONS, 1.0)
+    assert row[0] == 1.0 and row[1] == pytest.approx(1.0)
+    # the output goes up and comes back: the value was not kept
+    assert characterize.measure_search(search_data([0, 0, 0, 1, 0]), TEST_EDGE, FRACTIONS, 1.0)[0] == 0.0
+    assert characterize.measure_search(search_data([0, 0, 0, 0, 0]), TEST_EDGE, FRACTIONS, 1.0)[0] == 0.0
+    # a window past the simulation is a fault of the deck, never a failed test
+    with pytest.raises(MeasurementError, match="after the simulation"):
+        characterize.measure_search(search_data([0, 0, 0, 1, 1]), {**TEST_EDGE, "stop": 4.01e-9}, FRACTIONS, 1.0)
+    # so is a clock that never rises
+    data = search_data([0, 0, 0, 1, 1])
+    data["v(clk)"] = numpy.zeros(5)
+    with pytest.raises(MeasurementError, match="input clk"):
+        characterize.measure_search(data, TEST_EDGE, FRACTIONS, 1.0)
+
+
+def test_window_a_rounding_hair_past_the_end_is_accepted():
+    time, wave = ramp_wave([0.0, 1.0, 1.0])
+    assert crossing(time * 1e-9, wave, 0.5, True, stop=2e-9 * (1 + 1e-11)) == pytest.approx(0.5e-9)

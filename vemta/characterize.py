@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 
 from vemta import cells, config as configuration, measure, raw, spice
-from vemta.measure import Bisection, MeasurementError
+from vemta.measure import Bisection, MeasurementError, NoCrossing
 
 # edge times and ramps are in ns, loads in pF, energies in pJ, leakage in pW
 
@@ -223,8 +223,11 @@ def edge_delay(data, edge, fractions, vdd):
     edge_out = "rise" if edge["output_rising"] else "fall"
     start, stop = edge["start"], edge["stop"]
     check_start(time, data[f"v({edge['output']})"], start, edge["output_rising"], vdd, edge["output"])
-    moment_in = measure.crossing(time, data[f"v({edge['input']})"], fractions[f"input_{edge_in}"] * vdd,
-                                 edge["input_rising"], start, stop)
+    try:
+        moment_in = measure.crossing(time, data[f"v({edge['input']})"], fractions[f"input_{edge_in}"] * vdd,
+                                     edge["input_rising"], start, stop)
+    except NoCrossing as error:
+        raise MeasurementError(f"input {edge['input']}: {error}") from None
     moment_out = measure.crossing(time, data[f"v({edge['output']})"], fractions[f"output_{edge_out}"] * vdd,
                                   edge["output_rising"], start, stop)
     return moment_in, moment_out
@@ -262,14 +265,12 @@ def measure_search(data, edge, fractions, vdd):
         try:
             measure.crossing(time, output, 0.5 * vdd, edge["output_rising"], edge["start"], edge["stop"])
             return [0.0, numpy.nan]
-        except MeasurementError:
+        except NoCrossing:
             held = final < 0.1 * vdd if edge["output_rising"] else final > 0.9 * vdd
             return [1.0 if held else 0.0, numpy.nan]
     try:
         moment_in, moment_out = edge_delay(data, edge, fractions, vdd)
-    except MeasurementError as error:
-        if "should start" in str(error):
-            raise
+    except NoCrossing:
         return [0.0, numpy.nan]
     settled = final > 0.9 * vdd if edge["output_rising"] else final < 0.1 * vdd
     return [1.0 if settled else 0.0, (moment_out - moment_in) * 1e9]

@@ -5,6 +5,10 @@ class MeasurementError(Exception):
     pass
 
 
+class NoCrossing(MeasurementError):
+    pass
+
+
 def crossing(time, wave, level, rising, start=None, stop=None):
     """First time after start at which wave passes level in the given direction."""
     time = numpy.asarray(time, dtype=float)
@@ -13,7 +17,8 @@ def crossing(time, wave, level, rising, start=None, stop=None):
         raise MeasurementError(f"waveform of {wave.size} samples against {time.size} time points")
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
-    if stop > time[-1] * (1 + 1e-12):
+    # the deck prints times to ten digits, so a window may end a hair past the last time point
+    if stop > time[-1] * (1 + 1e-9):
         raise MeasurementError(f"window ends at {stop:.4g} s, after the simulation ({time[-1]:.4g} s)")
     direction = "rising" if rising else "falling"
     above = wave >= level if rising else wave <= level
@@ -29,7 +34,7 @@ def crossing(time, wave, level, rising, start=None, stop=None):
         if moment > stop:
             break
         return moment
-    raise MeasurementError(f"no {direction} crossing of {level:.4g} V between {start:.4g} s and {stop:.4g} s")
+    raise NoCrossing(f"no {direction} crossing of {level:.4g} V between {start:.4g} s and {stop:.4g} s")
 
 
 def transition(time, wave, lower, upper, rising, start=None, stop=None):
@@ -47,7 +52,7 @@ def integral(time, values, start, stop):
     """Trapezoidal integral of values over [start, stop], ends interpolated."""
     time = numpy.asarray(time, dtype=float)
     values = numpy.asarray(values, dtype=float)
-    if start < time[0] or stop > time[-1] * (1 + 1e-12) or stop <= start:
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
         raise MeasurementError(f"integration window {start:.4g} to {stop:.4g} s lies outside "
                                f"the simulation ({time[0]:.4g} to {time[-1]:.4g} s)")
     inside = (time > start) & (time < stop)
