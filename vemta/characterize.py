@@ -20,11 +20,12 @@ FAST = 0.02
 # an output settles within this time after its input edge ends, plus the per-pF term
 SETTLE = 0.4
 SETTLE_PER_PF = 12.0
-# clock low time that lets the master take D before the next measured edge
-CLOCK_LOW = 0.6
+# clock low time that lets the master take D before the next measured edge; a delay measured 0.6 ns after
+# a state change still moved by 1 ps, which shifts a 10 % push-out boundary by 3 ps
+CLOCK_LOW = 1.0
 # the first clock edge comes this long after the reset is released, and measured edges start at START
 PREPARE = 0.5
-START = 1.4
+START = 3.0
 # the searches run after the test edge until the output has settled
 SEARCH_TAIL = 1.2
 # rounds of grid refinement between the shipped indices
@@ -381,7 +382,7 @@ class ResetFlop:
         clock, data = state
         length = self.ramp(slew, "fall")
         clock_set = PREPARE + FAST + settle(load)
-        assert_at = clock_set + 0.05 + FAST + 0.5
+        assert_at = clock_set + 0.05 + FAST + CLOCK_LOW
         stop = assert_at + length + settle(load)
         pins = {"reset_b": ([0, 1, 0], [(0.02, FAST), (assert_at, length)]),
                 "clk": ([0, 1, clock], [(PREPARE, FAST), (clock_set, FAST)]),
@@ -491,6 +492,12 @@ class ResetFlop:
 
 
 # searches
+
+def search_interval(flop, edge, constrained, related):
+    # half the mean of the two ramps on either side of the midpoints, and a margin beyond
+    reach = 0.25 * (flop.ramp(constrained, edge) + flop.ramp(related, "rise"))
+    return -reach - SEARCH_EARLY, reach + SEARCH_LATE
+
 
 def passes(row, reference, pushout, forbid):
     settled, delay = row
@@ -855,8 +862,7 @@ def processes_for(stage, flop, settings):
                        if c in (constrained[0], constrained[-1]) and r in (related[0], related[-1])]
 
             def bracket(kind, edge, c, r):
-                overlap = 0.5 * (flop.ramp(c, edge) + flop.ramp(r, "rise"))
-                return -overlap - SEARCH_EARLY, overlap + SEARCH_LATE
+                return search_interval(flop, edge, c, r)
 
             processes[f"{kind}_{edge}"] = search_process(
                 stage, f"{kind} {pin} {edge}", lambda kind, edge, c, r, offset: flop.constraint(kind, edge, c, r, offset, load),
@@ -1064,8 +1070,7 @@ def check_process(stage, flop, kind, edge, index, load, settings):
     constrained, related = constrained_slews[index[0]], related_slews[index[1]]
     resolution = settings["resolution"] / 10
     pushout = settings["pushout"]
-    overlap = 0.5 * (flop.ramp(constrained, edge) + flop.ramp(related, "rise"))
-    low, high = -overlap - SEARCH_EARLY, overlap + SEARCH_LATE
+    low, high = search_interval(flop, edge, constrained, related)
     (result,) = yield [check_task(stage, flop, kind, edge, constrained, related, load, [low, high], "bracket",
                                   pushout=pushout, forbid=False)]
     reference = result["values"][1][1]
