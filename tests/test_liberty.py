@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vemta import liberty
+from vemta import lef, liberty, verilog
 from vemta.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -293,3 +293,48 @@ def test_other_header_fails(tmp_path, kit):
     data["header"] = "sg13g2_stdcell_slow_1p35V_125C"
     with pytest.raises(LibertyError, match="slow_1p35V_125C"):
         write(tmp_path, kit, data)
+
+
+# kit views
+
+def verilog_path(kit):
+    return kit.root / liberty.STDCELL / "verilog" / "sg13g2_stdcell.v"
+
+
+def test_reset_flop_function(kit):
+    module = verilog.read(verilog_path(kit), "sg13g2_dfrbp_1")
+    assert (module.inputs, module.outputs) == (["CLK", "D", "RESET_B"], ["Q", "Q_N"])
+    assert [verilog.text(module.functions[pin]) for pin in module.outputs] == ["IQ", "IQN"]
+    storage = module.storage
+    assert (storage.kind, verilog.text(storage.clock), verilog.text(storage.data)) == ("ff", "CLK", "D")
+    assert verilog.text(storage.clear) == "!RESET_B" and storage.preset is None
+
+
+def test_scan_flop_with_set_and_reset(kit):
+    storage = verilog.read(verilog_path(kit), "sg13g2_sdfbbp_1").storage
+    assert verilog.text(storage.data) == "(D & !SCE) | (SCD & SCE)"
+    assert (verilog.text(storage.clear), verilog.text(storage.preset), storage.both) == ("!RESET_B", "!SET_B", 1)
+
+
+def test_latch_and_clock_gate(kit):
+    latch = verilog.read(verilog_path(kit), "sg13g2_dlhq_1").storage
+    assert (latch.kind, verilog.text(latch.clock), verilog.text(latch.data)) == ("latch", "GATE", "D")
+    gate = verilog.read(verilog_path(kit), "sg13g2_slgcp_1")
+    assert (verilog.text(gate.storage.clock), verilog.text(gate.storage.data)) == ("!CLK", "GATE | SCE")
+    assert verilog.text(gate.functions["GCLK"]) == "CLK & IQ"
+
+
+def test_combinational_functions(kit):
+    assert verilog.text(verilog.read(verilog_path(kit), "sg13g2_mux2_1").functions["X"]) == "(A0 & !S) | (A1 & S)"
+    assert verilog.text(verilog.read(verilog_path(kit), "sg13g2_nand2b_1").functions["Y"]) == "!(!A_N & B)"
+
+
+def test_lef_area_and_supplies(kit):
+    macro = lef.read(kit.root / liberty.STDCELL / "lef" / "sg13g2_stdcell.lef", "sg13g2_dfrbp_1")
+    assert macro.area == pytest.approx(13.92 * 3.78)
+    assert {name: use for name, use in macro.uses.items() if use != "SIGNAL"} == {"VDD": "POWER", "VSS": "GROUND"}
+
+
+def test_cell_missing_from_kit_views_fails(kit):
+    with pytest.raises(LibertyError, match="nokit_inv_1"):
+        liberty.kit_views(kit.root, "nokit_inv_1")
