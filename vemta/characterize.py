@@ -458,7 +458,7 @@ class ResetFlop:
             stop = middle + fall + INPUT_HOLD
             quiet[pin] = ([0, 1, 0], [(START, rise), (middle, fall)])
             windows = {"rise": [START, middle], "fall": [middle, stop]}
-        return {"pins": quiet, "stop": stop + 0.01, "step": 0.005,
+        return {"pins": quiet, "stop": stop + 0.01, "step": ARC_STEP,
                 "info": {"pin": pin, **windows, "outputs": self.outputs, "label": f"{pin.upper()} alone at {slew:g} ns"}}
 
     def input_condition(self, pin):
@@ -697,8 +697,17 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
         lows = {k: max(full[k][0], value - margin) for k, value in zip(rest, predicted)}
         highs = {k: min(full[k][1], value + margin) for k, value in zip(rest, predicted)}
         pending = list(rest)
+        # at the far end the constrained pin has long settled, so the reference delay depends on the
+        # related pin's slew alone and one run serves every point of that slew
+        shared = {coordinates[k][1]: references[k] for k in first}
         while pending:
-            extra = [] if forbid else [k for k in pending if references[k] is None]
+            extra = []
+            if not forbid:
+                for k in pending:
+                    if references[k] is None and shared.get(coordinates[k][1]) is not None:
+                        references[k] = shared[coordinates[k][1]]
+                    elif references[k] is None and coordinates[k][1] not in [coordinates[e][1] for e in extra]:
+                        extra.append(k)
             points = ([builder(*grid[k], full[k][1]) for k in extra] + [builder(*grid[k], lows[k]) for k in pending]
                       + [builder(*grid[k], highs[k]) for k in pending])
             (result,) = yield [stage.task(f"{name} interval {rounds}", "search", points)]
@@ -707,9 +716,12 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
             for k in extra:
                 row = rows.pop(0)
                 if passes(row, None, pushout, forbid):
-                    references[k] = row[1]
+                    references[k] = shared[coordinates[k][1]] = row[1]
                 else:
                     broken.append(k)
+            for k in pending:
+                if references[k] is None and shared.get(coordinates[k][1]) is not None:
+                    references[k] = shared[coordinates[k][1]]
             if broken:
                 # the far end fails, so the whole interval is checked again in a deck that keeps its log
                 yield from checked(broken, {k: full[k][0] for k in broken}, {k: full[k][1] for k in broken},
@@ -725,6 +737,10 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
                     searches[k] = Bisection(lows[k], highs[k], resolution, f"{name} {grid[k]}")
                     searches[k].bracket(False, True)
                     continue
+                # a side that already reached the whole interval and still misses sends the point to the
+                # whole-interval check
+                if (low_passed and lows[k] == full[k][0]) or (not high_passed and highs[k] == full[k][1]):
+                    lows[k], highs[k] = full[k]
                 if low_passed:
                     lows[k] = max(full[k][0], lows[k] - 4 * margin)
                 if not high_passed:
