@@ -317,3 +317,44 @@ def test_search_measurement_passes_fails_and_refuses_a_bad_window():
 def test_window_a_rounding_hair_past_the_end_is_accepted():
     time, wave = ramp_wave([0.0, 1.0, 1.0])
     assert crossing(time * 1e-9, wave, 0.5, True, stop=2e-9 * (1 + 1e-11)) == pytest.approx(0.5e-9)
+
+
+# the fine-resolution check of one setup and one hold value
+
+def check_record(setup, hold):
+    table = [[0.0, 0.0], [0.0, 0.0]]
+    rise_setup = [row[:] for row in table]
+    rise_setup[1][1] = setup
+    rise_hold = [row[:] for row in table]
+    rise_hold[1][1] = hold
+    return {"constraints": [
+        {"timing_type": "setup_rising", "rise_constraint": rise_setup, "fall_constraint": [[0.0, 0.0], [0.0, 0.29]]},
+        {"timing_type": "hold_rising", "rise_constraint": rise_hold, "fall_constraint": [[0.0, 0.0], [0.0, -0.12]]}]}
+
+
+def fine(value):
+    return {"value": value, "resolution": 0.0002, "index": (1, 1)}
+
+
+def test_fine_check_bound_just_inside_and_just_past():
+    settings = {"resolution": 0.002}
+    bound = 0.002 * 1.1 + 0.001
+    checks, failures = characterize.compare_checks(check_record(0.347, -0.084),
+                                                   {"check_setup": fine(0.347 - bound + 1e-6),
+                                                    "check_hold": fine(-0.084 + bound - 1e-6)}, settings)
+    assert not failures and all(check["passed"] for check in checks)
+    checks, failures = characterize.compare_checks(check_record(0.347, -0.084),
+                                                   {"check_setup": fine(0.347 - bound - 1e-6),
+                                                    "check_hold": fine(-0.084 + bound + 1e-6)}, settings)
+    assert len(failures) == 2 and "setup_rising" in failures[0] and "hold_rising" in failures[1]
+
+
+def test_fine_check_catches_a_factor_of_two_and_a_swapped_edge():
+    settings = {"resolution": 0.002}
+    _, failures = characterize.compare_checks(check_record(2 * 0.347, -0.084),
+                                              {"check_setup": fine(0.347), "check_hold": fine(-0.084)}, settings)
+    assert len(failures) == 1
+    # the stage's fall value written where the rise value belongs
+    checks, failures = characterize.compare_checks(check_record(0.29, -0.12),
+                                                   {"check_setup": fine(0.347), "check_hold": fine(-0.084)}, settings)
+    assert len(failures) == 2 and all(check["swap_visible"] for check in checks)
