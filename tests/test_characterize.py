@@ -358,3 +358,22 @@ def test_fine_check_catches_a_factor_of_two_and_a_swapped_edge():
     checks, failures = characterize.compare_checks(check_record(0.29, -0.12),
                                                    {"check_setup": fine(0.347), "check_hold": fine(-0.084)}, settings)
     assert len(failures) == 2 and all(check["swap_visible"] for check in checks)
+
+
+# leakage at the operating point
+
+def test_leakage_sums_every_source_and_checks_the_state():
+    info = {"levels": {"q": 1}, "when": "Q", "sources": {"vvdd": 1.2, "vclk": 1.2, "vd": 0.0}}
+    data = {"i(vvdd)": numpy.array([-2e-9]), "i(vclk)": numpy.array([-1e-11]), "i(vd)": numpy.array([5e-12]),
+            "v(q)": numpy.array([1.19])}
+    assert characterize.measure_leakage(data, info, 1.2)[0] == pytest.approx((1.2 * 2e-9 + 1.2 * 1e-11) * 1e12)
+    data["v(q)"] = numpy.array([0.2])
+    with pytest.raises(MeasurementError, match="q is at 0.2 V"):
+        characterize.measure_leakage(data, info, 1.2)
+
+
+def test_internal_nets_leave_out_the_ports():
+    from vemta.cells import Cell
+    text = ".subckt c A Y VDD VSS\nX1 n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u\nC1 n1 n2 1f\nX2 Y n1 VSS VSS sg13_lv_nmos\n.ends c"
+    cell = Cell("c", ["A", "Y", "VDD", "VSS"], ["A"], ["Y"], Path("c.spice"), text)
+    assert cell.internal_nets == ["n1", "n2"]

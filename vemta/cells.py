@@ -21,6 +21,17 @@ class Cell:
         return [port for port in self.ports if port in ("VDD", "VSS")]
 
     @property
+    def internal_nets(self):
+        nets = []
+        for line in self.subcircuit.splitlines()[1:]:
+            words = line.split()
+            if not words or words[0][0].upper() not in "XCMR":
+                continue
+            count = 4 if words[0][0].upper() in "XM" else 2
+            nets += [net for net in words[1:1 + count] if net not in self.ports and net != "0"]
+        return list(dict.fromkeys(nets))
+
+    @property
     def kind(self):
         signals = set(self.inputs), set(self.outputs)
         if signals[0] == {"CLK", "D", "RESET_B"} and "Q" in signals[1] and signals[1] <= {"Q", "Q_N"}:

@@ -291,15 +291,26 @@ def measure_input(data, info, vdd):
     return values
 
 
-def measure_leakage(data, info, vdd):
-    time = data["time"]
-    start, stop = info["window"][0] * 1e-9, info["window"][1] * 1e-9
+def check_levels(data, info, vdd, moment=None):
     for output, level in info["levels"].items():
-        value = level_at(time, data[f"v({output})"], stop)
+        wave = data[f"v({output})"]
+        value = float(wave[-1]) if moment is None else level_at(data["time"], wave, moment)
         if abs(value - level * vdd) > 0.1 * vdd:
             raise MeasurementError(f"state {info['when']}: {output} is at {value:.3g} V")
-    current = -measure.integral(time, data["i(vvdd)"], start, stop) / (stop - start)
-    return [vdd * current * 1e12]
+
+
+def measure_state(data, info, vdd, nodes):
+    """Every net of the cell at the end of the transient that set the state."""
+    stop = info["stop"] * 1e-9
+    check_levels(data, info, vdd, stop)
+    return [level_at(data["time"], data[f"v({node})"], stop) for node in nodes]
+
+
+def measure_leakage(data, info, vdd):
+    """Power that every source delivers at the operating point, in pW."""
+    check_levels(data, info, vdd)
+    power = sum(-level * float(data[f"i({source})"][0]) for source, level in info["sources"].items())
+    return [power * 1e12]
 
 
 def scaled(edge):
@@ -326,6 +337,8 @@ def measure_task(raw_path, task):
                 row = measure_search(data, scaled(info["edge"]), fractions, vdd)
             elif task["kind"] == "input":
                 row = measure_input(data, info, vdd)
+            elif task["kind"] == "state":
+                row = measure_state(data, info, vdd, task["nodes"])
             elif task["kind"] == "leakage":
                 row = measure_leakage(data, info, vdd)
             else:
@@ -338,7 +351,7 @@ def measure_task(raw_path, task):
 
 def measurement_version():
     functions = (measure_task, measure_edge, edge_delay, check_start, supply_energy, measure_search, measure_input,
-                 measure_leakage, level_at, scaled)
+                 check_levels, measure_state, measure_leakage, level_at, scaled)
     return spice.digest(*(inspect.getsource(function) for function in functions), inspect.getsource(measure),
                         inspect.getsource(raw))
 
@@ -477,9 +490,8 @@ class ResetFlop:
         pins = {"reset_b": ([0, reset], [(0.02, FAST)]),
                 "clk": ([0, 1, clock], [(PREPARE, FAST), (PREPARE + 0.4, FAST)]),
                 "d": ([stored, data], [(PREPARE + 0.5, FAST)])}
-        # a weakly held node takes about 50 ns to settle in some states
-        return {"pins": pins, "stop": 200.0, "step": 0.5,
-                "info": {"window": [190.0, 200.0], "levels": levels, "when": "&".join(when), "label": "&".join(when)}}
+        return {"pins": pins, "stop": 3.0, "step": 0.05,
+                "info": {"stop": 3.0, "inputs": {"clk": clock, "d": data, "reset_b": reset}, "levels": levels, "when": "&".join(when), "label": "&".join(when)}}
 
     def leakage_states(self):
         states = []
@@ -541,8 +553,8 @@ class Stage:
         nodes = [f"v({port.lower()})" for port in cell.inputs + cell.outputs]
         self.saves = nodes + ["i(vvdd)"]
 
-    def task(self, name, kind, points, **extra):
-        saves = list(self.saves)
+    def task(self, name, kind, points, saves=(), **extra):
+        saves = list(self.saves) + list(saves)
         if kind == "input":
             saves.append(f"i(v{points[0]['info']['pin']})")
         options = "" if kind in ("search", "bracket") else ACCURATE
@@ -784,6 +796,38 @@ def interpolate(corners, points):
     return values
 
 
+def leakage_process(stage, flop, states):
+    """A transient sets each state; an operating point started from its nets gives the leakage.
+
+    A weakly held node settles over microseconds (in one state the supply current still fell from 3.5 to
+    3.2 nW between 200 ns and 1 us), so no affordable transient window reaches the static value."""
+    points = [flop.leakage(state) for state in states]
+    nodes = [output for output in flop.outputs] + [f"xcell.{net}" for net in stage.cell.internal_nets]
+    (result,) = yield [stage.task("states", "state", points, saves=[f"v({node})" for node in nodes], nodes=nodes)]
+    tasks = [leakage_task(stage, point["info"], dict(zip(nodes, row))) for point, row in zip(points, result["values"])]
+    results = yield tasks
+    return numpy.array([result["values"][0] for result in results])
+
+
+def leakage_task(stage, info, voltages):
+    vdd = stage.corner.vdd
+    cell = stage.cell
+    sources = {"vvdd": vdd, **{f"v{pin}": level * vdd for pin, level in info["inputs"].items()}}
+    template = resources.files("vemta.decks").joinpath("cell_leakage.sp").read_text()
+    text = template.format(
+        title=f"{cell.name} {stage.corner.name} leakage {info['when']}", section=stage.corner.section,
+        temperature=number(stage.corner.temperature), subcircuit=cell.subcircuit.strip(), vdd=number(vdd),
+        sources="\n".join(f"v{pin} {pin} 0 dc {number(level * vdd)}" for pin, level in info["inputs"].items()),
+        connections=" ".join(port.lower() for port in cell.ports), cell=cell.name,
+        nodeset=" ".join(f"v({node})={value:.6f}" for node, value in voltages.items()),
+        saves=" ".join([f"i({source})" for source in sources] + [f"v({output})" for output in info["levels"]]))
+    key = spice.digest(text, stage.version)
+    return {"key": key, "deck": text, "label": f"{cell.name} {stage.corner.name} leakage {info['when']}",
+            "cache": str(stage.cache / f"{key}.npz"), "kind": "leakage",
+            "points": [{"info": {**info, "sources": sources, "label": info["when"]}}],
+            "thresholds": stage.header["thresholds"], "derate": stage.header["derate"], "vdd": vdd}
+
+
 def single_process(stage, name, kind, points):
     (result,) = yield [stage.task(name, kind, points)]
     return result["values"]
@@ -899,7 +943,7 @@ def processes_for(stage, flop, settings):
         processes[f"input_{node}"] = single_process(stage, f"{pin} alone", "input",
                                                     [flop.input(node, slew) for slew in passive])
     states = flop.leakage_states()
-    processes["leakage"] = single_process(stage, "leakage", "leakage", [flop.leakage(state) for state in states])
+    processes["leakage"] = leakage_process(stage, flop, states)
     return processes
 
 
