@@ -26,14 +26,14 @@ CLOCK_LOW = 1.0
 # the first clock edge comes this long after the reset is released, and measured edges start at START
 PREPARE = 0.5
 START = 3.0
-# the searches run after the test edge until the output has settled
-SEARCH_TAIL = 1.2
 # rounds of grid refinement between the shipped indices
 REFINE_DEPTH = 3
+# search windows run on after the test edge until the output has settled
+SEARCH_TAIL = 1.2
 SEARCH_AFTER_CLOCK = 1.1
 SEARCH_AFTER_DATA = 0.5
 SEARCH_STEP = 0.02
-# search intervals reach this far beyond the overlap of the two ramps
+# search intervals reach this far beyond half the mean ramp on either side
 SEARCH_EARLY = 0.4
 SEARCH_LATE = 0.8
 PULSE_LONGEST = 1.5
