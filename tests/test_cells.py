@@ -77,3 +77,13 @@ def test_profile_with_an_unknown_corner_fails(config):
     changed["profile"]["ci"]["corners"] = ["nokit_corner"]
     with pytest.raises(configuration.ConfigError, match="nokit_corner"):
         configuration.profile_selection(changed, "ci")
+
+
+def test_cell_without_a_plan_fails_before_any_run(kit, config, tmp_path):
+    changed = copy.deepcopy(config)
+    changed["profile"]["ci"]["cells"] = ["sg13g2_inv_1"]
+    changed["characterize"]["netlist"] = str(tmp_path / "{cell}.spice")
+    (tmp_path / "sg13g2_inv_1.spice").write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    with pytest.raises(cells.CellError, match="sg13g2_inv_1: no characterisation plan"):
+        characterize.run(changed, kit, "ci", tmp_path / "build", 1, tmp_path / "manifest.json")
+    assert not (tmp_path / "build").exists()

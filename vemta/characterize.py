@@ -1058,6 +1058,10 @@ def run(config, kit, profile_name, build, jobs, manifest):
     build = Path(build)
     started = time.monotonic()
     cells_found = {name: find_cell(kit, settings, name) for name in cell_names}
+    for name, cell in cells_found.items():
+        if cell.kind != "reset_flop":
+            raise cells.CellError(f"cell {name}: no characterisation plan for its pins "
+                                  f"({', '.join(cell.inputs)} to {', '.join(cell.outputs)}) yet")
     for corner in corners:
         kit.check_section(corner.section)
 
@@ -1065,9 +1069,6 @@ def run(config, kit, profile_name, build, jobs, manifest):
     for corner in corners:
         header = read_header(kit.root / settings["liberty"].format(header=corner.header))
         for name, cell in cells_found.items():
-            if cell.kind != "reset_flop":
-                raise cells.CellError(f"cell {name}: no characterisation plan for its pins "
-                                      f"({', '.join(cell.inputs)} to {', '.join(cell.outputs)}) yet")
             stage = Stage(kit, cell, corner, header, build)
             flop = ResetFlop(cell, header)
             results, cost = drive(processes_for(stage, flop, settings), kit, build / "work" / "characterize", jobs)
