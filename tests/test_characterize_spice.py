@@ -70,3 +70,33 @@ def test_hand_calculation_sums_wiring_and_gates():
     oxide, overlap = OXIDE["sg13_lv_pmos"]
     gate = PERMITTIVITY / oxide * 1e-6 * (2 / 3 * 0.13e-6 + 2 * overlap)
     assert hand_capacitance(subcircuit, "A", "n1") == pytest.approx((1e-15 + 1e-15 + gate) * 1e12)
+
+
+FLAT = """* vemta flat output
+vclk clk 0 pwl(0 0 1n 0 1.1n 1.2)
+vq q 0 0
+.control
+set num_threads=1
+set filetype=binary
+tran 10p 3n
+write out.raw
+.endc
+.end
+"""
+
+
+def test_missing_crossing_fails_the_point_with_deck_and_log(kit, tmp_path):
+    edge = {"input": "clk", "input_rising": True, "output": "q", "output_rising": True, "start": 0.5, "stop": 3.0}
+    task = {"key": "flat", "deck": FLAT, "label": "flat output", "cache": str(tmp_path / "cache" / "flat.npz"),
+            "kind": "edges", "points": [{"info": {"edges": [edge], "label": "CLK to Q"}}],
+            "thresholds": {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50,
+                           "slew_lower_rise": 20, "slew_upper_rise": 80, "slew_lower_fall": 20, "slew_upper_fall": 80},
+            "derate": 1.0, "vdd": 1.2}
+
+    def process():
+        yield [task]
+
+    with pytest.raises(spice.SimulationError, match="no rising crossing") as caught:
+        characterize.drive({"flat": process()}, kit, tmp_path / "work", 1)
+    assert "failed/flat/deck.sp" in str(caught.value) and (tmp_path / "work" / "failed" / "flat" / "run.log").is_file()
+    assert not (tmp_path / "cache" / "flat.npz").exists()
