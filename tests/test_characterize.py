@@ -377,3 +377,57 @@ def test_internal_nets_leave_out_the_ports():
     text = ".subckt c A Y VDD VSS\nX1 n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u\nC1 n1 n2 1f\nX2 Y n1 VSS VSS sg13_lv_nmos\n.ends c"
     cell = Cell("c", ["A", "Y", "VDD", "VSS"], ["A"], ["Y"], Path("c.spice"), text)
     assert cell.internal_nets == ["n1", "n2"]
+
+
+# tables and their refinement, driven without ngspice
+
+def drive_table(function, states, slews, loads, settings):
+    def builder(state, slew, load):
+        return {"info": {"state": state, "slew": slew, "load": load}}
+
+    process = characterize.table_process(FakeStage(), "test", builder, states, slews, loads, 1, settings)
+    tasks = next(process)
+    try:
+        while True:
+            results = []
+            for task in tasks:
+                rows = [function(point["info"]["state"], point["info"]["slew"], point["info"]["load"])
+                        for point in task["points"]]
+                results.append({"values": numpy.array(rows)})
+            tasks = process.send(results)
+    except StopIteration as stop:
+        return stop.value
+
+
+def test_refinement_adds_points_only_where_interpolation_misses():
+    def curved(state, slew, load):
+        delay = 0.2 + 0.1 * slew + 0.5 * numpy.sqrt(load)
+        return [delay, 0.05 + load, 1.0]
+
+    settings = {"refine": 0.02, "refine_floor": 0.0008}
+    result = drive_table(curved, [None], [0.1, 0.5, 1.0], [0.0, 0.04, 0.3], settings)
+    assert result["index_1"] == [0.1, 0.5, 1.0]
+    assert 0.02 in result["index_2"] and 0.01 in result["index_2"]
+    assert set(result["index_2"]) >= {0.0, 0.04, 0.3}
+    # every table value is the function at its own indices
+    for i, slew in enumerate(result["index_1"]):
+        for j, load in enumerate(result["index_2"]):
+            assert result["table"][i][j][0] == pytest.approx(curved(None, slew, load)[0])
+
+
+def test_straight_tables_keep_the_shipped_grid():
+    def straight(state, slew, load):
+        return [0.2 + 0.1 * slew + 2.0 * load, 0.05 + load, 1.0]
+
+    result = drive_table(straight, [None], [0.1, 0.5, 1.0], [0.0, 0.04, 0.3], {"refine": 0.02, "refine_floor": 0.0008})
+    assert result["index_1"] == [0.1, 0.5, 1.0] and result["index_2"] == [0.0, 0.04, 0.3]
+
+
+@pytest.mark.parametrize("slow", [(0, 1), (1, 0)])
+def test_side_state_screening_keeps_the_slowest(slow):
+    def states(state, slew, load):
+        return [0.3 + (0.05 if state == slow else 0.0) + slew + load, 0.05, 1.0]
+
+    result = drive_table(states, [(0, 1), (1, 0)], [0.1, 1.0], [0.0, 0.3], {"refine": 0.02, "refine_floor": 0.0008})
+    assert result["states"] == [slow]
+    assert result["table"][0][0][0] == pytest.approx(0.45)
