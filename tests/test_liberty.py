@@ -338,3 +338,13 @@ def test_lef_area_and_supplies(kit):
 def test_cell_missing_from_kit_views_fails(kit):
     with pytest.raises(LibertyError, match="nokit_inv_1"):
         liberty.kit_views(kit.root, "nokit_inv_1")
+
+
+def test_nothing_below_the_header_is_read(tmp_path, kit):
+    text = liberty.shipped_header(kit.root, SLOW).read_text()
+    start = text.index("  cell (")
+    path = tmp_path / "cut.lib"
+    path.write_text(text[:start] + "  cell (x) {\n  this is no Liberty {{{\n")
+    library = liberty.parse_header(liberty.header_text(path), path.name)
+    assert library.simple("nom_voltage") == "1.08"
+    assert not library.groups("cell")
