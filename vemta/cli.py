@@ -7,7 +7,11 @@ from pathlib import Path
 
 from vemta import config as configuration
 from vemta import devices, spice
+from vemta.cells import CellError
+from vemta.characterize import HeaderError
 from vemta.kit import Kit, KitError
+from vemta.measure import MeasurementError
+from vemta.liberty import LibertyError
 from vemta.mismatch import RewriteError
 from vemta.pelgrom import FitError
 from vemta.plots import PlotError
@@ -99,6 +103,51 @@ def command_study(arguments, config):
     return 0
 
 
+def command_liberty(arguments, config):
+    from vemta import liberty
+
+    kit = Kit(config)
+    profile = configuration.profile(config, arguments.profile)
+    entry = config["profile"][profile.name]
+    cells, corners = entry.get("cells"), entry.get("corners")
+    if not cells or not corners:
+        raise configuration.ConfigError(f"profile '{profile.name}' names no cells or no corners")
+    written = []
+    for name in corners:
+        if name not in config.get("corners", {}):
+            raise configuration.ConfigError(f"profile '{profile.name}' names corner '{name}', which [corners] lacks")
+        corner = {**config["corners"][name], "name": name}
+        output = Path(arguments.build) / "lib" / profile.name / f"{name}.lib"
+        valid = config.get("characterize", {}).get("valid_temperatures", [-40, 125])
+        liberty.write(corner, cells, Path(arguments.build) / "characterize", kit.root, output, profile.name,
+                      valid_temperatures=tuple(valid))
+        written.append(str(output))
+        print(f"liberty: {output} ({len(cells)} cells)")
+    update_manifest(arguments.build, profile.name, "liberty", {"cells": cells, "corners": corners, "libraries": written})
+    return 0
+
+
+def command_characterize(arguments, config):
+    from vemta import characterize
+
+    kit = Kit(config)
+    manifest = manifest_path(arguments.build, arguments.profile)
+    result = characterize.run(config, kit, arguments.profile, arguments.build, arguments.jobs, manifest)
+    update_manifest(arguments.build, arguments.profile, "characterize", result)
+    for corner in result["corners"]:
+        if corner["extrapolated"]:
+            print(f"characterize: {corner['name']} at {corner['temperature']:g} C is model extrapolation")
+    for path in result["written"]:
+        print(f"characterize: wrote {path}")
+    budget = result["budget_core_seconds"]
+    print(f"characterize: {result['core_seconds']:.0f} core-s ({result['simulated_core_seconds']:.0f} simulated in this "
+          f"run), {result['wall_seconds']:.0f} s on {result['jobs']} jobs"
+          + (f", budget {budget:.0f} core-s" if budget else ""))
+    for line in result["failures"]:
+        print(f"FAIL {line}")
+    return 1 if result["failures"] else 0
+
+
 def command_run(arguments, config):
     for step in (command_devices, command_fit, command_inject, command_report):
         status = step(arguments, config)
@@ -117,6 +166,7 @@ def main(argv=None):
                                 ("fit", command_fit, "Pelgrom and TCM fit, model parameters, hand calculations and proof"),
                                 ("inject", command_inject, "the model's own Monte Carlo through the netlist rewriter"),
                                 ("report", command_report, "the short report and the plots"),
+                                ("liberty", command_liberty, "one Liberty library a corner from the characterised cells"),
                                 ("run", command_run, "every stage in order")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--profile", default="ci")
@@ -127,11 +177,17 @@ def main(argv=None):
     study.add_argument("builds", nargs="+", help="build folders of runs that differ only in their seed")
     study.add_argument("--report", help="report path (default reports/seed-study.md)")
     study.set_defaults(handler=command_study)
+
+    # release 2 stages
+    sub = commands.add_parser("characterize", help="nominal NLDM tables, constraints, capacitance, leakage and power")
+    sub.add_argument("--profile", default="ci")
+    sub.set_defaults(handler=command_characterize)
     arguments = parser.parse_args(argv)
     try:
         config = configuration.load(arguments.config)
         return arguments.handler(arguments, config)
-    except (configuration.ConfigError, KitError, spice.SimulationError, devices.MeasurementError,
-            FitError, ReportError, PlotError, RewriteError) as error:
+    except (configuration.ConfigError, KitError, LibertyError, spice.SimulationError, devices.MeasurementError,
+            FitError, ReportError, PlotError, RewriteError, CellError, HeaderError,
+            MeasurementError) as error:
         print(f"vemta: {error}", file=sys.stderr)
         return 2

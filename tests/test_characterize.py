@@ -1,0 +1,433 @@
+from pathlib import Path
+
+import numpy
+import pytest
+
+from vemta import characterize
+from vemta.measure import Bisection, MeasurementError, crossing, integral, transition
+
+CASES = Path(__file__).parent / "cases" / "characterize"
+
+
+def ramp_wave(levels):
+    time = numpy.arange(len(levels), dtype=float)
+    return time, numpy.array(levels, dtype=float)
+
+
+# threshold crossings
+
+def test_rising_and_falling_crossings_interpolate():
+    time, wave = ramp_wave([0.0, 0.0, 1.0, 1.0, 0.2, 0.2])
+    assert crossing(time, wave, 0.5, True) == pytest.approx(1.5)
+    assert crossing(time, wave, 0.25, True) == pytest.approx(1.25)
+    assert crossing(time, wave, 0.6, False) == pytest.approx(3.5)
+
+
+def test_first_crossing_after_start_in_both_orders():
+    time, wave = ramp_wave([0.0, 1.0, 0.0, 0.6, 0.6])
+    assert crossing(time, wave, 0.5, True) == pytest.approx(0.5)
+    assert crossing(time, wave, 0.5, True, start=1.0) == pytest.approx(2 + 0.5 / 0.6)
+    time, wave = ramp_wave([0.0, 0.6, 0.0, 1.0, 1.0])
+    assert crossing(time, wave, 0.5, True) == pytest.approx(0.5 / 0.6)
+    assert crossing(time, wave, 0.5, True, start=1.0) == pytest.approx(2.5)
+
+
+def test_crossing_just_outside_the_window_fails():
+    time, wave = ramp_wave([0.0, 0.0, 1.0, 1.0])
+    assert crossing(time, wave, 0.5, True, stop=1.5001) == pytest.approx(1.5)
+    with pytest.raises(MeasurementError, match="no rising crossing"):
+        crossing(time, wave, 0.5, True, stop=1.4999)
+    with pytest.raises(MeasurementError, match="no rising crossing"):
+        crossing(time, wave, 0.5, True, start=1.5001)
+    with pytest.raises(MeasurementError, match="no falling crossing"):
+        crossing(time, wave, 0.5, False)
+
+
+def test_window_past_the_simulation_fails():
+    time, wave = ramp_wave([0.0, 1.0, 1.0])
+    with pytest.raises(MeasurementError, match="after the simulation"):
+        crossing(time, wave, 0.5, True, stop=2.5)
+
+
+def test_transition_of_rise_and_fall():
+    time, wave = ramp_wave([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    assert transition(time, wave, 0.2, 0.8, True) == pytest.approx(0.6)
+    assert transition(time, wave, 0.2, 0.8, False) == pytest.approx(0.6)
+    time, wave = ramp_wave([0.0, 0.0, 0.5, 1.0])
+    assert transition(time, wave, 0.2, 0.8, True) == pytest.approx((2 + 0.3 / 0.5) - (1 + 0.2 / 0.5))
+
+
+def test_integral_with_interpolated_ends():
+    time, values = ramp_wave([0.0, 2.0, 2.0, 0.0])
+    assert integral(time, values, 0.5, 2.5) == pytest.approx(0.5 * 1.5 + 2.0 + 0.5 * 1.5)
+    with pytest.raises(MeasurementError):
+        integral(time, values, -0.1, 1.0)
+
+
+# constraint search
+
+def search(boundary, low, high, resolution):
+    bisection = Bisection(low, high, resolution, "test")
+    bisection.bracket(low >= boundary, high >= boundary)
+    while not bisection.done:
+        probe = bisection.probe()
+        bisection.update(probe, probe >= boundary)
+    return bisection.result
+
+
+@pytest.mark.parametrize("boundary", [0.3, -0.27, 0.999, -0.999, 0.0001])
+def test_search_ends_on_the_passing_side_within_resolution(boundary):
+    result = search(boundary, -1.0, 1.0, 0.002)
+    assert boundary <= result <= boundary + 0.002
+
+
+def test_search_stops_at_the_resolution_and_not_before():
+    bisection = Bisection(0.0, 1.0, 0.25, "test")
+    bisection.bracket(False, True)
+    bisection.update(0.5, True)
+    assert not bisection.done
+    bisection.update(0.25, False)
+    assert bisection.done and bisection.result == 0.5
+    # an interval just past the resolution is not finished
+    bisection = Bisection(0.0, 0.2501, 0.25, "test")
+    bisection.bracket(False, True)
+    assert not bisection.done
+    bisection = Bisection(0.0, 0.2499, 0.25, "test")
+    bisection.bracket(False, True)
+    assert bisection.done
+
+
+@pytest.mark.parametrize("low_passed, high_passed, where", [(True, True, "low end"), (False, False, "high end")])
+def test_unbracketed_search_fails(low_passed, high_passed, where):
+    bisection = Bisection(-1.0, 1.0, 0.002, "setup D rise")
+    with pytest.raises(MeasurementError, match=f"not bracketed.*{where}"):
+        bisection.bracket(low_passed, high_passed)
+
+
+def test_unfinished_search_has_no_result():
+    bisection = Bisection(-1.0, 1.0, 0.002, "hold")
+    bisection.bracket(False, True)
+    with pytest.raises(MeasurementError, match="not finished"):
+        bisection.result
+
+
+def test_pushout_limit_just_inside_and_just_past():
+    assert characterize.passes([1.0, 0.1099], 0.1, 0.10, False)
+    assert not characterize.passes([1.0, 0.1101], 0.1, 0.10, False)
+    assert not characterize.passes([0.0, 0.1], 0.1, 0.10, False)
+    assert characterize.passes([1.0, numpy.nan], None, 0.10, True)
+
+
+# side states and grid refinement
+
+def test_slowest_side_state_in_both_orders():
+    values = {("a", 1, 1): [0.30, 0.05, 1.0], ("b", 1, 1): [0.31, 0.04, 2.0]}
+    assert characterize.combine(values, ["a", "b"], 1, 1, 1) == [0.31, 0.04, 2.0]
+    values = {("a", 1, 1): [0.31, 0.05, 1.0], ("b", 1, 1): [0.30, 0.04, 2.0]}
+    assert characterize.combine(values, ["a", "b"], 1, 1, 1) == [0.31, 0.05, 1.0]
+
+
+def test_midpoint_miss_flags_only_past_both_limits():
+    left, right = [1.0, 1.0, 0.0], [2.0, 1.0, 0.0]
+    flagged, worst = characterize.midpoint_misses(left, [1.5 * 1.03, 1.0, 9.0], right, 0.02, 0.0008)
+    assert flagged and worst == pytest.approx(0.03 / 1.03)
+    flagged, _ = characterize.midpoint_misses(left, [1.5 * 1.01, 1.0, 9.0], right, 0.02, 0.0008)
+    assert not flagged
+    # below the absolute floor a relative miss does not add a point
+    flagged, _ = characterize.midpoint_misses([0.001, 1, 0], [0.0013, 1, 0], [0.001, 1, 0], 0.02, 0.0008)
+    assert not flagged
+
+
+# shipped header
+
+def test_header_of_the_slow_corner(kit):
+    header = characterize.read_header(kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib")
+    assert header["thresholds"]["input_rise"] == 50 and header["thresholds"]["slew_upper_fall"] == 80
+    name, (slews, loads) = header["delay"]
+    assert len(slews) == 7 and len(loads) == 7 and slews[0] < slews[-1]
+    assert header["constraint"][1][0] == header["constraint"][1][1]
+
+
+def test_garbled_header_fails():
+    text = (CASES / "garbled_header.lib").read_text()
+    with pytest.raises(characterize.HeaderError, match="slew_upper_threshold_pct_rise"):
+        characterize.parse_header(text, "garbled_header.lib")
+
+
+def test_header_without_delay_template_fails():
+    text = (CASES / "garbled_header.lib").read_text().replace("0.555 pct", "80")
+    with pytest.raises(characterize.HeaderError, match="no lu_table_template over input_net_transition"):
+        characterize.parse_header(text.replace("input_net_transition", "input_transition"), "header")
+
+
+# deck stimulus
+
+def test_overlapping_edges_are_refused():
+    point = {"pins": {"clk": ([0, 1, 0], [(1.0, 0.5), (1.4, 0.1)])}, "stop": 3.0}
+    with pytest.raises(ValueError, match="overlaps"):
+        characterize.point_parameters(point)
+    point = {"pins": {"clk": ([0, 1], [(1.0, 0.5)])}, "stop": 1.2}
+    with pytest.raises(ValueError, match="after the window"):
+        characterize.point_parameters(point)
+
+
+# searches over a grid, driven without ngspice
+
+class FakeStage:
+    def task(self, name, kind, points, **extra):
+        return {"kind": kind, "points": points}
+
+
+def drive_search(boundary, grid, full, seeds=None):
+    def builder(c, r, offset):
+        return {"c": c, "r": r, "offset": offset}
+
+    def rows(task):
+        values = [[1.0 if point["offset"] >= boundary(point["c"], point["r"]) else 0.0, 0.4]
+                  for point in task["points"]]
+        if task["kind"] == "bracket":
+            half = len(values) // 2
+            if any(row[0] for row in values[:half]) or not all(row[0] for row in values[half:]):
+                raise MeasurementError("search not bracketed")
+        return {"values": numpy.array(values)}
+
+    settings = {"resolution": 0.002, "pushout": 0.1}
+    process = characterize.search_process(FakeStage(), "test", builder, grid, lambda c, r: full, settings,
+                                          seeds=seeds, coordinates=grid)
+    tasks = next(process)
+    try:
+        while True:
+            tasks = process.send([rows(task) for task in tasks])
+    except StopIteration as stop:
+        return stop.value
+
+
+GRID = [(c, r) for c in (0.0, 0.5, 1.0, 2.5) for r in (0.0, 0.5, 1.0, 2.5)]
+CORNERS = [k for k, (c, r) in enumerate(GRID) if c in (0.0, 2.5) and r in (0.0, 2.5)]
+
+
+@pytest.mark.parametrize("seeds", [None, CORNERS])
+def test_grid_search_finds_every_boundary(seeds):
+    def boundary(c, r):
+        return 0.1 + 0.3 * c - 0.2 * r + 0.15 * c * c
+
+    result = drive_search(boundary, GRID, (-2.0, 2.0), seeds)
+    for (c, r), value in zip(GRID, result["values"]):
+        assert boundary(c, r) <= value <= boundary(c, r) + 0.002
+
+
+def test_grid_search_widens_a_missed_interval():
+    def boundary(c, r):
+        return 0.9 if (c, r) == (1.0, 1.0) else 0.1 * c
+
+    result = drive_search(boundary, GRID, (-2.0, 2.0), CORNERS)
+    assert 0.9 <= result["values"][GRID.index((1.0, 1.0))] <= 0.902
+
+
+def test_grid_search_outside_the_whole_interval_fails():
+    def boundary(c, r):
+        return 3.0 if (c, r) == (0.5, 0.5) else 0.1 * c
+
+    with pytest.raises(MeasurementError, match="not bracketed"):
+        drive_search(boundary, GRID, (-2.0, 2.0), CORNERS)
+
+
+def test_bilinear_interpolation_off_the_grid():
+    corners = {(0.0, 0.0): 1.0, (2.0, 0.0): 3.0, (0.0, 4.0): 5.0, (2.0, 4.0): 11.0}
+    assert characterize.interpolate(corners, [(1.0, 1.0)]) == [pytest.approx(3.5)]
+    assert characterize.interpolate(corners, [(2.0, 4.0), (0.0, 4.0)]) == [pytest.approx(11.0), pytest.approx(5.0)]
+    assert characterize.interpolate(corners, [(1.5, 3.0)]) == [pytest.approx(
+        0.25 * 0.25 * 1 + 0.75 * 0.25 * 3 + 0.25 * 0.75 * 5 + 0.75 * 0.75 * 11)]
+
+
+# stimulus of the reset flop
+
+HEADER = {"thresholds": {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50,
+                         "slew_lower_rise": 20, "slew_upper_rise": 80, "slew_lower_fall": 20, "slew_upper_fall": 80},
+          "derate": 1.0}
+
+
+class FlopCell:
+    inputs = ["CLK", "D", "RESET_B"]
+    outputs = ["Q", "Q_N"]
+
+
+def test_clock_arc_loads_both_outputs_and_measures_each_edge():
+    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    point = flop.clock_arc(0.6, 0.1)
+    assert point["loads"] == {"q": 0.1, "q_n": 0.1}
+    edges = [(edge["output"], edge["output_rising"]) for edge in point["info"]["edges"]]
+    assert edges == [("q", True), ("q_n", False), ("q", False), ("q_n", True)]
+    # a 20 to 80 % slew of 0.6 ns is a straight ramp of 1 ns
+    assert point["pins"]["clk"][1][0][1] == pytest.approx(1.0)
+    characterize.point_parameters(point)
+
+
+def test_reset_arc_clears_q_and_presets_q_n():
+    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    point = flop.reset_arc((1, 0), 0.3, 0.01)
+    edges = [(edge["input"], edge["input_rising"], edge["output"], edge["output_rising"])
+             for edge in point["info"]["edges"]]
+    assert edges == [("reset_b", False, "q", False), ("reset_b", False, "q_n", True)]
+    assert point["pins"]["clk"][0][-1] == 1 and point["pins"]["d"][0][-1] == 0
+
+
+@pytest.mark.parametrize("kind, edge, leads", [("setup", "rise", True), ("hold", "rise", False),
+                                               ("recovery", "rise", True), ("removal", "rise", False)])
+def test_constraint_offset_places_the_data_edge(kind, edge, leads):
+    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    offset = 0.25
+    point = flop.constraint(kind, edge, 0.3, 0.6, offset, 0.001)
+    pin = "d" if kind in ("setup", "hold") else "reset_b"
+    data_start, data_ramp = point["pins"][pin][1][-1]
+    clock_start, clock_ramp = point["pins"]["clk"][1][-1]
+    lead = (clock_start + clock_ramp / 2) - (data_start + data_ramp / 2)
+    assert lead == pytest.approx(offset if leads else -offset)
+    characterize.point_parameters(point)
+
+
+# search measurement on a made-up waveform
+
+def search_data(output_levels):
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    return {"time": time, "v(clk)": numpy.array([0.0, 0.0, 1.0, 1.0, 1.0]),
+            "v(q)": numpy.array(output_levels, dtype=float)}
+
+
+FRACTIONS = {key: value / 100 for key, value in HEADER["thresholds"].items()}
+TEST_EDGE = {"input": "clk", "input_rising": True, "output": "q", "output_rising": True, "start": 0.5e-9, "stop": 4e-9}
+
+
+def test_search_measurement_passes_fails_and_refuses_a_bad_window():
+    row = characterize.measure_search(search_data([0, 0, 0, 1, 1]), TEST_EDGE, FRACTIONS, 1.0)
+    assert row[0] == 1.0 and row[1] == pytest.approx(1.0)
+    # the output goes up and comes back: the value was not kept
+    assert characterize.measure_search(search_data([0, 0, 0, 1, 0]), TEST_EDGE, FRACTIONS, 1.0)[0] == 0.0
+    assert characterize.measure_search(search_data([0, 0, 0, 0, 0]), TEST_EDGE, FRACTIONS, 1.0)[0] == 0.0
+    # a window past the simulation is a fault of the deck, never a failed test
+    with pytest.raises(MeasurementError, match="after the simulation"):
+        characterize.measure_search(search_data([0, 0, 0, 1, 1]), {**TEST_EDGE, "stop": 4.01e-9}, FRACTIONS, 1.0)
+    # so is a clock that never rises
+    data = search_data([0, 0, 0, 1, 1])
+    data["v(clk)"] = numpy.zeros(5)
+    with pytest.raises(MeasurementError, match="input clk"):
+        characterize.measure_search(data, TEST_EDGE, FRACTIONS, 1.0)
+
+
+def test_window_a_rounding_hair_past_the_end_is_accepted():
+    time, wave = ramp_wave([0.0, 1.0, 1.0])
+    assert crossing(time * 1e-9, wave, 0.5, True, stop=2e-9 * (1 + 1e-11)) == pytest.approx(0.5e-9)
+
+
+# the fine-resolution check of one setup and one hold value
+
+def check_record(setup, hold):
+    table = [[0.0, 0.0], [0.0, 0.0]]
+    rise_setup = [row[:] for row in table]
+    rise_setup[1][1] = setup
+    rise_hold = [row[:] for row in table]
+    rise_hold[1][1] = hold
+    return {"constraints": [
+        {"timing_type": "setup_rising", "rise_constraint": rise_setup, "fall_constraint": [[0.0, 0.0], [0.0, 0.29]]},
+        {"timing_type": "hold_rising", "rise_constraint": rise_hold, "fall_constraint": [[0.0, 0.0], [0.0, -0.12]]}]}
+
+
+def fine(value):
+    return {"value": value, "resolution": 0.0002, "index": (1, 1)}
+
+
+def test_fine_check_bound_just_inside_and_just_past():
+    settings = {"resolution": 0.002}
+    bound = 0.002 * 1.1 + 0.001
+    checks, failures = characterize.compare_checks(check_record(0.347, -0.084),
+                                                   {"check_setup": fine(0.347 - bound + 1e-6),
+                                                    "check_hold": fine(-0.084 + bound - 1e-6)}, settings)
+    assert not failures and all(check["passed"] for check in checks)
+    checks, failures = characterize.compare_checks(check_record(0.347, -0.084),
+                                                   {"check_setup": fine(0.347 - bound - 1e-6),
+                                                    "check_hold": fine(-0.084 + bound + 1e-6)}, settings)
+    assert len(failures) == 2 and "setup_rising" in failures[0] and "hold_rising" in failures[1]
+
+
+def test_fine_check_catches_a_factor_of_two_and_a_swapped_edge():
+    settings = {"resolution": 0.002}
+    _, failures = characterize.compare_checks(check_record(2 * 0.347, -0.084),
+                                              {"check_setup": fine(0.347), "check_hold": fine(-0.084)}, settings)
+    assert len(failures) == 1
+    # the stage's fall value written where the rise value belongs
+    checks, failures = characterize.compare_checks(check_record(0.29, -0.12),
+                                                   {"check_setup": fine(0.347), "check_hold": fine(-0.084)}, settings)
+    assert len(failures) == 2 and all(check["swap_visible"] for check in checks)
+
+
+# leakage at the operating point
+
+def test_leakage_sums_every_source_and_checks_the_state():
+    info = {"levels": {"q": 1}, "when": "Q", "sources": {"vvdd": 1.2, "vclk": 1.2, "vd": 0.0}}
+    data = {"i(vvdd)": numpy.array([-2e-9]), "i(vclk)": numpy.array([-1e-11]), "i(vd)": numpy.array([5e-12]),
+            "v(q)": numpy.array([1.19])}
+    assert characterize.measure_leakage(data, info, 1.2)[0] == pytest.approx((1.2 * 2e-9 + 1.2 * 1e-11) * 1e12)
+    data["v(q)"] = numpy.array([0.2])
+    with pytest.raises(MeasurementError, match="q is at 0.2 V"):
+        characterize.measure_leakage(data, info, 1.2)
+
+
+def test_internal_nets_leave_out_the_ports():
+    from vemta.cells import Cell
+    text = ".subckt c A Y VDD VSS\nX1 n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u\nC1 n1 n2 1f\nX2 Y n1 VSS VSS sg13_lv_nmos\n.ends c"
+    cell = Cell("c", ["A", "Y", "VDD", "VSS"], ["A"], ["Y"], Path("c.spice"), text)
+    assert cell.internal_nets == ["n1", "n2"]
+
+
+# tables and their refinement, driven without ngspice
+
+def drive_table(function, states, slews, loads, settings):
+    def builder(state, slew, load):
+        return {"info": {"state": state, "slew": slew, "load": load}}
+
+    process = characterize.table_process(FakeStage(), "test", builder, states, slews, loads, 1, settings)
+    tasks = next(process)
+    try:
+        while True:
+            results = []
+            for task in tasks:
+                rows = [function(point["info"]["state"], point["info"]["slew"], point["info"]["load"])
+                        for point in task["points"]]
+                results.append({"values": numpy.array(rows)})
+            tasks = process.send(results)
+    except StopIteration as stop:
+        return stop.value
+
+
+def test_refinement_adds_points_only_where_interpolation_misses():
+    def curved(state, slew, load):
+        delay = 0.2 + 0.1 * slew + 0.5 * numpy.sqrt(load)
+        return [delay, 0.05 + load, 1.0]
+
+    settings = {"refine": 0.02, "refine_floor": 0.0008}
+    result = drive_table(curved, [None], [0.1, 0.5, 1.0], [0.0, 0.04, 0.3], settings)
+    assert result["index_1"] == [0.1, 0.5, 1.0]
+    assert 0.02 in result["index_2"] and 0.01 in result["index_2"]
+    assert set(result["index_2"]) >= {0.0, 0.04, 0.3}
+    # every table value is the function at its own indices
+    for i, slew in enumerate(result["index_1"]):
+        for j, load in enumerate(result["index_2"]):
+            assert result["table"][i][j][0] == pytest.approx(curved(None, slew, load)[0])
+
+
+def test_straight_tables_keep_the_shipped_grid():
+    def straight(state, slew, load):
+        return [0.2 + 0.1 * slew + 2.0 * load, 0.05 + load, 1.0]
+
+    result = drive_table(straight, [None], [0.1, 0.5, 1.0], [0.0, 0.04, 0.3], {"refine": 0.02, "refine_floor": 0.0008})
+    assert result["index_1"] == [0.1, 0.5, 1.0] and result["index_2"] == [0.0, 0.04, 0.3]
+
+
+@pytest.mark.parametrize("slow", [(0, 1), (1, 0)])
+def test_side_state_screening_keeps_the_slowest(slow):
+    def states(state, slew, load):
+        return [0.3 + (0.05 if state == slow else 0.0) + slew + load, 0.05, 1.0]
+
+    result = drive_table(states, [(0, 1), (1, 0)], [0.1, 1.0], [0.0, 0.3], {"refine": 0.02, "refine_floor": 0.0008})
+    assert result["states"] == [slow]
+    assert result["table"][0][0][0] == pytest.approx(0.45)

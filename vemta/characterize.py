@@ -1,0 +1,1167 @@
+import inspect
+import json
+import os
+import re
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from importlib import resources
+from pathlib import Path
+
+import numpy
+
+from vemta import cells, config as configuration, measure, raw, spice
+from vemta.measure import Bisection, MeasurementError, NoCrossing
+
+# edge times and ramps are in ns, loads in pF, energies in pJ, leakage in pW
+
+# ramp of the edges that only set up a state
+FAST = 0.02
+# an output settles within this time after its input edge ends, plus the per-pF term
+SETTLE = 0.4
+SETTLE_PER_PF = 12.0
+# clock low time that lets the master take D before the next measured edge; a delay measured 0.6 ns after
+# a state change still moved by 1 ps, which shifts a 10 % push-out boundary by 3 ps
+CLOCK_LOW = 1.0
+# the first clock edge comes this long after the reset is released, and measured edges start at START
+PREPARE = 0.5
+START = 3.0
+# rounds of grid refinement between the shipped indices
+REFINE_DEPTH = 3
+# search windows run on after the test edge until the output has settled
+SEARCH_TAIL = 1.2
+SEARCH_AFTER_CLOCK = 1.1
+SEARCH_AFTER_DATA = 0.5
+SEARCH_STEP = 0.02
+# search intervals reach this far beyond half the mean ramp on either side
+SEARCH_EARLY = 0.4
+SEARCH_LATE = 0.8
+PULSE_LONGEST = 1.5
+INPUT_HOLD = 0.8
+
+
+class HeaderError(Exception):
+    pass
+
+
+# shipped Liberty header
+
+THRESHOLD_KEYS = {
+    "input_rise": "input_threshold_pct_rise", "input_fall": "input_threshold_pct_fall",
+    "output_rise": "output_threshold_pct_rise", "output_fall": "output_threshold_pct_fall",
+    "slew_lower_rise": "slew_lower_threshold_pct_rise", "slew_upper_rise": "slew_upper_threshold_pct_rise",
+    "slew_lower_fall": "slew_lower_threshold_pct_fall", "slew_upper_fall": "slew_upper_threshold_pct_fall",
+}
+
+
+def read_header(path):
+    path = Path(path)
+    if not path.is_file():
+        raise HeaderError(f"shipped Liberty {path} is missing")
+    text = path.read_text(errors="replace")
+    cut = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
+    if not cut:
+        raise HeaderError(f"{path}: no cell group, so the header's end is unknown")
+    return parse_header(text[:cut.start()], path.name)
+
+
+def parse_header(head, name="header"):
+    if not re.search(r"^\s*library\s*\(", head, re.MULTILINE):
+        raise HeaderError(f"{name}: no library group")
+    attributes = dict(re.findall(r"^\s*(\w+)\s*:\s*\"?([^;\"\n]*?)\"?\s*;", head, re.MULTILINE))
+    thresholds = {}
+    for key, attribute in THRESHOLD_KEYS.items():
+        try:
+            value = float(attributes[attribute])
+        except (KeyError, ValueError):
+            raise HeaderError(f"{name}: {attribute} is missing or unreadable") from None
+        if not 0 < value < 100:
+            raise HeaderError(f"{name}: {attribute} = {value} is not a percentage")
+        thresholds[key] = value
+    for edge in ("rise", "fall"):
+        if not thresholds[f"slew_lower_{edge}"] < thresholds[f"slew_upper_{edge}"]:
+            raise HeaderError(f"{name}: slew thresholds of {edge} are not in order")
+    if attributes.get("time_unit") != "1ns":
+        raise HeaderError(f"{name}: time_unit {attributes.get('time_unit')!r}, expected 1ns")
+    load_unit = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", head)
+    if not load_unit or load_unit[1].lower() != "pf":
+        raise HeaderError(f"{name}: capacitive_load_unit is not (1,pf)")
+    leakage_unit = attributes.get("leakage_power_unit")
+    if leakage_unit != "1pW":
+        raise HeaderError(f"{name}: leakage_power_unit {leakage_unit!r}, expected 1pW")
+    derate = float(attributes.get("slew_derate_from_library", 1.0))
+
+    templates = {}
+    for kind, template, body in re.findall(r"(lu_table_template|power_lut_template)\s*\(\s*(\w+)\s*\)\s*\{(.*?)\}",
+                                           head, re.DOTALL):
+        variables = dict(re.findall(r"(variable_\d)\s*:\s*(\w+)\s*;", body))
+        indices = {}
+        for number, values in re.findall(r"index_(\d)\s*\(\s*\"([^\"]*)\"\s*\)", body):
+            try:
+                indices[number] = [float(value) for value in values.split(",")]
+            except ValueError:
+                raise HeaderError(f"{name}: template {template} has an unreadable index_{number}") from None
+        templates[template] = {"kind": kind, "variables": variables, "indices": indices}
+
+    def template(variable_1, variable_2, kind="lu_table_template"):
+        for template_name, entry in templates.items():
+            variables = entry["variables"]
+            if (entry["kind"] == kind and variables.get("variable_1") == variable_1
+                    and variables.get("variable_2") == variable_2):
+                indices = entry["indices"]
+                wanted = ["1"] + (["2"] if variable_2 else [])
+                if any(number not in indices or len(indices[number]) < 2 for number in wanted):
+                    raise HeaderError(f"{name}: template {template_name} lacks its indices")
+                for number in wanted:
+                    if list(numpy.sort(indices[number])) != indices[number] or len(set(indices[number])) != len(indices[number]):
+                        raise HeaderError(f"{name}: template {template_name} index_{number} is not increasing")
+                return template_name, [indices[number] for number in wanted]
+        raise HeaderError(f"{name}: no {kind} over {variable_1}" + (f" and {variable_2}" if variable_2 else ""))
+
+    delay = template("input_net_transition", "total_output_net_capacitance")
+    constraint = template("constrained_pin_transition", "related_pin_transition")
+    passive = template("input_transition_time", None, "power_lut_template")
+    return {"thresholds": thresholds, "derate": derate, "delay": delay, "constraint": constraint,
+            "passive": passive, "library": re.search(r"library\s*\(\s*(\w+)", head)[1]}
+
+
+# stimulus and deck text
+
+def ramp(slew, thresholds, derate, edge="rise"):
+    swing = (thresholds[f"slew_upper_{edge}"] - thresholds[f"slew_lower_{edge}"]) / 100.0
+    return slew * derate / swing
+
+
+def settle(load):
+    return SETTLE + SETTLE_PER_PF * load
+
+
+# gear integration with a tight truncation error limit (trtol 0.15) sets the step on the edges; against a
+# 1 ps fixed step it kept delays within 0.5 ps and slews within 0.4 ps or 0.2 %, with this largest step.
+# Trapezoidal integration leaves a drifting supply current of tens of nA once the cell is quiet, so every
+# deck that integrates the supply uses gear. The searches only decide pass or fail and keep the cheaper
+# trapezoidal rule with a fixed largest step.
+ARC_STEP = 0.04
+ACCURATE = ".option method=gear trtol=0.15 chgtol=1e-16"
+
+
+def waveform(pin, edges, vdd):
+    levels, times = edges
+    if not times:
+        return f"dc {{{pin}_l0*{vdd}}}"
+    words = [f"0 {{{pin}_l0*{vdd}}}"]
+    for k in range(len(times)):
+        words.append(f"{{{pin}_t{k}*1e-9}} {{{pin}_l{k}*{vdd}}}")
+        words.append(f"{{({pin}_t{k}+{pin}_r{k})*1e-9}} {{{pin}_l{k + 1}*{vdd}}}")
+    return "pwl(" + " ".join(words) + ")"
+
+
+def point_parameters(point):
+    values = {}
+    for pin, (levels, times) in point["pins"].items():
+        if len(levels) != len(times) + 1:
+            raise ValueError(f"{pin}: {len(levels)} levels for {len(times)} edges")
+        end = 0.0
+        for k, (start, length) in enumerate(times):
+            if start <= end or length <= 0:
+                raise ValueError(f"{pin}: edge {k} at {start:.6g} ns overlaps the one before (ends {end:.6g} ns)")
+            values[f"{pin}_t{k}"] = start
+            values[f"{pin}_r{k}"] = length
+            end = start + length
+        if end >= point["stop"]:
+            raise ValueError(f"{pin}: last edge ends at {end:.6g} ns, after the window ({point['stop']:.6g} ns)")
+        for k, level in enumerate(levels):
+            values[f"{pin}_l{k}"] = level
+    for pin, load in point.get("loads", {}).items():
+        values[f"c_{pin}"] = load
+    return values
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def deck_text(cell, corner, title, points, saves, options):
+    first = point_parameters(points[0])
+    shape = {pin: len(times) for pin, (levels, times) in points[0]["pins"].items()}
+    steps = []
+    for point in points:
+        if {pin: len(times) for pin, (levels, times) in point["pins"].items()} != shape:
+            raise ValueError(f"{title}: points of one deck must share their edge count")
+        values = point_parameters(point)
+        if set(values) != set(first):
+            raise ValueError(f"{title}: points of one deck must share their parameters")
+        steps += [f"alterparam {name}={number(value)}" for name, value in values.items()]
+        steps += ["reset", f"tran {number(point['step'])}n {number(point['stop'])}n", "write out.raw", "destroy all"]
+
+    nodes = {port: port.lower() for port in cell.ports}
+    sources = [f"v{pin} {pin} 0 {waveform(pin, edges, corner.vdd)}" for pin, edges in points[0]["pins"].items()]
+    loads = [f"c{pin} {pin} 0 {{c_{pin}*1e-12}}" for pin in points[0].get("loads", {})]
+    template = resources.files("vemta.decks").joinpath("cell_transient.sp").read_text()
+    return template.format(
+        title=title, section=corner.section, temperature=number(corner.temperature), options=options,
+        subcircuit=cell.subcircuit.strip(), parameters=" ".join(f"{name}={number(value)}" for name, value in first.items()),
+        vdd=number(corner.vdd), sources="\n".join(sources), connections=" ".join(nodes[port] for port in cell.ports),
+        cell=cell.name, loads="\n".join(loads), saves=" ".join(saves), steps="\n".join(steps))
+
+
+# measurements on one point's plot
+
+def level_at(time, wave, moment):
+    return float(numpy.interp(moment, time, wave))
+
+
+def check_start(time, wave, moment, rising, vdd, what):
+    value = level_at(time, wave, moment)
+    if (rising and value > 0.1 * vdd) or (not rising and value < 0.9 * vdd):
+        raise MeasurementError(f"{what} is at {value:.3g} V when its edge should start, not at the "
+                               f"{'low' if rising else 'high'} rail")
+
+
+def edge_delay(data, edge, fractions, vdd):
+    time = data["time"]
+    edge_in = "rise" if edge["input_rising"] else "fall"
+    edge_out = "rise" if edge["output_rising"] else "fall"
+    start, stop = edge["start"], edge["stop"]
+    check_start(time, data[f"v({edge['output']})"], start, edge["output_rising"], vdd, edge["output"])
+    try:
+        moment_in = measure.crossing(time, data[f"v({edge['input']})"], fractions[f"input_{edge_in}"] * vdd,
+                                     edge["input_rising"], start, stop)
+    except NoCrossing as error:
+        raise MeasurementError(f"input {edge['input']}: {error}") from None
+    moment_out = measure.crossing(time, data[f"v({edge['output']})"], fractions[f"output_{edge_out}"] * vdd,
+                                  edge["output_rising"], start, stop)
+    return moment_in, moment_out
+
+
+def measure_edge(data, edge, fractions, derate, vdd):
+    time = data["time"]
+    moment_in, moment_out = edge_delay(data, edge, fractions, vdd)
+    edge_out = "rise" if edge["output_rising"] else "fall"
+    slew = measure.transition(time, data[f"v({edge['output']})"], fractions[f"slew_lower_{edge_out}"] * vdd,
+                              fractions[f"slew_upper_{edge_out}"] * vdd, edge["output_rising"], edge["start"],
+                              edge["stop"]) / derate
+    energy = supply_energy(data, edge["start"], edge["stop"], vdd)
+    for output, load in edge.get("loads", {}).items():
+        wave = data[f"v({output})"]
+        charged = level_at(time, wave, edge["stop"]) - level_at(time, wave, edge["start"])
+        energy -= load * 1e-12 * vdd * max(charged, 0.0)
+    return [(moment_out - moment_in) * 1e9, slew * 1e9, energy * 1e12]
+
+
+def supply_energy(data, start, stop, vdd):
+    # the lesser supply current at the window's ends stands for the leakage, taken out over the window
+    time, current = data["time"], -data["i(vvdd)"]
+    leakage = min(level_at(time, current, start), level_at(time, current, stop), key=abs)
+    return vdd * (measure.integral(time, current, start, stop) - leakage * (stop - start))
+
+
+def measure_search(data, edge, fractions, vdd):
+    """Whether the output did what the search's test expects, and its delay."""
+    time = data["time"]
+    output = data[f"v({edge['output']})"]
+    final = level_at(time, output, edge["stop"])
+    if edge.get("forbid"):
+        check_start(time, output, edge["start"], edge["output_rising"], vdd, edge["output"])
+        try:
+            measure.crossing(time, output, 0.5 * vdd, edge["output_rising"], edge["start"], edge["stop"])
+            return [0.0, numpy.nan]
+        except NoCrossing:
+            held = final < 0.1 * vdd if edge["output_rising"] else final > 0.9 * vdd
+            return [1.0 if held else 0.0, numpy.nan]
+    try:
+        moment_in, moment_out = edge_delay(data, edge, fractions, vdd)
+    except NoCrossing:
+        return [0.0, numpy.nan]
+    settled = final > 0.9 * vdd if edge["output_rising"] else final < 0.1 * vdd
+    return [1.0 if settled else 0.0, (moment_out - moment_in) * 1e9]
+
+
+def measure_input(data, info, vdd):
+    time = data["time"]
+    values = []
+    for name in ("rise", "fall"):
+        start, stop = info[name]
+        for output in info["outputs"]:
+            wave = data[f"v({output})"]
+            if numpy.ptp(wave[(time >= start * 1e-9) & (time <= stop * 1e-9)]) > 0.1 * vdd:
+                raise MeasurementError(f"output {output} switched while {info['pin']} {name}s alone")
+        charge = -measure.integral(time, data[f"i(v{info['pin']})"], start * 1e-9, stop * 1e-9)
+        values += [abs(charge) / vdd * 1e12, supply_energy(data, start * 1e-9, stop * 1e-9, vdd) * 1e12]
+    return values
+
+
+def check_levels(data, info, vdd, moment=None):
+    for output, level in info["levels"].items():
+        wave = data[f"v({output})"]
+        value = float(wave[-1]) if moment is None else level_at(data["time"], wave, moment)
+        if abs(value - level * vdd) > 0.1 * vdd:
+            raise MeasurementError(f"state {info['when']}: {output} is at {value:.3g} V")
+
+
+def measure_state(data, info, vdd, nodes):
+    """Every net of the cell at the end of the transient that set the state."""
+    stop = info["stop"] * 1e-9
+    check_levels(data, info, vdd, stop)
+    return [level_at(data["time"], data[f"v({node})"], stop) for node in nodes]
+
+
+def measure_leakage(data, info, vdd):
+    """Power that every source delivers at the operating point, in pW."""
+    check_levels(data, info, vdd)
+    power = sum(-level * float(data[f"i({source})"][0]) for source, level in info["sources"].items())
+    return [power * 1e12]
+
+
+def scaled(edge):
+    return {**edge, "start": edge["start"] * 1e-9, "stop": edge["stop"] * 1e-9}
+
+
+def measure_task(raw_path, task):
+    plots = raw.read(raw_path)
+    points = task["points"]
+    if len(plots) != len(points):
+        raise MeasurementError(f"{len(plots)} plots for {len(points)} points")
+    fractions = {key: value / 100.0 for key, value in task["thresholds"].items()}
+    vdd = task["vdd"]
+    rows = []
+    for number_, (plot, point) in enumerate(zip(plots, points)):
+        data = plot.data
+        info = point["info"]
+        try:
+            if task["kind"] == "edges":
+                row = []
+                for edge in info["edges"]:
+                    row += measure_edge(data, scaled(edge), fractions, task["derate"], vdd)
+            elif task["kind"] == "search":
+                row = measure_search(data, scaled(info["edge"]), fractions, vdd)
+            elif task["kind"] == "input":
+                row = measure_input(data, info, vdd)
+            elif task["kind"] == "state":
+                row = measure_state(data, info, vdd, task["nodes"])
+            elif task["kind"] == "leakage":
+                row = measure_leakage(data, info, vdd)
+            else:
+                raise MeasurementError(f"unknown measurement {task['kind']}")
+        except MeasurementError as error:
+            raise MeasurementError(f"point {number_} ({info.get('label', '')}): {error}") from error
+        rows.append(row)
+    return {"values": numpy.array(rows, dtype=float)}
+
+
+def measurement_version():
+    functions = (measure_task, measure_edge, edge_delay, check_start, supply_energy, measure_search, measure_input,
+                 check_levels, measure_state, measure_leakage, level_at, scaled)
+    return spice.digest(*(inspect.getsource(function) for function in functions), inspect.getsource(measure),
+                        inspect.getsource(raw))
+
+
+# stimulus of a flop with an active-low reset
+
+class ResetFlop:
+    def __init__(self, cell, header):
+        self.cell = cell
+        self.thresholds = header["thresholds"]
+        self.derate = header["derate"]
+        self.outputs = [pin.lower() for pin in cell.outputs]
+
+    def ramp(self, slew, edge):
+        return ramp(slew, self.thresholds, self.derate, edge)
+
+    def loads(self, load):
+        # every output carries the load, as signoff's benches do
+        return {output: load for output in self.outputs}
+
+    def clock_arc(self, slew, load):
+        length = self.ramp(slew, "rise")
+        first = PREPARE
+        first_end = first + length + settle(load)
+        clock_fall = first_end + 0.05
+        second = clock_fall + FAST + CLOCK_LOW
+        stop = second + length + settle(load)
+        pins = {"reset_b": ([0, 1], [(0.02, FAST)]),
+                "d": ([1, 0], [(first_end, FAST)]),
+                "clk": ([0, 1, 0, 1], [(first, length), (clock_fall, FAST), (second, length)])}
+        edges = []
+        for start, end, stored in ((first, first_end, True), (second, stop, False)):
+            for output in self.outputs:
+                edges.append({"input": "clk", "input_rising": True, "output": output,
+                              "output_rising": stored == (output == "q"), "start": start, "stop": end,
+                              "loads": self.loads(load)})
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": ARC_STEP,
+                "info": {"edges": edges, "label": f"CLK at {slew:g} ns, {load:g} pF"}}
+
+    def reset_arc(self, state, slew, load):
+        clock, data = state
+        length = self.ramp(slew, "fall")
+        clock_set = PREPARE + FAST + settle(load)
+        assert_at = clock_set + 0.05 + FAST + CLOCK_LOW
+        stop = assert_at + length + settle(load)
+        pins = {"reset_b": ([0, 1, 0], [(0.02, FAST), (assert_at, length)]),
+                "clk": ([0, 1, clock], [(PREPARE, FAST), (clock_set, FAST)]),
+                "d": ([1, data], [(clock_set + 0.05, FAST)])}
+        edges = [{"input": "reset_b", "input_rising": False, "output": output, "output_rising": output == "q_n",
+                  "start": assert_at, "stop": stop, "loads": self.loads(load)} for output in self.outputs]
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": ARC_STEP,
+                "info": {"edges": edges, "label": f"RESET_B with CLK={clock} D={data} at {slew:g} ns, {load:g} pF"}}
+
+    def constraint(self, kind, edge, constrained_slew, related_slew, offset, load):
+        data_ramp = self.ramp(constrained_slew, edge)
+        clock_ramp = self.ramp(related_slew, "rise")
+        # setup and recovery: offset is how long the data edge leads the clock; hold and removal: how long it trails
+        if kind in ("setup", "recovery"):
+            clock_mid = START + max(clock_ramp / 2, offset + data_ramp / 2)
+            data_mid = clock_mid - offset
+        else:
+            clock_mid = START + max(clock_ramp / 2, data_ramp / 2 - offset)
+            data_mid = clock_mid + offset
+        clock_start = clock_mid - clock_ramp / 2
+        data_start = data_mid - data_ramp / 2
+        stop = max(clock_mid + SEARCH_AFTER_CLOCK, clock_start + clock_ramp + 0.01,
+                   data_start + data_ramp + SEARCH_AFTER_DATA)
+        rise = edge == "rise"
+        pins = {"clk": ([0, 1, 0, 1], [(PREPARE, FAST), (PREPARE + 0.4, FAST), (clock_start, clock_ramp)])}
+        if kind in ("setup", "hold"):
+            pins["reset_b"] = ([0, 1], [(0.02, FAST)])
+            if kind == "setup":
+                pins["d"] = ([0, 0, 1] if rise else [1, 1, 0], [(PREPARE + 0.5, FAST), (data_start, data_ramp)])
+                output_rising = rise
+            else:
+                pins["d"] = ([1, 0, 1] if rise else [0, 1, 0], [(PREPARE + 0.5, FAST), (data_start, data_ramp)])
+                output_rising = not rise
+        else:
+            pins["reset_b"] = ([0, 1], [(data_start, data_ramp)])
+            pins["d"] = ([1], [])
+            output_rising = True
+        test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": output_rising,
+                "start": clock_start, "stop": stop, "forbid": kind == "removal"}
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": SEARCH_STEP,
+                "info": {"edge": test, "label": f"{kind} {edge} at {constrained_slew:g}/{related_slew:g} ns, "
+                                                 f"offset {offset:.5f} ns"}}
+
+    def pulse(self, kind, slew, width, load):
+        length = self.ramp(slew, "rise")
+        stop = START + width + length + SEARCH_TAIL
+        if kind == "clk_high":
+            pins = {"clk": ([0, 1, 0], [(START, length), (START + width, length)]),
+                    "reset_b": ([0, 1], [(0.02, FAST)]), "d": ([1], [])}
+            test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": True}
+        elif kind == "clk_low":
+            pins = {"clk": ([1, 0, 1], [(START, length), (START + width, length)]),
+                    "reset_b": ([0, 1], [(0.02, FAST)]), "d": ([1], [])}
+            test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": True}
+        else:
+            pins = {"reset_b": ([0, 1, 0, 1], [(0.02, FAST), (START, length), (START + width, length)]),
+                    "clk": ([0, 1, 0], [(PREPARE, FAST), (PREPARE + 0.4, FAST)]), "d": ([1], [])}
+            test = {"input": "reset_b", "input_rising": False, "output": "q", "output_rising": False}
+        test.update(start=START, stop=stop)
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": SEARCH_STEP,
+                "info": {"edge": test, "label": f"{kind} pulse of {width:.5f} ns at {slew:g} ns"}}
+
+    def input(self, pin, slew):
+        rise, fall = self.ramp(slew, "rise"), self.ramp(slew, "fall")
+        quiet = {"reset_b": ([0, 1], [(0.02, FAST)]), "clk": ([0], []), "d": ([0], [])}
+        if pin == "reset_b":
+            middle = START + fall + INPUT_HOLD
+            stop = middle + rise + INPUT_HOLD
+            quiet["reset_b"] = ([0, 1, 0, 1], [(0.02, FAST), (START, fall), (middle, rise)])
+            windows = {"fall": [START, middle], "rise": [middle, stop]}
+        else:
+            middle = START + rise + INPUT_HOLD
+            stop = middle + fall + INPUT_HOLD
+            quiet[pin] = ([0, 1, 0], [(START, rise), (middle, fall)])
+            windows = {"rise": [START, middle], "fall": [middle, stop]}
+        return {"pins": quiet, "stop": stop + 0.01, "step": ARC_STEP,
+                "info": {"pin": pin, **windows, "outputs": self.outputs, "label": f"{pin.upper()} alone at {slew:g} ns"}}
+
+    def input_condition(self, pin):
+        held = {"CLK": "!D&RESET_B&!Q", "D": "!CLK&RESET_B&!Q", "RESET_B": "!CLK&!D&!Q"}[pin]
+        return held + ("&Q_N" if "q_n" in self.outputs else "")
+
+    def leakage(self, state):
+        clock, data, reset, stored = state
+        stored = stored if reset else 0
+        when = [("" if clock else "!") + "CLK", ("" if data else "!") + "D", ("" if reset else "!") + "RESET_B",
+                ("" if stored else "!") + "Q"]
+        levels = {"q": stored}
+        if "q_n" in self.outputs:
+            when.append(("!" if stored else "") + "Q_N")
+            levels["q_n"] = 1 - stored
+        pins = {"reset_b": ([0, reset], [(0.02, FAST)]),
+                "clk": ([0, 1, clock], [(PREPARE, FAST), (PREPARE + 0.4, FAST)]),
+                "d": ([stored, data], [(PREPARE + 0.5, FAST)])}
+        return {"pins": pins, "stop": 3.0, "step": 0.05,
+                "info": {"stop": 3.0, "inputs": {"clk": clock, "d": data, "reset_b": reset}, "levels": levels, "when": "&".join(when), "label": "&".join(when)}}
+
+    def leakage_states(self):
+        states = []
+        for reset in (0, 1):
+            for stored in ((0,) if not reset else (1, 0)):
+                for clock in (0, 1):
+                    for data in (0, 1):
+                        states.append((clock, data, reset, stored))
+        return states
+
+
+# searches
+
+def search_interval(flop, edge, constrained, related):
+    # half the mean of the two ramps on either side of the midpoints, and a margin beyond
+    reach = 0.25 * (flop.ramp(constrained, edge) + flop.ramp(related, "rise"))
+    return -reach - SEARCH_EARLY, reach + SEARCH_LATE
+
+
+def passes(row, reference, pushout, forbid):
+    settled, delay = row
+    if not settled:
+        return False
+    if forbid or reference is None:
+        return True
+    return bool(delay <= (1.0 + pushout) * reference)
+
+
+def measure_bracket(raw_path, task):
+    rows = measure_task(raw_path, {**task, "kind": "search"})["values"]
+    count = len(rows) // 2
+    for k in range(count):
+        low, high = rows[k], rows[count + k]
+        label = task["points"][count + k]["info"]["label"]
+        if not passes(high, None, task["pushout"], task["forbid"]):
+            raise MeasurementError(f"search not bracketed: the test fails at the high end ({label})")
+        reference = None if task["forbid"] else high[1]
+        if passes(low, reference, task["pushout"], task["forbid"]):
+            raise MeasurementError(f"search not bracketed: the test passes at the low end "
+                                   f"({task['points'][k]['info']['label']})")
+    return {"values": rows}
+
+
+def measure_any(raw_path, task):
+    if task["kind"] == "bracket":
+        return measure_bracket(raw_path, task)
+    return measure_task(raw_path, task)
+
+
+class Stage:
+    def __init__(self, kit, cell, corner, header, build):
+        self.kit = kit
+        self.cell = cell
+        self.corner = corner
+        self.header = header
+        self.cache = Path(build) / "cache" / "characterize"
+        self.version = spice.digest(measurement_version(), inspect.getsource(measure_bracket),
+                                    inspect.getsource(passes))
+        nodes = [f"v({port.lower()})" for port in cell.inputs + cell.outputs]
+        self.saves = nodes + ["i(vvdd)"]
+
+    def task(self, name, kind, points, saves=(), **extra):
+        saves = list(self.saves) + list(saves)
+        if kind == "input":
+            saves.append(f"i(v{points[0]['info']['pin']})")
+        options = "" if kind in ("search", "bracket") else ACCURATE
+        text = deck_text(self.cell, self.corner, f"{self.cell.name} {self.corner.name} {name}", points, saves, options)
+        key = spice.digest(text, self.version, json.dumps(extra, sort_keys=True))
+        return {"key": key, "deck": text, "label": f"{self.cell.name} {self.corner.name} {name}",
+                "cache": str(self.cache / f"{key}.npz"), "kind": kind, "points": points,
+                "thresholds": self.header["thresholds"], "derate": self.header["derate"],
+                "vdd": self.corner.vdd, **extra}
+
+
+def simulate_points(stage, name, builder, keys, values):
+    """Simulate the points not yet in values, one deck a state, and store their rows."""
+    missing = [key for key in dict.fromkeys(keys) if key not in values]
+    if not missing:
+        return
+    groups = {}
+    for key in missing:
+        groups.setdefault(key[0], []).append(key)
+    tasks = [stage.task(f"{name} {state_label(state)}".strip(), "edges", [builder(*key) for key in group])
+             for state, group in groups.items()]
+    results = yield tasks
+    for group, result in zip(groups.values(), results):
+        for key, row in zip(group, result["values"]):
+            values[key] = row
+
+
+def state_label(state):
+    if state is None:
+        return ""
+    return "CLK={} D={}".format(*state)
+
+
+def combine(values, states, slew, load, edges):
+    """Per edge, the row of the side state with the longest delay."""
+    row = []
+    for edge in range(edges):
+        candidates = [values[(state, slew, load)][3 * edge:3 * edge + 3] for state in states]
+        row += list(max(candidates, key=lambda candidate: candidate[0]))
+    return row
+
+
+def midpoint_misses(left, middle, right, refine, floor):
+    """Per edge, the worst miss of linear interpolation at the midpoint among delay and slew."""
+    worst = 0.0
+    flagged = False
+    for quantity in range(len(middle)):
+        if quantity % 3 == 2:
+            continue
+        expected = 0.5 * (left[quantity] + right[quantity])
+        miss = abs(middle[quantity] - expected)
+        relative = miss / abs(middle[quantity])
+        worst = max(worst, relative)
+        if relative > refine and miss > floor:
+            flagged = True
+    return flagged, worst
+
+
+def table_process(stage, name, builder, states, slews, loads, edges, settings):
+    values = {}
+
+    # screening of side states at the grid corners
+    if len(states) > 1:
+        corners = [(state, slew, load) for state in states for slew in (slews[0], slews[-1])
+                   for load in (loads[0], loads[-1])]
+        yield from simulate_points(stage, f"{name} screening", builder, corners, values)
+        chosen = set()
+        for slew in (slews[0], slews[-1]):
+            for load in (loads[0], loads[-1]):
+                for edge in range(edges):
+                    delays = {state: values[(state, slew, load)][3 * edge] for state in states}
+                    slowest = max(delays.values())
+                    chosen |= {state for state, delay in delays.items() if delay >= slowest * (1 - 0.005)}
+        states = [state for state in states if state in chosen]
+
+    yield from simulate_points(stage, name, builder,
+                               [(state, slew, load) for state in states for slew in slews for load in loads], values)
+
+    # probes between the grid points on the first, middle and last row and column; an interval that misses
+    # gets its midpoint, and the new halves are probed in turn
+    rows = sorted({loads[0], loads[len(loads) // 2], loads[-1]})
+    columns = sorted({slews[0], slews[len(slews) // 2], slews[-1]})
+    index_1, index_2 = list(slews), list(loads)
+    probed = set()
+    worst = {"slew": 0.0, "load": 0.0}
+    for depth in range(REFINE_DEPTH):
+        probes = []
+        for axis, axis_values, others in (("slew", index_1, rows), ("load", index_2, columns)):
+            for left, right in zip(axis_values, axis_values[1:]):
+                if (axis, left, right) not in probed:
+                    probed.add((axis, left, right))
+                    probes += [(axis, left, right, other) for other in others]
+        if not probes:
+            break
+        points = [(0.5 * (left + right), other) if axis == "slew" else (other, 0.5 * (left + right))
+                  for axis, left, right, other in probes]
+        yield from simulate_points(stage, f"{name} probes {depth}", builder,
+                                   [(state, *point) for state in states for point in points], values)
+        added = {"slew": set(), "load": set()}
+        for (axis, left, right, other), point in zip(probes, points):
+            ends = [(left, other), (right, other)] if axis == "slew" else [(other, left), (other, right)]
+            flagged, miss = midpoint_misses(combine(values, states, *ends[0], edges),
+                                            combine(values, states, *point, edges),
+                                            combine(values, states, *ends[1], edges),
+                                            settings["refine"], settings["refine_floor"])
+            if depth == 0:
+                worst[axis] = max(worst[axis], miss)
+            if flagged:
+                added[axis].add(0.5 * (left + right))
+        index_1 = sorted(set(index_1) | added["slew"])
+        index_2 = sorted(set(index_2) | added["load"])
+
+    yield from simulate_points(stage, f"{name} added points", builder,
+                               [(state, slew, load) for state in states for slew in index_1 for load in index_2], values)
+    table = numpy.array([[combine(values, states, slew, load, edges) for load in index_2] for slew in index_1])
+    return {"index_1": index_1, "index_2": index_2, "table": table, "states": states, "probe_miss": worst,
+            "added": {"slew": sorted(set(index_1) - set(slews)), "load": sorted(set(index_2) - set(loads))}}
+
+
+def search_process(stage, name, builder, grid, bracket, settings, forbid=False, seeds=None, coordinates=None):
+    """Bisection at every grid point, one deck a round holding the probes of the unfinished points.
+
+    The seed points are searched over their whole interval. The others start from an interval around the
+    value interpolated between the seeds, widened where it does not bracket, and the whole interval is the
+    last resort, checked in a deck that fails with its log."""
+    resolution = settings["resolution"]
+    pushout = settings["pushout"]
+    full = [bracket(*point) for point in grid]
+    first = list(range(len(grid))) if seeds is None else list(seeds)
+    rest = [k for k in range(len(grid)) if k not in first]
+    references = [None] * len(grid)
+    searches = {}
+
+    def checked(indices, lows, highs, label):
+        points = [builder(*grid[k], lows[k]) for k in indices] + [builder(*grid[k], highs[k]) for k in indices]
+        (result,) = yield [stage.task(f"{name} {label}", "bracket", points, pushout=pushout, forbid=forbid)]
+        rows = result["values"]
+        for n, k in enumerate(indices):
+            if references[k] is None and not forbid:
+                references[k] = rows[len(indices) + n][1]
+            searches[k] = Bisection(lows[k], highs[k], resolution, f"{name} {grid[k]}")
+            searches[k].bracket(passes(rows[n], references[k], pushout, forbid),
+                                passes(rows[len(indices) + n], None, pushout, forbid))
+
+    yield from checked(first, {k: full[k][0] for k in first}, {k: full[k][1] for k in first}, "bracket")
+    rounds = yield from bisect(stage, name, builder, grid, searches, references, pushout, forbid)
+
+    if rest:
+        predicted = interpolate({coordinates[k]: searches[k].result for k in first}, [coordinates[k] for k in rest])
+        seeds_found = [searches[k].result for k in first]
+        margin = max(0.03, 0.1 * (max(seeds_found) - min(seeds_found)))
+        lows = {k: max(full[k][0], value - margin) for k, value in zip(rest, predicted)}
+        highs = {k: min(full[k][1], value + margin) for k, value in zip(rest, predicted)}
+        pending = list(rest)
+        # at the far end the constrained pin has long settled, so the reference delay depends on the
+        # related pin's slew alone and one run serves every point of that slew
+        shared = {coordinates[k][1]: references[k] for k in first}
+        while pending:
+            extra = []
+            if not forbid:
+                for k in pending:
+                    if references[k] is None and shared.get(coordinates[k][1]) is not None:
+                        references[k] = shared[coordinates[k][1]]
+                    elif references[k] is None and coordinates[k][1] not in [coordinates[e][1] for e in extra]:
+                        extra.append(k)
+            points = ([builder(*grid[k], full[k][1]) for k in extra] + [builder(*grid[k], lows[k]) for k in pending]
+                      + [builder(*grid[k], highs[k]) for k in pending])
+            (result,) = yield [stage.task(f"{name} interval {rounds}", "search", points)]
+            rows = list(result["values"])
+            broken = []
+            for k in extra:
+                row = rows.pop(0)
+                if passes(row, None, pushout, forbid):
+                    references[k] = shared[coordinates[k][1]] = row[1]
+                else:
+                    broken.append(k)
+            for k in pending:
+                if references[k] is None and shared.get(coordinates[k][1]) is not None:
+                    references[k] = shared[coordinates[k][1]]
+            if broken:
+                # the far end fails, so the whole interval is checked again in a deck that keeps its log
+                yield from checked(broken, {k: full[k][0] for k in broken}, {k: full[k][1] for k in broken},
+                                   "whole interval")
+            low_rows, high_rows = rows[:len(pending)], rows[len(pending):]
+            widen = []
+            for k, low_row, high_row in zip(pending, low_rows, high_rows):
+                if k in broken:
+                    continue
+                low_passed = passes(low_row, references[k], pushout, forbid)
+                high_passed = passes(high_row, None if forbid else references[k], pushout, forbid)
+                if not low_passed and high_passed:
+                    searches[k] = Bisection(lows[k], highs[k], resolution, f"{name} {grid[k]}")
+                    searches[k].bracket(False, True)
+                    continue
+                # a side that already reached the whole interval and still misses sends the point to the
+                # whole-interval check
+                if (low_passed and lows[k] == full[k][0]) or (not high_passed and highs[k] == full[k][1]):
+                    lows[k], highs[k] = full[k]
+                if low_passed:
+                    lows[k] = max(full[k][0], lows[k] - 4 * margin)
+                if not high_passed:
+                    highs[k] = min(full[k][1], highs[k] + 4 * margin)
+                widen.append(k)
+            exhausted = [k for k in widen if (lows[k], highs[k]) == full[k]]
+            if exhausted:
+                yield from checked(exhausted, lows, highs, "whole interval")
+            pending = [k for k in widen if k not in exhausted]
+            rounds += 1
+        rounds += yield from bisect(stage, name, builder, grid, searches, references, pushout, forbid)
+
+    return {"values": [searches[k].result for k in range(len(grid))], "references": references, "rounds": rounds}
+
+
+def bisect(stage, name, builder, grid, searches, references, pushout, forbid):
+    rounds = 0
+    while not all(search.done for search in searches.values()):
+        active = [k for k, search in searches.items() if not search.done]
+        probes = {k: searches[k].probe() for k in active}
+        (result,) = yield [stage.task(f"{name} round {rounds}", "search",
+                                      [builder(*grid[k], probes[k]) for k in active])]
+        for k, row in zip(active, result["values"]):
+            searches[k].update(probes[k], passes(row, references[k], pushout, forbid))
+        rounds += 1
+    return rounds
+
+
+def interpolate(corners, points):
+    """Bilinear interpolation between the four corner values of a grid."""
+    xs = sorted({x for x, _ in corners})
+    ys = sorted({y for _, y in corners})
+    if len(xs) != 2 or len(ys) != 2 or len(corners) != 4:
+        raise ValueError("interpolation needs the four corners of the grid")
+    values = []
+    for x, y in points:
+        u = (x - xs[0]) / (xs[1] - xs[0])
+        v = (y - ys[0]) / (ys[1] - ys[0])
+        values.append((1 - u) * (1 - v) * corners[(xs[0], ys[0])] + u * (1 - v) * corners[(xs[1], ys[0])]
+                      + (1 - u) * v * corners[(xs[0], ys[1])] + u * v * corners[(xs[1], ys[1])])
+    return values
+
+
+def leakage_process(stage, flop, states):
+    """A transient sets each state; an operating point started from its nets gives the leakage.
+
+    A weakly held node settles over microseconds (in one state the supply current still fell from 3.5 to
+    3.2 nW between 200 ns and 1 us), so no affordable transient window reaches the static value."""
+    points = [flop.leakage(state) for state in states]
+    nodes = [output for output in flop.outputs] + [f"xcell.{net}" for net in stage.cell.internal_nets]
+    (result,) = yield [stage.task("states", "state", points, saves=[f"v({node})" for node in nodes], nodes=nodes)]
+    tasks = [leakage_task(stage, point["info"], dict(zip(nodes, row))) for point, row in zip(points, result["values"])]
+    results = yield tasks
+    return numpy.array([result["values"][0] for result in results])
+
+
+def leakage_task(stage, info, voltages):
+    vdd = stage.corner.vdd
+    cell = stage.cell
+    sources = {"vvdd": vdd, **{f"v{pin}": level * vdd for pin, level in info["inputs"].items()}}
+    template = resources.files("vemta.decks").joinpath("cell_leakage.sp").read_text()
+    text = template.format(
+        title=f"{cell.name} {stage.corner.name} leakage {info['when']}", section=stage.corner.section,
+        temperature=number(stage.corner.temperature), subcircuit=cell.subcircuit.strip(), vdd=number(vdd),
+        sources="\n".join(f"v{pin} {pin} 0 dc {number(level * vdd)}" for pin, level in info["inputs"].items()),
+        connections=" ".join(port.lower() for port in cell.ports), cell=cell.name,
+        nodeset=" ".join(f"v({node})={value:.6f}" for node, value in voltages.items()),
+        saves=" ".join([f"i({source})" for source in sources] + [f"v({output})" for output in info["levels"]]))
+    key = spice.digest(text, stage.version)
+    return {"key": key, "deck": text, "label": f"{cell.name} {stage.corner.name} leakage {info['when']}",
+            "cache": str(stage.cache / f"{key}.npz"), "kind": "leakage",
+            "points": [{"info": {**info, "sources": sources, "label": info["when"]}}],
+            "thresholds": stage.header["thresholds"], "derate": stage.header["derate"], "vdd": vdd}
+
+
+def single_process(stage, name, kind, points):
+    (result,) = yield [stage.task(name, kind, points)]
+    return result["values"]
+
+
+def drive(processes, kit, work, jobs):
+    """Run the processes side by side; each one gets its results as soon as its own decks are done."""
+    finished, waiting, futures = {}, {}, {}
+    cost = {"core_seconds": 0.0, "simulated_core_seconds": 0.0, "decks": 0, "simulated": 0, "cached": 0}
+    started = time.monotonic()
+
+    def submit(name, generator, tasks):
+        results = [None] * len(tasks)
+        waiting[name] = (generator, tasks, results)
+        for index, task in enumerate(tasks):
+            if Path(task["cache"]).is_file():
+                results[index] = spice.load_cached(task["cache"])
+                cost["cached"] += 1
+            else:
+                futures[pool.submit(spice._work, (task, work, kit, measure_any))] = (name, index)
+        if all(result is not None for result in results):
+            advance(name)
+
+    def advance(name):
+        generator, tasks, results = waiting.pop(name)
+        cost["decks"] += len(results)
+        cost["core_seconds"] += sum(float(result["core_seconds"]) for result in results)
+        try:
+            submit(name, generator, generator.send(results) if tasks else next(generator))
+        except StopIteration as stop:
+            finished[name] = stop.value
+            sys.stderr.write(f"characterize: {name} done, {time.monotonic() - started:.0f} s\n")
+
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for name, generator in processes.items():
+            waiting[name] = (generator, [], [])
+            advance(name)
+        while futures:
+            done, _ = wait(list(futures), return_when=FIRST_COMPLETED)
+            for future in done:
+                name, index = futures.pop(future)
+                error = future.exception()
+                if error is not None:
+                    for other in futures:
+                        other.cancel()
+                    raise error
+                generator, tasks, results = waiting[name]
+                results[index] = spice.load_cached(tasks[index]["cache"])
+                seconds = future.result()[1]
+                cost["simulated_core_seconds"] += seconds
+                cost["simulated"] += 1
+                if all(result is not None for result in results):
+                    advance(name)
+    if waiting:
+        raise MeasurementError(f"processes {', '.join(waiting)} stopped without finishing")
+    return finished, cost
+
+
+# stage
+
+CONSTRAINTS = (("setup", "D", "setup_rising", ("rise", "fall")), ("hold", "D", "hold_rising", ("rise", "fall")),
+               ("recovery", "RESET_B", "recovery_rising", ("rise",)), ("removal", "RESET_B", "removal_rising", ("rise",)))
+PULSES = (("clk_high", "CLK", "high"), ("clk_low", "CLK", "low"), ("reset_low", "RESET_B", "low"))
+
+
+def kit_paths(kit, settings):
+    return kit.root / settings["kit_netlist"], kit.root / settings["kit_verilog"]
+
+
+def find_cell(kit, settings, name):
+    netlist, verilog = kit_paths(kit, settings)
+    return cells.find(name, netlist, verilog, settings["netlist"].format(cell=name))
+
+
+def processes_for(stage, flop, settings):
+    _, (slews, loads) = stage.header["delay"]
+    _, (constrained, related) = stage.header["constraint"]
+    _, (passive,) = stage.header["passive"]
+    processes = {}
+
+    measured = len(flop.outputs)
+    processes["clk"] = table_process(stage, "CLK arcs", lambda state, slew, load: flop.clock_arc(slew, load),
+                                     [None], slews, loads, 2 * measured, settings)
+    processes["reset"] = table_process(stage, "RESET_B arcs", flop.reset_arc, [(0, 0), (0, 1), (1, 0), (1, 1)],
+                                       slews, loads, measured, settings)
+
+    load = loads[0]
+    for kind, pin, timing_type, edges in CONSTRAINTS:
+        for edge in edges:
+            grid = [(kind, edge, c, r) for c in constrained for r in related]
+            corners = [k for k, (_, _, c, r) in enumerate(grid)
+                       if c in (constrained[0], constrained[-1]) and r in (related[0], related[-1])]
+
+            def bracket(kind, edge, c, r):
+                return search_interval(flop, edge, c, r)
+
+            processes[f"{kind}_{edge}"] = search_process(
+                stage, f"{kind} {pin} {edge}", lambda kind, edge, c, r, offset: flop.constraint(kind, edge, c, r, offset, load),
+                grid, bracket, settings, forbid=kind == "removal", seeds=corners,
+                coordinates=[(c, r) for _, _, c, r in grid])
+
+    for kind in ("setup", "hold"):
+        processes[f"check_{kind}"] = check_process(stage, flop, kind, "rise", (1, 1), load, settings)
+
+    pulse_slew = constrained[0]
+    for kind, pin, level in PULSES:
+        processes[f"pulse_{kind}"] = search_process(
+            stage, f"pulse {kind}", lambda kind, slew, width: flop.pulse(kind, slew, width, load),
+            [(kind, pulse_slew)], lambda kind, slew: (flop.ramp(slew, "rise") + 0.001, PULSE_LONGEST), settings)
+
+    for pin in flop.cell.inputs:
+        node = pin.lower()
+        processes[f"input_{node}"] = single_process(stage, f"{pin} alone", "input",
+                                                    [flop.input(node, slew) for slew in passive])
+    states = flop.leakage_states()
+    processes["leakage"] = leakage_process(stage, flop, states)
+    return processes
+
+
+def table_list(array):
+    return [[round(float(value), 6) for value in row] for row in array]
+
+
+def assemble(cell, corner, flop, header, results, settings, paths):
+    _, (constrained, related) = header["constraint"]
+    _, (passive,) = header["passive"]
+    arcs, power_arcs, notes = [], [], []
+    clock, reset = results["clk"], results["reset"]
+    count = len(flop.outputs)
+    for n, output in enumerate(flop.outputs):
+        pin = output.upper()
+        # the first clock edge stores a 1, the second a 0; each edge measures every output in turn
+        first, second = slice(3 * n, 3 * n + 3), slice(3 * (count + n), 3 * (count + n) + 3)
+        rise, fall = (first, second) if output == "q" else (second, first)
+        table = clock["table"]
+        arcs.append({"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge", "timing_sense": "non_unate",
+                     "index_1": clock["index_1"], "index_2": clock["index_2"],
+                     "cell_rise": table_list(table[:, :, rise][:, :, 0]),
+                     "rise_transition": table_list(table[:, :, rise][:, :, 1]),
+                     "cell_fall": table_list(table[:, :, fall][:, :, 0]),
+                     "fall_transition": table_list(table[:, :, fall][:, :, 1])})
+        power_arcs.append({"pin": pin, "related_pin": "CLK", "index_1": clock["index_1"], "index_2": clock["index_2"],
+                           "rise_power": table_list(table[:, :, rise][:, :, 2]),
+                           "fall_power": table_list(table[:, :, fall][:, :, 2])})
+
+        # RESET_B low drives Q low (clear) and Q_N high (preset)
+        table = reset["table"][:, :, 3 * n:3 * n + 3]
+        edge, timing_type, sense = (("fall", "clear", "positive_unate") if output == "q"
+                                    else ("rise", "preset", "negative_unate"))
+        arcs.append({"related_pin": "RESET_B", "pin": pin, "timing_type": timing_type, "timing_sense": sense,
+                     "index_1": reset["index_1"], "index_2": reset["index_2"],
+                     f"cell_{edge}": table_list(table[:, :, 0]), f"{edge}_transition": table_list(table[:, :, 1])})
+        power_arcs.append({"pin": pin, "related_pin": "RESET_B", "index_1": reset["index_1"],
+                           "index_2": reset["index_2"], f"{edge}_power": table_list(table[:, :, 2])})
+    for name, entry in (("CLK", clock), ("RESET_B", reset)):
+        notes.append(f"{name} arcs: midpoint probes missed linear interpolation by at most "
+                     f"{entry['probe_miss']['slew']:.1%} on the slew axis and {entry['probe_miss']['load']:.1%} on "
+                     f"the load axis; added slews {entry['added']['slew']}, loads {entry['added']['load']}")
+    notes.append(f"RESET_B arcs: slowest side states {[state_label(state) for state in reset['states']]}")
+
+    constraints = []
+    shape = (len(constrained), len(related))
+    for kind, pin, timing_type, edges in CONSTRAINTS:
+        entry = {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "index_1": constrained,
+                 "index_2": related, "resolution": settings["resolution"]}
+        for edge in edges:
+            values = numpy.array(results[f"{kind}_{edge}"]["values"]).reshape(shape)
+            entry[f"{edge}_constraint"] = table_list(values)
+        constraints.append(entry)
+
+    widths = {}
+    for kind, pin, level in PULSES:
+        widths.setdefault(pin, {"pin": pin, "slew": constrained[0], "resolution": settings["resolution"]})
+        widths[pin][level] = round(float(results[f"pulse_{kind}"]["values"][0]), 6)
+
+    capacitance, inputs = {}, []
+    for pin in flop.cell.inputs:
+        rows = results[f"input_{pin.lower()}"]
+        capacitance[pin] = {"rise": round(float(rows[0][0]), 7), "fall": round(float(rows[0][2]), 7),
+                            "slew": passive[0]}
+        inputs.append({"pin": pin, "index_1": passive, "rise_power": [round(float(row[1]), 7) for row in rows],
+                       "fall_power": [round(float(row[3]), 7) for row in rows],
+                       "when": flop.input_condition(pin)})
+
+    states = flop.leakage_states()
+    leakage_rows = results["leakage"]
+    leakage = {"unit": "pW", "states": [{"when": flop.leakage(state)["info"]["when"], "value": round(float(row[0]), 3)}
+                                        for state, row in zip(states, leakage_rows)]}
+    leakage["cell"] = round(float(numpy.mean(leakage_rows[:, 0])), 3)
+
+    record = {"cell": cell.name, "corner": {key: value for key, value in corner.describe().items()},
+              "netlist": str(cell.netlist), "parasitics": settings["parasitics"], "run": paths["run"],
+              "header": header["library"],
+              "thresholds": header["thresholds"], "arcs": arcs, "constraints": constraints,
+              "min_pulse_width": list(widths.values()), "capacitance": capacitance, "leakage": leakage,
+              "internal_power": {"unit": "pJ", "arcs": power_arcs, "inputs": inputs},
+              "definitions": {
+                  "constraint": f"least offset, to {settings['resolution'] * 1e3:g} ps, at which the flop takes the "
+                                f"new value with CLK to Q within {settings['pushout']:.0%} of its delay at the "
+                                f"interval's far end; removal: Q stays low through the clock edge",
+                  "capacitance": "charge drawn from the pin's driver over one edge, divided by VDD, at the first "
+                                 "passive index, with the outputs held",
+                  "energy": "supply energy over the edge's window, less the leakage and the charge that the "
+                            "supply puts on the load"},
+              "notes": notes}
+    record["notes"] = corner_notes(corner) + record["notes"]
+    return record
+
+
+def corner_notes(corner):
+    if not corner.extrapolated:
+        return []
+    low, high = corner.valid_temperatures
+    return [f"model extrapolation: {corner.temperature:g} C lies outside the models' {low:g} to {high:g} C"]
+
+
+def write_json(path, record):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(json.dumps(record, indent=1))
+    os.replace(temporary, path)
+
+
+def run(config, kit, profile_name, build, jobs, manifest):
+    settings = configuration.characterize_settings(config)
+    cell_names, corners, budget = configuration.profile_selection(config, profile_name)
+    build = Path(build)
+    started = time.monotonic()
+    cells_found = {name: find_cell(kit, settings, name) for name in cell_names}
+    for name, cell in cells_found.items():
+        if cell.kind != "reset_flop":
+            raise cells.CellError(f"cell {name}: no characterisation plan for its pins "
+                                  f"({', '.join(cell.inputs)} to {', '.join(cell.outputs)}) yet")
+    for corner in corners:
+        kit.check_section(corner.section)
+
+    written, costs, failures = [], {}, []
+    for corner in corners:
+        header = read_header(kit.root / settings["liberty"].format(header=corner.header))
+        for name, cell in cells_found.items():
+            stage = Stage(kit, cell, corner, header, build)
+            flop = ResetFlop(cell, header)
+            results, cost = drive(processes_for(stage, flop, settings), kit, build / "work" / "characterize", jobs)
+            record = assemble(cell, corner, flop, header, results, settings,
+                              {"run": profile_name})
+            record["checks"], failed = compare_checks(record, results, settings)
+            failures += [f"{name} {corner.name}: {line}" for line in failed]
+            record["core_seconds"] = round(cost["core_seconds"], 1)
+            record["manifest"] = str(manifest)
+            path = build / "characterize" / corner.name / f"{name}.json"
+            write_json(path, record)
+            written.append(str(path))
+            costs[f"{corner.name}/{name}"] = cost
+    core_seconds = sum(cost["core_seconds"] for cost in costs.values())
+    return {"written": written, "core_seconds": core_seconds, "failures": failures,
+            "simulated_core_seconds": sum(cost["simulated_core_seconds"] for cost in costs.values()),
+            "budget_core_seconds": budget, "wall_seconds": time.monotonic() - started, "jobs": jobs,
+            "cells": cell_names, "corners": [corner.describe() for corner in corners], "runs": costs,
+            "kit": kit.name, "ngspice": spice.version()}
+
+
+# own checks where signoff compares only within a factor
+
+CHECK_LEVELS = {("setup", "rise"): (0, 0, 1, True), ("setup", "fall"): (1, 1, 0, False),
+                ("hold", "rise"): (1, 0, 1, False), ("hold", "fall"): (0, 1, 0, True)}
+
+
+def check_task(stage, flop, kind, edge, constrained, related, load, offsets, task_kind, **extra):
+    first, before, after, output_rising = CHECK_LEVELS[(kind, edge)]
+    clock_ramp = flop.ramp(related, "rise")
+    data_ramp = flop.ramp(constrained, edge)
+    points, steps = [], []
+    for offset in offsets:
+        stop = 4.0 + abs(offset) + max(clock_ramp, data_ramp) + SEARCH_TAIL
+        test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": output_rising,
+                "start": 4.0 - clock_ramp / 2, "stop": stop}
+        points.append({"info": {"edge": test, "label": f"check {kind} {edge} offset {offset:.5f} ns"}})
+        steps += [f"alterparam offset={number(offset)}", "reset", f"tran {number(SEARCH_STEP)}n {number(stop)}n",
+                  "write out.raw", "destroy all"]
+    template = resources.files("vemta.decks").joinpath("cell_constraint_check.sp").read_text()
+    cell = stage.cell
+    text = template.format(
+        title=f"{cell.name} {stage.corner.name} check of {kind} {edge} at {constrained:g}/{related:g} ns",
+        section=stage.corner.section, temperature=number(stage.corner.temperature), subcircuit=cell.subcircuit.strip(),
+        offset=number(offsets[0]), vdd=number(stage.corner.vdd), clock_ramp=number(clock_ramp),
+        data_ramp=number(data_ramp), sign=1 if kind == "setup" else -1, first=first, before=before, after=after,
+        connections=" ".join(port.lower() for port in cell.ports), cell=cell.name,
+        loads="\n".join(f"c{output} {output} 0 {number(load)}p" for output in flop.outputs),
+        steps="\n".join(steps))
+    key = spice.digest(text, stage.version, json.dumps(extra, sort_keys=True))
+    return {"key": key, "deck": text, "label": f"{cell.name} {stage.corner.name} check {kind} {edge}",
+            "cache": str(stage.cache / f"{key}.npz"), "kind": task_kind, "points": points,
+            "thresholds": stage.header["thresholds"], "derate": stage.header["derate"], "vdd": stage.corner.vdd,
+            **extra}
+
+
+def check_process(stage, flop, kind, edge, index, load, settings):
+    """The same search in a deck of its own, at a tenth of the resolution."""
+    _, (constrained_slews, related_slews) = stage.header["constraint"]
+    constrained, related = constrained_slews[index[0]], related_slews[index[1]]
+    resolution = settings["resolution"] / 10
+    pushout = settings["pushout"]
+    low, high = search_interval(flop, edge, constrained, related)
+    (result,) = yield [check_task(stage, flop, kind, edge, constrained, related, load, [low, high], "bracket",
+                                  pushout=pushout, forbid=False)]
+    reference = result["values"][1][1]
+    search = Bisection(low, high, resolution, f"check {kind} {edge}")
+    search.bracket(passes(result["values"][0], reference, pushout, False),
+                   passes(result["values"][1], None, pushout, False))
+    while not search.done:
+        probe = search.probe()
+        (result,) = yield [check_task(stage, flop, kind, edge, constrained, related, load, [probe], "search")]
+        search.update(probe, passes(result["values"][0], reference, pushout, False))
+    return {"value": search.result, "resolution": resolution, "index": index}
+
+
+def compare_checks(record, results, settings):
+    """Each fine search must land within both resolutions and a step of the stage's own value."""
+    checks, failures = [], []
+    bound = settings["resolution"] * 1.1 + 0.001
+    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        fine = results[f"check_{kind}"]
+        entry = next(item for item in record["constraints"] if item["timing_type"] == timing_type)
+        i, j = fine["index"]
+        coarse = entry["rise_constraint"][i][j]
+        other = entry["fall_constraint"][i][j]
+        difference = fine["value"] - coarse
+        passed = abs(difference) <= bound
+        checks.append({"what": f"{timing_type} rise_constraint of D at index ({i}, {j})", "stage": coarse,
+                       "fine": round(fine["value"], 6), "fine_resolution": fine["resolution"],
+                       "difference": round(difference, 6), "bound": bound, "passed": passed,
+                       "other_edge": other, "swap_visible": abs(other - fine["value"]) > bound})
+        if not passed:
+            failures.append(f"{timing_type} of D: the stage found {coarse:.4f} ns, the fine search "
+                            f"{fine['value']:.4f} ns, more than {bound * 1e3:.1f} ps apart")
+    return checks, failures
