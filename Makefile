@@ -4,9 +4,9 @@ PROFILE ?= ci
 JOBS ?= $(shell nproc)
 VEMTA := PYTHONPATH=$(CURDIR) $(PYTHON) -m vemta --jobs $(JOBS)
 
-.PHONY: audit check install test devices fit run signoff full ci-report seed-study
+.PHONY: audit check install test extract devices fit run signoff full ci-report ci-library seed-study
 
-audit: install
+audit: install extract
 	$(VEMTA) run --profile $(PROFILE)
 
 check: install test run signoff
@@ -22,6 +22,10 @@ $(VENV)/.installed: pyproject.toml
 test: install
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
 
+# the kit layouts of lib_ci's cells, extracted with capacitors as signoff simulates them
+extract:
+	signoff extract signoff/lib_ci.toml --to build/extracted
+
 devices: install
 	$(VEMTA) devices --profile $(PROFILE)
 
@@ -29,11 +33,12 @@ fit: install
 	$(VEMTA) fit --profile $(PROFILE)
 
 # the ci run's report goes to build/report/devices.md; the committed one changes only through ci-report
-run: install
+run: install extract
 	$(VEMTA) run --profile $(PROFILE)
 
 signoff: install
 	signoff run signoff/devices.toml
+	signoff run signoff/lib_ci.toml
 
 # the committed model, report and manual figures come from the full profile
 full: install
@@ -42,8 +47,15 @@ full: install
 	cp build/full/fit/mismatch.lib models/mismatch.lib
 	cp build/full/report/pelgrom_dvth_nmos.png build/full/report/length_didsat.png build/full/report/errors.png doc/images/
 
-ci-report: install
+ci-report: install extract
 	$(VEMTA) run --profile ci --report reports/devices.md
+
+# the committed CI library, from a CI-profile run with the same counts, for signoff's rebuilt check
+ci-library: install extract
+	$(VEMTA) characterize --profile ci
+	$(VEMTA) liberty --profile ci
+	mkdir -p lib/ci
+	cp build/lib/ci/*.lib lib/ci/
 
 # the ci profile at base seeds other than its own, for the swap check's separation; vemta fit exits 1
 # when a check fails, which the study reports, and 2 on an error, which stops it

@@ -5,7 +5,7 @@ Each row is a case that fails the design as it was planned, its severity, the fi
 the test or run that covers it. R1 to R10 come from the review of the plan before any design work. R11 to R14
 were found while the first part of release 1 was built and run, and R15 to R18 with its second part. C1 to C4 are cases from a second reading of the plan, checked
 against the specification and, where release 1 reaches them, against measured runs. E1 and E2 were found on the
-landed release 1. A row whose part is not
+landed release 1. D3 and D5 come from the plan's second review round, before release 2. A row whose part is not
 built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -22,7 +22,8 @@ built yet names that part, and the part stands in ``signoff/pending``.
        does not ship.
      - high
      - CI characterises at slow_1p08V_125C, and every CI configuration holds a shipped corner.
-     - Not built: ``signoff/lib_ci.toml`` (pending row ``vemta:signoff:lib_ci``).
+     - ``signoff run signoff/lib_ci.toml`` in ``make check``: its reference item shows the median of 812
+       entries against the kit's tables, 1.66 % (release 2 base).
    * - R2
      - An AOCV derate of 1 +/- 3 (s/m)/sqrt(D) understates a path led by a slow flop by 0.06 at depth 4.
      - high
@@ -37,13 +38,15 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - Low corners copied the typ header's operating conditions, which signoff refuses.
      - high
      - Thresholds and templates come from the shipped header, conditions and voltage_map from the corner.
-     - Not built: ``vemta liberty`` (pending row ``vemta:stage:liberty``).
+     - ``tests/test_liberty.py`` (``test_low_corner_takes_typ_header_and_own_conditions``) and signoff's
+       liberty item on the CI corner. No low corner is characterised yet.
    * - R5
      - CI did not fit its 45 minutes.
      - high
      - Stage budgets in core-seconds, measured per stage in the run manifest. The device stage measured
        2383 core-s against its 1200 (see C4).
-     - ``build/runs/ci/manifest.json`` and the cost table of ``reports/devices.md``.
+     - ``build/runs/ci/manifest.json``, the cost table of ``reports/devices.md`` and the characterize stage's
+       line, which prints its core-seconds against its budget of 1000.
    * - R6
      - The full profile took about 6.8 hours on 8 cores.
      - high
@@ -66,7 +69,8 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - ``[[rebuilt]]`` compared a 200-sample library with a 520-sample one.
      - medium
      - The committed CI Liberty comes from a CI-profile run with the same seeds and counts.
-     - Not built: ``signoff/lib_ci.toml``.
+     - ``lib/ci/slow_1p08V_125C.lib`` (``make ci-library``) and ``[[rebuilt]]`` in ``signoff/lib_ci.toml``. The
+       nominal tables draw no samples, so only the LVF tables will test the seeds.
    * - R10
      - The Vth sweep could miss its crossing at the temperature limits.
      - medium
@@ -197,3 +201,21 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - None yet. The ratio limits of 0.5 to 2 are the plan's and are kept. Four times the pairs at the
        three two-point geometries would halve that noise and add about 80 % to the device stage.
      - ``reports/seed-study.md`` and the pending row ``vemta:fit:swap_check_clean_fail``.
+   * - D3
+     - The CI budget no longer closed: the plan assumed 1200 core-s for devices and measured 2383, and the
+       project's own model through the rewriter was to run at the sigma gate points in CI.
+     - high
+     - The budget table is rebaselined at 6000 core-s with 2400 for devices and 1000 for the nominal tables,
+       and the own-model run belongs to the full profile only.
+     - ``vemta.toml`` (``budget_devices``, ``budget_characterize``) and the run manifest. The characterize stage
+       measured 1005 core-s on 6 jobs (pending row ``vemta:budget:characterize``). The sigma, AOCV and
+       own-model rows are not built.
+   * - D5
+     - A RESET_B to Q_N arc written as ``clear`` vanishes in OpenSTA without a warning, because OpenSTA builds a
+       clear arc only from its fall table.
+     - high
+     - timing_type follows the level that the output goes to: ``clear`` when low, ``preset`` when high. The
+       writer refuses a misnamed arc.
+     - ``tests/test_sta.py`` (``test_every_written_arc_is_listed`` and ``test_preset_written_as_clear_is_not_listed``)
+       and ``tests/test_liberty.py`` (``test_reset_to_q_n_written_as_clear_fails``), on sg13g2_dfrbp_1.
+       sg13g2_sdfbbp_1 is not characterised yet.

@@ -9,4 +9,5 @@ Mismatch for Circuit Simulations" (sections 2 and 4).
 .. toctree::
 
    release1
+   release2
    design_review

@@ -86,3 +86,18 @@ def test_seed_replaces_the_profile_seed():
 def test_garbled_seed_fails(seed):
     with pytest.raises(configuration.ConfigError, match="seed"):
         configuration.profile(configuration.load("vemta.toml"), "ci", seed=seed)
+
+
+def test_run_stages_follow_the_profile():
+    config = configuration.load("vemta.toml")
+    known = ["devices", "fit", "inject", "report", "characterize", "liberty"]
+    assert configuration.stages(config, "ci", known)[-2:] == ["characterize", "liberty"]
+    assert configuration.stages(config, "full", known) == ["devices", "fit", "inject", "report"]
+
+
+@pytest.mark.parametrize("chosen", [["devices", "sigma"], ["liberty", "characterize"], []])
+def test_unknown_or_reordered_stages_fail(chosen):
+    config = configuration.load("vemta.toml")
+    config["profile"]["ci"]["stages"] = chosen
+    with pytest.raises(configuration.ConfigError, match="stages"):
+        configuration.stages(config, "ci", ["devices", "fit", "inject", "report", "characterize", "liberty"])

@@ -148,9 +148,14 @@ def command_characterize(arguments, config):
     return 1 if result["failures"] else 0
 
 
+STAGES = {"devices": command_devices, "fit": command_fit, "inject": command_inject, "report": command_report,
+          "characterize": command_characterize, "liberty": command_liberty}
+
+
 def command_run(arguments, config):
-    for step in (command_devices, command_fit, command_inject, command_report):
-        status = step(arguments, config)
+    names = configuration.stages(config, arguments.profile, list(STAGES))
+    for name in names:
+        status = STAGES[name](arguments, config)
         if status:
             return status
     return 0

@@ -43,6 +43,23 @@ def profile(config, name, seed=None):
     return Profile(name, samples, int(entry["seed"]) if seed is None else seed, entry.get("budget_devices"))
 
 
+RELEASE_ONE = ["devices", "fit", "inject", "report"]
+
+
+def stages(config, name, known):
+    # the stages that 'vemta run' takes in order; the release-1 chain unless the profile lists its own
+    if name not in config["profile"]:
+        raise ConfigError(f"unknown profile '{name}', known: {', '.join(sorted(config['profile']))}")
+    chosen = config["profile"][name].get("stages", RELEASE_ONE)
+    unknown = [stage for stage in chosen if stage not in known]
+    if unknown or not chosen:
+        raise ConfigError(f"profile '{name}': stages must be some of {', '.join(known)}, not {chosen}")
+    order = [known.index(stage) for stage in chosen]
+    if order != sorted(order):
+        raise ConfigError(f"profile '{name}': stages {chosen} are out of order ({', '.join(known)})")
+    return list(chosen)
+
+
 @dataclass
 class Corner:
     name: str

@@ -1,0 +1,212 @@
+Release 2: nominal tables of the cells
+======================================
+
+Release 2 characterises the kit's sequential cells in ngspice and writes them as Liberty that OpenSTA and Yosys
+read. This part holds the nominal NLDM base of sg13g2_dfrbp_1 at slow_1p08V_125C, the CI corner. The LVF
+sigma tables and the other cells are not built yet and stand in ``signoff/pending``.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - command
+     - reads
+     - writes
+   * - extraction
+     - ``make extract`` (``signoff extract signoff/lib_ci.toml``)
+     - the kit layout
+     - ``build/extracted/CELL.spice``, the cell with its parasitic capacitors
+   * - characterize
+     - ``vemta characterize``
+     - the extracted netlist, the shipped Liberty header, the corner's model section
+     - ``build/characterize/CORNER/CELL.json``
+   * - liberty
+     - ``vemta liberty``
+     - the JSON files, the shipped header, the kit's Verilog and LEF
+     - ``build/lib/PROFILE/CORNER.lib``
+
+``vemta run --profile ci`` runs both stages after the device stages, as the profile's ``stages`` list says.
+The netlist is the one that signoff simulates, so the library is judged with ``parasitics = "c"`` and the
+kit-table bound of 10 %. A cell that the kit's netlist or Verilog lacks stops the stage with its name.
+
+Corners and cells
+-----------------
+
+The seven corners are settings in ``vemta.toml``, each with its process section of ``cornerMOSlv.lib``, its
+supply, its temperature, the shipped header it takes units, thresholds and grids from, and the shipped library
+it can be judged against where the kit has one. The low corners take the ``typ`` header. A temperature outside
+-40 to 125 C runs and is marked as model extrapolation in the JSON and in the Liberty file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - section
+     - VDD (V)
+     - T (C)
+     - shipped tables
+   * - slow_1p08V_125C
+     - mos_ss
+     - 1.08
+     - 125
+     - yes
+   * - typ_1p20V_25C
+     - mos_tt
+     - 1.20
+     - 25
+     - yes
+   * - fast_1p32V_m40C
+     - mos_ff
+     - 1.32
+     - -40
+     - yes
+   * - low_1p08V_m40C, low_1p08V_27C, low_1p08V_75C, low_1p08V_125C
+     - mos_tt
+     - 1.08
+     - -40, 27, 75, 125
+     - no
+
+The cell list holds the S3.1 cells, the swap candidate sg13g2_dfrbpq_2 and the chain inverter sg13g2_inv_1. Only
+the reset flops (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2) have a characterisation
+plan so far, and only sg13g2_dfrbp_1 is run. Any other cell fails before any simulation.
+
+Measurements
+------------
+
+Each deck holds one cell instance, loads both outputs, and steps every point of its table in ``.control`` with
+``alterparam``. The driver is a straight ramp, and each point's transient window is sized from its input slew
+and load. Delays are taken at 50 % and transitions at 20 and 80 %, the thresholds of the shipped header, whose
+``slew_derate_from_library`` of 1 leaves the 20 to 80 % time as it is. A measurement that finds no
+crossing, and a search that does not bracket, stop the stage with the deck and its log. No value is filled in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - arcs
+     - how
+   * - delay and transition
+     - CLK to Q and Q_N (``rising_edge``), RESET_B to Q (``clear``, fall tables) and RESET_B to Q_N
+       (``preset``, rise tables)
+     - the delay template, refined on the load axis (below); the RESET_B arcs in the slowest side state
+   * - setup and hold
+     - D against the rising CLK
+     - bisection to 2 ps on the 4 x 4 constraint grid, passing while CLK to Q is pushed out by less than 10 %
+   * - recovery and removal
+     - RESET_B against the rising CLK
+     - as setup and hold
+   * - minimum pulse width
+     - CLK high and low, RESET_B low
+     - bisection to 2 ps at the first slew of the grid, written as a one-point table at that slew
+   * - pin capacitance
+     - CLK, D, RESET_B
+     - charge over swing at the fastest slew
+   * - leakage
+     - each state of the inputs and the stored value, and the cell's mean
+     - an operating point started from the state that a transient left
+   * - internal power
+     - CLK to Q and Q_N, and every input
+     - supply energy less leakage and the load's CV^2
+
+An asynchronous arc is ``clear`` where the output goes low when the pin is asserted and ``preset`` where it goes
+high. OpenSTA builds a clear arc only from its fall table, so a RESET_B to Q_N arc written as clear vanishes
+without a warning. The writer refuses such an arc, and ``tests/test_sta.py`` asserts that ``report_lib_cell``
+lists every arc of the written cell.
+
+Index grids
+-----------
+
+The shipped templates are the base, and an axis gets a point between two indices where the midpoint of that
+interval misses linear interpolation by more than 2 %. Every shipped index is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arcs
+     - worst midpoint miss, slew axis
+     - worst midpoint miss, load axis
+     - loads added (pF)
+   * - CLK to Q and Q_N
+     - 1.3 %
+     - 8.0 %
+     - 0.0038, 0.0066, 0.0122
+   * - RESET_B to Q and Q_N
+     - 1.4 %
+     - 2.7 %
+     - 0.0066, 0.0122
+
+The slew axes keep their seven shipped points. The refined tables have their own templates,
+``delay_template_7x10`` and ``delay_template_7x9``, with power templates of the same grid.
+
+Results at the CI corner
+------------------------
+
+From the CI-profile run of sg13g2_dfrbp_1 at slow_1p08V_125C on extracted netlists, judged by
+``signoff run signoff/lib_ci.toml`` (signoff 1.6c), on the integration commit of the release 2 base:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - bound
+   * - worst delay or slew against ngspice, on and between grid points
+     - -1.1 % (-5.6 ps), CLK to Q_N rise between points (slew 951.9 ps, load 5.2 fF)
+     - 5 % or 2 ps
+   * - median against the kit's shipped tables (812 entries)
+     - 1.66 %
+     - 10 %
+   * - constraints against the kit's tables, median
+     - 22 %, noted by signoff and not judged, because the kit's push-out definition is not known
+     - none
+   * - cost of the characterize stage
+     - 1005 core-s on 6 jobs, 779 core-s on 3 jobs
+     - 1000 core-s
+
+signoff compares setup, hold, recovery, removal, pulse width, capacitance, leakage and energy only within a
+factor of 1.35, so the project checks one of each kind more tightly. A setup and a hold value are searched again
+in a separate deck at 0.2 ps, ten times finer, and must agree within 3.2 ps. A factor of 2 or a swapped edge
+moves them by 39 ps or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - stage (ps)
+     - fine search (ps)
+     - other edge (ps)
+   * - setup of D rising, grid point (1, 1)
+     - 347.1
+     - 345.9
+     - 291.4
+   * - hold of D rising, grid point (1, 1)
+     - -83.8
+     - -85.6
+     - -122.6
+
+The capacitance of D, 1.999 fF, is compared in ``tests/test_characterize_spice.py`` with a hand calculation
+from the extracted netlist (two thirds of the gate oxide capacitance, the overlaps and the coupling
+capacitors), 2.52 fF. The ratio 0.79 must lie between 0.67 and 1.5, which a factor of 2 leaves.
+
+Timing tools
+------------
+
+``vemta/tcl/map.tcl`` maps a four-bit shift register of reset flops with ``dfflibmap`` and the written library,
+and ``tests/test_sta.py`` asserts that every flop is an sg13g2_dfrbp_1 instance. ``vemta/tcl/time.tcl`` times
+the mapped netlist in OpenSTA, and the test asserts that the CLK to Q delay and slew that ``report_checks``
+prints equal the project's own bilinear interpolation of the table at two points, one of them in the last
+interval of both axes. Those tests run on a library written from a made-up JSON in ``tests/cases/liberty``.
+
+Limits
+------
+
+- Constraints pass while CLK to Q is pushed out by less than 10 % against the delay at the far end of the
+  search. The kit's definition is not published, and the median of the constraints against the kit is 22 %.
+- Pulse widths are searched at one slew only.
+- Each output pin carries the whole energy of a clock event, as signoff's energy check expects. A tool that
+  adds the Q and Q_N groups counts it twice.
+- Capacitance is measured in one side state per pin at the fastest slew, and rise and fall are equal.
+- The characterize stage took 1005 core-s on 6 parallel jobs against its budget of 1000.

@@ -5,22 +5,40 @@ temperature-aware Pelgrom model of "Modeling of Temperature Variations in MOSFET
 (sections 2 and 4). It turns the fit into per-transistor VTH0 and beta mismatch, applied through a netlist
 rewriter, and checks both against the kit's own mismatch section. Later releases apply the model to the kit's
 sequential cells and write Liberty with LVF sigma tables, AOCV derate tables and a findings report. Release 1
-is what exists now, and `doc/` is its reference manual.
+and the nominal base of release 2 (sg13g2_dfrbp_1 at slow_1p08V_125C) exist now, and `doc/` is their
+reference manual.
 
 ## Commands
 
     make audit    # installs what is missing and runs the default (ci) profile
     make check    # unit tests, the ci profile and every signoff run of CI
 
-`make check` is the test command, and `.ci/run` calls it. `vemta devices`, `vemta fit`, `vemta inject` and
+`make check` is the test command, and `.ci/run` calls it. It runs the unit tests, the CI profile
+(`vemta run --profile ci`, which takes the stages that the profile lists) and `signoff run` on
+`signoff/devices.toml` and `signoff/lib_ci.toml`. `vemta devices`, `vemta fit`, `vemta inject` and
 `vemta report` run the stages one by one, and `vemta run --profile ci|full` runs them in order
 (`build/venv/bin/python -m vemta --help`). Sample counts, seeds, the geometry grid and the temperatures are in
 `vemta.toml`, and `--seed N` runs a profile from another base seed.
 
 Each committed report changes only through its own target: `make ci-report` rewrites `reports/devices.md`,
 `make full` the full-profile report, model and manual figures, and `make seed-study` runs the CI profile at four
-other base seeds and writes `reports/seed-study.md` with `vemta study`. The CI run of `make check` writes its
-report to `build/report/devices.md`.
+other base seeds and writes `reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed
+CI library `lib/ci/slow_1p08V_125C.lib`, which signoff's rebuilt check compares with the one that CI builds.
+The CI run of `make check` writes its report to `build/report/devices.md`.
+
+## Cells
+
+`make extract` extracts the kit layout of the CI cell with capacitors (`signoff extract`), and
+`vemta characterize` measures its delay and transition tables, constraints, pulse widths, pin capacitance,
+leakage and internal power on that netlist, at the corners and for the cells that the profile names in
+`vemta.toml`. `vemta liberty` writes one library a corner to `build/lib/PROFILE/CORNER.lib`, with units,
+thresholds and templates from the shipped Liberty header and the operating conditions of the corner.
+
+The shipped 7 x 7 delay template was refined on its load axis, keeping every shipped index, because the
+midpoint of the first load interval missed linear interpolation by up to 8.0 % on the CLK arcs and 2.7 % on
+the RESET_B arcs, while signoff judges the tables between grid points to 5 % or 2 ps. The CLK arcs get 0.0038,
+0.0066 and 0.0122 pF (7 x 10), the RESET_B arcs 0.0066 and 0.0122 pF (7 x 9), and the power tables follow the
+same grids. The slew axes keep their shipped points, which missed by 1.4 % at most.
 
 ## Requirements
 
@@ -29,6 +47,7 @@ report to `build/report/devices.md`.
 | ngspice 45 | every simulation, in batch mode, one thread a run |
 | ihp-sg13g2 under `$PDK_ROOT` | the devices, `cornerMOSlv.lib` and the kit's `.spiceinit` |
 | Python 3.11 with NumPy, SciPy and matplotlib | measurement, fitting and plots (`make install` makes `build/venv`) |
+| Yosys and OpenSTA (`sta`) | the mapping and timing tests of the written Liberty |
 | spicelib, pytest | the test suite (spicelib cross-checks the raw reader) |
 | `signoff` | the sign-off command that the project needs |
 
@@ -41,5 +60,5 @@ Everything is written under `build/` and nothing there is committed. `build/cach
 under the hash of its deck, written by rename, so an interrupted run loses nothing and a rerun simulates only
 what is missing. A failed ngspice run or measurement stops the stage with its deck, log and error lines, and
 no value is filled in for it. The committed outputs name the run that made them: `reports/devices.md` (CI
-profile), `reports/seed-study.md` (CI profile at other base seeds), `reports/devices-full.md`,
-`models/mismatch.lib` and `doc/images/` (full profile).
+profile), `reports/seed-study.md` (CI profile at other base seeds), `lib/ci/` (CI profile),
+`reports/devices-full.md`, `models/mismatch.lib` and `doc/images/` (full profile).
