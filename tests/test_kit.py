@@ -90,14 +90,14 @@ def test_garbled_seed_fails(seed):
 
 def test_run_stages_follow_the_profile():
     config = configuration.load("vemta.toml")
-    known = ["devices", "fit", "inject", "report", "characterize", "liberty"]
-    assert configuration.stages(config, "ci", known)[-2:] == ["characterize", "liberty"]
+    known = ["devices", "fit", "inject", "characterize", "liberty", "report"]
+    assert configuration.stages(config, "ci", known)[-3:] == ["characterize", "liberty", "report"]
     assert configuration.stages(config, "full", known) == ["devices", "fit", "inject", "report"]
 
 
-@pytest.mark.parametrize("chosen", [["devices", "sigma"], ["liberty", "characterize"], []])
+@pytest.mark.parametrize("chosen", [["devices", "sigma"], ["liberty", "characterize"], ["report", "liberty"], []])
 def test_unknown_or_reordered_stages_fail(chosen):
     config = configuration.load("vemta.toml")
     config["profile"]["ci"]["stages"] = chosen
     with pytest.raises(configuration.ConfigError, match="stages"):
-        configuration.stages(config, "ci", ["devices", "fit", "inject", "report", "characterize", "liberty"])
+        configuration.stages(config, "ci", ["devices", "fit", "inject", "characterize", "liberty", "report"])

@@ -83,3 +83,30 @@ def test_seed_study_refuses_runs_that_differ_in_more_than_the_seed(tmp_path):
 def test_seed_study_missing_run_fails(tmp_path):
     with pytest.raises(report.ReportError, match="run 'vemta fit' first"):
         report.seed_study([tmp_path / "none"], tmp_path / "study.md")
+
+
+def cost_config(stages):
+    return {"profile": {"ci": {"stages": stages}}}
+
+
+def write_manifest(build, stage):
+    (build / "runs" / "ci").mkdir(parents=True)
+    (build / "runs" / "ci" / "manifest.json").write_text(json.dumps({"profile": "ci", "stages": stage}))
+
+
+@pytest.mark.parametrize("seconds, verdict", [(999.0, "within"), (1001.0, "over")])
+def test_characterize_cost_against_its_budget(tmp_path, seconds, verdict):
+    write_manifest(tmp_path, {"characterize": {"core_seconds": seconds, "budget_core_seconds": 1000,
+                                               "runs": {"slow/a": {"decks": 100}, "slow/b": {"decks": 100}}}})
+    row = report.characterize_cost(cost_config(["devices", "characterize"]), tmp_path, "ci")[0]
+    assert row[1:4] == ["200 decks (a at slow, b at slow)", f"{seconds:.0f}", f"{seconds / 200:.2f}"]
+    assert row[-1] == verdict
+
+
+def test_characterize_cost_needs_the_stage_when_the_profile_runs_it(tmp_path):
+    write_manifest(tmp_path, {"devices": {}})
+    with pytest.raises(report.ReportError, match="no characterize stage"):
+        report.characterize_cost(cost_config(["devices", "characterize"]), tmp_path, "ci")
+    with pytest.raises(report.ReportError, match="run 'vemta characterize' first"):
+        report.characterize_cost(cost_config(["characterize"]), tmp_path / "none", "ci")
+    assert report.characterize_cost(cost_config(["devices"]), tmp_path / "none", "ci") == []

@@ -116,3 +116,10 @@ def test_clock_to_q_delay_equals_table(library, netlist, slew, load):
         expected = liberty.interpolate(arc["index_1"], arc["index_2"], arc[f"{edge}_transition"], at_slew, at_load)
         assert float(output.group(2)) == pytest.approx(expected, abs=2e-6)
     assert edges == {"rise", "fall"}
+
+
+def test_every_arc_of_the_committed_library_is_listed(tmp_path):
+    committed = tmp_path / f"{CORNER['name']}.lib"
+    committed.write_bytes((ROOT / "lib" / "ci" / f"{CORNER['name']}.lib").read_bytes())
+    assert len(written_arcs(committed.read_text())) == 10
+    assert unlisted(committed) == set()

@@ -148,8 +148,8 @@ def command_characterize(arguments, config):
     return 1 if result["failures"] else 0
 
 
-STAGES = {"devices": command_devices, "fit": command_fit, "inject": command_inject, "report": command_report,
-          "characterize": command_characterize, "liberty": command_liberty}
+STAGES = {"devices": command_devices, "fit": command_fit, "inject": command_inject,
+          "characterize": command_characterize, "liberty": command_liberty, "report": command_report}
 
 
 def command_run(arguments, config):

@@ -202,15 +202,32 @@ def devices(config, build, profile, path):
             ["fit", "ten fits, hand calculations, proof", f"{result['fit_core_seconds']:.1f}", "", "none set", ""],
             ["inject", f"{injected['samples']} decks", f"{injected['core_seconds']:.0f}",
              f"{injected['core_seconds'] / injected['samples']:.2f}", "none set", ""]]
+    rows += characterize_cost(config, build, profile)
     out.append(table(["stage", "work", "core-seconds", "per deck", "budget", ""], rows) + "\n")
-    out.append("Device core-seconds are the ngspice processes' user and system time, summed over the runs that made "
-               "the cache, the nominal deck included. The fit's are its own processor time.\n")
+    out.append("Core-seconds are the ngspice processes' user and system time, summed over the runs that made "
+               "the cache, the nominal device deck included. The fit's are its own processor time.\n")
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.{os.getpid()}")
     temporary.write_text("\n".join(out))
     os.replace(temporary, path)
+
+
+def characterize_cost(config, build, profile):
+    # the nominal stage's row of the cost table, for a profile that runs it
+    if "characterize" not in config["profile"][profile].get("stages", []):
+        return []
+    manifest = load(Path(build) / "runs" / profile / "manifest.json", "characterize")
+    stage = manifest.get("stages", {}).get("characterize")
+    if stage is None:
+        raise ReportError(f"the {profile} run's manifest has no characterize stage: run 'vemta characterize' first")
+    budget = stage.get("budget_core_seconds")
+    decks = sum(run["decks"] for run in stage["runs"].values())
+    runs = ", ".join(f"{key.split('/')[1]} at {key.split('/')[0]}" for key in stage["runs"])
+    return [["characterize", f"{decks} decks ({runs})", f"{stage['core_seconds']:.0f}",
+             f"{stage['core_seconds'] / decks:.2f}", f"{budget:g}" if budget else "none set",
+             ("over" if budget and stage["core_seconds"] > budget else "within") if budget else ""]]
 
 
 def seed_study(builds, path):

@@ -131,5 +131,6 @@ The held-out pairs (10 a polarity, W = 0.42 um, L = 0.13 um) are run through the
 | devices | 201 decks | 2129 | 10.6 | 2400 | within |
 | fit | ten fits, hand calculations, proof | 5.6 |  | none set |  |
 | inject | 200 decks | 182 | 0.91 | none set |  |
+| characterize | 223 decks (sg13g2_dfrbp_1 at slow_1p08V_125C) | 1005 | 4.51 | 1000 | over |
 
-Device core-seconds are the ngspice processes' user and system time, summed over the runs that made the cache, the nominal deck included. The fit's are its own processor time.
+Core-seconds are the ngspice processes' user and system time, summed over the runs that made the cache, the nominal device deck included. The fit's are its own processor time.
