@@ -76,8 +76,8 @@ plan so far, and only sg13g2_dfrbp_1 is run. Any other cell fails before any sim
 Measurements
 ------------
 
-Each deck holds one cell instance, loads both outputs, and steps every point of its table in ``.control`` with
-``alterparam``. The driver is a straight ramp, and each point's transient window is sized from its input slew
+Each deck holds one cell instance and steps every point of its table in ``.control`` with ``alterparam``.
+The arc decks load both outputs. The driver is a straight ramp, and each point's transient window is sized from its input slew
 and load. Delays are taken at 50 % and transitions at 20 and 80 %, the thresholds of the shipped header, whose
 ``slew_derate_from_library`` of 1 leaves the 20 to 80 % time as it is. A measurement that finds no
 crossing, and a search that does not bracket, stop the stage with the deck and its log. No value is filled in.
@@ -120,7 +120,8 @@ Index grids
 -----------
 
 The shipped templates are the base, and an axis gets a point between two indices where the midpoint of that
-interval misses linear interpolation by more than 2 %. Every shipped index is kept.
+interval misses linear interpolation by more than 2 % and by more than 0.8 ps. The midpoints are probed on the
+first, middle and last rows and columns of the table, not on every one. Every shipped index is kept.
 
 .. list-table::
    :header-rows: 1

@@ -138,6 +138,25 @@ def test_midpoint_miss_flags_only_past_both_limits():
     assert not flagged
 
 
+@pytest.mark.parametrize("delay_miss, slew_miss", [(0.05, 0.01), (0.01, 0.05)])
+def test_midpoint_miss_is_the_worst_of_delay_and_slew_in_both_orders(delay_miss, slew_miss):
+    left, right = [1.0, 2.0, 0.0], [3.0, 4.0, 0.0]
+    middle = [2.0 * (1 + delay_miss), 3.0 * (1 + slew_miss), 0.0]
+    flagged, worst = characterize.midpoint_misses(left, middle, right, 0.02, 0.0008)
+    assert flagged and worst == pytest.approx(0.05 / 1.05)
+
+
+@pytest.mark.parametrize("first, last", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_supply_energy_takes_the_lesser_end_current_in_both_orders(first, last):
+    # 1 mA for 1 ns in the middle of a 4 ns window, over a leakage step from first to last
+    time = numpy.linspace(0.0, 4e-9, 4001)
+    current = numpy.where(time < 2e-9, first, last) + numpy.where((time >= 1.5e-9) & (time < 2.5e-9), 1e-3, 0.0)
+    data = {"time": time, "i(vvdd)": -current}
+    energy = characterize.supply_energy(data, 0.0, 4e-9, 1.2)
+    # by hand: the pulse's charge and the excess of the higher leakage over its half of the window
+    assert energy == pytest.approx(1.2 * (1e-3 * 1e-9 + 3e-6 * 2e-9), rel=1e-3)
+
+
 # shipped header
 
 def test_header_of_the_slow_corner(kit):

@@ -11,12 +11,14 @@ from vemta.liberty import LibertyError
 CASES = Path(__file__).parent / "cases" / "liberty"
 SLOW = {"name": "slow_1p08V_125C", "process": "ss", "section": "mos_ss", "vdd": 1.08, "temperature": 125,
         "shipped": "sg13g2_stdcell_slow_1p08V_125C"}
+HEADERS = {"ss": "sg13g2_stdcell_slow_1p08V_125C", "tt": "sg13g2_stdcell_typ_1p20V_25C"}
 LOW = {"name": "low_1p08V_27C", "process": "tt", "section": "mos_tt", "vdd": 1.08, "temperature": 27, "shipped": False}
 
 
 def characterisation(corner=SLOW):
     data = json.loads((CASES / "sg13g2_dfrbp_1.json").read_text())
     data["corner"] = {key: corner[key] for key in ("name", "process", "vdd", "temperature")}
+    data["header"] = HEADERS[corner["process"]]
     return data
 
 
@@ -26,7 +28,8 @@ def write(tmp_path, kit, data, corner=SLOW, cells=("sg13g2_dfrbp_1",), messages=
     (folder / f"{data['cell']}.json").write_text(json.dumps(data))
     output = tmp_path / "lib" / f"{corner['name']}.lib"
     say = messages.append if messages is not None else (lambda text: None)
-    liberty.write(corner, list(cells), tmp_path / "characterize", kit.root, output, "tests", say)
+    liberty.write(corner, list(cells), tmp_path / "characterize", kit.root, output, "tests", say,
+                  valid_temperatures=(-40, 125))
     return output.read_text()
 
 
@@ -127,7 +130,8 @@ def test_header_without_thresholds_fails():
 
 def test_missing_characterisation_fails(tmp_path, kit):
     with pytest.raises(LibertyError, match="no characterisation"):
-        liberty.write(SLOW, ["sg13g2_dfrbp_1"], tmp_path, kit.root, tmp_path / "out.lib", "tests")
+        liberty.write(SLOW, ["sg13g2_dfrbp_1"], tmp_path, kit.root, tmp_path / "out.lib", "tests",
+                      valid_temperatures=(-40, 125))
 
 
 def test_unknown_cell_fails(tmp_path, kit):
@@ -348,3 +352,11 @@ def test_nothing_below_the_header_is_read(tmp_path, kit):
     library = liberty.parse_header(liberty.header_text(path), path.name)
     assert library.simple("nom_voltage") == "1.08"
     assert not library.groups("cell")
+
+
+@pytest.mark.parametrize("key", ["header", "run", "manifest"])
+def test_characterisation_without_its_provenance_fails(tmp_path, kit, key):
+    data = characterisation()
+    del data[key]
+    with pytest.raises(LibertyError, match=f"names no {key}"):
+        write(tmp_path, kit, data)

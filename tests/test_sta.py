@@ -29,7 +29,8 @@ def library(tmp_path_factory, kit):
     folder = tmp_path_factory.mktemp("sta")
     (folder / "characterize" / CORNER["name"]).mkdir(parents=True)
     (folder / "characterize" / CORNER["name"] / "sg13g2_dfrbp_1.json").write_bytes((CASES / "sg13g2_dfrbp_1.json").read_bytes())
-    return liberty.write(CORNER, ["sg13g2_dfrbp_1"], folder / "characterize", kit.root, folder / f"{CORNER['name']}.lib", "tests")
+    return liberty.write(CORNER, ["sg13g2_dfrbp_1"], folder / "characterize", kit.root, folder / f"{CORNER['name']}.lib", "tests",
+                         valid_temperatures=(-40, 125))
 
 
 @pytest.fixture(scope="module")

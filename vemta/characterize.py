@@ -598,7 +598,7 @@ def combine(values, states, slew, load, edges):
 
 
 def midpoint_misses(left, middle, right, refine, floor):
-    """Per edge, the worst miss of linear interpolation at the midpoint among delay and slew."""
+    """The worst relative miss of linear interpolation at the midpoint over the delays and slews of every edge."""
     worst = 0.0
     flagged = False
     for quantity in range(len(middle)):
@@ -1146,7 +1146,7 @@ def check_process(stage, flop, kind, edge, index, load, settings):
 
 
 def compare_checks(record, results, settings):
-    """Each fine search must land within both resolutions and a step of the stage's own value."""
+    """Each fine search must land within 1.1 times the stage's resolution and 1 ps of the stage's own value."""
     checks, failures = [], []
     bound = settings["resolution"] * 1.1 + 0.001
     for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):

@@ -118,9 +118,8 @@ def command_liberty(arguments, config):
             raise configuration.ConfigError(f"profile '{profile.name}' names corner '{name}', which [corners] lacks")
         corner = {**config["corners"][name], "name": name}
         output = Path(arguments.build) / "lib" / profile.name / f"{name}.lib"
-        valid = config.get("characterize", {}).get("valid_temperatures", [-40, 125])
         liberty.write(corner, cells, Path(arguments.build) / "characterize", kit.root, output, profile.name,
-                      valid_temperatures=tuple(valid))
+                      valid_temperatures=configuration.corners(config)[name].valid_temperatures)
         written.append(str(output))
         print(f"liberty: {output} ({len(cells)} cells)")
     update_manifest(arguments.build, profile.name, "liberty", {"cells": cells, "corners": corners, "libraries": written})

@@ -684,7 +684,7 @@ def read_json(path):
         raise LibertyError(f"{path}: not JSON ({error})") from error
 
 
-def write(corner, cells, characterized, kit_root, output, profile, say=print, valid_temperatures=(-40, 125)):
+def write(corner, cells, characterized, kit_root, output, profile, say=print, *, valid_temperatures):
     """Write the library of one corner from the characterised JSON of each cell, and return its path."""
     header_path = shipped_header(kit_root, corner)
     library = parse_header(header_text(header_path), header_path.name)
@@ -697,11 +697,14 @@ def write(corner, cells, characterized, kit_root, output, profile, say=print, va
         source = Path(characterized) / corner["name"] / f"{cell}.json"
         data = read_json(source)
         check_data(data, cell, corner, library, source)
-        if data.get("header", header_path.stem) != header_path.stem:
+        missing = [key for key in ("header", "run", "manifest") if not data.get(key)]
+        if missing:
+            raise LibertyError(f"{source}: names no {', '.join(missing)}, so the library could not say what made it")
+        if data["header"] != header_path.stem:
             raise LibertyError(f"{source}: characterised on the header of {data['header']}, and the corner's is {header_path.stem}")
         module, macro = kit_views(kit_root, cell)
         body += CellWriter(data, module, macro, templates, scales, source, say).lines()
-        runs.append(f"{cell} from run {data.get('run', 'unnamed')} ({data.get('manifest', 'no manifest')})")
+        runs.append(f"{cell} from run {data['run']} ({data['manifest']})")
     low, high = valid_temperatures
     extrapolated = not low <= corner["temperature"] <= high
     note = f", model extrapolation at {number(corner['temperature'])} C (outside {number(low)} to {number(high)} C)" if extrapolated else ""

@@ -36,7 +36,8 @@ thresholds and templates from the shipped Liberty header and the operating condi
 
 The shipped 7 x 7 delay template was refined on its load axis, keeping every shipped index, because the
 midpoint of the first load interval missed linear interpolation by up to 8.0 % on the CLK arcs and 2.7 % on
-the RESET_B arcs, while signoff judges the tables between grid points to 5 % or 2 ps. The CLK arcs get 0.0038,
+the RESET_B arcs, while signoff judges the tables between grid points to 5 % or 2 ps. A point is added where
+a midpoint, probed on the first, middle and last rows and columns, misses by more than 2 % and 0.8 ps. The CLK arcs get 0.0038,
 0.0066 and 0.0122 pF (7 x 10), the RESET_B arcs 0.0066 and 0.0122 pF (7 x 9), and the power tables follow the
 same grids. The slew axes keep their shipped points, which missed by 1.4 % at most.
 
