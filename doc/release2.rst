@@ -211,3 +211,8 @@ Limits
   adds the Q and Q_N groups counts it twice.
 - Capacitance is measured in one side state per pin at the fastest slew, and rise and fall are equal.
 - The characterize stage took 1005 core-s on 6 parallel jobs against its budget of 1000.
+- Within a grid search, the CLK to Q reference of every point with the same related-pin slew is taken from one
+  searched point. For hold and removal at the slowest constrained slew the data edge is still moving while the
+  output switches, so that reference can differ from the point's own.
+- An energy is taken over a window whose end currents stand for the leakage, and nothing checks that the supply
+  is quiet at either end.
