@@ -1,6 +1,5 @@
 import inspect
 import json
-import os
 import re
 import sys
 import time
@@ -1046,10 +1045,7 @@ def corner_notes(corner):
 
 def write_json(path, record):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text(json.dumps(record, indent=1))
-    os.replace(temporary, path)
+    spice.write_atomic(path, json.dumps(record, indent=1))
 
 
 def run(config, kit, profile_name, build, jobs, manifest):

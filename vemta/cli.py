@@ -28,12 +28,9 @@ def manifest_path(build, profile):
 
 def update_manifest(build, profile, stage, entry):
     path = manifest_path(build, profile)
-    path.parent.mkdir(parents=True, exist_ok=True)
     manifest = json.loads(path.read_text()) if path.is_file() else {"profile": profile, "stages": {}}
     manifest["stages"][stage] = entry
-    temporary = path.with_name(f".manifest.{os.getpid()}")
-    temporary.write_text(json.dumps(manifest, indent=1))
-    os.replace(temporary, path)
+    spice.write_atomic(path, json.dumps(manifest, indent=1))
     return manifest
 
 

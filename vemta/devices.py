@@ -1,6 +1,5 @@
 import inspect
 import json
-import os
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
@@ -246,7 +245,5 @@ def run(config, kit, profile, build, jobs, section=None):
         "sensitivity_core_seconds": float(sensitivity["core_seconds"]), "core_seconds_per_run": float(core_seconds.mean()),
         **counts,
     }
-    temporary = out / f".devices.json.{os.getpid()}"
-    temporary.write_text(json.dumps(meta, indent=1))
-    os.replace(temporary, out / "devices.json")
+    spice.write_atomic(out / "devices.json", json.dumps(meta, indent=1))
     return meta

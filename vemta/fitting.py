@@ -1,11 +1,10 @@
 import json
-import os
 import time
 from pathlib import Path
 
 import numpy
 
-from vemta import models, parameters
+from vemta import models, parameters, spice
 from vemta.devices import FIGURES, POLARITIES, UNITS, pair_figures
 from vemta.pelgrom import FitError, drawn_length, fit, pooled, predict, sigma_and_error
 
@@ -186,18 +185,14 @@ def run(config, build):
                             for polarity in POLARITIES}}
     out = build / "fit"
     out.mkdir(parents=True, exist_ok=True)
-    temporary = out / f".model.json.{os.getpid()}"
-    temporary.write_text(json.dumps(model, indent=1))
-    os.replace(temporary, out / "model.json")
+    spice.write_atomic(out / "model.json", json.dumps(model, indent=1))
     models.write_include(model, out / "mismatch.lib")
     result = {"meta": meta, "entries": {f"{k[0]} {k[1]}": v for k, v in entries.items()},
               "parameters": model_parameters,
               "proof": proof, "cold": cold_rows, "tcm": tcm_rows, "swap": swap, "model": model,
               "sigmas": {figure: [s.tolist(), e.tolist()] for figure, (s, e) in sigmas.items()},
               "fit_core_seconds": time.process_time() - started}
-    temporary = out / f".result.json.{os.getpid()}"
-    temporary.write_text(json.dumps(result, indent=1, default=float))
-    os.replace(temporary, out / "result.json")
+    spice.write_atomic(out / "result.json", json.dumps(result, indent=1, default=float))
     return result
 
 

@@ -1,6 +1,5 @@
 import inspect
 import json
-import os
 from dataclasses import replace
 from importlib import resources
 from pathlib import Path
@@ -93,7 +92,5 @@ def run(config, kit, profile, build, jobs):
            "sections_loaded": kit.describe(tasks[0]["deck"]), **counts}
     folder = build / "inject"
     folder.mkdir(parents=True, exist_ok=True)
-    temporary = folder / f".result.json.{os.getpid()}"
-    temporary.write_text(json.dumps(out, indent=1))
-    os.replace(temporary, folder / "result.json")
+    spice.write_atomic(folder / "result.json", json.dumps(out, indent=1))
     return out

@@ -1,11 +1,10 @@
 import json
 import math
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vemta import lef, verilog
+from vemta import lef, spice, verilog
 
 STDCELL = "libs.ref/sg13g2_stdcell"
 SHIPPED = re.compile(r"sg13g2_stdcell_(typ|slow|fast)_(\d+)p(\d+)V_(m?)(\d+)C\.lib")
@@ -717,10 +716,7 @@ def write(corner, cells, characterized, kit_root, output, profile, say=print, *,
     lines += header_lines(library, corner, templates, f"vemta_{corner['name']}", comment)
     lines += body + ["}", ""]
     output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    temporary = output.with_name(f".{output.name}.{os.getpid()}")
-    temporary.write_text("\n".join(lines))
-    os.replace(temporary, output)
+    spice.write_atomic(output, "\n".join(lines))
     return output
 
 

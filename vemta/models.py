@@ -1,6 +1,6 @@
-import os
 from pathlib import Path
 
+from vemta import spice
 from vemta.devices import POLARITIES
 from vemta.pelgrom import COEFFICIENTS
 
@@ -28,7 +28,4 @@ def write_include(model, path):
             values = ", ".join(f"{coefficients[key]:.9g}" for key in COEFFICIENTS)
             lines.append(f".func vemta_{name}_{polarity}(w, l, t) {{{scale:g} * vemta_sigma({values}, w, l, t)}}")
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text("\n".join(lines) + "\n")
-    os.replace(temporary, path)
+    spice.write_atomic(path, "\n".join(lines) + "\n")

@@ -1,12 +1,12 @@
 import json
-import os
 from pathlib import Path
 
 import numpy
 
+from vemta import spice
 from vemta.devices import FIGURES, POLARITIES, UNITS
-from vemta.parameters import UNITS as PARAMETER_UNITS
 from vemta.fitting import separation
+from vemta.parameters import UNITS as PARAMETER_UNITS
 
 
 REMAKE = {"ci": "the committed copy is rewritten by `make ci-report`", "full": "it is rewritten by `make full`"}
@@ -208,10 +208,7 @@ def devices(config, build, profile, path):
                "the cache, the nominal device deck included. The fit's are its own processor time.\n")
 
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text("\n".join(out))
-    os.replace(temporary, path)
+    spice.write_atomic(path, "\n".join(out))
 
 
 def characterize_cost(config, build, profile):
@@ -274,8 +271,5 @@ def seed_study(builds, path):
     out.append("The model parameters are not candidates of the check, and their separations are reported only:\n")
     out.append(table(["base seed", *parameters], rows) + "\n")
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text("\n".join(out))
-    os.replace(temporary, path)
+    spice.write_atomic(path, "\n".join(out))
     return runs

@@ -73,6 +73,14 @@ def digest(*parts):
     return hasher.hexdigest()[:24]
 
 
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
 def save_atomic(path, arrays):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
