@@ -3,7 +3,6 @@ import json
 import re
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from importlib import resources
 from pathlib import Path
 
@@ -833,55 +832,38 @@ def single_process(stage, name, kind, points):
 
 
 def drive(processes, kit, work, jobs):
-    """Run the processes side by side; each one gets its results as soon as its own decks are done."""
-    finished, waiting, futures = {}, {}, {}
+    """Run the processes in rounds: every live process hands over its next decks, and all of them run together."""
+    finished, live = {}, {}
     cost = {"core_seconds": 0.0, "simulated_core_seconds": 0.0, "decks": 0, "simulated": 0, "cached": 0}
     started = time.monotonic()
 
-    def submit(name, generator, tasks):
-        results = [None] * len(tasks)
-        waiting[name] = (generator, tasks, results)
-        for index, task in enumerate(tasks):
-            if Path(task["cache"]).is_file():
-                results[index] = spice.load_cached(task["cache"])
-                cost["cached"] += 1
-            else:
-                futures[pool.submit(spice._work, (task, work, kit, measure_any))] = (name, index)
-        if all(result is not None for result in results):
-            advance(name)
-
-    def advance(name):
-        generator, tasks, results = waiting.pop(name)
-        cost["decks"] += len(results)
-        cost["core_seconds"] += sum(float(result["core_seconds"]) for result in results)
+    def advance(name, results=None):
+        generator = processes[name]
         try:
-            submit(name, generator, generator.send(results) if tasks else next(generator))
+            live[name] = next(generator) if results is None else generator.send(results)
         except StopIteration as stop:
+            live.pop(name, None)
             finished[name] = stop.value
             sys.stderr.write(f"characterize: {name} done, {time.monotonic() - started:.0f} s\n")
 
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for name, generator in processes.items():
-            waiting[name] = (generator, [], [])
-            advance(name)
-        while futures:
-            done, _ = wait(list(futures), return_when=FIRST_COMPLETED)
-            for future in done:
-                name, index = futures.pop(future)
-                error = future.exception()
-                if error is not None:
-                    for other in futures:
-                        other.cancel()
-                    raise error
-                generator, tasks, results = waiting[name]
-                results[index] = spice.load_cached(tasks[index]["cache"])
-                seconds = future.result()[1]
-                cost["simulated_core_seconds"] += seconds
-                cost["simulated"] += 1
-                if all(result is not None for result in results):
-                    advance(name)
-    if waiting:
-        raise MeasurementError(f"processes {', '.join(waiting)} stopped without finishing")
+    for name in processes:
+        advance(name)
+    rounds = 0
+    while live:
+        rounds += 1
+        names = list(live)
+        tasks = [task for name in names for task in live[name]]
+        results, counts = spice.run_all(f"characterize round {rounds}", tasks, kit, measure_any, work, jobs)
+        cost["decks"] += len(tasks)
+        cost["simulated"] += counts["simulated"]
+        cost["cached"] += counts["cached"]
+        cost["simulated_core_seconds"] += counts["simulated_core_seconds"]
+        cost["core_seconds"] += sum(float(result["core_seconds"]) for result in results)
+        at = 0
+        for name in names:
+            count = len(live[name])
+            advance(name, results[at:at + count])
+            at += count
     return finished, cost
 
 
