@@ -145,8 +145,8 @@ The slew axes keep their seven shipped points. The refined tables have their own
 Results at the CI corner
 ------------------------
 
-From the CI-profile run of sg13g2_dfrbp_1 at slow_1p08V_125C on extracted netlists, judged by
-``signoff run signoff/lib_ci.toml`` (signoff 1.6c), on the integration commit of the release 2 base:
+From the CI-profile run of sg13g2_dfrbp_1 at slow_1p08V_125C on extracted netlists made at commit f6c0367,
+whose library ``lib/ci/slow_1p08V_125C.lib`` holds, judged by ``signoff run signoff/lib_ci.toml`` (signoff 1.6c):
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ From the CI-profile run of sg13g2_dfrbp_1 at slow_1p08V_125C on extracted netlis
      - 22 %, noted by signoff and not judged, because the kit's push-out definition is not known
      - none
    * - cost of the characterize stage
-     - 1005 core-s on 6 jobs, 779 core-s on 3 jobs
+     - 1005 core-s on 6 jobs (the same run), 950 core-s on 6 jobs at commit edb76fe
      - 1000 core-s
 
 signoff compares setup, hold, recovery, removal, pulse width, capacitance, leakage and energy only within a
@@ -210,7 +210,8 @@ Limits
 - Each output pin carries the whole energy of a clock event, as signoff's energy check expects. A tool that
   adds the Q and Q_N groups counts it twice.
 - Capacitance is measured in one side state per pin at the fastest slew, and rise and fall are equal.
-- The characterize stage took 1005 core-s on 6 parallel jobs against its budget of 1000.
+- The characterize stage took 1005 core-s on 6 parallel jobs against its budget of 1000 in one run, and 950 in
+  another, while other runs shared the machine.
 - Within a grid search, the CLK to Q reference of every point with the same related-pin slew is taken from one
   searched point. For hold and removal at the slowest constrained slew the data edge is still moving while the
   output switches, so that reference can differ from the point's own.
