@@ -199,7 +199,8 @@ Timing tools
 and ``tests/test_sta.py`` asserts that every flop is an sg13g2_dfrbp_1 instance. ``vemta/tcl/time.tcl`` times
 the mapped netlist in OpenSTA, and the test asserts that the CLK to Q delay and slew that ``report_checks``
 prints equal the project's own bilinear interpolation of the table at two points, one of them in the last
-interval of both axes. Those tests run on a library written from a made-up JSON in ``tests/cases/liberty``.
+interval of both axes. The comparison runs on the committed ``lib/ci`` library and on one written from a
+made-up JSON in ``tests/cases/liberty``.
 
 Limits
 ------

@@ -4,6 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy
 import pytest
 
 from vemta import liberty
@@ -94,13 +95,45 @@ def test_preset_written_as_clear_is_not_listed(library):
     assert unlisted(wrong) == {("RESET_B", "Q_N", "Reg Set/Clr")}
 
 
+def case_arc():
+    return next(arc for arc in json.loads((CASES / "sg13g2_dfrbp_1.json").read_text())["arcs"]
+                if (arc["related_pin"], arc["pin"]) == ("CLK", "Q"))
+
+
+def committed_arc(text):
+    # the CLK to Q tables of a written library, on the indices of their templates
+    axes = {name: [[float(value) for value in axis.split(",")] for axis in re.findall(r'index_\d \("([^"]*)"\)', body)]
+            for name, body in re.findall(r"lu_table_template \((\w+)\) \{(.*?)\}", text, re.S)}
+    pin = text[text.index("    pin (Q) {"):text.index("    pin (Q_N) {")]
+    group = next(part for part in pin.split("timing () {")[1:]
+                 if 'related_pin : "CLK";' in part and "timing_type : rising_edge;" in part)
+    arc = {}
+    for kind, template, values in re.findall(r"(cell_rise|cell_fall|rise_transition|fall_transition) \((\w+)\) \{"
+                                             r"\s*values \((.*?)\);", group, re.S):
+        arc["index_1"], arc["index_2"] = axes[template]
+        arc[kind] = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+    return arc
+
+
+@pytest.fixture(scope="module")
+def committed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("committed")
+    path = folder / f"{CORNER['name']}.lib"
+    path.write_bytes((ROOT / "lib" / "ci" / f"{CORNER['name']}.lib").read_bytes())
+    return path
+
+
+@pytest.mark.parametrize("source", ["case", "committed"])
 @pytest.mark.parametrize("slew, load", [(0.2, 0.05), (2.1, 0.25)])
-def test_clock_to_q_delay_equals_table(library, netlist, slew, load):
+def test_clock_to_q_delay_equals_table(library, committed, source, slew, load):
+    library = library if source == "case" else committed
+    netlist = library.parent / "shift_register.v"
+    run(["yosys", "-q", "-c", str(TCL / "map.tcl")], library.parent, VEMTA_LIBERTY=library,
+        VEMTA_DESIGN=CASES / "shift_register.v", VEMTA_TOP="shift_register", VEMTA_NETLIST=netlist)
     text = run(["sta", "-no_init", "-no_splash", "-exit", str(TCL / "time.tcl")], library.parent, VEMTA_LIBERTY=library,
                VEMTA_NETLIST=netlist, VEMTA_TOP="shift_register", VEMTA_CLOCK="clk", VEMTA_CLOCK_SLEW=slew, VEMTA_LOAD=load)
     assert not re.search(r"(?im)^\s*\[?(warning|error)", text), text
-    arc = next(arc for arc in json.loads((CASES / "sg13g2_dfrbp_1.json").read_text())["arcs"]
-               if (arc["related_pin"], arc["pin"]) == ("CLK", "Q"))
+    arc = case_arc() if source == "case" else committed_arc(library.read_text())
     paths = text.split("Startpoint:")[1:]
     assert len(paths) == 2
     edges = set()
@@ -119,8 +152,13 @@ def test_clock_to_q_delay_equals_table(library, netlist, slew, load):
     assert edges == {"rise", "fall"}
 
 
-def test_every_arc_of_the_committed_library_is_listed(tmp_path):
-    committed = tmp_path / f"{CORNER['name']}.lib"
-    committed.write_bytes((ROOT / "lib" / "ci" / f"{CORNER['name']}.lib").read_bytes())
+def test_every_arc_of_the_committed_library_is_listed(committed):
     assert len(written_arcs(committed.read_text())) == 10
     assert unlisted(committed) == set()
+
+
+def test_committed_tables_are_read_as_the_case_writes_them(library):
+    # the reader of written tables against the made-up characterisation it was written from
+    expected, read = case_arc(), committed_arc(library.read_text())
+    for key in ("index_1", "index_2", "cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert numpy.allclose(read[key], expected[key], rtol=1e-5), key
