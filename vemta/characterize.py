@@ -1,3 +1,4 @@
+import functools
 import inspect
 import json
 import re
@@ -179,6 +180,11 @@ def number(value):
     return f"{value:.10g}"
 
 
+@functools.cache
+def deck_template(name):
+    return resources.files("vemta.decks").joinpath(name).read_text()
+
+
 def deck_text(cell, corner, title, points, saves, options):
     first = point_parameters(points[0])
     shape = {pin: len(times) for pin, (levels, times) in points[0]["pins"].items()}
@@ -195,7 +201,7 @@ def deck_text(cell, corner, title, points, saves, options):
     nodes = {port: port.lower() for port in cell.ports}
     sources = [f"v{pin} {pin} 0 {waveform(pin, edges, corner.vdd)}" for pin, edges in points[0]["pins"].items()]
     loads = [f"c{pin} {pin} 0 {{c_{pin}*1e-12}}" for pin in points[0].get("loads", {})]
-    template = resources.files("vemta.decks").joinpath("cell_transient.sp").read_text()
+    template = deck_template("cell_transient.sp")
     return template.format(
         title=title, section=corner.section, temperature=number(corner.temperature), options=options,
         subcircuit=cell.subcircuit.strip(), parameters=" ".join(f"{name}={number(value)}" for name, value in first.items()),
@@ -811,7 +817,7 @@ def leakage_task(stage, info, voltages):
     vdd = stage.corner.vdd
     cell = stage.cell
     sources = {"vvdd": vdd, **{f"v{pin}": level * vdd for pin, level in info["inputs"].items()}}
-    template = resources.files("vemta.decks").joinpath("cell_leakage.sp").read_text()
+    template = deck_template("cell_leakage.sp")
     text = template.format(
         title=f"{cell.name} {stage.corner.name} leakage {info['when']}", section=stage.corner.section,
         temperature=number(stage.corner.temperature), subcircuit=cell.subcircuit.strip(), vdd=number(vdd),
@@ -1086,7 +1092,7 @@ def check_task(stage, flop, kind, edge, constrained, related, load, offsets, tas
         points.append({"info": {"edge": test, "label": f"check {kind} {edge} offset {offset:.5f} ns"}})
         steps += [f"alterparam offset={number(offset)}", "reset", f"tran {number(SEARCH_STEP)}n {number(stop)}n",
                   "write out.raw", "destroy all"]
-    template = resources.files("vemta.decks").joinpath("cell_constraint_check.sp").read_text()
+    template = deck_template("cell_constraint_check.sp")
     cell = stage.cell
     text = template.format(
         title=f"{cell.name} {stage.corner.name} check of {kind} {edge} at {constrained:g}/{related:g} ns",
