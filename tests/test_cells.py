@@ -4,6 +4,7 @@ import pytest
 
 from vemta import cells, characterize
 from vemta import config as configuration
+from vemta import verilog as verilog_models
 
 
 @pytest.fixture(scope="module")
@@ -28,7 +29,7 @@ def test_cell_missing_from_the_verilog_alone(kit, tmp_path):
 
 def test_missing_extracted_netlist_says_how_to_make_it(tmp_path):
     verilog = tmp_path / "cells.v"
-    verilog.write_text("module sg13g2_nocell_1 (A, Y);\n  input A;\n  output Y;\nendmodule\n")
+    verilog.write_text("module sg13g2_nocell_1 (A, Y);\n  input A;\n  output Y;\n  buf (Y, A);\nendmodule\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sg13g2_nocell_1 A Y VDD VSS\n.ends\n")
     with pytest.raises(cells.CellError, match="signoff extract"):
@@ -39,9 +40,8 @@ def test_every_configured_cell_is_in_the_kit(kit, config):
     settings = configuration.characterize_settings(config)
     netlist, verilog = characterize.kit_paths(kit, settings)
     subcircuits = cells.kit_subcircuits(netlist)
-    modules = cells.verilog_modules(verilog)
     for name in settings["cells"]:
-        assert name in subcircuits and name in modules
+        assert name in subcircuits and verilog_models.read(verilog, name).outputs
 
 
 def test_ports_and_pins_of_the_reset_flop(tmp_path, kit, config):

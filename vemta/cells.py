@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from vemta import verilog
+
 
 class CellError(Exception):
     pass
@@ -47,26 +49,6 @@ def kit_subcircuits(path):
                                                    re.MULTILINE | re.IGNORECASE)}
 
 
-def verilog_modules(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CellError(f"the kit's Verilog models {path} are missing")
-    return verilog_ports(path.read_text(errors="replace"))
-
-
-def verilog_ports(text):
-    modules = {}
-    for match in re.finditer(r"^\s*module\s+(\w+)\s*\((.*?)\)\s*;(.*?)^\s*endmodule", text, re.MULTILINE | re.DOTALL):
-        name, body = match[1], match[3]
-        directions = {}
-        for direction, names in re.findall(r"^\s*(input|output|inout)\b([^;]*);", body, re.MULTILINE):
-            for port in re.split(r"[\s,]+", names.strip()):
-                if port:
-                    directions[port] = direction
-        modules[name] = directions
-    return modules
-
-
 def subcircuit(path, name):
     path = Path(path)
     if not path.is_file():
@@ -84,18 +66,21 @@ def find(name, kit_netlist, kit_verilog, netlist):
     missing = []
     if name.lower() not in kit_subcircuits(kit_netlist):
         missing.append(f"the kit's netlist {Path(kit_netlist).name}")
-    modules = verilog_modules(kit_verilog)
-    if name not in modules:
+    if not Path(kit_verilog).is_file():
+        raise CellError(f"the kit's Verilog models {kit_verilog} are missing")
+    try:
+        module = verilog.read(kit_verilog, name)
+    except verilog.MissingModule:
         missing.append(f"the kit's Verilog {Path(kit_verilog).name}")
+    except verilog.VerilogError as error:
+        raise CellError(f"cell {name}: {error}") from error
     if missing:
         raise CellError(f"cell {name} is not in {' or '.join(missing)}")
 
     ports, text = subcircuit(netlist, name)
-    directions = modules[name]
     signals = [port for port in ports if port not in ("VDD", "VSS")]
-    unknown = [port for port in signals if port not in directions]
-    if unknown or not {"VDD", "VSS"} <= set(ports):
+    if sorted(signals) != sorted(module.inputs + module.outputs) or not {"VDD", "VSS"} <= set(ports):
         raise CellError(f"cell {name}: netlist ports {' '.join(ports)} disagree with the Verilog ports "
-                        f"{' '.join(directions)}")
-    return Cell(name, ports, [p for p in signals if directions[p] == "input"],
-                [p for p in signals if directions[p] == "output"], Path(netlist), text)
+                        f"{' '.join(module.inputs + module.outputs)}")
+    return Cell(name, ports, [port for port in signals if port in module.inputs],
+                [port for port in signals if port in module.outputs], Path(netlist), text)

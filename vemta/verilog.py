@@ -7,6 +7,10 @@ class VerilogError(Exception):
     pass
 
 
+class MissingModule(VerilogError):
+    pass
+
+
 GATES = {"buf", "not", "and", "nand", "or", "nor", "xor", "xnor"}
 
 # the kit's user primitives, by their port order after the output
@@ -54,7 +58,7 @@ def module_text(path, cell):
     text = strip(Path(path).read_text(errors="replace"))
     found = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.S)
     if not found:
-        raise VerilogError(f"{path}: no module {cell}")
+        raise MissingModule(f"{path}: no module {cell}")
     return found.group(1), re.sub(r"\bspecify\b.*?\bendspecify\b", " ", found.group(2), flags=re.S)
 
 
