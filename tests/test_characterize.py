@@ -169,7 +169,8 @@ def test_header_of_the_slow_corner(kit):
 
 def test_garbled_header_fails():
     text = (CASES / "garbled_header.lib").read_text()
-    with pytest.raises(characterize.HeaderError, match="slew_upper_threshold_pct_rise"):
+    # the value of slew_upper_threshold_pct_rise on line 15 carries a stray word
+    with pytest.raises(characterize.HeaderError, match="garbled_header.lib, line 15: expected ';', found 'pct'"):
         characterize.parse_header(text, "garbled_header.lib")
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from vemta import cells, config as configuration, measure, raw, spice
+from vemta import cells, config as configuration, liberty, measure, raw, spice
 from vemta.measure import Bisection, MeasurementError, NoCrossing
 
 # edge times and ramps are in ns, loads in pF, energies in pJ, leakage in pW
@@ -45,83 +45,47 @@ class HeaderError(Exception):
 
 # shipped Liberty header
 
-THRESHOLD_KEYS = {
-    "input_rise": "input_threshold_pct_rise", "input_fall": "input_threshold_pct_fall",
-    "output_rise": "output_threshold_pct_rise", "output_fall": "output_threshold_pct_fall",
-    "slew_lower_rise": "slew_lower_threshold_pct_rise", "slew_upper_rise": "slew_upper_threshold_pct_rise",
-    "slew_lower_fall": "slew_lower_threshold_pct_fall", "slew_upper_fall": "slew_upper_threshold_pct_fall",
-}
-
-
 def read_header(path):
     path = Path(path)
-    if not path.is_file():
-        raise HeaderError(f"shipped Liberty {path} is missing")
-    text = path.read_text(errors="replace")
-    cut = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
-    if not cut:
-        raise HeaderError(f"{path}: no cell group, so the header's end is unknown")
-    return parse_header(text[:cut.start()], path.name)
+    try:
+        text = liberty.header_text(path)
+    except liberty.LibertyError as error:
+        raise HeaderError(str(error)) from error
+    return parse_header(text, path.name)
 
 
 def parse_header(head, name="header"):
-    if not re.search(r"^\s*library\s*\(", head, re.MULTILINE):
-        raise HeaderError(f"{name}: no library group")
-    attributes = dict(re.findall(r"^\s*(\w+)\s*:\s*\"?([^;\"\n]*?)\"?\s*;", head, re.MULTILINE))
-    thresholds = {}
-    for key, attribute in THRESHOLD_KEYS.items():
-        try:
-            value = float(attributes[attribute])
-        except (KeyError, ValueError):
-            raise HeaderError(f"{name}: {attribute} is missing or unreadable") from None
-        if not 0 < value < 100:
-            raise HeaderError(f"{name}: {attribute} = {value} is not a percentage")
-        thresholds[key] = value
+    """Thresholds, slew derate and the delay, constraint and passive-power grids of a shipped header."""
+    try:
+        library = liberty.parse_header(head, name)
+        liberty.check_header(library, name)
+        scales = {unit: liberty.unit_scale(library, unit)
+                  for unit in ("time_unit", "capacitive_load_unit", "leakage_power_unit")}
+        thresholds = {key: liberty.numbers(library.simple(attribute), f"{name}: {attribute}")[0]
+                      for key, attribute in liberty.THRESHOLDS.items()}
+        derate = library.simple("slew_derate_from_library")
+        derate = 1.0 if derate is None else liberty.numbers(derate, f"{name}: slew_derate_from_library")[0]
+        templates = [(group.kind, group.names[0], liberty.template_axes(group, name))
+                     for kind in ("lu_table_template", "power_lut_template") for group in library.groups(kind)]
+    except liberty.LibertyError as error:
+        raise HeaderError(str(error)) from error
     for edge in ("rise", "fall"):
         if not thresholds[f"slew_lower_{edge}"] < thresholds[f"slew_upper_{edge}"]:
             raise HeaderError(f"{name}: slew thresholds of {edge} are not in order")
-    if attributes.get("time_unit") != "1ns":
-        raise HeaderError(f"{name}: time_unit {attributes.get('time_unit')!r}, expected 1ns")
-    load_unit = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", head)
-    if not load_unit or load_unit[1].lower() != "pf":
-        raise HeaderError(f"{name}: capacitive_load_unit is not (1,pf)")
-    leakage_unit = attributes.get("leakage_power_unit")
-    if leakage_unit != "1pW":
-        raise HeaderError(f"{name}: leakage_power_unit {leakage_unit!r}, expected 1pW")
-    derate = float(attributes.get("slew_derate_from_library", 1.0))
+    # the decks and the JSON are written in ns, pF and pW
+    for unit, wanted in (("time_unit", 1e-9), ("capacitive_load_unit", 1e-12), ("leakage_power_unit", 1e-12)):
+        if abs(scales[unit] / wanted - 1) > 1e-9:
+            raise HeaderError(f"{name}: {unit} is not the 1ns, 1pf and 1pW that the characteriser writes")
 
-    templates = {}
-    for kind, template, body in re.findall(r"(lu_table_template|power_lut_template)\s*\(\s*(\w+)\s*\)\s*\{(.*?)\}",
-                                           head, re.DOTALL):
-        variables = dict(re.findall(r"(variable_\d)\s*:\s*(\w+)\s*;", body))
-        indices = {}
-        for number, values in re.findall(r"index_(\d)\s*\(\s*\"([^\"]*)\"\s*\)", body):
-            try:
-                indices[number] = [float(value) for value in values.split(",")]
-            except ValueError:
-                raise HeaderError(f"{name}: template {template} has an unreadable index_{number}") from None
-        templates[template] = {"kind": kind, "variables": variables, "indices": indices}
+    def template(variables, kind="lu_table_template"):
+        for found_kind, template_name, axes in templates:
+            if found_kind == kind and tuple(variable for variable, _ in axes) == variables:
+                return template_name, [list(values) for _, values in axes]
+        raise HeaderError(f"{name}: no {kind} over {' and '.join(variables)}")
 
-    def template(variable_1, variable_2, kind="lu_table_template"):
-        for template_name, entry in templates.items():
-            variables = entry["variables"]
-            if (entry["kind"] == kind and variables.get("variable_1") == variable_1
-                    and variables.get("variable_2") == variable_2):
-                indices = entry["indices"]
-                wanted = ["1"] + (["2"] if variable_2 else [])
-                if any(number not in indices or len(indices[number]) < 2 for number in wanted):
-                    raise HeaderError(f"{name}: template {template_name} lacks its indices")
-                for number in wanted:
-                    if list(numpy.sort(indices[number])) != indices[number] or len(set(indices[number])) != len(indices[number]):
-                        raise HeaderError(f"{name}: template {template_name} index_{number} is not increasing")
-                return template_name, [indices[number] for number in wanted]
-        raise HeaderError(f"{name}: no {kind} over {variable_1}" + (f" and {variable_2}" if variable_2 else ""))
-
-    delay = template("input_net_transition", "total_output_net_capacitance")
-    constraint = template("constrained_pin_transition", "related_pin_transition")
-    passive = template("input_transition_time", None, "power_lut_template")
-    return {"thresholds": thresholds, "derate": derate, "delay": delay, "constraint": constraint,
-            "passive": passive, "library": re.search(r"library\s*\(\s*(\w+)", head)[1]}
+    return {"thresholds": thresholds, "derate": derate, "delay": template(liberty.DELAY),
+            "constraint": template(liberty.CONSTRAINT), "passive": template(liberty.INPUT_POWER, "power_lut_template"),
+            "library": library.names[0]}
 
 
 # stimulus and deck text
