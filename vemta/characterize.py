@@ -677,8 +677,8 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
         lows = {k: max(full[k][0], value - margin) for k, value in zip(rest, predicted)}
         highs = {k: min(full[k][1], value + margin) for k, value in zip(rest, predicted)}
         pending = list(rest)
-        # at the far end the constrained pin has long settled, so the reference delay depends on the
-        # related pin's slew alone and one run serves every point of that slew
+        # one far-end run serves every point of a related-pin slew as its reference delay; for hold and
+        # removal at the slowest constrained slews the data edge still moves while the output switches there
         shared = {coordinates[k][1]: references[k] for k in first}
         while pending:
             extra = []
