@@ -14,6 +14,7 @@ from vemta.measure import MeasurementError
 from vemta.liberty import LibertyError
 from vemta.mismatch import RewriteError
 from vemta.pelgrom import FitError
+from vemta.sigma import SigmaError
 from vemta.plots import PlotError
 from vemta.report import ReportError
 
@@ -88,6 +89,10 @@ def command_report(arguments, config):
     report.devices(config, arguments.build, profile.name, path)
     written = plots.plot(Path(arguments.build) / "fit" / "result.json", Path(arguments.build) / "report")
     print(f"report: {path} and {len(written)} plots in {Path(arguments.build) / 'report'}")
+    if "sigma" in configuration.stages(config, profile.name, list(STAGES)):
+        sigma_path = arguments.sigma_report or Path(arguments.build) / "report" / "sigma.md"
+        report.sigma(config, arguments.build, profile.name, sigma_path)
+        print(f"report: {sigma_path}")
     return 0
 
 
@@ -144,8 +149,25 @@ def command_characterize(arguments, config):
     return 1 if result["failures"] else 0
 
 
+def command_sigma(arguments, config):
+    from vemta import sigma
+
+    kit = Kit(config)
+    manifest = manifest_path(arguments.build, arguments.profile)
+    result = sigma.run(config, kit, arguments.profile, arguments.build, arguments.jobs, manifest)
+    update_manifest(arguments.build, arguments.profile, "sigma", result)
+    for path in result["written"]:
+        print(f"sigma: wrote {path}")
+    for part, seconds in result["core_seconds"].items():
+        budget = result["budget_core_seconds"].get(part)
+        if seconds or budget:
+            print(f"sigma: {part.replace('_', ' ')} {seconds:.0f} core-s" + (f", budget {budget:.0f}" if budget else ""))
+    return 0
+
+
 STAGES = {"devices": command_devices, "fit": command_fit, "inject": command_inject,
-          "characterize": command_characterize, "liberty": command_liberty, "report": command_report}
+          "characterize": command_characterize, "sigma": command_sigma, "liberty": command_liberty,
+          "report": command_report}
 
 
 def command_run(arguments, config):
@@ -172,6 +194,7 @@ def main(argv=None):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--profile", default="ci")
         sub.add_argument("--report", help="report path (default BUILD/report/devices.md)")
+        sub.add_argument("--sigma-report", help="sigma report path (default BUILD/report/sigma.md)")
         sub.add_argument("--seed", type=int, help="base seed in place of the profile's own")
         sub.set_defaults(handler=handler)
     study = commands.add_parser("study", help="the swap check's separation at several base seeds")
@@ -183,12 +206,15 @@ def main(argv=None):
     sub = commands.add_parser("characterize", help="nominal NLDM tables, constraints, capacitance, leakage and power")
     sub.add_argument("--profile", default="ci")
     sub.set_defaults(handler=command_characterize)
+    sub = commands.add_parser("sigma", help="LVF sigma by the sensitivity model and the kit's Monte Carlo")
+    sub.add_argument("--profile", default="ci")
+    sub.set_defaults(handler=command_sigma)
     arguments = parser.parse_args(argv)
     try:
         config = configuration.load(arguments.config)
         return arguments.handler(arguments, config)
     except (configuration.ConfigError, KitError, LibertyError, spice.SimulationError, devices.MeasurementError,
             FitError, ReportError, PlotError, RewriteError, CellError, HeaderError,
-            MeasurementError) as error:
+            MeasurementError, SigmaError) as error:
         print(f"vemta: {error}", file=sys.stderr)
         return 2

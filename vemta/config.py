@@ -70,6 +70,7 @@ class Corner:
     header: str
     shipped: str | None
     valid_temperatures: tuple
+    mismatch: str | None = None
 
     @property
     def extrapolated(self):
@@ -79,7 +80,7 @@ class Corner:
     def describe(self):
         return {"name": self.name, "process": self.process, "section": self.section, "vdd": self.vdd,
                 "temperature": self.temperature, "extrapolated": self.extrapolated, "shipped": self.shipped,
-                "header": self.header}
+                "header": self.header, "mismatch": self.mismatch}
 
 
 def characterize_settings(config):
@@ -105,7 +106,8 @@ def corners(config):
         if not 0 < vdd < 5:
             raise ConfigError(f"corner '{name}': vdd {vdd} V is not a supply of this kit")
         result[name] = Corner(name, entry["process"], entry["section"], vdd, float(entry["temperature"]),
-                              entry["header"], entry.get("shipped"), (float(valid[0]), float(valid[1])))
+                              entry["header"], entry.get("shipped"), (float(valid[0]), float(valid[1])),
+                              entry.get("mismatch"))
     return result
 
 

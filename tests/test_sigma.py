@@ -1,0 +1,153 @@
+import math
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+from scipy import stats
+
+from vemta import cells, mismatch, sigma, spice
+from vemta.config import Corner
+
+CASES = Path(__file__).parent / "cases" / "sigma"
+COEFFICIENTS = {"kpar": 3.0, "kparw": 0.0, "kparl": 0.0, "tcm": 0.0, "kpardl": 0.0}
+MODEL = {"tref": 27.0, "profile": "tests", "samples": 0, "seeds": [0, 0],
+         "parameters": {"nmos": {"vth0": COEFFICIENTS, "beta": {**COEFFICIENTS, "kpar": 1.0}},
+                        "pmos": {"vth0": {**COEFFICIENTS, "kpar": 2.0}, "beta": {**COEFFICIENTS, "kpar": 0.5}}}}
+HEADER = {"thresholds": {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
+                         "slew_lower_rise": 20.0, "slew_upper_rise": 80.0, "slew_lower_fall": 20.0,
+                         "slew_upper_fall": 80.0},
+          "derate": 1.0}
+
+
+def test_subgrid_takes_ends_and_two_inner_indices():
+    assert sigma.subgrid([1, 2, 3, 4, 5, 6, 7], "slew") == [1, 3, 5, 7]
+    assert sigma.subgrid(list(range(10)), "load") == [0, 3, 6, 9]
+    assert sigma.subgrid([1, 2, 3, 4], "load") == [1, 2, 3, 4]
+    with pytest.raises(sigma.SigmaError, match="3 indices"):
+        sigma.subgrid([1, 2, 3], "slew")
+
+
+def test_columns_follow_the_two_clock_edges():
+    # the first edge stores a 1 (Q rises, Q_N falls), the second a 0
+    found = sigma.columns(["q", "q_n"])
+    assert found[("Q", "cell_rise")] == 0 and found[("Q", "rise_transition")] == 1
+    assert found[("Q_N", "cell_fall")] == 3 and found[("Q_N", "fall_transition")] == 4
+    assert found[("Q", "cell_fall")] == 6 and found[("Q_N", "cell_rise")] == 9
+    assert sigma.columns(["q"]) == {("Q", "cell_rise"): 0, ("Q", "cell_fall"): 3, ("Q", "rise_transition"): 1,
+                                    ("Q", "fall_transition"): 4}
+
+
+def test_judged_points_must_lie_inside_and_off_the_grid():
+    sigma.check_points([[0.05, 0.02]], [0.01, 0.1, 1.0], [0.001, 0.01, 0.1], "arc")
+    for point, message in (([0.1, 0.02], "slew 0.1 is an index"), ([0.05, 0.01], "load 0.01 is an index"),
+                           ([1.5, 0.02], "outside"), ([0.05, 0.0005], "outside")):
+        with pytest.raises(sigma.SigmaError, match=message):
+            sigma.check_points([point], [0.01, 0.1, 1.0], [0.001, 0.01, 0.1], "arc")
+
+
+def test_retained_keeps_the_share_in_either_order():
+    # one point, one quantity: 90, 9.6, 0.3 and 0.1 of a total of 100
+    values = {"a": 90.0, "b": 9.6, "c": 0.3, "d": 0.1}
+    for order in (list(values), list(reversed(values))):
+        screening = {name: numpy.array([[values[name]]]) for name in order}
+        assert set(sigma.retained(screening, 0.995)) == {"a", "b"}
+        assert set(sigma.retained(screening, 0.997)) == {"a", "b", "c"}
+        assert set(sigma.retained(screening, 0.9995)) == {"a", "b", "c", "d"}
+
+
+def test_retained_is_the_union_over_points_and_quantities():
+    screening = {"a": numpy.array([[100.0, 0.0], [0.0, 0.0]]), "b": numpy.array([[0.0, 0.0], [0.0, 5.0]]),
+                 "c": numpy.array([[0.1, 1.0], [0.0, 0.0]])}
+    assert sigma.retained(screening, 0.995) == ["a", "b", "c"]
+
+
+def test_split_fingers_take_the_sigma_of_their_own_width():
+    text = (".subckt pair A Y VDD VSS\nX13 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+            "X33 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nX1 Y A VSS VSS sg13_lv_nmos w=1.48u l=0.13u\n.ends\n")
+    _, transistors = mismatch.rewrite(text)
+    values = sigma.instance_sigmas(MODEL, transistors, 27.0)
+    assert values[0, 0] == pytest.approx(3e-3 / math.sqrt(0.74 * 0.13))
+    assert values[0, 0] == pytest.approx(values[2, 0] * math.sqrt(2))
+    assert values[1, 1] == pytest.approx(values[2, 1] * math.sqrt(2))
+    assert values[0, 1] == pytest.approx(1e-2 / math.sqrt(0.74 * 0.13))
+
+
+def test_a_model_without_a_polarity_fails():
+    _, transistors = mismatch.rewrite(".subckt p A Y VDD VSS\nX1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(sigma.SigmaError, match="no pmos"):
+        sigma.instance_sigmas({**MODEL, "parameters": {"nmos": MODEL["parameters"]["nmos"]}}, transistors, 27.0)
+
+
+def test_spread_matches_scipy():
+    values = numpy.random.default_rng(5).normal(0.3, 0.006, size=(200, 2, 3))
+    mean, spread = sigma.spread(values)
+    assert spread[1, 2] == pytest.approx(stats.tstd(values[:, 1, 2]), rel=1e-12)
+    assert mean[0, 0] == pytest.approx(values[:, 0, 0].mean())
+    with pytest.raises(sigma.SigmaError, match="too few"):
+        sigma.spread(values[:3])
+
+
+# the sensitivity sum on a linear stand-in for ngspice
+
+def flop_decks(tmp_path):
+    netlist = CASES / "flop.spice"
+    ports, text = cells.subcircuit(netlist, "vemta_test_flop")
+    cell = cells.Cell("vemta_test_flop", ports, ["CLK", "D", "RESET_B"], ["Q", "Q_N"], netlist, text)
+    corner = Corner("test", "tt", "mos_tt", 1.2, 27.0, "none", None, (-40.0, 125.0), "mos_tt_mismatch")
+    return sigma.Decks(cell, corner, HEADER, tmp_path, "test")
+
+
+# delay of each clock-arc column per volt of offset and per unit of width factor, for X0 and X1; X2 does nothing
+SLOPES = {"x0": (numpy.array([0.5, 0.0, -0.2, 0.0, 0.3, 0.0, -0.1, 0.0, 0.2, 0.0, 0.4, 0.0]),
+                 numpy.array([-0.01, 0.0, 0.02, 0.0, -0.03, 0.0, 0.01, 0.0, 0.02, 0.0, -0.01, 0.0])),
+          "x1": (numpy.array([0.1, 0.0, 0.4, 0.0, -0.2, 0.0, 0.3, 0.0, -0.1, 0.0, 0.2, 0.0]),
+                 numpy.array([0.02, 0.0, -0.01, 0.0, 0.01, 0.0, 0.03, 0.0, -0.02, 0.0, 0.01, 0.0]))}
+
+
+def linear_run(stage, tasks, kit, measure, work, jobs):
+    results = []
+    for task in tasks:
+        found = {name: (float(dvth), float(wfac)) for name, dvth, wfac in
+                 re.findall(r"\.param dvth_vemta_test_flop_(\w+)=(\S+) wfac_\w+=(\S+)", task["deck"])}
+        rows = []
+        for point in task["points"]:
+            slew, load = map(float, re.match(r"CLK at (\S+) ns, (\S+) pF", point["info"]["label"]).groups())
+            row = numpy.full(12, 0.3 + slew + 5 * load)
+            for name, (offset, slope) in SLOPES.items():
+                dvth, wfac = found[name]
+                # the stand-in grows with slew, so every point has its own sensitivity
+                row = row + (offset * dvth + slope * (wfac - 1)) * (1 + slew)
+            rows.append(row)
+        results.append({"values": numpy.array(rows), "core_seconds": numpy.array(0.0)})
+    return results, {"simulated": len(tasks)}
+
+
+def test_sensitivity_sum_equals_a_hand_calculation(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    decks = flop_decks(tmp_path)
+    grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
+    result = sigma.sensitivity(decks, grid, [[0.3, 0.03]], MODEL, 0.5, 0.99999, None, tmp_path, 1)
+    assert len(result["kept"]) == 4 and "X2 vth0" not in result["kept"]
+
+    # by hand at the judged point, column 0 (Q cell_rise): the two transistors with slopes
+    vth = {"x0": 3e-3 / math.sqrt(0.74 * 0.13), "x1": 2e-3 / math.sqrt(1.12 * 0.13)}
+    beta = {"x0": 1e-2 / math.sqrt(0.74 * 0.13), "x1": 0.5e-2 / math.sqrt(1.12 * 0.13)}
+    scale = 1 + 0.3
+    variance = sum((SLOPES[name][0][0] * vth[name] * scale) ** 2 + (SLOPES[name][1][0] * beta[name] * scale) ** 2
+                   for name in SLOPES)
+    at = result["points"].index((0.3, 0.03))
+    assert result["sigma"][at, 0] == pytest.approx(math.sqrt(variance), rel=1e-6)
+    assert result["nominal"][at, 0] == pytest.approx(0.3 + 0.3 + 5 * 0.03)
+
+
+def test_dropped_perturbations_add_their_screening_variance(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    decks = flop_decks(tmp_path)
+    grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
+    result = sigma.sensitivity(decks, grid, [[0.3, 0.03]], MODEL, 0.5, 0.9, None, tmp_path, 1)
+    assert result["dropped"]
+    dropped = sum(result["screening"][name] for name in result["dropped"])
+    assert numpy.allclose(result["bound"], dropped.max(axis=0))
+    kept = sum(result["variance"][name] for name in result["kept"])
+    assert numpy.allclose(result["sigma"] ** 2, kept + result["bound"])

@@ -1,0 +1,441 @@
+import inspect
+import json
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy
+
+from vemta import characterize, config as configuration, mismatch, spice
+from vemta.inject import SEED_OFFSET
+from vemta.models import SCALE
+from vemta.pelgrom import predict
+
+# values of one clock-arc point come as delay, slew and energy of each edge; these name the delay and slew
+QUANTITIES = {"cell": 0, "transition": 1}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class SigmaError(Exception):
+    pass
+
+
+# table layout
+
+def subgrid(values, what):
+    """The first, last and two inner values of an axis."""
+    count = len(values)
+    if count < 4:
+        raise SigmaError(f"{what} has {count} indices; the LVF grid takes four")
+    return [values[0], values[round((count - 1) / 3)], values[round(2 * (count - 1) / 3)], values[-1]]
+
+
+def columns(outputs):
+    """Column of each output pin's table in a clock-arc row.
+
+    The first clock edge stores a 1 and the second a 0, and each edge measures every output in turn."""
+    count = len(outputs)
+    found = {}
+    for n, output in enumerate(outputs):
+        first, second = 3 * n, 3 * (count + n)
+        rise, fall = (first, second) if output == "q" else (second, first)
+        pin = output.upper()
+        found[(pin, "cell_rise")] = rise
+        found[(pin, "cell_fall")] = fall
+        found[(pin, "rise_transition")] = rise + 1
+        found[(pin, "fall_transition")] = fall + 1
+    return found
+
+
+def check_points(points, index_1, index_2, what):
+    """Judged points lie strictly inside the tables and on no index of either axis."""
+    for slew, load in points:
+        for value, axis, name in ((slew, index_1, "slew"), (load, index_2, "load")):
+            if not axis[0] < value < axis[-1]:
+                raise SigmaError(f"{what}: judged {name} {value:g} lies outside {axis[0]:g} to {axis[-1]:g}")
+            if any(abs(value - index) <= 1e-9 for index in axis):
+                raise SigmaError(f"{what}: judged {name} {value:g} is an index of the table")
+
+
+# the fitted model at each instance
+
+def instance_sigmas(model, transistors, temperature):
+    """sigma of the gate offset (V) and of dbeta/beta of each instance, at its own W and L."""
+    rows = []
+    for transistor in transistors:
+        entry = model["parameters"].get(transistor.polarity)
+        if entry is None:
+            raise SigmaError(f"the model has no {transistor.polarity} parameters")
+        width, length = transistor.width * 1e6, transistor.length * 1e6
+        values = []
+        for name in ("vth0", "beta"):
+            sigma = float(predict(entry[name], width, length, temperature, model["tref"])) * SCALE[name]
+            if not numpy.isfinite(sigma) or sigma <= 0:
+                raise SigmaError(f"{transistor.name}: the model gives sigma {name} {sigma} at W {width:g} um, "
+                                 f"L {length:g} um, {temperature:g} C")
+            values.append(sigma)
+        rows.append(values)
+    return numpy.array(rows)
+
+
+def load_model(build):
+    path = Path(build) / "fit" / "model.json"
+    if not path.is_file():
+        raise SigmaError(f"{path} is missing: run 'vemta fit' first")
+    try:
+        model = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SigmaError(f"{path}: not JSON ({error})") from error
+    for key in ("tref", "parameters", "profile", "samples", "seeds"):
+        if key not in model:
+            raise SigmaError(f"{path}: no {key}")
+    return model
+
+
+# decks
+
+class Decks:
+    """Clock-arc decks of one cell and corner: the rewritten cell for the sensitivities, the plain one for samples."""
+
+    def __init__(self, cell, corner, header, build, version):
+        self.cell, self.corner, self.header = cell, corner, header
+        self.flop = characterize.ResetFlop(cell, header)
+        self.rewritten, self.transistors = mismatch.rewrite(cell.subcircuit)
+        if not self.transistors:
+            raise SigmaError(f"{cell.name}: the netlist holds no transistor of the kit's models")
+        self.saves = [f"v({port.lower()})" for port in cell.inputs + cell.outputs] + ["i(vvdd)"]
+        self.build = Path(build)
+        self.version = version
+
+    def points(self, pairs):
+        return [self.flop.clock_arc(slew, load) for slew, load in pairs]
+
+    def task(self, folder, label, text, points):
+        key = spice.digest(text, self.version)
+        return {"key": key, "deck": text, "label": label, "cache": str(self.build / "cache" / folder / f"{key}.npz"),
+                "kind": "edges", "points": points, "thresholds": self.header["thresholds"],
+                "derate": self.header["derate"], "vdd": self.corner.vdd}
+
+    def perturbed(self, name, pairs, values=None):
+        """The rewritten cell with the given dvth and wfac of some instances, at every point."""
+        text = self.rewritten
+        for transistor, (dvth, wfac) in (values or {}).items():
+            default = f".param {transistor.dvth}=0 {transistor.wfac}=1"
+            if default not in text:
+                raise SigmaError(f"{self.cell.name}: no default line for {transistor.name} in the rewritten netlist")
+            text = text.replace(default, f".param {transistor.dvth}={dvth:.9g} {transistor.wfac}={wfac:.9g}")
+        cell = replace(self.cell, subcircuit=text)
+        points = self.points(pairs)
+        title = f"{self.cell.name} {self.corner.name} sensitivity {name}"
+        deck = characterize.deck_text(cell, self.corner, title, points, self.saves, characterize.ACCURATE)
+        return self.task("sigma", title, deck, points)
+
+    def sample(self, section, sample, seed, pairs):
+        corner = replace(self.corner, section=section)
+        points = self.points(pairs)
+        title = f"{self.cell.name} {self.corner.name} sample {sample} seed {seed}"
+        options = f"{characterize.ACCURATE}\n.option seed={seed}"
+        deck = characterize.deck_text(self.cell, corner, title, points, self.saves, options)
+        return self.task("montecarlo", title, deck, points)
+
+    def model_sample(self, sample, seed, pairs, sigmas):
+        draws = mismatch.draw(2 * len(self.transistors), seed).reshape(2, len(self.transistors))
+        values = {transistor: (sigma[0] * offset, 1.0 + sigma[1] * current)
+                  for transistor, sigma, offset, current in zip(self.transistors, sigmas, draws[0], draws[1])}
+        task = self.perturbed(f"model sample {sample} seed {seed}", pairs, values)
+        task["cache"] = str(self.build / "cache" / "model_montecarlo" / f"{task['key']}.npz")
+        return task
+
+
+# sensitivity model
+
+def contributions(perturbed, nominal, step):
+    """Variance that one parameter adds, from a one-sided step of `step` sigma."""
+    return ((perturbed - nominal) / step) ** 2
+
+
+def retained(screening, share):
+    """Perturbations that carry `share` of the variance of some quantity at some screening point."""
+    kept = set()
+    names = list(screening)
+    stacked = numpy.stack([screening[name] for name in names])
+    for point in range(stacked.shape[1]):
+        for column in range(stacked.shape[2]):
+            values = stacked[:, point, column]
+            total = values.sum()
+            if total <= 0:
+                continue
+            order = numpy.argsort(-values, kind="stable")
+            cumulative = numpy.cumsum(values[order])
+            count = int(numpy.searchsorted(cumulative, share * total)) + 1
+            kept |= {names[k] for k in order[:count]}
+    return [name for name in names if name in kept]
+
+
+def sensitivity(decks, grid, judged, model, step, share, kit, work, jobs):
+    """Sensitivity sigma of every clock-arc quantity at the grid and the judged points."""
+    index_1, index_2 = grid
+    fastest, slowest = (index_1[0], index_2[0]), (index_1[-1], index_2[-1])
+    screen_points = [fastest, slowest]
+    others = [(slew, load) for slew in index_1 for load in index_2 if (slew, load) not in screen_points]
+    others += [tuple(point) for point in judged]
+    sigmas = instance_sigmas(model, decks.transistors, decks.corner.temperature)
+    parameters = {}
+    for transistor, (vth, beta) in zip(decks.transistors, sigmas):
+        parameters[f"{transistor.name} vth0"] = (transistor, (step * vth, 1.0), vth)
+        parameters[f"{transistor.name} beta"] = (transistor, (0.0, 1.0 + step * beta), beta)
+    cost = {"core_seconds": 0.0, "decks": 0, "simulated": 0}
+
+    def run(stage, tasks):
+        results, counts = spice.run_all(stage, tasks, kit, characterize.measure_any, work, jobs)
+        cost["core_seconds"] += sum(float(result["core_seconds"]) for result in results)
+        cost["decks"] += len(tasks)
+        cost["simulated"] += counts["simulated"]
+        return [result["values"] for result in results]
+
+    # screening at the fastest and slowest grid points
+    names = list(parameters)
+    tasks = [decks.perturbed("nominal", screen_points)]
+    tasks += [decks.perturbed(name, screen_points, {transistor: change})
+              for name, (transistor, change, _) in parameters.items()]
+    results = run(f"sigma screening {decks.cell.name}", tasks)
+    nominal_screen = results[0]
+    screening = {name: contributions(values, nominal_screen, step) for name, values in zip(names, results[1:])}
+    kept = retained(screening, share)
+    dropped = [name for name in names if name not in kept]
+    bound = numpy.zeros(nominal_screen.shape[1])
+    if dropped:
+        bound = numpy.max(sum(screening[name] for name in dropped), axis=0)
+
+    # the retained perturbations at every other point
+    tasks = [decks.perturbed("nominal", others)]
+    tasks += [decks.perturbed(name, others, {parameters[name][0]: parameters[name][1]}) for name in kept]
+    results = run(f"sigma grid {decks.cell.name}", tasks)
+    nominal_rest = results[0]
+
+    points = screen_points + others
+    nominal = numpy.concatenate([nominal_screen, nominal_rest])
+    variance = {}
+    for name, values in zip(kept, results[1:]):
+        variance[name] = numpy.concatenate([screening[name], contributions(values, nominal_rest, step)])
+    total = sum(variance.values()) if kept else numpy.zeros_like(nominal)
+    total = total + bound
+    return {"points": points, "nominal": nominal, "sigma": numpy.sqrt(total), "variance": variance,
+            "bound": bound, "kept": kept, "dropped": dropped, "screening": screening,
+            "parameters": {name: {"transistor": transistor.name, "polarity": transistor.polarity,
+                                  "w_um": round(transistor.width * 1e6, 6), "l_um": round(transistor.length * 1e6, 6),
+                                  "sigma": sigma}
+                           for name, (transistor, _, sigma) in parameters.items()},
+            "cost": cost}
+
+
+def montecarlo(decks, section, samples, seed, judged, kit, work, jobs, label="sigma samples"):
+    tasks = [decks.sample(section, sample, seed + sample, judged) for sample in range(samples)]
+    results, counts = spice.run_all(f"{label} {decks.cell.name}", tasks, kit, characterize.measure_any, work, jobs)
+    values = numpy.stack([result["values"] for result in results])
+    core_seconds = sum(float(result["core_seconds"]) for result in results)
+    return values, {"core_seconds": core_seconds, "decks": len(tasks), "simulated": counts["simulated"]}
+
+
+def model_montecarlo(decks, model, samples, seed, judged, kit, work, jobs):
+    sigmas = instance_sigmas(model, decks.transistors, decks.corner.temperature)
+    tasks = [decks.model_sample(sample, seed + sample, judged, sigmas) for sample in range(samples)]
+    results, counts = spice.run_all(f"model samples {decks.cell.name}", tasks, kit, characterize.measure_any, work, jobs)
+    values = numpy.stack([result["values"] for result in results])
+    core_seconds = sum(float(result["core_seconds"]) for result in results)
+    return values, {"core_seconds": core_seconds, "decks": len(tasks), "simulated": counts["simulated"]}
+
+
+def spread(values):
+    """Mean and sample standard deviation over the first axis."""
+    if values.shape[0] < 4:
+        raise SigmaError(f"{values.shape[0]} samples are too few for a standard deviation")
+    return values.mean(axis=0), values.std(axis=0, ddof=1)
+
+
+# the record
+
+def table(values, where, index_1, index_2):
+    return [[round(float(values[where[(slew, load)]]), 7) for load in index_2] for slew in index_1]
+
+
+def shares(variance, point, column, total, count=5):
+    ranked = sorted(((float(values[point, column]), name) for name, values in variance.items()), reverse=True)
+    return [{"parameter": name, "share": round(value / total, 4)} for value, name in ranked[:count] if total > 0]
+
+
+def record(decks, arcs, grid, result, samples, model_values, settings, profile, paths):
+    index_1, index_2 = grid
+    points = result["points"]
+    where = {point: k for k, point in enumerate(points)}
+    found = columns(decks.flop.outputs)
+    total = result["sigma"] ** 2
+    out_arcs, contributors = [], []
+    for arc in arcs:
+        pin = arc["pin"]
+        entry = {"related_pin": arc["related_pin"], "pin": pin, "timing_type": arc["timing_type"],
+                 "index_1": index_1, "index_2": index_2, "mean": {}}
+        for name in TABLES:
+            column = found[(pin, name)]
+            entry[f"ocv_sigma_{name}"] = table(result["sigma"][:, column], where, index_1, index_2)
+            entry["mean"][name] = table(result["nominal"][:, column], where, index_1, index_2)
+            for label, point in (("fastest", (index_1[0], index_2[0])), ("slowest", (index_1[-1], index_2[-1]))):
+                k = where[point]
+                contributors.append({"related_pin": arc["related_pin"], "pin": pin, "table": name, "point": label,
+                                     "slew": point[0], "load": point[1],
+                                     "sigma": round(float(result["sigma"][k, column]), 7),
+                                     "bound_share": round(float(result["bound"][column] / total[k, column]), 4)
+                                     if total[k, column] > 0 else 0.0,
+                                     "top": shares(result["variance"], k, column, total[k, column])})
+        out_arcs.append(entry)
+
+    judged = settings["points"]
+    montecarlo = None
+    if samples is not None:
+        mean, sigma = spread(samples)
+        montecarlo = {"section": settings["section"], "samples": int(samples.shape[0]), "seeds": settings["seeds"],
+                      "points": judged, "arcs": []}
+        for arc in arcs:
+            entry = {"related_pin": arc["related_pin"], "pin": arc["pin"]}
+            for name in TABLES:
+                column = found[(arc["pin"], name)]
+                entry[name] = {"mean": [round(float(value), 7) for value in mean[:, column]],
+                               "sigma": [round(float(value), 7) for value in sigma[:, column]]}
+            montecarlo["arcs"].append(entry)
+
+    sensitivity_at_judged = []
+    for arc in arcs:
+        entry = {"related_pin": arc["related_pin"], "pin": arc["pin"]}
+        for name in TABLES:
+            column = found[(arc["pin"], name)]
+            entry[name] = [round(float(result["sigma"][where[tuple(point)], column]), 7) for point in judged]
+        sensitivity_at_judged.append(entry)
+
+    model_check = None
+    if model_values is not None:
+        mean, sigma = spread(model_values)
+        model_check = {"samples": int(model_values.shape[0]), "seeds": settings["model_seeds"],
+                       "truncated_sigma": mismatch.TRUNCATED_SIGMA, "points": judged, "arcs": []}
+        for arc in arcs:
+            entry = {"related_pin": arc["related_pin"], "pin": arc["pin"]}
+            for name in TABLES:
+                column = found[(arc["pin"], name)]
+                entry[name] = {"mean": [round(float(value), 7) for value in mean[:, column]],
+                               "sigma": [round(float(value), 7) for value in sigma[:, column]]}
+            model_check["arcs"].append(entry)
+
+    return {"cell": decks.cell.name, "corner": decks.corner.describe(), "run": profile, "manifest": paths["manifest"],
+            "unit": "ns", "netlist": str(decks.cell.netlist), "model": paths["model"],
+            "method": {"step_sigma": settings["step"], "retain": settings["retain"],
+                       "perturbations": len(result["parameters"]), "retained": result["kept"],
+                       "dropped_bound": "the dropped perturbations add the larger of their summed variances at the "
+                                        "two screening points to every point"},
+            "arcs": out_arcs, "omitted": [], "montecarlo": montecarlo, "sensitivity_at_judged": sensitivity_at_judged,
+            "model_montecarlo": model_check, "contributors": contributors, "parameters": result["parameters"]}
+
+
+# stage
+
+def clock_arcs(data):
+    arcs = [arc for arc in data["arcs"] if arc.get("timing_type") in ("rising_edge", "falling_edge")]
+    if not arcs:
+        raise SigmaError(f"{data['cell']}: the characterisation holds no clock arc")
+    return arcs
+
+
+def settings_for(config, profile_name):
+    entry = config["profile"].get(profile_name)
+    if entry is None:
+        raise configuration.ConfigError(f"unknown profile '{profile_name}'")
+    common = config.get("sigma")
+    if common is None:
+        raise configuration.ConfigError("section [sigma] is missing")
+    settings = {"step": float(common.get("step", 0)), "retain": float(common.get("retain", 0))}
+    if not 0 < settings["step"] <= 1:
+        raise configuration.ConfigError("[sigma] step must lie above 0 and at most 1 sigma")
+    if not 0.9 <= settings["retain"] < 1:
+        raise configuration.ConfigError("[sigma] retain must lie from 0.9 to below 1")
+    for key in ("sigma_samples", "sigma_seed"):
+        if not isinstance(entry.get(key), int) or entry[key] < (4 if key == "sigma_samples" else 0):
+            raise configuration.ConfigError(f"profile '{profile_name}': {key} must be an integer"
+                                            + (" of at least 4" if key == "sigma_samples" else ""))
+    points = entry.get("sigma_points")
+    if (not isinstance(points, list) or not points
+            or not all(isinstance(point, list) and len(point) == 2 and all(isinstance(v, (int, float)) and v > 0
+                                                                            for v in point) for point in points)):
+        raise configuration.ConfigError(f"profile '{profile_name}': sigma_points must be a list of [slew ns, load pF]")
+    model_samples = entry.get("model_samples", 0)
+    if not isinstance(model_samples, int) or model_samples < 0 or 0 < model_samples < 4:
+        raise configuration.ConfigError(f"profile '{profile_name}': model_samples must be 0 or at least 4")
+    settings.update(samples=entry["sigma_samples"], seed=entry["sigma_seed"],
+                    points=[[float(v) for v in point] for point in points], model_samples=model_samples,
+                    budget={"sensitivity": entry.get("budget_sensitivity"),
+                            "montecarlo": entry.get("budget_montecarlo")})
+    return settings
+
+
+def run(config, kit, profile_name, build, jobs, manifest):
+    build = Path(build)
+    started = time.monotonic()
+    settings = settings_for(config, profile_name)
+    character = configuration.characterize_settings(config)
+    cell_names, corners, _ = configuration.profile_selection(config, profile_name)
+    model = load_model(build)
+    version = spice.digest(characterize.measurement_version(), inspect.getsource(characterize.measure_any))
+    work = build / "work" / "sigma"
+    written, costs = [], {}
+    for corner in corners:
+        if corner.mismatch is None:
+            raise configuration.ConfigError(f"corner {corner.name} names no mismatch section")
+        kit.check_section(corner.mismatch)
+        header = characterize.read_header(kit.root / character["liberty"].format(header=corner.header))
+        for name in cell_names:
+            source = build / "characterize" / corner.name / f"{name}.json"
+            if not source.is_file():
+                raise SigmaError(f"{source} is missing: run 'vemta characterize' first")
+            data = json.loads(source.read_text())
+            arcs = clock_arcs(data)
+            index_1 = subgrid(arcs[0]["index_1"], f"{name} {arcs[0]['related_pin']} slew axis")
+            index_2 = subgrid(arcs[0]["index_2"], f"{name} {arcs[0]['related_pin']} load axis")
+            for arc in arcs:
+                check_points(settings["points"], arc["index_1"], arc["index_2"], f"{name} {arc['related_pin']} to {arc['pin']}")
+                check_points(settings["points"], index_1, index_2, f"{name} LVF grid")
+            cell = characterize.find_cell(kit, character, name)
+            decks = Decks(cell, corner, header, build, version)
+
+            sys.stderr.write(f"sigma: {name} {corner.name}, {len(decks.transistors)} transistors\n")
+            result = sensitivity(decks, (index_1, index_2), settings["points"], model, settings["step"],
+                                 settings["retain"], kit, work, jobs)
+            seeds = [settings["seed"], settings["seed"] + settings["samples"] - 1]
+            samples, sample_cost = montecarlo(decks, corner.mismatch, settings["samples"], settings["seed"],
+                                              settings["points"], kit, work, jobs)
+            model_values, model_cost = None, None
+            model_seed = settings["seed"] + SEED_OFFSET
+            if settings["model_samples"]:
+                model_values, model_cost = model_montecarlo(decks, model, settings["model_samples"], model_seed,
+                                                            settings["points"], kit, work, jobs)
+            entry = record(decks, arcs, (index_1, index_2), result, samples, model_values,
+                           {**settings, "section": corner.mismatch, "seeds": seeds,
+                            "model_seeds": [model_seed, model_seed + settings["model_samples"] - 1]},
+                           profile_name, {"manifest": str(manifest),
+                                          "model": f"build/fit/model.json ({model['profile']} profile, "
+                                                   f"{model['samples']} samples, seeds {model['seeds'][0]} to "
+                                                   f"{model['seeds'][1]})"})
+            entry["core_seconds"] = {"sensitivity": round(result["cost"]["core_seconds"], 1),
+                                     "montecarlo": round(sample_cost["core_seconds"], 1),
+                                     **({"model_montecarlo": round(model_cost["core_seconds"], 1)} if model_cost else {})}
+            entry["notes"] = characterize.corner_notes(corner)
+            path = build / "sigma" / corner.name / f"{name}.json"
+            spice.write_atomic(path, json.dumps(entry, indent=1))
+            written.append(str(path))
+            costs[f"{corner.name}/{name}"] = {"sensitivity": result["cost"], "montecarlo": sample_cost,
+                                             **({"model_montecarlo": model_cost} if model_cost else {}),
+                                             "retained": len(result["kept"]),
+                                             "perturbations": len(result["parameters"])}
+    totals = {part: sum(cost[part]["core_seconds"] for cost in costs.values() if part in cost)
+              for part in ("sensitivity", "montecarlo", "model_montecarlo")}
+    return {"written": written, "core_seconds": totals, "budget_core_seconds": settings["budget"],
+            "wall_seconds": time.monotonic() - started, "jobs": jobs, "runs": costs, "samples": settings["samples"],
+            "seed": settings["seed"], "points": settings["points"], "kit": kit.name, "ngspice": spice.version()}
+
