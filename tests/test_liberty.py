@@ -3,6 +3,7 @@ import json
 import re
 from pathlib import Path
 
+import numpy
 import pytest
 
 from vemta import lef, liberty, verilog
@@ -22,15 +23,24 @@ def characterisation(corner=SLOW):
     return data
 
 
-def write(tmp_path, kit, data, corner=SLOW, cells=("sg13g2_dfrbp_1",), messages=None):
+def write(tmp_path, kit, data, corner=SLOW, cells=("sg13g2_dfrbp_1",), messages=None, record=None):
     folder = tmp_path / "characterize" / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{data['cell']}.json").write_text(json.dumps(data))
+    sigma = None
+    if record is not None:
+        sigma = tmp_path / "sigma"
+        (sigma / corner["name"]).mkdir(parents=True, exist_ok=True)
+        (sigma / corner["name"] / f"{data['cell']}.json").write_text(json.dumps(record))
     output = tmp_path / "lib" / f"{corner['name']}.lib"
     say = messages.append if messages is not None else (lambda text: None)
     liberty.write(corner, list(cells), tmp_path / "characterize", kit.root, output, "tests", say,
-                  valid_temperatures=(-40, 125))
+                  valid_temperatures=(-40, 125), sigma=sigma)
     return output.read_text()
+
+
+def sigma_record():
+    return json.loads((CASES / "sigma_sg13g2_dfrbp_1.json").read_text())
 
 
 def attribute(text, name):
@@ -360,3 +370,152 @@ def test_characterisation_without_its_provenance_fails(tmp_path, kit, key):
     del data[key]
     with pytest.raises(LibertyError, match=f"names no {key}"):
         write(tmp_path, kit, data)
+
+
+# ocv sigma tables
+
+OCV = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def timing_group(text, related, pin):
+    body = text[text.index(f"    pin ({pin}) {{"):]
+    body = body[:body.index("\n    }\n")]
+    return next(part for part in body.split("timing () {")[1:] if f'related_pin : "{related}";' in part)
+
+
+def ocv_tables(group):
+    found = re.findall(r"(ocv_sigma_\w+) \((\w+)\) \{\s*(.*?)values \((.*?)\);\s*\}", group, re.S)
+    return {name: (template, attributes.split("\n"), [[float(value) for value in row.split(",")]
+                                                     for row in re.findall(r'"([^"]*)"', values)])
+            for name, template, attributes, values in found}
+
+
+def test_ocv_tables_follow_the_delay_tables(tmp_path, kit):
+    record = sigma_record()
+    text = write(tmp_path, kit, characterisation(), record=record)
+    assert re.search(r"lu_table_template \(lvf_template_4x4\) \{\s+variable_1 : input_net_transition;\s+"
+                     r"variable_2 : total_output_net_capacitance;\s+index_1 \(\"0.0186, 0.174, 0.6408, 2.5074\"\);\s+"
+                     r"index_2 \(\"0.001, 0.0122, 0.0648, 0.3\"\);", text)
+    for pin, arc in zip(("Q", "Q_N"), record["arcs"]):
+        group = timing_group(text, "CLK", pin)
+        assert group.index("fall_transition (") < group.index("ocv_sigma_cell_rise (")
+        tables = ocv_tables(group)
+        assert list(tables) == [f"ocv_sigma_{name}" for name in OCV]
+        for name in OCV:
+            template, attributes, values = tables[f"ocv_sigma_{name}"]
+            assert template == "lvf_template_4x4"
+            assert [line.strip() for line in attributes[:3]] == [
+                "sigma_type : early_and_late;", 'index_1 ("0.0186, 0.174, 0.6408, 2.5074");',
+                'index_2 ("0.001, 0.0122, 0.0648, 0.3");']
+            assert values == arc[f"ocv_sigma_{name}"]
+    rise = ocv_tables(timing_group(text, "CLK", "Q"))["ocv_sigma_cell_rise"][2]
+    assert (rise[0][0], rise[0][3], rise[3][0], rise[3][3]) == (0.0021, 0.0054, 0.0033, 0.00777)
+    assert "ocv_sigma" not in timing_group(text, "RESET_B", "Q")
+
+
+def test_ocv_values_are_scaled_to_the_time_unit(tmp_path, kit):
+    record = sigma_record()
+    record["unit"] = "ps"
+    for arc in record["arcs"]:
+        for name in OCV:
+            arc[f"ocv_sigma_{name}"] = [[value * 1000 for value in row] for row in arc[f"ocv_sigma_{name}"]]
+    text = write(tmp_path, kit, characterisation(), record=record)
+    values = ocv_tables(timing_group(text, "CLK", "Q"))["ocv_sigma_cell_fall"][2]
+    assert numpy.allclose(values, sigma_record()["arcs"][0]["ocv_sigma_cell_fall"], rtol=1e-9)
+    assert values[3][3] == pytest.approx(0.00639)
+
+
+def test_ocv_tables_on_the_delay_grid_keep_their_own_template(tmp_path, kit):
+    data, record = characterisation(), sigma_record()
+    delay = data["arcs"][0]
+    arc = record["arcs"][0]
+    arc["index_1"], arc["index_2"] = delay["index_1"], delay["index_2"]
+    for name in OCV:
+        arc[f"ocv_sigma_{name}"] = [[0.001 * (1 + row + column / 10) for column in range(7)] for row in range(7)]
+    text = write(tmp_path, kit, data, record=record)
+    assert "cell_rise (TIMING_DELAY_7x7ds1)" in timing_group(text, "CLK", "Q")
+    assert "ocv_sigma_cell_rise (lvf_template_7x7)" in timing_group(text, "CLK", "Q")
+
+
+def test_comment_names_the_sigma_run(tmp_path, kit):
+    record = sigma_record()
+    record["run"], record["manifest"] = "sigmarun", "build/runs/sigmarun/manifest.json"
+    first = write(tmp_path, kit, characterisation(), record=record).splitlines()[1]
+    assert "from run tests" in first and "sigma from run sigmarun (build/runs/sigmarun/manifest.json)" in first
+
+
+def test_no_sigma_folder_writes_no_ocv_tables(tmp_path, kit):
+    assert "ocv_sigma" not in write(tmp_path, kit, characterisation())
+
+
+def test_missing_sigma_record_fails(tmp_path, kit):
+    data = characterisation()
+    folder = tmp_path / "characterize" / SLOW["name"]
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_dfrbp_1.json").write_text(json.dumps(data))
+    with pytest.raises(LibertyError, match="no sigma record"):
+        liberty.write(SLOW, ["sg13g2_dfrbp_1"], tmp_path / "characterize", kit.root, tmp_path / "out.lib", "tests",
+                      valid_temperatures=(-40, 125), sigma=tmp_path / "sigma")
+
+
+@pytest.mark.parametrize("key, value, message", [("cell", "sg13g2_dfrbp_2", "sg13g2_dfrbp_2"),
+                                                 ("corner", "typ_1p20V_25C", "typ_1p20V_25C")])
+def test_sigma_record_of_another_cell_or_corner_fails(tmp_path, kit, key, value, message):
+    record = sigma_record()
+    if key == "cell":
+        record["cell"] = value
+    else:
+        record["corner"]["name"] = value
+    with pytest.raises(LibertyError, match=message):
+        write(tmp_path, kit, characterisation(), record=record)
+
+
+def test_misshaped_ocv_table_fails(tmp_path, kit):
+    record = sigma_record()
+    record["arcs"][1]["ocv_sigma_fall_transition"][2].pop()
+    with pytest.raises(LibertyError, match="ocv_sigma_fall_transition: the table is not 4 x 4"):
+        write(tmp_path, kit, characterisation(), record=record)
+
+
+def test_sigma_arc_without_timing_group_fails(tmp_path, kit):
+    record = sigma_record()
+    record["arcs"][0]["timing_type"] = "falling_edge"
+    with pytest.raises(LibertyError, match=r"CLK to Q \(falling_edge\) matches no timing group"):
+        write(tmp_path, kit, characterisation(), record=record)
+
+
+def test_ocv_table_of_an_absent_edge_fails(tmp_path, kit):
+    record = sigma_record()
+    arc = copy.deepcopy(record["arcs"][0])
+    arc["pin"], arc["timing_type"] = "Q", "clear"
+    arc["related_pin"] = "RESET_B"
+    record["arcs"].append(arc)
+    with pytest.raises(LibertyError, match="ocv_sigma_cell_rise belongs to no cell_rise table"):
+        write(tmp_path, kit, characterisation(), record=record)
+
+
+def test_omitted_arc_is_written_without_ocv_tables(tmp_path, kit):
+    record = sigma_record()
+    record["arcs"] = record["arcs"][:1]
+    record["omitted"] = [{"related_pin": "CLK", "pin": "Q_N", "reason": "model missed the gate"}]
+    messages = []
+    text = write(tmp_path, kit, characterisation(), record=record, messages=messages)
+    assert "ocv_sigma" not in timing_group(text, "CLK", "Q_N")
+    assert "cell_rise (" in timing_group(text, "CLK", "Q_N")
+    assert len(ocv_tables(timing_group(text, "CLK", "Q"))) == 4
+    assert any("CLK to Q_N" in line and "omitted" in line and "model missed the gate" in line for line in messages)
+
+
+def test_omitted_arc_with_tables_fails(tmp_path, kit):
+    record = sigma_record()
+    record["omitted"] = [{"related_pin": "CLK", "pin": "Q_N", "reason": "model missed the gate"}]
+    with pytest.raises(LibertyError, match="listed in omitted"):
+        write(tmp_path, kit, characterisation(), record=record)
+
+
+def test_negative_sigma_fails(tmp_path, kit):
+    record = sigma_record()
+    record["arcs"][0]["ocv_sigma_cell_fall"][1][2] = -0.001
+    with pytest.raises(LibertyError, match="below zero"):
+        write(tmp_path, kit, characterisation(), record=record)
+

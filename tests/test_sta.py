@@ -162,3 +162,15 @@ def test_committed_tables_are_read_as_the_case_writes_them(library):
     expected, read = case_arc(), committed_arc(library.read_text())
     for key in ("index_1", "index_2", "cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert numpy.allclose(read[key], expected[key], rtol=1e-5), key
+
+
+def test_library_with_ocv_tables_is_read_with_every_arc(kit, tmp_path):
+    (tmp_path / "characterize" / CORNER["name"]).mkdir(parents=True)
+    (tmp_path / "sigma" / CORNER["name"]).mkdir(parents=True)
+    for folder, case in (("characterize", "sg13g2_dfrbp_1.json"), ("sigma", "sigma_sg13g2_dfrbp_1.json")):
+        (tmp_path / folder / CORNER["name"] / "sg13g2_dfrbp_1.json").write_bytes((CASES / case).read_bytes())
+    path = liberty.write(CORNER, ["sg13g2_dfrbp_1"], tmp_path / "characterize", kit.root, tmp_path / f"{CORNER['name']}.lib",
+                         "tests", valid_temperatures=(-40, 125), sigma=tmp_path / "sigma")
+    assert path.read_text().count("sigma_type : early_and_late;") == 8
+    assert len(written_arcs(path.read_text())) == 10
+    assert unlisted(path) == set()

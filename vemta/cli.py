@@ -109,6 +109,7 @@ def command_liberty(arguments, config):
     cells, corners = entry.get("cells"), entry.get("corners")
     if not cells or not corners:
         raise configuration.ConfigError(f"profile '{profile.name}' names no cells or no corners")
+    sigma = Path(arguments.build) / "sigma" if "sigma" in entry.get("stages", []) else None
     written = []
     for name in corners:
         if name not in config.get("corners", {}):
@@ -116,10 +117,11 @@ def command_liberty(arguments, config):
         corner = {**config["corners"][name], "name": name}
         output = Path(arguments.build) / "lib" / profile.name / f"{name}.lib"
         liberty.write(corner, cells, Path(arguments.build) / "characterize", kit.root, output, profile.name,
-                      valid_temperatures=configuration.corners(config)[name].valid_temperatures)
+                      valid_temperatures=configuration.corners(config)[name].valid_temperatures, sigma=sigma)
         written.append(str(output))
-        print(f"liberty: {output} ({len(cells)} cells)")
-    update_manifest(arguments.build, profile.name, "liberty", {"cells": cells, "corners": corners, "libraries": written})
+        print(f"liberty: {output} ({len(cells)} cells{', with ocv sigma tables' if sigma else ''})")
+    update_manifest(arguments.build, profile.name, "liberty", {"cells": cells, "corners": corners, "libraries": written,
+                                                               "sigma": str(sigma) if sigma else None})
     return 0
 
 

@@ -27,6 +27,7 @@ CONSTRAINT = ("constrained_pin_transition", "related_pin_transition")
 PULSE = ("constrained_pin_transition",)
 POWER = ("input_transition_time", "total_output_net_capacitance")
 INPUT_POWER = ("input_transition_time",)
+OCV = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class LibertyError(Exception):
@@ -90,13 +91,33 @@ def header_text(path):
 
 
 def parse_header(text, source="header"):
+    library = parse(text, source, whole=False)
+    check_header(library, source)
+    return library
+
+
+def parse_library(text, source="library"):
+    library = parse(text, source, whole=True)
+    check_header(library, source)
+    return library
+
+
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such Liberty file")
+    return parse_library(path.read_text(errors="replace"), str(path))
+
+
+def parse(text, source, whole):
     words = tokens(text)
     at = 0
+    end = "the end of the file" if whole else "the end of the header"
 
     def expect(wanted):
         nonlocal at
         if at >= len(words) or words[at][0] != wanted:
-            seen = words[at][0] if at < len(words) else "the end of the header"
+            seen = words[at][0] if at < len(words) else end
             line = words[min(at, len(words) - 1)][1] if words else 1
             raise LibertyError(f"{source}, line {line}: expected '{wanted}', found '{seen}'")
         at += 1
@@ -116,7 +137,7 @@ def parse_header(text, source="header"):
         return values
 
     if not words or words[0][0] != "library":
-        raise LibertyError(f"{source}: the header does not open with a library group")
+        raise LibertyError(f"{source}: the {'file' if whole else 'header'} does not open with a library group")
     at = 1
     library = Group("library", arguments(), words[0][1])
     expect("{")
@@ -124,10 +145,12 @@ def parse_header(text, source="header"):
     while at < len(words):
         word, line = words[at]
         if word == "}":
-            if len(stack) == 1:
+            if len(stack) == 1 and not whole:
                 raise LibertyError(f"{source}, line {line}: the library group closes before its first cell (a brace too many)")
             stack.pop()
             at += 1
+            if not stack:
+                break
             continue
         if not re.fullmatch(r"[A-Za-z_][\w.]*", word):
             raise LibertyError(f"{source}, line {line}: '{word}' where an attribute or a group should start")
@@ -152,10 +175,12 @@ def parse_header(text, source="header"):
                 stack[-1].items.append(("complex", word, values))
         else:
             raise LibertyError(f"{source}, line {line}: '{word}' is neither an attribute nor a group")
-    if len(stack) > 1:
+    if whole and at < len(words):
+        raise LibertyError(f"{source}, line {words[at][1]}: '{words[at][0]}' after the library group has closed")
+    if stack and (whole or len(stack) > 1):
         group = stack[-1]
-        raise LibertyError(f"{source}, line {group.line}: group {group.kind} ({', '.join(group.names)}) is not closed before the first cell")
-    check_header(library, source)
+        place = "at the end of the file" if whole else "before the first cell"
+        raise LibertyError(f"{source}, line {group.line}: group {group.kind} ({', '.join(group.names)}) is not closed {place}")
     return library
 
 
@@ -256,8 +281,11 @@ class Templates:
                 self.known.setdefault((kind, tuple((variable, rounded(index)) for variable, index in axes)), group.names[0])
                 self.names.add(group.names[0])
 
-    def name(self, kind, variables, indices, stem):
+    def name(self, kind, variables, indices, stem, own=False):
+        # an own template is shared only by tables of the same stem, never with a header template
         key = (kind, tuple((variable, rounded(index)) for variable, index in zip(variables, indices)))
+        if own:
+            key += (stem,)
         if key not in self.known:
             name = base = f"{stem}_{'x'.join(str(len(index)) for index in indices)}"
             count = 1
@@ -281,7 +309,7 @@ def number(value):
     return "0" if text == "-0" else text
 
 
-def table_lines(kind, template, rows, depth):
+def table_lines(kind, template, rows, depth, attributes=()):
     pad = "  " * depth
     if template == "scalar":
         return [f"{pad}{kind} (scalar) {{", f'{pad}  values ("{number(rows)}");', f"{pad}}}"]
@@ -289,7 +317,8 @@ def table_lines(kind, template, rows, depth):
         rows = [rows]
     body = ['"' + ", ".join(number(value) for value in row) + '"' for row in rows]
     joint = ", \\\n" + pad + "    "
-    return [f"{pad}{kind} ({template}) {{", f"{pad}  values ({joint.join(body)});", f"{pad}}}"]
+    return [f"{pad}{kind} ({template}) {{", *[f"{pad}  {line}" for line in attributes],
+            f"{pad}  values ({joint.join(body)});", f"{pad}}}"]
 
 
 def check_table(values, index_1, index_2, what):
@@ -337,10 +366,49 @@ def json_unit(text, kind, what):
 
 
 class CellWriter:
-    def __init__(self, data, module, macro, templates, scales, source, say):
+    def __init__(self, data, module, macro, templates, scales, source, say, sigma=None, sigma_source=None):
         self.data, self.module, self.macro = data, module, macro
         self.templates, self.scales, self.source, self.say = templates, scales, source, say
         self.cell = data["cell"]
+        self.sigma, self.sigma_source = sigma, sigma_source
+        self.sigma_arcs, self.omitted, self.matched, self.matched_groups = {}, {}, set(), set()
+        if sigma is not None:
+            self.read_sigma()
+
+    def read_sigma(self):
+        source = self.sigma_source
+        self.sigma_factor = json_unit(self.sigma.get("unit"), "s", str(source)) / 1e-9 * self.scales.time
+        omitted = self.sigma.get("omitted") or []
+        if not isinstance(omitted, list):
+            raise LibertyError(f"{source}: omitted is not a list")
+        for entry in omitted:
+            if not isinstance(entry, dict) or not entry.get("related_pin") or not entry.get("pin"):
+                raise LibertyError(f"{source}: an omitted entry names no related_pin and pin: {entry}")
+            self.omitted[(entry["related_pin"], entry["pin"])] = entry.get("reason") or "no reason given"
+        arcs = self.sigma.get("arcs")
+        if not isinstance(arcs, list):
+            raise LibertyError(f"{source}: arcs is missing or is not a list")
+        for arc in arcs:
+            if not isinstance(arc, dict):
+                raise LibertyError(f"{source}: an arc is not an object: {arc}")
+            key = (arc.get("related_pin"), arc.get("pin"), arc.get("timing_type"))
+            what = f"{source}: arc {key[0]} to {key[1]} ({key[2]})"
+            if key in self.sigma_arcs:
+                raise LibertyError(f"{what} is given twice")
+            if key[:2] in self.omitted:
+                raise LibertyError(f"{what} is listed in omitted and still carries tables")
+            if not any(f"ocv_sigma_{name}" in arc for name in OCV):
+                raise LibertyError(f"{what} holds no ocv table")
+            self.sigma_arcs[key] = arc
+
+    def check_sigma_matched(self):
+        if self.sigma is None:
+            return
+        unmatched = [key for key in self.sigma_arcs if key not in self.matched]
+        unmatched += [key for key in self.omitted if key not in {arc[:2] for arc in self.matched_groups}]
+        if unmatched:
+            names = ", ".join(f"{key[0]} to {key[1]}" + (f" ({key[2]})" if len(key) > 2 else "") for key in unmatched)
+            raise LibertyError(f"{self.sigma_source}: {names} matches no timing group of {self.cell}")
 
     def left_out(self, what):
         self.say(f"liberty: {self.cell}: {what} not in {self.source}, left out")
@@ -383,6 +451,7 @@ class CellWriter:
         for pin in module.inputs + module.outputs:
             out += self.pin_lines(pin)
         out.append("  }")
+        self.check_sigma_matched()
         return out
 
     def supplies(self):
@@ -487,7 +556,44 @@ class CellWriter:
                     self.left_out(f"{key} of {related} to {pin}")
         if not written:
             raise LibertyError(f"{what}: the arc holds no table")
-        return out + ["      }"]
+        return out + self.ocv_lines(arc, what) + ["      }"]
+
+    def ocv_lines(self, arc, what):
+        if self.sigma is None:
+            return []
+        key = (arc["related_pin"], arc["pin"], arc["timing_type"])
+        self.matched_groups.add(key)
+        if key[:2] in self.omitted:
+            self.say(f"liberty: {self.cell}: no ocv tables for {key[0]} to {key[1]}, omitted in {self.sigma_source}: "
+                     f"{self.omitted[key[:2]]}")
+            return []
+        entry = self.sigma_arcs.get(key)
+        if entry is None:
+            return []
+        self.matched.add(key)
+        where = f"{self.sigma_source} {key[0]} to {key[1]} ({key[2]})"
+        indices = (index(entry.get("index_1"), f"{where} index_1"), index(entry.get("index_2"), f"{where} index_2"))
+        slews = tuple(value * self.scales.time for value in indices[0])
+        loads = tuple(value * self.scales.capacitance for value in indices[1])
+        template = self.templates.name("lu_table_template", DELAY, [slews, loads], "lvf_template", own=True)
+        attributes = ["sigma_type : early_and_late;",
+                      f'index_1 ("{", ".join(number(value) for value in slews)}");',
+                      f'index_2 ("{", ".join(number(value) for value in loads)}");']
+        out = []
+        for name in OCV:
+            table = f"ocv_sigma_{name}"
+            if table not in entry:
+                if name in arc:
+                    self.say(f"liberty: {self.cell}: {table} of {key[0]} to {key[1]} not in {self.sigma_source}, left out")
+                continue
+            if name not in arc:
+                raise LibertyError(f"{where}: {table} belongs to no {name} table of {what}")
+            rows = entry[table]
+            check_table(rows, indices[0], indices[1], f"{where} {table}")
+            if any(value < 0 for row in rows for value in row):
+                raise LibertyError(f"{where} {table}: a sigma below zero")
+            out += table_lines(table, template, scaled(rows, self.sigma_factor), 4, attributes)
+        return out
 
     def expected_sense(self, arc, what):
         kind, related, pin = arc["timing_type"], arc["related_pin"], arc["pin"]
@@ -654,6 +760,17 @@ def added_templates(templates):
 
 
 def check_data(data, cell, corner, library, source):
+    check_origin(data, cell, corner, source)
+    thresholds = data.get("thresholds")
+    if not isinstance(thresholds, dict):
+        raise LibertyError(f"{source}: no thresholds")
+    for key, attribute in THRESHOLDS.items():
+        wanted = numbers(library.simple(attribute), attribute)[0]
+        if not isinstance(thresholds.get(key), (int, float)) or abs(thresholds[key] - wanted) > 1e-9:
+            raise LibertyError(f"{source}: threshold {key} is {thresholds.get(key)}, and the header's {attribute} is {number(wanted)}")
+
+
+def check_origin(data, cell, corner, source):
     if data.get("cell") != cell:
         raise LibertyError(f"{source}: holds cell {data.get('cell')}, not {cell}")
     stated = data.get("corner", {})
@@ -664,27 +781,21 @@ def check_data(data, cell, corner, library, source):
             raise LibertyError(f"{source}: {key} is {stated.get(key)}, and the corner {corner['name']} has {corner[key]}")
     if stated.get("process") != corner["process"]:
         raise LibertyError(f"{source}: process is {stated.get('process')}, and the corner {corner['name']} has {corner['process']}")
-    thresholds = data.get("thresholds")
-    if not isinstance(thresholds, dict):
-        raise LibertyError(f"{source}: no thresholds")
-    for key, attribute in THRESHOLDS.items():
-        wanted = numbers(library.simple(attribute), attribute)[0]
-        if not isinstance(thresholds.get(key), (int, float)) or abs(thresholds[key] - wanted) > 1e-9:
-            raise LibertyError(f"{source}: threshold {key} is {thresholds.get(key)}, and the header's {attribute} is {number(wanted)}")
 
 
-def read_json(path):
+def read_json(path, what="characterisation", stage="vemta characterize"):
     path = Path(path)
     if not path.is_file():
-        raise LibertyError(f"{path}: no characterisation; vemta characterize writes it")
+        raise LibertyError(f"{path}: no {what}; {stage} writes it")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise LibertyError(f"{path}: not JSON ({error})") from error
 
 
-def write(corner, cells, characterized, kit_root, output, profile, say=print, *, valid_temperatures):
-    """Write the library of one corner from the characterised JSON of each cell, and return its path."""
+def write(corner, cells, characterized, kit_root, output, profile, say=print, *, valid_temperatures, sigma=None):
+    """Write the library of one corner from the characterised JSON of each cell, with the ocv sigma tables of
+    the sigma records in folder sigma where it is given, and return its path."""
     header_path = shipped_header(kit_root, corner)
     library = parse_header(header_text(header_path), header_path.name)
     scales = Scales(1e-9 / unit_scale(library, "time_unit"), 1e-12 / unit_scale(library, "capacitive_load_unit"),
@@ -701,9 +812,18 @@ def write(corner, cells, characterized, kit_root, output, profile, say=print, *,
             raise LibertyError(f"{source}: names no {', '.join(missing)}, so the library could not say what made it")
         if data["header"] != header_path.stem:
             raise LibertyError(f"{source}: characterised on the header of {data['header']}, and the corner's is {header_path.stem}")
+        record, record_source, run = None, None, f"{cell} from run {data['run']} ({data['manifest']})"
+        if sigma is not None:
+            record_source = Path(sigma) / corner["name"] / f"{cell}.json"
+            record = read_json(record_source, "sigma record", "vemta sigma")
+            check_origin(record, cell, corner, record_source)
+            missing = [key for key in ("run", "manifest") if not record.get(key)]
+            if missing:
+                raise LibertyError(f"{record_source}: names no {', '.join(missing)}, so the library could not say what made it")
+            run += f", sigma from run {record['run']} ({record['manifest']})"
         module, macro = kit_views(kit_root, cell)
-        body += CellWriter(data, module, macro, templates, scales, source, say).lines()
-        runs.append(f"{cell} from run {data['run']} ({data['manifest']})")
+        body += CellWriter(data, module, macro, templates, scales, source, say, record, record_source).lines()
+        runs.append(run)
     low, high = valid_temperatures
     extrapolated = not low <= corner["temperature"] <= high
     note = f", model extrapolation at {number(corner['temperature'])} C (outside {number(low)} to {number(high)} C)" if extrapolated else ""
