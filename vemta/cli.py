@@ -125,6 +125,27 @@ def command_liberty(arguments, config):
     return 0
 
 
+def command_verify(arguments, config):
+    from vemta import verify
+
+    profile = configuration.profile(config, arguments.profile)
+    try:
+        result = verify.run(config, profile.name, arguments.build)
+    except (verify.VerifyError, LibertyError) as error:
+        print(f"ERROR sigma gate: {error}")
+        # a failed read leaves no earlier result behind
+        spice.write_atomic(Path(arguments.build) / "verify" / profile.name / "sigma.json",
+                           json.dumps({"profile": profile.name, "passed": False, "error": str(error)}, indent=1))
+        return 2
+    worst = result["worst"]
+    update_manifest(arguments.build, profile.name, "verify", {
+        "sigma": {"passed": result["passed"], "comparisons": len(result["comparisons"]), "failures": result["failures"],
+                  "missed": sum(not comparison["passed"] for comparison in result["comparisons"]),
+                  "worst": worst, "corners": result["corners"],
+                  "result": str(Path(arguments.build) / "verify" / profile.name / "sigma.json")}})
+    return 0 if result["passed"] else 1
+
+
 def command_characterize(arguments, config):
     from vemta import characterize
 
@@ -147,7 +168,8 @@ def command_characterize(arguments, config):
 
 
 STAGES = {"devices": command_devices, "fit": command_fit, "inject": command_inject,
-          "characterize": command_characterize, "liberty": command_liberty, "report": command_report}
+          "characterize": command_characterize, "liberty": command_liberty, "verify": command_verify,
+          "report": command_report}
 
 
 def command_run(arguments, config):
@@ -185,6 +207,9 @@ def main(argv=None):
     sub = commands.add_parser("characterize", help="nominal NLDM tables, constraints, capacitance, leakage and power")
     sub.add_argument("--profile", default="ci")
     sub.set_defaults(handler=command_characterize)
+    sub = commands.add_parser("verify", help="the sigma gate: LVF tables of the written libraries against Monte Carlo")
+    sub.add_argument("--profile", default="ci")
+    sub.set_defaults(handler=command_verify)
     arguments = parser.parse_args(argv)
     try:
         config = configuration.load(arguments.config)
