@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from vemta import cli, verify
+from vemta import cli, liberty, verify
 from vemta.liberty import LibertyError
 from vemta.verify import VerifyError
 
@@ -275,8 +275,6 @@ def test_command_without_library_is_an_error(tmp_path, capsys):
 
 
 def test_gate_reads_what_the_writer_wrote(tmp_path, kit):
-    from vemta import liberty
-
     source = Path(__file__).parent / "cases" / "liberty"
     for folder, case in (("characterize", "sg13g2_dfrbp_1.json"), ("sigma", "sigma_sg13g2_dfrbp_1.json")):
         (tmp_path / folder / SLOW["name"]).mkdir(parents=True)
