@@ -114,6 +114,7 @@ def command_liberty(arguments, config):
     cells, corners = entry.get("cells"), entry.get("corners")
     if not cells or not corners:
         raise configuration.ConfigError(f"profile '{profile.name}' names no cells or no corners")
+    sigma = Path(arguments.build) / "sigma" if "sigma" in entry.get("stages", []) else None
     written = []
     for name in corners:
         if name not in config.get("corners", {}):
@@ -121,11 +122,33 @@ def command_liberty(arguments, config):
         corner = {**config["corners"][name], "name": name}
         output = Path(arguments.build) / "lib" / profile.name / f"{name}.lib"
         liberty.write(corner, cells, Path(arguments.build) / "characterize", kit.root, output, profile.name,
-                      valid_temperatures=configuration.corners(config)[name].valid_temperatures)
+                      valid_temperatures=configuration.corners(config)[name].valid_temperatures, sigma=sigma)
         written.append(str(output))
-        print(f"liberty: {output} ({len(cells)} cells)")
-    update_manifest(arguments.build, profile.name, "liberty", {"cells": cells, "corners": corners, "libraries": written})
+        print(f"liberty: {output} ({len(cells)} cells{', with ocv sigma tables' if sigma else ''})")
+    update_manifest(arguments.build, profile.name, "liberty", {"cells": cells, "corners": corners, "libraries": written,
+                                                               "sigma": str(sigma) if sigma else None})
     return 0
+
+
+def command_verify(arguments, config):
+    from vemta import verify
+
+    profile = configuration.profile(config, arguments.profile)
+    try:
+        result = verify.run(config, profile.name, arguments.build)
+    except (verify.VerifyError, LibertyError) as error:
+        print(f"ERROR sigma gate: {error}")
+        # a failed read leaves no earlier result behind
+        spice.write_atomic(Path(arguments.build) / "verify" / profile.name / "sigma.json",
+                           json.dumps({"profile": profile.name, "passed": False, "error": str(error)}, indent=1))
+        return 2
+    worst = result["worst"]
+    update_manifest(arguments.build, profile.name, "verify", {
+        "sigma": {"passed": result["passed"], "comparisons": len(result["comparisons"]), "failures": result["failures"],
+                  "missed": sum(not comparison["passed"] for comparison in result["comparisons"]),
+                  "worst": worst, "corners": result["corners"],
+                  "result": str(Path(arguments.build) / "verify" / profile.name / "sigma.json")}})
+    return 0 if result["passed"] else 1
 
 
 def command_characterize(arguments, config):
@@ -167,6 +190,7 @@ def command_sigma(arguments, config):
 
 STAGES = {"devices": command_devices, "fit": command_fit, "inject": command_inject,
           "characterize": command_characterize, "sigma": command_sigma, "liberty": command_liberty,
+          "verify": command_verify,
           "report": command_report}
 
 
@@ -209,6 +233,9 @@ def main(argv=None):
     sub = commands.add_parser("sigma", help="LVF sigma by the sensitivity model and the kit's Monte Carlo")
     sub.add_argument("--profile", default="ci")
     sub.set_defaults(handler=command_sigma)
+    sub = commands.add_parser("verify", help="the sigma gate: LVF tables of the written libraries against Monte Carlo")
+    sub.add_argument("--profile", default="ci")
+    sub.set_defaults(handler=command_verify)
     arguments = parser.parse_args(argv)
     try:
         config = configuration.load(arguments.config)
