@@ -174,3 +174,116 @@ def test_library_with_ocv_tables_is_read_with_every_arc(kit, tmp_path):
     assert path.read_text().count("sigma_type : early_and_late;") == 8
     assert len(written_arcs(path.read_text())) == 10
     assert unlisted(path) == set()
+
+
+# statistical timing
+
+def sigma_arc():
+    record = json.loads((CASES / "sigma_sg13g2_dfrbp_1.json").read_text())
+    return next(arc for arc in record["arcs"] if (arc["related_pin"], arc["pin"]) == ("CLK", "Q"))
+
+
+@pytest.fixture(scope="module")
+def lvf_library(library, kit):
+    sigma = library.parent / "sigma"
+    (sigma / CORNER["name"]).mkdir(parents=True)
+    (sigma / CORNER["name"] / "sg13g2_dfrbp_1.json").write_bytes((CASES / "sigma_sg13g2_dfrbp_1.json").read_bytes())
+    return liberty.write(CORNER, ["sg13g2_dfrbp_1"], library.parent / "characterize", kit.root, library.with_name("lvf.lib"),
+                         "tests", valid_temperatures=(-40, 125), sigma=sigma)
+
+
+def pocv(library, netlist, slew, load):
+    text = run(["sta", "-no_init", "-no_splash", "-exit", str(TCL / "pocv.tcl")], library.parent, VEMTA_LIBERTY=library,
+               VEMTA_NETLIST=netlist, VEMTA_TOP="shift_register", VEMTA_CLOCK="clk", VEMTA_CLOCK_SLEW=slew, VEMTA_LOAD=load)
+    assert not re.search(r"(?im)^\s*\[?(warning|error)", text), text
+    return text
+
+
+def pocv_arcs(text, slew, load):
+    # the launching CLK to Q arc as OpenSTA reports it: the quantile, {table: {analysis: (mean, sigma)}} and the path rows
+    quantile = float(re.search(r"^pocv mode normal quantile ([\d.]+)$", text, re.M).group(1))
+    paths = {}
+    for path in text.split("Startpoint:")[1:]:
+        analysis = re.search(r"^Path Type: (max|min)$", path, re.M).group(1)
+        clock = re.search(r"^\s+([\d.]+)\s+[\d.]+\s+[\d.]+ \^ \S+/CLK \(sg13g2_dfrbp_1\)$", path, re.M)
+        output = re.search(r"^\s+([\d.]+)\s+sigma\n\s+([\d.]+)\s+[\d.]+\s+([\d.]+)\s+[\d.]+ ([\^v]) (\S+) \(sg13g2_dfrbp_1\)$",
+                           path, re.M)
+        assert clock and output, path
+        assert float(clock.group(1)) == pytest.approx(slew) and float(output.group(2)) == pytest.approx(load)
+        assert analysis not in paths
+        paths[analysis] = {"sigma": float(output.group(1)), "delay": float(output.group(3)),
+                           "edge": "rise" if output.group(4) == "^" else "fall", "pin": output.group(5)}
+    assert set(paths) == {"max", "min"} and paths["max"]["pin"] == paths["min"]["pin"]
+    pin = paths["max"]["pin"]
+    launch = re.search(rf"^launch {re.escape(pin)}\n(.*?)(?=^launch |\Z)", text, re.M | re.S)
+    assert launch and len(re.findall(r"^launch ", text, re.M)) == 1, text
+    block = re.search(r"^CLK -> Q Reg Clk to Q\n((?:  .*\n?)+)", launch.group(1), re.M)
+    assert block, launch.group(1)
+    pair = r"(-?[\d.]+)\[(-?[\d.]+)\]"
+    tables = {}
+    for line in block.group(1).splitlines():
+        found = re.fullmatch(rf"  \^ -> ([\^v]) {pair}:{pair}", line)
+        assert found, line
+        values = [float(value) for value in found.groups()[1:]]
+        tables["cell_rise" if found.group(1) == "^" else "cell_fall"] = {"min": tuple(values[:2]), "max": tuple(values[2:])}
+    slews = re.search(rf"^{re.escape(pin)} \^ {pair}:{pair} v {pair}:{pair}$", launch.group(1), re.M)
+    assert slews, launch.group(1)
+    values = [float(value) for value in slews.groups()]
+    tables["rise_transition"] = {"min": tuple(values[0:2]), "max": tuple(values[2:4])}
+    tables["fall_transition"] = {"min": tuple(values[4:6]), "max": tuple(values[6:8])}
+    assert len(tables) == 4
+    return quantile, tables, paths
+
+
+def check_pocv(text, slew, load, nominal, sigma):
+    quantile, tables, paths = pocv_arcs(text, slew, load)
+    assert quantile == 3
+    for kind, analyses in tables.items():
+        expected_mean = liberty.interpolate(nominal["index_1"], nominal["index_2"], nominal[kind], slew, load)
+        expected_sigma = 0.0 if sigma is None else \
+            liberty.interpolate(sigma["index_1"], sigma["index_2"], sigma[f"ocv_sigma_{kind}"], slew, load)
+        for analysis, (mean, deviation) in analyses.items():
+            assert mean == pytest.approx(expected_mean, abs=2e-6), f"{kind} {analysis} mean"
+            assert deviation == pytest.approx(expected_sigma, abs=2e-6), f"{kind} {analysis} sigma"
+    for analysis, path in paths.items():
+        mean, deviation = tables[f"cell_{path['edge']}"][analysis]
+        assert path["sigma"] == pytest.approx(deviation, abs=2e-6)
+        sign = 1 if analysis == "max" else -1
+        assert path["delay"] == pytest.approx(mean + sign * quantile * deviation, abs=4e-6)
+
+
+# both points lie between the ocv indices in each axis, the second in the last interval
+@pytest.mark.parametrize("slew, load", [(0.3, 0.03), (1.5, 0.2)])
+def test_clock_to_q_sigma_equals_table(lvf_library, netlist, slew, load):
+    check_pocv(pocv(lvf_library, netlist, slew, load), slew, load, case_arc(), sigma_arc())
+
+
+def test_library_without_lvf_times_zero_sigma(library, netlist):
+    text = pocv(library, netlist, 0.3, 0.03)
+    check_pocv(text, 0.3, 0.03, case_arc(), None)
+    with pytest.raises(AssertionError, match="cell_rise min sigma"):
+        check_pocv(text, 0.3, 0.03, case_arc(), sigma_arc())
+
+
+def test_late_only_sigma_fails_the_check(lvf_library, netlist):
+    late = lvf_library.with_name("late.lib")
+    text = lvf_library.read_text()
+    assert "sigma_type : early_and_late;" in text
+    late.write_text(text.replace("sigma_type : early_and_late;", "sigma_type : late;"))
+    with pytest.raises(AssertionError, match="cell_rise min sigma"):
+        check_pocv(pocv(late, netlist, 0.3, 0.03), 0.3, 0.03, case_arc(), sigma_arc())
+
+
+def test_cut_sigma_row_is_reported(lvf_library, netlist):
+    cut = lvf_library.with_name("cut.lib")
+    text = lvf_library.read_text()
+    table = re.search(r"ocv_sigma_cell_rise \(\w+\) \{.*?values \((.*?)\);", text, re.S)
+    row = re.findall(r'"[^"]*"', table.group(1))[-1]
+    cut.write_text(text[:table.start(1)] + table.group(1).replace(row, row.rsplit(",", 1)[0] + '"') + text[table.end(1):])
+    with pytest.raises(AssertionError, match="Warning"):
+        pocv(cut, netlist, 0.3, 0.03)
+
+
+def test_missing_library_fails_pocv(library, netlist):
+    with pytest.raises(AssertionError, match="sta failed"):
+        pocv(library.with_name("absent.lib"), netlist, 0.3, 0.03)
