@@ -48,11 +48,15 @@ full: install
 	cp build/full/report/pelgrom_dvth_nmos.png build/full/report/length_didsat.png build/full/report/errors.png doc/images/
 
 ci-report: install extract
-	$(VEMTA) run --profile ci --report reports/devices.md
+	$(VEMTA) run --profile ci --report reports/devices.md --sigma-report reports/sigma.md
 
-# the committed CI library, from a CI-profile run with the same counts, for signoff's rebuilt check
+# the committed CI library, from a CI-profile run with the same counts, for signoff's rebuilt check; the
+# sigma stage needs the CI fit
 ci-library: install extract
+	$(VEMTA) devices --profile ci
+	$(VEMTA) fit --profile ci
 	$(VEMTA) characterize --profile ci
+	$(VEMTA) sigma --profile ci
 	$(VEMTA) liberty --profile ci
 	mkdir -p lib/ci
 	cp build/lib/ci/*.lib lib/ci/

@@ -90,14 +90,16 @@ def test_garbled_seed_fails(seed):
 
 def test_run_stages_follow_the_profile():
     config = configuration.load("vemta.toml")
-    known = ["devices", "fit", "inject", "characterize", "liberty", "report"]
-    assert configuration.stages(config, "ci", known)[-3:] == ["characterize", "liberty", "report"]
+    from vemta.cli import STAGES
+
+    known = list(STAGES)
+    assert configuration.stages(config, "ci", known)[-5:] == ["characterize", "sigma", "liberty", "verify", "report"]
     assert configuration.stages(config, "full", known) == ["devices", "fit", "inject", "report"]
 
 
-@pytest.mark.parametrize("chosen", [["devices", "sigma"], ["liberty", "characterize"], ["report", "liberty"], []])
+@pytest.mark.parametrize("chosen", [["devices", "audit"], ["liberty", "characterize"], ["liberty", "sigma"], ["report", "liberty"], []])
 def test_unknown_or_reordered_stages_fail(chosen):
     config = configuration.load("vemta.toml")
     config["profile"]["ci"]["stages"] = chosen
     with pytest.raises(configuration.ConfigError, match="stages"):
-        configuration.stages(config, "ci", ["devices", "fit", "inject", "characterize", "liberty", "report"])
+        configuration.stages(config, "ci", ["devices", "fit", "inject", "characterize", "sigma", "liberty", "verify", "report"])

@@ -47,19 +47,20 @@ def test_judged_points_must_lie_inside_and_off_the_grid():
 
 
 def test_retained_keeps_the_share_in_either_order():
-    # one point, one quantity: 90, 9.6, 0.3 and 0.1 of a total of 100
-    values = {"a": 90.0, "b": 9.6, "c": 0.3, "d": 0.1}
+    # one point, 90, 9.6, 0.3 and 0.1 of a total of 100 over two judged columns; the third column is not judged
+    values = {"a": (60.0, 30.0), "b": (9.0, 0.6), "c": (0.2, 0.1), "d": (0.05, 0.05)}
     for order in (list(values), list(reversed(values))):
-        screening = {name: numpy.array([[values[name]]]) for name in order}
-        assert set(sigma.retained(screening, 0.995)) == {"a", "b"}
-        assert set(sigma.retained(screening, 0.997)) == {"a", "b", "c"}
-        assert set(sigma.retained(screening, 0.9995)) == {"a", "b", "c", "d"}
+        screening = {name: numpy.array([[*values[name], 1000.0 * (name == "d")]]) for name in order}
+        assert set(sigma.retained(screening, 0.995, [0, 1])) == {"a", "b"}
+        assert set(sigma.retained(screening, 0.997, [0, 1])) == {"a", "b", "c"}
+        assert set(sigma.retained(screening, 0.9995, [0, 1])) == {"a", "b", "c", "d"}
 
 
-def test_retained_is_the_union_over_points_and_quantities():
-    screening = {"a": numpy.array([[100.0, 0.0], [0.0, 0.0]]), "b": numpy.array([[0.0, 0.0], [0.0, 5.0]]),
-                 "c": numpy.array([[0.1, 1.0], [0.0, 0.0]])}
-    assert sigma.retained(screening, 0.995) == ["a", "b", "c"]
+def test_retained_is_the_union_over_the_screening_points():
+    screening = {"a": numpy.array([[100.0], [0.0]]), "b": numpy.array([[0.0], [5.0]]),
+                 "c": numpy.array([[0.1], [0.0]])}
+    assert sigma.retained(screening, 0.995, [0]) == ["a", "b"]
+    assert sigma.retained(screening, 0.9995, [0]) == ["a", "b", "c"]
 
 
 def test_split_fingers_take_the_sigma_of_their_own_width():
@@ -141,13 +142,12 @@ def test_sensitivity_sum_equals_a_hand_calculation(tmp_path, monkeypatch):
     assert result["nominal"][at, 0] == pytest.approx(0.3 + 0.3 + 5 * 0.03)
 
 
-def test_dropped_perturbations_add_their_screening_variance(tmp_path, monkeypatch):
+def test_left_out_perturbations_are_reported_not_written(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run_all", linear_run)
     decks = flop_decks(tmp_path)
     grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
     result = sigma.sensitivity(decks, grid, [[0.3, 0.03]], MODEL, 0.5, 0.9, None, tmp_path, 1)
-    assert result["dropped"]
-    dropped = sum(result["screening"][name] for name in result["dropped"])
-    assert numpy.allclose(result["bound"], dropped.max(axis=0))
+    assert result["dropped"] and result["kept"]
+    assert numpy.allclose(result["left"], sum(result["screening"][name] for name in result["dropped"]))
     kept = sum(result["variance"][name] for name in result["kept"])
-    assert numpy.allclose(result["sigma"] ** 2, kept + result["bound"])
+    assert numpy.allclose(result["sigma"] ** 2, kept)

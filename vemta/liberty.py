@@ -381,10 +381,17 @@ class CellWriter:
         omitted = self.sigma.get("omitted") or []
         if not isinstance(omitted, list):
             raise LibertyError(f"{source}: omitted is not a list")
+        self.omitted_tables = {}
         for entry in omitted:
             if not isinstance(entry, dict) or not entry.get("related_pin") or not entry.get("pin"):
                 raise LibertyError(f"{source}: an omitted entry names no related_pin and pin: {entry}")
-            self.omitted[(entry["related_pin"], entry["pin"])] = entry.get("reason") or "no reason given"
+            reason = entry.get("reason") or "no reason given"
+            if "table" not in entry:
+                self.omitted[(entry["related_pin"], entry["pin"])] = reason
+            elif entry["table"] in OCV:
+                self.omitted_tables[(entry["related_pin"], entry["pin"], entry["table"])] = reason
+            else:
+                raise LibertyError(f"{source}: omitted table {entry['table']} is none of {', '.join(OCV)}")
         arcs = self.sigma.get("arcs")
         if not isinstance(arcs, list):
             raise LibertyError(f"{source}: arcs is missing or is not a list")
@@ -399,6 +406,9 @@ class CellWriter:
                 raise LibertyError(f"{what} is listed in omitted and still carries tables")
             if not any(f"ocv_sigma_{name}" in arc for name in OCV):
                 raise LibertyError(f"{what} holds no ocv table")
+            carried = [name for name in OCV if (*key[:2], name) in self.omitted_tables and f"ocv_sigma_{name}" in arc]
+            if carried:
+                raise LibertyError(f"{what} carries ocv_sigma_{carried[0]}, which omitted lists")
             self.sigma_arcs[key] = arc
 
     def check_sigma_matched(self):
@@ -583,7 +593,10 @@ class CellWriter:
         for name in OCV:
             table = f"ocv_sigma_{name}"
             if table not in entry:
-                if name in arc:
+                reason = self.omitted_tables.get((*key[:2], name))
+                if reason:
+                    self.say(f"liberty: {self.cell}: {table} of {key[0]} to {key[1]} omitted in {self.sigma_source}: {reason}")
+                elif name in arc:
                     self.say(f"liberty: {self.cell}: {table} of {key[0]} to {key[1]} not in {self.sigma_source}, left out")
                 continue
             if name not in arc:

@@ -299,8 +299,8 @@ def sigma(config, build, profile, path):
         out.append(f"The sensitivity model steps each of the {method['perturbations']} parameters (VTH0 and beta of "
                    f"every transistor instance) by {method['step_sigma']:g} sigma of the fitted model "
                    f"({record['model']}) on the nominal cell. {len(method['retained'])} of them carry "
-                   f"{method['retain']:.1%} of the variance of some delay or slew at the fastest or the slowest "
-                   f"grid point and run on the whole grid; {method['dropped_bound']}. The kit's Monte Carlo ran "
+                   f"{method['retain']:.1%} of the variance, summed over the delays and slews of both arcs, at the "
+                   f"fastest or the slowest grid point and run on the whole grid; {method['left_out']}. The kit's Monte Carlo ran "
                    f"{carlo['samples']} samples of `{carlo['section']}` (seeds {carlo['seeds'][0]} to "
                    f"{carlo['seeds'][1]}), one deck a sample holding every judged point.\n")
 
@@ -313,7 +313,7 @@ def sigma(config, build, profile, path):
             related, pin = item["arc"].split("->")
             point = item["point"]
             at = [list(map(float, judged)) for judged in carlo["points"]].index([float(v) for v in point])
-            sensitivity = direct[(related, pin)][item["table"]][at] * 1e3
+            sensitivity = direct[(related, pin)][item["table"].removeprefix("ocv_sigma_")][at] * 1e3
             rows.append([item["arc"], item["table"], f"{point[0]:g}, {point[1]:g}", f"{sensitivity:.3f}",
                          f"{item['lib_ps']:.3f}", f"{item['mc_ps']:.3f}", f"{item['error']:+.1%} +/- {item['error_se']:.1%}",
                          f"{item['bound_ps']:.2f}", f"{item['miss_chance']:.2g}", "pass" if item["passed"] else "FAIL"])
@@ -323,6 +323,22 @@ def sigma(config, build, profile, path):
         out.append("The Liberty value is the written ocv table read back and interpolated; the sensitivity value "
                    "is the same model simulated at the point itself. The chance of a miss is that of sampling alone, "
                    "if the Liberty value were the true sigma.\n")
+        if record.get("omitted"):
+            rows = []
+            for item in record["omitted"]:
+                key = (item["related_pin"], item["pin"])
+                names = [item["table"]] if "table" in item else ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+                kit_arc = next(arc for arc in carlo["arcs"] if (arc["related_pin"], arc["pin"]) == key)
+                for name in names:
+                    for k, point in enumerate(carlo["points"]):
+                        model_sigma, kit_sigma = direct[key][name][k], kit_arc[name]["sigma"][k]
+                        rows.append([f"{key[0]}->{key[1]}", f"ocv_sigma_{name}", f"{point[0]:g}, {point[1]:g}",
+                                     f"{model_sigma * 1e3:.3f}", f"{kit_sigma * 1e3:.3f}",
+                                     f"{model_sigma / kit_sigma - 1:+.1%} +/- "
+                                     f"{model_sigma / kit_sigma / (2 * (carlo['samples'] - 1)) ** 0.5:.1%}"])
+            out.append("Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in "
+                       "vemta.toml); each stands on signoff/pending:\n")
+            out.append(table(["arc", "table", "point", "sensitivity at the point", "kit Monte Carlo", "error"], rows) + "\n")
         if record.get("model_montecarlo"):
             own = record["model_montecarlo"]
             rows = []
@@ -344,10 +360,10 @@ def sigma(config, build, profile, path):
         for item in record["contributors"]:
             top = ", ".join(f"{share['parameter']} {share['share']:.0%}" for share in item["top"][:3])
             rows.append([f"{item['related_pin']}->{item['pin']}", item["table"], item["point"],
-                         f"{item['sigma'] * 1e3:.3f}", top, f"{item['bound_share']:.2%}"])
-        out.append("Largest shares of the variance at the fastest and the slowest grid point, and the share of the "
-                   "bound that the dropped parameters add:\n")
-        out.append(table(["arc", "table", "point", "sigma", "largest shares", "dropped bound"], rows) + "\n")
+                         f"{item['sigma'] * 1e3:.3f}", top, f"{item['left_out'] * 1e3:.3f} ({item['left_share']:.2%})"])
+        out.append("Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the "
+                   "parameters left out carry there (share of the variance):\n")
+        out.append(table(["arc", "table", "point", "sigma", "largest shares", "left out"], rows) + "\n")
         out.append(f"Retained parameters: {', '.join(method['retained'])}.\n")
 
         # mean and sigma over mean at the LVF points

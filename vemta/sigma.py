@@ -1,5 +1,6 @@
 import inspect
 import json
+import math
 import sys
 import time
 from dataclasses import replace
@@ -155,21 +156,19 @@ def contributions(perturbed, nominal, step):
     return ((perturbed - nominal) / step) ** 2
 
 
-def retained(screening, share):
-    """Perturbations that carry `share` of the variance of some quantity at some screening point."""
+def retained(screening, share, judged):
+    """Perturbations that carry `share` of a screening point's variance, summed over the judged columns."""
     kept = set()
     names = list(screening)
-    stacked = numpy.stack([screening[name] for name in names])
+    stacked = numpy.stack([screening[name][:, judged].sum(axis=1) for name in names])
     for point in range(stacked.shape[1]):
-        for column in range(stacked.shape[2]):
-            values = stacked[:, point, column]
-            total = values.sum()
-            if total <= 0:
-                continue
-            order = numpy.argsort(-values, kind="stable")
-            cumulative = numpy.cumsum(values[order])
-            count = int(numpy.searchsorted(cumulative, share * total)) + 1
-            kept |= {names[k] for k in order[:count]}
+        values = stacked[:, point]
+        total = values.sum()
+        if total <= 0:
+            continue
+        order = numpy.argsort(-values, kind="stable")
+        count = int(numpy.searchsorted(numpy.cumsum(values[order]), share * total)) + 1
+        kept |= {names[k] for k in order[:count]}
     return [name for name in names if name in kept]
 
 
@@ -202,11 +201,11 @@ def sensitivity(decks, grid, judged, model, step, share, kit, work, jobs):
     results = run(f"sigma screening {decks.cell.name}", tasks)
     nominal_screen = results[0]
     screening = {name: contributions(values, nominal_screen, step) for name, values in zip(names, results[1:])}
-    kept = retained(screening, share)
+    # delays and slews of every edge; the third value of each edge is its energy
+    judged = [column for column in range(nominal_screen.shape[1]) if column % 3 != 2]
+    kept = retained(screening, share, judged)
     dropped = [name for name in names if name not in kept]
-    bound = numpy.zeros(nominal_screen.shape[1])
-    if dropped:
-        bound = numpy.max(sum(screening[name] for name in dropped), axis=0)
+    left = sum(screening[name] for name in dropped) if dropped else numpy.zeros_like(nominal_screen)
 
     # the retained perturbations at every other point
     tasks = [decks.perturbed("nominal", others)]
@@ -220,9 +219,8 @@ def sensitivity(decks, grid, judged, model, step, share, kit, work, jobs):
     for name, values in zip(kept, results[1:]):
         variance[name] = numpy.concatenate([screening[name], contributions(values, nominal_rest, step)])
     total = sum(variance.values()) if kept else numpy.zeros_like(nominal)
-    total = total + bound
     return {"points": points, "nominal": nominal, "sigma": numpy.sqrt(total), "variance": variance,
-            "bound": bound, "kept": kept, "dropped": dropped, "screening": screening,
+            "left": left, "kept": kept, "dropped": dropped, "screening": screening,
             "parameters": {name: {"transistor": transistor.name, "polarity": transistor.polarity,
                                   "w_um": round(transistor.width * 1e6, 6), "l_um": round(transistor.length * 1e6, 6),
                                   "sigma": sigma}
@@ -272,22 +270,29 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
     found = columns(decks.flop.outputs)
     total = result["sigma"] ** 2
     out_arcs, contributors = [], []
+    omitted = []
     for arc in arcs:
         pin = arc["pin"]
         entry = {"related_pin": arc["related_pin"], "pin": pin, "timing_type": arc["timing_type"],
                  "index_1": index_1, "index_2": index_2, "mean": {}}
         for name in TABLES:
             column = found[(pin, name)]
-            entry[f"ocv_sigma_{name}"] = table(result["sigma"][:, column], where, index_1, index_2)
+            reason = settings["omit"].get((decks.cell.name, decks.corner.name, arc["related_pin"], pin, name))
+            if reason:
+                omitted.append({"related_pin": arc["related_pin"], "pin": pin, "table": name, "reason": reason})
+            else:
+                entry[f"ocv_sigma_{name}"] = table(result["sigma"][:, column], where, index_1, index_2)
             entry["mean"][name] = table(result["nominal"][:, column], where, index_1, index_2)
-            for label, point in (("fastest", (index_1[0], index_2[0])), ("slowest", (index_1[-1], index_2[-1]))):
-                k = where[point]
+            for k, label in enumerate(("fastest", "slowest")):
+                point = points[k]
+                left = float(result["left"][k, column])
+                whole = total[k, column] + left
                 contributors.append({"related_pin": arc["related_pin"], "pin": pin, "table": name, "point": label,
                                      "slew": point[0], "load": point[1],
                                      "sigma": round(float(result["sigma"][k, column]), 7),
-                                     "bound_share": round(float(result["bound"][column] / total[k, column]), 4)
-                                     if total[k, column] > 0 else 0.0,
-                                     "top": shares(result["variance"], k, column, total[k, column])})
+                                     "left_out": round(math.sqrt(left), 7),
+                                     "left_share": round(left / whole, 4) if whole > 0 else 0.0,
+                                     "top": shares(result["variance"], k, column, whole)})
         out_arcs.append(entry)
 
     judged = settings["points"]
@@ -329,9 +334,9 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
             "unit": "ns", "netlist": str(decks.cell.netlist), "model": paths["model"],
             "method": {"step_sigma": settings["step"], "retain": settings["retain"],
                        "perturbations": len(result["parameters"]), "retained": result["kept"],
-                       "dropped_bound": "the dropped perturbations add the larger of their summed variances at the "
-                                        "two screening points to every point"},
-            "arcs": out_arcs, "omitted": [], "montecarlo": montecarlo, "sensitivity_at_judged": sensitivity_at_judged,
+                       "left_out": "the perturbations not retained are left out of every table, and their summed "
+                                   "variance at the two screening points is reported beside it"},
+            "arcs": out_arcs, "omitted": omitted, "montecarlo": montecarlo, "sensitivity_at_judged": sensitivity_at_judged,
             "model_montecarlo": model_check, "contributors": contributors, "parameters": result["parameters"]}
 
 
@@ -368,7 +373,16 @@ def settings_for(config, profile_name):
     model_samples = entry.get("model_samples", 0)
     if not isinstance(model_samples, int) or model_samples < 0 or 0 < model_samples < 4:
         raise configuration.ConfigError(f"profile '{profile_name}': model_samples must be 0 or at least 4")
-    settings.update(samples=entry["sigma_samples"], seed=entry["sigma_seed"],
+    omit = {}
+    for item in common.get("omit", []):
+        key = tuple(item.get(name) for name in ("cell", "corner", "related_pin", "pin", "table"))
+        if not all(isinstance(value, str) and value for value in key) or key[4] not in TABLES:
+            raise configuration.ConfigError(f"[[sigma.omit]] needs cell, corner, related_pin, pin and a table of "
+                                            f"{', '.join(TABLES)}: {item}")
+        if not isinstance(item.get("reason"), str) or not item["reason"].strip():
+            raise configuration.ConfigError(f"[[sigma.omit]] {'/'.join(key)} gives no reason")
+        omit[key] = item["reason"]
+    settings.update(samples=entry["sigma_samples"], seed=entry["sigma_seed"], omit=omit,
                     points=[[float(v) for v in point] for point in points], model_samples=model_samples,
                     budget={"sensitivity": entry.get("budget_sensitivity"),
                             "montecarlo": entry.get("budget_montecarlo")})

@@ -181,12 +181,18 @@ def read_record(path, cell, corner):
         if not sigmas:
             raise VerifyError(f"{path}: montecarlo arc {key[0]}->{key[1]} holds none of {', '.join(QUANTITIES)}")
         arcs[key] = sigmas
-    omitted = {}
+    omitted, omitted_tables = {}, {}
     for entry in record.get("omitted") or []:
         if not isinstance(entry, dict) or not entry.get("related_pin") or not entry.get("pin"):
             raise VerifyError(f"{path}: an omitted entry names no related_pin and pin")
-        omitted[(entry["related_pin"], entry["pin"])] = entry.get("reason") or "no reason given"
-    return {"samples": samples, "points": points, "arcs": arcs, "omitted": omitted}
+        reason = entry.get("reason") or "no reason given"
+        if "table" not in entry:
+            omitted[(entry["related_pin"], entry["pin"])] = reason
+        elif entry["table"] in QUANTITIES:
+            omitted_tables[(entry["related_pin"], entry["pin"], entry["table"])] = reason
+        else:
+            raise VerifyError(f"{path}: omitted table {entry['table']} is none of {', '.join(QUANTITIES)}")
+    return {"samples": samples, "points": points, "arcs": arcs, "omitted": omitted, "omitted_tables": omitted_tables}
 
 
 # the gate
@@ -231,6 +237,13 @@ def check_corner(library_path, records, corner, say=print):
             for quantity, values in sigmas.items():
                 name = f"ocv_sigma_{quantity}"
                 table = tables[key].get(name)
+                reason = record["omitted_tables"].get((*key, quantity))
+                if reason and table is not None:
+                    fail(f"{cell} {arc} {name}: omitted in {record_path} ({reason}), and {library_path} carries it")
+                    continue
+                if reason:
+                    say(f"sigma gate: {cell} {arc} {name} omitted in {record_path} ({reason}), not judged")
+                    continue
                 if table is None:
                     fail(f"{cell} {arc} {name}: missing table, the record's montecarlo holds {quantity} and {library_path} lacks it")
                     continue
