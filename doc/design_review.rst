@@ -5,7 +5,8 @@ Each row is a case that fails the design as it was planned, its severity, the fi
 the test or run that covers it. R1 to R10 come from the review of the plan before any design work. R11 to R14
 were found while the first part of release 1 was built and run, and R15 to R18 with its second part. C1 to C4 are cases from a second reading of the plan, checked
 against the specification and, where release 1 reaches them, against measured runs. E1 and E2 were found on the
-landed release 1. D3 and D5 come from the plan's second review round, before release 2. A row whose part is not
+landed release 1. D1, D2, D3 and D5 come from the plan's second review round, before release 2, and F1 to F3 were found
+while the sigma of release 2 was built and run. A row whose part is not
 built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -33,7 +34,8 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - The ns-for-ps fault could not fail on value, because the sigma check read the sigma stage's own tables.
      - high
      - The sigma gate reads the ocv_sigma tables back from the written Liberty, scaled by its time_unit.
-     - Not built: ``vemta verify`` and fault S5.4 (pending rows).
+     - ``vemta verify`` in ``make check`` and the ``[[fault]]`` entry ``sigma_ns_for_ps`` of
+       ``signoff/lib_ci.toml``, whose build step rewrites the library with the patched writer (see D1).
    * - R4
      - Low corners copied the typ header's operating conditions, which signoff refuses.
      - high
@@ -56,7 +58,9 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - The sigma gate had no statistical headroom at 200 samples.
      - high
      - 800 samples at judged points in the full profile, and each error printed with its standard error.
-     - Not built: ``vemta verify``.
+     - ``vemta verify`` prints each error with its standard error and the chance of a miss by sampling alone,
+       and ``reports/sigma.md`` holds them for the CI profile. CI judges two points of one arc pair. The full
+       profile's 800 samples are configured and not run (pending row ``vemta:stage:sigma``).
    * - R8
      - Two device faults and the device proof were left to sample noise.
      - high
@@ -201,15 +205,32 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - None yet. The ratio limits of 0.5 to 2 are the plan's and are kept. Four times the pairs at the
        three two-point geometries would halve that noise and add about 80 % to the device stage.
      - ``reports/seed-study.md`` and the pending row ``vemta:fit:swap_check_clean_fail``.
+   * - D1
+     - The ns-for-ps fault could not be caught by its entry, because signoff copies the project with its build,
+       and the copy's library was the clean writer's.
+     - high
+     - The fault entry has a ``build`` step that reruns ``vemta liberty`` on the patched copy before
+       ``vemta verify``. The writer reads the sigma records and simulates nothing, so the copy needs no cache.
+     - The ``[[fault]]`` entry ``sigma_ns_for_ps`` of ``signoff/lib_ci.toml``: caught in
+       ``signoff run signoff/lib_ci.toml`` (19 s).
+   * - D2
+     - A sigma taken from the total finger width gives each extracted half of a two-finger device about half the
+       variance that the kit draws for it.
+     - high
+     - Each instance's sigma comes from its own W and L as they stand in the simulated netlist.
+     - ``tests/test_sigma.py`` (``test_split_fingers_take_the_sigma_of_their_own_width``) on a small netlist.
+       The drive-2 cells are not characterised yet, so the test on the extracted sg13g2_dfrbpq_2 is not built.
    * - D3
      - The CI budget no longer closed: the plan assumed 1200 core-s for devices and measured 2383, and the
        project's own model through the rewriter was to run at the sigma gate points in CI.
      - high
      - The budget table is rebaselined at 6000 core-s with 2400 for devices and 1000 for the nominal tables,
        and the own-model run belongs to the full profile only.
-     - ``vemta.toml`` (``budget_devices``, ``budget_characterize``) and the run manifest. The characterize stage
-       measured 1005 core-s on 6 jobs (pending row ``vemta:budget:characterize``). The sigma, AOCV and
-       own-model rows are not built.
+     - ``vemta.toml`` (``budget_devices``, ``budget_characterize``, ``budget_sensitivity``,
+       ``budget_montecarlo``) and the run manifest. The characterize stage measured 1005 core-s on 6 jobs
+       (pending row ``vemta:budget:characterize``), the sensitivity stage 787 against 700 (pending row
+       ``vemta:budget:sensitivity``) and the kit's Monte Carlo 446 against 600. The own-model run is the
+       ``model_samples`` setting of the full profile. The AOCV row is not built.
    * - D5
      - A RESET_B to Q_N arc written as ``clear`` vanishes in OpenSTA without a warning, because OpenSTA builds a
        clear arc only from its fall table.
@@ -219,3 +240,34 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - ``tests/test_sta.py`` (``test_every_written_arc_is_listed`` and ``test_preset_written_as_clear_is_not_listed``)
        and ``tests/test_liberty.py`` (``test_reset_to_q_n_written_as_clear_fails``), on sg13g2_dfrbp_1.
        sg13g2_sdfbbp_1 is not characterised yet.
+   * - F1
+     - Retaining, for each delay and slew and each screening point, the parameters that carry 99.5 % of its
+       variance kept all 68 of sg13g2_dfrbp_1, because the sub-picosecond output slews at the fastest point
+       spread over 24 to 50 parameters, and the grid then took 1458 core-s against 700.
+     - high
+     - The variance of a screening point is summed over the delays and slews of both arcs, and the parameters
+       that carry 99.5 % of it at either point are retained: 31 of 68.
+     - ``vemta sigma`` in the CI profile and ``reports/sigma.md``. The retained parameters cost 787 core-s
+       (pending row ``vemta:budget:sensitivity``).
+   * - F2
+     - Adding the larger of the left-out parameters' screening variances at the two points to every grid point
+       raised the delay sigma at the fastest points by up to 27 %, because the slowest point's variance is
+       about a hundred times larger.
+     - high
+     - The left-out parameters stay out of the tables, and their screening variance is reported beside each
+       table. On a run with every parameter on the grid, leaving out the 37 lowered a delay sigma by at most
+       0.5 % and a sub-picosecond slew sigma by at most 7.7 % (the comparison was made by a script outside the
+       repository on that run's cached decks).
+     - ``reports/sigma.md``, column "left out".
+   * - F3
+     - At heavy loads the rise transitions of sg13g2_dfrbp_1 miss the sigma gate. At 0.13 ns and 0.09 pF the
+       sensitivity sigma of CLK to Q is 17.2 ps against 13.4 ps from 200 kit samples, and 0.5 sigma of the
+       pmos driver's beta carries 83 % of the variance at the slowest point. The fitted pmos sigma_beta at
+       L = 0.13 um is 2.8 %, mostly the term of the kit's length draw. The model's own Monte Carlo through the
+       rewriter gave 15.7 ps there (200 samples from seed 571000, run once by a script outside the repository
+       with the stage's own functions), so the excess is the model's, not the linear sum's.
+     - high
+     - The two ocv_sigma_rise_transition tables are left out of the library by ``[[sigma.omit]]`` in
+       ``vemta.toml`` and stand on the pending list with their errors. The delays and fall transitions pass.
+     - ``vemta verify`` (the omitted tables are printed as not judged) and the pending rows
+       ``vemta:arc:sg13g2_dfrbp_1/CLK/Q`` and ``vemta:arc:sg13g2_dfrbp_1/CLK/Q_N``.

@@ -1,9 +1,10 @@
-Release 2: nominal tables of the cells
-======================================
+Release 2: POCV on the cells
+============================
 
 Release 2 characterises the kit's sequential cells in ngspice and writes them as Liberty that OpenSTA and Yosys
-read. This part holds the nominal NLDM base of sg13g2_dfrbp_1 at slow_1p08V_125C, the CI corner. The LVF
-sigma tables and the other cells are not built yet and stand in ``signoff/pending``.
+read, with LVF sigma tables of the clock arcs. This part holds sg13g2_dfrbp_1 at slow_1p08V_125C, the CI corner:
+its nominal NLDM tables and the sigma of its CLK to Q and CLK to Q_N arcs. The other cells and corners are not
+built yet and stand in ``signoff/pending``.
 
 Flow
 ----
@@ -23,12 +24,21 @@ Flow
      - ``vemta characterize``
      - the extracted netlist, the shipped Liberty header, the corner's model section
      - ``build/characterize/CORNER/CELL.json``
+   * - sigma
+     - ``vemta sigma``
+     - the fitted model ``build/fit/model.json``, the extracted netlist, the nominal tables' grid, the corner's
+       mismatch section
+     - ``build/sigma/CORNER/CELL.json``
    * - liberty
      - ``vemta liberty``
      - the JSON files, the shipped header, the kit's Verilog and LEF
      - ``build/lib/PROFILE/CORNER.lib``
+   * - verify
+     - ``vemta verify``
+     - the written library and the sigma records
+     - ``build/verify/PROFILE/sigma.json``
 
-``vemta run --profile ci`` runs both stages after the device stages, as the profile's ``stages`` list says.
+``vemta run --profile ci`` runs these stages after the device stages, as the profile's ``stages`` list says.
 The netlist is the one that signoff simulates, so the library is judged with ``parasitics = "c"`` and the
 kit-table bound of 10 %. A cell that the kit's netlist or Verilog lacks stops the stage with its name.
 
@@ -202,6 +212,130 @@ prints equal the project's own bilinear interpolation of the table at two points
 interval of both axes. The comparison runs on the committed ``lib/ci`` library and on one written from a
 made-up JSON in ``tests/cases/liberty``.
 
+Sigma
+-----
+
+Two methods give the standard deviation of each LVF arc's delay and output transition. Both run on the
+extracted cell with the clock-arc stimulus of the nominal tables, one deck a perturbation or a sample, each deck
+stepping through its points with ``alterparam``.
+
+The sensitivity model rewrites the cell with a source in each gate lead and a width factor on each transistor
+(``vemta/mismatch.py``), one named parameter each. The fitted model gives sigma_VTH0 and sigma_beta of every
+instance from its own W and L as the extracted netlist has them, at the corner's temperature, so each half of a
+split finger gets the sigma of its own width. Each parameter is stepped by 0.5 sigma, one-sided, on the nominal
+cell, and its variance is ((x - x0) / 0.5)^2. The sigma of a point is the square root of the sum over the
+parameters:
+
+.. math::
+
+   \sigma^2 = \sum_i (s_{vth,i} \sigma_{VTH0,i})^2 + (s_{\beta,i} \sigma_{\beta,i})^2
+
+A screening pass steps all 68 parameters of sg13g2_dfrbp_1 at the fastest and the slowest point of the LVF grid.
+The parameters that carry 99.5 % of a screening point's variance, summed over the delays and slews of both
+arcs, run on the whole grid and at the judged points. The others are left out of the tables. Their variance
+at the two screening points is reported beside each table, because added at every point it would raise the
+fast points' delay sigma by up to 27 % (design review F1 and F2).
+
+The direct Monte Carlo draws the kit's own mismatch section of the corner (``mos_ss_mismatch`` at the CI
+corner), one deck a sample holding every judged point, with ``.option seed`` fixed for each sample. The draw
+stays the same through a deck's points. The same samples serve the direct method and the sigma gate, so the
+kit's Monte Carlo runs once per cell and corner. The full profile also runs the model's own draws through the
+rewriter, truncated at 3 sigma, as a second check (``model_samples``), and it is not run in CI.
+
+The LVF tables hold the sensitivity sigma on a 4 x 4 grid of the delay template's indices (the first, last and
+two inner indices of each axis: 0.0186, 0.174, 0.6408 and 2.5074 ns, 0.001, 0.0122, 0.0648 and 0.3 pF). They
+are ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and
+``ocv_sigma_fall_transition``, each with ``sigma_type : early_and_late``, in the library's time unit, over their
+own ``lvf_template_4x4``. A table whose model misses the gate is listed under ``[[sigma.omit]]`` in
+``vemta.toml`` with its measured error. It is then left out of the record and the library, and stands on the
+pending list.
+
+Sigma gate
+----------
+
+``vemta verify`` reads each written library back with the project's Liberty parser, scales the ocv tables by the
+file's ``time_unit``, interpolates them bilinearly at the judged points and compares them with the kit's Monte
+Carlo sigma there. A point outside a table is an error, never extrapolated. The bound is one figure for every
+LVF table:
+
+.. math::
+
+   |\sigma_{lib} - \sigma_{mc}| \le \max(0.15\,\sigma_{mc},\ 1\ \mathrm{ps})
+
+Each error is printed with its standard error, 1/sqrt(2 (N - 1)) of the ratio, and the chance that sampling alone
+misses the bound if the Liberty value were the true sigma. A miss, an arc or table of the record that the file
+lacks, an ocv table without Monte Carlo data, and a table that the record omits and the file still carries each
+fail the command. A file without ``time_unit``, a table whose size does not match its indices, and a garbled line
+are errors. The CI profile judges 200 samples at two points whose clock slews keep a deck short, (0.06 ns,
+0.009 pF) and (0.13 ns, 0.09 pF). Each lies between the indices of the NLDM grid and of the LVF grid in both
+axes. The full profile adds (1.9 ns, 0.24 pF), in the last interval of each axis, with 800 samples.
+
+The planted fault S5.4 (``tests/faults/sigma_ns_for_ps.patch``) makes the writer write picoseconds into the
+nanosecond library. Its ``[[fault]]`` entry in ``signoff/lib_ci.toml`` rewrites the library with the patched
+writer and runs ``vemta verify``, which prints ``FAIL sigma gate`` for every table.
+
+Sigma at the CI corner
+----------------------
+
+From the CI-profile run that wrote ``lib/ci/slow_1p08V_125C.lib`` and ``reports/sigma.md`` (fitted model of the
+CI profile, seeds 1000 to 1199; kit samples from seed 71000), in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc and table
+     - point (ns, pF)
+     - sensitivity at the point
+     - Liberty, interpolated
+     - kit Monte Carlo
+     - error
+   * - CLK to Q cell_rise
+     - 0.06, 0.009
+     - 5.40
+     - 5.60
+     - 6.20
+     - -9.7 % +/- 4.5 % (within 1 ps)
+   * - CLK to Q cell_rise
+     - 0.13, 0.09
+     - 13.17
+     - 13.47
+     - 12.37
+     - +8.9 % +/- 5.5 %
+   * - CLK to Q_N cell_fall
+     - 0.06, 0.009
+     - 6.13
+     - 5.97
+     - 6.45
+     - -7.5 % +/- 4.6 %
+   * - CLK to Q rise_transition (left out)
+     - 0.13, 0.09
+     - 17.21
+     - not written
+     - 13.42
+     - +28.3 % +/- 6.4 %
+
+The twelve judged comparisons pass, and ``reports/sigma.md`` lists all of them. The two rise-transition tables
+are left out (design review F3): at heavy loads the rise transition follows the pmos driver's beta, whose fitted
+sigma at L = 0.13 um is mostly the kit's length draw. The model's own Monte Carlo through the rewriter, run once
+at the same points (200 samples from seed 571000, by a script outside the repository with the stage's own
+functions), gave 15.7 ps for CLK to Q, so the excess lies in the model, not in the linear sum. At the 2.5 ns clock
+slew sigma/mean reaches 5.5 % (CLK to Q) and 5.9 % (CLK to Q_N) with the smallest load. At the slowest grid point
+the threshold of the clock input inverter's nmos (X5, gate CLK) carries 42 to 48 % of each delay's variance.
+
+The sensitivity stage took 787 core-s on 6 jobs against its budget of 700, and the kit's Monte Carlo 446 core-s
+against 600. 31 of the 68 parameters were retained.
+
+POCV in OpenSTA
+---------------
+
+``vemta/tcl/pocv.tcl`` sets ``sta_pocv_mode`` to ``normal`` before ``read_liberty`` (in OpenSTA 3.1 here,
+changing it after a timing update aborts in malloc), times the mapped shift register, and reports each arc's
+mean and sigma with ``report_edges -report_variance`` and ``report_slews -report_variance``. ``tests/test_sta.py``
+asserts that the sigma of the launching CLK to Q arc equals the bilinear interpolation of the ocv tables at its
+slew and load, to 2e-6 ns, that the mean still equals the NLDM table, and that the path delay is the mean plus or
+minus three sigmas. A library without LVF gives zero sigma, and a late-only table fails the check. The library
+is written from a made-up sigma record in ``tests/cases/liberty``, whose table corners all differ.
+
 Limits
 ------
 
@@ -218,3 +352,9 @@ Limits
   output switches, so that reference can differ from the point's own.
 - An energy is taken over a window whose end currents stand for the leakage, and nothing checks that the supply
   is quiet at either end.
+- The sensitivity model is linear and folds the kit's width and length draws into beta. It misses the sigma gate
+  on the rise transitions at heavy loads, which are left out of the library.
+- The left-out parameters' variance is known only at the two screening points, and it is not added to the
+  tables.
+- The CI gate judges two points at fast clock slews. The slow-slew region, where sigma/mean exceeds 5 %, is
+  judged only in the full profile, which has not run.

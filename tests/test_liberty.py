@@ -513,6 +513,31 @@ def test_omitted_arc_with_tables_fails(tmp_path, kit):
         write(tmp_path, kit, characterisation(), record=record)
 
 
+def test_omitted_table_is_left_out_alone(tmp_path, kit):
+    record = sigma_record()
+    del record["arcs"][0]["ocv_sigma_rise_transition"]
+    record["omitted"] = [{"related_pin": "CLK", "pin": "Q", "table": "rise_transition", "reason": "model missed"}]
+    messages = []
+    text = write(tmp_path, kit, characterisation(), record=record, messages=messages)
+    assert len(ocv_tables(timing_group(text, "CLK", "Q"))) == 3
+    assert "ocv_sigma_rise_transition" not in timing_group(text, "CLK", "Q")
+    assert any("ocv_sigma_rise_transition of CLK to Q omitted" in line and "model missed" in line for line in messages)
+
+
+def test_omitted_table_still_in_the_record_fails(tmp_path, kit):
+    record = sigma_record()
+    record["omitted"] = [{"related_pin": "CLK", "pin": "Q", "table": "rise_transition", "reason": "model missed"}]
+    with pytest.raises(LibertyError, match="carries ocv_sigma_rise_transition, which omitted lists"):
+        write(tmp_path, kit, characterisation(), record=record)
+
+
+def test_omitted_table_of_an_unknown_kind_fails(tmp_path, kit):
+    record = sigma_record()
+    record["omitted"] = [{"related_pin": "CLK", "pin": "Q", "table": "rise_power", "reason": "model missed"}]
+    with pytest.raises(LibertyError, match="omitted table rise_power"):
+        write(tmp_path, kit, characterisation(), record=record)
+
+
 def test_negative_sigma_fails(tmp_path, kit):
     record = sigma_record()
     record["arcs"][0]["ocv_sigma_cell_fall"][1][2] = -0.001

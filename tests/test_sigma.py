@@ -151,3 +151,63 @@ def test_left_out_perturbations_are_reported_not_written(tmp_path, monkeypatch):
     assert numpy.allclose(result["left"], sum(result["screening"][name] for name in result["dropped"]))
     kept = sum(result["variance"][name] for name in result["kept"])
     assert numpy.allclose(result["sigma"] ** 2, kept)
+
+
+# settings and the record
+
+def test_settings_of_both_profiles():
+    from vemta import config as configuration
+
+    config = configuration.load("vemta.toml")
+    ci = sigma.settings_for(config, "ci")
+    assert ci["samples"] == 200 and len(ci["points"]) == 2 and ci["model_samples"] == 0
+    assert ci["step"] == 0.5 and ci["retain"] == 0.995
+    full = sigma.settings_for(config, "full")
+    assert full["samples"] == 800 and len(full["points"]) == 3 and full["model_samples"] == 800
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda config: config["sigma"].update(step=0), "step"),
+    (lambda config: config["sigma"].update(retain=0.8), "retain"),
+    (lambda config: config["profile"]["ci"].update(sigma_samples=3), "sigma_samples"),
+    (lambda config: config["profile"]["ci"].update(sigma_points=[[0.06]]), "sigma_points"),
+    (lambda config: config["profile"]["ci"].update(sigma_points=[[0.06, -0.009]]), "sigma_points"),
+    (lambda config: config["profile"]["ci"].update(model_samples=2), "model_samples"),
+    (lambda config: config["sigma"]["omit"][0].update(reason=" "), "gives no reason"),
+    (lambda config: config["sigma"]["omit"][0].update(table="rise_power"), "needs cell"),
+    (lambda config: config.pop("sigma"), r"\[sigma\] is missing"),
+])
+def test_bad_settings_fail(change, message):
+    from vemta import config as configuration
+
+    config = configuration.load("vemta.toml")
+    change(config)
+    with pytest.raises(configuration.ConfigError, match=message):
+        sigma.settings_for(config, "ci")
+
+
+def test_record_leaves_out_omitted_tables(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    decks = flop_decks(tmp_path)
+    grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
+    judged = [[0.3, 0.03], [0.05, 0.005]]
+    result = sigma.sensitivity(decks, grid, judged, MODEL, 0.5, 0.99999, None, tmp_path, 1)
+    arcs = [{"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge"} for pin in ("Q", "Q_N")]
+    samples = numpy.random.default_rng(3).normal(0.3, 0.005, size=(50, 2, 12))
+    settings = {"points": judged, "step": 0.5, "retain": 0.99999, "section": "mos_tt_mismatch", "seeds": [1, 50],
+                "model_seeds": [0, 0],
+                "omit": {("vemta_test_flop", "test", "CLK", "Q_N", "rise_transition"): "model missed"}}
+    entry = sigma.record(decks, arcs, grid, result, samples, None, settings, "tests",
+                         {"manifest": "none", "model": "tests"})
+    q, q_n = entry["arcs"]
+    assert "ocv_sigma_rise_transition" in q and "ocv_sigma_rise_transition" not in q_n
+    assert entry["omitted"] == [{"related_pin": "CLK", "pin": "Q_N", "table": "rise_transition", "reason": "model missed"}]
+    # Q_N rise is the second clock edge's column 9; its table row 2 (0.5 ns) and column 1 (0.01 pF)
+    at = result["points"].index((0.5, 0.01))
+    assert q_n["ocv_sigma_cell_rise"][2][1] == pytest.approx(result["sigma"][at, 9], abs=1e-7)
+    assert q["mean"]["cell_fall"][2][1] == pytest.approx(result["nominal"][at, 6], abs=1e-7)
+    # the Monte Carlo sigma of Q cell_rise at the second judged point is the sample deviation of column 0
+    carlo = entry["montecarlo"]["arcs"][0]
+    assert carlo["cell_rise"]["sigma"][1] == pytest.approx(stats.tstd(samples[:, 1, 0]), abs=1e-7)
+    assert entry["sensitivity_at_judged"][1]["rise_transition"][0] == pytest.approx(
+        result["sigma"][result["points"].index((0.3, 0.03)), 10], abs=1e-7)

@@ -179,6 +179,30 @@ def test_omitted_arc_with_ocv_tables_fails(tmp_path):
     assert len(failures) == 1 and "carries ocv tables" in failures[0]
 
 
+def test_omitted_table_is_not_judged(tmp_path):
+    data = record()
+    data["montecarlo"]["arcs"][0]["rise_transition"] = {"mean": [0.1, 0.3], "sigma": [0.002, 0.004]}
+    data["omitted"] = [{"related_pin": "CLK", "pin": "Q", "table": "rise_transition", "reason": "model missed"}]
+    comparisons, failures, lines = check(tmp_path, data=data)
+    assert failures == [] and len(comparisons) == 4
+    assert any("ocv_sigma_rise_transition omitted" in line and "not judged" in line for line in lines)
+
+
+def test_omitted_table_in_the_file_fails(tmp_path):
+    data = record()
+    data["omitted"] = [{"related_pin": "CLK", "pin": "Q", "table": "cell_fall", "reason": "model missed"}]
+    comparisons, failures, _ = check(tmp_path, data=data)
+    assert len(comparisons) == 2
+    assert len(failures) == 1 and "ocv_sigma_cell_fall: omitted" in failures[0] and "carries it" in failures[0]
+
+
+def test_omitted_table_of_an_unknown_kind_fails(tmp_path):
+    data = record()
+    data["omitted"] = [{"related_pin": "CLK", "pin": "Q", "table": "cell_power", "reason": "model missed"}]
+    with pytest.raises(VerifyError, match="omitted table cell_power"):
+        check(tmp_path, data=data)
+
+
 def test_missing_table_fails(tmp_path):
     data = record()
     data["montecarlo"]["arcs"][0]["rise_transition"] = {"mean": [0.1, 0.3], "sigma": [0.002, 0.004]}

@@ -5,8 +5,8 @@ temperature-aware Pelgrom model of "Modeling of Temperature Variations in MOSFET
 (sections 2 and 4). It turns the fit into per-transistor VTH0 and beta mismatch, applied through a netlist
 rewriter, and checks both against the kit's own mismatch section. Later releases apply the model to the kit's
 sequential cells and write Liberty with LVF sigma tables, AOCV derate tables and a findings report. Release 1
-and the nominal base of release 2 (sg13g2_dfrbp_1 at slow_1p08V_125C) exist now, and `doc/` is their
-reference manual.
+and the first cell of release 2 (sg13g2_dfrbp_1 at slow_1p08V_125C, nominal tables and LVF) exist now, and
+`doc/` is their reference manual.
 
 ## Commands
 
@@ -20,19 +20,25 @@ reference manual.
 (`build/venv/bin/python -m vemta --help`). Sample counts, seeds, the geometry grid and the temperatures are in
 `vemta.toml`, and `--seed N` runs a profile from another base seed.
 
-Each committed report changes only through its own target: `make ci-report` rewrites `reports/devices.md`,
+Each committed report changes only through its own target: `make ci-report` rewrites `reports/devices.md` and
+`reports/sigma.md`,
 `make full` the full-profile report, model and manual figures, and `make seed-study` runs the CI profile at four
 other base seeds and writes `reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed
 CI library `lib/ci/slow_1p08V_125C.lib`, which signoff's rebuilt check compares with the one that CI builds.
-The CI run of `make check` writes its report to `build/report/devices.md`.
+The CI run of `make check` writes its reports to `build/report/devices.md` and `build/report/sigma.md`.
 
 ## Cells
 
 `make extract` extracts the kit layout of the CI cell with capacitors (`signoff extract`), and
 `vemta characterize` measures its delay and transition tables, constraints, pulse widths, pin capacitance,
 leakage and internal power on that netlist, at the corners and for the cells that the profile names in
-`vemta.toml`. `vemta liberty` writes one library a corner to `build/lib/PROFILE/CORNER.lib`, with units,
-thresholds and templates from the shipped Liberty header and the operating conditions of the corner.
+`vemta.toml`. `vemta sigma` computes the sigma of the clock arcs by the sensitivity model (the fitted model of
+`vemta fit`, applied to each transistor through the netlist rewriter) and by the kit's own Monte Carlo at judged
+points. `vemta liberty` writes one library a corner to `build/lib/PROFILE/CORNER.lib`, with units, thresholds
+and templates from the shipped Liberty header, the operating conditions of the corner and the LVF tables of the
+sensitivity model. `vemta verify` reads the written LVF back and judges it against the Monte Carlo sigma at
+points that no table holds, to 15 % or 1 ps, whichever is larger. A table whose model misses is listed under
+`[[sigma.omit]]` in `vemta.toml` with its error, left out of the library, and stands in `signoff/pending`.
 
 The shipped 7 x 7 delay template was refined on its load axis, keeping every shipped index, because the
 midpoint of the first load interval missed linear interpolation by up to 8.0 % on the CLK arcs and 2.7 % on
@@ -60,6 +66,6 @@ SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending`, whi
 Everything is written under `build/` and nothing there is committed. `build/cache/` keeps each parsed sample
 under the hash of its deck, written by rename, so an interrupted run loses nothing and a rerun simulates only
 what is missing. A failed ngspice run or measurement stops the stage with its deck, log and error lines, and
-no value is filled in for it. The committed outputs name the run that made them: `reports/devices.md` (CI
-profile), `reports/seed-study.md` (CI profile at other base seeds), `lib/ci/` (CI profile),
-`reports/devices-full.md`, `models/mismatch.lib` and `doc/images/` (full profile).
+no value is filled in for it. The committed outputs name the run that made them: `reports/devices.md` and
+`reports/sigma.md` (CI profile), `reports/seed-study.md` (CI profile at other base seeds), `lib/ci/` (CI
+profile), `reports/devices-full.md`, `models/mismatch.lib` and `doc/images/` (full profile).
