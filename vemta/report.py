@@ -392,6 +392,6 @@ def sigma(config, build, profile, path):
                      ("over" if limit and seconds > limit else "within") if limit else ""])
     out.append("## Cost\n")
     out.append(table(["stage", "work", "decks", "core-seconds", "budget", ""], rows) + "\n")
-    out.append(f"Measured on {stage['jobs']} jobs in {stage['wall_seconds']:.0f} s. Core-seconds are the ngspice "
-               "processes' user and system time, summed over the runs that made the cache.\n")
+    out.append("Core-seconds are the ngspice processes' user and system time, summed over the runs that made the "
+               "cache, so a run that finds its decks in the cache reports the cost of the runs that simulated them.\n")
     spice.write_atomic(Path(path), "\n".join(out))

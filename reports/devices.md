@@ -28,7 +28,7 @@ sigma_VTH0 and sigma_beta of one device come from the pair sigmas of dVth and dI
 |---|---|---|---|---|---|---|---|---|---|
 | nmos | vth0 | mV | 3.893 +/- 0.027 | -0.01254 +/- 0.0052 | 0.00805 +/- 0.0028 | 0.0001916 +/- 0.00032 | 0.04441 +/- 0.0014 | 0.4 | none |
 | pmos | vth0 | mV | 2.24 +/- 0.074 | -0.04149 +/- 0.022 | 0.03518 +/- 0.016 | -0.0002829 +/- 0.00086 | 2.207e-11 +/- 1.3e+04 | 19.4 | kpardl |
-| nmos | beta | % | 0.6986 +/- 0.052 | -0.125 +/- 0.028 | 0.2114 +/- 0.082 | 0.0002773 +/- 0.00059 | 5.216e-17 +/- 2.7e+03 | 28.0 | kpardl |
+| nmos | beta | % | 0.6986 +/- 0.052 | -0.125 +/- 0.028 | 0.2114 +/- 0.082 | 0.0002773 +/- 0.00059 | 5.214e-17 +/- 2.7e+03 | 28.0 | kpardl |
 | pmos | beta | % | 0.6395 +/- 0.065 | -0.137 +/- 0.0065 | 0.2732 +/- 0.16 | 0.0001448 +/- 0.00077 | 0.04459 +/- 0.0019 | 48.4 | none |
 
 A coefficient at its bound (kpardl at zero) has no meaningful standard error.
@@ -128,9 +128,9 @@ The held-out pairs (10 a polarity, W = 0.42 um, L = 0.13 um) are run through the
 
 | stage | work | core-seconds | per deck | budget |  |
 |---|---|---|---|---|---|
-| devices | 201 decks | 2129 | 10.6 | 2400 | within |
-| fit | ten fits, hand calculations, proof | 5.6 |  | none set |  |
-| inject | 200 decks | 182 | 0.91 | none set |  |
-| characterize | 223 decks (sg13g2_dfrbp_1 at slow_1p08V_125C) | 1005 | 4.51 | 1000 | over |
+| devices | 201 decks | 2347 | 11.6 | 2400 | within |
+| fit | ten fits, hand calculations, proof | 2.8 |  | none set |  |
+| inject | 200 decks | 188 | 0.94 | none set |  |
+| characterize | 223 decks (sg13g2_dfrbp_1 at slow_1p08V_125C) | 796 | 3.57 | 1000 | within |
 
 Core-seconds are the ngspice processes' user and system time, summed over the runs that made the cache, the nominal device deck included. The fit's are its own processor time.
