@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from pathlib import Path
@@ -211,3 +212,77 @@ def test_record_leaves_out_omitted_tables(tmp_path, monkeypatch):
     assert carlo["cell_rise"]["sigma"][1] == pytest.approx(stats.tstd(samples[:, 1, 0]), abs=1e-7)
     assert entry["sensitivity_at_judged"][1]["rise_transition"][0] == pytest.approx(
         result["sigma"][result["points"].index((0.3, 0.03)), 10], abs=1e-7)
+
+
+# the short report
+
+def report_build(tmp_path, monkeypatch, seconds=650.0):
+    from vemta import report
+
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    decks = flop_decks(tmp_path / "decks")
+    grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
+    judged = [[0.3, 0.03]]
+    result = sigma.sensitivity(decks, grid, judged, MODEL, 0.5, 0.99999, None, tmp_path, 1)
+    arcs = [{"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge"} for pin in ("Q", "Q_N")]
+    samples = numpy.random.default_rng(4).normal(0.3, 0.005, size=(50, 1, 12))
+    settings = {"points": judged, "step": 0.5, "retain": 0.99999, "section": "mos_tt_mismatch", "seeds": [1, 50],
+                "model_seeds": [0, 0],
+                "omit": {("vemta_test_flop", "test", "CLK", "Q_N", "rise_transition"): "model missed"}}
+    entry = sigma.record(decks, arcs, grid, result, samples, None, settings, "tests", {"manifest": "m", "model": "tests"})
+    build = tmp_path / "build"
+    spice.write_atomic(build / "sigma" / "test" / "vemta_test_flop.json", json.dumps(entry))
+    stage = {"runs": {"test/vemta_test_flop": {"sensitivity": {"decks": 9}, "montecarlo": {"decks": 50}}},
+             "core_seconds": {"sensitivity": seconds, "montecarlo": 300.0, "model_montecarlo": 0.0},
+             "budget_core_seconds": {"sensitivity": 700, "montecarlo": 600}}
+    spice.write_atomic(build / "runs" / "tests" / "manifest.json", json.dumps({"stages": {"sigma": stage}}))
+    comparison = {"corner": "test", "cell": "vemta_test_flop", "arc": "CLK->Q", "table": "ocv_sigma_cell_rise",
+                  "point": [0.3, 0.03], "lib_ps": 5.0, "mc_ps": 5.2, "error": -0.0385, "error_se": 0.05,
+                  "bound_ps": 1.0, "miss_chance": 0.001, "passed": True}
+    spice.write_atomic(build / "verify" / "tests" / "sigma.json", json.dumps({"comparisons": [comparison]}))
+    return report, build, entry
+
+
+def test_sigma_report_holds_both_methods_and_the_left_out_tables(tmp_path, monkeypatch):
+    report, build, entry = report_build(tmp_path, monkeypatch)
+    report.sigma({"profile": {"tests": {}}}, build, "tests", tmp_path / "sigma.md")
+    text = (tmp_path / "sigma.md").read_text()
+    direct = entry["sensitivity_at_judged"][0]["cell_rise"][0] * 1e3
+    assert f"| CLK->Q | ocv_sigma_cell_rise | 0.3, 0.03 | {direct:.3f} | 5.000 | 5.200 | -3.9% +/- 5.0% |" in text
+    kit = entry["montecarlo"]["arcs"][1]["rise_transition"]["sigma"][0]
+    model = entry["sensitivity_at_judged"][1]["rise_transition"][0]
+    assert f"| CLK->Q_N | ocv_sigma_rise_transition | 0.3, 0.03 | {model * 1e3:.3f} | {kit * 1e3:.3f} |" in text
+    assert "| sensitivity | screening" in text and "| 650 | 700 | within |" in text
+
+
+def test_sigma_report_over_budget(tmp_path, monkeypatch):
+    report, build, _ = report_build(tmp_path, monkeypatch, seconds=701.0)
+    report.sigma({"profile": {"tests": {}}}, build, "tests", tmp_path / "sigma.md")
+    assert "| 701 | 700 | over |" in (tmp_path / "sigma.md").read_text()
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda build: (build / "verify" / "tests" / "sigma.json").unlink(), "run 'vemta verify' first"),
+    (lambda build: (build / "verify" / "tests" / "sigma.json").write_text('{"comparisons": []}'), "holds no comparison"),
+    (lambda build: (build / "verify" / "tests" / "sigma.json").write_text("{"), "not JSON"),
+    (lambda build: (build / "runs" / "tests" / "manifest.json").write_text('{"stages": {}}'), "no sigma stage"),
+])
+def test_sigma_report_fails_on_missing_or_garbled_input(tmp_path, monkeypatch, damage, message):
+    report, build, _ = report_build(tmp_path, monkeypatch)
+    damage(build)
+    with pytest.raises(report.ReportError, match=message):
+        report.sigma({"profile": {"tests": {}}}, build, "tests", tmp_path / "sigma.md")
+
+
+def test_model_monte_carlo_draws_each_instance_from_its_own_sigma(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    decks = flop_decks(tmp_path)
+    values, cost = sigma.model_montecarlo(decks, MODEL, 800, 500, [[0.3, 0.03]], None, tmp_path, 1)
+    assert values.shape == (800, 1, 12) and cost["decks"] == 800
+    vth = {"x0": 3e-3 / math.sqrt(0.74 * 0.13), "x1": 2e-3 / math.sqrt(1.12 * 0.13)}
+    beta = {"x0": 1e-2 / math.sqrt(0.74 * 0.13), "x1": 0.5e-2 / math.sqrt(1.12 * 0.13)}
+    expected = 1.3 * math.sqrt(sum((SLOPES[name][0][0] * vth[name]) ** 2 + (SLOPES[name][1][0] * beta[name]) ** 2
+                                   for name in SLOPES))
+    # draws truncated at 3 sigma realise 0.9866 of the parent; 800 samples leave a standard error of 2.5 %
+    _, spread = sigma.spread(values)
+    assert spread[0, 0] / mismatch.TRUNCATED_SIGMA == pytest.approx(expected, rel=0.1)
