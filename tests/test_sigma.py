@@ -187,19 +187,25 @@ def test_bad_settings_fail(change, message):
         sigma.settings_for(config, "ci")
 
 
-def test_record_leaves_out_omitted_tables(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run_all", linear_run)
-    decks = flop_decks(tmp_path)
-    grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
-    judged = [[0.3, 0.03], [0.05, 0.005]]
-    result = sigma.sensitivity(decks, grid, judged, MODEL, 0.5, 0.99999, None, tmp_path, 1)
-    arcs = [{"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge"} for pin in ("Q", "Q_N")]
-    samples = numpy.random.default_rng(3).normal(0.3, 0.005, size=(50, 2, 12))
+GRID = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
+ARCS = [{"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge"} for pin in ("Q", "Q_N")]
+
+
+def linear_record(folder, judged, seed):
+    """A record of the made-up flop on the linear stand-in, with Q_N rise_transition omitted."""
+    decks = flop_decks(folder)
+    result = sigma.sensitivity(decks, GRID, judged, MODEL, 0.5, 0.99999, None, folder, 1)
+    samples = numpy.random.default_rng(seed).normal(0.3, 0.005, size=(50, len(judged), 12))
     settings = {"points": judged, "step": 0.5, "retain": 0.99999, "section": "mos_tt_mismatch", "seeds": [1, 50],
                 "model_seeds": [0, 0],
                 "omit": {("vemta_test_flop", "test", "CLK", "Q_N", "rise_transition"): "model missed"}}
-    entry = sigma.record(decks, arcs, grid, result, samples, None, settings, "tests",
-                         {"manifest": "none", "model": "tests"})
+    entry = sigma.record(decks, ARCS, GRID, result, samples, None, settings, "tests", {"manifest": "m", "model": "tests"})
+    return entry, result, samples
+
+
+def test_record_leaves_out_omitted_tables(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    entry, result, samples = linear_record(tmp_path, [[0.3, 0.03], [0.05, 0.005]], 3)
     q, q_n = entry["arcs"]
     assert "ocv_sigma_rise_transition" in q and "ocv_sigma_rise_transition" not in q_n
     assert entry["omitted"] == [{"related_pin": "CLK", "pin": "Q_N", "table": "rise_transition", "reason": "model missed"}]
@@ -220,16 +226,7 @@ def report_build(tmp_path, monkeypatch, seconds=650.0):
     from vemta import report
 
     monkeypatch.setattr(spice, "run_all", linear_run)
-    decks = flop_decks(tmp_path / "decks")
-    grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
-    judged = [[0.3, 0.03]]
-    result = sigma.sensitivity(decks, grid, judged, MODEL, 0.5, 0.99999, None, tmp_path, 1)
-    arcs = [{"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge"} for pin in ("Q", "Q_N")]
-    samples = numpy.random.default_rng(4).normal(0.3, 0.005, size=(50, 1, 12))
-    settings = {"points": judged, "step": 0.5, "retain": 0.99999, "section": "mos_tt_mismatch", "seeds": [1, 50],
-                "model_seeds": [0, 0],
-                "omit": {("vemta_test_flop", "test", "CLK", "Q_N", "rise_transition"): "model missed"}}
-    entry = sigma.record(decks, arcs, grid, result, samples, None, settings, "tests", {"manifest": "m", "model": "tests"})
+    entry, _, _ = linear_record(tmp_path / "decks", [[0.3, 0.03]], 4)
     build = tmp_path / "build"
     spice.write_atomic(build / "sigma" / "test" / "vemta_test_flop.json", json.dumps(entry))
     stage = {"runs": {"test/vemta_test_flop": {"sensitivity": {"decks": 9}, "montecarlo": {"decks": 50}}},

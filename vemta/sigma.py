@@ -298,16 +298,8 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
     judged = settings["points"]
     montecarlo = None
     if samples is not None:
-        mean, sigma = spread(samples)
         montecarlo = {"section": settings["section"], "samples": int(samples.shape[0]), "seeds": settings["seeds"],
-                      "points": judged, "arcs": []}
-        for arc in arcs:
-            entry = {"related_pin": arc["related_pin"], "pin": arc["pin"]}
-            for name in TABLES:
-                column = found[(arc["pin"], name)]
-                entry[name] = {"mean": [round(float(value), 7) for value in mean[:, column]],
-                               "sigma": [round(float(value), 7) for value in sigma[:, column]]}
-            montecarlo["arcs"].append(entry)
+                      "points": judged, "arcs": sampled_arcs(samples, arcs, found)}
 
     sensitivity_at_judged = []
     for arc in arcs:
@@ -319,16 +311,9 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
 
     model_check = None
     if model_values is not None:
-        mean, sigma = spread(model_values)
         model_check = {"samples": int(model_values.shape[0]), "seeds": settings["model_seeds"],
-                       "truncated_sigma": mismatch.TRUNCATED_SIGMA, "points": judged, "arcs": []}
-        for arc in arcs:
-            entry = {"related_pin": arc["related_pin"], "pin": arc["pin"]}
-            for name in TABLES:
-                column = found[(arc["pin"], name)]
-                entry[name] = {"mean": [round(float(value), 7) for value in mean[:, column]],
-                               "sigma": [round(float(value), 7) for value in sigma[:, column]]}
-            model_check["arcs"].append(entry)
+                       "truncated_sigma": mismatch.TRUNCATED_SIGMA, "points": judged,
+                       "arcs": sampled_arcs(model_values, arcs, found)}
 
     return {"cell": decks.cell.name, "corner": decks.corner.describe(), "run": profile, "manifest": paths["manifest"],
             "unit": "ns", "netlist": str(decks.cell.netlist), "model": paths["model"],
@@ -338,6 +323,20 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
                                    "variance at the two screening points is reported beside it"},
             "arcs": out_arcs, "omitted": omitted, "montecarlo": montecarlo, "sensitivity_at_judged": sensitivity_at_judged,
             "model_montecarlo": model_check, "contributors": contributors, "parameters": result["parameters"]}
+
+
+def sampled_arcs(values, arcs, found):
+    """Mean and sigma of every table of each arc at the judged points, from samples [sample, point, column]."""
+    mean, sigma = spread(values)
+    out = []
+    for arc in arcs:
+        entry = {"related_pin": arc["related_pin"], "pin": arc["pin"]}
+        for name in TABLES:
+            column = found[(arc["pin"], name)]
+            entry[name] = {"mean": [round(float(value), 7) for value in mean[:, column]],
+                           "sigma": [round(float(value), 7) for value in sigma[:, column]]}
+        out.append(entry)
+    return out
 
 
 # stage
