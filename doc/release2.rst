@@ -325,6 +325,41 @@ the threshold of the clock input inverter's nmos (X5, gate CLK) carries 42 to 48
 The sensitivity stage took 787 core-s on 6 jobs against its budget of 700, and the kit's Monte Carlo 446 core-s
 against 600. 31 of the 68 parameters were retained.
 
+CI budget
+---------
+
+The CI profile's budget in core-seconds, with the stage costs of the CI-profile run that wrote
+``reports/devices.md`` and ``reports/sigma.md`` (6 jobs). ``vemta.toml`` holds each budget, and each stage
+writes its cost to the run manifest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - budget
+     - measured
+   * - device Monte Carlo, 200 decks
+     - 2400
+     - 2347
+   * - nominal tables
+     - 1000
+     - 796
+   * - sensitivity sigma
+     - 700
+     - 787
+   * - kit Monte Carlo for sigma, 200 samples at two points
+     - 600
+     - 446
+   * - AOCV
+     - 700
+     - not built
+   * - signoff, OpenSTA, Yosys, fault copies, tests
+     - 600
+     - not measured by stage
+   * - total
+     - 6000 (50 min on 2 cores)
+     -
+
 POCV in OpenSTA
 ---------------
 
