@@ -240,8 +240,8 @@ def check_pocv(text, slew, load, nominal, sigma):
     assert quantile == 3
     for kind, analyses in tables.items():
         expected_mean = liberty.interpolate(nominal["index_1"], nominal["index_2"], nominal[kind], slew, load)
-        expected_sigma = 0.0 if sigma is None else \
-            liberty.interpolate(sigma["index_1"], sigma["index_2"], sigma[f"ocv_sigma_{kind}"], slew, load)
+        table = None if sigma is None else sigma.get(f"ocv_sigma_{kind}")
+        expected_sigma = 0.0 if table is None else liberty.interpolate(sigma["index_1"], sigma["index_2"], table, slew, load)
         for analysis, (mean, deviation) in analyses.items():
             assert mean == pytest.approx(expected_mean, abs=2e-6), f"{kind} {analysis} mean"
             assert deviation == pytest.approx(expected_sigma, abs=2e-6), f"{kind} {analysis} sigma"
@@ -256,6 +256,35 @@ def check_pocv(text, slew, load, nominal, sigma):
 @pytest.mark.parametrize("slew, load", [(0.3, 0.03), (1.5, 0.2)])
 def test_clock_to_q_sigma_equals_table(lvf_library, netlist, slew, load):
     check_pocv(pocv(lvf_library, netlist, slew, load), slew, load, case_arc(), sigma_arc())
+
+
+def committed_sigma(path):
+    # the ocv tables of the committed CLK to Q arc, read with the project's parser
+    cell = next(group for group in liberty.read_library(path).groups("cell") if group.names == ["sg13g2_dfrbp_1"])
+    pin = next(group for group in cell.groups("pin") if group.names == ["Q"])
+    timing = next(group for group in pin.groups("timing")
+                  if group.simple("related_pin") == '"CLK"' and group.simple("timing_type") == "rising_edge")
+    sigma = {}
+    for item in timing.items:
+        if item[0] == "group" and item[1].kind.startswith("ocv_sigma_"):
+            group = item[1]
+            assert group.simple("sigma_type") == "early_and_late"
+            sigma["index_1"], sigma["index_2"] = (liberty.numbers(" ".join(group.complex(name)), name)
+                                                  for name in ("index_1", "index_2"))
+            sigma[group.kind] = [liberty.numbers(row, "values") for row in group.complex("values")]
+    return sigma
+
+
+@pytest.mark.parametrize("slew, load", [(0.3, 0.03), (1.5, 0.2)])
+def test_committed_clock_to_q_sigma_equals_its_tables(committed, slew, load):
+    netlist = committed.parent / "shift_register.v"
+    run(["yosys", "-q", "-c", str(TCL / "map.tcl")], committed.parent, VEMTA_LIBERTY=committed,
+        VEMTA_DESIGN=CASES / "shift_register.v", VEMTA_TOP="shift_register", VEMTA_NETLIST=netlist)
+    sigma = committed_sigma(committed)
+    # the rise transition is left out of the committed library, so OpenSTA must time it with no sigma
+    assert sorted(key for key in sigma if key.startswith("ocv")) == [
+        "ocv_sigma_cell_fall", "ocv_sigma_cell_rise", "ocv_sigma_fall_transition"]
+    check_pocv(pocv(committed, netlist, slew, load), slew, load, committed_arc(committed.read_text()), sigma)
 
 
 def test_library_without_lvf_times_zero_sigma(library, netlist):
