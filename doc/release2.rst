@@ -236,6 +236,9 @@ arcs, run on the whole grid and at the judged points. The others are left out of
 at the two screening points is reported beside each table, because added at every point it would raise the
 fast points' delay sigma by up to 27 % (design review F1 and F2).
 
+With no mismatch the rewritten cell must give the nominal tables at every LVF point within their own bound, 5 %
+or 2 ps, or the stage stops. In the CI profile the largest difference is 0.26 ps.
+
 The direct Monte Carlo draws the kit's own mismatch section of the corner (``mos_ss_mismatch`` at the CI
 corner), one deck a sample holding every judged point, with ``.option seed`` fixed for each sample. The draw
 stays the same through a deck's points. The same samples serve the direct method and the sigma gate, so the

@@ -200,6 +200,7 @@ def linear_record(folder, judged, seed):
                 "model_seeds": [0, 0],
                 "omit": {("vemta_test_flop", "test", "CLK", "Q_N", "rise_transition"): "model missed"}}
     entry = sigma.record(decks, ARCS, GRID, result, samples, None, settings, "tests", {"manifest": "m", "model": "tests"})
+    entry["nominal_difference"] = {"worst_ps": 0.25, "where": "CLK to Q cell_rise at 2 ns, 0.2 pF"}
     return entry, result, samples
 
 
@@ -250,6 +251,8 @@ def test_sigma_report_holds_both_methods_and_the_left_out_tables(tmp_path, monke
     model = entry["sensitivity_at_judged"][1]["rise_transition"][0]
     assert f"| CLK->Q_N | ocv_sigma_rise_transition | 0.3, 0.03 | {model * 1e3:.3f} | {kit * 1e3:.3f} |" in text
     assert "| sensitivity | screening" in text and "| 650 | 700 | within |" in text
+    assert f"{len(entry['method']['retained'])} of them carry 100.0% of the variance" in text
+    assert "{" not in text and "}" not in text
 
 
 def test_sigma_report_over_budget(tmp_path, monkeypatch):
@@ -283,3 +286,52 @@ def test_model_monte_carlo_draws_each_instance_from_its_own_sigma(tmp_path, monk
     # draws truncated at 3 sigma realise 0.9866 of the parent; 800 samples leave a standard error of 2.5 %
     _, spread = sigma.spread(values)
     assert spread[0, 0] / mismatch.TRUNCATED_SIGMA == pytest.approx(expected, rel=0.1)
+
+
+def nominal_case(value):
+    arcs = [{"related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge", "index_1": [0.1, 0.5], "index_2": [0.01],
+             "mean": {"cell_rise": [[0.300], [value]]}}]
+    characterized = [{"related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge", "index_1": [0.1, 0.3, 0.5],
+                      "index_2": [0.001, 0.01], "cell_rise": [[0.2, 0.3001], [0.2, 0.25], [0.3, 0.100]]}]
+    return arcs, characterized
+
+
+@pytest.mark.parametrize("value, passed", [(0.0219, True), (0.0221, False), (0.0181, True), (0.0179, False)])
+def test_rewritten_nominal_within_two_ps_of_a_small_delay(value, passed):
+    # 5 % of 20 ps is 1 ps, so 2 ps is the bound
+    arcs, characterized = nominal_case(value)
+    characterized[0]["cell_rise"][2][1] = 0.02
+    if passed:
+        found = sigma.nominal_difference(arcs, characterized)
+        assert found["worst_ps"] == pytest.approx((value - 0.02) * 1e3) and "0.5 ns" in found["where"]
+    else:
+        with pytest.raises(sigma.SigmaError, match="past 5 % and 2 ps"):
+            sigma.nominal_difference(arcs, characterized)
+
+
+@pytest.mark.parametrize("value, passed", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_rewritten_nominal_within_five_percent_of_a_large_delay(value, passed):
+    # 5 % of 1 ns is 50 ps, past the 2 ps floor
+    arcs, characterized = nominal_case(value)
+    characterized[0]["cell_rise"][2][1] = 1.0
+    if passed:
+        assert sigma.nominal_difference(arcs, characterized)["worst_ps"] == pytest.approx((value - 1.0) * 1e3)
+    else:
+        with pytest.raises(sigma.SigmaError, match="past 5 % and 2 ps"):
+            sigma.nominal_difference(arcs, characterized)
+
+
+def test_rewritten_nominal_reports_the_worst_in_either_order():
+    arcs, characterized = nominal_case(0.1015)
+    characterized[0]["cell_rise"][2][1] = 0.1
+    arcs[0]["mean"]["cell_rise"][0][0] = 0.3011
+    assert sigma.nominal_difference(arcs, characterized)["worst_ps"] == pytest.approx(1.5)
+    arcs[0]["mean"]["cell_rise"][0][0] = 0.2981
+    assert sigma.nominal_difference(arcs, characterized)["worst_ps"] == pytest.approx(-2.0)
+
+
+def test_rewritten_nominal_without_its_table_fails():
+    arcs, characterized = nominal_case(0.1)
+    characterized[0]["timing_type"] = "falling_edge"
+    with pytest.raises(sigma.SigmaError, match="no nominal table"):
+        sigma.nominal_difference(arcs, characterized)

@@ -299,11 +299,14 @@ def sigma(config, build, profile, path):
         out.append(f"The sensitivity model steps each of the {method['perturbations']} parameters (VTH0 and beta of "
                    f"every transistor instance) by {method['step_sigma']:g} sigma of the fitted model "
                    f"({record['model']}) on the nominal cell. The kit's cards take no mismatch parameter from the "
-                   "instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. {len(method['retained'])} of them carry "
-                   f"{method['retain']:.1%} of the variance, summed over the delays and slews of both arcs, at the "
-                   f"fastest or the slowest grid point and run on the whole grid; {method['left_out']}. The kit's Monte Carlo ran "
+                   "instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. "
+                   f"{len(method['retained'])} of them carry {method['retain']:.1%} of the variance, summed over the "
+                   "delays and slews of both arcs, at the fastest or the slowest grid point and run on the whole grid; "
+                   f"{method['left_out']}. The kit's Monte Carlo ran "
                    f"{carlo['samples']} samples of `{carlo['section']}` (seeds {carlo['seeds'][0]} to "
-                   f"{carlo['seeds'][1]}), one deck a sample holding every judged point.\n")
+                   f"{carlo['seeds'][1]}), one deck a sample holding every judged point. With no mismatch the "
+                   f"rewritten cell differs from the nominal tables by {record['nominal_difference']['worst_ps']:+.2f} ps "
+                   f"at most ({record['nominal_difference']['where']}).\n")
 
         # both methods and the gate at the judged points
         rows = []

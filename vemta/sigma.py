@@ -339,6 +339,31 @@ def sampled_arcs(values, arcs, found):
     return out
 
 
+def nominal_difference(arcs, characterized):
+    """The rewritten cell with no mismatch against the nominal tables, at every LVF point.
+
+    Returns the worst difference and where it lies; a difference past 5 % and 2 ps, the nominal bound, fails."""
+    worst = (0.0, None)
+    for arc in arcs:
+        key = (arc["related_pin"], arc["pin"], arc["timing_type"])
+        table_arc = next((item for item in characterized
+                          if (item.get("related_pin"), item.get("pin"), item.get("timing_type")) == key), None)
+        if table_arc is None:
+            raise SigmaError(f"{key[0]} to {key[1]}: no nominal table to compare the rewritten cell with")
+        for name, rows in arc["mean"].items():
+            for i, slew in enumerate(arc["index_1"]):
+                for j, load in enumerate(arc["index_2"]):
+                    nominal = table_arc[name][table_arc["index_1"].index(slew)][table_arc["index_2"].index(load)]
+                    difference = rows[i][j] - nominal
+                    where = f"{key[0]} to {key[1]} {name} at {slew:g} ns, {load:g} pF"
+                    if abs(difference) > abs(worst[0]):
+                        worst = (difference, where)
+                    if abs(difference) > max(0.05 * abs(nominal), 0.002):
+                        raise SigmaError(f"{where}: the rewritten cell gives {rows[i][j] * 1e3:.2f} ps and the nominal "
+                                         f"table {nominal * 1e3:.2f} ps, past 5 % and 2 ps")
+    return {"worst_ps": round(worst[0] * 1e3, 4), "where": worst[1]}
+
+
 # stage
 
 def clock_arcs(data):
@@ -435,6 +460,7 @@ def run(config, kit, profile_name, build, jobs, manifest):
                                           "model": f"build/fit/model.json ({model['profile']} profile, "
                                                    f"{model['samples']} samples, seeds {model['seeds'][0]} to "
                                                    f"{model['seeds'][1]})"})
+            entry["nominal_difference"] = nominal_difference(entry["arcs"], data["arcs"])
             entry["core_seconds"] = {"sensitivity": round(result["cost"]["core_seconds"], 1),
                                      "montecarlo": round(sample_cost["core_seconds"], 1),
                                      **({"model_montecarlo": round(model_cost["core_seconds"], 1)} if model_cost else {})}

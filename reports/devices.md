@@ -129,7 +129,7 @@ The held-out pairs (10 a polarity, W = 0.42 um, L = 0.13 um) are run through the
 | stage | work | core-seconds | per deck | budget |  |
 |---|---|---|---|---|---|
 | devices | 201 decks | 2347 | 11.6 | 2400 | within |
-| fit | ten fits, hand calculations, proof | 2.9 |  | none set |  |
+| fit | ten fits, hand calculations, proof | 3.3 |  | none set |  |
 | inject | 200 decks | 188 | 0.94 | none set |  |
 | characterize | 223 decks (sg13g2_dfrbp_1 at slow_1p08V_125C) | 796 | 3.57 | 1000 | within |
 
