@@ -328,6 +328,13 @@ the threshold of the clock input inverter's nmos (X5, gate CLK) carries 42 to 48
 The sensitivity stage took 787 core-s on 6 jobs against its budget of 700, and the kit's Monte Carlo 446 core-s
 against 600. 31 of the 68 parameters were retained.
 
+The full profile's third point, (1.9 ns, 0.24 pF) in the last interval of each axis, was probed once with 200 kit
+samples from seed 73000 and the retained parameters, by a script outside the repository with the stage's own
+functions. Against the kit's sigma (about 36 to 46 ps, standard error 5 %) the written delay tables lie within
++1.7 % to +8.4 % and the fall transitions within +5.4 % and +12.9 %. The rise transitions, left out, would miss
+by +19.8 % (CLK to Q) and +23.7 % (CLK to Q_N) at the point. This is a probe, not the full profile's gate of 800
+samples.
+
 CI budget
 ---------
 
