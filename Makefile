@@ -3,8 +3,9 @@ PYTHON := $(VENV)/bin/python
 PROFILE ?= ci
 JOBS ?= $(shell nproc)
 VEMTA := PYTHONPATH=$(CURDIR) $(PYTHON) -m vemta --jobs $(JOBS)
+comma := ,
 
-.PHONY: audit check install test extract devices fit run signoff full ci-report ci-library seed-study
+.PHONY: audit check install test extract devices fit run signoff full full-cells ci-report ci-library seed-study
 
 audit: install extract
 	$(VEMTA) run --profile $(PROFILE)
@@ -40,12 +41,22 @@ signoff: install
 	signoff run signoff/devices.toml
 	signoff run signoff/lib_ci.toml
 
-# the committed model, report and manual figures come from the full profile
+# the committed model, report and manual figures come from the full profile's device stages
 full: install
-	$(VEMTA) --build build/full run --profile full --report reports/devices-full.md
+	$(VEMTA) --build build/full devices --profile full
+	$(VEMTA) --build build/full fit --profile full
+	$(VEMTA) --build build/full inject --profile full
+	$(VEMTA) --build build/full report --profile full --report reports/devices-full.md
 	mkdir -p models doc/images
 	cp build/full/fit/mismatch.lib models/mismatch.lib
 	cp build/full/report/pelgrom_dvth_nmos.png build/full/report/length_didsat.png build/full/report/errors.png doc/images/
+
+# one part of the full library, for instance make full-cells CELLS=sg13g2_dfrbpq_1 CORNERS=slow_1p08V_125C:
+# the fragment lib/CORNER/CELL.lib and its report, the assembled lib/CORNER.lib, and signoff on it
+full-cells: install
+	signoff extract signoff/lib.toml $(subst $(comma), ,$(CELLS)) --to build/extracted
+	$(VEMTA) --build build/full run --profile full --cells $(CELLS) --corners $(CORNERS)
+	signoff run signoff/lib.toml
 
 ci-report: install extract
 	$(VEMTA) run --profile ci --report reports/devices.md --sigma-report reports/sigma.md

@@ -94,7 +94,7 @@ def test_run_stages_follow_the_profile():
 
     known = list(STAGES)
     assert configuration.stages(config, "ci", known)[-5:] == ["characterize", "sigma", "liberty", "verify", "report"]
-    assert configuration.stages(config, "full", known) == ["devices", "fit", "inject", "report"]
+    assert configuration.stages(config, "full", known) == known
 
 
 @pytest.mark.parametrize("chosen", [["devices", "audit"], ["liberty", "characterize"], ["liberty", "sigma"], ["report", "liberty"], []])
@@ -103,3 +103,27 @@ def test_unknown_or_reordered_stages_fail(chosen):
     config["profile"]["ci"]["stages"] = chosen
     with pytest.raises(configuration.ConfigError, match="stages"):
         configuration.stages(config, "ci", ["devices", "fit", "inject", "characterize", "sigma", "liberty", "verify", "report"])
+
+
+def test_selection_narrows_the_profile():
+    config = configuration.load("vemta.toml")
+    cells, corners, _ = configuration.profile_selection(config, "full", ["sg13g2_dfrbpq_2", "sg13g2_dfrbp_2"],
+                                                        ["slow_1p08V_125C"])
+    assert cells == ["sg13g2_dfrbp_2", "sg13g2_dfrbpq_2"] and [corner.name for corner in corners] == ["slow_1p08V_125C"]
+    cells, corners, _ = configuration.profile_selection(config, "ci")
+    assert cells == ["sg13g2_dfrbp_1"] and [corner.name for corner in corners] == ["slow_1p08V_125C"]
+
+
+@pytest.mark.parametrize("cells, corners, message", [
+    (["sg13g2_dfrbp_2"], ["slow_1p08V_125C"], "no cell sg13g2_dfrbp_2"),
+    (["sg13g2_dfrbp_1"], ["typ_1p20V_25C"], "no corner typ_1p20V_25C"),
+])
+def test_selection_outside_the_profile_fails(cells, corners, message):
+    with pytest.raises(configuration.ConfigError, match=message):
+        configuration.profile_selection(configuration.load("vemta.toml"), "ci", cells, corners)
+
+
+@pytest.mark.parametrize("cells, corners", [(None, None), (["sg13g2_dfrbp_2"], None), (None, ["slow_1p08V_125C"])])
+def test_fragmented_profile_needs_cells_and_corners(cells, corners):
+    with pytest.raises(configuration.ConfigError, match="--cells and --corners"):
+        configuration.profile_selection(configuration.load("vemta.toml"), "full", cells, corners)

@@ -335,3 +335,15 @@ def test_rewritten_nominal_without_its_table_fails():
     characterized[0]["timing_type"] = "falling_edge"
     with pytest.raises(sigma.SigmaError, match="no nominal table"):
         sigma.nominal_difference(arcs, characterized)
+
+
+def test_extracted_drive_2_fingers_take_the_sigma_of_their_own_width():
+    # signoff extract (the fixture is its output) splits the kit's two-finger 1.48 um output nmos into X13 and
+    # X33 at 0.74 um
+    ports, text = cells.subcircuit(Path(__file__).parent / "fixtures" / "sg13g2_dfrbpq_2.spice", "sg13g2_dfrbpq_2")
+    _, transistors = mismatch.rewrite(text)
+    fingers = {transistor.name: transistor for transistor in transistors if transistor.name in ("X13", "X33")}
+    assert {round(transistor.width * 1e6, 3) for transistor in fingers.values()} == {0.74}
+    values = sigma.instance_sigmas(MODEL, list(fingers.values()), 125.0)
+    whole = 3e-3 / math.sqrt(1.48 * 0.13)
+    assert values[0, 0] == pytest.approx(whole * math.sqrt(2)) and values[1, 0] == pytest.approx(whole * math.sqrt(2))

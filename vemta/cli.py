@@ -89,7 +89,16 @@ def command_report(arguments, config):
     report.devices(config, arguments.build, profile.name, path)
     written = plots.plot(Path(arguments.build) / "fit" / "result.json", Path(arguments.build) / "report")
     print(f"report: {path} and {len(written)} plots in {Path(arguments.build) / 'report'}")
-    if "sigma" in configuration.stages(config, profile.name, list(STAGES)):
+    fragments = config["profile"][profile.name].get("fragments")
+    selected = chosen(arguments)
+    if fragments and (selected["cells"] or selected["corners"]):
+        cells, corners, _ = configuration.profile_selection(config, profile.name, **selected)
+        for corner in corners:
+            for cell in cells:
+                fragment_path = Path(fragments) / corner.name / f"{cell}.md"
+                total = report.fragment(config, arguments.build, profile.name, corner.name, cell, fragment_path)
+                print(f"report: {fragment_path} ({total:.0f} core-s)")
+    elif "sigma" in configuration.stages(config, profile.name, list(STAGES)) and not fragments:
         sigma_path = arguments.sigma_report or Path(arguments.build) / "report" / "sigma.md"
         report.sigma(config, arguments.build, profile.name, sigma_path)
         print(f"report: {sigma_path}")
@@ -106,27 +115,33 @@ def command_study(arguments, config):
 
 
 def command_liberty(arguments, config):
-    from vemta import liberty
+    from vemta import assemble, liberty
 
     kit = Kit(config)
     profile = configuration.profile(config, arguments.profile)
     entry = config["profile"][profile.name]
-    cells, corners = entry.get("cells"), entry.get("corners")
-    if not cells or not corners:
-        raise configuration.ConfigError(f"profile '{profile.name}' names no cells or no corners")
+    cells, corners, _ = configuration.profile_selection(config, profile.name, **chosen(arguments))
     sigma = Path(arguments.build) / "sigma" if "sigma" in entry.get("stages", []) else None
+    fragments = entry.get("fragments")
     written = []
-    for name in corners:
-        if name not in config.get("corners", {}):
-            raise configuration.ConfigError(f"profile '{profile.name}' names corner '{name}', which [corners] lacks")
-        corner = {**config["corners"][name], "name": name}
-        output = Path(arguments.build) / "lib" / profile.name / f"{name}.lib"
-        liberty.write(corner, cells, Path(arguments.build) / "characterize", kit.root, output, profile.name,
-                      valid_temperatures=configuration.corners(config)[name].valid_temperatures, sigma=sigma)
-        written.append(str(output))
-        print(f"liberty: {output} ({len(cells)} cells{', with ocv sigma tables' if sigma else ''})")
-    update_manifest(arguments.build, profile.name, "liberty", {"cells": cells, "corners": corners, "libraries": written,
-                                                               "sigma": str(sigma) if sigma else None})
+    for corner in corners:
+        record = {**config["corners"][corner.name], "name": corner.name}
+        # a fragmented profile writes each cell apart and assembles the corner from every fragment it holds
+        parts = [(Path(fragments) / corner.name / f"{cell}.lib", [cell]) for cell in cells] if fragments else \
+            [(Path(arguments.build) / "lib" / profile.name / f"{corner.name}.lib", cells)]
+        for output, part in parts:
+            liberty.write(record, part, Path(arguments.build) / "characterize", kit.root, output, profile.name,
+                          valid_temperatures=corner.valid_temperatures, sigma=sigma)
+            written.append(str(output))
+            print(f"liberty: {output} ({len(part)} cells{', with ocv sigma tables' if sigma else ''})")
+        if fragments:
+            library = Path(fragments) / f"{corner.name}.lib"
+            found = sorted((Path(fragments) / corner.name).glob("*.lib"))
+            assemble.assemble(found, library)
+            written.append(str(library))
+            print(f"liberty: {library} assembled from {len(found)} fragments")
+    update_manifest(arguments.build, profile.name, "liberty", {"cells": cells, "corners": [corner.name for corner in corners],
+                                                               "libraries": written, "sigma": str(sigma) if sigma else None})
     return 0
 
 
@@ -135,7 +150,7 @@ def command_verify(arguments, config):
 
     profile = configuration.profile(config, arguments.profile)
     try:
-        result = verify.run(config, profile.name, arguments.build)
+        result = verify.run(config, profile.name, arguments.build, **chosen(arguments))
     except (verify.VerifyError, LibertyError) as error:
         print(f"ERROR sigma gate: {error}")
         # a failed read leaves no earlier result behind
@@ -156,7 +171,7 @@ def command_characterize(arguments, config):
 
     kit = Kit(config)
     manifest = manifest_path(arguments.build, arguments.profile)
-    result = characterize.run(config, kit, arguments.profile, arguments.build, arguments.jobs, manifest)
+    result = characterize.run(config, kit, arguments.profile, arguments.build, arguments.jobs, manifest, **chosen(arguments))
     update_manifest(arguments.build, arguments.profile, "characterize", result)
     for corner in result["corners"]:
         if corner["extrapolated"]:
@@ -177,7 +192,7 @@ def command_sigma(arguments, config):
 
     kit = Kit(config)
     manifest = manifest_path(arguments.build, arguments.profile)
-    result = sigma.run(config, kit, arguments.profile, arguments.build, arguments.jobs, manifest)
+    result = sigma.run(config, kit, arguments.profile, arguments.build, arguments.jobs, manifest, **chosen(arguments))
     update_manifest(arguments.build, arguments.profile, "sigma", result)
     for path in result["written"]:
         print(f"sigma: wrote {path}")
@@ -203,6 +218,16 @@ def command_run(arguments, config):
     return 0
 
 
+def selection(parser):
+    parser.add_argument("--cells", help="comma-separated cells of the profile (default: all of them)")
+    parser.add_argument("--corners", help="comma-separated corners of the profile (default: all of them)")
+
+
+def chosen(arguments):
+    cells, corners = getattr(arguments, "cells", None), getattr(arguments, "corners", None)
+    return {"cells": cells.split(",") if cells else None, "corners": corners.split(",") if corners else None}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vemta")
     parser.add_argument("--config", default="vemta.toml")
@@ -220,6 +245,7 @@ def main(argv=None):
         sub.add_argument("--report", help="report path (default BUILD/report/devices.md)")
         sub.add_argument("--sigma-report", help="sigma report path (default BUILD/report/sigma.md)")
         sub.add_argument("--seed", type=int, help="base seed in place of the profile's own")
+        selection(sub)
         sub.set_defaults(handler=handler)
     study = commands.add_parser("study", help="the swap check's separation at several base seeds")
     study.add_argument("builds", nargs="+", help="build folders of runs that differ only in their seed")
@@ -229,12 +255,15 @@ def main(argv=None):
     # release 2 stages
     sub = commands.add_parser("characterize", help="nominal NLDM tables, constraints, capacitance, leakage and power")
     sub.add_argument("--profile", default="ci")
+    selection(sub)
     sub.set_defaults(handler=command_characterize)
     sub = commands.add_parser("sigma", help="LVF sigma by the sensitivity model and the kit's Monte Carlo")
     sub.add_argument("--profile", default="ci")
+    selection(sub)
     sub.set_defaults(handler=command_sigma)
     sub = commands.add_parser("verify", help="the sigma gate: LVF tables of the written libraries against Monte Carlo")
     sub.add_argument("--profile", default="ci")
+    selection(sub)
     sub.set_defaults(handler=command_verify)
     arguments = parser.parse_args(argv)
     try:

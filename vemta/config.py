@@ -111,7 +111,24 @@ def corners(config):
     return result
 
 
-def profile_selection(config, name):
+def profile_selection(config, name, cells=None, corners=None):
+    """The profile's cells, corners and characterise budget, narrowed to the cells and corners asked for."""
+    chosen_cells, chosen_corners, budget = full_selection(config, name)
+    for asked, known, what in ((cells, chosen_cells, "cell"), (corners, [corner.name for corner in chosen_corners], "corner")):
+        unknown = [item for item in asked or [] if item not in known]
+        if unknown:
+            raise ConfigError(f"profile '{name}' has no {what} {', '.join(unknown)}")
+    if cells:
+        chosen_cells = [cell for cell in chosen_cells if cell in cells]
+    if corners:
+        chosen_corners = [corner for corner in chosen_corners if corner.name in corners]
+    if config["profile"][name].get("fragments") and not (cells and corners):
+        raise ConfigError(f"profile '{name}' characterises a part of its library at a time: name it with --cells "
+                          f"and --corners")
+    return chosen_cells, chosen_corners, budget
+
+
+def full_selection(config, name):
     entry = config["profile"].get(name)
     if entry is None:
         raise ConfigError(f"unknown profile '{name}', known: {', '.join(sorted(config['profile']))}")

@@ -275,6 +275,99 @@ def seed_study(builds, path):
     return runs
 
 
+def sigma_section(build, corner, cell, comparisons):
+    """The sigma of one cell and corner: both methods at the judged points, the gate, the variance and the means."""
+    out = []
+    record = load(Path(build) / "sigma" / corner / f"{cell}.json", "sigma")
+    carlo, method = record["montecarlo"], record["method"]
+    out.append(f"## {cell} at {corner}\n")
+    out.append(f"The sensitivity model steps each of the {method['perturbations']} parameters (VTH0 and beta of "
+               f"every transistor instance) by {method['step_sigma']:g} sigma of the fitted model "
+               f"({record['model']}) on the nominal cell. The kit's cards take no mismatch parameter from the "
+               "instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. "
+               f"{len(method['retained'])} of them carry {method['retain']:.1%} of the variance, summed over the "
+               "delays and slews of both arcs, at the fastest or the slowest grid point and run on the whole grid; "
+               f"{method['left_out']}. The kit's Monte Carlo ran "
+               f"{carlo['samples']} samples of `{carlo['section']}` (seeds {carlo['seeds'][0]} to "
+               f"{carlo['seeds'][1]}), one deck a sample holding every judged point. With no mismatch the "
+               f"rewritten cell differs from the nominal tables by {record['nominal_difference']['worst_ps']:+.2f} ps "
+               f"at most ({record['nominal_difference']['where']}).\n")
+
+    # both methods and the gate at the judged points
+    rows = []
+    direct = {(item["related_pin"], item["pin"]): item for item in record["sensitivity_at_judged"]}
+    for item in comparisons:
+        if item["cell"] != cell or item.get("corner", corner) != corner:
+            continue
+        related, pin = item["arc"].split("->")
+        point = item["point"]
+        at = [list(map(float, judged)) for judged in carlo["points"]].index([float(v) for v in point])
+        sensitivity = direct[(related, pin)][item["table"].removeprefix("ocv_sigma_")][at] * 1e3
+        rows.append([item["arc"], item["table"], f"{point[0]:g}, {point[1]:g}", f"{sensitivity:.3f}",
+                     f"{item['lib_ps']:.3f}", f"{item['mc_ps']:.3f}", f"{item['error']:+.1%} +/- {item['error_se']:.1%}",
+                     f"{item['bound_ps']:.2f}", f"{item['miss_chance']:.2g}", "pass" if item["passed"] else "FAIL"])
+    out.append("At the judged points (slew ns, load pF), which no table holds:\n")
+    out.append(table(["arc", "table", "point", "sensitivity at the point", "Liberty, interpolated",
+                      "kit Monte Carlo", "error", "bound", "chance of a miss", "gate"], rows) + "\n")
+    out.append("The Liberty value is the written ocv table read back and interpolated; the sensitivity value "
+               "is the same model simulated at the point itself. The chance of a miss is that of sampling alone, "
+               "if the Liberty value were the true sigma.\n")
+    if record.get("omitted"):
+        rows = []
+        for item in record["omitted"]:
+            key = (item["related_pin"], item["pin"])
+            names = [item["table"]] if "table" in item else ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+            kit_arc = next(arc for arc in carlo["arcs"] if (arc["related_pin"], arc["pin"]) == key)
+            for name in names:
+                for k, point in enumerate(carlo["points"]):
+                    model_sigma, kit_sigma = direct[key][name][k], kit_arc[name]["sigma"][k]
+                    rows.append([f"{key[0]}->{key[1]}", f"ocv_sigma_{name}", f"{point[0]:g}, {point[1]:g}",
+                                 f"{model_sigma * 1e3:.3f}", f"{kit_sigma * 1e3:.3f}",
+                                 f"{model_sigma / kit_sigma - 1:+.1%} +/- "
+                                 f"{model_sigma / kit_sigma / (2 * (carlo['samples'] - 1)) ** 0.5:.1%}"])
+        out.append("Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in "
+                   "vemta.toml); each stands on signoff/pending:\n")
+        out.append(table(["arc", "table", "point", "sensitivity at the point", "kit Monte Carlo", "error"], rows) + "\n")
+    if record.get("model_montecarlo"):
+        own = record["model_montecarlo"]
+        rows = []
+        for item in own["arcs"]:
+            kit_item = next(arc for arc in carlo["arcs"] if (arc["related_pin"], arc["pin"]) == (item["related_pin"], item["pin"]))
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                for k, point in enumerate(own["points"]):
+                    model_sigma = item[name]["sigma"][k] / own["truncated_sigma"]
+                    rows.append([f"{item['related_pin']}->{item['pin']}", name, f"{point[0]:g}, {point[1]:g}",
+                                 f"{model_sigma * 1e3:.3f}", f"{kit_item[name]['sigma'][k] * 1e3:.3f}",
+                                 f"{model_sigma / kit_item[name]['sigma'][k] - 1:+.1%}"])
+        out.append(f"The model's own Monte Carlo through the rewriter ({own['samples']} samples, seeds "
+                   f"{own['seeds'][0]} to {own['seeds'][1]}, draws truncated at 3 sigma and divided by "
+                   f"{own['truncated_sigma']:.4f}), a second check that gates nothing:\n")
+        out.append(table(["arc", "table", "point", "model Monte Carlo", "kit Monte Carlo", "difference"], rows) + "\n")
+
+    # the transistors behind the variance
+    rows = []
+    for item in record["contributors"]:
+        top = ", ".join(f"{share['parameter']} {share['share']:.0%}" for share in item["top"][:3])
+        rows.append([f"{item['related_pin']}->{item['pin']}", item["table"], item["point"],
+                     f"{item['sigma'] * 1e3:.3f}", top, f"{item['left_out'] * 1e3:.3f} ({item['left_share']:.2%})"])
+    out.append("Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the "
+               "parameters left out carry there (share of the variance):\n")
+    out.append(table(["arc", "table", "point", "sigma", "largest shares", "left out"], rows) + "\n")
+    out.append(f"Retained parameters: {', '.join(method['retained'])}.\n")
+
+    # mean and sigma over mean at the LVF points
+    for arc in record["arcs"]:
+        for name in ("cell_rise", "cell_fall"):
+            means, sigmas = arc["mean"][name], arc[f"ocv_sigma_{name}"]
+            rows = [[f"{slew:g}", *(f"{means[i][j] * 1e3:.1f} ({sigmas[i][j] / means[i][j]:.2%})"
+                                    for j in range(len(arc["index_2"])))]
+                    for i, slew in enumerate(arc["index_1"])]
+            out.append(f"{arc['related_pin']} to {arc['pin']} {name}, mean (sigma/mean) at the LVF points, "
+                       f"clock slew (ns) down, load (pF) across:\n")
+            out.append(table(["slew", *(f"{load:g}" for load in arc["index_2"])], rows) + "\n")
+    return out
+
+
 def sigma(config, build, profile, path):
     """Both sigma methods at the judged points, the gate's errors, the retained transistors and the cost."""
     build = Path(build)
@@ -293,93 +386,7 @@ def sigma(config, build, profile, path):
            "Times are in ps.\n"]
     for key in stage["runs"]:
         corner, cell = key.split("/")
-        record = load(build / "sigma" / corner / f"{cell}.json", "sigma")
-        carlo, method = record["montecarlo"], record["method"]
-        out.append(f"## {cell} at {corner}\n")
-        out.append(f"The sensitivity model steps each of the {method['perturbations']} parameters (VTH0 and beta of "
-                   f"every transistor instance) by {method['step_sigma']:g} sigma of the fitted model "
-                   f"({record['model']}) on the nominal cell. The kit's cards take no mismatch parameter from the "
-                   "instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. "
-                   f"{len(method['retained'])} of them carry {method['retain']:.1%} of the variance, summed over the "
-                   "delays and slews of both arcs, at the fastest or the slowest grid point and run on the whole grid; "
-                   f"{method['left_out']}. The kit's Monte Carlo ran "
-                   f"{carlo['samples']} samples of `{carlo['section']}` (seeds {carlo['seeds'][0]} to "
-                   f"{carlo['seeds'][1]}), one deck a sample holding every judged point. With no mismatch the "
-                   f"rewritten cell differs from the nominal tables by {record['nominal_difference']['worst_ps']:+.2f} ps "
-                   f"at most ({record['nominal_difference']['where']}).\n")
-
-        # both methods and the gate at the judged points
-        rows = []
-        direct = {(item["related_pin"], item["pin"]): item for item in record["sensitivity_at_judged"]}
-        for item in comparisons:
-            if item["cell"] != cell or item.get("corner", corner) != corner:
-                continue
-            related, pin = item["arc"].split("->")
-            point = item["point"]
-            at = [list(map(float, judged)) for judged in carlo["points"]].index([float(v) for v in point])
-            sensitivity = direct[(related, pin)][item["table"].removeprefix("ocv_sigma_")][at] * 1e3
-            rows.append([item["arc"], item["table"], f"{point[0]:g}, {point[1]:g}", f"{sensitivity:.3f}",
-                         f"{item['lib_ps']:.3f}", f"{item['mc_ps']:.3f}", f"{item['error']:+.1%} +/- {item['error_se']:.1%}",
-                         f"{item['bound_ps']:.2f}", f"{item['miss_chance']:.2g}", "pass" if item["passed"] else "FAIL"])
-        out.append("At the judged points (slew ns, load pF), which no table holds:\n")
-        out.append(table(["arc", "table", "point", "sensitivity at the point", "Liberty, interpolated",
-                          "kit Monte Carlo", "error", "bound", "chance of a miss", "gate"], rows) + "\n")
-        out.append("The Liberty value is the written ocv table read back and interpolated; the sensitivity value "
-                   "is the same model simulated at the point itself. The chance of a miss is that of sampling alone, "
-                   "if the Liberty value were the true sigma.\n")
-        if record.get("omitted"):
-            rows = []
-            for item in record["omitted"]:
-                key = (item["related_pin"], item["pin"])
-                names = [item["table"]] if "table" in item else ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
-                kit_arc = next(arc for arc in carlo["arcs"] if (arc["related_pin"], arc["pin"]) == key)
-                for name in names:
-                    for k, point in enumerate(carlo["points"]):
-                        model_sigma, kit_sigma = direct[key][name][k], kit_arc[name]["sigma"][k]
-                        rows.append([f"{key[0]}->{key[1]}", f"ocv_sigma_{name}", f"{point[0]:g}, {point[1]:g}",
-                                     f"{model_sigma * 1e3:.3f}", f"{kit_sigma * 1e3:.3f}",
-                                     f"{model_sigma / kit_sigma - 1:+.1%} +/- "
-                                     f"{model_sigma / kit_sigma / (2 * (carlo['samples'] - 1)) ** 0.5:.1%}"])
-            out.append("Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in "
-                       "vemta.toml); each stands on signoff/pending:\n")
-            out.append(table(["arc", "table", "point", "sensitivity at the point", "kit Monte Carlo", "error"], rows) + "\n")
-        if record.get("model_montecarlo"):
-            own = record["model_montecarlo"]
-            rows = []
-            for item in own["arcs"]:
-                kit_item = next(arc for arc in carlo["arcs"] if (arc["related_pin"], arc["pin"]) == (item["related_pin"], item["pin"]))
-                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    for k, point in enumerate(own["points"]):
-                        model_sigma = item[name]["sigma"][k] / own["truncated_sigma"]
-                        rows.append([f"{item['related_pin']}->{item['pin']}", name, f"{point[0]:g}, {point[1]:g}",
-                                     f"{model_sigma * 1e3:.3f}", f"{kit_item[name]['sigma'][k] * 1e3:.3f}",
-                                     f"{model_sigma / kit_item[name]['sigma'][k] - 1:+.1%}"])
-            out.append(f"The model's own Monte Carlo through the rewriter ({own['samples']} samples, seeds "
-                       f"{own['seeds'][0]} to {own['seeds'][1]}, draws truncated at 3 sigma and divided by "
-                       f"{own['truncated_sigma']:.4f}), a second check that gates nothing:\n")
-            out.append(table(["arc", "table", "point", "model Monte Carlo", "kit Monte Carlo", "difference"], rows) + "\n")
-
-        # the transistors behind the variance
-        rows = []
-        for item in record["contributors"]:
-            top = ", ".join(f"{share['parameter']} {share['share']:.0%}" for share in item["top"][:3])
-            rows.append([f"{item['related_pin']}->{item['pin']}", item["table"], item["point"],
-                         f"{item['sigma'] * 1e3:.3f}", top, f"{item['left_out'] * 1e3:.3f} ({item['left_share']:.2%})"])
-        out.append("Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the "
-                   "parameters left out carry there (share of the variance):\n")
-        out.append(table(["arc", "table", "point", "sigma", "largest shares", "left out"], rows) + "\n")
-        out.append(f"Retained parameters: {', '.join(method['retained'])}.\n")
-
-        # mean and sigma over mean at the LVF points
-        for arc in record["arcs"]:
-            for name in ("cell_rise", "cell_fall"):
-                means, sigmas = arc["mean"][name], arc[f"ocv_sigma_{name}"]
-                rows = [[f"{slew:g}", *(f"{means[i][j] * 1e3:.1f} ({sigmas[i][j] / means[i][j]:.2%})"
-                                        for j in range(len(arc["index_2"])))]
-                        for i, slew in enumerate(arc["index_1"])]
-                out.append(f"{arc['related_pin']} to {arc['pin']} {name}, mean (sigma/mean) at the LVF points, "
-                           f"clock slew (ns) down, load (pF) across:\n")
-                out.append(table(["slew", *(f"{load:g}" for load in arc["index_2"])], rows) + "\n")
+        out += sigma_section(build, corner, cell, comparisons)
 
     # cost
     budget = stage.get("budget_core_seconds") or {}
@@ -399,3 +406,44 @@ def sigma(config, build, profile, path):
     out.append("Core-seconds are the ngspice processes' user and system time, summed over the runs that made the "
                "cache, so a run that finds its decks in the cache reports the cost of the runs that simulated them.\n")
     spice.write_atomic(Path(path), "\n".join(out))
+
+
+def fragment(config, build, profile, corner, cell, path):
+    """The short report beside one cell's Liberty fragment: its run, nominal tables, sigma and cost."""
+    build = Path(build)
+    manifest = load(build / "runs" / profile / "manifest.json", "characterize")
+    stages = manifest.get("stages", {})
+    key = f"{corner}/{cell}"
+    missing = [name for name in ("characterize", "sigma") if key not in stages.get(name, {}).get("runs", {})]
+    if missing:
+        raise ReportError(f"the {profile} run's manifest holds no {' or '.join(missing)} run of {cell} at {corner}")
+    gate = load(build / "verify" / profile / "sigma.json", "verify")
+    comparisons = [item for item in gate.get("comparisons", []) if (item["cell"], item.get("corner")) == (cell, corner)]
+    if not comparisons:
+        raise ReportError(f"{build / 'verify' / profile / 'sigma.json'} holds no comparison of {cell} at {corner}")
+    nominal = load(build / "characterize" / corner / f"{cell}.json", "characterize")
+    out = [f"# {cell} at {corner}\n",
+           f"Generated by `vemta report` (vemta/report.py) from the `{profile}` profile run of this fragment "
+           f"({build / 'runs' / profile / 'manifest.json'}), beside `{cell}.lib`, which `vemta liberty` wrote from "
+           "the same run. Times are in ps.\n",
+           f"The nominal tables hold {len(nominal['arcs'])} timing arcs, {len(nominal['constraints'])} constraint "
+           f"groups and {len(nominal['min_pulse_width'])} pulse widths, measured on `{Path(nominal['netlist']).name}` "
+           f"(parasitics {nominal['parasitics']}).\n"]
+    out += [f"- {note}" for note in nominal.get("notes", [])]
+    out.append("")
+    out += sigma_section(build, corner, cell, comparisons)[1:]
+
+    # cost of the cell and corner
+    sigma_run = stages["sigma"]["runs"][key]
+    parts = [("characterize", stages["characterize"]["runs"][key]["core_seconds"]),
+             *((name, sigma_run[name]["core_seconds"]) for name in ("sensitivity", "montecarlo", "model_montecarlo")
+               if name in sigma_run)]
+    total = sum(seconds for _, seconds in parts)
+    budget = config["profile"][profile].get("budget_cell_corner")
+    rows = [[name.replace("_", " "), f"{seconds:.0f}"] for name, seconds in parts]
+    rows.append(["total", f"{total:.0f}" + (f" against {budget:g} ({'over' if total > budget else 'within'})"
+                                             if budget else "")])
+    out.append("## Cost\n")
+    out.append(table(["stage", "core-seconds"], rows) + "\n")
+    spice.write_atomic(Path(path), "\n".join(out))
+    return total

@@ -413,12 +413,12 @@ def settings_for(config, profile_name):
     return settings
 
 
-def run(config, kit, profile_name, build, jobs, manifest):
+def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=None):
     build = Path(build)
     started = time.monotonic()
     settings = settings_for(config, profile_name)
     character = configuration.characterize_settings(config)
-    cell_names, corners, _ = configuration.profile_selection(config, profile_name)
+    cell_names, corners, _ = configuration.profile_selection(config, profile_name, cells, corners)
     model = load_model(build)
     version = spice.digest(characterize.measurement_version(), inspect.getsource(characterize.measure_any))
     work = build / "work" / "sigma"

@@ -273,24 +273,28 @@ def summary(result):
     if missed or failures:
         return (f"FAIL sigma gate: {missed} of {len(comparisons)} comparisons miss {rule}, "
                 f"{len(failures)} arcs or tables fail; {where}")
-    corners = len(result["corners"])
+    corners = len({entry["corner"] for entry in result["corners"]})
     return f"sigma gate: {len(comparisons)} comparisons at {corners} corner{'s' * (corners != 1)} meet {rule}; {where}"
 
 
-def run(config, profile_name, build, say=print):
-    cells, corners, _ = configuration.profile_selection(config, profile_name)
+def run(config, profile_name, build, say=print, cells=None, corners=None):
+    cells, corners, _ = configuration.profile_selection(config, profile_name, cells, corners)
+    fragments = config["profile"][profile_name].get("fragments")
     build = Path(build)
     result = {"profile": profile_name, "bound": {"relative": RELATIVE, "floor_ps": FLOOR_PS}, "corners": [],
               "comparisons": [], "failures": []}
     for corner in corners:
-        library_path = build / "lib" / profile_name / f"{corner.name}.lib"
         records = {cell: build / "sigma" / corner.name / f"{cell}.json" for cell in cells}
-        say(f"sigma gate: {corner.name}, {library_path} against {build / 'sigma' / corner.name}")
-        comparisons, failures = check_corner(library_path, records, corner.describe(), say)
-        result["corners"].append({"corner": corner.name, "library": str(library_path),
-                                  "records": {cell: str(path) for cell, path in records.items()}})
-        result["comparisons"] += comparisons
-        result["failures"] += failures
+        # a fragmented profile's cells are judged each in its own fragment
+        parts = [(Path(fragments) / corner.name / f"{cell}.lib", {cell: path}) for cell, path in records.items()] \
+            if fragments else [(build / "lib" / profile_name / f"{corner.name}.lib", records)]
+        for library_path, part in parts:
+            say(f"sigma gate: {corner.name}, {library_path} against {build / 'sigma' / corner.name}")
+            comparisons, failures = check_corner(library_path, part, corner.describe(), say)
+            result["corners"].append({"corner": corner.name, "library": str(library_path),
+                                      "records": {cell: str(path) for cell, path in part.items()}})
+            result["comparisons"] += comparisons
+            result["failures"] += failures
     result["worst"] = worst(result["comparisons"])
     result["passed"] = (bool(result["comparisons"]) and not result["failures"]
                         and all(comparison["passed"] for comparison in result["comparisons"]))
