@@ -165,6 +165,9 @@ def test_settings_of_both_profiles():
     assert ci["step"] == 0.5 and ci["retain"] == 0.995
     full = sigma.settings_for(config, "full")
     assert full["samples"] == 800 and len(full["points"]) == 3 and full["model_samples"] == 800
+    # the CI profile's omissions were measured in its own runs and hold there only
+    assert len(ci["omit"]) == 2 and all(key[0] == "sg13g2_dfrbp_1" for key in ci["omit"])
+    assert not any(key[0] == "sg13g2_dfrbp_1" and key[4] == "rise_transition" for key in full["omit"])
 
 
 @pytest.mark.parametrize("change, message", [
@@ -176,6 +179,7 @@ def test_settings_of_both_profiles():
     (lambda config: config["profile"]["ci"].update(model_samples=2), "model_samples"),
     (lambda config: config["sigma"]["omit"][0].update(reason=" "), "gives no reason"),
     (lambda config: config["sigma"]["omit"][0].update(table="rise_power"), "needs cell"),
+    (lambda config: config["sigma"]["omit"][0].update(profile="nightly"), "names no profile"),
     (lambda config: config.pop("sigma"), r"\[sigma\] is missing"),
 ])
 def test_bad_settings_fail(change, message):

@@ -105,7 +105,7 @@ def test_worst_is_the_largest_share_of_the_bound(tmp_path, rise, fall, table):
     assert failures == [] and all(c["passed"] for c in comparisons)
     worst = verify.worst(comparisons)
     assert (worst["table"], worst["point"]) == (table, [0.4, 0.07])
-    result = {"comparisons": comparisons, "failures": failures, "worst": worst, "corners": [SLOW["name"]]}
+    result = {"comparisons": comparisons, "failures": failures, "worst": worst, "corners": [{"corner": SLOW["name"]}]}
     assert f"worst sg13g2_dfrbp_1 CLK->Q {table} at 0.4 ns, 0.07 pF" in verify.summary(result)
 
 

@@ -1000,9 +1000,9 @@ def write_json(path, record):
     spice.write_atomic(path, json.dumps(record, indent=1))
 
 
-def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=None):
+def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, chosen_corners=None):
     settings = configuration.characterize_settings(config)
-    cell_names, corners, budget = configuration.profile_selection(config, profile_name, cells, corners)
+    cell_names, corners, budget = configuration.profile_selection(config, profile_name, chosen_cells, chosen_corners)
     build = Path(build)
     started = time.monotonic()
     cells_found = {name: find_cell(kit, settings, name) for name in cell_names}

@@ -171,7 +171,9 @@ def command_characterize(arguments, config):
 
     kit = Kit(config)
     manifest = manifest_path(arguments.build, arguments.profile)
-    result = characterize.run(config, kit, arguments.profile, arguments.build, arguments.jobs, manifest, **chosen(arguments))
+    selected = chosen(arguments)
+    result = characterize.run(config, kit, arguments.profile, arguments.build, arguments.jobs, manifest,
+                              selected["cells"], selected["corners"])
     update_manifest(arguments.build, arguments.profile, "characterize", result)
     for corner in result["corners"]:
         if corner["extrapolated"]:

@@ -397,6 +397,7 @@ def settings_for(config, profile_name):
     model_samples = entry.get("model_samples", 0)
     if not isinstance(model_samples, int) or model_samples < 0 or 0 < model_samples < 4:
         raise configuration.ConfigError(f"profile '{profile_name}': model_samples must be 0 or at least 4")
+    # an omission holds for the profile whose run measured the miss
     omit = {}
     for item in common.get("omit", []):
         key = tuple(item.get(name) for name in ("cell", "corner", "related_pin", "pin", "table"))
@@ -405,7 +406,10 @@ def settings_for(config, profile_name):
                                             f"{', '.join(TABLES)}: {item}")
         if not isinstance(item.get("reason"), str) or not item["reason"].strip():
             raise configuration.ConfigError(f"[[sigma.omit]] {'/'.join(key)} gives no reason")
-        omit[key] = item["reason"]
+        if item.get("profile") not in config["profile"]:
+            raise configuration.ConfigError(f"[[sigma.omit]] {'/'.join(key)} names no profile of vemta.toml")
+        if item["profile"] == profile_name:
+            omit[key] = item["reason"]
     settings.update(samples=entry["sigma_samples"], seed=entry["sigma_seed"], omit=omit,
                     points=[[float(v) for v in point] for point in points], model_samples=model_samples,
                     budget={"sensitivity": entry.get("budget_sensitivity"),
