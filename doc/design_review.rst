@@ -5,8 +5,8 @@ Each row is a case that fails the design as it was planned, its severity, the fi
 the test or run that covers it. R1 to R10 come from the review of the plan before any design work. R11 to R14
 were found while the first part of release 1 was built and run, and R15 to R18 with its second part. C1 to C4 are cases from a second reading of the plan, checked
 against the specification and, where release 1 reaches them, against measured runs. E1 and E2 were found on the
-landed release 1. D1, D2, D3 and D5 come from the plan's second review round, before release 2, and F1 to F3 were found
-while the sigma of release 2 was built and run. A row whose part is not
+landed release 1. D1, D2, D3 and D5 come from the plan's second review round, before release 2, and F1 to F4 were found
+while the sigma and the full profile of release 2 were built and run. A row whose part is not
 built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -271,3 +271,12 @@ built yet names that part, and the part stands in ``signoff/pending``.
        ``vemta.toml`` and stand on the pending list with their errors. The delays and fall transitions pass.
      - ``vemta verify`` (the omitted tables are printed as not judged) and the pending rows
        ``vemta:arc:sg13g2_dfrbp_1/CLK/Q`` and ``vemta:arc:sg13g2_dfrbp_1/CLK/Q_N``.
+   * - F4
+     - The characterise stage's own check fails on sg13g2_dfrbpq_2 at slow_1p08V_125C: the hold of D rising at
+       grid point (1, 1) is -108.4 ps from the grid search and -112.7 ps from the fine search in a deck of its
+       own, 4.2 ps apart against the bound of 3.2 ps. Giving every grid point the reference delay of its own far
+       end, in place of one far end for all points of a related-pin slew, left the value unchanged (tried once
+       and not kept).
+     - high
+     - None yet. The cell is left out of the full-profile library, and the cause is not found.
+     - The pending row ``vemta:cell:sg13g2_dfrbpq_2``.

@@ -394,9 +394,6 @@ Limits
 - Capacitance is measured in one side state per pin at the fastest slew, and rise and fall are equal.
 - The characterize stage took 1005 core-s on 6 parallel jobs against its budget of 1000 in one run, and 950 in
   another, while other runs shared the machine.
-- Within a grid search, the CLK to Q reference of every point with the same related-pin slew is taken from one
-  searched point. For hold and removal at the slowest constrained slew the data edge is still moving while the
-  output switches, so that reference can differ from the point's own.
 - An energy is taken over a window whose end currents stand for the leakage, and nothing checks that the supply
   is quiet at either end.
 - The sensitivity model is linear and folds the kit's width and length draws into beta. It misses the sigma gate

@@ -66,6 +66,18 @@ def test_pool_failure_stops_stage_and_keeps_nothing(kit, tmp_path):
     assert not (tmp_path / "cache" / "k1.npz").exists()
 
 
+def test_failed_run_in_the_pool_keeps_its_own_deck_and_log(kit, tmp_path):
+    # one worker runs the broken deck and then a good one, which must not overwrite what is kept
+    tasks = tasks_for(["1k", "1k"], tmp_path)
+    tasks[0]["deck"] = tasks[0]["deck"].replace("r2 mid 0 1k", "r2 mid 0")
+    with pytest.raises(spice.SimulationError) as caught:
+        spice.run_all("test", tasks, kit, measure_mid, tmp_path / "work", 1)
+    kept = tmp_path / "work" / "failed" / "k0"
+    assert str(kept / "deck.sp") in str(caught.value) and tasks[0]["label"] in str(caught.value)
+    assert (kept / "deck.sp").read_text() == tasks[0]["deck"]
+    assert (kept / "run.log").is_file()
+
+
 def failing_measure(path, task):
     raise ValueError("no crossing")
 

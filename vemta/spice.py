@@ -95,17 +95,30 @@ def load_cached(path):
         return {name: archive[name] for name in archive.files}
 
 
+def keep_failed(work_root, folder, task):
+    # the worker's folder serves its next run, so a failed run's deck and log are copied out of it
+    failed = Path(work_root) / "failed" / task["key"]
+    failed.mkdir(parents=True, exist_ok=True)
+    for name in ("deck.sp", "run.log"):
+        if (folder / name).is_file():
+            shutil.copyfile(folder / name, failed / name)
+    return failed
+
+
 def _work(job):
     task, work_root, kit, measure = job
     folder = Path(work_root) / f"worker-{os.getpid()}"
-    raw, seconds = simulate(task["deck"], folder, kit)
+    try:
+        raw, seconds = simulate(task["deck"], folder, kit)
+    except SimulationError as error:
+        failed = keep_failed(work_root, folder, task)
+        lines = [line.removeprefix("  | ") for line in str(error).splitlines() if line.startswith("  | ")]
+        raise SimulationError(f"{task['label']}: {str(error).splitlines()[0]}", failed / "deck.sp", failed / "run.log",
+                              lines) from error
     try:
         arrays = measure(raw, task)
     except Exception as error:
-        failed = Path(work_root) / "failed" / task["key"]
-        failed.mkdir(parents=True, exist_ok=True)
-        for name in ("deck.sp", "run.log"):
-            shutil.copyfile(folder / name, failed / name)
+        failed = keep_failed(work_root, folder, task)
         raise SimulationError(f"{task['label']}: {error}", failed / "deck.sp", failed / "run.log") from error
     finally:
         raw.unlink(missing_ok=True)

@@ -12,6 +12,7 @@ and the first cell of release 2 (sg13g2_dfrbp_1 at slow_1p08V_125C, nominal tabl
 
     make audit    # installs what is missing and runs the default (ci) profile
     make check    # unit tests, the ci profile and every signoff run of CI
+    make full-cells CELLS=sg13g2_dfrbpq_1 CORNERS=slow_1p08V_125C   # one part of the full library
 
 `make check` is the test command, and `.ci/run` calls it. It runs the unit tests, the CI profile
 (`vemta run --profile ci`, which takes the stages that the profile lists) and `signoff run` on
@@ -20,10 +21,12 @@ and the first cell of release 2 (sg13g2_dfrbp_1 at slow_1p08V_125C, nominal tabl
 (`build/venv/bin/python -m vemta --help`). Sample counts, seeds, the geometry grid and the temperatures are in
 `vemta.toml`, and `--seed N` runs a profile from another base seed.
 
-Each committed report changes only through its own target: `make ci-report` rewrites `reports/devices.md` and
-`reports/sigma.md`,
-`make full` the full-profile report, model and manual figures, and `make seed-study` runs the CI profile at four
-other base seeds and writes `reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed
+Each committed report changes only through its own target. `make ci-report` rewrites `reports/devices.md` and
+`reports/sigma.md`, and `make full` the full-profile report, model and manual figures. `make full-cells` writes
+the full-profile fragment `lib/CORNER/CELL.lib` of each cell and corner it names, with its report
+`lib/CORNER/CELL.md`, assembles `lib/CORNER.lib` from every fragment of the corner and runs
+`signoff run signoff/lib.toml` on it. `make seed-study` runs the CI profile at four other base seeds and writes
+`reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed
 CI library `lib/ci/slow_1p08V_125C.lib`, which signoff's rebuilt check compares with the one that CI builds.
 The CI run of `make check` writes its reports to `build/report/devices.md` and `build/report/sigma.md`.
 
