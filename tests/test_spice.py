@@ -100,3 +100,31 @@ def test_core_seconds_against_wall_time(kit, tmp_path):
     wall = time.monotonic() - started
     # one thread: processor time may not exceed the wall time, and the sweep keeps it busy most of that time
     assert 0.5 * wall < seconds <= wall * 1.05
+
+
+RECOVERED = """Warning: singular matrix:  check nodes xcell.net12 and vvss#branch
+
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+
+
+def test_singular_matrix_that_stepping_resolves_is_no_error():
+    assert spice.log_errors(RECOVERED) == []
+    assert spice.log_errors(RECOVERED + "Reference value : 1e-9 Warning: singular matrix:  check nodes a and b\n"
+                            "Note: Dynamic gmin stepping completed\n") == []
+
+
+def test_singular_matrix_left_unresolved_is_an_error():
+    text = RECOVERED + "Warning: singular matrix:  check nodes xcell.net3 and vvss#branch\nNote: Starting source stepping\n"
+    assert spice.log_errors(text) == ["Warning: singular matrix:  check nodes xcell.net3 and vvss#branch"]
+    assert spice.log_errors("Warning: singular matrix: check nodes a and b\n") != []
+
+
+def test_other_errors_stand_beside_a_resolved_singular_matrix():
+    assert spice.log_errors(RECOVERED + "Error: timestep too small\n") == ["Error: timestep too small"]
+

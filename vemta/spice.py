@@ -18,6 +18,24 @@ ERROR_PATTERN = re.compile(
 )
 
 
+# a singular matrix at an operating point is a failure unless ngspice reports that gmin or source stepping then
+# found it (a node that only capacitors and off transistors hold, such as the one between two series nmos)
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+STEPPED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
+
+def log_errors(text):
+    errors, unresolved = [], []
+    for line in text.splitlines():
+        if SINGULAR.search(line):
+            unresolved.append(line.strip())
+        elif STEPPED.search(line):
+            unresolved = []
+        elif ERROR_PATTERN.search(line):
+            errors.append(line.strip())
+    return errors + unresolved
+
+
 class SimulationError(Exception):
     def __init__(self, message, deck=None, log=None, lines=()):
         detail = [message]
@@ -57,7 +75,7 @@ def simulate(deck_text, folder, kit, raw_name="out.raw"):
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
+    errors = log_errors(text)
     if result.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed (exit {result.returncode})", deck, log, errors[:20])
     if not raw.is_file():
