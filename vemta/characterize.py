@@ -19,6 +19,9 @@ FAST = 0.02
 # an output settles within this time after its input edge ends, plus the per-pF term
 SETTLE = 0.4
 SETTLE_PER_PF = 12.0
+# the reset path to Q is slower than the clock's: sg13g2_dfrbp_2 took 435 ps at the fastest point, past a
+# window of SETTLE alone
+RESET_SLACK = 0.4
 # clock low time that lets the master take D before the next measured edge; a delay measured 0.6 ns after
 # a state change still moved by 1 ps, which shifts a 10 % push-out boundary by 3 ps
 CLOCK_LOW = 1.0
@@ -364,7 +367,7 @@ class ResetFlop:
         length = self.ramp(slew, "fall")
         clock_set = PREPARE + FAST + settle(load)
         assert_at = clock_set + 0.05 + FAST + CLOCK_LOW
-        stop = assert_at + length + settle(load)
+        stop = assert_at + length + settle(load) + RESET_SLACK
         pins = {"reset_b": ([0, 1, 0], [(0.02, FAST), (assert_at, length)]),
                 "clk": ([0, 1, clock], [(PREPARE, FAST), (clock_set, FAST)]),
                 "d": ([1, data], [(clock_set + 0.05, FAST)])}
