@@ -88,9 +88,13 @@ Measurements
 
 Each deck holds one cell instance and steps every point of its table in ``.control`` with ``alterparam``.
 The arc decks load both outputs. The driver is a straight ramp, and each point's transient window is sized from its input slew
-and load. Delays are taken at 50 % and transitions at 20 and 80 %, the thresholds of the shipped header, whose
+and load. A RESET_B arc's window is 0.4 ns longer than a clock arc's, because the reset path to Q of
+sg13g2_dfrbp_2 took 435 ps at the fastest point, past the clock arcs' window. Delays are taken at 50 % and transitions at 20 and 80 %, the thresholds of the shipped header, whose
 ``slew_derate_from_library`` of 1 leaves the 20 to 80 % time as it is. A measurement that finds no
 crossing, and a search that does not bracket, stop the stage with the deck and its log. No value is filled in.
+A singular matrix at an operating point fails the run unless ngspice reports that gmin or source stepping then
+found the point. In one kit sample of sg13g2_dfrbpq_1 (seed 72174) the node between two series nmos, which only
+capacitors and off transistors hold, needed source stepping at every point.
 
 .. list-table::
    :header-rows: 1
