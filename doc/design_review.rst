@@ -5,7 +5,7 @@ Each row is a case that fails the design as it was planned, its severity, the fi
 the test or run that covers it. R1 to R10 come from the review of the plan before any design work. R11 to R14
 were found while the first part of release 1 was built and run, and R15 to R18 with its second part. C1 to C4 are cases from a second reading of the plan, checked
 against the specification and, where release 1 reaches them, against measured runs. E1 and E2 were found on the
-landed release 1. D1, D2, D3 and D5 come from the plan's second review round, before release 2, and F1 to F4 were found
+landed release 1. D1 to D5 come from the plan's second review round, before release 2, and F1 to F4 were found
 while the sigma and the full profile of release 2 were built and run. A row whose part is not
 built yet names that part, and the part stands in ``signoff/pending``.
 
@@ -231,6 +231,13 @@ built yet names that part, and the part stands in ``signoff/pending``.
        (pending row ``vemta:budget:characterize``), the sensitivity stage 787 against 700 (pending row
        ``vemta:budget:sensitivity``) and the kit's Monte Carlo 446 against 600. The own-model run is the
        ``model_samples`` setting of the full profile. The AOCV row is not built.
+   * - D4
+     - The full profile could not hold 800 samples in 15 core-minutes a cell and corner.
+     - high
+     - One kit Monte Carlo a cell and corner serves the direct method and the gate, and the budget is 45
+       core-minutes a cell and corner, built in parts.
+     - The cost table of each fragment report under ``lib/slow_1p08V_125C/``: 6758 to 9973 core-s against 2700
+       for three reset flops, over the budget (pending row ``vemta:budget:full_profile``).
    * - D5
      - A RESET_B to Q_N arc written as ``clear`` vanishes in OpenSTA without a warning, because OpenSTA builds a
        clear arc only from its fall table.

@@ -2,9 +2,10 @@ Release 2: POCV on the cells
 ============================
 
 Release 2 characterises the kit's sequential cells in ngspice and writes them as Liberty that OpenSTA and Yosys
-read, with LVF sigma tables of the clock arcs. This part holds sg13g2_dfrbp_1 at slow_1p08V_125C, the CI corner:
-its nominal NLDM tables and the sigma of its CLK to Q and CLK to Q_N arcs. The other cells and corners are not
-built yet and stand in ``signoff/pending``.
+read, with LVF sigma tables of the clock arcs. This part holds sg13g2_dfrbp_1 at slow_1p08V_125C, the CI corner,
+with its nominal NLDM tables and the sigma of its CLK to Q and CLK to Q_N arcs, and a full-profile library of
+three reset flops at the same corner. The other cells and corners are not built yet and stand in
+``signoff/pending``.
 
 Flow
 ----
@@ -373,6 +374,60 @@ writes its cost to the run manifest.
    * - total
      - 6000 (50 min on 2 cores)
      -
+
+Full profile
+------------
+
+The full profile builds its library one part at a time. ``make full-cells CELLS=... CORNERS=...`` runs
+``vemta run --profile full --cells ... --corners ...``, which characterises the named cells at the named corners,
+computes their sigma with 800 kit samples at three judged points and the model's own 800 samples through the
+rewriter, and writes one fragment a cell and corner, ``lib/CORNER/CELL.lib``, a complete library of that cell.
+``vemta verify`` judges each fragment, and ``vemta report`` writes ``lib/CORNER/CELL.md`` beside it with both
+sigma methods, the gate and the cost. ``vemta liberty`` then assembles ``lib/CORNER.lib`` from every fragment of
+the corner (``vemta/assemble.py``). Fragments must share their header apart from templates. Two templates of the
+same grid become one, and a name that two fragments give to different grids is renamed in the second, with its
+tables. ``signoff run signoff/lib.toml`` judges the assembled library, and its verdict is kept in
+``lib/signoff-lib.txt``. Without ``--cells`` and ``--corners`` the full profile's cell stages stop, and
+``make full`` runs its device stages alone.
+
+Three cells were built at slow_1p08V_125C from the committed full-profile fit (520 samples, seeds 20000 to 20519),
+with kit samples from seed 72000:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - LVF tables written
+     - left out (model misses the gate)
+     - cost (core-s)
+   * - sg13g2_dfrbp_1
+     - 5 of 8
+     - CLK to Q cell_rise and rise_transition, CLK to Q_N rise_transition
+     - 7731
+   * - sg13g2_dfrbp_2
+     - 6 of 8
+     - the rise transitions of CLK to Q and CLK to Q_N
+     - 9973
+   * - sg13g2_dfrbpq_1
+     - 2 of 4
+     - CLK to Q cell_rise and rise_transition
+     - 6758
+
+The 39 comparisons of the written tables pass the sigma gate. The worst against its bound is sg13g2_dfrbp_2
+CLK to Q cell_fall at (0.13 ns, 0.09 pF), +11.8 % with a standard error of about 3 %. The left-out tables missed
+by +16 % (cell_rise at 1.9 ns, 0.24 pF) to +28.6 % (rise transitions), and each stands on the pending list with
+its error. The model's own Monte Carlo lies -2.1 % to +27.7 % from the kit's, highest on the rise transitions at
+the last point, so it shows the same excess as the sensitivity sum. ``signoff run signoff/lib.toml`` on the
+assembled library: liberty 16 of 16, logic 10 of 10, the kit median 2.10 % (bound 10 %), and arcs 127 of 128.
+The open item is the RESET_B low pulse width of sg13g2_dfrbpq_1, 132.4 ps in the table, at which the cell still
+fails from CLK=1 D=1 in ngspice up to 143.2 ps, because the pulse search holds CLK low. It stands on the pending
+list, so the verdict is SIGNOFF OPEN.
+
+sg13g2_dfrbpq_2 is not written: its characterise stage fails its own check (design review F4). The latch, the
+clock gate, the scan flop and sg13g2_inv_1 have no characterisation plan, and no other corner is built. A cell
+and corner took 6758 to 9973 core-s against the plan's 2700. The kit's samples alone take 2595 to 3467 core-s, about the
+whole budget, and the model's own as many again. The whole library would take about 140 core-hours at these
+figures.
 
 POCV in OpenSTA
 ---------------

@@ -165,9 +165,9 @@ def test_settings_of_both_profiles():
     assert ci["step"] == 0.5 and ci["retain"] == 0.995
     full = sigma.settings_for(config, "full")
     assert full["samples"] == 800 and len(full["points"]) == 3 and full["model_samples"] == 800
-    # the CI profile's omissions were measured in its own runs and hold there only
-    assert len(ci["omit"]) == 2 and all(key[0] == "sg13g2_dfrbp_1" for key in ci["omit"])
-    assert not any(key[0] == "sg13g2_dfrbp_1" and key[4] == "rise_transition" for key in full["omit"])
+    # each profile's omissions were measured in its own runs and hold there only
+    assert len(ci["omit"]) == 2 and all("CI profile" in reason for reason in ci["omit"].values())
+    assert full["omit"] and all("full profile" in reason for reason in full["omit"].values())
 
 
 @pytest.mark.parametrize("change, message", [
@@ -195,14 +195,14 @@ GRID = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
 ARCS = [{"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge"} for pin in ("Q", "Q_N")]
 
 
-def linear_record(folder, judged, seed):
+def linear_record(folder, judged, seed, omit=(("Q_N", "rise_transition"),)):
     """A record of the made-up flop on the linear stand-in, with Q_N rise_transition omitted."""
     decks = flop_decks(folder)
     result = sigma.sensitivity(decks, GRID, judged, MODEL, 0.5, 0.99999, None, folder, 1)
     samples = numpy.random.default_rng(seed).normal(0.3, 0.005, size=(50, len(judged), 12))
     settings = {"points": judged, "step": 0.5, "retain": 0.99999, "section": "mos_tt_mismatch", "seeds": [1, 50],
                 "model_seeds": [0, 0],
-                "omit": {("vemta_test_flop", "test", "CLK", "Q_N", "rise_transition"): "model missed"}}
+                "omit": {("vemta_test_flop", "test", "CLK", pin, name): "model missed" for pin, name in omit}}
     entry = sigma.record(decks, ARCS, GRID, result, samples, None, settings, "tests", {"manifest": "m", "model": "tests"})
     entry["nominal_difference"] = {"worst_ps": 0.25, "where": "CLK to Q cell_rise at 2 ns, 0.2 pF"}
     return entry, result, samples
@@ -227,11 +227,11 @@ def test_record_leaves_out_omitted_tables(tmp_path, monkeypatch):
 
 # the short report
 
-def report_build(tmp_path, monkeypatch, seconds=650.0):
+def report_build(tmp_path, monkeypatch, seconds=650.0, omit=(("Q_N", "rise_transition"),)):
     from vemta import report
 
     monkeypatch.setattr(spice, "run_all", linear_run)
-    entry, _, _ = linear_record(tmp_path / "decks", [[0.3, 0.03]], 4)
+    entry, _, _ = linear_record(tmp_path / "decks", [[0.3, 0.03]], 4, omit)
     build = tmp_path / "build"
     spice.write_atomic(build / "sigma" / "test" / "vemta_test_flop.json", json.dumps(entry))
     stage = {"runs": {"test/vemta_test_flop": {"sensitivity": {"decks": 9}, "montecarlo": {"decks": 50}}},
@@ -257,6 +257,14 @@ def test_sigma_report_holds_both_methods_and_the_left_out_tables(tmp_path, monke
     assert "| sensitivity | screening" in text and "| 650 | 700 | within |" in text
     assert f"{len(entry['method']['retained'])} of them carry 100.0% of the variance" in text
     assert "{" not in text and "}" not in text
+
+
+def test_sigma_report_with_a_delay_table_left_out(tmp_path, monkeypatch):
+    report, build, _ = report_build(tmp_path, monkeypatch, omit=(("Q", "cell_rise"),))
+    report.sigma({"profile": {"tests": {}}}, build, "tests", tmp_path / "sigma.md")
+    text = (tmp_path / "sigma.md").read_text()
+    assert "CLK to Q cell_rise, mean at the LVF points (its sigma is left out of the library)" in text
+    assert "| CLK->Q | ocv_sigma_cell_rise | 0.3, 0.03 |" in text
 
 
 def test_sigma_report_over_budget(tmp_path, monkeypatch):

@@ -358,7 +358,14 @@ def sigma_section(build, corner, cell, comparisons):
     # mean and sigma over mean at the LVF points
     for arc in record["arcs"]:
         for name in ("cell_rise", "cell_fall"):
-            means, sigmas = arc["mean"][name], arc[f"ocv_sigma_{name}"]
+            means, sigmas = arc["mean"][name], arc.get(f"ocv_sigma_{name}")
+            if sigmas is None:
+                rows = [[f"{slew:g}", *(f"{means[i][j] * 1e3:.1f}" for j in range(len(arc["index_2"])))]
+                        for i, slew in enumerate(arc["index_1"])]
+                out.append(f"{arc['related_pin']} to {arc['pin']} {name}, mean at the LVF points (its sigma is left "
+                           f"out of the library), clock slew (ns) down, load (pF) across:\n")
+                out.append(table(["slew", *(f"{load:g}" for load in arc["index_2"])], rows) + "\n")
+                continue
             rows = [[f"{slew:g}", *(f"{means[i][j] * 1e3:.1f} ({sigmas[i][j] / means[i][j]:.2%})"
                                     for j in range(len(arc["index_2"])))]
                     for i, slew in enumerate(arc["index_1"])]

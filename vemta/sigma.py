@@ -461,7 +461,7 @@ def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=No
                            {**settings, "section": corner.mismatch, "seeds": seeds,
                             "model_seeds": [model_seed, model_seed + settings["model_samples"] - 1]},
                            profile_name, {"manifest": str(manifest),
-                                          "model": f"build/fit/model.json ({model['profile']} profile, "
+                                          "model": f"{build / 'fit' / 'model.json'} ({model['profile']} profile, "
                                                    f"{model['samples']} samples, seeds {model['seeds'][0]} to "
                                                    f"{model['seeds'][1]})"})
             entry["nominal_difference"] = nominal_difference(entry["arcs"], data["arcs"])
