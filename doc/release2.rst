@@ -343,8 +343,8 @@ samples.
 CI budget
 ---------
 
-The CI profile's budget in core-seconds, with the stage costs of the CI-profile run that wrote
-``reports/devices.md`` and ``reports/sigma.md`` (6 jobs). ``vemta.toml`` holds each budget, and each stage
+The CI profile's budget in core-seconds, with the stage costs that the CI-profile run behind
+``reports/devices.md`` and ``reports/sigma.md`` recorded, mostly on 6 jobs. ``vemta.toml`` holds each budget, and each stage
 writes its cost to the run manifest.
 
 .. list-table::
@@ -358,10 +358,10 @@ writes its cost to the run manifest.
      - 2347
    * - nominal tables
      - 1000
-     - 796
+     - 805
    * - sensitivity sigma
      - 700
-     - 787
+     - 787 (699 on 2 jobs in .ci/run)
    * - kit Monte Carlo for sigma, 200 samples at two points
      - 600
      - 446

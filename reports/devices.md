@@ -129,8 +129,8 @@ The held-out pairs (10 a polarity, W = 0.42 um, L = 0.13 um) are run through the
 | stage | work | core-seconds | per deck | budget |  |
 |---|---|---|---|---|---|
 | devices | 201 decks | 2347 | 11.6 | 2400 | within |
-| fit | ten fits, hand calculations, proof | 3.3 |  | none set |  |
+| fit | ten fits, hand calculations, proof | 4.2 |  | none set |  |
 | inject | 200 decks | 188 | 0.94 | none set |  |
-| characterize | 223 decks (sg13g2_dfrbp_1 at slow_1p08V_125C) | 796 | 3.57 | 1000 | within |
+| characterize | 223 decks (sg13g2_dfrbp_1 at slow_1p08V_125C) | 805 | 3.61 | 1000 | within |
 
 Core-seconds are the ngspice processes' user and system time, summed over the runs that made the cache, the nominal device deck included. The fit's are its own processor time.
