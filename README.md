@@ -5,8 +5,9 @@ temperature-aware Pelgrom model of "Modeling of Temperature Variations in MOSFET
 (sections 2 and 4). It turns the fit into per-transistor VTH0 and beta mismatch, applied through a netlist
 rewriter, and checks both against the kit's own mismatch section. Later releases apply the model to the kit's
 sequential cells and write Liberty with LVF sigma tables, AOCV derate tables and a findings report. Release 1
-and the first cell of release 2 (sg13g2_dfrbp_1 at slow_1p08V_125C, nominal tables and LVF) exist now, and
-`doc/` is their reference manual.
+and the first part of release 2 exist now: sg13g2_dfrbp_1 at slow_1p08V_125C with nominal tables and LVF in the
+CI library `lib/ci/`, and a full-profile library of three reset flops at the same corner,
+`lib/slow_1p08V_125C.lib`. `doc/` is their reference manual.
 
 ## Commands
 
