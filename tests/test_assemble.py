@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from vemta import liberty
-from vemta.assemble import assemble
+from vemta.assemble import assemble, inner_groups
 from vemta.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases" / "assemble"
@@ -51,13 +51,6 @@ def tree(group, axes):
 def cells(library):
     axes = template_axes(library)
     return {cell.names[0]: tree(cell, axes) for cell in library.groups("cell")}
-
-
-def inner_groups(group):
-    for item in group.items:
-        if item[0] == "group":
-            yield item[1]
-            yield from inner_groups(item[1])
 
 
 def table(library, cell, kind):
