@@ -87,3 +87,19 @@ def test_cell_without_a_plan_fails_before_any_run(kit, config, tmp_path):
     with pytest.raises(cells.CellError, match="sg13g2_inv_1: no characterisation plan"):
         characterize.run(changed, kit, "ci", tmp_path / "build", 1, tmp_path / "manifest.json")
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("name, kind", [("sg13g2_dfrbpq_1", "reset_flop"), ("sg13g2_sdfbbp_1", "scan_flop"),
+                                        ("sg13g2_dlhq_1", "latch"), ("sg13g2_slgcp_1", "clock_gate"),
+                                        ("sg13g2_inv_1", "inverter"), ("sg13g2_nand2_1", None)])
+def test_kind_of_each_audited_cell(kit, config, name, kind):
+    settings = configuration.characterize_settings(config)
+    netlist, verilog = characterize.kit_paths(kit, settings)
+    assert cells.find(name, netlist, verilog, netlist).kind == kind
+
+
+def test_cell_of_no_kind_has_no_plan(kit, config):
+    settings = configuration.characterize_settings(config)
+    netlist, verilog = characterize.kit_paths(kit, settings)
+    with pytest.raises(cells.CellError, match="no characterisation plan"):
+        characterize.plan_class(cells.find("sg13g2_nand2_1", netlist, verilog, netlist))

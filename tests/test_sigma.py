@@ -7,7 +7,7 @@ import numpy
 import pytest
 from scipy import stats
 
-from vemta import cells, mismatch, sigma, spice
+from vemta import cells, characterize, mismatch, sigma, spice
 from vemta.config import Corner
 
 CASES = Path(__file__).parent / "cases" / "sigma"
@@ -21,6 +21,12 @@ HEADER = {"thresholds": {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 
           "derate": 1.0}
 
 
+class FlopCell:
+    def __init__(self, outputs):
+        self.inputs = ["CLK", "D", "RESET_B"]
+        self.outputs = outputs
+
+
 def test_subgrid_takes_ends_and_two_inner_indices():
     assert sigma.subgrid([1, 2, 3, 4, 5, 6, 7], "slew") == [1, 3, 5, 7]
     assert sigma.subgrid(list(range(10)), "load") == [0, 3, 6, 9]
@@ -31,12 +37,13 @@ def test_subgrid_takes_ends_and_two_inner_indices():
 
 def test_columns_follow_the_two_clock_edges():
     # the first edge stores a 1 (Q rises, Q_N falls), the second a 0
-    found = sigma.columns(["q", "q_n"])
-    assert found[("Q", "cell_rise")] == 0 and found[("Q", "rise_transition")] == 1
-    assert found[("Q_N", "cell_fall")] == 3 and found[("Q_N", "fall_transition")] == 4
-    assert found[("Q", "cell_fall")] == 6 and found[("Q_N", "cell_rise")] == 9
-    assert sigma.columns(["q"]) == {("Q", "cell_rise"): 0, ("Q", "cell_fall"): 3, ("Q", "rise_transition"): 1,
-                                    ("Q", "fall_transition"): 4}
+    found = characterize.ResetFlop(FlopCell(["Q", "Q_N"]), HEADER).lvf_columns()
+    assert found[("CLK", "Q", "cell_rise")] == 0 and found[("CLK", "Q", "rise_transition")] == 1
+    assert found[("CLK", "Q_N", "cell_fall")] == 3 and found[("CLK", "Q_N", "fall_transition")] == 4
+    assert found[("CLK", "Q", "cell_fall")] == 6 and found[("CLK", "Q_N", "cell_rise")] == 9
+    assert characterize.ResetFlop(FlopCell(["Q"]), HEADER).lvf_columns() == {
+        ("CLK", "Q", "cell_rise"): 0, ("CLK", "Q", "cell_fall"): 3, ("CLK", "Q", "rise_transition"): 1,
+        ("CLK", "Q", "fall_transition"): 4}
 
 
 def test_judged_points_must_lie_inside_and_off_the_grid():

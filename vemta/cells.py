@@ -35,9 +35,17 @@ class Cell:
 
     @property
     def kind(self):
-        signals = set(self.inputs), set(self.outputs)
-        if signals[0] == {"CLK", "D", "RESET_B"} and "Q" in signals[1] and signals[1] <= {"Q", "Q_N"}:
+        inputs, outputs = set(self.inputs), set(self.outputs)
+        if inputs == {"CLK", "D", "RESET_B"} and "Q" in outputs and outputs <= {"Q", "Q_N"}:
             return "reset_flop"
+        if inputs == {"CLK", "D", "RESET_B", "SET_B", "SCD", "SCE"} and outputs == {"Q", "Q_N"}:
+            return "scan_flop"
+        if inputs == {"D", "GATE"} and outputs == {"Q"}:
+            return "latch"
+        if inputs == {"CLK", "GATE", "SCE"} and outputs == {"GCLK"}:
+            return "clock_gate"
+        if inputs == {"A"} and outputs == {"Y"}:
+            return "inverter"
         return None
 
 

@@ -1,4 +1,5 @@
 import functools
+import importlib
 import inspect
 import json
 import re
@@ -472,6 +473,40 @@ class ResetFlop:
                     for data in (0, 1):
                         states.append((clock, data, reset, stored))
         return states
+
+    # the plan's interface to the stage (characterize.run) and to vemta sigma
+
+    def processes(self, stage, settings):
+        return processes_for(stage, self, settings)
+
+    def assemble(self, cell, corner, header, results, settings, paths):
+        return assemble(cell, corner, self, header, results, settings, paths)
+
+    def checks(self, record, results, settings):
+        return compare_checks(record, results, settings)
+
+    def lvf_point(self, slew, load):
+        """One point of the arcs that carry LVF: both clock edges, every output."""
+        return self.clock_arc(slew, load)
+
+    def lvf_columns(self):
+        """Column of each (related pin, pin, table) in an lvf_point row.
+
+        The first clock edge stores a 1 and the second a 0, and each edge measures every output in turn."""
+        count = len(self.outputs)
+        found = {}
+        for n, output in enumerate(self.outputs):
+            first, second = 3 * n, 3 * (count + n)
+            rise, fall = (first, second) if output == "q" else (second, first)
+            pin = output.upper()
+            found[("CLK", pin, "cell_rise")] = rise
+            found[("CLK", pin, "cell_fall")] = fall
+            found[("CLK", pin, "rise_transition")] = rise + 1
+            found[("CLK", pin, "fall_transition")] = fall + 1
+        return found
+
+    def lvf_arcs(self, data):
+        return [arc for arc in data["arcs"] if arc.get("related_pin") == "CLK" and arc.get("timing_type") == "rising_edge"]
 
 
 # searches
@@ -998,6 +1033,21 @@ def corner_notes(corner):
     return [f"model extrapolation: {corner.temperature:g} C lies outside the models' {low:g} to {high:g} C"]
 
 
+# characterisation plans by cell kind (cells.Cell.kind): module and class, imported when a cell needs them.
+# A plan takes (cell, header) and gives processes, assemble, checks, and lvf_point, lvf_columns and lvf_arcs
+# for vemta sigma
+PLANS = {"reset_flop": ("vemta.characterize", "ResetFlop")}
+
+
+def plan_class(cell):
+    entry = PLANS.get(cell.kind)
+    if entry is None:
+        raise cells.CellError(f"cell {cell.name}: no characterisation plan for its pins "
+                              f"({', '.join(cell.inputs)} to {', '.join(cell.outputs)}) yet")
+    module = importlib.import_module(entry[0])
+    return getattr(module, entry[1])
+
+
 def write_json(path, record):
     path = Path(path)
     spice.write_atomic(path, json.dumps(record, indent=1))
@@ -1009,10 +1059,8 @@ def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, cho
     build = Path(build)
     started = time.monotonic()
     cells_found = {name: find_cell(kit, settings, name) for name in cell_names}
-    for name, cell in cells_found.items():
-        if cell.kind != "reset_flop":
-            raise cells.CellError(f"cell {name}: no characterisation plan for its pins "
-                                  f"({', '.join(cell.inputs)} to {', '.join(cell.outputs)}) yet")
+    for cell in cells_found.values():
+        plan_class(cell)
     for corner in corners:
         kit.check_section(corner.section)
 
@@ -1021,11 +1069,10 @@ def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, cho
         header = read_header(kit.root / settings["liberty"].format(header=corner.header))
         for name, cell in cells_found.items():
             stage = Stage(kit, cell, corner, header, build)
-            flop = ResetFlop(cell, header)
-            results, cost = drive(processes_for(stage, flop, settings), kit, build / "work" / "characterize", jobs)
-            record = assemble(cell, corner, flop, header, results, settings,
-                              {"run": profile_name})
-            record["checks"], failed = compare_checks(record, results, settings)
+            plan = plan_class(cell)(cell, header)
+            results, cost = drive(plan.processes(stage, settings), kit, build / "work" / "characterize", jobs)
+            record = plan.assemble(cell, corner, header, results, settings, {"run": profile_name})
+            record["checks"], failed = plan.checks(record, results, settings)
             failures += [f"{name} {corner.name}: {line}" for line in failed]
             record["core_seconds"] = round(cost["core_seconds"], 1)
             record["manifest"] = str(manifest)

@@ -32,23 +32,6 @@ def subgrid(values, what):
     return [values[0], values[round((count - 1) / 3)], values[round(2 * (count - 1) / 3)], values[-1]]
 
 
-def columns(outputs):
-    """Column of each output pin's table in a clock-arc row.
-
-    The first clock edge stores a 1 and the second a 0, and each edge measures every output in turn."""
-    count = len(outputs)
-    found = {}
-    for n, output in enumerate(outputs):
-        first, second = 3 * n, 3 * (count + n)
-        rise, fall = (first, second) if output == "q" else (second, first)
-        pin = output.upper()
-        found[(pin, "cell_rise")] = rise
-        found[(pin, "cell_fall")] = fall
-        found[(pin, "rise_transition")] = rise + 1
-        found[(pin, "fall_transition")] = fall + 1
-    return found
-
-
 def check_points(points, index_1, index_2, what):
     """Judged points lie strictly inside the tables and on no index of either axis."""
     for slew, load in points:
@@ -101,7 +84,7 @@ class Decks:
 
     def __init__(self, cell, corner, header, build, version):
         self.cell, self.corner, self.header = cell, corner, header
-        self.flop = characterize.ResetFlop(cell, header)
+        self.plan = characterize.plan_class(cell)(cell, header)
         self.rewritten, self.transistors = mismatch.rewrite(cell.subcircuit)
         if not self.transistors:
             raise SigmaError(f"{cell.name}: the netlist holds no transistor of the kit's models")
@@ -110,7 +93,7 @@ class Decks:
         self.version = version
 
     def points(self, pairs):
-        return [self.flop.clock_arc(slew, load) for slew, load in pairs]
+        return [self.plan.lvf_point(slew, load) for slew, load in pairs]
 
     def task(self, folder, label, text, points):
         key = spice.digest(text, self.version)
@@ -267,7 +250,7 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
     index_1, index_2 = grid
     points = result["points"]
     where = {point: k for k, point in enumerate(points)}
-    found = columns(decks.flop.outputs)
+    found = decks.plan.lvf_columns()
     total = result["sigma"] ** 2
     out_arcs, contributors = [], []
     omitted = []
@@ -276,7 +259,7 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
         entry = {"related_pin": arc["related_pin"], "pin": pin, "timing_type": arc["timing_type"],
                  "index_1": index_1, "index_2": index_2, "mean": {}}
         for name in TABLES:
-            column = found[(pin, name)]
+            column = found[(arc["related_pin"], pin, name)]
             reason = settings["omit"].get((decks.cell.name, decks.corner.name, arc["related_pin"], pin, name))
             if reason:
                 omitted.append({"related_pin": arc["related_pin"], "pin": pin, "table": name, "reason": reason})
@@ -305,7 +288,7 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
     for arc in arcs:
         entry = {"related_pin": arc["related_pin"], "pin": arc["pin"]}
         for name in TABLES:
-            column = found[(arc["pin"], name)]
+            column = found[(arc["related_pin"], arc["pin"], name)]
             entry[name] = [round(float(result["sigma"][where[tuple(point)], column]), 7) for point in judged]
         sensitivity_at_judged.append(entry)
 
@@ -332,7 +315,7 @@ def sampled_arcs(values, arcs, found):
     for arc in arcs:
         entry = {"related_pin": arc["related_pin"], "pin": arc["pin"]}
         for name in TABLES:
-            column = found[(arc["pin"], name)]
+            column = found[(arc["related_pin"], arc["pin"], name)]
             entry[name] = {"mean": [round(float(value), 7) for value in mean[:, column]],
                            "sigma": [round(float(value), 7) for value in sigma[:, column]]}
         out.append(entry)
@@ -366,10 +349,15 @@ def nominal_difference(arcs, characterized):
 
 # stage
 
-def clock_arcs(data):
-    arcs = [arc for arc in data["arcs"] if arc.get("timing_type") in ("rising_edge", "falling_edge")]
+def lvf_arcs(plan, data):
+    """The arcs of the characterisation that the cell's plan gives LVF tables."""
+    arcs = plan.lvf_arcs(data)
     if not arcs:
-        raise SigmaError(f"{data['cell']}: the characterisation holds no clock arc")
+        raise SigmaError(f"{data['cell']}: the characterisation holds none of the arcs that carry LVF")
+    columns = plan.lvf_columns()
+    for arc in arcs:
+        if not any((arc["related_pin"], arc["pin"], name) in columns for name in TABLES):
+            raise SigmaError(f"{data['cell']}: {arc['related_pin']} to {arc['pin']} has no column in the LVF decks")
     return arcs
 
 
@@ -437,14 +425,14 @@ def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=No
             if not source.is_file():
                 raise SigmaError(f"{source} is missing: run 'vemta characterize' first")
             data = json.loads(source.read_text())
-            arcs = clock_arcs(data)
+            cell = characterize.find_cell(kit, character, name)
+            decks = Decks(cell, corner, header, build, version)
+            arcs = lvf_arcs(decks.plan, data)
             index_1 = subgrid(arcs[0]["index_1"], f"{name} {arcs[0]['related_pin']} slew axis")
             index_2 = subgrid(arcs[0]["index_2"], f"{name} {arcs[0]['related_pin']} load axis")
             for arc in arcs:
                 check_points(settings["points"], arc["index_1"], arc["index_2"], f"{name} {arc['related_pin']} to {arc['pin']}")
                 check_points(settings["points"], index_1, index_2, f"{name} LVF grid")
-            cell = characterize.find_cell(kit, character, name)
-            decks = Decks(cell, corner, header, build, version)
 
             sys.stderr.write(f"sigma: {name} {corner.name}, {len(decks.transistors)} transistors\n")
             result = sensitivity(decks, (index_1, index_2), settings["points"], model, settings["step"],
