@@ -1,9 +1,11 @@
+import copy
 from pathlib import Path
 
 import numpy
 import pytest
 
 from vemta import characterize
+from vemta import config as configuration
 from vemta.measure import Bisection, MeasurementError, crossing, integral, transition
 
 CASES = Path(__file__).parent / "cases" / "characterize"
@@ -292,6 +294,41 @@ def test_reset_arc_clears_q_and_presets_q_n():
     assert point["pins"]["clk"][0][-1] == 1 and point["pins"]["d"][0][-1] == 0
 
 
+@pytest.mark.parametrize("side", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_reset_pulse_starts_from_its_side_state(side):
+    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    point = flop.pulse("reset_low", 0.3, 0.6, 0.001, side)
+    characterize.point_parameters(point)
+    start = characterize.START
+
+    def level(pin, moment):
+        levels, edges = point["pins"][pin]
+        return levels[sum(1 for edge_start, _ in edges if edge_start < moment)]
+
+    # Q holds a 1 from the first clock edge with D high, and the side state stands when RESET_B falls
+    assert level("clk", characterize.PREPARE + 0.1) == 1 and level("d", characterize.PREPARE + 0.1) == 1
+    assert (level("clk", start), level("d", start)) == side
+    assert point["pins"]["reset_b"][1][1][0] == start and "CLK={} D={}".format(*side) in point["info"]["label"]
+
+
+def test_reset_pulse_side_states_share_one_deck():
+    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    shapes = [{pin: len(edges[1]) for pin, edges in flop.pulse("reset_low", 0.3, 0.6, 0.001, side)["pins"].items()}
+              for side in characterize.PULSE_SIDES]
+    assert all(shape == shapes[0] for shape in shapes)
+
+
+@pytest.mark.parametrize("widths, index", [([0.13, 0.14, 0.12, 0.11], 1), ([0.14, 0.13, 0.11, 0.12], 0),
+                                           ([0.11, 0.12, 0.13, 0.14], 3)])
+def test_widest_side_state_is_taken(widths, index):
+    assert characterize.widest_side(widths) == index
+
+
+def test_no_pulse_width_fails():
+    with pytest.raises(ValueError):
+        characterize.widest_side([])
+
+
 @pytest.mark.parametrize("kind, edge, leads", [("setup", "rise", True), ("hold", "rise", False),
                                                ("recovery", "rise", True), ("removal", "rise", False)])
 def test_constraint_offset_places_the_data_edge(kind, edge, leads):
@@ -451,3 +488,28 @@ def test_side_state_screening_keeps_the_slowest(slow):
     result = drive_table(states, [(0, 1), (1, 0)], [0.1, 1.0], [0.0, 0.3], {"refine": 0.02, "refine_floor": 0.0008})
     assert result["states"] == [slow]
     assert result["table"][0][0][0] == pytest.approx(0.45)
+
+
+@pytest.fixture(scope="module")
+def config():
+    return configuration.load("vemta.toml")
+
+
+@pytest.mark.parametrize("value", [0, -0.01, 0.03, "fine", True])
+def test_search_step_out_of_range_fails(config, value):
+    changed = copy.deepcopy(config)
+    changed["profile"]["full"]["search_step"] = value
+    with pytest.raises(configuration.ConfigError, match="search_step"):
+        configuration.search_step(changed, "full", characterize.SEARCH_STEP)
+
+
+def test_search_step_of_each_profile(config):
+    assert configuration.search_step(config, "ci", characterize.SEARCH_STEP) == characterize.SEARCH_STEP
+    assert configuration.search_step(config, "full", characterize.SEARCH_STEP) == 0.01
+
+
+def test_searches_take_the_plan_step():
+    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    flop.search_step = 0.01
+    assert flop.pulse("clk_high", 0.3, 0.6, 0.001)["step"] == 0.01
+    assert flop.constraint("hold", "rise", 0.3, 0.3, 0.1, 0.001)["step"] == 0.01

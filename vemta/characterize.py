@@ -35,6 +35,8 @@ REFINE_DEPTH = 3
 SEARCH_TAIL = 1.2
 SEARCH_AFTER_CLOCK = 1.1
 SEARCH_AFTER_DATA = 0.5
+# with this largest step sg13g2_dfrbpq_2's hold delay jittered by 0.2 ps from one offset to the next, which at a
+# slope of 0.23 ps a picosecond near the 10 % push-out moved its hold by 2 ps; 0.01 ns left it smooth
 SEARCH_STEP = 0.02
 # search intervals reach this far beyond half the mean ramp on either side
 SEARCH_EARLY = 0.4
@@ -331,6 +333,9 @@ def measurement_version():
 # stimulus of a flop with an active-low reset
 
 class ResetFlop:
+    # largest step of the pass-or-fail searches; a profile may set a finer one (search_step)
+    search_step = SEARCH_STEP
+
     def __init__(self, cell, header):
         self.cell = cell
         self.thresholds = header["thresholds"]
@@ -407,11 +412,11 @@ class ResetFlop:
             output_rising = True
         test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": output_rising,
                 "start": clock_start, "stop": stop, "forbid": kind == "removal"}
-        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": SEARCH_STEP,
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": self.search_step,
                 "info": {"edge": test, "label": f"{kind} {edge} at {constrained_slew:g}/{related_slew:g} ns, "
                                                  f"offset {offset:.5f} ns"}}
 
-    def pulse(self, kind, slew, width, load):
+    def pulse(self, kind, slew, width, load, side=(0, 1)):
         length = self.ramp(slew, "rise")
         stop = START + width + length + SEARCH_TAIL
         if kind == "clk_high":
@@ -423,12 +428,19 @@ class ResetFlop:
                     "reset_b": ([0, 1], [(0.02, FAST)]), "d": ([1], [])}
             test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": True}
         else:
+            # Q holds a 1 and the side state (CLK, D) is set before the pulse: the clock rises again with D
+            # still high, and D falls after it
+            clock, data = side
+            # the points of one deck share their edges, so a side pin that stays put has an edge of no change
             pins = {"reset_b": ([0, 1, 0, 1], [(0.02, FAST), (START, length), (START + width, length)]),
-                    "clk": ([0, 1, 0], [(PREPARE, FAST), (PREPARE + 0.4, FAST)]), "d": ([1], [])}
+                    "clk": ([0, 1, 0, clock], [(PREPARE, FAST), (PREPARE + 0.4, FAST), (START - 1.0, FAST)]),
+                    "d": ([1, data], [(START - 0.5, FAST)])}
             test = {"input": "reset_b", "input_rising": False, "output": "q", "output_rising": False}
         test.update(start=START, stop=stop)
-        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": SEARCH_STEP,
-                "info": {"edge": test, "label": f"{kind} pulse of {width:.5f} ns at {slew:g} ns"}}
+        label = f"{kind} pulse of {width:.5f} ns at {slew:g} ns" + (f" from CLK={side[0]} D={side[1]}"
+                                                                    if kind == "reset_low" else "")
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": self.search_step,
+                "info": {"edge": test, "label": label}}
 
     def input(self, pin, slew):
         rise, fall = self.ramp(slew, "rise"), self.ramp(slew, "fall")
@@ -715,17 +727,11 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
         lows = {k: max(full[k][0], value - margin) for k, value in zip(rest, predicted)}
         highs = {k: min(full[k][1], value + margin) for k, value in zip(rest, predicted)}
         pending = list(rest)
-        # one far-end run serves every point of a related-pin slew as its reference delay; for hold and
-        # removal at the slowest constrained slews the data edge still moves while the output switches there
-        shared = {coordinates[k][1]: references[k] for k in first}
+        # every point takes the delay at its own far end as its reference: near a 10 % push-out the delay of
+        # sg13g2_dfrbpq_2's hold moved by only 0.23 ps a picosecond of offset, so a reference 1 ps off, shared
+        # from another constrained slew, moved the hold by 4 ps
         while pending:
-            extra = []
-            if not forbid:
-                for k in pending:
-                    if references[k] is None and shared.get(coordinates[k][1]) is not None:
-                        references[k] = shared[coordinates[k][1]]
-                    elif references[k] is None and coordinates[k][1] not in [coordinates[e][1] for e in extra]:
-                        extra.append(k)
+            extra = [k for k in pending if references[k] is None] if not forbid else []
             points = ([builder(*grid[k], full[k][1]) for k in extra] + [builder(*grid[k], lows[k]) for k in pending]
                       + [builder(*grid[k], highs[k]) for k in pending])
             (result,) = yield [stage.task(f"{name} interval {rounds}", "search", points)]
@@ -734,12 +740,9 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
             for k in extra:
                 row = rows.pop(0)
                 if passes(row, None, pushout, forbid):
-                    references[k] = shared[coordinates[k][1]] = row[1]
+                    references[k] = row[1]
                 else:
                     broken.append(k)
-            for k in pending:
-                if references[k] is None and shared.get(coordinates[k][1]) is not None:
-                    references[k] = shared[coordinates[k][1]]
             if broken:
                 # the far end fails, so the whole interval is checked again in a deck that keeps its log
                 yield from checked(broken, {k: full[k][0] for k in broken}, {k: full[k][1] for k in broken},
@@ -880,6 +883,7 @@ def drive(processes, kit, work, jobs):
 CONSTRAINTS = (("setup", "D", "setup_rising", ("rise", "fall")), ("hold", "D", "hold_rising", ("rise", "fall")),
                ("recovery", "RESET_B", "recovery_rising", ("rise",)), ("removal", "RESET_B", "removal_rising", ("rise",)))
 PULSES = (("clk_high", "CLK", "high"), ("clk_low", "CLK", "low"), ("reset_low", "RESET_B", "low"))
+PULSE_SIDES = [(0, 0), (0, 1), (1, 0), (1, 1)]
 
 
 def kit_paths(kit, settings):
@@ -921,11 +925,14 @@ def processes_for(stage, flop, settings):
     for kind in ("setup", "hold"):
         processes[f"check_{kind}"] = check_process(stage, flop, kind, "rise", (1, 1), load, settings)
 
+    # the reset pulse is searched from every side state and the widest is taken
     pulse_slew = constrained[0]
     for kind, pin, level in PULSES:
+        sides = PULSE_SIDES if kind == "reset_low" else [(0, 1)]
         processes[f"pulse_{kind}"] = search_process(
-            stage, f"pulse {kind}", lambda kind, slew, width: flop.pulse(kind, slew, width, load),
-            [(kind, pulse_slew)], lambda kind, slew: (flop.ramp(slew, "rise") + 0.001, PULSE_LONGEST), settings)
+            stage, f"pulse {kind}", lambda kind, slew, clock, data, width: flop.pulse(kind, slew, width, load, (clock, data)),
+            [(kind, pulse_slew, *side) for side in sides],
+            lambda kind, slew, clock, data: (flop.ramp(slew, "rise") + 0.001, PULSE_LONGEST), settings)
 
     for pin in flop.cell.inputs:
         node = pin.lower()
@@ -934,6 +941,13 @@ def processes_for(stage, flop, settings):
     states = flop.leakage_states()
     processes["leakage"] = leakage_process(stage, flop, states)
     return processes
+
+
+def widest_side(widths):
+    """Index of the widest pulse of the side states."""
+    if not widths:
+        raise ValueError("no pulse width to choose from")
+    return max(range(len(widths)), key=lambda k: widths[k])
 
 
 def table_list(array):
@@ -990,7 +1004,12 @@ def assemble(cell, corner, flop, header, results, settings, paths):
     widths = {}
     for kind, pin, level in PULSES:
         widths.setdefault(pin, {"pin": pin, "slew": constrained[0], "resolution": settings["resolution"]})
-        widths[pin][level] = round(float(results[f"pulse_{kind}"]["values"][0]), 6)
+        found = results[f"pulse_{kind}"]["values"]
+        widest = widest_side(found)
+        widths[pin][level] = round(float(found[widest]), 6)
+        if len(found) > 1:
+            sides = ", ".join(f"{state_label(side)} {value * 1e3:.1f} ps" for side, value in zip(PULSE_SIDES, found))
+            notes.append(f"{pin} {level} pulse: the widest of the side states ({sides}) is taken")
 
     capacitance, inputs = {}, []
     for pin in flop.cell.inputs:
@@ -1054,8 +1073,9 @@ def write_json(path, record):
 
 
 def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, chosen_corners=None):
-    settings = configuration.characterize_settings(config)
+    settings = dict(configuration.characterize_settings(config))
     cell_names, corners, budget = configuration.profile_selection(config, profile_name, chosen_cells, chosen_corners)
+    settings["search_step"] = configuration.search_step(config, profile_name, SEARCH_STEP)
     build = Path(build)
     started = time.monotonic()
     cells_found = {name: find_cell(kit, settings, name) for name in cell_names}
@@ -1070,6 +1090,7 @@ def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, cho
         for name, cell in cells_found.items():
             stage = Stage(kit, cell, corner, header, build)
             plan = plan_class(cell)(cell, header)
+            plan.search_step = settings["search_step"]
             results, cost = drive(plan.processes(stage, settings), kit, build / "work" / "characterize", jobs)
             record = plan.assemble(cell, corner, header, results, settings, {"run": profile_name})
             record["checks"], failed = plan.checks(record, results, settings)
@@ -1104,7 +1125,7 @@ def check_task(stage, flop, kind, edge, constrained, related, load, offsets, tas
         test = {"input": "clk", "input_rising": True, "output": "q", "output_rising": output_rising,
                 "start": 4.0 - clock_ramp / 2, "stop": stop}
         points.append({"info": {"edge": test, "label": f"check {kind} {edge} offset {offset:.5f} ns"}})
-        steps += [f"alterparam offset={number(offset)}", "reset", f"tran {number(SEARCH_STEP)}n {number(stop)}n",
+        steps += [f"alterparam offset={number(offset)}", "reset", f"tran {number(flop.search_step)}n {number(stop)}n",
                   "write out.raw", "destroy all"]
     template = deck_template("cell_constraint_check.sp")
     cell = stage.cell

@@ -128,6 +128,14 @@ def profile_selection(config, name, cells=None, corners=None):
     return chosen_cells, chosen_corners, budget
 
 
+def search_step(config, name, default):
+    """Largest step (ns) of the profile's pass-or-fail searches."""
+    value = config["profile"][name].get("search_step", default)
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value <= default:
+        raise ConfigError(f"profile '{name}': search_step must be a number above 0 and at most {default:g} ns")
+    return float(value)
+
+
 def full_selection(config, name):
     entry = config["profile"].get(name)
     if entry is None:
