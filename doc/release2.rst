@@ -131,6 +131,16 @@ high. OpenSTA builds a clear arc only from its fall table, so a RESET_B to Q_N a
 without a warning. The writer refuses such an arc, and ``tests/test_sta.py`` asserts that ``report_lib_cell``
 lists every arc of the written cell.
 
+Before a library is written, the writer parses its text back and compares every cell with the kit's Verilog
+model (``vemta/functions.py``). Each output's ``function`` or ``state_function`` must equal the model on every
+combination of the inputs and the stored bit. An ``ff`` or ``latch`` group must match the model's clock, data,
+clear and preset in the same way, and ``clear_preset_var1`` and ``clear_preset_var2`` must hold the model's
+stored bit and its complement when clear and preset are asserted together. A ``statetable`` must give the
+latch's next state for every input combination and current state, and its internal node must have an internal
+pin. A difference, an expression or table row that cannot be parsed, or storage on one side only stops the
+stage, and no file is written. The assembled library is not checked again, because it holds the fragments'
+cells unchanged.
+
 Index grids
 -----------
 

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vemta import lef, spice, verilog
+from vemta import functions, lef, spice, verilog
 
 STDCELL = "libs.ref/sg13g2_stdcell"
 SHIPPED = re.compile(r"sg13g2_stdcell_(typ|slow|fast)_(\d+)p(\d+)V_(m?)(\d+)C\.lib")
@@ -849,6 +849,10 @@ def write(corner, cells, characterized, kit_root, output, profile, say=print, *,
     lines += header_lines(library, corner, templates, f"vemta_{corner['name']}", comment)
     lines += body + ["}", ""]
     output = Path(output)
+    findings = functions.check_library(parse_library("\n".join(lines), str(output)),
+                                       Path(kit_root) / STDCELL / "verilog" / "sg13g2_stdcell.v", str(output))
+    if findings:
+        raise LibertyError("the function check refuses the library:\n" + "\n".join(findings))
     spice.write_atomic(output, "\n".join(lines))
     return output
 
