@@ -217,6 +217,17 @@ prints equal the project's own bilinear interpolation of the table at two points
 interval of both axes. The comparison runs on the committed ``lib/ci`` library and on one written from a
 made-up JSON in ``tests/cases/liberty``.
 
+``tests/cases/design/cell_kinds.v`` holds one part for each cell kind of the library: a four-bit shift register
+of reset flops, a scan chain of three sg13g2_sdfbbp_1, a latch between two flops, and a Johnson counter behind a
+clock gate. Yosys infers no scan flop, so the chain instantiates sg13g2_sdfbbp_1. ``tests/cases/design/map.tcl``
+inserts the clock gate with ``clockgate -liberty``, maps the flops and the latch with ``dfflibmap``, and maps the
+inverters with a fixed techmap, because ABC refuses a library whose only logic cell is an inverter.
+``clockgate -liberty`` passes over a clock gate marked ``dont_use``, as the kit's is, and the map then stops.
+``tests/test_design.py`` asserts the cells of each part by its instance counts, times the netlist with POCV
+(``tests/cases/design/time.tcl``), and asserts a register-to-register path with a finite slack in each part,
+one into and one out of the latch. It runs on ``lib/slow_1p08V_125C.lib``, where it fails and names each cell
+that the library lacks, and on a library of made-up scalar tables in ``tests/cases/design``.
+
 Sigma
 -----
 
