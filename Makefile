@@ -52,11 +52,14 @@ full: install
 	cp build/full/report/pelgrom_dvth_nmos.png build/full/report/length_didsat.png build/full/report/errors.png doc/images/
 
 # one part of the full library, for instance make full-cells CELLS=sg13g2_dfrbpq_1 CORNERS=slow_1p08V_125C:
-# the fragment lib/CORNER/CELL.lib and its report, the assembled lib/CORNER.lib, and signoff's verdict on it in
-# lib/signoff-lib.txt
+# the fragment lib/CORNER/CELL.lib and its report, the assembled lib/CORNER.lib, the sigma gate on every fragment
+# of the corner, the library's report lib/CORNER.md, and signoff's verdict on it in lib/signoff-lib.txt
 full-cells: install
 	signoff extract signoff/lib.toml $(subst $(comma), ,$(CELLS)) --to build/extracted
 	$(VEMTA) --build build/full run --profile full --cells $(CELLS) --corners $(CORNERS)
+	built=$$(ls lib/$(CORNERS)/*.lib | xargs -n1 basename | sed 's/\.lib$$//' | paste -sd,); \
+	$(VEMTA) --build build/full verify --profile full --cells $$built --corners $(CORNERS)
+	$(VEMTA) --build build/full report --profile full --library --corners $(CORNERS)
 	signoff run signoff/lib.toml > lib/signoff-lib.txt; status=$$?; cat lib/signoff-lib.txt; exit $$status
 
 ci-report: install extract

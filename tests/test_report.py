@@ -110,3 +110,54 @@ def test_characterize_cost_needs_the_stage_when_the_profile_runs_it(tmp_path):
     with pytest.raises(report.ReportError, match="run 'vemta characterize' first"):
         report.characterize_cost(cost_config(["characterize"]), tmp_path / "none", "ci")
     assert report.characterize_cost(cost_config(["devices"]), tmp_path / "none", "ci") == []
+
+
+def library_case(tmp_path, costs, comparisons):
+    """A fragmented profile of two cells at two corners, with records of the cells built at one of them."""
+    config = {"profile": {"full": {"fragments": str(tmp_path / "lib"), "cells": ["cell_a", "cell_b"],
+                                   "corners": ["one", "two"], "budget_cell_corner": 100}}}
+    build = tmp_path / "build"
+    for cell, (characterize, sensitivity, montecarlo) in costs.items():
+        (tmp_path / "lib" / "one").mkdir(parents=True, exist_ok=True)
+        (tmp_path / "lib" / "one" / f"{cell}.lib").write_text("library (x) { }\n")
+        for stage, record in (("characterize", {"arcs": [{}, {}], "constraints": [{}], "min_pulse_width": [],
+                                                "core_seconds": characterize}),
+                              ("sigma", {"arcs": [{"related_pin": "CLK", "pin": "Q", "ocv_sigma_cell_rise": [[1]]}],
+                                         "omitted": [{"table": "rise_transition"}],
+                                         "core_seconds": {"sensitivity": sensitivity, "montecarlo": montecarlo}})):
+            (build / stage / "one").mkdir(parents=True, exist_ok=True)
+            (build / stage / "one" / f"{cell}.json").write_text(json.dumps(record))
+    (build / "verify" / "full").mkdir(parents=True)
+    (build / "verify" / "full" / "sigma.json").write_text(json.dumps({"comparisons": comparisons}))
+    return config, build
+
+
+def comparison(cell, lib_ps, mc_ps):
+    return {"cell": cell, "corner": "one", "lib_ps": lib_ps, "mc_ps": mc_ps, "error": lib_ps / mc_ps - 1,
+            "error_se": 0.03, "bound_ps": max(0.15 * mc_ps, 1.0), "passed": abs(lib_ps - mc_ps) <= max(0.15 * mc_ps, 1.0)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_library_report_costs_and_estimate_by_hand(tmp_path, order):
+    items = [comparison("cell_a", 10.0, 9.0), comparison("cell_a", 2.0, 1.5)][::order]
+    config, build = library_case(tmp_path, {"cell_a": (40, 30, 50)}, items)
+    result = report.library(config, build, "full", "one", tmp_path / "one.md")
+    text = (tmp_path / "one.md").read_text()
+    # 120 core-s for the one cell built; two cells at two corners at that mean
+    assert result["mean"] == 120 and result["whole"] == 480 and result["missing"] == ["cell_b"]
+    assert "1 of 1 cells over" in text and "| cell_a | 40 | 30 | 50 | 0 | 120 |" in text
+    # the largest error is +33 % (2.0 against 1.5 ps); the nearest to its bound is 10.0 against 9.0 ps, 0.74 of 1.35 ps
+    assert "+33.3%" in text and "| 0.74 |" in text and "2 of 2" in text and "1 of 2" in text
+
+
+def test_library_report_needs_every_fragment_judged(tmp_path):
+    config, build = library_case(tmp_path, {"cell_a": (40, 30, 50), "cell_b": (10, 10, 10)},
+                                 [comparison("cell_a", 10.0, 9.0)])
+    with pytest.raises(report.ReportError, match="no comparison of cell_b"):
+        report.library(config, build, "full", "one", tmp_path / "one.md")
+
+
+def test_library_report_of_a_corner_without_fragments_fails(tmp_path):
+    config, build = library_case(tmp_path, {"cell_a": (40, 30, 50)}, [comparison("cell_a", 10.0, 9.0)])
+    with pytest.raises(report.ReportError, match="holds no fragment"):
+        report.library(config, build, "full", "two", tmp_path / "two.md")

@@ -91,7 +91,14 @@ def command_report(arguments, config):
     print(f"report: {path} and {len(written)} plots in {Path(arguments.build) / 'report'}")
     fragments = config["profile"][profile.name].get("fragments")
     selected = chosen(arguments)
-    if fragments and (selected["cells"] or selected["corners"]):
+    if fragments and arguments.library:
+        for corner in configuration.profile_selection(config, profile.name, None, selected["corners"] or None,
+                                                      whole=True)[1]:
+            library_path = Path(fragments) / f"{corner.name}.md"
+            result = report.library(config, arguments.build, profile.name, corner.name, library_path)
+            print(f"report: {library_path} ({len(result['cells'])} cells, whole library about "
+                  f"{result['whole'] / 3600:.0f} core-hours)")
+    elif fragments and (selected["cells"] or selected["corners"]):
         cells, corners, _ = configuration.profile_selection(config, profile.name, **selected)
         for corner in corners:
             for cell in cells:
@@ -247,6 +254,8 @@ def main(argv=None):
         sub.add_argument("--report", help="report path (default BUILD/report/devices.md)")
         sub.add_argument("--sigma-report", help="sigma report path (default BUILD/report/sigma.md)")
         sub.add_argument("--seed", type=int, help="base seed in place of the profile's own")
+        sub.add_argument("--library", action="store_true",
+                         help="report: the assembled library of each corner asked for, from every fragment")
         selection(sub)
         sub.set_defaults(handler=handler)
     study = commands.add_parser("study", help="the swap check's separation at several base seeds")

@@ -111,8 +111,10 @@ def corners(config):
     return result
 
 
-def profile_selection(config, name, cells=None, corners=None):
-    """The profile's cells, corners and characterise budget, narrowed to the cells and corners asked for."""
+def profile_selection(config, name, cells=None, corners=None, whole=False):
+    """The profile's cells, corners and characterise budget, narrowed to the cells and corners asked for.
+
+    A fragmented profile must be narrowed to both unless the whole of it is wanted (whole)."""
     chosen_cells, chosen_corners, budget = full_selection(config, name)
     for asked, known, what in ((cells, chosen_cells, "cell"), (corners, [corner.name for corner in chosen_corners], "corner")):
         unknown = [item for item in asked or [] if item not in known]
@@ -122,7 +124,7 @@ def profile_selection(config, name, cells=None, corners=None):
         chosen_cells = [cell for cell in chosen_cells if cell in cells]
     if corners:
         chosen_corners = [corner for corner in chosen_corners if corner.name in corners]
-    if config["profile"][name].get("fragments") and not (cells and corners):
+    if config["profile"][name].get("fragments") and not (cells and corners) and not whole:
         raise ConfigError(f"profile '{name}' characterises a part of its library at a time: name it with --cells "
                           f"and --corners")
     return chosen_cells, chosen_corners, budget
