@@ -81,10 +81,11 @@ def test_profile_with_an_unknown_corner_fails(config):
 
 def test_cell_without_a_plan_fails_before_any_run(kit, config, tmp_path):
     changed = copy.deepcopy(config)
-    changed["profile"]["ci"]["cells"] = ["sg13g2_inv_1"]
+    changed["profile"]["ci"]["cells"] = ["sg13g2_nand2_1"]
+    changed["characterize"]["cells"].append("sg13g2_nand2_1")
     changed["characterize"]["netlist"] = str(tmp_path / "{cell}.spice")
-    (tmp_path / "sg13g2_inv_1.spice").write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
-    with pytest.raises(cells.CellError, match="sg13g2_inv_1: no characterisation plan"):
+    (tmp_path / "sg13g2_nand2_1.spice").write_text(".subckt sg13g2_nand2_1 Y A B VDD VSS\n.ends\n")
+    with pytest.raises(cells.CellError, match="sg13g2_nand2_1: no characterisation plan"):
         characterize.run(changed, kit, "ci", tmp_path / "build", 1, tmp_path / "manifest.json")
     assert not (tmp_path / "build").exists()
 

@@ -547,6 +547,15 @@ def measure_any(raw_path, task):
     return measure_task(raw_path, task)
 
 
+def measure_planned(raw_path, task):
+    # a task may name a plan's own measurement as (module, function). The plan puts that module's source into
+    # the task's key, so the shared measurement version and every cached deck stay as they are
+    if "measure" in task:
+        module, name = task["measure"]
+        return getattr(importlib.import_module(module), name)(raw_path, task)
+    return measure_any(raw_path, task)
+
+
 class Stage:
     def __init__(self, kit, cell, corner, header, build):
         self.kit = kit
@@ -861,7 +870,7 @@ def drive(processes, kit, work, jobs):
         rounds += 1
         names = list(live)
         tasks = [task for name in names for task in live[name]]
-        results, counts = spice.run_all(f"characterize round {rounds}", tasks, kit, measure_any, work, jobs)
+        results, counts = spice.run_all(f"characterize round {rounds}", tasks, kit, measure_planned, work, jobs)
         cost["decks"] += len(tasks)
         cost["simulated"] += counts["simulated"]
         cost["cached"] += counts["cached"]
@@ -1036,7 +1045,7 @@ def corner_notes(corner):
 # characterisation plans by cell kind (cells.Cell.kind): module and class, imported when a cell needs them.
 # A plan takes (cell, header) and gives processes, assemble, checks, and lvf_point, lvf_columns and lvf_arcs
 # for vemta sigma
-PLANS = {"reset_flop": ("vemta.characterize", "ResetFlop")}
+PLANS = {"reset_flop": ("vemta.characterize", "ResetFlop"), "inverter": ("vemta.inverter", "Inverter")}
 
 
 def plan_class(cell):

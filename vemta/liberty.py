@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import re
@@ -616,7 +617,7 @@ class CellWriter:
                 raise LibertyError(f"{what}: {related} clocks no flip-flop of the cell")
             return "non_unate"
         if kind == "combinational":
-            return arc.get("timing_sense")
+            return combinational_sense(self.module, related, pin, what)
         controls = [(term, stored) for term, stored in ((storage and storage.clear, 0), (storage and storage.preset, 1))
                     if term is not None and related in verilog.pins_of(term)]
         if len(controls) != 1:
@@ -715,6 +716,35 @@ class CellWriter:
                                       f"{what} {key}")
             out.append("      }")
         return out
+
+
+def combinational_sense(module, related, pin, what):
+    """Sense of a combinational arc from the function, over every level of the other inputs and the stored bit.
+
+    Where a latch is transparent, the stored bit is its data."""
+    function = module.functions.get(pin)
+    if function is None:
+        raise LibertyError(f"{what}: {pin} is no output of the cell")
+    storage = module.storage
+    others = [name for name in module.inputs if name != related]
+    changes = set()
+    for values in itertools.product((0, 1), repeat=len(others) + 1):
+        *levels, stored = values
+        outputs = []
+        for level in (0, 1):
+            inputs = {**dict(zip(others, levels)), related: level}
+            held = stored
+            if storage is not None and storage.kind == "latch" and \
+                    verilog.evaluate(storage.clock, {**inputs, "IQ": stored, "IQN": 1 - stored}):
+                held = verilog.evaluate(storage.data, {**inputs, "IQ": stored, "IQN": 1 - stored})
+            outputs.append(verilog.evaluate(function, {**inputs, "IQ": held, "IQN": 1 - held}))
+        if outputs[0] != outputs[1]:
+            changes.add(outputs[1] - outputs[0])
+    if not changes:
+        raise LibertyError(f"{what}: {related} never changes {pin} through the function {verilog.text(function)}")
+    if len(changes) > 1:
+        return "non_unate"
+    return "positive_unate" if changes == {1} else "negative_unate"
 
 
 def header_lines(library, corner, templates, name, comment):

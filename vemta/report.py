@@ -286,7 +286,8 @@ def sigma_section(build, corner, cell, comparisons):
                f"({record['model']}) on the nominal cell. The kit's cards take no mismatch parameter from the "
                "instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. "
                f"{len(method['retained'])} of them carry {method['retain']:.1%} of the variance, summed over the "
-               "delays and slews of both arcs, at the fastest or the slowest grid point and run on the whole grid; "
+               "delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on "
+               "the whole grid; "
                f"{method['left_out']}. The kit's Monte Carlo ran "
                f"{carlo['samples']} samples of `{carlo['section']}` (seeds {carlo['seeds'][0]} to "
                f"{carlo['seeds'][1]}), one deck a sample holding every judged point. With no mismatch the "
@@ -363,14 +364,14 @@ def sigma_section(build, corner, cell, comparisons):
                 rows = [[f"{slew:g}", *(f"{means[i][j] * 1e3:.1f}" for j in range(len(arc["index_2"])))]
                         for i, slew in enumerate(arc["index_1"])]
                 out.append(f"{arc['related_pin']} to {arc['pin']} {name}, mean at the LVF points (its sigma is left "
-                           f"out of the library), clock slew (ns) down, load (pF) across:\n")
+                           f"out of the library), {arc['related_pin']} slew (ns) down, load (pF) across:\n")
                 out.append(table(["slew", *(f"{load:g}" for load in arc["index_2"])], rows) + "\n")
                 continue
             rows = [[f"{slew:g}", *(f"{means[i][j] * 1e3:.1f} ({sigmas[i][j] / means[i][j]:.2%})"
                                     for j in range(len(arc["index_2"])))]
                     for i, slew in enumerate(arc["index_1"])]
             out.append(f"{arc['related_pin']} to {arc['pin']} {name}, mean (sigma/mean) at the LVF points, "
-                       f"clock slew (ns) down, load (pF) across:\n")
+                       f"{arc['related_pin']} slew (ns) down, load (pF) across:\n")
             out.append(table(["slew", *(f"{load:g}" for load in arc["index_2"])], rows) + "\n")
     return out
 
