@@ -218,8 +218,11 @@ built yet names that part, and the part stands in ``signoff/pending``.
        variance that the kit draws for it.
      - high
      - Each instance's sigma comes from its own W and L as they stand in the simulated netlist.
-     - ``tests/test_sigma.py`` (``test_split_fingers_take_the_sigma_of_their_own_width``) on a small netlist.
-       The drive-2 cells are not characterised yet, so the test on the extracted sg13g2_dfrbpq_2 is not built.
+     - ``tests/test_sigma.py`` (``test_split_fingers_take_the_sigma_of_their_own_width``) on a small netlist,
+       and ``test_extracted_drive_2_fingers_take_the_sigma_of_their_own_width`` on the extracted
+       sg13g2_dfrbpq_2 (``tests/fixtures/sg13g2_dfrbpq_2.spice``), whose output nmos X13 and X33 of 0.74 um each
+       take sqrt(2) times the sigma of one 1.48 um device. The full-profile sigma of sg13g2_dfrbp_2 and
+       sg13g2_dfrbpq_2 ran on such netlists.
    * - D3
      - The CI budget no longer closed: the plan assumed 1200 core-s for devices and measured 2383, and the
        project's own model through the rewriter was to run at the sigma gate points in CI.
@@ -281,9 +284,15 @@ built yet names that part, and the part stands in ``signoff/pending``.
    * - F4
      - The characterise stage's own check fails on sg13g2_dfrbpq_2 at slow_1p08V_125C: the hold of D rising at
        grid point (1, 1) is -108.4 ps from the grid search and -112.7 ps from the fine search in a deck of its
-       own, 4.2 ps apart against the bound of 3.2 ps. Giving every grid point the reference delay of its own far
-       end, in place of one far end for all points of a related-pin slew, left the value unchanged (tried once
-       and not kept).
+       own, 4.2 ps apart against the bound of 3.2 ps. Near the 10 % push-out this hold moves the CLK to Q delay
+       by only 0.23 ps a picosecond of offset. At a largest step of 0.02 ns the delay jittered by about 0.2 ps
+       from one offset to the next (a scan of 24 offsets 0.25 ps apart, run by a script outside the repository
+       with the stage's own functions), which is 2 ps of hold, and a reference shared from another constrained
+       slew differed by 1 ps.
      - high
-     - None yet. The cell is left out of the full-profile library, and the cause is not found.
-     - The pending row ``vemta:cell:sg13g2_dfrbpq_2``.
+     - Every point of a search takes its own far end as its reference, and the full profile's searches run at
+       a largest step of 0.01 ns (``search_step``), at which the same scan was smooth. The stage's own check
+       then gave -107.2 ps against -109.5 ps, 2.3 ps apart. The full profile's characterise stage costs about
+       a third more (sg13g2_dfrbpq_1: 1148 core-s against 843).
+     - The characterise check of sg13g2_dfrbpq_2 in its full-profile record, and its fragment
+       ``lib/slow_1p08V_125C/sg13g2_dfrbpq_2.md``.

@@ -115,7 +115,8 @@ capacitors and off transistors hold, needed source stepping at every point.
      - as setup and hold
    * - minimum pulse width
      - CLK high and low, RESET_B low
-     - bisection to 2 ps at the first slew of the grid, written as a one-point table at that slew
+     - bisection to 2 ps at the first slew of the grid, written as a one-point table at that slew; the RESET_B
+       pulse from each of the four levels of CLK and D, the widest taken
    * - pin capacitance
      - CLK, D, RESET_B
      - charge over swing at the fastest slew
@@ -125,6 +126,17 @@ capacitors and off transistors hold, needed source stepping at every point.
    * - internal power
      - CLK to Q and Q_N, and every input
      - supply energy less leakage and the load's CV^2
+
+Each point of a constraint search takes as its reference the CLK to Q delay at the far end of its own interval.
+Near the 10 % push-out the hold of sg13g2_dfrbpq_2 moves the delay by only 0.23 ps a picosecond of offset, so a
+reference shared from another constrained slew, 1 ps apart, moved that hold by 4 ps. For the same reason the
+full profile's searches run at a largest step of 0.01 ns (``search_step``). At the CI profile's 0.02 ns the delay
+jittered by 0.2 ps from one offset to the next, which is 2 ps of hold. The CI profile keeps 0.02 ns, so its
+constraints can differ from the full profile's by a few picoseconds.
+
+A RESET_B low pulse from CLK high is wider than one from CLK low. In the full profile sg13g2_dfrbpq_1 needs
+184.0 ps with CLK high and D low and 132.4 ps with CLK low, so a search from one side state (CLK low, as before)
+wrote a width at which the cell still failed.
 
 An asynchronous arc is ``clear`` where the output goes low when the pin is asserted and ``preset`` where it goes
 high. OpenSTA builds a clear arc only from its fall table, so a RESET_B to Q_N arc written as clear vanishes

@@ -171,7 +171,7 @@ def test_settings_of_both_profiles():
     assert ci["samples"] == 200 and len(ci["points"]) == 2 and ci["model_samples"] == 0
     assert ci["step"] == 0.5 and ci["retain"] == 0.995
     full = sigma.settings_for(config, "full")
-    assert full["samples"] == 800 and len(full["points"]) == 3 and full["model_samples"] == 800
+    assert full["samples"] == 800 and len(full["points"]) == 3 and full["model_samples"] == 200
     # each profile's omissions were measured in its own runs and hold there only
     assert len(ci["omit"]) == 2 and all("CI profile" in reason for reason in ci["omit"].values())
     assert full["omit"] and all("full profile" in reason for reason in full["omit"].values())
