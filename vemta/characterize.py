@@ -572,7 +572,7 @@ class Stage:
                 "vdd": self.corner.vdd, **extra}
 
 
-def simulate_points(stage, name, builder, keys, values):
+def simulate_points(stage, name, builder, keys, values, label=None):
     """Simulate the points not yet in values, one deck a state, and store their rows."""
     missing = [key for key in dict.fromkeys(keys) if key not in values]
     if not missing:
@@ -580,7 +580,8 @@ def simulate_points(stage, name, builder, keys, values):
     groups = {}
     for key in missing:
         groups.setdefault(key[0], []).append(key)
-    tasks = [stage.task(f"{name} {state_label(state)}".strip(), "edges", [builder(*key) for key in group])
+    label = label or state_label
+    tasks = [stage.task(f"{name} {label(state)}".strip(), "edges", [builder(*key) for key in group])
              for state, group in groups.items()]
     results = yield tasks
     for group, result in zip(groups.values(), results):
@@ -619,14 +620,14 @@ def midpoint_misses(left, middle, right, refine, floor):
     return flagged, worst
 
 
-def table_process(stage, name, builder, states, slews, loads, edges, settings):
+def table_process(stage, name, builder, states, slews, loads, edges, settings, label=None):
     values = {}
 
     # screening of side states at the grid corners
     if len(states) > 1:
         corners = [(state, slew, load) for state in states for slew in (slews[0], slews[-1])
                    for load in (loads[0], loads[-1])]
-        yield from simulate_points(stage, f"{name} screening", builder, corners, values)
+        yield from simulate_points(stage, f"{name} screening", builder, corners, values, label)
         chosen = set()
         for slew in (slews[0], slews[-1]):
             for load in (loads[0], loads[-1]):
@@ -637,7 +638,8 @@ def table_process(stage, name, builder, states, slews, loads, edges, settings):
         states = [state for state in states if state in chosen]
 
     yield from simulate_points(stage, name, builder,
-                               [(state, slew, load) for state in states for slew in slews for load in loads], values)
+                               [(state, slew, load) for state in states for slew in slews for load in loads], values,
+                               label)
 
     # probes between the grid points on the first, middle and last row and column; an interval that misses
     # gets its midpoint, and the new halves are probed in turn
@@ -658,7 +660,7 @@ def table_process(stage, name, builder, states, slews, loads, edges, settings):
         points = [(0.5 * (left + right), other) if axis == "slew" else (other, 0.5 * (left + right))
                   for axis, left, right, other in probes]
         yield from simulate_points(stage, f"{name} probes {depth}", builder,
-                                   [(state, *point) for state in states for point in points], values)
+                                   [(state, *point) for state in states for point in points], values, label)
         added = {"slew": set(), "load": set()}
         for (axis, left, right, other), point in zip(probes, points):
             ends = [(left, other), (right, other)] if axis == "slew" else [(other, left), (other, right)]
@@ -674,7 +676,8 @@ def table_process(stage, name, builder, states, slews, loads, edges, settings):
         index_2 = sorted(set(index_2) | added["load"])
 
     yield from simulate_points(stage, f"{name} added points", builder,
-                               [(state, slew, load) for state in states for slew in index_1 for load in index_2], values)
+                               [(state, slew, load) for state in states for slew in index_1 for load in index_2], values,
+                               label)
     table = numpy.array([[combine(values, states, slew, load, edges) for load in index_2] for slew in index_1])
     return {"index_1": index_1, "index_2": index_2, "table": table, "states": states, "probe_miss": worst,
             "added": {"slew": sorted(set(index_1) - set(slews)), "load": sorted(set(index_2) - set(loads))}}
@@ -1036,7 +1039,7 @@ def corner_notes(corner):
 # characterisation plans by cell kind (cells.Cell.kind): module and class, imported when a cell needs them.
 # A plan takes (cell, header) and gives processes, assemble, checks, and lvf_point, lvf_columns and lvf_arcs
 # for vemta sigma
-PLANS = {"reset_flop": ("vemta.characterize", "ResetFlop")}
+PLANS = {"reset_flop": ("vemta.characterize", "ResetFlop"), "clock_gate": ("vemta.clockgate", "ClockGate")}
 
 
 def plan_class(cell):

@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import re
@@ -365,6 +366,210 @@ def json_unit(text, kind, what):
     return PREFIX[found.group(1)]
 
 
+# integrated clock gates
+
+# a clock gate's test pin is the data pin that the kit names as a scan enable
+TEST_PINS = ("SCE", "SE", "TE")
+LEVEL = "LH"
+
+
+@dataclass
+class ClockGate:
+    kind: str
+    clock: str
+    enable: str
+    test: str | None
+    output: str
+    node: str
+
+    def roles(self):
+        return {"clock": self.clock, "enable": self.enable, "test": self.test, "output": self.output}
+
+
+def holds_state(term):
+    return term[0] == "state" or any(holds_state(part) for part in term[1:] if isinstance(part, tuple))
+
+
+def value_of(term, levels):
+    if "IQ" in levels:
+        levels = {**levels, "IQN": 1 - levels["IQ"]}
+    return verilog.evaluate(term, levels)
+
+
+def truth(term, names):
+    return [value_of(term, dict(zip(names, levels))) for levels in itertools.product((0, 1), repeat=len(names))]
+
+
+def with_node(term, node):
+    """The term with the storage written as the internal node of a statetable."""
+    if term[0] == "state":
+        return ("pin", node) if term[1] == "IQ" else ("not", ("pin", node))
+    if term[0] in ("pin", "const"):
+        return term
+    return (term[0],) + tuple(with_node(part, node) for part in term[1:])
+
+
+def clock_gate(module):
+    """The roles of an integrated clock gate read from the Verilog, or None for a cell that gates no clock.
+
+    Only a latch transparent while the clock is low, ANDed with the clock (latch_posedge), is written, with
+    a test pin ORed before the latch (precontrol) where the data has one."""
+    storage, name = module.storage, module.name
+    if storage is None or storage.kind != "latch":
+        return None
+    clock_pins = verilog.pins_of(storage.clock)
+    gated = [output for output, term in module.functions.items()
+             if holds_state(term) and verilog.pins_of(term) & clock_pins]
+    if not gated:
+        return None
+    if len(clock_pins) != 1 or len(module.outputs) != 1:
+        raise LibertyError(f"{name}: a clock gate of {len(clock_pins)} clock pins and {len(module.outputs)} "
+                           f"outputs is not written; one of each is")
+    (clock,), output = tuple(clock_pins), gated[0]
+    if truth(storage.clock, [clock]) != [1, 0]:
+        raise LibertyError(f"{name}: the latch is transparent while {clock} is high, and only a latch_posedge "
+                           f"clock gate (latch transparent while {clock} is low) is written")
+    function = module.functions[output]
+    if verilog.pins_of(function) != {clock} or truth(function, [clock, "IQ"]) != [0, 0, 0, 1]:
+        raise LibertyError(f"{name}: {output} = {verilog.text(function)} is not {clock} & latch, so the cell is no "
+                           f"latch_posedge clock gate")
+    data = [pin for pin in module.inputs if pin in verilog.pins_of(storage.data)]
+    if not data or clock in data or truth(storage.data, data) != truth(("or",) + tuple(("pin", pin) for pin in data), data):
+        raise LibertyError(f"{name}: the latch takes {verilog.text(storage.data)}, which is not the OR of enable "
+                           f"and test pins")
+    test = [pin for pin in data if pin in TEST_PINS]
+    enable = [pin for pin in data if pin not in TEST_PINS]
+    if len(enable) != 1 or len(test) > 1:
+        raise LibertyError(f"{name}: the latch takes {verilog.text(storage.data)}; one enable pin and at most one "
+                           f"test pin ({', '.join(TEST_PINS)}) are needed")
+    node = (storage.net or "").removeprefix("int_fwire_")
+    if not re.fullmatch(r"[A-Za-z_]\w*", node) or node in module.inputs + module.outputs:
+        raise LibertyError(f"{name}: the latch's output net {storage.net} gives no internal pin name")
+    kind = "latch_posedge_precontrol" if test else "latch_posedge"
+    return ClockGate(kind, clock, enable[0], test[0] if test else None, output, node)
+
+
+def statetable(module, gate):
+    """Input pins and rows (input levels, current state, next state) of the gate's latch."""
+    storage = module.storage
+    inputs = [gate.clock] + [pin for pin in module.inputs if pin in verilog.pins_of(storage.data)]
+    rows = []
+    for level in (0, 1):
+        if not verilog.evaluate(storage.clock, {gate.clock: level}):
+            rows.append(([LEVEL[level]] + ["-"] * (len(inputs) - 1), "-", "N"))
+            continue
+        for data in itertools.product((0, 1), repeat=len(inputs) - 1):
+            levels = dict(zip(inputs, (level, *data)))
+            rows.append(([LEVEL[value] for value in (level, *data)], "-", LEVEL[verilog.evaluate(storage.data, levels)]))
+    return inputs, rows
+
+
+def table_text(rows):
+    return [" ".join(levels) + f" : {current} : {following}" for levels, current, following in rows]
+
+
+def check_statetable(inputs, table, module):
+    """Every input vector and previous state against the kit's latch: transparent while its clock term is 1."""
+    storage, name = module.storage, module.name
+    needed = verilog.pins_of(storage.clock) | verilog.pins_of(storage.data)
+    if needed - set(inputs) or len(set(inputs)) != len(inputs):
+        raise LibertyError(f"{name}: the statetable reads {' '.join(inputs)}, and the latch needs {' '.join(sorted(needed))}")
+    rows = []
+    for entry in table.replace("\\\n", " ").split(","):
+        parts = [part.split() for part in entry.split(":")]
+        if (len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[1]) != 1 or len(parts[2]) != 1
+                or not set(parts[0] + parts[1]) <= {"L", "H", "-"} or parts[2][0] not in ("L", "H", "N")):
+            raise LibertyError(f"{name}: statetable row '{entry.strip()}' cannot be read")
+        rows.append(parts)
+
+    def matches(symbols, levels):
+        return all(symbol == "-" or LEVEL.index(symbol) == level for symbol, level in zip(symbols, levels))
+
+    for vector in itertools.product((0, 1), repeat=len(inputs)):
+        levels = dict(zip(inputs, vector))
+        for previous in (0, 1):
+            expected = verilog.evaluate(storage.data, levels) if verilog.evaluate(storage.clock, levels) else previous
+            found = {previous if row[2][0] == "N" else LEVEL.index(row[2][0])
+                     for row in rows if matches(row[0], vector) and matches(row[1], [previous])}
+            if found != {expected}:
+                state = " ".join(f"{pin}={level}" for pin, level in levels.items())
+                raise LibertyError(f"{name}: at {state} with the latch at {previous} the statetable gives "
+                                   f"{sorted(found) or 'no row'}, and the Verilog {expected}")
+
+
+def parse_function(text, names, what):
+    """A Liberty boolean function as a term of verilog.evaluate, over the given names."""
+    words = re.findall(r"[A-Za-z_]\w*|[01]|[!'&*|+^()]|\S", text)
+    at = 0
+
+    def peek():
+        return words[at] if at < len(words) else None
+
+    def take():
+        nonlocal at
+        at += 1
+        return words[at - 1]
+
+    def binary(kind, symbols, inner):
+        terms = [inner()]
+        while peek() in symbols:
+            take()
+            terms.append(inner())
+        return terms[0] if len(terms) == 1 else (kind, *terms)
+
+    def unary():
+        word = take() if peek() is not None else "the end"
+        if word == "!":
+            term = ("not", unary())
+        elif word == "(":
+            term = either()
+            if peek() != ")":
+                raise LibertyError(f"{what}: '{text}' has an unclosed parenthesis")
+            take()
+        elif word in ("0", "1"):
+            term = ("const", int(word))
+        elif word in names:
+            term = ("pin", word)
+        else:
+            raise LibertyError(f"{what}: '{text}' holds '{word}', which is no pin of the cell")
+        while peek() == "'":
+            take()
+            term = ("not", term)
+        return term
+
+    def either():
+        return binary("or", ("|", "+"), lambda: binary("xor", ("^",), lambda: binary("and", ("&", "*"), unary)))
+
+    term = either()
+    if at != len(words):
+        raise LibertyError(f"{what}: '{text}' cannot be read past '{words[at]}'")
+    return term
+
+
+def check_function(text, term, names, what):
+    """The written function against the Verilog's, over every level of the names."""
+    written = parse_function(text, names, what)
+    used = sorted(verilog.pins_of(term) | verilog.pins_of(written))
+    if truth(written, used) != truth(term, used):
+        raise LibertyError(f"{what}: '{text}' differs from the Verilog's {verilog.text(term)}")
+
+
+def sense(term, pin, what):
+    """Unateness of term in pin, the storage taken as a free level."""
+    others = sorted(verilog.pins_of(term) - {pin}) + (["IQ"] if holds_state(term) else [])
+    if pin not in verilog.pins_of(term):
+        raise LibertyError(f"{what}: the function {verilog.text(term)} does not depend on {pin}")
+    steps = set()
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        fixed = dict(zip(others, levels))
+        steps.add(value_of(term, {**fixed, pin: 1}) - value_of(term, {**fixed, pin: 0}))
+    if -1 not in steps:
+        return "positive_unate"
+    if 1 not in steps:
+        return "negative_unate"
+    return "non_unate"
+
+
 class CellWriter:
     def __init__(self, data, module, macro, templates, scales, source, say, sigma=None, sigma_source=None):
         self.data, self.module, self.macro = data, module, macro
@@ -372,6 +577,7 @@ class CellWriter:
         self.cell = data["cell"]
         self.sigma, self.sigma_source = sigma, sigma_source
         self.sigma_arcs, self.omitted, self.matched, self.matched_groups = {}, {}, set(), set()
+        self.gate = clock_gate(module)
         if sigma is not None:
             self.read_sigma()
 
@@ -440,6 +646,14 @@ class CellWriter:
         for entry in data.get("missed", []):
             self.say(f"liberty: {self.cell}: left out by vemta characterize: {entry}")
         out = [f"  cell ({self.cell}) {{", f"    area : {number(self.macro.area)};"]
+        measured = data.get("clock_gate")
+        if self.gate is not None:
+            if measured != self.gate.roles():
+                raise LibertyError(f"{self.source}: the characterisation drove the clock gate's pins as {measured}, and "
+                                   f"the Verilog model gives {self.gate.roles()}")
+            out.append(f'    clock_gating_integrated_cell : "{self.gate.kind}";')
+        elif measured is not None:
+            raise LibertyError(f"{self.source}: characterised as a clock gate, and the Verilog model of {self.cell} is none")
         leakage = data.get("leakage")
         if leakage is None:
             self.left_out("leakage")
@@ -475,6 +689,8 @@ class CellWriter:
         storage = self.module.storage
         if storage is None:
             return []
+        if self.gate is not None:
+            return self.statetable_lines()
         pairs = [("clocked_on", storage.clock), ("next_state", storage.data)] if storage.kind == "ff" else \
                 [("enable", storage.clock), ("data_in", storage.data)]
         pairs += [(key, term) for key, term in (("clear", storage.clear), ("preset", storage.preset)) if term is not None]
@@ -485,6 +701,24 @@ class CellWriter:
             out += [f"      clear_preset_var1 : {first};", f"      clear_preset_var2 : {second};"]
         out.append("    }")
         return out
+
+    def statetable_lines(self):
+        node = self.gate.node
+        inputs, rows = statetable(self.module, self.gate)
+        lines = table_text(rows)
+        check_statetable(inputs, ", ".join(lines), self.module)
+        joint = ", \\\n" + " " * 15
+        return [f'    statetable ("{" ".join(inputs)}", "{node}") {{', f'      table : "{joint.join(lines)}";', "    }",
+                f"    pin ({node}) {{", "      direction : internal;", f"      internal_node : {node};", "    }"]
+
+    def function_line(self, pin):
+        term = self.module.functions[pin]
+        if self.gate is None or pin != self.gate.output:
+            return f'      function : "{verilog.text(term)}";'
+        term = with_node(term, self.gate.node)
+        text = verilog.text(term)
+        check_function(text, term, self.module.inputs + [self.gate.node], f"{self.cell} state_function of {pin}")
+        return f'      state_function : "{text}";'
 
     def is_condition(self, when):
         names = set(re.findall(r"[A-Za-z_]\w*", when))
@@ -502,8 +736,12 @@ class CellWriter:
         output = pin in module.outputs
         out = [f"    pin ({pin}) {{", f"      direction : {'output' if output else 'input'};",
                f"      related_power_pin : {power};", f"      related_ground_pin : {ground};"]
+        gate = self.gate.roles() if self.gate else {}
+        roles = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin", "test": "clock_gate_test_pin",
+                 "output": "clock_gate_out_pin"}
+        out += [f"      {roles[role]} : true;" for role, name in gate.items() if name == pin]
         if output:
-            out.append(f'      function : "{verilog.text(module.functions[pin])}";')
+            out.append(self.function_line(pin))
             loads = [arc["index_2"][-1] for arc in data.get("arcs", []) if arc.get("pin") == pin and "index_2" in arc]
             if loads:
                 out.append(f"      max_capacitance : {number(max(loads) * self.scales.capacitance)};")
@@ -616,7 +854,10 @@ class CellWriter:
                 raise LibertyError(f"{what}: {related} clocks no flip-flop of the cell")
             return "non_unate"
         if kind == "combinational":
-            return arc.get("timing_sense")
+            term = self.module.functions.get(pin)
+            if term is None:
+                raise LibertyError(f"{what}: {pin} is not an output of the cell")
+            return sense(term, related, what)
         controls = [(term, stored) for term, stored in ((storage and storage.clear, 0), (storage and storage.preset, 1))
                     if term is not None and related in verilog.pins_of(term)]
         if len(controls) != 1:

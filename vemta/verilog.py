@@ -39,6 +39,7 @@ class Storage:
     clear: tuple | None = None
     preset: tuple | None = None
     both: int | None = None
+    net: str | None = None
 
 
 @dataclass
@@ -132,7 +133,7 @@ def read(path, cell):
         module.storage = Storage(role, tree(roles["clock"]), tree(roles["data"]),
                                  tree(roles["clear"]) if "clear" in roles else None,
                                  tree(roles["preset"]) if "preset" in roles else None,
-                                 BOTH_ASSERTED.get(kind))
+                                 BOTH_ASSERTED.get(kind), nets[0])
     return module
 
 
