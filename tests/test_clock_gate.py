@@ -520,3 +520,10 @@ def test_leakage_state_with_the_wrong_gclk_level_fails():
     data["v(gclk)"] = numpy.array([0.02])
     with pytest.raises(MeasurementError, match="gclk is at 0.02 V"):
         characterize.measure_leakage(data, info, 1.2)
+
+
+def test_searches_take_the_plan_step():
+    gate = plan()
+    gate.search_step = 0.01
+    assert gate.constraint("setup", "GATE", "rise", 0.3, 0.3, 0.1, 0.001)["step"] == 0.01
+    assert gate.pulse("clk_low_open", 0.3, 0.6, 0.001)["step"] == 0.01

@@ -28,6 +28,8 @@ CHECK_INDEX = (1, 1)
 
 
 class ClockGate:
+    search_step = SEARCH_STEP
+
     def __init__(self, cell, header):
         self.cell = cell
         self.thresholds = header["thresholds"]
@@ -81,7 +83,7 @@ class ClockGate:
                 other: ([0], [])}
         test = {"input": "clk", "input_rising": True, "output": "gclk", "output_rising": True,
                 "start": clock_start, "stop": stop, "forbid": not FOLLOWS[(kind, edge)]}
-        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": SEARCH_STEP,
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": self.search_step,
                 "info": {"edge": test, "label": f"{kind} {pin} {edge} at {constrained_slew:g}/{related_slew:g} ns, "
                                                  f"offset {offset:.5f} ns"}}
 
@@ -100,7 +102,7 @@ class ClockGate:
             test = {"input": "clk", "input_rising": False, "output": "gclk", "output_rising": False,
                     "start": START}
         test["stop"] = stop
-        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": SEARCH_STEP,
+        return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": self.search_step,
                 "info": {"edge": test, "label": f"{kind} pulse of {width:.5f} ns at {slew:g} ns"}}
 
     def input(self, pin, clock, slew):
@@ -282,7 +284,7 @@ class ClockGate:
             test = {"input": "clk", "input_rising": True, "output": "gclk", "output_rising": True,
                     "start": 4.0 - clock_ramp / 2, "stop": stop, "forbid": not FOLLOWS[(kind, edge)]}
             points.append({"info": {"edge": test, "label": f"check {kind} {edge} offset {offset:.5f} ns"}})
-            steps += [f"alterparam offset={number(offset)}", "reset", f"tran {number(SEARCH_STEP)}n {number(stop)}n",
+            steps += [f"alterparam offset={number(offset)}", "reset", f"tran {number(self.search_step)}n {number(stop)}n",
                       "write out.raw", "destroy all"]
         before, after = (0, 1) if edge == "rise" else (1, 0)
         cell = stage.cell
