@@ -172,6 +172,7 @@ def test_settings_of_both_profiles():
     assert ci["step"] == 0.5 and ci["retain"] == 0.995
     full = sigma.settings_for(config, "full")
     assert full["samples"] == 800 and len(full["points"]) == 3 and full["model_samples"] == 200
+    assert ci["lvf_slews"] == "four" and full["lvf_slews"] == "whole"
     # each profile's omissions were measured in its own runs and hold there only
     assert len(ci["omit"]) == 2 and all("CI profile" in reason for reason in ci["omit"].values())
     assert full["omit"] and all("full profile" in reason for reason in full["omit"].values())
@@ -184,6 +185,7 @@ def test_settings_of_both_profiles():
     (lambda config: config["profile"]["ci"].update(sigma_points=[[0.06]]), "sigma_points"),
     (lambda config: config["profile"]["ci"].update(sigma_points=[[0.06, -0.009]]), "sigma_points"),
     (lambda config: config["profile"]["ci"].update(model_samples=2), "model_samples"),
+    (lambda config: config["profile"]["ci"].update(lvf_slews="all"), "lvf_slews"),
     (lambda config: config["sigma"]["omit"][0].update(reason=" "), "gives no reason"),
     (lambda config: config["sigma"]["omit"][0].update(table="rise_power"), "needs cell"),
     (lambda config: config["sigma"]["omit"][0].update(profile="nightly"), "names no profile"),

@@ -398,7 +398,11 @@ def settings_for(config, profile_name):
             raise configuration.ConfigError(f"[[sigma.omit]] {'/'.join(key)} names no profile of vemta.toml")
         if item["profile"] == profile_name:
             omit[key] = item["reason"]
-    settings.update(samples=entry["sigma_samples"], seed=entry["sigma_seed"], omit=omit,
+    # the LVF slew axis: four of the delay table's slews, or all of them ("whole")
+    lvf_slews = entry.get("lvf_slews", "four")
+    if lvf_slews not in ("four", "whole"):
+        raise configuration.ConfigError(f"profile '{profile_name}': lvf_slews must be \"four\" or \"whole\"")
+    settings.update(samples=entry["sigma_samples"], seed=entry["sigma_seed"], omit=omit, lvf_slews=lvf_slews,
                     points=[[float(v) for v in point] for point in points], model_samples=model_samples,
                     budget={"sensitivity": entry.get("budget_sensitivity"),
                             "montecarlo": entry.get("budget_montecarlo")})
@@ -428,7 +432,8 @@ def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=No
             cell = characterize.find_cell(kit, character, name)
             decks = Decks(cell, corner, header, build, version)
             arcs = lvf_arcs(decks.plan, data)
-            index_1 = subgrid(arcs[0]["index_1"], f"{name} {arcs[0]['related_pin']} slew axis")
+            index_1 = list(arcs[0]["index_1"]) if settings["lvf_slews"] == "whole" else \
+                subgrid(arcs[0]["index_1"], f"{name} {arcs[0]['related_pin']} slew axis")
             index_2 = subgrid(arcs[0]["index_2"], f"{name} {arcs[0]['related_pin']} load axis")
             for arc in arcs:
                 check_points(settings["points"], arc["index_1"], arc["index_2"], f"{name} {arc['related_pin']} to {arc['pin']}")
