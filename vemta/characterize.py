@@ -680,12 +680,14 @@ def table_process(stage, name, builder, states, slews, loads, edges, settings):
             "added": {"slew": sorted(set(index_1) - set(slews)), "load": sorted(set(index_2) - set(loads))}}
 
 
-def search_process(stage, name, builder, grid, bracket, settings, forbid=False, seeds=None, coordinates=None):
+def search_process(stage, name, builder, grid, bracket, settings, forbid=False, seeds=None, coordinates=None,
+                   reference_axis=1):
     """Bisection at every grid point, one deck a round holding the probes of the unfinished points.
 
     The seed points are searched over their whole interval. The others start from an interval around the
     value interpolated between the seeds, widened where it does not bracket, and the whole interval is the
-    last resort, checked in a deck that fails with its log."""
+    last resort, checked in a deck that fails with its log. The far-end delay is shared by the points that
+    have the same coordinate on reference_axis, the slew of the edge that the delay starts from."""
     resolution = settings["resolution"]
     pushout = settings["pushout"]
     full = [bracket(*point) for point in grid]
@@ -715,16 +717,17 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
         lows = {k: max(full[k][0], value - margin) for k, value in zip(rest, predicted)}
         highs = {k: min(full[k][1], value + margin) for k, value in zip(rest, predicted)}
         pending = list(rest)
-        # one far-end run serves every point of a related-pin slew as its reference delay; for hold and
-        # removal at the slowest constrained slews the data edge still moves while the output switches there
-        shared = {coordinates[k][1]: references[k] for k in first}
+        # one far-end run serves every point of the same slew on reference_axis as its reference delay; for
+        # hold and removal at the slowest constrained slews the data edge still moves while the output switches there
+        axis = reference_axis
+        shared = {coordinates[k][axis]: references[k] for k in first}
         while pending:
             extra = []
             if not forbid:
                 for k in pending:
-                    if references[k] is None and shared.get(coordinates[k][1]) is not None:
-                        references[k] = shared[coordinates[k][1]]
-                    elif references[k] is None and coordinates[k][1] not in [coordinates[e][1] for e in extra]:
+                    if references[k] is None and shared.get(coordinates[k][axis]) is not None:
+                        references[k] = shared[coordinates[k][axis]]
+                    elif references[k] is None and coordinates[k][axis] not in [coordinates[e][axis] for e in extra]:
                         extra.append(k)
             points = ([builder(*grid[k], full[k][1]) for k in extra] + [builder(*grid[k], lows[k]) for k in pending]
                       + [builder(*grid[k], highs[k]) for k in pending])
@@ -734,12 +737,12 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
             for k in extra:
                 row = rows.pop(0)
                 if passes(row, None, pushout, forbid):
-                    references[k] = shared[coordinates[k][1]] = row[1]
+                    references[k] = shared[coordinates[k][axis]] = row[1]
                 else:
                     broken.append(k)
             for k in pending:
-                if references[k] is None and shared.get(coordinates[k][1]) is not None:
-                    references[k] = shared[coordinates[k][1]]
+                if references[k] is None and shared.get(coordinates[k][axis]) is not None:
+                    references[k] = shared[coordinates[k][axis]]
             if broken:
                 # the far end fails, so the whole interval is checked again in a deck that keeps its log
                 yield from checked(broken, {k: full[k][0] for k in broken}, {k: full[k][1] for k in broken},
@@ -1036,7 +1039,7 @@ def corner_notes(corner):
 # characterisation plans by cell kind (cells.Cell.kind): module and class, imported when a cell needs them.
 # A plan takes (cell, header) and gives processes, assemble, checks, and lvf_point, lvf_columns and lvf_arcs
 # for vemta sigma
-PLANS = {"reset_flop": ("vemta.characterize", "ResetFlop")}
+PLANS = {"reset_flop": ("vemta.characterize", "ResetFlop"), "latch": ("vemta.latch", "Latch")}
 
 
 def plan_class(cell):
@@ -1143,13 +1146,17 @@ def check_process(stage, flop, kind, edge, index, load, settings):
     return {"value": search.result, "resolution": resolution, "index": index}
 
 
-def compare_checks(record, results, settings):
+def compare_checks(record, results, settings, timing_types=(("setup", "setup_rising"), ("hold", "hold_rising"))):
     """Each fine search must land within 1.1 times the stage's resolution and 1 ps of the stage's own value."""
     checks, failures = [], []
     bound = settings["resolution"] * 1.1 + 0.001
-    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+    for kind, timing_type in timing_types:
         fine = results[f"check_{kind}"]
-        entry = next(item for item in record["constraints"] if item["timing_type"] == timing_type)
+        entry = next((item for item in record["constraints"] if item["timing_type"] == timing_type), None)
+        if entry is None:
+            checks.append({"what": f"{timing_type} rise_constraint of D", "passed": False})
+            failures.append(f"{timing_type} of D: the record holds no such constraint to compare the fine search with")
+            continue
         i, j = fine["index"]
         coarse = entry["rise_constraint"][i][j]
         other = entry["fall_constraint"][i][j]

@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import re
@@ -612,11 +613,14 @@ class CellWriter:
         kind, related, pin = arc["timing_type"], arc["related_pin"], arc["pin"]
         storage = self.module.storage
         if kind in ("rising_edge", "falling_edge"):
-            if storage is None or storage.kind != "ff" or related not in verilog.pins_of(storage.clock):
-                raise LibertyError(f"{what}: {related} clocks no flip-flop of the cell")
+            if storage is None or related not in verilog.pins_of(storage.clock):
+                raise LibertyError(f"{what}: {related} clocks no flip-flop and enables no latch of the cell")
+            if storage.kind == "latch" and not self.opens(related, kind == "rising_edge"):
+                raise LibertyError(f"{what}: a {kind.split('_')[0]} edge of {related} does not open the latch, "
+                                   f"whose enable is {verilog.text(storage.clock)}")
             return "non_unate"
         if kind == "combinational":
-            return arc.get("timing_sense")
+            return self.combinational_sense(related, pin, what)
         controls = [(term, stored) for term, stored in ((storage and storage.clear, 0), (storage and storage.preset, 1))
                     if term is not None and related in verilog.pins_of(term)]
         if len(controls) != 1:
@@ -629,6 +633,53 @@ class CellWriter:
             raise LibertyError(f"{what}: asserting {related} drives {pin} to {level}, so the arc must be "
                                f"{'preset' if level else 'clear'} (OpenSTA builds a clear arc from its fall tables only)")
         return "positive_unate" if asserted == level else "negative_unate"
+
+    def opens(self, related, rising):
+        """Whether an edge of the pin turns the latch's enable on in some state of the other inputs."""
+        enable = self.module.storage.clock
+        others = [name for name in self.module.inputs if name != related]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            vector = dict(zip(others, levels))
+            before = verilog.evaluate(enable, {**vector, related: 0 if rising else 1})
+            after = verilog.evaluate(enable, {**vector, related: 1 if rising else 0})
+            if (before, after) == (0, 1):
+                return True
+        return False
+
+    def stored(self, vector, held):
+        """The storage's level under the inputs: forced by clear or preset, passed on by an open latch, else held."""
+        storage = self.module.storage
+        clear = storage.clear is not None and verilog.evaluate(storage.clear, vector) == 1
+        preset = storage.preset is not None and verilog.evaluate(storage.preset, vector) == 1
+        if clear and preset:
+            return storage.both
+        if clear or preset:
+            return 1 if preset else 0
+        if storage.kind == "latch" and verilog.evaluate(storage.clock, vector) == 1:
+            return verilog.evaluate(storage.data, vector)
+        return held
+
+    def combinational_sense(self, related, pin, what):
+        """The sense of a level arc from the output's function, through a latch while it is open."""
+        module = self.module
+        others = [name for name in module.inputs if name != related]
+        changes = set()
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            for held in ((0, 1) if module.storage else (0,)):
+                values = []
+                for level in (0, 1):
+                    vector = {**dict(zip(others, levels)), related: level}
+                    if module.storage:
+                        state = self.stored(vector, held)
+                        vector.update(IQ=state, IQN=1 - state)
+                    values.append(verilog.evaluate(module.functions[pin], vector))
+                if values[0] != values[1]:
+                    changes.add(values[1] - values[0])
+        if not changes:
+            raise LibertyError(f"{what}: {pin} does not follow {related} in any state, so there is no combinational arc")
+        if len(changes) == 2:
+            return "non_unate"
+        return "positive_unate" if changes == {1} else "negative_unate"
 
     def constraint_lines(self, entry):
         pin, related, kind = entry.get("pin"), entry.get("related_pin"), entry.get("timing_type")
