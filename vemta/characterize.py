@@ -709,7 +709,8 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
 
     The seed points are searched over their whole interval. The others start from an interval around the
     value interpolated between the seeds, widened where it does not bracket, and the whole interval is the
-    last resort, checked in a deck that fails with its log."""
+    last resort, checked in a deck that fails with its log. Each point's reference is the delay at the far
+    end of its own interval."""
     resolution = settings["resolution"]
     pushout = settings["pushout"]
     full = [bracket(*point) for point in grid]
@@ -1068,7 +1069,7 @@ def corner_notes(corner):
 # A plan takes (cell, header) and gives processes, assemble, checks, and lvf_point, lvf_columns and lvf_arcs
 # for vemta sigma
 PLANS = {"reset_flop": ("vemta.characterize", "ResetFlop"), "inverter": ("vemta.inverter", "Inverter"),
-         "clock_gate": ("vemta.clockgate", "ClockGate")}
+         "clock_gate": ("vemta.clockgate", "ClockGate"), "latch": ("vemta.latch", "Latch")}
 
 
 def plan_class(cell):
@@ -1177,13 +1178,17 @@ def check_process(stage, flop, kind, edge, index, load, settings):
     return {"value": search.result, "resolution": resolution, "index": index}
 
 
-def compare_checks(record, results, settings):
+def compare_checks(record, results, settings, timing_types=(("setup", "setup_rising"), ("hold", "hold_rising"))):
     """Each fine search must land within 1.1 times the stage's resolution and 1 ps of the stage's own value."""
     checks, failures = [], []
     bound = settings["resolution"] * 1.1 + 0.001
-    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+    for kind, timing_type in timing_types:
         fine = results[f"check_{kind}"]
-        entry = next(item for item in record["constraints"] if item["timing_type"] == timing_type)
+        entry = next((item for item in record["constraints"] if item["timing_type"] == timing_type), None)
+        if entry is None:
+            checks.append({"what": f"{timing_type} rise_constraint of D", "passed": False})
+            failures.append(f"{timing_type} of D: the record holds no such constraint to compare the fine search with")
+            continue
         i, j = fine["index"]
         coarse = entry["rise_constraint"][i][j]
         other = entry["fall_constraint"][i][j]

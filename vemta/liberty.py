@@ -834,8 +834,11 @@ class CellWriter:
         kind, related, pin = arc["timing_type"], arc["related_pin"], arc["pin"]
         storage = self.module.storage
         if kind in ("rising_edge", "falling_edge"):
-            if storage is None or storage.kind != "ff" or related not in verilog.pins_of(storage.clock):
-                raise LibertyError(f"{what}: {related} clocks no flip-flop of the cell")
+            if storage is None or related not in verilog.pins_of(storage.clock):
+                raise LibertyError(f"{what}: {related} clocks no flip-flop and enables no latch of the cell")
+            if storage.kind == "latch" and not self.opens(related, kind == "rising_edge"):
+                raise LibertyError(f"{what}: a {kind.split('_')[0]} edge of {related} does not open the latch, "
+                                   f"whose enable is {verilog.text(storage.clock)}")
             return "non_unate"
         if kind == "combinational":
             return combinational_sense(self.module, related, pin, what)
@@ -851,6 +854,18 @@ class CellWriter:
             raise LibertyError(f"{what}: asserting {related} drives {pin} to {level}, so the arc must be "
                                f"{'preset' if level else 'clear'} (OpenSTA builds a clear arc from its fall tables only)")
         return "positive_unate" if asserted == level else "negative_unate"
+
+    def opens(self, related, rising):
+        """Whether an edge of the pin turns the latch's enable on in some state of the other inputs."""
+        enable = self.module.storage.clock
+        others = [name for name in self.module.inputs if name != related]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            vector = dict(zip(others, levels))
+            before = verilog.evaluate(enable, {**vector, related: 0 if rising else 1})
+            after = verilog.evaluate(enable, {**vector, related: 1 if rising else 0})
+            if (before, after) == (0, 1):
+                return True
+        return False
 
     def constraint_lines(self, entry):
         pin, related, kind = entry.get("pin"), entry.get("related_pin"), entry.get("timing_type")
@@ -939,28 +954,37 @@ class CellWriter:
         return out
 
 
-def combinational_sense(module, related, pin, what):
-    """Sense of a combinational arc from the function, over every level of the other inputs and the stored bit.
+def stored_level(storage, vector, held):
+    """The storage's level under the inputs: forced by clear or preset, passed on by an open latch, else held."""
+    clear = storage.clear is not None and verilog.evaluate(storage.clear, vector) == 1
+    preset = storage.preset is not None and verilog.evaluate(storage.preset, vector) == 1
+    if clear and preset:
+        return storage.both
+    if clear or preset:
+        return 1 if preset else 0
+    if storage.kind == "latch" and verilog.evaluate(storage.clock, vector) == 1:
+        return verilog.evaluate(storage.data, vector)
+    return held
 
-    Where a latch is transparent, the stored bit is its data."""
+
+def combinational_sense(module, related, pin, what):
+    """Sense of a combinational arc from the function, over every level of the other inputs and the stored bit,
+    through a latch while it is open."""
     function = module.functions.get(pin)
     if function is None:
         raise LibertyError(f"{what}: {pin} is no output of the cell")
-    storage = module.storage
     others = [name for name in module.inputs if name != related]
     changes = set()
-    for values in itertools.product((0, 1), repeat=len(others) + 1):
-        *levels, stored = values
-        outputs = []
-        for level in (0, 1):
-            inputs = {**dict(zip(others, levels)), related: level}
-            held = stored
-            if storage is not None and storage.kind == "latch" and \
-                    verilog.evaluate(storage.clock, {**inputs, "IQ": stored, "IQN": 1 - stored}):
-                held = verilog.evaluate(storage.data, {**inputs, "IQ": stored, "IQN": 1 - stored})
-            outputs.append(verilog.evaluate(function, {**inputs, "IQ": held, "IQN": 1 - held}))
-        if outputs[0] != outputs[1]:
-            changes.add(outputs[1] - outputs[0])
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        for held in ((0, 1) if module.storage or holds_state(function) else (0,)):
+            values = []
+            for level in (0, 1):
+                vector = {**dict(zip(others, levels)), related: level}
+                state = stored_level(module.storage, vector, held) if module.storage else held
+                vector.update(IQ=state, IQN=1 - state)
+                values.append(verilog.evaluate(function, vector))
+            if values[0] != values[1]:
+                changes.add(values[1] - values[0])
     if not changes:
         raise LibertyError(f"{what}: {related} never changes {pin} through the function {verilog.text(function)}")
     if len(changes) > 1:
