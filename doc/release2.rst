@@ -80,9 +80,9 @@ it can be judged against where the kit has one. The low corners take the ``typ``
      - -40, 27, 75, 125
      - no
 
-The cell list holds the S3.1 cells, the swap candidate sg13g2_dfrbpq_2 and the chain inverter sg13g2_inv_1. Only
-the reset flops (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2) have a characterisation
-plan so far, and only sg13g2_dfrbp_1 is run. Any other cell fails before any simulation.
+The cell list holds the S3.1 cells, the swap candidate sg13g2_dfrbpq_2 and the chain inverter sg13g2_inv_1.
+The CI profile runs sg13g2_dfrbp_1, and the full profile runs the others one part at a time. A cell of no known
+kind fails before any simulation.
 
 Measurements
 ------------
@@ -152,6 +152,52 @@ latch's next state for every input combination and current state, and its intern
 pin. A difference, an expression or table row that cannot be parsed, or storage on one side only stops the
 stage, and no file is written. The assembled library is not checked again, because it holds the fragments'
 cells unchanged.
+
+Cell kinds
+----------
+
+Each cell kind has its own characterisation plan, chosen from the cell's pins (``vemta/cells.py``) and kept in
+a module of its own. The plan sets the stimulus of every arc, constraint and pulse, the side states, its own
+second measurement, and the edges that ``vemta sigma`` perturbs and samples. The measurements, searches and
+grid refinement above are shared by every plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - cells
+     - arcs and groups
+     - constraints and pulses
+     - own check
+   * - reset flop (``vemta/characterize.py``)
+     - sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2
+     - ``ff`` with clear; CLK to Q and Q_N, RESET_B clear and preset arcs
+     - setup and hold of D, recovery and removal of RESET_B; CLK high and low, RESET_B low
+     - one setup and one hold of D at a tenth of the resolution
+   * - latch (``vemta/latch.py``)
+     - sg13g2_dlhq_1
+     - ``latch`` (enable GATE, data_in D); GATE to Q ``rising_edge``, D to Q ``combinational`` with GATE high
+     - setup and hold of D against the falling GATE; GATE high, from a stored 1 and a stored 0, the wider taken
+     - as the reset flop
+   * - clock gate (``vemta/clockgate.py``)
+     - sg13g2_slgcp_1
+     - ``clock_gating_integrated_cell : "latch_posedge_precontrol"``, a ``statetable`` and the internal pin
+       ``int_GATE`` from the kit's Verilog; CLK to GCLK ``combinational``, the slowest of three open side states
+     - setup and hold of GATE and SCE against the rising CLK; CLK low, taking a 1 and a 0, the wider taken
+     - one setup and one hold of GATE at a tenth of the resolution
+   * - inverter (``vemta/inverter.py``)
+     - sg13g2_inv_1
+     - A to Y ``combinational``
+     - none
+     - the capacitance of A from a swept small-signal deck, within 2 %
+
+A latch's setup is judged with the D to Q delay, pushed out by less than 10 %. At its hold Q does not switch,
+so the hold passes while Q keeps its level: it never crosses half VDD toward D's new level and ends within 10 %
+of its rail. A clock gate's setup and hold pass where GCLK follows the clock edge within 10 % of its delay at the
+far end, or, for the enable's other edge, stays below 10 % of VDD through it. The clock gate has no high pulse
+width, because a short high pulse stores nothing. The writer gives each combinational arc the sense that the
+kit's function gives over every level of the other inputs and the stored bit, taking an open latch's data as
+the stored bit, and it refuses another.
 
 Index grids
 -----------
