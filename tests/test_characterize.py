@@ -348,8 +348,10 @@ def check_record(setup, hold):
     rise_hold = [row[:] for row in table]
     rise_hold[1][1] = hold
     return {"constraints": [
-        {"timing_type": "setup_rising", "rise_constraint": rise_setup, "fall_constraint": [[0.0, 0.0], [0.0, 0.29]]},
-        {"timing_type": "hold_rising", "rise_constraint": rise_hold, "fall_constraint": [[0.0, 0.0], [0.0, -0.12]]}]}
+        {"pin": "D", "timing_type": "setup_rising", "rise_constraint": rise_setup,
+         "fall_constraint": [[0.0, 0.0], [0.0, 0.29]]},
+        {"pin": "D", "timing_type": "hold_rising", "rise_constraint": rise_hold,
+         "fall_constraint": [[0.0, 0.0], [0.0, -0.12]]}]}
 
 
 def fine(value):

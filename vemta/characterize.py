@@ -331,6 +331,10 @@ def measurement_version():
 # stimulus of a flop with an active-low reset
 
 class ResetFlop:
+    # bench of the fine check of one setup and one hold (check_process)
+    check_deck = "cell_constraint_check.sp"
+    after_clock = SEARCH_AFTER_CLOCK
+
     def __init__(self, cell, header):
         self.cell = cell
         self.thresholds = header["thresholds"]
@@ -340,6 +344,9 @@ class ResetFlop:
     def ramp(self, slew, edge):
         return ramp(slew, self.thresholds, self.derate, edge)
 
+    def settle(self, load):
+        return settle(load)
+
     def loads(self, load):
         # every output carries the load, as signoff's benches do
         return {output: load for output in self.outputs}
@@ -347,10 +354,10 @@ class ResetFlop:
     def clock_arc(self, slew, load):
         length = self.ramp(slew, "rise")
         first = PREPARE
-        first_end = first + length + settle(load)
+        first_end = first + length + self.settle(load)
         clock_fall = first_end + 0.05
         second = clock_fall + FAST + CLOCK_LOW
-        stop = second + length + settle(load)
+        stop = second + length + self.settle(load)
         pins = {"reset_b": ([0, 1], [(0.02, FAST)]),
                 "d": ([1, 0], [(first_end, FAST)]),
                 "clk": ([0, 1, 0, 1], [(first, length), (clock_fall, FAST), (second, length)])}
@@ -366,9 +373,9 @@ class ResetFlop:
     def reset_arc(self, state, slew, load):
         clock, data = state
         length = self.ramp(slew, "fall")
-        clock_set = PREPARE + FAST + settle(load)
+        clock_set = PREPARE + FAST + self.settle(load)
         assert_at = clock_set + 0.05 + FAST + CLOCK_LOW
-        stop = assert_at + length + settle(load) + RESET_SLACK
+        stop = assert_at + length + self.settle(load) + RESET_SLACK
         pins = {"reset_b": ([0, 1, 0], [(0.02, FAST), (assert_at, length)]),
                 "clk": ([0, 1, clock], [(PREPARE, FAST), (clock_set, FAST)]),
                 "d": ([1, data], [(clock_set + 0.05, FAST)])}
@@ -377,7 +384,8 @@ class ResetFlop:
         return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": ARC_STEP,
                 "info": {"edges": edges, "label": f"RESET_B with CLK={clock} D={data} at {slew:g} ns, {load:g} pF"}}
 
-    def constraint(self, kind, edge, constrained_slew, related_slew, offset, load):
+    def constraint_timing(self, kind, edge, constrained_slew, related_slew, offset):
+        """Start and length of the clock and data edges, and the end of the window."""
         data_ramp = self.ramp(constrained_slew, edge)
         clock_ramp = self.ramp(related_slew, "rise")
         # setup and recovery: offset is how long the data edge leads the clock; hold and removal: how long it trails
@@ -389,8 +397,13 @@ class ResetFlop:
             data_mid = clock_mid + offset
         clock_start = clock_mid - clock_ramp / 2
         data_start = data_mid - data_ramp / 2
-        stop = max(clock_mid + SEARCH_AFTER_CLOCK, clock_start + clock_ramp + 0.01,
+        stop = max(clock_mid + self.after_clock, clock_start + clock_ramp + 0.01,
                    data_start + data_ramp + SEARCH_AFTER_DATA)
+        return clock_start, clock_ramp, data_start, data_ramp, stop
+
+    def constraint(self, kind, edge, constrained_slew, related_slew, offset, load):
+        clock_start, clock_ramp, data_start, data_ramp, stop = self.constraint_timing(
+            kind, edge, constrained_slew, related_slew, offset)
         rise = edge == "rise"
         pins = {"clk": ([0, 1, 0, 1], [(PREPARE, FAST), (PREPARE + 0.4, FAST), (clock_start, clock_ramp)])}
         if kind in ("setup", "hold"):
@@ -591,6 +604,8 @@ def simulate_points(stage, name, builder, keys, values):
 def state_label(state):
     if state is None:
         return ""
+    if isinstance(state, str):
+        return state
     return "CLK={} D={}".format(*state)
 
 
@@ -1036,7 +1051,7 @@ def corner_notes(corner):
 # characterisation plans by cell kind (cells.Cell.kind): module and class, imported when a cell needs them.
 # A plan takes (cell, header) and gives processes, assemble, checks, and lvf_point, lvf_columns and lvf_arcs
 # for vemta sigma
-PLANS = {"reset_flop": ("vemta.characterize", "ResetFlop")}
+PLANS = {"reset_flop": ("vemta.characterize", "ResetFlop"), "scan_flop": ("vemta.scanflop", "ScanFlop")}
 
 
 def plan_class(cell):
@@ -1106,7 +1121,7 @@ def check_task(stage, flop, kind, edge, constrained, related, load, offsets, tas
         points.append({"info": {"edge": test, "label": f"check {kind} {edge} offset {offset:.5f} ns"}})
         steps += [f"alterparam offset={number(offset)}", "reset", f"tran {number(SEARCH_STEP)}n {number(stop)}n",
                   "write out.raw", "destroy all"]
-    template = deck_template("cell_constraint_check.sp")
+    template = deck_template(flop.check_deck)
     cell = stage.cell
     text = template.format(
         title=f"{cell.name} {stage.corner.name} check of {kind} {edge} at {constrained:g}/{related:g} ns",
@@ -1149,7 +1164,8 @@ def compare_checks(record, results, settings):
     bound = settings["resolution"] * 1.1 + 0.001
     for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
         fine = results[f"check_{kind}"]
-        entry = next(item for item in record["constraints"] if item["timing_type"] == timing_type)
+        entry = next(item for item in record["constraints"]
+                     if item["timing_type"] == timing_type and item["pin"] == "D")
         i, j = fine["index"]
         coarse = entry["rise_constraint"][i][j]
         other = entry["fall_constraint"][i][j]
