@@ -308,8 +308,8 @@ def check_record(setup, hold):
     rise_hold = copy.deepcopy(table)
     rise_hold[1][1] = hold
     return {"constraints": [
-        {"timing_type": "setup_falling", "rise_constraint": rise_setup, "fall_constraint": [[0.0, 0.0], [0.0, 0.19]]},
-        {"timing_type": "hold_falling", "rise_constraint": rise_hold, "fall_constraint": [[0.0, 0.0], [0.0, -0.3]]}]}
+        {"pin": "D", "timing_type": "setup_falling", "rise_constraint": rise_setup, "fall_constraint": [[0.0, 0.0], [0.0, 0.19]]},
+        {"pin": "D", "timing_type": "hold_falling", "rise_constraint": rise_hold, "fall_constraint": [[0.0, 0.0], [0.0, -0.3]]}]}
 
 
 def fine(value):
