@@ -30,6 +30,10 @@ def manifest_path(build, profile):
 def update_manifest(build, profile, stage, entry):
     path = manifest_path(build, profile)
     manifest = json.loads(path.read_text()) if path.is_file() else {"profile": profile, "stages": {}}
+    # a profile built in parts keeps the runs of every cell and corner that its earlier invocations measured
+    earlier = manifest["stages"].get(stage)
+    if isinstance(earlier, dict) and isinstance(earlier.get("runs"), dict) and isinstance(entry.get("runs"), dict):
+        entry = {**entry, "runs": {**earlier["runs"], **entry["runs"]}}
     manifest["stages"][stage] = entry
     spice.write_atomic(path, json.dumps(manifest, indent=1))
     return manifest
