@@ -59,8 +59,9 @@ full-cells: install
 	$(VEMTA) --build build/full run --profile full --cells $(CELLS) --corners $(CORNERS)
 	built=$$(ls lib/$(CORNERS)/*.lib | xargs -n1 basename | sed 's/\.lib$$//' | paste -sd,); \
 	$(VEMTA) --build build/full verify --profile full --cells $$built --corners $(CORNERS)
-	$(VEMTA) --build build/full report --profile full --library --corners $(CORNERS)
-	signoff run signoff/lib.toml > lib/signoff-lib.txt; status=$$?; cat lib/signoff-lib.txt; exit $$status
+	signoff run signoff/lib.toml > lib/signoff-lib.txt; status=$$?; cat lib/signoff-lib.txt; \
+	$(VEMTA) --build build/full report --profile full --library --corners $(CORNERS) --signoff build/signoff/lib \
+	&& exit $$status
 
 ci-report: install extract
 	$(VEMTA) run --profile ci --report reports/devices.md --sigma-report reports/sigma.md

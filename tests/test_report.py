@@ -129,7 +129,23 @@ def library_case(tmp_path, costs, comparisons):
             (build / stage / "one" / f"{cell}.json").write_text(json.dumps(record))
     (build / "verify" / "full").mkdir(parents=True)
     (build / "verify" / "full" / "sigma.json").write_text(json.dumps({"comparisons": comparisons}))
+    signoff_case(tmp_path / "signoff", list(costs))
     return config, build
+
+
+def signoff_case(folder, cells, items=None, rows=None):
+    """signoff's report and reference table of a run that judged the cells."""
+    (folder / "models").mkdir(parents=True, exist_ok=True)
+    items = items if items is not None else [
+        {"name": f"{cell}/one/delay/CLK-Q/rise", "table_ps": 100.0, "ngspice_ps": [98.0, 99.0]} for cell in cells]
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {"kit_median_error_one_extracted_pct": 2.5},
+                                                    "checks": {"arcs": {"items": items}}}))
+    rows = rows if rows is not None else [f"{cell},CLK-Q,rising_edge,{table},0 0,{own},100"
+                                          for cell in cells for table, own in (("cell_rise", 101), ("cell_fall", 97),
+                                                                               ("rise_transition", 110),
+                                                                               ("rise_constraint", 150))]
+    (folder / "models" / "reference.one.csv").write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                                                         + "\n".join(rows) + "\n")
 
 
 def comparison(cell, lib_ps, mc_ps):
@@ -141,7 +157,7 @@ def comparison(cell, lib_ps, mc_ps):
 def test_library_report_costs_and_estimate_by_hand(tmp_path, order):
     items = [comparison("cell_a", 10.0, 9.0), comparison("cell_a", 2.0, 1.5)][::order]
     config, build = library_case(tmp_path, {"cell_a": (40, 30, 50)}, items)
-    result = report.library(config, build, "full", "one", tmp_path / "one.md")
+    result = report.library(config, build, "full", "one", tmp_path / "one.md", tmp_path / "signoff")
     text = (tmp_path / "one.md").read_text()
     # 120 core-s for the one cell built; two cells at two corners at that mean
     assert result["mean"] == 120 and result["whole"] == 480 and result["missing"] == ["cell_b"]
@@ -154,10 +170,40 @@ def test_library_report_needs_every_fragment_judged(tmp_path):
     config, build = library_case(tmp_path, {"cell_a": (40, 30, 50), "cell_b": (10, 10, 10)},
                                  [comparison("cell_a", 10.0, 9.0)])
     with pytest.raises(report.ReportError, match="no comparison of cell_b"):
-        report.library(config, build, "full", "one", tmp_path / "one.md")
+        report.library(config, build, "full", "one", tmp_path / "one.md", tmp_path / "signoff")
 
 
 def test_library_report_of_a_corner_without_fragments_fails(tmp_path):
     config, build = library_case(tmp_path, {"cell_a": (40, 30, 50)}, [comparison("cell_a", 10.0, 9.0)])
     with pytest.raises(report.ReportError, match="holds no fragment"):
-        report.library(config, build, "full", "two", tmp_path / "two.md")
+        report.library(config, build, "full", "two", tmp_path / "two.md", tmp_path / "signoff")
+
+
+def test_library_report_takes_signoff_figures_by_hand(tmp_path):
+    config, build = library_case(tmp_path, {"cell_a": (40, 30, 50)}, [comparison("cell_a", 10.0, 9.0)])
+    report.library(config, build, "full", "one", tmp_path / "one.md", tmp_path / "signoff")
+    text = (tmp_path / "one.md").read_text()
+    # delays and transitions 1 %, 3 % and 10 % from the kit (the constraint is not counted): median 3 %; the table
+    # 100 ps against 98 ps is the farther ngspice value, +2.0 %
+    assert "| cell_a | 3.00% | +2.0% | delay/CLK-Q/rise |" in text and "2.50 %" in text and "ended PASS" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_nominal_error_in_both_orders(tmp_path, order):
+    items = [{"name": "cell_a/one/delay/CLK-Q/rise", "table_ps": 100.0, "ngspice_ps": 101.0},
+             {"name": "cell_a/one/slew/CLK-Q/fall", "table_ps": 50.0, "ngspice_ps": [52.0, 51.0]}][::order]
+    signoff_case(tmp_path, ["cell_a"], items=items)
+    figures = report.signoff_figures(tmp_path, "one", ["cell_a"])
+    assert figures["cells"]["cell_a"]["ngspice"] == (pytest.approx(50.0 / 52.0 - 1), "cell_a/one/slew/CLK-Q/fall")
+
+
+@pytest.mark.parametrize("damage, message", [("csv", "is missing"), ("row", "cannot be read"), ("json", "not JSON"),
+                                             ("cell", "judged no table of cell_b")])
+def test_missing_or_garbled_signoff_run_fails(tmp_path, damage, message):
+    signoff_case(tmp_path, ["cell_a"], rows=["cell_a,CLK-Q,rising_edge,cell_rise,0 0,abc,100"] if damage == "row" else None)
+    if damage == "csv":
+        (tmp_path / "models" / "reference.one.csv").unlink()
+    if damage == "json":
+        (tmp_path / "report.json").write_text("{ verdict")
+    with pytest.raises(report.ReportError, match=message):
+        report.signoff_figures(tmp_path, "one", ["cell_a", "cell_b"] if damage == "cell" else ["cell_a"])

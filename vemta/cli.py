@@ -99,7 +99,8 @@ def command_report(arguments, config):
         for corner in configuration.profile_selection(config, profile.name, None, selected["corners"] or None,
                                                       whole=True)[1]:
             library_path = Path(fragments) / f"{corner.name}.md"
-            result = report.library(config, arguments.build, profile.name, corner.name, library_path)
+            result = report.library(config, arguments.build, profile.name, corner.name, library_path,
+                                    arguments.signoff)
             print(f"report: {library_path} ({len(result['cells'])} cells, whole library about "
                   f"{result['whole'] / 3600:.0f} core-hours)")
     elif fragments and (selected["cells"] or selected["corners"]):
@@ -260,6 +261,8 @@ def main(argv=None):
         sub.add_argument("--seed", type=int, help="base seed in place of the profile's own")
         sub.add_argument("--library", action="store_true",
                          help="report: the assembled library of each corner asked for, from every fragment")
+        sub.add_argument("--signoff", default="build/signoff/lib",
+                         help="report --library: the folder of signoff's last run on the assembled library")
         selection(sub)
         sub.set_defaults(handler=handler)
     study = commands.add_parser("study", help="the swap check's separation at several base seeds")

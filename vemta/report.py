@@ -1,3 +1,4 @@
+import csv
 import json
 from pathlib import Path
 
@@ -457,7 +458,45 @@ def fragment(config, build, profile, corner, cell, path):
     return total
 
 
-def library(config, build, profile, corner, path):
+def signoff_figures(folder, corner, cells):
+    """Each cell's median error against the kit's tables and its largest nominal error against ngspice, from
+    signoff's last run on the assembled library (its report.json and reference CSV)."""
+    folder = Path(folder)
+    result = load(folder / "report.json", "signoff run signoff/lib.toml")
+    try:
+        items = [item for item in result["checks"]["arcs"]["items"] if "table_ps" in item]
+        median = result["figures"][f"kit_median_error_{corner}_extracted_pct"]
+        verdict = result["verdict"]
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{folder / 'report.json'}: no arcs items, kit median of {corner} or verdict ({error})")
+    csv_path = folder / "models" / f"reference.{corner}.csv"
+    if not csv_path.is_file():
+        raise ReportError(f"{csv_path} is missing: run 'signoff run signoff/lib.toml' first")
+    errors = {}
+    with csv_path.open() as handle:
+        for row in csv.DictReader(handle):
+            try:
+                if row["table"] in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    errors.setdefault(row["cell"], []).append(abs(float(row["own_ps"]) / float(row["kit_ps"]) - 1))
+            except (KeyError, ValueError, ZeroDivisionError) as error:
+                raise ReportError(f"{csv_path}: a row cannot be read ({error}): {row}")
+    worst = {}
+    for item in items:
+        cell = item["name"].split("/")[0]
+        values = item["ngspice_ps"] if isinstance(item["ngspice_ps"], list) else [item["ngspice_ps"]]
+        for value in values:
+            error = item["table_ps"] / value - 1
+            if cell not in worst or abs(error) > abs(worst[cell][0]):
+                worst[cell] = (error, item["name"])
+    figures = {}
+    for cell in cells:
+        if cell not in errors or cell not in worst:
+            raise ReportError(f"signoff's run in {folder} judged no table of {cell}")
+        figures[cell] = {"kit_median": float(numpy.median(errors[cell])), "ngspice": worst[cell]}
+    return {"cells": figures, "median": median, "verdict": verdict}
+
+
+def library(config, build, profile, corner, path, signoff):
     """The short report beside an assembled library: its cells, arcs, sigma gate and the cost of each part."""
     build = Path(build)
     entry = config["profile"][profile]
@@ -472,7 +511,8 @@ def library(config, build, profile, corner, path):
         raise ReportError(f"{build / 'verify' / profile / 'sigma.json'} holds no comparison of "
                           f"{', '.join(unjudged)} at {corner}: run 'vemta verify' on every fragment of the corner")
 
-    rows, cost_rows, totals = [], [], []
+    judged_by_signoff = signoff_figures(signoff, corner, built)
+    rows, cost_rows, totals, nominal_rows = [], [], [], []
     for cell in built:
         nominal = load(build / "characterize" / corner / f"{cell}.json", "characterize")
         record = load(build / "sigma" / corner / f"{cell}.json", "sigma")
@@ -487,6 +527,9 @@ def library(config, build, profile, corner, path):
                      f"{sum(item['passed'] for item in comparisons)} of {len(comparisons)}",
                      f"{largest['error']:+.1%} +/- {largest['error_se']:.1%}",
                      f"{abs(worst_item['lib_ps'] - worst_item['mc_ps']) / worst_item['bound_ps']:.2f}"])
+        figures = judged_by_signoff["cells"][cell]
+        nominal_rows.append([cell, f"{figures['kit_median']:.2%}", f"{figures['ngspice'][0]:+.1%}",
+                             figures["ngspice"][1].split("/", 2)[2]])
         parts = [nominal["core_seconds"]] + [record["core_seconds"].get(name, 0.0)
                                              for name in ("sensitivity", "montecarlo", "model_montecarlo")]
         totals.append(sum(parts))
@@ -502,6 +545,12 @@ def library(config, build, profile, corner, path):
            "Times are in ps, costs in core-seconds as each stage measured them when its decks ran.\n",
            f"The library holds {len(built)} of the profile's {len(entry['cells'])} cells."
            + (f" Not built at this corner: {', '.join(missing)}." if missing else "") + "\n",
+           "## Nominal tables\n",
+           f"From signoff's last run on the assembled library ({signoff}), which ended "
+           f"{judged_by_signoff['verdict']}: the median error of each cell's delays and transitions against the "
+           f"kit's tables (signoff's figure for the whole library is {judged_by_signoff['median']:.2f} %, bound 10 %), "
+           "and the largest difference of a table from ngspice among the points that signoff simulated.\n",
+           table(["cell", "kit median", "largest against ngspice", "where"], nominal_rows) + "\n",
            "## Cells and the sigma gate\n",
            "Each LVF table is judged at the profile's judged points against the kit's Monte Carlo (bound 15 % or "
            "1 ps). The share of the bound is that of the comparison nearest its bound.\n",
