@@ -248,8 +248,10 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - timing_type follows the level that the output goes to: ``clear`` when low, ``preset`` when high. The
        writer refuses a misnamed arc.
      - ``tests/test_sta.py`` (``test_every_written_arc_is_listed`` and ``test_preset_written_as_clear_is_not_listed``)
-       and ``tests/test_liberty.py`` (``test_reset_to_q_n_written_as_clear_fails``), on sg13g2_dfrbp_1.
-       sg13g2_sdfbbp_1 is not characterised yet.
+       and ``tests/test_liberty.py`` (``test_reset_to_q_n_written_as_clear_fails``), on sg13g2_dfrbp_1, and
+       ``tests/test_scan_flop.py`` on the SET_B and RESET_B arcs of sg13g2_sdfbbp_1 (SET_B to Q ``preset``,
+       SET_B to Q_N ``clear``). signoff's liberty check on the assembled library finds every arc of
+       ``lib/slow_1p08V_125C.lib`` (``lib/signoff-lib.txt``).
    * - F1
      - Retaining, for each delay and slew and each screening point, the parameters that carry 99.5 % of its
        variance kept all 68 of sg13g2_dfrbp_1, because the sub-picosecond output slews at the fastest point

@@ -5,9 +5,10 @@ temperature-aware Pelgrom model of "Modeling of Temperature Variations in MOSFET
 (sections 2 and 4). It turns the fit into per-transistor VTH0 and beta mismatch, applied through a netlist
 rewriter, and checks both against the kit's own mismatch section. Later releases apply the model to the kit's
 sequential cells and write Liberty with LVF sigma tables, AOCV derate tables and a findings report. Release 1
-and the first part of release 2 exist now: sg13g2_dfrbp_1 at slow_1p08V_125C with nominal tables and LVF in the
-CI library `lib/ci/`, and a full-profile library of three reset flops at the same corner,
-`lib/slow_1p08V_125C.lib`. `doc/` is their reference manual.
+and part of release 2 exist now: sg13g2_dfrbp_1 at slow_1p08V_125C with nominal tables and LVF in the CI
+library `lib/ci/`, and a full-profile library of every cell kind of the audit at the same corner,
+`lib/slow_1p08V_125C.lib`, with its report `lib/slow_1p08V_125C.md` and signoff's verdict
+`lib/signoff-lib.txt`. No other corner is built. `doc/` is the reference manual.
 
 ## Commands
 
@@ -25,8 +26,9 @@ CI library `lib/ci/`, and a full-profile library of three reset flops at the sam
 Each committed report changes only through its own target. `make ci-report` rewrites `reports/devices.md` and
 `reports/sigma.md`, and `make full` the full-profile report, model and manual figures. `make full-cells` writes
 the full-profile fragment `lib/CORNER/CELL.lib` of each cell and corner it names, with its report
-`lib/CORNER/CELL.md`, assembles `lib/CORNER.lib` from every fragment of the corner and runs
-`signoff run signoff/lib.toml` on it. `make seed-study` runs the CI profile at four other base seeds and writes
+`lib/CORNER/CELL.md`, assembles `lib/CORNER.lib` from every fragment of the corner, runs the sigma gate on
+every fragment and `signoff run signoff/lib.toml` on the library, and writes the library's report
+`lib/CORNER.md` with each cell's figures and costs. `make seed-study` runs the CI profile at four other base seeds and writes
 `reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed
 CI library `lib/ci/slow_1p08V_125C.lib`, which signoff's rebuilt check compares with the one that CI builds.
 The CI run of `make check` writes its reports to `build/report/devices.md` and `build/report/sigma.md`.
@@ -36,7 +38,8 @@ The CI run of `make check` writes its reports to `build/report/devices.md` and `
 `make extract` extracts the kit layout of the CI cell with capacitors (`signoff extract`), and
 `vemta characterize` measures its delay and transition tables, constraints, pulse widths, pin capacitance,
 leakage and internal power on that netlist, at the corners and for the cells that the profile names in
-`vemta.toml`. `vemta sigma` computes the sigma of the clock arcs by the sensitivity model (the fitted model of
+`vemta.toml`. Each cell kind (reset flop, scan flop, latch, clock gate, inverter) has its own plan of stimuli.
+`vemta sigma` computes the sigma of the clock, enable and inverter arcs by the sensitivity model (the fitted model of
 `vemta fit`, applied to each transistor through the netlist rewriter) and by the kit's own Monte Carlo at judged
 points. `vemta liberty` writes one library a corner to `build/lib/PROFILE/CORNER.lib`, with units, thresholds
 and templates from the shipped Liberty header, the operating conditions of the corner and the LVF tables of the
