@@ -184,17 +184,18 @@ def test_library_report_takes_signoff_figures_by_hand(tmp_path):
     report.library(config, build, "full", "one", tmp_path / "one.md", tmp_path / "signoff")
     text = (tmp_path / "one.md").read_text()
     # delays and transitions 1 %, 3 % and 10 % from the kit (the constraint is not counted): median 3 %; the table
-    # 100 ps against 98 ps is the farther ngspice value, +2.0 %
-    assert "| cell_a | 3.00% | +2.0% | delay/CLK-Q/rise |" in text and "2.50 %" in text and "ended PASS" in text
+    # 100 ps against the nearer side state's 99 ps, +1.0 %
+    assert "| cell_a | 3.00% | +1.0% | delay/CLK-Q/rise |" in text and "2.50 %" in text and "ended PASS" in text
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_nominal_error_in_both_orders(tmp_path, order):
+    # 100 against 101 ps is -1 %; 50 against the nearer of 52 and 51 ps is -2 %
     items = [{"name": "cell_a/one/delay/CLK-Q/rise", "table_ps": 100.0, "ngspice_ps": 101.0},
              {"name": "cell_a/one/slew/CLK-Q/fall", "table_ps": 50.0, "ngspice_ps": [52.0, 51.0]}][::order]
     signoff_case(tmp_path, ["cell_a"], items=items)
     figures = report.signoff_figures(tmp_path, "one", ["cell_a"])
-    assert figures["cells"]["cell_a"]["ngspice"] == (pytest.approx(50.0 / 52.0 - 1), "cell_a/one/slew/CLK-Q/fall")
+    assert figures["cells"]["cell_a"]["ngspice"] == (pytest.approx(50.0 / 51.0 - 1), "cell_a/one/slew/CLK-Q/fall")
 
 
 @pytest.mark.parametrize("damage, message", [("csv", "is missing"), ("row", "cannot be read"), ("json", "not JSON"),

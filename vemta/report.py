@@ -480,14 +480,14 @@ def signoff_figures(folder, corner, cells):
                     errors.setdefault(row["cell"], []).append(abs(float(row["own_ps"]) / float(row["kit_ps"]) - 1))
             except (KeyError, ValueError, ZeroDivisionError) as error:
                 raise ReportError(f"{csv_path}: a row cannot be read ({error}): {row}")
+    # signoff gives ngspice's value in each side state that it simulated; the table is taken against the nearest
     worst = {}
     for item in items:
         cell = item["name"].split("/")[0]
         values = item["ngspice_ps"] if isinstance(item["ngspice_ps"], list) else [item["ngspice_ps"]]
-        for value in values:
-            error = item["table_ps"] / value - 1
-            if cell not in worst or abs(error) > abs(worst[cell][0]):
-                worst[cell] = (error, item["name"])
+        error = min((item["table_ps"] / value - 1 for value in values), key=abs)
+        if cell not in worst or abs(error) > abs(worst[cell][0]):
+            worst[cell] = (error, item["name"])
     figures = {}
     for cell in cells:
         if cell not in errors or cell not in worst:
@@ -549,7 +549,8 @@ def library(config, build, profile, corner, path, signoff):
            f"From signoff's last run on the assembled library ({signoff}), which ended "
            f"{judged_by_signoff['verdict']}: the median error of each cell's delays and transitions against the "
            f"kit's tables (signoff's figure for the whole library is {judged_by_signoff['median']:.2f} %, bound 10 %), "
-           "and the largest difference of a table from ngspice among the points that signoff simulated.\n",
+           "and the largest difference of a table from ngspice among the points that signoff simulated, each taken "
+           "against the nearest of ngspice's values over the side states that signoff ran.\n",
            table(["cell", "kit median", "largest against ngspice", "where"], nominal_rows) + "\n",
            "## Cells and the sigma gate\n",
            "Each LVF table is judged at the profile's judged points against the kit's Monte Carlo (bound 15 % or "

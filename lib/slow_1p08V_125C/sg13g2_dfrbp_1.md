@@ -7,28 +7,29 @@ The nominal tables hold 4 timing arcs, 4 constraint groups and 2 pulse widths, m
 - CLK arcs: midpoint probes missed linear interpolation by at most 1.3% on the slew axis and 8.0% on the load axis; added slews [], loads [0.0038, 0.0066, 0.0122]
 - RESET_B arcs: midpoint probes missed linear interpolation by at most 1.4% on the slew axis and 2.7% on the load axis; added slews [], loads [0.0066, 0.0122]
 - RESET_B arcs: slowest side states ['CLK=1 D=0']
+- RESET_B low pulse: the widest of the side states (CLK=0 D=0 149.6 ps, CLK=0 D=1 149.6 ps, CLK=1 D=0 188.3 ps, CLK=1 D=1 181.1 ps) is taken
 
-The sensitivity model steps each of the 68 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 31 of them carry 99.5% of the variance, summed over the delays and slews of both arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.26 ps at most (CLK to Q_N rise_transition at 0.174 ns, 0.0648 pF).
+The sensitivity model steps each of the 68 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 31 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.53 ps at most (CLK to Q_N fall_transition at 0.3294 ns, 0.0648 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.424 | 4.616 | 4.380 | +5.4% +/- 2.6% | 1.00 | 4.7e-18 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.161 | 14.348 | 13.456 | +6.6% +/- 2.7% | 2.02 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 46.867 | 48.674 | 43.573 | +11.7% +/- 2.8% | 6.54 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 2.019 | 1.971 | 1.858 | +6.1% +/- 2.7% | 1.00 | 2e-91 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 16.562 | 17.488 | 16.092 | +8.7% +/- 2.7% | 2.41 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 45.366 | 45.220 | 42.352 | +6.8% +/- 2.7% | 6.35 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 4.192 | 4.267 | 4.306 | -0.9% +/- 2.5% | 1.00 | 7.4e-21 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 12.967 | 13.089 | 11.746 | +11.4% +/- 2.8% | 1.76 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 44.494 | 46.411 | 41.823 | +11.0% +/- 2.8% | 6.27 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 6.218 | 6.056 | 6.090 | -0.6% +/- 2.5% | 1.00 | 2.1e-11 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 15.952 | 16.165 | 15.572 | +3.8% +/- 2.6% | 2.34 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 48.416 | 50.317 | 47.666 | +5.6% +/- 2.6% | 7.15 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 2.841 | 2.617 | 2.717 | -3.7% +/- 2.4% | 1.00 | 1.1e-52 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 16.778 | 16.765 | 16.423 | +2.1% +/- 2.6% | 2.46 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 45.541 | 45.145 | 44.403 | +1.7% +/- 2.5% | 6.66 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.424 | 4.526 | 4.380 | +3.3% +/- 2.6% | 1.00 | 1e-18 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.161 | 14.352 | 13.456 | +6.7% +/- 2.7% | 2.02 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 46.867 | 48.356 | 43.573 | +11.0% +/- 2.8% | 6.54 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 2.019 | 1.968 | 1.858 | +5.9% +/- 2.6% | 1.00 | 1e-91 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 16.562 | 17.441 | 16.092 | +8.4% +/- 2.7% | 2.41 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 45.366 | 45.358 | 42.352 | +7.1% +/- 2.7% | 6.35 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 4.192 | 4.173 | 4.306 | -3.1% +/- 2.4% | 1.00 | 9.7e-22 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 12.967 | 13.017 | 11.746 | +10.8% +/- 2.8% | 1.76 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 44.494 | 46.045 | 41.823 | +10.1% +/- 2.8% | 6.27 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 6.218 | 5.969 | 6.090 | -2.0% +/- 2.5% | 1.00 | 1.2e-11 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 15.952 | 16.119 | 15.572 | +3.5% +/- 2.6% | 2.34 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 48.416 | 49.951 | 47.666 | +4.8% +/- 2.6% | 7.15 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 2.841 | 2.648 | 2.717 | -2.5% +/- 2.4% | 1.00 | 1.8e-51 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 16.778 | 16.885 | 16.423 | +2.8% +/- 2.6% | 2.46 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 45.541 | 45.205 | 44.403 | +1.8% +/- 2.5% | 6.66 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -46,34 +47,34 @@ Left out of the library, because the model missed the gate there (`[[sigma.omit]
 | CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 17.383 | 13.368 | +30.0% +/- 3.3% |
 | CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 44.234 | 35.248 | +25.5% +/- 3.1% |
 
-The model's own Monte Carlo through the rewriter (800 samples, seeds 572000 to 572799, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
+The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | 0.06, 0.009 | 5.181 | 5.293 | -2.1% |
-| CLK->Q | cell_rise | 0.13, 0.09 | 13.111 | 11.842 | +10.7% |
-| CLK->Q | cell_rise | 1.9, 0.24 | 45.507 | 40.465 | +12.5% |
-| CLK->Q | cell_fall | 0.06, 0.009 | 4.476 | 4.379 | +2.2% |
-| CLK->Q | cell_fall | 0.13, 0.09 | 14.327 | 13.456 | +6.5% |
-| CLK->Q | cell_fall | 1.9, 0.24 | 47.600 | 43.573 | +9.2% |
-| CLK->Q | rise_transition | 0.06, 0.009 | 1.834 | 1.586 | +15.6% |
-| CLK->Q | rise_transition | 0.13, 0.09 | 16.801 | 13.657 | +23.0% |
-| CLK->Q | rise_transition | 1.9, 0.24 | 44.415 | 35.928 | +23.6% |
-| CLK->Q | fall_transition | 0.06, 0.009 | 1.970 | 1.858 | +6.0% |
-| CLK->Q | fall_transition | 0.13, 0.09 | 17.127 | 16.092 | +6.4% |
-| CLK->Q | fall_transition | 1.9, 0.24 | 45.112 | 42.352 | +6.5% |
-| CLK->Q_N | cell_rise | 0.06, 0.009 | 4.280 | 4.306 | -0.6% |
-| CLK->Q_N | cell_rise | 0.13, 0.09 | 13.186 | 11.746 | +12.3% |
-| CLK->Q_N | cell_rise | 1.9, 0.24 | 47.406 | 41.822 | +13.4% |
-| CLK->Q_N | cell_fall | 0.06, 0.009 | 6.422 | 6.090 | +5.4% |
-| CLK->Q_N | cell_fall | 0.13, 0.09 | 16.124 | 15.572 | +3.5% |
-| CLK->Q_N | cell_fall | 1.9, 0.24 | 49.901 | 47.666 | +4.7% |
-| CLK->Q_N | rise_transition | 0.06, 0.009 | 1.886 | 1.702 | +10.8% |
-| CLK->Q_N | rise_transition | 0.13, 0.09 | 16.961 | 13.368 | +26.9% |
-| CLK->Q_N | rise_transition | 1.9, 0.24 | 45.025 | 35.248 | +27.7% |
-| CLK->Q_N | fall_transition | 0.06, 0.009 | 2.872 | 2.717 | +5.7% |
-| CLK->Q_N | fall_transition | 0.13, 0.09 | 16.924 | 16.423 | +3.0% |
-| CLK->Q_N | fall_transition | 1.9, 0.24 | 45.802 | 44.403 | +3.2% |
+| CLK->Q | cell_rise | 0.06, 0.009 | 5.093 | 5.293 | -3.8% |
+| CLK->Q | cell_rise | 0.13, 0.09 | 13.143 | 11.842 | +11.0% |
+| CLK->Q | cell_rise | 1.9, 0.24 | 46.803 | 40.465 | +15.7% |
+| CLK->Q | cell_fall | 0.06, 0.009 | 4.519 | 4.379 | +3.2% |
+| CLK->Q | cell_fall | 0.13, 0.09 | 14.617 | 13.456 | +8.6% |
+| CLK->Q | cell_fall | 1.9, 0.24 | 47.324 | 43.573 | +8.6% |
+| CLK->Q | rise_transition | 0.06, 0.009 | 1.812 | 1.586 | +14.3% |
+| CLK->Q | rise_transition | 0.13, 0.09 | 16.836 | 13.657 | +23.3% |
+| CLK->Q | rise_transition | 1.9, 0.24 | 44.545 | 35.928 | +24.0% |
+| CLK->Q | fall_transition | 0.06, 0.009 | 2.000 | 1.858 | +7.6% |
+| CLK->Q | fall_transition | 0.13, 0.09 | 17.483 | 16.092 | +8.6% |
+| CLK->Q | fall_transition | 1.9, 0.24 | 46.076 | 42.352 | +8.8% |
+| CLK->Q_N | cell_rise | 0.06, 0.009 | 4.287 | 4.306 | -0.5% |
+| CLK->Q_N | cell_rise | 0.13, 0.09 | 13.139 | 11.746 | +11.9% |
+| CLK->Q_N | cell_rise | 1.9, 0.24 | 45.399 | 41.822 | +8.6% |
+| CLK->Q_N | cell_fall | 0.06, 0.009 | 6.267 | 6.090 | +2.9% |
+| CLK->Q_N | cell_fall | 0.13, 0.09 | 16.182 | 15.572 | +3.9% |
+| CLK->Q_N | cell_fall | 1.9, 0.24 | 49.415 | 47.666 | +3.7% |
+| CLK->Q_N | rise_transition | 0.06, 0.009 | 1.908 | 1.702 | +12.1% |
+| CLK->Q_N | rise_transition | 0.13, 0.09 | 17.293 | 13.368 | +29.4% |
+| CLK->Q_N | rise_transition | 1.9, 0.24 | 45.923 | 35.248 | +30.3% |
+| CLK->Q_N | fall_transition | 0.06, 0.009 | 2.810 | 2.717 | +3.4% |
+| CLK->Q_N | fall_transition | 0.13, 0.09 | 17.007 | 16.423 | +3.6% |
+| CLK->Q_N | fall_transition | 1.9, 0.24 | 45.938 | 44.403 | +3.5% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -98,48 +99,60 @@ Largest shares of the variance at the fastest and the slowest grid point, and th
 
 Retained parameters: X3 vth0, X3 beta, X5 vth0, X5 beta, X7 vth0, X8 vth0, X8 beta, X9 beta, X12 vth0, X12 beta, X13 vth0, X13 beta, X14 vth0, X14 beta, X15 vth0, X15 beta, X18 beta, X19 beta, X20 vth0, X20 beta, X21 vth0, X21 beta, X22 beta, X25 vth0, X25 beta, X26 vth0, X26 beta, X29 vth0, X29 beta, X32 vth0, X32 beta.
 
-CLK to Q cell_rise, mean at the LVF points (its sigma is left out of the library), clock slew (ns) down, load (pF) across:
+CLK to Q cell_rise, mean at the LVF points (its sigma is left out of the library), CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 250.9 | 297.6 | 524.2 | 1538.3 |
+| 0.0966 | 285.7 | 332.4 | 559.0 | 1573.1 |
 | 0.174 | 319.0 | 365.7 | 592.2 | 1606.4 |
+| 0.3294 | 373.8 | 420.4 | 647.0 | 1661.1 |
 | 0.6408 | 455.1 | 501.7 | 728.2 | 1742.3 |
+| 1.263 | 570.9 | 617.3 | 843.8 | 1857.9 |
 | 2.5074 | 730.7 | 776.3 | 1002.4 | 2016.5 |
 
-CLK to Q cell_fall, mean (sigma/mean) at the LVF points, clock slew (ns) down, load (pF) across:
+CLK to Q cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 254.9 (1.56%) | 298.5 (1.51%) | 491.8 (2.13%) | 1339.1 (3.20%) |
+| 0.0966 | 290.1 (1.48%) | 333.7 (1.44%) | 527.0 (2.05%) | 1376.6 (3.13%) |
 | 0.174 | 324.1 (1.53%) | 367.7 (1.48%) | 561.0 (1.97%) | 1412.5 (3.06%) |
+| 0.3294 | 379.2 (1.93%) | 422.8 (1.81%) | 616.1 (2.00%) | 1470.6 (2.96%) |
 | 0.6408 | 458.6 (2.72%) | 502.3 (2.53%) | 695.6 (2.27%) | 1553.7 (2.89%) |
+| 1.263 | 567.4 (3.92%) | 611.1 (3.65%) | 804.4 (3.02%) | 1665.2 (2.91%) |
 | 2.5074 | 709.8 (5.59%) | 753.4 (5.27%) | 946.7 (4.32%) | 1808.4 (3.24%) |
 
-CLK to Q_N cell_rise, mean (sigma/mean) at the LVF points, clock slew (ns) down, load (pF) across:
+CLK to Q_N cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 202.7 (1.63%) | 274.6 (1.56%) | 509.8 (1.88%) | 1523.9 (2.60%) |
+| 0.0966 | 237.9 (1.54%) | 309.8 (1.48%) | 544.9 (1.77%) | 1559.3 (2.54%) |
 | 0.174 | 271.9 (1.63%) | 343.7 (1.52%) | 578.9 (1.73%) | 1593.4 (2.50%) |
+| 0.3294 | 327.0 (2.13%) | 398.8 (1.89%) | 633.9 (1.80%) | 1648.7 (2.44%) |
 | 0.6408 | 406.5 (3.03%) | 478.2 (2.64%) | 713.2 (2.17%) | 1728.3 (2.40%) |
+| 1.263 | 515.4 (4.29%) | 587.0 (3.79%) | 821.9 (2.91%) | 1837.1 (2.46%) |
 | 2.5074 | 658.0 (6.02%) | 729.0 (5.44%) | 963.8 (4.20%) | 1979.1 (2.83%) |
 
-CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, clock slew (ns) down, load (pF) across:
+CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 191.9 (2.24%) | 273.7 (2.37%) | 492.5 (2.53%) | 1355.8 (3.31%) |
+| 0.0966 | 226.7 (2.02%) | 308.4 (2.16%) | 527.3 (2.38%) | 1390.6 (3.23%) |
 | 0.174 | 260.0 (2.02%) | 341.7 (2.10%) | 560.5 (2.29%) | 1423.9 (3.16%) |
+| 0.3294 | 314.8 (2.39%) | 396.4 (2.26%) | 615.3 (2.24%) | 1478.6 (3.06%) |
 | 0.6408 | 396.1 (3.21%) | 477.5 (2.84%) | 696.5 (2.47%) | 1559.9 (2.97%) |
+| 1.263 | 511.4 (4.42%) | 593.2 (3.90%) | 812.2 (3.13%) | 1675.7 (2.99%) |
 | 2.5074 | 668.2 (6.06%) | 753.3 (5.42%) | 972.9 (4.34%) | 1836.4 (3.29%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 794 |
-| sensitivity | 849 |
+| characterize | 1194 |
+| sensitivity | 1206 |
 | montecarlo | 2904 |
-| model montecarlo | 3185 |
-| total | 7731 against 2700 (over) |
+| model montecarlo | 785 |
+| total | 6088 against 2700 (over) |

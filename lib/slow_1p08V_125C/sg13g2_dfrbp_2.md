@@ -7,31 +7,32 @@ The nominal tables hold 4 timing arcs, 4 constraint groups and 2 pulse widths, m
 - CLK arcs: midpoint probes missed linear interpolation by at most 1.3% on the slew axis and 4.4% on the load axis; added slews [], loads [0.0066, 0.0122]
 - RESET_B arcs: midpoint probes missed linear interpolation by at most 7.6% on the slew axis and 7.8% on the load axis; added slews [0.25170000000000003, 0.27112500000000006, 0.29055000000000003, 0.309975], loads [0.0066, 0.0094, 0.0122, 0.025349999999999998, 0.027299999999999998, 0.0312, 0.0864, 0.09720000000000001, 0.1026]
 - RESET_B arcs: slowest side states ['CLK=0 D=0', 'CLK=0 D=1', 'CLK=1 D=0']
+- RESET_B low pulse: the widest of the side states (CLK=0 D=0 169.6 ps, CLK=0 D=1 171.1 ps, CLK=1 D=0 189.7 ps, CLK=1 D=1 186.8 ps) is taken
 
-The sensitivity model steps each of the 76 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 44 of them carry 99.5% of the variance, summed over the delays and slews of both arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.19 ps at most (CLK to Q_N rise_transition at 0.0186 ns, 0.3 pF).
+The sensitivity model steps each of the 76 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 44 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.26 ps at most (CLK to Q_N rise_transition at 0.0966 ns, 0.3 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 8.290 | 7.717 | 8.046 | -4.1% +/- 2.4% | 1.21 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 8.193 | 8.929 | 8.327 | +7.2% +/- 2.7% | 1.25 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 34.404 | 34.777 | 33.860 | +2.7% +/- 2.6% | 5.08 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 5.091 | 5.185 | 4.758 | +9.0% +/- 2.7% | 1.00 | 1.3e-14 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 7.255 | 7.641 | 6.833 | +11.8% +/- 2.8% | 1.03 | 8.4e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 34.024 | 34.437 | 33.589 | +2.5% +/- 2.6% | 5.04 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 0.793 | 0.898 | 0.743 | +20.9% +/- 3.0% | 1.00 | 0 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 6.411 | 6.254 | 5.992 | +4.4% +/- 2.6% | 1.00 | 8.3e-11 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 16.025 | 15.964 | 15.463 | +3.2% +/- 2.6% | 2.32 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 3.961 | 4.002 | 3.991 | +0.3% +/- 2.5% | 1.00 | 1.7e-23 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 6.400 | 6.787 | 6.587 | +3.0% +/- 2.6% | 1.00 | 1.9e-09 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 33.521 | 33.805 | 33.749 | +0.2% +/- 2.5% | 5.06 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 4.851 | 4.871 | 4.621 | +5.4% +/- 2.6% | 1.00 | 2.3e-16 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 8.439 | 8.767 | 7.859 | +11.5% +/- 2.8% | 1.18 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 35.017 | 35.548 | 34.716 | +2.4% +/- 2.6% | 5.21 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 1.961 | 1.631 | 1.686 | -3.3% +/- 2.4% | 1.00 | 9.8e-133 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 5.458 | 5.722 | 5.065 | +13.0% +/- 2.8% | 1.00 | 2.3e-12 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 15.295 | 15.837 | 14.372 | +10.2% +/- 2.8% | 2.16 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 8.290 | 7.654 | 8.046 | -4.9% +/- 2.4% | 1.21 | 8.8e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 8.193 | 8.843 | 8.327 | +6.2% +/- 2.7% | 1.25 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 34.404 | 34.723 | 33.860 | +2.6% +/- 2.6% | 5.08 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 5.091 | 5.098 | 4.758 | +7.2% +/- 2.7% | 1.00 | 4.5e-15 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 7.255 | 7.541 | 6.833 | +10.4% +/- 2.8% | 1.03 | 5.8e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 34.024 | 34.407 | 33.589 | +2.4% +/- 2.6% | 5.04 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 0.793 | 0.903 | 0.743 | +21.7% +/- 3.0% | 1.00 | 0 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 6.411 | 6.304 | 5.992 | +5.2% +/- 2.6% | 1.00 | 1.1e-10 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 16.025 | 16.057 | 15.463 | +3.8% +/- 2.6% | 2.32 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 3.961 | 3.896 | 3.991 | -2.4% +/- 2.4% | 1.00 | 1.1e-24 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 6.400 | 6.691 | 6.587 | +1.6% +/- 2.5% | 1.00 | 1.2e-09 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 33.521 | 33.754 | 33.749 | +0.0% +/- 2.5% | 5.06 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 4.851 | 4.772 | 4.621 | +3.3% +/- 2.6% | 1.00 | 5.5e-17 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 8.439 | 8.694 | 7.859 | +10.6% +/- 2.8% | 1.18 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 35.017 | 35.411 | 34.716 | +2.0% +/- 2.6% | 5.21 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 1.961 | 1.638 | 1.686 | -2.8% +/- 2.4% | 1.00 | 1.6e-131 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 5.458 | 5.732 | 5.065 | +13.2% +/- 2.8% | 1.00 | 2.4e-12 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 15.295 | 15.640 | 14.372 | +8.8% +/- 2.7% | 2.16 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -46,34 +47,34 @@ Left out of the library, because the model missed the gate there (`[[sigma.omit]
 | CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 5.616 | 5.010 | +12.1% +/- 2.8% |
 | CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 15.744 | 13.466 | +16.9% +/- 2.9% |
 
-The model's own Monte Carlo through the rewriter (800 samples, seeds 572000 to 572799, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
+The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | 0.06, 0.009 | 8.488 | 8.046 | +5.5% |
-| CLK->Q | cell_rise | 0.13, 0.09 | 8.596 | 8.327 | +3.2% |
-| CLK->Q | cell_rise | 1.9, 0.24 | 35.510 | 33.860 | +4.9% |
-| CLK->Q | cell_fall | 0.06, 0.009 | 5.239 | 4.758 | +10.1% |
-| CLK->Q | cell_fall | 0.13, 0.09 | 7.451 | 6.833 | +9.0% |
-| CLK->Q | cell_fall | 1.9, 0.24 | 35.861 | 33.589 | +6.8% |
-| CLK->Q | rise_transition | 0.06, 0.009 | 0.864 | 0.882 | -2.1% |
-| CLK->Q | rise_transition | 0.13, 0.09 | 5.970 | 4.784 | +24.8% |
-| CLK->Q | rise_transition | 1.9, 0.24 | 15.851 | 12.513 | +26.7% |
-| CLK->Q | fall_transition | 0.06, 0.009 | 0.799 | 0.743 | +7.6% |
-| CLK->Q | fall_transition | 0.13, 0.09 | 6.272 | 5.992 | +4.7% |
-| CLK->Q | fall_transition | 1.9, 0.24 | 16.238 | 15.463 | +5.0% |
-| CLK->Q_N | cell_rise | 0.06, 0.009 | 4.069 | 3.990 | +2.0% |
-| CLK->Q_N | cell_rise | 0.13, 0.09 | 6.593 | 6.587 | +0.1% |
-| CLK->Q_N | cell_rise | 1.9, 0.24 | 35.192 | 33.749 | +4.3% |
-| CLK->Q_N | cell_fall | 0.06, 0.009 | 4.956 | 4.621 | +7.3% |
-| CLK->Q_N | cell_fall | 0.13, 0.09 | 8.596 | 7.859 | +9.4% |
-| CLK->Q_N | cell_fall | 1.9, 0.24 | 35.885 | 34.716 | +3.4% |
-| CLK->Q_N | rise_transition | 0.06, 0.009 | 1.168 | 1.176 | -0.7% |
-| CLK->Q_N | rise_transition | 0.13, 0.09 | 5.760 | 5.010 | +15.0% |
-| CLK->Q_N | rise_transition | 1.9, 0.24 | 15.892 | 13.466 | +18.0% |
-| CLK->Q_N | fall_transition | 0.06, 0.009 | 1.889 | 1.686 | +12.0% |
-| CLK->Q_N | fall_transition | 0.13, 0.09 | 5.631 | 5.065 | +11.2% |
-| CLK->Q_N | fall_transition | 1.9, 0.24 | 15.920 | 14.372 | +10.8% |
+| CLK->Q | cell_rise | 0.06, 0.009 | 8.608 | 8.046 | +7.0% |
+| CLK->Q | cell_rise | 0.13, 0.09 | 8.588 | 8.327 | +3.1% |
+| CLK->Q | cell_rise | 1.9, 0.24 | 34.362 | 33.860 | +1.5% |
+| CLK->Q | cell_fall | 0.06, 0.009 | 4.737 | 4.758 | -0.4% |
+| CLK->Q | cell_fall | 0.13, 0.09 | 6.936 | 6.833 | +1.5% |
+| CLK->Q | cell_fall | 1.9, 0.24 | 33.159 | 33.589 | -1.3% |
+| CLK->Q | rise_transition | 0.06, 0.009 | 0.851 | 0.882 | -3.6% |
+| CLK->Q | rise_transition | 0.13, 0.09 | 6.108 | 4.784 | +27.7% |
+| CLK->Q | rise_transition | 1.9, 0.24 | 16.249 | 12.513 | +29.9% |
+| CLK->Q | fall_transition | 0.06, 0.009 | 0.785 | 0.743 | +5.7% |
+| CLK->Q | fall_transition | 0.13, 0.09 | 6.342 | 5.992 | +5.8% |
+| CLK->Q | fall_transition | 1.9, 0.24 | 16.432 | 15.463 | +6.3% |
+| CLK->Q_N | cell_rise | 0.06, 0.009 | 3.632 | 3.990 | -9.0% |
+| CLK->Q_N | cell_rise | 0.13, 0.09 | 6.021 | 6.587 | -8.6% |
+| CLK->Q_N | cell_rise | 1.9, 0.24 | 31.979 | 33.749 | -5.2% |
+| CLK->Q_N | cell_fall | 0.06, 0.009 | 4.987 | 4.621 | +7.9% |
+| CLK->Q_N | cell_fall | 0.13, 0.09 | 8.638 | 7.859 | +9.9% |
+| CLK->Q_N | cell_fall | 1.9, 0.24 | 33.753 | 34.716 | -2.8% |
+| CLK->Q_N | rise_transition | 0.06, 0.009 | 1.117 | 1.176 | -5.0% |
+| CLK->Q_N | rise_transition | 0.13, 0.09 | 5.825 | 5.010 | +16.3% |
+| CLK->Q_N | rise_transition | 1.9, 0.24 | 16.002 | 13.466 | +18.8% |
+| CLK->Q_N | fall_transition | 0.06, 0.009 | 1.922 | 1.686 | +14.0% |
+| CLK->Q_N | fall_transition | 0.13, 0.09 | 5.762 | 5.065 | +13.8% |
+| CLK->Q_N | fall_transition | 1.9, 0.24 | 16.419 | 14.372 | +14.2% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -98,48 +99,60 @@ Largest shares of the variance at the fastest and the slowest grid point, and th
 
 Retained parameters: X1 vth0, X1 beta, X2 beta, X3 vth0, X3 beta, X6 vth0, X6 beta, X7 beta, X8 vth0, X8 beta, X11 vth0, X11 beta, X14 vth0, X14 beta, X15 vth0, X15 beta, X16 vth0, X16 beta, X18 vth0, X18 beta, X20 vth0, X20 beta, X21 vth0, X21 beta, X22 vth0, X22 beta, X23 vth0, X23 beta, X25 beta, X26 beta, X27 vth0, X27 beta, X29 vth0, X29 beta, X30 beta, X32 vth0, X32 beta, X33 vth0, X34 vth0, X34 beta, X35 vth0, X35 beta, X37 vth0, X37 beta.
 
-CLK to Q cell_rise, mean (sigma/mean) at the LVF points, clock slew (ns) down, load (pF) across:
+CLK to Q cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 321.7 (2.33%) | 361.0 (2.13%) | 446.0 (1.73%) | 950.8 (1.61%) |
+| 0.0966 | 356.5 (2.15%) | 395.9 (1.98%) | 480.8 (1.63%) | 985.7 (1.56%) |
 | 0.174 | 390.0 (2.07%) | 429.4 (1.92%) | 514.3 (1.61%) | 1019.2 (1.54%) |
+| 0.3294 | 445.4 (2.18%) | 484.9 (2.03%) | 569.8 (1.73%) | 1074.6 (1.54%) |
 | 0.6408 | 528.0 (2.68%) | 567.4 (2.51%) | 652.3 (2.15%) | 1157.2 (1.68%) |
+| 1.263 | 646.1 (3.63%) | 685.5 (3.44%) | 770.3 (3.06%) | 1275.0 (2.13%) |
 | 2.5074 | 811.7 (5.09%) | 850.1 (4.86%) | 934.5 (4.42%) | 1439.1 (3.01%) |
 
-CLK to Q cell_fall, mean (sigma/mean) at the LVF points, clock slew (ns) down, load (pF) across:
+CLK to Q cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 304.7 (1.61%) | 345.9 (1.47%) | 420.9 (1.43%) | 851.1 (1.91%) |
+| 0.0966 | 339.9 (1.52%) | 381.0 (1.39%) | 456.0 (1.37%) | 886.2 (1.84%) |
 | 0.174 | 374.1 (1.54%) | 415.2 (1.41%) | 490.2 (1.39%) | 920.4 (1.79%) |
+| 0.3294 | 430.1 (1.83%) | 471.2 (1.69%) | 546.2 (1.59%) | 976.4 (1.78%) |
 | 0.6408 | 511.0 (2.52%) | 552.2 (2.35%) | 627.2 (2.12%) | 1057.5 (1.90%) |
+| 1.263 | 622.0 (3.63%) | 663.2 (3.41%) | 738.3 (3.09%) | 1168.4 (2.34%) |
 | 2.5074 | 767.3 (5.22%) | 808.5 (4.95%) | 883.6 (4.55%) | 1313.8 (3.27%) |
 
-CLK to Q_N cell_rise, mean (sigma/mean) at the LVF points, clock slew (ns) down, load (pF) across:
+CLK to Q_N cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 209.7 (1.63%) | 289.8 (1.47%) | 389.8 (1.36%) | 899.8 (1.62%) |
+| 0.0966 | 244.8 (1.54%) | 324.9 (1.40%) | 424.9 (1.29%) | 934.9 (1.56%) |
 | 0.174 | 279.0 (1.63%) | 359.1 (1.44%) | 459.1 (1.31%) | 969.1 (1.54%) |
+| 0.3294 | 335.1 (2.10%) | 415.1 (1.81%) | 515.0 (1.57%) | 1025.0 (1.56%) |
 | 0.6408 | 416.1 (2.98%) | 496.1 (2.55%) | 595.9 (2.18%) | 1106.0 (1.71%) |
+| 1.263 | 527.3 (4.23%) | 607.1 (3.69%) | 706.9 (3.20%) | 1217.0 (2.16%) |
 | 2.5074 | 673.1 (5.93%) | 752.3 (5.31%) | 852.0 (4.71%) | 1362.1 (3.11%) |
 
-CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, clock slew (ns) down, load (pF) across:
+CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 206.2 (1.95%) | 297.8 (1.93%) | 401.7 (1.81%) | 844.2 (2.07%) |
+| 0.0966 | 241.0 (1.79%) | 332.7 (1.79%) | 436.5 (1.70%) | 879.0 (1.99%) |
 | 0.174 | 274.5 (1.83%) | 366.2 (1.77%) | 470.1 (1.68%) | 912.6 (1.93%) |
+| 0.3294 | 330.1 (2.23%) | 421.6 (2.00%) | 525.5 (1.81%) | 968.0 (1.90%) |
 | 0.6408 | 412.8 (3.06%) | 504.1 (2.64%) | 608.0 (2.30%) | 1050.6 (2.00%) |
+| 1.263 | 530.8 (4.26%) | 622.0 (3.70%) | 725.9 (3.23%) | 1168.5 (2.42%) |
 | 2.5074 | 693.2 (5.88%) | 786.4 (5.21%) | 890.5 (4.63%) | 1333.3 (3.31%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 1426 |
-| sensitivity | 1358 |
+| characterize | 1777 |
+| sensitivity | 1761 |
 | montecarlo | 3467 |
-| model montecarlo | 3722 |
-| total | 9973 against 2700 (over) |
+| model montecarlo | 918 |
+| total | 7923 against 2700 (over) |

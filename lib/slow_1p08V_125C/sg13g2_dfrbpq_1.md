@@ -7,19 +7,20 @@ The nominal tables hold 2 timing arcs, 4 constraint groups and 2 pulse widths, m
 - CLK arcs: midpoint probes missed linear interpolation by at most 1.3% on the slew axis and 2.9% on the load axis; added slews [], loads [0.0066, 0.0122]
 - RESET_B arcs: midpoint probes missed linear interpolation by at most 1.3% on the slew axis and 1.8% on the load axis; added slews [], loads []
 - RESET_B arcs: slowest side states ['CLK=1 D=0']
+- RESET_B low pulse: the widest of the side states (CLK=0 D=0 133.8 ps, CLK=0 D=1 133.8 ps, CLK=1 D=0 185.4 ps, CLK=1 D=1 175.4 ps) is taken
 
-The sensitivity model steps each of the 64 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 31 of them carry 99.5% of the variance, summed over the delays and slews of both arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.52 ps at most (CLK to Q rise_transition at 0.0186 ns, 0.3 pF).
+The sensitivity model steps each of the 64 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 31 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.52 ps at most (CLK to Q rise_transition at 0.0186 ns, 0.3 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.123 | 4.399 | 4.214 | +4.4% +/- 2.6% | 1.00 | 1e-19 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 13.936 | 14.299 | 13.267 | +7.8% +/- 2.7% | 1.99 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 46.764 | 48.669 | 44.178 | +10.2% +/- 2.8% | 6.63 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 2.014 | 2.109 | 1.839 | +14.7% +/- 2.9% | 1.00 | 4.1e-80 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 17.610 | 17.053 | 15.647 | +9.0% +/- 2.7% | 2.35 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 45.318 | 45.347 | 41.130 | +10.3% +/- 2.8% | 6.17 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.123 | 4.307 | 4.214 | +2.2% +/- 2.6% | 1.00 | 1.7e-20 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 13.936 | 14.307 | 13.267 | +7.8% +/- 2.7% | 1.99 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 46.764 | 48.374 | 44.178 | +9.5% +/- 2.7% | 6.63 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 2.014 | 2.113 | 1.839 | +14.9% +/- 2.9% | 1.00 | 7.6e-80 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 17.610 | 16.989 | 15.647 | +8.6% +/- 2.7% | 2.35 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 45.318 | 45.461 | 41.130 | +10.5% +/- 2.8% | 6.17 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -34,22 +35,22 @@ Left out of the library, because the model missed the gate there (`[[sigma.omit]
 | CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 16.865 | 13.679 | +23.3% +/- 3.1% |
 | CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 44.302 | 35.985 | +23.1% +/- 3.1% |
 
-The model's own Monte Carlo through the rewriter (800 samples, seeds 572000 to 572799, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
+The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | 0.06, 0.009 | 4.679 | 4.407 | +6.2% |
-| CLK->Q | cell_rise | 0.13, 0.09 | 12.913 | 11.723 | +10.2% |
-| CLK->Q | cell_rise | 1.9, 0.24 | 45.717 | 40.314 | +13.4% |
-| CLK->Q | cell_fall | 0.06, 0.009 | 4.232 | 4.214 | +0.4% |
-| CLK->Q | cell_fall | 0.13, 0.09 | 14.432 | 13.267 | +8.8% |
-| CLK->Q | cell_fall | 1.9, 0.24 | 48.462 | 44.178 | +9.7% |
-| CLK->Q | rise_transition | 0.06, 0.009 | 1.867 | 1.634 | +14.2% |
-| CLK->Q | rise_transition | 0.13, 0.09 | 16.784 | 13.679 | +22.7% |
-| CLK->Q | rise_transition | 1.9, 0.24 | 44.318 | 35.985 | +23.2% |
-| CLK->Q | fall_transition | 0.06, 0.009 | 2.020 | 1.839 | +9.8% |
-| CLK->Q | fall_transition | 0.13, 0.09 | 17.273 | 15.647 | +10.4% |
-| CLK->Q | fall_transition | 1.9, 0.24 | 45.449 | 41.130 | +10.5% |
+| CLK->Q | cell_rise | 0.06, 0.009 | 4.856 | 4.407 | +10.2% |
+| CLK->Q | cell_rise | 0.13, 0.09 | 13.432 | 11.723 | +14.6% |
+| CLK->Q | cell_rise | 1.9, 0.24 | 46.275 | 40.314 | +14.8% |
+| CLK->Q | cell_fall | 0.06, 0.009 | 3.949 | 4.214 | -6.3% |
+| CLK->Q | cell_fall | 0.13, 0.09 | 13.974 | 13.267 | +5.3% |
+| CLK->Q | cell_fall | 1.9, 0.24 | 46.441 | 44.178 | +5.1% |
+| CLK->Q | rise_transition | 0.06, 0.009 | 1.909 | 1.634 | +16.8% |
+| CLK->Q | rise_transition | 0.13, 0.09 | 17.094 | 13.679 | +25.0% |
+| CLK->Q | rise_transition | 1.9, 0.24 | 45.129 | 35.985 | +25.4% |
+| CLK->Q | fall_transition | 0.06, 0.009 | 1.975 | 1.839 | +7.4% |
+| CLK->Q | fall_transition | 0.13, 0.09 | 16.845 | 15.647 | +7.7% |
+| CLK->Q | fall_transition | 1.9, 0.24 | 44.336 | 41.130 | +7.8% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -66,30 +67,36 @@ Largest shares of the variance at the fastest and the slowest grid point, and th
 
 Retained parameters: X2 beta, X3 vth0, X3 beta, X5 vth0, X5 beta, X7 vth0, X7 beta, X8 vth0, X8 beta, X11 vth0, X11 beta, X12 vth0, X12 beta, X14 vth0, X14 beta, X15 vth0, X15 beta, X17 beta, X18 beta, X19 vth0, X19 beta, X20 beta, X23 vth0, X23 beta, X27 vth0, X28 vth0, X28 beta, X29 vth0, X29 beta, X30 vth0, X30 beta.
 
-CLK to Q cell_rise, mean at the LVF points (its sigma is left out of the library), clock slew (ns) down, load (pF) across:
+CLK to Q cell_rise, mean at the LVF points (its sigma is left out of the library), CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 213.5 | 314.2 | 493.2 | 1507.5 |
+| 0.0966 | 248.2 | 348.9 | 527.9 | 1542.3 |
 | 0.174 | 281.5 | 382.1 | 561.1 | 1575.5 |
+| 0.3294 | 336.2 | 436.9 | 615.9 | 1630.3 |
 | 0.6408 | 417.1 | 517.7 | 696.7 | 1711.1 |
+| 1.263 | 530.6 | 631.3 | 810.4 | 1824.8 |
 | 2.5074 | 683.5 | 784.5 | 963.6 | 1978.0 |
 
-CLK to Q cell_fall, mean (sigma/mean) at the LVF points, clock slew (ns) down, load (pF) across:
+CLK to Q cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 234.0 (1.48%) | 321.9 (1.65%) | 474.1 (2.24%) | 1321.8 (3.25%) |
+| 0.0966 | 269.1 (1.42%) | 357.0 (1.57%) | 509.3 (2.12%) | 1359.3 (3.16%) |
 | 0.174 | 303.1 (1.51%) | 391.0 (1.57%) | 543.3 (2.01%) | 1395.1 (3.10%) |
+| 0.3294 | 358.0 (1.98%) | 445.9 (1.83%) | 598.1 (2.05%) | 1452.9 (3.00%) |
 | 0.6408 | 437.1 (2.83%) | 525.0 (2.48%) | 677.3 (2.33%) | 1535.6 (2.92%) |
+| 1.263 | 545.3 (4.06%) | 633.2 (3.55%) | 785.4 (3.10%) | 1646.4 (2.95%) |
 | 2.5074 | 686.7 (5.77%) | 774.6 (5.15%) | 926.8 (4.42%) | 1788.7 (3.28%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 791 |
-| sensitivity | 779 |
+| characterize | 1148 |
+| sensitivity | 1176 |
 | montecarlo | 2595 |
-| model montecarlo | 2593 |
-| total | 6758 against 2700 (over) |
+| model montecarlo | 601 |
+| total | 5520 against 2700 (over) |

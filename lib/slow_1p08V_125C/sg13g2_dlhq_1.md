@@ -6,20 +6,20 @@ The nominal tables hold 2 timing arcs, 2 constraint groups and 1 pulse widths, m
 
 - GATE arcs: midpoint probes missed linear interpolation by at most 1.3% on the slew axis and 3.1% on the load axis; added slews [], loads [0.0066, 0.0122]
 - D arcs: midpoint probes missed linear interpolation by at most 1.1% on the slew axis and 2.6% on the load axis; added slews [], loads [0.0066, 0.0122]
-- GATE high pulse: 135.2 ps to store a 1, 106.5 ps to store a 0; the greater is written
+- GATE high pulse: 136.7 ps to store a 1, 106.5 ps to store a 0; the greater is written
 
-The sensitivity model steps each of the 36 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 24 of them carry 99.5% of the variance, summed over the delays and slews of both arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.51 ps at most (GATE to Q rise_transition at 0.6408 ns, 0.3 pF).
+The sensitivity model steps each of the 36 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 24 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.55 ps at most (GATE to Q rise_transition at 0.0966 ns, 0.3 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| GATE->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.954 | 5.192 | 4.725 | +9.9% +/- 2.7% | 1.00 | 1.4e-14 | pass |
-| GATE->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.773 | 14.744 | 13.589 | +8.5% +/- 2.7% | 2.04 | 9.2e-08 | pass |
-| GATE->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 47.566 | 49.524 | 44.245 | +11.9% +/- 2.8% | 6.64 | 9.2e-08 | pass |
-| GATE->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 1.992 | 2.078 | 1.814 | +14.6% +/- 2.9% | 1.00 | 1.9e-82 | pass |
-| GATE->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 17.120 | 16.761 | 15.983 | +4.9% +/- 2.6% | 2.40 | 9.2e-08 | pass |
-| GATE->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 45.286 | 45.261 | 41.942 | +7.9% +/- 2.7% | 6.29 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.954 | 5.070 | 4.725 | +7.3% +/- 2.7% | 1.00 | 3.2e-15 | pass |
+| GATE->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.773 | 14.678 | 13.589 | +8.0% +/- 2.7% | 2.04 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 47.566 | 49.171 | 44.245 | +11.1% +/- 2.8% | 6.64 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 1.992 | 2.092 | 1.814 | +15.3% +/- 2.9% | 1.00 | 2.3e-81 | pass |
+| GATE->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 17.120 | 16.854 | 15.983 | +5.5% +/- 2.6% | 2.40 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 45.286 | 45.183 | 41.942 | +7.7% +/- 2.7% | 6.29 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -34,22 +34,22 @@ Left out of the library, because the model missed the gate there (`[[sigma.omit]
 | GATE->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 16.847 | 13.659 | +23.3% +/- 3.1% |
 | GATE->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 44.266 | 35.948 | +23.1% +/- 3.1% |
 
-The model's own Monte Carlo through the rewriter (800 samples, seeds 572000 to 572799, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
+The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| GATE->Q | cell_rise | 0.06, 0.009 | 4.814 | 4.709 | +2.2% |
-| GATE->Q | cell_rise | 0.13, 0.09 | 12.980 | 11.670 | +11.2% |
-| GATE->Q | cell_rise | 1.9, 0.24 | 44.006 | 41.996 | +4.8% |
-| GATE->Q | cell_fall | 0.06, 0.009 | 4.711 | 4.725 | -0.3% |
-| GATE->Q | cell_fall | 0.13, 0.09 | 14.329 | 13.589 | +5.4% |
-| GATE->Q | cell_fall | 1.9, 0.24 | 45.730 | 44.245 | +3.4% |
-| GATE->Q | rise_transition | 0.06, 0.009 | 1.806 | 1.562 | +15.6% |
-| GATE->Q | rise_transition | 0.13, 0.09 | 16.553 | 13.659 | +21.2% |
-| GATE->Q | rise_transition | 1.9, 0.24 | 43.725 | 35.948 | +21.6% |
-| GATE->Q | fall_transition | 0.06, 0.009 | 1.912 | 1.814 | +5.4% |
-| GATE->Q | fall_transition | 0.13, 0.09 | 16.949 | 15.983 | +6.0% |
-| GATE->Q | fall_transition | 1.9, 0.24 | 44.589 | 41.941 | +6.3% |
+| GATE->Q | cell_rise | 0.06, 0.009 | 4.852 | 4.709 | +3.0% |
+| GATE->Q | cell_rise | 0.13, 0.09 | 13.332 | 11.670 | +14.2% |
+| GATE->Q | cell_rise | 1.9, 0.24 | 44.855 | 41.996 | +6.8% |
+| GATE->Q | cell_fall | 0.06, 0.009 | 4.637 | 4.725 | -1.9% |
+| GATE->Q | cell_fall | 0.13, 0.09 | 14.233 | 13.589 | +4.7% |
+| GATE->Q | cell_fall | 1.9, 0.24 | 45.920 | 44.245 | +3.8% |
+| GATE->Q | rise_transition | 0.06, 0.009 | 1.800 | 1.562 | +15.3% |
+| GATE->Q | rise_transition | 0.13, 0.09 | 16.444 | 13.659 | +20.4% |
+| GATE->Q | rise_transition | 1.9, 0.24 | 43.431 | 35.948 | +20.8% |
+| GATE->Q | fall_transition | 0.06, 0.009 | 1.899 | 1.814 | +4.7% |
+| GATE->Q | fall_transition | 0.13, 0.09 | 16.956 | 15.983 | +6.1% |
+| GATE->Q | fall_transition | 1.9, 0.24 | 44.633 | 41.941 | +6.4% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -66,30 +66,36 @@ Largest shares of the variance at the fastest and the slowest grid point, and th
 
 Retained parameters: X0 beta, X1 vth0, X1 beta, X2 vth0, X2 beta, X3 vth0, X3 beta, X4 vth0, X4 beta, X5 vth0, X5 beta, X9 vth0, X9 beta, X10 vth0, X10 beta, X11 vth0, X11 beta, X12 vth0, X13 beta, X15 vth0, X15 beta, X16 vth0, X16 beta, X17 beta.
 
-GATE to Q cell_rise, mean at the LVF points (its sigma is left out of the library), clock slew (ns) down, load (pF) across:
+GATE to Q cell_rise, mean at the LVF points (its sigma is left out of the library), GATE slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 254.0 | 357.2 | 536.4 | 1551.1 |
+| 0.0966 | 288.6 | 391.7 | 571.1 | 1585.6 |
 | 0.174 | 320.3 | 423.5 | 602.7 | 1617.3 |
+| 0.3294 | 372.6 | 475.8 | 655.1 | 1669.6 |
 | 0.6408 | 450.9 | 554.1 | 733.5 | 1748.1 |
+| 1.263 | 561.3 | 664.5 | 844.1 | 1858.6 |
 | 2.5074 | 705.7 | 809.2 | 988.7 | 2003.5 |
 
-GATE to Q cell_fall, mean (sigma/mean) at the LVF points, clock slew (ns) down, load (pF) across:
+GATE to Q cell_fall, mean (sigma/mean) at the LVF points, GATE slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 275.0 (1.56%) | 367.0 (1.67%) | 519.6 (2.13%) | 1374.4 (3.16%) |
+| 0.0966 | 310.4 (1.47%) | 402.5 (1.56%) | 555.0 (2.00%) | 1410.9 (3.08%) |
 | 0.174 | 343.5 (1.55%) | 435.6 (1.56%) | 588.1 (1.93%) | 1445.0 (3.01%) |
+| 0.3294 | 396.1 (1.92%) | 488.1 (1.79%) | 640.7 (1.97%) | 1499.1 (2.93%) |
 | 0.6408 | 471.2 (2.71%) | 563.2 (2.41%) | 715.7 (2.27%) | 1576.0 (2.86%) |
+| 1.263 | 571.3 (3.98%) | 663.4 (3.49%) | 815.8 (3.06%) | 1677.3 (2.92%) |
 | 2.5074 | 694.8 (5.88%) | 786.9 (5.22%) | 939.3 (4.50%) | 1801.2 (3.31%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 325 |
-| sensitivity | 370 |
+| characterize | 436 |
+| sensitivity | 513 |
 | montecarlo | 1746 |
-| model montecarlo | 1783 |
-| total | 4224 against 2700 (over) |
+| model montecarlo | 453 |
+| total | 3148 against 2700 (over) |

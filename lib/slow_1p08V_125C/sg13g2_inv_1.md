@@ -6,18 +6,15 @@ The nominal tables hold 1 timing arcs, 0 constraint groups and 0 pulse widths, m
 
 - A arcs: midpoint probes missed linear interpolation by at most 8.3% on the slew axis and 12.4% on the load axis; added slews [0.038099999999999995, 0.0576], loads [0.0038, 0.0066, 0.0122]
 
-The sensitivity model steps each of the 4 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 4 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.14 ps at most (A to Y rise_transition at 2.5074 ns, 0.001 pF).
+The sensitivity model steps each of the 4 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 4 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.32 ps at most (A to Y cell_rise at 1.263 ns, 0.0122 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| A->Y | ocv_sigma_cell_fall | 0.06, 0.009 | 2.065 | 2.200 | 2.006 | +9.7% +/- 2.7% | 1.00 | 8.7e-74 | pass |
-| A->Y | ocv_sigma_cell_fall | 0.13, 0.09 | 14.049 | 14.156 | 13.195 | +7.3% +/- 2.7% | 1.98 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_cell_fall | 1.9, 0.24 | 47.522 | 51.410 | 44.733 | +14.9% +/- 2.9% | 6.71 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_fall_transition | 0.06, 0.009 | 1.905 | 1.872 | 1.763 | +6.2% +/- 2.7% | 1.00 | 3.5e-101 | pass |
-| A->Y | ocv_sigma_fall_transition | 0.13, 0.09 | 17.201 | 16.594 | 15.965 | +3.9% +/- 2.6% | 2.39 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_fall_transition | 1.9, 0.24 | 33.353 | 35.086 | 31.220 | +12.4% +/- 2.8% | 4.68 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_fall | 0.06, 0.009 | 2.065 | 2.186 | 2.006 | +8.9% +/- 2.7% | 1.00 | 9.8e-75 | pass |
+| A->Y | ocv_sigma_cell_fall | 0.13, 0.09 | 14.049 | 14.026 | 13.195 | +6.3% +/- 2.7% | 1.98 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_fall | 1.9, 0.24 | 47.522 | 51.141 | 44.733 | +14.3% +/- 2.9% | 6.71 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -31,23 +28,26 @@ Left out of the library, because the model missed the gate there (`[[sigma.omit]
 | A->Y | ocv_sigma_rise_transition | 0.06, 0.009 | 1.868 | 1.609 | +16.0% +/- 2.9% |
 | A->Y | ocv_sigma_rise_transition | 0.13, 0.09 | 16.066 | 13.473 | +19.2% +/- 3.0% |
 | A->Y | ocv_sigma_rise_transition | 1.9, 0.24 | 37.883 | 29.754 | +27.3% +/- 3.2% |
+| A->Y | ocv_sigma_fall_transition | 0.06, 0.009 | 1.905 | 1.763 | +8.0% +/- 2.7% |
+| A->Y | ocv_sigma_fall_transition | 0.13, 0.09 | 17.201 | 15.964 | +7.7% +/- 2.7% |
+| A->Y | ocv_sigma_fall_transition | 1.9, 0.24 | 33.353 | 31.220 | +6.8% +/- 2.7% |
 
-The model's own Monte Carlo through the rewriter (800 samples, seeds 572000 to 572799, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
+The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| A->Y | cell_rise | 0.06, 0.009 | 1.531 | 1.498 | +2.2% |
-| A->Y | cell_rise | 0.13, 0.09 | 11.754 | 10.611 | +10.8% |
-| A->Y | cell_rise | 1.9, 0.24 | 33.681 | 30.767 | +9.5% |
-| A->Y | cell_fall | 0.06, 0.009 | 2.130 | 2.006 | +6.2% |
-| A->Y | cell_fall | 0.13, 0.09 | 14.148 | 13.195 | +7.2% |
-| A->Y | cell_fall | 1.9, 0.24 | 47.987 | 44.733 | +7.3% |
-| A->Y | rise_transition | 0.06, 0.009 | 1.850 | 1.609 | +15.0% |
-| A->Y | rise_transition | 0.13, 0.09 | 15.986 | 13.473 | +18.7% |
-| A->Y | rise_transition | 1.9, 0.24 | 36.241 | 29.754 | +21.8% |
-| A->Y | fall_transition | 0.06, 0.009 | 1.887 | 1.763 | +7.0% |
-| A->Y | fall_transition | 0.13, 0.09 | 17.218 | 15.964 | +7.9% |
-| A->Y | fall_transition | 1.9, 0.24 | 33.584 | 31.220 | +7.6% |
+| A->Y | cell_rise | 0.06, 0.009 | 1.498 | 1.498 | +0.0% |
+| A->Y | cell_rise | 0.13, 0.09 | 11.415 | 10.611 | +7.6% |
+| A->Y | cell_rise | 1.9, 0.24 | 33.195 | 30.767 | +7.9% |
+| A->Y | cell_fall | 0.06, 0.009 | 2.196 | 2.006 | +9.4% |
+| A->Y | cell_fall | 0.13, 0.09 | 14.607 | 13.195 | +10.7% |
+| A->Y | cell_fall | 1.9, 0.24 | 49.468 | 44.733 | +10.6% |
+| A->Y | rise_transition | 0.06, 0.009 | 1.786 | 1.609 | +11.0% |
+| A->Y | rise_transition | 0.13, 0.09 | 15.403 | 13.473 | +14.3% |
+| A->Y | rise_transition | 1.9, 0.24 | 34.728 | 29.754 | +16.7% |
+| A->Y | fall_transition | 0.06, 0.009 | 1.952 | 1.763 | +10.7% |
+| A->Y | fall_transition | 0.13, 0.09 | 17.798 | 15.964 | +11.5% |
+| A->Y | fall_transition | 1.9, 0.24 | 34.806 | 31.220 | +11.5% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -69,8 +69,13 @@ A to Y cell_rise, mean at the LVF points (its sigma is left out of the library),
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 26.3 | 76.0 | 303.5 | 1317.6 |
+| 0.0381 | 34.8 | 84.6 | 312.3 | 1326.5 |
+| 0.0576 | 42.8 | 93.2 | 321.1 | 1335.5 |
 | 0.0966 | 54.8 | 110.7 | 338.8 | 1353.2 |
+| 0.174 | 71.7 | 146.0 | 374.0 | 1388.6 |
 | 0.3294 | 94.0 | 204.3 | 444.9 | 1459.5 |
+| 0.6408 | 121.2 | 285.1 | 587.8 | 1602.1 |
+| 1.263 | 152.1 | 390.3 | 846.0 | 1888.0 |
 | 2.5074 | 183.5 | 519.9 | 1208.4 | 2461.0 |
 
 A to Y cell_fall, mean (sigma/mean) at the LVF points, A slew (ns) down, load (pF) across:
@@ -78,8 +83,13 @@ A to Y cell_fall, mean (sigma/mean) at the LVF points, A slew (ns) down, load (p
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
 | 0.0186 | 24.4 (2.84%) | 66.6 (3.41%) | 259.8 (3.73%) | 1121.5 (3.83%) |
+| 0.0381 | 33.2 (2.40%) | 75.4 (3.24%) | 268.7 (3.72%) | 1130.6 (3.81%) |
+| 0.0576 | 41.0 (2.92%) | 84.4 (3.02%) | 277.8 (3.60%) | 1139.6 (3.79%) |
 | 0.0966 | 53.1 (3.72%) | 102.4 (2.69%) | 295.8 (3.52%) | 1157.7 (3.76%) |
+| 0.174 | 70.8 (4.76%) | 138.3 (2.53%) | 332.0 (3.18%) | 1193.7 (3.68%) |
 | 0.3294 | 95.4 (6.30%) | 196.0 (3.40%) | 404.6 (2.91%) | 1266.0 (3.56%) |
+| 0.6408 | 128.1 (8.09%) | 278.5 (4.63%) | 551.7 (2.54%) | 1412.5 (3.34%) |
+| 1.263 | 169.8 (11.15%) | 391.4 (5.84%) | 808.4 (3.13%) | 1706.5 (3.02%) |
 | 2.5074 | 223.2 (15.41%) | 541.2 (7.67%) | 1175.2 (4.12%) | 2296.3 (2.62%) |
 
 ## Cost
@@ -87,7 +97,7 @@ A to Y cell_fall, mean (sigma/mean) at the LVF points, A slew (ns) down, load (p
 | stage | core-seconds |
 |---|---|
 | characterize | 6 |
-| sensitivity | 6 |
+| sensitivity | 8 |
 | montecarlo | 248 |
-| model montecarlo | 263 |
-| total | 523 against 2700 (within) |
+| model montecarlo | 63 |
+| total | 325 against 2700 (within) |
