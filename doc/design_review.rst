@@ -239,8 +239,10 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - high
      - One kit Monte Carlo a cell and corner serves the direct method and the gate, and the budget is 45
        core-minutes a cell and corner, built in parts.
-     - The cost table of each fragment report under ``lib/slow_1p08V_125C/``: 6758 to 9973 core-s against 2700
-       for three reset flops, over the budget (pending row ``vemta:budget:full_profile``).
+     - The cost table of each fragment report under ``lib/slow_1p08V_125C/`` and of ``lib/slow_1p08V_125C.md``:
+       326 to 12169 core-s, 5422 on average, against 2700, with six of eight cells over (pending row
+       ``vemta:budget:full_profile``). The model's own Monte Carlo was cut from 800 to 200 samples, which took
+       about 2000 to 2800 core-s off each flop. The kit's 800 samples alone take 2595 to 3886 core-s a flop.
    * - D5
      - A RESET_B to Q_N arc written as ``clear`` vanishes in OpenSTA without a warning, because OpenSTA builds a
        clear arc only from its fall table.

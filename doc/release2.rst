@@ -2,10 +2,10 @@ Release 2: POCV on the cells
 ============================
 
 Release 2 characterises the kit's sequential cells in ngspice and writes them as Liberty that OpenSTA and Yosys
-read, with LVF sigma tables of the clock arcs. This part holds sg13g2_dfrbp_1 at slow_1p08V_125C, the CI corner,
-with its nominal NLDM tables and the sigma of its CLK to Q and CLK to Q_N arcs, and a full-profile library of
-three reset flops at the same corner. The other cells and corners are not built yet and stand in
-``signoff/pending``.
+read, with LVF sigma tables of the clock and enable arcs. This part holds sg13g2_dfrbp_1 at slow_1p08V_125C, the
+CI corner, with its nominal NLDM tables and the sigma of its CLK to Q and CLK to Q_N arcs, and a full-profile
+library of all eight cells of the audit at the same corner: four reset flops, the scan flop, the latch, the clock
+gate and the chain inverter. The other corners are not built yet and stand in ``signoff/pending``.
 
 Flow
 ----
@@ -333,7 +333,8 @@ The LVF tables hold the sensitivity sigma on a 4 x 4 grid of the delay template'
 two inner indices of each axis: 0.0186, 0.174, 0.6408 and 2.5074 ns, 0.001, 0.0122, 0.0648 and 0.3 pF). They
 are ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and
 ``ocv_sigma_fall_transition``, each with ``sigma_type : early_and_late``, in the library's time unit, over their
-own ``lvf_template_4x4``. A table whose model misses the gate is listed under ``[[sigma.omit]]`` in
+own ``lvf_template_4x4``. In the full profile the slew axis takes every slew of the arc's delay table, so the
+tables are 7 x 4 (``lvf_template_7x4``), or 9 x 4 for the inverter, whose slew axis was refined. A table whose model misses the gate is listed under ``[[sigma.omit]]`` in
 ``vemta.toml`` with its measured error. It is then left out of the record and the library, and stands on the
 pending list.
 
@@ -459,54 +460,90 @@ Full profile
 
 The full profile builds its library one part at a time. ``make full-cells CELLS=... CORNERS=...`` runs
 ``vemta run --profile full --cells ... --corners ...``, which characterises the named cells at the named corners,
-computes their sigma with 800 kit samples at three judged points and the model's own 800 samples through the
+computes their sigma with 800 kit samples at three judged points and the model's own 200 samples through the
 rewriter, and writes one fragment a cell and corner, ``lib/CORNER/CELL.lib``, a complete library of that cell.
 ``vemta verify`` judges each fragment, and ``vemta report`` writes ``lib/CORNER/CELL.md`` beside it with both
 sigma methods, the gate and the cost. ``vemta liberty`` then assembles ``lib/CORNER.lib`` from every fragment of
 the corner (``vemta/assemble.py``). Fragments must share their header apart from templates. Two templates of the
 same grid become one, and a name that two fragments give to different grids is renamed in the second, with its
-tables. ``signoff run signoff/lib.toml`` judges the assembled library, and its verdict is kept in
-``lib/signoff-lib.txt``. Without ``--cells`` and ``--corners`` the full profile's cell stages stop, and
-``make full`` runs its device stages alone.
+tables. The target then runs the sigma gate on every fragment of the corner and
+``signoff run signoff/lib.toml`` on the assembled library, keeps signoff's verdict in ``lib/signoff-lib.txt``,
+and writes ``lib/CORNER.md`` (``vemta report --library``) with each cell's counts, its kit median and largest
+nominal error from signoff's run, its sigma gate and its cost. Without ``--cells`` and ``--corners`` the full
+profile's cell stages stop, and ``make full`` runs its device stages alone. The run manifest keeps the runs of
+every part, so the costs of cells built in separate invocations stay together.
 
-Three cells were built at slow_1p08V_125C from the committed full-profile fit (520 samples, seeds 20000 to 20519),
-with kit samples from seed 72000:
+The full profile differs from the CI profile in three settings. Its LVF tables take every slew of the delay
+tables (``lvf_slews = "whole"``), because on four slews the last interval ran from 0.33 to 2.51 ns. Its searches
+run at a largest step of 0.01 ns (``search_step``). The model's own Monte Carlo runs 200 samples, which still
+tell an excess of 15 % from none, where 800 cost as much as the kit's samples.
+
+The eight cells of the profile were built at slow_1p08V_125C from the committed full-profile fit (520 samples,
+seeds 20000 to 20519), with kit samples from seed 72000. The figures below are from that run and from
+``signoff run signoff/lib.toml`` on the assembled library (signoff 1.6c, ``lib/signoff-lib.txt``).
 
 .. list-table::
    :header-rows: 1
 
    * - cell
+     - kit median
      - LVF tables written
      - left out (model misses the gate)
      - cost (core-s)
    * - sg13g2_dfrbp_1
+     - 1.66 %
      - 5 of 8
      - CLK to Q cell_rise and rise_transition, CLK to Q_N rise_transition
-     - 7731
+     - 6088
    * - sg13g2_dfrbp_2
+     - 2.49 %
      - 6 of 8
      - the rise transitions of CLK to Q and CLK to Q_N
-     - 9973
+     - 7923
    * - sg13g2_dfrbpq_1
+     - 1.25 %
      - 2 of 4
      - CLK to Q cell_rise and rise_transition
-     - 6758
+     - 5520
+   * - sg13g2_dfrbpq_2
+     - 2.43 %
+     - 3 of 4
+     - CLK to Q rise_transition
+     - 5824
+   * - sg13g2_sdfbbp_1
+     - 1.66 %
+     - 6 of 8
+     - the rise transitions of CLK to Q and CLK to Q_N
+     - 12169
+   * - sg13g2_dlhq_1
+     - 1.07 %
+     - 2 of 4
+     - GATE to Q cell_rise and rise_transition
+     - 3148
+   * - sg13g2_slgcp_1
+     - 1.85 %
+     - 3 of 4
+     - CLK to GCLK rise_transition
+     - 2381
+   * - sg13g2_inv_1
+     - 4.21 %
+     - 1 of 4
+     - A to Y cell_rise, rise_transition and fall_transition
+     - 326
 
-The 39 comparisons of the written tables pass the sigma gate. The worst against its bound is sg13g2_dfrbp_2
-CLK to Q cell_fall at (0.13 ns, 0.09 pF), +11.8 % with a standard error of about 3 %. The left-out tables missed
-by +16 % (cell_rise at 1.9 ns, 0.24 pF) to +28.6 % (rise transitions), and each stands on the pending list with
-its error. The model's own Monte Carlo lies -2.1 % to +27.7 % from the kit's, highest on the rise transitions at
-the last point, so it shows the same excess as the sensitivity sum. ``signoff run signoff/lib.toml`` on the
-assembled library: liberty 16 of 16, logic 10 of 10, the kit median 2.10 % (bound 10 %), and arcs 127 of 128.
-The open item is the RESET_B low pulse width of sg13g2_dfrbpq_1, 132.4 ps in the table, at which the cell still
-fails from CLK=1 D=1 in ngspice up to 143.2 ps, because the pulse search holds CLK low. It stands on the pending
-list, so the verdict is SIGNOFF OPEN.
+signoff ends SIGNOFF PASS: liberty 36 of 36, logic 22 of 22, arcs 299 of 299, and a kit median of 1.95 % over
+the library (bound 10 %). Among the points that signoff simulated, the largest difference of a table from
+ngspice is -2.4 % (sg13g2_dlhq_1 D to Q fall delay). The 84 comparisons of the written LVF tables pass the sigma
+gate. The one nearest its bound is sg13g2_inv_1 A to Y cell_fall at (1.9 ns, 0.24 pF), +14.3 % with a standard
+error of 2.9 %, 0.96 of the bound. The left-out tables missed by +15.1 % (cell_rise at 1.9 ns, 0.24 pF) to
++33.6 % (the inverter's rise transition), and each stands on the pending list with its error. Every pmos-driven
+rise transition misses, by +19.9 % to +33.6 %. The model's own Monte Carlo shows the same excess, so it lies in
+the fitted pmos sigma_beta, not in the linear sum (design review F3).
 
-sg13g2_dfrbpq_2 is not written: its characterise stage fails its own check (design review F4). The latch, the
-clock gate, the scan flop and sg13g2_inv_1 have no characterisation plan, and no other corner is built. A cell
-and corner took 6758 to 9973 core-s against the plan's 2700. The kit's samples alone take 2595 to 3467 core-s, about the
-whole budget, and the model's own as many again. The whole library would take about 140 core-hours at these
-figures.
+A cell and corner took 326 to 12169 core-s, 5422 on average, against the plan's 2700, and six of the eight
+cells are over. The kit's 800 samples at three points alone take 2595 to 3886 core-s a flop, and the scan
+flop's many searches 5113. At the mean the whole library, eight cells at seven corners, would take about
+84 core-hours, 10.5 hours on 8 cores.
 
 POCV in OpenSTA
 ---------------
@@ -539,4 +576,8 @@ Limits
 - The left-out parameters' variance is known only at the two screening points, and it is not added to the
   tables.
 - The CI gate judges two points at fast clock slews. The slow-slew region, where sigma/mean exceeds 5 %, is
-  judged only in the full profile, which has not run.
+  judged only in the full profile, at one point (1.9 ns, 0.24 pF).
+- The omissions of ``[[sigma.omit]]`` are set by hand from a run of ``vemta verify`` on every table (a copy of
+  ``vemta.toml`` without the full profile's entries), so a new cell or corner needs that run before its fragment
+  is final.
+- Only slow_1p08V_125C is built. The low corners, where the audit's findings lie, have no library yet.

@@ -715,7 +715,8 @@ def table_process(stage, name, builder, states, slews, loads, edges, settings, l
                                label)
     table = numpy.array([[combine(values, states, slew, load, edges) for load in index_2] for slew in index_1])
     return {"index_1": index_1, "index_2": index_2, "table": table, "states": states, "probe_miss": worst,
-            "added": {"slew": sorted(set(index_1) - set(slews)), "load": sorted(set(index_2) - set(loads))}}
+            "added": {"slew": [round(value, 9) for value in sorted(set(index_1) - set(slews))],
+                      "load": [round(value, 9) for value in sorted(set(index_2) - set(loads))]}}
 
 
 def search_process(stage, name, builder, grid, bracket, settings, forbid=False, seeds=None, coordinates=None):
