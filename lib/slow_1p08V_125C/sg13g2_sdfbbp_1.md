@@ -9,7 +9,7 @@ The nominal tables hold 6 timing arcs, 10 constraint groups and 3 pulse widths, 
 - CLK arcs: slowest side states ['SCE=0 SCD=0']
 - RESET_B arcs: midpoint probes missed linear interpolation by at most 1.4% on the slew axis and 4.0% on the load axis; added slews [], loads [0.0066, 0.0122]
 - RESET_B arcs: slowest side states ['CLK=0 D=0', 'CLK=0 D=1', 'CLK=1 D=0', 'CLK=1 D=1']
-- SET_B arcs: midpoint probes missed linear interpolation by at most 2.9% on the slew axis and 8.7% on the load axis; added slews [0.25170000000000003], loads [0.0038, 0.0066, 0.0094, 0.0122]
+- SET_B arcs: midpoint probes missed linear interpolation by at most 2.9% on the slew axis and 8.7% on the load axis; added slews [0.2517], loads [0.0038, 0.0066, 0.0094, 0.0122]
 - SET_B arcs: slowest side states ['CLK=0 D=0', 'CLK=0 D=1', 'CLK=1 D=0', 'CLK=1 D=1']
 - SCE setup: grid points where each data level gives the written value (ties count for both): rise D=0 SCD=1 12, rise D=1 SCD=0 4, fall D=0 SCD=1 6, fall D=1 SCD=0 10
 - SCE hold: grid points where each data level gives the written value (ties count for both): rise D=0 SCD=1 2, rise D=1 SCD=0 14, fall D=0 SCD=1 13, fall D=1 SCD=0 3
