@@ -982,28 +982,53 @@ def table_list(array):
     return [[round(float(value), 6) for value in row] for row in array]
 
 
-def assemble(cell, corner, flop, header, results, settings, paths):
-    _, (constrained, related) = header["constraint"]
-    _, (passive,) = header["passive"]
-    arcs, power_arcs, notes = [], [], []
-    clock, reset = results["clk"], results["reset"]
-    count = len(flop.outputs)
-    for n, output in enumerate(flop.outputs):
+def clock_entries(clock, outputs, related="CLK"):
+    """Arcs and internal power of the rising clock to each output, from the two-edge clock table.
+
+    The first clock edge stores a 1, the second a 0; each edge measures every output in turn."""
+    arcs, power_arcs = [], []
+    count = len(outputs)
+    table = clock["table"]
+    for n, output in enumerate(outputs):
         pin = output.upper()
-        # the first clock edge stores a 1, the second a 0; each edge measures every output in turn
         first, second = slice(3 * n, 3 * n + 3), slice(3 * (count + n), 3 * (count + n) + 3)
         rise, fall = (first, second) if output == "q" else (second, first)
-        table = clock["table"]
-        arcs.append({"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge", "timing_sense": "non_unate",
+        arcs.append({"related_pin": related, "pin": pin, "timing_type": "rising_edge", "timing_sense": "non_unate",
                      "index_1": clock["index_1"], "index_2": clock["index_2"],
                      "cell_rise": table_list(table[:, :, rise][:, :, 0]),
                      "rise_transition": table_list(table[:, :, rise][:, :, 1]),
                      "cell_fall": table_list(table[:, :, fall][:, :, 0]),
                      "fall_transition": table_list(table[:, :, fall][:, :, 1])})
-        power_arcs.append({"pin": pin, "related_pin": "CLK", "index_1": clock["index_1"], "index_2": clock["index_2"],
+        power_arcs.append({"pin": pin, "related_pin": related, "index_1": clock["index_1"], "index_2": clock["index_2"],
                            "rise_power": table_list(table[:, :, rise][:, :, 2]),
                            "fall_power": table_list(table[:, :, fall][:, :, 2])})
+    return arcs, power_arcs
 
+
+def input_entry(pin, rows, passive, when):
+    """Capacitance and input power of one pin from its passive rows (charge and energy of each edge)."""
+    capacitance = {"rise": round(float(rows[0][0]), 7), "fall": round(float(rows[0][2]), 7), "slew": passive[0]}
+    power = {"pin": pin, "index_1": passive, "rise_power": [round(float(row[1]), 7) for row in rows],
+             "fall_power": [round(float(row[3]), 7) for row in rows], "when": when}
+    return capacitance, power
+
+
+def leakage_entry(plan, rows):
+    """Leakage of each of the plan's states and their mean, in pW."""
+    states = plan.leakage_states()
+    return {"unit": "pW", "states": [{"when": plan.leakage(state)["info"]["when"], "value": round(float(row[0]), 3)}
+                                     for state, row in zip(states, rows)],
+            "cell": round(float(numpy.mean(rows[:, 0])), 3)}
+
+
+def assemble(cell, corner, flop, header, results, settings, paths):
+    _, (constrained, related) = header["constraint"]
+    _, (passive,) = header["passive"]
+    notes = []
+    clock, reset = results["clk"], results["reset"]
+    arcs, power_arcs = clock_entries(clock, flop.outputs)
+    for n, output in enumerate(flop.outputs):
+        pin = output.upper()
         # RESET_B low drives Q low (clear) and Q_N high (preset)
         table = reset["table"][:, :, 3 * n:3 * n + 3]
         edge, timing_type, sense = (("fall", "clear", "positive_unate") if output == "q"
@@ -1041,18 +1066,9 @@ def assemble(cell, corner, flop, header, results, settings, paths):
 
     capacitance, inputs = {}, []
     for pin in flop.cell.inputs:
-        rows = results[f"input_{pin.lower()}"]
-        capacitance[pin] = {"rise": round(float(rows[0][0]), 7), "fall": round(float(rows[0][2]), 7),
-                            "slew": passive[0]}
-        inputs.append({"pin": pin, "index_1": passive, "rise_power": [round(float(row[1]), 7) for row in rows],
-                       "fall_power": [round(float(row[3]), 7) for row in rows],
-                       "when": flop.input_condition(pin)})
-
-    states = flop.leakage_states()
-    leakage_rows = results["leakage"]
-    leakage = {"unit": "pW", "states": [{"when": flop.leakage(state)["info"]["when"], "value": round(float(row[0]), 3)}
-                                        for state, row in zip(states, leakage_rows)]}
-    leakage["cell"] = round(float(numpy.mean(leakage_rows[:, 0])), 3)
+        capacitance[pin], power = input_entry(pin, results[f"input_{pin.lower()}"], passive, flop.input_condition(pin))
+        inputs.append(power)
+    leakage = leakage_entry(flop, results["leakage"])
 
     record = {"cell": cell.name, "corner": {key: value for key, value in corner.describe().items()},
               "netlist": str(cell.netlist), "parasitics": settings["parasitics"], "run": paths["run"],

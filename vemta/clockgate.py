@@ -216,19 +216,11 @@ class ClockGate:
 
         capacitance, inputs = {}, []
         for pin, clock_level in self.input_states():
-            rows = results[f"input_{pin}_{clock_level}"]
-            name = pin.upper()
-            capacitance.setdefault(name, {"rise": round(float(rows[0][0]), 7), "fall": round(float(rows[0][2]), 7),
-                                          "slew": passive[0]})
-            inputs.append({"pin": name, "index_1": passive, "rise_power": [round(float(row[1]), 7) for row in rows],
-                           "fall_power": [round(float(row[3]), 7) for row in rows],
-                           "when": self.input_condition(pin, clock_level)})
-
-        states = self.leakage_states()
-        leakage_rows = results["leakage"]
-        leakage = {"unit": "pW", "states": [{"when": self.leakage(state)["info"]["when"], "value": round(float(row[0]), 3)}
-                                            for state, row in zip(states, leakage_rows)],
-                   "cell": round(float(numpy.mean(leakage_rows[:, 0])), 3)}
+            entry, power = characterize.input_entry(pin.upper(), results[f"input_{pin}_{clock_level}"], passive,
+                                                    self.input_condition(pin, clock_level))
+            capacitance.setdefault(pin.upper(), entry)
+            inputs.append(power)
+        leakage = characterize.leakage_entry(self, results["leakage"])
 
         record = {"cell": cell.name, "corner": dict(corner.describe()), "netlist": str(cell.netlist),
                   "parasitics": settings["parasitics"], "run": paths["run"], "header": header["library"],

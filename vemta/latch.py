@@ -281,18 +281,10 @@ class Latch:
 
         capacitance, inputs = {}, []
         for pin in self.cell.inputs:
-            rows = results[f"input_{pin.lower()}"]
-            capacitance[pin] = {"rise": round(float(rows[0][0]), 7), "fall": round(float(rows[0][2]), 7),
-                                "slew": passive[0]}
-            inputs.append({"pin": pin, "index_1": passive, "rise_power": [round(float(row[1]), 7) for row in rows],
-                           "fall_power": [round(float(row[3]), 7) for row in rows],
-                           "when": self.input_condition(pin)})
-
-        states = self.leakage_states()
-        leakage_rows = results["leakage"]
-        leakage = {"unit": "pW", "states": [{"when": self.leakage(state)["info"]["when"], "value": round(float(row[0]), 3)}
-                                            for state, row in zip(states, leakage_rows)],
-                   "cell": round(float(numpy.mean(leakage_rows[:, 0])), 3)}
+            capacitance[pin], power = characterize.input_entry(pin, results[f"input_{pin.lower()}"], passive,
+                                                               self.input_condition(pin))
+            inputs.append(power)
+        leakage = characterize.leakage_entry(self, results["leakage"])
 
         pushout = f"{settings['pushout']:.0%}"
         step = f"{settings['resolution'] * 1e3:g} ps"

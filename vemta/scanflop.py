@@ -311,24 +311,11 @@ class ScanFlop(characterize.ResetFlop):
     def assemble(self, cell, corner, header, results, settings, paths):
         _, (constrained, related) = header["constraint"]
         _, (passive,) = header["passive"]
-        arcs, power_arcs, notes = [], [], []
+        notes = []
         clock = results["clk"]
-        count = len(self.outputs)
+        arcs, power_arcs = characterize.clock_entries(clock, self.outputs)
         for n, output in enumerate(self.outputs):
             pin = output.upper()
-            first, second = slice(3 * n, 3 * n + 3), slice(3 * (count + n), 3 * (count + n) + 3)
-            rise, fall = (first, second) if output == "q" else (second, first)
-            table = clock["table"]
-            arcs.append({"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge", "timing_sense": "non_unate",
-                         "index_1": clock["index_1"], "index_2": clock["index_2"],
-                         "cell_rise": table_list(table[:, :, rise][:, :, 0]),
-                         "rise_transition": table_list(table[:, :, rise][:, :, 1]),
-                         "cell_fall": table_list(table[:, :, fall][:, :, 0]),
-                         "fall_transition": table_list(table[:, :, fall][:, :, 1])})
-            power_arcs.append({"pin": pin, "related_pin": "CLK", "index_1": clock["index_1"],
-                               "index_2": clock["index_2"], "rise_power": table_list(table[:, :, rise][:, :, 2]),
-                               "fall_power": table_list(table[:, :, fall][:, :, 2])})
-
             # RESET_B low clears Q and presets Q_N; SET_B low presets Q and clears Q_N
             for control, key in (("RESET_B", "reset"), ("SET_B", "set")):
                 entry = results[key]
@@ -390,19 +377,11 @@ class ScanFlop(characterize.ResetFlop):
 
         capacitance, inputs = {}, []
         for pin in self.cell.inputs:
-            rows = results[f"input_{pin.lower()}"]
-            capacitance[pin] = {"rise": round(float(rows[0][0]), 7), "fall": round(float(rows[0][2]), 7),
-                                "slew": passive[0]}
-            inputs.append({"pin": pin, "index_1": passive, "rise_power": [round(float(row[1]), 7) for row in rows],
-                           "fall_power": [round(float(row[3]), 7) for row in rows],
-                           "when": self.input_condition(pin)})
-
+            capacitance[pin], power = characterize.input_entry(pin, results[f"input_{pin.lower()}"], passive,
+                                                               self.input_condition(pin))
+            inputs.append(power)
         states = self.leakage_states()
-        leakage_rows = results["leakage"]
-        leakage = {"unit": "pW", "states": [{"when": self.leakage(state)["info"]["when"],
-                                             "value": round(float(row[0]), 3)}
-                                            for state, row in zip(states, leakage_rows)],
-                   "cell": round(float(numpy.mean(leakage_rows[:, 0])), 3)}
+        leakage = characterize.leakage_entry(self, results["leakage"])
         notes.append(f"leakage: {len(states)} states, {LEAKAGE_STATES}; the cell figure is their mean")
 
         record = {"cell": cell.name, "corner": dict(corner.describe()), "netlist": str(cell.netlist),
