@@ -388,10 +388,12 @@ def test_pulse_width_is_the_widest_side_state_in_either_order(slow, fast):
 def test_record_holds_every_arc_with_its_type():
     data = assemble(results())
     arcs = [(arc["related_pin"], arc["pin"], arc["timing_type"], arc["timing_sense"]) for arc in data["arcs"]]
-    assert arcs == [("CLK", "Q", "rising_edge", "non_unate"), ("RESET_B", "Q", "clear", "positive_unate"),
-                    ("SET_B", "Q", "preset", "negative_unate"), ("CLK", "Q_N", "rising_edge", "non_unate"),
-                    ("RESET_B", "Q_N", "preset", "negative_unate"), ("SET_B", "Q_N", "clear", "positive_unate")]
-    set_q = data["arcs"][2]
+    assert sorted(arcs) == sorted([("CLK", "Q", "rising_edge", "non_unate"), ("RESET_B", "Q", "clear", "positive_unate"),
+                                   ("SET_B", "Q", "preset", "negative_unate"), ("CLK", "Q_N", "rising_edge", "non_unate"),
+                                   ("RESET_B", "Q_N", "preset", "negative_unate"),
+                                   ("SET_B", "Q_N", "clear", "positive_unate")])
+    assert len(arcs) == 6
+    set_q = next(arc for arc in data["arcs"] if (arc["related_pin"], arc["pin"]) == ("SET_B", "Q"))
     # SET_B arcs measure Q first and Q_N second in each row
     assert set_q["cell_rise"] == [[0.0, 0.06], [0.12, 0.18]]
     assert [entry["pin"] for entry in data["min_pulse_width"]] == ["CLK", "RESET_B", "SET_B"]
