@@ -452,28 +452,33 @@ def fine(value):
     return {"value": value, "resolution": 0.0002, "index": (1, 1), "edge": "rise"}
 
 
+def gate_checks(record, results, settings):
+    return plan().checks(record, results, settings)
+
+
 def test_fine_check_bound_just_inside_and_just_past():
     settings = {"resolution": 0.002}
     bound = 0.002 * 1.1 + 0.001
-    checks, failures = clockgate.compare_checks(check_record(0.15, -0.12),
+    checks, failures = gate_checks(check_record(0.15, -0.12),
                                                 {"check_setup": fine(0.15 + bound - 1e-6),
                                                  "check_hold": fine(-0.12 - bound + 1e-6)}, settings)
     assert not failures and all(check["passed"] for check in checks)
-    checks, failures = clockgate.compare_checks(check_record(0.15, -0.12),
+    checks, failures = gate_checks(check_record(0.15, -0.12),
                                                 {"check_setup": fine(0.15 + bound + 1e-6),
                                                  "check_hold": fine(-0.12 - bound - 1e-6)}, settings)
-    assert len(failures) == 2 and "setup_rising of GATE" in failures[0] and "hold_rising of GATE" in failures[1]
+    assert len(failures) == 2 and "setup_rising rise_constraint of GATE" in failures[0]
+    assert "hold_rising rise_constraint of GATE" in failures[1]
 
 
 def test_fine_check_sees_a_swapped_edge_and_a_missing_group():
     settings = {"resolution": 0.002}
-    checks, failures = clockgate.compare_checks(check_record(0.31, -0.19),
+    checks, failures = gate_checks(check_record(0.31, -0.19),
                                                 {"check_setup": fine(0.15), "check_hold": fine(-0.12)}, settings)
     assert len(failures) == 2 and all(check["swap_visible"] for check in checks)
     data = check_record(0.15, -0.12)
     data["constraints"] = [entry for entry in data["constraints"] if entry["pin"] != "GATE"]
-    with pytest.raises(MeasurementError, match="no setup_rising of GATE"):
-        clockgate.compare_checks(data, {"check_setup": fine(0.15), "check_hold": fine(-0.12)}, settings)
+    checks, failures = gate_checks(data, {"check_setup": fine(0.15), "check_hold": fine(-0.12)}, settings)
+    assert len(failures) == 2 and "setup_rising rise_constraint of GATE: the record holds no such" in failures[0]
 
 
 # the own check's deck

@@ -333,7 +333,8 @@ def test_fine_check_without_its_constraint_fails():
     checks, failures = plan().checks(record, {"check_setup": fine(0.25), "check_hold": fine(-0.23)},
                                      {"resolution": 0.002})
     assert [check["passed"] for check in checks] == [True, False]
-    assert failures == ["hold_falling of D: the record holds no such constraint to compare the fine search with"]
+    assert failures == ["hold_falling rise_constraint of D: the record holds no such constraint to compare the fine "
+                        "search with"]
 
 
 def fake_stage():

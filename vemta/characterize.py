@@ -330,6 +330,23 @@ def measurement_version():
                         inspect.getsource(raw))
 
 
+def edge_timing(kind, data_ramp, clock_ramp, offset, after_clock=SEARCH_AFTER_CLOCK):
+    """Starts of the clock and data edges of a constraint point, and the end of its window.
+
+    Setup and recovery: offset is how long the data edge's midpoint leads the clock's; hold and removal: how long
+    it trails."""
+    if kind in ("setup", "recovery"):
+        clock_mid = START + max(clock_ramp / 2, offset + data_ramp / 2)
+        data_mid = clock_mid - offset
+    else:
+        clock_mid = START + max(clock_ramp / 2, data_ramp / 2 - offset)
+        data_mid = clock_mid + offset
+    clock_start = clock_mid - clock_ramp / 2
+    data_start = data_mid - data_ramp / 2
+    stop = max(clock_mid + after_clock, clock_start + clock_ramp + 0.01, data_start + data_ramp + SEARCH_AFTER_DATA)
+    return clock_start, data_start, stop
+
+
 # stimulus of a flop with an active-low reset
 
 class ResetFlop:
@@ -392,17 +409,7 @@ class ResetFlop:
         """Start and length of the clock and data edges, and the end of the window."""
         data_ramp = self.ramp(constrained_slew, edge)
         clock_ramp = self.ramp(related_slew, "rise")
-        # setup and recovery: offset is how long the data edge leads the clock; hold and removal: how long it trails
-        if kind in ("setup", "recovery"):
-            clock_mid = START + max(clock_ramp / 2, offset + data_ramp / 2)
-            data_mid = clock_mid - offset
-        else:
-            clock_mid = START + max(clock_ramp / 2, data_ramp / 2 - offset)
-            data_mid = clock_mid + offset
-        clock_start = clock_mid - clock_ramp / 2
-        data_start = data_mid - data_ramp / 2
-        stop = max(clock_mid + self.after_clock, clock_start + clock_ramp + 0.01,
-                   data_start + data_ramp + SEARCH_AFTER_DATA)
+        clock_start, data_start, stop = edge_timing(kind, data_ramp, clock_ramp, offset, self.after_clock)
         return clock_start, clock_ramp, data_start, data_ramp, stop
 
     def constraint(self, kind, edge, constrained_slew, related_slew, offset, load):
@@ -1210,28 +1217,34 @@ def check_process(stage, flop, kind, edge, index, load, settings):
     return {"value": search.result, "resolution": resolution, "index": index}
 
 
-def compare_checks(record, results, settings, timing_types=(("setup", "setup_rising"), ("hold", "hold_rising"))):
-    """Each fine search must land within 1.1 times the stage's resolution and 1 ps of the stage's own value."""
+def compare_checks(record, results, settings, timing_types=(("setup", "setup_rising"), ("hold", "hold_rising")),
+                   pin="D"):
+    """Each fine search must land within 1.1 times the stage's resolution and 1 ps of the stage's own value.
+
+    A fine search names the edge of the pin that it searched (rise unless it says)."""
     checks, failures = [], []
     bound = settings["resolution"] * 1.1 + 0.001
     for kind, timing_type in timing_types:
         fine = results[f"check_{kind}"]
+        edge = fine.get("edge", "rise")
+        other_edge = "fall" if edge == "rise" else "rise"
+        what = f"{timing_type} {edge}_constraint of {pin}"
         entry = next((item for item in record["constraints"]
-                      if item.get("timing_type") == timing_type and item.get("pin") == "D"), None)
+                      if item.get("timing_type") == timing_type and item.get("pin") == pin), None)
         if entry is None:
-            checks.append({"what": f"{timing_type} rise_constraint of D", "passed": False})
-            failures.append(f"{timing_type} of D: the record holds no such constraint to compare the fine search with")
+            checks.append({"what": what, "passed": False})
+            failures.append(f"{what}: the record holds no such constraint to compare the fine search with")
             continue
         i, j = fine["index"]
-        coarse = entry["rise_constraint"][i][j]
-        other = entry["fall_constraint"][i][j]
+        coarse = entry[f"{edge}_constraint"][i][j]
+        other = entry[f"{other_edge}_constraint"][i][j]
         difference = fine["value"] - coarse
         passed = abs(difference) <= bound
-        checks.append({"what": f"{timing_type} rise_constraint of D at index ({i}, {j})", "stage": coarse,
+        checks.append({"what": f"{what} at index ({i}, {j})", "stage": coarse,
                        "fine": round(fine["value"], 6), "fine_resolution": fine["resolution"],
                        "difference": round(difference, 6), "bound": bound, "passed": passed,
                        "other_edge": other, "swap_visible": abs(other - fine["value"]) > bound})
         if not passed:
-            failures.append(f"{timing_type} of D: the stage found {coarse:.4f} ns, the fine search "
+            failures.append(f"{what}: the stage found {coarse:.4f} ns, the fine search "
                             f"{fine['value']:.4f} ns, more than {bound * 1e3:.1f} ps apart")
     return checks, failures

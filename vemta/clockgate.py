@@ -3,9 +3,8 @@ import json
 import numpy
 
 from vemta import characterize, spice
-from vemta.characterize import (ARC_STEP, FAST, INPUT_HOLD, PREPARE, PULSE_LONGEST, SEARCH_AFTER_CLOCK,
-                                SEARCH_AFTER_DATA, SEARCH_STEP, SEARCH_TAIL, START, number, passes, ramp,
-                                search_interval, settle, table_list)
+from vemta.characterize import (ARC_STEP, FAST, INPUT_HOLD, PREPARE, PULSE_LONGEST, SEARCH_STEP, SEARCH_TAIL,
+                                START, number, passes, ramp, search_interval, settle, table_list)
 from vemta.measure import Bisection, MeasurementError
 
 # pin roles as the stimulus drives them; the Liberty writer holds them against the kit's Verilog
@@ -65,17 +64,7 @@ class ClockGate:
     def constraint(self, kind, pin, edge, constrained_slew, related_slew, offset, load):
         data_ramp = self.ramp(constrained_slew, edge)
         clock_ramp = self.ramp(related_slew, "rise")
-        # setup: offset is how long the enable's edge leads the clock; hold: how long it trails
-        if kind == "setup":
-            clock_mid = START + max(clock_ramp / 2, offset + data_ramp / 2)
-            data_mid = clock_mid - offset
-        else:
-            clock_mid = START + max(clock_ramp / 2, data_ramp / 2 - offset)
-            data_mid = clock_mid + offset
-        clock_start = clock_mid - clock_ramp / 2
-        data_start = data_mid - data_ramp / 2
-        stop = max(clock_mid + SEARCH_AFTER_CLOCK, clock_start + clock_ramp + 0.01,
-                   data_start + data_ramp + SEARCH_AFTER_DATA)
+        clock_start, data_start, stop = characterize.edge_timing(kind, data_ramp, clock_ramp, offset)
         node = pin.lower()
         other = "sce" if node == "gate" else "gate"
         levels = [0, 1] if edge == "rise" else [1, 0]
@@ -247,7 +236,7 @@ class ClockGate:
         return record
 
     def checks(self, record, results, settings):
-        return compare_checks(record, results, settings)
+        return characterize.compare_checks(record, results, settings, CONSTRAINTS, pin="GATE")
 
     def lvf_point(self, slew, load):
         """One point of the arc that carries LVF: CLK rising and falling with the gate open."""
@@ -316,30 +305,3 @@ class ClockGate:
 
 def state_text(state):
     return "GATE={} SCE={}".format(*state)
-
-
-def compare_checks(record, results, settings):
-    """Each fine search must land within 1.1 times the stage's resolution and 1 ps of the stage's own value."""
-    checks, failures = [], []
-    bound = settings["resolution"] * 1.1 + 0.001
-    for kind, timing_type in CONSTRAINTS:
-        fine = results[f"check_{kind}"]
-        entry = next((item for item in record["constraints"]
-                      if item["timing_type"] == timing_type and item["pin"] == "GATE"), None)
-        if entry is None:
-            raise MeasurementError(f"the record holds no {timing_type} of GATE to check")
-        edge = fine["edge"]
-        other = "fall" if edge == "rise" else "rise"
-        i, j = fine["index"]
-        coarse = entry[f"{edge}_constraint"][i][j]
-        other_value = entry[f"{other}_constraint"][i][j]
-        difference = fine["value"] - coarse
-        passed = abs(difference) <= bound
-        checks.append({"what": f"{timing_type} {edge}_constraint of GATE at index ({i}, {j})", "stage": coarse,
-                       "fine": round(fine["value"], 6), "fine_resolution": fine["resolution"],
-                       "difference": round(difference, 6), "bound": bound, "passed": passed,
-                       "other_edge": other_value, "swap_visible": abs(other_value - fine["value"]) > bound})
-        if not passed:
-            failures.append(f"{timing_type} of GATE {edge}: the stage found {coarse:.4f} ns, the fine search "
-                            f"{fine['value']:.4f} ns, more than {bound * 1e3:.1f} ps apart")
-    return checks, failures

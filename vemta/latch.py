@@ -76,16 +76,7 @@ class Latch:
         data_ramp = self.ramp(constrained_slew, edge)
         gate_ramp = self.ramp(related_slew, "fall")
         # setup: offset is how long D's edge leads GATE's fall; hold: how long it trails
-        if kind == "setup":
-            gate_mid = START + max(gate_ramp / 2, offset + data_ramp / 2)
-            data_mid = gate_mid - offset
-        else:
-            gate_mid = START + max(gate_ramp / 2, data_ramp / 2 - offset)
-            data_mid = gate_mid + offset
-        gate_start = gate_mid - gate_ramp / 2
-        data_start = data_mid - data_ramp / 2
-        stop = max(gate_mid + SEARCH_AFTER_CLOCK, gate_start + gate_ramp + 0.01,
-                   data_start + data_ramp + SEARCH_AFTER_DATA)
+        gate_start, data_start, stop = characterize.edge_timing(kind, data_ramp, gate_ramp, offset)
         rise = edge == "rise"
         before, after = (0, 1) if rise else (1, 0)
         pins = {"gate": ([1, 0], [(gate_start, gate_ramp)])}
