@@ -1197,24 +1197,34 @@ def check_task(stage, flop, kind, edge, constrained, related, load, offsets, tas
             **extra}
 
 
+def fine_search(build, interval, settings, forbid, label):
+    """Bisection at a tenth of the stage's resolution, one deck a probe; build(offsets, kind, **extra) makes a deck."""
+    resolution = settings["resolution"] / 10
+    pushout = settings["pushout"]
+    low, high = interval
+    (result,) = yield [build([low, high], "bracket", pushout=pushout, forbid=forbid)]
+    reference = None if forbid else result["values"][1][1]
+    search = Bisection(low, high, resolution, label)
+    search.bracket(passes(result["values"][0], reference, pushout, forbid),
+                   passes(result["values"][1], None, pushout, forbid))
+    while not search.done:
+        probe = search.probe()
+        (result,) = yield [build([probe], "search")]
+        search.update(probe, passes(result["values"][0], reference, pushout, forbid))
+    return search.result, resolution
+
+
 def check_process(stage, flop, kind, edge, index, load, settings):
     """The same search in a deck of its own, at a tenth of the resolution."""
     _, (constrained_slews, related_slews) = stage.header["constraint"]
     constrained, related = constrained_slews[index[0]], related_slews[index[1]]
-    resolution = settings["resolution"] / 10
-    pushout = settings["pushout"]
-    low, high = search_interval(flop, edge, constrained, related)
-    (result,) = yield [check_task(stage, flop, kind, edge, constrained, related, load, [low, high], "bracket",
-                                  pushout=pushout, forbid=False)]
-    reference = result["values"][1][1]
-    search = Bisection(low, high, resolution, f"check {kind} {edge}")
-    search.bracket(passes(result["values"][0], reference, pushout, False),
-                   passes(result["values"][1], None, pushout, False))
-    while not search.done:
-        probe = search.probe()
-        (result,) = yield [check_task(stage, flop, kind, edge, constrained, related, load, [probe], "search")]
-        search.update(probe, passes(result["values"][0], reference, pushout, False))
-    return {"value": search.result, "resolution": resolution, "index": index}
+
+    def build(offsets, task_kind, **extra):
+        return check_task(stage, flop, kind, edge, constrained, related, load, offsets, task_kind, **extra)
+
+    value, resolution = yield from fine_search(build, search_interval(flop, edge, constrained, related), settings,
+                                               False, f"check {kind} {edge}")
+    return {"value": value, "resolution": resolution, "index": index}
 
 
 def compare_checks(record, results, settings, timing_types=(("setup", "setup_rising"), ("hold", "hold_rising")),

@@ -4,8 +4,8 @@ import numpy
 
 from vemta import characterize, spice
 from vemta.characterize import (ARC_STEP, FAST, INPUT_HOLD, PREPARE, PULSE_LONGEST, SEARCH_STEP, SEARCH_TAIL,
-                                START, number, passes, ramp, search_interval, settle, table_list)
-from vemta.measure import Bisection, MeasurementError
+                                START, number, ramp, search_interval, settle, table_list)
+from vemta.measure import MeasurementError
 
 # pin roles as the stimulus drives them; the Liberty writer holds them against the kit's Verilog
 ROLES = {"clock": "CLK", "enable": "GATE", "test": "SCE", "output": "GCLK"}
@@ -286,21 +286,14 @@ class ClockGate:
         """The stage's search of GATE at CHECK_INDEX again, at a tenth of the resolution."""
         _, (constrained_slews, related_slews) = stage.header["constraint"]
         constrained, related = constrained_slews[CHECK_INDEX[0]], related_slews[CHECK_INDEX[1]]
-        resolution = settings["resolution"] / 10
-        pushout = settings["pushout"]
-        forbid = not FOLLOWS[(kind, edge)]
-        low, high = search_interval(self, edge, constrained, related)
-        (result,) = yield [self.check_task(stage, kind, edge, constrained, related, load, [low, high], "bracket",
-                                           pushout=pushout, forbid=forbid)]
-        reference = None if forbid else result["values"][1][1]
-        search = Bisection(low, high, resolution, f"check {kind} {edge}")
-        search.bracket(passes(result["values"][0], reference, pushout, forbid),
-                       passes(result["values"][1], None, pushout, forbid))
-        while not search.done:
-            probe = search.probe()
-            (result,) = yield [self.check_task(stage, kind, edge, constrained, related, load, [probe], "search")]
-            search.update(probe, passes(result["values"][0], reference, pushout, forbid))
-        return {"value": search.result, "resolution": resolution, "index": CHECK_INDEX, "edge": edge}
+
+        def build(offsets, task_kind, **extra):
+            return self.check_task(stage, kind, edge, constrained, related, load, offsets, task_kind, **extra)
+
+        value, resolution = yield from characterize.fine_search(build, search_interval(self, edge, constrained, related),
+                                                                settings, not FOLLOWS[(kind, edge)],
+                                                                f"check {kind} {edge}")
+        return {"value": value, "resolution": resolution, "index": CHECK_INDEX, "edge": edge}
 
 
 def state_text(state):

@@ -5,8 +5,7 @@ import numpy
 from vemta import characterize, spice
 from vemta.characterize import (ARC_STEP, CLOCK_LOW, FAST, PREPARE, PULSE_LONGEST, SEARCH_AFTER_CLOCK,
                                 SEARCH_AFTER_DATA, SEARCH_EARLY, SEARCH_LATE, SEARCH_STEP, SEARCH_TAIL, START,
-                                INPUT_HOLD, number, passes, settle, table_list)
-from vemta.measure import Bisection
+                                INPUT_HOLD, number, settle, table_list)
 
 # D changes only this long after GATE has closed, far from any hold time
 DATA_AFTER_CLOSE = 0.5
@@ -179,21 +178,13 @@ class Latch:
         """The same search in a deck of its own, at a tenth of the resolution."""
         _, (constrained_slews, related_slews) = stage.header["constraint"]
         constrained, related = constrained_slews[index[0]], related_slews[index[1]]
-        resolution = settings["resolution"] / 10
-        pushout = settings["pushout"]
-        forbid = kind == "hold"
-        low, high = self.interval(edge, constrained, related)
-        (result,) = yield [self.check_task(stage, kind, edge, constrained, related, load, [low, high], "bracket",
-                                           pushout=pushout, forbid=forbid)]
-        reference = None if forbid else result["values"][1][1]
-        search = Bisection(low, high, resolution, f"check {kind} {edge}")
-        search.bracket(passes(result["values"][0], reference, pushout, forbid),
-                       passes(result["values"][1], None, pushout, forbid))
-        while not search.done:
-            probe = search.probe()
-            (result,) = yield [self.check_task(stage, kind, edge, constrained, related, load, [probe], "search")]
-            search.update(probe, passes(result["values"][0], reference, pushout, forbid))
-        return {"value": search.result, "resolution": resolution, "index": index}
+
+        def build(offsets, task_kind, **extra):
+            return self.check_task(stage, kind, edge, constrained, related, load, offsets, task_kind, **extra)
+
+        value, resolution = yield from characterize.fine_search(build, self.interval(edge, constrained, related),
+                                                                settings, kind == "hold", f"check {kind} {edge}")
+        return {"value": value, "resolution": resolution, "index": index}
 
     # the plan's interface to the stage (characterize.run) and to vemta sigma
 
