@@ -293,8 +293,11 @@ inverters with a fixed techmap, because ABC refuses a library whose only logic c
 ``clockgate -liberty`` passes over a clock gate marked ``dont_use``, as the kit's is, and the map then stops.
 ``tests/test_design.py`` asserts the cells of each part by its instance counts, times the netlist with POCV
 (``tests/cases/design/time.tcl``), and asserts a register-to-register path with a finite slack in each part,
-one into and one out of the latch. It runs on ``lib/slow_1p08V_125C.lib``, where it fails and names each cell
-that the library lacks, and on a library of made-up scalar tables in ``tests/cases/design``.
+one into and one out of the latch. It runs on ``lib/slow_1p08V_125C.lib`` and on a library of made-up scalar
+tables in ``tests/cases/design``, and it fails and names each cell that a library lacks. OpenSTA reads the
+assembled library with no warning. In OpenSTA 3.1 ``report_checks -format json`` leaves the sigma out of its
+arrivals and slacks, so the test reads the text report. Only setup paths are asserted, and the clocks are ideal,
+so the delays of the clock gate and of the latch's gate inverter are not in the clock paths.
 
 Sigma
 -----
