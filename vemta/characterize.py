@@ -391,12 +391,16 @@ class ResetFlop:
         return {"pins": pins, "loads": self.loads(load), "stop": stop, "step": ARC_STEP,
                 "info": {"edges": edges, "label": f"CLK at {slew:g} ns, {load:g} pF"}}
 
-    def reset_arc(self, state, slew, load):
-        clock, data = state
+    def async_timing(self, slew, load):
+        """Ramp of an asserting edge, when the clock sets its side level, when the edge starts, and the end."""
         length = self.ramp(slew, "fall")
         clock_set = PREPARE + FAST + self.settle(load)
         assert_at = clock_set + 0.05 + FAST + CLOCK_LOW
-        stop = assert_at + length + self.settle(load) + RESET_SLACK
+        return length, clock_set, assert_at, assert_at + length + self.settle(load) + RESET_SLACK
+
+    def reset_arc(self, state, slew, load):
+        clock, data = state
+        length, clock_set, assert_at, stop = self.async_timing(slew, load)
         pins = {"reset_b": ([0, 1, 0], [(0.02, FAST), (assert_at, length)]),
                 "clk": ([0, 1, clock], [(PREPARE, FAST), (clock_set, FAST)]),
                 "d": ([1, data], [(clock_set + 0.05, FAST)])}

@@ -19,8 +19,9 @@ EDGES = ("rise", "fall")
 
 
 class Latch:
-    search_step = SEARCH_STEP
     """A latch that is transparent while GATE is high (sg13g2_dlhq_1)."""
+
+    search_step = SEARCH_STEP
 
     def __init__(self, cell, header):
         self.cell = cell

@@ -1,7 +1,7 @@
 import numpy
 
 from vemta import characterize
-from vemta.characterize import (ARC_STEP, CLOCK_LOW, FAST, INPUT_HOLD, PREPARE, PULSE_LONGEST, RESET_SLACK,
+from vemta.characterize import (ARC_STEP, FAST, INPUT_HOLD, PREPARE, PULSE_LONGEST,
                                 SEARCH_TAIL, SETTLE_PER_PF, START, table_list)
 
 # Q follows Q_N through one more stage and comes 0.46 ns after CLK at the lightest load, so the output windows
@@ -98,10 +98,7 @@ class ScanFlop(characterize.ResetFlop):
 
     def set_arc(self, state, slew, load):
         clock, data = state
-        length = self.ramp(slew, "fall")
-        clock_set = PREPARE + FAST + self.settle(load)
-        assert_at = clock_set + 0.05 + FAST + CLOCK_LOW
-        stop = assert_at + length + self.settle(load) + RESET_SLACK
+        length, clock_set, assert_at, stop = self.async_timing(slew, load)
         pins = {"set_b": ([1, 0], [(assert_at, length)]), "reset_b": ([0, 1], [(0.02, FAST)]),
                 "clk": ([0, 1, clock], [(PREPARE, FAST), (clock_set, FAST)]),
                 "d": ([0, data], [(clock_set + 0.05, FAST)])}
