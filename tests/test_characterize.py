@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from vemta import characterize
+from vemta import characterize, resetflop
 from vemta import config as configuration
 from vemta.measure import Bisection, MeasurementError, crossing, integral, transition
 
@@ -275,7 +275,7 @@ class FlopCell:
 
 
 def test_clock_arc_loads_both_outputs_and_measures_each_edge():
-    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    flop = resetflop.ResetFlop(FlopCell(), HEADER)
     point = flop.clock_arc(0.6, 0.1)
     assert point["loads"] == {"q": 0.1, "q_n": 0.1}
     edges = [(edge["output"], edge["output_rising"]) for edge in point["info"]["edges"]]
@@ -286,7 +286,7 @@ def test_clock_arc_loads_both_outputs_and_measures_each_edge():
 
 
 def test_reset_arc_clears_q_and_presets_q_n():
-    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    flop = resetflop.ResetFlop(FlopCell(), HEADER)
     point = flop.reset_arc((1, 0), 0.3, 0.01)
     edges = [(edge["input"], edge["input_rising"], edge["output"], edge["output_rising"])
              for edge in point["info"]["edges"]]
@@ -296,7 +296,7 @@ def test_reset_arc_clears_q_and_presets_q_n():
 
 @pytest.mark.parametrize("side", [(0, 0), (0, 1), (1, 0), (1, 1)])
 def test_reset_pulse_starts_from_its_side_state(side):
-    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    flop = resetflop.ResetFlop(FlopCell(), HEADER)
     point = flop.pulse("reset_low", 0.3, 0.6, 0.001, side)
     characterize.point_parameters(point)
     start = characterize.START
@@ -312,27 +312,27 @@ def test_reset_pulse_starts_from_its_side_state(side):
 
 
 def test_reset_pulse_side_states_share_one_deck():
-    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    flop = resetflop.ResetFlop(FlopCell(), HEADER)
     shapes = [{pin: len(edges[1]) for pin, edges in flop.pulse("reset_low", 0.3, 0.6, 0.001, side)["pins"].items()}
-              for side in characterize.PULSE_SIDES]
+              for side in resetflop.PULSE_SIDES]
     assert all(shape == shapes[0] for shape in shapes)
 
 
 @pytest.mark.parametrize("widths, index", [([0.13, 0.14, 0.12, 0.11], 1), ([0.14, 0.13, 0.11, 0.12], 0),
                                            ([0.11, 0.12, 0.13, 0.14], 3)])
 def test_widest_side_state_is_taken(widths, index):
-    assert characterize.widest_side(widths) == index
+    assert resetflop.widest_side(widths) == index
 
 
 def test_no_pulse_width_fails():
     with pytest.raises(ValueError):
-        characterize.widest_side([])
+        resetflop.widest_side([])
 
 
 @pytest.mark.parametrize("kind, edge, leads", [("setup", "rise", True), ("hold", "rise", False),
                                                ("recovery", "rise", True), ("removal", "rise", False)])
 def test_constraint_offset_places_the_data_edge(kind, edge, leads):
-    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    flop = resetflop.ResetFlop(FlopCell(), HEADER)
     offset = 0.25
     point = flop.constraint(kind, edge, 0.3, 0.6, offset, 0.001)
     pin = "d" if kind in ("setup", "hold") else "reset_b"
@@ -511,7 +511,7 @@ def test_search_step_of_each_profile(config):
 
 
 def test_searches_take_the_plan_step():
-    flop = characterize.ResetFlop(FlopCell(), HEADER)
+    flop = resetflop.ResetFlop(FlopCell(), HEADER)
     flop.search_step = 0.01
     assert flop.pulse("clk_high", 0.3, 0.6, 0.001)["step"] == 0.01
     assert flop.constraint("hold", "rise", 0.3, 0.3, 0.1, 0.001)["step"] == 0.01

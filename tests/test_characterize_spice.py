@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vemta import characterize, spice
+from vemta import characterize, resetflop, spice
 from vemta import config as configuration
 
 # gate oxide of sg13_lv_nmos and sg13_lv_pmos (toxo, m) and their overlap lengths with pre_layout=0 (lov, m)
@@ -27,7 +27,7 @@ def flop_stage(kit, tmp_path_factory):
     header = characterize.read_header(kit.root / settings["liberty"].format(header=corner.header))
     cell = characterize.find_cell(kit, settings, "sg13g2_dfrbp_1")
     stage = characterize.Stage(kit, cell, corner, header, tmp_path_factory.mktemp("build"))
-    return stage, characterize.ResetFlop(cell, header)
+    return stage, resetflop.ResetFlop(cell, header)
 
 
 def hand_capacitance(subcircuit, pin, opposite):

@@ -3,6 +3,7 @@ import numpy
 from vemta import characterize
 from vemta.characterize import (ARC_STEP, FAST, INPUT_HOLD, PREPARE, PULSE_LONGEST,
                                 SEARCH_TAIL, SETTLE_PER_PF, START, table_list)
+from vemta.resetflop import ResetFlop
 
 # Q follows Q_N through one more stage and comes 0.46 ns after CLK at the lightest load, so the output windows
 # and the searches run on longer than the reset flop's
@@ -67,7 +68,7 @@ def when_text(levels):
     return "&".join(("" if levels[pin] else "!") + names[pin] for pin in names if pin in levels)
 
 
-class ScanFlop(characterize.ResetFlop):
+class ScanFlop(ResetFlop):
     check_deck = "cell_constraint_check_scan.sp"
     after_clock = SEARCH_AFTER_CLOCK
 
