@@ -77,16 +77,28 @@ ci-library: install extract
 	mkdir -p lib/ci
 	cp build/lib/ci/*.lib lib/ci/
 
-# the ci profile at base seeds other than its own, for the swap check's separation; vemta fit exits 1
-# when a check fails, which the study reports, and 2 on an error, which stops it
+# the ci profile at its own base seed and at four others. Each build is fitted as it stands and, into BUILD/swap,
+# by a copy of the package with the kparw and kparl swap planted, on the same device figures. vemta fit exits 1
+# when a gate fails and 2 on an error: the clean fit may exit 1, which the study reports, and the planted one
+# must exit 1
 STUDY_SEEDS ?= 31000 41000 51000 61000
+STUDY_BUILDS := build $(addprefix build/seeds/,$(STUDY_SEEDS))
+SWAP := build/seeds/swap
+# PYTHONSAFEPATH keeps the work tree's own vemta/ off the path, so that the copy is the one imported
+SWAP_VEMTA := PYTHONSAFEPATH=1 PYTHONPATH=$(CURDIR)/$(SWAP) $(PYTHON) -m vemta --jobs $(JOBS)
 seed-study: install
+	rm -rf $(SWAP) && mkdir -p $(SWAP)
+	cp -r vemta $(SWAP)/ && rm -rf $(SWAP)/vemta/__pycache__
+	patch -p1 -d $(SWAP) < tests/faults/kparw_kparl_swap.patch
 	$(VEMTA) devices --profile ci
-	rm -f build/fit/result.json
-	$(VEMTA) fit --profile ci; [ $$? -le 1 ]
 	for seed in $(STUDY_SEEDS); do \
 		$(VEMTA) --build build/seeds/$$seed devices --profile ci --seed $$seed || exit 1; \
-		rm -f build/seeds/$$seed/fit/result.json; \
-		$(VEMTA) --build build/seeds/$$seed fit --profile ci --seed $$seed; [ $$? -le 1 ] || exit 1; \
 	done
-	$(VEMTA) study build $(addprefix build/seeds/,$(STUDY_SEEDS)) --report reports/seed-study.md
+	for build in $(STUDY_BUILDS); do \
+		rm -rf $$build/fit/result.json $$build/swap; \
+		mkdir -p $$build/swap && ln -s ../devices $$build/swap/devices; \
+		$(VEMTA) --build $$build fit --profile ci; [ $$? -le 1 ] || exit 1; \
+		$(SWAP_VEMTA) --build $$build/swap fit --profile ci; status=$$?; \
+		[ $$status -eq 1 ] || { echo "seed-study: the planted swap exited $$status on $$build"; exit 1; }; \
+	done
+	$(VEMTA) study $(STUDY_BUILDS) --report reports/seed-study.md

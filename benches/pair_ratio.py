@@ -68,7 +68,7 @@ def measure(path):
     target = CRITERION * WIDTH / LENGTH
     figures = {}
     for polarity in POLARITIES:
-        vth, idsat, ioff = numpy.empty(DEVICES), numpy.empty(DEVICES), numpy.empty(DEVICES)
+        vth, ilinear, idsat, ioff = (numpy.empty(DEVICES) for _ in range(4))
         for d in range(DEVICES):
             vector = f"i(v{polarity[0]}{d})"
             if vector not in sweep.data or vector not in bias.data:
@@ -77,8 +77,9 @@ def measure(path):
                 vth[d] = threshold(gate, numpy.abs(sweep.data[vector]), target)
             except MeasurementError as error:
                 raise MeasurementError(f"{polarity} device {d}, Vth: {error}") from None
+            ilinear[d] = abs(sweep.data[vector][-1])
             ioff[d], idsat[d] = numpy.abs(bias.data[vector])
-        figures[polarity] = pair_figures(vth, idsat, ioff)
+        figures[polarity] = pair_figures(vth, ilinear, idsat, ioff)
         for figure, values in figures[polarity].items():
             if not numpy.all(numpy.isfinite(values)):
                 raise MeasurementError(f"{path}: {polarity} {figure} is not finite for every pair")

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from vemta import config as configuration
-from vemta import devices, raw, spice
+from vemta import devices, parameters, raw, spice
 from vemta.kit import Kit
 
 
@@ -65,7 +65,8 @@ def test_currents_taken_at_their_biases(simulated):
 
 def test_nominal_pairs_match(simulated):
     _, measured = simulated
-    figures = devices.pair_figures(measured["vth"], measured["idsat"], measured["ioff"])
+    figures = devices.pair_figures(*(measured[name] for name in devices.MEASURED))
+    assert set(figures) == set(devices.FIGURES)
     for values in figures.values():
         assert numpy.all(numpy.abs(values) < 1e-9)
 
@@ -73,9 +74,52 @@ def test_nominal_pairs_match(simulated):
 def test_pair_figures_by_hand():
     vth = numpy.array([0.40, 0.39])
     idsat = numpy.array([110e-6, 90e-6])
-    figures = devices.pair_figures(vth, idsat, idsat)
+    ilinear = numpy.array([21e-6, 19e-6])
+    figures = devices.pair_figures(vth, ilinear, idsat, idsat)
     assert figures["dVth"][0] == pytest.approx(10.0)
+    assert figures["dIdlin"][0] == pytest.approx(10.0)
     assert figures["dIdsat"][0] == pytest.approx(20.0)
+
+
+def test_idlin_is_the_last_point_of_the_threshold_sweep(small, simulated):
+    plots, measured = simulated
+    sweep = plots[0]
+    assert sweep.data["v(v-sweep)"][-1] == pytest.approx(small["devices"]["vdd"])
+    for index, polarity in enumerate(("nmos", "pmos")):
+        current = numpy.abs(sweep.data[f"i(v{polarity[0]}0_0)"])
+        assert measured["ilinear"][0, index, 0, 0] == current[-1]
+        # the linear-region current at 50 mV lies well below the saturation current
+        assert measured["ilinear"][0, index, 0, 0] < 0.5 * measured["idsat"][0, index, 0, 0]
+
+
+@pytest.fixture(scope="module")
+def slopes(small, tmp_path_factory):
+    kit = Kit(small)
+    folder = tmp_path_factory.mktemp("sensitivity")
+    path, _ = spice.simulate(devices.sensitivity_deck(small, kit, 1), folder, kit)
+    measured = devices.measure_sensitivity(path, {"layout": devices.layout(small).__dict__})
+    return parameters.sensitivities({**measured, "offset_step": devices.OFFSET_STEP,
+                                     "width_step": devices.WIDTH_STEP, "length_step": devices.LENGTH_STEP})
+
+
+def test_sensitivity_deck_steps_the_length(small):
+    text = devices.sensitivity_deck(small, Kit(small), 1)
+    # geometry 1 is the held-out 0.42/0.13 um; variants 5 and 6 are the length steps
+    assert "xn1_5 n1_5 gate_n1_5 0 0 sg13_lv_nmos w=0.42u l=0.132u" in text
+    assert "xp1_6 p1_6 gate_p1_6 vdd vdd sg13_lv_pmos w=0.42u l=0.128u" in text
+
+
+def test_simulated_sensitivities_have_the_expected_sense(slopes):
+    # [T, P, G]: 27 C, both polarities, the held-out 0.42/0.13 um device
+    for p in (0, 1):
+        # a gate offset moves Vth by itself, and lowers both currents
+        assert slopes[("dVth", "vth0")][0, p, 1] == pytest.approx(1.0, abs=0.02)
+        assert slopes[("dIdlin", "vth0")][0, p, 1] < 0 and slopes[("dIdsat", "vth0")][0, p, 1] < 0
+        # a width change raises both currents by about as much
+        assert slopes[("dIdlin", "beta")][0, p, 1] == pytest.approx(1.0, abs=0.15)
+    # a longer pmos carries less linear current; at 1 um a length step does almost nothing
+    assert slopes[("dIdlin", "length")][0, 1, 1] < -0.2
+    assert abs(slopes[("dIdlin", "length")][0, 1, 0]) < 0.25 * abs(slopes[("dIdlin", "length")][0, 1, 1])
 
 
 def test_wrong_plot_count_fails(small, simulated, tmp_path):

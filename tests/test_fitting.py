@@ -43,52 +43,44 @@ def test_compare_limits(fitted, passed):
 
 def entry(kparw, kparl, error, kpardl=0.0):
     covariance = numpy.diag([1.0, error ** 2, error ** 2, 1.0, 1.0])
-    return {"coefficients": {"kpar": 1.0, "kparw": kparw, "kparl": kparl, "tcm": 0.0, "kpardl": kpardl},
-            "covariance": covariance}
+    coefficients = {"kpar": 1.0, "kparw": kparw, "kparl": kparl, "tcm": 0.0, "kpardl": kpardl}
+    return {"coefficients": coefficients, "errors": {name: 0.01 for name in coefficients}, "covariance": covariance}
 
 
-def width_length_inputs(first, second):
-    widths = numpy.array([0.15, 1.0, 10.0, 10.0])
-    lengths = numpy.array([0.13, 0.13, 0.13, 1.0])
-    coefficients = {"kpar": 1.0, "kparw": 0.3, "kparl": -0.05, "tcm": 0.0, "kpardl": first["coefficients"]["kpardl"]}
-    sigma = pelgrom.predict(coefficients, widths, lengths, 27.0)
-    entries = {("nmos", "dVth"): first, ("pmos", "dIdsat"): second}
-    return entries, {key: sigma for key in entries}, widths, lengths
+GRID_W = numpy.array([0.15, 1.0, 10.0, 10.0])
+GRID_L = numpy.array([0.13, 0.13, 0.13, 1.0])
 
 
-def test_swap_check_takes_most_separated_figure_in_both_orders():
-    strong, weak = entry(0.3, -0.05, 0.01), entry(0.01, 0.0, 0.01)
-    for first, second, expected in ((strong, weak, "nmos dVth"), (weak, strong, "pmos dIdsat")):
-        result = fitting.width_length_check(*width_length_inputs(first, second))
-        assert result["figure"] == expected
-        assert result["judged"] and result["passed"]
-        assert result["kparw"]["hand"] == pytest.approx(0.3, rel=1e-9)
-        assert result["kparl"]["hand"] == pytest.approx(-0.05, rel=1e-9)
+def test_two_point_score_recovers_the_form_with_its_error():
+    coefficients = {"kpar": 1.0, "kparw": 0.3, "kparl": -0.05, "tcm": 0.0, "kpardl": 0.01}
+    sigma = pelgrom.predict(coefficients, GRID_W, GRID_L, 27.0)
+    error = 0.016 * sigma
+    score = fitting.two_point_score(sigma, error, GRID_W, GRID_L, 0.01)
+    assert score["kparw"]["value"] == pytest.approx(0.3, rel=1e-9)
+    assert score["kparl"]["value"] == pytest.approx(-0.05, rel=1e-9)
+    assert score["kparw"]["sizes"] == [0.15, 10.0] and score["kparl"]["sizes"] == [0.13, 1.0]
+    # a larger error on the sigmas gives a proportionally larger error of the solution
+    doubled = fitting.two_point_score(sigma, 2 * error, GRID_W, GRID_L, 0.01)
+    assert doubled["kparw"]["error"] == pytest.approx(2 * score["kparw"]["error"], rel=1e-3)
+    assert score["kparw"]["error"] > 0
 
 
-def test_swap_check_takes_drawn_length_out():
-    result = fitting.width_length_check(*width_length_inputs(entry(0.3, -0.05, 0.01, kpardl=0.01), entry(0.0, 0.0, 0.01)))
-    assert result["kparw"]["hand"] == pytest.approx(0.3, rel=1e-9)
-    assert result["kparl"]["hand"] == pytest.approx(-0.05, rel=1e-9)
+def test_two_point_score_states_a_failed_solution():
+    sigma = numpy.array([1.0, 2.0, 3.0, 1.0])
+    score = fitting.two_point_score(sigma, 0.01 * sigma, GRID_W, GRID_L, 0.0)
+    assert score["kparw"]["value"] is None and "does not rise" in score["kparw"]["reason"]
 
 
-def test_two_point_rejects_floor_above_sigma():
-    with pytest.raises(FitError, match="exceeds"):
-        fitting.two_point(1.0, 0.5, 0.2, 1.0, 0.1, 0.6)
-
-
-def test_swap_is_caught():
-    swapped = entry(-0.05, 0.3, 0.01)
-    result = fitting.width_length_check(*width_length_inputs(swapped, entry(0.0, 0.0, 0.01)))
-    assert result["judged"] and not result["passed"]
-
-
-@pytest.mark.parametrize("difference, judged", [(0.039, False), (0.041, True)])
-def test_swap_check_four_standard_errors(difference, judged):
-    # difference / sqrt(2 * 0.007071^2) = difference / 0.01
-    close = entry(0.3, 0.3 - difference, 0.007071)
-    result = fitting.width_length_check(*width_length_inputs(close, entry(0.0, 0.0, 1.0)))
-    assert result["judged"] is judged
+def test_score_gates_nothing():
+    entries = {("nmos", "dVth"): entry(0.3, -0.05, 0.01)}
+    sigma = {("nmos", "dVth"): numpy.array([1.0, 2.0, 3.0, 1.0])}
+    score = fitting.width_length_score(entries, sigma, {key: 0.01 * value for key, value in sigma.items()},
+                                       GRID_W, GRID_L)
+    assert set(score["nmos dVth"]) == {"fitted", "separation", "two_point"}
+    base = {"proof": {"passed": True}, "tcm": {"nmos dVth": {"judged": True, "passed": True}},
+            "forward": {"passed": True}, "known_answer": {"rows": []}, "length_check": {"passed": True},
+            "score": score}
+    assert fitting.failures(base) == []
 
 
 def paired(slope_per_geometry, samples=60, pairs=10, seed=3):
@@ -136,12 +128,31 @@ def test_tcm_check_geometry_in_both_orders():
     assert first["geometry"] == [0.15, 0.13] and second["geometry"] == [10.0, 5.0]
 
 
+def passing_result():
+    return {"proof": {"passed": True}, "tcm": {"nmos dVth": {"judged": False}, "pmos dVth": {"judged": True, "passed": True}},
+            "forward": {"passed": True, "worst": 0.05, "worst_row": "pmos dIdlin", "bound": 0.15},
+            "known_answer": {"rows": [{"where": "nmos dVth", "coefficient": "kparw", "stated": 0.2, "recovered": 0.2,
+                                       "ratio": 1.0, "passed": True}]},
+            "length_check": {"passed": True, "width": 10.0, "length": 0.13, "fitted": 2.0, "hand": 2.0, "ratio": 1.0}}
+
+
 def test_failures_when_no_figure_is_judged():
-    result = {"proof": {"passed": True}, "tcm": {"nmos dVth": {"judged": False}, "pmos dVth": {"judged": False}},
-              "swap": {"judged": False}}
+    result = passing_result()
+    result["tcm"]["pmos dVth"] = {"judged": False}
     assert fitting.failures(result) == ["TCM hand calculation: no figure has a fitted TCM four standard errors from zero"]
-    result["tcm"]["pmos dVth"] = {"judged": True, "passed": True}
-    assert fitting.failures(result) == []
+    assert fitting.failures(passing_result()) == []
+
+
+def test_failures_name_each_gate():
+    result = passing_result()
+    result["forward"].update(passed=False, worst=0.2)
+    result["known_answer"]["rows"][0].update(recovered=-0.04, ratio=-0.2, passed=False)
+    result["length_check"].update(passed=False, fitted=4.0, ratio=2.0)
+    lines = fitting.failures(result)
+    assert len(lines) == 3
+    assert lines[0].startswith("forward prediction of the applied model: worst error 20.0% (pmos dIdlin)")
+    assert lines[1].startswith("known-answer kparw of nmos dVth: recovered -0.04 against stated 0.2")
+    assert lines[2].startswith("length hand calculation pmos W 10 um, L 0.13 um")
 
 
 def test_run_without_devices_fails(tmp_path):

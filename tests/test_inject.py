@@ -26,6 +26,20 @@ def test_sample_deck_applies_the_include_to_every_transistor(tmp_path):
     assert text.count("vemta_vth0_nmos(0.42, 0.13, vemta_temp)") == transistors // 2
     assert text.count("vemta_beta_pmos(0.42, 0.13, vemta_temp)") == transistors // 2
     assert text.count("\nvdvth_") == transistors
+    assert text.count("{vemta_length_nmos(vemta_temp) * ") == transistors // 2
+    assert text.count("{vemta_length_pmos(vemta_temp) * ") == transistors // 2
+    assert text.count("\n.param dlen_") == transistors
+    assert text.count(" + dlen_") == transistors
+
+    # the draw's rows go to the gate offset, beta and length, in transistor order
+    _, _, listed, _ = inject.rewritten(config)
+    draws = mismatch.draw(3 * transistors, 7).reshape(3, transistors)
+    for k in (0, transistors - 1):
+        item = listed[k]
+        polarity = item.polarity
+        assert f".param {item.dvth} = {{vemta_vth0_{polarity}(0.42, 0.13, vemta_temp) * {draws[0, k]:.12g}}}" in text
+        assert f".param {item.wfac} = {{1 + vemta_beta_{polarity}(0.42, 0.13, vemta_temp) * {draws[1, k]:.12g}}}" in text
+        assert f".param {item.dlen} = {{vemta_length_{polarity}(vemta_temp) * {draws[2, k]:.12g}}}" in text
     assert f".include {include.resolve()}" in text
     assert "alterparam vemta_temp = $temperature" in text
     again, _ = inject.sample_deck(config, Kit(config), include, 0, 7)

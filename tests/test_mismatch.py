@@ -45,6 +45,25 @@ XN1 dn gn 0 0 sg13_lv_nmos w=1u l=0.13u
 XP1 dp gp vdd vdd sg13_lv_pmos w=1u l=0.13u
 """
 
+LENGTH_DECK = """* length change against the plain netlist
+{library}
+{pair}
+.control
+set num_threads=1
+set filetype=binary
+set appendwrite
+dc vgn 0 1.2 0.01
+write out.raw
+{longer}
+.endc
+.end
+"""
+
+LONGER = """{steps}
+reset
+dc vgn 0 1.2 0.01
+write out.raw"""
+
 PAIR_DECK = """* mismatch polarity check
 {library}
 {pair}
@@ -68,23 +87,27 @@ write out.raw
 """
 
 
-def test_every_transistor_gets_one_source_and_one_width(kit, tmp_path):
+def test_every_transistor_gets_one_source_one_width_and_one_length(kit, tmp_path):
     text, transistors = mismatch.rewrite(CELLS)
     lines = text.splitlines()
 
     assert [(t.subckt, t.name, t.polarity) for t in transistors] == [
         ("sg13g2_inv_1", "XN0", "nmos"), ("sg13g2_inv_1", "XP0", "pmos"), ("keeper", "XN1", "nmos")]
     assert transistors[0].dvth == "dvth_sg13g2_inv_1_xn0" and transistors[0].wfac == "wfac_sg13g2_inv_1_xn0"
+    assert transistors[0].dlen == "dlen_sg13g2_inv_1_xn0"
     assert transistors[2].width == pytest.approx(0.5e-6) and transistors[2].length == pytest.approx(0.13e-6)
-    names = [name for t in transistors for name in (t.dvth, t.wfac, t.source)]
+    names = [name for t in transistors for name in (t.dvth, t.wfac, t.dlen, t.source)]
     assert len(set(names)) == len(names)
 
     for t in transistors:
         assert sum(line.startswith(f"{t.source} ") for line in lines) == 1
         assert sum(f"w={{{t.width!r} * {t.wfac}}}" in line for line in lines) == 1
-        assert sum(line == f".param {t.dvth}=0 {t.wfac}=1" for line in lines) == 1
-    assert ("XN0 Y gate_sg13g2_inv_1_xn0 VSS VSS sg13_lv_nmos w={7.4e-07 * wfac_sg13g2_inv_1_xn0} l=130.00n ng=1 "
-            "ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1") in lines
+        assert sum(f"l={{{t.length!r} + {t.dlen}}}" in line for line in lines) == 1
+        assert sum(line == f".param {t.dvth}=0 {t.wfac}=1 {t.dlen}=0" for line in lines) == 1
+    assert ("XN0 Y gate_sg13g2_inv_1_xn0 VSS VSS sg13_lv_nmos w={7.4e-07 * wfac_sg13g2_inv_1_xn0} "
+            "l={1.3e-07 + dlen_sg13g2_inv_1_xn0} ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1") in lines
+    assert "XN1 Y gate_keeper_xn1 VSS VSS sg13_lv_nmos w={5e-07 * wfac_keeper_xn1} l={1.3e-07 + dlen_keeper_xn1} " \
+           "ng=1 m=1" in lines
 
     added = (".param", "vdvth_", "XN", "XP")
     assert [line for line in lines if not line.startswith(added)] == [
@@ -92,7 +115,7 @@ def test_every_transistor_gets_one_source_and_one_width(kit, tmp_path):
 
     # the sample's .param lines come after the defaults and override them
     shifts = numpy.array([0.01, 0.02, 0.03])
-    sample = mismatch.parameters(transistors, shifts, numpy.zeros(3))
+    sample = mismatch.parameters(transistors, shifts, numpy.zeros(3), numpy.zeros(3))
     deck = CELLS_DECK.format(library=kit.library_line(kit.nominal), cells=text, sample=sample)
     path, _ = spice.simulate(deck, tmp_path, kit)
     data = raw.read(path)[0].data
@@ -133,6 +156,35 @@ def test_threshold_and_width_shift_sign_against_hand_values(kit, tmp_path):
         assert wider[polarity] / nominal[polarity] - 1 == pytest.approx(0.02, abs=0.003), polarity
 
 
+def sweep(deck, folder, kit):
+    path, _ = spice.simulate(deck, folder, kit)
+    return [{polarity: numpy.abs(plot.data[vector]) for polarity, vector in (("nmos", "i(vdn)"), ("pmos", "i(vdp)"))}
+            for plot in raw.read(path)]
+
+
+def test_length_change_of_zero_leaves_the_currents_and_a_longer_device_carries_less(kit, tmp_path):
+    text, transistors = mismatch.rewrite(PAIR)
+    library = kit.library_line(kit.nominal)
+    plain = LENGTH_DECK.format(library=library, pair=PAIR, longer="")
+    longer = LENGTH_DECK.format(library=library, pair=PAIR.replace("l=0.13u", "l=0.135u"), longer="")
+    steps = "\n".join(f"alterparam {t.dlen}=5e-9" for t in transistors)
+    rewritten = LENGTH_DECK.format(library=library, pair=text, longer=LONGER.format(steps=steps))
+    [nominal], [drawn_longer], [default, stepped] = (sweep(deck, tmp_path / name, kit) for name, deck in
+                                                     (("plain", plain), ("longer", longer), ("rewritten", rewritten)))
+
+    for polarity in ("nmos", "pmos"):
+        # all three parameters at their defaults, against the plain netlist
+        assert numpy.allclose(default[polarity], nominal[polarity], rtol=1e-9, atol=0), polarity
+        # dlen of 5 nm gives the currents of a device drawn 5 nm longer
+        assert numpy.allclose(stepped[polarity], drawn_longer[polarity], rtol=1e-6, atol=1e-12), polarity
+
+    # with the gate fully on both carry less; the 0.13 um nmos has a reverse short-channel effect, so below about
+    # 1 V of gate drive the longer one carries more (+5 % at 0.6 V), and only the pmos is lower at every gate voltage
+    assert stepped["nmos"][-1] / nominal["nmos"][-1] - 1 < -0.002
+    assert stepped["pmos"][-1] / nominal["pmos"][-1] - 1 < -0.03
+    assert numpy.all(stepped["pmos"] < nominal["pmos"])
+
+
 @pytest.mark.parametrize("line, message", [
     ("M1 d g s b nmos w=1u l=0.13u", "element type 'M'"),
     ("XN1 d g s b sg13_lv_nmos l=0.13u", "without w"),
@@ -147,6 +199,14 @@ def test_unreadable_line_fails_with_its_number(line, message):
     assert "line 3" in str(caught.value) and line in str(caught.value)
 
 
+@pytest.mark.parametrize("taken", ["dvth_cell_xn1", "wfac_cell_xn1", "dlen_cell_xn1", "vdvth_cell_xn1",
+                                   "gate_cell_xn1"])
+def test_a_generated_name_in_use_fails(taken):
+    text = f"* cell\n.subckt cell d g s b\n.param {taken}=0\nXN1 d g s b sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    with pytest.raises(mismatch.RewriteError, match="line 4: .* already in use"):
+        mismatch.rewrite(text)
+
+
 def test_truncated_draw():
     values = mismatch.draw(200000, 7)
     assert numpy.all(numpy.abs(values) <= mismatch.TRUNCATION)
@@ -158,12 +218,21 @@ def test_truncated_draw():
 
 def test_parameters_checks_its_arrays():
     _, transistors = mismatch.rewrite(PAIR)
-    text = mismatch.parameters(transistors, [0.001, -0.002], [0.01, -0.01])
-    assert text.splitlines() == [".param dvth_top_xn1=0.001 wfac_top_xn1=1.01",
-                                 ".param dvth_top_xp1=-0.002 wfac_top_xp1=0.99"]
-    with pytest.raises(ValueError, match="shape"):
-        mismatch.parameters(transistors, [0.001], [0.01, 0.01])
-    with pytest.raises(ValueError, match="not finite"):
-        mismatch.parameters(transistors, [0.001, numpy.nan], [0.01, 0.01])
+    text = mismatch.parameters(transistors, [0.001, -0.002], [0.01, -0.01], [2e-9, -1.5e-9])
+    assert text.splitlines() == [".param dvth_top_xn1=0.001 wfac_top_xn1=1.01 dlen_top_xn1=2e-09",
+                                 ".param dvth_top_xp1=-0.002 wfac_top_xp1=0.99 dlen_top_xp1=-1.5e-09"]
+    zero = [0.0, 0.0]
+    for arrays in (([0.001], zero, zero), (zero, [0.01, 0.01, 0.01], zero), (zero, zero, [[1e-9, 1e-9]]),
+                   (zero, zero, [1e-9])):
+        with pytest.raises(ValueError, match="shape"):
+            mismatch.parameters(transistors, *arrays)
+    for arrays in (([0.001, numpy.nan], zero, zero), (zero, [numpy.inf, 0.0], zero), (zero, zero, [0.0, -numpy.inf]),
+                   (zero, zero, [numpy.nan, 0.0])):
+        with pytest.raises(ValueError, match="not finite"):
+            mismatch.parameters(transistors, *arrays)
     with pytest.raises(ValueError, match="no width"):
-        mismatch.parameters(transistors, [0.0, 0.0], [0.0, -1.0])
+        mismatch.parameters(transistors, zero, [0.0, -1.0], zero)
+    for change in (-transistors[1].length, -0.2e-6):
+        with pytest.raises(ValueError, match="XP1 leaves no length"):
+            mismatch.parameters(transistors, zero, zero, [0.0, change])
+    assert "dlen_top_xn1=-1.29e-07" in mismatch.parameters(transistors, zero, zero, [-0.129e-6, 0.0])

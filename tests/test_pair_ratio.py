@@ -13,18 +13,20 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET = 100e-9 * 0.42 / 0.13
 GATE = numpy.arange(121) * 0.01
 
-# sigma at 100 C: nmos dVth 2 mV, pmos dVth 1 mV, nmos dIdsat 0.5 %, the rest 1 %
+# sigma at 100 C: nmos dVth 2 mV, pmos dVth 1 mV, nmos dIdsat and pmos dIdlin 0.5 %, the rest 1 %
 MODEL = {"tref": 25.0, "figures": {
     "nmos": {"dVth": {"kpar": 0.3, "kparw": 0.58, "kparl": -0.04, "tcm": 0.004, "kpardl": 0.0},
+             "dIdlin": {"kpar": 0.3, "kparw": 0.58, "kparl": -0.04, "tcm": 0.0, "kpardl": 0.0},
              "dIdsat": {"kpar": 0.15, "kparw": 0.58, "kparl": -0.04, "tcm": 0.0, "kpardl": 0.0},
              "dIoff": {"kpar": 0.3, "kparw": 0.58, "kparl": -0.04, "tcm": 0.0, "kpardl": 0.0}},
     "pmos": {"dVth": {"kpar": 0.6, "kparw": 0.58, "kparl": -0.04, "tcm": -0.004, "kpardl": 0.0},
+             "dIdlin": {"kpar": 0.15, "kparw": 0.58, "kparl": -0.04, "tcm": 0.0, "kpardl": 0.0},
              "dIdsat": {"kpar": 0.3, "kparw": 0.58, "kparl": -0.04, "tcm": 0.0, "kpardl": 0.0},
              "dIoff": {"kpar": 0.3, "kparw": 0.58, "kparl": -0.04, "tcm": 0.0, "kpardl": 0.0}}}}
 
 # pair differences: dVth in mV, currents in %
-PAIRS = {"nmos": {"dVth": [2, -4] * 5, "dIdsat": [1] * 10, "dIoff": [0.5] * 10},
-         "pmos": {"dVth": [3] * 10, "dIdsat": [0.5] * 10, "dIoff": [2] * 10}}
+PAIRS = {"nmos": {"dVth": [2, -4] * 5, "dIdlin": [2, -1] * 5, "dIdsat": [1] * 10, "dIoff": [0.5] * 10},
+         "pmos": {"dVth": [3] * 10, "dIdlin": [-1.5] * 10, "dIdsat": [0.5] * 10, "dIoff": [2] * 10}}
 
 
 def write_raw(path, plots):
@@ -49,10 +51,14 @@ def synthetic(folder):
             for side in (1, -1):
                 d = 2 * k + (side < 0)
                 vth = 0.4 + side * figures["dVth"][k] * 1e-3 / 2
+                idlin = 50e-6 * (1 + side * figures["dIdlin"][k] / 200)
                 idsat = 100e-6 * (1 + side * figures["dIdsat"][k] / 200)
                 ioff = 1e-10 * (1 + side * figures["dIoff"][k] / 200)
-                # exponential below threshold, so the log interpolation is exact
-                sweep[f"i(v{polarity[0]}{d})"] = sign * TARGET * numpy.exp((GATE - vth) / 0.08)
+                # exponential below threshold, so the log interpolation is exact, and Idlin at the last point,
+                # apart from the pair's Vth
+                current = TARGET * numpy.exp((GATE - vth) / 0.08)
+                current[-1] = idlin
+                sweep[f"i(v{polarity[0]}{d})"] = sign * current
                 bias[f"i(v{polarity[0]}{d})"] = sign * numpy.array([ioff, idsat])
     write_raw(folder / "pairs.raw", [sweep, bias])
 
@@ -81,8 +87,13 @@ def test_hand_calculation(tmp_path):
     values = printed(result)
 
     # (2/2)^2 and (4/2)^2 alternate; pmos (3/1)^2; nmos Idsat (1/0.5)^2
+    assert set(values) == {f"ms_{figure}_{polarity}" for figure in ("dvth", "didlin", "didsat", "dioff")
+                           for polarity in ("nmos", "pmos")}
     assert values["ms_dvth_nmos"] == pytest.approx(2.5, rel=1e-3)
     assert values["ms_dvth_pmos"] == pytest.approx(9.0, rel=1e-3)
+    # Idlin from the last sweep point: (2/1)^2 and (1/1)^2 alternate; pmos (1.5/0.5)^2
+    assert values["ms_didlin_nmos"] == pytest.approx(2.5, rel=1e-3)
+    assert values["ms_didlin_pmos"] == pytest.approx(9.0, rel=1e-3)
     assert values["ms_didsat_nmos"] == pytest.approx(4.0, rel=1e-3)
     assert values["ms_dioff_nmos"] == pytest.approx(0.25, rel=1e-3)
     assert values["ms_didsat_pmos"] == pytest.approx(0.25, rel=1e-3)

@@ -12,9 +12,9 @@ WIDTHS = [10.0, 10.0, 10.0, 1.0, 0.42]
 LENGTHS = [0.13, 1.0, 5.0, 0.35, 0.13]
 TEMPERATURES = [27.0, 125.0, 100.0, -40.0]
 COEFFICIENTS = {"kpar": 4.0, "kparw": 0.0, "kparl": 0.0, "tcm": 0.01, "kpardl": 0.3}
-EXPECTED = ["pelgrom_dvth_nmos.png", "pelgrom_dvth_pmos.png", "pelgrom_didsat_nmos.png", "pelgrom_didsat_pmos.png",
-            "pelgrom_dioff_nmos.png", "pelgrom_dioff_pmos.png", "length_dvth.png", "length_didsat.png",
-            "length_dioff.png", "errors.png"]
+EXPECTED = ["pelgrom_dvth_nmos.png", "pelgrom_dvth_pmos.png", "pelgrom_didlin_nmos.png", "pelgrom_didlin_pmos.png",
+            "pelgrom_didsat_nmos.png", "pelgrom_didsat_pmos.png", "pelgrom_dioff_nmos.png", "pelgrom_dioff_pmos.png",
+            "length_dvth.png", "length_didlin.png", "length_didsat.png", "length_dioff.png", "errors.png"]
 
 
 def synthetic():
@@ -49,6 +49,17 @@ def test_plot_writes_every_png(tmp_path):
         assert (int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")) == (600, 400)
 
 
+def test_every_figure_is_drawn_with_its_unit(tmp_path):
+    run = plots.load(write(tmp_path, synthetic()))
+    drawing = plots.errors_figure(run, plots.relative_errors(run))
+    assert [axes.get_title() for axes in drawing.axes] == [f"{polarity} {figure}" for polarity in POLARITIES
+                                                           for figure in FIGURES]
+    assert [plots.sigma_label(figure) for figure in FIGURES] == ["σ(dVth) (mV)", "σ(dIdlin) (%)", "σ(dIdsat) (%)",
+                                                                 "σ(dIoff) (%)"]
+    axes = plots.pelgrom_figure(run, "pmos", "dIdlin").axes[0]
+    assert axes.get_ylabel() == "σ(dIdlin) (%)" and axes.get_title() == "pmos dIdlin against area"
+
+
 def test_relative_error_against_hand_value(tmp_path):
     run = plots.load(write(tmp_path, synthetic()))
     errors = plots.relative_errors(run)
@@ -73,8 +84,8 @@ def test_garbled_file(tmp_path):
     assert not (tmp_path / "plots").exists()
 
 
-@pytest.mark.parametrize("keys", [("meta", "seeds"), ("sigmas", "dIoff"), ("entries", "pmos dVth"), ("model", "tref"),
-                                  ("cold",)])
+@pytest.mark.parametrize("keys", [("meta", "seeds"), ("sigmas", "dIoff"), ("sigmas", "dIdlin"), ("entries", "pmos dVth"),
+                                  ("entries", "nmos dIdlin"), ("model", "tref"), ("cold",)])
 def test_missing_key(tmp_path, keys):
     result = synthetic()
     parent = result

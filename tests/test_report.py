@@ -4,6 +4,7 @@ import numpy
 import pytest
 
 from vemta import report
+from vemta.devices import FIGURES, POLARITIES
 
 
 def test_temperature_relations_by_hand(tmp_path):
@@ -35,49 +36,217 @@ def test_garbled_result_fails(tmp_path):
         report.devices({}, tmp_path, "ci", tmp_path / "out.md")
 
 
-def study_run(folder, seed, separations, judged=True, samples=200):
-    best = max(separations, key=separations.get)
-    swap = {"separations": separations, "figure": best, "judged": judged, "passed": judged}
-    if judged:
-        swap.update(kparw={"ratio": 0.8}, kparl={"ratio": 1.3})
-    entry = {"coefficients": {"kparw": -0.01, "kparl": 0.01}, "covariance": numpy.diag([1, 1e-6, 1e-6, 1, 1]).tolist()}
-    result = {"meta": {"profile": "ci", "samples": samples, "seeds": [seed, seed + samples - 1], "widths": [1.0],
-                       "lengths": [1.0], "pairs": 10},
-              "swap": swap, "proof": {"worst": 0.03, "worst_row": "pmos dIdsat"},
-              "parameters": {"entries": {"nmos beta": entry}}}
-    (folder / "fit").mkdir(parents=True)
-    (folder / "fit" / "result.json").write_text(json.dumps(result))
+def device_build(tmp_path, forward_error=0.04):
+    """A made-up fit of two fit geometries and the held-out one at three temperatures, with its inject run."""
+    widths, lengths, temperatures = [0.15, 10.0, 0.42], [0.13, 0.13, 0.13], [27.0, 125.0, 100.0]
+    shape = (len(temperatures), 2, len(widths))
+    coefficients = {"kpar": 3.0, "kparw": 0.01, "kparl": 0.02, "tcm": 0.001, "kpardl": 0.05}
+    errors = {name: 0.001 for name in coefficients}
+    pelgrom = {"kpar": 2.0, "kparw": -0.01, "kparl": 0.03, "tcm": 0.0001, "kpardl": 0.0}
+    parameters = {"coefficients": {"vth0": pelgrom, "beta": pelgrom, "length": {"sigma": 2.0, "tcm": -0.0001}},
+                  "errors": {"vth0": errors, "beta": errors, "length": {"sigma": 0.02, "tcm": 0.0003}},
+                  "chi2_per_dof": 1.5, "at_bound": ["length tcm"], "points": 2}
+    # a +1 % width change moves Idlin by -1.09 % (nmos) and -0.79 % (pmos) at 0.15 um and +0.95 % at 10 um
+    idlin_beta = numpy.broadcast_to(numpy.array([[-1.09, 0.95, 0.9], [-0.79, 0.95, 0.9]]), shape)
+    idlin_length = numpy.full(shape, -0.994)
+    # pmos Idlin of one device 2.1 % at 10/0.13 and 27 C
+    idlin = numpy.full(shape, 2.0)
+    idlin[0, 1, 1] = 2.1 * numpy.sqrt(2)
+
+    def held_rows(temperature, error, figures):
+        return [{"polarity": polarity, "figure": figure, "temperature": temperature, "predicted": 1.0 + error,
+                 "measured": 1.0, "error": error, "error_se": 0.015} for polarity in POLARITIES for figure in figures]
+
+    def judged(rows, bound=0.15):
+        return {"rows": rows, "bound": bound, "worst": abs(rows[0]["error"]), "worst_se": 0.015,
+                "worst_row": "nmos dVth", "passed": abs(rows[0]["error"]) <= bound}
+
+    two_point = {"kparw": {"value": 0.02, "error": 0.01, "sizes": [0.15, 10.0]},
+                 "kparl": {"value": None, "error": None, "reason": "1/sigma^2 does not rise from size 0.13 to 5.0",
+                           "sizes": [0.13, 5.0]}}
+    known = [{"where": "nmos dVth", "coefficient": "kparw", "stated": 0.2, "recovered": 0.2, "ratio": 1.0,
+              "passed": True},
+             {"where": "pmos length", "coefficient": "sigma", "stated": 1.9, "recovered": 1.9 * 1.004, "ratio": 1.004,
+              "passed": True},
+             {"where": "pmos dVth", "coefficient": "kparl", "stated": -0.05, "recovered": -0.0515, "ratio": 1.03,
+              "passed": False}]
+    result = {
+        "meta": {"profile": "ci", "samples": 20, "pairs": 10, "seeds": [1000, 1019], "ngspice": "ngspice-45",
+                 "section": "mos_tt_mismatch", "nominal_section": "mos_tt", "sections_loaded": ["a", "b"],
+                 "widths": widths, "lengths": lengths, "fit_geometries": 2, "temperatures": temperatures,
+                 "core_seconds": 300.0, "core_seconds_per_run": 14.0, "budget_core_seconds": 2400},
+        "entries": {f"{polarity} {figure}": {"coefficients": coefficients, "errors": errors, "chi2_per_dof": 1.2,
+                                             "at_bound": []} for polarity in POLARITIES for figure in FIGURES},
+        "parameters": {"entries": {polarity: parameters for polarity in POLARITIES}, "geometries": [[10.0, 0.13]],
+                       "slopes": {"dIdlin beta": idlin_beta.tolist(), "dIdlin length": idlin_length.tolist()}},
+        "model": {"tref": 27.0},
+        "tcm": {"nmos dIoff": {"geometry": [0.15, 0.13], "slope": -0.13, "slope_error": 0.0015, "judged": True,
+                               "fitted": -0.18, "ratio": 1.4, "passed": True}},
+        "length_check": {"polarity": "pmos", "width": 10.0, "length": 0.13, "temperature": 27.0, "fitted": 2.0,
+                         "hand": 2.03, "ratio": 2.0 / 2.03, "passed": True},
+        "sigmas": {"dIdlin": [idlin.tolist(), (0.02 * idlin).tolist()]},
+        "known_answer": {"case": "tests/cases/fit/known_answer.json", "generator": "tests/cases/fit/known_answer.py",
+                         "tolerance": 0.01, "rows": known, "passed": False,
+                         "separations": {f"{polarity} {figure}": 20.0 for polarity in POLARITIES for figure in FIGURES}},
+        "score": {"nmos dVth": {"fitted": {"kparw": [-0.0136, 0.0033], "kparl": [0.0084, 0.0028]}, "separation": 4.06,
+                                "two_point": two_point}},
+        "proof": judged(held_rows(100.0, 0.05, FIGURES)), "cold": held_rows(-40.0, 0.2, FIGURES),
+        "forward": judged(held_rows(100.0, forward_error, ("dVth", "dIdlin", "dIdsat"))),
+        "forward_cold": held_rows(-40.0, 0.02, ("dVth", "dIdlin", "dIdsat")),
+        "fit_core_seconds": 4.0}
+    (tmp_path / "fit").mkdir()
+    (tmp_path / "fit" / "result.json").write_text(json.dumps(result))
+    (tmp_path / "inject").mkdir()
+    (tmp_path / "inject" / "result.json").write_text(json.dumps({
+        "pairs": 10, "samples": 20, "seed_range": [501000, 501019], "truncated_sigma": 0.9866, "core_seconds": 20.0,
+        "rows": [{"polarity": "nmos", "figure": "dIdlin", "temperature": 100.0, "model": 4.1, "kit": 4.0,
+                  "error": 0.039, "error_se": 0.02}]}))
+    (tmp_path / "devices").mkdir()
+    nominal = numpy.full((len(temperatures), 2, len(widths), 1), 0.4) - 1e-3 * (numpy.array(temperatures) - 27)[:, None, None, None]
+    numpy.savez(tmp_path / "devices" / "nominal.npz", vth=nominal, ilinear=numpy.full(nominal.shape, 1e-4))
+    numpy.savez(tmp_path / "devices" / "sensitivity.npz", offset_step=numpy.array(0.01), width_step=numpy.array(0.02),
+                length_step=numpy.array(0.002))
+    config = {"devices": {"vdd": 1.2, "vds_linear": 0.05, "fit_temperatures": [27, 125]},
+              "profile": {"ci": {"stages": ["devices", "fit", "inject", "report"]}}}
+    return config
+
+
+def section(text, title):
+    return text.split(f"## {title}\n", 1)[1].split("\n## ", 1)[0]
+
+
+def test_device_report_of_a_made_up_fit(tmp_path):
+    config = device_build(tmp_path)
+    report.devices(config, tmp_path, "ci", tmp_path / "devices.md")
+    text = (tmp_path / "devices.md").read_text()
+    titles = [line[3:] for line in text.splitlines() if line.startswith("## ")]
+    assert titles == ["Sections used", "Fitted coefficients", "Model parameters",
+                      "Temperature relations of the nominal devices", "Hand calculations", "Known-answer case",
+                      "Two-point score of kparw and kparl", "Proof at the held-out geometry",
+                      "Forward prediction of the applied model", "The model's own Monte Carlo", "Cost"]
+    parameters = section(text, "Model parameters")
+    assert "| nmos | VTH0 | mV | 2 +/- 0.001 | -0.01 +/- 0.001 |" in parameters
+    assert "| pmos | 2 +/- 0.02 | -0.0001 +/- 0.0003 | 1.50 | tcm |" in parameters
+    assert ("0.15/0.13 um stays out (vemta.toml [devices] propagation_exclude). There a +1 % width change moves Idlin "
+            "by -1.09 % (nmos) and -0.79 % (pmos) at 27 C, against +0.95 % at the geometries used") in parameters
+    assert "a length change of +/-2 nm" in parameters and "l' = l + dL" in parameters
+    # 2.1 % of one device over the length slope of 0.994 %/nm
+    assert "| pmos | 10/0.13 | 27 | 2.1 | -0.994 | 2.03 | 2 | 0.99 | pass |" in section(text, "Hand calculations")
+    known = section(text, "Known-answer case")
+    assert "2 of 3 coefficients were recovered within 1%" in known and "1.030000 (kparl of pmos dVth)" in known
+    assert "Missed: kparl of pmos dVth." in known and "| dIdlin | 20.0 | 20.0 |" in known
+    score = section(text, "Two-point score of kparw and kparl")
+    assert "gates nothing" in score
+    assert "| nmos dVth | -0.0136 +/- 0.0033 | 0.0084 +/- 0.0028 | 4.1 | 0.02 +/- 0.01 | none (1/sigma^2" in score
+    proof = section(text, "Proof at the held-out geometry")
+    assert proof.count("| nmos |") == 8 and "worst of the 8 errors at 100 C" in proof
+    forward = section(text, "Forward prediction of the applied model")
+    assert forward.count("| pmos |") == 6 and "the forward prediction passes" in forward
+    assert "a gate-lead source, a width factor and a length change per transistor" in text
+
+
+def test_device_report_states_a_missed_forward_prediction(tmp_path):
+    config = device_build(tmp_path, forward_error=0.16)
+    report.devices(config, tmp_path, "ci", tmp_path / "devices.md")
+    forward = section((tmp_path / "devices.md").read_text(), "Forward prediction of the applied model")
+    assert "Worst error at 100 C: 16.0% +/- 1.5% (nmos dVth); the forward prediction FAILS." in forward
+
+
+def test_left_out_geometry_whose_width_hook_runs_forward():
+    result = {"meta": {"fit_geometries": 2, "widths": [1.0, 10.0, 0.42], "lengths": [0.13, 0.13, 0.13],
+                       "temperatures": [27.0]},
+              "parameters": {"geometries": [[10.0, 0.13]],
+                             "slopes": {"dIdlin beta": [[[0.9, 1.0, 1.0], [0.8, 1.0, 1.0]]]}}}
+    assert report.propagation_geometries(result, 27.0) == (
+        "The propagation uses 1 of the 2 fit geometries (W/L 10/0.13 um). 1/0.13 um stays out (vemta.toml "
+        "[devices] propagation_exclude), with its reason in the comment there.")
+
+
+@pytest.mark.parametrize("rows, text", [
+    ([("nmos dVth", "kparw"), ("nmos dVth", "kparl"), ("pmos dVth", "kparw"), ("pmos dVth", "kparl"),
+      ("nmos beta", "kparw"), ("nmos beta", "kparl")], "kparw and kparl of nmos dVth, beta and pmos dVth"),
+    ([("nmos dVth", "kparw"), ("pmos length", "sigma")], "kparw of nmos dVth; sigma of pmos length"),
+])
+def test_failed_coefficients_grouped(rows, text):
+    missed = [{"where": where, "coefficient": name, "passed": False} for where, name in rows]
+    assert report.failed_coefficients(missed + [{"where": "nmos dIoff", "coefficient": "kpar", "passed": True}]) == text
+
+
+def known_rows(missed=()):
+    # two coefficients of one figure and one parameter, with the named ones missed by 5 %
+    rows = []
+    for where, coefficient in (("nmos dVth", "kparw"), ("nmos dVth", "kparl"), ("pmos beta", "kparl")):
+        ratio = 1.05 if (where, coefficient) in missed else 1.0
+        rows.append({"where": where, "coefficient": coefficient, "stated": 0.2, "recovered": 0.2 * ratio,
+                     "ratio": ratio, "passed": ratio == 1.0})
+    return {"rows": rows, "passed": not missed}
+
+
+def fit_result(seed, known, separations, samples=200, profile="ci", widths=(1.0, 10.0)):
+    held = {"bound": 0.15, "passed": True, "worst_se": 0.01}
+    return {"meta": {"profile": profile, "samples": samples, "seeds": [seed, seed + samples - 1],
+                     "widths": list(widths), "lengths": [0.13, 0.13], "fit_geometries": 1,
+                     "temperatures": [27.0, 125.0], "pairs": 10},
+            "known_answer": known, "score": {key: {"separation": value} for key, value in separations.items()},
+            "proof": {**held, "worst": 0.031, "worst_row": "pmos dIdsat"},
+            "forward": {**held, "worst": 0.042, "worst_row": "nmos dIdlin"},
+            "tcm": {"nmos dIoff": {"judged": True, "passed": True}}, "length_check": {"passed": True}}
+
+
+def study_build(folder, seed, known=None, swapped=None, separations=None, swap_seed=None, **meta):
+    separations = separations or {"nmos dVth": 4.1, "pmos dVth": 3.1}
+    for place, result in (("fit", fit_result(seed, known or known_rows(), separations, **meta)),
+                          ("swap/fit", swapped and fit_result(swap_seed or seed, swapped, separations, **meta))):
+        if result:
+            (folder / place).mkdir(parents=True)
+            (folder / place / "result.json").write_text(json.dumps(result))
     return folder
 
 
-def study_rows(path):
-    return [line for line in path.read_text().splitlines() if line.startswith("| 3") or line.startswith("| 4")]
+def study_row(path, seed):
+    return next(line for line in path.read_text().splitlines() if line.startswith(f"| {seed} | 200 | "))
 
 
-@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_seed_study_largest_separation_in_both_orders(tmp_path, order):
-    values = {"a": 4.6, "b": 1.2}
-    separations = {key: values[key] for key in order}
-    run = study_run(tmp_path / "one", 31000, separations)
-    report.seed_study([run], tmp_path / "study.md")
-    row = study_rows(tmp_path / "study.md")[0]
-    assert "| a | 4.6 |" in row and "pass" in row
+@pytest.mark.parametrize("order", [1, -1])
+def test_seed_study_rows_keep_their_own_results_in_both_orders(tmp_path, order):
+    # the first seed passes the known-answer case and catches the swap; the second misses one coefficient
+    # of the correct fit and lets the swap through
+    builds = [study_build(tmp_path / "one", 31000, swapped=known_rows({("nmos dVth", "kparw"), ("nmos dVth", "kparl")}),
+                          separations={"nmos dVth": 4.6, "pmos dVth": 1.2}),
+              study_build(tmp_path / "two", 41000, known=known_rows({("pmos beta", "kparl")}), swapped=known_rows(),
+                          separations={"nmos dVth": 0.4, "pmos dVth": 3.7})][::order]
+    runs = report.seed_study(builds, tmp_path / "study.md")
+    first, second = study_row(tmp_path / "study.md", 31000), study_row(tmp_path / "study.md", 41000)
+    assert "| pass | caught: kparw and kparl of nmos dVth | 4.6 (nmos dVth) |" in first
+    assert first.endswith("| 3.1% (pmos dIdsat) | 4.2% (nmos dIdlin) | none |")
+    assert "| FAIL: kparl of pmos beta | not caught | 3.7 (pmos dVth) |" in second
+    assert "known-answer kparl of pmos beta: recovered 0.21 against stated 0.2 (ratio 1.0500)" in second
+    assert {run["seed"]: (run["known_answer"], run["caught"], len(run["failures"])) for run in runs} == \
+        {31000: (True, True, 0), 41000: (False, False, 1)}
+    # every figure's separation in the second table
+    assert "| 41000 | 0.4 | 3.7 |" in (tmp_path / "study.md").read_text()
 
 
-def test_seed_study_names_an_unjudged_seed(tmp_path):
-    runs = [study_run(tmp_path / "one", 31000, {"a": 4.1, "b": 1.0}),
-            study_run(tmp_path / "two", 41000, {"a": 3.9, "b": 1.0}, judged=False)]
-    report.seed_study(runs, tmp_path / "study.md")
-    rows = study_rows(tmp_path / "study.md")
-    assert "pass" in rows[0] and "| 3.9 |" in rows[1] and "not judged" in rows[1]
-    # the model parameters' separation, 0.02 over sqrt(2e-6), is reported beside
-    assert "| 14.1 |" in (tmp_path / "study.md").read_text()
+def test_seed_study_needs_the_planted_swap(tmp_path):
+    build = study_build(tmp_path / "one", 31000)
+    with pytest.raises(report.ReportError, match=r"swap/fit/result.json is missing: the study needs the fit of the "
+                                                 r"planted kparw and kparl swap"):
+        report.seed_study([build], tmp_path / "study.md")
 
 
-def test_seed_study_refuses_runs_that_differ_in_more_than_the_seed(tmp_path):
-    runs = [study_run(tmp_path / "one", 31000, {"a": 4.1}), study_run(tmp_path / "two", 41000, {"a": 4.1}, samples=150)]
-    with pytest.raises(report.ReportError, match="differ"):
-        report.seed_study(runs, tmp_path / "study.md")
+def test_seed_study_refuses_a_swap_of_other_devices(tmp_path):
+    build = study_build(tmp_path / "one", 31000, swapped=known_rows({("nmos dVth", "kparw")}), swap_seed=41000)
+    with pytest.raises(report.ReportError, match="its device run is not that of"):
+        report.seed_study([build], tmp_path / "study.md")
+
+
+@pytest.mark.parametrize("change", [{"profile": "full"}, {"widths": (1.0, 3.0)}, {"samples": 150}])
+def test_seed_study_refuses_runs_of_another_profile_or_grid(tmp_path, change):
+    swapped = known_rows({("nmos dVth", "kparw")})
+    builds = [study_build(tmp_path / "one", 31000, swapped=swapped),
+              study_build(tmp_path / "two", 41000, swapped=swapped, **change)]
+    with pytest.raises(report.ReportError, match="differ from"):
+        report.seed_study(builds, tmp_path / "study.md")
 
 
 def test_seed_study_missing_run_fails(tmp_path):

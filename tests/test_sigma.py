@@ -7,14 +7,16 @@ import numpy
 import pytest
 from scipy import stats
 
-from vemta import cells, characterize, mismatch, sigma, spice
+from vemta import cells, mismatch, resetflop, sigma, spice
 from vemta.config import Corner
 
 CASES = Path(__file__).parent / "cases" / "sigma"
 COEFFICIENTS = {"kpar": 3.0, "kparw": 0.0, "kparl": 0.0, "tcm": 0.0, "kpardl": 0.0}
 MODEL = {"tref": 27.0, "profile": "tests", "samples": 0, "seeds": [0, 0],
-         "parameters": {"nmos": {"vth0": COEFFICIENTS, "beta": {**COEFFICIENTS, "kpar": 1.0}},
-                        "pmos": {"vth0": {**COEFFICIENTS, "kpar": 2.0}, "beta": {**COEFFICIENTS, "kpar": 0.5}}}}
+         "parameters": {"nmos": {"vth0": COEFFICIENTS, "beta": {**COEFFICIENTS, "kpar": 1.0},
+                                 "length": {"sigma": 2.0, "tcm": 0.001, "unit": "nm"}},
+                        "pmos": {"vth0": {**COEFFICIENTS, "kpar": 2.0}, "beta": {**COEFFICIENTS, "kpar": 0.5},
+                                 "length": {"sigma": 3.0, "tcm": -0.002, "unit": "nm"}}}}
 HEADER = {"thresholds": {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
                          "slew_lower_rise": 20.0, "slew_upper_rise": 80.0, "slew_lower_fall": 20.0,
                          "slew_upper_fall": 80.0},
@@ -37,11 +39,11 @@ def test_subgrid_takes_ends_and_two_inner_indices():
 
 def test_columns_follow_the_two_clock_edges():
     # the first edge stores a 1 (Q rises, Q_N falls), the second a 0
-    found = characterize.ResetFlop(FlopCell(["Q", "Q_N"]), HEADER).lvf_columns()
+    found = resetflop.ResetFlop(FlopCell(["Q", "Q_N"]), HEADER).lvf_columns()
     assert found[("CLK", "Q", "cell_rise")] == 0 and found[("CLK", "Q", "rise_transition")] == 1
     assert found[("CLK", "Q_N", "cell_fall")] == 3 and found[("CLK", "Q_N", "fall_transition")] == 4
     assert found[("CLK", "Q", "cell_fall")] == 6 and found[("CLK", "Q_N", "cell_rise")] == 9
-    assert characterize.ResetFlop(FlopCell(["Q"]), HEADER).lvf_columns() == {
+    assert resetflop.ResetFlop(FlopCell(["Q"]), HEADER).lvf_columns() == {
         ("CLK", "Q", "cell_rise"): 0, ("CLK", "Q", "cell_fall"): 3, ("CLK", "Q", "rise_transition"): 1,
         ("CLK", "Q", "fall_transition"): 4}
 
@@ -80,12 +82,36 @@ def test_split_fingers_take_the_sigma_of_their_own_width():
     assert values[0, 0] == pytest.approx(values[2, 0] * math.sqrt(2))
     assert values[1, 1] == pytest.approx(values[2, 1] * math.sqrt(2))
     assert values[0, 1] == pytest.approx(1e-2 / math.sqrt(0.74 * 0.13))
+    assert numpy.all(values[:, 2] == 2e-9)
+
+
+@pytest.mark.parametrize("temperature, nmos, pmos", [(125.0, 2.098, 2.804), (-40.0, 1.933, 3.134), (27.0, 2.0, 3.0)])
+def test_length_sigma_of_each_polarity_at_the_corner_temperature(temperature, nmos, pmos):
+    # nmos 2.0 nm + 0.001 nm/K and pmos 3.0 nm - 0.002 nm/K away from 27 C, whatever W and L
+    text = (".subckt inv A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+            "XP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\nXL Y A VSS VSS sg13_lv_nmos w=10u l=5u\n.ends\n")
+    _, transistors = mismatch.rewrite(text)
+    values = sigma.instance_sigmas(MODEL, transistors, temperature)
+    assert values.shape == (3, 3)
+    assert values[0, 2] == pytest.approx(nmos * 1e-9, rel=1e-12)
+    assert values[1, 2] == pytest.approx(pmos * 1e-9, rel=1e-12)
+    assert values[2, 2] == values[0, 2]
 
 
 def test_a_model_without_a_polarity_fails():
     _, transistors = mismatch.rewrite(".subckt p A Y VDD VSS\nX1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
     with pytest.raises(sigma.SigmaError, match="no pmos"):
         sigma.instance_sigmas({**MODEL, "parameters": {"nmos": MODEL["parameters"]["nmos"]}}, transistors, 27.0)
+
+
+def test_a_model_without_a_length_sigma_fails():
+    _, transistors = mismatch.rewrite(".subckt p A Y VDD VSS\nX1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    pmos = {name: value for name, value in MODEL["parameters"]["pmos"].items() if name != "length"}
+    with pytest.raises(sigma.SigmaError, match="no pmos length entry: run 'vemta fit' again"):
+        sigma.instance_sigmas({**MODEL, "parameters": {**MODEL["parameters"], "pmos": pmos}}, transistors, 27.0)
+    zero = {**MODEL["parameters"]["pmos"], "length": {"sigma": 0.0, "tcm": 0.0, "unit": "nm"}}
+    with pytest.raises(sigma.SigmaError, match="sigma length 0.0"):
+        sigma.instance_sigmas({**MODEL, "parameters": {**MODEL["parameters"], "pmos": zero}}, transistors, 27.0)
 
 
 def test_spread_matches_scipy():
@@ -107,26 +133,32 @@ def flop_decks(tmp_path):
     return sigma.Decks(cell, corner, HEADER, tmp_path, "test")
 
 
-# delay of each clock-arc column per volt of offset and per unit of width factor, for X0 and X1; X2 does nothing
+# delay of each clock-arc column per volt of offset, per unit of width factor and per metre of length, for X0 and
+# X1; X2 does nothing
 SLOPES = {"x0": (numpy.array([0.5, 0.0, -0.2, 0.0, 0.3, 0.0, -0.1, 0.0, 0.2, 0.0, 0.4, 0.0]),
-                 numpy.array([-0.01, 0.0, 0.02, 0.0, -0.03, 0.0, 0.01, 0.0, 0.02, 0.0, -0.01, 0.0])),
+                 numpy.array([-0.01, 0.0, 0.02, 0.0, -0.03, 0.0, 0.01, 0.0, 0.02, 0.0, -0.01, 0.0]),
+                 numpy.array([2e6, 0.0, -1e6, 0.0, 0.5e6, 0.0, 1e6, 0.0, -2e6, 0.0, 1e6, 0.0])),
           "x1": (numpy.array([0.1, 0.0, 0.4, 0.0, -0.2, 0.0, 0.3, 0.0, -0.1, 0.0, 0.2, 0.0]),
-                 numpy.array([0.02, 0.0, -0.01, 0.0, 0.01, 0.0, 0.03, 0.0, -0.02, 0.0, 0.01, 0.0]))}
+                 numpy.array([0.02, 0.0, -0.01, 0.0, 0.01, 0.0, 0.03, 0.0, -0.02, 0.0, 0.01, 0.0]),
+                 numpy.array([-1e6, 0.0, 0.5e6, 0.0, 2e6, 0.0, -0.5e6, 0.0, 1e6, 0.0, -1e6, 0.0]))}
+VTH = {"x0": 3e-3 / math.sqrt(0.74 * 0.13), "x1": 2e-3 / math.sqrt(1.12 * 0.13)}
+BETA = {"x0": 1e-2 / math.sqrt(0.74 * 0.13), "x1": 0.5e-2 / math.sqrt(1.12 * 0.13)}
+LENGTH = {"x0": 2e-9, "x1": 3e-9}
 
 
 def linear_run(stage, tasks, kit, measure, work, jobs):
     results = []
     for task in tasks:
-        found = {name: (float(dvth), float(wfac)) for name, dvth, wfac in
-                 re.findall(r"\.param dvth_vemta_test_flop_(\w+)=(\S+) wfac_\w+=(\S+)", task["deck"])}
+        found = {name: (float(dvth), float(wfac), float(dlen)) for name, dvth, wfac, dlen in
+                 re.findall(r"\.param dvth_vemta_test_flop_(\w+)=(\S+) wfac_\w+=(\S+) dlen_\w+=(\S+)", task["deck"])}
         rows = []
         for point in task["points"]:
             slew, load = map(float, re.match(r"CLK at (\S+) ns, (\S+) pF", point["info"]["label"]).groups())
             row = numpy.full(12, 0.3 + slew + 5 * load)
-            for name, (offset, slope) in SLOPES.items():
-                dvth, wfac = found[name]
+            for name, (offset, slope, lengthwise) in SLOPES.items():
+                dvth, wfac, dlen = found[name]
                 # the stand-in grows with slew, so every point has its own sensitivity
-                row = row + (offset * dvth + slope * (wfac - 1)) * (1 + slew)
+                row = row + (offset * dvth + slope * (wfac - 1) + lengthwise * dlen) * (1 + slew)
             rows.append(row)
         results.append({"values": numpy.array(rows), "core_seconds": numpy.array(0.0)})
     return results, {"simulated": len(tasks)}
@@ -137,14 +169,13 @@ def test_sensitivity_sum_equals_a_hand_calculation(tmp_path, monkeypatch):
     decks = flop_decks(tmp_path)
     grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
     result = sigma.sensitivity(decks, grid, [[0.3, 0.03]], MODEL, 0.5, 0.99999, None, tmp_path, 1)
-    assert len(result["kept"]) == 4 and "X2 vth0" not in result["kept"]
+    assert result["kept"] == ["X0 vth0", "X0 beta", "X0 length", "X1 vth0", "X1 beta", "X1 length"]
+    assert result["dropped"] == ["X2 vth0", "X2 beta", "X2 length"]
 
     # by hand at the judged point, column 0 (Q cell_rise): the two transistors with slopes
-    vth = {"x0": 3e-3 / math.sqrt(0.74 * 0.13), "x1": 2e-3 / math.sqrt(1.12 * 0.13)}
-    beta = {"x0": 1e-2 / math.sqrt(0.74 * 0.13), "x1": 0.5e-2 / math.sqrt(1.12 * 0.13)}
     scale = 1 + 0.3
-    variance = sum((SLOPES[name][0][0] * vth[name] * scale) ** 2 + (SLOPES[name][1][0] * beta[name] * scale) ** 2
-                   for name in SLOPES)
+    variance = sum((slope[0] * value[name] * scale) ** 2
+                   for name in SLOPES for slope, value in zip(SLOPES[name], (VTH, BETA, LENGTH)))
     at = result["points"].index((0.3, 0.03))
     assert result["sigma"][at, 0] == pytest.approx(math.sqrt(variance), rel=1e-6)
     assert result["nominal"][at, 0] == pytest.approx(0.3 + 0.3 + 5 * 0.03)
@@ -173,9 +204,18 @@ def test_settings_of_both_profiles():
     full = sigma.settings_for(config, "full")
     assert full["samples"] == 800 and len(full["points"]) == 3 and full["model_samples"] == 200
     assert ci["lvf_slews"] == "four" and full["lvf_slews"] == "whole"
+
     # each profile's omissions were measured in its own runs and hold there only
-    assert len(ci["omit"]) == 2 and all("CI profile" in reason for reason in ci["omit"].values())
-    assert full["omit"] and all("full profile" in reason for reason in full["omit"].values())
+    config["sigma"]["omit"] = [omission("ci", "Q"), omission("full", "Q_N"), omission("ci", "Q_N")]
+    ci, full = sigma.settings_for(config, "ci"), sigma.settings_for(config, "full")
+    assert sorted(key[3] for key in ci["omit"]) == ["Q", "Q_N"] and list(full["omit"]) == [
+        ("sg13g2_dfrbp_1", "slow_1p08V_125C", "CLK", "Q_N", "rise_transition")]
+    assert ci["omit"][("sg13g2_dfrbp_1", "slow_1p08V_125C", "CLK", "Q", "rise_transition")] == "ci miss"
+
+
+def omission(profile, pin):
+    return {"profile": profile, "cell": "sg13g2_dfrbp_1", "corner": "slow_1p08V_125C", "related_pin": "CLK",
+            "pin": pin, "table": "rise_transition", "reason": f"{profile} miss"}
 
 
 @pytest.mark.parametrize("change, message", [
@@ -195,6 +235,7 @@ def test_bad_settings_fail(change, message):
     from vemta import config as configuration
 
     config = configuration.load("vemta.toml")
+    config["sigma"]["omit"] = [omission("ci", "Q")]
     change(config)
     with pytest.raises(configuration.ConfigError, match=message):
         sigma.settings_for(config, "ci")
@@ -300,13 +341,45 @@ def test_model_monte_carlo_draws_each_instance_from_its_own_sigma(tmp_path, monk
     decks = flop_decks(tmp_path)
     values, cost = sigma.model_montecarlo(decks, MODEL, 800, 500, [[0.3, 0.03]], None, tmp_path, 1)
     assert values.shape == (800, 1, 12) and cost["decks"] == 800
-    vth = {"x0": 3e-3 / math.sqrt(0.74 * 0.13), "x1": 2e-3 / math.sqrt(1.12 * 0.13)}
-    beta = {"x0": 1e-2 / math.sqrt(0.74 * 0.13), "x1": 0.5e-2 / math.sqrt(1.12 * 0.13)}
-    expected = 1.3 * math.sqrt(sum((SLOPES[name][0][0] * vth[name]) ** 2 + (SLOPES[name][1][0] * beta[name]) ** 2
-                                   for name in SLOPES))
+    expected = 1.3 * math.sqrt(sum((slope[0] * value[name]) ** 2
+                                   for name in SLOPES for slope, value in zip(SLOPES[name], (VTH, BETA, LENGTH))))
     # draws truncated at 3 sigma realise 0.9866 of the parent; 800 samples leave a standard error of 2.5 %
     _, spread = sigma.spread(values)
     assert spread[0, 0] / mismatch.TRUNCATED_SIGMA == pytest.approx(expected, rel=0.1)
+
+
+def test_model_sample_deck_carries_one_length_change_a_transistor(tmp_path):
+    decks = flop_decks(tmp_path)
+    sigmas = sigma.instance_sigmas(MODEL, decks.transistors, decks.corner.temperature)
+    deck = decks.model_sample(0, 500, [[0.3, 0.03]], sigmas)["deck"]
+
+    # the draw's rows go to the gate offset, beta and length, in transistor order
+    draws = mismatch.draw(9, 500).reshape(3, 3)
+    for k, transistor in enumerate(decks.transistors):
+        lines = [line for line in deck.splitlines() if line.startswith(f".param {transistor.dvth}=")]
+        assert len(lines) == 1 and deck.count(f"{transistor.dlen}=") == 1
+        values = dict(word.split("=") for word in lines[0].split()[1:])
+        assert float(values[transistor.dvth]) == pytest.approx(sigmas[k, 0] * draws[0, k], rel=1e-8)
+        assert float(values[transistor.wfac]) == pytest.approx(1 + sigmas[k, 1] * draws[1, k], rel=1e-8)
+        assert float(values[transistor.dlen]) == pytest.approx(sigmas[k, 2] * draws[2, k], rel=1e-8)
+        assert f"l={{{transistor.length!r} + {transistor.dlen}}}" in deck
+
+
+def test_length_is_screened_and_recorded_like_the_others(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    entry, result, _ = linear_record(tmp_path, [[0.3, 0.03]], 3)
+    assert set(result["screening"]) == {f"X{k} {name}" for k in range(3) for name in ("vth0", "beta", "length")}
+    assert entry["method"]["perturbations"] == 9 and "X1 length" in entry["method"]["retained"]
+    assert entry["method"]["parameters"]["length"]["unit"] == "m"
+    assert list(entry["method"]["parameters"]) == ["vth0", "beta", "length"]
+    assert entry["parameters"]["X1 length"] == {"transistor": "X1", "polarity": "pmos", "parameter": "length",
+                                                "w_um": 1.12, "l_um": 0.13, "sigma": pytest.approx(3e-9),
+                                                "unit": "m"}
+    assert entry["parameters"]["X0 vth0"]["unit"] == "V" and entry["parameters"]["X0 beta"]["parameter"] == "beta"
+
+    # the length step alone, by hand at the slowest screening point (2 ns), column 4 (Q_N cell_fall)
+    share = (SLOPES["x1"][2][4] * LENGTH["x1"] * 3.0) ** 2
+    assert result["screening"]["X1 length"][1, 4] == pytest.approx(share, rel=1e-6)
 
 
 def nominal_case(value):
@@ -368,3 +441,5 @@ def test_extracted_drive_2_fingers_take_the_sigma_of_their_own_width():
     values = sigma.instance_sigmas(MODEL, list(fingers.values()), 125.0)
     whole = 3e-3 / math.sqrt(1.48 * 0.13)
     assert values[0, 0] == pytest.approx(whole * math.sqrt(2)) and values[1, 0] == pytest.approx(whole * math.sqrt(2))
+    # the length sigma does not shrink with the width
+    assert values[0, 2] == values[1, 2] == pytest.approx(2.098e-9)

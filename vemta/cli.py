@@ -121,8 +121,9 @@ def command_study(arguments, config):
     from vemta import report
 
     runs = report.seed_study(arguments.builds, arguments.report or "reports/seed-study.md")
-    judged = sum(result["swap"]["judged"] for result in runs)
-    print(f"study: {len(runs)} runs, the swap check judged in {judged}")
+    print(f"study: {len(runs)} runs, the known-answer case passed in {sum(run['known_answer'] for run in runs)}, "
+          f"the planted swap caught in {sum(run['caught'] for run in runs)}, the fit passed every gate in "
+          f"{sum(not run['failures'] for run in runs)}")
     return 0
 
 
@@ -265,7 +266,7 @@ def main(argv=None):
                          help="report --library: the folder of signoff's last run on the assembled library")
         selection(sub)
         sub.set_defaults(handler=handler)
-    study = commands.add_parser("study", help="the swap check's separation at several base seeds")
+    study = commands.add_parser("study", help="the fit's gates and the planted swap at several base seeds")
     study.add_argument("builds", nargs="+", help="build folders of runs that differ only in their seed")
     study.add_argument("--report", help="report path (default reports/seed-study.md)")
     study.set_defaults(handler=command_study)

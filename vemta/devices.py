@@ -9,8 +9,10 @@ import numpy
 from vemta import raw, spice
 
 POLARITIES = ("nmos", "pmos")
-FIGURES = ("dVth", "dIdsat", "dIoff")
-UNITS = {"dVth": "mV", "dIdsat": "%", "dIoff": "%"}
+FIGURES = ("dVth", "dIdlin", "dIdsat", "dIoff")
+UNITS = {"dVth": "mV", "dIdlin": "%", "dIdsat": "%", "dIoff": "%"}
+# the raw currents and Vth of each device, as measure() returns them
+MEASURED = ("vth", "ilinear", "idsat", "ioff")
 
 
 class MeasurementError(Exception):
@@ -50,20 +52,23 @@ def ammeter(polarity, geometry, device):
     return f"v{polarity[0]}{geometry}_{device}"
 
 
-# finite-difference steps of the sensitivity deck: gate offset (V) and relative width
+# finite-difference steps of the sensitivity deck: gate offset (V), relative width and length change (um)
 OFFSET_STEP = 0.01
 WIDTH_STEP = 0.02
+LENGTH_STEP = 0.002
 SENSITIVITY_SWEEP_STEP = 0.001
-VARIANTS = (("base", 0.0, 0.0), ("offset_up", OFFSET_STEP, 0.0), ("offset_down", -OFFSET_STEP, 0.0),
-            ("width_up", 0.0, WIDTH_STEP), ("width_down", 0.0, -WIDTH_STEP))
+VARIANTS = (("base", 0.0, 0.0, 0.0), ("offset_up", OFFSET_STEP, 0.0, 0.0), ("offset_down", -OFFSET_STEP, 0.0, 0.0),
+            ("width_up", 0.0, WIDTH_STEP, 0.0), ("width_down", 0.0, -WIDTH_STEP, 0.0),
+            ("length_up", 0.0, 0.0, LENGTH_STEP), ("length_down", 0.0, 0.0, -LENGTH_STEP))
 
 
-def offset_device(polarity, node, width, length, model, offset, relative_width):
+def offset_device(polarity, node, width, length, model, offset, relative_width, length_change=0.0):
     # the inner gate sits offset below the outer one for an nmos and above it for a pmos,
     # so a positive offset raises abs(Vth) of either
     gate, source = ("gn", "0") if polarity == "nmos" else ("gp", "vdd")
     value = offset if polarity == "nmos" else -offset
-    return [f"x{node} {node} gate_{node} {source} {source} {model} w={width * (1 + relative_width):.9g}u l={length}u",
+    return [f"x{node} {node} gate_{node} {source} {source} {model} w={width * (1 + relative_width):.9g}u "
+            f"l={length + length_change:.9g}u",
             f"voffset_{node} {gate} gate_{node} dc {value:.9g}",
             f"v{node} {'dn' if polarity == 'nmos' else 'dp'} {node} 0"]
 
@@ -73,10 +78,11 @@ def sensitivity_deck(config, kit, seed, raw_name="out.raw"):
     models = {"nmos": config["devices"]["nmos"], "pmos": config["devices"]["pmos"]}
     lines, saves = [], []
     for index, (width, length) in enumerate(zip(plan.widths, plan.lengths)):
-        for variant, (_, offset, relative_width) in enumerate(VARIANTS):
+        for variant, (_, offset, relative_width, length_change) in enumerate(VARIANTS):
             for polarity in POLARITIES:
                 node = f"{polarity[0]}{index}_{variant}"
-                lines += offset_device(polarity, node, width, length, models[polarity], offset, relative_width)
+                lines += offset_device(polarity, node, width, length, models[polarity], offset, relative_width,
+                                       length_change)
                 saves.append(f"i(v{node})")
     template = resources.files("vemta.decks").joinpath("pairs.sp").read_text()
     return template.format(
@@ -91,7 +97,7 @@ def measure_sensitivity(raw_path, task):
     if len(plots) != 2 * len(plan.temperatures):
         raise MeasurementError(f"{raw_path}: {len(plots)} plots, expected {2 * len(plan.temperatures)}")
     shape = (len(plan.temperatures), len(POLARITIES), len(plan.widths), len(VARIANTS))
-    vth, idsat = numpy.empty(shape), numpy.empty(shape)
+    vth, ilinear, idsat = numpy.empty(shape), numpy.empty(shape), numpy.empty(shape)
     for t, temperature in enumerate(plan.temperatures):
         sweep, corners = plots[2 * t], plots[2 * t + 1]
         gate = sweep.data["v(v-sweep)"]
@@ -104,8 +110,9 @@ def measure_sensitivity(raw_path, task):
                     except MeasurementError as error:
                         raise MeasurementError(f"{polarity} W={width} L={length} {name[0]} at {temperature:g} C: "
                                                f"{error}") from error
+                    ilinear[t, p, g, v] = abs(sweep.data[vector][-1])
                     idsat[t, p, g, v] = abs(corners.data[vector][1])
-    return {"vth": vth, "idsat": idsat}
+    return {"vth": vth, "ilinear": ilinear, "idsat": idsat}
 
 
 def pair_lines(plan, models):
@@ -182,14 +189,14 @@ def measure(raw_path, task):
     return {"vth": vth, "idsat": idsat, "ioff": ioff, "ilinear": ilinear}
 
 
-def pair_figures(vth, idsat, ioff):
+def pair_figures(vth, ilinear, idsat, ioff):
     first, second = slice(0, None, 2), slice(1, None, 2)
 
     def relative(values):
         a, b = values[..., first], values[..., second]
         return 100.0 * (a - b) / (0.5 * (a + b))
 
-    return {"dVth": 1e3 * (vth[..., first] - vth[..., second]),
+    return {"dVth": 1e3 * (vth[..., first] - vth[..., second]), "dIdlin": relative(ilinear),
             "dIdsat": relative(idsat), "dIoff": relative(ioff)}
 
 
@@ -224,15 +231,17 @@ def run(config, kit, profile, build, jobs, section=None):
     (sensitivity,), sensitivity_counts = spice.run_all("sensitivities", [sensitivity_task], kit, measure_sensitivity,
                                                         build / "work" / "devices", jobs)
 
-    stacked = {name: numpy.stack([result[name] for result in results]) for name in ("vth", "idsat", "ioff")}
+    stacked = {name: numpy.stack([result[name] for result in results]) for name in MEASURED}
     core_seconds = numpy.array([float(result["core_seconds"]) for result in results])
     out = build / "devices"
     out.mkdir(parents=True, exist_ok=True)
     spice.save_atomic(out / "figures.npz", stacked)
-    spice.save_atomic(out / "nominal.npz", {name: nominal[name] for name in ("vth", "idsat", "ioff", "ilinear")})
-    spice.save_atomic(out / "sensitivity.npz", {"vth": sensitivity["vth"], "idsat": sensitivity["idsat"],
+    spice.save_atomic(out / "nominal.npz", {name: nominal[name] for name in MEASURED})
+    spice.save_atomic(out / "sensitivity.npz", {"vth": sensitivity["vth"], "ilinear": sensitivity["ilinear"],
+                                                 "idsat": sensitivity["idsat"],
                                                  "offset_step": numpy.array(OFFSET_STEP),
-                                                 "width_step": numpy.array(WIDTH_STEP)})
+                                                 "width_step": numpy.array(WIDTH_STEP),
+                                                 "length_step": numpy.array(LENGTH_STEP)})
     meta = {
         "profile": profile.name, "samples": profile.samples,
         "seeds": [profile.seed, profile.seed + profile.samples - 1],

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 from vemta import devices, mismatch, spice
-from vemta.devices import FIGURES, POLARITIES, pair_figures
+from vemta.devices import FIGURES, MEASURED, POLARITIES, pair_figures
 from vemta.pelgrom import FitError, pooled, sigma_and_error
 
 # seeds of the model's own draws sit this far above the kit's, so no sample shares a stream
@@ -31,13 +31,16 @@ def rewritten(config):
 
 def sample_deck(config, kit, include, sample, seed, netlist=None):
     plan, text, transistors, saves = netlist or rewritten(config)
-    draws = mismatch.draw(2 * len(transistors), seed).reshape(2, len(transistors))
+    # rows of the draw: gate offset, beta and length, each in transistor order
+    draws = mismatch.draw(3 * len(transistors), seed).reshape(3, len(transistors))
     parameters = []
-    for transistor, offset, current in zip(transistors, draws[0], draws[1]):
+    for transistor, offset, current, change in zip(transistors, draws[0], draws[1], draws[2]):
         width, length = transistor.width * 1e6, transistor.length * 1e6
         function = f"({width:g}, {length:g}, vemta_temp)"
-        parameters.append(f".param {transistor.dvth} = {{vemta_vth0_{transistor.polarity}{function} * {offset:.12g}}}")
-        parameters.append(f".param {transistor.wfac} = {{1 + vemta_beta_{transistor.polarity}{function} * {current:.12g}}}")
+        polarity = transistor.polarity
+        parameters.append(f".param {transistor.dvth} = {{vemta_vth0_{polarity}{function} * {offset:.12g}}}")
+        parameters.append(f".param {transistor.wfac} = {{1 + vemta_beta_{polarity}{function} * {current:.12g}}}")
+        parameters.append(f".param {transistor.dlen} = {{vemta_length_{polarity}(vemta_temp) * {change:.12g}}}")
     template = resources.files("vemta.decks").joinpath("model_pairs.sp").read_text()
     return template.format(
         sample=sample, seed=seed, library=kit.library_line(kit.nominal), include=Path(include).resolve(),
@@ -69,7 +72,7 @@ def run(config, kit, profile, build, jobs):
         tasks.append({"key": key, "deck": text, "label": f"model sample {sample} (seed {seed})",
                       "cache": str(build / "cache" / "inject" / f"{key}.npz"), "layout": plan.__dict__})
     results, counts = spice.run_all("inject", tasks, kit, devices.measure, build / "work" / "inject", jobs)
-    stacked = {name: numpy.stack([result[name] for result in results]) for name in ("vth", "idsat", "ioff")}
+    stacked = {name: numpy.stack([result[name] for result in results]) for name in MEASURED}
     pairs = pair_figures(**stacked)
 
     reference = json.loads(kit_result.read_text())

@@ -30,6 +30,7 @@ class Transistor:
     length: float
     dvth: str
     wfac: str
+    dlen: str
     source: str
     line: int
 
@@ -167,15 +168,15 @@ def rewrite(text, models=MODELS):
         # names follow the definition, so every instance of a cell shares one draw
         subckt = stack[-1][0] if stack else "top"
         base = f"{safe_name(subckt)}_{safe_name(positional[0])}"
-        names = [f"dvth_{base}", f"wfac_{base}", f"vdvth_{base}", f"gate_{base}"]
+        names = [f"dvth_{base}", f"wfac_{base}", f"dlen_{base}", f"vdvth_{base}", f"gate_{base}"]
         if taken & set(names):
             raise RewriteError(f"{statement.where}: name {names[0]} or a sibling is already in use")
         taken |= set(names)
 
         transistor = Transistor(positional[0], subckt, polarities[positional[-1].lower()], width, length,
-                                names[0], names[1], names[2], statement.number)
+                                names[0], names[1], names[2], names[3], statement.number)
         transistors.append(transistor)
-        found[index] = (transistor, names[3], positional, options)
+        found[index] = (transistor, names[4], positional, options)
         if first_use is None:
             first_use = stack[0][1] if stack else index
 
@@ -187,7 +188,7 @@ def rewrite(text, models=MODELS):
     output = []
     for index, statement in enumerate(parsed):
         if index == first_use:
-            output += [f".param {t.dvth}=0 {t.wfac}=1" for t in transistors]
+            output += [f".param {t.dvth}=0 {t.wfac}=1 {t.dlen}=0" for t in transistors]
         if index not in found:
             output += statement.lines
             continue
@@ -200,8 +201,9 @@ def rewrite(text, models=MODELS):
             output.append(f"{transistor.source} {outer} {gate} {{{transistor.dvth}}}")
         else:
             output.append(f"{transistor.source} {gate} {outer} {{{transistor.dvth}}}")
-        options = [f"w={{{transistor.width!r} * {transistor.wfac}}}" if option.lower().startswith("w=") else option
-                   for option in options]
+        sized = {"w": f"w={{{transistor.width!r} * {transistor.wfac}}}",
+                 "l": f"l={{{transistor.length!r} + {transistor.dlen}}}"}
+        options = [sized.get(option.partition("=")[0].lower(), option) for option in options]
         remarks = [match.group().strip()[1:].strip() for line in statement.lines
                    if line not in statement.comments and (match := INLINE_COMMENT.search(line))]
         trailing = ["$ " + " ".join(remarks)] if remarks else []
@@ -211,15 +213,21 @@ def rewrite(text, models=MODELS):
     return "\n".join(output) + ending, transistors
 
 
-def parameters(transistors, dvth, dbeta):
+def parameters(transistors, dvth, dbeta, dlength):
+    """The .param line of every transistor, from gate offsets (V), relative beta changes and length changes (m)."""
     dvth = numpy.asarray(dvth, dtype=float)
     wfac = 1.0 + numpy.asarray(dbeta, dtype=float)
-    for name, values in (("dvth", dvth), ("dbeta", wfac)):
+    dlen = numpy.asarray(dlength, dtype=float)
+    for name, values in (("dvth", dvth), ("dbeta", wfac), ("dlength", dlen)):
         if values.shape != (len(transistors),):
             raise ValueError(f"{name} has shape {values.shape}, expected ({len(transistors)},)")
         if not numpy.all(numpy.isfinite(values)):
             raise ValueError(f"{name} holds a value that is not finite")
     if numpy.any(wfac <= 0):
         raise ValueError("a dbeta of -1 or less leaves no width")
-    lines = [f".param {t.dvth}={v:.9g} {t.wfac}={f:.9g}" for t, v, f in zip(transistors, dvth, wfac)]
+    short = [t.name for t, change in zip(transistors, dlen) if t.length + change <= 0]
+    if short:
+        raise ValueError(f"the length change of {', '.join(short)} leaves no length")
+    lines = [f".param {t.dvth}={v:.9g} {t.wfac}={f:.9g} {t.dlen}={d:.9g}"
+             for t, v, f, d in zip(transistors, dvth, wfac, dlen)]
     return "\n".join(lines) + "\n"

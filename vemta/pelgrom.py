@@ -18,6 +18,11 @@ def predict(coefficients, width, length, temperature, tref=27.0):
     return numpy.sqrt(pelgrom + drawn_length(kpardl, length) ** 2)
 
 
+def length_sigma(entry, temperature, tref=27.0):
+    # the drawn-length sigma of one device (nm): one value a polarity, whatever W and L, with its own TCM
+    return numpy.abs(entry["sigma"] + entry["tcm"] * (numpy.asarray(temperature, float) - tref))
+
+
 def drawn_length(kpardl, length):
     # the kit draws each device's L with an absolute sigma, which no width averages out
     return kpardl / numpy.asarray(length, float) ** 2

@@ -4,13 +4,15 @@ from pathlib import Path
 
 import numpy
 
-from vemta import spice
-from vemta.devices import FIGURES, POLARITIES, UNITS
-from vemta.fitting import separation
+from vemta import fitting, spice
+from vemta.devices import FIGURES, POLARITIES, SENSITIVITY_SWEEP_STEP, UNITS
 from vemta.parameters import UNITS as PARAMETER_UNITS
 
 
 REMAKE = {"ci": "the committed copy is rewritten by `make ci-report`", "full": "it is rewritten by `make full`"}
+NAMES = {"vth0": "VTH0", "beta": "beta", "length": "sigma_L"}
+# the runs of a seed study agree in these, and a planted copy's run also in its seeds
+SAME_RUN = ("profile", "samples", "widths", "lengths", "fit_geometries", "temperatures", "pairs")
 
 
 def table(header, rows):
@@ -19,20 +21,117 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def signed(value, digits=4):
-    return f"{value:+.{digits}g}"
+def estimate(value, error):
+    return f"{value:.4g} +/- {error:.2g}"
 
 
-def coefficient_table(entries, kind, unit):
+def spoken(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def geometry(width, length):
+    return f"{width:g}/{length:g}"
+
+
+def coefficient_table(entries):
     rows = []
     for key, entry in entries.items():
-        polarity, name = key.split()
+        polarity, figure = key.split()
         c, e = entry["coefficients"], entry["errors"]
-        rows.append([polarity, name, unit(name),
-                     *(f"{c[n]:.4g} +/- {e[n]:.2g}" for n in ("kpar", "kparw", "kparl", "tcm", "kpardl")),
+        rows.append([polarity, figure, UNITS[figure],
+                     *(estimate(c[n], e[n]) for n in ("kpar", "kparw", "kparl", "tcm", "kpardl")),
                      f"{entry['chi2_per_dof']:.1f}", ", ".join(entry["at_bound"]) or "none"])
-    return table(["polarity", kind, "unit", "kpar (unit um)", "kparw (um)", "kparl (um)", "TCM (unit um/K)",
+    return table(["polarity", "figure", "unit", "kpar (unit um)", "kparw (um)", "kparl (um)", "TCM (unit um/K)",
                   "kpardl (unit um^2)", "chi2/dof", "at a bound"], rows)
+
+
+def parameter_tables(entries, tref):
+    pelgrom_rows, length_rows = [], []
+    for polarity, entry in entries.items():
+        c, e = entry["coefficients"], entry["errors"]
+        bound = {name: [item.split()[1] for item in entry["at_bound"] if item.split()[0] == name]
+                 for name in ("vth0", "beta", "length")}
+        for name in ("vth0", "beta"):
+            pelgrom_rows.append([polarity, NAMES[name], PARAMETER_UNITS[name],
+                                 *(estimate(c[name][key], e[name][key]) for key in ("kpar", "kparw", "kparl", "tcm")),
+                                 f"{entry['chi2_per_dof']:.2f}", ", ".join(bound[name]) or "none"])
+        length_rows.append([polarity, estimate(c["length"]["sigma"], e["length"]["sigma"]),
+                            estimate(c["length"]["tcm"], e["length"]["tcm"]), f"{entry['chi2_per_dof']:.2f}",
+                            ", ".join(bound["length"]) or "none"])
+    return (table(["polarity", "parameter", "unit", "kpar (unit um)", "kparw (um)", "kparl (um)", "TCM (unit um/K)",
+                   "chi2/dof", "at a bound"], pelgrom_rows),
+            table(["polarity", f"sigma_L at {tref:g} C (nm)", "TCM (nm/K)", "chi2/dof", "at a bound"], length_rows))
+
+
+def propagation_geometries(result, tref):
+    # the fit geometries used and left out, and why: a width hook that runs backwards shows as a negative slope
+    meta, model_parameters = result["meta"], result["parameters"]
+    count = meta["fit_geometries"]
+    grid = list(zip(meta["widths"][:count], meta["lengths"][:count]))
+    used = [g for g, size in enumerate(grid)
+            if any(numpy.allclose(size, entry) for entry in model_parameters["geometries"])]
+    text = (f"The propagation uses {len(used)} of the {count} fit geometries (W/L "
+            f"{spoken(geometry(*grid[g]) for g in used)} um).")
+    slope = numpy.array(model_parameters["slopes"]["dIdlin beta"])[meta["temperatures"].index(tref)]
+    span = " to ".join(dict.fromkeys(f"{value:+.2f}" for value in (slope[:, used].min(), slope[:, used].max())))
+    for g in (g for g in range(count) if g not in used):
+        text += f" {geometry(*grid[g])} um stays out (vemta.toml [devices] propagation_exclude)"
+        if numpy.all(slope[:, g] >= 0):
+            text += ", with its reason in the comment there."
+            continue
+        moves = spoken(f"{slope[p, g]:+.2f} % ({polarity})" for p, polarity in enumerate(POLARITIES))
+        text += (f". There a +1 % width change moves Idlin by {moves} at {tref:g} C, against {span} % at the "
+                 "geometries used, so the width hook runs backwards. The geometry stays in the direct fits, and no "
+                 f"cell device is narrower than the held-out {meta['widths'][-1]:g} um.")
+    return text
+
+
+def length_row(result):
+    check, meta = result["length_check"], result["meta"]
+    t = meta["temperatures"].index(check["temperature"])
+    p = POLARITIES.index(check["polarity"])
+    g = next(g for g in range(meta["fit_geometries"])
+             if numpy.isclose(meta["widths"][g], check["width"]) and numpy.isclose(meta["lengths"][g], check["length"]))
+    single = result["sigmas"]["dIdlin"][0][t][p][g] / numpy.sqrt(2)
+    slope = result["parameters"]["slopes"]["dIdlin length"][t][p][g]
+    return [check["polarity"], geometry(check["width"], check["length"]), f"{check['temperature']:g}",
+            f"{single:.4g}", f"{slope:+.3f}", f"{check['hand']:.3g}", f"{check['fitted']:.3g}",
+            f"{check['ratio']:.2f}", "pass" if check["passed"] else "FAIL"]
+
+
+def failed_coefficients(rows):
+    # grouped by the coefficients missed, for instance "kparw and kparl of nmos dVth, beta and pmos dVth"
+    missed = {}
+    for row in rows:
+        if not row["passed"]:
+            missed.setdefault(row["where"], []).append(row["coefficient"])
+    groups = {}
+    for where, names in missed.items():
+        polarity, name = where.split()
+        groups.setdefault(spoken(names), {}).setdefault(polarity, []).append(name)
+    return "; ".join(f"{names} of " + spoken(f"{polarity} {', '.join(items)}" for polarity, items in places.items())
+                     for names, places in groups.items())
+
+
+def two_point_value(point):
+    if point["value"] is None:
+        return f"none ({point['reason']})"
+    return estimate(point["value"], point["error"])
+
+
+def score_table(score):
+    rows = [[key, estimate(*item["fitted"]["kparw"]), estimate(*item["fitted"]["kparl"]), f"{item['separation']:.1f}",
+             two_point_value(item["two_point"]["kparw"]), two_point_value(item["two_point"]["kparl"])]
+            for key, item in score.items()]
+    return table(["figure", "kparw fitted (um)", "kparl fitted (um)", "separation", "kparw two-point (um)",
+                  "kparl two-point (um)"], rows)
+
+
+def held_out_table(rows):
+    rows = [[r["polarity"], r["figure"], f"{r['predicted']:.4g}", f"{r['measured']:.4g}",
+             f"{r['error']:+.1%} +/- {r['error_se']:.1%}"] for r in rows]
+    return table(["polarity", "figure", "predicted sigma", "measured sigma", "error"], rows)
 
 
 def temperature_relations(build, meta, tref, vdd):
@@ -73,10 +172,15 @@ class ReportError(Exception):
 def devices(config, build, profile, path):
     result = load(Path(build) / "fit" / "result.json", "fit")
     injected = load(Path(build) / "inject" / "result.json", "inject")
-    meta, proof, model = result["meta"], result["proof"], result["model"]
+    meta, proof, forward, model = result["meta"], result["proof"], result["forward"], result["model"]
+    settings = config["devices"]
     tref = model["tref"]
-    relations = temperature_relations(build, meta, tref, float(config["devices"]["vdd"]))
+    fit_temperatures = spoken(f"{t:g}" for t in settings["fit_temperatures"])
+    relations = temperature_relations(build, meta, tref, float(settings["vdd"]))
+    with numpy.load(Path(build) / "devices" / "sensitivity.npz") as archive:
+        steps = {name: float(archive[f"{name}_step"]) for name in ("offset", "width", "length")}
     held = (meta["widths"][-1], meta["lengths"][-1])
+    include = Path(build) / "fit" / "mismatch.lib"
     out = []
     out.append("# Device mismatch against temperature\n")
     out.append(f"Generated by `vemta report` (vemta/report.py) from the `{profile}` profile run: "
@@ -88,34 +192,39 @@ def devices(config, build, profile, path):
     out.append("\n".join(f"- {line}" for line in meta["sections_loaded"]) + "\n")
 
     out.append("## Fitted coefficients\n")
-    out.append(f"sigma(W, L, T)^2 = (kpar + TCM (T - {tref:g} C))^2 / ((W + kparw)(L + kparl)) + (kpardl / L^2)^2 "
-               "for the pair difference, W and L in um, fitted at "
-               f"{', '.join(f'{t:g}' for t in config['devices']['fit_temperatures'])} C on the "
-               f"{meta['fit_geometries']} grid geometries with weights from the standard error of each sigma. "
-               "The first term is the Pelgrom term of the paper. The second carries the kit's draw of each "
-               "device's drawn length, whose absolute sigma no width averages out. Each value is followed by its "
-               "standard error, scaled by sqrt(chi2/dof) where that exceeds 1.\n")
-    out.append(coefficient_table(result["entries"], "figure", lambda figure: UNITS[figure]) + "\n")
+    out.append(f"The four figures are dVth, dIdlin, dIdsat and dIoff of each pair, where Idlin is abs(Id) at "
+               f"abs(Vgs) = {float(settings['vdd']):g} V and abs(Vds) = {1e3 * float(settings['vds_linear']):g} mV, "
+               f"the last point of the Vth sweep. sigma(W, L, T)^2 = (kpar + TCM (T - {tref:g} C))^2 / "
+               "((W + kparw)(L + kparl)) + (kpardl / L^2)^2 for the pair difference, W and L in um, fitted at "
+               f"{fit_temperatures} C on the {meta['fit_geometries']} grid geometries with weights from the standard "
+               "error of each sigma. The first term is the Pelgrom term of the paper. The second carries the kit's "
+               "draw of each device's drawn length, whose absolute sigma no width averages out. Each value is followed "
+               "by its standard error, scaled by sqrt(chi2/dof) where that exceeds 1.\n")
+    out.append(coefficient_table(result["entries"]) + "\n")
 
     out.append("## Model parameters\n")
     model_parameters = result["parameters"]
-    out.append("sigma_VTH0 and sigma_beta of one device come from the pair sigmas of dVth and dIdsat by backward "
-               "propagation of variance. The sensitivities of Vth and Idsat to a gate offset of +/-10 mV and a width "
-               "change of +/-2 % are simulated by central differences on the nominal devices with a 1 mV sweep, and "
-               "the 2 x 2 system of variances is solved at each geometry and temperature. sigma_VTH0 is in mV, "
-               "sigma_beta in %, and both are fitted with the form above. The kit's sg13_lv_nmos and sg13_lv_pmos take "
-               "no delvto or factuo from the instance line, so the approach that runs applies VTH0 as a DC source in "
-               "series with each gate lead and beta as a width change w' = w (1 + dbeta/beta). The fitted model is "
-               "written as the ngspice include `build/fit/mismatch.lib`.\n")
-    out.append(coefficient_table(model_parameters["entries"], "parameter", lambda name: PARAMETER_UNITS[name]) + "\n")
-    out.append("A coefficient at its bound (kpardl at zero) has no meaningful standard error.\n")
-    left_out = model_parameters["left_out"]
-    if left_out:
-        points = ", ".join(f"{p['polarity']} {p['width']:g}/{p['length']:g} at {p['temperature']:g} C" for p in left_out)
-        out.append(f"The system has no positive solution at {len(left_out)} points, which stay out of the fit: {points}. "
-                   "At the kit's minimum width a width change also moves Vth (by "
-                   f"{1e3 * model_parameters['slopes']['vth_width'][0][0][0] * 0.01:+.2f} mV for +1 % on the nmos at "
-                   "27 C), so it is no pure current-factor change there.\n")
+    out.append("The model that the cells use gives each transistor three mismatch parameters: a gate offset VTH0 "
+               "(mV), a current factor beta (%) and a change of the drawn length (nm). sigma_VTH0 and sigma_beta of "
+               "one device follow kpar / sqrt((W + kparw)(L + kparl)) with a TCM, and sigma_L(T) = sigma_L + "
+               f"TCM (T - {tref:g} C) is one value a polarity for every W and L, as the kit draws it. The ten "
+               "coefficients of a polarity come from one joint fit to the single-device sigmas (pair sigma / "
+               "sqrt(2)) of Vth, Idlin and Idsat at every geometry used and at "
+               f"{fit_temperatures} C, by backward propagation of variance: sigma_F^2 = (S_F,VTH0 sigma_VTH0)^2 + "
+               "(S_F,beta sigma_beta)^2 + (S_F,L sigma_L)^2. The sensitivities S are simulated on the nominal devices "
+               f"at each geometry and temperature by central differences of a gate offset of "
+               f"+/-{1e3 * steps['offset']:g} mV, a width change of +/-{1e2 * steps['width']:g} % and a length change "
+               f"of +/-{1e3 * steps['length']:g} nm, with a {1e3 * SENSITIVITY_SWEEP_STEP:g} mV sweep. kpar and "
+               "sigma_L are bounded at zero, so no variance is negative, and a coefficient at its bound is listed. "
+               "Standard errors are scaled as above, and chi2/dof is that of the polarity's joint fit.\n")
+    pelgrom_table, length_table = parameter_tables(model_parameters["entries"], tref)
+    out.append(pelgrom_table + "\n")
+    out.append(length_table + "\n")
+    out.append(propagation_geometries(result, tref) + "\n")
+    out.append("The kit's sg13_lv_nmos and sg13_lv_pmos take no delvto or factuo from the instance line, so the "
+               "approach that runs applies VTH0 as a DC source in series with each gate lead, beta as a width change "
+               "w' = w (1 + dbeta/beta) and the length as a length change l' = l + dL. The fitted model is written "
+               f"as the ngspice include `{include}`.\n")
 
     out.append("## Temperature relations of the nominal devices\n")
     out.append(f"Vth(T) = Vth(T0) - kappa (T - T0) and mu(T) = mu(T0) (T/T0)^-m on the `{meta['nominal_section']}` "
@@ -129,7 +238,7 @@ def devices(config, build, profile, path):
         if (row["width"], row["length"]) not in (held, (10.0, 1.0)):
             continue
         p = row["polarity"]
-        rows.append([p, f"{row['width']:g}/{row['length']:g}", f"{row['vth']:.3f}", f"{1e3 * row['kappa']:.3f}",
+        rows.append([p, geometry(row["width"], row["length"]), f"{row['vth']:.3f}", f"{1e3 * row['kappa']:.3f}",
                      f"{row['m']:.2f}", f"{1e3 * row['dIdsat']:+.2f}", f"{1e3 * fitted[p + ' dIdsat']:+.2f}",
                      f"{1e3 * row['dIoff']:+.2f}", f"{1e3 * fitted[p + ' dIoff']:+.2f}"])
     out.append(table(["polarity", "W/L (um)", "Vth at 27 C (V)", "kappa (mV/K)", "m",
@@ -140,52 +249,99 @@ def devices(config, build, profile, path):
     out.append("The slope (sigma(125 C) - sigma(27 C)) / 98 K that the written coefficients give is compared with the "
                "same slope of the paired samples, which are the same devices at both temperatures, at the fit "
                "geometry where the paired slope stands most standard errors (jackknife over samples) from zero. "
-               "It fails on a wrong sign or a ratio outside 0.5 to 2. A figure whose fitted TCM is not four "
-               "standard errors from zero is not judged, and at least one figure must be judged.\n")
+               f"It fails on a wrong sign or a ratio outside {fitting.RATIO_LIMITS[0]:g} to "
+               f"{fitting.RATIO_LIMITS[1]:g}. A figure whose fitted TCM is not "
+               f"{fitting.SIGNIFICANCE:g} standard errors from zero is not judged, and at least one figure must be "
+               "judged.\n")
     rows = []
     for key, row in result["tcm"].items():
-        geometry = f"{row['geometry'][0]:g}/{row['geometry'][1]:g}"
+        where = geometry(*row["geometry"])
         if row["judged"]:
-            rows.append([key, geometry, f"{row['slope']:.4g} +/- {row['slope_error']:.2g}", f"{row['fitted']:.4g}",
+            rows.append([key, where, estimate(row["slope"], row["slope_error"]), f"{row['fitted']:.4g}",
                          f"{row['ratio']:.2f}", "pass" if row["passed"] else "FAIL"])
         else:
-            rows.append([key, geometry, f"{row['slope']:.4g} +/- {row['slope_error']:.2g}", "", "",
+            rows.append([key, where, estimate(row["slope"], row["slope_error"]), "", "",
                          "not judged: " + row["reason"]])
     out.append(table(["figure", "W/L (um)", "paired slope (unit/K)", "fitted slope (unit/K)", "ratio", "result"], rows) + "\n")
+    check = result["length_check"]
+    out.append(f"The length sigma is calculated by hand on the {check['polarity']} device at "
+               f"W/L {geometry(check['width'], check['length'])} um and {check['temperature']:g} C, the widest "
+               "at the shortest length used, where the drawn length carries most of the spread of Idlin. The "
+               "gate-offset and beta parts of the fitted model are taken out of the measured single-device "
+               "sigma of Idlin, and the rest is divided by the length sensitivity of Idlin there: sigma_L = "
+               "sqrt(sigma_Idlin^2 - (S_VTH0 sigma_VTH0)^2 - (S_beta sigma_beta)^2) / abs(S_L). The fitted sigma_L "
+               f"must lie within {fitting.LENGTH_LIMITS[0]:g} to {fitting.LENGTH_LIMITS[1]:g} times that, close enough "
+               "to catch a factor of 2.\n")
+    out.append(table(["polarity", "W/L (um)", "T (C)", "sigma(Idlin) of one device (%)", "S_L (%/nm)",
+                      "sigma_L by hand (nm)", "sigma_L fitted (nm)", "ratio", "result"], [length_row(result)]) + "\n")
 
-    swap = result["swap"]
-    out.append("kparw and kparl are compared with the two-point solutions of 1/(sigma^2 - (kpardl/L^2)^2) at 27 C, "
-               "linear in W at the shortest length and in L at the widest width, on the figure where kparw and "
-               "kparl differ by the most standard errors. Below four standard errors on every figure the swap "
-               "can't be seen and the check is not judged.\n")
-    rows = [[key, f"{score:.1f}"] for key, score in swap["separations"].items()]
-    out.append(table(["figure", "abs(kparw - kparl) / standard error"], rows) + "\n")
-    if swap["judged"]:
-        rows = [[name, swap["figure"], f"{swap[name]['fitted']:.4g}", f"{swap[name]['hand']:.4g}",
-                 f"{swap[name]['ratio']:.2f}", "pass" if swap[name]["passed"] else "FAIL"] for name in ("kparw", "kparl")]
-        out.append(f"Widths {swap['widths'][0]:g} and {swap['widths'][1]:g} um, lengths {swap['lengths'][0]:g} and "
-                   f"{swap['lengths'][1]:g} um.\n")
-        out.append(table(["coefficient", "figure", "fitted (um)", "two-point (um)", "ratio", "result"], rows) + "\n")
-    else:
-        out.append(f"Not judged: {swap['reason']}.\n")
+    known = result["known_answer"]
+    rows = known["rows"]
+    passed = sum(row["passed"] for row in rows)
+    worst = max(rows, key=lambda row: abs(row["ratio"] - 1))
+    out.append("## Known-answer case\n")
+    out.append(f"`{known['case']}`, written by its generator `{known['generator']}`, holds noise-free sigma tables "
+               "on the fit's own grid and temperatures: the pair sigmas of the four figures from stated Pelgrom "
+               "coefficients, and the single-device sigmas of Vth, Idlin and Idsat from stated parameter "
+               "coefficients through stated sensitivities. Its kparw and kparl differ by far more than their "
+               "standard errors, so a fit that exchanges the two fails on value at every seed. The fit code must "
+               f"recover every stated coefficient within {known['tolerance']:.0%}, and a miss fails `vemta fit`.\n")
+    out.append(f"{passed} of {len(rows)} coefficients were recovered within {known['tolerance']:.0%}. The worst "
+               f"ratio of recovered to stated is {worst['ratio']:.6f} ({worst['coefficient']} of {worst['where']}), "
+               f"{abs(worst['ratio'] - 1):.1e} from 1."
+               + (f" Missed: {failed_coefficients(rows)}." if passed < len(rows) else "") + "\n")
+    separations = known["separations"]
+    out.append("Separation of kparw and kparl in the case, abs(kparw - kparl) over the standard error of the "
+               "difference:\n")
+    out.append(table(["figure", *POLARITIES],
+                     [[figure, *(f"{separations[f'{polarity} {figure}']:.1f}" for polarity in POLARITIES)]
+                      for figure in FIGURES]) + "\n")
+
+    score = result["score"]
+    sizes = next(iter(score.values()))["two_point"]
+    out.append("## Two-point score of kparw and kparl\n")
+    out.append(f"Each figure's fitted kparw and kparl stand beside their two-point solutions at {tref:g} C, with the "
+               "kpardl term taken out: kparw from the widths "
+               f"{spoken(f'{size:g}' for size in sizes['kparw']['sizes'])} um at the shortest length and kparl from "
+               f"the lengths {spoken(f'{size:g}' for size in sizes['kparl']['sizes'])} um at the widest width. The "
+               "separation is abs(kparw - kparl) over the standard error of the difference. The score gates nothing, "
+               "because the kit's width and length terms lie within sampling noise of each other, so at other base "
+               "seeds a check on it was either not judged or failed a correct fit. The known-answer case above "
+               "catches a swap of the two.\n")
+    out.append(score_table(score) + "\n")
 
     out.append("## Proof at the held-out geometry\n")
-    out.append(f"W = {held[0]:g} um, L = {held[1]:g} um was never fitted, nor were 100 C and -40 C. The error is "
-               "predicted / measured - 1, with the standard error of the Monte Carlo sigma. The bound is "
-               f"{proof['bound']:.0%} on the worst of the six errors at {proof['rows'][0]['temperature']:g} C.\n")
-    for title, rows_in in ((f"{proof['rows'][0]['temperature']:g} C", proof["rows"]), ("-40 C, reported", result["cold"])):
-        rows = [[r["polarity"], r["figure"], f"{r['predicted']:.4g}", f"{r['measured']:.4g}",
-                 f"{r['error']:+.1%} +/- {r['error_se']:.1%}"] for r in rows_in]
+    out.append(f"W = {held[0]:g} um, L = {held[1]:g} um was never fitted, nor were 100 C and -40 C. The direct "
+               "Pelgrom and TCM fit of each figure predicts its pair sigma there, and the held-out pairs of the same "
+               "Monte Carlo measure it. The error is predicted / measured - 1, with the standard error of the Monte "
+               f"Carlo sigma. The bound is {proof['bound']:.0%} on the worst of the {len(proof['rows'])} errors at "
+               f"{proof['rows'][0]['temperature']:g} C.\n")
+    for title, rows in ((f"{proof['rows'][0]['temperature']:g} C", proof["rows"]), ("-40 C, reported", result["cold"])):
         out.append(f"{title}:\n")
-        out.append(table(["polarity", "figure", "predicted sigma", "measured sigma", "error"], rows) + "\n")
+        out.append(held_out_table(rows) + "\n")
     verdict = "passes" if proof["passed"] else "FAILS"
     out.append(f"Worst error at the proof temperature: {proof['worst']:.1%} +/- {proof['worst_se']:.1%} "
                f"({proof['worst_row']}); the proof {verdict}.\n")
 
+    out.append("## Forward prediction of the applied model\n")
+    out.append("The proof judges the direct fits of the figures, not the model that the cells use. That model is "
+               f"judged at the same geometry and temperatures: its three parameter sigmas at W = {held[0]:g} um, "
+               f"L = {held[1]:g} um, through the sensitivities simulated there, predict the pair sigma "
+               "sqrt(2) sqrt(sum (S_F,P sigma_P)^2) of dVth, dIdlin and dIdsat. The bound is that of the proof, "
+               f"{forward['bound']:.0%} on the worst of the {len(forward['rows'])} errors at "
+               f"{forward['rows'][0]['temperature']:g} C, and a miss fails `vemta fit`.\n")
+    for title, rows in ((f"{forward['rows'][0]['temperature']:g} C", forward["rows"]),
+                        ("-40 C, reported", result["forward_cold"])):
+        out.append(f"{title}:\n")
+        out.append(held_out_table(rows) + "\n")
+    verdict = "passes" if forward["passed"] else "FAILS"
+    out.append(f"Worst error at {forward['rows'][0]['temperature']:g} C: {forward['worst']:.1%} +/- "
+               f"{forward['worst_se']:.1%} ({forward['worst_row']}); the forward prediction {verdict}.\n")
+
     out.append("## The model's own Monte Carlo\n")
     out.append(f"The held-out pairs ({injected['pairs']} a polarity, W = {held[0]:g} um, L = {held[1]:g} um) are run through "
-               "the netlist rewriter on the kit's nominal devices with `build/fit/mismatch.lib`: a gate-lead source "
-               "and a width factor per transistor, drawn from a Gaussian truncated at 3 sigma "
+               f"the netlist rewriter on the kit's nominal devices with `{include}`: a gate-lead source, a width "
+               "factor and a length change per transistor, each drawn from a Gaussian truncated at 3 sigma "
                f"({injected['samples']} samples, seeds {injected['seed_range'][0]} to {injected['seed_range'][1]}). "
                f"A truncated draw realizes {injected['truncated_sigma']:.4f} of its sigma, so the error is "
                f"model / ({injected['truncated_sigma']:.4f} kit) - 1, against the kit's mismatch section in the "
@@ -197,16 +353,19 @@ def devices(config, build, profile, path):
 
     out.append("## Cost\n")
     budget = meta.get("budget_core_seconds")
-    rows = [["devices", f"{meta['samples'] + 1} decks", f"{meta['core_seconds']:.0f}",
-             f"{meta['core_seconds_per_run']:.1f}", f"{budget:g}" if budget else "none set",
+    rows = [["devices", f"{meta['samples']} sample decks, the nominal and the sensitivity deck",
+             f"{meta['core_seconds']:.0f}", f"{meta['core_seconds_per_run']:.1f}",
+             f"{budget:g}" if budget else "none set",
              ("over" if budget and meta["core_seconds"] > budget else "within") if budget else ""],
-            ["fit", "ten fits, hand calculations, proof", f"{result['fit_core_seconds']:.1f}", "", "none set", ""],
+            ["fit", "figure and parameter fits, known-answer case, hand calculations, proof, forward prediction",
+             f"{result['fit_core_seconds']:.1f}", "", "none set", ""],
             ["inject", f"{injected['samples']} decks", f"{injected['core_seconds']:.0f}",
              f"{injected['core_seconds'] / injected['samples']:.2f}", "none set", ""]]
     rows += characterize_cost(config, build, profile)
     out.append(table(["stage", "work", "core-seconds", "per deck", "budget", ""], rows) + "\n")
     out.append("Core-seconds are the ngspice processes' user and system time, summed over the runs that made "
-               "the cache, the nominal device deck included. The fit's are its own processor time.\n")
+               "the cache, the nominal and sensitivity decks included. The devices row's per-deck figure is the mean "
+               "of the sample decks. The fit's are its own processor time.\n")
 
     path = Path(path)
     spice.write_atomic(path, "\n".join(out))
@@ -228,52 +387,67 @@ def characterize_cost(config, build, profile):
              ("over" if budget and stage["core_seconds"] > budget else "within") if budget else ""]]
 
 
+def study_run(build):
+    """The correct fit of one build and the fit of the planted kparw and kparl swap on the same devices."""
+    build = Path(build)
+    clean = load(build / "fit" / "result.json", "fit")
+    path = build / "swap" / "fit" / "result.json"
+    if not path.is_file():
+        raise ReportError(f"{path} is missing: the study needs the fit of the planted kparw and kparl swap on the "
+                          f"devices of {build} (make seed-study)")
+    swap = load(path, "fit")
+    if any(swap["meta"].get(key) != clean["meta"].get(key) for key in (*SAME_RUN, "seeds")):
+        raise ReportError(f"{path}: its device run is not that of {build / 'fit' / 'result.json'}")
+    return clean, swap
+
+
 def seed_study(builds, path):
-    # one row a run: the swap check's largest separation, whether it was judged, and how
-    runs = [load(Path(build) / "fit" / "result.json", "fit") for build in builds]
+    runs = [study_run(build) for build in builds]
     if not runs:
         raise ReportError("the seed study needs at least one run")
-    figures = list(runs[0]["swap"]["separations"])
-    first = runs[0]["meta"]
-    for build, result in zip(builds, runs):
+    first = runs[0][0]["meta"]
+    figures = list(runs[0][0]["score"])
+    for build, (result, _) in zip(builds, runs):
         meta = result["meta"]
-        if list(result["swap"]["separations"]) != figures:
-            raise ReportError(f"{build}: its swap check judged other figures than {builds[0]}")
-        if (meta["profile"], meta["samples"], meta["widths"], meta["lengths"], meta["pairs"]) != \
-                (first["profile"], first["samples"], first["widths"], first["lengths"], first["pairs"]):
-            raise ReportError(f"{build}: its profile, samples, grid or pairs differ from {builds[0]}")
-    out = ["# kparw and kparl swap check at several base seeds\n",
-           f"Generated by `vemta study` (vemta/report.py) from {len(runs)} runs of the `"
-           f"{runs[0]['meta']['profile']}` profile that differ only in their base seed. Do not edit it by hand; "
-           "rerun `make seed-study`. A study, not a gate: the rows stand whatever they show.\n",
-           "The separation is abs(kparw - kparl) over the standard error of the difference, from the fit's "
-           "covariance scaled by sqrt(chi2/dof) where that exceeds 1. The check is judged on the figure with the "
-           "largest separation, and only where it reaches four.\n"]
-    rows = []
-    for result in runs:
-        meta, swap, proof = result["meta"], result["swap"], result["proof"]
-        best = max(swap["separations"].values())
-        if swap["judged"]:
-            ratios = (f"{swap['kparw']['ratio']:.2f}", f"{swap['kparl']['ratio']:.2f}")
-            verdict = "pass" if swap["passed"] else "FAIL"
-        else:
-            ratios, verdict = ("", ""), "not judged"
-        rows.append([f"{meta['seeds'][0]}", f"{meta['samples']}", swap["figure"], f"{best:.1f}", *ratios, verdict,
-                     f"{proof['worst']:.1%} ({proof['worst_row']})"])
-    out.append(table(["base seed", "samples", "figure", "largest separation", "kparw ratio", "kparl ratio",
-                      "swap check", "proof worst error"], rows) + "\n")
-    rows = [[f"{result['meta']['seeds'][0]}", *(f"{result['swap']['separations'][key]:.1f}" for key in figures)]
-            for result in runs]
-    out.append("Separation of every figure:\n")
-    out.append(table(["base seed", *figures], rows) + "\n")
-    parameters = list(runs[0]["parameters"]["entries"])
-    rows = [[f"{result['meta']['seeds'][0]}",
-             *(f"{separation(result['parameters']['entries'][key])[0]:.1f}" for key in parameters)] for result in runs]
-    out.append("The model parameters are not candidates of the check, and their separations are reported only:\n")
-    out.append(table(["base seed", *parameters], rows) + "\n")
-    path = Path(path)
-    spice.write_atomic(path, "\n".join(out))
-    return runs
+        if any(meta.get(key) != first.get(key) for key in SAME_RUN):
+            raise ReportError(f"{build}: its profile, samples, grid, temperatures or pairs differ from {builds[0]}")
+        if list(result["score"]) != figures:
+            raise ReportError(f"{build}: its score holds other figures than {builds[0]}")
+
+    rows, summary = [], []
+    for result, swap in runs:
+        meta, known, proof, forward = result["meta"], result["known_answer"], result["proof"], result["forward"]
+        caught = not swap["known_answer"]["passed"]
+        failures = fitting.failures(result)
+        key, best = max(((key, item["separation"]) for key, item in result["score"].items()), key=lambda item: item[1])
+        rows.append([f"{meta['seeds'][0]}", f"{meta['samples']}",
+                     "pass" if known["passed"] else "FAIL: " + failed_coefficients(known["rows"]),
+                     "caught: " + failed_coefficients(swap["known_answer"]["rows"]) if caught else "not caught",
+                     f"{best:.1f} ({key})", f"{proof['worst']:.1%} ({proof['worst_row']})",
+                     f"{forward['worst']:.1%} ({forward['worst_row']})", "; ".join(failures) or "none"])
+        summary.append({"seed": meta["seeds"][0], "known_answer": known["passed"], "caught": caught,
+                        "failures": failures})
+    out = ["# Known-answer case and kparw and kparl score at several base seeds\n",
+           f"Generated by `vemta study` (vemta/report.py) from {len(runs)} runs of the `{first['profile']}` profile "
+           "that differ only in their base seed. Do not edit it by hand; rerun `make seed-study`.\n",
+           "Each run's device figures are fitted twice: by the package as it stands, and by a copy with the kparw "
+           "and kparl swap of `tests/faults/kparw_kparl_swap.patch` planted, on the same figures. The study shows "
+           "whether the known-answer case passes the correct fit and catches the swap at every seed, how far apart "
+           "kparw and kparl of the kit's own data lie, and how the proof and the forward prediction of the applied "
+           "model move with the seed. It gates nothing: the rows stand whatever they show, and `vemta fit` judges "
+           "each run on its own.\n",
+           "The swap counts as caught where the known-answer case fails on the planted copy, and the coefficients "
+           "that it missed are named. The separation is abs(kparw - kparl) of the kit's data over the standard "
+           "error of the difference, from the fit's covariance scaled by sqrt(chi2/dof) where that exceeds 1. The "
+           "verdict is that of `vemta fit` on the correct fit: its FAIL lines, or none.\n",
+           table(["base seed", "samples", "known-answer case", "planted swap", "largest separation",
+                  "proof worst error", "forward worst error", "fit verdict"], rows) + "\n",
+           "Separation of every figure:\n",
+           table(["base seed", *figures], [[f"{result['meta']['seeds'][0]}",
+                                             *(f"{result['score'][key]['separation']:.1f}" for key in figures)]
+                                            for result, _ in runs]) + "\n"]
+    spice.write_atomic(Path(path), "\n".join(out))
+    return summary
 
 
 def sigma_section(build, corner, cell, comparisons):
@@ -282,10 +456,11 @@ def sigma_section(build, corner, cell, comparisons):
     record = load(Path(build) / "sigma" / corner / f"{cell}.json", "sigma")
     carlo, method = record["montecarlo"], record["method"]
     out.append(f"## {cell} at {corner}\n")
-    out.append(f"The sensitivity model steps each of the {method['perturbations']} parameters (VTH0 and beta of "
-               f"every transistor instance) by {method['step_sigma']:g} sigma of the fitted model "
+    out.append(f"The sensitivity model steps each of the {method['perturbations']} parameters (VTH0, beta and the "
+               f"drawn length of every transistor instance) by {method['step_sigma']:g} sigma of the fitted model "
                f"({record['model']}) on the nominal cell. The kit's cards take no mismatch parameter from the "
-               "instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. "
+               "instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the "
+               "length as a length change l' = l + dL. "
                f"{len(method['retained'])} of them carry {method['retain']:.1%} of the variance, summed over the "
                "delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on "
                "the whole grid; "

@@ -11,11 +11,15 @@ import numpy
 from vemta import characterize, config as configuration, mismatch, spice
 from vemta.inject import SEED_OFFSET
 from vemta.models import SCALE
-from vemta.pelgrom import predict
+from vemta.pelgrom import length_sigma, predict
 
 # values of one clock-arc point come as delay, slew and energy of each edge; these name the delay and slew
 QUANTITIES = {"cell": 0, "transition": 1}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PARAMETERS = ("vth0", "beta", "length")
+UNITS = {"vth0": "V", "beta": "1", "length": "m"}
+APPLIED = {"vth0": "a DC source in series with the gate", "beta": "a width factor, w' = w (1 + dbeta/beta)",
+           "length": "a length change, l' = l + dL"}
 
 
 class SigmaError(Exception):
@@ -45,16 +49,25 @@ def check_points(points, index_1, index_2, what):
 # the fitted model at each instance
 
 def instance_sigmas(model, transistors, temperature):
-    """sigma of the gate offset (V) and of dbeta/beta of each instance, at its own W and L."""
+    """sigma of the gate offset (V), of dbeta/beta and of the length change (m) of each instance.
+
+    The first two are taken at the instance's own W and L, the third is one value a polarity."""
     rows = []
     for transistor in transistors:
         entry = model["parameters"].get(transistor.polarity)
         if entry is None:
             raise SigmaError(f"the model has no {transistor.polarity} parameters")
+        missing = [name for name in PARAMETERS if name not in entry]
+        if missing:
+            raise SigmaError(f"the model has no {transistor.polarity} {' or '.join(missing)} entry: "
+                             "run 'vemta fit' again")
         width, length = transistor.width * 1e6, transistor.length * 1e6
         values = []
-        for name in ("vth0", "beta"):
-            sigma = float(predict(entry[name], width, length, temperature, model["tref"])) * SCALE[name]
+        for name in PARAMETERS:
+            if name == "length":
+                sigma = float(length_sigma(entry[name], temperature, model["tref"])) * SCALE[name]
+            else:
+                sigma = float(predict(entry[name], width, length, temperature, model["tref"])) * SCALE[name]
             if not numpy.isfinite(sigma) or sigma <= 0:
                 raise SigmaError(f"{transistor.name}: the model gives sigma {name} {sigma} at W {width:g} um, "
                                  f"L {length:g} um, {temperature:g} C")
@@ -102,13 +115,14 @@ class Decks:
                 "derate": self.header["derate"], "vdd": self.corner.vdd}
 
     def perturbed(self, name, pairs, values=None):
-        """The rewritten cell with the given dvth and wfac of some instances, at every point."""
+        """The rewritten cell with the given dvth (V), wfac and dlen (m) of some instances, at every point."""
         text = self.rewritten
-        for transistor, (dvth, wfac) in (values or {}).items():
-            default = f".param {transistor.dvth}=0 {transistor.wfac}=1"
+        for transistor, (dvth, wfac, dlen) in (values or {}).items():
+            default = f".param {transistor.dvth}=0 {transistor.wfac}=1 {transistor.dlen}=0"
             if default not in text:
                 raise SigmaError(f"{self.cell.name}: no default line for {transistor.name} in the rewritten netlist")
-            text = text.replace(default, f".param {transistor.dvth}={dvth:.9g} {transistor.wfac}={wfac:.9g}")
+            text = text.replace(default, f".param {transistor.dvth}={dvth:.9g} {transistor.wfac}={wfac:.9g} "
+                                         f"{transistor.dlen}={dlen:.9g}")
         cell = replace(self.cell, subcircuit=text)
         points = self.points(pairs)
         title = f"{self.cell.name} {self.corner.name} sensitivity {name}"
@@ -124,9 +138,11 @@ class Decks:
         return self.task("montecarlo", title, deck, points)
 
     def model_sample(self, sample, seed, pairs, sigmas):
-        draws = mismatch.draw(2 * len(self.transistors), seed).reshape(2, len(self.transistors))
-        values = {transistor: (sigma[0] * offset, 1.0 + sigma[1] * current)
-                  for transistor, sigma, offset, current in zip(self.transistors, sigmas, draws[0], draws[1])}
+        # rows of the draw: gate offset, beta and length, each in transistor order
+        draws = mismatch.draw(3 * len(self.transistors), seed).reshape(3, len(self.transistors))
+        values = {transistor: (sigma[0] * offset, 1.0 + sigma[1] * current, sigma[2] * change)
+                  for transistor, sigma, offset, current, change
+                  in zip(self.transistors, sigmas, draws[0], draws[1], draws[2])}
         task = self.perturbed(f"model sample {sample} seed {seed}", pairs, values)
         task["cache"] = str(self.build / "cache" / "model_montecarlo" / f"{task['key']}.npz")
         return task
@@ -164,9 +180,10 @@ def sensitivity(decks, grid, judged, model, step, share, kit, work, jobs):
     others += [tuple(point) for point in judged]
     sigmas = instance_sigmas(model, decks.transistors, decks.corner.temperature)
     parameters = {}
-    for transistor, (vth, beta) in zip(decks.transistors, sigmas):
-        parameters[f"{transistor.name} vth0"] = (transistor, (step * vth, 1.0), vth)
-        parameters[f"{transistor.name} beta"] = (transistor, (0.0, 1.0 + step * beta), beta)
+    for transistor, (vth, beta, length) in zip(decks.transistors, sigmas):
+        parameters[f"{transistor.name} vth0"] = (transistor, "vth0", (step * vth, 1.0, 0.0), vth)
+        parameters[f"{transistor.name} beta"] = (transistor, "beta", (0.0, 1.0 + step * beta, 0.0), beta)
+        parameters[f"{transistor.name} length"] = (transistor, "length", (0.0, 1.0, step * length), length)
     cost = {"core_seconds": 0.0, "decks": 0, "simulated": 0}
 
     def run(stage, tasks):
@@ -180,7 +197,7 @@ def sensitivity(decks, grid, judged, model, step, share, kit, work, jobs):
     names = list(parameters)
     tasks = [decks.perturbed("nominal", screen_points)]
     tasks += [decks.perturbed(name, screen_points, {transistor: change})
-              for name, (transistor, change, _) in parameters.items()]
+              for name, (transistor, _, change, _) in parameters.items()]
     results = run(f"sigma screening {decks.cell.name}", tasks)
     nominal_screen = results[0]
     screening = {name: contributions(values, nominal_screen, step) for name, values in zip(names, results[1:])}
@@ -192,7 +209,7 @@ def sensitivity(decks, grid, judged, model, step, share, kit, work, jobs):
 
     # the retained perturbations at every other point
     tasks = [decks.perturbed("nominal", others)]
-    tasks += [decks.perturbed(name, others, {parameters[name][0]: parameters[name][1]}) for name in kept]
+    tasks += [decks.perturbed(name, others, {parameters[name][0]: parameters[name][2]}) for name in kept]
     results = run(f"sigma grid {decks.cell.name}", tasks)
     nominal_rest = results[0]
 
@@ -205,9 +222,9 @@ def sensitivity(decks, grid, judged, model, step, share, kit, work, jobs):
     return {"points": points, "nominal": nominal, "sigma": numpy.sqrt(total), "variance": variance,
             "left": left, "kept": kept, "dropped": dropped, "screening": screening,
             "parameters": {name: {"transistor": transistor.name, "polarity": transistor.polarity,
-                                  "w_um": round(transistor.width * 1e6, 6), "l_um": round(transistor.length * 1e6, 6),
-                                  "sigma": sigma}
-                           for name, (transistor, _, sigma) in parameters.items()},
+                                  "parameter": kind, "w_um": round(transistor.width * 1e6, 6),
+                                  "l_um": round(transistor.length * 1e6, 6), "sigma": sigma, "unit": UNITS[kind]}
+                           for name, (transistor, kind, _, sigma) in parameters.items()},
             "cost": cost}
 
 
@@ -301,6 +318,7 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
     return {"cell": decks.cell.name, "corner": decks.corner.describe(), "run": profile, "manifest": paths["manifest"],
             "unit": "ns", "netlist": str(decks.cell.netlist), "model": paths["model"],
             "method": {"step_sigma": settings["step"], "retain": settings["retain"],
+                       "parameters": {name: {"unit": UNITS[name], "applied": APPLIED[name]} for name in PARAMETERS},
                        "perturbations": len(result["parameters"]), "retained": result["kept"],
                        "left_out": "the perturbations not retained are left out of every table, and their summed "
                                    "variance at the two screening points is reported beside it"},
