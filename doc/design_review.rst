@@ -6,8 +6,9 @@ the test or run that covers it. R1 to R10 come from the review of the plan befor
 were found while the first part of release 1 was built and run, and R15 to R18 with its second part. C1 to C4 are cases from a second reading of the plan, checked
 against the specification and, where release 1 reaches them, against measured runs. E1 and E2 were found on the
 landed release 1. D1 to D5 come from the plan's second review round, before release 2, and F1 to F4 were found
-while the sigma and the full profile of release 2 were built and run. A row whose part is not
-built yet names that part, and the part stands in ``signoff/pending``.
+while the sigma and the full profile of release 2 were built and run. G1 to G3 come from the plan's third round,
+which followed a device measurement of the model at the slow corner, and led to the three-parameter model. A row
+whose part is not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +67,8 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - high
      - Ten pairs a geometry in every sample deck, the TCM hand check on the paired two-temperature slope,
        the kparw and kparl hand check on the figure where they differ by four standard errors or more, and
-       the mean-square bench in ``signoff/devices.toml``.
+       the mean-square bench in ``signoff/devices.toml``. The known-answer case of E1 and E2 has since replaced
+       the kparw and kparl hand check.
      - The ``[[fault]]`` entries ``tcm_sign`` and ``kparw_kparl_swap`` and the spec rows of
        ``signoff/devices.toml``; ``tests/test_fitting.py``.
    * - R9
@@ -117,16 +119,16 @@ built yet names that part, and the part stands in ``signoff/pending``.
      - Backward propagation of variance has no positive solution at W = 0.15 um, because at the kit's minimum
        width a width change of +1 % also moves Vth by +1.1 mV (nmos), so it is no pure current-factor change.
      - medium
-     - Such points are left out of the VTH0 and beta fits and named in the report. None is filled in.
-     - ``tests/test_parameters.py`` (a point with no positive solution) and pending row
-       ``vemta:parameters:minimum_width``.
+     - Such points were left out of the VTH0 and beta fits and named in the report, and none was filled in.
+       The joint propagation of G2 has since replaced the solve at each point, and 0.15/0.13 um stays out of it.
+     - See G2.
    * - R16
      - The kparw and kparl swap check judged nmos dVth at 4.1 standard errors in the CI sample, but the
        520-sample run shows no figure above 1.9, so the CI catch of the swap rests on a sampling excursion.
      - medium
-     - None in the design: the kit's delvto follows a pure area law and its w and l draws go into kpardl, so no
-       figure carries a real difference. The fault stays planted and the weakness stands on the pending list.
-     - ``reports/devices-full.md`` and pending row ``vemta:fault:kparw_kparl_swap``.
+     - None on the kit's data: the kit's delvto follows a pure area law and its w and l draws go into kpardl, so
+       no figure carries a real difference. The swap is now caught on the known-answer case of E1.
+     - See E1.
    * - R17
      - At long L the pmos drain current at Vgs = 0 is mostly gate and junction leakage without mismatch, so
        sigma(dIoff) follows no area law and the pmos dIoff fit has chi2/dof near 900.
@@ -178,10 +180,14 @@ built yet names that part, and the part stands in ``signoff/pending``.
        else changed, the largest separation is 3.7 standard errors (pmos dVth), the hand calculation is not
        judged, and ``signoff run signoff/devices.toml`` fails its faults check with the patch surviving.
      - high
-     - None adopted, because every lever that was measured either leaves the separation below four or weakens
-       the model where the cells use it. More pairs: doubling them at 0.15/0.13 and 10/0.13 um lowers the
-       standard error of kparw - kparl on pmos dVth only from 0.0052 to 0.0049 um (the fit's information at
-       the full-profile coefficients), because both terms trade against kpar and kpardl, and the full profile puts
+     - The swap is caught on a known-answer case instead of the kit's data. ``tests/cases/fit/known_answer.json``,
+       written by its generator ``tests/cases/fit/known_answer.py``, holds noise-free sigma tables on the fit's
+       own grid from stated coefficients whose kparw and kparl differ by 19 to 36 standard errors, and the fit
+       must recover every coefficient within 1 %. A swap fails there on value at every seed. No lever on the
+       kit's data was adopted, because every one that was measured either left the separation below four or
+       weakened the model where the cells use it. More pairs: doubling them at 0.15/0.13 and 10/0.13 um
+       lowers the standard error of kparw - kparl on pmos dVth only from 0.0052 to 0.0049 um (the fit's
+       information at the full-profile coefficients), because both terms trade against kpar and kpardl, and the full profile puts
        the difference itself at 0.0001 um (nmos) and 0.0099 um (pmos). VTH0 and beta: at most 3.6 standard
        errors, and beta's two-point solutions disagree with its own fit (sigma_beta of the nmos at W 10 um is
        0.10 % at L 0.13 um and 0.38 % at 0.35 um, so 1/sigma^2 does not rise), so judging beta would fail the
@@ -192,8 +198,11 @@ built yet names that part, and the part stands in ``signoff/pending``.
        raise the proof's worst error at the held-out 0.42/0.13 um from 3.7 % to 6.1 % and 12.8 %, while every
        device of the S3.1 cells has L = 0.13 um. The pilots were fitted with the seed-1000 sigmas by the fit of
        ``vemta fit`` in a script that is not part of the repository.
-     - ``reports/seed-study.md`` (``make seed-study``, base seeds 31000, 41000, 51000 and 61000) and the pending
-       row ``vemta:fault:kparw_kparl_swap``.
+     - The ``[[fault]]`` entry ``kparw_kparl_swap`` of ``signoff/devices.toml``, which expects
+       ``FAIL known-answer kparw``, and ``tests/test_known_answer.py`` (``test_swap_fails_on_kparw_and_kparl``,
+       ``test_committed_case_is_what_its_generator_writes``). ``make seed-study`` fits the CI profile at base
+       seeds 31000, 41000, 51000 and 61000, each also with the swap planted, and shows per seed whether the
+       planted swap fails. It has not been run with the known-answer case yet.
    * - E2
      - The swap check fails the clean fit at two of the four study seeds. At base seeds 51000 and 61000 it is
        judged on pmos dVth (5.7 and 4.1 standard errors), and the two-point kparl is 0.0333 and 0.0345 um
@@ -202,9 +211,10 @@ built yet names that part, and the part stands in ``signoff/pending``.
        from the standard error of 1.6 % on each sigma), and the two-point kparl also depends on the fitted kpardl that
        it takes out, with which the fit trades kparl.
      - high
-     - None yet. The ratio limits of 0.5 to 2 are the plan's and are kept. Four times the pairs at the
-       three two-point geometries would halve that noise and add about 80 % to the device stage.
-     - ``reports/seed-study.md`` and the pending row ``vemta:fit:swap_check_clean_fail``.
+     - The check no longer gates. The two-point solutions on the kit's data are printed with their standard
+       errors as a score, and the swap is caught on the known-answer case (E1).
+     - ``tests/test_fitting.py`` (``test_score_gates_nothing``). ``make seed-study`` shows per seed whether the
+       clean fit passes every gate of ``vemta fit``. It has not been run with the known-answer case yet.
    * - D1
      - The ns-for-ps fault could not be caught by its entry, because signoff copies the project with its build,
        and the copy's library was the clean writer's.
@@ -300,3 +310,52 @@ built yet names that part, and the part stands in ``signoff/pending``.
        a third more (sg13g2_dfrbpq_1: 1148 core-s against 843).
      - The characterise check of sg13g2_dfrbpq_2 in its full-profile record, and its fragment
        ``lib/slow_1p08V_125C/sg13g2_dfrbpq_2.md``.
+   * - G1
+     - The current-factor term, applied as a width change, carried the kit's length draw with no bias
+       dependence. On pmos 1.12/0.13 um at ss, 1.08 V and 125 C the two-parameter model (sigma_beta 2.84 %)
+       overstated sigma(Idlin) by 36.5 %, sigma(Id) at abs(Vds) = VDD/2 by 19.8 % and sigma(Idsat) by 8.4 %
+       against 300 kit samples, the sign and size of the left-out LVF tables (+15.1 to +33.6 %). The kit's own
+       parameters through a gate offset, a width change and a length change matched the three currents within
+       3.2 %.
+     - high
+     - A third parameter, the drawn length, one sigma a polarity with its own TCM, applied as a length change
+       l' = l + dL on every transistor. Idlin joins the device figures, and the three parameters come from one
+       propagation over Vth, Idlin and Idsat. The sensitivity sum of a cell has one length perturbation per
+       transistor, screened like the others, and the model's own Monte Carlo draws all three parameters.
+     - The forward prediction of G3. ``tests/test_mismatch.py``
+       (``test_every_transistor_gets_one_source_one_width_and_one_length``,
+       ``test_length_change_of_zero_leaves_the_currents_and_a_longer_device_carries_less``) and
+       ``tests/test_sigma.py`` (``test_length_is_screened_and_recorded_like_the_others``,
+       ``test_model_sample_deck_carries_one_length_change_a_transistor``). The sigma gate on the left-out tables
+       has not been run with the three-parameter model yet.
+   * - G2
+     - The three figures cannot pin the nmos length at one geometry, and the width hook runs backwards at
+       0.15 um. At L = 0.13 um an nmos length change acts almost like a gate offset (Vth -1.23 to -1.45 mV/nm,
+       Idsat -0.12 to -0.16 %/nm), so a solve at each geometry gave length variances from -12.8 to +45 nm^2
+       where the kit draws 4. At W = 0.15 um Idlin rose 2.41 % at 0.147 um and fell 1.96 % at 0.153 um. A solve
+       that refuses a negative variance would have failed the kit's own data.
+     - high
+     - The propagation is one joint fit a polarity over every geometry used and the three fit temperatures, with
+       kpar and sigma_L bounded at zero and reported at the bound. 0.15/0.13 um stays in the direct fits and out
+       of the propagation (``propagation_exclude`` in ``vemta.toml``), because no cell device is narrower than
+       0.42 um. The factor-of-2 check of the length sigma is made at pmos 10/0.13 um.
+     - ``tests/test_parameters.py`` (``test_propagation_recovers_stated_sigmas``,
+       ``test_length_driven_to_its_bound_is_reported_there``, ``test_singular_system_fails``,
+       ``test_length_hand_calculation_catches_a_factor_of_two``) and the fit report's sigma_L with its standard
+       error. The CI profile (200 samples, seeds 1000 to 1199) gave 1.938 +/- 0.029 nm (nmos) and
+       2.010 +/- 0.023 nm (pmos), and the full profile (520 samples, seeds 20000 to 20519) 1.923 +/- 0.032 nm and
+       2.007 +/- 0.020 nm, with no coefficient at its bound. The length hand calculation gave ratios of 0.99 and
+       0.997.
+   * - G3
+     - The device gates judged the fits of the electrical figures, not the model that the cells use. The
+       two-parameter model passed the proof (3.7 %) and ``signoff/devices.toml`` while its applied form
+       overstated pmos sigma(Idlin) by 36.5 % and 16 LVF tables were left out. A proof of the direct fits passes
+       whatever the parameter model does.
+     - medium
+     - ``vemta fit`` predicts the pair sigma of dVth, dIdlin and dIdsat at the held-out geometry (0.42/0.13 um)
+       and 100 C from the applied model, sqrt(2 sum_P (S_F,P sigma_P)^2) over the three hooks, and judges it
+       with the proof's 15 % bound as an accuracy gate. The same prediction at -40 C is reported.
+     - The forward-prediction gate of ``vemta fit`` in CI: worst 3.4 % +/- 1.6 % (nmos dIdlin) in the CI profile
+       and 3.2 % +/- 0.9 % (nmos dIdsat) in the full profile. ``tests/test_parameters.py``
+       (``test_forward_prediction_is_twice_the_device_variance``) and ``tests/test_fitting.py``
+       (``test_failures_name_each_gate``).

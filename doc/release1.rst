@@ -2,8 +2,9 @@ Release 1: device mismatch against temperature
 ==============================================
 
 Release 1 measures the random mismatch of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` in ngspice on the kit's
-``mos_tt_mismatch`` section, fits a temperature-aware Pelgrom model to it, turns the fit into per-transistor
-parameters for VTH0 and beta, and proves both at a geometry and at temperatures that the fit never saw.
+``mos_tt_mismatch`` section, fits a temperature-aware Pelgrom model to it, and turns the fit into three
+mismatch parameters per transistor: a threshold offset (VTH0), a current factor (beta) and a change of the drawn
+length. Both the fits and the applied model are proven at a geometry and at temperatures that the fit never saw.
 
 Flow
 ----
@@ -18,10 +19,11 @@ Each stage reads only what the stage before it wrote under ``build/``.
      - writes
    * - devices
      - ``vemta devices``
-     - per-sample Vth, Idsat and Ioff of every device, the nominal devices and the sensitivity deck
+     - per-sample Vth, Idlin, Idsat and Ioff of every device, the nominal devices and the sensitivity deck
    * - fit
      - ``vemta fit``
-     - fitted coefficients, model parameters, ``mismatch.lib``, the hand calculations and the proof
+     - fitted coefficients, model parameters, ``mismatch.lib``, the known-answer case, the hand calculations, the
+       proof and the forward prediction
    * - inject
      - ``vemta inject``
      - the model's own Monte Carlo through the netlist rewriter
@@ -52,6 +54,9 @@ section are made when the netlist is expanded, so a device keeps its draw at eve
      - gate voltage at which abs(Id) reaches 100 nA x W/L at abs(Vds) = 50 mV, from a sweep of the gate from 0
        to VDD in 10 mV steps, interpolated in log(abs(Id)); an unbracketed crossing fails the sample
      - V
+   * - Idlin
+     - abs(Id) at abs(Vgs) = VDD and abs(Vds) = 50 mV, the last point of the Vth sweep
+     - A
    * - Idsat
      - abs(Id) at abs(Vgs) = abs(Vds) = VDD = 1.2 V
      - A
@@ -61,7 +66,7 @@ section are made when the netlist is expanded, so a device keeps its draw at eve
    * - dVth
      - Vth1 - Vth2 of the two devices of a pair
      - mV
-   * - dIdsat, dIoff
+   * - dIdlin, dIdsat, dIoff
      - (I1 - I2) / mean(I1, I2)
      - %
 
@@ -79,47 +84,78 @@ The CI profile runs 200 samples (seeds 1000 to 1199) and the full profile 520 (s
 Model
 -----
 
-The standard deviation of each pair figure is fitted as
+The model that the cells use gives every transistor three mismatch parameters. The paper "Modeling of
+Temperature Variations in MOSFET Mismatch for Circuit Simulations" (section 2) names VTH0 and U0 and notes that
+further physical parameters can improve the prediction. The third parameter here is the drawn length, because
+the kit's mismatch section draws an absolute change of each device's length (2 nm) beside delvto and factuo. For
+one device, with W and L in um and T in C,
+
+   sigma_P(W, L, T) = (kpar + TCM (T - 27 C)) / sqrt((W + kparw)(L + kparl)),  P = VTH0 (mV) or beta (%)
+
+   sigma_L(T) = abs(sigma_L + TCM_L (T - 27 C)),  in nm, one value a polarity for every W and L
+
+The length gets a parameter of its own because its effect on the current depends on the bias, which a width
+change cannot follow. In the sensitivity deck at pmos 10/0.13 um and 27 C a length change of 1 nm moves Idlin
+by -0.99 % and Idsat by -1.30 %, while a width change moves both by the same fraction. The earlier
+two-parameter model carried the length draw as a width change. On pmos 1.12/0.13 um at ss, 1.08 V and 125 C it
+overstated sigma(Idlin) by 36.5 %, sigma(Id) at abs(Vds) = VDD/2 by 19.8 % and sigma(Idsat) by 8.4 % against
+300 kit samples, while the kit's own parameters applied through the three hooks below matched the three
+currents within 3.2 % (design review G1).
+
+The parameters come from the electrical sigmas by backward propagation of variance. The sensitivity deck
+simulates the nominal devices at every geometry and temperature with a gate offset of +/-10 mV, a width change
+of +/-2 % and a length change of +/-2 nm, with a 1 mV sweep, and takes central differences of Vth, Idlin and
+Idsat. For one device (half the pair variance) each of the three figures F obeys
+
+   sigma_F^2 = (S_F,VTH0 sigma_VTH0)^2 + (S_F,beta sigma_beta)^2 + (S_F,L sigma_L)^2
+
+The ten coefficients of a polarity (kpar, kparw, kparl and TCM of VTH0 and of beta, sigma_L and TCM_L) are fitted
+in one least-squares fit over Vth, Idlin and Idsat at every geometry used and at 27, 75 and 125 C. kpar and
+sigma_L are bounded at zero so that no variance is negative, and a coefficient that ends at its bound is
+reported there. The fit is joint because the three figures cannot pin the nmos length at one geometry. At
+L = 0.13 um an nmos length change acts almost like a gate offset (Vth -1.16 to -1.45 mV/nm at 27 C, Idsat -0.12
+to -0.16 %/nm), and a solve at each geometry gave length variances from -12.8 to +45 nm^2 where the kit draws 4
+(design review G2). Over the grid the length sigma is one value while the other two follow the area, which
+separates them.
+
+0.15/0.13 um, the kit's minimum width, stays out of the propagation (``propagation_exclude`` in ``vemta.toml``)
+and in the direct fits below. There a +1 % width change moves Idlin by -1.09 % (nmos) and -0.79 % (pmos) at
+27 C, against +0.81 to +1.09 % at the geometries used, so the width hook runs backwards. No cell device is
+narrower than 0.42 um.
+
+The same Pelgrom form with its own coefficients is also fitted directly to the pair sigma of each of the four
+figures, for the plots and the proof, with one term more:
 
    sigma(W, L, T)^2 = (kpar + TCM (T - 27 C))^2 / ((W + kparw)(L + kparl)) + (kpardl / L^2)^2
 
-with W and L in um. The first term is the Pelgrom term of the paper with its width and length terms, and
-carries the linear temperature term on kpar, so that short devices change more with temperature than long ones.
-The second term is not in the paper. The kit draws each device's drawn length with an absolute sigma of 2 nm,
-which no width averages out, so at L = 0.13 um the pmos sigma(dIdsat) stays near 3.8 % from W = 3 um up. Without
-the term the proof missed by 20.4 % (see R11 of the design review). The held-out geometry never enters the
-fit, but the term was added after the proof had failed there, so the form was chosen with that result in view.
-The full-profile samples (seeds 20000 to 20519) were drawn after the form was fixed. The fit uses
-``scipy.optimize.least_squares`` with the standard error of each measured sigma as weight, and each coefficient's
-standard error is scaled by sqrt(chi2/dof) where that exceeds 1.
-
-The model parameters follow by backward propagation of variance. The sensitivities of Vth and Idsat to a gate
-offset (+/-10 mV) and to a width change (+/-2 %) are simulated by central differences on the nominal devices,
-and at every geometry and temperature the 2 x 2 system
-
-   Var(Vth) = s_vth,offset^2 sigma_VTH0^2 + s_vth,width^2 sigma_beta^2,
-   Var(Idsat) = s_idsat,offset^2 sigma_VTH0^2 + s_idsat,width^2 sigma_beta^2
-
-is solved for one device (half the pair variance). sigma_VTH0 and sigma_beta are then fitted with the same form.
-A point with no positive solution is left out and named in the report. That happens at W = 0.15 um, the kit's
-minimum width, where a width change of +1 % also moves the nmos Vth by +1.1 mV and so is no pure current-factor
-change. The nmos kpar of VTH0, 3.84 mV um, lies near the 3.9 mV um that the kit's own delvto uses.
+The second term is not in the paper. It carries the kit's length draw, which no width averages out, so at
+L = 0.13 um the pmos sigma(dIdsat) stays near 3.8 % from W = 3 um up. Without the term the proof missed by
+20.4 % (design review R11). The held-out geometry never enters the fit, but the term was added after the proof
+had failed there, so the form was chosen with that result in view. The full-profile samples (seeds 20000 to
+20519) were drawn after the form was fixed. Both fits use ``scipy.optimize.least_squares`` with the standard
+error of each measured sigma as weight, and each coefficient's standard error is scaled by sqrt(chi2/dof) where
+that exceeds 1.
 
 Applying the model
 ------------------
 
 ``sg13_lv_nmos`` and ``sg13_lv_pmos`` take no delvto or factuo from the instance line, so the approach that runs
-places a DC source in series with each gate lead for VTH0 and scales the width for beta, w' = w (1 + dbeta/beta).
-The source's sign follows the polarity so that a positive offset raises abs(Vth). ``vemta.mismatch.rewrite``
-does this on a copy of a netlist, one named source and one width parameter per transistor, so Monte Carlo and
-sensitivity runs change parameters only. The fitted model is written as an ngspice include of ``.func``
-statements, ``vemta_vth0_nmos(w, l, t)`` and the like, which give the sigma of each parameter at a geometry and
+applies each parameter through a hook of its own: a DC source in series with the gate lead for VTH0, a width
+change w' = w (1 + dbeta/beta) for beta, and a length change l' = l + dL for the length. The source's sign follows
+the polarity so that a positive offset raises abs(Vth). ``vemta.mismatch.rewrite`` does this on a copy of a
+netlist, with one named source, one width parameter (``wfac_*``) and one length parameter (``dlen_*``) per
+transistor, so Monte Carlo and sensitivity runs change parameters only. The fitted model is written as an
+ngspice include of ``.func`` statements (``vemta_vth0_nmos(w, l, t)``, ``vemta_beta_nmos(w, l, t)``,
+``vemta_length_nmos(t)`` and those of the pmos), which give the sigma of each parameter at a geometry and
 temperature. The caller draws the standard values from a Gaussian truncated at 3 sigma
 (``scipy.stats.truncnorm``), which realizes 0.9866 of the sigma. ``models/mismatch.lib`` is the include of the
 full-profile run.
 
 Checks
 ------
+
+``vemta fit`` fails, and with it CI, when the proof, the forward prediction, the known-answer case, the TCM hand
+calculation or the length hand calculation misses.
 
 .. list-table::
    :header-rows: 1
@@ -128,33 +164,110 @@ Checks
      - rule
      - where
    * - proof
-     - at W 0.42 um, L 0.13 um and 100 C, the worst of the six errors of predicted against measured sigma is at
-       most 15 %; the -40 C comparison is printed beside it
-     - ``vemta fit`` (fails CI when missed) and the six spec rows of ``signoff/devices.toml``
-   * - TCM hand calculation
-     - the slope (sigma(125 C) - sigma(27 C)) / 98 K of the written coefficients against the paired slope of the
-       same devices, at the fit geometry where that slope is most significant; a wrong sign or a ratio outside
-       0.5 to 2 fails. Only figures whose TCM lies four standard errors from zero are judged
-     - ``vemta fit``, fault ``tcm_sign``
-   * - kparw and kparl hand calculation
-     - two-point solutions of 1/(sigma^2 - (kpardl/L^2)^2), linear in W at L = 0.13 um and in L at W = 10 um, on
-       the figure where kparw and kparl differ by the most standard errors, if by four or more
+     - At W 0.42 um, L 0.13 um and 100 C the direct fits predict the pair sigma of the four figures, and the
+       held-out pairs of the same Monte Carlo measure it. The worst of the eight errors is at most 15 %. The
+       -40 C comparison is printed beside it.
+     - ``vemta fit`` and the eight spec rows of ``signoff/devices.toml``
+   * - forward prediction
+     - At the same geometry and temperatures the applied model's three parameter sigmas, through the
+       sensitivities simulated there, predict the pair sigma sqrt(2 sum_P (S_F,P sigma_P)^2) of dVth, dIdlin
+       and dIdsat. The worst of the six errors at 100 C is at most 15 %. The -40 C comparison is printed.
+     - ``vemta fit``
+   * - known-answer case
+     - The fit recovers every coefficient stated in ``tests/cases/fit/known_answer.json`` within 1 %.
      - ``vemta fit``, fault ``kparw_kparl_swap``
+   * - TCM hand calculation
+     - The slope (sigma(125 C) - sigma(27 C)) / 98 K of the written coefficients is compared with the paired
+       slope of the same devices, at the fit geometry where that slope is most significant. A wrong sign or a
+       ratio outside 0.5 to 2 fails. Only figures whose TCM lies four standard errors from zero are judged.
+     - ``vemta fit``, fault ``tcm_sign``
+   * - length hand calculation
+     - At pmos 10/0.13 um and 27 C the hand value is
+       sqrt(sigma_Idlin^2 - (S_VTH0 sigma_VTH0)^2 - (S_beta sigma_beta)^2) / abs(S_L), from the measured
+       single-device sigma of Idlin and the fitted VTH0 and beta. The fitted sigma_L lies within 0.8 to 1.25
+       times that.
+     - ``vemta fit``
+   * - two-point score
+     - kparw and kparl of each figure are printed beside their two-point solutions at 27 C, with standard
+       errors. The score gates nothing.
+     - ``vemta fit``
    * - the model's own Monte Carlo
-     - the held-out pairs through the rewriter at 100 and -40 C against the kit's mismatch section, the
-       truncation factor taken out; a miss above 15 % is listed
+     - The held-out pairs run through the rewriter at 100 and -40 C and are compared with the kit's mismatch
+       section, the truncation factor taken out. A miss above 15 % is listed.
      - ``vemta inject``
    * - signoff bench
-     - the mean over 200 of signoff's own samples of the mean square of ten pair values over the predicted pair
-       sigma, between 0.85^2 and 1.15^2 for each figure and polarity at 100 C
+     - The mean over 200 of signoff's own samples of the mean square of ten pair values over the predicted pair
+       sigma lies between 0.85^2 and 1.15^2 for each figure and polarity at 100 C.
      - ``signoff run signoff/devices.toml``
 
-Results of the full profile
----------------------------
+The proof judges the direct fits, which pass whatever the parameter model does. The two-parameter model passed
+it at 3.7 % while its applied form overstated pmos sigma(Idlin) by 36.5 %, so the forward prediction judges the
+model that the cells use with the proof's bound (design review G3).
 
-The run of ``make full`` (520 samples, seeds 20000 to 20519, ngspice-45, ``mos_tt_mismatch``) wrote
-``reports/devices-full.md``, which holds every table with its standard errors. Its fitted coefficients of the
-pair figures are:
+The known-answer case holds noise-free sigma tables on the fit's own grid and temperatures, written by its
+generator ``tests/cases/fit/known_answer.py`` from stated coefficients: the pair sigmas of the four figures from
+stated Pelgrom coefficients, and the single-device sigmas of Vth, Idlin and Idsat from stated parameter
+coefficients through stated sensitivities. The generator writes the forms out itself, not through the package,
+so a fault in the package's form cannot reach the case. Its kparw and kparl differ by 19 to 36 standard errors
+of their difference in each figure, so a fit that exchanges the two fails on value at every seed. The fit
+refuses a case whose grid or temperatures are not its own, and a missed coefficient fails with its name (for
+example ``FAIL known-answer kparw of nmos dVth``). The fault entry ``kparw_kparl_swap`` of
+``signoff/devices.toml`` plants the swap and expects ``FAIL known-answer kparw``. The planted TCM flip fails there
+on every Pelgrom TCM as well as in the TCM hand calculation.
+
+The two-point solutions take kparw from the widths 0.15 and 10 um at L = 0.13 um and kparl from the lengths 0.13
+and 5 um at W = 10 um, with the kpardl term taken out. On the kit's data the width and length terms lie within
+sampling noise of each other (at most 4.1 standard errors apart in the CI profile and 2.0 in the full profile),
+so a check judged on them was not judged at two of four other base seeds and failed a correct fit at two others
+(design review E1, E2). They are printed as a score.
+
+The length hand calculation is made on the pmos, where the length carries most of the spread of Idlin, because
+an nmos length change is hard to tell from a gate offset. Its limits catch a factor of 2.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - CI profile (200 samples, seeds 1000 to 1199)
+     - full profile (520 samples, seeds 20000 to 20519)
+   * - proof, worst error at 100 C
+     - 10.1 % +/- 1.7 % (pmos dIdlin)
+     - 11.0 % +/- 1.1 % (pmos dIdlin)
+   * - forward prediction, worst error at 100 C
+     - 3.4 % +/- 1.6 % (nmos dIdlin)
+     - 3.2 % +/- 0.9 % (nmos dIdsat)
+   * - forward prediction, worst error at -40 C
+     - +2.5 % +/- 1.6 % (pmos dVth)
+     - -2.9 % +/- 0.9 % (nmos dIdsat)
+   * - known-answer case
+     - 60 of 60 coefficients within 1 %
+     - 60 of 60 coefficients within 1 %
+   * - TCM hand calculation
+     - nmos dIoff at 0.15/0.13 um, ratio 1.43 (the only figure judged)
+     - nmos dIoff at 0.15/0.13 um, ratio 1.41 (the only figure judged)
+   * - length hand calculation, pmos 10/0.13 um, 27 C
+     - fitted 2.01 nm, hand 2.03 nm, ratio 0.99
+     - fitted 2.007 nm, hand 2.013 nm, ratio 0.997
+   * - sigma_L at 27 C, nmos and pmos
+     - 1.938 +/- 0.029 nm, 2.010 +/- 0.023 nm
+     - 1.923 +/- 0.032 nm, 2.007 +/- 0.020 nm
+   * - the model's own Monte Carlo, worst error at 100 C
+     - -2.7 % +/- 2.2 % (nmos dIdsat)
+     - -3.8 % +/- 1.3 % (nmos dIdsat)
+   * - the model's own Monte Carlo, worst error at -40 C
+     - -16.6 % +/- 2.1 % (nmos dIoff, listed as a miss)
+     - -14.5 % +/- 1.3 % (nmos dIoff)
+
+Both fitted sigma_L lie near the 2 nm that the kit draws. The model's own Monte Carlo draws its own seeds, 501000
+to 501199 in the CI profile and 520000 to 520519 in the full profile. Apart from nmos dIoff at -40 C, every figure
+agreed with the kit's within 3.8 % at both temperatures.
+
+The full-profile run of ``make full`` (520 samples, seeds 20000 to 20519, ngspice-45, ``mos_tt_mismatch``)
+fitted the coefficients below. ``make full`` writes them to ``reports/devices-full.md`` with every other table and
+its standard errors. The coefficients of the pair figures are:
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +293,20 @@ pair figures are:
      - 0.00030
      - 0.012
      - 3.8
+   * - nmos dIdlin (%)
+     - 1.106
+     - -0.045
+     - 0.080
+     - 0.00040
+     - 0.022
+     - 194.1
+   * - pmos dIdlin (%)
+     - 0.914
+     - -0.055
+     - 0.235
+     - 0.000002
+     - 0.048
+     - 273.5
    * - nmos dIdsat (%)
      - 1.443
      - 0.024
@@ -209,7 +336,8 @@ pair figures are:
      - 0.176
      - 891.0
 
-and those of the model parameters:
+and those of the model parameters, with chi2/dof of the joint fit at 4.5 (nmos) and 7.5 (pmos) and no
+coefficient at its bound:
 
 .. list-table::
    :header-rows: 1
@@ -219,35 +347,41 @@ and those of the model parameters:
      - kparw (um)
      - kparl (um)
      - TCM (unit um/K)
-     - kpardl (unit um^2)
    * - nmos VTH0 (mV)
-     - 3.839
-     - -0.0098
-     - -0.0018
-     - 0.00010
-     - 0.045
+     - 3.869
+     - 0.0090
+     - -0.0078
+     - 0.00003
    * - pmos VTH0 (mV)
-     - 2.235
-     - -0.020
-     - 0.029
-     - -0.00029
-     - 0 (at its bound)
+     - 2.250
+     - 0.018
+     - 0.0028
+     - -0.00010
    * - nmos beta (%)
-     - 0.689
-     - -0.127
-     - 0.197
-     - 0.00026
-     - 0 (at its bound)
+     - 0.569
+     - -0.195
+     - 0.245
+     - 0.00004
    * - pmos beta (%)
-     - 0.618
-     - -0.137
-     - 0.243
-     - 0.00013
-     - 0.045
+     - 0.460
+     - -0.234
+     - 0.537
+     - -0.00002
 
-At 100 C the proof's worst error was 5.5 % +/- 1.0 % (pmos dIdsat). The model's own Monte Carlo agreed with the
-kit's within 15 % at 100 C for every figure (worst +11.5 % +/- 1.5 %, pmos dIdsat) and missed at -40 C on pmos
-dIdsat by +16.5 % +/- 1.6 %.
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - sigma_L at 27 C (nm)
+     - TCM_L (nm/K)
+   * - nmos length
+     - 1.923 +/- 0.032
+     - 0.0003 +/- 0.0004
+   * - pmos length
+     - 2.007 +/- 0.020
+     - -0.00001 +/- 0.0003
+
+The nmos kpar of VTH0, 3.87 mV um, lies near the 3.9 mV um that the kit's own delvto uses.
 
 .. figure:: images/pelgrom_dvth_nmos.png
 
@@ -266,48 +400,26 @@ Limits
 
 - A temperature below -40 C or above 125 C lies outside the range of the temperature term and is model
   extrapolation.
-- dIoff does not follow a linear TCM below 27 C. At -40 C the fitted model is +123 % off for the nmos and +41 %
-  for the pmos at the held-out geometry. The model's own Monte Carlo, which carries the physics of the device,
-  is within 15 % there.
+- The direct fits do not follow a linear TCM below 27 C. At -40 C and the held-out geometry they miss dIoff by
+  +123 % (nmos) and +41 % (pmos), and dIdlin by -15.2 % (nmos) and +17.7 % (pmos), in the full profile. The
+  forward prediction of the applied model, which takes the sensitivities simulated at -40 C, stays within 2.9 %
+  there in the same run.
+- The length sensitivities are simulated at the bench's bias (tt, 1.2 V). A bias dependence of the length sigma
+  itself would show as a misfit of Idlin against Idsat in the joint fit.
 - At long L the pmos drain current at Vgs = 0 is mostly gate and junction leakage, which carries no mismatch
   (at W 10 um, L 5 um and -40 C, 5.4 pA at the drain against 0.03 pA at the source). sigma(dIoff) of those
   devices follows no area law, and the pmos dIoff fit has chi2/dof of 891.
-- The kit draws VTH0 by a pure area law, so kparw and kparl of the threshold figures are about 0.01 um, and
-  where the current figures carry larger terms the form does not follow them. The swap check is therefore a
-  matter of the sample. At the CI profile's own seed it is judged on nmos dVth at 4.1 standard errors and
-  catches the swap fault. The same profile at four other base seeds (``make seed-study``, 200 samples each,
-  ``reports/seed-study.md``) gives:
-
-  .. list-table::
-     :header-rows: 1
-
-     * - base seed
-       - largest separation
-       - swap check
-     * - 1000
-       - 4.1 (nmos dVth)
-       - judged, pass
-     * - 31000
-       - 3.7 (pmos dVth)
-       - not judged
-     * - 41000
-       - 3.5 (pmos dVth)
-       - not judged
-     * - 51000
-       - 5.7 (pmos dVth)
-       - judged, fails the clean fit (kparl ratio 0.47)
-     * - 61000
-       - 4.1 (pmos dVth)
-       - judged, fails the clean fit (kparw ratio 0.46, kparl 0.26)
-
-  The full profile (520 samples) reaches 1.9 at most. Narrow long devices (0.15/1 and 0.15/5 um) make the
-  terms visible, but they move the proof at the held-out geometry from 3.7 % to 6.1 % and 12.8 %, and no cell
-  uses such a device, so they are not in the grid (design review E1 names the pilot runs).
+- The kit draws VTH0 by a pure area law, so kparw and kparl of the threshold figures are about 0.01 um, and the
+  kit's data cannot tell the two terms apart. A swap of them is caught only on the known-answer case.
 
 Not run
 -------
 
 The -40 C remedy of the plan, in which -40 C joins the fit, was tried once on the CI-profile device figures and
-not adopted: the worst error of the 100 C proof rose from 3.7 % to 12.3 % (dIoff), because no straight line in
-temperature follows dIoff from -40 to 125 C. No cell was
-simulated with the model yet; that is release 2.
+not adopted. The worst error of the 100 C proof rose from 3.7 % to 12.3 % (dIoff), because no straight line in
+temperature follows dIoff from -40 to 125 C.
+
+``make seed-study`` fits the CI profile at its own base seed and at four others (31000, 41000, 51000 and 61000),
+each also with the swap planted, and writes per seed whether the clean fit passes and whether the planted swap
+fails. It has not been run with the three-parameter model, and ``reports/seed-study.md`` still holds the study of
+the two-parameter model. The cells' sigma with the three-parameter model belongs to release 2.

@@ -169,11 +169,20 @@ grid refinement above are shared by every plan.
      - arcs and groups
      - constraints and pulses
      - own check
-   * - reset flop (``vemta/characterize.py``)
+   * - reset flop (``vemta/resetflop.py``)
      - sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2
      - ``ff`` with clear; CLK to Q and Q_N, RESET_B clear and preset arcs
      - setup and hold of D, recovery and removal of RESET_B; CLK high and low, RESET_B low
      - one setup and one hold of D at a tenth of the resolution
+   * - scan flop (``vemta/scanflop.py``)
+     - sg13g2_sdfbbp_1
+     - ``ff`` with clear (RESET_B) and preset (SET_B), ``next_state`` the scan mux, ``clear_preset_var1`` H and
+       ``clear_preset_var2`` L; CLK to Q and Q_N at the mux states that differ, RESET_B and SET_B clear and
+       preset arcs
+     - setup and hold of D, of SCD with SCE high and of SCE with D and SCD at opposite levels (the larger of
+       the two written); recovery and removal of RESET_B and SET_B; CLK high and low, RESET_B and SET_B low at
+       each level of CLK and D, the widest taken
+     - as the reset flop
    * - latch (``vemta/latch.py``)
      - sg13g2_dlhq_1
      - ``latch`` (enable GATE, data_in D); GATE to Q ``rising_edge``, D to Q ``combinational`` with GATE high
@@ -306,22 +315,24 @@ Two methods give the standard deviation of each LVF arc's delay and output trans
 extracted cell with the clock-arc stimulus of the nominal tables, one deck a perturbation or a sample, each deck
 stepping through its points with ``alterparam``.
 
-The sensitivity model rewrites the cell with a source in each gate lead and a width factor on each transistor
-(``vemta/mismatch.py``), one named parameter each. The fitted model gives sigma_VTH0 and sigma_beta of every
+The sensitivity model rewrites the cell (``vemta/mismatch.py``) with three hooks on each transistor, each a
+named parameter: a source in the gate lead for VTH0, a width factor for beta (w' = w (1 + dbeta/beta)) and a
+length change (l' = l + dL) for the drawn length. The fitted model gives sigma_VTH0 and sigma_beta of every
 instance from its own W and L as the extracted netlist has them, at the corner's temperature, so each half of a
-split finger gets the sigma of its own width. Each parameter is stepped by 0.5 sigma, one-sided, on the nominal
-cell, and its variance is ((x - x0) / 0.5)^2. The sigma of a point is the square root of the sum over the
-parameters:
+split finger gets the sigma of its own width. sigma_L is one value a polarity at that temperature. Each of the
+three perturbations of a transistor is a step of 0.5 sigma, one-sided, on the nominal cell, and its variance is
+((x - x0) / 0.5)^2. The sigma of a point is the square root of the sum over the transistors:
 
 .. math::
 
-   \sigma^2 = \sum_i (s_{vth,i} \sigma_{VTH0,i})^2 + (s_{\beta,i} \sigma_{\beta,i})^2
+   \sigma^2 = \sum_i (s_{vth,i} \sigma_{VTH0,i})^2 + (s_{\beta,i} \sigma_{\beta,i})^2 + (s_{L,i} \sigma_{L,i})^2
 
-A screening pass steps all 68 parameters of sg13g2_dfrbp_1 at the fastest and the slowest point of the LVF grid.
-The parameters that carry 99.5 % of a screening point's variance, summed over the delays and slews of both
-arcs, run on the whole grid and at the judged points. The others are left out of the tables. Their variance
-at the two screening points is reported beside each table, because added at every point it would raise the
-fast points' delay sigma by up to 27 % (design review F1 and F2).
+A screening pass steps all 102 perturbations of sg13g2_dfrbp_1 (34 transistors) at the fastest and the slowest
+point of the LVF grid, the length changes screened like the others. The perturbations that carry 99.5 % of a
+screening point's variance, summed over the delays and slews of both arcs, run on the whole grid and at the
+judged points. The others are left out of the tables. Their variance at the two screening points is reported
+beside each table, because added at every point it would raise the fast points' delay sigma by up to 27 %
+(design review F1 and F2).
 
 With no mismatch the rewritten cell must give the nominal tables at every LVF point within their own bound, 5 %
 or 2 ps, or the stage stops. In the CI profile the largest difference is 0.26 ps.
@@ -330,7 +341,8 @@ The direct Monte Carlo draws the kit's own mismatch section of the corner (``mos
 corner), one deck a sample holding every judged point, with ``.option seed`` fixed for each sample. The draw
 stays the same through a deck's points. The same samples serve the direct method and the sigma gate, so the
 kit's Monte Carlo runs once per cell and corner. The full profile also runs the model's own draws through the
-rewriter, truncated at 3 sigma, as a second check (``model_samples``), and it is not run in CI.
+rewriter as a second check (``model_samples``), and it is not run in CI. Each sample draws three values a
+transistor, a gate offset, a beta change and a length change, each truncated at 3 sigma.
 
 The LVF tables hold the sensitivity sigma on a 4 x 4 grid of the delay template's indices (the first, last and
 two inner indices of each axis: 0.0186, 0.174, 0.6408 and 2.5074 ns, 0.001, 0.0122, 0.0648 and 0.3 pF). They
@@ -368,8 +380,9 @@ writer and runs ``vemta verify``, which prints ``FAIL sigma gate`` for every tab
 Sigma at the CI corner
 ----------------------
 
-From the CI-profile run that wrote ``lib/ci/slow_1p08V_125C.lib`` and ``reports/sigma.md`` (fitted model of the
-CI profile, seeds 1000 to 1199; kit samples from seed 71000), in ps:
+From the CI-profile run that wrote ``lib/ci/slow_1p08V_125C.lib`` and ``reports/sigma.md`` (the two-parameter
+model, fitted on the CI profile, seeds 1000 to 1199, with two perturbations a transistor; kit samples from
+seed 71000), in ps:
 
 .. list-table::
    :header-rows: 1
@@ -481,9 +494,10 @@ tables (``lvf_slews = "whole"``), because on four slews the last interval ran fr
 run at a largest step of 0.01 ns (``search_step``). The model's own Monte Carlo runs 200 samples, which still
 tell an excess of 15 % from none, where 800 cost as much as the kit's samples.
 
-The eight cells of the profile were built at slow_1p08V_125C from the committed full-profile fit (520 samples,
-seeds 20000 to 20519), with kit samples from seed 72000. The figures below are from that run and from
-``signoff run signoff/lib.toml`` on the assembled library (signoff 1.6c, ``lib/signoff-lib.txt``).
+The eight cells of the profile were built at slow_1p08V_125C from the committed full-profile fit of the
+two-parameter model (520 samples, seeds 20000 to 20519), with kit samples from seed 72000. The figures below are
+from that run and from ``signoff run signoff/lib.toml`` on the assembled library (signoff 1.6c,
+``lib/signoff-lib.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -541,7 +555,8 @@ gate. The one nearest its bound is sg13g2_inv_1 A to Y cell_fall at (1.9 ns, 0.2
 error of 2.9 %, 0.96 of the bound. The left-out tables missed by +15.1 % (cell_rise at 1.9 ns, 0.24 pF) to
 +33.6 % (the inverter's rise transition), and each stands on the pending list with its error. Every pmos-driven
 rise transition misses, by +19.9 % to +33.6 %. The model's own Monte Carlo shows the same excess, so it lies in
-the fitted pmos sigma_beta, not in the linear sum (design review F3).
+the fitted pmos sigma_beta, which carried the kit's length draw as a width change, not in the linear sum (design
+review F3 and G1).
 
 A cell and corner took 326 to 12169 core-s, 5422 on average, against the plan's 2700, and six of the eight
 cells are over. The kit's 800 samples at three points alone take 2595 to 3886 core-s a flop, and the scan
@@ -574,8 +589,8 @@ Limits
   another, while other runs shared the machine.
 - An energy is taken over a window whose end currents stand for the leakage, and nothing checks that the supply
   is quiet at either end.
-- The sensitivity model is linear and folds the kit's width and length draws into beta. It misses the sigma gate
-  on the rise transitions at heavy loads, which are left out of the library.
+- The sensitivity model is linear and folds the kit's width draw into beta. The two-parameter model missed the
+  sigma gate on the rise transitions at heavy loads, which are left out of the committed libraries.
 - The left-out parameters' variance is known only at the two screening points, and it is not added to the
   tables.
 - The CI gate judges two points at fast clock slews. The slow-slew region, where sigma/mean exceeds 5 %, is

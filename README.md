@@ -2,8 +2,9 @@
 
 Vemta measures random mismatch of the IHP sg13g2 low-voltage transistors in ngspice, over temperature, and fits the
 temperature-aware Pelgrom model of "Modeling of Temperature Variations in MOSFET Mismatch for Circuit Simulations"
-(sections 2 and 4). It turns the fit into per-transistor VTH0 and beta mismatch, applied through a netlist
-rewriter, and checks both against the kit's own mismatch section. Later releases apply the model to the kit's
+(sections 2 and 4). It turns the fit into three mismatch parameters per transistor, VTH0, beta and the drawn
+length, which a netlist rewriter applies as a source in the gate lead, a width change and a length change, and
+checks both against the kit's own mismatch section. Later releases apply the model to the kit's
 sequential cells and write Liberty with LVF sigma tables, AOCV derate tables and a findings report. Release 1
 and part of release 2 exist now: sg13g2_dfrbp_1 at slow_1p08V_125C with nominal tables and LVF in the CI
 library `lib/ci/`, and a full-profile library of every cell kind of the audit at the same corner,
