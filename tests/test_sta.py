@@ -281,9 +281,8 @@ def test_committed_clock_to_q_sigma_equals_its_tables(committed, slew, load):
     run(["yosys", "-q", "-c", str(TCL / "map.tcl")], committed.parent, VEMTA_LIBERTY=committed,
         VEMTA_DESIGN=CASES / "shift_register.v", VEMTA_TOP="shift_register", VEMTA_NETLIST=netlist)
     sigma = committed_sigma(committed)
-    # the rise transition is left out of the committed library, so OpenSTA must time it with no sigma
     assert sorted(key for key in sigma if key.startswith("ocv")) == [
-        "ocv_sigma_cell_fall", "ocv_sigma_cell_rise", "ocv_sigma_fall_transition"]
+        "ocv_sigma_cell_fall", "ocv_sigma_cell_rise", "ocv_sigma_fall_transition", "ocv_sigma_rise_transition"]
     check_pocv(pocv(committed, netlist, slew, load), slew, load, committed_arc(committed.read_text()), sigma)
 
 
