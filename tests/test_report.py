@@ -333,6 +333,7 @@ def test_library_report_costs_and_estimate_by_hand(tmp_path, order):
     assert "1 of 1 cells over" in text and "| cell_a | 40 | 30 | 50 | 0 | 120 |" in text
     # the largest error is +33 % (2.0 against 1.5 ps); the nearest to its bound is 10.0 against 9.0 ps, 0.74 of 1.35 ps
     assert "+33.3%" in text and "| 0.74 |" in text and "2 of 2" in text and "1 of 2" in text
+    assert "1 of the 2 LVF tables are written" in text
 
 
 def test_library_report_needs_every_fragment_judged(tmp_path):

@@ -688,12 +688,14 @@ def library(config, build, profile, corner, path, signoff):
 
     judged_by_signoff = signoff_figures(signoff, corner, built)
     rows, cost_rows, totals, nominal_rows = [], [], [], []
+    tables_written, tables_left = 0, 0
     for cell in built:
         nominal = load(build / "characterize" / corner / f"{cell}.json", "characterize")
         record = load(build / "sigma" / corner / f"{cell}.json", "sigma")
         comparisons = [item for item in gate["comparisons"] if (item["cell"], item.get("corner")) == (cell, corner)]
         written = sum(1 for arc in record["arcs"] for name in ("cell_rise", "cell_fall", "rise_transition",
                                                                "fall_transition") if f"ocv_sigma_{name}" in arc)
+        tables_written, tables_left = tables_written + written, tables_left + len(record["omitted"])
         worst_item = max(comparisons, key=lambda item: abs(item["lib_ps"] - item["mc_ps"]) / item["bound_ps"])
         largest = max(comparisons, key=lambda item: abs(item["error"]))
         rows.append([cell, len(nominal["arcs"]), len(nominal["constraints"]), len(nominal["min_pulse_width"]),
@@ -732,6 +734,8 @@ def library(config, build, profile, corner, path, signoff):
            "1 ps). The share of the bound is that of the comparison nearest its bound.\n",
            table(["cell", "timing arcs", "constraint groups", "pulse widths", "LVF arcs", "LVF tables written",
                   "gate passed", "largest error", "worst share of the bound"], rows) + "\n",
+           f"{tables_written} of the {tables_written + tables_left} LVF tables are written. Each table left out "
+           "stands in `[[sigma.omit]]` of vemta.toml and in signoff/pending with its measured error.\n",
            "## Cost\n",
            table(["cell", "characterize", "sensitivity", "kit Monte Carlo", "model Monte Carlo", "total"],
                  cost_rows) + "\n",
