@@ -395,6 +395,12 @@ The nmos kpar of VTH0, 3.87 mV um, lies near the 3.9 mV um that the kit's own de
 
    Relative error of the fitted model over every geometry and temperature (full profile).
 
+``make seed-study`` fits the CI profile at its own base seed and at four others (31000, 41000, 51000 and 61000,
+200 samples each), each run also by a copy of the package with the kparw and kparl swap planted, and writes
+``reports/seed-study.md``. There the correct fit passes every gate of ``vemta fit`` at all five seeds, with a
+forward prediction within 2.7 to 4.7 %, and the planted swap fails the known-answer case at all five. The
+largest separation of kparw and kparl on the kit's own data runs from 3.5 to 5.7 standard errors between seeds.
+
 Limits
 ------
 
@@ -419,7 +425,4 @@ The -40 C remedy of the plan, in which -40 C joins the fit, was tried once on th
 not adopted. The worst error of the 100 C proof rose from 3.7 % to 12.3 % (dIoff), because no straight line in
 temperature follows dIoff from -40 to 125 C.
 
-``make seed-study`` fits the CI profile at its own base seed and at four others (31000, 41000, 51000 and 61000),
-each also with the swap planted, and writes per seed whether the clean fit passes and whether the planted swap
-fails. It has not been run with the three-parameter model, and ``reports/seed-study.md`` still holds the study of
-the two-parameter model. The cells' sigma with the three-parameter model belongs to release 2.
+
