@@ -398,7 +398,7 @@ The nmos kpar of VTH0, 3.87 mV um, lies near the 3.9 mV um that the kit's own de
 ``make seed-study`` fits the CI profile at its own base seed and at four others (31000, 41000, 51000 and 61000,
 200 samples each), each run also by a copy of the package with the kparw and kparl swap planted, and writes
 ``reports/seed-study.md``. There the correct fit passes every gate of ``vemta fit`` at all five seeds, with a
-forward prediction within 2.7 to 4.7 %, and the planted swap fails the known-answer case at all five. The
+forward prediction within 2.7 to 4.3 %, and the planted swap fails the known-answer case at all five. The
 largest separation of kparw and kparl on the kit's own data runs from 3.5 to 5.7 standard errors between seeds.
 
 Limits
