@@ -25,26 +25,28 @@ Each LVF table is judged at the profile's judged points against the kit's Monte 
 
 | cell | timing arcs | constraint groups | pulse widths | LVF arcs | LVF tables written | gate passed | largest error | worst share of the bound |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 4 | 4 | 2 | CLK->Q, CLK->Q_N | 5 of 8 | 15 of 15 | +11.0% +/- 2.8% | 0.73 |
-| sg13g2_dfrbp_2 | 4 | 4 | 2 | CLK->Q, CLK->Q_N | 6 of 8 | 18 of 18 | +21.7% +/- 3.0% | 0.71 |
-| sg13g2_dfrbpq_1 | 2 | 4 | 2 | CLK->Q | 2 of 4 | 6 of 6 | +14.9% +/- 2.9% | 0.70 |
-| sg13g2_dfrbpq_2 | 2 | 4 | 2 | CLK->Q | 3 of 4 | 9 of 9 | +26.9% +/- 3.2% | 0.65 |
-| sg13g2_dlhq_1 | 2 | 2 | 1 | GATE->Q | 2 of 4 | 6 of 6 | +15.3% +/- 2.9% | 0.74 |
-| sg13g2_inv_1 | 1 | 0 | 0 | A->Y | 1 of 4 | 3 of 3 | +14.3% +/- 2.9% | 0.96 |
-| sg13g2_sdfbbp_1 | 6 | 10 | 3 | CLK->Q, CLK->Q_N | 6 of 8 | 18 of 18 | +13.9% +/- 2.8% | 0.93 |
-| sg13g2_slgcp_1 | 1 | 4 | 1 | CLK->GCLK | 3 of 4 | 9 of 9 | +16.3% +/- 2.9% | 0.64 |
+| sg13g2_dfrbp_1 | 4 | 4 | 2 | CLK->Q, CLK->Q_N | 8 of 8 | 24 of 24 | +9.5% +/- 2.7% | 0.59 |
+| sg13g2_dfrbp_2 | 4 | 4 | 2 | CLK->Q, CLK->Q_N | 8 of 8 | 24 of 24 | +23.9% +/- 3.1% | 0.60 |
+| sg13g2_dfrbpq_1 | 2 | 4 | 2 | CLK->Q | 4 of 4 | 12 of 12 | +10.6% +/- 2.8% | 0.56 |
+| sg13g2_dfrbpq_2 | 2 | 4 | 2 | CLK->Q | 4 of 4 | 12 of 12 | +29.0% +/- 3.2% | 0.45 |
+| sg13g2_dlhq_1 | 2 | 2 | 1 | GATE->Q | 4 of 4 | 12 of 12 | +23.6% +/- 3.1% | 0.61 |
+| sg13g2_inv_1 | 1 | 0 | 0 | A->Y | 4 of 4 | 12 of 12 | +11.5% +/- 2.8% | 0.77 |
+| sg13g2_sdfbbp_1 | 6 | 10 | 3 | CLK->Q, CLK->Q_N | 8 of 8 | 24 of 24 | +10.9% +/- 2.8% | 0.44 |
+| sg13g2_slgcp_1 | 1 | 4 | 1 | CLK->GCLK | 4 of 4 | 12 of 12 | +10.3% +/- 2.8% | 0.40 |
+
+44 of the 44 LVF tables are written. Each table left out stands in `[[sigma.omit]]` of vemta.toml and in signoff/pending with its measured error.
 
 ## Cost
 
 | cell | characterize | sensitivity | kit Monte Carlo | model Monte Carlo | total |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 1194 | 1206 | 2904 | 785 | 6088 |
-| sg13g2_dfrbp_2 | 1777 | 1761 | 3467 | 918 | 7923 |
-| sg13g2_dfrbpq_1 | 1148 | 1176 | 2595 | 601 | 5520 |
-| sg13g2_dfrbpq_2 | 1201 | 1225 | 2716 | 683 | 5824 |
-| sg13g2_dlhq_1 | 436 | 513 | 1746 | 453 | 3148 |
-| sg13g2_inv_1 | 6 | 8 | 248 | 63 | 326 |
-| sg13g2_sdfbbp_1 | 5113 | 2287 | 3886 | 882 | 12169 |
-| sg13g2_slgcp_1 | 788 | 190 | 1117 | 286 | 2381 |
+| sg13g2_dfrbp_1 | 1263 | 1748 | 2963 | 770 | 6744 |
+| sg13g2_dfrbp_2 | 1852 | 2875 | 3216 | 938 | 8880 |
+| sg13g2_dfrbpq_1 | 1039 | 1908 | 2551 | 762 | 6260 |
+| sg13g2_dfrbpq_2 | 1127 | 1748 | 3014 | 799 | 6688 |
+| sg13g2_dlhq_1 | 436 | 717 | 1654 | 475 | 3282 |
+| sg13g2_inv_1 | 7 | 11 | 262 | 61 | 342 |
+| sg13g2_sdfbbp_1 | 5931 | 3247 | 4326 | 1061 | 14564 |
+| sg13g2_slgcp_1 | 855 | 255 | 1054 | 248 | 2412 |
 
-The mean is 5422 core-s a cell and corner against 2700 (6 of 8 cells over). At that mean the whole library, 8 cells at 7 corners, would take 84 core-hours, 10.5 hours on 8 cores.
+The mean is 6146 core-s a cell and corner against 2700 (6 of 8 cells over). At that mean the whole library, 8 cells at 7 corners, would take 96 core-hours, 12.0 hours on 8 cores.

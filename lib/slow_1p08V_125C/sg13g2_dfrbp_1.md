@@ -9,150 +9,145 @@ The nominal tables hold 4 timing arcs, 4 constraint groups and 2 pulse widths, m
 - RESET_B arcs: slowest side states ['CLK=1 D=0']
 - RESET_B low pulse: the widest of the side states (CLK=0 D=0 149.6 ps, CLK=0 D=1 149.6 ps, CLK=1 D=0 188.3 ps, CLK=1 D=1 181.1 ps) is taken
 
-The sensitivity model steps each of the 68 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 31 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.53 ps at most (CLK to Q_N fall_transition at 0.3294 ns, 0.0648 pF).
+The sensitivity model steps each of the 102 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 41 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.53 ps at most (CLK to Q_N fall_transition at 0.3294 ns, 0.0648 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.424 | 4.526 | 4.380 | +3.3% +/- 2.6% | 1.00 | 1e-18 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.161 | 14.352 | 13.456 | +6.7% +/- 2.7% | 2.02 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 46.867 | 48.356 | 43.573 | +11.0% +/- 2.8% | 6.54 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 2.019 | 1.968 | 1.858 | +5.9% +/- 2.6% | 1.00 | 1e-91 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 16.562 | 17.441 | 16.092 | +8.4% +/- 2.7% | 2.41 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 45.366 | 45.358 | 42.352 | +7.1% +/- 2.7% | 6.35 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 4.192 | 4.173 | 4.306 | -3.1% +/- 2.4% | 1.00 | 9.7e-22 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 12.967 | 13.017 | 11.746 | +10.8% +/- 2.8% | 1.76 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 44.494 | 46.045 | 41.823 | +10.1% +/- 2.8% | 6.27 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 6.218 | 5.969 | 6.090 | -2.0% +/- 2.5% | 1.00 | 1.2e-11 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 15.952 | 16.119 | 15.572 | +3.5% +/- 2.6% | 2.34 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 48.416 | 49.951 | 47.666 | +4.8% +/- 2.6% | 7.15 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 2.841 | 2.648 | 2.717 | -2.5% +/- 2.4% | 1.00 | 1.8e-51 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 16.778 | 16.885 | 16.423 | +2.8% +/- 2.6% | 2.46 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 45.541 | 45.205 | 44.403 | +1.8% +/- 2.5% | 6.66 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 5.399 | 5.507 | 5.293 | +4.0% +/- 2.6% | 1.00 | 3.9e-13 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 11.854 | 12.097 | 11.842 | +2.1% +/- 2.6% | 1.78 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 42.037 | 43.364 | 40.465 | +7.2% +/- 2.7% | 6.07 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.428 | 4.544 | 4.380 | +3.8% +/- 2.6% | 1.00 | 1.4e-18 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 13.622 | 13.868 | 13.456 | +3.1% +/- 2.6% | 2.02 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 45.970 | 47.430 | 43.573 | +8.9% +/- 2.7% | 6.54 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.634 | 1.736 | 1.586 | +9.5% +/- 2.7% | 1.00 | 2.4e-117 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 13.496 | 13.639 | 13.658 | -0.1% +/- 2.5% | 2.05 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 34.970 | 35.280 | 35.928 | -1.8% +/- 2.5% | 5.39 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 2.072 | 1.893 | 1.858 | +1.9% +/- 2.5% | 1.00 | 5.3e-99 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 15.991 | 17.037 | 16.092 | +5.9% +/- 2.6% | 2.41 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 43.310 | 43.404 | 42.352 | +2.5% +/- 2.6% | 6.35 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 4.225 | 4.204 | 4.306 | -2.4% +/- 2.4% | 1.00 | 1.9e-21 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 11.466 | 11.691 | 11.746 | -0.5% +/- 2.5% | 1.76 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 41.713 | 42.893 | 41.823 | +2.6% +/- 2.6% | 6.27 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 6.041 | 5.798 | 6.090 | -4.8% +/- 2.4% | 1.00 | 3.6e-12 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 15.369 | 15.536 | 15.572 | -0.2% +/- 2.5% | 2.34 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 47.497 | 48.993 | 47.666 | +2.8% +/- 2.6% | 7.15 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 0.06, 0.009 | 1.689 | 1.643 | 1.702 | -3.4% +/- 2.4% | 1.00 | 9.6e-131 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 12.864 | 13.835 | 13.368 | +3.5% +/- 2.6% | 2.01 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 35.108 | 35.400 | 35.248 | +0.4% +/- 2.5% | 5.29 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 2.681 | 2.501 | 2.717 | -7.9% +/- 2.3% | 1.00 | 1.7e-57 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 16.070 | 16.184 | 16.423 | -1.5% +/- 2.5% | 2.46 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 43.687 | 43.300 | 44.403 | -2.5% +/- 2.4% | 6.66 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
-
-Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in vemta.toml); each stands on signoff/pending:
-
-| arc | table | point | sensitivity at the point | kit Monte Carlo | error |
-|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 5.473 | 5.293 | +3.4% +/- 2.6% |
-| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 13.224 | 11.842 | +11.7% +/- 2.8% |
-| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 45.025 | 40.465 | +11.3% +/- 2.8% |
-| CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.864 | 1.586 | +17.6% +/- 2.9% |
-| CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 17.256 | 13.657 | +26.3% +/- 3.2% |
-| CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 44.561 | 35.928 | +24.0% +/- 3.1% |
-| CLK->Q_N | ocv_sigma_rise_transition | 0.06, 0.009 | 1.892 | 1.702 | +11.2% +/- 2.8% |
-| CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 17.383 | 13.368 | +30.0% +/- 3.3% |
-| CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 44.234 | 35.248 | +25.5% +/- 3.1% |
 
 The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | 0.06, 0.009 | 5.093 | 5.293 | -3.8% |
-| CLK->Q | cell_rise | 0.13, 0.09 | 13.143 | 11.842 | +11.0% |
-| CLK->Q | cell_rise | 1.9, 0.24 | 46.803 | 40.465 | +15.7% |
-| CLK->Q | cell_fall | 0.06, 0.009 | 4.519 | 4.379 | +3.2% |
-| CLK->Q | cell_fall | 0.13, 0.09 | 14.617 | 13.456 | +8.6% |
-| CLK->Q | cell_fall | 1.9, 0.24 | 47.324 | 43.573 | +8.6% |
-| CLK->Q | rise_transition | 0.06, 0.009 | 1.812 | 1.586 | +14.3% |
-| CLK->Q | rise_transition | 0.13, 0.09 | 16.836 | 13.657 | +23.3% |
-| CLK->Q | rise_transition | 1.9, 0.24 | 44.545 | 35.928 | +24.0% |
-| CLK->Q | fall_transition | 0.06, 0.009 | 2.000 | 1.858 | +7.6% |
-| CLK->Q | fall_transition | 0.13, 0.09 | 17.483 | 16.092 | +8.6% |
-| CLK->Q | fall_transition | 1.9, 0.24 | 46.076 | 42.352 | +8.8% |
-| CLK->Q_N | cell_rise | 0.06, 0.009 | 4.287 | 4.306 | -0.5% |
-| CLK->Q_N | cell_rise | 0.13, 0.09 | 13.139 | 11.746 | +11.9% |
-| CLK->Q_N | cell_rise | 1.9, 0.24 | 45.399 | 41.822 | +8.6% |
-| CLK->Q_N | cell_fall | 0.06, 0.009 | 6.267 | 6.090 | +2.9% |
-| CLK->Q_N | cell_fall | 0.13, 0.09 | 16.182 | 15.572 | +3.9% |
-| CLK->Q_N | cell_fall | 1.9, 0.24 | 49.415 | 47.666 | +3.7% |
-| CLK->Q_N | rise_transition | 0.06, 0.009 | 1.908 | 1.702 | +12.1% |
-| CLK->Q_N | rise_transition | 0.13, 0.09 | 17.293 | 13.368 | +29.4% |
-| CLK->Q_N | rise_transition | 1.9, 0.24 | 45.923 | 35.248 | +30.3% |
-| CLK->Q_N | fall_transition | 0.06, 0.009 | 2.810 | 2.717 | +3.4% |
-| CLK->Q_N | fall_transition | 0.13, 0.09 | 17.007 | 16.423 | +3.6% |
-| CLK->Q_N | fall_transition | 1.9, 0.24 | 45.938 | 44.403 | +3.5% |
+| CLK->Q | cell_rise | 0.06, 0.009 | 5.033 | 5.293 | -4.9% |
+| CLK->Q | cell_rise | 0.13, 0.09 | 11.947 | 11.842 | +0.9% |
+| CLK->Q | cell_rise | 1.9, 0.24 | 42.893 | 40.465 | +6.0% |
+| CLK->Q | cell_fall | 0.06, 0.009 | 4.394 | 4.379 | +0.3% |
+| CLK->Q | cell_fall | 0.13, 0.09 | 14.055 | 13.456 | +4.5% |
+| CLK->Q | cell_fall | 1.9, 0.24 | 47.059 | 43.573 | +8.0% |
+| CLK->Q | rise_transition | 0.06, 0.009 | 1.617 | 1.586 | +1.9% |
+| CLK->Q | rise_transition | 0.13, 0.09 | 14.055 | 13.657 | +2.9% |
+| CLK->Q | rise_transition | 1.9, 0.24 | 36.982 | 35.928 | +2.9% |
+| CLK->Q | fall_transition | 0.06, 0.009 | 1.901 | 1.858 | +2.3% |
+| CLK->Q | fall_transition | 0.13, 0.09 | 16.576 | 16.092 | +3.0% |
+| CLK->Q | fall_transition | 1.9, 0.24 | 43.672 | 42.352 | +3.1% |
+| CLK->Q_N | cell_rise | 0.06, 0.009 | 4.390 | 4.306 | +1.9% |
+| CLK->Q_N | cell_rise | 0.13, 0.09 | 12.315 | 11.746 | +4.8% |
+| CLK->Q_N | cell_rise | 1.9, 0.24 | 43.479 | 41.822 | +4.0% |
+| CLK->Q_N | cell_fall | 0.06, 0.009 | 5.936 | 6.090 | -2.5% |
+| CLK->Q_N | cell_fall | 0.13, 0.09 | 15.352 | 15.572 | -1.4% |
+| CLK->Q_N | cell_fall | 1.9, 0.24 | 48.381 | 47.666 | +1.5% |
+| CLK->Q_N | rise_transition | 0.06, 0.009 | 1.782 | 1.702 | +4.7% |
+| CLK->Q_N | rise_transition | 0.13, 0.09 | 14.348 | 13.368 | +7.3% |
+| CLK->Q_N | rise_transition | 1.9, 0.24 | 37.878 | 35.248 | +7.5% |
+| CLK->Q_N | fall_transition | 0.06, 0.009 | 2.621 | 2.717 | -3.5% |
+| CLK->Q_N | fall_transition | 0.13, 0.09 | 16.199 | 16.423 | -1.4% |
+| CLK->Q_N | fall_transition | 1.9, 0.24 | 43.867 | 44.403 | -1.2% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
 | arc | table | point | sigma | largest shares | left out |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | fastest | 5.561 | X26 vth0 56%, X5 vth0 12%, X21 beta 7% | 0.186 (0.11%) |
-| CLK->Q | cell_rise | slowest | 56.610 | X5 vth0 48%, X15 beta 39%, X15 vth0 10% | 2.375 (0.18%) |
-| CLK->Q | cell_fall | fastest | 3.982 | X25 vth0 25%, X5 vth0 23%, X29 vth0 9% | 0.308 (0.59%) |
-| CLK->Q | cell_fall | slowest | 58.613 | X29 vth0 44%, X5 vth0 43%, X29 beta 11% | 2.576 (0.19%) |
-| CLK->Q | rise_transition | fastest | 0.553 | X26 vth0 48%, X15 beta 10%, X21 beta 9% | 0.167 (8.33%) |
-| CLK->Q | rise_transition | slowest | 55.271 | X15 beta 83%, X15 vth0 17%, X3 vth0 0% | 0.606 (0.01%) |
-| CLK->Q | fall_transition | fastest | 0.518 | X29 vth0 46%, X14 beta 18%, X12 vth0 6% | 0.136 (6.48%) |
-| CLK->Q | fall_transition | slowest | 56.450 | X29 vth0 78%, X29 beta 22%, X26 beta 0% | 0.383 (0.00%) |
-| CLK->Q_N | cell_rise | fastest | 3.295 | X5 vth0 34%, X25 vth0 28%, X5 beta 7% | 0.259 (0.61%) |
-| CLK->Q_N | cell_rise | slowest | 55.933 | X5 vth0 48%, X20 beta 39%, X20 vth0 11% | 2.554 (0.21%) |
-| CLK->Q_N | cell_fall | fastest | 4.293 | X8 vth0 46%, X5 vth0 20%, X21 vth0 9% | 0.178 (0.17%) |
-| CLK->Q_N | cell_fall | slowest | 60.458 | X8 vth0 45%, X5 vth0 43%, X8 beta 10% | 2.385 (0.16%) |
-| CLK->Q_N | rise_transition | fastest | 0.850 | X12 vth0 23%, X25 vth0 22%, X20 beta 18% | 0.165 (3.63%) |
-| CLK->Q_N | rise_transition | slowest | 55.297 | X20 beta 83%, X20 vth0 17%, X12 vth0 0% | 0.512 (0.01%) |
-| CLK->Q_N | fall_transition | fastest | 1.565 | X8 vth0 66%, X32 beta 10%, X21 beta 6% | 0.149 (0.90%) |
-| CLK->Q_N | fall_transition | slowest | 56.433 | X8 vth0 79%, X8 beta 21%, X15 vth0 0% | 0.448 (0.01%) |
+| CLK->Q | cell_rise | fastest | 5.454 | X26 vth0 58%, X5 vth0 12%, X21 vth0 9% | 0.290 (0.28%) |
+| CLK->Q | cell_rise | slowest | 52.909 | X5 vth0 55%, X15 length 25%, X15 vth0 14% | 0.953 (0.03%) |
+| CLK->Q | cell_fall | fastest | 4.016 | X25 vth0 24%, X5 vth0 23%, X14 vth0 11% | 0.276 (0.47%) |
+| CLK->Q | cell_fall | slowest | 57.539 | X29 vth0 45%, X5 vth0 45%, X29 beta 7% | 1.723 (0.09%) |
+| CLK->Q | rise_transition | fastest | 0.568 | X26 vth0 46%, X15 length 23%, X15 vth0 3% | 0.161 (7.41%) |
+| CLK->Q | rise_transition | slowest | 43.872 | X15 length 62%, X15 vth0 32%, X15 beta 6% | 0.807 (0.03%) |
+| CLK->Q | fall_transition | fastest | 0.501 | X29 vth0 51%, X14 length 8%, X14 vth0 7% | 0.172 (10.55%) |
+| CLK->Q | fall_transition | slowest | 53.961 | X29 vth0 85%, X29 beta 15%, X7 vth0 0% | 2.872 (0.28%) |
+| CLK->Q_N | cell_rise | fastest | 3.347 | X5 vth0 33%, X25 vth0 27%, X20 vth0 7% | 0.242 (0.52%) |
+| CLK->Q_N | cell_rise | slowest | 52.345 | X5 vth0 54%, X20 length 25%, X20 vth0 14% | 0.981 (0.04%) |
+| CLK->Q_N | cell_fall | fastest | 4.203 | X8 vth0 47%, X5 vth0 21%, X21 vth0 12% | 0.207 (0.24%) |
+| CLK->Q_N | cell_fall | slowest | 59.375 | X8 vth0 46%, X5 vth0 44%, X8 beta 6% | 0.944 (0.03%) |
+| CLK->Q_N | rise_transition | fastest | 0.840 | X12 vth0 24%, X25 vth0 23%, X20 length 17% | 0.133 (2.44%) |
+| CLK->Q_N | rise_transition | slowest | 44.217 | X20 length 62%, X20 vth0 32%, X20 beta 6% | 0.691 (0.02%) |
+| CLK->Q_N | fall_transition | fastest | 1.532 | X8 vth0 73%, X32 length 6%, X26 vth0 4% | 0.186 (1.45%) |
+| CLK->Q_N | fall_transition | slowest | 54.045 | X8 vth0 85%, X8 beta 15%, X8 length 0% | 0.616 (0.01%) |
 
-Retained parameters: X3 vth0, X3 beta, X5 vth0, X5 beta, X7 vth0, X8 vth0, X8 beta, X9 beta, X12 vth0, X12 beta, X13 vth0, X13 beta, X14 vth0, X14 beta, X15 vth0, X15 beta, X18 beta, X19 beta, X20 vth0, X20 beta, X21 vth0, X21 beta, X22 beta, X25 vth0, X25 beta, X26 vth0, X26 beta, X29 vth0, X29 beta, X32 vth0, X32 beta.
+Retained parameters: X3 vth0, X3 beta, X5 vth0, X5 beta, X5 length, X7 vth0, X8 vth0, X8 beta, X8 length, X9 beta, X12 vth0, X12 beta, X12 length, X13 vth0, X13 beta, X13 length, X14 vth0, X14 beta, X14 length, X15 vth0, X15 beta, X15 length, X19 vth0, X20 vth0, X20 beta, X20 length, X21 vth0, X21 beta, X21 length, X22 beta, X25 vth0, X25 beta, X26 vth0, X26 beta, X26 length, X29 vth0, X29 beta, X31 vth0, X32 vth0, X32 beta, X32 length.
 
-CLK to Q cell_rise, mean at the LVF points (its sigma is left out of the library), CLK slew (ns) down, load (pF) across:
+CLK to Q cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 250.9 | 297.6 | 524.2 | 1538.3 |
-| 0.0966 | 285.7 | 332.4 | 559.0 | 1573.1 |
-| 0.174 | 319.0 | 365.7 | 592.2 | 1606.4 |
-| 0.3294 | 373.8 | 420.4 | 647.0 | 1661.1 |
-| 0.6408 | 455.1 | 501.7 | 728.2 | 1742.3 |
-| 1.263 | 570.9 | 617.3 | 843.8 | 1857.9 |
-| 2.5074 | 730.7 | 776.3 | 1002.4 | 2016.5 |
+| 0.0186 | 250.9 (2.17%) | 297.6 (1.80%) | 524.2 (1.76%) | 1538.3 (2.21%) |
+| 0.0966 | 285.7 (1.98%) | 332.4 (1.69%) | 559.0 (1.65%) | 1573.1 (2.17%) |
+| 0.174 | 319.0 (1.95%) | 365.7 (1.68%) | 592.2 (1.64%) | 1606.4 (2.13%) |
+| 0.3294 | 373.8 (2.20%) | 420.4 (1.94%) | 647.0 (1.70%) | 1661.1 (2.08%) |
+| 0.6408 | 455.1 (2.89%) | 501.7 (2.61%) | 728.2 (2.08%) | 1742.3 (2.07%) |
+| 1.263 | 570.9 (4.01%) | 617.3 (3.71%) | 843.8 (2.85%) | 1857.9 (2.19%) |
+| 2.5074 | 730.7 (5.60%) | 776.3 (5.27%) | 1002.4 (4.15%) | 2016.5 (2.62%) |
 
 CLK to Q cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 254.9 (1.56%) | 298.5 (1.51%) | 491.8 (2.13%) | 1339.1 (3.20%) |
-| 0.0966 | 290.1 (1.48%) | 333.7 (1.44%) | 527.0 (2.05%) | 1376.6 (3.13%) |
-| 0.174 | 324.1 (1.53%) | 367.7 (1.48%) | 561.0 (1.97%) | 1412.5 (3.06%) |
-| 0.3294 | 379.2 (1.93%) | 422.8 (1.81%) | 616.1 (2.00%) | 1470.6 (2.96%) |
-| 0.6408 | 458.6 (2.72%) | 502.3 (2.53%) | 695.6 (2.27%) | 1553.7 (2.89%) |
-| 1.263 | 567.4 (3.92%) | 611.1 (3.65%) | 804.4 (3.02%) | 1665.2 (2.91%) |
-| 2.5074 | 709.8 (5.59%) | 753.4 (5.27%) | 946.7 (4.32%) | 1808.4 (3.24%) |
+| 0.0186 | 254.9 (1.58%) | 298.5 (1.52%) | 491.8 (2.07%) | 1339.1 (3.08%) |
+| 0.0966 | 290.1 (1.48%) | 333.7 (1.45%) | 527.0 (1.99%) | 1376.6 (3.00%) |
+| 0.174 | 324.1 (1.54%) | 367.7 (1.48%) | 561.0 (1.91%) | 1412.5 (2.93%) |
+| 0.3294 | 379.2 (1.93%) | 422.8 (1.81%) | 616.1 (1.96%) | 1470.6 (2.84%) |
+| 0.6408 | 458.6 (2.73%) | 502.3 (2.53%) | 695.6 (2.25%) | 1553.7 (2.78%) |
+| 1.263 | 567.4 (3.93%) | 611.1 (3.67%) | 804.4 (3.03%) | 1665.2 (2.82%) |
+| 2.5074 | 709.8 (5.63%) | 753.4 (5.31%) | 946.7 (4.34%) | 1808.4 (3.18%) |
 
 CLK to Q_N cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 202.7 (1.63%) | 274.6 (1.56%) | 509.8 (1.88%) | 1523.9 (2.60%) |
-| 0.0966 | 237.9 (1.54%) | 309.8 (1.48%) | 544.9 (1.77%) | 1559.3 (2.54%) |
-| 0.174 | 271.9 (1.63%) | 343.7 (1.52%) | 578.9 (1.73%) | 1593.4 (2.50%) |
-| 0.3294 | 327.0 (2.13%) | 398.8 (1.89%) | 633.9 (1.80%) | 1648.7 (2.44%) |
-| 0.6408 | 406.5 (3.03%) | 478.2 (2.64%) | 713.2 (2.17%) | 1728.3 (2.40%) |
-| 1.263 | 515.4 (4.29%) | 587.0 (3.79%) | 821.9 (2.91%) | 1837.1 (2.46%) |
-| 2.5074 | 658.0 (6.02%) | 729.0 (5.44%) | 963.8 (4.20%) | 1979.1 (2.83%) |
+| 0.0186 | 202.7 (1.65%) | 274.6 (1.57%) | 509.8 (1.72%) | 1523.9 (2.23%) |
+| 0.0966 | 237.9 (1.56%) | 309.8 (1.49%) | 544.9 (1.61%) | 1559.3 (2.18%) |
+| 0.174 | 271.9 (1.64%) | 343.7 (1.52%) | 578.9 (1.61%) | 1593.4 (2.14%) |
+| 0.3294 | 327.0 (2.13%) | 398.8 (1.88%) | 633.9 (1.66%) | 1648.7 (2.10%) |
+| 0.6408 | 406.5 (3.03%) | 478.2 (2.64%) | 713.2 (2.14%) | 1728.3 (2.08%) |
+| 1.263 | 515.4 (4.31%) | 587.0 (3.81%) | 821.9 (2.85%) | 1837.1 (2.20%) |
+| 2.5074 | 658.0 (6.07%) | 729.0 (5.48%) | 963.8 (4.23%) | 1979.1 (2.64%) |
 
 CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 191.9 (2.24%) | 273.7 (2.37%) | 492.5 (2.53%) | 1355.8 (3.31%) |
-| 0.0966 | 226.7 (2.02%) | 308.4 (2.16%) | 527.3 (2.38%) | 1390.6 (3.23%) |
-| 0.174 | 260.0 (2.02%) | 341.7 (2.10%) | 560.5 (2.29%) | 1423.9 (3.16%) |
-| 0.3294 | 314.8 (2.39%) | 396.4 (2.26%) | 615.3 (2.24%) | 1478.6 (3.06%) |
-| 0.6408 | 396.1 (3.21%) | 477.5 (2.84%) | 696.5 (2.47%) | 1559.9 (2.97%) |
-| 1.263 | 511.4 (4.42%) | 593.2 (3.90%) | 812.2 (3.13%) | 1675.7 (2.99%) |
-| 2.5074 | 668.2 (6.06%) | 753.3 (5.42%) | 972.9 (4.34%) | 1836.4 (3.29%) |
+| 0.0186 | 191.9 (2.19%) | 273.7 (2.29%) | 492.5 (2.44%) | 1355.8 (3.18%) |
+| 0.0966 | 226.7 (1.98%) | 308.4 (2.10%) | 527.3 (2.29%) | 1390.6 (3.10%) |
+| 0.174 | 260.0 (1.99%) | 341.7 (2.04%) | 560.5 (2.21%) | 1423.9 (3.04%) |
+| 0.3294 | 314.8 (2.37%) | 396.4 (2.22%) | 615.3 (2.18%) | 1478.6 (2.94%) |
+| 0.6408 | 396.1 (3.20%) | 477.5 (2.82%) | 696.5 (2.43%) | 1559.9 (2.87%) |
+| 1.263 | 511.4 (4.43%) | 593.2 (3.90%) | 812.2 (3.11%) | 1675.7 (2.90%) |
+| 2.5074 | 668.2 (6.09%) | 753.3 (5.45%) | 972.9 (4.35%) | 1836.4 (3.23%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 1194 |
-| sensitivity | 1206 |
-| montecarlo | 2904 |
-| model montecarlo | 785 |
-| total | 6088 against 2700 (over) |
+| characterize | 1263 |
+| sensitivity | 1748 |
+| montecarlo | 2963 |
+| model montecarlo | 771 |
+| total | 6744 against 2700 (over) |

@@ -9,150 +9,145 @@ The nominal tables hold 4 timing arcs, 4 constraint groups and 2 pulse widths, m
 - RESET_B arcs: slowest side states ['CLK=0 D=0', 'CLK=0 D=1', 'CLK=1 D=0']
 - RESET_B low pulse: the widest of the side states (CLK=0 D=0 169.6 ps, CLK=0 D=1 171.1 ps, CLK=1 D=0 189.7 ps, CLK=1 D=1 186.8 ps) is taken
 
-The sensitivity model steps each of the 76 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 44 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.26 ps at most (CLK to Q_N rise_transition at 0.0966 ns, 0.3 pF).
+The sensitivity model steps each of the 114 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 70 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.26 ps at most (CLK to Q_N rise_transition at 0.0966 ns, 0.3 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 8.290 | 7.654 | 8.046 | -4.9% +/- 2.4% | 1.21 | 8.8e-08 | pass |
-| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 8.193 | 8.843 | 8.327 | +6.2% +/- 2.7% | 1.25 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 34.404 | 34.723 | 33.860 | +2.6% +/- 2.6% | 5.08 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 5.091 | 5.098 | 4.758 | +7.2% +/- 2.7% | 1.00 | 4.5e-15 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 7.255 | 7.541 | 6.833 | +10.4% +/- 2.8% | 1.03 | 5.8e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 34.024 | 34.407 | 33.589 | +2.4% +/- 2.6% | 5.04 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 0.793 | 0.903 | 0.743 | +21.7% +/- 3.0% | 1.00 | 0 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 6.411 | 6.304 | 5.992 | +5.2% +/- 2.6% | 1.00 | 1.1e-10 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 16.025 | 16.057 | 15.463 | +3.8% +/- 2.6% | 2.32 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 3.961 | 3.896 | 3.991 | -2.4% +/- 2.4% | 1.00 | 1.1e-24 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 6.400 | 6.691 | 6.587 | +1.6% +/- 2.5% | 1.00 | 1.2e-09 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 33.521 | 33.754 | 33.749 | +0.0% +/- 2.5% | 5.06 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 4.851 | 4.772 | 4.621 | +3.3% +/- 2.6% | 1.00 | 5.5e-17 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 8.439 | 8.694 | 7.859 | +10.6% +/- 2.8% | 1.18 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 35.017 | 35.411 | 34.716 | +2.0% +/- 2.6% | 5.21 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 1.961 | 1.638 | 1.686 | -2.8% +/- 2.4% | 1.00 | 1.6e-131 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 5.458 | 5.732 | 5.065 | +13.2% +/- 2.8% | 1.00 | 2.4e-12 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 15.295 | 15.640 | 14.372 | +8.8% +/- 2.7% | 2.16 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 8.082 | 7.425 | 8.046 | -7.7% +/- 2.3% | 1.21 | 3.7e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 7.982 | 8.552 | 8.327 | +2.7% +/- 2.6% | 1.25 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 34.100 | 34.333 | 33.860 | +1.4% +/- 2.5% | 5.08 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 5.029 | 5.024 | 4.758 | +5.6% +/- 2.6% | 1.00 | 1.8e-15 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 7.118 | 7.394 | 6.833 | +8.2% +/- 2.7% | 1.03 | 3.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 33.919 | 34.351 | 33.589 | +2.3% +/- 2.6% | 5.04 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 0.867 | 1.093 | 0.882 | +23.9% +/- 3.1% | 1.00 | 1.2e-292 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 4.628 | 4.888 | 4.784 | +2.2% +/- 2.6% | 1.00 | 2.9e-16 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 12.625 | 12.687 | 12.513 | +1.4% +/- 2.5% | 1.88 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 0.743 | 0.813 | 0.743 | +9.5% +/- 2.7% | 1.00 | 0 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 6.187 | 6.209 | 5.992 | +3.6% +/- 2.6% | 1.00 | 6.1e-11 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 15.935 | 15.303 | 15.463 | -1.0% +/- 2.5% | 2.32 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 3.998 | 3.909 | 3.991 | -2.0% +/- 2.5% | 1.00 | 1.5e-24 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 6.454 | 6.502 | 6.587 | -1.3% +/- 2.5% | 1.00 | 3.9e-10 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 33.259 | 33.399 | 33.749 | -1.0% +/- 2.5% | 5.06 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 4.666 | 4.590 | 4.621 | -0.7% +/- 2.5% | 1.00 | 3.1e-18 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 8.031 | 8.287 | 7.859 | +5.4% +/- 2.6% | 1.18 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 34.882 | 35.254 | 34.716 | +1.5% +/- 2.5% | 5.21 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 0.06, 0.009 | 1.305 | 1.237 | 1.176 | +5.2% +/- 2.6% | 1.00 | 2.8e-229 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 5.444 | 4.407 | 5.010 | -12.0% +/- 2.2% | 1.00 | 1.2e-19 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 12.573 | 12.450 | 13.466 | -7.5% +/- 2.3% | 2.02 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 1.738 | 1.459 | 1.686 | -13.5% +/- 2.2% | 1.00 | 2.8e-165 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 5.175 | 5.439 | 5.065 | +7.4% +/- 2.7% | 1.00 | 2e-13 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 14.656 | 14.986 | 14.372 | +4.3% +/- 2.6% | 2.16 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
-
-Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in vemta.toml); each stands on signoff/pending:
-
-| arc | table | point | sensitivity at the point | kit Monte Carlo | error |
-|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 0.872 | 0.882 | -1.1% +/- 2.5% |
-| CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 5.919 | 4.784 | +23.7% +/- 3.1% |
-| CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 16.066 | 12.513 | +28.4% +/- 3.2% |
-| CLK->Q_N | ocv_sigma_rise_transition | 0.06, 0.009 | 1.406 | 1.176 | +19.6% +/- 3.0% |
-| CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 5.616 | 5.010 | +12.1% +/- 2.8% |
-| CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 15.744 | 13.466 | +16.9% +/- 2.9% |
 
 The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | 0.06, 0.009 | 8.608 | 8.046 | +7.0% |
-| CLK->Q | cell_rise | 0.13, 0.09 | 8.588 | 8.327 | +3.1% |
-| CLK->Q | cell_rise | 1.9, 0.24 | 34.362 | 33.860 | +1.5% |
-| CLK->Q | cell_fall | 0.06, 0.009 | 4.737 | 4.758 | -0.4% |
-| CLK->Q | cell_fall | 0.13, 0.09 | 6.936 | 6.833 | +1.5% |
-| CLK->Q | cell_fall | 1.9, 0.24 | 33.159 | 33.589 | -1.3% |
-| CLK->Q | rise_transition | 0.06, 0.009 | 0.851 | 0.882 | -3.6% |
-| CLK->Q | rise_transition | 0.13, 0.09 | 6.108 | 4.784 | +27.7% |
-| CLK->Q | rise_transition | 1.9, 0.24 | 16.249 | 12.513 | +29.9% |
-| CLK->Q | fall_transition | 0.06, 0.009 | 0.785 | 0.743 | +5.7% |
-| CLK->Q | fall_transition | 0.13, 0.09 | 6.342 | 5.992 | +5.8% |
-| CLK->Q | fall_transition | 1.9, 0.24 | 16.432 | 15.463 | +6.3% |
-| CLK->Q_N | cell_rise | 0.06, 0.009 | 3.632 | 3.990 | -9.0% |
-| CLK->Q_N | cell_rise | 0.13, 0.09 | 6.021 | 6.587 | -8.6% |
-| CLK->Q_N | cell_rise | 1.9, 0.24 | 31.979 | 33.749 | -5.2% |
-| CLK->Q_N | cell_fall | 0.06, 0.009 | 4.987 | 4.621 | +7.9% |
-| CLK->Q_N | cell_fall | 0.13, 0.09 | 8.638 | 7.859 | +9.9% |
-| CLK->Q_N | cell_fall | 1.9, 0.24 | 33.753 | 34.716 | -2.8% |
-| CLK->Q_N | rise_transition | 0.06, 0.009 | 1.117 | 1.176 | -5.0% |
-| CLK->Q_N | rise_transition | 0.13, 0.09 | 5.825 | 5.010 | +16.3% |
-| CLK->Q_N | rise_transition | 1.9, 0.24 | 16.002 | 13.466 | +18.8% |
-| CLK->Q_N | fall_transition | 0.06, 0.009 | 1.922 | 1.686 | +14.0% |
-| CLK->Q_N | fall_transition | 0.13, 0.09 | 5.762 | 5.065 | +13.8% |
-| CLK->Q_N | fall_transition | 1.9, 0.24 | 16.419 | 14.372 | +14.2% |
+| CLK->Q | cell_rise | 0.06, 0.009 | 8.079 | 8.046 | +0.4% |
+| CLK->Q | cell_rise | 0.13, 0.09 | 8.006 | 8.327 | -3.8% |
+| CLK->Q | cell_rise | 1.9, 0.24 | 34.239 | 33.860 | +1.1% |
+| CLK->Q | cell_fall | 0.06, 0.009 | 4.476 | 4.758 | -5.9% |
+| CLK->Q | cell_fall | 0.13, 0.09 | 6.654 | 6.833 | -2.6% |
+| CLK->Q | cell_fall | 1.9, 0.24 | 32.765 | 33.589 | -2.5% |
+| CLK->Q | rise_transition | 0.06, 0.009 | 0.797 | 0.882 | -9.7% |
+| CLK->Q | rise_transition | 0.13, 0.09 | 5.074 | 4.784 | +6.0% |
+| CLK->Q | rise_transition | 1.9, 0.24 | 13.289 | 12.513 | +6.2% |
+| CLK->Q | fall_transition | 0.06, 0.009 | 0.726 | 0.743 | -2.3% |
+| CLK->Q | fall_transition | 0.13, 0.09 | 6.048 | 5.992 | +0.9% |
+| CLK->Q | fall_transition | 1.9, 0.24 | 15.646 | 15.463 | +1.2% |
+| CLK->Q_N | cell_rise | 0.06, 0.009 | 3.524 | 3.990 | -11.7% |
+| CLK->Q_N | cell_rise | 0.13, 0.09 | 5.819 | 6.587 | -11.7% |
+| CLK->Q_N | cell_rise | 1.9, 0.24 | 31.935 | 33.749 | -5.4% |
+| CLK->Q_N | cell_fall | 0.06, 0.009 | 4.544 | 4.621 | -1.7% |
+| CLK->Q_N | cell_fall | 0.13, 0.09 | 7.941 | 7.859 | +1.0% |
+| CLK->Q_N | cell_fall | 1.9, 0.24 | 33.023 | 34.716 | -4.9% |
+| CLK->Q_N | rise_transition | 0.06, 0.009 | 1.125 | 1.176 | -4.3% |
+| CLK->Q_N | rise_transition | 0.13, 0.09 | 4.569 | 5.010 | -8.8% |
+| CLK->Q_N | rise_transition | 1.9, 0.24 | 12.234 | 13.466 | -9.1% |
+| CLK->Q_N | fall_transition | 0.06, 0.009 | 1.744 | 1.686 | +3.4% |
+| CLK->Q_N | fall_transition | 0.13, 0.09 | 5.436 | 5.065 | +7.3% |
+| CLK->Q_N | fall_transition | 1.9, 0.24 | 15.602 | 14.372 | +8.6% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
 | arc | table | point | sigma | largest shares | left out |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | fastest | 7.488 | X18 vth0 61%, X23 beta 8%, X34 beta 8% | 0.160 (0.05%) |
-| CLK->Q | cell_rise | slowest | 43.351 | X8 vth0 84%, X22 beta 4%, X27 beta 4% | 0.523 (0.01%) |
-| CLK->Q | cell_fall | fastest | 4.900 | X29 vth0 27%, X8 vth0 16%, X14 vth0 12% | 0.157 (0.10%) |
-| CLK->Q | cell_fall | slowest | 42.902 | X8 vth0 82%, X21 vth0 5%, X20 vth0 5% | 0.417 (0.01%) |
-| CLK->Q | rise_transition | fastest | 0.606 | X18 vth0 17%, X23 vth0 5%, X34 vth0 5% | 0.395 (29.85%) |
-| CLK->Q | rise_transition | slowest | 20.121 | X27 beta 42%, X22 beta 42%, X22 vth0 8% | 0.534 (0.07%) |
-| CLK->Q | fall_transition | fastest | 0.430 | X37 beta 58%, X14 vth0 11%, X29 vth0 4% | 0.070 (2.55%) |
-| CLK->Q | fall_transition | slowest | 19.827 | X20 vth0 40%, X21 vth0 40%, X20 beta 10% | 0.958 (0.23%) |
-| CLK->Q_N | cell_rise | fastest | 3.419 | X8 vth0 33%, X29 vth0 31%, X14 vth0 8% | 0.140 (0.17%) |
-| CLK->Q_N | cell_rise | slowest | 42.293 | X8 vth0 84%, X32 beta 4%, X35 beta 4% | 0.493 (0.01%) |
-| CLK->Q_N | cell_fall | fastest | 4.011 | X8 vth0 25%, X11 vth0 14%, X16 vth0 14% | 0.137 (0.12%) |
-| CLK->Q_N | cell_fall | slowest | 44.171 | X8 vth0 81%, X16 vth0 6%, X11 vth0 6% | 0.374 (0.01%) |
-| CLK->Q_N | rise_transition | fastest | 0.963 | X29 vth0 25%, X14 vth0 20%, X29 beta 9% | 0.492 (20.73%) |
-| CLK->Q_N | rise_transition | slowest | 20.015 | X35 beta 42%, X32 beta 42%, X32 vth0 8% | 0.554 (0.08%) |
-| CLK->Q_N | fall_transition | fastest | 1.152 | X34 beta 25%, X23 beta 25%, X11 vth0 13% | 0.204 (3.03%) |
-| CLK->Q_N | fall_transition | slowest | 19.544 | X11 vth0 39%, X16 vth0 39%, X11 beta 11% | 0.534 (0.07%) |
+| CLK->Q | cell_rise | fastest | 7.226 | X18 vth0 65%, X23 vth0 8%, X8 vth0 8% | 0.158 (0.05%) |
+| CLK->Q | cell_rise | slowest | 43.004 | X8 vth0 84%, X27 length 2%, X22 length 2% | 0.876 (0.04%) |
+| CLK->Q | cell_fall | fastest | 4.851 | X29 vth0 28%, X8 vth0 17%, X37 vth0 14% | 0.165 (0.12%) |
+| CLK->Q | cell_fall | slowest | 42.900 | X8 vth0 81%, X20 vth0 5%, X21 vth0 5% | 0.701 (0.03%) |
+| CLK->Q | rise_transition | fastest | 0.673 | X18 vth0 15%, X23 length 6%, X23 vth0 4% | 0.384 (24.51%) |
+| CLK->Q | rise_transition | slowest | 15.724 | X22 length 31%, X27 length 31%, X22 vth0 16% | 0.728 (0.21%) |
+| CLK->Q | fall_transition | fastest | 0.332 | X37 length 36%, X14 vth0 18%, X37 vth0 7% | 0.073 (4.61%) |
+| CLK->Q | fall_transition | slowest | 19.040 | X21 vth0 42%, X20 vth0 42%, X20 beta 7% | 1.084 (0.32%) |
+| CLK->Q_N | cell_rise | fastest | 3.458 | X8 vth0 33%, X29 vth0 30%, X14 vth0 8% | 0.168 (0.24%) |
+| CLK->Q_N | cell_rise | slowest | 42.042 | X8 vth0 85%, X35 length 3%, X32 length 3% | 0.758 (0.03%) |
+| CLK->Q_N | cell_fall | fastest | 3.861 | X8 vth0 27%, X23 vth0 17%, X16 vth0 14% | 0.159 (0.17%) |
+| CLK->Q_N | cell_fall | slowest | 44.089 | X8 vth0 80%, X11 vth0 6%, X16 vth0 6% | 0.772 (0.03%) |
+| CLK->Q_N | rise_transition | fastest | 1.065 | X29 vth0 23%, X14 vth0 17%, X14 beta 4% | 0.410 (12.91%) |
+| CLK->Q_N | rise_transition | slowest | 15.732 | X32 length 31%, X35 length 31%, X32 vth0 16% | 0.745 (0.22%) |
+| CLK->Q_N | fall_transition | fastest | 0.916 | X16 vth0 20%, X11 vth0 20%, X23 vth0 10% | 0.246 (6.74%) |
+| CLK->Q_N | fall_transition | slowest | 18.716 | X16 vth0 42%, X11 vth0 42%, X11 beta 7% | 0.742 (0.16%) |
 
-Retained parameters: X1 vth0, X1 beta, X2 beta, X3 vth0, X3 beta, X6 vth0, X6 beta, X7 beta, X8 vth0, X8 beta, X11 vth0, X11 beta, X14 vth0, X14 beta, X15 vth0, X15 beta, X16 vth0, X16 beta, X18 vth0, X18 beta, X20 vth0, X20 beta, X21 vth0, X21 beta, X22 vth0, X22 beta, X23 vth0, X23 beta, X25 beta, X26 beta, X27 vth0, X27 beta, X29 vth0, X29 beta, X30 beta, X32 vth0, X32 beta, X33 vth0, X34 vth0, X34 beta, X35 vth0, X35 beta, X37 vth0, X37 beta.
+Retained parameters: X0 vth0, X1 vth0, X1 beta, X1 length, X2 beta, X2 length, X3 vth0, X3 length, X4 beta, X5 vth0, X5 length, X6 vth0, X6 beta, X6 length, X7 beta, X8 vth0, X8 beta, X8 length, X11 vth0, X11 beta, X11 length, X13 beta, X14 vth0, X14 beta, X14 length, X15 vth0, X15 beta, X15 length, X16 vth0, X16 beta, X16 length, X17 vth0, X18 vth0, X18 beta, X18 length, X19 beta, X20 vth0, X20 beta, X20 length, X21 vth0, X21 beta, X21 length, X22 vth0, X22 beta, X22 length, X23 vth0, X23 beta, X23 length, X25 beta, X26 beta, X26 length, X27 vth0, X27 beta, X27 length, X29 vth0, X29 beta, X31 beta, X32 vth0, X32 beta, X32 length, X33 vth0, X34 vth0, X34 beta, X34 length, X35 vth0, X35 beta, X35 length, X37 vth0, X37 beta, X37 length.
 
 CLK to Q cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 321.7 (2.33%) | 361.0 (2.13%) | 446.0 (1.73%) | 950.8 (1.61%) |
-| 0.0966 | 356.5 (2.15%) | 395.9 (1.98%) | 480.8 (1.63%) | 985.7 (1.56%) |
-| 0.174 | 390.0 (2.07%) | 429.4 (1.92%) | 514.3 (1.61%) | 1019.2 (1.54%) |
-| 0.3294 | 445.4 (2.18%) | 484.9 (2.03%) | 569.8 (1.73%) | 1074.6 (1.54%) |
-| 0.6408 | 528.0 (2.68%) | 567.4 (2.51%) | 652.3 (2.15%) | 1157.2 (1.68%) |
-| 1.263 | 646.1 (3.63%) | 685.5 (3.44%) | 770.3 (3.06%) | 1275.0 (2.13%) |
-| 2.5074 | 811.7 (5.09%) | 850.1 (4.86%) | 934.5 (4.42%) | 1439.1 (3.01%) |
+| 0.0186 | 321.7 (2.25%) | 361.0 (2.09%) | 446.0 (1.70%) | 950.8 (1.45%) |
+| 0.0966 | 356.5 (2.08%) | 395.9 (1.94%) | 480.8 (1.60%) | 985.7 (1.40%) |
+| 0.174 | 390.0 (2.01%) | 429.4 (1.88%) | 514.3 (1.58%) | 1019.2 (1.40%) |
+| 0.3294 | 445.4 (2.13%) | 484.9 (2.00%) | 569.8 (1.71%) | 1074.6 (1.40%) |
+| 0.6408 | 528.0 (2.65%) | 567.4 (2.49%) | 652.3 (2.14%) | 1157.2 (1.57%) |
+| 1.263 | 646.1 (3.63%) | 685.5 (3.44%) | 770.3 (3.06%) | 1275.0 (2.07%) |
+| 2.5074 | 811.7 (5.11%) | 850.1 (4.88%) | 934.5 (4.44%) | 1439.1 (2.99%) |
 
 CLK to Q cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 304.7 (1.61%) | 345.9 (1.47%) | 420.9 (1.43%) | 851.1 (1.91%) |
-| 0.0966 | 339.9 (1.52%) | 381.0 (1.39%) | 456.0 (1.37%) | 886.2 (1.84%) |
-| 0.174 | 374.1 (1.54%) | 415.2 (1.41%) | 490.2 (1.39%) | 920.4 (1.79%) |
-| 0.3294 | 430.1 (1.83%) | 471.2 (1.69%) | 546.2 (1.59%) | 976.4 (1.78%) |
-| 0.6408 | 511.0 (2.52%) | 552.2 (2.35%) | 627.2 (2.12%) | 1057.5 (1.90%) |
-| 1.263 | 622.0 (3.63%) | 663.2 (3.41%) | 738.3 (3.09%) | 1168.4 (2.34%) |
-| 2.5074 | 767.3 (5.22%) | 808.5 (4.95%) | 883.6 (4.55%) | 1313.8 (3.27%) |
+| 0.0186 | 304.7 (1.59%) | 345.9 (1.45%) | 420.9 (1.40%) | 851.1 (1.83%) |
+| 0.0966 | 339.9 (1.50%) | 381.0 (1.36%) | 456.0 (1.33%) | 886.2 (1.78%) |
+| 0.174 | 374.1 (1.52%) | 415.2 (1.39%) | 490.2 (1.38%) | 920.4 (1.73%) |
+| 0.3294 | 430.1 (1.81%) | 471.2 (1.68%) | 546.2 (1.57%) | 976.4 (1.72%) |
+| 0.6408 | 511.0 (2.52%) | 552.2 (2.34%) | 627.2 (2.11%) | 1057.5 (1.84%) |
+| 1.263 | 622.0 (3.64%) | 663.2 (3.41%) | 738.3 (3.09%) | 1168.4 (2.32%) |
+| 2.5074 | 767.3 (5.25%) | 808.5 (4.98%) | 883.6 (4.57%) | 1313.8 (3.27%) |
 
 CLK to Q_N cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 209.7 (1.63%) | 289.8 (1.47%) | 389.8 (1.36%) | 899.8 (1.62%) |
-| 0.0966 | 244.8 (1.54%) | 324.9 (1.40%) | 424.9 (1.29%) | 934.9 (1.56%) |
-| 0.174 | 279.0 (1.63%) | 359.1 (1.44%) | 459.1 (1.31%) | 969.1 (1.54%) |
-| 0.3294 | 335.1 (2.10%) | 415.1 (1.81%) | 515.0 (1.57%) | 1025.0 (1.56%) |
-| 0.6408 | 416.1 (2.98%) | 496.1 (2.55%) | 595.9 (2.18%) | 1106.0 (1.71%) |
-| 1.263 | 527.3 (4.23%) | 607.1 (3.69%) | 706.9 (3.20%) | 1217.0 (2.16%) |
-| 2.5074 | 673.1 (5.93%) | 752.3 (5.31%) | 852.0 (4.71%) | 1362.1 (3.11%) |
+| 0.0186 | 209.7 (1.65%) | 289.8 (1.48%) | 389.8 (1.35%) | 899.8 (1.43%) |
+| 0.0966 | 244.8 (1.54%) | 324.9 (1.39%) | 424.9 (1.28%) | 934.9 (1.42%) |
+| 0.174 | 279.0 (1.64%) | 359.1 (1.45%) | 459.1 (1.30%) | 969.1 (1.39%) |
+| 0.3294 | 335.1 (2.09%) | 415.1 (1.80%) | 515.0 (1.56%) | 1025.0 (1.43%) |
+| 0.6408 | 416.1 (2.98%) | 496.1 (2.55%) | 595.9 (2.18%) | 1106.0 (1.58%) |
+| 1.263 | 527.3 (4.24%) | 607.1 (3.70%) | 706.9 (3.21%) | 1217.0 (2.10%) |
+| 2.5074 | 673.1 (5.96%) | 752.3 (5.34%) | 852.0 (4.73%) | 1362.1 (3.09%) |
 
 CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 206.2 (1.95%) | 297.8 (1.93%) | 401.7 (1.81%) | 844.2 (2.07%) |
-| 0.0966 | 241.0 (1.79%) | 332.7 (1.79%) | 436.5 (1.70%) | 879.0 (1.99%) |
-| 0.174 | 274.5 (1.83%) | 366.2 (1.77%) | 470.1 (1.68%) | 912.6 (1.93%) |
-| 0.3294 | 330.1 (2.23%) | 421.6 (2.00%) | 525.5 (1.81%) | 968.0 (1.90%) |
-| 0.6408 | 412.8 (3.06%) | 504.1 (2.64%) | 608.0 (2.30%) | 1050.6 (2.00%) |
-| 1.263 | 530.8 (4.26%) | 622.0 (3.70%) | 725.9 (3.23%) | 1168.5 (2.42%) |
-| 2.5074 | 693.2 (5.88%) | 786.4 (5.21%) | 890.5 (4.63%) | 1333.3 (3.31%) |
+| 0.0186 | 206.2 (1.87%) | 297.8 (1.84%) | 401.7 (1.71%) | 844.2 (1.99%) |
+| 0.0966 | 241.0 (1.74%) | 332.7 (1.71%) | 436.5 (1.62%) | 879.0 (1.92%) |
+| 0.174 | 274.5 (1.78%) | 366.2 (1.70%) | 470.1 (1.60%) | 912.6 (1.85%) |
+| 0.3294 | 330.1 (2.20%) | 421.6 (1.95%) | 525.5 (1.76%) | 968.0 (1.84%) |
+| 0.6408 | 412.8 (3.05%) | 504.1 (2.61%) | 608.0 (2.27%) | 1050.6 (1.95%) |
+| 1.263 | 530.8 (4.26%) | 622.0 (3.69%) | 725.9 (3.22%) | 1168.5 (2.39%) |
+| 2.5074 | 693.2 (5.90%) | 786.4 (5.23%) | 890.5 (4.64%) | 1333.3 (3.31%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 1777 |
-| sensitivity | 1761 |
-| montecarlo | 3467 |
-| model montecarlo | 918 |
-| total | 7923 against 2700 (over) |
+| characterize | 1852 |
+| sensitivity | 2875 |
+| montecarlo | 3216 |
+| model montecarlo | 938 |
+| total | 8880 against 2700 (over) |

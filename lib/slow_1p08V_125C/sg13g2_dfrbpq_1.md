@@ -9,94 +9,89 @@ The nominal tables hold 2 timing arcs, 4 constraint groups and 2 pulse widths, m
 - RESET_B arcs: slowest side states ['CLK=1 D=0']
 - RESET_B low pulse: the widest of the side states (CLK=0 D=0 133.8 ps, CLK=0 D=1 133.8 ps, CLK=1 D=0 185.4 ps, CLK=1 D=1 175.4 ps) is taken
 
-The sensitivity model steps each of the 64 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 31 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.52 ps at most (CLK to Q rise_transition at 0.0186 ns, 0.3 pF).
+The sensitivity model steps each of the 96 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 49 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.52 ps at most (CLK to Q rise_transition at 0.0186 ns, 0.3 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.123 | 4.307 | 4.214 | +2.2% +/- 2.6% | 1.00 | 1.7e-20 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 13.936 | 14.307 | 13.267 | +7.8% +/- 2.7% | 1.99 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 46.764 | 48.374 | 44.178 | +9.5% +/- 2.7% | 6.63 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 2.014 | 2.113 | 1.839 | +14.9% +/- 2.9% | 1.00 | 7.6e-80 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 17.610 | 16.989 | 15.647 | +8.6% +/- 2.7% | 2.35 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 45.318 | 45.461 | 41.130 | +10.5% +/- 2.8% | 6.17 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 4.565 | 4.694 | 4.407 | +6.5% +/- 2.7% | 1.00 | 1.6e-17 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 11.448 | 11.947 | 11.723 | +1.9% +/- 2.5% | 1.76 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 42.103 | 43.165 | 40.314 | +7.1% +/- 2.7% | 6.05 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.144 | 4.324 | 4.214 | +2.6% +/- 2.6% | 1.00 | 2.4e-20 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 13.662 | 13.771 | 13.267 | +3.8% +/- 2.6% | 1.99 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 45.909 | 47.409 | 44.178 | +7.3% +/- 2.7% | 6.63 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.774 | 1.654 | 1.634 | +1.2% +/- 2.5% | 1.00 | 5e-129 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 12.992 | 14.271 | 13.679 | +4.3% +/- 2.6% | 2.05 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 35.233 | 35.165 | 35.985 | -2.3% +/- 2.4% | 5.40 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 1.938 | 2.034 | 1.839 | +10.6% +/- 2.8% | 1.00 | 5.1e-86 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 17.097 | 16.950 | 15.647 | +8.3% +/- 2.7% | 2.35 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 43.477 | 43.438 | 41.130 | +5.6% +/- 2.6% | 6.17 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
-
-Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in vemta.toml); each stands on signoff/pending:
-
-| arc | table | point | sensitivity at the point | kit Monte Carlo | error |
-|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 4.572 | 4.407 | +3.7% +/- 2.6% |
-| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 12.825 | 11.723 | +9.4% +/- 2.7% |
-| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 45.022 | 40.314 | +11.7% +/- 2.8% |
-| CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.880 | 1.634 | +15.1% +/- 2.9% |
-| CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 16.865 | 13.679 | +23.3% +/- 3.1% |
-| CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 44.302 | 35.985 | +23.1% +/- 3.1% |
 
 The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | 0.06, 0.009 | 4.856 | 4.407 | +10.2% |
-| CLK->Q | cell_rise | 0.13, 0.09 | 13.432 | 11.723 | +14.6% |
-| CLK->Q | cell_rise | 1.9, 0.24 | 46.275 | 40.314 | +14.8% |
-| CLK->Q | cell_fall | 0.06, 0.009 | 3.949 | 4.214 | -6.3% |
-| CLK->Q | cell_fall | 0.13, 0.09 | 13.974 | 13.267 | +5.3% |
-| CLK->Q | cell_fall | 1.9, 0.24 | 46.441 | 44.178 | +5.1% |
-| CLK->Q | rise_transition | 0.06, 0.009 | 1.909 | 1.634 | +16.8% |
-| CLK->Q | rise_transition | 0.13, 0.09 | 17.094 | 13.679 | +25.0% |
-| CLK->Q | rise_transition | 1.9, 0.24 | 45.129 | 35.985 | +25.4% |
-| CLK->Q | fall_transition | 0.06, 0.009 | 1.975 | 1.839 | +7.4% |
-| CLK->Q | fall_transition | 0.13, 0.09 | 16.845 | 15.647 | +7.7% |
-| CLK->Q | fall_transition | 1.9, 0.24 | 44.336 | 41.130 | +7.8% |
+| CLK->Q | cell_rise | 0.06, 0.009 | 4.506 | 4.407 | +2.3% |
+| CLK->Q | cell_rise | 0.13, 0.09 | 11.524 | 11.723 | -1.7% |
+| CLK->Q | cell_rise | 1.9, 0.24 | 40.843 | 40.314 | +1.3% |
+| CLK->Q | cell_fall | 0.06, 0.009 | 4.146 | 4.214 | -1.6% |
+| CLK->Q | cell_fall | 0.13, 0.09 | 13.705 | 13.267 | +3.3% |
+| CLK->Q | cell_fall | 1.9, 0.24 | 45.332 | 44.178 | +2.6% |
+| CLK->Q | rise_transition | 0.06, 0.009 | 1.609 | 1.634 | -1.5% |
+| CLK->Q | rise_transition | 0.13, 0.09 | 13.666 | 13.679 | -0.1% |
+| CLK->Q | rise_transition | 1.9, 0.24 | 35.957 | 35.985 | -0.1% |
+| CLK->Q | fall_transition | 0.06, 0.009 | 1.908 | 1.839 | +3.8% |
+| CLK->Q | fall_transition | 0.13, 0.09 | 16.258 | 15.647 | +3.9% |
+| CLK->Q | fall_transition | 1.9, 0.24 | 42.741 | 41.130 | +3.9% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
 | arc | table | point | sigma | largest shares | left out |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | fastest | 4.176 | X28 vth0 48%, X5 vth0 21%, X19 vth0 7% | 0.105 (0.06%) |
-| CLK->Q | cell_rise | slowest | 56.405 | X5 vth0 48%, X15 beta 39%, X15 vth0 10% | 0.678 (0.01%) |
-| CLK->Q | cell_fall | fastest | 3.472 | X5 vth0 30%, X23 vth0 20%, X30 vth0 10% | 0.181 (0.27%) |
-| CLK->Q | cell_fall | slowest | 58.627 | X30 vth0 44%, X5 vth0 43%, X30 beta 11% | 0.345 (0.00%) |
-| CLK->Q | rise_transition | fastest | 0.518 | X28 vth0 32%, X15 beta 21%, X15 vth0 6% | 0.239 (17.53%) |
-| CLK->Q | rise_transition | slowest | 55.343 | X15 beta 83%, X15 vth0 17%, X23 vth0 0% | 0.450 (0.01%) |
-| CLK->Q | fall_transition | fastest | 0.541 | X30 vth0 46%, X14 beta 13%, X30 beta 8% | 0.216 (13.75%) |
-| CLK->Q | fall_transition | slowest | 56.461 | X30 vth0 79%, X30 beta 21%, X12 beta 0% | 0.602 (0.01%) |
+| CLK->Q | cell_rise | fastest | 4.149 | X28 vth0 48%, X5 vth0 21%, X19 vth0 9% | 0.107 (0.07%) |
+| CLK->Q | cell_rise | slowest | 52.680 | X5 vth0 55%, X15 length 25%, X15 vth0 14% | 0.810 (0.02%) |
+| CLK->Q | cell_fall | fastest | 3.555 | X5 vth0 29%, X23 vth0 19%, X30 vth0 10% | 0.146 (0.17%) |
+| CLK->Q | cell_fall | slowest | 57.564 | X30 vth0 45%, X5 vth0 45%, X30 beta 7% | 0.700 (0.01%) |
+| CLK->Q | rise_transition | fastest | 0.563 | X28 vth0 27%, X15 length 21%, X15 vth0 6% | 0.235 (14.82%) |
+| CLK->Q | rise_transition | slowest | 43.684 | X15 length 62%, X15 vth0 32%, X15 beta 6% | 0.570 (0.02%) |
+| CLK->Q | fall_transition | fastest | 0.540 | X30 vth0 45%, X14 length 5%, X30 beta 5% | 0.243 (16.79%) |
+| CLK->Q | fall_transition | slowest | 54.147 | X30 vth0 85%, X30 beta 15%, X30 length 0% | 0.782 (0.02%) |
 
-Retained parameters: X2 beta, X3 vth0, X3 beta, X5 vth0, X5 beta, X7 vth0, X7 beta, X8 vth0, X8 beta, X11 vth0, X11 beta, X12 vth0, X12 beta, X14 vth0, X14 beta, X15 vth0, X15 beta, X17 beta, X18 beta, X19 vth0, X19 beta, X20 beta, X23 vth0, X23 beta, X27 vth0, X28 vth0, X28 beta, X29 vth0, X29 beta, X30 vth0, X30 beta.
+Retained parameters: X0 vth0, X2 length, X3 vth0, X3 beta, X3 length, X4 beta, X5 vth0, X5 beta, X5 length, X7 vth0, X7 length, X8 beta, X8 length, X11 vth0, X11 beta, X11 length, X12 vth0, X12 beta, X12 length, X13 beta, X14 vth0, X14 beta, X14 length, X15 vth0, X15 beta, X15 length, X17 beta, X18 vth0, X18 beta, X18 length, X19 vth0, X19 beta, X19 length, X20 beta, X20 length, X23 vth0, X23 beta, X24 beta, X25 vth0, X27 vth0, X28 vth0, X28 beta, X28 length, X29 vth0, X29 beta, X29 length, X30 vth0, X30 beta, X30 length.
 
-CLK to Q cell_rise, mean at the LVF points (its sigma is left out of the library), CLK slew (ns) down, load (pF) across:
+CLK to Q cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 213.5 | 314.2 | 493.2 | 1507.5 |
-| 0.0966 | 248.2 | 348.9 | 527.9 | 1542.3 |
-| 0.174 | 281.5 | 382.1 | 561.1 | 1575.5 |
-| 0.3294 | 336.2 | 436.9 | 615.9 | 1630.3 |
-| 0.6408 | 417.1 | 517.7 | 696.7 | 1711.1 |
-| 1.263 | 530.6 | 631.3 | 810.4 | 1824.8 |
-| 2.5074 | 683.5 | 784.5 | 963.6 | 1978.0 |
+| 0.0186 | 213.5 (1.94%) | 314.2 (1.68%) | 493.2 (1.82%) | 1507.5 (2.24%) |
+| 0.0966 | 248.2 (1.78%) | 348.9 (1.58%) | 527.9 (1.73%) | 1542.3 (2.20%) |
+| 0.174 | 281.5 (1.83%) | 382.1 (1.59%) | 561.1 (1.70%) | 1575.5 (2.15%) |
+| 0.3294 | 336.2 (2.22%) | 436.9 (1.85%) | 615.9 (1.75%) | 1630.3 (2.11%) |
+| 0.6408 | 417.1 (3.03%) | 517.7 (2.52%) | 696.7 (2.18%) | 1711.1 (2.10%) |
+| 1.263 | 530.6 (4.26%) | 631.3 (3.62%) | 810.4 (2.93%) | 1824.8 (2.22%) |
+| 2.5074 | 683.5 (5.94%) | 784.5 (5.19%) | 963.6 (4.29%) | 1978.0 (2.66%) |
 
 CLK to Q cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 234.0 (1.48%) | 321.9 (1.65%) | 474.1 (2.24%) | 1321.8 (3.25%) |
-| 0.0966 | 269.1 (1.42%) | 357.0 (1.57%) | 509.3 (2.12%) | 1359.3 (3.16%) |
-| 0.174 | 303.1 (1.51%) | 391.0 (1.57%) | 543.3 (2.01%) | 1395.1 (3.10%) |
-| 0.3294 | 358.0 (1.98%) | 445.9 (1.83%) | 598.1 (2.05%) | 1452.9 (3.00%) |
-| 0.6408 | 437.1 (2.83%) | 525.0 (2.48%) | 677.3 (2.33%) | 1535.6 (2.92%) |
-| 1.263 | 545.3 (4.06%) | 633.2 (3.55%) | 785.4 (3.10%) | 1646.4 (2.95%) |
-| 2.5074 | 686.7 (5.77%) | 774.6 (5.15%) | 926.8 (4.42%) | 1788.7 (3.28%) |
+| 0.0186 | 234.0 (1.52%) | 321.9 (1.62%) | 474.1 (2.15%) | 1321.8 (3.12%) |
+| 0.0966 | 269.1 (1.43%) | 357.0 (1.57%) | 509.3 (2.03%) | 1359.3 (3.04%) |
+| 0.174 | 303.1 (1.52%) | 391.0 (1.56%) | 543.3 (1.95%) | 1395.1 (2.97%) |
+| 0.3294 | 358.0 (1.99%) | 445.9 (1.83%) | 598.1 (2.01%) | 1452.9 (2.88%) |
+| 0.6408 | 437.1 (2.84%) | 525.0 (2.47%) | 677.3 (2.30%) | 1535.6 (2.81%) |
+| 1.263 | 545.3 (4.07%) | 633.2 (3.57%) | 785.4 (3.07%) | 1646.4 (2.86%) |
+| 2.5074 | 686.7 (5.81%) | 774.6 (5.17%) | 926.8 (4.43%) | 1788.7 (3.22%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 1148 |
-| sensitivity | 1176 |
-| montecarlo | 2595 |
-| model montecarlo | 601 |
-| total | 5520 against 2700 (over) |
+| characterize | 1039 |
+| sensitivity | 1908 |
+| montecarlo | 2551 |
+| model montecarlo | 762 |
+| total | 6260 against 2700 (over) |

@@ -9,94 +9,89 @@ The nominal tables hold 2 timing arcs, 4 constraint groups and 2 pulse widths, m
 - RESET_B arcs: slowest side states ['CLK=1 D=0']
 - RESET_B low pulse: the widest of the side states (CLK=0 D=0 135.2 ps, CLK=0 D=1 135.2 ps, CLK=1 D=0 185.4 ps, CLK=1 D=1 175.4 ps) is taken
 
-The sensitivity model steps each of the 68 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 32 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.24 ps at most (CLK to Q fall_transition at 0.0966 ns, 0.108 pF).
+The sensitivity model steps each of the 102 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 42 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.24 ps at most (CLK to Q fall_transition at 0.0966 ns, 0.108 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 5.232 | 5.169 | 4.934 | +4.7% +/- 2.6% | 1.00 | 1e-14 | pass |
-| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 7.010 | 7.189 | 6.577 | +9.3% +/- 2.7% | 1.00 | 1.3e-08 | pass |
-| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 33.991 | 34.240 | 32.597 | +5.0% +/- 2.6% | 4.89 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.005 | 4.022 | 4.161 | -3.3% +/- 2.4% | 1.00 | 2.8e-23 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 6.769 | 6.841 | 6.658 | +2.7% +/- 2.6% | 1.00 | 2.6e-09 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 33.911 | 34.127 | 33.087 | +3.1% +/- 2.6% | 4.96 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 0.826 | 0.957 | 0.754 | +26.9% +/- 3.2% | 1.00 | 0 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 6.349 | 6.421 | 5.767 | +11.3% +/- 2.8% | 1.00 | 2.4e-10 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 15.836 | 15.831 | 14.848 | +6.6% +/- 2.7% | 2.23 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 5.166 | 5.115 | 4.934 | +3.7% +/- 2.6% | 1.00 | 5.5e-15 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 6.834 | 7.026 | 6.577 | +6.8% +/- 2.7% | 1.00 | 6.4e-09 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 33.700 | 33.912 | 32.597 | +4.0% +/- 2.6% | 4.89 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.020 | 4.036 | 4.161 | -3.0% +/- 2.4% | 1.00 | 3.9e-23 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 6.743 | 6.757 | 6.658 | +1.5% +/- 2.5% | 1.00 | 1.6e-09 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 33.937 | 34.041 | 33.087 | +2.9% +/- 2.6% | 4.96 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 0.769 | 0.975 | 0.756 | +29.0% +/- 3.2% | 1.00 | 0 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 4.826 | 5.168 | 4.955 | +4.3% +/- 2.6% | 1.00 | 1e-14 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 12.508 | 12.113 | 12.813 | -5.5% +/- 2.4% | 1.92 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 0.802 | 0.906 | 0.754 | +20.2% +/- 3.0% | 1.00 | 0 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 6.238 | 6.178 | 5.767 | +7.1% +/- 2.7% | 1.00 | 5e-11 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 15.024 | 15.274 | 14.848 | +2.9% +/- 2.6% | 2.23 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
-
-Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in vemta.toml); each stands on signoff/pending:
-
-| arc | table | point | sensitivity at the point | kit Monte Carlo | error |
-|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 0.772 | 0.756 | +2.2% +/- 2.6% |
-| CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 6.405 | 4.955 | +29.3% +/- 3.2% |
-| CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 15.790 | 12.813 | +23.2% +/- 3.1% |
 
 The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | 0.06, 0.009 | 4.803 | 4.934 | -2.7% |
-| CLK->Q | cell_rise | 0.13, 0.09 | 6.772 | 6.577 | +3.0% |
-| CLK->Q | cell_rise | 1.9, 0.24 | 31.928 | 32.597 | -2.1% |
-| CLK->Q | cell_fall | 0.06, 0.009 | 4.054 | 4.161 | -2.6% |
-| CLK->Q | cell_fall | 0.13, 0.09 | 6.847 | 6.658 | +2.8% |
-| CLK->Q | cell_fall | 1.9, 0.24 | 31.575 | 33.087 | -4.6% |
-| CLK->Q | rise_transition | 0.06, 0.009 | 0.799 | 0.756 | +5.7% |
-| CLK->Q | rise_transition | 0.13, 0.09 | 6.065 | 4.955 | +22.4% |
-| CLK->Q | rise_transition | 1.9, 0.24 | 15.808 | 12.813 | +23.4% |
-| CLK->Q | fall_transition | 0.06, 0.009 | 0.847 | 0.754 | +12.3% |
-| CLK->Q | fall_transition | 0.13, 0.09 | 6.296 | 5.767 | +9.2% |
-| CLK->Q | fall_transition | 1.9, 0.24 | 16.203 | 14.848 | +9.1% |
+| CLK->Q | cell_rise | 0.06, 0.009 | 4.671 | 4.934 | -5.3% |
+| CLK->Q | cell_rise | 0.13, 0.09 | 6.260 | 6.577 | -4.8% |
+| CLK->Q | cell_rise | 1.9, 0.24 | 31.054 | 32.597 | -4.7% |
+| CLK->Q | cell_fall | 0.06, 0.009 | 4.087 | 4.161 | -1.8% |
+| CLK->Q | cell_fall | 0.13, 0.09 | 6.696 | 6.658 | +0.6% |
+| CLK->Q | cell_fall | 1.9, 0.24 | 31.697 | 33.087 | -4.2% |
+| CLK->Q | rise_transition | 0.06, 0.009 | 0.737 | 0.756 | -2.5% |
+| CLK->Q | rise_transition | 0.13, 0.09 | 4.615 | 4.955 | -6.9% |
+| CLK->Q | rise_transition | 1.9, 0.24 | 11.878 | 12.813 | -7.3% |
+| CLK->Q | fall_transition | 0.06, 0.009 | 0.757 | 0.754 | +0.4% |
+| CLK->Q | fall_transition | 0.13, 0.09 | 5.945 | 5.767 | +3.1% |
+| CLK->Q | fall_transition | 1.9, 0.24 | 15.354 | 14.848 | +3.4% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
 | arc | table | point | sigma | largest shares | left out |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | fastest | 4.890 | X20 vth0 58%, X9 vth0 16%, X22 vth0 5% | 0.162 (0.11%) |
-| CLK->Q | cell_rise | slowest | 43.065 | X9 vth0 84%, X21 beta 4%, X19 beta 4% | 0.786 (0.03%) |
-| CLK->Q | cell_fall | fastest | 3.674 | X9 vth0 28%, X27 vth0 18%, X6 beta 11% | 0.254 (0.48%) |
-| CLK->Q | cell_fall | slowest | 42.755 | X9 vth0 82%, X33 vth0 5%, X13 vth0 5% | 0.680 (0.03%) |
-| CLK->Q | rise_transition | fastest | 0.760 | X20 vth0 67%, X20 beta 12%, X31 beta 5% | 0.186 (5.65%) |
-| CLK->Q | rise_transition | slowest | 19.610 | X21 beta 42%, X19 beta 42%, X19 vth0 8% | 0.441 (0.05%) |
-| CLK->Q | fall_transition | fastest | 0.467 | X6 beta 51%, X6 vth0 14%, X33 vth0 10% | 0.049 (1.08%) |
-| CLK->Q | fall_transition | slowest | 19.765 | X33 vth0 40%, X13 vth0 37%, X13 beta 11% | 1.359 (0.47%) |
+| CLK->Q | cell_rise | fastest | 4.814 | X20 vth0 59%, X9 vth0 17%, X22 length 7% | 0.265 (0.30%) |
+| CLK->Q | cell_rise | slowest | 42.748 | X9 vth0 84%, X21 length 3%, X19 length 3% | 1.146 (0.07%) |
+| CLK->Q | cell_fall | fastest | 3.684 | X9 vth0 27%, X27 vth0 17%, X6 vth0 12% | 0.213 (0.33%) |
+| CLK->Q | cell_fall | slowest | 42.759 | X9 vth0 81%, X33 vth0 5%, X13 vth0 5% | 1.072 (0.06%) |
+| CLK->Q | rise_transition | fastest | 0.736 | X20 vth0 69%, X20 beta 8%, X31 length 2% | 0.212 (7.65%) |
+| CLK->Q | rise_transition | slowest | 15.109 | X19 length 31%, X21 length 31%, X19 vth0 16% | 0.475 (0.10%) |
+| CLK->Q | fall_transition | fastest | 0.405 | X6 length 36%, X6 vth0 22%, X13 vth0 12% | 0.077 (3.53%) |
+| CLK->Q | fall_transition | slowest | 19.124 | X13 vth0 42%, X33 vth0 42%, X33 beta 7% | 1.604 (0.70%) |
 
-Retained parameters: X1 beta, X2 beta, X3 vth0, X3 beta, X6 vth0, X6 beta, X7 vth0, X7 beta, X8 beta, X9 vth0, X9 beta, X13 vth0, X13 beta, X15 vth0, X15 beta, X16 vth0, X16 beta, X19 vth0, X19 beta, X20 vth0, X20 beta, X21 vth0, X21 beta, X22 vth0, X22 beta, X24 beta, X27 vth0, X27 beta, X31 vth0, X31 beta, X33 vth0, X33 beta.
+Retained parameters: X1 vth0, X1 beta, X1 length, X2 beta, X3 vth0, X6 vth0, X6 beta, X6 length, X7 vth0, X7 beta, X9 vth0, X9 beta, X9 length, X13 vth0, X13 beta, X15 vth0, X15 beta, X15 length, X16 vth0, X16 beta, X16 length, X19 vth0, X19 beta, X19 length, X20 vth0, X20 beta, X20 length, X21 vth0, X21 beta, X21 length, X22 vth0, X22 beta, X22 length, X24 beta, X27 vth0, X27 beta, X30 vth0, X31 vth0, X31 beta, X31 length, X33 vth0, X33 beta.
 
 CLK to Q cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.108 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 229.6 (2.13%) | 286.5 (1.85%) | 470.0 (1.52%) | 884.3 (1.67%) |
-| 0.0966 | 264.2 (1.94%) | 321.1 (1.73%) | 504.6 (1.47%) | 918.8 (1.61%) |
-| 0.174 | 297.6 (1.93%) | 354.5 (1.72%) | 538.1 (1.44%) | 952.2 (1.59%) |
-| 0.3294 | 353.0 (2.24%) | 409.9 (1.99%) | 593.4 (1.61%) | 1007.6 (1.58%) |
-| 0.6408 | 434.9 (2.98%) | 491.8 (2.67%) | 675.4 (2.09%) | 1089.6 (1.74%) |
-| 1.263 | 550.0 (4.15%) | 607.0 (3.77%) | 790.6 (2.96%) | 1204.7 (2.21%) |
-| 2.5074 | 705.0 (5.77%) | 762.5 (5.35%) | 946.1 (4.34%) | 1360.2 (3.17%) |
+| 0.0186 | 229.6 (2.10%) | 286.5 (1.85%) | 470.0 (1.49%) | 884.3 (1.46%) |
+| 0.0966 | 264.2 (1.92%) | 321.1 (1.72%) | 504.6 (1.44%) | 918.8 (1.43%) |
+| 0.174 | 297.6 (1.91%) | 354.5 (1.71%) | 538.1 (1.40%) | 952.2 (1.41%) |
+| 0.3294 | 353.0 (2.22%) | 409.9 (1.98%) | 593.4 (1.59%) | 1007.6 (1.43%) |
+| 0.6408 | 434.9 (2.97%) | 491.8 (2.66%) | 675.4 (2.09%) | 1089.6 (1.64%) |
+| 1.263 | 550.0 (4.16%) | 607.0 (3.78%) | 790.6 (2.95%) | 1204.7 (2.16%) |
+| 2.5074 | 705.0 (5.79%) | 762.5 (5.37%) | 946.1 (4.35%) | 1360.2 (3.14%) |
 
 CLK to Q cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.108 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 249.9 (1.47%) | 302.4 (1.38%) | 459.7 (1.55%) | 811.8 (1.97%) |
-| 0.0966 | 285.0 (1.41%) | 337.5 (1.32%) | 494.8 (1.46%) | 846.9 (1.91%) |
-| 0.174 | 319.2 (1.47%) | 371.6 (1.38%) | 528.9 (1.45%) | 881.0 (1.84%) |
-| 0.3294 | 374.8 (1.92%) | 427.3 (1.74%) | 584.6 (1.60%) | 936.7 (1.84%) |
-| 0.6408 | 455.2 (2.73%) | 507.7 (2.49%) | 664.9 (2.09%) | 1017.1 (1.96%) |
-| 1.263 | 565.1 (3.94%) | 617.5 (3.62%) | 774.8 (2.96%) | 1126.9 (2.41%) |
-| 2.5074 | 708.8 (5.62%) | 761.2 (5.25%) | 918.5 (4.39%) | 1270.6 (3.36%) |
+| 0.0186 | 249.9 (1.47%) | 302.4 (1.39%) | 459.7 (1.52%) | 811.8 (1.90%) |
+| 0.0966 | 285.0 (1.42%) | 337.5 (1.32%) | 494.8 (1.43%) | 846.9 (1.84%) |
+| 0.174 | 319.2 (1.47%) | 371.6 (1.38%) | 528.9 (1.43%) | 881.0 (1.77%) |
+| 0.3294 | 374.8 (1.92%) | 427.3 (1.74%) | 584.6 (1.57%) | 936.7 (1.78%) |
+| 0.6408 | 455.2 (2.73%) | 507.7 (2.48%) | 664.9 (2.09%) | 1017.1 (1.92%) |
+| 1.263 | 565.1 (3.95%) | 617.5 (3.62%) | 774.8 (2.96%) | 1126.9 (2.38%) |
+| 2.5074 | 708.8 (5.65%) | 761.2 (5.27%) | 918.5 (4.41%) | 1270.6 (3.37%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 1201 |
-| sensitivity | 1225 |
-| montecarlo | 2716 |
-| model montecarlo | 683 |
-| total | 5824 against 2700 (over) |
+| characterize | 1127 |
+| sensitivity | 1748 |
+| montecarlo | 3014 |
+| model montecarlo | 799 |
+| total | 6688 against 2700 (over) |

@@ -8,94 +8,89 @@ The nominal tables hold 2 timing arcs, 2 constraint groups and 1 pulse widths, m
 - D arcs: midpoint probes missed linear interpolation by at most 1.1% on the slew axis and 2.6% on the load axis; added slews [], loads [0.0066, 0.0122]
 - GATE high pulse: 136.7 ps to store a 1, 106.5 ps to store a 0; the greater is written
 
-The sensitivity model steps each of the 36 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 24 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.55 ps at most (GATE to Q rise_transition at 0.0966 ns, 0.3 pF).
+The sensitivity model steps each of the 54 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 32 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.55 ps at most (GATE to Q rise_transition at 0.0966 ns, 0.3 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| GATE->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.954 | 5.070 | 4.725 | +7.3% +/- 2.7% | 1.00 | 3.2e-15 | pass |
-| GATE->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.773 | 14.678 | 13.589 | +8.0% +/- 2.7% | 2.04 | 9.2e-08 | pass |
-| GATE->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 47.566 | 49.171 | 44.245 | +11.1% +/- 2.8% | 6.64 | 9.2e-08 | pass |
-| GATE->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 1.992 | 2.092 | 1.814 | +15.3% +/- 2.9% | 1.00 | 2.3e-81 | pass |
-| GATE->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 17.120 | 16.854 | 15.983 | +5.5% +/- 2.6% | 2.40 | 9.2e-08 | pass |
-| GATE->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 45.286 | 45.183 | 41.942 | +7.7% +/- 2.7% | 6.29 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 4.913 | 4.959 | 4.709 | +5.3% +/- 2.6% | 1.00 | 7.5e-16 | pass |
+| GATE->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 11.657 | 11.972 | 11.670 | +2.6% +/- 2.6% | 1.75 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 42.793 | 44.160 | 41.996 | +5.2% +/- 2.6% | 6.30 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.936 | 5.049 | 4.725 | +6.9% +/- 2.7% | 1.00 | 2.4e-15 | pass |
+| GATE->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.317 | 14.176 | 13.589 | +4.3% +/- 2.6% | 2.04 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 46.732 | 48.279 | 44.245 | +9.1% +/- 2.7% | 6.64 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.716 | 1.930 | 1.562 | +23.6% +/- 3.1% | 1.00 | 2.9e-95 | pass |
+| GATE->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 13.518 | 13.766 | 13.659 | +0.8% +/- 2.5% | 2.05 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 35.340 | 35.239 | 35.948 | -2.0% +/- 2.5% | 5.39 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 1.905 | 2.000 | 1.814 | +10.3% +/- 2.8% | 1.00 | 7.2e-89 | pass |
+| GATE->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 16.012 | 16.114 | 15.983 | +0.8% +/- 2.5% | 2.40 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 43.220 | 43.194 | 41.942 | +3.0% +/- 2.6% | 6.29 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
-
-Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in vemta.toml); each stands on signoff/pending:
-
-| arc | table | point | sensitivity at the point | kit Monte Carlo | error |
-|---|---|---|---|---|---|
-| GATE->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 4.997 | 4.709 | +6.1% +/- 2.7% |
-| GATE->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 13.145 | 11.670 | +12.6% +/- 2.8% |
-| GATE->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 45.689 | 41.996 | +8.8% +/- 2.7% |
-| GATE->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 2.025 | 1.562 | +29.7% +/- 3.2% |
-| GATE->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 16.847 | 13.659 | +23.3% +/- 3.1% |
-| GATE->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 44.266 | 35.948 | +23.1% +/- 3.1% |
 
 The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| GATE->Q | cell_rise | 0.06, 0.009 | 4.852 | 4.709 | +3.0% |
-| GATE->Q | cell_rise | 0.13, 0.09 | 13.332 | 11.670 | +14.2% |
-| GATE->Q | cell_rise | 1.9, 0.24 | 44.855 | 41.996 | +6.8% |
-| GATE->Q | cell_fall | 0.06, 0.009 | 4.637 | 4.725 | -1.9% |
-| GATE->Q | cell_fall | 0.13, 0.09 | 14.233 | 13.589 | +4.7% |
-| GATE->Q | cell_fall | 1.9, 0.24 | 45.920 | 44.245 | +3.8% |
-| GATE->Q | rise_transition | 0.06, 0.009 | 1.800 | 1.562 | +15.3% |
-| GATE->Q | rise_transition | 0.13, 0.09 | 16.444 | 13.659 | +20.4% |
-| GATE->Q | rise_transition | 1.9, 0.24 | 43.431 | 35.948 | +20.8% |
-| GATE->Q | fall_transition | 0.06, 0.009 | 1.899 | 1.814 | +4.7% |
-| GATE->Q | fall_transition | 0.13, 0.09 | 16.956 | 15.983 | +6.1% |
-| GATE->Q | fall_transition | 1.9, 0.24 | 44.633 | 41.941 | +6.4% |
+| GATE->Q | cell_rise | 0.06, 0.009 | 4.560 | 4.709 | -3.2% |
+| GATE->Q | cell_rise | 0.13, 0.09 | 11.260 | 11.670 | -3.5% |
+| GATE->Q | cell_rise | 1.9, 0.24 | 39.369 | 41.996 | -6.3% |
+| GATE->Q | cell_fall | 0.06, 0.009 | 4.697 | 4.725 | -0.6% |
+| GATE->Q | cell_fall | 0.13, 0.09 | 14.060 | 13.589 | +3.5% |
+| GATE->Q | cell_fall | 1.9, 0.24 | 45.067 | 44.245 | +1.9% |
+| GATE->Q | rise_transition | 0.06, 0.009 | 1.487 | 1.562 | -4.8% |
+| GATE->Q | rise_transition | 0.13, 0.09 | 12.994 | 13.659 | -4.9% |
+| GATE->Q | rise_transition | 1.9, 0.24 | 34.143 | 35.948 | -5.0% |
+| GATE->Q | fall_transition | 0.06, 0.009 | 1.855 | 1.814 | +2.3% |
+| GATE->Q | fall_transition | 0.13, 0.09 | 16.261 | 15.983 | +1.7% |
+| GATE->Q | fall_transition | 1.9, 0.24 | 42.660 | 41.941 | +1.7% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
 | arc | table | point | sigma | largest shares | left out |
 |---|---|---|---|---|---|
-| GATE->Q | cell_rise | fastest | 4.544 | X11 vth0 46%, X10 vth0 15%, X3 beta 12% | 0.219 (0.23%) |
-| GATE->Q | cell_rise | slowest | 57.587 | X10 vth0 50%, X15 beta 37%, X15 vth0 10% | 2.272 (0.16%) |
-| GATE->Q | cell_fall | fastest | 4.302 | X2 vth0 31%, X10 vth0 16%, X16 vth0 11% | 0.283 (0.43%) |
-| GATE->Q | cell_fall | slowest | 59.628 | X10 vth0 44%, X16 vth0 43%, X16 beta 10% | 2.468 (0.17%) |
-| GATE->Q | rise_transition | fastest | 0.575 | X15 beta 34%, X11 vth0 33%, X11 beta 9% | 0.129 (4.75%) |
-| GATE->Q | rise_transition | slowest | 55.328 | X15 beta 83%, X15 vth0 17%, X13 beta 0% | 0.145 (0.00%) |
-| GATE->Q | fall_transition | fastest | 0.563 | X16 vth0 48%, X5 beta 28%, X16 beta 9% | 0.092 (2.58%) |
-| GATE->Q | fall_transition | slowest | 56.582 | X16 vth0 79%, X16 beta 21%, X15 beta 0% | 0.229 (0.00%) |
+| GATE->Q | cell_rise | fastest | 4.434 | X11 vth0 48%, X10 vth0 16%, X1 vth0 10% | 0.222 (0.25%) |
+| GATE->Q | cell_rise | slowest | 54.018 | X10 vth0 56%, X15 length 24%, X15 vth0 13% | 0.970 (0.03%) |
+| GATE->Q | cell_fall | fastest | 4.309 | X2 vth0 31%, X10 vth0 16%, X16 vth0 11% | 0.267 (0.38%) |
+| GATE->Q | cell_fall | slowest | 58.604 | X10 vth0 46%, X16 vth0 44%, X16 beta 7% | 1.670 (0.08%) |
+| GATE->Q | rise_transition | fastest | 0.548 | X11 vth0 35%, X15 length 26%, X15 vth0 7% | 0.176 (9.30%) |
+| GATE->Q | rise_transition | slowest | 44.025 | X15 length 62%, X15 vth0 32%, X15 beta 6% | 0.138 (0.00%) |
+| GATE->Q | fall_transition | fastest | 0.541 | X16 vth0 56%, X5 length 21%, X5 vth0 7% | 0.118 (4.53%) |
+| GATE->Q | fall_transition | slowest | 54.108 | X16 vth0 85%, X16 beta 15%, X4 vth0 0% | 2.910 (0.29%) |
 
-Retained parameters: X0 beta, X1 vth0, X1 beta, X2 vth0, X2 beta, X3 vth0, X3 beta, X4 vth0, X4 beta, X5 vth0, X5 beta, X9 vth0, X9 beta, X10 vth0, X10 beta, X11 vth0, X11 beta, X12 vth0, X13 beta, X15 vth0, X15 beta, X16 vth0, X16 beta, X17 beta.
+Retained parameters: X0 beta, X1 vth0, X1 beta, X1 length, X2 vth0, X2 beta, X3 vth0, X3 beta, X3 length, X4 vth0, X4 beta, X4 length, X5 vth0, X5 beta, X5 length, X9 vth0, X9 beta, X9 length, X10 vth0, X10 beta, X10 length, X11 vth0, X11 beta, X11 length, X12 vth0, X15 vth0, X15 beta, X15 length, X16 vth0, X16 beta, X17 vth0, X17 beta.
 
-GATE to Q cell_rise, mean at the LVF points (its sigma is left out of the library), GATE slew (ns) down, load (pF) across:
+GATE to Q cell_rise, mean (sigma/mean) at the LVF points, GATE slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 254.0 | 357.2 | 536.4 | 1551.1 |
-| 0.0966 | 288.6 | 391.7 | 571.1 | 1585.6 |
-| 0.174 | 320.3 | 423.5 | 602.7 | 1617.3 |
-| 0.3294 | 372.6 | 475.8 | 655.1 | 1669.6 |
-| 0.6408 | 450.9 | 554.1 | 733.5 | 1748.1 |
-| 1.263 | 561.3 | 664.5 | 844.1 | 1858.6 |
-| 2.5074 | 705.7 | 809.2 | 988.7 | 2003.5 |
+| 0.0186 | 254.0 (1.75%) | 357.2 (1.53%) | 536.4 (1.80%) | 1551.1 (2.19%) |
+| 0.0966 | 288.6 (1.64%) | 391.7 (1.47%) | 571.1 (1.58%) | 1585.6 (2.15%) |
+| 0.174 | 320.3 (1.70%) | 423.5 (1.48%) | 602.7 (1.61%) | 1617.3 (2.11%) |
+| 0.3294 | 372.6 (2.06%) | 475.8 (1.73%) | 655.1 (1.74%) | 1669.6 (2.07%) |
+| 0.6408 | 450.9 (2.86%) | 554.1 (2.40%) | 733.5 (2.08%) | 1748.1 (2.06%) |
+| 1.263 | 561.3 (4.13%) | 664.5 (3.53%) | 844.1 (2.88%) | 1858.6 (2.21%) |
+| 2.5074 | 705.7 (5.97%) | 809.2 (5.24%) | 988.7 (4.35%) | 2003.5 (2.70%) |
 
 GATE to Q cell_fall, mean (sigma/mean) at the LVF points, GATE slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 275.0 (1.56%) | 367.0 (1.67%) | 519.6 (2.13%) | 1374.4 (3.16%) |
-| 0.0966 | 310.4 (1.47%) | 402.5 (1.56%) | 555.0 (2.00%) | 1410.9 (3.08%) |
-| 0.174 | 343.5 (1.55%) | 435.6 (1.56%) | 588.1 (1.93%) | 1445.0 (3.01%) |
-| 0.3294 | 396.1 (1.92%) | 488.1 (1.79%) | 640.7 (1.97%) | 1499.1 (2.93%) |
-| 0.6408 | 471.2 (2.71%) | 563.2 (2.41%) | 715.7 (2.27%) | 1576.0 (2.86%) |
-| 1.263 | 571.3 (3.98%) | 663.4 (3.49%) | 815.8 (3.06%) | 1677.3 (2.92%) |
-| 2.5074 | 694.8 (5.88%) | 786.9 (5.22%) | 939.3 (4.50%) | 1801.2 (3.31%) |
+| 0.0186 | 275.0 (1.57%) | 367.0 (1.66%) | 519.6 (2.06%) | 1374.4 (3.03%) |
+| 0.0966 | 310.4 (1.47%) | 402.5 (1.54%) | 555.0 (1.93%) | 1410.9 (2.96%) |
+| 0.174 | 343.5 (1.55%) | 435.6 (1.53%) | 588.1 (1.88%) | 1445.0 (2.89%) |
+| 0.3294 | 396.1 (1.92%) | 488.1 (1.78%) | 640.7 (1.91%) | 1499.1 (2.82%) |
+| 0.6408 | 471.2 (2.72%) | 563.2 (2.41%) | 715.7 (2.24%) | 1576.0 (2.76%) |
+| 1.263 | 571.3 (4.00%) | 663.4 (3.51%) | 815.8 (3.06%) | 1677.3 (2.83%) |
+| 2.5074 | 694.8 (5.93%) | 786.9 (5.26%) | 939.3 (4.53%) | 1801.2 (3.25%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
 | characterize | 436 |
-| sensitivity | 513 |
-| montecarlo | 1746 |
-| model montecarlo | 453 |
-| total | 3148 against 2700 (over) |
+| sensitivity | 717 |
+| montecarlo | 1654 |
+| model montecarlo | 475 |
+| total | 3282 against 2700 (over) |

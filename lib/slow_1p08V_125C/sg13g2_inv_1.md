@@ -6,98 +6,93 @@ The nominal tables hold 1 timing arcs, 0 constraint groups and 0 pulse widths, m
 
 - A arcs: midpoint probes missed linear interpolation by at most 8.3% on the slew axis and 12.4% on the load axis; added slews [0.0381, 0.0576], loads [0.0038, 0.0066, 0.0122]
 
-The sensitivity model steps each of the 4 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 4 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.32 ps at most (A to Y cell_rise at 1.263 ns, 0.0122 pF).
+The sensitivity model steps each of the 6 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 5 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.32 ps at most (A to Y cell_rise at 1.263 ns, 0.0122 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| A->Y | ocv_sigma_cell_fall | 0.06, 0.009 | 2.065 | 2.186 | 2.006 | +8.9% +/- 2.7% | 1.00 | 9.8e-75 | pass |
-| A->Y | ocv_sigma_cell_fall | 0.13, 0.09 | 14.049 | 14.026 | 13.195 | +6.3% +/- 2.7% | 1.98 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_cell_fall | 1.9, 0.24 | 47.522 | 51.141 | 44.733 | +14.3% +/- 2.9% | 6.71 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_rise | 0.06, 0.009 | 1.475 | 1.547 | 1.498 | +3.3% +/- 2.6% | 1.00 | 3.2e-147 | pass |
+| A->Y | ocv_sigma_cell_rise | 0.13, 0.09 | 10.660 | 10.477 | 10.611 | -1.3% +/- 2.5% | 1.59 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_rise | 1.9, 0.24 | 30.737 | 32.607 | 30.767 | +6.0% +/- 2.7% | 4.62 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_fall | 0.06, 0.009 | 2.002 | 2.125 | 2.006 | +5.9% +/- 2.6% | 1.00 | 6.2e-79 | pass |
+| A->Y | ocv_sigma_cell_fall | 0.13, 0.09 | 13.540 | 13.507 | 13.195 | +2.4% +/- 2.6% | 1.98 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_fall | 1.9, 0.24 | 46.365 | 49.882 | 44.733 | +11.5% +/- 2.8% | 6.71 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_rise_transition | 0.06, 0.009 | 1.681 | 1.433 | 1.609 | -10.9% +/- 2.2% | 1.00 | 3.4e-171 | pass |
+| A->Y | ocv_sigma_rise_transition | 0.13, 0.09 | 14.067 | 13.386 | 13.473 | -0.6% +/- 2.5% | 2.02 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_rise_transition | 1.9, 0.24 | 29.511 | 30.940 | 29.754 | +4.0% +/- 2.6% | 4.46 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_fall_transition | 0.06, 0.009 | 1.810 | 1.849 | 1.763 | +4.9% +/- 2.6% | 1.00 | 1.1e-103 | pass |
+| A->Y | ocv_sigma_fall_transition | 0.13, 0.09 | 16.458 | 16.353 | 15.965 | +2.4% +/- 2.6% | 2.39 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_fall_transition | 1.9, 0.24 | 31.558 | 34.578 | 31.220 | +10.8% +/- 2.8% | 4.68 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
-
-Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in vemta.toml); each stands on signoff/pending:
-
-| arc | table | point | sensitivity at the point | kit Monte Carlo | error |
-|---|---|---|---|---|---|
-| A->Y | ocv_sigma_cell_rise | 0.06, 0.009 | 1.596 | 1.498 | +6.6% +/- 2.7% |
-| A->Y | ocv_sigma_cell_rise | 0.13, 0.09 | 12.148 | 10.611 | +14.5% +/- 2.9% |
-| A->Y | ocv_sigma_cell_rise | 1.9, 0.24 | 35.056 | 30.767 | +13.9% +/- 2.9% |
-| A->Y | ocv_sigma_rise_transition | 0.06, 0.009 | 1.868 | 1.609 | +16.0% +/- 2.9% |
-| A->Y | ocv_sigma_rise_transition | 0.13, 0.09 | 16.066 | 13.473 | +19.2% +/- 3.0% |
-| A->Y | ocv_sigma_rise_transition | 1.9, 0.24 | 37.883 | 29.754 | +27.3% +/- 3.2% |
-| A->Y | ocv_sigma_fall_transition | 0.06, 0.009 | 1.905 | 1.763 | +8.0% +/- 2.7% |
-| A->Y | ocv_sigma_fall_transition | 0.13, 0.09 | 17.201 | 15.964 | +7.7% +/- 2.7% |
-| A->Y | ocv_sigma_fall_transition | 1.9, 0.24 | 33.353 | 31.220 | +6.8% +/- 2.7% |
 
 The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
 | A->Y | cell_rise | 0.06, 0.009 | 1.498 | 1.498 | +0.0% |
-| A->Y | cell_rise | 0.13, 0.09 | 11.415 | 10.611 | +7.6% |
-| A->Y | cell_rise | 1.9, 0.24 | 33.195 | 30.767 | +7.9% |
-| A->Y | cell_fall | 0.06, 0.009 | 2.196 | 2.006 | +9.4% |
-| A->Y | cell_fall | 0.13, 0.09 | 14.607 | 13.195 | +10.7% |
-| A->Y | cell_fall | 1.9, 0.24 | 49.468 | 44.733 | +10.6% |
-| A->Y | rise_transition | 0.06, 0.009 | 1.786 | 1.609 | +11.0% |
-| A->Y | rise_transition | 0.13, 0.09 | 15.403 | 13.473 | +14.3% |
-| A->Y | rise_transition | 1.9, 0.24 | 34.728 | 29.754 | +16.7% |
-| A->Y | fall_transition | 0.06, 0.009 | 1.952 | 1.763 | +10.7% |
-| A->Y | fall_transition | 0.13, 0.09 | 17.798 | 15.964 | +11.5% |
-| A->Y | fall_transition | 1.9, 0.24 | 34.806 | 31.220 | +11.5% |
+| A->Y | cell_rise | 0.13, 0.09 | 10.639 | 10.611 | +0.3% |
+| A->Y | cell_rise | 1.9, 0.24 | 31.173 | 30.767 | +1.3% |
+| A->Y | cell_fall | 0.06, 0.009 | 2.132 | 2.006 | +6.2% |
+| A->Y | cell_fall | 0.13, 0.09 | 14.057 | 13.195 | +6.5% |
+| A->Y | cell_fall | 1.9, 0.24 | 48.076 | 44.733 | +7.5% |
+| A->Y | rise_transition | 0.06, 0.009 | 1.618 | 1.609 | +0.5% |
+| A->Y | rise_transition | 0.13, 0.09 | 13.470 | 13.473 | -0.0% |
+| A->Y | rise_transition | 1.9, 0.24 | 29.709 | 29.754 | -0.2% |
+| A->Y | fall_transition | 0.06, 0.009 | 1.876 | 1.763 | +6.4% |
+| A->Y | fall_transition | 0.13, 0.09 | 17.040 | 15.964 | +6.7% |
+| A->Y | fall_transition | 1.9, 0.24 | 33.113 | 31.220 | +6.1% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
 | arc | table | point | sigma | largest shares | left out |
 |---|---|---|---|---|---|
-| A->Y | cell_rise | fastest | 0.476 | X1 beta 63%, X1 vth0 34%, X0 vth0 1% | 0.000 (0.00%) |
-| A->Y | cell_rise | slowest | 43.965 | X1 beta 67%, X1 vth0 33%, X0 vth0 0% | 0.000 (0.00%) |
-| A->Y | cell_fall | fastest | 0.693 | X0 vth0 88%, X0 beta 10%, X1 beta 1% | 0.000 (0.00%) |
-| A->Y | cell_fall | slowest | 60.145 | X0 vth0 89%, X0 beta 11%, X1 beta 0% | 0.000 (0.00%) |
-| A->Y | rise_transition | fastest | 0.444 | X1 beta 73%, X1 vth0 25%, X0 beta 1% | 0.000 (0.00%) |
-| A->Y | rise_transition | slowest | 46.544 | X1 beta 87%, X1 vth0 13%, X0 vth0 0% | 0.000 (0.00%) |
-| A->Y | fall_transition | fastest | 0.538 | X0 vth0 78%, X0 beta 21%, X1 beta 1% | 0.000 (0.00%) |
-| A->Y | fall_transition | slowest | 40.451 | X0 vth0 72%, X0 beta 28%, X1 vth0 0% | 0.000 (0.00%) |
+| A->Y | cell_rise | fastest | 0.525 | X1 length 60%, X1 vth0 36%, X1 beta 2% | 0.010 (0.04%) |
+| A->Y | cell_rise | slowest | 38.573 | X1 vth0 51%, X1 length 45%, X1 beta 4% | 0.108 (0.00%) |
+| A->Y | cell_fall | fastest | 0.674 | X0 vth0 93%, X0 beta 7%, X1 length 0% | 0.007 (0.01%) |
+| A->Y | cell_fall | slowest | 58.701 | X0 vth0 93%, X0 beta 7%, X1 vth0 0% | 2.678 (0.21%) |
+| A->Y | rise_transition | fastest | 0.390 | X1 length 67%, X1 vth0 23%, X1 beta 8% | 0.010 (0.07%) |
+| A->Y | rise_transition | slowest | 35.862 | X1 length 67%, X1 vth0 26%, X1 beta 7% | 0.049 (0.00%) |
+| A->Y | fall_transition | fastest | 0.515 | X0 vth0 84%, X0 beta 15%, X1 length 0% | 0.010 (0.04%) |
+| A->Y | fall_transition | slowest | 38.119 | X0 vth0 79%, X0 beta 20%, X1 vth0 0% | 4.171 (1.18%) |
 
-Retained parameters: X0 vth0, X0 beta, X1 vth0, X1 beta.
+Retained parameters: X0 vth0, X0 beta, X1 vth0, X1 beta, X1 length.
 
-A to Y cell_rise, mean at the LVF points (its sigma is left out of the library), A slew (ns) down, load (pF) across:
+A to Y cell_rise, mean (sigma/mean) at the LVF points, A slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 26.3 | 76.0 | 303.5 | 1317.6 |
-| 0.0381 | 34.8 | 84.6 | 312.3 | 1326.5 |
-| 0.0576 | 42.8 | 93.2 | 321.1 | 1335.5 |
-| 0.0966 | 54.8 | 110.7 | 338.8 | 1353.2 |
-| 0.174 | 71.7 | 146.0 | 374.0 | 1388.6 |
-| 0.3294 | 94.0 | 204.3 | 444.9 | 1459.5 |
-| 0.6408 | 121.2 | 285.1 | 587.8 | 1602.1 |
-| 1.263 | 152.1 | 390.3 | 846.0 | 1888.0 |
-| 2.5074 | 183.5 | 519.9 | 1208.4 | 2461.0 |
+| 0.0186 | 26.3 (2.00%) | 76.0 (2.33%) | 303.5 (2.45%) | 1317.6 (2.54%) |
+| 0.0381 | 34.8 (1.56%) | 84.6 (2.15%) | 312.3 (2.44%) | 1326.5 (2.53%) |
+| 0.0576 | 42.8 (1.67%) | 93.2 (2.01%) | 321.1 (2.35%) | 1335.5 (2.51%) |
+| 0.0966 | 54.8 (1.93%) | 110.7 (1.70%) | 338.8 (2.22%) | 1353.2 (2.48%) |
+| 0.174 | 71.7 (2.39%) | 146.0 (1.42%) | 374.0 (2.13%) | 1388.6 (2.42%) |
+| 0.3294 | 94.0 (3.06%) | 204.3 (1.67%) | 444.9 (1.84%) | 1459.5 (2.33%) |
+| 0.6408 | 121.2 (4.50%) | 285.1 (2.15%) | 587.8 (1.50%) | 1602.1 (2.16%) |
+| 1.263 | 152.1 (7.23%) | 390.3 (2.88%) | 846.0 (1.62%) | 1888.0 (1.90%) |
+| 2.5074 | 183.5 (12.84%) | 519.9 (4.08%) | 1208.4 (2.00%) | 2461.0 (1.57%) |
 
 A to Y cell_fall, mean (sigma/mean) at the LVF points, A slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 24.4 (2.84%) | 66.6 (3.41%) | 259.8 (3.73%) | 1121.5 (3.83%) |
-| 0.0381 | 33.2 (2.40%) | 75.4 (3.24%) | 268.7 (3.72%) | 1130.6 (3.81%) |
-| 0.0576 | 41.0 (2.92%) | 84.4 (3.02%) | 277.8 (3.60%) | 1139.6 (3.79%) |
-| 0.0966 | 53.1 (3.72%) | 102.4 (2.69%) | 295.8 (3.52%) | 1157.7 (3.76%) |
-| 0.174 | 70.8 (4.76%) | 138.3 (2.53%) | 332.0 (3.18%) | 1193.7 (3.68%) |
-| 0.3294 | 95.4 (6.30%) | 196.0 (3.40%) | 404.6 (2.91%) | 1266.0 (3.56%) |
-| 0.6408 | 128.1 (8.09%) | 278.5 (4.63%) | 551.7 (2.54%) | 1412.5 (3.34%) |
-| 1.263 | 169.8 (11.15%) | 391.4 (5.84%) | 808.4 (3.13%) | 1706.5 (3.02%) |
-| 2.5074 | 223.2 (15.41%) | 541.2 (7.67%) | 1175.2 (4.12%) | 2296.3 (2.62%) |
+| 0.0186 | 24.4 (2.76%) | 66.6 (3.28%) | 259.8 (3.58%) | 1121.5 (3.67%) |
+| 0.0381 | 33.2 (2.35%) | 75.4 (3.14%) | 268.7 (3.58%) | 1130.6 (3.65%) |
+| 0.0576 | 41.0 (2.87%) | 84.4 (2.93%) | 277.8 (3.46%) | 1139.6 (3.64%) |
+| 0.0966 | 53.1 (3.67%) | 102.4 (2.63%) | 295.8 (3.39%) | 1157.7 (3.60%) |
+| 0.174 | 70.8 (4.70%) | 138.3 (2.48%) | 332.0 (3.06%) | 1193.7 (3.53%) |
+| 0.3294 | 95.4 (6.24%) | 196.0 (3.35%) | 404.6 (2.83%) | 1266.0 (3.42%) |
+| 0.6408 | 128.1 (8.00%) | 278.5 (4.26%) | 551.7 (2.48%) | 1412.5 (3.22%) |
+| 1.263 | 169.8 (11.04%) | 391.4 (5.78%) | 808.4 (3.08%) | 1706.5 (2.93%) |
+| 2.5074 | 223.2 (15.27%) | 541.2 (7.60%) | 1175.2 (4.06%) | 2296.3 (2.56%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 6 |
-| sensitivity | 8 |
-| montecarlo | 248 |
-| model montecarlo | 63 |
-| total | 325 against 2700 (within) |
+| characterize | 7 |
+| sensitivity | 11 |
+| montecarlo | 262 |
+| model montecarlo | 61 |
+| total | 342 against 2700 (within) |

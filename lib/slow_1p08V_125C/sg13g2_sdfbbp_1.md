@@ -19,150 +19,145 @@ The nominal tables hold 6 timing arcs, 10 constraint groups and 3 pulse widths, 
 - SET_B low pulse width at each side state: CLK=0 D=0 146.7 ps, CLK=0 D=1 146.7 ps, CLK=1 D=0 120.9 ps, CLK=1 D=1 120.9 ps
 - leakage: 25 states, RESET_B and SET_B high at each CLK level and stored level with SCE, D, SCD at 000, 011, 101 and 110; RESET_B or SET_B low at each CLK and D level; both low with CLK and D low; the cell figure is their mean
 
-The sensitivity model steps each of the 96 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 36 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.31 ps at most (CLK to Q_N fall_transition at 2.5074 ns, 0.0648 pF).
+The sensitivity model steps each of the 144 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 47 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.31 ps at most (CLK to Q_N fall_transition at 2.5074 ns, 0.0648 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 7.544 | 7.672 | 7.429 | +3.3% +/- 2.6% | 1.11 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 13.956 | 14.439 | 12.898 | +11.9% +/- 2.8% | 1.93 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 45.405 | 46.978 | 42.550 | +10.4% +/- 2.8% | 6.38 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 6.626 | 6.694 | 6.457 | +3.7% +/- 2.6% | 1.00 | 1.2e-09 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.857 | 15.469 | 14.615 | +5.8% +/- 2.6% | 2.19 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 47.896 | 49.503 | 45.487 | +8.8% +/- 2.7% | 6.82 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 1.941 | 1.973 | 1.884 | +4.7% +/- 2.6% | 1.00 | 2.9e-91 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 17.038 | 17.181 | 16.675 | +3.0% +/- 2.6% | 2.50 | 9.2e-08 | pass |
-| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 45.175 | 45.302 | 43.945 | +3.1% +/- 2.6% | 6.59 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 6.331 | 6.310 | 6.267 | +0.7% +/- 2.5% | 1.00 | 1.2e-10 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 13.815 | 14.126 | 12.403 | +13.9% +/- 2.8% | 1.86 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 45.726 | 47.273 | 42.822 | +10.4% +/- 2.8% | 6.42 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 7.360 | 7.333 | 7.380 | -0.6% +/- 2.5% | 1.11 | 2.5e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 16.212 | 16.568 | 16.114 | +2.8% +/- 2.6% | 2.42 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 48.575 | 50.095 | 48.738 | +2.8% +/- 2.6% | 7.31 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 2.368 | 2.248 | 2.288 | -1.7% +/- 2.5% | 1.00 | 9.5e-71 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 17.700 | 17.409 | 16.373 | +6.3% +/- 2.7% | 2.46 | 9.2e-08 | pass |
-| CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 45.411 | 45.495 | 43.558 | +4.4% +/- 2.6% | 6.53 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 7.409 | 7.580 | 7.429 | +2.0% +/- 2.6% | 1.11 | 6.7e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 12.804 | 13.172 | 12.898 | +2.1% +/- 2.6% | 1.93 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 42.479 | 43.885 | 42.550 | +3.1% +/- 2.6% | 6.38 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 6.406 | 6.511 | 6.457 | +0.8% +/- 2.5% | 1.00 | 4.2e-10 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.262 | 15.069 | 14.615 | +3.1% +/- 2.6% | 2.19 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 46.908 | 48.490 | 45.487 | +6.6% +/- 2.7% | 6.82 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.508 | 1.668 | 1.504 | +10.9% +/- 2.8% | 1.00 | 5.4e-127 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 13.450 | 13.499 | 13.227 | +2.1% +/- 2.6% | 1.98 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 34.887 | 35.125 | 34.842 | +0.8% +/- 2.5% | 5.23 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 1.839 | 1.906 | 1.884 | +1.2% +/- 2.5% | 1.00 | 1.2e-97 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 16.302 | 16.646 | 16.675 | -0.2% +/- 2.5% | 2.50 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 43.278 | 43.364 | 43.945 | -1.3% +/- 2.5% | 6.59 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 6.176 | 6.154 | 6.267 | -1.8% +/- 2.5% | 1.00 | 4.2e-11 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 12.780 | 13.192 | 12.403 | +6.4% +/- 2.7% | 1.86 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 42.891 | 44.142 | 42.822 | +3.1% +/- 2.6% | 6.42 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 7.149 | 7.139 | 7.380 | -3.3% +/- 2.4% | 1.11 | 1.1e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 15.745 | 15.992 | 16.114 | -0.8% +/- 2.5% | 2.42 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 47.635 | 49.104 | 48.738 | +0.8% +/- 2.5% | 7.31 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 0.06, 0.009 | 1.887 | 1.652 | 1.618 | +2.1% +/- 2.6% | 1.00 | 2e-129 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 14.174 | 13.327 | 13.072 | +2.0% +/- 2.6% | 1.96 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 35.155 | 35.260 | 34.332 | +2.7% +/- 2.6% | 5.15 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 2.252 | 2.117 | 2.288 | -7.5% +/- 2.3% | 1.00 | 1.6e-79 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 17.036 | 16.609 | 16.373 | +1.4% +/- 2.5% | 2.46 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 43.450 | 43.612 | 43.558 | +0.1% +/- 2.5% | 6.53 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
-
-Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in vemta.toml); each stands on signoff/pending:
-
-| arc | table | point | sensitivity at the point | kit Monte Carlo | error |
-|---|---|---|---|---|---|
-| CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.808 | 1.504 | +20.2% +/- 3.0% |
-| CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 16.659 | 13.226 | +26.0% +/- 3.2% |
-| CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 44.550 | 34.842 | +27.9% +/- 3.2% |
-| CLK->Q_N | ocv_sigma_rise_transition | 0.06, 0.009 | 1.958 | 1.618 | +21.0% +/- 3.0% |
-| CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 17.319 | 13.072 | +32.5% +/- 3.3% |
-| CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 44.354 | 34.332 | +29.2% +/- 3.2% |
 
 The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | 0.06, 0.009 | 7.484 | 7.429 | +0.7% |
-| CLK->Q | cell_rise | 0.13, 0.09 | 14.348 | 12.898 | +11.2% |
-| CLK->Q | cell_rise | 1.9, 0.24 | 47.410 | 42.550 | +11.4% |
-| CLK->Q | cell_fall | 0.06, 0.009 | 6.611 | 6.457 | +2.4% |
-| CLK->Q | cell_fall | 0.13, 0.09 | 14.601 | 14.615 | -0.1% |
-| CLK->Q | cell_fall | 1.9, 0.24 | 45.245 | 45.487 | -0.5% |
-| CLK->Q | rise_transition | 0.06, 0.009 | 1.773 | 1.504 | +17.9% |
-| CLK->Q | rise_transition | 0.13, 0.09 | 16.603 | 13.226 | +25.5% |
-| CLK->Q | rise_transition | 1.9, 0.24 | 44.000 | 34.842 | +26.3% |
-| CLK->Q | fall_transition | 0.06, 0.009 | 1.830 | 1.884 | -2.9% |
-| CLK->Q | fall_transition | 0.13, 0.09 | 16.371 | 16.674 | -1.8% |
-| CLK->Q | fall_transition | 1.9, 0.24 | 43.188 | 43.945 | -1.7% |
-| CLK->Q_N | cell_rise | 0.06, 0.009 | 6.278 | 6.267 | +0.2% |
-| CLK->Q_N | cell_rise | 0.13, 0.09 | 13.319 | 12.402 | +7.4% |
-| CLK->Q_N | cell_rise | 1.9, 0.24 | 44.662 | 42.822 | +4.3% |
-| CLK->Q_N | cell_fall | 0.06, 0.009 | 7.509 | 7.380 | +1.7% |
-| CLK->Q_N | cell_fall | 0.13, 0.09 | 17.056 | 16.114 | +5.8% |
-| CLK->Q_N | cell_fall | 1.9, 0.24 | 48.871 | 48.738 | +0.3% |
-| CLK->Q_N | rise_transition | 0.06, 0.009 | 1.781 | 1.618 | +10.0% |
-| CLK->Q_N | rise_transition | 0.13, 0.09 | 16.607 | 13.072 | +27.0% |
-| CLK->Q_N | rise_transition | 1.9, 0.24 | 43.882 | 34.332 | +27.8% |
-| CLK->Q_N | fall_transition | 0.06, 0.009 | 2.555 | 2.288 | +11.7% |
-| CLK->Q_N | fall_transition | 0.13, 0.09 | 17.923 | 16.373 | +9.5% |
-| CLK->Q_N | fall_transition | 1.9, 0.24 | 47.809 | 43.558 | +9.8% |
+| CLK->Q | cell_rise | 0.06, 0.009 | 7.563 | 7.429 | +1.8% |
+| CLK->Q | cell_rise | 0.13, 0.09 | 13.342 | 12.898 | +3.4% |
+| CLK->Q | cell_rise | 1.9, 0.24 | 43.808 | 42.550 | +3.0% |
+| CLK->Q | cell_fall | 0.06, 0.009 | 6.321 | 6.457 | -2.1% |
+| CLK->Q | cell_fall | 0.13, 0.09 | 14.158 | 14.615 | -3.1% |
+| CLK->Q | cell_fall | 1.9, 0.24 | 44.283 | 45.487 | -2.6% |
+| CLK->Q | rise_transition | 0.06, 0.009 | 1.570 | 1.504 | +4.4% |
+| CLK->Q | rise_transition | 0.13, 0.09 | 13.720 | 13.226 | +3.7% |
+| CLK->Q | rise_transition | 1.9, 0.24 | 36.143 | 34.842 | +3.7% |
+| CLK->Q | fall_transition | 0.06, 0.009 | 1.760 | 1.884 | -6.6% |
+| CLK->Q | fall_transition | 0.13, 0.09 | 15.627 | 16.674 | -6.3% |
+| CLK->Q | fall_transition | 1.9, 0.24 | 41.191 | 43.945 | -6.3% |
+| CLK->Q_N | cell_rise | 0.06, 0.009 | 6.068 | 6.267 | -3.2% |
+| CLK->Q_N | cell_rise | 0.13, 0.09 | 12.231 | 12.402 | -1.4% |
+| CLK->Q_N | cell_rise | 1.9, 0.24 | 42.133 | 42.822 | -1.6% |
+| CLK->Q_N | cell_fall | 0.06, 0.009 | 7.173 | 7.380 | -2.8% |
+| CLK->Q_N | cell_fall | 0.13, 0.09 | 16.340 | 16.114 | +1.4% |
+| CLK->Q_N | cell_fall | 1.9, 0.24 | 47.637 | 48.738 | -2.3% |
+| CLK->Q_N | rise_transition | 0.06, 0.009 | 1.536 | 1.618 | -5.1% |
+| CLK->Q_N | rise_transition | 0.13, 0.09 | 12.781 | 13.072 | -2.2% |
+| CLK->Q_N | rise_transition | 1.9, 0.24 | 33.564 | 34.332 | -2.2% |
+| CLK->Q_N | fall_transition | 0.06, 0.009 | 2.384 | 2.288 | +4.2% |
+| CLK->Q_N | fall_transition | 0.13, 0.09 | 17.237 | 16.373 | +5.3% |
+| CLK->Q_N | fall_transition | 1.9, 0.24 | 45.908 | 43.558 | +5.4% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
 | arc | table | point | sigma | largest shares | left out |
 |---|---|---|---|---|---|
-| CLK->Q | cell_rise | fastest | 7.762 | X9 vth0 40%, X46 vth0 15%, X12 vth0 8% | 0.400 (0.26%) |
-| CLK->Q | cell_rise | slowest | 56.875 | X12 vth0 49%, X33 beta 38%, X33 vth0 10% | 1.113 (0.04%) |
-| CLK->Q | cell_fall | fastest | 6.314 | X19 vth0 44%, X12 vth0 12%, X45 beta 7% | 0.339 (0.29%) |
-| CLK->Q | cell_fall | slowest | 59.959 | X12 vth0 45%, X17 vth0 42%, X17 beta 10% | 1.083 (0.03%) |
-| CLK->Q | rise_transition | fastest | 0.646 | X9 vth0 47%, X9 beta 7%, X33 beta 7% | 0.279 (15.74%) |
-| CLK->Q | rise_transition | slowest | 55.216 | X33 beta 83%, X33 vth0 17%, X10 vth0 0% | 0.669 (0.01%) |
-| CLK->Q | fall_transition | fastest | 0.530 | X17 vth0 41%, X1 beta 23%, X17 beta 9% | 0.129 (5.56%) |
-| CLK->Q | fall_transition | slowest | 56.411 | X17 vth0 79%, X17 beta 21%, X34 beta 0% | 0.845 (0.02%) |
-| CLK->Q_N | cell_rise | fastest | 5.663 | X19 vth0 47%, X12 vth0 15%, X45 beta 9% | 0.349 (0.38%) |
-| CLK->Q_N | cell_rise | slowest | 57.462 | X12 vth0 49%, X34 beta 37%, X34 vth0 10% | 1.091 (0.04%) |
-| CLK->Q_N | cell_fall | fastest | 6.253 | X46 vth0 23%, X27 vth0 22%, X12 vth0 13% | 0.411 (0.43%) |
-| CLK->Q_N | cell_fall | slowest | 60.491 | X27 vth0 44%, X12 vth0 43%, X27 beta 10% | 1.082 (0.03%) |
-| CLK->Q_N | rise_transition | fastest | 0.747 | X19 vth0 46%, X34 beta 17%, X16 vth0 14% | 0.099 (1.74%) |
-| CLK->Q_N | rise_transition | slowest | 55.380 | X34 beta 83%, X34 vth0 17%, X19 beta 0% | 1.588 (0.08%) |
-| CLK->Q_N | fall_transition | fastest | 1.094 | X27 vth0 45%, X24 beta 18%, X22 beta 15% | 0.138 (1.56%) |
-| CLK->Q_N | fall_transition | slowest | 56.623 | X27 vth0 79%, X27 beta 21%, X6 beta 0% | 0.491 (0.01%) |
+| CLK->Q | cell_rise | fastest | 7.601 | X9 vth0 42%, X46 vth0 16%, X12 vth0 9% | 0.469 (0.38%) |
+| CLK->Q | cell_rise | slowest | 53.339 | X12 vth0 55%, X33 length 24%, X33 vth0 13% | 1.255 (0.06%) |
+| CLK->Q | cell_fall | fastest | 6.101 | X19 vth0 47%, X12 vth0 13%, X32 vth0 7% | 0.316 (0.27%) |
+| CLK->Q | cell_fall | slowest | 58.811 | X12 vth0 46%, X17 vth0 43%, X17 beta 7% | 1.826 (0.10%) |
+| CLK->Q | rise_transition | fastest | 0.692 | X9 vth0 42%, X33 length 15%, X24 length 6% | 0.276 (13.75%) |
+| CLK->Q | rise_transition | slowest | 43.695 | X33 length 62%, X33 vth0 32%, X33 beta 6% | 0.767 (0.03%) |
+| CLK->Q | fall_transition | fastest | 0.483 | X17 vth0 49%, X1 length 15%, X17 beta 7% | 0.150 (8.80%) |
+| CLK->Q | fall_transition | slowest | 53.942 | X17 vth0 85%, X17 beta 15%, X24 length 0% | 2.948 (0.30%) |
+| CLK->Q_N | cell_rise | fastest | 5.494 | X19 vth0 50%, X12 vth0 16%, X32 vth0 9% | 0.329 (0.36%) |
+| CLK->Q_N | cell_rise | slowest | 53.855 | X12 vth0 56%, X34 length 24%, X34 vth0 14% | 1.195 (0.05%) |
+| CLK->Q_N | cell_fall | fastest | 6.096 | X46 vth0 24%, X27 vth0 23%, X12 vth0 14% | 0.442 (0.52%) |
+| CLK->Q_N | cell_fall | slowest | 59.374 | X27 vth0 45%, X12 vth0 44%, X27 beta 7% | 1.252 (0.04%) |
+| CLK->Q_N | rise_transition | fastest | 0.769 | X19 vth0 48%, X34 length 15%, X16 vth0 12% | 0.136 (3.04%) |
+| CLK->Q_N | rise_transition | slowest | 43.880 | X34 length 61%, X34 vth0 32%, X34 beta 6% | 1.829 (0.17%) |
+| CLK->Q_N | fall_transition | fastest | 0.983 | X27 vth0 55%, X22 length 10%, X24 length 10% | 0.133 (1.81%) |
+| CLK->Q_N | fall_transition | slowest | 54.247 | X27 vth0 85%, X27 beta 15%, X27 length 0% | 0.464 (0.01%) |
 
-Retained parameters: X1 vth0, X1 beta, X4 beta, X6 vth0, X6 beta, X9 vth0, X9 beta, X10 vth0, X10 beta, X12 vth0, X12 beta, X15 vth0, X15 beta, X16 vth0, X16 beta, X17 vth0, X17 beta, X19 vth0, X19 beta, X22 vth0, X22 beta, X24 vth0, X24 beta, X26 beta, X27 vth0, X27 beta, X32 vth0, X32 beta, X33 vth0, X33 beta, X34 vth0, X34 beta, X45 vth0, X45 beta, X46 vth0, X46 beta.
+Retained parameters: X1 vth0, X1 beta, X1 length, X6 vth0, X9 vth0, X9 beta, X9 length, X10 vth0, X10 beta, X10 length, X12 vth0, X12 beta, X12 length, X15 vth0, X15 beta, X15 length, X16 vth0, X16 beta, X16 length, X17 vth0, X17 beta, X19 vth0, X19 beta, X19 length, X22 vth0, X22 beta, X22 length, X24 vth0, X24 beta, X24 length, X27 vth0, X27 beta, X27 length, X32 vth0, X32 beta, X32 length, X33 vth0, X33 beta, X33 length, X34 vth0, X34 beta, X34 length, X45 vth0, X45 beta, X45 length, X46 vth0, X46 beta.
 
 CLK to Q cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 455.8 (1.70%) | 503.5 (1.49%) | 730.2 (1.54%) | 1744.4 (2.29%) |
-| 0.0966 | 491.2 (1.61%) | 538.9 (1.43%) | 765.7 (1.47%) | 1779.8 (2.25%) |
-| 0.174 | 526.8 (1.57%) | 574.5 (1.38%) | 801.2 (1.43%) | 1815.4 (2.21%) |
-| 0.3294 | 586.6 (1.69%) | 634.3 (1.55%) | 861.0 (1.48%) | 1875.2 (2.16%) |
-| 0.6408 | 672.7 (2.13%) | 720.4 (1.96%) | 947.2 (1.73%) | 1961.3 (2.13%) |
-| 1.263 | 789.8 (3.00%) | 837.4 (2.81%) | 1064.0 (2.35%) | 2078.3 (2.21%) |
-| 2.5074 | 942.4 (4.38%) | 990.1 (4.16%) | 1216.8 (3.46%) | 2231.0 (2.55%) |
+| 0.0186 | 455.8 (1.67%) | 503.5 (1.47%) | 730.2 (1.45%) | 1744.4 (1.97%) |
+| 0.0966 | 491.2 (1.58%) | 538.9 (1.42%) | 765.7 (1.38%) | 1779.8 (1.93%) |
+| 0.174 | 526.8 (1.54%) | 574.5 (1.36%) | 801.2 (1.34%) | 1815.4 (1.90%) |
+| 0.3294 | 586.6 (1.66%) | 634.3 (1.53%) | 861.0 (1.39%) | 1875.2 (1.86%) |
+| 0.6408 | 672.7 (2.11%) | 720.4 (1.95%) | 947.2 (1.68%) | 1961.3 (1.85%) |
+| 1.263 | 789.8 (3.00%) | 837.4 (2.81%) | 1064.0 (2.33%) | 2078.3 (1.98%) |
+| 2.5074 | 942.4 (4.40%) | 990.1 (4.18%) | 1216.8 (3.47%) | 2231.0 (2.39%) |
 
 CLK to Q cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 385.4 (1.64%) | 430.6 (1.56%) | 624.6 (1.88%) | 1477.0 (2.93%) |
-| 0.0966 | 419.9 (1.56%) | 465.1 (1.48%) | 659.0 (1.81%) | 1512.9 (2.87%) |
-| 0.174 | 453.7 (1.54%) | 498.9 (1.47%) | 692.8 (1.78%) | 1548.0 (2.81%) |
-| 0.3294 | 511.9 (1.73%) | 557.1 (1.62%) | 751.1 (1.73%) | 1608.1 (2.73%) |
-| 0.6408 | 599.5 (2.27%) | 644.7 (2.14%) | 838.5 (2.06%) | 1698.1 (2.66%) |
-| 1.263 | 724.3 (3.24%) | 769.5 (3.07%) | 963.3 (2.67%) | 1824.6 (2.69%) |
-| 2.5074 | 894.2 (4.66%) | 939.3 (4.45%) | 1133.2 (3.77%) | 1995.0 (3.01%) |
+| 0.0186 | 385.4 (1.58%) | 430.6 (1.52%) | 624.6 (1.80%) | 1477.0 (2.81%) |
+| 0.0966 | 419.9 (1.51%) | 465.1 (1.44%) | 659.0 (1.76%) | 1512.9 (2.75%) |
+| 0.174 | 453.7 (1.50%) | 498.9 (1.43%) | 692.8 (1.76%) | 1548.0 (2.70%) |
+| 0.3294 | 511.9 (1.69%) | 557.1 (1.60%) | 751.1 (1.67%) | 1608.1 (2.62%) |
+| 0.6408 | 599.5 (2.25%) | 644.7 (2.12%) | 838.5 (2.03%) | 1698.1 (2.56%) |
+| 1.263 | 724.3 (3.23%) | 769.5 (3.06%) | 963.3 (2.64%) | 1824.6 (2.61%) |
+| 2.5074 | 894.2 (4.68%) | 939.3 (4.46%) | 1133.2 (3.78%) | 1995.0 (2.95%) |
 
 CLK to Q_N cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 330.1 (1.72%) | 396.0 (1.62%) | 629.2 (1.68%) | 1643.5 (2.43%) |
-| 0.0966 | 364.6 (1.63%) | 430.5 (1.54%) | 663.5 (1.65%) | 1678.1 (2.39%) |
-| 0.174 | 398.4 (1.61%) | 464.3 (1.52%) | 697.4 (1.59%) | 1712.0 (2.34%) |
-| 0.3294 | 456.6 (1.83%) | 522.5 (1.69%) | 755.7 (1.62%) | 1770.3 (2.29%) |
-| 0.6408 | 544.2 (2.45%) | 610.1 (2.24%) | 843.2 (1.94%) | 1858.0 (2.25%) |
-| 1.263 | 668.9 (3.48%) | 734.8 (3.20%) | 967.9 (2.59%) | 1982.8 (2.31%) |
-| 2.5074 | 838.5 (4.96%) | 904.7 (4.61%) | 1138.0 (3.74%) | 2152.8 (2.67%) |
+| 0.0186 | 330.1 (1.66%) | 396.0 (1.58%) | 629.2 (1.56%) | 1643.5 (2.10%) |
+| 0.0966 | 364.6 (1.58%) | 430.5 (1.50%) | 663.5 (1.63%) | 1678.1 (2.05%) |
+| 0.174 | 398.4 (1.57%) | 464.3 (1.49%) | 697.4 (1.50%) | 1712.0 (2.02%) |
+| 0.3294 | 456.6 (1.80%) | 522.5 (1.67%) | 755.7 (1.53%) | 1770.3 (1.97%) |
+| 0.6408 | 544.2 (2.43%) | 610.1 (2.22%) | 843.2 (1.89%) | 1858.0 (1.96%) |
+| 1.263 | 668.9 (3.48%) | 734.8 (3.19%) | 967.9 (2.56%) | 1982.8 (2.08%) |
+| 2.5074 | 838.5 (4.98%) | 904.7 (4.63%) | 1138.0 (3.74%) | 2152.8 (2.50%) |
 
 CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 390.0 (1.60%) | 463.7 (1.65%) | 675.2 (1.94%) | 1538.4 (2.92%) |
-| 0.0966 | 425.4 (1.52%) | 499.1 (1.56%) | 710.6 (1.84%) | 1573.8 (2.86%) |
-| 0.174 | 460.9 (1.49%) | 534.6 (1.52%) | 746.1 (1.78%) | 1609.4 (2.80%) |
-| 0.3294 | 520.7 (1.68%) | 594.4 (1.65%) | 805.9 (1.78%) | 1669.2 (2.72%) |
-| 0.6408 | 606.9 (2.23%) | 680.6 (2.09%) | 892.1 (1.99%) | 1755.3 (2.65%) |
-| 1.263 | 723.9 (3.21%) | 797.6 (2.96%) | 1009.1 (2.56%) | 1872.3 (2.68%) |
-| 2.5074 | 876.6 (4.68%) | 950.3 (4.33%) | 1161.8 (3.66%) | 2025.0 (2.99%) |
+| 0.0186 | 390.0 (1.56%) | 463.7 (1.60%) | 675.2 (1.87%) | 1538.4 (2.81%) |
+| 0.0966 | 425.4 (1.49%) | 499.1 (1.52%) | 710.6 (1.78%) | 1573.8 (2.75%) |
+| 0.174 | 460.9 (1.46%) | 534.6 (1.48%) | 746.1 (1.72%) | 1609.4 (2.69%) |
+| 0.3294 | 520.7 (1.66%) | 594.4 (1.61%) | 805.9 (1.73%) | 1669.2 (2.62%) |
+| 0.6408 | 606.9 (2.22%) | 680.6 (2.08%) | 892.1 (1.96%) | 1755.3 (2.56%) |
+| 1.263 | 723.9 (3.21%) | 797.6 (2.96%) | 1009.1 (2.55%) | 1872.3 (2.60%) |
+| 2.5074 | 876.6 (4.70%) | 950.3 (4.35%) | 1161.8 (3.67%) | 2025.0 (2.93%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 5113 |
-| sensitivity | 2287 |
-| montecarlo | 3886 |
-| model montecarlo | 883 |
-| total | 12169 against 2700 (over) |
+| characterize | 5931 |
+| sensitivity | 3247 |
+| montecarlo | 4326 |
+| model montecarlo | 1061 |
+| total | 14564 against 2700 (over) |

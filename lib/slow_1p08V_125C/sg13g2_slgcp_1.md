@@ -8,94 +8,89 @@ The nominal tables hold 1 timing arcs, 4 constraint groups and 1 pulse widths, m
 - CLK arcs: slowest side states ['GATE=1 SCE=0', 'GATE=1 SCE=1', 'GATE=0 SCE=1']
 - CLK low pulse: 212.6 ps for the latch to take a 1 and 165.3 ps to take a 0; the greater is written
 
-The sensitivity model steps each of the 44 parameters (VTH0 and beta of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead and beta as a width factor. 11 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.37 ps at most (CLK to GCLK rise_transition at 0.0966 ns, 0.0648 pF).
+The sensitivity model steps each of the 66 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 15 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.37 ps at most (CLK to GCLK rise_transition at 0.0966 ns, 0.0648 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->GCLK | ocv_sigma_cell_rise | 0.06, 0.009 | 3.205 | 3.328 | 3.408 | -2.3% +/- 2.4% | 1.00 | 3.1e-33 | pass |
-| CLK->GCLK | ocv_sigma_cell_rise | 0.13, 0.09 | 12.441 | 12.504 | 11.498 | +8.7% +/- 2.7% | 1.72 | 9.2e-08 | pass |
-| CLK->GCLK | ocv_sigma_cell_rise | 1.9, 0.24 | 45.763 | 47.450 | 44.745 | +6.0% +/- 2.7% | 6.71 | 9.2e-08 | pass |
-| CLK->GCLK | ocv_sigma_cell_fall | 0.06, 0.009 | 2.973 | 3.045 | 2.803 | +8.6% +/- 2.7% | 1.00 | 2.2e-39 | pass |
-| CLK->GCLK | ocv_sigma_cell_fall | 0.13, 0.09 | 13.720 | 13.868 | 12.888 | +7.6% +/- 2.7% | 1.93 | 9.2e-08 | pass |
-| CLK->GCLK | ocv_sigma_cell_fall | 1.9, 0.24 | 40.688 | 41.777 | 38.116 | +9.6% +/- 2.7% | 5.72 | 9.2e-08 | pass |
-| CLK->GCLK | ocv_sigma_fall_transition | 0.06, 0.009 | 2.008 | 2.200 | 1.892 | +16.3% +/- 2.9% | 1.00 | 9.5e-74 | pass |
-| CLK->GCLK | ocv_sigma_fall_transition | 0.13, 0.09 | 16.937 | 17.475 | 16.023 | +9.1% +/- 2.7% | 2.40 | 9.2e-08 | pass |
-| CLK->GCLK | ocv_sigma_fall_transition | 1.9, 0.24 | 45.573 | 45.070 | 42.021 | +7.3% +/- 2.7% | 6.30 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_cell_rise | 0.06, 0.009 | 3.297 | 3.364 | 3.408 | -1.3% +/- 2.5% | 1.00 | 1.4e-32 | pass |
+| CLK->GCLK | ocv_sigma_cell_rise | 0.13, 0.09 | 11.193 | 11.312 | 11.498 | -1.6% +/- 2.5% | 1.72 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_cell_rise | 1.9, 0.24 | 43.772 | 45.088 | 44.745 | +0.8% +/- 2.5% | 6.71 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_cell_fall | 0.06, 0.009 | 2.811 | 2.885 | 2.803 | +2.9% +/- 2.6% | 1.00 | 1.1e-43 | pass |
+| CLK->GCLK | ocv_sigma_cell_fall | 0.13, 0.09 | 13.159 | 13.236 | 12.888 | +2.7% +/- 2.6% | 1.93 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_cell_fall | 1.9, 0.24 | 39.303 | 40.384 | 38.116 | +6.0% +/- 2.7% | 5.72 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_rise_transition | 0.06, 0.009 | 1.467 | 1.650 | 1.600 | +3.1% +/- 2.6% | 1.00 | 1.1e-129 | pass |
+| CLK->GCLK | ocv_sigma_rise_transition | 0.13, 0.09 | 13.103 | 12.889 | 13.671 | -5.7% +/- 2.4% | 2.05 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_rise_transition | 1.9, 0.24 | 35.206 | 35.151 | 35.904 | -2.1% +/- 2.4% | 5.39 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_fall_transition | 0.06, 0.009 | 1.946 | 2.087 | 1.892 | +10.3% +/- 2.8% | 1.00 | 9.1e-82 | pass |
+| CLK->GCLK | ocv_sigma_fall_transition | 0.13, 0.09 | 16.239 | 16.886 | 16.023 | +5.4% +/- 2.6% | 2.40 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_fall_transition | 1.9, 0.24 | 43.664 | 43.153 | 42.021 | +2.7% +/- 2.6% | 6.30 | 9.2e-08 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
-
-Left out of the library, because the model missed the gate there (`[[sigma.omit]]` in vemta.toml); each stands on signoff/pending:
-
-| arc | table | point | sensitivity at the point | kit Monte Carlo | error |
-|---|---|---|---|---|---|
-| CLK->GCLK | ocv_sigma_rise_transition | 0.06, 0.009 | 1.652 | 1.600 | +3.3% +/- 2.6% |
-| CLK->GCLK | ocv_sigma_rise_transition | 0.13, 0.09 | 16.743 | 13.671 | +22.5% +/- 3.1% |
-| CLK->GCLK | ocv_sigma_rise_transition | 1.9, 0.24 | 44.334 | 35.904 | +23.5% +/- 3.1% |
 
 The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 572199, draws truncated at 3 sigma and divided by 0.9866), a second check that gates nothing:
 
 | arc | table | point | model Monte Carlo | kit Monte Carlo | difference |
 |---|---|---|---|---|---|
-| CLK->GCLK | cell_rise | 0.06, 0.009 | 2.913 | 3.408 | -14.5% |
-| CLK->GCLK | cell_rise | 0.13, 0.09 | 12.467 | 11.498 | +8.4% |
-| CLK->GCLK | cell_rise | 1.9, 0.24 | 46.288 | 44.745 | +3.4% |
-| CLK->GCLK | cell_fall | 0.06, 0.009 | 2.735 | 2.803 | -2.4% |
-| CLK->GCLK | cell_fall | 0.13, 0.09 | 13.334 | 12.888 | +3.5% |
-| CLK->GCLK | cell_fall | 1.9, 0.24 | 39.269 | 38.116 | +3.0% |
-| CLK->GCLK | rise_transition | 0.06, 0.009 | 1.772 | 1.600 | +10.7% |
-| CLK->GCLK | rise_transition | 0.13, 0.09 | 17.020 | 13.671 | +24.5% |
-| CLK->GCLK | rise_transition | 1.9, 0.24 | 44.952 | 35.904 | +25.2% |
-| CLK->GCLK | fall_transition | 0.06, 0.009 | 1.947 | 1.892 | +2.9% |
-| CLK->GCLK | fall_transition | 0.13, 0.09 | 16.832 | 16.022 | +5.1% |
-| CLK->GCLK | fall_transition | 1.9, 0.24 | 44.230 | 42.021 | +5.3% |
+| CLK->GCLK | cell_rise | 0.06, 0.009 | 3.099 | 3.408 | -9.1% |
+| CLK->GCLK | cell_rise | 0.13, 0.09 | 11.125 | 11.498 | -3.2% |
+| CLK->GCLK | cell_rise | 1.9, 0.24 | 43.516 | 44.745 | -2.7% |
+| CLK->GCLK | cell_fall | 0.06, 0.009 | 2.560 | 2.803 | -8.7% |
+| CLK->GCLK | cell_fall | 0.13, 0.09 | 12.617 | 12.888 | -2.1% |
+| CLK->GCLK | cell_fall | 1.9, 0.24 | 38.020 | 38.116 | -0.3% |
+| CLK->GCLK | rise_transition | 0.06, 0.009 | 1.549 | 1.600 | -3.2% |
+| CLK->GCLK | rise_transition | 0.13, 0.09 | 13.363 | 13.671 | -2.3% |
+| CLK->GCLK | rise_transition | 1.9, 0.24 | 35.081 | 35.904 | -2.3% |
+| CLK->GCLK | fall_transition | 0.06, 0.009 | 1.849 | 1.892 | -2.3% |
+| CLK->GCLK | fall_transition | 0.13, 0.09 | 15.959 | 16.022 | -0.4% |
+| CLK->GCLK | fall_transition | 1.9, 0.24 | 41.899 | 42.021 | -0.3% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
 | arc | table | point | sigma | largest shares | left out |
 |---|---|---|---|---|---|
-| CLK->GCLK | cell_rise | fastest | 2.395 | X3 vth0 51%, X18 vth0 30%, X18 beta 7% | 0.113 (0.22%) |
-| CLK->GCLK | cell_rise | slowest | 57.464 | X18 vth0 52%, X15 beta 35%, X15 vth0 10% | 0.421 (0.01%) |
-| CLK->GCLK | cell_fall | fastest | 2.051 | X10 beta 44%, X9 vth0 34%, X10 vth0 17% | 0.074 (0.13%) |
-| CLK->GCLK | cell_fall | slowest | 51.068 | X9 vth0 64%, X9 beta 13%, X10 vth0 12% | 0.454 (0.01%) |
-| CLK->GCLK | rise_transition | fastest | 0.565 | X3 vth0 32%, X15 beta 22%, X18 vth0 15% | 0.120 (4.35%) |
-| CLK->GCLK | rise_transition | slowest | 55.212 | X15 beta 83%, X15 vth0 17%, X9 beta 0% | 0.403 (0.01%) |
-| CLK->GCLK | fall_transition | fastest | 0.626 | X9 vth0 53%, X10 beta 27%, X9 beta 6% | 0.120 (3.52%) |
-| CLK->GCLK | fall_transition | slowest | 56.577 | X9 vth0 79%, X9 beta 21%, X1 beta 0% | 0.637 (0.01%) |
+| CLK->GCLK | cell_rise | fastest | 2.430 | X3 vth0 50%, X18 vth0 29%, X15 length 7% | 0.056 (0.05%) |
+| CLK->GCLK | cell_rise | slowest | 54.868 | X18 vth0 57%, X15 length 24%, X15 vth0 14% | 0.201 (0.00%) |
+| CLK->GCLK | cell_fall | fastest | 1.900 | X9 vth0 39%, X10 length 31%, X10 vth0 23% | 0.103 (0.29%) |
+| CLK->GCLK | cell_fall | slowest | 49.486 | X9 vth0 67%, X10 vth0 15%, X9 beta 9% | 0.617 (0.02%) |
+| CLK->GCLK | rise_transition | fastest | 0.603 | X15 length 32%, X3 vth0 28%, X15 vth0 14% | 0.120 (3.79%) |
+| CLK->GCLK | rise_transition | slowest | 43.958 | X15 length 62%, X15 vth0 32%, X15 beta 6% | 0.465 (0.01%) |
+| CLK->GCLK | fall_transition | fastest | 0.543 | X9 vth0 67%, X10 length 9%, X9 beta 8% | 0.123 (4.90%) |
+| CLK->GCLK | fall_transition | slowest | 54.148 | X9 vth0 85%, X9 beta 15%, X9 length 0% | 0.857 (0.03%) |
 
-Retained parameters: X1 beta, X3 vth0, X3 beta, X9 vth0, X9 beta, X10 vth0, X10 beta, X15 vth0, X15 beta, X18 vth0, X18 beta.
+Retained parameters: X1 length, X3 vth0, X3 beta, X9 vth0, X9 beta, X9 length, X10 vth0, X10 beta, X10 length, X15 vth0, X15 beta, X15 length, X18 vth0, X18 beta, X18 length.
 
 CLK to GCLK cell_rise, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 106.2 (2.26%) | 211.5 (1.97%) | 391.1 (2.31%) | 1405.5 (2.80%) |
-| 0.0966 | 135.6 (2.29%) | 240.9 (1.86%) | 420.3 (2.17%) | 1434.9 (2.75%) |
-| 0.174 | 163.0 (2.57%) | 268.3 (2.05%) | 448.0 (2.11%) | 1462.5 (2.70%) |
-| 0.3294 | 208.8 (3.53%) | 316.7 (2.52%) | 496.4 (2.27%) | 1511.0 (2.64%) |
-| 0.6408 | 275.6 (4.88%) | 389.4 (3.54%) | 569.3 (2.78%) | 1583.8 (2.61%) |
-| 1.263 | 365.5 (6.53%) | 492.7 (4.93%) | 672.8 (3.79%) | 1687.1 (2.72%) |
-| 2.5074 | 485.4 (8.66%) | 638.9 (6.72%) | 821.1 (5.32%) | 1835.5 (3.13%) |
+| 0.0186 | 106.2 (2.29%) | 211.5 (2.03%) | 391.1 (2.13%) | 1405.5 (2.41%) |
+| 0.0966 | 135.6 (2.30%) | 240.9 (1.85%) | 420.3 (2.02%) | 1434.9 (2.36%) |
+| 0.174 | 163.0 (2.58%) | 268.3 (2.04%) | 448.0 (1.95%) | 1462.5 (2.33%) |
+| 0.3294 | 208.8 (3.53%) | 316.7 (2.53%) | 496.4 (2.12%) | 1511.0 (2.29%) |
+| 0.6408 | 275.6 (4.90%) | 389.4 (3.56%) | 569.3 (2.74%) | 1583.8 (2.31%) |
+| 1.263 | 365.5 (6.58%) | 492.7 (4.97%) | 672.8 (3.80%) | 1687.1 (2.48%) |
+| 2.5074 | 485.4 (8.73%) | 638.9 (6.77%) | 821.1 (5.36%) | 1835.5 (2.99%) |
 
 CLK to GCLK cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, load (pF) across:
 
 | slew | 0.001 | 0.0234 | 0.0648 | 0.3 |
 |---|---|---|---|---|
-| 0.0186 | 82.5 (2.49%) | 172.6 (2.70%) | 323.2 (3.21%) | 1130.1 (3.73%) |
-| 0.0966 | 117.3 (1.88%) | 207.5 (2.28%) | 359.3 (2.90%) | 1174.0 (3.60%) |
-| 0.174 | 150.3 (1.80%) | 240.8 (2.08%) | 393.2 (2.67%) | 1214.5 (3.50%) |
-| 0.3294 | 200.4 (2.14%) | 294.1 (2.05%) | 446.9 (2.47%) | 1278.8 (3.36%) |
-| 0.6408 | 268.5 (2.68%) | 369.0 (2.30%) | 522.1 (2.43%) | 1367.8 (3.21%) |
-| 1.263 | 355.2 (3.64%) | 469.3 (2.93%) | 622.5 (2.70%) | 1479.8 (3.10%) |
-| 2.5074 | 460.9 (5.39%) | 599.1 (4.21%) | 754.6 (3.58%) | 1615.8 (3.16%) |
+| 0.0186 | 82.5 (2.30%) | 172.6 (2.59%) | 323.2 (3.05%) | 1130.1 (3.54%) |
+| 0.0966 | 117.3 (1.76%) | 207.5 (2.18%) | 359.3 (2.75%) | 1174.0 (3.43%) |
+| 0.174 | 150.3 (1.69%) | 240.8 (1.98%) | 393.2 (2.57%) | 1214.5 (3.34%) |
+| 0.3294 | 200.4 (2.02%) | 294.1 (1.95%) | 446.9 (2.38%) | 1278.8 (3.21%) |
+| 0.6408 | 268.5 (2.57%) | 369.0 (2.19%) | 522.1 (2.34%) | 1367.8 (3.08%) |
+| 1.263 | 355.2 (3.53%) | 469.3 (2.82%) | 622.5 (2.60%) | 1479.8 (2.98%) |
+| 2.5074 | 460.9 (5.33%) | 599.1 (4.13%) | 754.6 (3.51%) | 1615.8 (3.06%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
-| characterize | 789 |
-| sensitivity | 190 |
-| montecarlo | 1117 |
-| model montecarlo | 286 |
-| total | 2381 against 2700 (within) |
+| characterize | 855 |
+| sensitivity | 255 |
+| montecarlo | 1054 |
+| model montecarlo | 248 |
+| total | 2412 against 2700 (within) |
