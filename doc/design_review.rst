@@ -293,10 +293,10 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
        rewriter gave 15.7 ps there (200 samples from seed 571000, run once by a script outside the repository
        with the stage's own functions), so the excess is the model's, not the linear sum's.
      - high
-     - The two ocv_sigma_rise_transition tables are left out of the library by ``[[sigma.omit]]`` in
-       ``vemta.toml`` and stand on the pending list with their errors. The delays and fall transitions pass.
-     - ``vemta verify`` (the omitted tables are printed as not judged) and the pending rows
-       ``vemta:arc:sg13g2_dfrbp_1/CLK/Q`` and ``vemta:arc:sg13g2_dfrbp_1/CLK/Q_N``.
+     - The two ocv_sigma_rise_transition tables were left out of the library by ``[[sigma.omit]]`` until the
+       drawn length became a parameter of its own (G1). With it both are written again and pass the gate.
+     - ``vemta verify`` in ``make check``: +4.4 % and -1.3 % at 0.13 ns and 0.09 pF (CI profile, kit seeds
+       71000 to 71199, ``reports/sigma.md``).
    * - F4
      - The characterise stage's own check fails on sg13g2_dfrbpq_2 at slow_1p08V_125C: the hold of D rising at
        grid point (1, 1) is -108.4 ps from the grid search and -112.7 ps from the fine search in a deck of its
@@ -328,8 +328,12 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
        (``test_every_transistor_gets_one_source_one_width_and_one_length``,
        ``test_length_change_of_zero_leaves_the_currents_and_a_longer_device_carries_less``) and
        ``tests/test_sigma.py`` (``test_length_is_screened_and_recorded_like_the_others``,
-       ``test_model_sample_deck_carries_one_length_change_a_transistor``). The sigma gate on the left-out tables
-       has not been run with the three-parameter model yet.
+       ``test_model_sample_deck_carries_one_length_change_a_transistor``). The sigma gate judged every table
+       that was left out again with the same kit samples, and all of them pass: both rise transitions of
+       ``lib/ci`` (+4.4 % and -1.3 % at 0.13 ns, 0.09 pF, seeds 71000 to 71199) and the 16 tables of the slow
+       corner (44 of 44 written, 132 of 132 comparisons, nearest 0.77 of the bound, seeds 72000 to 72799). A CI
+       profile at base seed 47000 with kit seeds from 84000, where the two-parameter model failed CLK to Q_N
+       cell_rise by +17.6 %, passes all 16 comparisons, the nearest at +6.9 %.
    * - G2
      - The three figures cannot pin the nmos length at one geometry, and the width hook runs backwards at
        0.15 um. At L = 0.13 um an nmos length change acts almost like a gate offset (Vth -1.23 to -1.45 mV/nm,

@@ -380,8 +380,8 @@ writer and runs ``vemta verify``, which prints ``FAIL sigma gate`` for every tab
 Sigma at the CI corner
 ----------------------
 
-From the CI-profile run that wrote ``lib/ci/slow_1p08V_125C.lib`` and ``reports/sigma.md`` (the two-parameter
-model, fitted on the CI profile, seeds 1000 to 1199, with two perturbations a transistor; kit samples from
+From the CI-profile run that wrote ``lib/ci/slow_1p08V_125C.lib`` and ``reports/sigma.md`` (the three-parameter
+model, fitted on the CI profile, seeds 1000 to 1199, with three perturbations a transistor; kit samples from
 seed 71000), in ps:
 
 .. list-table::
@@ -395,52 +395,56 @@ seed 71000), in ps:
      - error
    * - CLK to Q cell_rise
      - 0.06, 0.009
-     - 5.40
-     - 5.60
+     - 5.35
+     - 5.53
      - 6.20
-     - -9.7 % +/- 4.5 % (within 1 ps)
+     - -10.7 % +/- 4.5 % (within 1 ps)
    * - CLK to Q cell_rise
      - 0.13, 0.09
-     - 13.17
-     - 13.47
+     - 11.84
+     - 12.20
      - 12.37
-     - +8.9 % +/- 5.5 %
+     - -1.4 % +/- 4.9 %
    * - CLK to Q_N cell_fall
      - 0.06, 0.009
-     - 6.13
      - 5.97
+     - 5.81
      - 6.45
-     - -7.5 % +/- 4.6 %
-   * - CLK to Q rise_transition (left out)
+     - -9.9 % +/- 4.5 % (within 1 ps)
+   * - CLK to Q rise_transition
      - 0.13, 0.09
-     - 17.21
-     - not written
+     - 13.51
+     - 14.01
      - 13.42
-     - +28.3 % +/- 6.4 %
+     - +4.4 % +/- 5.2 %
+   * - CLK to Q_N rise_transition
+     - 0.13, 0.09
+     - 13.12
+     - 13.78
+     - 13.95
+     - -1.3 % +/- 4.9 %
 
-The twelve judged comparisons pass, and ``reports/sigma.md`` lists all of them. The two rise-transition tables
-are left out (design review F3): at heavy loads the rise transition follows the pmos driver's beta, whose fitted
-sigma at L = 0.13 um is mostly the kit's length draw. The model's own Monte Carlo through the rewriter, run once
-at the same points (200 samples from seed 571000, by a script outside the repository with the stage's own
-functions), gave 15.7 ps for CLK to Q, so the excess lies in the model, not in the linear sum. At the 2.5 ns clock
-slew sigma/mean reaches 5.5 % (CLK to Q) and 5.9 % (CLK to Q_N) with the smallest load. At the slowest grid point
-the threshold of the clock input inverter's nmos (X5, gate CLK) carries 42 to 48 % of each delay's variance.
+The sixteen judged comparisons pass, and ``reports/sigma.md`` lists all of them. The two rise-transition tables,
+which the two-parameter model missed by +26.3 % and +21.3 % at (0.13 ns, 0.09 pF) and which were left out, are
+written again (design review F3 and G1). At the slowest grid point each rise transition's variance sits in its
+output pmos (X15 for Q, X20 for Q_N): 62 % in its length, 32 % in its threshold and 6 % in its beta.
 
-The sensitivity stage took 787 core-s on 6 jobs against its budget of 700, and the kit's Monte Carlo 446 core-s
-against 600. 31 of the 68 parameters were retained.
+The sensitivity stage took 948 core-s on 2 jobs against its budget of 700, while other simulations shared the
+machine, and the kit's Monte Carlo 466 core-s against 600. 42 of the 102 parameters were retained. The 16-point
+decks of the retained parameters took 673 core-s of the 948, and the screening 275.
 
-The full profile's third point, (1.9 ns, 0.24 pF) in the last interval of each axis, was probed once with 200 kit
-samples from seed 73000 and the retained parameters, by a script outside the repository with the stage's own
-functions. Against the kit's sigma (about 36 to 46 ps, standard error 5 %) the written delay tables lie within
-+1.7 % to +8.4 % and the fall transitions within +5.4 % and +12.9 %. The rise transitions, left out, would miss
-by +19.8 % (CLK to Q) and +23.7 % (CLK to Q_N) at the point. This is a probe, not the full profile's gate of 800
-samples.
+The CI profile was also run once as a score at base seed 47000, with kit samples from seed 84000 (a copy of
+``vemta.toml`` with ``sigma_seed = 84000``, run with ``--seed 47000``). There the two-parameter model had failed
+CLK to Q_N cell_rise at (0.13 ns, 0.09 pF) by +17.6 %. The three-parameter model passes all sixteen comparisons,
+and the nearest its bound is that same table at +6.9 %, 0.46 of the bound. A score gates nothing, and no table
+missed.
 
 CI budget
 ---------
 
 The CI profile's budget in core-seconds, with the stage costs that the CI-profile run behind
-``reports/devices.md`` and ``reports/sigma.md`` recorded, mostly on 6 jobs. ``vemta.toml`` holds each budget, and each stage
+``reports/devices.md`` and ``reports/sigma.md`` recorded on 2 jobs, while other simulations shared the 8-core
+machine. ``vemta.toml`` holds each budget, and each stage
 writes its cost to the run manifest.
 
 .. list-table::
@@ -451,16 +455,16 @@ writes its cost to the run manifest.
      - measured
    * - device Monte Carlo, 200 decks
      - 2400
-     - 2347
+     - 2649
    * - nominal tables
      - 1000
-     - 805
+     - 984
    * - sensitivity sigma
      - 700
-     - 787 (699 on 2 jobs in .ci/run)
+     - 948
    * - kit Monte Carlo for sigma, 200 samples at two points
      - 600
-     - 446
+     - 466
    * - AOCV
      - 700
      - not built
@@ -495,9 +499,9 @@ run at a largest step of 0.01 ns (``search_step``). The model's own Monte Carlo 
 tell an excess of 15 % from none, where 800 cost as much as the kit's samples.
 
 The eight cells of the profile were built at slow_1p08V_125C from the committed full-profile fit of the
-two-parameter model (520 samples, seeds 20000 to 20519), with kit samples from seed 72000. The figures below are
-from that run and from ``signoff run signoff/lib.toml`` on the assembled library (signoff 1.6c,
-``lib/signoff-lib.txt``).
+three-parameter model (520 samples, seeds 20000 to 20519), with kit samples from seed 72000. The figures below are
+from that run (``lib/slow_1p08V_125C.md``) and from ``signoff run signoff/lib.toml`` on the assembled library
+(signoff 1.6c, ``lib/signoff-lib.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -505,63 +509,53 @@ from that run and from ``signoff run signoff/lib.toml`` on the assembled library
    * - cell
      - kit median
      - LVF tables written
-     - left out (model misses the gate)
      - cost (core-s)
    * - sg13g2_dfrbp_1
      - 1.66 %
-     - 5 of 8
-     - CLK to Q cell_rise and rise_transition, CLK to Q_N rise_transition
-     - 6088
+     - 8 of 8
+     - 6744
    * - sg13g2_dfrbp_2
      - 2.49 %
-     - 6 of 8
-     - the rise transitions of CLK to Q and CLK to Q_N
-     - 7923
+     - 8 of 8
+     - 8880
    * - sg13g2_dfrbpq_1
      - 1.25 %
-     - 2 of 4
-     - CLK to Q cell_rise and rise_transition
-     - 5520
+     - 4 of 4
+     - 6260
    * - sg13g2_dfrbpq_2
      - 2.43 %
-     - 3 of 4
-     - CLK to Q rise_transition
-     - 5824
+     - 4 of 4
+     - 6688
    * - sg13g2_sdfbbp_1
      - 1.66 %
-     - 6 of 8
-     - the rise transitions of CLK to Q and CLK to Q_N
-     - 12169
+     - 8 of 8
+     - 14564
    * - sg13g2_dlhq_1
      - 1.07 %
-     - 2 of 4
-     - GATE to Q cell_rise and rise_transition
-     - 3148
+     - 4 of 4
+     - 3282
    * - sg13g2_slgcp_1
      - 1.85 %
-     - 3 of 4
-     - CLK to GCLK rise_transition
-     - 2381
+     - 4 of 4
+     - 2412
    * - sg13g2_inv_1
      - 4.21 %
-     - 1 of 4
-     - A to Y cell_rise, rise_transition and fall_transition
-     - 326
+     - 4 of 4
+     - 342
 
 signoff ends SIGNOFF PASS: liberty 36 of 36, logic 22 of 22, arcs 299 of 299, and a kit median of 1.95 % over
 the library (bound 10 %). Among the points that signoff simulated, the largest difference of a table from
-ngspice is -2.4 % (sg13g2_dlhq_1 D to Q fall delay). The 84 comparisons of the written LVF tables pass the sigma
-gate. The one nearest its bound is sg13g2_inv_1 A to Y cell_fall at (1.9 ns, 0.24 pF), +14.3 % with a standard
-error of 2.9 %, 0.96 of the bound. The left-out tables missed by +15.1 % (cell_rise at 1.9 ns, 0.24 pF) to
-+33.6 % (the inverter's rise transition), and each stands on the pending list with its error. Every pmos-driven
-rise transition misses, by +19.9 % to +33.6 %. The model's own Monte Carlo shows the same excess, so it lies in
-the fitted pmos sigma_beta, which carried the kit's length draw as a width change, not in the linear sum (design
-review F3 and G1).
+ngspice is -2.4 % (sg13g2_dlhq_1 D to Q fall delay). All 44 LVF tables are written, and their 132 comparisons
+pass the sigma gate. The one nearest its bound is sg13g2_inv_1 A to Y cell_fall at (1.9 ns, 0.24 pF),
++11.5 % with a standard error of 2.8 %, 0.77 of the bound. The 16 tables that the two-parameter model missed by
++15.1 % to +33.6 % now pass: sg13g2_dfrbp_1 CLK to Q rise_transition at (1.9 ns, 0.24 pF) lies at -1.8 %
+(+23.7 % before), its cell_rise there at +7.2 % (+15.1 %), and sg13g2_inv_1 A to Y rise_transition at +4.0 %
+(+33.6 %).
 
-A cell and corner took 326 to 12169 core-s, 5422 on average, against the plan's 2700, and six of the eight
-cells are over. The kit's 800 samples at three points alone take 2595 to 3886 core-s a flop, and the scan
-flop's many searches 5113. At the mean the whole library, eight cells at seven corners, would take about
-84 core-hours, 10.5 hours on 8 cores.
+A cell and corner took 342 to 14564 core-s, 6146 on average, against the plan's 2700, and six of the eight
+cells are over. These costs were measured while 8 to 12 simulations shared the 8-core machine. The kit's 800
+samples at three points alone take 2551 to 4326 core-s a flop, and the scan flop's many searches 5931. At the
+mean the whole library, eight cells at seven corners, would take about 96 core-hours, 12 hours on 8 cores.
 
 POCV in OpenSTA
 ---------------
@@ -573,8 +567,8 @@ asserts that the sigma of the launching CLK to Q arc equals the bilinear interpo
 slew and load, to 2e-6 ns, that the mean still equals the NLDM table, and that the path delay is the mean plus or
 minus three sigmas. A library without LVF gives zero sigma, and a late-only table fails the check. The check runs
 on a library written from a made-up sigma record in ``tests/cases/liberty``, whose table corners all differ, and
-on the committed ``lib/ci`` library, whose omitted rise transitions OpenSTA times with zero sigma. At 0.3 ns and
-0.03 pF OpenSTA gives the committed CLK to Q rise 486.6 ps with a sigma of 9.2 ps.
+on the committed ``lib/ci`` library. At 0.3 ns and 0.03 pF OpenSTA gives the committed CLK to Q rise 486.6 ps
+with a sigma of 9.0 ps.
 
 Limits
 ------
@@ -589,8 +583,7 @@ Limits
   another, while other runs shared the machine.
 - An energy is taken over a window whose end currents stand for the leakage, and nothing checks that the supply
   is quiet at either end.
-- The sensitivity model is linear and folds the kit's width draw into beta. The two-parameter model missed the
-  sigma gate on the rise transitions at heavy loads, which are left out of the committed libraries.
+- The sensitivity model is linear, and beta carries the kit's width draw beside its factuo draw.
 - The left-out parameters' variance is known only at the two screening points, and it is not added to the
   tables.
 - The CI gate judges two points at fast clock slews. The slow-slew region, where sigma/mean exceeds 5 %, is
