@@ -168,3 +168,16 @@ def test_jackknife_slope_against_formula():
     slope, error = fitting.jackknife_slope(low, 1.098 * low, 98.0)
     assert slope == pytest.approx(0.001 * low.std(ddof=1), rel=1e-9)
     assert error == pytest.approx(0.001 / numpy.sqrt(2 * 4000), rel=0.15)
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_forward_prediction_bound(ratio, passed):
+    rows = [fitting.held_out_row("pmos", "dIdlin", 100.0, 3.0 * ratio, 3.0, 0.05),
+            fitting.held_out_row("nmos", "dVth", 100.0, 24.0, 24.5, 0.4)]
+    result = passing_result()
+    result["forward"] = fitting.judge_proof(rows, 0.15)
+    assert result["forward"]["passed"] is passed
+    assert result["forward"]["worst_row"] == "pmos dIdlin"
+    lines = fitting.failures(result)
+    assert lines == ([] if passed else [f"forward prediction of the applied model: worst error "
+                                        f"{abs(ratio - 1):.1%} (pmos dIdlin) exceeds 15%"])

@@ -128,3 +128,7 @@ def test_include_names_run_and_coefficients(tmp_path):
     assert ".func vemta_vth0_nmos(w, l, t) {0.001 * vemta_sigma(3.9, -0.01, 0.008, 0.0002, 0, w, l, t)}" in text
     assert ".func vemta_length_pmos(t) {1e-09 * abs(2.1 + -0.001 * (t - vemta_tref))}" in text
     assert text.count(".func") == 7
+    assert "* nmos drawn length" not in text
+    model["parameter_errors"] = {polarity: {"length": {"sigma": 0.03, "tcm": 0.0004}} for polarity in ("nmos", "pmos")}
+    write_include(model, path)
+    assert "* pmos drawn length: sigma_L 2.1 +/- 0.03 nm at 27 C, TCM -0.001 +/- 0.0004 nm/K" in path.read_text()

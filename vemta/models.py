@@ -24,6 +24,12 @@ def write_include(model, path):
         "{sqrt((kpar + tcm * (t - vemta_tref)) * (kpar + tcm * (t - vemta_tref)) / ((w + kparw) * (l + kparl))"
         " + (kpardl / (l * l)) * (kpardl / (l * l)))}",
     ]
+    errors = model.get("parameter_errors", {})
+    for polarity in POLARITIES:
+        length, spread = model["parameters"][polarity]["length"], errors.get(polarity, {}).get("length")
+        if spread:
+            lines.append(f"* {polarity} drawn length: sigma_L {length['sigma']:.4g} +/- {spread['sigma']:.2g} nm at "
+                         f"{model['tref']:g} C, TCM {length['tcm']:.3g} +/- {spread['tcm']:.2g} nm/K")
     for polarity in POLARITIES:
         for name in PELGROM:
             coefficients = model["parameters"][polarity][name]

@@ -192,8 +192,8 @@ The held-out pairs (10 a polarity, W = 0.42 um, L = 0.13 um) are run through the
 | stage | work | core-seconds | per deck | budget |  |
 |---|---|---|---|---|---|
 | devices | 520 sample decks, the nominal and the sensitivity deck | 6523 | 12.5 | none set |  |
-| fit | figure and parameter fits, known-answer case, hand calculations, proof, forward prediction | 6.7 |  | none set |  |
-| inject | 520 decks | 475 | 0.91 | none set |  |
+| fit | figure and parameter fits, known-answer case, hand calculations, proof, forward prediction | 7.0 |  | none set |  |
+| inject | 520 decks | 497 | 0.96 | none set |  |
 | characterize | 2025 decks (sg13g2_dfrbp_1 at slow_1p08V_125C, sg13g2_dfrbp_2 at slow_1p08V_125C, sg13g2_dfrbpq_1 at slow_1p08V_125C, sg13g2_sdfbbp_1 at slow_1p08V_125C, sg13g2_dlhq_1 at slow_1p08V_125C, sg13g2_slgcp_1 at slow_1p08V_125C, sg13g2_dfrbpq_2 at slow_1p08V_125C, sg13g2_inv_1 at slow_1p08V_125C) | 12510 | 6.18 | none set |  |
 
 Core-seconds are the ngspice processes' user and system time, summed over the runs that made the cache, the nominal and sensitivity decks included. The devices row's per-deck figure is the mean of the sample decks. The fit's are its own processor time.
