@@ -475,6 +475,10 @@ writes its cost to the run manifest.
      - 6000 (50 min on 2 cores)
      -
 
+A clean-clone run of ``.ci/run`` pinned to 2 cores of an otherwise idle machine measured the devices at 1689,
+the nominal tables at 725, the sensitivity at 756 and the kit's Monte Carlo at 358 core-s, and ended in 36
+minutes. The sensitivity stage stays over its budget, and its row stands on the pending list.
+
 Full profile
 ------------
 
