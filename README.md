@@ -29,8 +29,8 @@ Each committed report changes only through its own target. `make ci-report` rewr
 the full-profile fragment `lib/CORNER/CELL.lib` of each cell and corner it names, with its report
 `lib/CORNER/CELL.md`, assembles `lib/CORNER.lib` from every fragment of the corner, runs the sigma gate on
 every fragment and `signoff run signoff/lib.toml` on the library, and writes the library's report
-`lib/CORNER.md` with each cell's figures and costs. `make seed-study` runs the CI profile at four other base seeds and writes
-`reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed
+`lib/CORNER.md` with each cell's figures and costs. `make seed-study` fits the CI profile at its own and four other base seeds, each also
+with the kparw and kparl swap planted in a copy of the package, and writes `reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed
 CI library `lib/ci/slow_1p08V_125C.lib`, which signoff's rebuilt check compares with the one that CI builds.
 The CI run of `make check` writes its reports to `build/report/devices.md` and `build/report/sigma.md`.
 
