@@ -254,6 +254,49 @@ def test_grid_search_outside_the_whole_interval_fails():
         drive_search(boundary, GRID, (-2.0, 2.0), CORNERS)
 
 
+def test_grid_search_that_passes_below_the_whole_interval_fails():
+    def boundary(c, r):
+        return -3.0 if (c, r) == (0.5, 0.5) else 0.1 * c
+
+    with pytest.raises(MeasurementError, match="not bracketed"):
+        drive_search(boundary, GRID, (-2.0, 2.0), CORNERS)
+
+
+def drive_pushout(limit, grid, full, seeds):
+    """The search over a grid whose delay is pushed out exponentially towards an unsettled offset below the limit."""
+    def builder(c, r, offset):
+        return {"c": c, "r": r, "offset": offset}
+
+    def row(point):
+        distance = point["offset"] - (limit(point["c"], point["r"]) - 0.06)
+        if distance <= 0:
+            return [0.0, numpy.nan]
+        return [1.0, 0.4 * (1.0 + 3.0 * numpy.exp(-distance * numpy.log(30.0) / 0.06))]
+
+    settings = {"resolution": 0.002, "pushout": 0.1}
+    process = characterize.search_process(FakeStage(), "test", builder, grid, lambda c, r: full, settings,
+                                          seeds=seeds, coordinates=grid)
+    tasks = next(process)
+    try:
+        while True:
+            tasks = process.send([{"values": numpy.array([row(point) for point in task["points"]])}
+                                  for task in tasks])
+    except StopIteration as stop:
+        return stop.value
+
+
+def test_grid_search_on_a_pushout_curve_takes_fewer_transients_than_halving():
+    # 0.4 ns far from the limit, 0.44 ns (a push-out of 10 %) exactly at it
+    def limit(c, r):
+        return 0.1 + 0.3 * c - 0.2 * r + 0.15 * c * c
+
+    result = drive_pushout(limit, GRID, (-2.0, 2.0), CORNERS)
+    for (c, r), value in zip(GRID, result["values"]):
+        assert limit(c, r) <= value <= limit(c, r) + 0.002
+    # halving the whole interval alone takes two ends and 11 probes a point
+    assert sum(result["transients"]) < 0.6 * 13 * len(GRID)
+
+
 def test_bilinear_interpolation_off_the_grid():
     corners = {(0.0, 0.0): 1.0, (2.0, 0.0): 3.0, (0.0, 4.0): 5.0, (2.0, 4.0): 11.0}
     assert characterize.interpolate(corners, [(1.0, 1.0)]) == [pytest.approx(3.5)]

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from vemta import characterize, resetflop, spice
+from vemta.measure import Bisection, SecantSearch
 from vemta import config as configuration
 
 # gate oxide of sg13_lv_nmos and sg13_lv_pmos (toxo, m) and their overlap lengths with pre_layout=0 (lov, m)
@@ -100,3 +101,42 @@ def test_missing_crossing_fails_the_point_with_deck_and_log(kit, tmp_path):
         characterize.drive({"flat": process()}, kit, tmp_path / "work", 1)
     assert "failed/flat/deck.sp" in str(caught.value) and (tmp_path / "work" / "failed" / "flat" / "run.log").is_file()
     assert not (tmp_path / "cache" / "flat.npz").exists()
+
+
+def test_secant_search_of_a_real_setup_point_takes_fewer_transients_than_halving(flop_stage, kit, tmp_path):
+    stage, flop = flop_stage
+    flop.search_step = characterize.SEARCH_STEP
+    (constrained, related), load = stage.header["constraint"][1], stage.header["delay"][1][1][0]
+    slew_data, slew_clock = constrained[0], related[0]
+    low, high = characterize.search_interval(flop, "rise", slew_data, slew_clock)
+    resolution, pushout = 0.002, 0.10
+
+    def row(offset):
+        task = stage.task("secant check", "search", [flop.constraint("setup", "rise", slew_data, slew_clock, offset, load)])
+        raw_path, _ = spice.simulate(task["deck"], tmp_path / f"run{offset:.6f}", kit)
+        return list(characterize.measure_task(raw_path, task)["values"][0])
+
+    far = row(high)
+    reference = far[1]
+    found = {}
+    for search in (SecantSearch(low, high, resolution, pushout), Bisection(low, high, resolution)):
+        near = row(low)
+        if isinstance(search, SecantSearch):
+            search.bracket(characterize.passes(near, reference, pushout, False), True,
+                           characterize.pushout_of(near, reference, False), 0.0)
+        else:
+            search.bracket(characterize.passes(near, reference, pushout, False), True)
+        transients = 2
+        while not search.done:
+            probe = search.probe()
+            probed = row(probe)
+            transients += 1
+            passed = characterize.passes(probed, reference, pushout, False)
+            if isinstance(search, SecantSearch):
+                search.update(probe, passed, characterize.pushout_of(probed, reference, False))
+            else:
+                search.update(probe, passed)
+        found[type(search).__name__] = (search.result, transients)
+    secant, halving = found["SecantSearch"], found["Bisection"]
+    assert abs(secant[0] - halving[0]) <= resolution
+    assert secant[1] < halving[1]

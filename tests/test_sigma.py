@@ -203,6 +203,7 @@ def test_settings_of_both_profiles():
     assert ci["step"] == 0.5 and ci["retain"] == 0.995
     full = sigma.settings_for(config, "full")
     assert full["samples"] == 800 and len(full["points"]) == 3 and full["model_samples"] == 200
+    assert full["model_corners"] == ["slow_1p08V_125C"] and ci["model_corners"] == []
     assert ci["lvf_slews"] == "four" and full["lvf_slews"] == "whole"
 
     # each profile's omissions were measured in its own runs and hold there only
@@ -225,6 +226,9 @@ def omission(profile, pin):
     (lambda config: config["profile"]["ci"].update(sigma_points=[[0.06]]), "sigma_points"),
     (lambda config: config["profile"]["ci"].update(sigma_points=[[0.06, -0.009]]), "sigma_points"),
     (lambda config: config["profile"]["ci"].update(model_samples=2), "model_samples"),
+    (lambda config: config["profile"]["ci"].update(model_samples=200), "needs model_corners"),
+    (lambda config: config["profile"]["ci"].update(model_samples=200, model_corners=["nokit_1p00V_25C"]),
+     "names no corner nokit_1p00V_25C"),
     (lambda config: config["profile"]["ci"].update(lvf_slews="all"), "lvf_slews"),
     (lambda config: config["sigma"]["omit"][0].update(reason=" "), "gives no reason"),
     (lambda config: config["sigma"]["omit"][0].update(table="rise_power"), "needs cell"),

@@ -2,6 +2,7 @@ import functools
 import importlib
 import inspect
 import json
+import os
 import re
 import sys
 import time
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy
 
 from vemta import cells, config as configuration, liberty, measure, raw, spice
-from vemta.measure import Bisection, MeasurementError, NoCrossing
+from vemta.measure import MeasurementError, NoCrossing, SecantSearch
 
 # edge times and ramps are in ns, loads in pF, energies in pJ, leakage in pW
 
@@ -361,6 +362,14 @@ def passes(row, reference, pushout, forbid):
     return bool(delay <= (1.0 + pushout) * reference)
 
 
+def pushout_of(row, reference, forbid):
+    """Delay over the reference, less one, or None where the output did not settle or only has to hold."""
+    settled, delay = row
+    if forbid or reference is None or not settled or not numpy.isfinite(delay):
+        return None
+    return float(delay / reference - 1.0)
+
+
 def measure_bracket(raw_path, task):
     rows = measure_task(raw_path, {**task, "kind": "search"})["values"]
     count = len(rows) // 2
@@ -531,7 +540,7 @@ def table_process(stage, name, builder, states, slews, loads, edges, settings, l
 
 
 def search_process(stage, name, builder, grid, bracket, settings, forbid=False, seeds=None, coordinates=None):
-    """Bisection at every grid point, one deck a round holding the probes of the unfinished points.
+    """A search at every grid point, one deck a round holding the probes of the unfinished points.
 
     The seed points are searched over their whole interval. The others start from an interval around the
     value interpolated between the seeds, widened where it does not bracket, and the whole interval is the
@@ -544,79 +553,86 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
     rest = [k for k in range(len(grid)) if k not in first]
     references = [None] * len(grid)
     searches = {}
+    transients = [0] * len(grid)
 
     def checked(indices, lows, highs, label):
         points = [builder(*grid[k], lows[k]) for k in indices] + [builder(*grid[k], highs[k]) for k in indices]
         (result,) = yield [stage.task(f"{name} {label}", "bracket", points, pushout=pushout, forbid=forbid)]
         rows = result["values"]
         for n, k in enumerate(indices):
+            transients[k] += 2
             if references[k] is None and not forbid:
                 references[k] = rows[len(indices) + n][1]
-            searches[k] = Bisection(lows[k], highs[k], resolution, f"{name} {grid[k]}")
-            searches[k].bracket(passes(rows[n], references[k], pushout, forbid),
-                                passes(rows[len(indices) + n], None, pushout, forbid))
+            low_row, high_row = rows[n], rows[len(indices) + n]
+            searches[k] = SecantSearch(lows[k], highs[k], resolution, pushout, f"{name} {grid[k]}")
+            searches[k].bracket(passes(low_row, references[k], pushout, forbid), passes(high_row, None, pushout, forbid),
+                                pushout_of(low_row, references[k], forbid),
+                                pushout_of(high_row, references[k], forbid))
 
     yield from checked(first, {k: full[k][0] for k in first}, {k: full[k][1] for k in first}, "bracket")
     rounds = yield from bisect(stage, name, builder, grid, searches, references, pushout, forbid)
 
     if rest:
         predicted = interpolate({coordinates[k]: searches[k].result for k in first}, [coordinates[k] for k in rest])
+        # the seeds' slopes of the log push-out at their limits, interpolated, stand in where a point has only
+        # one probe with a push-out
+        gradients = {coordinates[k]: searches[k].gradient() for k in first}
+        slopes = dict.fromkeys(rest)
+        if all(gradient is not None and gradient < 0 for gradient in gradients.values()):
+            slopes = dict(zip(rest, interpolate(gradients, [coordinates[k] for k in rest])))
+        starts = {k: min(max(value, full[k][0] + resolution), full[k][1] - resolution)
+                  for k, value in zip(rest, predicted)}
         seeds_found = [searches[k].result for k in first]
-        margin = max(0.03, 0.1 * (max(seeds_found) - min(seeds_found)))
-        lows = {k: max(full[k][0], value - margin) for k, value in zip(rest, predicted)}
-        highs = {k: min(full[k][1], value + margin) for k, value in zip(rest, predicted)}
-        pending = list(rest)
+        step = max(0.03, 0.1 * (max(seeds_found) - min(seeds_found)))
+
         # every point takes the delay at its own far end as its reference: near a 10 % push-out the delay of
         # sg13g2_dfrbpq_2's hold moved by only 0.23 ps a picosecond of offset, so a reference 1 ps off, shared
         # from another constrained slew, moved the hold by 4 ps
-        while pending:
-            extra = [k for k in pending if references[k] is None] if not forbid else []
-            points = ([builder(*grid[k], full[k][1]) for k in extra] + [builder(*grid[k], lows[k]) for k in pending]
-                      + [builder(*grid[k], highs[k]) for k in pending])
-            (result,) = yield [stage.task(f"{name} interval {rounds}", "search", points)]
-            rows = list(result["values"])
-            broken = []
-            for k in extra:
-                row = rows.pop(0)
-                if passes(row, None, pushout, forbid):
-                    references[k] = row[1]
-                else:
-                    broken.append(k)
-            if broken:
-                # the far end fails, so the whole interval is checked again in a deck that keeps its log
-                yield from checked(broken, {k: full[k][0] for k in broken}, {k: full[k][1] for k in broken},
-                                   "whole interval")
-            low_rows, high_rows = rows[:len(pending)], rows[len(pending):]
-            widen = []
-            for k, low_row, high_row in zip(pending, low_rows, high_rows):
-                if k in broken:
-                    continue
-                low_passed = passes(low_row, references[k], pushout, forbid)
-                high_passed = passes(high_row, None if forbid else references[k], pushout, forbid)
-                if not low_passed and high_passed:
-                    searches[k] = Bisection(lows[k], highs[k], resolution, f"{name} {grid[k]}")
-                    searches[k].bracket(False, True)
-                    continue
-                # a side that already reached the whole interval and still misses sends the point to the
-                # whole-interval check
-                if (low_passed and lows[k] == full[k][0]) or (not high_passed and highs[k] == full[k][1]):
-                    lows[k], highs[k] = full[k]
-                if low_passed:
-                    lows[k] = max(full[k][0], lows[k] - 4 * margin)
-                if not high_passed:
-                    highs[k] = min(full[k][1], highs[k] + 4 * margin)
-                widen.append(k)
-            exhausted = [k for k in widen if (lows[k], highs[k]) == full[k]]
-            if exhausted:
-                yield from checked(exhausted, lows, highs, "whole interval")
-            pending = [k for k in widen if k not in exhausted]
-            rounds += 1
-        rounds += yield from bisect(stage, name, builder, grid, searches, references, pushout, forbid)
+        extra = [] if forbid else list(rest)
+        points = [builder(*grid[k], full[k][1]) for k in extra] + [builder(*grid[k], starts[k]) for k in rest]
+        (result,) = yield [stage.task(f"{name} start", "search", points)]
+        rows = list(result["values"])
+        broken = []
+        for k in extra:
+            row = rows.pop(0)
+            transients[k] += 1
+            if passes(row, None, pushout, forbid):
+                references[k] = row[1]
+            else:
+                broken.append(k)
+        if broken:
+            # the far end fails, so the whole interval is checked again in a deck that keeps its log
+            yield from checked(broken, {k: full[k][0] for k in broken}, {k: full[k][1] for k in broken},
+                               "whole interval")
+        # the whole interval is taken as bracketed, and an end that the search ends beside is checked below
+        for k, row in zip(rest, rows):
+            transients[k] += 1
+            if k in broken:
+                continue
+            searches[k] = SecantSearch(*full[k], resolution, pushout, f"{name} {grid[k]}", slopes[k], step)
+            searches[k].bracket(False, True, None, None if forbid else 0.0)
+            searches[k].mode = "start"
+            searches[k].update(starts[k], passes(row, references[k], pushout, forbid),
+                               pushout_of(row, references[k], forbid))
+            searches[k].probes -= 1
+        rounds += 1 + (yield from bisect(stage, name, builder, grid, searches, references, pushout, forbid))
+        unchecked = [k for k in rest if k not in broken and (searches[k].low == full[k][0]
+                                                              or (forbid and searches[k].high == full[k][1]))]
+        if unchecked:
+            # a deck that fails with its log where the whole interval does not bracket the test
+            found = {k: searches[k] for k in unchecked}
+            yield from checked(unchecked, {k: full[k][0] for k in unchecked}, {k: full[k][1] for k in unchecked},
+                               "interval ends")
+            searches.update(found)
 
-    return {"values": [searches[k].result for k in range(len(grid))], "references": references, "rounds": rounds}
+    for k, search in searches.items():
+        transients[k] += search.probes
+    return {"values": [searches[k].result for k in range(len(grid))], "references": references, "rounds": rounds,
+            "transients": transients, "secants": [searches[k].secants for k in range(len(grid))]}
 
 
 def bisect(stage, name, builder, grid, searches, references, pushout, forbid):
+    """Probe every unfinished search once a round, in one deck."""
     rounds = 0
     while not all(search.done for search in searches.values()):
         active = [k for k, search in searches.items() if not search.done]
@@ -624,7 +640,8 @@ def bisect(stage, name, builder, grid, searches, references, pushout, forbid):
         (result,) = yield [stage.task(f"{name} round {rounds}", "search",
                                       [builder(*grid[k], probes[k]) for k in active])]
         for k, row in zip(active, result["values"]):
-            searches[k].update(probes[k], passes(row, references[k], pushout, forbid))
+            searches[k].update(probes[k], passes(row, references[k], pushout, forbid),
+                               pushout_of(row, references[k], forbid))
         rounds += 1
     return rounds
 
@@ -821,11 +838,18 @@ def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, cho
             stage = Stage(kit, cell, corner, header, build)
             plan = plan_class(cell)(cell, header)
             plan.search_step = settings["search_step"]
+            load_before = os.getloadavg()[0]
             results, cost = drive(plan.processes(stage, settings), kit, build / "work" / "characterize", jobs)
+            cost["load"] = [round(load_before, 2), round(os.getloadavg()[0], 2)]
             record = plan.assemble(cell, corner, header, results, settings, {"run": profile_name})
             record["checks"], failed = plan.checks(record, results, settings)
             failures += [f"{name} {corner.name}: {line}" for line in failed]
             record["core_seconds"] = round(cost["core_seconds"], 1)
+            record["searches"] = {process: {"points": len(result["transients"]),
+                                            "transients": int(sum(result["transients"])),
+                                            "secant_probes": int(sum(result["secants"]))}
+                                  for process, result in results.items()
+                                  if isinstance(result, dict) and "transients" in result}
             record["manifest"] = str(manifest)
             path = build / "characterize" / corner.name / f"{name}.json"
             write_json(path, record)
@@ -875,19 +899,21 @@ def check_task(stage, flop, kind, edge, constrained, related, load, offsets, tas
 
 
 def fine_search(build, interval, settings, forbid, label):
-    """Bisection at a tenth of the stage's resolution, one deck a probe; build(offsets, kind, **extra) makes a deck."""
+    """The search at a tenth of the stage's resolution, one deck a probe; build(offsets, kind, **extra) makes a deck."""
     resolution = settings["resolution"] / 10
     pushout = settings["pushout"]
     low, high = interval
     (result,) = yield [build([low, high], "bracket", pushout=pushout, forbid=forbid)]
     reference = None if forbid else result["values"][1][1]
-    search = Bisection(low, high, resolution, label)
-    search.bracket(passes(result["values"][0], reference, pushout, forbid),
-                   passes(result["values"][1], None, pushout, forbid))
+    search = SecantSearch(low, high, resolution, pushout, label)
+    low_row, high_row = result["values"]
+    search.bracket(passes(low_row, reference, pushout, forbid), passes(high_row, None, pushout, forbid),
+                   pushout_of(low_row, reference, forbid), pushout_of(high_row, reference, forbid))
     while not search.done:
         probe = search.probe()
         (result,) = yield [build([probe], "search")]
-        search.update(probe, passes(result["values"][0], reference, pushout, forbid))
+        row = result["values"][0]
+        search.update(probe, passes(row, reference, pushout, forbid), pushout_of(row, reference, forbid))
     return search.result, resolution
 
 

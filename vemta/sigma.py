@@ -1,6 +1,7 @@
 import inspect
 import json
 import math
+import os
 import sys
 import time
 from dataclasses import replace
@@ -403,6 +404,14 @@ def settings_for(config, profile_name):
     model_samples = entry.get("model_samples", 0)
     if not isinstance(model_samples, int) or model_samples < 0 or 0 < model_samples < 4:
         raise configuration.ConfigError(f"profile '{profile_name}': model_samples must be 0 or at least 4")
+    model_corners = entry.get("model_corners")
+    if model_samples and (not isinstance(model_corners, list) or not model_corners
+                          or not all(isinstance(name, str) for name in model_corners)):
+        raise configuration.ConfigError(f"profile '{profile_name}': model_samples needs model_corners, "
+                                        "a list of the corners where the model's own samples run")
+    unknown = [name for name in model_corners or [] if name not in configuration.corners(config)]
+    if unknown:
+        raise configuration.ConfigError(f"profile '{profile_name}': model_corners names no corner {', '.join(unknown)}")
     # an omission holds for the profile whose run measured the miss
     omit = {}
     for item in common.get("omit", []):
@@ -422,6 +431,7 @@ def settings_for(config, profile_name):
         raise configuration.ConfigError(f"profile '{profile_name}': lvf_slews must be \"four\" or \"whole\"")
     settings.update(samples=entry["sigma_samples"], seed=entry["sigma_seed"], omit=omit, lvf_slews=lvf_slews,
                     points=[[float(v) for v in point] for point in points], model_samples=model_samples,
+                    model_corners=list(model_corners or []),
                     budget={"sensitivity": entry.get("budget_sensitivity"),
                             "montecarlo": entry.get("budget_montecarlo")})
     return settings
@@ -458,6 +468,7 @@ def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=No
                 check_points(settings["points"], index_1, index_2, f"{name} LVF grid")
 
             sys.stderr.write(f"sigma: {name} {corner.name}, {len(decks.transistors)} transistors\n")
+            load_before = os.getloadavg()[0]
             result = sensitivity(decks, (index_1, index_2), settings["points"], model, settings["step"],
                                  settings["retain"], kit, work, jobs)
             seeds = [settings["seed"], settings["seed"] + settings["samples"] - 1]
@@ -465,7 +476,7 @@ def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=No
                                               settings["points"], kit, work, jobs)
             model_values, model_cost = None, None
             model_seed = settings["seed"] + SEED_OFFSET
-            if settings["model_samples"]:
+            if settings["model_samples"] and corner.name in settings["model_corners"]:
                 model_values, model_cost = model_montecarlo(decks, model, settings["model_samples"], model_seed,
                                                             settings["points"], kit, work, jobs)
             entry = record(decks, arcs, (index_1, index_2), result, samples, model_values,
@@ -480,12 +491,16 @@ def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=No
                                      "montecarlo": round(sample_cost["core_seconds"], 1),
                                      **({"model_montecarlo": round(model_cost["core_seconds"], 1)} if model_cost else {})}
             entry["notes"] = characterize.corner_notes(corner)
+            if settings["model_samples"] and model_cost is None:
+                entry["notes"].append(f"the model's own Monte Carlo runs at {', '.join(settings['model_corners'])} "
+                                      "only, as a second check that gates nothing")
             path = build / "sigma" / corner.name / f"{name}.json"
             spice.write_atomic(path, json.dumps(entry, indent=1))
             written.append(str(path))
             costs[f"{corner.name}/{name}"] = {"sensitivity": result["cost"], "montecarlo": sample_cost,
                                              **({"model_montecarlo": model_cost} if model_cost else {}),
                                              "retained": len(result["kept"]),
+                                             "load": [round(load_before, 2), round(os.getloadavg()[0], 2)],
                                              "perturbations": len(result["parameters"])}
     totals = {part: sum(cost[part]["core_seconds"] for cost in costs.values() if part in cost)
               for part in ("sensitivity", "montecarlo", "model_montecarlo")}
