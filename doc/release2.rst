@@ -109,13 +109,14 @@ capacitors and off transistors hold, needed source stepping at every point.
      - the delay template, refined on the load axis (below); the RESET_B arcs in the slowest side state
    * - setup and hold
      - D against the rising CLK
-     - bisection to 2 ps on the 4 x 4 constraint grid, passing while CLK to Q is pushed out by less than 10 %
+     - a search to 2 ps on the 4 x 4 constraint grid (below), passing while CLK to Q is pushed out by less
+       than 10 %
    * - recovery and removal
      - RESET_B against the rising CLK
      - as setup and hold
    * - minimum pulse width
      - CLK high and low, RESET_B low
-     - bisection to 2 ps at the first slew of the grid, written as a one-point table at that slew; the RESET_B
+     - the same search at the first slew of the grid, written as a one-point table at that slew; the RESET_B
        pulse from each of the four levels of CLK and D, the widest taken
    * - pin capacitance
      - CLK, D, RESET_B
@@ -133,6 +134,32 @@ reference shared from another constrained slew, 1 ps apart, moved that hold by 4
 full profile's searches run at a largest step of 0.01 ns (``search_step``). At the CI profile's 0.02 ns the delay
 jittered by 0.2 ps from one offset to the next, which is 2 ps of hold. The CI profile keeps 0.02 ns, so its
 constraints can differ from the full profile's by a few picoseconds.
+
+A search point passes where the output settles and its CLK to output delay exceeds the reference by at most
+10 %, the push-out limit. The search (``SecantSearch`` in ``vemta/measure.py``) keeps an interval whose low end
+fails and whose high end passes, and ends when it is no wider than the resolution of 2 ps, at its passing end,
+as halving did. It differs in where it probes. Near the limit the push-out (delay over reference, less one)
+falls off about exponentially with the offset, so its logarithm is close to a straight line that bends slowly.
+The search therefore interpolates the offset against the logarithm of the push-out:
+
+- with three probes of a positive push-out, on the parabola through the three nearest the limit (inverse
+  quadratic interpolation, as in Brent's method);
+- with two, on their secant;
+- with one, along the slope that the grid's corners found, interpolated to the point.
+
+An interpolated probe stays a resolution inside the interval, so that the probe beside the limit closes it.
+The interval is halved where no line can be drawn (an output that did not settle has no push-out), where the
+line meets the limit more than a resolution outside the interval, and after two interpolated probes that
+together did not halve it. On a push-out with a step in it the search therefore takes at most about three
+times the probes of halving (``tests/test_search.py``). A check that only asks the output to hold, such as
+removal or the latch's hold, has no push-out and is halved throughout.
+
+The four corners of the grid are searched over the whole interval after a check of both its ends. Every other
+point is started at its value interpolated between the corners, simulated in the same deck as its reference
+at the far end. Where that start gives no push-out, the next probe steps a tenth of the corners' spread (at
+least 30 ps) from it, and the step doubles until a probe gives one or the middle of the interval is nearer. The
+whole interval is taken as bracketed, and where a search ends beside one of its ends that was never simulated,
+both ends are checked in a deck that fails with its log.
 
 A RESET_B low pulse from CLK high is wider than one from CLK low. In the full profile sg13g2_dfrbpq_1 needs
 184.0 ps with CLK high and D low and 132.4 ps with CLK low, so a search from one side state (CLK low, as before)

@@ -284,7 +284,7 @@ def test_characterize_cost_needs_the_stage_when_the_profile_runs_it(tmp_path):
 def library_case(tmp_path, costs, comparisons):
     """A fragmented profile of two cells at two corners, with records of the cells built at one of them."""
     config = {"profile": {"full": {"fragments": str(tmp_path / "lib"), "cells": ["cell_a", "cell_b"],
-                                   "corners": ["one", "two"], "budget_cell_corner": 100}}}
+                                   "corners": ["one", "two"], "budget_corner": 60}}}
     build = tmp_path / "build"
     for cell, (characterize, sensitivity, montecarlo) in costs.items():
         (tmp_path / "lib" / "one").mkdir(parents=True, exist_ok=True)
@@ -330,7 +330,9 @@ def test_library_report_costs_and_estimate_by_hand(tmp_path, order):
     text = (tmp_path / "one.md").read_text()
     # 120 core-s for the one cell built; two cells at two corners at that mean
     assert result["mean"] == 120 and result["whole"] == 480 and result["missing"] == ["cell_b"]
-    assert "1 of 1 cells over" in text and "| cell_a | 40 | 30 | 50 | 0 | 120 |" in text
+    assert "| cell_a | 40 | 30 | 50 | 0 | 120 | none | not recorded |" in text
+    # characterisation and sensitivity, 40 and 30 core-s, against 60
+    assert result["characterize_sensitivity"] == 70 and "70 core-s, against the corner's budget of 60, 10 over" in text
     # the largest error is +33 % (2.0 against 1.5 ps); the nearest to its bound is 10.0 against 9.0 ps, 0.74 of 1.35 ps
     assert "+33.3%" in text and "| 0.74 |" in text and "2 of 2" in text and "1 of 2" in text
     assert "1 of the 2 LVF tables are written" in text

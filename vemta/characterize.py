@@ -699,9 +699,13 @@ def single_process(stage, name, kind, points):
 
 
 def drive(processes, kit, work, jobs):
-    """Run the processes in rounds: every live process hands over its next decks, and all of them run together."""
+    """Run the processes in rounds: every live process hands over its next decks, and all of them run together.
+
+    The cost is given in all and for each process."""
     finished, live = {}, {}
-    cost = {"core_seconds": 0.0, "simulated_core_seconds": 0.0, "decks": 0, "simulated": 0, "cached": 0}
+    fields = ("core_seconds", "simulated_core_seconds", "decks", "simulated", "cached")
+    cost = dict.fromkeys(fields, 0)
+    each = {name: dict.fromkeys(fields, 0) for name in processes}
     started = time.monotonic()
 
     def advance(name, results=None):
@@ -720,17 +724,21 @@ def drive(processes, kit, work, jobs):
         rounds += 1
         names = list(live)
         tasks = [task for name in names for task in live[name]]
-        results, counts = spice.run_all(f"characterize round {rounds}", tasks, kit, measure_planned, work, jobs)
-        cost["decks"] += len(tasks)
-        cost["simulated"] += counts["simulated"]
-        cost["cached"] += counts["cached"]
-        cost["simulated_core_seconds"] += counts["simulated_core_seconds"]
-        cost["core_seconds"] += sum(float(result["core_seconds"]) for result in results)
+        fresh = [not Path(task["cache"]).is_file() for task in tasks]
+        results, _ = spice.run_all(f"characterize round {rounds}", tasks, kit, measure_planned, work, jobs)
         at = 0
         for name in names:
             count = len(live[name])
+            for simulated, result in zip(fresh[at:at + count], results[at:at + count]):
+                seconds = float(result["core_seconds"])
+                for target in (cost, each[name]):
+                    target["decks"] += 1
+                    target["simulated" if simulated else "cached"] += 1
+                    target["core_seconds"] += seconds
+                    target["simulated_core_seconds"] += seconds if simulated else 0.0
             advance(name, results[at:at + count])
             at += count
+    cost["processes"] = each
     return finished, cost
 
 
@@ -834,13 +842,26 @@ def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, cho
     written, costs, failures = [], {}, []
     for corner in corners:
         header = read_header(kit.root / settings["liberty"].format(header=corner.header))
+        # every cell of the corner runs in the same rounds, so that short rounds of one cell's searches share
+        # the cores with the others
+        plans, processes = {}, {}
         for name, cell in cells_found.items():
             stage = Stage(kit, cell, corner, header, build)
             plan = plan_class(cell)(cell, header)
             plan.search_step = settings["search_step"]
-            load_before = os.getloadavg()[0]
-            results, cost = drive(plan.processes(stage, settings), kit, build / "work" / "characterize", jobs)
-            cost["load"] = [round(load_before, 2), round(os.getloadavg()[0], 2)]
+            plans[name] = plan
+            for process, generator in plan.processes(stage, settings).items():
+                processes[f"{name}: {process}"] = generator
+        load_before = os.getloadavg()[0]
+        finished, total = drive(processes, kit, build / "work" / "characterize", jobs)
+        load_after = os.getloadavg()[0]
+        for name, cell in cells_found.items():
+            plan = plans[name]
+            prefix = f"{name}: "
+            results = {key[len(prefix):]: value for key, value in finished.items() if key.startswith(prefix)}
+            cost = {field: sum(entry[field] for key, entry in total["processes"].items() if key.startswith(prefix))
+                    for field in ("core_seconds", "simulated_core_seconds", "decks", "simulated", "cached")}
+            cost["load"] = [round(load_before, 2), round(load_after, 2)]
             record = plan.assemble(cell, corner, header, results, settings, {"run": profile_name})
             record["checks"], failed = plan.checks(record, results, settings)
             failures += [f"{name} {corner.name}: {line}" for line in failed]
