@@ -136,7 +136,7 @@ jittered by 0.2 ps from one offset to the next, which is 2 ps of hold. The CI pr
 constraints can differ from the full profile's by a few picoseconds.
 
 A search point passes where the output settles and its CLK to output delay exceeds the reference by at most
-10 %, the push-out limit. The search (``SecantSearch`` in ``vemta/measure.py``) keeps an interval whose low end
+10 %, the push-out limit. The search (``SecantSearch`` in ``vemta/search.py``) keeps an interval whose low end
 fails and whose high end passes, and ends when it is no wider than the resolution of 2 ps, at its passing end,
 as halving did. It differs in where it probes. Near the limit the push-out (delay over reference, less one)
 falls off about exponentially with the offset, so its logarithm is close to a straight line that bends slowly.

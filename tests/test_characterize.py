@@ -558,3 +558,27 @@ def test_searches_take_the_plan_step():
     flop.search_step = 0.01
     assert flop.pulse("clk_high", 0.3, 0.6, 0.001)["step"] == 0.01
     assert flop.constraint("hold", "rise", 0.3, 0.3, 0.1, 0.001)["step"] == 0.01
+
+
+def test_drive_gives_each_process_its_own_cost(tmp_path, monkeypatch):
+    cached = tmp_path / "cached.npz"
+    cached.write_text("")
+
+    def run_all(stage, tasks, kit, measure, work, jobs):
+        return [{"values": numpy.zeros((1, 1)), "core_seconds": task["seconds"]} for task in tasks], {}
+
+    monkeypatch.setattr(characterize.spice, "run_all", run_all)
+
+    def process(seconds, rounds, cache):
+        for _ in range(rounds):
+            yield [{"cache": str(cache), "seconds": seconds}]
+        return seconds
+
+    finished, cost = characterize.drive({"a": process(2.0, 3, tmp_path / "none.npz"), "b": process(5.0, 1, cached)},
+                                        None, tmp_path, 1)
+    assert finished == {"a": 2.0, "b": 5.0}
+    assert cost["processes"]["a"] == {"core_seconds": 6.0, "simulated_core_seconds": 6.0, "decks": 3, "simulated": 3,
+                                      "cached": 0}
+    assert cost["processes"]["b"] == {"core_seconds": 5.0, "simulated_core_seconds": 0.0, "decks": 1, "simulated": 0,
+                                      "cached": 1}
+    assert cost["core_seconds"] == 11.0 and cost["decks"] == 4 and cost["cached"] == 1

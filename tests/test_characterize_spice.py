@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from vemta import characterize, resetflop, spice
-from vemta.measure import Bisection, SecantSearch
+from vemta.measure import Bisection
+from vemta.search import SecantSearch
 from vemta import config as configuration
 
 # gate oxide of sg13_lv_nmos and sg13_lv_pmos (toxo, m) and their overlap lengths with pre_layout=0 (lov, m)

@@ -380,3 +380,14 @@ def test_missing_or_garbled_signoff_run_fails(tmp_path, damage, message):
         (tmp_path / "report.json").write_text("{ verdict")
     with pytest.raises(report.ReportError, match=message):
         report.signoff_figures(tmp_path, "one", ["cell_a", "cell_b"] if damage == "cell" else ["cell_a"])
+
+
+def test_library_cost_names_the_load_and_the_decks_from_the_cache():
+    stages = {"characterize": {"jobs": 8, "runs": {"one/cell_a": {"load": [0.5, 7.25], "decks": 10, "simulated": 10}}},
+              "sigma": {"runs": {"one/cell_a": {"sensitivity": {"decks": 4, "simulated": 4},
+                                                "montecarlo": {"decks": 800, "simulated": 0}}}}}
+    assert report.run_load(stages, "one", "cell_a") == "0.5 to 7.2 on 8 jobs"
+    assert report.run_load(stages, "one", "cell_b") == "not recorded"
+    sentence = report.cached_decks(stages, "one", ["cell_a"])
+    assert "800 of the 800 decks of the kit's Monte Carlo" in sentence and "sensitivity" not in sentence
+    assert report.cached_decks(stages, "one", ["cell_a", "cell_b"]) == ""

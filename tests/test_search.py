@@ -3,7 +3,8 @@ import math
 import pytest
 
 from vemta import characterize
-from vemta.measure import Bisection, MeasurementError, SecantSearch
+from vemta.measure import Bisection, MeasurementError
+from vemta.search import SecantSearch
 
 RESOLUTION = 0.002
 LIMIT = 0.10

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy
 
 from vemta import cells, config as configuration, liberty, measure, raw, spice
-from vemta.measure import MeasurementError, NoCrossing, SecantSearch
+from vemta.measure import MeasurementError, NoCrossing
+from vemta.search import SecantSearch
 
 # edge times and ramps are in ns, loads in pF, energies in pJ, leakage in pW
 

@@ -788,7 +788,8 @@ def cached_decks(stages, corner, cells):
                 decks += entry.get("decks", 0)
                 simulated += entry.get("simulated", 0)
             if decks and simulated < decks:
-                label = stage if name is None else name.replace("_", " ")
+                label = {None: "characterisation", "sensitivity": "sensitivity", "montecarlo": "the kit's Monte Carlo",
+                         "model_montecarlo": "the model's Monte Carlo"}[name]
                 parts.append(f"{decks - simulated} of the {decks} decks of {label}")
     if not parts:
         return ""
