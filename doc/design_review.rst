@@ -54,7 +54,8 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
      - The full profile took about 6.8 hours on 8 cores.
      - high
      - Screened sensitivities, sized windows and one committed fragment per cell and corner.
-     - Not built (pending row ``vemta:budget:full_profile``).
+     - The library report's cost table (``lib/slow_1p08V_125C.md``). The corner's characterisation and sensitivity
+       are over their budget (pending row ``vemta:budget:corner``, and G4).
    * - R7
      - The sigma gate had no statistical headroom at 200 samples.
      - high
@@ -252,8 +253,8 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
      - One kit Monte Carlo a cell and corner serves the direct method and the gate, and the budget is 45
        core-minutes a cell and corner, built in parts.
      - The cost table of each fragment report under ``lib/slow_1p08V_125C/`` and of ``lib/slow_1p08V_125C.md``:
-       326 to 12169 core-s, 5422 on average, against 2700, with six of eight cells over (pending row
-       ``vemta:budget:full_profile``). The model's own Monte Carlo was cut from 800 to 200 samples, which took
+       326 to 12169 core-s, 5422 on average, against 2700, with six of eight cells over. The 2700 is withdrawn
+       (G4). The model's own Monte Carlo was cut from 800 to 200 samples, which took
        about 2000 to 2800 core-s off each flop. The kit's 800 samples alone take 2595 to 3886 core-s a flop.
    * - D5
      - A RESET_B to Q_N arc written as ``clear`` vanishes in OpenSTA without a warning, because OpenSTA builds a
@@ -365,3 +366,18 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
        and 3.2 % +/- 0.9 % (nmos dIdsat) in the full profile. ``tests/test_parameters.py``
        (``test_forward_prediction_is_twice_the_device_variance``) and ``tests/test_fitting.py``
        (``test_failures_name_each_gate``).
+   * - G4
+     - One corner's eight cells at the slow corner's rates cost 38708 core-s without the model's own Monte
+       Carlo, and the plan's 45 core-minutes a cell (2700 core-s) lay below the kit's 800 samples alone (2595 to
+       3886 core-s a flop).
+     - high
+     - Corners are built one at a time. Characterisation and sensitivity of a corner's cells have a budget of
+       15000 core-s (``budget_corner``), and the kit's samples have none. The searches interpolate the logarithm
+       of the push-out (``vemta/search.py``), every cell of a corner is characterised in the same rounds, and the
+       model's own Monte Carlo runs at the slow corner only (``model_corners``). The sensitivity pass is
+       unchanged, because no cheaper screening that was measured kept the retained set.
+     - ``lib/slow_1p08V_125C.md``, from ``make full-cells`` at commit 0f1961d on 8 jobs with nothing else
+       running: characterisation 7459 and sensitivity 12711 core-s, 20171 against 15000 (pending row
+       ``vemta:budget:corner``). The searches took 6918 transients for 936 points against 10284 by halving, and
+       each of the 850 constraints and pulse widths moved by at most 1.9 ps. ``tests/test_search.py`` and
+       ``tests/test_characterize_spice.py`` (7 transients against 12 on one real setup point).

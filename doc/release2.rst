@@ -161,6 +161,15 @@ least 30 ps) from it, and the step doubles until a probe gives one or the middle
 whole interval is taken as bracketed, and where a search ends beside one of its ends that was never simulated,
 both ends are checked in a deck that fails with its log.
 
+At the slow corner the eight cells' searches took 6918 transients for their 936 search points (7.4 a point), where
+halving had taken 10284 (11.0 a point) in the run before, counted by replaying that run's cached decks. Every
+constraint and pulse width of the 850 lies within 1.9 ps of the value that halving found, inside the resolution,
+and every delay, transition and power table is unchanged, because its decks are. The checks that only ask the
+output to hold are halved, so sg13g2_dlhq_1 and sg13g2_slgcp_1 gain least (8.3 and 8.8 transients a point
+against 11.1 and 10.9). On one real point, the setup of D rising of sg13g2_dfrbp_1 with 0.0186 ns on both pins,
+the search took 7 transients where halving took 12, and the two ended 0.8 ps apart
+(``tests/test_characterize_spice.py``).
+
 A RESET_B low pulse from CLK high is wider than one from CLK low. In the full profile sg13g2_dfrbpq_1 needs
 184.0 ps with CLK high and D low and 132.4 ps with CLK low, so a search from one side state (CLK low, as before)
 wrote a width at which the cell still failed.
@@ -527,12 +536,15 @@ every part, so the costs of cells built in separate invocations stay together.
 The full profile differs from the CI profile in three settings. Its LVF tables take every slew of the delay
 tables (``lvf_slews = "whole"``), because on four slews the last interval ran from 0.33 to 2.51 ns. Its searches
 run at a largest step of 0.01 ns (``search_step``). The model's own Monte Carlo runs 200 samples, which still
-tell an excess of 15 % from none, where 800 cost as much as the kit's samples.
+tell an excess of 15 % from none, where 800 cost as much as the kit's samples. It is a second check that gates
+nothing, so it runs at slow_1p08V_125C only (``model_corners``), and the sigma record of any other corner says
+so.
 
 The eight cells of the profile were built at slow_1p08V_125C from the committed full-profile fit of the
-three-parameter model (520 samples, seeds 20000 to 20519), with kit samples from seed 72000. The figures below are
-from that run (``lib/slow_1p08V_125C.md``) and from ``signoff run signoff/lib.toml`` on the assembled library
-(signoff 1.6c, ``lib/signoff-lib.txt``).
+three-parameter model (520 samples, seeds 20000 to 20519), with kit samples from seed 72000, and rebuilt with the
+secant search by ``make full-cells`` at commit 0f1961d. The figures below are from that run
+(``lib/slow_1p08V_125C.md``) and from ``signoff run signoff/lib.toml`` on the assembled library (signoff 1.6c,
+``lib/signoff-lib.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -544,35 +556,35 @@ from that run (``lib/slow_1p08V_125C.md``) and from ``signoff run signoff/lib.to
    * - sg13g2_dfrbp_1
      - 1.66 %
      - 8 of 8
-     - 6744
+     - 6116
    * - sg13g2_dfrbp_2
      - 2.49 %
      - 8 of 8
-     - 8880
+     - 8676
    * - sg13g2_dfrbpq_1
      - 1.25 %
      - 4 of 4
-     - 6260
+     - 5824
    * - sg13g2_dfrbpq_2
      - 2.43 %
      - 4 of 4
-     - 6688
+     - 6199
    * - sg13g2_sdfbbp_1
      - 1.66 %
      - 8 of 8
-     - 14564
+     - 11885
    * - sg13g2_dlhq_1
      - 1.07 %
      - 4 of 4
-     - 3282
+     - 3145
    * - sg13g2_slgcp_1
      - 1.85 %
      - 4 of 4
-     - 2412
+     - 2140
    * - sg13g2_inv_1
      - 4.21 %
      - 4 of 4
-     - 342
+     - 339
 
 signoff ends SIGNOFF PASS: liberty 36 of 36, logic 22 of 22, arcs 299 of 299, and a kit median of 1.95 % over
 the library (bound 10 %). Among the points that signoff simulated, the largest difference of a table from
@@ -583,10 +595,29 @@ pass the sigma gate. The one nearest its bound is sg13g2_inv_1 A to Y cell_fall 
 (+23.7 % before), its cell_rise there at +7.2 % (+15.1 %), and sg13g2_inv_1 A to Y rise_transition at +4.0 %
 (+33.6 %).
 
-A cell and corner took 342 to 14564 core-s, 6146 on average, against the plan's 2700, and six of the eight
-cells are over. These costs were measured while 8 to 12 simulations shared the 8-core machine. The kit's 800
-samples at three points alone take 2551 to 4326 core-s a flop, and the scan flop's many searches 5931. At the
-mean the whole library, eight cells at seven corners, would take about 96 core-hours, 12 hours on 8 cores.
+Characterisation and sensitivity of the eight cells took 20171 core-s against the corner's budget of 15000
+(``budget_corner``), measured in one run on 8 jobs while nothing else ran on the 8-core machine.
+Characterisation took 7459 core-s, where the run before took 12510 while 8 to 12 simulations shared the machine.
+The sensitivity pass took 12711, where the run before took 12509, and it sets the miss. Its screening, every
+transistor's three perturbations at the fastest and the slowest grid point, took 1986 core-s. The retained
+perturbations at the other 26 grid points and the three judged points took 10725 (9009 transients). The kit's
+800 samples, taken from the cache of the run before, had cost 19039 core-s, and the model's own 200 samples 5114.
+
+The sensitivity pass is unchanged, because no cheaper screening that was measured keeps the retained set. Two
+were computed from the screening results of the run before, with a script outside the repository:
+
+- Holding the beta and length perturbations of each transistor whose gate offset carries less than 1e-4 of a
+  screening point's variance holds 26 of the 684 perturbations and no retained one, which saves under 1 % of
+  the stage. At 1e-3 it holds 94 and drops 4 retained ones. The gate offset is no sign of an idle transistor: a
+  held width or length perturbation carried up to 0.67 % of a point's variance.
+- Screening at the fastest point alone misses 1 to 3 retained perturbations of each flop, and at the slowest
+  alone 6 to 41.
+
+The screening is 16 % of the stage, so even a screening that cost nothing would leave the corner over its
+budget. The miss stands on ``signoff/pending`` (``vemta:budget:corner``). Every LVF sigma and every retained set
+of the rebuilt corner equals the run before, because the sensitivity decks are the same. At the mean of all four
+parts, 5540 core-s a cell, the whole library, eight cells at seven corners, would take about 86 core-hours,
+11 hours on 8 cores.
 
 POCV in OpenSTA
 ---------------

@@ -330,7 +330,7 @@ def test_library_report_costs_and_estimate_by_hand(tmp_path, order):
     text = (tmp_path / "one.md").read_text()
     # 120 core-s for the one cell built; two cells at two corners at that mean
     assert result["mean"] == 120 and result["whole"] == 480 and result["missing"] == ["cell_b"]
-    assert "| cell_a | 40 | 30 | 50 | 0 | 120 | none | not recorded |" in text
+    assert "| cell_a | 40 | 30 | 50 | 0 | 120 | none |" in text
     # characterisation and sensitivity, 40 and 30 core-s, against 60
     assert result["characterize_sensitivity"] == 70 and "70 core-s, against the corner's budget of 60, 10 over" in text
     # the largest error is +33 % (2.0 against 1.5 ps); the nearest to its bound is 10.0 against 9.0 ps, 0.74 of 1.35 ps
@@ -383,11 +383,15 @@ def test_missing_or_garbled_signoff_run_fails(tmp_path, damage, message):
 
 
 def test_library_cost_names_the_load_and_the_decks_from_the_cache():
-    stages = {"characterize": {"jobs": 8, "runs": {"one/cell_a": {"load": [0.5, 7.25], "decks": 10, "simulated": 10}}},
-              "sigma": {"runs": {"one/cell_a": {"sensitivity": {"decks": 4, "simulated": 4},
-                                                "montecarlo": {"decks": 800, "simulated": 0}}}}}
-    assert report.run_load(stages, "one", "cell_a") == "0.5 to 7.2 on 8 jobs"
-    assert report.run_load(stages, "one", "cell_b") == "not recorded"
+    stages = {"characterize": {"jobs": 8, "runs": {"one/cell_a": {"load": [0.5, 7.25], "decks": 10, "simulated": 10},
+                                                   "one/cell_b": {"load": [7.5, 2.0]}}},
+              "sigma": {"jobs": 8, "runs": {"one/cell_a": {"sensitivity": {"decks": 4, "simulated": 4},
+                                                           "montecarlo": {"decks": 800, "simulated": 0}}}}}
+    # the least and greatest over both cells, given in either order
+    for cells in (["cell_a", "cell_b"], ["cell_b", "cell_a"]):
+        sentence = report.run_load(stages, "one", cells)
+        assert sentence.startswith("Characterisation ran on 8 jobs at a load average of 0.5 to 7.5;")
+        assert "the load of sigma was not recorded" in sentence
     sentence = report.cached_decks(stages, "one", ["cell_a"])
     assert "800 of the 800 decks of the kit's Monte Carlo" in sentence and "sensitivity" not in sentence
     assert report.cached_decks(stages, "one", ["cell_a", "cell_b"]) == ""

@@ -714,8 +714,7 @@ def library(config, build, profile, corner, path, signoff):
         searches = nominal.get("searches", {})
         points = sum(item["points"] for item in searches.values())
         per_point = f"{sum(item['transients'] for item in searches.values()) / points:.1f}" if points else "none"
-        cost_rows.append([cell, *(f"{value:.0f}" for value in parts), f"{sum(parts):.0f}", per_point,
-                          run_load(stages, corner, cell)])
+        cost_rows.append([cell, *(f"{value:.0f}" for value in parts), f"{sum(parts):.0f}", per_point])
 
     budget = entry.get("budget_corner")
     corners = entry["corners"]
@@ -749,12 +748,12 @@ def library(config, build, profile, corner, path, signoff):
            f"{tables_written} of the {tables_written + tables_left} LVF tables are written. Each table left out "
            "stands in `[[sigma.omit]]` of vemta.toml and in signoff/pending with its measured error.\n",
            "## Cost\n",
-           "The load is the machine's one-minute load average when the cell's characterisation began and ended, "
-           "as the run's manifest holds it. A search point is one grid point of a constraint or one pulse width, "
-           "and its transients include the checks of its interval's ends and its reference.\n",
+           "A search point is one grid point of a constraint or one pulse width, and its transients include the "
+           "checks of its interval's ends and its reference.\n",
            table(["cell", "characterize", "sensitivity", "kit Monte Carlo", "model Monte Carlo", "total",
-                  "transients a search point", "load"], cost_rows) + "\n",
-           f"Characterisation and sensitivity of the {len(built)} cells took {both:.0f} core-s, {verdict}."
+                  "transients a search point"], cost_rows) + "\n",
+           f"Characterisation and sensitivity of the {len(built)} cells took {both:.0f} core-s, {verdict}. "
+           + run_load(stages, corner, built)
            + (f" {cached}" if cached else "")
            + f" The mean of all four parts is {mean:.0f} core-s a cell, and at that mean the whole library, "
            f"{len(entry['cells'])} cells at {len(corners)} corners, would take {whole / 3600:.0f} core-hours, "
@@ -763,13 +762,21 @@ def library(config, build, profile, corner, path, signoff):
     return {"cells": built, "missing": missing, "mean": mean, "whole": whole, "characterize_sensitivity": both}
 
 
-def run_load(stages, corner, cell):
-    entry = stages.get("characterize", {}).get("runs", {}).get(f"{corner}/{cell}", {})
-    jobs = stages.get("characterize", {}).get("jobs")
-    if "load" not in entry:
-        return "not recorded"
-    before, after = entry["load"]
-    return f"{before:.1f} to {after:.1f} on {jobs} jobs"
+def run_load(stages, corner, cells):
+    """The jobs and the machine's one-minute load average at the start and end of each stage's runs of the cells.
+
+    The load counts the run's own simulations, about one a job."""
+    parts = []
+    for stage, label in (("characterize", "characterisation"), ("sigma", "sigma")):
+        loads = [stages.get(stage, {}).get("runs", {}).get(f"{corner}/{cell}", {}).get("load") for cell in cells]
+        if any(load is None for load in loads):
+            parts.append(f"the load of {label} was not recorded")
+            continue
+        values = [value for load in loads for value in load]
+        parts.append(f"{label} ran on {stages[stage].get('jobs')} jobs at a load average of {min(values):.1f} to "
+                     f"{max(values):.1f}")
+    text = "; ".join(parts)
+    return text[0].upper() + text[1:] + ", which counts the run's own simulations, about one a job."
 
 
 def cached_decks(stages, corner, cells):
@@ -793,5 +800,5 @@ def cached_decks(stages, corner, cells):
                 parts.append(f"{decks - simulated} of the {decks} decks of {label}")
     if not parts:
         return ""
-    return ("The run took " + ", ".join(parts) + " from the cache, and their core-seconds are those measured when "
+    return ("From the cache the run took " + " and ".join(parts) + ", whose core-seconds are those measured when "
             "they first ran.")

@@ -38,15 +38,17 @@ Each LVF table is judged at the profile's judged points against the kit's Monte 
 
 ## Cost
 
-| cell | characterize | sensitivity | kit Monte Carlo | model Monte Carlo | total |
-|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 1263 | 1748 | 2963 | 770 | 6744 |
-| sg13g2_dfrbp_2 | 1852 | 2875 | 3216 | 938 | 8880 |
-| sg13g2_dfrbpq_1 | 1039 | 1908 | 2551 | 762 | 6260 |
-| sg13g2_dfrbpq_2 | 1127 | 1748 | 3014 | 799 | 6688 |
-| sg13g2_dlhq_1 | 436 | 717 | 1654 | 475 | 3282 |
-| sg13g2_inv_1 | 7 | 11 | 262 | 61 | 342 |
-| sg13g2_sdfbbp_1 | 5931 | 3247 | 4326 | 1061 | 14564 |
-| sg13g2_slgcp_1 | 855 | 255 | 1054 | 248 | 2412 |
+A search point is one grid point of a constraint or one pulse width, and its transients include the checks of its interval's ends and its reference.
 
-The mean is 6146 core-s a cell and corner against 2700 (6 of 8 cells over). At that mean the whole library, 8 cells at 7 corners, would take 96 core-hours, 12.0 hours on 8 cores.
+| cell | characterize | sensitivity | kit Monte Carlo | model Monte Carlo | total | transients a search point |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 705 | 1677 | 2963 | 770 | 6116 | 7.1 |
+| sg13g2_dfrbp_2 | 1272 | 3251 | 3216 | 938 | 8676 | 7.1 |
+| sg13g2_dfrbpq_1 | 624 | 1887 | 2551 | 762 | 5824 | 7.0 |
+| sg13g2_dfrbpq_2 | 609 | 1778 | 3014 | 799 | 6199 | 7.1 |
+| sg13g2_dlhq_1 | 285 | 731 | 1654 | 475 | 3145 | 8.3 |
+| sg13g2_inv_1 | 5 | 11 | 262 | 61 | 339 | none |
+| sg13g2_sdfbbp_1 | 3376 | 3123 | 4326 | 1061 | 11885 | 7.0 |
+| sg13g2_slgcp_1 | 583 | 255 | 1054 | 248 | 2140 | 8.8 |
+
+Characterisation and sensitivity of the 8 cells took 20171 core-s, against the corner's budget of 15000, 5171 over. Characterisation ran on 8 jobs at a load average of 5.2 to 6.5; sigma ran on 8 jobs at a load average of 5.4 to 6.9, which counts the run's own simulations, about one a job. From the cache the run took 6400 of the 6400 decks of the kit's Monte Carlo and 1600 of the 1600 decks of the model's Monte Carlo, whose core-seconds are those measured when they first ran. The mean of all four parts is 5540 core-s a cell, and at that mean the whole library, 8 cells at 7 corners, would take 86 core-hours, 10.8 hours on 8 cores.

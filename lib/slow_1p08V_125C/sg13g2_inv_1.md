@@ -91,8 +91,8 @@ A to Y cell_fall, mean (sigma/mean) at the LVF points, A slew (ns) down, load (p
 
 | stage | core-seconds |
 |---|---|
-| characterize | 7 |
+| characterize | 5 |
 | sensitivity | 11 |
 | montecarlo | 262 |
 | model montecarlo | 61 |
-| total | 342 against 2700 (within) |
+| total | 339 |

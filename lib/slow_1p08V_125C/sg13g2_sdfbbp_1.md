@@ -13,10 +13,10 @@ The nominal tables hold 6 timing arcs, 10 constraint groups and 3 pulse widths, 
 - SET_B arcs: slowest side states ['CLK=0 D=0', 'CLK=0 D=1', 'CLK=1 D=0', 'CLK=1 D=1']
 - SCE setup: grid points where each data level gives the written value (ties count for both): rise D=0 SCD=1 12, rise D=1 SCD=0 4, fall D=0 SCD=1 6, fall D=1 SCD=0 10
 - SCE hold: grid points where each data level gives the written value (ties count for both): rise D=0 SCD=1 2, rise D=1 SCD=0 14, fall D=0 SCD=1 13, fall D=1 SCD=0 3
-- CLK high pulse width at each side state: stores 1 169.6 ps, stores 0 172.5 ps
-- CLK low pulse width at each side state: stores 1 234.1 ps, stores 0 328.8 ps
+- CLK high pulse width at each side state: stores 1 169.6 ps, stores 0 173.1 ps
+- CLK low pulse width at each side state: stores 1 235.2 ps, stores 0 329.3 ps
 - RESET_B low pulse width at each side state: CLK=0 D=0 229.8 ps, CLK=0 D=1 235.6 ps, CLK=1 D=0 225.5 ps, CLK=1 D=1 225.5 ps
-- SET_B low pulse width at each side state: CLK=0 D=0 146.7 ps, CLK=0 D=1 146.7 ps, CLK=1 D=0 120.9 ps, CLK=1 D=1 120.9 ps
+- SET_B low pulse width at each side state: CLK=0 D=0 146.7 ps, CLK=0 D=1 146.7 ps, CLK=1 D=0 120.0 ps, CLK=1 D=1 120.0 ps
 - leakage: 25 states, RESET_B and SET_B high at each CLK level and stored level with SCE, D, SCD at 000, 011, 101 and 110; RESET_B or SET_B low at each CLK and D level; both low with CLK and D low; the cell figure is their mean
 
 The sensitivity model steps each of the 144 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 47 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.31 ps at most (CLK to Q_N fall_transition at 2.5074 ns, 0.0648 pF).
@@ -156,8 +156,8 @@ CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, l
 
 | stage | core-seconds |
 |---|---|
-| characterize | 5931 |
-| sensitivity | 3247 |
+| characterize | 3376 |
+| sensitivity | 3123 |
 | montecarlo | 4326 |
 | model montecarlo | 1061 |
-| total | 14564 against 2700 (over) |
+| total | 11885 |

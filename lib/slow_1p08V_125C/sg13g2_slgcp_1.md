@@ -6,7 +6,7 @@ The nominal tables hold 1 timing arcs, 4 constraint groups and 1 pulse widths, m
 
 - CLK arcs: midpoint probes missed linear interpolation by at most 1.7% on the slew axis and 3.2% on the load axis; added slews [], loads [0.0066, 0.0122]
 - CLK arcs: slowest side states ['GATE=1 SCE=0', 'GATE=1 SCE=1', 'GATE=0 SCE=1']
-- CLK low pulse: 212.6 ps for the latch to take a 1 and 165.3 ps to take a 0; the greater is written
+- CLK low pulse: 211.7 ps for the latch to take a 1 and 165.3 ps to take a 0; the greater is written
 
 The sensitivity model steps each of the 66 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 15 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.37 ps at most (CLK to GCLK rise_transition at 0.0966 ns, 0.0648 pF).
 
@@ -89,8 +89,8 @@ CLK to GCLK cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, 
 
 | stage | core-seconds |
 |---|---|
-| characterize | 855 |
+| characterize | 583 |
 | sensitivity | 255 |
 | montecarlo | 1054 |
 | model montecarlo | 248 |
-| total | 2412 against 2700 (within) |
+| total | 2140 |
