@@ -213,6 +213,11 @@ def drive_search(boundary, grid, full, seeds=None):
                 raise MeasurementError("search not bracketed")
         return {"values": numpy.array(values)}
 
+    return searched(builder, rows, grid, full, seeds)
+
+
+def searched(builder, rows, grid, full, seeds):
+    """The search process driven to its end, with rows(task) standing in for each deck."""
     settings = {"resolution": 0.002, "pushout": 0.1}
     process = characterize.search_process(FakeStage(), "test", builder, grid, lambda c, r: full, settings,
                                           seeds=seeds, coordinates=grid)
@@ -273,16 +278,8 @@ def drive_pushout(limit, grid, full, seeds):
             return [0.0, numpy.nan]
         return [1.0, 0.4 * (1.0 + 3.0 * numpy.exp(-distance * numpy.log(30.0) / 0.06))]
 
-    settings = {"resolution": 0.002, "pushout": 0.1}
-    process = characterize.search_process(FakeStage(), "test", builder, grid, lambda c, r: full, settings,
-                                          seeds=seeds, coordinates=grid)
-    tasks = next(process)
-    try:
-        while True:
-            tasks = process.send([{"values": numpy.array([row(point) for point in task["points"]])}
-                                  for task in tasks])
-    except StopIteration as stop:
-        return stop.value
+    return searched(builder, lambda task: {"values": numpy.array([row(point) for point in task["points"]])},
+                    grid, full, seeds)
 
 
 def test_grid_search_on_a_pushout_curve_takes_fewer_transients_than_halving():
