@@ -513,7 +513,11 @@ writes its cost to the run manifest.
 
 A clean-clone run of ``.ci/run`` pinned to 2 cores of an otherwise idle machine measured the devices at 1689,
 the nominal tables at 725, the sensitivity at 756 and the kit's Monte Carlo at 358 core-s, and ended in 36
-minutes. The sensitivity stage stays over its budget, and its row stands on the pending list.
+minutes. The sensitivity stage stays over its budget, and its row stands on the pending list. With the secant
+search, a clean-clone run at commit 2d129b7 on 2 cores of an otherwise idle machine measured the devices at
+2096, the nominal tables at 620 (searches of 735 transients, where halving took 1118), the sensitivity at 1050
+and the kit's Monte Carlo at 423 core-s, and ended in 44 minutes. Its device stage, which did not change, took
+a quarter longer than in the run before, so its core-seconds are not comparable with that run's.
 
 Full profile
 ------------
