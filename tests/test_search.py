@@ -147,3 +147,38 @@ def test_pushout_of_a_row():
     row = [1.0, 1.1 * 0.3]
     search = SecantSearch(0.0, 1.0, RESOLUTION, LIMIT)
     search.bracket(False, characterize.passes(row, 0.3, LIMIT, False), 0.5, characterize.pushout_of(row, 0.3, False))
+
+
+def test_a_step_moves_from_the_last_probe_and_doubles_until_the_middle_is_nearer():
+    search = SecantSearch(0.0, 2.0, RESOLUTION, LIMIT, step=0.03)
+    search.bracket(False, True, None, None)
+    search.mode = "start"
+    search.update(0.5, False, None)
+    assert search.probe() == pytest.approx(0.53) and search.mode == "step"
+    search.update(0.53, False, None)
+    assert search.probe() == pytest.approx(0.59)
+    search.update(0.59, False, None)
+    assert search.probe() == pytest.approx(0.71)
+    search.update(0.71, False, None)
+    # a step of 0.24 reaches 0.95, nearer than the middle at 1.355
+    assert search.probe() == pytest.approx(0.95)
+    search.update(0.95, True, 0.0)
+    # from a passing probe the step goes down, but 0.48 is farther than the middle, 0.83
+    assert search.probe() == pytest.approx(0.83) and search.mode == "halving"
+
+
+def test_one_probe_and_a_given_slope_make_an_estimate():
+    search = SecantSearch(0.0, 1.0, RESOLUTION, LIMIT, slope=-25.0)
+    search.bracket(False, True, None, 0.0)
+    search.mode = "start"
+    search.update(0.6, True, 0.05)
+    # ln(0.1 / 0.05) / 25 before the probe
+    assert search.estimate() == pytest.approx(0.6 - math.log(2.0) / 25.0)
+    assert SecantSearch(0.0, 1.0, RESOLUTION, LIMIT).estimate() is None
+
+
+@pytest.mark.parametrize("options, message", [({"slope": 2.0}, "not negative"), ({"slope": float("nan")}, "not negative"),
+                                              ({"step": 0.0}, "step 0.0 is not positive")])
+def test_a_bad_slope_or_step_fails(options, message):
+    with pytest.raises(MeasurementError, match=message):
+        SecantSearch(0.0, 1.0, RESOLUTION, LIMIT, **options)
