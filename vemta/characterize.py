@@ -543,10 +543,10 @@ def table_process(stage, name, builder, states, slews, loads, edges, settings, l
 def search_process(stage, name, builder, grid, bracket, settings, forbid=False, seeds=None, coordinates=None):
     """A search at every grid point, one deck a round holding the probes of the unfinished points.
 
-    The seed points are searched over their whole interval. The others start from an interval around the
-    value interpolated between the seeds, widened where it does not bracket, and the whole interval is the
-    last resort, checked in a deck that fails with its log. Each point's reference is the delay at the far
-    end of its own interval."""
+    The seed points are searched over their whole interval. The others start at the value interpolated
+    between the seeds, simulated beside the far end, and search the whole interval from there; its ends are
+    checked, in a deck that fails with its log, only where a search ends beside one. Each point's reference is
+    the delay at the far end of its own interval."""
     resolution = settings["resolution"]
     pushout = settings["pushout"]
     full = [bracket(*point) for point in grid]
@@ -607,15 +607,13 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
                                "whole interval")
         # the whole interval is taken as bracketed, and an end that the search ends beside is checked below
         for k, row in zip(rest, rows):
-            transients[k] += 1
             if k in broken:
+                transients[k] += 1
                 continue
             searches[k] = SecantSearch(*full[k], resolution, pushout, f"{name} {grid[k]}", slopes[k], step)
             searches[k].bracket(False, True, None, None if forbid else 0.0)
-            searches[k].mode = "start"
             searches[k].update(starts[k], passes(row, references[k], pushout, forbid),
                                pushout_of(row, references[k], forbid))
-            searches[k].probes -= 1
         rounds += 1 + (yield from bisect(stage, name, builder, grid, searches, references, pushout, forbid))
         unchecked = [k for k in rest if k not in broken and (searches[k].low == full[k][0]
                                                               or (forbid and searches[k].high == full[k][1]))]
