@@ -7,8 +7,9 @@ comma := ,
 
 .PHONY: audit check install test extract devices fit run signoff full full-cells ci-report ci-library seed-study
 
-audit: install extract
-	$(VEMTA) run --profile $(PROFILE)
+# the spread of the committed libraries' LVF tables, into reports/audit.md, with no simulation
+audit: install
+	$(VEMTA) audit
 
 check: install test run signoff
 

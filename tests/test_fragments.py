@@ -35,7 +35,15 @@ def test_full_profile_writes_a_fragment_and_assembles_the_corner(tmp_path, kit):
     assert [cell.names for cell in liberty.read_library(assembled).groups("cell")] == [[CELL]]
     assert assembled.read_text().count("ocv_sigma_cell_rise (") == fragment.read_text().count("ocv_sigma_cell_rise (") > 0
     manifest = json.loads((build / "runs" / "full" / "manifest.json").read_text())
-    assert manifest["stages"]["liberty"]["libraries"] == [str(fragment), str(assembled)]
+    summary = fragment.with_suffix(".sigma.json")
+    assert manifest["stages"]["liberty"]["libraries"] == [str(fragment), str(summary), str(assembled)]
+
+    # the audit's summary beside the fragment: every table written, with the case's transistor shares
+    found = json.loads(summary.read_text())
+    assert found["cell"] == CELL and found["corner"] == CORNER and found["run"] == "tests"
+    q = found["arcs"][0]
+    assert q["tables"]["cell_rise"]["written"] and q["tables"]["cell_rise"]["top"][3][2] == [
+        ["X26", 0.53], ["X5", 0.2], ["X21", 0.12]]
 
 
 def test_full_profile_without_a_selection_fails(tmp_path, capsys):

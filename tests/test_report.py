@@ -292,7 +292,10 @@ def library_case(tmp_path, costs, comparisons):
         for stage, record in (("characterize", {"arcs": [{}, {}], "constraints": [{}], "min_pulse_width": [],
                                                 "core_seconds": characterize}),
                               ("sigma", {"arcs": [{"related_pin": "CLK", "pin": "Q", "ocv_sigma_cell_rise": [[1]]}],
-                                         "omitted": [{"table": "rise_transition"}],
+                                         "omitted": [{"related_pin": "CLK", "pin": "Q", "table": name,
+                                                      "reason": f"misses by +{k + 20} %"}
+                                                     for k, name in enumerate(("cell_fall", "rise_transition",
+                                                                               "fall_transition"))],
                                          "core_seconds": {"sensitivity": sensitivity, "montecarlo": montecarlo}})):
             (build / stage / "one").mkdir(parents=True, exist_ok=True)
             (build / stage / "one" / f"{cell}.json").write_text(json.dumps(record))
@@ -317,14 +320,15 @@ def signoff_case(folder, cells, items=None, rows=None):
                                                          + "\n".join(rows) + "\n")
 
 
-def comparison(cell, lib_ps, mc_ps):
-    return {"cell": cell, "corner": "one", "lib_ps": lib_ps, "mc_ps": mc_ps, "error": lib_ps / mc_ps - 1,
+def comparison(cell, lib_ps, mc_ps, point=(0.1, 0.01)):
+    return {"cell": cell, "corner": "one", "arc": "CLK->Q", "table": "ocv_sigma_cell_rise", "point": list(point),
+            "lib_ps": lib_ps, "mc_ps": mc_ps, "error": lib_ps / mc_ps - 1,
             "error_se": 0.03, "bound_ps": max(0.15 * mc_ps, 1.0), "passed": abs(lib_ps - mc_ps) <= max(0.15 * mc_ps, 1.0)}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_library_report_costs_and_estimate_by_hand(tmp_path, order):
-    items = [comparison("cell_a", 10.0, 9.0), comparison("cell_a", 2.0, 1.5)][::order]
+    items = [comparison("cell_a", 10.0, 9.0, (0.2, 0.02)), comparison("cell_a", 2.0, 1.5)][::order]
     config, build = library_case(tmp_path, {"cell_a": (40, 30, 50)}, items)
     result = report.library(config, build, "full", "one", tmp_path / "one.md", tmp_path / "signoff")
     text = (tmp_path / "one.md").read_text()
@@ -334,8 +338,22 @@ def test_library_report_costs_and_estimate_by_hand(tmp_path, order):
     # characterisation and sensitivity, 40 and 30 core-s, against 60
     assert result["characterize_sensitivity"] == 70 and "70 core-s, against the corner's budget of 60, 10 over" in text
     # the largest error is +33 % (2.0 against 1.5 ps); the nearest to its bound is 10.0 against 9.0 ps, 0.74 of 1.35 ps
-    assert "+33.3%" in text and "| 0.74 |" in text and "2 of 2" in text and "1 of 2" in text
-    assert "1 of the 2 LVF tables are written" in text
+    assert "+33.3%" in text and "| 0.74 |" in text and "2 of 2" in text and "1 of 4" in text
+    assert "1 of the 4 LVF tables are written" in text
+
+    # each table's row: the written one at its comparison nearest the bound, in either order, and the left out ones
+    assert "| cell_a | CLK->Q | cell_rise | yes | 0.2, 0.02 | +11.1% +/- 3.0% | 0.74 |" in text
+    assert "| cell_a | CLK->Q | rise_transition | left out: misses by +21 % |  |  |  |" in text
+
+
+def test_library_report_fails_on_a_table_neither_written_nor_left_out(tmp_path):
+    config, build = library_case(tmp_path, {"cell_a": (40, 30, 50)}, [comparison("cell_a", 10.0, 9.0)])
+    path = build / "sigma" / "one" / "cell_a.json"
+    record = json.loads(path.read_text())
+    record["omitted"].pop()
+    path.write_text(json.dumps(record))
+    with pytest.raises(report.ReportError, match="neither writes nor leaves out CLK->Q fall_transition"):
+        report.library(config, build, "full", "one", tmp_path / "one.md", tmp_path / "signoff")
 
 
 def test_library_report_needs_every_fragment_judged(tmp_path):
@@ -395,3 +413,26 @@ def test_library_cost_names_the_load_and_the_decks_from_the_cache():
     sentence = report.cached_decks(stages, "one", ["cell_a"])
     assert "800 of the 800 decks of the kit's Monte Carlo" in sentence and "sensitivity" not in sentence
     assert report.cached_decks(stages, "one", ["cell_a", "cell_b"]) == ""
+
+
+def test_corner_misses_come_with_their_pending_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\nvemta:devices:cold      at -40 C the fit misses dIoff by +123%\n"
+                       "vemta:devices:other     not this corner\n")
+    config = {"corners": {"cold": {"temperature": -40, "model_misses": ["vemta:devices:cold"]}, "warm": {}}}
+    text = "\n".join(report.misses_text(config, "cold", pending))
+    assert "At -40 C, the edge of the fitted model's range" in text
+    assert "- vemta:devices:cold: at -40 C the fit misses dIoff by +123%" in text and "other" not in text
+    assert report.misses_text(config, "warm", pending) == []
+
+    config["corners"]["cold"]["model_misses"].append("vemta:devices:gone")
+    with pytest.raises(report.ReportError, match="names vemta:devices:gone, which .* does not hold"):
+        report.misses_text(config, "cold", pending)
+    with pytest.raises(report.ReportError, match="is missing"):
+        report.misses_text(config, "cold", tmp_path / "none")
+
+
+def test_sample_decks_of_one_or_two_groups():
+    assert report.sample_decks([3]) == "one deck a sample holding every judged point"
+    text = report.sample_decks([3, 1])
+    assert text.startswith("2 decks a sample, which hold 3 and 1 of the judged points and run with the sample's seed")

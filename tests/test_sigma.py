@@ -168,7 +168,7 @@ def test_sensitivity_sum_equals_a_hand_calculation(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run_all", linear_run)
     decks = flop_decks(tmp_path)
     grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
-    result = sigma.sensitivity(decks, grid, [[0.3, 0.03]], MODEL, 0.5, 0.99999, None, tmp_path, 1)
+    result = sigma.sensitivity(decks, grid, [[[0.3, 0.03]]], MODEL, 0.5, 0.99999, None, tmp_path, 1)
     assert result["kept"] == ["X0 vth0", "X0 beta", "X0 length", "X1 vth0", "X1 beta", "X1 length"]
     assert result["dropped"] == ["X2 vth0", "X2 beta", "X2 length"]
 
@@ -181,11 +181,58 @@ def test_sensitivity_sum_equals_a_hand_calculation(tmp_path, monkeypatch):
     assert result["nominal"][at, 0] == pytest.approx(0.3 + 0.3 + 5 * 0.03)
 
 
+def test_a_group_of_its_own_gives_the_same_sigma_as_the_grid_decks(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    decks = flop_decks(tmp_path)
+    grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
+    shared = sigma.sensitivity(decks, grid, [[[0.3, 0.03], [1.5, 0.002]]], MODEL, 0.5, 0.99999, None, tmp_path, 1)
+    apart = sigma.sensitivity(decks, grid, [[[0.3, 0.03]], [[1.5, 0.002]]], MODEL, 0.5, 0.99999, None, tmp_path, 1)
+    assert apart["points"] == shared["points"] and apart["points"][-1] == (1.5, 0.002)
+    assert numpy.allclose(apart["sigma"], shared["sigma"], rtol=1e-12)
+    assert numpy.allclose(apart["nominal"], shared["nominal"], rtol=1e-12)
+
+    # the separate group is its own nominal deck and one deck a retained perturbation
+    assert apart["cost"]["decks"] == shared["cost"]["decks"] + len(apart["kept"]) + 1
+
+    # by hand at the peak point, column 6 (Q cell_fall)
+    scale = 1 + 1.5
+    variance = sum((slope[6] * value[name] * scale) ** 2
+                   for name in SLOPES for slope, value in zip(SLOPES[name], (VTH, BETA, LENGTH)))
+    assert apart["sigma"][-1, 6] == pytest.approx(math.sqrt(variance), rel=1e-6)
+
+
+def seeded_run(stage, tasks, kit, measure, work, jobs):
+    """Each point's value is its slew plus the sample's seed, so the order of samples and points shows."""
+    results = []
+    for task in tasks:
+        seed = int(re.search(r"\.option seed=(\d+)", task["deck"]).group(1))
+        rows = [numpy.full(12, float(re.match(r"CLK at (\S+) ns", point["info"]["label"]).group(1)) + seed)
+                for point in task["points"]]
+        results.append({"values": numpy.array(rows), "core_seconds": numpy.array(1.0)})
+    return results, {"simulated": len(tasks)}
+
+
+def test_samples_of_two_groups_keep_their_seeds_and_the_points_their_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_all", seeded_run)
+    decks = flop_decks(tmp_path)
+    groups = [[[0.06, 0.009], [0.13, 0.09]], [[2.0, 0.002]]]
+    values, cost = sigma.montecarlo(decks, "mos_tt_mismatch", 5, 72000, groups, None, tmp_path, 1)
+    assert values.shape == (5, 3, 12) and cost["decks"] == 10 and cost["core_seconds"] == 10.0
+    for sample in range(5):
+        assert values[sample, :, 0].tolist() == pytest.approx([72000 + sample + slew for slew in (0.06, 0.13, 2.0)])
+
+    # the first group's decks are those of a profile without the second group
+    alone = [decks.sample("mos_tt_mismatch", sample, 72000 + sample, groups[0])["key"] for sample in range(5)]
+    assert len(set(alone)) == 5
+    apart = decks.sample("mos_tt_mismatch", 0, 72000, groups[1])
+    assert "alterparam" in apart["deck"] and apart["key"] not in alone
+
+
 def test_left_out_perturbations_are_reported_not_written(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run_all", linear_run)
     decks = flop_decks(tmp_path)
     grid = ([0.02, 0.1, 0.5, 2.0], [0.001, 0.01, 0.05, 0.2])
-    result = sigma.sensitivity(decks, grid, [[0.3, 0.03]], MODEL, 0.5, 0.9, None, tmp_path, 1)
+    result = sigma.sensitivity(decks, grid, [[[0.3, 0.03]]], MODEL, 0.5, 0.9, None, tmp_path, 1)
     assert result["dropped"] and result["kept"]
     assert numpy.allclose(result["left"], sum(result["screening"][name] for name in result["dropped"]))
     kept = sum(result["variance"][name] for name in result["kept"])
@@ -202,7 +249,9 @@ def test_settings_of_both_profiles():
     assert ci["samples"] == 200 and len(ci["points"]) == 2 and ci["model_samples"] == 0
     assert ci["step"] == 0.5 and ci["retain"] == 0.995
     full = sigma.settings_for(config, "full")
-    assert full["samples"] == 800 and len(full["points"]) == 3 and full["model_samples"] == 200
+    assert full["samples"] == 800 and len(full["points"]) == 4 and full["model_samples"] == 200
+    assert [len(group) for group in full["groups"]] == [3, 1] and full["points"][3] == [2.0, 0.002]
+    assert [len(group) for group in ci["groups"]] == [2]
     assert full["model_corners"] == ["slow_1p08V_125C"] and ci["model_corners"] == []
     assert ci["lvf_slews"] == "four" and full["lvf_slews"] == "whole"
 
@@ -225,6 +274,9 @@ def omission(profile, pin):
     (lambda config: config["profile"]["ci"].update(sigma_samples=3), "sigma_samples"),
     (lambda config: config["profile"]["ci"].update(sigma_points=[[0.06]]), "sigma_points"),
     (lambda config: config["profile"]["ci"].update(sigma_points=[[0.06, -0.009]]), "sigma_points"),
+    (lambda config: config["profile"]["ci"].update(sigma_peak_points=[]), "sigma_peak_points"),
+    (lambda config: config["profile"]["ci"].update(sigma_peak_points=[[2.0, True]]), "sigma_peak_points"),
+    (lambda config: config["profile"]["ci"].update(sigma_peak_points=[[0.06, 0.009]]), "given twice"),
     (lambda config: config["profile"]["ci"].update(model_samples=2), "model_samples"),
     (lambda config: config["profile"]["ci"].update(model_samples=200), "needs model_corners"),
     (lambda config: config["profile"]["ci"].update(model_samples=200, model_corners=["nokit_1p00V_25C"]),
@@ -252,7 +304,7 @@ ARCS = [{"related_pin": "CLK", "pin": pin, "timing_type": "rising_edge"} for pin
 def linear_record(folder, judged, seed, omit=(("Q_N", "rise_transition"),)):
     """A record of the made-up flop on the linear stand-in, with Q_N rise_transition omitted."""
     decks = flop_decks(folder)
-    result = sigma.sensitivity(decks, GRID, judged, MODEL, 0.5, 0.99999, None, folder, 1)
+    result = sigma.sensitivity(decks, GRID, [judged], MODEL, 0.5, 0.99999, None, folder, 1)
     samples = numpy.random.default_rng(seed).normal(0.3, 0.005, size=(50, len(judged), 12))
     settings = {"points": judged, "step": 0.5, "retain": 0.99999, "section": "mos_tt_mismatch", "seeds": [1, 50],
                 "model_seeds": [0, 0],
@@ -267,9 +319,12 @@ def test_record_leaves_out_omitted_tables(tmp_path, monkeypatch):
     entry, result, samples = linear_record(tmp_path, [[0.3, 0.03], [0.05, 0.005]], 3)
     q, q_n = entry["arcs"]
     assert "ocv_sigma_rise_transition" in q and "ocv_sigma_rise_transition" not in q_n
-    assert entry["omitted"] == [{"related_pin": "CLK", "pin": "Q_N", "table": "rise_transition", "reason": "model missed"}]
+    (left,) = entry["omitted"]
+    assert {key: left[key] for key in ("related_pin", "pin", "table", "reason")} == {
+        "related_pin": "CLK", "pin": "Q_N", "table": "rise_transition", "reason": "model missed"}
     # Q_N rise is the second clock edge's column 9; its table row 2 (0.5 ns) and column 1 (0.01 pF)
     at = result["points"].index((0.5, 0.01))
+    assert left["sensitivity_sigma"][2][1] == pytest.approx(result["sigma"][at, 10], abs=1e-7)
     assert q_n["ocv_sigma_cell_rise"][2][1] == pytest.approx(result["sigma"][at, 9], abs=1e-7)
     assert q["mean"]["cell_fall"][2][1] == pytest.approx(result["nominal"][at, 6], abs=1e-7)
     # the Monte Carlo sigma of Q cell_rise at the second judged point is the sample deviation of column 0
@@ -277,6 +332,66 @@ def test_record_leaves_out_omitted_tables(tmp_path, monkeypatch):
     assert carlo["cell_rise"]["sigma"][1] == pytest.approx(stats.tstd(samples[:, 1, 0]), abs=1e-7)
     assert entry["sensitivity_at_judged"][1]["rise_transition"][0] == pytest.approx(
         result["sigma"][result["points"].index((0.3, 0.03)), 10], abs=1e-7)
+
+
+def test_transistor_shares_sum_each_transistors_perturbations(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    entry, result, _ = linear_record(tmp_path, [[0.3, 0.03]], 3)
+    q = entry["arcs"][0]
+
+    # Q cell_rise (column 0) at 2 ns, 0.001 pF, by hand from the stand-in's slopes; X2 carries nothing
+    by_hand = {name: sum((slope[0] * value[name] * 3.0) ** 2 for slope, value in zip(SLOPES[name], (VTH, BETA, LENGTH)))
+               for name in SLOPES}
+    whole = sum(by_hand.values())
+    top = q["top"]["cell_rise"][3][0]
+    assert [name for name, _ in top] == sorted(("X0", "X1"), key=lambda name: -by_hand[name.lower()])
+    assert dict(top) == {"X0": pytest.approx(by_hand["x0"] / whole, abs=1e-4),
+                         "X1": pytest.approx(by_hand["x1"] / whole, abs=1e-4)}
+    assert len(q["top"]["cell_rise"]) == 4 and all(len(row) == 4 for row in q["top"]["cell_rise"])
+
+
+def test_transistor_shares_rank_unequal_values_in_either_order():
+    parameters = {"A vth0": {"transistor": "A"}, "A beta": {"transistor": "A"}, "B vth0": {"transistor": "B"}}
+    larger_first = {"A vth0": numpy.array([[3.0]]), "A beta": numpy.array([[1.0]]), "B vth0": numpy.array([[2.0]])}
+    larger_last = {"A vth0": numpy.array([[1.0]]), "A beta": numpy.array([[0.5]]), "B vth0": numpy.array([[2.0]])}
+    assert sigma.transistor_shares(larger_first, parameters, 0, 0) == [["A", 0.6667], ["B", 0.3333]]
+    assert sigma.transistor_shares(larger_last, parameters, 0, 0) == [["B", 0.5714], ["A", 0.4286]]
+    assert sigma.transistor_shares({"A vth0": numpy.zeros((1, 1))}, parameters, 0, 0) == []
+
+
+def test_summary_marks_written_and_left_out_tables(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    entry, _, _ = linear_record(tmp_path, [[0.3, 0.03]], 3)
+    entry["corner"] = {"name": "test", "vdd": 1.2, "temperature": 27.0}
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(entry))
+    found = sigma.summary(path)
+    assert found["cell"] == "vemta_test_flop" and found["corner"] == "test" and found["run"] == "tests"
+    q, q_n = found["arcs"]
+    assert q["tables"]["rise_transition"] == {"written": True, "top": entry["arcs"][0]["top"]["rise_transition"]}
+    left = q_n["tables"]["rise_transition"]
+    assert not left["written"] and left["reason"] == "model missed"
+    assert left["sigma"] == entry["omitted"][0]["sensitivity_sigma"]
+    assert found["montecarlo"]["points"] == [[0.3, 0.03]] and found["montecarlo"]["samples"] == 50
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda entry: entry["arcs"][0].pop("top"), "holds no transistor shares"),
+    (lambda entry: entry.pop("montecarlo"), "no montecarlo"),
+    (lambda entry: entry["arcs"][0].pop("ocv_sigma_cell_fall"), "no cell_fall sigma"),
+    (lambda entry: entry.update(montecarlo=None), "no kit Monte Carlo"),
+])
+def test_summary_of_an_incomplete_record_fails(tmp_path, monkeypatch, damage, message):
+    monkeypatch.setattr(spice, "run_all", linear_run)
+    entry, _, _ = linear_record(tmp_path, [[0.3, 0.03]], 3)
+    damage(entry)
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(entry))
+    with pytest.raises(sigma.SigmaError, match=message):
+        sigma.summary(path)
+    path.write_text("{\"cell\": ")
+    with pytest.raises(sigma.SigmaError, match="cannot be read"):
+        sigma.summary(path)
 
 
 # the short report
@@ -343,7 +458,7 @@ def test_sigma_report_fails_on_missing_or_garbled_input(tmp_path, monkeypatch, d
 def test_model_monte_carlo_draws_each_instance_from_its_own_sigma(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run_all", linear_run)
     decks = flop_decks(tmp_path)
-    values, cost = sigma.model_montecarlo(decks, MODEL, 800, 500, [[0.3, 0.03]], None, tmp_path, 1)
+    values, cost = sigma.model_montecarlo(decks, MODEL, 800, 500, [[[0.3, 0.03]]], None, tmp_path, 1)
     assert values.shape == (800, 1, 12) and cost["decks"] == 800
     expected = 1.3 * math.sqrt(sum((slope[0] * value[name]) ** 2
                                    for name in SLOPES for slope, value in zip(SLOPES[name], (VTH, BETA, LENGTH))))

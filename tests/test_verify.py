@@ -243,6 +243,12 @@ samples = 200
 seed = 1000
 cells = ["sg13g2_dfrbp_1"]
 corners = ["slow_1p08V_125C"]
+sigma_samples = 200
+sigma_seed = 71000
+sigma_points = [[0.05, 0.005], [0.4, 0.07]]
+[sigma]
+step = 0.5
+retain = 0.995
 [characterize]
 cells = ["sg13g2_dfrbp_1"]
 valid_temperatures = [-40, 125]
@@ -255,9 +261,9 @@ header = "sg13g2_stdcell_slow_1p08V_125C"
 """
 
 
-def command(tmp_path, library_text):
+def command(tmp_path, library_text, config_text=CONFIG):
     config = tmp_path / "vemta.toml"
-    config.write_text(CONFIG)
+    config.write_text(config_text)
     build = tmp_path / "build"
     (build / "lib" / "ci").mkdir(parents=True, exist_ok=True)
     (build / "sigma" / SLOW["name"]).mkdir(parents=True, exist_ok=True)
@@ -290,6 +296,14 @@ def test_command_fails_on_picoseconds_in_a_nanosecond_library(tmp_path, capsys):
     assert status == 1 and not result["passed"]
     out = capsys.readouterr().out
     assert "FAIL sigma gate: sg13g2_dfrbp_1 CLK->Q ocv_sigma_cell_rise at 0.4 ns, 0.07 pF: lib 11375.000 ps" in out
+
+
+def test_record_sampled_at_other_points_than_the_profiles_fails(tmp_path, capsys):
+    config = CONFIG.replace("sigma_points = [[0.05, 0.005], [0.4, 0.07]]",
+                            "sigma_points = [[0.05, 0.005], [0.4, 0.07]]\nsigma_peak_points = [[0.45, 0.004]]")
+    status, result, _ = command(tmp_path, (CASES / "small.lib").read_text(), config)
+    assert status == 1 and not result["passed"] and not result["comparisons"]
+    assert "not at the profile's judged points [[0.05, 0.005], [0.4, 0.07], [0.45, 0.004]]" in result["failures"][0]
 
 
 def test_command_without_library_is_an_error(tmp_path, capsys):

@@ -129,6 +129,7 @@ def command_study(arguments, config):
 
 def command_liberty(arguments, config):
     from vemta import assemble, liberty
+    from vemta import sigma as sigma_stage
 
     kit = Kit(config)
     profile = configuration.profile(config, arguments.profile)
@@ -147,6 +148,12 @@ def command_liberty(arguments, config):
                           valid_temperatures=corner.valid_temperatures, sigma=sigma)
             written.append(str(output))
             print(f"liberty: {output} ({len(part)} cells{', with ocv sigma tables' if sigma else ''})")
+            # the audit reads a fragment's transistor shares and left-out tables from the summary beside it
+            if fragments and sigma:
+                shares = output.with_suffix(".sigma.json")
+                spice.write_atomic(shares, sigma_stage.compact(sigma_stage.summary(sigma / corner.name
+                                                                                   / f"{part[0]}.json")) + "\n")
+                written.append(str(shares))
         if fragments:
             library = Path(fragments) / f"{corner.name}.lib"
             found = sorted((Path(fragments) / corner.name).glob("*.lib"))
@@ -177,6 +184,18 @@ def command_verify(arguments, config):
                   "worst": worst, "corners": result["corners"],
                   "result": str(Path(arguments.build) / "verify" / profile.name / "sigma.json")}})
     return 0 if result["passed"] else 1
+
+
+def command_audit(arguments, config):
+    from vemta import audit
+
+    settings = audit.settings(config)
+    result = audit.audit(arguments.libraries or settings["libraries"], settings["corners"], settings["cells"],
+                         settings["limit"])
+    report, figures = audit.write(result, arguments.report or settings["report"])
+    print(f"audit: {report} and {figures}")
+    print(result["message"])
+    return 0 if result["outcome"] == "clean" else 1
 
 
 def command_characterize(arguments, config):
@@ -284,6 +303,10 @@ def main(argv=None):
     sub.add_argument("--profile", default="ci")
     selection(sub)
     sub.set_defaults(handler=command_verify)
+    sub = commands.add_parser("audit", help="sigma/mean of the LVF tables in the assembled libraries against the limit")
+    sub.add_argument("--libraries", help="folder of the assembled libraries and their fragments (default [audit] libraries)")
+    sub.add_argument("--report", help="report path, its figures in the JSON of the same name (default [audit] report)")
+    sub.set_defaults(handler=command_audit)
     arguments = parser.parse_args(argv)
     try:
         config = configuration.load(arguments.config)

@@ -466,7 +466,7 @@ def sigma_section(build, corner, cell, comparisons):
                "the whole grid; "
                f"{method['left_out']}. The kit's Monte Carlo ran "
                f"{carlo['samples']} samples of `{carlo['section']}` (seeds {carlo['seeds'][0]} to "
-               f"{carlo['seeds'][1]}), one deck a sample holding every judged point. With no mismatch the "
+               f"{carlo['seeds'][1]}), {sample_decks(carlo.get('decks', [len(carlo['points'])]))}. With no mismatch the "
                f"rewritten cell differs from the nominal tables by {record['nominal_difference']['worst_ps']:+.2f} ps "
                f"at most ({record['nominal_difference']['where']}).\n")
 
@@ -592,6 +592,15 @@ def sigma(config, build, profile, path):
     spice.write_atomic(Path(path), "\n".join(out))
 
 
+def sample_decks(groups):
+    if len(groups) == 1:
+        return "one deck a sample holding every judged point"
+    counts = " and ".join(str(count) for count in groups)
+    return (f"{len(groups)} decks a sample, which hold {counts} of the judged points and run with the sample's seed, "
+            "so each judged point sees the same draw of the devices. Every corner of the profile takes the same "
+            "seeds, so a sample of one mismatch section is the same draw at every temperature")
+
+
 def fragment(config, build, profile, corner, cell, path):
     """The short report beside one cell's Liberty fragment: its run, nominal tables, sigma and cost."""
     build = Path(build)
@@ -687,7 +696,7 @@ def library(config, build, profile, corner, path, signoff):
     judged_by_signoff = signoff_figures(signoff, corner, built)
     manifest_path = build / "runs" / profile / "manifest.json"
     stages = json.loads(manifest_path.read_text()).get("stages", {}) if manifest_path.is_file() else {}
-    rows, cost_rows, totals, nominal_rows, spent = [], [], [], [], []
+    rows, cost_rows, totals, nominal_rows, spent, table_rows = [], [], [], [], [], []
     tables_written, tables_left = 0, 0
     for cell in built:
         nominal = load(build / "characterize" / corner / f"{cell}.json", "characterize")
@@ -704,6 +713,7 @@ def library(config, build, profile, corner, path, signoff):
                      f"{sum(item['passed'] for item in comparisons)} of {len(comparisons)}",
                      f"{largest['error']:+.1%} +/- {largest['error_se']:.1%}",
                      f"{abs(worst_item['lib_ps'] - worst_item['mc_ps']) / worst_item['bound_ps']:.2f}"])
+        table_rows += lvf_table_rows(cell, record, comparisons)
         figures = judged_by_signoff["cells"][cell]
         nominal_rows.append([cell, f"{figures['kit_median']:.2%}", f"{figures['ngspice'][0]:+.1%}",
                              figures["ngspice"][1].split("/", 2)[2]])
@@ -747,6 +757,10 @@ def library(config, build, profile, corner, path, signoff):
                   "gate passed", "largest error", "worst share of the bound"], rows) + "\n",
            f"{tables_written} of the {tables_written + tables_left} LVF tables are written. Each table left out "
            "stands in `[[sigma.omit]]` of vemta.toml and in signoff/pending with its measured error.\n",
+           "Each table's comparison nearest its bound, with the error's standard error from the kit's samples:\n",
+           table(["cell", "arc", "table", "written", "point (ns, pF)", "error", "share of the bound"], table_rows)
+           + "\n",
+           *misses_text(config, corner),
            "## Cost\n",
            "A search point is one grid point of a constraint or one pulse width, and its transients include the "
            "checks of its interval's ends and its reference.\n",
@@ -760,6 +774,52 @@ def library(config, build, profile, corner, path, signoff):
            f"{whole / 3600 / 8:.1f} hours on 8 cores.\n"]
     spice.write_atomic(Path(path), "\n".join(out))
     return {"cells": built, "missing": missing, "mean": mean, "whole": whole, "characterize_sensitivity": both}
+
+
+def misses_text(config, corner, pending="signoff/pending"):
+    """The device model's misses that vemta.toml names for a corner, each with its row of the pending list."""
+    names = config.get("corners", {}).get(corner, {}).get("model_misses", [])
+    if not names:
+        return []
+    path = Path(pending)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing, and corner {corner} names its rows")
+    rows = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, text = line.partition(" ")
+            rows[key] = text.strip()
+    unknown = [name for name in names if name not in rows]
+    if unknown:
+        raise ReportError(f"corner {corner} names {', '.join(unknown)}, which {path} does not hold")
+    temperature = config["corners"][corner]["temperature"]
+    return [f"At {temperature:g} C, the edge of the fitted model's range, the device runs list these misses of the "
+            "model whose parameter sigmas set every LVF table of this corner. The kit's Monte Carlo judges each "
+            "table at the judged points above.\n",
+            *(f"- {name}: {rows[name]}" for name in names), ""]
+
+
+def lvf_table_rows(cell, record, comparisons):
+    """A row a LVF table of one cell: written or left out, and its comparison nearest the bound."""
+    omitted = {(item["related_pin"], item["pin"], item["table"]): item["reason"] for item in record["omitted"]}
+    rows = []
+    for arc in record["arcs"]:
+        name = f"{arc['related_pin']}->{arc['pin']}"
+        for quantity in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            reason = omitted.get((arc["related_pin"], arc["pin"], quantity))
+            if reason:
+                rows.append([cell, name, quantity, f"left out: {reason}", "", "", ""])
+                continue
+            if f"ocv_sigma_{quantity}" not in arc:
+                raise ReportError(f"the sigma record of {cell} neither writes nor leaves out {name} {quantity}")
+            found = [item for item in comparisons if (item["arc"], item["table"]) == (name, f"ocv_sigma_{quantity}")]
+            if not found:
+                raise ReportError(f"the sigma gate holds no comparison of {cell} {name} {quantity}")
+            nearest = max(found, key=lambda item: abs(item["lib_ps"] - item["mc_ps"]) / item["bound_ps"])
+            rows.append([cell, name, quantity, "yes", f"{nearest['point'][0]:g}, {nearest['point'][1]:g}",
+                         f"{nearest['error']:+.1%} +/- {nearest['error_se']:.1%}",
+                         f"{abs(nearest['lib_ps'] - nearest['mc_ps']) / nearest['bound_ps']:.2f}"])
+    return rows
 
 
 def run_load(stages, corner, cells):

@@ -172,13 +172,15 @@ def retained(screening, share, judged):
     return [name for name in names if name in kept]
 
 
-def sensitivity(decks, grid, judged, model, step, share, kit, work, jobs):
-    """Sensitivity sigma of every clock-arc quantity at the grid and the judged points."""
+def sensitivity(decks, grid, groups, model, step, share, kit, work, jobs):
+    """Sensitivity sigma of every clock-arc quantity at the grid and the judged points.
+
+    The first group of judged points shares the grid's decks, and each further group runs in decks of its own."""
     index_1, index_2 = grid
     fastest, slowest = (index_1[0], index_2[0]), (index_1[-1], index_2[-1])
     screen_points = [fastest, slowest]
     others = [(slew, load) for slew in index_1 for load in index_2 if (slew, load) not in screen_points]
-    others += [tuple(point) for point in judged]
+    others += [tuple(point) for point in groups[0]]
     sigmas = instance_sigmas(model, decks.transistors, decks.corner.temperature)
     parameters = {}
     for transistor, (vth, beta, length) in zip(decks.transistors, sigmas):
@@ -209,15 +211,21 @@ def sensitivity(decks, grid, judged, model, step, share, kit, work, jobs):
     left = sum(screening[name] for name in dropped) if dropped else numpy.zeros_like(nominal_screen)
 
     # the retained perturbations at every other point
-    tasks = [decks.perturbed("nominal", others)]
-    tasks += [decks.perturbed(name, others, {parameters[name][0]: parameters[name][2]}) for name in kept]
+    sets = [others] + [[tuple(point) for point in group] for group in groups[1:]]
+    tasks = []
+    for points in sets:
+        tasks.append(decks.perturbed("nominal", points))
+        tasks += [decks.perturbed(name, points, {parameters[name][0]: parameters[name][2]}) for name in kept]
     results = run(f"sigma grid {decks.cell.name}", tasks)
-    nominal_rest = results[0]
+    width = len(kept) + 1
+    parts = [results[k * width:(k + 1) * width] for k in range(len(sets))]
+    nominal_rest = numpy.concatenate([part[0] for part in parts])
 
-    points = screen_points + others
+    points = screen_points + [point for group in sets for point in group]
     nominal = numpy.concatenate([nominal_screen, nominal_rest])
     variance = {}
-    for name, values in zip(kept, results[1:]):
+    for k, name in enumerate(kept):
+        values = numpy.concatenate([part[k + 1] for part in parts])
         variance[name] = numpy.concatenate([screening[name], contributions(values, nominal_rest, step)])
     total = sum(variance.values()) if kept else numpy.zeros_like(nominal)
     return {"points": points, "nominal": nominal, "sigma": numpy.sqrt(total), "variance": variance,
@@ -229,21 +237,26 @@ def sensitivity(decks, grid, judged, model, step, share, kit, work, jobs):
             "cost": cost}
 
 
-def montecarlo(decks, section, samples, seed, judged, kit, work, jobs, label="sigma samples"):
-    tasks = [decks.sample(section, sample, seed + sample, judged) for sample in range(samples)]
-    results, counts = spice.run_all(f"{label} {decks.cell.name}", tasks, kit, characterize.measure_any, work, jobs)
-    values = numpy.stack([result["values"] for result in results])
+def sampled(label, tasks, groups, samples, kit, work, jobs):
+    """Values [sample, point, column] of decks given group by group, each group one deck a sample."""
+    results, counts = spice.run_all(label, tasks, kit, characterize.measure_any, work, jobs)
+    parts = [numpy.stack([result["values"] for result in results[k * samples:(k + 1) * samples]])
+             for k in range(len(groups))]
     core_seconds = sum(float(result["core_seconds"]) for result in results)
-    return values, {"core_seconds": core_seconds, "decks": len(tasks), "simulated": counts["simulated"]}
+    return numpy.concatenate(parts, axis=1), {"core_seconds": core_seconds, "decks": len(tasks),
+                                              "simulated": counts["simulated"]}
 
 
-def model_montecarlo(decks, model, samples, seed, judged, kit, work, jobs):
+def montecarlo(decks, section, samples, seed, groups, kit, work, jobs, label="sigma samples"):
+    # a sample keeps its seed in every group, so each judged point sees the same devices
+    tasks = [decks.sample(section, sample, seed + sample, group) for group in groups for sample in range(samples)]
+    return sampled(f"{label} {decks.cell.name}", tasks, groups, samples, kit, work, jobs)
+
+
+def model_montecarlo(decks, model, samples, seed, groups, kit, work, jobs):
     sigmas = instance_sigmas(model, decks.transistors, decks.corner.temperature)
-    tasks = [decks.model_sample(sample, seed + sample, judged, sigmas) for sample in range(samples)]
-    results, counts = spice.run_all(f"model samples {decks.cell.name}", tasks, kit, characterize.measure_any, work, jobs)
-    values = numpy.stack([result["values"] for result in results])
-    core_seconds = sum(float(result["core_seconds"]) for result in results)
-    return values, {"core_seconds": core_seconds, "decks": len(tasks), "simulated": counts["simulated"]}
+    tasks = [decks.model_sample(sample, seed + sample, group, sigmas) for group in groups for sample in range(samples)]
+    return sampled(f"model samples {decks.cell.name}", tasks, groups, samples, kit, work, jobs)
 
 
 def spread(values):
@@ -264,6 +277,19 @@ def shares(variance, point, column, total, count=5):
     return [{"parameter": name, "share": round(value / total, 4)} for value, name in ranked[:count] if total > 0]
 
 
+def transistor_shares(variance, parameters, point, column, count=3):
+    """The transistors that carry most of one point's variance, each with the sum of its perturbations' shares."""
+    totals = {}
+    for name, values in variance.items():
+        transistor = parameters[name]["transistor"]
+        totals[transistor] = totals.get(transistor, 0.0) + float(values[point, column])
+    whole = sum(totals.values())
+    if whole <= 0:
+        return []
+    ranked = sorted(totals.items(), key=lambda item: (-item[1], item[0]))
+    return [[name, round(value / whole, 4)] for name, value in ranked[:count]]
+
+
 def record(decks, arcs, grid, result, samples, model_values, settings, profile, paths):
     index_1, index_2 = grid
     points = result["points"]
@@ -275,15 +301,19 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
     for arc in arcs:
         pin = arc["pin"]
         entry = {"related_pin": arc["related_pin"], "pin": pin, "timing_type": arc["timing_type"],
-                 "index_1": index_1, "index_2": index_2, "mean": {}}
+                 "index_1": index_1, "index_2": index_2, "mean": {}, "top": {}}
         for name in TABLES:
             column = found[(arc["related_pin"], pin, name)]
             reason = settings["omit"].get((decks.cell.name, decks.corner.name, arc["related_pin"], pin, name))
+            sigma_table = table(result["sigma"][:, column], where, index_1, index_2)
             if reason:
-                omitted.append({"related_pin": arc["related_pin"], "pin": pin, "table": name, "reason": reason})
+                omitted.append({"related_pin": arc["related_pin"], "pin": pin, "table": name, "reason": reason,
+                                "sensitivity_sigma": sigma_table})
             else:
-                entry[f"ocv_sigma_{name}"] = table(result["sigma"][:, column], where, index_1, index_2)
+                entry[f"ocv_sigma_{name}"] = sigma_table
             entry["mean"][name] = table(result["nominal"][:, column], where, index_1, index_2)
+            entry["top"][name] = [[transistor_shares(result["variance"], result["parameters"], where[(slew, load)], column)
+                                   for load in index_2] for slew in index_1]
             for k, label in enumerate(("fastest", "slowest")):
                 point = points[k]
                 left = float(result["left"][k, column])
@@ -300,7 +330,8 @@ def record(decks, arcs, grid, result, samples, model_values, settings, profile, 
     montecarlo = None
     if samples is not None:
         montecarlo = {"section": settings["section"], "samples": int(samples.shape[0]), "seeds": settings["seeds"],
-                      "points": judged, "arcs": sampled_arcs(samples, arcs, found)}
+                      "points": judged, "decks": [len(group) for group in settings.get("groups", [judged])],
+                      "arcs": sampled_arcs(samples, arcs, found)}
 
     sensitivity_at_judged = []
     for arc in arcs:
@@ -396,11 +427,20 @@ def settings_for(config, profile_name):
         if not isinstance(entry.get(key), int) or entry[key] < (4 if key == "sigma_samples" else 0):
             raise configuration.ConfigError(f"profile '{profile_name}': {key} must be an integer"
                                             + (" of at least 4" if key == "sigma_samples" else ""))
-    points = entry.get("sigma_points")
-    if (not isinstance(points, list) or not points
-            or not all(isinstance(point, list) and len(point) == 2 and all(isinstance(v, (int, float)) and v > 0
-                                                                            for v in point) for point in points)):
-        raise configuration.ConfigError(f"profile '{profile_name}': sigma_points must be a list of [slew ns, load pF]")
+    groups = []
+    for key in ("sigma_points", "sigma_peak_points"):
+        points = entry.get(key)
+        if key == "sigma_peak_points" and points is None:
+            continue
+        if (not isinstance(points, list) or not points
+                or not all(isinstance(point, list) and len(point) == 2
+                           and all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in point)
+                           for point in points)):
+            raise configuration.ConfigError(f"profile '{profile_name}': {key} must be a list of [slew ns, load pF]")
+        groups.append([[float(v) for v in point] for point in points])
+    judged = [tuple(point) for group in groups for point in group]
+    if len(set(judged)) != len(judged):
+        raise configuration.ConfigError(f"profile '{profile_name}': a judged point is given twice")
     model_samples = entry.get("model_samples", 0)
     if not isinstance(model_samples, int) or model_samples < 0 or 0 < model_samples < 4:
         raise configuration.ConfigError(f"profile '{profile_name}': model_samples must be 0 or at least 4")
@@ -430,7 +470,7 @@ def settings_for(config, profile_name):
     if lvf_slews not in ("four", "whole"):
         raise configuration.ConfigError(f"profile '{profile_name}': lvf_slews must be \"four\" or \"whole\"")
     settings.update(samples=entry["sigma_samples"], seed=entry["sigma_seed"], omit=omit, lvf_slews=lvf_slews,
-                    points=[[float(v) for v in point] for point in points], model_samples=model_samples,
+                    points=[point for group in groups for point in group], groups=groups, model_samples=model_samples,
                     model_corners=list(model_corners or []),
                     budget={"sensitivity": entry.get("budget_sensitivity"),
                             "montecarlo": entry.get("budget_montecarlo")})
@@ -469,16 +509,16 @@ def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=No
 
             sys.stderr.write(f"sigma: {name} {corner.name}, {len(decks.transistors)} transistors\n")
             load_before = os.getloadavg()[0]
-            result = sensitivity(decks, (index_1, index_2), settings["points"], model, settings["step"],
+            result = sensitivity(decks, (index_1, index_2), settings["groups"], model, settings["step"],
                                  settings["retain"], kit, work, jobs)
             seeds = [settings["seed"], settings["seed"] + settings["samples"] - 1]
             samples, sample_cost = montecarlo(decks, corner.mismatch, settings["samples"], settings["seed"],
-                                              settings["points"], kit, work, jobs)
+                                              settings["groups"], kit, work, jobs)
             model_values, model_cost = None, None
             model_seed = settings["seed"] + SEED_OFFSET
             if settings["model_samples"] and corner.name in settings["model_corners"]:
                 model_values, model_cost = model_montecarlo(decks, model, settings["model_samples"], model_seed,
-                                                            settings["points"], kit, work, jobs)
+                                                            settings["groups"], kit, work, jobs)
             entry = record(decks, arcs, (index_1, index_2), result, samples, model_values,
                            {**settings, "section": corner.mismatch, "seeds": seeds,
                             "model_seeds": [model_seed, model_seed + settings["model_samples"] - 1]},
@@ -508,3 +548,56 @@ def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=No
             "wall_seconds": time.monotonic() - started, "jobs": jobs, "runs": costs, "samples": settings["samples"],
             "seed": settings["seed"], "points": settings["points"], "kit": kit.name, "ngspice": spice.version()}
 
+
+
+# the summary beside a fragment
+
+def compact(value, depth=0):
+    """JSON with each object's keys on lines of their own and each list of plain values on one line."""
+    pad, inner = " " * depth, " " * (depth + 1)
+    if isinstance(value, dict) and value:
+        return "{\n" + ",\n".join(f"{inner}{json.dumps(key)}: {compact(item, depth + 1)}"
+                                   for key, item in value.items()) + f"\n{pad}}}"
+    if isinstance(value, list) and any(isinstance(item, dict) for item in value):
+        return "[\n" + ",\n".join(inner + compact(item, depth + 1) for item in value) + f"\n{pad}]"
+    return json.dumps(value)
+
+
+def summary(path):
+    """What the audit needs of one sigma record: each LVF table's transistor shares at every grid point, the left-out
+    tables with their reason and sensitivity sigma, and the kit's Monte Carlo at the judged points."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise SigmaError(f"{path}: cannot be read ({error})") from error
+    missing = [key for key in ("cell", "corner", "run", "manifest", "unit", "arcs", "omitted", "montecarlo")
+               if key not in record]
+    if missing:
+        raise SigmaError(f"{path}: no {', '.join(missing)}: run 'vemta sigma' again")
+    omitted = {(item["related_pin"], item["pin"], item["table"]): item for item in record["omitted"]}
+    arcs = []
+    for arc in record["arcs"]:
+        if "top" not in arc:
+            raise SigmaError(f"{path}: {arc['related_pin']} to {arc['pin']} holds no transistor shares: "
+                             "run 'vemta sigma' again")
+        tables = {}
+        for name in TABLES:
+            left = omitted.get((arc["related_pin"], arc["pin"], name))
+            if left is None:
+                if f"ocv_sigma_{name}" not in arc:
+                    raise SigmaError(f"{path}: {arc['related_pin']} to {arc['pin']} has no {name} sigma")
+                tables[name] = {"written": True, "top": arc["top"][name]}
+            else:
+                tables[name] = {"written": False, "reason": left["reason"], "sigma": left["sensitivity_sigma"],
+                                "top": arc["top"][name]}
+        arcs.append({"related_pin": arc["related_pin"], "pin": arc["pin"], "timing_type": arc["timing_type"],
+                     "index_1": arc["index_1"], "index_2": arc["index_2"], "tables": tables})
+    montecarlo = record["montecarlo"]
+    if not montecarlo:
+        raise SigmaError(f"{path}: no kit Monte Carlo")
+    corner = record["corner"]
+    return {"generated": f"by vemta liberty (vemta/sigma.py) from {path}", "cell": record["cell"],
+            "corner": corner["name"], "vdd": corner["vdd"], "temperature": corner["temperature"],
+            "run": record["run"], "manifest": record["manifest"], "unit": record["unit"], "arcs": arcs,
+            "montecarlo": {key: montecarlo[key] for key in ("section", "samples", "seeds", "points", "arcs")}}

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vemta import config as configuration
-from vemta import liberty, spice
+from vemta import liberty, sigma, spice
 from vemta.liberty import LibertyError
 
 RELATIVE = 0.15
@@ -205,8 +205,10 @@ def line(comparison):
             f"miss chance {comparison['miss_chance']:.2%}")
 
 
-def check_corner(library_path, records, corner, say=print):
-    """Compare the ocv tables of one corner's library with the Monte Carlo sigma of each cell's record."""
+def check_corner(library_path, records, corner, say=print, points=None):
+    """Compare the ocv tables of one corner's library with the Monte Carlo sigma of each cell's record.
+
+    Given the profile's judged points, a record sampled at others fails."""
     library = liberty.read_library(library_path)
     time_unit = liberty.unit_scale(library, "time_unit")
     scales = {"input_net_transition": time_unit / 1e-9,
@@ -222,6 +224,10 @@ def check_corner(library_path, records, corner, say=print):
 
     for cell, record_path in records.items():
         record = read_record(record_path, cell, corner)
+        if points is not None and [list(map(float, point)) for point in record["points"]] != points:
+            fail(f"{cell}: {record_path} holds samples at {record['points']}, not at the profile's judged points "
+                 f"{points}: run 'vemta sigma' again")
+            continue
         tables = file_tables(cells.get(cell), templates, scales, library_path)
         for key, sigmas in record["arcs"].items():
             arc = f"{key[0]}->{key[1]}"
@@ -279,6 +285,7 @@ def summary(result):
 
 def run(config, profile_name, build, say=print, cells=None, corners=None):
     cells, corners, _ = configuration.profile_selection(config, profile_name, cells, corners)
+    points = sigma.settings_for(config, profile_name)["points"]
     fragments = config["profile"][profile_name].get("fragments")
     build = Path(build)
     result = {"profile": profile_name, "bound": {"relative": RELATIVE, "floor_ps": FLOOR_PS}, "corners": [],
@@ -290,7 +297,7 @@ def run(config, profile_name, build, say=print, cells=None, corners=None):
             if fragments else [(build / "lib" / profile_name / f"{corner.name}.lib", records)]
         for library_path, part in parts:
             say(f"sigma gate: {corner.name}, {library_path} against {build / 'sigma' / corner.name}")
-            comparisons, failures = check_corner(library_path, part, corner.describe(), say)
+            comparisons, failures = check_corner(library_path, part, corner.describe(), say, points)
             result["corners"].append({"corner": corner.name, "library": str(library_path),
                                       "records": {cell: str(path) for cell, path in part.items()}})
             result["comparisons"] += comparisons

@@ -1,0 +1,382 @@
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from vemta import audit, cli
+from vemta import config as configuration
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases" / "audit"
+CORNER = "slow_1p08V_125C"
+CELLS = ["sg13g2_dfrbp_1"]
+FLOP = "sg13g2_dfrbp_1.sigma.json"
+REASON = "the sensitivity model misses the kit's sigma by +21 % at 0.9 ns, 0.08 pF"
+
+
+def base():
+    return (CASES / f"{CORNER}.lib").read_text()
+
+
+def summary(name=FLOP):
+    return json.loads((CASES / CORNER / name).read_text())
+
+
+def changed(text, old, new):
+    assert text.count(old) == 1
+    return text.replace(old, new)
+
+
+def build(tmp_path, library=None, summaries=None):
+    """The committed case under tmp_path/lib, with the library text and the summaries given in place of its own."""
+    folder = tmp_path / "lib"
+    shutil.copytree(CASES, folder)
+    if library is not None:
+        (folder / f"{CORNER}.lib").write_text(library)
+    for name, data in (summaries or {}).items():
+        (folder / CORNER / name).write_text(data if isinstance(data, str) else json.dumps(data))
+    return folder
+
+
+def run(folder, corners=(CORNER,), cells=CELLS, limit=0.05):
+    return audit.audit(folder, list(corners), list(cells), limit)
+
+
+def row(result, cell, arc, table):
+    return next(row for entry in result["corners"] for record in entry["cells"] for row in record["tables"]
+                if (row["cell"], row["arc"], row["table"]) == (cell, arc, table))
+
+
+def block(text, pin, table):
+    """The ocv table group of one pin in the case library, with its closing line."""
+    start = text.index(f"    pin ({pin}) {{")
+    found = re.compile(rf"        ocv_sigma_{table} \(lvf_3x3\) \{{.*?\n        \}}\n", re.S).search(text, start)
+    return found.group(0)
+
+
+def left_out_summary():
+    data = summary()
+    arc = data["arcs"][1]
+    assert arc["pin"] == "Q_N"
+    arc["tables"]["cell_fall"].update({"written": False, "reason": REASON,
+                                       "sigma": [[0.009, 0.011, 0.0195], [0.0112, 0.013, 0.024], [0.017, 0.019, 0.029]]})
+    return data
+
+
+# the configuration
+
+def test_audit_section_of_the_configuration():
+    settings = audit.settings(configuration.load(ROOT / "vemta.toml"))
+    assert settings["corners"] == ["slow_1p08V_125C", "low_1p08V_m40C", "low_1p08V_27C", "low_1p08V_75C",
+                                   "low_1p08V_125C"]
+    assert settings["cells"] == ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_sdfbbp_1",
+                                 "sg13g2_dlhq_1", "sg13g2_slgcp_1"]
+    assert settings["limit"] == 0.05 and settings["libraries"] == "lib" and settings["report"] == "reports/audit.md"
+
+
+def test_audit_section_is_required():
+    with pytest.raises(configuration.ConfigError, match=r"\[audit\]"):
+        audit.settings({"kit": {}})
+
+
+# sigma/mean at the grid points
+
+def test_one_point_against_a_hand_calculation(tmp_path):
+    result = run(build(tmp_path))
+    assert result["outcome"] == "clean" and result["absent"] == []
+    # CLK->Q cell_rise at 0.2 ns, 0.01 pF: 0.0123 ns / 0.2460 ns = 5.0 %, its largest point and exactly the limit
+    largest = row(result, "sg13g2_dfrbp_1", "CLK->Q", "cell_rise")["largest"]
+    assert (largest["slew"], largest["load"]) == (0.2, 0.01)
+    assert largest["sigma"] == pytest.approx(0.0123, rel=1e-12) and largest["mean"] == pytest.approx(0.246, rel=1e-12)
+    assert largest["ratio"] == pytest.approx(0.05, rel=1e-12)
+
+
+def test_picoseconds_are_scaled(tmp_path):
+    # every time of the case library in ps: index_1 lines and the values, while the loads stay in pF
+    lines = []
+    inside = False
+    for line in base().replace('time_unit : "1ns";', 'time_unit : "1ps";').splitlines():
+        if "index_1 (" in line or "values (" in line or inside:
+            line = re.sub(r'"[^"]*"', lambda quoted: re.sub(r"\d+\.?\d*", lambda match: f"{float(match.group(0)) * 1000:g}",
+                                                             quoted.group(0)), line)
+            inside = line.rstrip().endswith("\\")
+        lines.append(line)
+    text = "\n".join(lines)
+    assert '"200, 246, 322, 421"' not in text and '"223, 246, 322, 421"' in text and '"9.4, 12.3, 18.8"' in text
+    result = run(build(tmp_path, text))
+    assert result["absent"] == []
+    # 12.3 ps / 246 ps = 5.0 %, reported in ns
+    largest = row(result, "sg13g2_dfrbp_1", "CLK->Q", "cell_rise")["largest"]
+    assert (largest["slew"], largest["load"]) == (pytest.approx(0.2), 0.01)
+    assert largest["sigma"] == pytest.approx(0.0123, rel=1e-12) and largest["mean"] == pytest.approx(0.246, rel=1e-12)
+    assert largest["ratio"] == pytest.approx(0.05, rel=1e-12)
+    assert [r["largest"]["ratio"] for r in result["corners"][0]["cells"][0]["tables"]] == pytest.approx(
+        [r["largest"]["ratio"] for r in run(build(tmp_path / "ns"))["corners"][0]["cells"][0]["tables"]], rel=1e-12)
+
+
+def test_exactly_at_the_limit_is_no_finding(tmp_path):
+    table = row(run(build(tmp_path)), "sg13g2_dfrbp_1", "CLK->Q", "cell_rise")
+    assert not table["finding"]
+    assert table["region"] == {"count": 0, "of": 9, "slews": None, "loads": None, "points": []}
+    assert table["transistors"] == []
+
+
+def test_just_above_the_limit_is_a_finding(tmp_path):
+    text = changed(base(), '"0.0094, 0.0123, 0.0188"', '"0.0094, 0.01231, 0.0188"')
+    table = row(run(build(tmp_path, text)), "sg13g2_dfrbp_1", "CLK->Q", "cell_rise")
+    # 0.01231 / 0.246 = 5.004 %
+    assert table["finding"] and table["largest"]["ratio"] == pytest.approx(0.01231 / 0.246)
+    assert table["region"]["count"] == 1 and table["region"]["slews"] == [0.2, 0.2] and table["region"]["loads"] == [0.01, 0.01]
+    assert [seen["name"] for seen in table["transistors"]] == ["X4", "X11", "X2"]
+
+
+def test_region_and_its_transistors(tmp_path):
+    table = row(run(build(tmp_path)), "sg13g2_dfrbp_1", "CLK->Q", "cell_fall")
+    # 0.0119/0.236 = 5.04 %, 0.0211/0.394 = 5.36 %, 0.0171/0.318 = 5.38 %, 0.0262/0.476 = 5.50 %; 0.0135/0.296 = 4.56 %
+    region = table["region"]
+    assert table["finding"] and region["count"] == 4 and region["of"] == 9
+    assert region["slews"] == [0.2, 1.0] and region["loads"] == [0.01, 0.1]
+    assert sorted((slew, load) for slew, load, _ in region["points"]) == [(0.2, 0.01), (0.2, 0.1), (1.0, 0.01), (1.0, 0.1)]
+    assert table["largest"]["ratio"] == pytest.approx(0.0262 / 0.476)
+    assert (table["largest"]["slew"], table["largest"]["load"]) == (1.0, 0.1)
+    assert table["largest"]["top"] == [["X3", 0.4], ["X12", 0.28], ["X9", 0.12]]
+    # X12 and X3 stand at all four points, X12 with the larger summed share
+    assert [(seen["name"], seen["points"]) for seen in table["transistors"]] == [("X12", 4), ("X3", 4), ("X7", 2), ("X9", 2)]
+
+
+def test_template_indices_and_a_smaller_grid(tmp_path):
+    # the inverter's ocv table takes the 2 x 3 template's indices, each of them an index of the 3 x 4 nominal table
+    table = row(run(build(tmp_path)), "sg13g2_inv_1", "A->Y", "cell_fall")
+    assert table["grid"] == [2, 3] and table["region"]["count"] == 2 and table["region"]["of"] == 6
+    assert table["largest"]["ratio"] == pytest.approx(0.0061 / 0.095)
+    assert (table["largest"]["slew"], table["largest"]["load"]) == (1.0, 0.001)
+
+
+def swapped(text):
+    """The case library with pin Q_N ahead of pin Q."""
+    q, qn = text.index("    pin (Q) {"), text.index("    pin (Q_N) {")
+    end = text.index("  }\n  cell (sg13g2_inv_1)")
+    return text[:q] + text[qn:end] + text[q:qn] + text[end:]
+
+
+@pytest.mark.parametrize("order", ["Q first", "Q_N first"])
+@pytest.mark.parametrize("peak", ["Q_N", "Q"])
+def test_largest_of_two_arcs_in_either_order(tmp_path, order, peak):
+    text, data = base(), summary()
+    if peak == "Q":
+        # 0.04 / 0.476 = 8.40 %, above Q_N's 0.0313 / 0.447 = 7.00 %
+        text = changed(text, '"0.0135, 0.0171, 0.0262"', '"0.0135, 0.0171, 0.04"')
+    if order == "Q_N first":
+        text = swapped(text)
+        data["arcs"].reverse()
+    result = run(build(tmp_path, text, {FLOP: data}))
+    assert result["absent"] == []
+    largest = next(record for record in result["corners"][0]["cells"] if record["cell"] == "sg13g2_dfrbp_1")["largest"]
+    if peak == "Q":
+        assert (largest["arc"], largest["table"]) == ("CLK->Q", "cell_fall")
+        assert largest["ratio"] == pytest.approx(0.04 / 0.476) and (largest["slew"], largest["load"]) == (1.0, 0.1)
+    else:
+        assert (largest["arc"], largest["table"]) == ("CLK->Q_N", "cell_rise")
+        assert largest["ratio"] == pytest.approx(0.0313 / 0.447) and (largest["slew"], largest["load"]) == (0.02, 0.1)
+    assert result["corners"][0]["largest"]["ratio"] == pytest.approx(largest["ratio"])
+
+
+# a table left out of the library
+
+def test_left_out_table(tmp_path):
+    text = base()
+    text = text.replace(block(text, "Q_N", "cell_fall"), "")
+    result = run(build(tmp_path, text, {FLOP: left_out_summary()}))
+    assert result["absent"] == [] and result["outcome"] == "not clean" and result["left_out"] == 1
+    assert result["message"].endswith("audit not clean: 1 table left out")
+    table = row(result, "sg13g2_dfrbp_1", "CLK->Q_N", "cell_fall")
+    assert not table["written"] and table["reason"] == REASON
+    # the kit's Monte Carlo: 0.0101/0.262 = 3.85 %, 0.0168/0.345 = 4.87 %, 0.0223/0.42 = 5.31 %
+    assert [point["ratio"] for point in table["montecarlo"]["points"]] == pytest.approx([0.0101 / 0.262, 0.0168 / 0.345,
+                                                                                      0.0223 / 0.42])
+    assert table["finding"] and table["largest"]["ratio"] == pytest.approx(0.0223 / 0.42)
+    assert (table["largest"]["slew"], table["largest"]["load"]) == (0.9, 0.08)
+    assert table["region"] is None
+    # the refused sensitivity table: 0.024/0.452 = 5.31 %, 0.019/0.365 = 5.21 %, 0.029/0.533 = 5.44 %; 0.017/0.343 = 4.96 %
+    bound = table["bound"]
+    assert bound["region"]["count"] == 3 and bound["region"]["slews"] == [0.2, 1.0] and bound["region"]["loads"] == [0.01, 0.1]
+    assert bound["largest"]["ratio"] == pytest.approx(0.029 / 0.533)
+    # all three stand at the three points, X21 with 1.07 of summed share and X12 with 1.01
+    assert [(seen["name"], seen["points"]) for seen in bound["transistors"]] == [("X21", 3), ("X12", 3), ("X8", 3)]
+    audit.write(result, tmp_path / "reports" / "audit.md")
+    report = (tmp_path / "reports" / "audit.md").read_text()
+    assert "not determined" in report and "As a bound only" in report and REASON in report
+
+
+def test_left_out_table_still_in_the_library_fails(tmp_path):
+    result = run(build(tmp_path, summaries={FLOP: left_out_summary()}))
+    assert result["outcome"] == "failed"
+    assert any("CLK->Q_N ocv_sigma_cell_fall" in item and "left out" in item for item in result["absent"])
+
+
+# what is absent
+
+def test_missing_corner(tmp_path):
+    folder = build(tmp_path)
+    result = run(folder, corners=[CORNER, "low_1p08V_27C"])
+    assert result["outcome"] == "failed" and result["judged"] == 1
+    assert result["absent"] == [f"low_1p08V_27C: no library {folder / 'low_1p08V_27C.lib'}"]
+    assert "audit FAILED: low_1p08V_27C" in result["message"]
+    audit.write(result, tmp_path / "audit.md")
+    lines = (tmp_path / "audit.md").read_text().splitlines()
+    assert lines[0] == "# LVF spread audit" and lines[2].startswith("Generated by `vemta audit` (vemta/audit.py) from ")
+    assert lines.index("## Absent") < lines.index(f"## {CORNER}")
+
+
+def test_missing_library_file(tmp_path):
+    folder = build(tmp_path)
+    (folder / f"{CORNER}.lib").unlink()
+    result = run(folder)
+    assert result["outcome"] == "failed" and result["judged"] == 0
+    assert result["absent"] == [f"{CORNER}: no library {folder / f'{CORNER}.lib'}"]
+
+
+def test_garbled_library(tmp_path):
+    folder = build(tmp_path, base()[:base().index("  cell (sg13g2_inv_1)")])
+    result = run(folder)
+    assert result["outcome"] == "failed" and len(result["absent"]) == 1
+    assert str(folder / f"{CORNER}.lib") in result["absent"][0] and "not closed" in result["absent"][0]
+
+
+def test_missing_required_cell(tmp_path):
+    result = run(build(tmp_path), cells=["sg13g2_dfrbp_1", "sg13g2_dlhq_1"])
+    assert result["outcome"] == "failed"
+    assert len(result["absent"]) == 1 and "required cell sg13g2_dlhq_1" in result["absent"][0]
+    assert "sg13g2_dlhq_1" in result["message"]
+
+
+def test_missing_lvf_arc(tmp_path):
+    text = base()
+    text = text.replace(block(text, "Q_N", "cell_rise"), "").replace(block(text, "Q_N", "cell_fall"), "")
+    result = run(build(tmp_path, text))
+    assert result["outcome"] == "failed" and len(result["absent"]) == 1
+    assert "sg13g2_dfrbp_1 LVF arc CLK->Q_N carries none of its ocv tables" in result["absent"][0]
+
+
+def test_missing_written_table(tmp_path):
+    text = base()
+    result = run(build(tmp_path, text.replace(block(text, "Q", "cell_fall"), "")))
+    assert result["outcome"] == "failed" and len(result["absent"]) == 1
+    assert "CLK->Q ocv_sigma_cell_fall: missing" in result["absent"][0]
+
+
+def test_ocv_arc_the_summary_does_not_list(tmp_path):
+    data = summary()
+    del data["arcs"][1]
+    result = run(build(tmp_path, summaries={FLOP: data}))
+    assert result["outcome"] == "failed"
+    assert any("CLK->Q_N carries ocv tables" in item for item in result["absent"])
+
+
+def test_missing_summary(tmp_path):
+    folder = build(tmp_path)
+    (folder / CORNER / "sg13g2_inv_1.sigma.json").unlink()
+    result = run(folder)
+    assert result["outcome"] == "failed" and len(result["absent"]) == 1
+    assert str(folder / CORNER / "sg13g2_inv_1.sigma.json") in result["absent"][0] and "no sigma summary" in result["absent"][0]
+
+
+def test_summary_of_a_cell_the_library_lacks(tmp_path):
+    folder = build(tmp_path)
+    shutil.copy(folder / CORNER / FLOP, folder / CORNER / "sg13g2_dlhq_1.sigma.json")
+    result = run(folder)
+    assert result["outcome"] == "failed"
+    assert any("lacks cell sg13g2_dlhq_1" in item for item in result["absent"])
+
+
+def garbled(kind):
+    if kind == "not JSON":
+        return json.dumps(summary())[:-40]
+    data = summary()
+    if kind == "missing key":
+        del data["run"]
+    elif kind == "shape":
+        del data["arcs"][0]["tables"]["cell_fall"]["top"][2]
+    elif kind == "NaN":
+        return json.dumps(data).replace("0.0142", "NaN")
+    elif kind == "share":
+        data["arcs"][1]["tables"]["cell_rise"]["top"][0][2][0][1] = 1.2
+    elif kind == "unit":
+        data["unit"] = "nV"
+    elif kind == "vdd":
+        data["vdd"] = 1.2
+    return data
+
+
+@pytest.mark.parametrize("kind, words", [("not JSON", "not JSON"), ("missing key", "no key run"),
+                                         ("shape", "not 3 x 3"), ("NaN", "not a finite number"),
+                                         ("share", "outside 0 to 1"), ("unit", "not a s unit"),
+                                         ("vdd", "vdd is 1.2, and")])
+def test_garbled_summary(tmp_path, kind, words):
+    folder = build(tmp_path, summaries={FLOP: garbled(kind)})
+    result = run(folder)
+    assert result["outcome"] == "failed" and len(result["absent"]) == 1
+    assert str(folder / CORNER / FLOP) in result["absent"][0] and words in result["absent"][0]
+    assert str(folder / CORNER / FLOP) in result["message"]
+
+
+def test_nominal_index_missing_is_an_error(tmp_path):
+    # the delay template loses 0.01 pF, so the ocv tables' middle load has no nominal value and is not interpolated
+    text = changed(base(), 'index_2 ("0.001, 0.01, 0.05, 0.1");', 'index_2 ("0.001, 0.011, 0.05, 0.1");')
+    result = run(build(tmp_path, text))
+    assert result["outcome"] == "failed"
+    assert any("ocv_sigma_cell_rise: load 0.01 pF is not an index of the nominal table (0.001, 0.011, 0.05, 0.1)" in item
+               for item in result["absent"])
+
+
+def test_nominal_value_below_zero_is_an_error(tmp_path):
+    text = changed(base(), '"0.095, 0.118, 0.195, 0.29"', '"-0.095, 0.118, 0.195, 0.29"')
+    result = run(build(tmp_path, text))
+    assert result["outcome"] == "failed" and len(result["absent"]) == 1
+    assert "sg13g2_inv_1 A->Y combinational cell_fall" in result["absent"][0]
+    assert "a value below zero, and sigma/mean needs a mean above zero" in result["absent"][0]
+
+
+
+# the command
+
+def configuration_file(tmp_path, libraries, corners=(CORNER,), cells=CELLS):
+    path = tmp_path / "vemta.toml"
+    path.write_text(f'[kit]\nname = "nokit"\n[devices]\n[profile.ci]\nsamples = 2\nseed = 1\n'
+                    f'[audit]\ncorners = {json.dumps(list(corners))}\ncells = {json.dumps(list(cells))}\n'
+                    f'limit = 0.05\nlibraries = "{libraries}"\nreport = "{tmp_path / "reports" / "audit.md"}"\n')
+    return path
+
+
+def test_command_clean(tmp_path, capsys):
+    folder = build(tmp_path)
+    assert cli.main(["--config", str(configuration_file(tmp_path, folder)), "audit"]) == 0
+    output = capsys.readouterr().out
+    assert output.strip().endswith("audit: 1 corner judged, 2 cells, 3 findings above 5 %, audit clean")
+    figures = json.loads((tmp_path / "reports" / "audit.json").read_text())
+    assert figures["outcome"] == "clean" and figures["findings"] == 3 and figures["tables"] == 5
+    report = (tmp_path / "reports" / "audit.md").read_text()
+    assert report.startswith(f"# LVF spread audit\n\nGenerated by `vemta audit` (vemta/audit.py) from {folder / (CORNER + '.lib')}.\n")
+    assert "| sg13g2_dfrbp_1 | CLK->Q | cell_fall | 5.50 % | 1 | 0.1 | 4 of 9 | 0.2 to 1 ns | 0.01 to 0.1 pF |" in report
+
+
+def test_command_not_clean(tmp_path, capsys):
+    text = base()
+    folder = build(tmp_path, text.replace(block(text, "Q_N", "cell_fall"), ""), {FLOP: left_out_summary()})
+    assert cli.main(["--config", str(configuration_file(tmp_path, folder)), "audit"]) == 1
+    assert capsys.readouterr().out.strip().endswith("audit not clean: 1 table left out")
+
+
+def test_command_failed_with_the_project_configuration(tmp_path, capsys):
+    # the project's five corners and six cells against the one-corner case: absent corners and cells fail it
+    folder = build(tmp_path)
+    report = tmp_path / "out" / "audit.md"
+    status = cli.main(["--config", str(ROOT / "vemta.toml"), "audit", "--libraries", str(folder), "--report", str(report)])
+    assert status == 1
+    assert "audit FAILED: slow_1p08V_125C: required cell sg13g2_dfrbp_2" in capsys.readouterr().out
+    figures = json.loads(report.with_suffix(".json").read_text())
+    assert figures["outcome"] == "failed"
+    assert any(item.startswith("low_1p08V_m40C: no library") for item in figures["absent"])
+    assert report.read_text().splitlines()[4] == "## Absent"
