@@ -7,7 +7,8 @@ were found while the first part of release 1 was built and run, and R15 to R18 w
 against the specification and, where release 1 reaches them, against measured runs. E1 and E2 were found on the
 landed release 1. D1 to D5 come from the plan's second review round, before release 2, and F1 to F4 were found
 while the sigma and the full profile of release 2 were built and run. G1 to G3 come from the plan's third round,
-which followed a device measurement of the model at the slow corner, and led to the three-parameter model. A row
+which followed a device measurement of the model at the slow corner, and led to the three-parameter model. G4 and
+G5 come from a reading of the changed plan against the specification and the work orders. A row
 whose part is not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -41,8 +42,9 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
      - Low corners copied the typ header's operating conditions, which signoff refuses.
      - high
      - Thresholds and templates come from the shipped header, conditions and voltage_map from the corner.
-     - ``tests/test_liberty.py`` (``test_low_corner_takes_typ_header_and_own_conditions``) and signoff's
-       liberty item on the CI corner. No low corner is characterised yet.
+     - ``tests/test_liberty.py`` (``test_low_corner_takes_typ_header_and_own_conditions``), signoff's liberty
+       item on the CI corner, and ``signoff run signoff/lib.toml`` on ``lib/low_1p08V_m40C.lib``, the first low
+       corner built (``lib/signoff-lib.txt``).
    * - R5
      - CI did not fit its 45 minutes.
      - high
@@ -62,7 +64,9 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
      - 800 samples at judged points in the full profile, and each error printed with its standard error.
      - ``vemta verify`` prints each error with its standard error and the chance of a miss by sampling alone,
        and ``reports/sigma.md`` holds them for the CI profile. CI judges two points of one arc pair. The full
-       profile's 800 samples are configured and not run (pending row ``vemta:stage:sigma``).
+       profile's 800 samples at four points judge every LVF table at slow_1p08V_125C and low_1p08V_m40C, and
+       each library report lists every table's comparison nearest its bound with its standard error
+       (``lib/slow_1p08V_125C.md``, ``lib/low_1p08V_m40C.md``).
    * - R8
      - Two device faults and the device proof were left to sample noise.
      - high
@@ -151,7 +155,10 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
      - high
      - The audit must fail when an S3.1 cell, an LVF arc or a low corner is absent, and the direct Monte
        Carlo sigma is reported where the sensitivity model misses.
-     - Not built: ``vemta audit`` (the rule stands in the pending row ``vemta:stage:audit``).
+     - ``vemta audit`` (``make audit``): ``tests/test_audit.py`` (``test_missing_required_cell``,
+       ``test_missing_lvf_arc``, ``test_missing_corner``, ``test_left_out_table``), and the audit of the
+       committed libraries, which fails naming the three low corners not built (pending row
+       ``vemta:audit:absent``).
    * - C2
      - AOCV tables keyed to the launching flop hold whole-path derates, but a timer applies a table to the
        cell being derated. With a 200 ps flop of sigma 5 ps and seven 20 ps inverters of sigma 1.5 ps, the
@@ -381,3 +388,16 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
        ``vemta:budget:corner``). The searches took 6918 transients for 936 points against 10284 by halving, and
        each of the 850 constraints and pulse widths moved by at most 1.9 ps. ``tests/test_search.py`` and
        ``tests/test_characterize_spice.py`` (7 transients against 12 on one real setup point).
+   * - G5
+     - The audit could not see the high-spread region of a left-out table, and the gate never judged there. In
+       the slow corner's library sg13g2_dfrbp_1 reached 5.59 to 6.06 % sigma/mean at 2.5074 ns and 0.001 pF,
+       while the three judged points sat at 1.4 to 3.1 %. The swap rule compared cells whose LVF load axes differ.
+     - high
+     - A fourth judged point, (2.0 ns, 0.002 pF), with 800 kit samples in decks of its own at every corner of the
+       full profile. For a left-out table the audit reports the judged points from the kit's Monte Carlo, the
+       rest of the grid as not determined with the sensitivity table as a bound, and is not clean. The swap
+       rule, which must interpolate each cell's own table, is not built (pending row ``vemta:audit:absent``).
+     - The sigma gate at four points in ``make full-cells`` at both built corners (``lib/slow_1p08V_125C.md``,
+       ``lib/low_1p08V_m40C.md``), ``tests/test_sigma.py``
+       (``test_a_group_of_its_own_gives_the_same_sigma_as_the_grid_decks``), ``tests/test_sigma_spice.py`` and
+       ``tests/test_audit.py`` (``test_left_out_table``).

@@ -2,10 +2,12 @@ Release 2: POCV on the cells
 ============================
 
 Release 2 characterises the kit's sequential cells in ngspice and writes them as Liberty that OpenSTA and Yosys
-read, with LVF sigma tables of the clock and enable arcs. This part holds sg13g2_dfrbp_1 at slow_1p08V_125C, the
-CI corner, with its nominal NLDM tables and the sigma of its CLK to Q and CLK to Q_N arcs, and a full-profile
-library of all eight cells of the audit at the same corner: four reset flops, the scan flop, the latch, the clock
-gate and the chain inverter. The other corners are not built yet and stand in ``signoff/pending``.
+read, with LVF sigma tables of the clock and enable arcs, and audits the spread of those tables. This part holds
+sg13g2_dfrbp_1 at slow_1p08V_125C, the CI corner, with its nominal NLDM tables and the sigma of its CLK to Q and
+CLK to Q_N arcs, and full-profile libraries of all eight cells of the audit at the same corner and at
+low_1p08V_m40C, the cold end of the team's low supply: four reset flops, the scan flop, the latch, the clock gate
+and the chain inverter. ``make audit`` reports the high-spread findings of both. The other corners are not built
+yet and stand in ``signoff/pending``.
 
 Flow
 ----
@@ -38,6 +40,10 @@ Flow
      - ``vemta verify``
      - the written library and the sigma records
      - ``build/verify/PROFILE/sigma.json``
+   * - audit
+     - ``make audit`` (``vemta audit``)
+     - the committed libraries ``lib/CORNER.lib`` and the sigma summaries ``lib/CORNER/CELL.sigma.json``
+     - ``reports/audit.md``
 
 ``vemta run --profile ci`` runs these stages after the device stages, as the profile's ``stages`` list says.
 The netlist is the one that signoff simulates, so the library is judged with ``parasitics = "c"`` and the
@@ -407,7 +413,16 @@ lacks, an ocv table without Monte Carlo data, and a table that the record omits 
 fail the command. A file without ``time_unit``, a table whose size does not match its indices, and a garbled line
 are errors. The CI profile judges 200 samples at two points whose clock slews keep a deck short, (0.06 ns,
 0.009 pF) and (0.13 ns, 0.09 pF). Each lies between the indices of the NLDM grid and of the LVF grid in both
-axes. The full profile adds (1.9 ns, 0.24 pF), in the last interval of each axis, with 800 samples.
+axes. The full profile adds (1.9 ns, 0.24 pF), in the last interval of each axis, and (2.0 ns, 0.002 pF)
+(``sigma_peak_points``), at a slow clock slew and a light load, where the delay tables' sigma/mean is
+largest. Each point takes 800 samples. A record sampled at other points than the profile's
+fails the gate.
+
+The peak point runs in decks of its own, one a kit sample with the sample's seed and one a perturbation of the
+sensitivity pass, so the cached decks of the other three points served unchanged when it was added. ngspice
+keeps a sample's draw through a deck's points and draws the same devices from the same seed in another deck
+(``tests/test_sigma_spice.py``, where the peak point of a two-point deck equals that of a one-point deck of the
+same seed).
 
 The planted fault S5.4 (``tests/faults/sigma_ns_for_ps.patch``) makes the writer write picoseconds into the
 nanosecond library. Its ``[[fault]]`` entry in ``signoff/lib_ci.toml`` rewrites the library with the patched
@@ -622,6 +637,39 @@ budget. The miss stands on ``signoff/pending`` (``vemta:budget:corner``). Every 
 of the rebuilt corner equals the run before, because the sensitivity decks are the same. At the mean of all four
 parts, 5540 core-s a cell, the whole library, eight cells at seven corners, would take about 86 core-hours,
 11 hours on 8 cores.
+
+Audit
+-----
+
+``make audit`` runs ``vemta audit``, which reads the committed library of each corner at the team's 1.08 V
+supply (slow_1p08V_125C and the four low corners, ``[audit]`` in ``vemta.toml``) and the sigma summary beside
+each cell's fragment, and writes ``reports/audit.md``. It simulates nothing. sigma/mean is taken at every point
+of each LVF table, with sigma from the ocv table and the mean from the nominal table of the same arc at the same
+slew and load, both scaled by the library's units. An LVF index that the nominal table lacks is an error, and
+no mean is interpolated.
+
+A table holds a high-spread finding where sigma/mean lies above 5 % at a grid point, and exactly 5 % is none.
+For each cell, arc and table the report gives the largest sigma/mean and where it lies, the grid points above
+5 % with the span of their slews and loads, and the transistors that carry the variance there: the three largest
+of the sensitivity model at the largest point, and every transistor among the three largest at any point above
+the limit. A transistor's share is the sum of the shares of its gate offset, beta and length perturbations in
+the retained variance of the point. Each row names the run of its summary.
+
+``vemta liberty`` writes the summary ``lib/CORNER/CELL.sigma.json`` from the cell's sigma record. It holds the
+transistor shares at every grid point, the kit's Monte Carlo at the judged points, and each table left out with
+its reason and its sensitivity sigma. For a table left out the finding comes from the kit's Monte Carlo at the
+judged points, and the rest of the grid is reported as not determined, with the region of the sensitivity
+table over the nominal table as a bound that is no better than the model which missed the gate. The audit is
+then not clean.
+
+The audit fails when a required cell (the six cells of S3.1), one of its LVF arcs, a written table or a
+corner's library is absent, or when a summary is missing or garbled, and the report lists each absence at its
+top. It exits 0 only when clean. ``tests/test_audit.py`` runs it on small libraries in ``tests/cases/audit``:
+a table exactly at 5 % and one just above it, two arcs with unequal peaks in both orders, a left-out table, a
+missing corner, cell, LVF arc, library, summary and written table, and garbled summaries, each with its expected
+result. One sigma/mean is compared with a hand calculation from the written tables, 0.0123 ns over 0.246 ns, in
+a nanosecond and a picosecond library. The same test file audits the committed libraries and compares the
+result with the committed report.
 
 POCV in OpenSTA
 ---------------

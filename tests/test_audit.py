@@ -129,7 +129,8 @@ def test_just_above_the_limit_is_a_finding(tmp_path):
     # 0.01231 / 0.246 = 5.004 %
     assert table["finding"] and table["largest"]["ratio"] == pytest.approx(0.01231 / 0.246)
     assert table["region"]["count"] == 1 and table["region"]["slews"] == [0.2, 0.2] and table["region"]["loads"] == [0.01, 0.01]
-    assert [seen["name"] for seen in table["transistors"]] == ["X4", "X11", "X2"]
+    # X2 carries 9 % there, below the tenth that names a transistor
+    assert [seen["name"] for seen in table["transistors"]] == ["X4", "X11"]
 
 
 def test_region_and_its_transistors(tmp_path):
@@ -142,8 +143,16 @@ def test_region_and_its_transistors(tmp_path):
     assert table["largest"]["ratio"] == pytest.approx(0.0262 / 0.476)
     assert (table["largest"]["slew"], table["largest"]["load"]) == (1.0, 0.1)
     assert table["largest"]["top"] == [["X3", 0.4], ["X12", 0.28], ["X9", 0.12]]
-    # X12 and X3 stand at all four points, X12 with the larger summed share
-    assert [(seen["name"], seen["points"]) for seen in table["transistors"]] == [("X12", 4), ("X3", 4), ("X7", 2), ("X9", 2)]
+    # X12 and X3 stand at all four points, X12 with the larger summed share; X7 carries exactly a tenth at one point
+    # and 11 % at another, and X9 12 % at one point and 8 % at another
+    assert [(seen["name"], seen["points"]) for seen in table["transistors"]] == [("X12", 4), ("X3", 4), ("X7", 2), ("X9", 1)]
+
+
+def test_carriers_keep_the_largest_and_every_tenth_in_either_order():
+    assert audit.carriers([["X1", 0.05], ["X2", 0.04]]) == [("X1", 0.05)]
+    assert audit.carriers([["X1", 0.5], ["X2", 0.1], ["X3", 0.0999]]) == [("X1", 0.5), ("X2", 0.1)]
+    assert audit.named([["X3", 0.6], ["X1", 0.3]]) == "X3 60 %, X1 30 %"
+    assert audit.named([["X1", 0.6], ["X3", 0.3]]) == "X1 60 %, X3 30 %"
 
 
 def test_template_indices_and_a_smaller_grid(tmp_path):
@@ -380,3 +389,23 @@ def test_command_failed_with_the_project_configuration(tmp_path, capsys):
     assert figures["outcome"] == "failed"
     assert any(item.startswith("low_1p08V_m40C: no library") for item in figures["absent"])
     assert report.read_text().splitlines()[4] == "## Absent"
+
+
+# the committed libraries
+
+def test_committed_libraries_give_the_committed_report(monkeypatch):
+    chosen = audit.settings(configuration.load(ROOT / "vemta.toml"))
+    result = audit.audit(ROOT / chosen["libraries"], chosen["corners"], chosen["cells"], chosen["limit"])
+
+    # the corners not built yet are the only absence, and their row stands on the pending list
+    missing = [corner for corner in chosen["corners"] if not (ROOT / chosen["libraries"] / f"{corner}.lib").is_file()]
+    assert result["absent"] == [f"{corner}: no library {ROOT / chosen['libraries'] / (corner + '.lib')}"
+                                for corner in missing]
+    rows = [line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.startswith("vemta:audit:absent ")]
+    assert len(rows) == (1 if missing else 0) and all(corner in rows[0] for corner in missing)
+
+    # make audit writes the report from the committed libraries with the relative folder of vemta.toml
+    monkeypatch.chdir(ROOT)
+    relative = audit.audit(chosen["libraries"], chosen["corners"], chosen["cells"], chosen["limit"])
+    assert (ROOT / chosen["report"]).read_text() == audit.markdown(relative)

@@ -284,7 +284,8 @@ def test_characterize_cost_needs_the_stage_when_the_profile_runs_it(tmp_path):
 def library_case(tmp_path, costs, comparisons):
     """A fragmented profile of two cells at two corners, with records of the cells built at one of them."""
     config = {"profile": {"full": {"fragments": str(tmp_path / "lib"), "cells": ["cell_a", "cell_b"],
-                                   "corners": ["one", "two"], "budget_corner": 60}}}
+                                   "corners": ["one", "two"], "budget_corner": 60}},
+              "corners": {"one": {"shipped": "kit_one"}, "two": {}}}
     build = tmp_path / "build"
     for cell, (characterize, sensitivity, montecarlo) in costs.items():
         (tmp_path / "lib" / "one").mkdir(parents=True, exist_ok=True)
@@ -376,6 +377,28 @@ def test_library_report_takes_signoff_figures_by_hand(tmp_path):
     # delays and transitions 1 %, 3 % and 10 % from the kit (the constraint is not counted): median 3 %; the table
     # 100 ps against the nearer side state's 99 ps, +1.0 %
     assert "| cell_a | 3.00% | +1.0% | delay/CLK-Q/rise |" in text and "2.50 %" in text and "ended PASS" in text
+
+
+def test_library_report_of_a_corner_the_kit_ships_no_library_for(tmp_path):
+    config, build = library_case(tmp_path, {"cell_a": (40, 30, 50)}, [comparison("cell_a", 10.0, 9.0)])
+    config["corners"]["one"] = {}
+    (tmp_path / "signoff" / "models" / "reference.one.csv").unlink()
+    report.library(config, build, "full", "one", tmp_path / "one.md", tmp_path / "signoff")
+    text = (tmp_path / "one.md").read_text()
+    assert "| cell_a | not compared | +1.0% | delay/CLK-Q/rise |" in text
+    assert "the kit ships no library at this corner, so no kit median is compared" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nominal_error_of_another_corner_is_not_taken(tmp_path, order):
+    # -5 % at corner two is larger than -1 % at corner one, and corner one's report takes its own
+    items = [{"name": "cell_a/one/delay/CLK-Q/rise", "table_ps": 100.0, "ngspice_ps": 101.0},
+             {"name": "cell_a/two/delay/CLK-Q/rise", "table_ps": 95.0, "ngspice_ps": 100.0}][::order]
+    signoff_case(tmp_path, ["cell_a"], items=items)
+    figures = report.signoff_figures(tmp_path, "one", ["cell_a"])
+    assert figures["cells"]["cell_a"]["ngspice"] == (pytest.approx(100.0 / 101.0 - 1), "cell_a/one/delay/CLK-Q/rise")
+    with pytest.raises(report.ReportError, match="judged no table of cell_a at three"):
+        report.signoff_figures(tmp_path, "three", ["cell_a"], shipped=False)
 
 
 @pytest.mark.parametrize("order", [1, -1])

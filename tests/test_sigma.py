@@ -48,6 +48,15 @@ def test_columns_follow_the_two_clock_edges():
         ("CLK", "Q", "fall_transition"): 4}
 
 
+def test_lvf_grid_takes_every_load_of_a_listed_cell_only():
+    arc = {"related_pin": "CLK", "index_1": [0.01, 0.02, 0.04, 0.08, 0.16], "index_2": [1, 2, 3, 4, 5, 6, 7]}
+    four = {"lvf_slews": "four", "whole_loads": ["sg13g2_inv_1"]}
+    whole = {"lvf_slews": "whole", "whole_loads": ["sg13g2_inv_1"]}
+    assert sigma.lvf_grid(arc, four, "sg13g2_dfrbp_1") == ([0.01, 0.02, 0.08, 0.16], [1, 3, 5, 7])
+    assert sigma.lvf_grid(arc, whole, "sg13g2_dfrbp_1") == (arc["index_1"], [1, 3, 5, 7])
+    assert sigma.lvf_grid(arc, whole, "sg13g2_inv_1") == (arc["index_1"], arc["index_2"])
+
+
 def test_judged_points_must_lie_inside_and_off_the_grid():
     sigma.check_points([[0.05, 0.02]], [0.01, 0.1, 1.0], [0.001, 0.01, 0.1], "arc")
     for point, message in (([0.1, 0.02], "slew 0.1 is an index"), ([0.05, 0.01], "load 0.01 is an index"),
@@ -254,6 +263,7 @@ def test_settings_of_both_profiles():
     assert [len(group) for group in ci["groups"]] == [2]
     assert full["model_corners"] == ["slow_1p08V_125C"] and ci["model_corners"] == []
     assert ci["lvf_slews"] == "four" and full["lvf_slews"] == "whole"
+    assert ci["whole_loads"] == [] and full["whole_loads"] == ["sg13g2_inv_1"]
 
     # each profile's omissions were measured in its own runs and hold there only
     config["sigma"]["omit"] = [omission("ci", "Q"), omission("full", "Q_N"), omission("ci", "Q_N")]
@@ -282,6 +292,8 @@ def omission(profile, pin):
     (lambda config: config["profile"]["ci"].update(model_samples=200, model_corners=["nokit_1p00V_25C"]),
      "names no corner nokit_1p00V_25C"),
     (lambda config: config["profile"]["ci"].update(lvf_slews="all"), "lvf_slews"),
+    (lambda config: config["profile"]["ci"].update(lvf_whole_loads="sg13g2_dfrbp_1"), "lvf_whole_loads"),
+    (lambda config: config["profile"]["ci"].update(lvf_whole_loads=["sg13g2_inv_1"]), "does not build"),
     (lambda config: config["sigma"]["omit"][0].update(reason=" "), "gives no reason"),
     (lambda config: config["sigma"]["omit"][0].update(table="rise_power"), "needs cell"),
     (lambda config: config["sigma"]["omit"][0].update(profile="nightly"), "names no profile"),

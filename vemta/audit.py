@@ -13,6 +13,8 @@ MATCH = 1e-9
 WRITTEN = 1e-6
 # a ratio of two six-digit numbers that is 5 % in decimals may come out of the division a rounding step above it
 ROUNDING = 1e-9
+# a transistor is named where it carries at least this share of a point's variance
+CARRIES = 0.1
 SUMMARY_KEYS = ("generated", "cell", "corner", "vdd", "temperature", "run", "manifest", "unit", "arcs", "montecarlo")
 
 
@@ -284,7 +286,7 @@ def spread(points, top, limit):
     region = [point for point in points if above(point["ratio"], limit)]
     counted = {}
     for point in region:
-        for name, share in top[point["i"]][point["j"]]:
+        for name, share in carriers(top[point["i"]][point["j"]]):
             seen = counted.setdefault(name, {"name": name, "points": 0, "share": 0.0})
             seen["points"] += 1
             seen["share"] += share
@@ -465,8 +467,13 @@ def span(values, unit):
     return f"{low:g} {unit}" if low == high else f"{low:g} to {high:g} {unit}"
 
 
+def carriers(top):
+    """The largest share and every other of at least CARRIES."""
+    return [(name, share) for k, (name, share) in enumerate(top) if k == 0 or share >= CARRIES]
+
+
 def named(top):
-    return ", ".join(f"{name} {share * 100:.0f} %" for name, share in top) or "none"
+    return ", ".join(f"{name} {share * 100:.0f} %" for name, share in carriers(top)) or "none"
 
 
 def counted(transistors, points):
@@ -528,8 +535,9 @@ def markdown(result):
     lines += [f"A grid point is a finding where sigma/mean is above {bare(limit)}, and exactly {bare(limit)} is "
               f"not. sigma is the library's ocv_sigma value and the mean its nominal table at the same slew and load. "
               f"Where the values lie above the limit, the slews and loads give the span of those points, and the "
-              f"transistors are the three that carry most of the sensitivity variance at the largest point, then "
-              f"every transistor among the top three at any point above the limit with the number of such points.",
+              f"transistors are those that carry most of the sensitivity variance at the largest point, then "
+              f"those over every point above the limit with the number of such points. A transistor is named where "
+              f"it carries at least {CARRIES:.0%} of a point's variance, and the largest always is.",
               "", f"{result['message']}", ""]
     for entry in result["corners"]:
         lines += [f"## {entry['corner']}", ""]
@@ -542,11 +550,12 @@ def markdown(result):
                          f"{largest['table']} at {largest['slew']:g} ns, {largest['load']:g} pF"
                          + ("." if largest["written"] else ", from the kit's Monte Carlo of a table left out."))
         lines += ["", "| cell | arc | table | largest sigma/mean | slew (ns) | load (pF) | points above "
-                  f"{bare(limit)} | slews above | loads above | top three at the largest | over the points above "
+                  f"{bare(limit)} | slews above | loads above | transistors at the largest | over the points above "
                   "| run |", "|" + "---|" * 12]
         for record in entry["cells"]:
             for row in record["tables"]:
-                lines.append("| " + " | ".join(table_row(row, record.get("run", ""))) + " |")
+                run = f"{record['run']} profile, {Path(record['summary']).with_suffix('').with_suffix('.md')}"
+                lines.append("| " + " | ".join(table_row(row, run)) + " |")
             if "error" in record:
                 lines.append(f"| {record['cell']} | | | not read | | | | | | | | |")
         lines.append("")

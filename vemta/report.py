@@ -640,28 +640,21 @@ def fragment(config, build, profile, corner, cell, path):
     return total
 
 
-def signoff_figures(folder, corner, cells):
+def signoff_figures(folder, corner, cells, shipped=True):
     """Each cell's median error against the kit's tables and its largest nominal error against ngspice, from
-    signoff's last run on the assembled library (its report.json and reference CSV)."""
+    signoff's last run on the assembled library (its report.json and reference CSV).
+
+    A corner that the kit ships no library for has no kit median, and its medians are None."""
     folder = Path(folder)
     result = load(folder / "report.json", "signoff run signoff/lib.toml")
     try:
-        items = [item for item in result["checks"]["arcs"]["items"] if "table_ps" in item]
-        median = result["figures"][f"kit_median_error_{corner}_extracted_pct"]
+        items = [item for item in result["checks"]["arcs"]["items"]
+                 if "table_ps" in item and item["name"].split("/")[1:2] == [corner]]
+        median = result["figures"][f"kit_median_error_{corner}_extracted_pct"] if shipped else None
         verdict = result["verdict"]
     except (KeyError, TypeError) as error:
         raise ReportError(f"{folder / 'report.json'}: no arcs items, kit median of {corner} or verdict ({error})")
-    csv_path = folder / "models" / f"reference.{corner}.csv"
-    if not csv_path.is_file():
-        raise ReportError(f"{csv_path} is missing: run 'signoff run signoff/lib.toml' first")
-    errors = {}
-    with csv_path.open() as handle:
-        for row in csv.DictReader(handle):
-            try:
-                if row["table"] in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    errors.setdefault(row["cell"], []).append(abs(float(row["own_ps"]) / float(row["kit_ps"]) - 1))
-            except (KeyError, ValueError, ZeroDivisionError) as error:
-                raise ReportError(f"{csv_path}: a row cannot be read ({error}): {row}")
+    errors = kit_errors(folder / "models" / f"reference.{corner}.csv") if shipped else {}
     # signoff gives ngspice's value in each side state that it simulated; the table is taken against the nearest
     worst = {}
     for item in items:
@@ -672,10 +665,25 @@ def signoff_figures(folder, corner, cells):
             worst[cell] = (error, item["name"])
     figures = {}
     for cell in cells:
-        if cell not in errors or cell not in worst:
-            raise ReportError(f"signoff's run in {folder} judged no table of {cell}")
-        figures[cell] = {"kit_median": float(numpy.median(errors[cell])), "ngspice": worst[cell]}
+        if (shipped and cell not in errors) or cell not in worst:
+            raise ReportError(f"signoff's run in {folder} judged no table of {cell} at {corner}")
+        figures[cell] = {"kit_median": float(numpy.median(errors[cell])) if shipped else None, "ngspice": worst[cell]}
     return {"cells": figures, "median": median, "verdict": verdict}
+
+
+def kit_errors(path):
+    """Each cell's relative errors of delays and transitions against the kit's tables, from signoff's CSV."""
+    if not path.is_file():
+        raise ReportError(f"{path} is missing: run 'signoff run signoff/lib.toml' first")
+    errors = {}
+    with path.open() as handle:
+        for row in csv.DictReader(handle):
+            try:
+                if row["table"] in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    errors.setdefault(row["cell"], []).append(abs(float(row["own_ps"]) / float(row["kit_ps"]) - 1))
+            except (KeyError, ValueError, ZeroDivisionError) as error:
+                raise ReportError(f"{path}: a row cannot be read ({error}): {row}")
+    return errors
 
 
 def library(config, build, profile, corner, path, signoff):
@@ -693,7 +701,8 @@ def library(config, build, profile, corner, path, signoff):
         raise ReportError(f"{build / 'verify' / profile / 'sigma.json'} holds no comparison of "
                           f"{', '.join(unjudged)} at {corner}: run 'vemta verify' on every fragment of the corner")
 
-    judged_by_signoff = signoff_figures(signoff, corner, built)
+    shipped = bool(config.get("corners", {}).get(corner, {}).get("shipped"))
+    judged_by_signoff = signoff_figures(signoff, corner, built, shipped)
     manifest_path = build / "runs" / profile / "manifest.json"
     stages = json.loads(manifest_path.read_text()).get("stages", {}) if manifest_path.is_file() else {}
     rows, cost_rows, totals, nominal_rows, spent, table_rows = [], [], [], [], [], []
@@ -715,7 +724,8 @@ def library(config, build, profile, corner, path, signoff):
                      f"{abs(worst_item['lib_ps'] - worst_item['mc_ps']) / worst_item['bound_ps']:.2f}"])
         table_rows += lvf_table_rows(cell, record, comparisons)
         figures = judged_by_signoff["cells"][cell]
-        nominal_rows.append([cell, f"{figures['kit_median']:.2%}", f"{figures['ngspice'][0]:+.1%}",
+        nominal_rows.append([cell, f"{figures['kit_median']:.2%}" if shipped else "not compared",
+                             f"{figures['ngspice'][0]:+.1%}",
                              figures["ngspice"][1].split("/", 2)[2]])
         parts = [nominal["core_seconds"]] + [record["core_seconds"].get(name, 0.0)
                                              for name in ("sensitivity", "montecarlo", "model_montecarlo")]
@@ -745,10 +755,12 @@ def library(config, build, profile, corner, path, signoff):
            + (f" Not built at this corner: {', '.join(missing)}." if missing else "") + "\n",
            "## Nominal tables\n",
            f"From signoff's last run on the assembled library ({signoff}), which ended "
-           f"{judged_by_signoff['verdict']}: the median error of each cell's delays and transitions against the "
-           f"kit's tables (signoff's figure for the whole library is {judged_by_signoff['median']:.2f} %, bound 10 %), "
-           "and the largest difference of a table from ngspice among the points that signoff simulated, each taken "
-           "against the nearest of ngspice's values over the side states that signoff ran.\n",
+           f"{judged_by_signoff['verdict']}: "
+           + (f"the median error of each cell's delays and transitions against the kit's tables (signoff's figure for "
+              f"the whole library is {judged_by_signoff['median']:.2f} %, bound 10 %), and " if shipped else
+              "the kit ships no library at this corner, so no kit median is compared, and ")
+           + "the largest difference of a table from ngspice among the points that signoff simulated at this corner, "
+           "each taken against the nearest of ngspice's values over the side states that signoff ran.\n",
            table(["cell", "kit median", "largest against ngspice", "where"], nominal_rows) + "\n",
            "## Cells and the sigma gate\n",
            "Each LVF table is judged at the profile's judged points against the kit's Monte Carlo (bound 15 % or "

@@ -411,6 +411,14 @@ def lvf_arcs(plan, data):
     return arcs
 
 
+def lvf_grid(arc, settings, cell):
+    """The slew and load axes of a cell's LVF tables, from its first LVF arc's delay table."""
+    what = f"{cell} {arc['related_pin']}"
+    index_1 = list(arc["index_1"]) if settings["lvf_slews"] == "whole" else subgrid(arc["index_1"], f"{what} slew axis")
+    index_2 = list(arc["index_2"]) if cell in settings["whole_loads"] else subgrid(arc["index_2"], f"{what} load axis")
+    return index_1, index_2
+
+
 def settings_for(config, profile_name):
     entry = config["profile"].get(profile_name)
     if entry is None:
@@ -469,7 +477,16 @@ def settings_for(config, profile_name):
     lvf_slews = entry.get("lvf_slews", "four")
     if lvf_slews not in ("four", "whole"):
         raise configuration.ConfigError(f"profile '{profile_name}': lvf_slews must be \"four\" or \"whole\"")
+    # cells whose LVF load axis takes every load of the delay table
+    whole_loads = entry.get("lvf_whole_loads", [])
+    if not isinstance(whole_loads, list) or not all(isinstance(name, str) for name in whole_loads):
+        raise configuration.ConfigError(f"profile '{profile_name}': lvf_whole_loads must be a list of cells")
+    strangers = [name for name in whole_loads if name not in entry.get("cells", [])]
+    if strangers:
+        raise configuration.ConfigError(f"profile '{profile_name}': lvf_whole_loads names {', '.join(strangers)}, "
+                                        "which the profile does not build")
     settings.update(samples=entry["sigma_samples"], seed=entry["sigma_seed"], omit=omit, lvf_slews=lvf_slews,
+                    whole_loads=list(whole_loads),
                     points=[point for group in groups for point in group], groups=groups, model_samples=model_samples,
                     model_corners=list(model_corners or []),
                     budget={"sensitivity": entry.get("budget_sensitivity"),
@@ -500,9 +517,7 @@ def run(config, kit, profile_name, build, jobs, manifest, cells=None, corners=No
             cell = characterize.find_cell(kit, character, name)
             decks = Decks(cell, corner, header, build, version)
             arcs = lvf_arcs(decks.plan, data)
-            index_1 = list(arcs[0]["index_1"]) if settings["lvf_slews"] == "whole" else \
-                subgrid(arcs[0]["index_1"], f"{name} {arcs[0]['related_pin']} slew axis")
-            index_2 = subgrid(arcs[0]["index_2"], f"{name} {arcs[0]['related_pin']} load axis")
+            index_1, index_2 = lvf_grid(arcs[0], settings, name)
             for arc in arcs:
                 check_points(settings["points"], arc["index_1"], arc["index_2"], f"{name} {arc['related_pin']} to {arc['pin']}")
                 check_points(settings["points"], index_1, index_2, f"{name} LVF grid")

@@ -7,15 +7,21 @@ length, which a netlist rewriter applies as a source in the gate lead, a width c
 checks both against the kit's own mismatch section. Later releases apply the model to the kit's
 sequential cells and write Liberty with LVF sigma tables, AOCV derate tables and a findings report. Release 1
 and part of release 2 exist now: sg13g2_dfrbp_1 at slow_1p08V_125C with nominal tables and LVF in the CI
-library `lib/ci/`, and a full-profile library of every cell kind of the audit at the same corner,
-`lib/slow_1p08V_125C.lib`, with its report `lib/slow_1p08V_125C.md` and signoff's verdict
-`lib/signoff-lib.txt`. No other corner is built. `doc/` is the reference manual.
+library `lib/ci/`, and full-profile libraries of every cell kind of the audit at the same corner and at the
+cold end of the team's low supply, `lib/slow_1p08V_125C.lib` and `lib/low_1p08V_m40C.lib`, each with its report
+`lib/CORNER.md`, signoff's verdict on both in `lib/signoff-lib.txt`, and the findings report `reports/audit.md`.
+No other corner is built. `doc/` is the reference manual.
 
 ## Commands
 
-    make audit    # installs what is missing and runs the default (ci) profile
+    make audit    # the spread findings of the committed libraries, into reports/audit.md
     make check    # unit tests, the ci profile and every signoff run of CI
     make full-cells CELLS=sg13g2_dfrbpq_1 CORNERS=slow_1p08V_125C   # one part of the full library
+
+`make audit` runs `vemta audit` on the committed libraries of the corners at 1.08 V and writes
+`reports/audit.md`, with no simulation. For each cell, LVF arc and corner it gives the largest sigma/mean of each
+table, the slew and load region above 5 % and the transistors that carry the variance there. It fails, naming
+them, while a required cell, an LVF arc or a low corner is absent from the libraries.
 
 `make check` is the test command, and `.ci/run` calls it. It runs the unit tests, the CI profile
 (`vemta run --profile ci`, which takes the stages that the profile lists) and `signoff run` on
@@ -27,7 +33,7 @@ library `lib/ci/`, and a full-profile library of every cell kind of the audit at
 Each committed report changes only through its own target. `make ci-report` rewrites `reports/devices.md` and
 `reports/sigma.md`, and `make full` the full-profile report, model and manual figures. `make full-cells` writes
 the full-profile fragment `lib/CORNER/CELL.lib` of each cell and corner it names, with its report
-`lib/CORNER/CELL.md`, assembles `lib/CORNER.lib` from every fragment of the corner, runs the sigma gate on
+`lib/CORNER/CELL.md` and the sigma summary `lib/CORNER/CELL.sigma.json` that the audit reads, assembles `lib/CORNER.lib` from every fragment of the corner, runs the sigma gate on
 every fragment and `signoff run signoff/lib.toml` on the library, and writes the library's report
 `lib/CORNER.md` with each cell's figures and costs. `make seed-study` fits the CI profile at its own and four other base seeds, each also
 with the kparw and kparl swap planted in a copy of the package, and writes `reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed

@@ -6,7 +6,7 @@ The library holds 8 of the profile's 8 cells.
 
 ## Nominal tables
 
-From signoff's last run on the assembled library (build/signoff/lib), which ended PASS: the median error of each cell's delays and transitions against the kit's tables (signoff's figure for the whole library is 1.95 %, bound 10 %), and the largest difference of a table from ngspice among the points that signoff simulated, each taken against the nearest of ngspice's values over the side states that signoff ran.
+From signoff's last run on the assembled library (build/signoff/lib), which ended PASS: the median error of each cell's delays and transitions against the kit's tables (signoff's figure for the whole library is 1.95 %, bound 10 %), and the largest difference of a table from ngspice among the points that signoff simulated at this corner, each taken against the nearest of ngspice's values over the side states that signoff ran.
 
 | cell | kit median | largest against ngspice | where |
 |---|---|---|---|
@@ -25,16 +25,65 @@ Each LVF table is judged at the profile's judged points against the kit's Monte 
 
 | cell | timing arcs | constraint groups | pulse widths | LVF arcs | LVF tables written | gate passed | largest error | worst share of the bound |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 4 | 4 | 2 | CLK->Q, CLK->Q_N | 8 of 8 | 24 of 24 | +9.5% +/- 2.7% | 0.59 |
-| sg13g2_dfrbp_2 | 4 | 4 | 2 | CLK->Q, CLK->Q_N | 8 of 8 | 24 of 24 | +23.9% +/- 3.1% | 0.60 |
-| sg13g2_dfrbpq_1 | 2 | 4 | 2 | CLK->Q | 4 of 4 | 12 of 12 | +10.6% +/- 2.8% | 0.56 |
-| sg13g2_dfrbpq_2 | 2 | 4 | 2 | CLK->Q | 4 of 4 | 12 of 12 | +29.0% +/- 3.2% | 0.45 |
-| sg13g2_dlhq_1 | 2 | 2 | 1 | GATE->Q | 4 of 4 | 12 of 12 | +23.6% +/- 3.1% | 0.61 |
-| sg13g2_inv_1 | 1 | 0 | 0 | A->Y | 4 of 4 | 12 of 12 | +11.5% +/- 2.8% | 0.77 |
-| sg13g2_sdfbbp_1 | 6 | 10 | 3 | CLK->Q, CLK->Q_N | 8 of 8 | 24 of 24 | +10.9% +/- 2.8% | 0.44 |
-| sg13g2_slgcp_1 | 1 | 4 | 1 | CLK->GCLK | 4 of 4 | 12 of 12 | +10.3% +/- 2.8% | 0.40 |
+| sg13g2_dfrbp_1 | 4 | 4 | 2 | CLK->Q, CLK->Q_N | 8 of 8 | 32 of 32 | +9.5% +/- 2.7% | 0.59 |
+| sg13g2_dfrbp_2 | 4 | 4 | 2 | CLK->Q, CLK->Q_N | 8 of 8 | 32 of 32 | +27.1% +/- 3.2% | 0.60 |
+| sg13g2_dfrbpq_1 | 2 | 4 | 2 | CLK->Q | 4 of 4 | 16 of 16 | +10.9% +/- 2.8% | 0.56 |
+| sg13g2_dfrbpq_2 | 2 | 4 | 2 | CLK->Q | 4 of 4 | 16 of 16 | +29.0% +/- 3.2% | 0.45 |
+| sg13g2_dlhq_1 | 2 | 2 | 1 | GATE->Q | 4 of 4 | 16 of 16 | +23.6% +/- 3.1% | 0.61 |
+| sg13g2_inv_1 | 1 | 0 | 0 | A->Y | 4 of 4 | 16 of 16 | -16.1% +/- 2.1% | 0.53 |
+| sg13g2_sdfbbp_1 | 6 | 10 | 3 | CLK->Q, CLK->Q_N | 8 of 8 | 32 of 32 | +11.6% +/- 2.8% | 0.44 |
+| sg13g2_slgcp_1 | 1 | 4 | 1 | CLK->GCLK | 4 of 4 | 16 of 16 | +24.6% +/- 3.1% | 0.40 |
 
 44 of the 44 LVF tables are written. Each table left out stands in `[[sigma.omit]]` of vemta.toml and in signoff/pending with its measured error.
+
+Each table's comparison nearest its bound, with the error's standard error from the kit's samples:
+
+| cell | arc | table | written | point (ns, pF) | error | share of the bound |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK->Q | cell_rise | yes | 1.9, 0.24 | +7.2% +/- 2.7% | 0.48 |
+| sg13g2_dfrbp_1 | CLK->Q | cell_fall | yes | 1.9, 0.24 | +8.9% +/- 2.7% | 0.59 |
+| sg13g2_dfrbp_1 | CLK->Q | rise_transition | yes | 0.06, 0.009 | +9.5% +/- 2.7% | 0.15 |
+| sg13g2_dfrbp_1 | CLK->Q | fall_transition | yes | 0.13, 0.09 | +5.9% +/- 2.6% | 0.39 |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | yes | 2, 0.002 | +5.2% +/- 2.6% | 0.34 |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | yes | 2, 0.002 | +5.6% +/- 2.6% | 0.37 |
+| sg13g2_dfrbp_1 | CLK->Q_N | rise_transition | yes | 0.13, 0.09 | +3.5% +/- 2.6% | 0.23 |
+| sg13g2_dfrbp_1 | CLK->Q_N | fall_transition | yes | 0.06, 0.009 | -7.9% +/- 2.3% | 0.22 |
+| sg13g2_dfrbp_2 | CLK->Q | cell_rise | yes | 0.06, 0.009 | -7.7% +/- 2.3% | 0.51 |
+| sg13g2_dfrbp_2 | CLK->Q | cell_fall | yes | 0.13, 0.09 | +8.2% +/- 2.7% | 0.55 |
+| sg13g2_dfrbp_2 | CLK->Q | rise_transition | yes | 0.06, 0.009 | +23.9% +/- 3.1% | 0.21 |
+| sg13g2_dfrbp_2 | CLK->Q | fall_transition | yes | 0.13, 0.09 | +3.6% +/- 2.6% | 0.22 |
+| sg13g2_dfrbp_2 | CLK->Q_N | cell_rise | yes | 0.13, 0.09 | -1.3% +/- 2.5% | 0.09 |
+| sg13g2_dfrbp_2 | CLK->Q_N | cell_fall | yes | 0.13, 0.09 | +5.4% +/- 2.6% | 0.36 |
+| sg13g2_dfrbp_2 | CLK->Q_N | rise_transition | yes | 0.13, 0.09 | -12.0% +/- 2.2% | 0.60 |
+| sg13g2_dfrbp_2 | CLK->Q_N | fall_transition | yes | 0.13, 0.09 | +7.4% +/- 2.7% | 0.37 |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | yes | 2, 0.002 | +7.5% +/- 2.7% | 0.50 |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | yes | 1.9, 0.24 | +7.3% +/- 2.7% | 0.49 |
+| sg13g2_dfrbpq_1 | CLK->Q | rise_transition | yes | 0.13, 0.09 | +4.3% +/- 2.6% | 0.29 |
+| sg13g2_dfrbpq_1 | CLK->Q | fall_transition | yes | 0.13, 0.09 | +8.3% +/- 2.7% | 0.56 |
+| sg13g2_dfrbpq_2 | CLK->Q | cell_rise | yes | 0.13, 0.09 | +6.8% +/- 2.7% | 0.45 |
+| sg13g2_dfrbpq_2 | CLK->Q | cell_fall | yes | 1.9, 0.24 | +2.9% +/- 2.6% | 0.19 |
+| sg13g2_dfrbpq_2 | CLK->Q | rise_transition | yes | 1.9, 0.24 | -5.5% +/- 2.4% | 0.36 |
+| sg13g2_dfrbpq_2 | CLK->Q | fall_transition | yes | 0.13, 0.09 | +7.1% +/- 2.7% | 0.41 |
+| sg13g2_dlhq_1 | GATE->Q | cell_rise | yes | 1.9, 0.24 | +5.2% +/- 2.6% | 0.34 |
+| sg13g2_dlhq_1 | GATE->Q | cell_fall | yes | 1.9, 0.24 | +9.1% +/- 2.7% | 0.61 |
+| sg13g2_dlhq_1 | GATE->Q | rise_transition | yes | 0.06, 0.009 | +23.6% +/- 3.1% | 0.37 |
+| sg13g2_dlhq_1 | GATE->Q | fall_transition | yes | 1.9, 0.24 | +3.0% +/- 2.6% | 0.20 |
+| sg13g2_inv_1 | A->Y | cell_rise | yes | 2, 0.002 | +5.6% +/- 2.6% | 0.37 |
+| sg13g2_inv_1 | A->Y | cell_fall | yes | 1.9, 0.24 | +8.0% +/- 2.7% | 0.53 |
+| sg13g2_inv_1 | A->Y | rise_transition | yes | 0.06, 0.009 | -16.1% +/- 2.1% | 0.26 |
+| sg13g2_inv_1 | A->Y | fall_transition | yes | 2, 0.002 | -6.0% +/- 2.4% | 0.18 |
+| sg13g2_sdfbbp_1 | CLK->Q | cell_rise | yes | 1.9, 0.24 | +3.1% +/- 2.6% | 0.21 |
+| sg13g2_sdfbbp_1 | CLK->Q | cell_fall | yes | 1.9, 0.24 | +6.6% +/- 2.7% | 0.44 |
+| sg13g2_sdfbbp_1 | CLK->Q | rise_transition | yes | 0.06, 0.009 | +10.9% +/- 2.8% | 0.16 |
+| sg13g2_sdfbbp_1 | CLK->Q | fall_transition | yes | 1.9, 0.24 | -1.3% +/- 2.5% | 0.09 |
+| sg13g2_sdfbbp_1 | CLK->Q_N | cell_rise | yes | 0.13, 0.09 | +6.4% +/- 2.7% | 0.42 |
+| sg13g2_sdfbbp_1 | CLK->Q_N | cell_fall | yes | 0.06, 0.009 | -3.3% +/- 2.4% | 0.22 |
+| sg13g2_sdfbbp_1 | CLK->Q_N | rise_transition | yes | 1.9, 0.24 | +2.7% +/- 2.6% | 0.18 |
+| sg13g2_sdfbbp_1 | CLK->Q_N | fall_transition | yes | 0.06, 0.009 | -7.5% +/- 2.3% | 0.17 |
+| sg13g2_slgcp_1 | CLK->GCLK | cell_rise | yes | 0.13, 0.09 | -1.6% +/- 2.5% | 0.11 |
+| sg13g2_slgcp_1 | CLK->GCLK | cell_fall | yes | 1.9, 0.24 | +6.0% +/- 2.7% | 0.40 |
+| sg13g2_slgcp_1 | CLK->GCLK | rise_transition | yes | 0.13, 0.09 | -5.7% +/- 2.4% | 0.38 |
+| sg13g2_slgcp_1 | CLK->GCLK | fall_transition | yes | 0.13, 0.09 | +5.4% +/- 2.6% | 0.36 |
 
 ## Cost
 
@@ -42,13 +91,13 @@ A search point is one grid point of a constraint or one pulse width, and its tra
 
 | cell | characterize | sensitivity | kit Monte Carlo | model Monte Carlo | total | transients a search point |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 705 | 1677 | 2963 | 770 | 6116 | 7.1 |
-| sg13g2_dfrbp_2 | 1272 | 3251 | 3216 | 938 | 8676 | 7.1 |
-| sg13g2_dfrbpq_1 | 624 | 1887 | 2551 | 762 | 5824 | 7.0 |
-| sg13g2_dfrbpq_2 | 609 | 1778 | 3014 | 799 | 6199 | 7.1 |
-| sg13g2_dlhq_1 | 285 | 731 | 1654 | 475 | 3145 | 8.3 |
-| sg13g2_inv_1 | 5 | 11 | 262 | 61 | 339 | none |
-| sg13g2_sdfbbp_1 | 3376 | 3123 | 4326 | 1061 | 11885 | 7.0 |
-| sg13g2_slgcp_1 | 583 | 255 | 1054 | 248 | 2140 | 8.8 |
+| sg13g2_dfrbp_1 | 705 | 1743 | 4159 | 1084 | 7692 | 7.1 |
+| sg13g2_dfrbp_2 | 1272 | 3376 | 4561 | 1289 | 10497 | 7.1 |
+| sg13g2_dfrbpq_1 | 624 | 1958 | 3617 | 1049 | 7249 | 7.0 |
+| sg13g2_dfrbpq_2 | 609 | 1842 | 4165 | 1096 | 7712 | 7.1 |
+| sg13g2_dlhq_1 | 285 | 761 | 2350 | 662 | 4059 | 8.3 |
+| sg13g2_inv_1 | 5 | 20 | 456 | 110 | 592 | none |
+| sg13g2_sdfbbp_1 | 3376 | 3232 | 6035 | 1493 | 14135 | 7.0 |
+| sg13g2_slgcp_1 | 583 | 265 | 1592 | 385 | 2825 | 8.8 |
 
-Characterisation and sensitivity of the 8 cells took 20171 core-s, against the corner's budget of 15000, 5171 over. Characterisation ran on 8 jobs at a load average of 5.2 to 6.5; sigma ran on 8 jobs at a load average of 5.4 to 6.9, which counts the run's own simulations, about one a job. From the cache the run took 6400 of the 6400 decks of the kit's Monte Carlo and 1600 of the 1600 decks of the model's Monte Carlo, whose core-seconds are those measured when they first ran. The mean of all four parts is 5540 core-s a cell, and at that mean the whole library, 8 cells at 7 corners, would take 86 core-hours, 10.8 hours on 8 cores.
+Characterisation and sensitivity of the 8 cells took 20658 core-s, against the corner's budget of 15000, 5658 over. Characterisation ran on 8 jobs at a load average of 3.1 to 6.2; sigma ran on 8 jobs at a load average of 3.1 to 8.1, which counts the run's own simulations, about one a job. From the cache the run took 1684 of the 1684 decks of characterisation and 1001 of the 1310 decks of sensitivity and 7200 of the 12800 decks of the kit's Monte Carlo and 1800 of the 3200 decks of the model's Monte Carlo, whose core-seconds are those measured when they first ran. The mean of all four parts is 6845 core-s a cell, and at that mean the whole library, 8 cells at 7 corners, would take 106 core-hours, 13.3 hours on 8 cores.

@@ -9,7 +9,7 @@ The nominal tables hold 4 timing arcs, 4 constraint groups and 2 pulse widths, m
 - RESET_B arcs: slowest side states ['CLK=1 D=0']
 - RESET_B low pulse: the widest of the side states (CLK=0 D=0 148.7 ps, CLK=0 D=1 149.1 ps, CLK=1 D=0 188.1 ps, CLK=1 D=1 180.4 ps) is taken
 
-The sensitivity model steps each of the 102 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 41 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.53 ps at most (CLK to Q_N fall_transition at 0.3294 ns, 0.0648 pF).
+The sensitivity model steps each of the 102 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 41 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), 2 decks a sample, which hold 3 and 1 of the judged points and run with the sample's seed, so each judged point sees the same draw of the devices. Every corner of the profile takes the same seeds, so a sample of one mismatch section is the same draw at every temperature. With no mismatch the rewritten cell differs from the nominal tables by -0.53 ps at most (CLK to Q_N fall_transition at 0.3294 ns, 0.0648 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
@@ -18,27 +18,35 @@ At the judged points (slew ns, load pF), which no table holds:
 | CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 5.399 | 5.507 | 5.293 | +4.0% +/- 2.6% | 1.00 | 3.9e-13 | pass |
 | CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 11.854 | 12.097 | 11.842 | +2.1% +/- 2.6% | 1.78 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 42.037 | 43.364 | 40.465 | +7.2% +/- 2.7% | 6.07 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 2, 0.002 | 33.776 | 33.596 | 31.445 | +6.8% +/- 2.7% | 4.72 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.428 | 4.544 | 4.380 | +3.8% +/- 2.6% | 1.00 | 1.4e-18 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 13.622 | 13.868 | 13.456 | +3.1% +/- 2.6% | 2.02 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 45.970 | 47.430 | 43.573 | +8.9% +/- 2.7% | 6.54 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 2, 0.002 | 32.994 | 32.778 | 31.059 | +5.5% +/- 2.6% | 4.66 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.634 | 1.736 | 1.586 | +9.5% +/- 2.7% | 1.00 | 2.4e-117 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 13.496 | 13.639 | 13.658 | -0.1% +/- 2.5% | 2.05 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 34.970 | 35.280 | 35.928 | -1.8% +/- 2.5% | 5.39 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 2, 0.002 | 0.632 | 0.663 | 0.628 | +5.5% +/- 2.6% | 1.00 | 0 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 2.072 | 1.893 | 1.858 | +1.9% +/- 2.5% | 1.00 | 5.3e-99 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 15.991 | 17.037 | 16.092 | +5.9% +/- 2.6% | 2.41 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 43.310 | 43.404 | 42.352 | +2.5% +/- 2.6% | 6.35 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 2, 0.002 | 0.650 | 0.673 | 0.641 | +4.9% +/- 2.6% | 1.00 | 0 | pass |
 | CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 4.225 | 4.204 | 4.306 | -2.4% +/- 2.4% | 1.00 | 1.9e-21 | pass |
 | CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 11.466 | 11.691 | 11.746 | -0.5% +/- 2.5% | 1.76 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 41.713 | 42.893 | 41.823 | +2.6% +/- 2.6% | 6.27 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 2, 0.002 | 32.935 | 32.710 | 31.105 | +5.2% +/- 2.6% | 4.67 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 6.041 | 5.798 | 6.090 | -4.8% +/- 2.4% | 1.00 | 3.6e-12 | pass |
 | CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 15.369 | 15.536 | 15.572 | -0.2% +/- 2.5% | 2.34 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 47.497 | 48.993 | 47.666 | +2.8% +/- 2.6% | 7.15 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 2, 0.002 | 33.607 | 33.382 | 31.621 | +5.6% +/- 2.6% | 4.74 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_rise_transition | 0.06, 0.009 | 1.689 | 1.643 | 1.702 | -3.4% +/- 2.4% | 1.00 | 9.6e-131 | pass |
 | CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 12.864 | 13.835 | 13.368 | +3.5% +/- 2.6% | 2.01 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 35.108 | 35.400 | 35.248 | +0.4% +/- 2.5% | 5.29 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 2, 0.002 | 0.940 | 0.940 | 0.973 | -3.4% +/- 2.4% | 1.00 | 0 | pass |
 | CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 2.681 | 2.501 | 2.717 | -7.9% +/- 2.3% | 1.00 | 1.7e-57 | pass |
 | CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 16.070 | 16.184 | 16.423 | -1.5% +/- 2.5% | 2.46 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 43.687 | 43.300 | 44.403 | -2.5% +/- 2.4% | 6.66 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 2, 0.002 | 1.448 | 1.473 | 1.448 | +1.7% +/- 2.5% | 1.00 | 3.4e-162 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -49,27 +57,35 @@ The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 5
 | CLK->Q | cell_rise | 0.06, 0.009 | 5.033 | 5.293 | -4.9% |
 | CLK->Q | cell_rise | 0.13, 0.09 | 11.947 | 11.842 | +0.9% |
 | CLK->Q | cell_rise | 1.9, 0.24 | 42.893 | 40.465 | +6.0% |
+| CLK->Q | cell_rise | 2, 0.002 | 33.119 | 31.445 | +5.3% |
 | CLK->Q | cell_fall | 0.06, 0.009 | 4.394 | 4.379 | +0.3% |
 | CLK->Q | cell_fall | 0.13, 0.09 | 14.055 | 13.456 | +4.5% |
 | CLK->Q | cell_fall | 1.9, 0.24 | 47.059 | 43.573 | +8.0% |
+| CLK->Q | cell_fall | 2, 0.002 | 32.664 | 31.059 | +5.2% |
 | CLK->Q | rise_transition | 0.06, 0.009 | 1.617 | 1.586 | +1.9% |
 | CLK->Q | rise_transition | 0.13, 0.09 | 14.055 | 13.657 | +2.9% |
 | CLK->Q | rise_transition | 1.9, 0.24 | 36.982 | 35.928 | +2.9% |
+| CLK->Q | rise_transition | 2, 0.002 | 0.598 | 0.628 | -4.8% |
 | CLK->Q | fall_transition | 0.06, 0.009 | 1.901 | 1.858 | +2.3% |
 | CLK->Q | fall_transition | 0.13, 0.09 | 16.576 | 16.092 | +3.0% |
 | CLK->Q | fall_transition | 1.9, 0.24 | 43.672 | 42.352 | +3.1% |
+| CLK->Q | fall_transition | 2, 0.002 | 0.639 | 0.641 | -0.3% |
 | CLK->Q_N | cell_rise | 0.06, 0.009 | 4.390 | 4.306 | +1.9% |
 | CLK->Q_N | cell_rise | 0.13, 0.09 | 12.315 | 11.746 | +4.8% |
 | CLK->Q_N | cell_rise | 1.9, 0.24 | 43.479 | 41.822 | +4.0% |
+| CLK->Q_N | cell_rise | 2, 0.002 | 32.811 | 31.105 | +5.5% |
 | CLK->Q_N | cell_fall | 0.06, 0.009 | 5.936 | 6.090 | -2.5% |
 | CLK->Q_N | cell_fall | 0.13, 0.09 | 15.352 | 15.572 | -1.4% |
 | CLK->Q_N | cell_fall | 1.9, 0.24 | 48.381 | 47.666 | +1.5% |
+| CLK->Q_N | cell_fall | 2, 0.002 | 33.564 | 31.621 | +6.1% |
 | CLK->Q_N | rise_transition | 0.06, 0.009 | 1.782 | 1.702 | +4.7% |
 | CLK->Q_N | rise_transition | 0.13, 0.09 | 14.348 | 13.368 | +7.3% |
 | CLK->Q_N | rise_transition | 1.9, 0.24 | 37.878 | 35.248 | +7.5% |
+| CLK->Q_N | rise_transition | 2, 0.002 | 1.013 | 0.973 | +4.1% |
 | CLK->Q_N | fall_transition | 0.06, 0.009 | 2.621 | 2.717 | -3.5% |
 | CLK->Q_N | fall_transition | 0.13, 0.09 | 16.199 | 16.423 | -1.4% |
 | CLK->Q_N | fall_transition | 1.9, 0.24 | 43.867 | 44.403 | -1.2% |
+| CLK->Q_N | fall_transition | 2, 0.002 | 1.391 | 1.448 | -3.9% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -147,7 +163,7 @@ CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, l
 | stage | core-seconds |
 |---|---|
 | characterize | 705 |
-| sensitivity | 1677 |
-| montecarlo | 2963 |
-| model montecarlo | 771 |
-| total | 6115 |
+| sensitivity | 1743 |
+| montecarlo | 4159 |
+| model montecarlo | 1084 |
+| total | 7692 |

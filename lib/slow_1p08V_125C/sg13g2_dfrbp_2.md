@@ -9,7 +9,7 @@ The nominal tables hold 4 timing arcs, 4 constraint groups and 2 pulse widths, m
 - RESET_B arcs: slowest side states ['CLK=0 D=0', 'CLK=0 D=1', 'CLK=1 D=0']
 - RESET_B low pulse: the widest of the side states (CLK=0 D=0 169.6 ps, CLK=0 D=1 171.6 ps, CLK=1 D=0 191.6 ps, CLK=1 D=1 187.9 ps) is taken
 
-The sensitivity model steps each of the 114 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 70 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.26 ps at most (CLK to Q_N rise_transition at 0.0966 ns, 0.3 pF).
+The sensitivity model steps each of the 114 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 70 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), 2 decks a sample, which hold 3 and 1 of the judged points and run with the sample's seed, so each judged point sees the same draw of the devices. Every corner of the profile takes the same seeds, so a sample of one mismatch section is the same draw at every temperature. With no mismatch the rewritten cell differs from the nominal tables by +0.26 ps at most (CLK to Q_N rise_transition at 0.0966 ns, 0.3 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
@@ -18,27 +18,35 @@ At the judged points (slew ns, load pF), which no table holds:
 | CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 8.082 | 7.425 | 8.046 | -7.7% +/- 2.3% | 1.21 | 3.7e-08 | pass |
 | CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 7.982 | 8.552 | 8.327 | +2.7% +/- 2.6% | 1.25 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 34.100 | 34.333 | 33.860 | +1.4% +/- 2.5% | 5.08 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 2, 0.002 | 34.326 | 34.119 | 33.740 | +1.1% +/- 2.5% | 5.06 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 5.029 | 5.024 | 4.758 | +5.6% +/- 2.6% | 1.00 | 1.8e-15 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 7.118 | 7.394 | 6.833 | +8.2% +/- 2.7% | 1.03 | 3.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 33.919 | 34.351 | 33.589 | +2.3% +/- 2.6% | 5.04 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 2, 0.002 | 33.245 | 33.079 | 32.916 | +0.5% +/- 2.5% | 4.94 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 0.867 | 1.093 | 0.882 | +23.9% +/- 3.1% | 1.00 | 1.2e-292 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 4.628 | 4.888 | 4.784 | +2.2% +/- 2.6% | 1.00 | 2.9e-16 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 12.625 | 12.687 | 12.513 | +1.4% +/- 2.5% | 1.88 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 2, 0.002 | 0.457 | 0.506 | 0.453 | +11.7% +/- 2.8% | 1.00 | 0 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 0.743 | 0.813 | 0.743 | +9.5% +/- 2.7% | 1.00 | 0 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 6.187 | 6.209 | 5.992 | +3.6% +/- 2.6% | 1.00 | 6.1e-11 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 15.935 | 15.303 | 15.463 | -1.0% +/- 2.5% | 2.32 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 2, 0.002 | 0.375 | 0.441 | 0.390 | +13.3% +/- 2.8% | 1.00 | 0 | pass |
 | CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 3.998 | 3.909 | 3.991 | -2.0% +/- 2.5% | 1.00 | 1.5e-24 | pass |
 | CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 6.454 | 6.502 | 6.587 | -1.3% +/- 2.5% | 1.00 | 3.9e-10 | pass |
 | CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 33.259 | 33.399 | 33.749 | -1.0% +/- 2.5% | 5.06 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 2, 0.002 | 33.085 | 32.901 | 33.009 | -0.3% +/- 2.5% | 4.95 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 4.666 | 4.590 | 4.621 | -0.7% +/- 2.5% | 1.00 | 3.1e-18 | pass |
 | CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 8.031 | 8.287 | 7.859 | +5.4% +/- 2.6% | 1.18 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 34.882 | 35.254 | 34.716 | +1.5% +/- 2.5% | 5.21 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 2, 0.002 | 33.678 | 33.472 | 33.446 | +0.1% +/- 2.5% | 5.02 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_rise_transition | 0.06, 0.009 | 1.305 | 1.237 | 1.176 | +5.2% +/- 2.6% | 1.00 | 2.8e-229 | pass |
 | CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 5.444 | 4.407 | 5.010 | -12.0% +/- 2.2% | 1.00 | 1.2e-19 | pass |
 | CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 12.573 | 12.450 | 13.466 | -7.5% +/- 2.3% | 2.02 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 2, 0.002 | 0.872 | 1.059 | 0.833 | +27.1% +/- 3.2% | 1.00 | 1.1e-311 | pass |
 | CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 1.738 | 1.459 | 1.686 | -13.5% +/- 2.2% | 1.00 | 2.8e-165 | pass |
 | CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 5.175 | 5.439 | 5.065 | +7.4% +/- 2.7% | 1.00 | 2e-13 | pass |
 | CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 14.656 | 14.986 | 14.372 | +4.3% +/- 2.6% | 2.16 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 2, 0.002 | 1.640 | 0.937 | 0.802 | +16.9% +/- 2.9% | 1.00 | 0 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -49,27 +57,35 @@ The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 5
 | CLK->Q | cell_rise | 0.06, 0.009 | 8.079 | 8.046 | +0.4% |
 | CLK->Q | cell_rise | 0.13, 0.09 | 8.006 | 8.327 | -3.8% |
 | CLK->Q | cell_rise | 1.9, 0.24 | 34.239 | 33.860 | +1.1% |
+| CLK->Q | cell_rise | 2, 0.002 | 33.918 | 33.740 | +0.5% |
 | CLK->Q | cell_fall | 0.06, 0.009 | 4.476 | 4.758 | -5.9% |
 | CLK->Q | cell_fall | 0.13, 0.09 | 6.654 | 6.833 | -2.6% |
 | CLK->Q | cell_fall | 1.9, 0.24 | 32.765 | 33.589 | -2.5% |
+| CLK->Q | cell_fall | 2, 0.002 | 32.051 | 32.916 | -2.6% |
 | CLK->Q | rise_transition | 0.06, 0.009 | 0.797 | 0.882 | -9.7% |
 | CLK->Q | rise_transition | 0.13, 0.09 | 5.074 | 4.784 | +6.0% |
 | CLK->Q | rise_transition | 1.9, 0.24 | 13.289 | 12.513 | +6.2% |
+| CLK->Q | rise_transition | 2, 0.002 | 0.434 | 0.453 | -4.1% |
 | CLK->Q | fall_transition | 0.06, 0.009 | 0.726 | 0.743 | -2.3% |
 | CLK->Q | fall_transition | 0.13, 0.09 | 6.048 | 5.992 | +0.9% |
 | CLK->Q | fall_transition | 1.9, 0.24 | 15.646 | 15.463 | +1.2% |
+| CLK->Q | fall_transition | 2, 0.002 | 0.360 | 0.389 | -7.7% |
 | CLK->Q_N | cell_rise | 0.06, 0.009 | 3.524 | 3.990 | -11.7% |
 | CLK->Q_N | cell_rise | 0.13, 0.09 | 5.819 | 6.587 | -11.7% |
 | CLK->Q_N | cell_rise | 1.9, 0.24 | 31.935 | 33.749 | -5.4% |
+| CLK->Q_N | cell_rise | 2, 0.002 | 32.070 | 33.009 | -2.8% |
 | CLK->Q_N | cell_fall | 0.06, 0.009 | 4.544 | 4.621 | -1.7% |
 | CLK->Q_N | cell_fall | 0.13, 0.09 | 7.941 | 7.859 | +1.0% |
 | CLK->Q_N | cell_fall | 1.9, 0.24 | 33.023 | 34.716 | -4.9% |
+| CLK->Q_N | cell_fall | 2, 0.002 | 32.602 | 33.446 | -2.5% |
 | CLK->Q_N | rise_transition | 0.06, 0.009 | 1.125 | 1.176 | -4.3% |
 | CLK->Q_N | rise_transition | 0.13, 0.09 | 4.569 | 5.010 | -8.8% |
 | CLK->Q_N | rise_transition | 1.9, 0.24 | 12.234 | 13.466 | -9.1% |
+| CLK->Q_N | rise_transition | 2, 0.002 | 0.802 | 0.833 | -3.8% |
 | CLK->Q_N | fall_transition | 0.06, 0.009 | 1.744 | 1.686 | +3.4% |
 | CLK->Q_N | fall_transition | 0.13, 0.09 | 5.436 | 5.065 | +7.3% |
 | CLK->Q_N | fall_transition | 1.9, 0.24 | 15.602 | 14.372 | +8.6% |
+| CLK->Q_N | fall_transition | 2, 0.002 | 0.793 | 0.802 | -1.1% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -147,7 +163,7 @@ CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, l
 | stage | core-seconds |
 |---|---|
 | characterize | 1271 |
-| sensitivity | 3251 |
-| montecarlo | 3216 |
-| model montecarlo | 938 |
-| total | 8676 |
+| sensitivity | 3376 |
+| montecarlo | 4561 |
+| model montecarlo | 1289 |
+| total | 10497 |

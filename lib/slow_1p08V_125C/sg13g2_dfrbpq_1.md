@@ -9,7 +9,7 @@ The nominal tables hold 2 timing arcs, 4 constraint groups and 2 pulse widths, m
 - RESET_B arcs: slowest side states ['CLK=1 D=0']
 - RESET_B low pulse: the widest of the side states (CLK=0 D=0 134.4 ps, CLK=0 D=1 134.5 ps, CLK=1 D=0 184.8 ps, CLK=1 D=1 174.3 ps) is taken
 
-The sensitivity model steps each of the 96 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 49 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.52 ps at most (CLK to Q rise_transition at 0.0186 ns, 0.3 pF).
+The sensitivity model steps each of the 96 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 49 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), 2 decks a sample, which hold 3 and 1 of the judged points and run with the sample's seed, so each judged point sees the same draw of the devices. Every corner of the profile takes the same seeds, so a sample of one mismatch section is the same draw at every temperature. With no mismatch the rewritten cell differs from the nominal tables by +0.52 ps at most (CLK to Q rise_transition at 0.0186 ns, 0.3 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
@@ -18,15 +18,19 @@ At the judged points (slew ns, load pF), which no table holds:
 | CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 4.565 | 4.694 | 4.407 | +6.5% +/- 2.7% | 1.00 | 1.6e-17 | pass |
 | CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 11.448 | 11.947 | 11.723 | +1.9% +/- 2.5% | 1.76 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 42.103 | 43.165 | 40.314 | +7.1% +/- 2.7% | 6.05 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 2, 0.002 | 33.477 | 33.256 | 30.949 | +7.5% +/- 2.7% | 4.64 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.144 | 4.324 | 4.214 | +2.6% +/- 2.6% | 1.00 | 2.4e-20 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 13.662 | 13.771 | 13.267 | +3.8% +/- 2.6% | 1.99 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 45.909 | 47.409 | 44.178 | +7.3% +/- 2.7% | 6.63 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 2, 0.002 | 32.905 | 32.702 | 31.248 | +4.7% +/- 2.6% | 4.69 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.774 | 1.654 | 1.634 | +1.2% +/- 2.5% | 1.00 | 5e-129 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 12.992 | 14.271 | 13.679 | +4.3% +/- 2.6% | 2.05 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 35.233 | 35.165 | 35.985 | -2.3% +/- 2.4% | 5.40 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 2, 0.002 | 0.552 | 0.615 | 0.555 | +10.9% +/- 2.8% | 1.00 | 0 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 1.938 | 2.034 | 1.839 | +10.6% +/- 2.8% | 1.00 | 5.1e-86 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 17.097 | 16.950 | 15.647 | +8.3% +/- 2.7% | 2.35 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 43.477 | 43.438 | 41.130 | +5.6% +/- 2.6% | 6.17 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 2, 0.002 | 0.722 | 0.687 | 0.633 | +8.6% +/- 2.7% | 1.00 | 0 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -37,15 +41,19 @@ The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 5
 | CLK->Q | cell_rise | 0.06, 0.009 | 4.506 | 4.407 | +2.3% |
 | CLK->Q | cell_rise | 0.13, 0.09 | 11.524 | 11.723 | -1.7% |
 | CLK->Q | cell_rise | 1.9, 0.24 | 40.843 | 40.314 | +1.3% |
+| CLK->Q | cell_rise | 2, 0.002 | 32.340 | 30.949 | +4.5% |
 | CLK->Q | cell_fall | 0.06, 0.009 | 4.146 | 4.214 | -1.6% |
 | CLK->Q | cell_fall | 0.13, 0.09 | 13.705 | 13.267 | +3.3% |
 | CLK->Q | cell_fall | 1.9, 0.24 | 45.332 | 44.178 | +2.6% |
+| CLK->Q | cell_fall | 2, 0.002 | 32.100 | 31.248 | +2.7% |
 | CLK->Q | rise_transition | 0.06, 0.009 | 1.609 | 1.634 | -1.5% |
 | CLK->Q | rise_transition | 0.13, 0.09 | 13.666 | 13.679 | -0.1% |
 | CLK->Q | rise_transition | 1.9, 0.24 | 35.957 | 35.985 | -0.1% |
+| CLK->Q | rise_transition | 2, 0.002 | 0.521 | 0.555 | -6.1% |
 | CLK->Q | fall_transition | 0.06, 0.009 | 1.908 | 1.839 | +3.8% |
 | CLK->Q | fall_transition | 0.13, 0.09 | 16.258 | 15.647 | +3.9% |
 | CLK->Q | fall_transition | 1.9, 0.24 | 42.741 | 41.130 | +3.9% |
+| CLK->Q | fall_transition | 2, 0.002 | 0.652 | 0.633 | +3.0% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -91,7 +99,7 @@ CLK to Q cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, loa
 | stage | core-seconds |
 |---|---|
 | characterize | 624 |
-| sensitivity | 1887 |
-| montecarlo | 2551 |
-| model montecarlo | 762 |
-| total | 5824 |
+| sensitivity | 1958 |
+| montecarlo | 3617 |
+| model montecarlo | 1049 |
+| total | 7249 |

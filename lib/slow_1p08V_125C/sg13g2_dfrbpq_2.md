@@ -9,7 +9,7 @@ The nominal tables hold 2 timing arcs, 4 constraint groups and 2 pulse widths, m
 - RESET_B arcs: slowest side states ['CLK=1 D=0']
 - RESET_B low pulse: the widest of the side states (CLK=0 D=0 136.5 ps, CLK=0 D=1 136.7 ps, CLK=1 D=0 184.1 ps, CLK=1 D=1 176.3 ps) is taken
 
-The sensitivity model steps each of the 102 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 42 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.24 ps at most (CLK to Q fall_transition at 0.0966 ns, 0.108 pF).
+The sensitivity model steps each of the 102 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 42 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), 2 decks a sample, which hold 3 and 1 of the judged points and run with the sample's seed, so each judged point sees the same draw of the devices. Every corner of the profile takes the same seeds, so a sample of one mismatch section is the same draw at every temperature. With no mismatch the rewritten cell differs from the nominal tables by -0.24 ps at most (CLK to Q fall_transition at 0.0966 ns, 0.108 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
@@ -18,15 +18,19 @@ At the judged points (slew ns, load pF), which no table holds:
 | CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 5.166 | 5.115 | 4.934 | +3.7% +/- 2.6% | 1.00 | 5.5e-15 | pass |
 | CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 6.834 | 7.026 | 6.577 | +6.8% +/- 2.7% | 1.00 | 6.4e-09 | pass |
 | CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 33.700 | 33.912 | 32.597 | +4.0% +/- 2.6% | 4.89 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 2, 0.002 | 33.715 | 33.512 | 32.416 | +3.4% +/- 2.6% | 4.86 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.020 | 4.036 | 4.161 | -3.0% +/- 2.4% | 1.00 | 3.9e-23 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 6.743 | 6.757 | 6.658 | +1.5% +/- 2.5% | 1.00 | 1.6e-09 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 33.937 | 34.041 | 33.087 | +2.9% +/- 2.6% | 4.96 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 2, 0.002 | 32.975 | 32.841 | 32.304 | +1.7% +/- 2.5% | 4.85 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 0.769 | 0.975 | 0.756 | +29.0% +/- 3.2% | 1.00 | 0 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 4.826 | 5.168 | 4.955 | +4.3% +/- 2.6% | 1.00 | 1e-14 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 12.508 | 12.113 | 12.813 | -5.5% +/- 2.4% | 1.92 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 2, 0.002 | 0.663 | 0.687 | 0.590 | +16.5% +/- 2.9% | 1.00 | 0 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 0.802 | 0.906 | 0.754 | +20.2% +/- 3.0% | 1.00 | 0 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 6.238 | 6.178 | 5.767 | +7.1% +/- 2.7% | 1.00 | 5e-11 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 15.024 | 15.274 | 14.848 | +2.9% +/- 2.6% | 2.23 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 2, 0.002 | 0.443 | 0.458 | 0.440 | +4.0% +/- 2.6% | 1.00 | 0 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -37,15 +41,19 @@ The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 5
 | CLK->Q | cell_rise | 0.06, 0.009 | 4.671 | 4.934 | -5.3% |
 | CLK->Q | cell_rise | 0.13, 0.09 | 6.260 | 6.577 | -4.8% |
 | CLK->Q | cell_rise | 1.9, 0.24 | 31.054 | 32.597 | -4.7% |
+| CLK->Q | cell_rise | 2, 0.002 | 31.003 | 32.416 | -4.4% |
 | CLK->Q | cell_fall | 0.06, 0.009 | 4.087 | 4.161 | -1.8% |
 | CLK->Q | cell_fall | 0.13, 0.09 | 6.696 | 6.658 | +0.6% |
 | CLK->Q | cell_fall | 1.9, 0.24 | 31.697 | 33.087 | -4.2% |
+| CLK->Q | cell_fall | 2, 0.002 | 30.364 | 32.304 | -6.0% |
 | CLK->Q | rise_transition | 0.06, 0.009 | 0.737 | 0.756 | -2.5% |
 | CLK->Q | rise_transition | 0.13, 0.09 | 4.615 | 4.955 | -6.9% |
 | CLK->Q | rise_transition | 1.9, 0.24 | 11.878 | 12.813 | -7.3% |
+| CLK->Q | rise_transition | 2, 0.002 | 0.570 | 0.589 | -3.4% |
 | CLK->Q | fall_transition | 0.06, 0.009 | 0.757 | 0.754 | +0.4% |
 | CLK->Q | fall_transition | 0.13, 0.09 | 5.945 | 5.767 | +3.1% |
 | CLK->Q | fall_transition | 1.9, 0.24 | 15.354 | 14.848 | +3.4% |
+| CLK->Q | fall_transition | 2, 0.002 | 0.428 | 0.440 | -2.7% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -91,7 +99,7 @@ CLK to Q cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, loa
 | stage | core-seconds |
 |---|---|
 | characterize | 609 |
-| sensitivity | 1778 |
-| montecarlo | 3014 |
-| model montecarlo | 799 |
-| total | 6199 |
+| sensitivity | 1842 |
+| montecarlo | 4165 |
+| model montecarlo | 1096 |
+| total | 7712 |

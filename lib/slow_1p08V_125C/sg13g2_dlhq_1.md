@@ -8,7 +8,7 @@ The nominal tables hold 2 timing arcs, 2 constraint groups and 1 pulse widths, m
 - D arcs: midpoint probes missed linear interpolation by at most 1.1% on the slew axis and 2.6% on the load axis; added slews [], loads [0.0066, 0.0122]
 - GATE high pulse: 137.2 ps to store a 1, 105.8 ps to store a 0; the greater is written
 
-The sensitivity model steps each of the 54 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 32 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.55 ps at most (GATE to Q rise_transition at 0.0966 ns, 0.3 pF).
+The sensitivity model steps each of the 54 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 32 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), 2 decks a sample, which hold 3 and 1 of the judged points and run with the sample's seed, so each judged point sees the same draw of the devices. Every corner of the profile takes the same seeds, so a sample of one mismatch section is the same draw at every temperature. With no mismatch the rewritten cell differs from the nominal tables by +0.55 ps at most (GATE to Q rise_transition at 0.0966 ns, 0.3 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
@@ -17,15 +17,19 @@ At the judged points (slew ns, load pF), which no table holds:
 | GATE->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 4.913 | 4.959 | 4.709 | +5.3% +/- 2.6% | 1.00 | 7.5e-16 | pass |
 | GATE->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 11.657 | 11.972 | 11.670 | +2.6% +/- 2.6% | 1.75 | 9.2e-08 | pass |
 | GATE->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 42.793 | 44.160 | 41.996 | +5.2% +/- 2.6% | 6.30 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_cell_rise | 2, 0.002 | 34.606 | 34.423 | 33.200 | +3.7% +/- 2.6% | 4.98 | 9.2e-08 | pass |
 | GATE->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 4.936 | 5.049 | 4.725 | +6.9% +/- 2.7% | 1.00 | 2.4e-15 | pass |
 | GATE->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.317 | 14.176 | 13.589 | +4.3% +/- 2.6% | 2.04 | 9.2e-08 | pass |
 | GATE->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 46.732 | 48.279 | 44.245 | +9.1% +/- 2.7% | 6.64 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_cell_fall | 2, 0.002 | 33.887 | 33.722 | 32.775 | +2.9% +/- 2.6% | 4.92 | 9.2e-08 | pass |
 | GATE->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.716 | 1.930 | 1.562 | +23.6% +/- 3.1% | 1.00 | 2.9e-95 | pass |
 | GATE->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 13.518 | 13.766 | 13.659 | +0.8% +/- 2.5% | 2.05 | 9.2e-08 | pass |
 | GATE->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 35.340 | 35.239 | 35.948 | -2.0% +/- 2.5% | 5.39 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_rise_transition | 2, 0.002 | 0.547 | 0.644 | 0.541 | +19.0% +/- 3.0% | 1.00 | 0 | pass |
 | GATE->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 1.905 | 2.000 | 1.814 | +10.3% +/- 2.8% | 1.00 | 7.2e-89 | pass |
 | GATE->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 16.012 | 16.114 | 15.983 | +0.8% +/- 2.5% | 2.40 | 9.2e-08 | pass |
 | GATE->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 43.220 | 43.194 | 41.942 | +3.0% +/- 2.6% | 6.29 | 9.2e-08 | pass |
+| GATE->Q | ocv_sigma_fall_transition | 2, 0.002 | 0.639 | 0.697 | 0.647 | +7.7% +/- 2.7% | 1.00 | 0 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -36,15 +40,19 @@ The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 5
 | GATE->Q | cell_rise | 0.06, 0.009 | 4.560 | 4.709 | -3.2% |
 | GATE->Q | cell_rise | 0.13, 0.09 | 11.260 | 11.670 | -3.5% |
 | GATE->Q | cell_rise | 1.9, 0.24 | 39.369 | 41.996 | -6.3% |
+| GATE->Q | cell_rise | 2, 0.002 | 31.449 | 33.200 | -5.3% |
 | GATE->Q | cell_fall | 0.06, 0.009 | 4.697 | 4.725 | -0.6% |
 | GATE->Q | cell_fall | 0.13, 0.09 | 14.060 | 13.589 | +3.5% |
 | GATE->Q | cell_fall | 1.9, 0.24 | 45.067 | 44.245 | +1.9% |
+| GATE->Q | cell_fall | 2, 0.002 | 30.908 | 32.774 | -5.7% |
 | GATE->Q | rise_transition | 0.06, 0.009 | 1.487 | 1.562 | -4.8% |
 | GATE->Q | rise_transition | 0.13, 0.09 | 12.994 | 13.659 | -4.9% |
 | GATE->Q | rise_transition | 1.9, 0.24 | 34.143 | 35.948 | -5.0% |
+| GATE->Q | rise_transition | 2, 0.002 | 0.508 | 0.541 | -6.2% |
 | GATE->Q | fall_transition | 0.06, 0.009 | 1.855 | 1.814 | +2.3% |
 | GATE->Q | fall_transition | 0.13, 0.09 | 16.261 | 15.983 | +1.7% |
 | GATE->Q | fall_transition | 1.9, 0.24 | 42.660 | 41.941 | +1.7% |
+| GATE->Q | fall_transition | 2, 0.002 | 0.670 | 0.647 | +3.6% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -90,7 +98,7 @@ GATE to Q cell_fall, mean (sigma/mean) at the LVF points, GATE slew (ns) down, l
 | stage | core-seconds |
 |---|---|
 | characterize | 285 |
-| sensitivity | 731 |
-| montecarlo | 1654 |
-| model montecarlo | 475 |
-| total | 3145 |
+| sensitivity | 761 |
+| montecarlo | 2350 |
+| model montecarlo | 662 |
+| total | 4058 |

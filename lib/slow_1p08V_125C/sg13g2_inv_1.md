@@ -6,24 +6,28 @@ The nominal tables hold 1 timing arcs, 0 constraint groups and 0 pulse widths, m
 
 - A arcs: midpoint probes missed linear interpolation by at most 8.3% on the slew axis and 12.4% on the load axis; added slews [0.0381, 0.0576], loads [0.0038, 0.0066, 0.0122]
 
-The sensitivity model steps each of the 6 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 5 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.32 ps at most (A to Y cell_rise at 1.263 ns, 0.0122 pF).
+The sensitivity model steps each of the 6 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 5 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), 2 decks a sample, which hold 3 and 1 of the judged points and run with the sample's seed, so each judged point sees the same draw of the devices. Every corner of the profile takes the same seeds, so a sample of one mismatch section is the same draw at every temperature. With no mismatch the rewritten cell differs from the nominal tables by +0.42 ps at most (A to Y rise_transition at 0.174 ns, 0.0234 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
 | arc | table | point | sensitivity at the point | Liberty, interpolated | kit Monte Carlo | error | bound | chance of a miss | gate |
 |---|---|---|---|---|---|---|---|---|---|
-| A->Y | ocv_sigma_cell_rise | 0.06, 0.009 | 1.475 | 1.547 | 1.498 | +3.3% +/- 2.6% | 1.00 | 3.2e-147 | pass |
-| A->Y | ocv_sigma_cell_rise | 0.13, 0.09 | 10.660 | 10.477 | 10.611 | -1.3% +/- 2.5% | 1.59 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_cell_rise | 1.9, 0.24 | 30.737 | 32.607 | 30.767 | +6.0% +/- 2.7% | 4.62 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_cell_fall | 0.06, 0.009 | 2.002 | 2.125 | 2.006 | +5.9% +/- 2.6% | 1.00 | 6.2e-79 | pass |
-| A->Y | ocv_sigma_cell_fall | 0.13, 0.09 | 13.540 | 13.507 | 13.195 | +2.4% +/- 2.6% | 1.98 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_cell_fall | 1.9, 0.24 | 46.365 | 49.882 | 44.733 | +11.5% +/- 2.8% | 6.71 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_rise_transition | 0.06, 0.009 | 1.681 | 1.433 | 1.609 | -10.9% +/- 2.2% | 1.00 | 3.4e-171 | pass |
-| A->Y | ocv_sigma_rise_transition | 0.13, 0.09 | 14.067 | 13.386 | 13.473 | -0.6% +/- 2.5% | 2.02 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_rise_transition | 1.9, 0.24 | 29.511 | 30.940 | 29.754 | +4.0% +/- 2.6% | 4.46 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_fall_transition | 0.06, 0.009 | 1.810 | 1.849 | 1.763 | +4.9% +/- 2.6% | 1.00 | 1.1e-103 | pass |
-| A->Y | ocv_sigma_fall_transition | 0.13, 0.09 | 16.458 | 16.353 | 15.965 | +2.4% +/- 2.6% | 2.39 | 9.2e-08 | pass |
-| A->Y | ocv_sigma_fall_transition | 1.9, 0.24 | 31.558 | 34.578 | 31.220 | +10.8% +/- 2.8% | 4.68 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_rise | 0.06, 0.009 | 1.475 | 1.506 | 1.498 | +0.5% +/- 2.5% | 1.00 | 2.8e-155 | pass |
+| A->Y | ocv_sigma_cell_rise | 0.13, 0.09 | 10.660 | 10.558 | 10.611 | -0.5% +/- 2.5% | 1.59 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_rise | 1.9, 0.24 | 30.737 | 31.432 | 30.767 | +2.2% +/- 2.6% | 4.62 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_rise | 2, 0.002 | 17.730 | 18.029 | 17.081 | +5.6% +/- 2.6% | 2.56 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_fall | 0.06, 0.009 | 2.002 | 2.046 | 2.006 | +2.0% +/- 2.6% | 1.00 | 5.3e-85 | pass |
+| A->Y | ocv_sigma_cell_fall | 0.13, 0.09 | 13.540 | 13.543 | 13.195 | +2.6% +/- 2.6% | 1.98 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_fall | 1.9, 0.24 | 46.365 | 48.313 | 44.733 | +8.0% +/- 2.7% | 6.71 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_cell_fall | 2, 0.002 | 28.576 | 28.778 | 28.061 | +2.6% +/- 2.6% | 4.21 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_rise_transition | 0.06, 0.009 | 1.681 | 1.351 | 1.609 | -16.1% +/- 2.1% | 1.00 | 2e-192 | pass |
+| A->Y | ocv_sigma_rise_transition | 0.13, 0.09 | 14.067 | 13.320 | 13.473 | -1.1% +/- 2.5% | 2.02 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_rise_transition | 1.9, 0.24 | 29.511 | 29.807 | 29.754 | +0.2% +/- 2.5% | 4.46 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_rise_transition | 2, 0.002 | 4.970 | 3.188 | 3.387 | -5.9% +/- 2.4% | 1.00 | 4.6e-36 | pass |
+| A->Y | ocv_sigma_fall_transition | 0.06, 0.009 | 1.810 | 1.796 | 1.763 | +1.9% +/- 2.5% | 1.00 | 1e-109 | pass |
+| A->Y | ocv_sigma_fall_transition | 0.13, 0.09 | 16.458 | 16.120 | 15.965 | +1.0% +/- 2.5% | 2.39 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_fall_transition | 1.9, 0.24 | 31.558 | 31.955 | 31.220 | +2.4% +/- 2.6% | 4.68 | 9.2e-08 | pass |
+| A->Y | ocv_sigma_fall_transition | 2, 0.002 | 3.709 | 2.846 | 3.028 | -6.0% +/- 2.4% | 1.00 | 8.1e-45 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -34,15 +38,19 @@ The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 5
 | A->Y | cell_rise | 0.06, 0.009 | 1.498 | 1.498 | +0.0% |
 | A->Y | cell_rise | 0.13, 0.09 | 10.639 | 10.611 | +0.3% |
 | A->Y | cell_rise | 1.9, 0.24 | 31.173 | 30.767 | +1.3% |
+| A->Y | cell_rise | 2, 0.002 | 18.898 | 17.080 | +10.6% |
 | A->Y | cell_fall | 0.06, 0.009 | 2.132 | 2.006 | +6.2% |
 | A->Y | cell_fall | 0.13, 0.09 | 14.057 | 13.195 | +6.5% |
 | A->Y | cell_fall | 1.9, 0.24 | 48.076 | 44.733 | +7.5% |
+| A->Y | cell_fall | 2, 0.002 | 30.139 | 28.061 | +7.4% |
 | A->Y | rise_transition | 0.06, 0.009 | 1.618 | 1.609 | +0.5% |
 | A->Y | rise_transition | 0.13, 0.09 | 13.470 | 13.473 | -0.0% |
 | A->Y | rise_transition | 1.9, 0.24 | 29.709 | 29.754 | -0.2% |
+| A->Y | rise_transition | 2, 0.002 | 3.512 | 3.387 | +3.7% |
 | A->Y | fall_transition | 0.06, 0.009 | 1.876 | 1.763 | +6.4% |
 | A->Y | fall_transition | 0.13, 0.09 | 17.040 | 15.964 | +6.7% |
 | A->Y | fall_transition | 1.9, 0.24 | 33.113 | 31.220 | +6.1% |
+| A->Y | fall_transition | 2, 0.002 | 3.121 | 3.028 | +3.1% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -61,38 +69,38 @@ Retained parameters: X0 vth0, X0 beta, X1 vth0, X1 beta, X1 length.
 
 A to Y cell_rise, mean (sigma/mean) at the LVF points, A slew (ns) down, load (pF) across:
 
-| slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
-|---|---|---|---|---|
-| 0.0186 | 26.3 (2.00%) | 76.0 (2.33%) | 303.5 (2.45%) | 1317.6 (2.54%) |
-| 0.0381 | 34.8 (1.56%) | 84.6 (2.15%) | 312.3 (2.44%) | 1326.5 (2.53%) |
-| 0.0576 | 42.8 (1.67%) | 93.2 (2.01%) | 321.1 (2.35%) | 1335.5 (2.51%) |
-| 0.0966 | 54.8 (1.93%) | 110.7 (1.70%) | 338.8 (2.22%) | 1353.2 (2.48%) |
-| 0.174 | 71.7 (2.39%) | 146.0 (1.42%) | 374.0 (2.13%) | 1388.6 (2.42%) |
-| 0.3294 | 94.0 (3.06%) | 204.3 (1.67%) | 444.9 (1.84%) | 1459.5 (2.33%) |
-| 0.6408 | 121.2 (4.50%) | 285.1 (2.15%) | 587.8 (1.50%) | 1602.1 (2.16%) |
-| 1.263 | 152.1 (7.23%) | 390.3 (2.88%) | 846.0 (1.62%) | 1888.0 (1.90%) |
-| 2.5074 | 183.5 (12.84%) | 519.9 (4.08%) | 1208.4 (2.00%) | 2461.0 (1.57%) |
+| slew | 0.001 | 0.0038 | 0.0066 | 0.0122 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 26.3 (2.00%) | 39.1 (2.16%) | 51.5 (2.21%) | 76.0 (2.33%) | 124.5 (2.57%) | 192.0 (2.39%) | 303.5 (2.45%) | 489.7 (2.50%) | 800.2 (2.53%) | 1317.6 (2.54%) |
+| 0.0381 | 34.8 (1.56%) | 47.5 (1.87%) | 60.0 (1.93%) | 84.6 (2.15%) | 133.3 (2.28%) | 200.8 (2.33%) | 312.3 (2.44%) | 498.6 (2.45%) | 809.1 (2.50%) | 1326.5 (2.53%) |
+| 0.0576 | 42.8 (1.67%) | 56.2 (1.50%) | 68.6 (1.79%) | 93.2 (2.01%) | 142.0 (2.12%) | 209.6 (2.31%) | 321.1 (2.35%) | 507.5 (2.45%) | 817.9 (2.49%) | 1335.5 (2.51%) |
+| 0.0966 | 54.8 (1.93%) | 73.0 (1.60%) | 86.2 (1.49%) | 110.7 (1.70%) | 159.5 (1.96%) | 227.2 (2.14%) | 338.8 (2.22%) | 525.2 (2.40%) | 835.7 (2.43%) | 1353.2 (2.48%) |
+| 0.174 | 71.7 (2.39%) | 98.1 (1.85%) | 117.2 (1.61%) | 146.0 (1.42%) | 194.7 (1.71%) | 262.3 (1.84%) | 374.0 (2.13%) | 560.4 (2.24%) | 871.0 (2.35%) | 1388.6 (2.42%) |
+| 0.3294 | 94.0 (3.06%) | 132.8 (2.41%) | 161.4 (2.08%) | 204.3 (1.67%) | 265.5 (1.44%) | 333.4 (1.58%) | 444.9 (1.84%) | 631.3 (2.04%) | 941.9 (2.22%) | 1459.5 (2.33%) |
+| 0.6408 | 121.2 (4.50%) | 177.9 (3.15%) | 220.2 (2.83%) | 285.1 (2.15%) | 377.8 (1.71%) | 470.7 (1.51%) | 587.8 (1.50%) | 774.0 (1.74%) | 1084.5 (1.97%) | 1602.1 (2.16%) |
+| 1.263 | 152.1 (7.23%) | 232.4 (4.54%) | 293.9 (3.77%) | 390.3 (2.88%) | 530.6 (2.25%) | 672.5 (1.90%) | 846.0 (1.62%) | 1060.3 (1.41%) | 1370.7 (1.66%) | 1888.0 (1.90%) |
+| 2.5074 | 183.5 (12.84%) | 294.2 (7.45%) | 381.4 (5.57%) | 519.9 (4.08%) | 727.7 (2.95%) | 942.7 (2.42%) | 1208.4 (2.00%) | 1535.8 (1.70%) | 1935.4 (1.47%) | 2461.0 (1.57%) |
 
 A to Y cell_fall, mean (sigma/mean) at the LVF points, A slew (ns) down, load (pF) across:
 
-| slew | 0.001 | 0.0122 | 0.0648 | 0.3 |
-|---|---|---|---|---|
-| 0.0186 | 24.4 (2.76%) | 66.6 (3.28%) | 259.8 (3.58%) | 1121.5 (3.67%) |
-| 0.0381 | 33.2 (2.35%) | 75.4 (3.14%) | 268.7 (3.58%) | 1130.6 (3.65%) |
-| 0.0576 | 41.0 (2.87%) | 84.4 (2.93%) | 277.8 (3.46%) | 1139.6 (3.64%) |
-| 0.0966 | 53.1 (3.67%) | 102.4 (2.63%) | 295.8 (3.39%) | 1157.7 (3.60%) |
-| 0.174 | 70.8 (4.70%) | 138.3 (2.48%) | 332.0 (3.06%) | 1193.7 (3.53%) |
-| 0.3294 | 95.4 (6.24%) | 196.0 (3.35%) | 404.6 (2.83%) | 1266.0 (3.42%) |
-| 0.6408 | 128.1 (8.00%) | 278.5 (4.26%) | 551.7 (2.48%) | 1412.5 (3.22%) |
-| 1.263 | 169.8 (11.04%) | 391.4 (5.78%) | 808.4 (3.08%) | 1706.5 (2.93%) |
-| 2.5074 | 223.2 (15.27%) | 541.2 (7.60%) | 1175.2 (4.06%) | 2296.3 (2.56%) |
+| slew | 0.001 | 0.0038 | 0.0066 | 0.0122 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 24.4 (2.76%) | 35.3 (3.08%) | 45.8 (3.20%) | 66.6 (3.28%) | 107.9 (3.42%) | 165.2 (3.55%) | 259.8 (3.58%) | 418.0 (3.61%) | 681.8 (3.65%) | 1121.5 (3.67%) |
+| 0.0381 | 33.2 (2.35%) | 44.0 (2.73%) | 54.6 (2.86%) | 75.4 (3.14%) | 116.8 (3.18%) | 174.1 (3.51%) | 268.7 (3.58%) | 427.1 (3.59%) | 690.9 (3.64%) | 1130.6 (3.65%) |
+| 0.0576 | 41.0 (2.87%) | 52.9 (2.49%) | 63.5 (2.68%) | 84.4 (2.93%) | 125.8 (3.06%) | 183.2 (3.28%) | 277.8 (3.46%) | 436.1 (3.56%) | 699.9 (3.60%) | 1139.6 (3.64%) |
+| 0.0966 | 53.1 (3.67%) | 69.6 (2.85%) | 81.6 (2.38%) | 102.4 (2.63%) | 143.7 (2.98%) | 201.3 (3.17%) | 295.8 (3.39%) | 454.2 (3.47%) | 718.0 (3.55%) | 1157.7 (3.60%) |
+| 0.174 | 70.8 (4.70%) | 94.7 (3.64%) | 112.1 (3.13%) | 138.3 (2.48%) | 179.8 (2.71%) | 237.2 (2.89%) | 332.0 (3.06%) | 490.2 (3.33%) | 754.0 (3.45%) | 1193.7 (3.53%) |
+| 0.3294 | 95.4 (6.24%) | 130.9 (4.78%) | 156.9 (4.12%) | 196.0 (3.35%) | 251.5 (2.62%) | 310.3 (2.56%) | 404.6 (2.83%) | 562.7 (3.11%) | 826.4 (3.27%) | 1266.0 (3.42%) |
+| 0.6408 | 128.1 (8.00%) | 180.3 (6.23%) | 219.4 (5.30%) | 278.5 (4.26%) | 362.8 (3.45%) | 447.4 (2.82%) | 551.7 (2.48%) | 709.4 (2.77%) | 972.9 (3.01%) | 1412.5 (3.22%) |
+| 1.263 | 169.8 (11.04%) | 245.2 (8.30%) | 302.9 (6.78%) | 391.4 (5.78%) | 520.5 (4.47%) | 650.0 (3.76%) | 808.4 (3.08%) | 1003.4 (2.52%) | 1267.7 (2.66%) | 1706.5 (2.93%) |
+| 2.5074 | 223.2 (15.27%) | 328.6 (11.40%) | 411.2 (9.31%) | 541.2 (7.60%) | 734.1 (5.97%) | 931.9 (4.94%) | 1175.2 (4.06%) | 1474.0 (3.35%) | 1838.1 (2.73%) | 2296.3 (2.56%) |
 
 ## Cost
 
 | stage | core-seconds |
 |---|---|
 | characterize | 5 |
-| sensitivity | 11 |
-| montecarlo | 262 |
-| model montecarlo | 61 |
-| total | 339 |
+| sensitivity | 20 |
+| montecarlo | 456 |
+| model montecarlo | 110 |
+| total | 592 |

@@ -19,7 +19,7 @@ The nominal tables hold 6 timing arcs, 10 constraint groups and 3 pulse widths, 
 - SET_B low pulse width at each side state: CLK=0 D=0 146.7 ps, CLK=0 D=1 146.7 ps, CLK=1 D=0 120.0 ps, CLK=1 D=1 120.0 ps
 - leakage: 25 states, RESET_B and SET_B high at each CLK level and stored level with SCE, D, SCD at 000, 011, 101 and 110; RESET_B or SET_B low at each CLK and D level; both low with CLK and D low; the cell figure is their mean
 
-The sensitivity model steps each of the 144 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 47 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by +0.31 ps at most (CLK to Q_N fall_transition at 2.5074 ns, 0.0648 pF).
+The sensitivity model steps each of the 144 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 47 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), 2 decks a sample, which hold 3 and 1 of the judged points and run with the sample's seed, so each judged point sees the same draw of the devices. Every corner of the profile takes the same seeds, so a sample of one mismatch section is the same draw at every temperature. With no mismatch the rewritten cell differs from the nominal tables by +0.31 ps at most (CLK to Q_N fall_transition at 2.5074 ns, 0.0648 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
@@ -28,27 +28,35 @@ At the judged points (slew ns, load pF), which no table holds:
 | CLK->Q | ocv_sigma_cell_rise | 0.06, 0.009 | 7.409 | 7.580 | 7.429 | +2.0% +/- 2.6% | 1.11 | 6.7e-08 | pass |
 | CLK->Q | ocv_sigma_cell_rise | 0.13, 0.09 | 12.804 | 13.172 | 12.898 | +2.1% +/- 2.6% | 1.93 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_rise | 1.9, 0.24 | 42.479 | 43.885 | 42.550 | +3.1% +/- 2.6% | 6.38 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_rise | 2, 0.002 | 34.276 | 34.185 | 34.756 | -1.6% +/- 2.5% | 5.21 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 0.06, 0.009 | 6.406 | 6.511 | 6.457 | +0.8% +/- 2.5% | 1.00 | 4.2e-10 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 0.13, 0.09 | 14.262 | 15.069 | 14.615 | +3.1% +/- 2.6% | 2.19 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_cell_fall | 1.9, 0.24 | 46.908 | 48.490 | 45.487 | +6.6% +/- 2.7% | 6.82 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_cell_fall | 2, 0.002 | 34.483 | 34.337 | 34.418 | -0.2% +/- 2.5% | 5.16 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 0.06, 0.009 | 1.508 | 1.668 | 1.504 | +10.9% +/- 2.8% | 1.00 | 5.4e-127 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 0.13, 0.09 | 13.450 | 13.499 | 13.227 | +2.1% +/- 2.6% | 1.98 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_rise_transition | 1.9, 0.24 | 34.887 | 35.125 | 34.842 | +0.8% +/- 2.5% | 5.23 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_rise_transition | 2, 0.002 | 0.797 | 0.790 | 0.753 | +5.0% +/- 2.6% | 1.00 | 0 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 0.06, 0.009 | 1.839 | 1.906 | 1.884 | +1.2% +/- 2.5% | 1.00 | 1.2e-97 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 0.13, 0.09 | 16.302 | 16.646 | 16.675 | -0.2% +/- 2.5% | 2.50 | 9.2e-08 | pass |
 | CLK->Q | ocv_sigma_fall_transition | 1.9, 0.24 | 43.278 | 43.364 | 43.945 | -1.3% +/- 2.5% | 6.59 | 9.2e-08 | pass |
+| CLK->Q | ocv_sigma_fall_transition | 2, 0.002 | 0.664 | 0.675 | 0.688 | -1.8% +/- 2.5% | 1.00 | 0 | pass |
 | CLK->Q_N | ocv_sigma_cell_rise | 0.06, 0.009 | 6.176 | 6.154 | 6.267 | -1.8% +/- 2.5% | 1.00 | 4.2e-11 | pass |
 | CLK->Q_N | ocv_sigma_cell_rise | 0.13, 0.09 | 12.780 | 13.192 | 12.403 | +6.4% +/- 2.7% | 1.86 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_cell_rise | 1.9, 0.24 | 42.891 | 44.142 | 42.822 | +3.1% +/- 2.6% | 6.42 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_rise | 2, 0.002 | 34.416 | 34.218 | 34.492 | -0.8% +/- 2.5% | 5.17 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_cell_fall | 0.06, 0.009 | 7.149 | 7.139 | 7.380 | -3.3% +/- 2.4% | 1.11 | 1.1e-08 | pass |
 | CLK->Q_N | ocv_sigma_cell_fall | 0.13, 0.09 | 15.745 | 15.992 | 16.114 | -0.8% +/- 2.5% | 2.42 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_cell_fall | 1.9, 0.24 | 47.635 | 49.104 | 48.738 | +0.8% +/- 2.5% | 7.31 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_cell_fall | 2, 0.002 | 34.022 | 33.898 | 34.710 | -2.3% +/- 2.4% | 5.21 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_rise_transition | 0.06, 0.009 | 1.887 | 1.652 | 1.618 | +2.1% +/- 2.6% | 1.00 | 2e-129 | pass |
 | CLK->Q_N | ocv_sigma_rise_transition | 0.13, 0.09 | 14.174 | 13.327 | 13.072 | +2.0% +/- 2.6% | 1.96 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_rise_transition | 1.9, 0.24 | 35.155 | 35.260 | 34.332 | +2.7% +/- 2.6% | 5.15 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_rise_transition | 2, 0.002 | 0.837 | 0.917 | 0.821 | +11.6% +/- 2.8% | 1.00 | 0 | pass |
 | CLK->Q_N | ocv_sigma_fall_transition | 0.06, 0.009 | 2.252 | 2.117 | 2.288 | -7.5% +/- 2.3% | 1.00 | 1.6e-79 | pass |
 | CLK->Q_N | ocv_sigma_fall_transition | 0.13, 0.09 | 17.036 | 16.609 | 16.373 | +1.4% +/- 2.5% | 2.46 | 9.2e-08 | pass |
 | CLK->Q_N | ocv_sigma_fall_transition | 1.9, 0.24 | 43.450 | 43.612 | 43.558 | +0.1% +/- 2.5% | 6.53 | 9.2e-08 | pass |
+| CLK->Q_N | ocv_sigma_fall_transition | 2, 0.002 | 1.203 | 1.141 | 1.229 | -7.2% +/- 2.3% | 1.00 | 4.5e-269 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -59,27 +67,35 @@ The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 5
 | CLK->Q | cell_rise | 0.06, 0.009 | 7.563 | 7.429 | +1.8% |
 | CLK->Q | cell_rise | 0.13, 0.09 | 13.342 | 12.898 | +3.4% |
 | CLK->Q | cell_rise | 1.9, 0.24 | 43.808 | 42.550 | +3.0% |
+| CLK->Q | cell_rise | 2, 0.002 | 34.492 | 34.756 | -0.8% |
 | CLK->Q | cell_fall | 0.06, 0.009 | 6.321 | 6.457 | -2.1% |
 | CLK->Q | cell_fall | 0.13, 0.09 | 14.158 | 14.615 | -3.1% |
 | CLK->Q | cell_fall | 1.9, 0.24 | 44.283 | 45.487 | -2.6% |
+| CLK->Q | cell_fall | 2, 0.002 | 33.841 | 34.418 | -1.7% |
 | CLK->Q | rise_transition | 0.06, 0.009 | 1.570 | 1.504 | +4.4% |
 | CLK->Q | rise_transition | 0.13, 0.09 | 13.720 | 13.226 | +3.7% |
 | CLK->Q | rise_transition | 1.9, 0.24 | 36.143 | 34.842 | +3.7% |
+| CLK->Q | rise_transition | 2, 0.002 | 0.774 | 0.753 | +2.8% |
 | CLK->Q | fall_transition | 0.06, 0.009 | 1.760 | 1.884 | -6.6% |
 | CLK->Q | fall_transition | 0.13, 0.09 | 15.627 | 16.674 | -6.3% |
 | CLK->Q | fall_transition | 1.9, 0.24 | 41.191 | 43.945 | -6.3% |
+| CLK->Q | fall_transition | 2, 0.002 | 0.641 | 0.688 | -6.7% |
 | CLK->Q_N | cell_rise | 0.06, 0.009 | 6.068 | 6.267 | -3.2% |
 | CLK->Q_N | cell_rise | 0.13, 0.09 | 12.231 | 12.402 | -1.4% |
 | CLK->Q_N | cell_rise | 1.9, 0.24 | 42.133 | 42.822 | -1.6% |
+| CLK->Q_N | cell_rise | 2, 0.002 | 33.919 | 34.492 | -1.7% |
 | CLK->Q_N | cell_fall | 0.06, 0.009 | 7.173 | 7.380 | -2.8% |
 | CLK->Q_N | cell_fall | 0.13, 0.09 | 16.340 | 16.114 | +1.4% |
 | CLK->Q_N | cell_fall | 1.9, 0.24 | 47.637 | 48.738 | -2.3% |
+| CLK->Q_N | cell_fall | 2, 0.002 | 33.884 | 34.710 | -2.4% |
 | CLK->Q_N | rise_transition | 0.06, 0.009 | 1.536 | 1.618 | -5.1% |
 | CLK->Q_N | rise_transition | 0.13, 0.09 | 12.781 | 13.072 | -2.2% |
 | CLK->Q_N | rise_transition | 1.9, 0.24 | 33.564 | 34.332 | -2.2% |
+| CLK->Q_N | rise_transition | 2, 0.002 | 0.762 | 0.821 | -7.2% |
 | CLK->Q_N | fall_transition | 0.06, 0.009 | 2.384 | 2.288 | +4.2% |
 | CLK->Q_N | fall_transition | 0.13, 0.09 | 17.237 | 16.373 | +5.3% |
 | CLK->Q_N | fall_transition | 1.9, 0.24 | 45.908 | 43.558 | +5.4% |
+| CLK->Q_N | fall_transition | 2, 0.002 | 1.242 | 1.229 | +1.0% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -157,7 +173,7 @@ CLK to Q_N cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, l
 | stage | core-seconds |
 |---|---|
 | characterize | 3376 |
-| sensitivity | 3123 |
-| montecarlo | 4326 |
-| model montecarlo | 1061 |
-| total | 11885 |
+| sensitivity | 3232 |
+| montecarlo | 6035 |
+| model montecarlo | 1493 |
+| total | 14135 |

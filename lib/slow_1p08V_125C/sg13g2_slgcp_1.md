@@ -8,7 +8,7 @@ The nominal tables hold 1 timing arcs, 4 constraint groups and 1 pulse widths, m
 - CLK arcs: slowest side states ['GATE=1 SCE=0', 'GATE=1 SCE=1', 'GATE=0 SCE=1']
 - CLK low pulse: 211.7 ps for the latch to take a 1 and 165.3 ps to take a 0; the greater is written
 
-The sensitivity model steps each of the 66 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 15 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), one deck a sample holding every judged point. With no mismatch the rewritten cell differs from the nominal tables by -0.37 ps at most (CLK to GCLK rise_transition at 0.0966 ns, 0.0648 pF).
+The sensitivity model steps each of the 66 parameters (VTH0, beta and the drawn length of every transistor instance) by 0.5 sigma of the fitted model (build/full/fit/model.json (full profile, 520 samples, seeds 20000 to 20519)) on the nominal cell. The kit's cards take no mismatch parameter from the instance line, so VTH0 is applied as a DC source in each gate lead, beta as a width factor and the length as a length change l' = l + dL. 15 of them carry 99.5% of the variance, summed over the delays and slews of every edge of the LVF arcs, at the fastest or the slowest grid point and run on the whole grid; the perturbations not retained are left out of every table, and their summed variance at the two screening points is reported beside it. The kit's Monte Carlo ran 800 samples of `mos_ss_mismatch` (seeds 72000 to 72799), 2 decks a sample, which hold 3 and 1 of the judged points and run with the sample's seed, so each judged point sees the same draw of the devices. Every corner of the profile takes the same seeds, so a sample of one mismatch section is the same draw at every temperature. With no mismatch the rewritten cell differs from the nominal tables by -0.37 ps at most (CLK to GCLK rise_transition at 0.0966 ns, 0.0648 pF).
 
 At the judged points (slew ns, load pF), which no table holds:
 
@@ -17,15 +17,19 @@ At the judged points (slew ns, load pF), which no table holds:
 | CLK->GCLK | ocv_sigma_cell_rise | 0.06, 0.009 | 3.297 | 3.364 | 3.408 | -1.3% +/- 2.5% | 1.00 | 1.4e-32 | pass |
 | CLK->GCLK | ocv_sigma_cell_rise | 0.13, 0.09 | 11.193 | 11.312 | 11.498 | -1.6% +/- 2.5% | 1.72 | 9.2e-08 | pass |
 | CLK->GCLK | ocv_sigma_cell_rise | 1.9, 0.24 | 43.772 | 45.088 | 44.745 | +0.8% +/- 2.5% | 6.71 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_cell_rise | 2, 0.002 | 35.038 | 34.928 | 35.048 | -0.3% +/- 2.5% | 5.26 | 9.2e-08 | pass |
 | CLK->GCLK | ocv_sigma_cell_fall | 0.06, 0.009 | 2.811 | 2.885 | 2.803 | +2.9% +/- 2.6% | 1.00 | 1.1e-43 | pass |
 | CLK->GCLK | ocv_sigma_cell_fall | 0.13, 0.09 | 13.159 | 13.236 | 12.888 | +2.7% +/- 2.6% | 1.93 | 9.2e-08 | pass |
 | CLK->GCLK | ocv_sigma_cell_fall | 1.9, 0.24 | 39.303 | 40.384 | 38.116 | +6.0% +/- 2.7% | 5.72 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_cell_fall | 2, 0.002 | 19.516 | 19.686 | 19.483 | +1.0% +/- 2.5% | 2.92 | 9.2e-08 | pass |
 | CLK->GCLK | ocv_sigma_rise_transition | 0.06, 0.009 | 1.467 | 1.650 | 1.600 | +3.1% +/- 2.6% | 1.00 | 1.1e-129 | pass |
 | CLK->GCLK | ocv_sigma_rise_transition | 0.13, 0.09 | 13.103 | 12.889 | 13.671 | -5.7% +/- 2.4% | 2.05 | 9.2e-08 | pass |
 | CLK->GCLK | ocv_sigma_rise_transition | 1.9, 0.24 | 35.206 | 35.151 | 35.904 | -2.1% +/- 2.4% | 5.39 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_rise_transition | 2, 0.002 | 0.785 | 0.899 | 1.045 | -13.9% +/- 2.2% | 1.00 | 0 | pass |
 | CLK->GCLK | ocv_sigma_fall_transition | 0.06, 0.009 | 1.946 | 2.087 | 1.892 | +10.3% +/- 2.8% | 1.00 | 9.1e-82 | pass |
 | CLK->GCLK | ocv_sigma_fall_transition | 0.13, 0.09 | 16.239 | 16.886 | 16.023 | +5.4% +/- 2.6% | 2.40 | 9.2e-08 | pass |
 | CLK->GCLK | ocv_sigma_fall_transition | 1.9, 0.24 | 43.664 | 43.153 | 42.021 | +2.7% +/- 2.6% | 6.30 | 9.2e-08 | pass |
+| CLK->GCLK | ocv_sigma_fall_transition | 2, 0.002 | 1.271 | 1.474 | 1.184 | +24.6% +/- 3.1% | 1.00 | 7e-162 | pass |
 
 The Liberty value is the written ocv table read back and interpolated; the sensitivity value is the same model simulated at the point itself. The chance of a miss is that of sampling alone, if the Liberty value were the true sigma.
 
@@ -36,15 +40,19 @@ The model's own Monte Carlo through the rewriter (200 samples, seeds 572000 to 5
 | CLK->GCLK | cell_rise | 0.06, 0.009 | 3.099 | 3.408 | -9.1% |
 | CLK->GCLK | cell_rise | 0.13, 0.09 | 11.125 | 11.498 | -3.2% |
 | CLK->GCLK | cell_rise | 1.9, 0.24 | 43.516 | 44.745 | -2.7% |
+| CLK->GCLK | cell_rise | 2, 0.002 | 35.209 | 35.048 | +0.5% |
 | CLK->GCLK | cell_fall | 0.06, 0.009 | 2.560 | 2.803 | -8.7% |
 | CLK->GCLK | cell_fall | 0.13, 0.09 | 12.617 | 12.888 | -2.1% |
 | CLK->GCLK | cell_fall | 1.9, 0.24 | 38.020 | 38.116 | -0.3% |
+| CLK->GCLK | cell_fall | 2, 0.002 | 18.213 | 19.483 | -6.5% |
 | CLK->GCLK | rise_transition | 0.06, 0.009 | 1.549 | 1.600 | -3.2% |
 | CLK->GCLK | rise_transition | 0.13, 0.09 | 13.363 | 13.671 | -2.3% |
 | CLK->GCLK | rise_transition | 1.9, 0.24 | 35.081 | 35.904 | -2.3% |
+| CLK->GCLK | rise_transition | 2, 0.002 | 0.927 | 1.045 | -11.3% |
 | CLK->GCLK | fall_transition | 0.06, 0.009 | 1.849 | 1.892 | -2.3% |
 | CLK->GCLK | fall_transition | 0.13, 0.09 | 15.959 | 16.022 | -0.4% |
 | CLK->GCLK | fall_transition | 1.9, 0.24 | 41.899 | 42.021 | -0.3% |
+| CLK->GCLK | fall_transition | 2, 0.002 | 1.205 | 1.184 | +1.8% |
 
 Largest shares of the variance at the fastest and the slowest grid point, and the sigma that the parameters left out carry there (share of the variance):
 
@@ -90,7 +98,7 @@ CLK to GCLK cell_fall, mean (sigma/mean) at the LVF points, CLK slew (ns) down, 
 | stage | core-seconds |
 |---|---|
 | characterize | 583 |
-| sensitivity | 255 |
-| montecarlo | 1054 |
-| model montecarlo | 248 |
-| total | 2140 |
+| sensitivity | 265 |
+| montecarlo | 1592 |
+| model montecarlo | 385 |
+| total | 2825 |
