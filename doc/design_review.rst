@@ -384,7 +384,8 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
        model's own Monte Carlo runs at the slow corner only (``model_corners``). The sensitivity pass is
        unchanged, because no cheaper screening that was measured kept the retained set.
      - ``lib/slow_1p08V_125C.md``, from ``make full-cells`` at commit 0f1961d on 8 jobs with nothing else
-       running: characterisation 7459 and sensitivity 12711 core-s, 20171 against 15000 (pending row
+       running: characterisation 7459 and sensitivity 12711 core-s, 20171 against 15000, and 20658 with the
+       fourth judged point. ``lib/low_1p08V_m40C.md``: 9582 and 12425, 22006 against 15000 (pending row
        ``vemta:budget:corner``). The searches took 6918 transients for 936 points against 10284 by halving, and
        each of the 850 constraints and pulse widths moved by at most 1.9 ps. ``tests/test_search.py`` and
        ``tests/test_characterize_spice.py`` (7 transients against 12 on one real setup point).

@@ -344,7 +344,7 @@ inverters with a fixed techmap, because ABC refuses a library whose only logic c
 ``clockgate -liberty`` passes over a clock gate marked ``dont_use``, as the kit's is, and the map then stops.
 ``tests/test_design.py`` asserts the cells of each part by its instance counts, times the netlist with POCV
 (``tests/cases/design/time.tcl``), and asserts a register-to-register path with a finite slack in each part,
-one into and one out of the latch. It runs on ``lib/slow_1p08V_125C.lib`` and on a library of made-up scalar
+one into and one out of the latch. It runs on ``lib/slow_1p08V_125C.lib``, ``lib/low_1p08V_m40C.lib`` and on a library of made-up scalar
 tables in ``tests/cases/design``, and it fails and names each cell that a library lacks. OpenSTA reads the
 assembled library with no warning. In OpenSTA 3.1 ``report_checks -format json`` leaves the sigma out of its
 arrivals and slacks, so the test reads the text report. Only setup paths are asserted, and the clocks are ideal,
@@ -539,7 +539,7 @@ Full profile
 
 The full profile builds its library one part at a time. ``make full-cells CELLS=... CORNERS=...`` runs
 ``vemta run --profile full --cells ... --corners ...``, which characterises the named cells at the named corners,
-computes their sigma with 800 kit samples at three judged points and the model's own 200 samples through the
+computes their sigma with 800 kit samples at four judged points and the model's own 200 samples through the
 rewriter, and writes one fragment a cell and corner, ``lib/CORNER/CELL.lib``, a complete library of that cell.
 ``vemta verify`` judges each fragment, and ``vemta report`` writes ``lib/CORNER/CELL.md`` beside it with both
 sigma methods, the gate and the cost. ``vemta liberty`` then assembles ``lib/CORNER.lib`` from every fragment of
@@ -552,17 +552,27 @@ nominal error from signoff's run, its sigma gate and its cost. Without ``--cells
 profile's cell stages stop, and ``make full`` runs its device stages alone. The run manifest keeps the runs of
 every part, so the costs of cells built in separate invocations stay together.
 
-The full profile differs from the CI profile in three settings. Its LVF tables take every slew of the delay
-tables (``lvf_slews = "whole"``), because on four slews the last interval ran from 0.33 to 2.51 ns. Its searches
-run at a largest step of 0.01 ns (``search_step``). The model's own Monte Carlo runs 200 samples, which still
-tell an excess of 15 % from none, where 800 cost as much as the kit's samples. It is a second check that gates
-nothing, so it runs at slow_1p08V_125C only (``model_corners``), and the sigma record of any other corner says
-so.
+The full profile differs from the CI profile in five settings. Its LVF tables take every slew of the delay
+tables (``lvf_slews = "whole"``), because on four slews the last interval ran from 0.33 to 2.51 ns. The
+inverter's tables take every load as well (``lvf_whole_loads``), because at low_1p08V_m40C its fall_transition
+sigma bends between 0.0648 and 0.3 pF. On four loads the written table read 26.9 ps at (1.9 ns, 0.24 pF), where
+the model at the point gave 23.7 ps and the kit's samples 22.9 ps, +17.6 % +/- 2.9 % and past the gate. On ten
+loads it lies at +5.4 %. The inverter's sensitivity pass costs 20 to 26 core-s, so the other cells keep four loads.
+Its searches run at a largest step of 0.01 ns (``search_step``). It judges a fourth point, (2.0 ns, 0.002 pF).
+The model's own Monte Carlo runs 200 samples, which still tell an excess of 15 % from none, where 800 cost as
+much as the kit's samples. It is a second check that gates nothing, so it runs at slow_1p08V_125C only
+(``model_corners``), and the sigma record of any other corner says so.
+
+``vemta liberty`` writes the sigma summary ``lib/CORNER/CELL.sigma.json`` beside each fragment for the audit,
+and the library report lists every LVF table, written or left out, with its comparison nearest the bound and
+that comparison's standard error.
 
 The eight cells of the profile were built at slow_1p08V_125C from the committed full-profile fit of the
 three-parameter model (520 samples, seeds 20000 to 20519), with kit samples from seed 72000, and rebuilt with the
-secant search by ``make full-cells`` at commit 0f1961d. The figures below are from that run
-(``lib/slow_1p08V_125C.md``) and from ``signoff run signoff/lib.toml`` on the assembled library (signoff 1.6c,
+secant search by ``make full-cells`` at commit 0f1961d. They were run again with the fourth judged point, by
+``make full-cells`` runs whose code is that of commit 12c9128, in which only the peak point's decks, the
+inverter's ten-load grid and the reports were new. The figures below are from those runs
+(``lib/slow_1p08V_125C.md``) and from ``signoff run signoff/lib.toml`` on both assembled libraries (signoff 1.6c,
 ``lib/signoff-lib.txt``).
 
 .. list-table::
@@ -575,52 +585,55 @@ secant search by ``make full-cells`` at commit 0f1961d. The figures below are fr
    * - sg13g2_dfrbp_1
      - 1.66 %
      - 8 of 8
-     - 6116
+     - 7692
    * - sg13g2_dfrbp_2
      - 2.49 %
      - 8 of 8
-     - 8676
+     - 10497
    * - sg13g2_dfrbpq_1
      - 1.25 %
      - 4 of 4
-     - 5824
+     - 7249
    * - sg13g2_dfrbpq_2
      - 2.43 %
      - 4 of 4
-     - 6199
+     - 7712
    * - sg13g2_sdfbbp_1
      - 1.66 %
      - 8 of 8
-     - 11885
+     - 14135
    * - sg13g2_dlhq_1
      - 1.07 %
      - 4 of 4
-     - 3145
+     - 4059
    * - sg13g2_slgcp_1
      - 1.85 %
      - 4 of 4
-     - 2140
+     - 2825
    * - sg13g2_inv_1
      - 4.21 %
      - 4 of 4
-     - 339
+     - 592
 
-signoff ends SIGNOFF PASS: liberty 36 of 36, logic 22 of 22, arcs 299 of 299, and a kit median of 1.95 % over
-the library (bound 10 %). Among the points that signoff simulated, the largest difference of a table from
-ngspice is -2.4 % (sg13g2_dlhq_1 D to Q fall delay). All 44 LVF tables are written, and their 132 comparisons
-pass the sigma gate. The one nearest its bound is sg13g2_inv_1 A to Y cell_fall at (1.9 ns, 0.24 pF),
-+11.5 % with a standard error of 2.8 %, 0.77 of the bound. The 16 tables that the two-parameter model missed by
-+15.1 % to +33.6 % now pass: sg13g2_dfrbp_1 CLK to Q rise_transition at (1.9 ns, 0.24 pF) lies at -1.8 %
-(+23.7 % before), its cell_rise there at +7.2 % (+15.1 %), and sg13g2_inv_1 A to Y rise_transition at +4.0 %
-(+33.6 %).
 
-Characterisation and sensitivity of the eight cells took 20171 core-s against the corner's budget of 15000
-(``budget_corner``), measured in one run on 8 jobs while nothing else ran on the 8-core machine.
-Characterisation took 7459 core-s, where the run before took 12510 while 8 to 12 simulations shared the machine.
-The sensitivity pass took 12711, where the run before took 12509, and it sets the miss. Its screening, every
-transistor's three perturbations at the fastest and the slowest grid point, took 1986 core-s. The retained
-perturbations at the other 26 grid points and the three judged points took 10725 (9009 transients). The kit's
-800 samples, taken from the cache of the run before, had cost 19039 core-s, and the model's own 200 samples 5114.
+signoff ends SIGNOFF PASS on both corners: liberty 72 of 72, logic 44 of 44, arcs 597 of 597, and a kit median
+of 1.95 % over the slow library (bound 10 %). Among the points that signoff simulated at the slow corner, the
+largest difference of a table from ngspice is -2.4 % (sg13g2_dlhq_1 D to Q fall delay). All 44 LVF tables are
+written, and their 176 comparisons at four points pass the sigma gate. The one nearest its bound is
+sg13g2_dlhq_1 GATE to Q cell_fall at (1.9 ns, 0.24 pF), +9.1 % with a standard error of 2.7 %, 0.61 of the bound.
+At the peak point the nearest is sg13g2_dfrbpq_1 CLK to Q cell_rise, +7.5 % +/- 2.7 %, 0.50 of the bound. With
+ten loads the inverter's cell_fall at (1.9 ns, 0.24 pF) moved from +11.5 % to +8.0 %. The 16 tables that the
+two-parameter model missed by +15.1 % to +33.6 % pass: sg13g2_dfrbp_1 CLK to Q rise_transition at
+(1.9 ns, 0.24 pF) lies at -1.8 % (+23.7 % before) and its cell_rise there at +7.2 % (+15.1 %).
+
+Characterisation and sensitivity of the eight cells took 20658 core-s against the corner's budget of 15000
+(``budget_corner``). Characterisation took 7459 core-s in the run at 0f1961d, on 8 jobs while nothing else ran on
+the 8-core machine. The sensitivity pass took 13197, of which the run at 0f1961d measured 12711 for the grid and
+the three judged points, and it sets the miss. Its screening, every transistor's three perturbations at the
+fastest and the slowest grid point, took 1986 core-s. The retained perturbations at the other 26 grid points and
+the three judged points took 10725 (9009 transients). The peak point and the inverter's ten loads added 486.
+The kit's 800 samples at four points cost 26935 core-s, of which the peak point took 7896, and the
+model's own 200 samples 7168, of which it took 2054.
 
 The sensitivity pass is unchanged, because no cheaper screening that was measured keeps the retained set. Two
 were computed from the screening results of the run before, with a script outside the repository:
@@ -634,9 +647,75 @@ were computed from the screening results of the run before, with a script outsid
 
 The screening is 16 % of the stage, so even a screening that cost nothing would leave the corner over its
 budget. The miss stands on ``signoff/pending`` (``vemta:budget:corner``). Every LVF sigma and every retained set
-of the rebuilt corner equals the run before, because the sensitivity decks are the same. At the mean of all four
-parts, 5540 core-s a cell, the whole library, eight cells at seven corners, would take about 86 core-hours,
-11 hours on 8 cores.
+of the flops equals the run at 0f1961d, because their sensitivity decks are the same. At the mean of all four
+parts, 6845 core-s a cell, the whole library, eight cells at seven corners, would take about 106 core-hours,
+13 hours on 8 cores.
+
+Low corner
+----------
+
+low_1p08V_m40C is the cold end of the team's low supply: the typical process section ``mos_tt`` at 1.08 V and
+-40 C, with the ``typ`` header's thresholds, units and templates. The kit ships no library there, so signoff
+judges its liberty, logic and arcs and compares no kit median (``unlike_kit`` in ``signoff/lib.toml``). -40 C is
+the edge of the fitted model's range. The device runs list three misses there, in dIoff and in the direct fit of
+dIdlin, and the library report names them beside the LVF tables. The applied model predicts dVth, dIdlin and
+dIdsat at the held-out geometry and -40 C within 2.9 % (``reports/devices-full.md``), and the kit's Monte Carlo
+judges every table at the four points. The kit's samples take the same seeds, 72000 to 72799, at every corner,
+so each sample of ``mos_tt_mismatch`` is the same draw of the devices at each low corner.
+
+The eight cells were characterised into the build's cache ahead of this part, and ``make full-cells``, run
+with the code of commit 12c9128, took every one of the 1757 characterisation decks from that cache and made
+their sigma, libraries and reports (``lib/low_1p08V_m40C.md``). Every template axis kept the shipped indices and
+gained loads between 0.0038 and 0.0122 pF on the clock arcs where the midpoint check asked. The inverter's slew axis gained 0.0381 and 0.0576 ns, because its midpoints missed linear
+interpolation by up to 6.1 % on the slew axis and 13.5 % on the load axis. The scan flop's SET_B arcs gained five
+loads, 0.0038 to 0.0178 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - largest against ngspice
+     - LVF tables written
+     - cost (core-s)
+   * - sg13g2_dfrbp_1
+     - -1.2 %
+     - 8 of 8
+     - 6992
+   * - sg13g2_dfrbp_2
+     - -1.3 %
+     - 8 of 8
+     - 8935
+   * - sg13g2_dfrbpq_1
+     - -0.6 %
+     - 4 of 4
+     - 6228
+   * - sg13g2_dfrbpq_2
+     - -0.7 %
+     - 4 of 4
+     - 7187
+   * - sg13g2_sdfbbp_1
+     - -1.2 %
+     - 8 of 8
+     - 14390
+   * - sg13g2_dlhq_1
+     - +1.9 %
+     - 4 of 4
+     - 3724
+   * - sg13g2_slgcp_1
+     - -1.8 %
+     - 4 of 4
+     - 2689
+   * - sg13g2_inv_1
+     - -2.2 %
+     - 4 of 4
+     - 486
+
+All 44 LVF tables are written, and their 176 comparisons pass the sigma gate. The one nearest its bound is
+sg13g2_inv_1 A to Y cell_fall at (1.9 ns, 0.24 pF), +11.2 % with a standard error of 2.8 %, 0.74 of the bound,
+and at the peak point sg13g2_inv_1 A to Y rise_transition, +13.0 % +/- 2.8 %, 0.54 of the bound. Characterisation
+took 9582 core-s (1387 s on 8 jobs) and the sensitivity pass 12425, 22006 against the budget of 15000, so the
+corner misses it as the slow one does (``vemta:budget:corner``). The kit's samples at four points cost 28626
+core-s.
 
 Audit
 -----
@@ -661,6 +740,16 @@ its reason and its sensitivity sigma. For a table left out the finding comes fro
 judged points, and the rest of the grid is reported as not determined, with the region of the sensitivity
 table over the nominal table as a bound that is no better than the model which missed the gate. The audit is
 then not clean.
+
+On the two built corners (``reports/audit.md``, from ``make audit`` on the libraries of commit 12c9128), every
+delay table's sigma/mean is largest at the slowest clock slew and the lightest load, 2.5074 ns and 0.001 pF, and
+no transition table reaches 5 %. 18 of the 44 tables of slow_1p08V_125C and 21 of the 44 of low_1p08V_m40C hold
+a finding. The four reset flops and the latch lie above 5 % at 2.5074 ns only, from 0.001 pF up to 0.0234 pF
+at the slow corner (5.1 to 6.1 %) and up to 0.0648 pF at -40 C (5.5 to 6.4 %). There the nmos of the clock or
+enable input inverter (X5 of sg13g2_dfrbp_1, whose gate is CLK) carries 95 to 99 % of the variance, so the
+input stage, not the output stage, sets the spread. sg13g2_sdfbbp_1 stays at or below 4.98 % at the slow corner and reaches 5.35 % at -40 C. The
+clock gate's CLK to GCLK rise reaches 8.7 to 9.0 %, and the inverter 15.3 % (slow) and 14.0 % (-40 C) on its
+fall delay.
 
 The audit fails when a required cell (the six cells of S3.1), one of its LVF arcs, a written table or a
 corner's library is absent, or when a summary is missing or garbled, and the report lists each absence at its
@@ -701,8 +790,14 @@ Limits
 - The left-out parameters' variance is known only at the two screening points, and it is not added to the
   tables.
 - The CI gate judges two points at fast clock slews. The slow-slew region, where sigma/mean exceeds 5 %, is
-  judged only in the full profile, at one point (1.9 ns, 0.24 pF).
+  judged only in the full profile, at (1.9 ns, 0.24 pF) and (2.0 ns, 0.002 pF).
 - The omissions of ``[[sigma.omit]]`` are set by hand from a run of ``vemta verify`` on every table (a copy of
   ``vemta.toml`` without the full profile's entries), so a new cell or corner needs that run before its fragment
   is final.
-- Only slow_1p08V_125C is built. The low corners, where the audit's findings lie, have no library yet.
+- Only slow_1p08V_125C and low_1p08V_m40C are built. The other three low corners have no library, so the audit
+  fails, and its swap and trend rules are not built.
+- The audit takes the LVF arcs that a cell must carry from the cell's sigma summary, which the sigma stage
+  writes from the cell's plan. An arc that the plan itself left out would not be seen as absent.
+- A transistor's share in the audit is its share of the retained sensitivity variance. The perturbations not
+  retained are not counted, and each fragment report gives their share at the two screening points.
+- The audit names the profile and the fragment report of each table's run, not a commit.
