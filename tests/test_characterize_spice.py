@@ -1,14 +1,11 @@
 import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from vemta import characterize, resetflop, spice
 from vemta.measure import Bisection
 from vemta.search import SecantSearch
-from vemta import config as configuration
 
 # gate oxide of sg13_lv_nmos and sg13_lv_pmos (toxo, m) and their overlap lengths with pre_layout=0 (lov, m)
 OXIDE = {"sg13_lv_nmos": (2.2404e-9, 2.9423e-8 - 9e-9), "sg13_lv_pmos": (1.9704e-9, 2.5254e-8 - 8.85e-9)}
@@ -16,18 +13,8 @@ PERMITTIVITY = 3.9 * 8.854e-12
 
 
 @pytest.fixture(scope="module")
-def flop_stage(kit, tmp_path_factory):
-    config = configuration.load("vemta.toml")
-    settings = dict(configuration.characterize_settings(config))
-    netlist = Path(settings["netlist"].format(cell="sg13g2_dfrbp_1"))
-    if not netlist.is_file():
-        folder = tmp_path_factory.mktemp("extracted")
-        subprocess.run(["signoff", "extract", "signoff/lib_ci.toml", "sg13g2_dfrbp_1", "--to", str(folder)], check=True,
-                       capture_output=True)
-        settings["netlist"] = str(folder / "{cell}.spice")
-    corner = configuration.corners(config)["slow_1p08V_125C"]
-    header = characterize.read_header(kit.root / settings["liberty"].format(header=corner.header))
-    cell = characterize.find_cell(kit, settings, "sg13g2_dfrbp_1")
+def flop_stage(kit, tmp_path_factory, slow_cell):
+    cell, corner, header = slow_cell("sg13g2_dfrbp_1")
     stage = characterize.Stage(kit, cell, corner, header, tmp_path_factory.mktemp("build"))
     return stage, resetflop.ResetFlop(cell, header)
 

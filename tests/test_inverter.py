@@ -1,12 +1,10 @@
 import json
-import subprocess
 from pathlib import Path
 
 import numpy
 import pytest
 
 from vemta import characterize, inverter, liberty, raw, spice, verilog
-from vemta import config as configuration
 from vemta.liberty import LibertyError
 from vemta.measure import MeasurementError
 
@@ -331,18 +329,8 @@ def test_task_may_name_its_own_measurement():
 # the decks in ngspice
 
 @pytest.fixture(scope="module")
-def inverter_stage(kit, tmp_path_factory):
-    config = configuration.load("vemta.toml")
-    settings = dict(configuration.characterize_settings(config))
-    netlist = Path(settings["netlist"].format(cell="sg13g2_inv_1"))
-    if not netlist.is_file():
-        folder = tmp_path_factory.mktemp("extracted")
-        subprocess.run(["signoff", "extract", "signoff/lib.toml", "sg13g2_inv_1", "--to", str(folder)], check=True,
-                       capture_output=True)
-        settings["netlist"] = str(folder / "{cell}.spice")
-    corner = configuration.corners(config)["slow_1p08V_125C"]
-    header = characterize.read_header(kit.root / settings["liberty"].format(header=corner.header))
-    cell = characterize.find_cell(kit, settings, "sg13g2_inv_1")
+def inverter_stage(kit, tmp_path_factory, slow_cell):
+    cell, corner, header = slow_cell("sg13g2_inv_1", "signoff/lib.toml")
     stage = characterize.Stage(kit, cell, corner, header, tmp_path_factory.mktemp("build"))
     return stage, inverter.Inverter(cell, header)
 

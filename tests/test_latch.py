@@ -9,7 +9,6 @@ import numpy
 import pytest
 
 from vemta import characterize, liberty, spice, verilog
-from vemta import config as configuration
 from vemta.latch import HOLD_WRITE, Latch
 from vemta.liberty import LibertyError
 from vemta.measure import MeasurementError
@@ -493,18 +492,8 @@ def test_enable_edge_of_the_latch_is_non_unate(kit):
 # in ngspice
 
 @pytest.fixture(scope="module")
-def latch_stage(kit, tmp_path_factory):
-    config = configuration.load("vemta.toml")
-    settings = dict(configuration.characterize_settings(config))
-    netlist = Path(settings["netlist"].format(cell="sg13g2_dlhq_1"))
-    if not netlist.is_file():
-        folder = tmp_path_factory.mktemp("extracted")
-        subprocess.run(["signoff", "extract", "signoff/lib_ci.toml", "sg13g2_dlhq_1", "--to", str(folder)], check=True,
-                       capture_output=True)
-        settings["netlist"] = str(folder / "{cell}.spice")
-    corner = configuration.corners(config)["slow_1p08V_125C"]
-    header = characterize.read_header(kit.root / settings["liberty"].format(header=corner.header))
-    cell = characterize.find_cell(kit, settings, "sg13g2_dlhq_1")
+def latch_stage(kit, tmp_path_factory, slow_cell):
+    cell, corner, header = slow_cell("sg13g2_dlhq_1")
     assert cell.kind == "latch" and characterize.plan_class(cell) is Latch
     stage = characterize.Stage(kit, cell, corner, header, tmp_path_factory.mktemp("build"))
     return stage, Latch(cell, header)

@@ -1,26 +1,12 @@
-import subprocess
-from pathlib import Path
-
 import numpy
 import pytest
 
 from vemta import characterize, sigma, spice
-from vemta import config as configuration
 
 
 @pytest.fixture(scope="module")
-def flop_decks(kit, tmp_path_factory):
-    config = configuration.load("vemta.toml")
-    settings = dict(configuration.characterize_settings(config))
-    netlist = Path(settings["netlist"].format(cell="sg13g2_dfrbp_1"))
-    if not netlist.is_file():
-        folder = tmp_path_factory.mktemp("extracted")
-        subprocess.run(["signoff", "extract", "signoff/lib_ci.toml", "sg13g2_dfrbp_1", "--to", str(folder)], check=True,
-                       capture_output=True)
-        settings["netlist"] = str(folder / "{cell}.spice")
-    corner = configuration.corners(config)["slow_1p08V_125C"]
-    header = characterize.read_header(kit.root / settings["liberty"].format(header=corner.header))
-    cell = characterize.find_cell(kit, settings, "sg13g2_dfrbp_1")
+def flop_decks(tmp_path_factory, slow_cell):
+    cell, corner, header = slow_cell("sg13g2_dfrbp_1")
     return sigma.Decks(cell, corner, header, tmp_path_factory.mktemp("build"), "test"), corner
 
 
