@@ -244,11 +244,10 @@ def nominal_table(library, cell, arc, name):
     if len(found) != 1:
         raise AuditError(f"{what}: {'no' if not found else len(found)} nominal tables, and sigma/mean needs one")
     try:
-        return read_table(found[0], library["templates"], library["scales"], f"{what}, line {found[0].line}")
+        return read_table(found[0], library["templates"], library["scales"], f"{what}, line {found[0].line}",
+                          negative="a value below zero, and sigma/mean needs a mean above zero")
     except (VerifyError, LibertyError) as error:
-        # read_table is written for sigma tables and calls any value below zero a sigma
-        words = str(error).replace("a sigma below zero", "a value below zero, and sigma/mean needs a mean above zero")
-        raise AuditError(words) from error
+        raise AuditError(str(error)) from error
 
 
 def position(axis, value, relative, what):

@@ -75,7 +75,8 @@ def listed(arguments, what):
     return [value for argument in arguments for value in liberty.numbers(argument, what)]
 
 
-def read_table(group, templates, scales, what):
+def read_table(group, templates, scales, what, negative="a sigma below zero"):
+    """A table over slew and load; a value below zero fails with the words given for it."""
     name = group.names[0] if group.names else None
     if name not in templates:
         raise VerifyError(f"{what}: template {name} is not in the library")
@@ -100,7 +101,7 @@ def read_table(group, templates, scales, what):
         raise VerifyError(f"{what}: {len(rows)} rows of {', '.join(str(len(row)) for row in rows)} values, "
                           f"and its indices give {len(indices[0])} x {len(indices[1])}")
     if any(value < 0 for row in rows for value in row):
-        raise VerifyError(f"{what}: a sigma below zero")
+        raise VerifyError(f"{what}: {negative}")
     return Table(indices[0], indices[1], [[value * scales["values"] for value in row] for row in rows])
 
 
