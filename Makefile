@@ -5,11 +5,18 @@ JOBS ?= $(shell nproc)
 VEMTA := PYTHONPATH=$(CURDIR) $(PYTHON) -m vemta --jobs $(JOBS)
 comma := ,
 
-.PHONY: audit check install test extract devices fit run signoff full full-cells ci-report ci-library seed-study
+.PHONY: audit transistors check install test extract devices fit run signoff full full-cells ci-report ci-library seed-study
 
 # the spread of the committed libraries' LVF tables, into reports/audit.md, with no simulation
 audit: install
 	$(VEMTA) audit
+
+# polarity and nodes of every transistor of the full profile's cells, which the audit's swap names; the cells are
+# extracted as make full-cells extracts them, with signoff's own log kept apart from build/signoff/lib
+LIBRARY_CELLS = $(shell python3 -c 'import tomllib; print(" ".join(tomllib.load(open("vemta.toml", "rb"))["profile"]["full"]["cells"]))')
+transistors: install
+	signoff extract signoff/lib.toml $(LIBRARY_CELLS) --to build/extracted --out build/signoff/extract
+	$(VEMTA) transistors --profile full
 
 check: install test run signoff
 

@@ -5,11 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from vemta import audit, cli
+from vemta import audit, characterize, cli
 from vemta import config as configuration
+from vemta.cells import kit_subcircuits
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "audit"
+SWAP_CASES = Path(__file__).parent / "cases" / "swap"
 CORNER = "slow_1p08V_125C"
 CELLS = ["sg13g2_dfrbp_1"]
 FLOP = "sg13g2_dfrbp_1.sigma.json"
@@ -29,14 +31,14 @@ def changed(text, old, new):
     return text.replace(old, new)
 
 
-def build(tmp_path, library=None, summaries=None):
+def build(tmp_path, library=None, summaries=None, cases=CASES, corner=CORNER):
     """The committed case under tmp_path/lib, with the library text and the summaries given in place of its own."""
     folder = tmp_path / "lib"
-    shutil.copytree(CASES, folder)
+    shutil.copytree(cases, folder)
     if library is not None:
-        (folder / f"{CORNER}.lib").write_text(library)
+        (folder / f"{corner}.lib").write_text(library)
     for name, data in (summaries or {}).items():
-        (folder / CORNER / name).write_text(data if isinstance(data, str) else json.dumps(data))
+        (folder / corner / name).write_text(data if isinstance(data, str) else json.dumps(data))
     return folder
 
 
@@ -349,13 +351,263 @@ def test_nominal_value_below_zero_is_an_error(tmp_path):
 
 
 
+# the drive swap
+
+LOW = "low_1p08V_125C"
+DRIVE_1, DRIVE_2, LATCH = "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2", "sg13g2_dlhq_1"
+SWAPS = {DRIVE_1: DRIVE_2}
+LEFT_OUT = "the sensitivity model misses the kit's sigma by +18 % at 0.9 ns, 0.08 pF"
+
+
+def swap_base():
+    return (SWAP_CASES / f"{LOW}.lib").read_text()
+
+
+def swap_summary(cell):
+    return json.loads((SWAP_CASES / LOW / f"{cell}.sigma.json").read_text())
+
+
+def build_swap(tmp_path, library=None, summaries=None):
+    return build(tmp_path, library, summaries, cases=SWAP_CASES, corner=LOW)
+
+
+def run_swap(folder):
+    return audit.audit(folder, [LOW], [DRIVE_1, LATCH], 0.05, SWAPS, folder / "transistors.json")
+
+
+def flop_swap(result):
+    return row(result, DRIVE_1, "CLK->Q", "cell_rise")["swap"]
+
+
+def at(swap, slew, load):
+    return next(point for point in swap["points"] if (point["slew"], point["load"]) == (slew, load))
+
+
+def cell_group(text, cell):
+    start = text.index(f"  cell ({cell}) {{")
+    return text[start:text.index("\n  }\n", start) + len("\n  }\n")]
+
+
+def ocv_group(text, cell):
+    start = text.index(f"  cell ({cell}) {{")
+    return re.compile(r"        ocv_sigma_cell_rise \(\w+\) \{.*?\n        \}\n", re.S).search(text, start).group(0)
+
+
+def columns(report, cell):
+    line = next(line for line in report.splitlines() if line.startswith(f"| {cell} | "))
+    return line.strip("| ").split(" | ")
+
+
+def test_swap_clears_one_of_the_two_findings(tmp_path):
+    swap = flop_swap(run_swap(build_swap(tmp_path)))
+    assert swap["kind"] == "judged" and swap["cell"] == DRIVE_2
+    assert [(point["slew"], point["load"], point["clears"]) for point in swap["points"]] == [(0.2, 0.01, True),
+                                                                                           (1.0, 0.1, False)]
+    assert (swap["cleared"], swap["of"]) == (1, 2)
+
+
+def test_swap_exactly_at_the_limit_clears(tmp_path):
+    # 0.05 times the nominal values at the four drive-2 corners around 0.2 ns, 0.01 pF, where its ocv and nominal
+    # tables share the indices 0.02 and 0.5 ns, 0.001 and 0.02 pF
+    text = changed(swap_base(), '"0.0091, 0.0104, 0.0168"', '"0.01105, 0.01235, 0.0168"')
+    text = changed(text, '"0.0112, 0.0127, 0.0215"', '"0.0134, 0.0147, 0.0215"')
+    point = at(flop_swap(run_swap(build_swap(tmp_path, text))), 0.2, 0.01)
+    assert point["swap_ratio"] == pytest.approx(0.05, rel=1e-12) and point["clears"]
+
+
+def test_swap_just_above_the_limit_does_not_clear(tmp_path):
+    # 0.0134 times 1.0002 at 0.5 ns, 0.001 pF, which weighs 0.375 x 10/19 there: 5.0002 %
+    text = changed(swap_base(), '"0.0091, 0.0104, 0.0168"', '"0.01105, 0.01235, 0.0168"')
+    text = changed(text, '"0.0112, 0.0127, 0.0215"', '"0.01340268, 0.0147, 0.0215"')
+    point = at(flop_swap(run_swap(build_swap(tmp_path, text))), 0.2, 0.01)
+    assert 0.05 < point["swap_ratio"] < 0.05001 and not point["clears"]
+
+
+def test_swap_between_grid_points_against_a_hand_calculation(tmp_path):
+    point = at(flop_swap(run_swap(build_swap(tmp_path))), 0.2, 0.01)
+    # drive 2 between 0.02 and 0.5 ns and between 0.001 and 0.02 pF in both tables: 0.010539 / 0.250941 = 4.20 %
+    s, t = (0.2 - 0.02) / (0.5 - 0.02), (0.01 - 0.001) / (0.02 - 0.001)
+    sigma = (1 - s) * (0.0091 + (0.0104 - 0.0091) * t) + s * (0.0112 + (0.0127 - 0.0112) * t)
+    mean = (1 - s) * (0.221 + (0.247 - 0.221) * t) + s * (0.268 + (0.294 - 0.268) * t)
+    assert point["sigma"] == pytest.approx(sigma, rel=1e-12)
+    assert point["mean"] == pytest.approx(mean, rel=1e-12)
+    assert point["swap_ratio"] == pytest.approx(sigma / mean, rel=1e-12)
+
+
+def test_swap_in_the_last_interval_against_a_hand_calculation(tmp_path):
+    point = at(flop_swap(run_swap(build_swap(tmp_path))), 1.0, 0.1)
+    # drive 2 between 0.5 and 1.2 ns, its ocv table between 0.02 and 0.12 pF and its nominal table between 0.07 and
+    # 0.12 pF: 0.02294 / 0.447514 = 5.13 %
+    s = (1 - 0.5) / (1.2 - 0.5)
+    t_sigma, t_mean = (0.1 - 0.02) / (0.12 - 0.02), (0.1 - 0.07) / (0.12 - 0.07)
+    sigma = (1 - s) * (0.0127 + (0.0215 - 0.0127) * t_sigma) + s * (0.0163 + (0.0262 - 0.0163) * t_sigma)
+    mean = (1 - s) * (0.352 + (0.41 - 0.352) * t_mean) + s * (0.437 + (0.495 - 0.437) * t_mean)
+    assert point["sigma"] == pytest.approx(sigma, rel=1e-12)
+    assert point["mean"] == pytest.approx(mean, rel=1e-12)
+    assert point["swap_ratio"] == pytest.approx(sigma / mean, rel=1e-12)
+
+
+@pytest.mark.parametrize("larger", ["second point", "first point"])
+def test_swap_largest_point_in_either_order(tmp_path, larger):
+    text = swap_base()
+    if larger == "first point":
+        # 0.0164 and 0.0176 at 0.02 ns lift 0.2 ns, 0.01 pF to 6.01 %, above the 5.13 % at 1 ns, 0.1 pF
+        text = changed(text, '"0.0091, 0.0104, 0.0168"', '"0.0164, 0.0176, 0.0168"')
+    swap = flop_swap(run_swap(build_swap(tmp_path, text)))
+    ratios = [point["swap_ratio"] for point in swap["points"]]
+    assert ratios[0] != ratios[1]
+    expected = (0.2, 0.01) if larger == "first point" else (1.0, 0.1)
+    assert (swap["largest"]["slew"], swap["largest"]["load"]) == expected
+    assert swap["largest"]["swap_ratio"] == max(ratios)
+
+
+def test_swap_to_a_cell_missing_from_the_library(tmp_path):
+    text = swap_base()
+    folder = build_swap(tmp_path, text.replace(cell_group(text, DRIVE_2), ""))
+    (folder / LOW / f"{DRIVE_2}.sigma.json").unlink()
+    result = run_swap(folder)
+    assert result["outcome"] == "failed"
+    assert len(result["absent"]) == 1 and f"the drive-2 cell {DRIVE_2} is not in" in result["absent"][0]
+    assert flop_swap(result)["kind"] == "not judged"
+    assert f"| {DRIVE_2} not judged, see Absent |" in audit.markdown(result)
+
+
+@pytest.mark.parametrize("kind", ["missing summary", "missing ocv table", "garbled summary"])
+def test_swap_without_a_readable_drive_2_fails(tmp_path, kind):
+    text = swap_base()
+    if kind == "missing ocv table":
+        text = text.replace(ocv_group(text, DRIVE_2), "")
+    folder = build_swap(tmp_path, text)
+    path = folder / LOW / f"{DRIVE_2}.sigma.json"
+    if kind == "missing summary":
+        path.unlink()
+    if kind == "garbled summary":
+        path.write_text(path.read_text()[:-40])
+    result = run_swap(folder)
+    swap = flop_swap(result)
+    assert result["outcome"] == "failed" and swap["kind"] == "not judged"
+    assert swap["error"] in result["absent"] and DRIVE_2 in swap["error"]
+
+
+def test_swap_outside_the_drive_2_table_fails(tmp_path):
+    # drive 2 up to 0.9 ns leaves the finding at 1 ns beyond its tables
+    text = swap_base().replace('"0.02, 0.5, 1.2"', '"0.02, 0.5, 0.9"')
+    data = swap_summary(DRIVE_2)
+    data["arcs"][0]["index_1"] = [0.02, 0.5, 0.9]
+    result = run_swap(build_swap(tmp_path, text, {f"{DRIVE_2}.sigma.json": data}))
+    swap = flop_swap(result)
+    assert result["outcome"] == "failed" and swap["kind"] == "not judged"
+    assert swap["error"] in result["absent"] and "1 ns lies outside the table's 0.02 to 0.9 ns" in swap["error"]
+
+
+def test_finding_of_a_cell_without_a_drive_2(tmp_path):
+    result = run_swap(build_swap(tmp_path))
+    assert row(result, LATCH, "GATE->Q", "cell_rise")["finding"]
+    assert columns(audit.markdown(result), LATCH)[11] == "no drive-strength variant in the kit clears it"
+
+
+def test_swap_to_a_table_left_out(tmp_path):
+    text = swap_base()
+    data = swap_summary(DRIVE_2)
+    data["arcs"][0]["tables"]["cell_rise"].update({"written": False, "reason": LEFT_OUT, "sigma": [
+        [0.0093, 0.0106, 0.0171], [0.0114, 0.0129, 0.0219], [0.0146, 0.0166, 0.0267]]})
+    result = run_swap(build_swap(tmp_path, text.replace(ocv_group(text, DRIVE_2), ""), {f"{DRIVE_2}.sigma.json": data}))
+    swap = flop_swap(result)
+    assert swap["kind"] == "not determined" and swap["reason"] == LEFT_OUT
+    assert result["absent"] == [] and result["outcome"] == "not clean" and result["swaps_undetermined"] == 1
+
+
+def test_swap_names_the_transistors_of_both_cells(tmp_path):
+    report = audit.markdown(run_swap(build_swap(tmp_path)))
+    line = next(line for line in report.splitlines()
+                if line.startswith(f"| {DRIVE_1} | CLK->Q | cell_rise | 0.2 | 0.01 | "))
+    assert ("| X5 46 % (nmos, gate CLK, drain clkneg), X15 21 % (pmos, gate net1, drain Q), X8 12 % (nmos, gate "
+            "clkneg, drain VSS) | X9 51 % (nmos, gate CLK, drain clkneg), X2 17 % (nmos, gate clkneg, drain VSS) "
+            "|") in line
+
+
+def test_transistor_missing_from_the_list_fails(tmp_path):
+    folder = build_swap(tmp_path)
+    data = json.loads((folder / "transistors.json").read_text())
+    del data["cells"][DRIVE_2]["X21"]
+    (folder / "transistors.json").write_text(json.dumps(data))
+    result = run_swap(folder)
+    assert result["outcome"] == "failed"
+    assert len(result["absent"]) == 1 and f"transistor X21 of {DRIVE_2}" in result["absent"][0]
+
+
+def test_transistor_missing_at_two_points_is_absent_once(tmp_path):
+    folder = build_swap(tmp_path)
+    data = json.loads((folder / "transistors.json").read_text())
+    del data["cells"][DRIVE_2]["X9"]
+    (folder / "transistors.json").write_text(json.dumps(data))
+    result = run_swap(folder)
+    named = [[name for name, _, _ in point["swap_top_named"]] for point in flop_swap(result)["points"]]
+    assert named == [["X9", "X2"], ["X19", "X21", "X9"]]
+    assert result["outcome"] == "failed" and len(result["absent"]) == 1 and "transistor X9 of" in result["absent"][0]
+
+
+def test_swap_to_a_drive_2_that_was_not_audited(tmp_path):
+    data = swap_summary(DRIVE_2)
+    data["vdd"] = 1.2
+    result = run_swap(build_swap(tmp_path, summaries={f"{DRIVE_2}.sigma.json": data}))
+    swap = flop_swap(result)
+    assert result["outcome"] == "failed" and swap["kind"] == "not judged"
+    assert f"the drive-2 cell {DRIVE_2} was not audited" in swap["error"] and "vdd is 1.2" in swap["error"]
+
+
+@pytest.mark.parametrize("kind, words", [("missing", "no transistor list"), ("not JSON", "not JSON")])
+def test_unreadable_transistor_list_fails(tmp_path, kind, words):
+    folder = build_swap(tmp_path)
+    path = folder / "transistors.json"
+    if kind == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text()[:-40])
+    result = run_swap(folder)
+    assert result["outcome"] == "failed"
+    assert len(result["absent"]) == 1 and str(path) in result["absent"][0] and words in result["absent"][0]
+
+
+@pytest.mark.parametrize("change, words", [({"swaps": None}, "swaps must be a table"),
+                                           ({"swaps": {DRIVE_2: DRIVE_1}}, f"{DRIVE_2} is not one of the cells"),
+                                           ({"swaps": {DRIVE_1: DRIVE_1}}, "must name another cell"),
+                                           ({"transistors": None}, "transistors must be a path")])
+def test_audit_swaps_and_transistors_are_checked(change, words):
+    config = configuration.load(ROOT / "vemta.toml")
+    for key, value in change.items():
+        if value is None:
+            del config["audit"][key]
+        else:
+            config["audit"][key] = value
+    with pytest.raises(configuration.ConfigError, match=words):
+        audit.settings(config)
+
+
+def test_project_swaps():
+    chosen = audit.settings(configuration.load(ROOT / "vemta.toml"))
+    assert chosen["swaps"] == {"sg13g2_dfrbp_1": "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1": "sg13g2_dfrbpq_2"}
+
+
+def test_swaps_are_the_kit_higher_drives(kit):
+    config = configuration.load(ROOT / "vemta.toml")
+    chosen = audit.settings(config)
+    netlist, _ = characterize.kit_paths(kit, configuration.characterize_settings(config))
+    names = [re.fullmatch(r"(.+)_(\d+)", name) for name in kit_subcircuits(netlist)]
+    for cell in chosen["cells"]:
+        stem, drive = re.fullmatch(r"(.+)_(\d+)", cell).groups()
+        higher = {found[0] for found in names if found and found[1] == stem and int(found[2]) > int(drive)}
+        assert higher == ({chosen["swaps"][cell]} if cell in chosen["swaps"] else set()), cell
+
+
 # the command
 
 def configuration_file(tmp_path, libraries, corners=(CORNER,), cells=CELLS):
     path = tmp_path / "vemta.toml"
     path.write_text(f'[kit]\nname = "nokit"\n[devices]\n[profile.ci]\nsamples = 2\nseed = 1\n'
                     f'[audit]\ncorners = {json.dumps(list(corners))}\ncells = {json.dumps(list(cells))}\n'
-                    f'limit = 0.05\nlibraries = "{libraries}"\nreport = "{tmp_path / "reports" / "audit.md"}"\n')
+                    f'limit = 0.05\nswaps = {{}}\ntransistors = "{SWAP_CASES / "transistors.json"}"\n'
+                    f'libraries = "{libraries}"\nreport = "{tmp_path / "reports" / "audit.md"}"\n')
     return path
 
 
@@ -363,7 +615,8 @@ def test_command_clean(tmp_path, capsys):
     folder = build(tmp_path)
     assert cli.main(["--config", str(configuration_file(tmp_path, folder)), "audit"]) == 0
     output = capsys.readouterr().out
-    assert output.strip().endswith("audit: 1 corner judged, 2 cells, 3 findings above 5 %, audit clean")
+    assert output.strip().endswith("audit: 1 corner judged, 2 cells, 3 findings above 5 %, the drive-2 swap clears "
+                                   "0 of 0 points judged, audit clean")
     figures = json.loads((tmp_path / "reports" / "audit.json").read_text())
     assert figures["outcome"] == "clean" and figures["findings"] == 3 and figures["tables"] == 5
     report = (tmp_path / "reports" / "audit.md").read_text()
@@ -395,7 +648,8 @@ def test_command_failed_with_the_project_configuration(tmp_path, capsys):
 
 def test_committed_libraries_give_the_committed_report(monkeypatch):
     chosen = audit.settings(configuration.load(ROOT / "vemta.toml"))
-    result = audit.audit(ROOT / chosen["libraries"], chosen["corners"], chosen["cells"], chosen["limit"])
+    result = audit.audit(ROOT / chosen["libraries"], chosen["corners"], chosen["cells"], chosen["limit"],
+                         chosen["swaps"], ROOT / chosen["transistors"])
 
     # the corners not built yet are the only absence, and their row stands on the pending list
     missing = [corner for corner in chosen["corners"] if not (ROOT / chosen["libraries"] / f"{corner}.lib").is_file()]
@@ -407,5 +661,24 @@ def test_committed_libraries_give_the_committed_report(monkeypatch):
 
     # make audit writes the report from the committed libraries with the relative folder of vemta.toml
     monkeypatch.chdir(ROOT)
-    relative = audit.audit(chosen["libraries"], chosen["corners"], chosen["cells"], chosen["limit"])
+    relative = audit.audit(chosen["libraries"], chosen["corners"], chosen["cells"], chosen["limit"], chosen["swaps"],
+                           chosen["transistors"])
     assert (ROOT / chosen["report"]).read_text() == audit.markdown(relative)
+
+
+def test_one_committed_swap_against_a_hand_calculation():
+    chosen = audit.settings(configuration.load(ROOT / "vemta.toml"))
+    result = audit.audit(ROOT / chosen["libraries"], ["slow_1p08V_125C"], chosen["cells"], chosen["limit"],
+                         chosen["swaps"], ROOT / chosen["transistors"])
+    swap = row(result, "sg13g2_dfrbp_1", "CLK->Q", "cell_rise")["swap"]
+    point = next(point for point in swap["points"] if point["load"] == pytest.approx(0.0122))
+    # sg13g2_dfrbp_2 CLK->Q at 2.5074 ns in lib/slow_1p08V_125C.lib: ocv_sigma_cell_rise 0.0414639 and 0.0414782 at
+    # 0.001 and 0.0234 pF, and cell_rise 0.83053 at 0.0122 pF, an index of its nominal table
+    text = (ROOT / "lib" / "slow_1p08V_125C.lib").read_text()
+    assert '"0.0414639, 0.0414782, 0.0414736, 0.0430043"' in text
+    assert '"0.811659, 0.822331, 0.83053, 0.850058, 0.880772, 0.934507, 1.0264, 1.18091, 1.43908"' in text
+    sigma = 0.0414639 + (0.0414782 - 0.0414639) * (0.0122 - 0.001) / (0.0234 - 0.001)
+    assert (point["slew"], swap["cell"]) == (pytest.approx(2.5074), "sg13g2_dfrbp_2")
+    assert point["sigma"] == pytest.approx(sigma, rel=1e-9) and point["mean"] == pytest.approx(0.83053, rel=1e-9)
+    # 0.04147105 / 0.83053 = 4.99 %, which clears the 5.27 % of sg13g2_dfrbp_1 there
+    assert point["swap_ratio"] == pytest.approx(0.04147105 / 0.83053, rel=1e-9) and point["clears"]

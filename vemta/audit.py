@@ -3,6 +3,7 @@ import math
 from pathlib import Path
 
 from vemta import liberty, spice
+from vemta import transistors as transistor_list
 from vemta.config import ConfigError
 from vemta.liberty import LibertyError
 from vemta.verify import QUANTITIES, TEMPLATES, VerifyError, file_tables, read_table
@@ -15,6 +16,7 @@ WRITTEN = 1e-6
 ROUNDING = 1e-9
 # a transistor is named where it carries at least this share of a point's variance
 CARRIES = 0.1
+NO_VARIANT = "no drive-strength variant in the kit clears it"
 SUMMARY_KEYS = ("generated", "cell", "corner", "vdd", "temperature", "run", "manifest", "unit", "arcs", "montecarlo")
 
 
@@ -33,11 +35,20 @@ def settings(config):
     limit = entry.get("limit")
     if not isinstance(limit, (int, float)) or isinstance(limit, bool) or not 0 < limit < 1:
         raise ConfigError("[audit] limit must be a sigma/mean above 0 and below 1")
-    for key in ("libraries", "report"):
+    for key in ("libraries", "report", "transistors"):
         if not isinstance(entry.get(key), str) or not entry[key]:
             raise ConfigError(f"[audit] {key} must be a path")
+    swaps = entry.get("swaps")
+    if not isinstance(swaps, dict):
+        raise ConfigError("[audit] swaps must be a table of cell = drive-2 cell")
+    for cell, target in swaps.items():
+        if cell not in entry["cells"]:
+            raise ConfigError(f"[audit] swaps: {cell} is not one of the cells")
+        if not isinstance(target, str) or not target or target == cell:
+            raise ConfigError(f"[audit] swaps: {cell} must name another cell, not {target!r}")
     return {"corners": list(entry["corners"]), "cells": list(entry["cells"]), "limit": float(limit),
-            "libraries": entry["libraries"], "report": entry["report"]}
+            "libraries": entry["libraries"], "report": entry["report"], "swaps": dict(swaps),
+            "transistors": entry["transistors"]}
 
 
 def above(ratio, limit):
@@ -359,7 +370,8 @@ def left_out(arc, quantity, table, nominal, montecarlo, limit, what):
         if mean <= 0:
             raise AuditError(f"{what}: the kit's Monte Carlo mean at {slew:g} ns, {load:g} pF is {mean:g} ns, "
                              f"and sigma/mean needs a mean above zero")
-        judged.append({"slew": slew, "load": load, "sigma": sigma, "mean": mean, "ratio": sigma / mean})
+        judged.append({"slew": slew, "load": load, "sigma": sigma, "mean": mean, "ratio": sigma / mean,
+                       "above": above(sigma / mean, limit)})
     largest = max(judged, key=lambda point: point["ratio"])
     points = ratios(table["sigma"], arc["index_1"], arc["index_2"], nominal, WRITTEN,
                     f"{what} (sensitivity sigma of the summary)")
@@ -368,14 +380,159 @@ def left_out(arc, quantity, table, nominal, montecarlo, limit, what):
             "region": None, "bound": spread(points, table["top"], limit)}
 
 
+# the drive swap
+
+def finding_points(row):
+    """The points of a finding: grid points above the limit, or the judged points of a table left out."""
+    if row["written"]:
+        return [(slew, load, ratio) for slew, load, ratio in row["region"]["points"]]
+    return [(point["slew"], point["load"], point["ratio"]) for point in row["montecarlo"]["points"]
+            if point["above"]]
+
+
+def nearest(axis, value):
+    """The index of the grid point that weighs most in the interpolation at value."""
+    return min(range(len(axis)), key=lambda k: (abs(axis[k] - value), k))
+
+
+def summary_arc(summary, row, what):
+    for arc in summary["arcs"]:
+        if (arc["related_pin"], arc["pin"]) == (row["related_pin"], row["pin"]):
+            if arc["timing_type"] != row["timing_type"]:
+                raise AuditError(f"{what}: {arc['related_pin']}->{arc['pin']} is {arc['timing_type']} in "
+                                 f"{summary['path']}, not {row['timing_type']}")
+            return arc
+    raise AuditError(f"{what}: {summary['path']} lists no arc {row['arc']}")
+
+
+def swap(row, source, library, target, summary, limit, what):
+    """sigma/mean of the drive-2 cell's own tables, each interpolated at the points of the finding."""
+    if target not in library["cells"]:
+        raise AuditError(f"{what}: the drive-2 cell {target} is not in {library['path']}")
+    if summary is None:
+        raise AuditError(f"{what}: the drive-2 cell {target} has no sigma summary that the audit read")
+    arc = summary_arc(summary, row, what)
+    table = arc["tables"].get(row["table"])
+    if table is None:
+        raise AuditError(f"{what}: {summary['path']} holds no {row['table']} of {row['arc']}")
+    result = {"kind": "judged", "cell": target, "summary": summary["path"], "run": summary["run"], "points": []}
+    if not table["written"]:
+        return {**result, "kind": "not determined", "reason": table["reason"]}
+    try:
+        found = file_tables(library["cells"][target], library["templates"], library["scales"], library["path"])
+    except (VerifyError, LibertyError) as error:
+        raise AuditError(str(error)) from error
+    ocv = found.get((row["related_pin"], row["pin"]), {}).get(f"ocv_sigma_{row['table']}")
+    if ocv is None:
+        raise AuditError(f"{what}: {library['path']} holds no ocv_sigma_{row['table']} of {target} {row['arc']}")
+    same_axis(ocv.slews, arc["index_1"], f"{what}: {target} ocv_sigma_{row['table']} index_1")
+    same_axis(ocv.loads, arc["index_2"], f"{what}: {target} ocv_sigma_{row['table']} index_2")
+    nominal = nominal_table(library, target, arc, row["table"])
+    for slew, load, ratio in finding_points(row):
+        where = f"{what} at {slew:g} ns, {load:g} pF"
+        try:
+            sigma = ocv.at(slew, load, f"{where}: {target} ocv_sigma_{row['table']}")
+            mean = nominal.at(slew, load, f"{where}: {target} {row['table']}")
+        except VerifyError as error:
+            raise AuditError(str(error)) from error
+        if mean <= 0:
+            raise AuditError(f"{where}: {target} {row['table']} interpolates to {mean:g} ns, and sigma/mean needs a "
+                             f"mean above zero")
+        i, j = nearest(arc["index_1"], slew), nearest(arc["index_2"], load)
+        result["points"].append({"slew": slew, "load": load, "ratio": ratio, "top": source(slew, load),
+                                 "sigma": sigma, "mean": mean, "swap_ratio": sigma / mean,
+                                 "clears": not above(sigma / mean, limit),
+                                 "grid": [arc["index_1"][i], arc["index_2"][j]], "swap_top": table["top"][i][j]})
+    result["cleared"] = sum(point["clears"] for point in result["points"])
+    result["of"] = len(result["points"])
+    result["largest"] = max(result["points"], key=lambda point: point["swap_ratio"])
+    return result
+
+
+def source_top(summary, row):
+    """The cell's own transistor shares at a grid point of its table, none for a table left out."""
+    arc = summary_arc(summary, row, f"{summary['path']}: {row['cell']}")
+    table = arc["tables"][row["table"]]
+
+    def top(slew, load):
+        if not row["written"]:
+            return None
+        what = f"{summary['path']}: {row['cell']} {row['arc']} {row['table']}"
+        i = position(arc["index_1"], slew, WRITTEN, f"{what}: slew {slew:g} ns")
+        j = position(arc["index_2"], load, WRITTEN, f"{what}: load {load:g} pF")
+        return table["top"][i][j]
+    return top
+
+
+def swaps_of(entry, library, summaries, failed, swaps, limit, absent):
+    """The swap of every finding of the corner, or why there is none."""
+    for record in entry["cells"]:
+        for row in record["tables"]:
+            if not row["finding"]:
+                row["swap"] = {"kind": "no finding"}
+                continue
+            target = swaps.get(row["cell"])
+            if target is None:
+                row["swap"] = {"kind": "no variant" if record["required"] else "not required"}
+                continue
+            what = f"{entry['corner']}: swap of {row['cell']} {row['arc']} {row['table']} for {target}"
+            try:
+                if target in failed:
+                    raise AuditError(f"{what}: the drive-2 cell {target} was not audited ({failed[target]})")
+                row["swap"] = swap(row, source_top(summaries[row["cell"]], row), library, target,
+                                   summaries.get(target), limit, what)
+            except AuditError as error:
+                row["swap"] = {"kind": "not judged", "cell": target, "error": str(error)}
+                absent.append(str(error))
+
+
+def label_named(result, devices, absent):
+    """Each transistor that the swap names, with its polarity and nodes from the transistor list; a list that
+    could not be read is already absent, and none given is absent once there is a swap to describe."""
+    judged = [row for entry in result["corners"] for row in rows_of(entry) if row["swap"]["kind"] == "judged"]
+    if judged and devices is None and not result["transistors"]:
+        absent.append("no transistor list is given, and the swap names the transistors of both cells")
+    unlisted = set()
+    for entry in result["corners"]:
+        for record in entry["cells"]:
+            for row in record["tables"]:
+                swap = row.get("swap", {})
+                if swap.get("kind") != "judged":
+                    continue
+                for point in swap["points"]:
+                    for cell, key in ((row["cell"], "top"), (swap["cell"], "swap_top")):
+                        if point[key] is None:
+                            point[f"{key}_named"] = None
+                            continue
+                        named = []
+                        for name, share in carriers(point[key]):
+                            listed = (devices or {}).get(cell, {}).get(name)
+                            if listed is None and devices is not None and (cell, name) not in unlisted:
+                                unlisted.add((cell, name))
+                                absent.append(f"{entry['corner']}: transistor {name} of {cell}, named by the swap of "
+                                              f"{row['cell']} {row['arc']} {row['table']} and perhaps others, is "
+                                              f"not in {result['transistors']}")
+                            named.append([name, share, transistor_list.label(listed) if listed else None])
+                        point[f"{key}_named"] = named
+
+
 # the audit
 
-def audit(libraries, corners, cells, limit):
-    """sigma/mean of every LVF table in the assembled library of each corner, with what is absent."""
+def audit(libraries, corners, cells, limit, swaps=None, transistors=None):
+    """sigma/mean of every LVF table in the assembled library of each corner, the drive swap of each finding, and
+    what is absent."""
     libraries = Path(libraries)
+    swaps = dict(swaps or {})
     result = {"generated": "by vemta audit (vemta/audit.py)", "libraries": str(libraries), "limit": limit,
-              "corners_asked": list(corners), "cells_required": list(cells), "corners": [], "absent": []}
+              "corners_asked": list(corners), "cells_required": list(cells), "swaps": swaps,
+              "transistors": str(transistors) if transistors else None, "corners": [], "absent": []}
     absent = result["absent"]
+    devices = None
+    if transistors:
+        try:
+            devices = transistor_list.read(transistors)
+        except transistor_list.TransistorError as error:
+            absent.append(str(error))
     for corner in corners:
         path = libraries / f"{corner}.lib"
         if not path.is_file():
@@ -396,6 +553,7 @@ def audit(libraries, corners, cells, limit):
             if stray.name.removesuffix(".sigma.json") not in library["cells"]:
                 absent.append(f"{corner}: {path} lacks cell {stray.name.removesuffix('.sigma.json')}, which {stray} "
                               f"describes")
+        read, failed = {}, {}
         for cell in library["cells"]:
             summary_path = summaries / f"{cell}.sigma.json"
             record = {"cell": cell, "required": cell in cells, "summary": str(summary_path), "tables": []}
@@ -404,9 +562,12 @@ def audit(libraries, corners, cells, limit):
                 summary = read_summary(summary_path, cell, corner)
                 record.update({key: summary[key] for key in ("run", "manifest", "generated")})
                 record["tables"] = audit_cell(library, cell, summary, limit, absent)
+                read[cell] = summary
             except AuditError as error:
-                record["error"] = str(error)
+                record["error"] = failed[cell] = str(error)
                 absent.append(f"{corner}: {error}")
+        swaps_of(entry, library, read, failed, swaps, limit, absent)
+    label_named(result, devices, absent)
     rows = [row for entry in result["corners"] for row in rows_of(entry)]
     for entry in result["corners"]:
         for record in entry["cells"]:
@@ -417,7 +578,12 @@ def audit(libraries, corners, cells, limit):
     result["tables"] = len(rows)
     result["findings"] = sum(row["finding"] for row in rows)
     result["left_out"] = sum(not row["written"] for row in rows)
-    result["outcome"] = "failed" if absent else "not clean" if result["left_out"] else "clean"
+    judged = [row["swap"] for row in rows if row["swap"]["kind"] == "judged"]
+    result["swap_points"] = sum(swap["of"] for swap in judged)
+    result["swap_points_cleared"] = sum(swap["cleared"] for swap in judged)
+    result["swaps_undetermined"] = sum(row["swap"]["kind"] == "not determined" for row in rows)
+    unsettled = result["left_out"] + result["swaps_undetermined"]
+    result["outcome"] = "failed" if absent else "not clean" if unsettled else "clean"
     result["message"] = message(result)
     return result
 
@@ -436,14 +602,21 @@ def worst(rows):
 def message(result):
     corners, cells = result["judged"], result["cells"]
     line = (f"audit: {corners} corner{'s' * (corners != 1)} judged, {cells} cell{'s' * (cells != 1)}, "
-            f"{result['findings']} finding{'s' * (result['findings'] != 1)} above {bare(result['limit'])}, ")
+            f"{result['findings']} finding{'s' * (result['findings'] != 1)} above {bare(result['limit'])}, "
+            f"the drive-2 swap clears {result['swap_points_cleared']} of {result['swap_points']} points judged, ")
     if result["outcome"] == "failed":
         absent = result["absent"]
         more = f" (and {len(absent) - 1} more in the report)" if len(absent) > 1 else ""
         return line + f"audit FAILED: {absent[0]}{more}"
     if result["outcome"] == "not clean":
-        count = result["left_out"]
-        return line + f"audit not clean: {count} table{'s' * (count != 1)} left out"
+        parts = []
+        if result["left_out"]:
+            count = result["left_out"]
+            parts.append(f"{count} table{'s' * (count != 1)} left out")
+        if result["swaps_undetermined"]:
+            count = result["swaps_undetermined"]
+            parts.append(f"{count} swap{'s' * (count != 1)} not determined")
+        return line + f"audit not clean: {joined(parts)}"
     return line + "audit clean"
 
 
@@ -479,19 +652,74 @@ def counted(transistors, points):
     return ", ".join(f"{seen['name']} ({seen['points']} of {points})" for seen in transistors) or "none"
 
 
+def swap_text(swap):
+    kind = swap["kind"]
+    if kind == "judged":
+        return f"{swap['cell']} clears {swap['cleared']} of {swap['of']}"
+    if kind == "not determined":
+        return f"{swap['cell']} not determined, see below"
+    if kind == "not judged":
+        return f"{swap['cell']} not judged, see Absent"
+    return {"no finding": "no finding", "no variant": NO_VARIANT, "not required": "not asked, not a required cell"}[kind]
+
+
 def table_row(row, run):
     largest = row["largest"]
     first = [row["cell"], row["arc"], row["table"]]
     if not row["written"]:
         return first + [f"{percent(largest['ratio'])} (kit Monte Carlo, judged point)", f"{largest['slew']:g}",
                         f"{largest['load']:g}", "not determined", "not determined", "not determined",
-                        "left out, see below", "left out, see below", run]
+                        "left out, see below", "left out, see below", swap_text(row["swap"]), run]
     region = row["region"]
     return first + [percent(largest["ratio"]), f"{largest['slew']:g}", f"{largest['load']:g}",
                     f"{region['count']} of {region['of']}",
                     span(region["slews"], "ns") if region["count"] else "none",
                     span(region["loads"], "pF") if region["count"] else "none",
-                    named(largest["top"]), counted(row["transistors"], region["count"]), run]
+                    named(largest["top"]), counted(row["transistors"], region["count"]), swap_text(row["swap"]), run]
+
+
+def described(named):
+    if named is None:
+        return "not determined, table left out"
+    return ", ".join(f"{name} {share * 100:.0f} % ({label or 'not in the transistor list'})"
+                     for name, share, label in named) or "none"
+
+
+def swap_lines(entry, limit):
+    """The swap section of one corner: every judged point, then the findings the swap could not judge."""
+    rows = [(record, row) for record in entry["cells"] for row in record["tables"]]
+    judged = [(record, row) for record, row in rows if row["swap"]["kind"] == "judged"]
+    lines = [f"### Drive swap at {entry['corner']}", ""]
+    if not judged:
+        lines += ["No finding of a cell with a drive-2 variant.", ""]
+    else:
+        lines += [f"Each point of a finding is read from the drive-2 cell's own ocv_sigma and nominal tables, each "
+                  f"interpolated bilinearly at the finding's slew and load as OpenSTA does, and the swap clears it "
+                  f"where that sigma/mean is {bare(limit)} or less. The drive-2 cell's transistors are those of its "
+                  f"grid point that weighs most in the interpolation.", "",
+                  "| cell | arc | table | slew (ns) | load (pF) | sigma/mean | drive 2 | its sigma / mean (ns) | "
+                  "its sigma/mean | clears | transistors of the cell | transistors of the drive 2 | its grid point "
+                  "(ns, pF) | run |", "|" + "---|" * 14]
+        for record, row in judged:
+            swap = row["swap"]
+            own, other = (Path(path).with_suffix("").with_suffix(".md") for path in (record["summary"], swap["summary"]))
+            run = f"{record['run']} profile, {own}" + (f" and {other.name}" if own.parent == other.parent and
+                                                        record["run"] == swap["run"] else
+                                                        f" and {swap['run']} profile, {other}")
+            for point in swap["points"]:
+                lines.append("| " + " | ".join([
+                    row["cell"], row["arc"], row["table"], f"{point['slew']:g}", f"{point['load']:g}",
+                    percent(point["ratio"]), swap["cell"], f"{point['sigma']:.4g} / {point['mean']:.4g}",
+                    percent(point["swap_ratio"]), "yes" if point["clears"] else "no",
+                    described(point["top_named"]), described(point["swap_top_named"]),
+                    f"{point['grid'][0]:g}, {point['grid'][1]:g}", run]) + " |")
+        lines.append("")
+    for record, row in rows:
+        swap = row["swap"]
+        if swap["kind"] == "not determined":
+            lines += [f"The swap of {row['cell']} {row['arc']} {row['table']} is not determined, because "
+                      f"{swap['cell']} leaves that table out of the library (\"{swap['reason']}\").", ""]
+    return lines
 
 
 def left_out_text(row, limit):
@@ -550,18 +778,19 @@ def markdown(result):
                          + ("." if largest["written"] else ", from the kit's Monte Carlo of a table left out."))
         lines += ["", "| cell | arc | table | largest sigma/mean | slew (ns) | load (pF) | points above "
                   f"{bare(limit)} | slews above | loads above | transistors at the largest | over the points above "
-                  "| run |", "|" + "---|" * 12]
+                  "| drive swap | run |", "|" + "---|" * 13]
         for record in entry["cells"]:
             for row in record["tables"]:
                 run = f"{record['run']} profile, {Path(record['summary']).with_suffix('').with_suffix('.md')}"
                 lines.append("| " + " | ".join(table_row(row, run)) + " |")
             if "error" in record:
-                lines.append(f"| {record['cell']} | | | not read | | | | | | | | |")
+                lines.append(f"| {record['cell']} | | | not read | | | | | | | | | |")
         lines.append("")
         for record in entry["cells"]:
             for row in record["tables"]:
                 if not row["written"]:
                     lines += [left_out_text(row, limit), ""]
+        lines += swap_lines(entry, limit)
         lines += ["Each cell's tables come from the run that its sigma summary names.", "",
                   "| cell | required | run | manifest | generated | summary |", "|" + "---|" * 6]
         for record in entry["cells"]:

@@ -15,6 +15,7 @@ from vemta.liberty import LibertyError
 from vemta.mismatch import RewriteError
 from vemta.pelgrom import FitError
 from vemta.sigma import SigmaError
+from vemta.transistors import TransistorError
 from vemta.plots import PlotError
 from vemta.report import ReportError
 
@@ -191,11 +192,23 @@ def command_audit(arguments, config):
 
     settings = audit.settings(config)
     result = audit.audit(arguments.libraries or settings["libraries"], settings["corners"], settings["cells"],
-                         settings["limit"])
+                         settings["limit"], settings["swaps"], arguments.transistors or settings["transistors"])
     report, figures = audit.write(result, arguments.report or settings["report"])
     print(f"audit: {report} and {figures}")
     print(result["message"])
     return 0 if result["outcome"] == "clean" else 1
+
+
+def command_transistors(arguments, config):
+    from vemta import audit, transistors
+
+    entry = config["profile"].get(arguments.profile)
+    if entry is None or not entry.get("cells"):
+        raise configuration.ConfigError(f"profile '{arguments.profile}' lists no cells")
+    output = arguments.output or audit.settings(config)["transistors"]
+    listed = transistors.write(entry["cells"], config["characterize"]["netlist"], output)
+    print(f"transistors: {output} ({len(listed)} cells, {sum(len(cell) for cell in listed.values())} transistors)")
+    return 0
 
 
 def command_characterize(arguments, config):
@@ -306,13 +319,18 @@ def main(argv=None):
     sub = commands.add_parser("audit", help="sigma/mean of the LVF tables in the assembled libraries against the limit")
     sub.add_argument("--libraries", help="folder of the assembled libraries and their fragments (default [audit] libraries)")
     sub.add_argument("--report", help="report path, its figures in the JSON of the same name (default [audit] report)")
+    sub.add_argument("--transistors", help="the transistor list of the cells (default [audit] transistors)")
     sub.set_defaults(handler=command_audit)
+    sub = commands.add_parser("transistors", help="each cell's transistors from its extracted netlist, for the audit")
+    sub.add_argument("--profile", default="full")
+    sub.add_argument("--output", help="the list (default [audit] transistors)")
+    sub.set_defaults(handler=command_transistors)
     arguments = parser.parse_args(argv)
     try:
         config = configuration.load(arguments.config)
         return arguments.handler(arguments, config)
     except (configuration.ConfigError, KitError, LibertyError, spice.SimulationError, devices.MeasurementError,
             FitError, ReportError, PlotError, RewriteError, CellError, HeaderError,
-            MeasurementError, SigmaError) as error:
+            MeasurementError, SigmaError, TransistorError) as error:
         print(f"vemta: {error}", file=sys.stderr)
         return 2

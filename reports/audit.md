@@ -12,59 +12,78 @@ The audit FAILED on what follows, each absent or unreadable.
 
 A grid point is a finding where sigma/mean is above 5 %, and exactly 5 % is not. sigma is the library's ocv_sigma value and the mean its nominal table at the same slew and load. Where the values lie above the limit, the slews and loads give the span of those points, and the transistors are those that carry most of the sensitivity variance at the largest point, then those over every point above the limit with the number of such points. A transistor is named where it carries at least 10% of a point's variance, and the largest always is.
 
-audit: 2 corners judged, 16 cells, 39 findings above 5 %, audit FAILED: low_1p08V_27C: no library lib/low_1p08V_27C.lib (and 2 more in the report)
+audit: 2 corners judged, 16 cells, 39 findings above 5 %, the drive-2 swap clears 1 of 25 points judged, audit FAILED: low_1p08V_27C: no library lib/low_1p08V_27C.lib (and 2 more in the report)
 
 ## slow_1p08V_125C
 
 Library lib/slow_1p08V_125C.lib holds 8 cells. Beyond the required ones it holds sg13g2_dfrbpq_2 and sg13g2_inv_1.
 Its largest sigma/mean is 15.27 %, sg13g2_inv_1 A->Y cell_fall at 2.5074 ns, 0.001 pF.
 
-| cell | arc | table | largest sigma/mean | slew (ns) | load (pF) | points above 5 % | slews above | loads above | transistors at the largest | over the points above | run |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 5.60 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 96 % | X5 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q | cell_fall | 5.63 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 97 % | X5 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q | rise_transition | 2.52 % | 0.174 | 0.0648 | 0 of 28 | none | none | X15 99 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q | fall_transition | 3.86 % | 1.263 | 0.0648 | 0 of 28 | none | none | X29 92 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 6.07 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 97 % | X5 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 6.09 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 97 % | X5 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | rise_transition | 2.57 % | 0.0186 | 0.0648 | 0 of 28 | none | none | X20 95 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | fall_transition | 3.63 % | 0.174 | 0.3 | 0 of 28 | none | none | X8 100 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_2 | CLK->Q | cell_rise | 5.11 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X8 95 % | X8 (1 of 1) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q | cell_fall | 5.25 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X8 97 % | X8 (1 of 1) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q | rise_transition | 3.36 % | 0.0966 | 0.001 | 0 of 28 | none | none | X18 15 %, X34 11 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q | fall_transition | 2.69 % | 0.0966 | 0.0648 | 0 of 28 | none | none | X20 41 %, X21 41 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q_N | cell_rise | 5.96 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X8 97 % | X8 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q_N | cell_fall | 5.90 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X8 97 % | X8 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q_N | rise_transition | 2.94 % | 1.263 | 0.001 | 0 of 28 | none | none | X29 28 %, X14 18 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q_N | fall_transition | 2.56 % | 0.6408 | 0.3 | 0 of 28 | none | none | X16 50 %, X11 50 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 5.94 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X5 97 % | X5 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md |
-| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 5.81 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X5 97 % | X5 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md |
-| sg13g2_dfrbpq_1 | CLK->Q | rise_transition | 2.80 % | 0.6408 | 0.0648 | 0 of 28 | none | none | X15 76 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md |
-| sg13g2_dfrbpq_1 | CLK->Q | fall_transition | 3.90 % | 0.6408 | 0.0234 | 0 of 28 | none | none | X30 90 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md |
-| sg13g2_dfrbpq_2 | CLK->Q | cell_rise | 5.79 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X9 96 % | X9 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_2.md |
-| sg13g2_dfrbpq_2 | CLK->Q | cell_fall | 5.65 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X9 97 % | X9 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_2.md |
-| sg13g2_dfrbpq_2 | CLK->Q | rise_transition | 2.63 % | 0.0186 | 0.001 | 0 of 28 | none | none | X20 83 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_2.md |
-| sg13g2_dfrbpq_2 | CLK->Q | fall_transition | 2.92 % | 0.3294 | 0.108 | 0 of 28 | none | none | X13 43 %, X33 43 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_2.md |
-| sg13g2_dlhq_1 | GATE->Q | cell_rise | 5.97 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X10 96 % | X10 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
-| sg13g2_dlhq_1 | GATE->Q | cell_fall | 5.93 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X10 97 % | X10 (2 of 2) | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
-| sg13g2_dlhq_1 | GATE->Q | rise_transition | 3.06 % | 0.0186 | 0.0234 | 0 of 28 | none | none | X15 82 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
-| sg13g2_dlhq_1 | GATE->Q | fall_transition | 3.68 % | 1.263 | 0.0234 | 0 of 28 | none | none | X16 94 % | none | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
-| sg13g2_inv_1 | A->Y | cell_rise | 12.84 % | 2.5074 | 0.001 | 4 of 90 | 1.263 to 2.5074 ns | 0.001 to 0.0066 pF | X0 60 %, X1 40 % | X1 (4 of 4), X0 (4 of 4) | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
-| sg13g2_inv_1 | A->Y | cell_fall | 15.27 % | 2.5074 | 0.001 | 13 of 90 | 0.3294 to 2.5074 ns | 0.001 to 0.0234 pF | X0 95 % | X0 (13 of 13) | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
-| sg13g2_inv_1 | A->Y | rise_transition | 3.04 % | 0.0576 | 0.0038 | 0 of 90 | none | none | X1 82 %, X0 18 % | none | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
-| sg13g2_inv_1 | A->Y | fall_transition | 3.77 % | 0.0576 | 0.039 | 0 of 90 | none | none | X0 100 % | none | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q | cell_rise | 4.40 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 95 % | none | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q | cell_fall | 4.68 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 96 % | none | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q | rise_transition | 2.40 % | 2.5074 | 0.0648 | 0 of 28 | none | none | X33 98 % | none | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q | fall_transition | 3.76 % | 1.263 | 0.0648 | 0 of 28 | none | none | X17 94 % | none | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q_N | cell_rise | 4.98 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 96 % | none | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q_N | cell_fall | 4.70 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 96 % | none | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q_N | rise_transition | 2.59 % | 1.263 | 0.0648 | 0 of 28 | none | none | X34 89 % | none | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q_N | fall_transition | 3.63 % | 1.263 | 0.3 | 0 of 28 | none | none | X27 100 % | none | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
-| sg13g2_slgcp_1 | CLK->GCLK | cell_rise | 8.73 % | 2.5074 | 0.001 | 4 of 28 | 1.263 to 2.5074 ns | 0.001 to 0.0648 pF | X18 97 % | X18 (4 of 4) | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
-| sg13g2_slgcp_1 | CLK->GCLK | cell_fall | 5.33 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X10 63 %, X18 33 % | X10 (1 of 1), X18 (1 of 1) | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
-| sg13g2_slgcp_1 | CLK->GCLK | rise_transition | 2.54 % | 0.174 | 0.0234 | 0 of 28 | none | none | X15 99 % | none | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
-| sg13g2_slgcp_1 | CLK->GCLK | fall_transition | 3.74 % | 0.3294 | 0.0648 | 0 of 28 | none | none | X9 100 % | none | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
+| cell | arc | table | largest sigma/mean | slew (ns) | load (pF) | points above 5 % | slews above | loads above | transistors at the largest | over the points above | drive swap | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 5.60 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 96 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 1 of 2 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_fall | 5.63 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 97 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 0 of 2 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q | rise_transition | 2.52 % | 0.174 | 0.0648 | 0 of 28 | none | none | X15 99 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q | fall_transition | 3.86 % | 1.263 | 0.0648 | 0 of 28 | none | none | X29 92 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 6.07 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 97 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 0 of 2 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 6.09 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 97 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 0 of 2 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | rise_transition | 2.57 % | 0.0186 | 0.0648 | 0 of 28 | none | none | X20 95 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | fall_transition | 3.63 % | 0.174 | 0.3 | 0 of 28 | none | none | X8 100 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_2 | CLK->Q | cell_rise | 5.11 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X8 95 % | X8 (1 of 1) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q | cell_fall | 5.25 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X8 97 % | X8 (1 of 1) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q | rise_transition | 3.36 % | 0.0966 | 0.001 | 0 of 28 | none | none | X18 15 %, X34 11 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q | fall_transition | 2.69 % | 0.0966 | 0.0648 | 0 of 28 | none | none | X20 41 %, X21 41 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q_N | cell_rise | 5.96 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X8 97 % | X8 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q_N | cell_fall | 5.90 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X8 97 % | X8 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q_N | rise_transition | 2.94 % | 1.263 | 0.001 | 0 of 28 | none | none | X29 28 %, X14 18 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q_N | fall_transition | 2.56 % | 0.6408 | 0.3 | 0 of 28 | none | none | X16 50 %, X11 50 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 5.94 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X5 97 % | X5 (2 of 2) | sg13g2_dfrbpq_2 clears 0 of 2 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 5.81 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X5 97 % | X5 (2 of 2) | sg13g2_dfrbpq_2 clears 0 of 2 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md |
+| sg13g2_dfrbpq_1 | CLK->Q | rise_transition | 2.80 % | 0.6408 | 0.0648 | 0 of 28 | none | none | X15 76 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md |
+| sg13g2_dfrbpq_1 | CLK->Q | fall_transition | 3.90 % | 0.6408 | 0.0234 | 0 of 28 | none | none | X30 90 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md |
+| sg13g2_dfrbpq_2 | CLK->Q | cell_rise | 5.79 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X9 96 % | X9 (2 of 2) | not asked, not a required cell | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_2 | CLK->Q | cell_fall | 5.65 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X9 97 % | X9 (2 of 2) | not asked, not a required cell | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_2 | CLK->Q | rise_transition | 2.63 % | 0.0186 | 0.001 | 0 of 28 | none | none | X20 83 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_2 | CLK->Q | fall_transition | 2.92 % | 0.3294 | 0.108 | 0 of 28 | none | none | X13 43 %, X33 43 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_2.md |
+| sg13g2_dlhq_1 | GATE->Q | cell_rise | 5.97 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X10 96 % | X10 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
+| sg13g2_dlhq_1 | GATE->Q | cell_fall | 5.93 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X10 97 % | X10 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
+| sg13g2_dlhq_1 | GATE->Q | rise_transition | 3.06 % | 0.0186 | 0.0234 | 0 of 28 | none | none | X15 82 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
+| sg13g2_dlhq_1 | GATE->Q | fall_transition | 3.68 % | 1.263 | 0.0234 | 0 of 28 | none | none | X16 94 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
+| sg13g2_inv_1 | A->Y | cell_rise | 12.84 % | 2.5074 | 0.001 | 4 of 90 | 1.263 to 2.5074 ns | 0.001 to 0.0066 pF | X0 60 %, X1 40 % | X1 (4 of 4), X0 (4 of 4) | not asked, not a required cell | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | cell_fall | 15.27 % | 2.5074 | 0.001 | 13 of 90 | 0.3294 to 2.5074 ns | 0.001 to 0.0234 pF | X0 95 % | X0 (13 of 13) | not asked, not a required cell | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | rise_transition | 3.04 % | 0.0576 | 0.0038 | 0 of 90 | none | none | X1 82 %, X0 18 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | fall_transition | 3.77 % | 0.0576 | 0.039 | 0 of 90 | none | none | X0 100 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q | cell_rise | 4.40 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 95 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q | cell_fall | 4.68 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 96 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q | rise_transition | 2.40 % | 2.5074 | 0.0648 | 0 of 28 | none | none | X33 98 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q | fall_transition | 3.76 % | 1.263 | 0.0648 | 0 of 28 | none | none | X17 94 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q_N | cell_rise | 4.98 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 96 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q_N | cell_fall | 4.70 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 96 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q_N | rise_transition | 2.59 % | 1.263 | 0.0648 | 0 of 28 | none | none | X34 89 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q_N | fall_transition | 3.63 % | 1.263 | 0.3 | 0 of 28 | none | none | X27 100 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
+| sg13g2_slgcp_1 | CLK->GCLK | cell_rise | 8.73 % | 2.5074 | 0.001 | 4 of 28 | 1.263 to 2.5074 ns | 0.001 to 0.0648 pF | X18 97 % | X18 (4 of 4) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
+| sg13g2_slgcp_1 | CLK->GCLK | cell_fall | 5.33 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X10 63 %, X18 33 % | X10 (1 of 1), X18 (1 of 1) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
+| sg13g2_slgcp_1 | CLK->GCLK | rise_transition | 2.54 % | 0.174 | 0.0234 | 0 of 28 | none | none | X15 99 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
+| sg13g2_slgcp_1 | CLK->GCLK | fall_transition | 3.74 % | 0.3294 | 0.0648 | 0 of 28 | none | none | X9 100 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
+
+### Drive swap at slow_1p08V_125C
+
+Each point of a finding is read from the drive-2 cell's own ocv_sigma and nominal tables, each interpolated bilinearly at the finding's slew and load as OpenSTA does, and the swap clears it where that sigma/mean is 5 % or less. The drive-2 cell's transistors are those of its grid point that weighs most in the interpolation.
+
+| cell | arc | table | slew (ns) | load (pF) | sigma/mean | drive 2 | its sigma / mean (ns) | its sigma/mean | clears | transistors of the cell | transistors of the drive 2 | its grid point (ns, pF) | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 5.60 % | sg13g2_dfrbp_2 | 0.04146 / 0.8117 | 5.11 % | no | X5 96 % (nmos, gate CLK, drain clkneg) | X8 95 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.0122 | 5.27 % | sg13g2_dfrbp_2 | 0.04147 / 0.8305 | 4.99 % | yes | X5 96 % (nmos, gate CLK, drain clkneg) | X8 95 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_fall | 2.5074 | 0.001 | 5.63 % | sg13g2_dfrbp_2 | 0.04027 / 0.7673 | 5.25 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_fall | 2.5074 | 0.0122 | 5.31 % | sg13g2_dfrbp_2 | 0.04026 / 0.7885 | 5.11 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 2.5074 | 0.001 | 6.07 % | sg13g2_dfrbp_2 | 0.04014 / 0.6731 | 5.96 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 2.5074 | 0.0122 | 5.48 % | sg13g2_dfrbp_2 | 0.04016 / 0.7186 | 5.59 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.001 | 6.09 % | sg13g2_dfrbp_2 | 0.04092 / 0.6932 | 5.90 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.0122 | 5.45 % | sg13g2_dfrbp_2 | 0.04102 / 0.7482 | 5.48 % | no | X5 96 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 5.94 % | sg13g2_dfrbpq_2 | 0.04084 / 0.705 | 5.79 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X9 96 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.0234 | 5.19 % | sg13g2_dfrbpq_2 | 0.04096 / 0.7625 | 5.37 % | no | X5 96 % (nmos, gate CLK, drain clkneg) | X9 96 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.001 | 5.81 % | sg13g2_dfrbpq_2 | 0.04007 / 0.7088 | 5.65 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X9 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.0234 | 5.17 % | sg13g2_dfrbpq_2 | 0.04012 / 0.7612 | 5.27 % | no | X5 96 % (nmos, gate CLK, drain clkneg) | X9 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 
 Each cell's tables come from the run that its sigma summary names.
 
@@ -84,52 +103,72 @@ Each cell's tables come from the run that its sigma summary names.
 Library lib/low_1p08V_m40C.lib holds 8 cells. Beyond the required ones it holds sg13g2_dfrbpq_2 and sg13g2_inv_1.
 Its largest sigma/mean is 13.98 %, sg13g2_inv_1 A->Y cell_fall at 2.5074 ns, 0.001 pF.
 
-| cell | arc | table | largest sigma/mean | slew (ns) | load (pF) | points above 5 % | slews above | loads above | transistors at the largest | over the points above | run |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 5.92 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 98 % | X5 (2 of 2) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q | cell_fall | 6.01 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 99 % | X5 (2 of 2) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q | rise_transition | 2.74 % | 0.0966 | 0.0648 | 0 of 28 | none | none | X15 97 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q | fall_transition | 4.39 % | 1.263 | 0.0648 | 0 of 28 | none | none | X29 98 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 6.37 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 99 % | X5 (2 of 2) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 6.32 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 98 % | X5 (2 of 2) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | rise_transition | 2.69 % | 0.0966 | 0.0648 | 0 of 28 | none | none | X20 96 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | fall_transition | 4.22 % | 0.0966 | 0.3 | 0 of 28 | none | none | X8 100 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_2 | CLK->Q | cell_rise | 5.47 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X8 97 % | X8 (2 of 2) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q | cell_fall | 5.66 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X8 98 % | X8 (3 of 3) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q | rise_transition | 2.46 % | 0.174 | 0.0648 | 0 of 28 | none | none | X22 42 %, X27 42 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q | fall_transition | 2.99 % | 1.263 | 0.3 | 0 of 28 | none | none | X21 49 %, X20 49 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q_N | cell_rise | 6.27 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X8 99 % | X8 (3 of 3) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q_N | cell_fall | 6.14 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X8 99 % | X8 (3 of 3) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q_N | rise_transition | 3.04 % | 1.263 | 0.001 | 0 of 28 | none | none | X29 40 %, X14 30 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q_N | fall_transition | 3.11 % | 0.0966 | 0.3 | 0 of 28 | none | none | X11 48 %, X16 48 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 6.22 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X5 98 % | X5 (2 of 2) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md |
-| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 6.17 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X5 99 % | X5 (3 of 3) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md |
-| sg13g2_dfrbpq_1 | CLK->Q | rise_transition | 2.84 % | 0.6408 | 0.0648 | 0 of 28 | none | none | X15 94 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md |
-| sg13g2_dfrbpq_1 | CLK->Q | fall_transition | 4.25 % | 0.0966 | 0.0234 | 0 of 28 | none | none | X30 99 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md |
-| sg13g2_dfrbpq_2 | CLK->Q | cell_rise | 6.08 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X9 98 % | X9 (2 of 2) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_2.md |
-| sg13g2_dfrbpq_2 | CLK->Q | cell_fall | 6.02 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X9 99 % | X9 (2 of 2) | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_2.md |
-| sg13g2_dfrbpq_2 | CLK->Q | rise_transition | 3.08 % | 0.0186 | 0.001 | 0 of 28 | none | none | X20 85 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_2.md |
-| sg13g2_dfrbpq_2 | CLK->Q | fall_transition | 3.08 % | 0.0186 | 0.3 | 0 of 28 | none | none | X13 50 %, X33 50 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_2.md |
-| sg13g2_dlhq_1 | GATE->Q | cell_rise | 6.17 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X10 98 % | X10 (2 of 2) | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
-| sg13g2_dlhq_1 | GATE->Q | cell_fall | 6.21 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X10 98 % | X10 (3 of 3) | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
-| sg13g2_dlhq_1 | GATE->Q | rise_transition | 3.17 % | 0.174 | 0.0648 | 0 of 28 | none | none | X15 77 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
-| sg13g2_dlhq_1 | GATE->Q | fall_transition | 4.35 % | 0.174 | 0.0648 | 0 of 28 | none | none | X16 100 % | none | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
-| sg13g2_inv_1 | A->Y | cell_rise | 11.67 % | 2.5074 | 0.001 | 4 of 90 | 1.263 to 2.5074 ns | 0.001 to 0.0066 pF | X1 60 %, X0 40 % | X1 (4 of 4), X0 (4 of 4) | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
-| sg13g2_inv_1 | A->Y | cell_fall | 13.98 % | 2.5074 | 0.001 | 14 of 90 | 0.3294 to 2.5074 ns | 0.001 to 0.039 pF | X0 97 % | X0 (14 of 14) | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
-| sg13g2_inv_1 | A->Y | rise_transition | 2.99 % | 0.174 | 0.039 | 0 of 90 | none | none | X1 97 % | none | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
-| sg13g2_inv_1 | A->Y | fall_transition | 4.42 % | 0.0381 | 0.039 | 0 of 90 | none | none | X0 100 % | none | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q | cell_rise | 4.88 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 97 % | none | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q | cell_fall | 5.09 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X12 98 % | X12 (1 of 1) | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q | rise_transition | 2.70 % | 0.0186 | 0.0648 | 0 of 28 | none | none | X33 96 % | none | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q | fall_transition | 4.21 % | 0.6408 | 0.3 | 0 of 28 | none | none | X17 100 % | none | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q_N | cell_rise | 5.35 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X12 98 % | X12 (2 of 2) | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q_N | cell_fall | 5.15 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X12 98 % | X12 (1 of 1) | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q_N | rise_transition | 2.54 % | 0.6408 | 0.3 | 0 of 28 | none | none | X34 100 % | none | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
-| sg13g2_sdfbbp_1 | CLK->Q_N | fall_transition | 4.22 % | 2.5074 | 0.3 | 0 of 28 | none | none | X27 100 % | none | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
-| sg13g2_slgcp_1 | CLK->GCLK | cell_rise | 8.96 % | 2.5074 | 0.001 | 5 of 28 | 1.263 to 2.5074 ns | 0.001 to 0.0648 pF | X18 99 % | X18 (5 of 5) | full profile, lib/low_1p08V_m40C/sg13g2_slgcp_1.md |
-| sg13g2_slgcp_1 | CLK->GCLK | cell_fall | 5.14 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X10 84 %, X18 12 % | X10 (1 of 1), X18 (1 of 1) | full profile, lib/low_1p08V_m40C/sg13g2_slgcp_1.md |
-| sg13g2_slgcp_1 | CLK->GCLK | rise_transition | 3.37 % | 0.3294 | 0.0648 | 0 of 28 | none | none | X15 85 % | none | full profile, lib/low_1p08V_m40C/sg13g2_slgcp_1.md |
-| sg13g2_slgcp_1 | CLK->GCLK | fall_transition | 4.22 % | 0.0186 | 0.0648 | 0 of 28 | none | none | X9 99 % | none | full profile, lib/low_1p08V_m40C/sg13g2_slgcp_1.md |
+| cell | arc | table | largest sigma/mean | slew (ns) | load (pF) | points above 5 % | slews above | loads above | transistors at the largest | over the points above | drive swap | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 5.92 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 98 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 0 of 2 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_fall | 6.01 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 99 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 0 of 2 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q | rise_transition | 2.74 % | 0.0966 | 0.0648 | 0 of 28 | none | none | X15 97 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q | fall_transition | 4.39 % | 1.263 | 0.0648 | 0 of 28 | none | none | X29 98 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 6.37 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 99 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 0 of 2 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 6.32 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 98 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 0 of 2 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | rise_transition | 2.69 % | 0.0966 | 0.0648 | 0 of 28 | none | none | X20 96 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | fall_transition | 4.22 % | 0.0966 | 0.3 | 0 of 28 | none | none | X8 100 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_2 | CLK->Q | cell_rise | 5.47 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X8 97 % | X8 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q | cell_fall | 5.66 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X8 98 % | X8 (3 of 3) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q | rise_transition | 2.46 % | 0.174 | 0.0648 | 0 of 28 | none | none | X22 42 %, X27 42 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q | fall_transition | 2.99 % | 1.263 | 0.3 | 0 of 28 | none | none | X21 49 %, X20 49 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q_N | cell_rise | 6.27 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X8 99 % | X8 (3 of 3) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q_N | cell_fall | 6.14 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X8 99 % | X8 (3 of 3) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q_N | rise_transition | 3.04 % | 1.263 | 0.001 | 0 of 28 | none | none | X29 40 %, X14 30 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q_N | fall_transition | 3.11 % | 0.0966 | 0.3 | 0 of 28 | none | none | X11 48 %, X16 48 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 6.22 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X5 98 % | X5 (2 of 2) | sg13g2_dfrbpq_2 clears 0 of 2 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 6.17 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X5 99 % | X5 (3 of 3) | sg13g2_dfrbpq_2 clears 0 of 3 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md |
+| sg13g2_dfrbpq_1 | CLK->Q | rise_transition | 2.84 % | 0.6408 | 0.0648 | 0 of 28 | none | none | X15 94 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md |
+| sg13g2_dfrbpq_1 | CLK->Q | fall_transition | 4.25 % | 0.0966 | 0.0234 | 0 of 28 | none | none | X30 99 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md |
+| sg13g2_dfrbpq_2 | CLK->Q | cell_rise | 6.08 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X9 98 % | X9 (2 of 2) | not asked, not a required cell | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_2 | CLK->Q | cell_fall | 6.02 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X9 99 % | X9 (2 of 2) | not asked, not a required cell | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_2 | CLK->Q | rise_transition | 3.08 % | 0.0186 | 0.001 | 0 of 28 | none | none | X20 85 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_2 | CLK->Q | fall_transition | 3.08 % | 0.0186 | 0.3 | 0 of 28 | none | none | X13 50 %, X33 50 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_2.md |
+| sg13g2_dlhq_1 | GATE->Q | cell_rise | 6.17 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X10 98 % | X10 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
+| sg13g2_dlhq_1 | GATE->Q | cell_fall | 6.21 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X10 98 % | X10 (3 of 3) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
+| sg13g2_dlhq_1 | GATE->Q | rise_transition | 3.17 % | 0.174 | 0.0648 | 0 of 28 | none | none | X15 77 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
+| sg13g2_dlhq_1 | GATE->Q | fall_transition | 4.35 % | 0.174 | 0.0648 | 0 of 28 | none | none | X16 100 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
+| sg13g2_inv_1 | A->Y | cell_rise | 11.67 % | 2.5074 | 0.001 | 4 of 90 | 1.263 to 2.5074 ns | 0.001 to 0.0066 pF | X1 60 %, X0 40 % | X1 (4 of 4), X0 (4 of 4) | not asked, not a required cell | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | cell_fall | 13.98 % | 2.5074 | 0.001 | 14 of 90 | 0.3294 to 2.5074 ns | 0.001 to 0.039 pF | X0 97 % | X0 (14 of 14) | not asked, not a required cell | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | rise_transition | 2.99 % | 0.174 | 0.039 | 0 of 90 | none | none | X1 97 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | fall_transition | 4.42 % | 0.0381 | 0.039 | 0 of 90 | none | none | X0 100 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q | cell_rise | 4.88 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 97 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q | cell_fall | 5.09 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X12 98 % | X12 (1 of 1) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q | rise_transition | 2.70 % | 0.0186 | 0.0648 | 0 of 28 | none | none | X33 96 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q | fall_transition | 4.21 % | 0.6408 | 0.3 | 0 of 28 | none | none | X17 100 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q_N | cell_rise | 5.35 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X12 98 % | X12 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q_N | cell_fall | 5.15 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X12 98 % | X12 (1 of 1) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q_N | rise_transition | 2.54 % | 0.6408 | 0.3 | 0 of 28 | none | none | X34 100 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
+| sg13g2_sdfbbp_1 | CLK->Q_N | fall_transition | 4.22 % | 2.5074 | 0.3 | 0 of 28 | none | none | X27 100 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
+| sg13g2_slgcp_1 | CLK->GCLK | cell_rise | 8.96 % | 2.5074 | 0.001 | 5 of 28 | 1.263 to 2.5074 ns | 0.001 to 0.0648 pF | X18 99 % | X18 (5 of 5) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_slgcp_1.md |
+| sg13g2_slgcp_1 | CLK->GCLK | cell_fall | 5.14 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X10 84 %, X18 12 % | X10 (1 of 1), X18 (1 of 1) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_slgcp_1.md |
+| sg13g2_slgcp_1 | CLK->GCLK | rise_transition | 3.37 % | 0.3294 | 0.0648 | 0 of 28 | none | none | X15 85 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_slgcp_1.md |
+| sg13g2_slgcp_1 | CLK->GCLK | fall_transition | 4.22 % | 0.0186 | 0.0648 | 0 of 28 | none | none | X9 99 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_slgcp_1.md |
+
+### Drive swap at low_1p08V_m40C
+
+Each point of a finding is read from the drive-2 cell's own ocv_sigma and nominal tables, each interpolated bilinearly at the finding's slew and load as OpenSTA does, and the swap clears it where that sigma/mean is 5 % or less. The drive-2 cell's transistors are those of its grid point that weighs most in the interpolation.
+
+| cell | arc | table | slew (ns) | load (pF) | sigma/mean | drive 2 | its sigma / mean (ns) | its sigma/mean | clears | transistors of the cell | transistors of the drive 2 | its grid point (ns, pF) | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 5.92 % | sg13g2_dfrbp_2 | 0.04546 / 0.8305 | 5.47 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.0122 | 5.66 % | sg13g2_dfrbp_2 | 0.04548 / 0.8436 | 5.39 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_fall | 2.5074 | 0.001 | 6.01 % | sg13g2_dfrbp_2 | 0.04428 / 0.7822 | 5.66 % | no | X5 99 % (nmos, gate CLK, drain clkneg) | X8 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_fall | 2.5074 | 0.0122 | 5.76 % | sg13g2_dfrbp_2 | 0.04427 / 0.7976 | 5.55 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X8 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 2.5074 | 0.001 | 6.37 % | sg13g2_dfrbp_2 | 0.04418 / 0.705 | 6.27 % | no | X5 99 % (nmos, gate CLK, drain clkneg) | X8 99 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 2.5074 | 0.0122 | 5.92 % | sg13g2_dfrbp_2 | 0.0442 / 0.7398 | 5.97 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X8 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.001 | 6.32 % | sg13g2_dfrbp_2 | 0.045 / 0.7335 | 6.14 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X8 99 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.0122 | 5.81 % | sg13g2_dfrbp_2 | 0.04512 / 0.7773 | 5.80 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X8 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 6.22 % | sg13g2_dfrbpq_2 | 0.04494 / 0.7386 | 6.08 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X9 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.0234 | 5.63 % | sg13g2_dfrbpq_2 | 0.04499 / 0.782 | 5.75 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X9 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.001 | 6.17 % | sg13g2_dfrbpq_2 | 0.04413 / 0.7325 | 6.02 % | no | X5 99 % (nmos, gate CLK, drain clkneg) | X9 99 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.0234 | 5.67 % | sg13g2_dfrbpq_2 | 0.04415 / 0.7717 | 5.72 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X9 99 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.0648 | 5.02 % | sg13g2_dfrbpq_2 | 0.04425 / 0.8295 | 5.33 % | no | X5 95 % (nmos, gate CLK, drain clkneg) | X9 99 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 
 Each cell's tables come from the run that its sigma summary names.
 
