@@ -129,10 +129,16 @@ capacitors and off transistors hold, needed source stepping at every point.
      - charge over swing at the fastest slew
    * - leakage
      - each state of the inputs and the stored value, and the cell's mean
-     - an operating point started from the state that a transient left
+     - an operating point started from the nets that a transient left at a logic level
    * - internal power
      - CLK to Q and Q_N, and every input
      - supply energy less leakage and the load's CV^2
+
+The leakage's operating point holds, in its first pass, only the nets that the transient left within a tenth of
+the supply of a rail. A net between the rails is the inside of an off stack, and held there it sent one state of
+sg13g2_dfrbp_1 at low_1p08V_125C (CLK low, D and Q high) into the slave latch's metastable point, with the
+latch at 0.54 V and 37 uA from the supply, which the level check refused. At the slow corner the leakage of
+sg13g2_dfrbp_1 moved by at most 2e-5 of its value, so the libraries built before were not rebuilt for it.
 
 Each point of a constraint search takes as its reference the CLK to Q delay at the far end of its own interval.
 Near the 10 % push-out the hold of sg13g2_dfrbpq_2 moves the delay by only 0.23 ps a picosecond of offset, so a
@@ -750,6 +756,26 @@ enable input inverter (X5 of sg13g2_dfrbp_1, whose gate is CLK) carries 95 to 99
 input stage, not the output stage, sets the spread. sg13g2_sdfbbp_1 stays at or below 4.98 % at the slow corner and reaches 5.35 % at -40 C. The
 clock gate's CLK to GCLK rise reaches 8.7 to 9.0 %, and the inverter 15.3 % (slow) and 14.0 % (-40 C) on its
 fall delay.
+
+Drive swap
+~~~~~~~~~~
+
+For each point of a finding of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, the audit reads the same arc of the kit's
+drive-2 cell (sg13g2_dfrbp_2 and sg13g2_dfrbpq_2, ``swaps`` in ``[audit]``) at the same corner, slew and load.
+The two cells' LVF load axes differ (0.0122 pF of sg13g2_dfrbp_1 against 0.0234 pF of sg13g2_dfrbp_2), so the
+drive-2 cell's ocv_sigma table and its nominal table are each interpolated bilinearly at the finding's point, as
+OpenSTA interpolates them, and never extrapolated. The swap clears the point where that sigma/mean is 5 % or
+less. The kit has no other drive of sg13g2_sdfbbp_1, sg13g2_dlhq_1 or sg13g2_slgcp_1, nor a drive above 2 of the
+two flops, and the report says "no drive-strength variant in the kit clears it" for each of their findings. A test
+reads the kit's cell netlist and checks that list. The findings of the two cells outside S3.1, sg13g2_dfrbpq_2 and
+sg13g2_inv_1, are reported without a swap.
+
+For every point of a swap the report names the transistors that carry the variance in both cells, at the
+finding's grid point of the cell and at the drive-2 cell's grid point that weighs most in the interpolation, each
+with its polarity, gate and drain. These come from ``lib/transistors.json``, which ``make transistors`` writes
+with ``vemta transistors`` from the extracted cells (``vemta/transistors.py``). A drive-2 cell, table, summary or
+transistor that is missing fails the audit. A drive-2 table left out of the library leaves the swap not
+determined and the audit not clean.
 
 The audit fails when a required cell (the six cells of S3.1), one of its LVF arcs, a written table or a
 corner's library is absent, or when a summary is missing or garbled, and the report lists each absence at its

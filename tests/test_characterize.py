@@ -471,6 +471,14 @@ def test_leakage_sums_every_source_and_checks_the_state():
         characterize.measure_leakage(data, info, 1.2)
 
 
+def test_leakage_holds_only_the_nets_at_a_logic_level():
+    # a tenth of 1.08 V is 0.108 V from either rail
+    voltages = {"v(q)": 1.08, "xcell.net1": 0.1079, "xcell.net2": 0.1081, "xcell.net3": 0.9721, "xcell.net4": 0.9719,
+                "xcell.net5": -0.0001, "xcell.net12": 0.754762}
+    assert characterize.held_nodes(voltages, 1.08) == {"v(q)": 1.08, "xcell.net1": 0.1079, "xcell.net3": 0.9721,
+                                                        "xcell.net5": -0.0001}
+
+
 def test_internal_nets_leave_out_the_ports():
     from vemta.cells import Cell
     text = ".subckt c A Y VDD VSS\nX1 n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u\nC1 n1 n2 1f\nX2 Y n1 VSS VSS sg13_lv_nmos\n.ends c"

@@ -4,6 +4,7 @@ import shutil
 import pytest
 
 from vemta import characterize, resetflop, spice
+from vemta import config as configuration
 from vemta.measure import Bisection
 from vemta.search import SecantSearch
 
@@ -128,3 +129,21 @@ def test_secant_search_of_a_real_setup_point_takes_fewer_transients_than_halving
     secant, halving = found["SecantSearch"], found["Bisection"]
     assert abs(secant[0] - halving[0]) <= resolution
     assert secant[1] < halving[1]
+
+
+def test_leakage_keeps_the_stored_one_at_the_hot_low_corner(kit, slow_cell, tmp_path):
+    # the operating point of this state, started with every net of the setting transient held, settled in the slave
+    # latch's metastable point at 0.54 V and failed its level check
+    cell, _, _ = slow_cell("sg13g2_dfrbp_1")
+    config = configuration.load("vemta.toml")
+    corner = configuration.corners(config)["low_1p08V_125C"]
+    settings = configuration.characterize_settings(config)
+    header = characterize.read_header(kit.root / settings["liberty"].format(header=corner.header))
+    stage = characterize.Stage(kit, cell, corner, header, tmp_path / "build")
+    flop = resetflop.ResetFlop(cell, header)
+    state = (0, 1, 1, 1)
+    assert flop.leakage(state)["info"]["when"] == "!CLK&D&RESET_B&Q&!Q_N"
+    finished, _ = characterize.drive({"leakage": characterize.leakage_process(stage, flop, [state])}, kit,
+                                     tmp_path / "work", 1)
+    # 17.3 nA from the supply at 1.08 V in the run that found this, against 37 uA in the metastable point
+    assert 1e3 < finished["leakage"][0][0] < 1e5

@@ -673,9 +673,20 @@ def leakage_process(stage, flop, states):
     return numpy.array([result["values"][0] for result in results])
 
 
+def held_nodes(voltages, vdd):
+    """The nets that the state left at a logic level, within a tenth of the supply of a rail.
+
+    A net between the rails is the inside of an off stack. Held there in the operating point's first pass it can
+    send the iteration to a latch's metastable point: sg13g2_dfrbp_1 at 1.08 V, 125 C, holding 0.75 V on two
+    such nets, came out with its slave latch at 0.54 V and 37 uA from the supply, where the operating point
+    started from the logic levels alone keeps Q."""
+    return {node: value for node, value in voltages.items() if min(abs(value), abs(value - vdd)) <= 0.1 * vdd}
+
+
 def leakage_task(stage, info, voltages):
     vdd = stage.corner.vdd
     cell = stage.cell
+    voltages = held_nodes(voltages, vdd)
     sources = {"vvdd": vdd, **{f"v{pin}": level * vdd for pin, level in info["inputs"].items()}}
     template = deck_template("cell_leakage.sp")
     text = template.format(

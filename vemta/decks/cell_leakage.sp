@@ -9,7 +9,7 @@ vvss vss 0 0
 {sources}
 xcell {connections} {cell}
 
-* the state that the transient left, so that the operating point keeps the stored value
+* the logic levels that the transient left, so that the operating point keeps the stored value
 .nodeset {nodeset}
 
 .save {saves}
