@@ -397,8 +397,11 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
      - A fourth judged point, (2.0 ns, 0.002 pF), with 800 kit samples in decks of its own at every corner of the
        full profile. For a left-out table the audit reports the judged points from the kit's Monte Carlo, the
        rest of the grid as not determined with the sensitivity table as a bound, and is not clean. The swap
-       rule, which must interpolate each cell's own table, is not built (pending row ``vemta:audit:absent``).
-     - The sigma gate at four points in ``make full-cells`` at both built corners (``lib/slow_1p08V_125C.md``,
-       ``lib/low_1p08V_m40C.md``), ``tests/test_sigma.py``
+       rule interpolates the drive-2 cell's own ocv_sigma and nominal tables at each point of a finding.
+     - The sigma gate at four points in ``make full-cells`` at the built corners (``lib/slow_1p08V_125C.md``,
+       ``lib/low_1p08V_m40C.md``, ``lib/low_1p08V_125C.md``), ``tests/test_sigma.py``
        (``test_a_group_of_its_own_gives_the_same_sigma_as_the_grid_decks``), ``tests/test_sigma_spice.py`` and
-       ``tests/test_audit.py`` (``test_left_out_table``).
+       ``tests/test_audit.py`` (``test_left_out_table``, and for the swap
+       ``test_swap_between_grid_points_against_a_hand_calculation``,
+       ``test_swap_in_the_last_interval_against_a_hand_calculation`` and
+       ``test_one_committed_swap_against_a_hand_calculation``).

@@ -5,9 +5,9 @@ Release 2 characterises the kit's sequential cells in ngspice and writes them as
 read, with LVF sigma tables of the clock and enable arcs, and audits the spread of those tables. This part holds
 sg13g2_dfrbp_1 at slow_1p08V_125C, the CI corner, with its nominal NLDM tables and the sigma of its CLK to Q and
 CLK to Q_N arcs, and full-profile libraries of all eight cells of the audit at the same corner and at
-low_1p08V_m40C, the cold end of the team's low supply: four reset flops, the scan flop, the latch, the clock gate
-and the chain inverter. ``make audit`` reports the high-spread findings of both. The other corners are not built
-yet and stand in ``signoff/pending``.
+low_1p08V_m40C and low_1p08V_125C, the cold and the hot end of the team's low supply: four reset flops, the scan
+flop, the latch, the clock gate and the chain inverter. ``make audit`` reports the high-spread findings of the
+three and the drive swap of each finding. The other corners are not built yet and stand in ``signoff/pending``.
 
 Flow
 ----
@@ -350,7 +350,8 @@ inverters with a fixed techmap, because ABC refuses a library whose only logic c
 ``clockgate -liberty`` passes over a clock gate marked ``dont_use``, as the kit's is, and the map then stops.
 ``tests/test_design.py`` asserts the cells of each part by its instance counts, times the netlist with POCV
 (``tests/cases/design/time.tcl``), and asserts a register-to-register path with a finite slack in each part,
-one into and one out of the latch. It runs on ``lib/slow_1p08V_125C.lib``, ``lib/low_1p08V_m40C.lib`` and on a library of made-up scalar
+one into and one out of the latch. It runs on ``lib/slow_1p08V_125C.lib``, ``lib/low_1p08V_m40C.lib``,
+``lib/low_1p08V_125C.lib`` and on a library of made-up scalar
 tables in ``tests/cases/design``, and it fails and names each cell that a library lacks. OpenSTA reads the
 assembled library with no warning. In OpenSTA 3.1 ``report_checks -format json`` leaves the sigma out of its
 arrivals and slacks, so the test reads the text report. Only setup paths are asserted, and the clocks are ideal,
@@ -723,6 +724,63 @@ took 9582 core-s (1387 s on 8 jobs) and the sensitivity pass 12425, 22006 agains
 corner misses it as the slow one does (``vemta:budget:corner``). The kit's samples at four points cost 28626
 core-s.
 
+low_1p08V_125C is the hot end of the same range, ``mos_tt`` at 1.08 V and 125 C, with the same header, the same
+kit seeds and the same four judged points. 125 C is one of the fit's own temperatures, so no device miss is named
+beside its tables. ``make full-cells`` built all eight cells with the code of commit 2b0304e, in which the leakage's
+operating point holds only the nets at a logic level (Measurements). A first attempt stopped on that state of
+sg13g2_dfrbp_1, and its 1080 core-s of characterisation decks, run while the unit tests ran beside the 8 jobs,
+were taken from the cache. The figures below are from ``lib/low_1p08V_125C.md`` and from
+``signoff run signoff/lib.toml`` on the three assembled libraries (signoff 1.6c, ``lib/signoff-lib.txt``), which
+ends SIGNOFF PASS: liberty 108 of 108, logic 66 of 66, arcs 897 of 897.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - largest against ngspice
+     - LVF tables written
+     - cost (core-s)
+   * - sg13g2_dfrbp_1
+     - -1.3 %
+     - 8 of 8
+     - 5293
+   * - sg13g2_dfrbp_2
+     - -1.0 %
+     - 8 of 8
+     - 6616
+   * - sg13g2_dfrbpq_1
+     - +1.5 %
+     - 4 of 4
+     - 4384
+   * - sg13g2_dfrbpq_2
+     - -0.6 %
+     - 4 of 4
+     - 5028
+   * - sg13g2_sdfbbp_1
+     - +0.8 %
+     - 8 of 8
+     - 9860
+   * - sg13g2_dlhq_1
+     - -2.1 %
+     - 4 of 4
+     - 2621
+   * - sg13g2_slgcp_1
+     - -0.4 %
+     - 4 of 4
+     - 1942
+   * - sg13g2_inv_1
+     - -0.5 %
+     - 4 of 4
+     - 404
+
+All 44 LVF tables are written, and their 176 comparisons pass the sigma gate. The one nearest its bound is
+sg13g2_dfrbp_2 CLK to Q_N rise_transition at (1.9 ns, 0.24 pF), -9.7 %, 0.65 of the bound. Characterisation took
+6669 core-s (803 s on 8 jobs, at a load average of 0.4 to 5.8 on the 8-core machine) and the sensitivity pass
+9300 (at 5.8 to 8.2, which counts the run's own 8 jobs), 15969 against the budget of 15000. The corner misses it
+by 969 core-s (``vemta:budget:corner``), less than the other two. At 1.08 V the cells are faster at 125 C than at
+-40 C (sg13g2_dfrbp_1 CLK to Q rise 195 against 206 ps at the fastest grid point, 1.58 against 1.73 ns at the
+slowest), which may account for part of that. The cost of a transient at the two corners was not compared. The kit's samples at four points cost 20179 core-s.
+
 Audit
 -----
 
@@ -747,15 +805,19 @@ judged points, and the rest of the grid is reported as not determined, with the 
 table over the nominal table as a bound that is no better than the model which missed the gate. The audit is
 then not clean.
 
-On the two built corners (``reports/audit.md``, from ``make audit`` on the libraries of commit 12c9128), every
-delay table's sigma/mean is largest at the slowest clock slew and the lightest load, 2.5074 ns and 0.001 pF, and
-no transition table reaches 5 %. 18 of the 44 tables of slow_1p08V_125C and 21 of the 44 of low_1p08V_m40C hold
-a finding. The four reset flops and the latch lie above 5 % at 2.5074 ns only, from 0.001 pF up to 0.0234 pF
-at the slow corner (5.1 to 6.1 %) and up to 0.0648 pF at -40 C (5.5 to 6.4 %). There the nmos of the clock or
-enable input inverter (X5 of sg13g2_dfrbp_1, whose gate is CLK) carries 95 to 99 % of the variance, so the
-input stage, not the output stage, sets the spread. sg13g2_sdfbbp_1 stays at or below 4.98 % at the slow corner and reaches 5.35 % at -40 C. The
-clock gate's CLK to GCLK rise reaches 8.7 to 9.0 %, and the inverter 15.3 % (slow) and 14.0 % (-40 C) on its
-fall delay.
+On the three built corners (``reports/audit.md``, from ``make audit`` on the committed libraries), every delay
+table's sigma/mean is largest at the slowest clock slew and the lightest load, 2.5074 ns and 0.001 pF, and no
+transition table reaches 5 %. 18 of the 44 tables of slow_1p08V_125C, 21 of the 44 of low_1p08V_m40C and 22 of
+the 44 of low_1p08V_125C hold a finding. The four reset flops and the latch lie above 5 % at 2.5074 ns only,
+from 0.001 pF up to 0.0234 pF at the slow corner (5.1 to 6.1 %), up to 0.0648 pF at -40 C (5.5 to 6.4 %) and up
+to 0.0648 pF (0.108 pF on sg13g2_dfrbpq_2) at 125 C (5.7 to 7.1 %). There the nmos of the clock or enable input
+inverter (X5 of sg13g2_dfrbp_1, whose gate is CLK) carries 93 to 99 % of the variance, so the input stage, not
+the output stage, sets the spread. On the typical process at 1.08 V the largest sigma/mean of every delay table
+of the eight cells is higher at 125 C than at -40 C, by 0.1 to 14.3 points, as the written tables give it and
+with no standard error. sg13g2_sdfbbp_1 stays at or below 4.98 % at the slow corner and reaches 5.35 % at
+-40 C and 5.63 % at 125 C. The clock gate's CLK to GCLK rise reaches 8.7 to 9.0 % at the first two corners and
+10.2 % at 125 C, from a clock slew of 0.6408 ns. The inverter's fall delay reaches 15.3 % (slow) and 14.0 %
+(-40 C), and at 125 C its rise delay reaches 26.0 % and its fall delay 18.7 %.
 
 Drive swap
 ~~~~~~~~~~
@@ -770,6 +832,14 @@ two flops, and the report says "no drive-strength variant in the kit clears it" 
 reads the kit's cell netlist and checks that list. The findings of the two cells outside S3.1, sg13g2_dfrbpq_2 and
 sg13g2_inv_1, are reported without a swap.
 
+On the three built corners the swap clears 1 of the 38 points of findings that it judges: sg13g2_dfrbp_1 CLK to
+Q cell_rise at 2.5074 ns and 0.0122 pF at the slow corner, where sg13g2_dfrbp_2 reads 4.99 % against 5.27 %. At
+the other 37 the drive-2 cell stays above 5 %, 5.1 to 6.8 %, and at 13 of them its sigma/mean is higher than the
+drive-1 cell's. At every point the clock input inverter's nmos carries 91 to 99 % of the variance in both cells
+(X5 of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, X8 of sg13g2_dfrbp_2, X9 of sg13g2_dfrbpq_2, each with its gate on
+CLK). That inverter is the same in both drives, a 0.74 um nmos and a 1.12 um pmos, so the swap does not reach the
+transistor that sets the spread.
+
 For every point of a swap the report names the transistors that carry the variance in both cells, at the
 finding's grid point of the cell and at the drive-2 cell's grid point that weighs most in the interpolation, each
 with its polarity, gate and drain. These come from ``lib/transistors.json``, which ``make transistors`` writes
@@ -783,8 +853,14 @@ top. It exits 0 only when clean. ``tests/test_audit.py`` runs it on small librar
 a table exactly at 5 % and one just above it, two arcs with unequal peaks in both orders, a left-out table, a
 missing corner, cell, LVF arc, library, summary and written table, and garbled summaries, each with its expected
 result. One sigma/mean is compared with a hand calculation from the written tables, 0.0123 ns over 0.246 ns, in
-a nanosecond and a picosecond library. The same test file audits the committed libraries and compares the
-result with the committed report.
+a nanosecond and a picosecond library. The swap runs on a case of its own in ``tests/cases/swap``, whose drive-2
+cell has other slew and load axes: a drive-2 value exactly at 5 % and one just above, a point off the drive-2
+grid in both axes and one in the last interval of both, each against a bilinear hand calculation, the largest
+point in either order, a missing drive-2 cell, summary or table, a drive-2 table left out, a finding with no
+variant, and a missing or garbled transistor list. The same test file audits the committed libraries, compares
+the result with the committed report, and checks one swap figure of the slow corner by hand from the two written
+tables (sg13g2_dfrbp_2 at 2.5074 ns and 0.0122 pF, midway between its loads 0.001 and 0.0234 pF:
+0.04147105 / 0.83053 = 4.99 %).
 
 POCV in OpenSTA
 ---------------
@@ -820,8 +896,14 @@ Limits
 - The omissions of ``[[sigma.omit]]`` are set by hand from a run of ``vemta verify`` on every table (a copy of
   ``vemta.toml`` without the full profile's entries), so a new cell or corner needs that run before its fragment
   is final.
-- Only slow_1p08V_125C and low_1p08V_m40C are built. The other three low corners have no library, so the audit
-  fails, and its swap and trend rules are not built.
+- Only slow_1p08V_125C, low_1p08V_m40C and low_1p08V_125C are built. low_1p08V_27C and low_1p08V_75C have no
+  library, so the audit fails, and its trend rule is not built.
+- The swap's verdict is read from the written tables, whose sigma the gate holds within 15 % of the kit's
+  samples. The one point that it clears, at 4.99 % against the limit of 5 %, is not decided by that accuracy.
+- The swap compares the two cells at the same input slew. The drive-2 cell's CLK pin capacitance, and the clock
+  slew that it gives its driver, are not taken into account.
+- The drive-2 cell's transistors are named at its grid point that weighs most in the interpolation, not
+  interpolated between grid points.
 - The audit takes the LVF arcs that a cell must carry from the cell's sigma summary, which the sigma stage
   writes from the cell's plan. An arc that the plan itself left out would not be seen as absent.
 - A transistor's share in the audit is its share of the retained sensitivity variance. The perturbations not

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "design"
 LIBRARIES = {"committed": ROOT / "lib" / "slow_1p08V_125C.lib", "committed_cold": ROOT / "lib" / "low_1p08V_m40C.lib",
+             "committed_hot": ROOT / "lib" / "low_1p08V_125C.lib",
              "made_up": CASES / "made_up.lib"}
 PARTS = ("shift_register", "scan_chain", "latch_stage", "gated_counter")
 FLOP = r"sg13g2_dfrbpq?_\d+"

@@ -693,6 +693,9 @@ def swap_lines(entry, limit):
     if not judged:
         lines += ["No finding of a cell with a drive-2 variant.", ""]
     else:
+        points = sum(row["swap"]["of"] for _, row in judged)
+        cleared = sum(row["swap"]["cleared"] for _, row in judged)
+        lines += [f"The drive-2 swap clears {cleared} of the {points} points of findings that it judges here.", ""]
         lines += [f"Each point of a finding is read from the drive-2 cell's own ocv_sigma and nominal tables, each "
                   f"interpolated bilinearly at the finding's slew and load as OpenSTA does, and the swap clears it "
                   f"where that sigma/mean is {bare(limit)} or less. The drive-2 cell's transistors are those of its "

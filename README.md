@@ -8,9 +8,9 @@ checks both against the kit's own mismatch section. Later releases apply the mod
 sequential cells and write Liberty with LVF sigma tables, AOCV derate tables and a findings report. Release 1
 and part of release 2 exist now: sg13g2_dfrbp_1 at slow_1p08V_125C with nominal tables and LVF in the CI
 library `lib/ci/`, and full-profile libraries of every cell kind of the audit at the same corner and at the
-cold end of the team's low supply, `lib/slow_1p08V_125C.lib` and `lib/low_1p08V_m40C.lib`, each with its report
-`lib/CORNER.md`, signoff's verdict on both in `lib/signoff-lib.txt`, and the findings report `reports/audit.md`.
-No other corner is built. `doc/` is the reference manual.
+cold and the hot end of the team's low supply, `lib/slow_1p08V_125C.lib`, `lib/low_1p08V_m40C.lib` and
+`lib/low_1p08V_125C.lib`, each with its report `lib/CORNER.md`, signoff's verdict on the three in
+`lib/signoff-lib.txt`, and the findings report `reports/audit.md`. No other corner is built. `doc/` is the reference manual.
 
 ## Commands
 
@@ -20,8 +20,11 @@ No other corner is built. `doc/` is the reference manual.
 
 `make audit` runs `vemta audit` on the committed libraries of the corners at 1.08 V and writes
 `reports/audit.md`, with no simulation. For each cell, LVF arc and corner it gives the largest sigma/mean of each
-table, the slew and load region above 5 % and the transistors that carry the variance there. It fails, naming
-them, while a required cell, an LVF arc or a low corner is absent from the libraries.
+table, the slew and load region above 5 % and the transistors that carry the variance there. For each finding of
+sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 it reads the drive-2 cell's own tables at the same slew and load, and the swap
+clears the finding where sigma/mean there is 5 % or less. It fails, naming them, while a required cell, an LVF
+arc or a low corner is absent from the libraries. The transistors that the swap names are described from
+`lib/transistors.json`, which `make transistors` writes from the extracted cells.
 
 `make check` is the test command, and `.ci/run` calls it. It runs the unit tests, the CI profile
 (`vemta run --profile ci`, which takes the stages that the profile lists) and `signoff run` on
