@@ -238,7 +238,18 @@ def open_library(path):
     for key, attribute in (("vdd", "nom_voltage"), ("temperature", "nom_temperature")):
         if library.simple(attribute) is not None:
             stated[key] = liberty.numbers(library.simple(attribute), f"{path}: {attribute}")[0]
-    return {"path": str(path), "scales": scales, "templates": templates, "cells": cells, "stated": stated}
+    return {"path": str(path), "scales": scales, "templates": templates, "cells": cells, "stated": stated, "ocv": {}}
+
+
+def ocv_tables(library, cell):
+    """Every ocv table of a cell, read once for its own audit and every swap to it."""
+    if cell not in library["ocv"]:
+        try:
+            library["ocv"][cell] = file_tables(library["cells"][cell], library["templates"], library["scales"],
+                                               library["path"])
+        except (VerifyError, LibertyError) as error:
+            raise AuditError(str(error)) from error
+    return library["ocv"][cell]
 
 
 def nominal_table(library, cell, arc, name):
@@ -313,10 +324,7 @@ def spread(points, top, limit):
 def audit_cell(library, cell, summary, limit, absent):
     """One row a table of the cell's LVF arcs; a table or arc the library and the summary disagree on goes to absent."""
     path = library["path"]
-    try:
-        found = file_tables(library["cells"][cell], library["templates"], library["scales"], path)
-    except (VerifyError, LibertyError) as error:
-        raise AuditError(str(error)) from error
+    found = ocv_tables(library, cell)
     for key, stated in library["stated"].items():
         if abs(stated - summary[key]) > 1e-9:
             raise AuditError(f"{summary['path']}: {key} is {summary[key]:g}, and {path} states {stated:g}")
@@ -405,7 +413,7 @@ def summary_arc(summary, row, what):
     raise AuditError(f"{what}: {summary['path']} lists no arc {row['arc']}")
 
 
-def swap(row, source, library, target, summary, limit, what):
+def swap(row, own, library, target, summary, limit, what):
     """sigma/mean of the drive-2 cell's own tables, each interpolated at the points of the finding."""
     if target not in library["cells"]:
         raise AuditError(f"{what}: the drive-2 cell {target} is not in {library['path']}")
@@ -418,11 +426,7 @@ def swap(row, source, library, target, summary, limit, what):
     result = {"kind": "judged", "cell": target, "summary": summary["path"], "run": summary["run"], "points": []}
     if not table["written"]:
         return {**result, "kind": "not determined", "reason": table["reason"]}
-    try:
-        found = file_tables(library["cells"][target], library["templates"], library["scales"], library["path"])
-    except (VerifyError, LibertyError) as error:
-        raise AuditError(str(error)) from error
-    ocv = found.get((row["related_pin"], row["pin"]), {}).get(f"ocv_sigma_{row['table']}")
+    ocv = ocv_tables(library, target).get((row["related_pin"], row["pin"]), {}).get(f"ocv_sigma_{row['table']}")
     if ocv is None:
         raise AuditError(f"{what}: {library['path']} holds no ocv_sigma_{row['table']} of {target} {row['arc']}")
     same_axis(ocv.slews, arc["index_1"], f"{what}: {target} ocv_sigma_{row['table']} index_1")
@@ -439,7 +443,7 @@ def swap(row, source, library, target, summary, limit, what):
             raise AuditError(f"{where}: {target} {row['table']} interpolates to {mean:g} ns, and sigma/mean needs a "
                              f"mean above zero")
         i, j = nearest(arc["index_1"], slew), nearest(arc["index_2"], load)
-        result["points"].append({"slew": slew, "load": load, "ratio": ratio, "top": source(slew, load),
+        result["points"].append({"slew": slew, "load": load, "ratio": ratio, "top": source_top(own, row, slew, load),
                                  "sigma": sigma, "mean": mean, "swap_ratio": sigma / mean,
                                  "clears": not above(sigma / mean, limit),
                                  "grid": [arc["index_1"][i], arc["index_2"][j]], "swap_top": table["top"][i][j]})
@@ -449,19 +453,15 @@ def swap(row, source, library, target, summary, limit, what):
     return result
 
 
-def source_top(summary, row):
+def source_top(summary, row, slew, load):
     """The cell's own transistor shares at a grid point of its table, none for a table left out."""
-    arc = summary_arc(summary, row, f"{summary['path']}: {row['cell']}")
-    table = arc["tables"][row["table"]]
-
-    def top(slew, load):
-        if not row["written"]:
-            return None
-        what = f"{summary['path']}: {row['cell']} {row['arc']} {row['table']}"
-        i = position(arc["index_1"], slew, WRITTEN, f"{what}: slew {slew:g} ns")
-        j = position(arc["index_2"], load, WRITTEN, f"{what}: load {load:g} pF")
-        return table["top"][i][j]
-    return top
+    if not row["written"]:
+        return None
+    what = f"{summary['path']}: {row['cell']} {row['arc']} {row['table']}"
+    arc = summary_arc(summary, row, what)
+    i = position(arc["index_1"], slew, WRITTEN, f"{what}: slew {slew:g} ns")
+    j = position(arc["index_2"], load, WRITTEN, f"{what}: load {load:g} pF")
+    return arc["tables"][row["table"]]["top"][i][j]
 
 
 def swaps_of(entry, library, summaries, failed, swaps, limit, absent):
@@ -479,7 +479,7 @@ def swaps_of(entry, library, summaries, failed, swaps, limit, absent):
             try:
                 if target in failed:
                     raise AuditError(f"{what}: the drive-2 cell {target} was not audited ({failed[target]})")
-                row["swap"] = swap(row, source_top(summaries[row["cell"]], row), library, target,
+                row["swap"] = swap(row, summaries[row["cell"]], library, target,
                                    summaries.get(target), limit, what)
             except AuditError as error:
                 row["swap"] = {"kind": "not judged", "cell": target, "error": str(error)}

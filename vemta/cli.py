@@ -206,7 +206,7 @@ def command_transistors(arguments, config):
     if entry is None or not entry.get("cells"):
         raise configuration.ConfigError(f"profile '{arguments.profile}' lists no cells")
     output = arguments.output or audit.settings(config)["transistors"]
-    listed = transistors.write(entry["cells"], config["characterize"]["netlist"], output)
+    listed = transistors.write(entry["cells"], configuration.characterize_settings(config)["netlist"], output)
     print(f"transistors: {output} ({len(listed)} cells, {sum(len(cell) for cell in listed.values())} transistors)")
     return 0
 
