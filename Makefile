@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 VEMTA := PYTHONPATH=$(CURDIR) $(PYTHON) -m vemta --jobs $(JOBS)
 comma := ,
 
-.PHONY: audit transistors check install test extract devices fit run signoff full full-cells ci-report ci-library seed-study
+.PHONY: audit transistors check install test extract devices fit run signoff full full-cells proof ci-report ci-library seed-study
 
 # the spread of the committed libraries' LVF tables, into reports/audit.md, with no simulation
 audit: install
@@ -70,6 +70,18 @@ full-cells: install
 	signoff run signoff/lib.toml > lib/signoff-lib.txt; status=$$?; cat lib/signoff-lib.txt; \
 	$(VEMTA) --build build/full report --profile full --library --corners $(CORNERS) --signoff build/signoff/lib \
 	&& exit $$status
+
+# the off-grid proof of built corners, for instance make proof CORNERS=slow_1p08V_125C: each fragment's figures
+# lib/CORNER/CELL.proof.json, the report lib/CORNER.proof.md, lib/CORNER.lib assembled without the tables that
+# missed, and signoff's verdict on the libraries in lib/signoff-lib.txt
+comma_cells = $(subst $(space),$(comma),$(LIBRARY_CELLS))
+space := $(empty) $(empty)
+proof: install
+	signoff extract signoff/lib.toml $(LIBRARY_CELLS) --to build/extracted --out build/signoff/extract
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+		$(VEMTA) --build build/full proof --profile full --cells $(comma_cells) --corners $$corner || exit 1; \
+	done
+	signoff run signoff/lib.toml > lib/signoff-lib.txt; status=$$?; cat lib/signoff-lib.txt; exit $$status
 
 ci-report: install extract
 	$(VEMTA) run --profile ci --report reports/devices.md --sigma-report reports/sigma.md

@@ -115,15 +115,15 @@ capacitors and off transistors hold, needed source stepping at every point.
      - the delay template, refined on the load axis (below); the RESET_B arcs in the slowest side state
    * - setup and hold
      - D against the rising CLK
-     - a search to 2 ps on the 4 x 4 constraint grid (below), passing while CLK to Q is pushed out by less
-       than 10 %
+     - a search to 0.5 ps on the constraint grid, refined where it bends (below), passing while CLK to Q is
+       pushed out by less than 10 %
    * - recovery and removal
      - RESET_B against the rising CLK
      - as setup and hold
    * - minimum pulse width
      - CLK high and low, RESET_B low
-     - the same search at the first slew of the grid, written as a one-point table at that slew; the RESET_B
-       pulse from each of the four levels of CLK and D, the widest taken
+     - the same search at every slew of the constraint grid, refined on it; the RESET_B pulse from each of the
+       four levels of CLK and D, the widest taken
    * - pin capacitance
      - CLK, D, RESET_B
      - charge over swing at the fastest slew
@@ -149,8 +149,9 @@ constraints can differ from the full profile's by a few picoseconds.
 
 A search point passes where the output settles and its CLK to output delay exceeds the reference by at most
 10 %, the push-out limit. The search (``SecantSearch`` in ``vemta/search.py``) keeps an interval whose low end
-fails and whose high end passes, and ends when it is no wider than the resolution of 2 ps, at its passing end,
-as halving did. It differs in where it probes. Near the limit the push-out (delay over reference, less one)
+fails and whose high end passes, and ends when it is no wider than the resolution of 0.5 ps, at its passing
+end, as halving did. The committed libraries of the three corners were searched at 2 ps, which by itself used
+up the proof's floor of 2 ps (below). It differs in where it probes. Near the limit the push-out (delay over reference, less one)
 falls off about exponentially with the offset, so its logarithm is close to a straight line that bends slowly.
 The search therefore interpolates the offset against the logarithm of the push-out:
 
@@ -281,6 +282,76 @@ first, middle and last rows and columns of the table, not on every one. Every sh
 
 The slew axes keep their seven shipped points. The refined tables have their own templates,
 ``delay_template_7x10`` and ``delay_template_7x9``, with power templates of the same grid.
+
+The constraint and pulse-width grids are refined in the same way, with a search at each probed midpoint
+(``constraint_process`` in ``vemta/characterize.py``). The tables of one timing group share their grid, so an
+axis gains a midpoint where any of them misses linear interpolation there by more than the proof's bound,
+5 % of the value or 2 ps, whichever is larger (``refine_share = 1.0``). Probes run for two rounds on the first,
+middle and last rows and columns, and every point after the base grid starts from the table interpolated
+around it. A pulse width is searched at every slew of the constraint axis. The pulse is drawn from two ramps of
+its slew, so it can be no narrower than one ramp (slew over 0.6), and where the test already passes at that
+width the width is taken (``floor``). From 0.27 ns on, every pulse width of sg13g2_dfrbp_1 at the slow corner
+in the CI profile is that of its ramp. The shipped library's lie close to their ramps too (0.852, 2.085 and
+4.138 ns at 0.516, 1.263 and 2.507 ns, against ramps of 0.861, 2.105 and 4.179 ns).
+
+In the CI profile at the slow corner, with half the bound as the limit, the setup grid of sg13g2_dfrbp_1 grew to
+9 x 11 and the characterisation took 2417 core-s, four times that of the 4 x 4 grid. At the full bound the grids
+are 6 x 8 (setup), 9 x 9 (hold), 4 x 5 (recovery) and 4 x 7 (removal), and the pulse widths take 6 slews (CLK)
+and 5 (RESET_B). That characterisation took 1783 core-s on 8 jobs at a load average of 8 to 9, which counts the
+proof of the full-profile corners running beside it.
+
+Proof off the grid
+------------------
+
+``vemta proof`` judges the tables that signoff compares only roughly against direct runs at points that no
+table holds. The bound is 5 % of the direct run's value, and for constraints and pulse widths at least 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - written value
+     - direct run
+   * - setup, hold, recovery, removal
+     - the table read back from the library and interpolated as OpenSTA does (bilinear, linear beyond the
+       last index)
+     - the cell's own search at the point, with the characterisation's pass criterion and four times its
+       resolution (0.125 ps)
+   * - minimum pulse width
+     - as above, on the constrained transition; a table of one index holds its value
+     - the same search at the point's slew
+   * - pin capacitance
+     - ``rise_capacitance`` and ``fall_capacitance``
+     - the charge of the pin's small-signal capacitance (1 MHz) over a DC sweep in 2 mV steps, divided by
+       VDD, in every state of the other pins and the stored level, the operating points started from the nets
+       of that state
+   * - leakage
+     - each ``leakage_power`` state and ``cell_leakage_power``
+     - the supply power at the end of a transient held in the state, over 1 us and then ten times longer, up
+       to 1 ms, until its value at the end lies within 0.5 % of that at the middle
+   * - internal power
+     - the tables of the LVF arcs at one point and every passive table at one slew
+     - a direct transient at the point, measured as the characterisation measures energy
+
+The constraint points lie in the first interval of both axes, in the middle interval and in the last, at
+fractions of the interval that differ on the two axes and miss every midpoint that the refinement can add
+(``POINTS`` in ``vemta/proof.py``). The power point lies in the middle interval of the delay grid's slews and
+loads. A judged point that falls on an index of its table fails.
+
+A Liberty pin holds one capacitance. The gate judges it in the state that the characterisation measured it in,
+and every other state that keeps the outputs is a spread that is reported and stands on ``signoff/pending``. At the
+slow corner the D pin of sg13g2_dfrbp_1 draws 1.25 fF with RESET_B low against 2.00 fF with it high, and the D
+pin of sg13g2_sdfbbp_1 draws 1.44 fF while SCE selects SCD against 2.27 fF, so no single value holds every state
+to 5 %.
+
+In CI the proof judges sg13g2_dfrbp_1 at slow_1p08V_125C (``[profile.ci.proof]``): setup and hold of D,
+recovery and removal of RESET_B and the high pulse of CLK at the first and last points, the capacitance of D,
+one leakage state and the CLK to Q rise power, and a miss fails CI. In the full profile ``make full-cells`` runs
+it on every table of the cells it builds, and ``make proof CORNERS=...`` on the fragments already built. For a
+fragmented library the figures of each cell go to ``lib/CORNER/CELL.proof.json``, the report to
+``lib/CORNER.proof.md``, and ``lib/CORNER.lib`` is assembled again without the tables that missed. A capacitance
+cannot be left out, so one that misses stays and stands on ``signoff/pending``. The sigma gate and signoff
+judge the fragments and the assembled library as before.
 
 Results at the CI corner
 ------------------------
@@ -552,7 +623,8 @@ rewriter, and writes one fragment a cell and corner, ``lib/CORNER/CELL.lib``, a 
 sigma methods, the gate and the cost. ``vemta liberty`` then assembles ``lib/CORNER.lib`` from every fragment of
 the corner (``vemta/assemble.py``). Fragments must share their header apart from templates. Two templates of the
 same grid become one, and a name that two fragments give to different grids is renamed in the second, with its
-tables. The target then runs the sigma gate on every fragment of the corner and
+tables. ``vemta proof`` judges the named cells' tables off the grid and assembles the library again without
+those that missed (Proof off the grid). The target then runs the sigma gate on every fragment of the corner and
 ``signoff run signoff/lib.toml`` on the assembled library, keeps signoff's verdict in ``lib/signoff-lib.txt``,
 and writes ``lib/CORNER.md`` (``vemta report --library``) with each cell's counts, its kit median and largest
 nominal error from signoff's run, its sigma gate and its cost. Without ``--cells`` and ``--corners`` the full
@@ -880,10 +952,22 @@ Limits
 
 - Constraints pass while CLK to Q is pushed out by less than 10 % against the delay at the far end of the
   search. The kit's definition is not published, and the median of the constraints against the kit is 22 %.
-- Pulse widths are searched at one slew only.
+- The committed libraries of the three corners were built with 4 x 4 constraint grids, a resolution of 2 ps and
+  pulse widths at one slew. The proof left out every table of theirs that missed (``lib/CORNER.proof.md``), so
+  those libraries hold no setup check of the reset flops' D and no pulse width, until they are rebuilt with the
+  refined grids.
+- The proof judges three constraint points a table, not every interval, and the internal power of the LVF arcs
+  and the passive inputs only; the power of the asynchronous arcs and of the latch's D to Q arc is not judged.
+- A pin's capacitance is written from one state, and in other states it differs by up to 66 % (the clock gate's
+  GATE with CLK high), which one Liberty value cannot follow.
+- A capacitance sweep's operating points start from the state's nets, but an operating point has no history, and
+  at a latch it may land on the other level. The measured state is judged even so, because the
+  characterisation's transient kept the outputs there.
 - Each output pin carries the whole energy of a clock event, as signoff's energy check expects. A tool that
   adds the Q and Q_N groups counts it twice.
 - Capacitance is measured in one side state per pin at the fastest slew, and rise and fall are equal.
+- The constraint grids grow where they bend, so a cell's characterisation costs more than on the 4 x 4 grid (in
+  the CI profile 1783 core-s against about 700).
 - The characterize stage took 1005 core-s on 6 parallel jobs against its budget of 1000 in one run, and 950 in
   another, while other runs shared the machine.
 - An energy is taken over a window whose end currents stand for the leakage, and nothing checks that the supply

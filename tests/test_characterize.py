@@ -1,4 +1,5 @@
 import copy
+import functools
 from pathlib import Path
 
 import numpy
@@ -294,6 +295,70 @@ def test_grid_search_on_a_pushout_curve_takes_fewer_transients_than_halving():
     assert sum(result["transients"]) < 0.6 * 13 * len(GRID)
 
 
+def drive_constraint(boundaries, constrained, related, floor=False):
+    """The constraint process driven to its end, each key's test passing from boundaries[key](c, r) on."""
+    def grid_point(key, c, r):
+        return key, c, r
+
+    def builder(key, c, r, offset):
+        return {"key": key, "c": c, "r": r, "offset": offset}
+
+    def rows(task):
+        values = [[1.0 if point["offset"] >= boundaries[point["key"]](point["c"], point["r"]) else 0.0, 0.4]
+                  for point in task["points"]]
+        return {"values": numpy.array(values)}
+
+    searches = {key: (f"test {key}", functools.partial(grid_point, key), builder, lambda key, c, r: (0.0, 1.0), False)
+                for key in boundaries}
+    settings = {"resolution": 0.002, "pushout": 0.1, "proof_bound": 0.05, "proof_floor": 0.002, "refine_share": 0.5}
+    process = characterize.constraint_process(FakeStage(), searches, {"rise_constraint": list(boundaries)},
+                                              constrained, related, settings, floor=floor)
+    tasks = next(process)
+    try:
+        while True:
+            tasks = process.send([rows(task) for task in tasks])
+    except StopIteration as stop:
+        return stop.value
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1, 0.05), (0.05, 0.1)])
+def test_constraint_table_holds_the_greater_search_in_both_orders(rise, fall):
+    slews = [0.02, 0.5, 1.0, 2.5]
+    boundaries = {"rise": lambda c, r: rise + 0.1 * c - 0.02 * r, "fall": lambda c, r: fall + 0.1 * c - 0.02 * r}
+    result = drive_constraint(boundaries, slews, slews)
+    assert result["index_1"] == slews and result["index_2"] == slews
+    assert result["added"] == {"index_1": [], "index_2": []}
+    greater = boundaries["rise" if rise > fall else "fall"]
+    for i, c in enumerate(slews):
+        for j, r in enumerate(slews):
+            assert greater(c, r) <= result["written"]["rise_constraint"][i][j] <= greater(c, r) + 0.002
+            for key, boundary in boundaries.items():
+                assert boundary(c, r) <= result["tables"][key][i][j] <= boundary(c, r) + 0.002
+
+
+@pytest.mark.parametrize("widths, widest", [([0.13, 0.14, 0.12, 0.11], 1), ([0.14, 0.13, 0.11, 0.12], 0),
+                                            ([0.11, 0.12, 0.13, 0.14], 3)])
+def test_pulse_width_is_the_widest_side_state_at_every_slew(widths, widest):
+    slews = [0.02, 0.5, 1.0, 2.5]
+    boundaries = {side: (lambda c, r, width=width: width + 0.05 * c)
+                  for side, width in zip(resetflop.PULSE_SIDES, widths)}
+    result = drive_constraint(boundaries, slews, [None], floor=True)
+    assert result["index_1"] == slews and result["index_2"] == [None]
+    assert result["written"]["rise_constraint"] == result["tables"][resetflop.PULSE_SIDES[widest]]
+    for i, c in enumerate(slews):
+        width = widths[widest] + 0.05 * c
+        assert width <= result["written"]["rise_constraint"][i][0] <= width + 0.002
+
+
+def test_pulse_that_passes_at_the_low_end_takes_it_only_with_the_floor():
+    boundaries = {1: lambda c, r: -0.1, 0: lambda c, r: 0.12}
+    result = drive_constraint(boundaries, [0.02, 2.5], [None], floor=True)
+    assert result["tables"][1] == [[0.0], [0.0]]
+    assert result["written"]["rise_constraint"] == result["tables"][0]
+    with pytest.raises(MeasurementError, match="not bracketed.*low end"):
+        drive_constraint(boundaries, [0.02, 2.5], [None])
+
+
 def test_bilinear_interpolation_off_the_grid():
     corners = {(0.0, 0.0): 1.0, (2.0, 0.0): 3.0, (0.0, 4.0): 5.0, (2.0, 4.0): 11.0}
     assert characterize.interpolate(corners, [(1.0, 1.0)]) == [pytest.approx(3.5)]
@@ -358,17 +423,6 @@ def test_reset_pulse_side_states_share_one_deck():
     assert all(shape == shapes[0] for shape in shapes)
 
 
-@pytest.mark.parametrize("widths, index", [([0.13, 0.14, 0.12, 0.11], 1), ([0.14, 0.13, 0.11, 0.12], 0),
-                                           ([0.11, 0.12, 0.13, 0.14], 3)])
-def test_widest_side_state_is_taken(widths, index):
-    assert resetflop.widest_side(widths) == index
-
-
-def test_no_pulse_width_fails():
-    with pytest.raises(ValueError):
-        resetflop.widest_side([])
-
-
 @pytest.mark.parametrize("kind, edge, leads", [("setup", "rise", True), ("hold", "rise", False),
                                                ("recovery", "rise", True), ("removal", "rise", False)])
 def test_constraint_offset_places_the_data_edge(kind, edge, leads):
@@ -418,6 +472,9 @@ def test_window_a_rounding_hair_past_the_end_is_accepted():
 
 # the fine-resolution check of one setup and one hold value
 
+CHECK_SLEWS = [0.0186, 0.51636]
+
+
 def check_record(setup, hold):
     table = [[0.0, 0.0], [0.0, 0.0]]
     rise_setup = [row[:] for row in table]
@@ -425,14 +482,14 @@ def check_record(setup, hold):
     rise_hold = [row[:] for row in table]
     rise_hold[1][1] = hold
     return {"constraints": [
-        {"pin": "D", "timing_type": "setup_rising", "rise_constraint": rise_setup,
-         "fall_constraint": [[0.0, 0.0], [0.0, 0.29]]},
-        {"pin": "D", "timing_type": "hold_rising", "rise_constraint": rise_hold,
-         "fall_constraint": [[0.0, 0.0], [0.0, -0.12]]}]}
+        {"pin": "D", "timing_type": "setup_rising", "index_1": CHECK_SLEWS, "index_2": CHECK_SLEWS,
+         "rise_constraint": rise_setup, "fall_constraint": [[0.0, 0.0], [0.0, 0.29]]},
+        {"pin": "D", "timing_type": "hold_rising", "index_1": CHECK_SLEWS, "index_2": CHECK_SLEWS,
+         "rise_constraint": rise_hold, "fall_constraint": [[0.0, 0.0], [0.0, -0.12]]}]}
 
 
 def fine(value):
-    return {"value": value, "resolution": 0.0002, "index": (1, 1)}
+    return {"value": value, "resolution": 0.0002, "index": (1, 1), "slews": [CHECK_SLEWS[1], CHECK_SLEWS[1]]}
 
 
 def test_fine_check_bound_just_inside_and_just_past():
@@ -457,6 +514,22 @@ def test_fine_check_catches_a_factor_of_two_and_a_swapped_edge():
     checks, failures = characterize.compare_checks(check_record(0.29, -0.12),
                                                    {"check_setup": fine(0.347), "check_hold": fine(-0.084)}, settings)
     assert len(failures) == 2 and all(check["swap_visible"] for check in checks)
+
+
+def test_fine_check_finds_its_slews_in_a_refined_grid():
+    settings = {"resolution": 0.002}
+    record = check_record(0.347, -0.084)
+    # a constrained slew added below the checked one moves it to the third row
+    for entry in record["constraints"]:
+        entry["index_1"] = [CHECK_SLEWS[0], 0.2, CHECK_SLEWS[1]]
+        for key in ("rise_constraint", "fall_constraint"):
+            entry[key].insert(1, [9.0, 9.0])
+    checks, failures = characterize.compare_checks(record, {"check_setup": fine(0.347), "check_hold": fine(-0.084)},
+                                                   settings)
+    assert not failures and [check["what"].split(" at ")[1] for check in checks] == ["index (2, 1)"] * 2
+    with pytest.raises(MeasurementError, match="0.3 ns is not an index of its index_1"):
+        characterize.compare_checks(record, {"check_setup": {**fine(0.347), "slews": [0.3, CHECK_SLEWS[1]]},
+                                             "check_hold": fine(-0.084)}, settings)
 
 
 # leakage at the operating point

@@ -368,6 +368,17 @@ def test_blocked_gclk_passes_only_when_it_stays_low():
 
 # the record from made-up stage results
 
+CONSTRAINT_SLEWS = [0.0186, 1.263]
+
+
+def constraint_result(values, written, constrained, related):
+    """What constraint_process returns on a grid left unrefined, from each search's values row by row."""
+    tables = {key: numpy.reshape(found, (len(constrained), len(related))).tolist() for key, found in values.items()}
+    return {"index_1": list(constrained), "index_2": list(related), "tables": tables,
+            "written": {name: numpy.max([tables[key] for key in keys], axis=0).tolist() for name, keys in written.items()},
+            "transients": [], "secants": [], "rounds": 0, "added": {"index_1": [], "index_2": []}}
+
+
 def results(open_width, close_width):
     gate = plan()
     slews, loads = [0.0186, 0.6408], [0.001, 0.3]
@@ -378,12 +389,16 @@ def results(open_width, close_width):
                            0.4 + i + 10 * j, 0.5 + i + 10 * j, 0.6 + i + 10 * j]
     found = {"clk": {"index_1": slews, "index_2": loads, "table": table, "states": [(1, 0)],
                      "probe_miss": {"slew": 0.01, "load": 0.01}, "added": {"slew": [], "load": []}},
-             "pulse_clk_low_open": {"values": [open_width]}, "pulse_clk_low_close": {"values": [close_width]},
              "leakage": numpy.arange(12, dtype=float).reshape(12, 1) + 1000.0}
+    # each width grows by 10 ps at the slower constrained slew
+    widths = {"clk_low_open": [open_width, open_width + 0.01], "clk_low_close": [close_width, close_width + 0.01]}
+    found["pulse"] = constraint_result(widths, {"fall_constraint": list(clockgate.PULSES)}, CONSTRAINT_SLEWS, [None])
+    edges = ("rise", "fall")
     for pin in ("gate", "sce"):
         for kind in ("setup", "hold"):
-            for edge in ("rise", "fall"):
-                found[f"{kind}_{pin}_{edge}"] = {"values": [0.1 * k for k in range(4)]}
+            found[f"{kind}_{pin}"] = constraint_result({edge: [0.1 * k for k in range(4)] for edge in edges},
+                                                       {f"{edge}_constraint": [edge] for edge in edges},
+                                                       CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
     for pin, clock in gate.input_states():
         found[f"input_{pin}_{clock}"] = numpy.array([[0.002 + clock * 0.001, 0.01, 0.003, 0.02]] * 2)
     return found
@@ -397,7 +412,7 @@ class Corner:
 
 
 def assembled(open_width, close_width):
-    header = {**HEADER, "constraint": ("c", [[0.0186, 1.263], [0.0186, 1.263]]), "passive": ("p", [[0.0186, 0.6408]]),
+    header = {**HEADER, "constraint": ("c", [CONSTRAINT_SLEWS, CONSTRAINT_SLEWS]), "passive": ("p", [[0.0186, 0.6408]]),
               "library": "sg13g2_stdcell_slow_1p08V_125C"}
     settings = {"resolution": 0.002, "pushout": 0.1, "parasitics": "c"}
 
@@ -425,7 +440,8 @@ def test_assembled_record_takes_the_rise_and_fall_columns():
 @pytest.mark.parametrize("open_width, close_width", [(0.25, 0.18), (0.18, 0.25)])
 def test_low_pulse_is_the_greater_of_both_levels_in_both_orders(open_width, close_width):
     (pulse,) = assembled(open_width, close_width)["min_pulse_width"]
-    assert pulse["pin"] == "CLK" and pulse["low"] == 0.25 and "high" not in pulse
+    assert pulse["pin"] == "CLK" and pulse["low"] == [0.25, 0.26] and "high" not in pulse
+    assert pulse["index_1"] == CONSTRAINT_SLEWS
 
 
 def test_assembled_record_is_written(tmp_path, kit):
@@ -443,13 +459,14 @@ def check_record(setup, hold):
         for timing_type, value, other in (("setup_rising", setup, 0.31), ("hold_rising", hold, -0.19)):
             rise = [[0.0, 0.0], [0.0, value if pin == "GATE" else 0.0]]
             fall = [[0.0, 0.0], [0.0, other]]
-            constraints.append({"pin": pin, "timing_type": timing_type, "rise_constraint": rise,
-                                "fall_constraint": fall})
+            constraints.append({"pin": pin, "timing_type": timing_type, "index_1": CONSTRAINT_SLEWS,
+                                "index_2": CONSTRAINT_SLEWS, "rise_constraint": rise, "fall_constraint": fall})
     return {"constraints": constraints}
 
 
 def fine(value):
-    return {"value": value, "resolution": 0.0002, "index": (1, 1), "edge": "rise"}
+    return {"value": value, "resolution": 0.0002, "index": (1, 1), "edge": "rise",
+            "slews": [CONSTRAINT_SLEWS[1], CONSTRAINT_SLEWS[1]]}
 
 
 def gate_checks(record, results, settings):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from vemta import liberty
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "design"
 LIBRARIES = {"committed": ROOT / "lib" / "slow_1p08V_125C.lib", "committed_cold": ROOT / "lib" / "low_1p08V_m40C.lib",
@@ -26,6 +28,9 @@ PATHS = {
     "gated_counter": [(("CLK", FLOP), ("D", FLOP), None)],
 }
 WARNING = re.compile(r"(?im)^\s*\[?(warning|error)")
+# the capturing pins of the paths and the cells that the design maps them to
+CAPTURING = {("sg13g2_dfrbp_1", "D"), ("sg13g2_dfrbp_2", "D"), ("sg13g2_dfrbpq_1", "D"), ("sg13g2_dfrbpq_2", "D"),
+             ("sg13g2_sdfbbp_1", "SCD"), ("sg13g2_dlhq_1", "D")}
 
 
 def run(command, folder, **variables):
@@ -112,7 +117,32 @@ def matches(row, pin, cell):
     return re.fullmatch(pin, row[0].rsplit("/", 1)[-1]) and re.fullmatch(cell, row[1])
 
 
-def check_parts(text):
+def setup_pins(library):
+    """(cell, pin) of every setup check that the library holds, and its cells."""
+    found, cells = set(), set()
+    for cell in liberty.parse(library.read_text(), str(library), whole=True).groups("cell"):
+        cells.add(cell.names[0])
+        for pin in cell.groups("pin"):
+            if any((timing.simple("timing_type") or "").startswith("setup_") for timing in pin.groups("timing")):
+                found.add((cell.names[0], pin.names[0]))
+    return found, cells
+
+
+def left_out_setups(library):
+    """(cell, pin) of every setup table that the proof left out of a committed library, from its figures."""
+    found = set()
+    for path in (library.parent / library.stem).glob("*.proof.json"):
+        figures = json.loads(path.read_text())
+        for entry in figures["left_out"]:
+            address = entry["address"]
+            if address.get("timing_type", "").startswith("setup_"):
+                found.add((figures["cell"], address["pin"]))
+    return found
+
+
+def check_parts(text, unchecked=()):
+    """Every part's paths must be timed, except a path whose capturing pin has no setup check in any of the
+    cells that its pattern names (unchecked lists those the library lacks), which must have none."""
     parts = parse_parts(text)
     assert set(parts) == set(PARTS), text
     for part, wanted in PATHS.items():
@@ -121,6 +151,13 @@ def check_parts(text):
                      if matches(path["pins"][0], *launch) and matches(path["pins"][-1], *capture)
                      and (through is None or any(matches(row, *through) for row in path["pins"][1:-1]))
                      and all(row[0].startswith(f"{part}/") for row in path["pins"])]
+            named = {(cell, pin) for cell, pin in CAPTURING if re.fullmatch(capture[1], cell) and pin == capture[0]}
+            lacking = named & set(unchecked)
+            # which of the cells the mapping picks is its own choice, so only all or none may lack the check
+            assert not lacking or lacking == named, f"{part}: only {sorted(lacking)} of {sorted(named)} lack a setup"
+            if lacking:
+                assert not found, f"{part}: a timed path to {capture}, whose setup the library lacks:\n{text}"
+                continue
             assert found, f"{part}: no timed path from {launch} to {capture}:\n{text}"
             for path in found:
                 assert math.isfinite(path["slack"]), path
@@ -168,9 +205,14 @@ def test_parts_map_to_their_cells(folder, source):
 
 @pytest.mark.parametrize("source", LIBRARIES)
 def test_every_part_has_a_timed_path(folder, source):
-    text = time_design(LIBRARIES[source], folder)
+    library = LIBRARIES[source]
+    text = time_design(library, folder)
     assert not WARNING.search(text), text
-    check_parts(text)
+    # a setup that the proof left out of a committed library takes its paths with it, and nothing else may
+    held, cells = setup_pins(library)
+    unchecked = {(cell, pin) for cell, pin in CAPTURING if cell in cells and (cell, pin) not in held}
+    assert unchecked == (left_out_setups(library) & CAPTURING) - held, (unchecked, left_out_setups(library))
+    check_parts(text, unchecked)
 
 
 def test_made_up_clock_to_q_is_timed_with_its_sigma(folder):

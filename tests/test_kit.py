@@ -93,7 +93,7 @@ def test_run_stages_follow_the_profile():
     from vemta.cli import STAGES
 
     known = list(STAGES)
-    assert configuration.stages(config, "ci", known)[-5:] == ["characterize", "sigma", "liberty", "verify", "report"]
+    assert configuration.stages(config, "ci", known)[-6:] == ["characterize", "sigma", "liberty", "proof", "verify", "report"]
     assert configuration.stages(config, "full", known) == known
 
 

@@ -195,6 +195,14 @@ def test_garbled_raw_file_fails(tmp_path, content):
 
 # the record
 
+def constraint_result(values, written, constrained, related):
+    """What constraint_process returns on a grid left unrefined, from each search's values row by row."""
+    tables = {key: numpy.reshape(found, (len(constrained), len(related))).tolist() for key, found in values.items()}
+    return {"index_1": list(constrained), "index_2": list(related), "tables": tables,
+            "written": {name: numpy.max([tables[key] for key in keys], axis=0).tolist() for name, keys in written.items()},
+            "transients": [], "secants": [], "rounds": 0, "added": {"index_1": [], "index_2": []}}
+
+
 def made_up_results(widths):
     slews, loads = [0.0186, 0.6408], [0.001, 0.3]
     constrained = [0.0186, 2.5074]
@@ -206,13 +214,17 @@ def made_up_results(widths):
                 "table": numpy.array([[[offset + 0.1 * column + i + 10 * j for column in range(6)]
                                        for j in range(2)] for i in range(2)])}
 
-    results = {"gate": table(0.0), "data": table(100.0), "pulse": {"values": list(widths)},
+    # widths to store a 1 and a 0, each 10 ps longer at the slower constrained slew
+    stored = {level: [width, width + 0.01] for level, width in zip((1, 0), widths)}
+    results = {"gate": table(0.0), "data": table(100.0),
+               "pulse": constraint_result(stored, {"rise_constraint": [1, 0]}, constrained, [None]),
                "input_d": numpy.array([[0.0026, 0.006, 0.0027, 0.009]] * 3),
                "input_gate": numpy.array([[0.0028, 0.007, 0.0029, 0.01]] * 3),
                "leakage": numpy.arange(6, dtype=float).reshape(6, 1) + 2000}
     for kind in ("setup", "hold"):
-        for number, edge in enumerate(("rise", "fall")):
-            results[f"{kind}_{edge}"] = {"values": [0.1 * number + 0.01 * k for k in range(4)]}
+        values = {edge: [0.1 * number + 0.01 * k for k in range(4)] for number, edge in enumerate(("rise", "fall"))}
+        results[kind] = constraint_result(values, {"rise_constraint": ["rise"], "fall_constraint": ["fall"]},
+                                          constrained, constrained)
     header = {"constraint": ("c", (constrained, constrained)), "passive": ("p", ([0.0186, 0.6408, 2.5074],)),
               "library": "sg13g2_stdcell_slow_1p08V_125C", "thresholds": HEADER["thresholds"]}
     return results, header
@@ -232,10 +244,11 @@ def assembled(widths):
     return plan().assemble(cell, MadeUpCorner(), header, results, settings, {"run": "tests"})
 
 
-@pytest.mark.parametrize("widths, wanted", [((0.142, 0.118), 0.142), ((0.118, 0.142), 0.142)])
+@pytest.mark.parametrize("widths, wanted", [((0.142, 0.118), [0.142, 0.152]), ((0.118, 0.142), [0.142, 0.152])])
 def test_greater_pulse_width_is_written_in_both_orders(widths, wanted):
     record = assembled(widths)
-    assert record["min_pulse_width"] == [{"pin": "GATE", "slew": 0.0186, "resolution": 0.002, "high": wanted}]
+    assert record["min_pulse_width"] == [{"pin": "GATE", "index_1": [0.0186, 2.5074], "resolution": 0.002,
+                                          "high": wanted}]
 
 
 def test_record_takes_rise_from_the_first_edge_and_fall_from_the_second():
@@ -300,6 +313,9 @@ def test_grid_search_takes_each_point_own_reference():
 
 # the own check at a tenth of the resolution
 
+CHECK_SLEWS = [0.0186, 0.51636]
+
+
 def check_record(setup, hold):
     table = [[0.0, 0.0], [0.0, 0.0]]
     rise_setup = copy.deepcopy(table)
@@ -307,12 +323,14 @@ def check_record(setup, hold):
     rise_hold = copy.deepcopy(table)
     rise_hold[1][1] = hold
     return {"constraints": [
-        {"pin": "D", "timing_type": "setup_falling", "rise_constraint": rise_setup, "fall_constraint": [[0.0, 0.0], [0.0, 0.19]]},
-        {"pin": "D", "timing_type": "hold_falling", "rise_constraint": rise_hold, "fall_constraint": [[0.0, 0.0], [0.0, -0.3]]}]}
+        {"pin": "D", "timing_type": "setup_falling", "index_1": CHECK_SLEWS, "index_2": CHECK_SLEWS,
+         "rise_constraint": rise_setup, "fall_constraint": [[0.0, 0.0], [0.0, 0.19]]},
+        {"pin": "D", "timing_type": "hold_falling", "index_1": CHECK_SLEWS, "index_2": CHECK_SLEWS,
+         "rise_constraint": rise_hold, "fall_constraint": [[0.0, 0.0], [0.0, -0.3]]}]}
 
 
 def fine(value):
-    return {"value": value, "resolution": 0.0002, "index": (1, 1)}
+    return {"value": value, "resolution": 0.0002, "index": (1, 1), "slews": [CHECK_SLEWS[1], CHECK_SLEWS[1]]}
 
 
 def test_fine_check_of_the_falling_constraints_just_inside_and_just_past():
@@ -381,6 +399,7 @@ def test_check_process_reaches_a_tenth_of_the_resolution(kind):
         result = stop.value
     assert boundary <= result["value"] <= boundary + 0.0002
     assert result["resolution"] == pytest.approx(0.0002) and result["index"] == (1, 1)
+    assert result["slews"] == [0.51636, 0.51636]
 
 
 def test_check_deck_refuses_an_edge_before_the_written_level():

@@ -343,19 +343,32 @@ def table_result(edges, states):
             "probe_miss": {"slew": 0.01, "load": 0.02}, "added": {"slew": [], "load": []}}
 
 
+def constraint_result(values, written, constrained, related):
+    """What constraint_process returns on a grid left unrefined, from each search's values row by row."""
+    tables = {key: numpy.reshape(found, (len(constrained), len(related))).tolist() for key, found in values.items()}
+    return {"index_1": list(constrained), "index_2": list(related), "tables": tables,
+            "written": {name: numpy.max([tables[key] for key in keys], axis=0).tolist() for name, keys in written.items()},
+            "transients": [], "secants": [], "rounds": 0, "added": {"index_1": [], "index_2": []}}
+
+
 def results(pulses=None, select=None):
+    """pulses maps a pulse kind to side states and their widths at each constrained slew."""
     scan = flop()
+    _, (constrained, related) = ASSEMBLY_HEADER["constraint"]
     found = {"clk": {**table_result(4, ["SCE=0 SCD=0"]), "screened": list(scanflop.CLOCK_STATES), "spread": 3e-5},
              "reset": table_result(2, [(0, 1), (1, 1)]), "set": table_result(2, [(1, 0)])}
-    for name, kind, pin, edge, levels in scan.searches():
-        found[name] = {"values": [0.1, 0.2, 0.3, 0.4]}
-    for name, values in (select or {}).items():
-        found[name] = {"values": values}
+    for kind, pin in scanflop.CONSTRAINTS:
+        values, written = {}, {}
+        for name, search_kind, search_pin, edge, levels in scan.searches():
+            if (search_kind, search_pin) == (kind, pin):
+                values[name] = (select or {}).get(name, [0.1, 0.2, 0.3, 0.4])
+                written.setdefault(f"{edge}_constraint", []).append(name)
+        found[f"{kind}_{pin}"] = constraint_result(values, written, constrained, related)
     for kind, pin, level, states in scanflop.PULSES:
-        for state in states:
-            found[scanflop.pulse_key(kind, state)] = {"values": [0.15]}
-    for key, value in (pulses or {}).items():
-        found[key] = {"values": [value]}
+        widths = {state: [0.15, 0.15] for state in states}
+        widths.update((pulses or {}).get(kind, {}))
+        table = "rise_constraint" if level == "high" else "fall_constraint"
+        found[f"pulse_{kind}"] = constraint_result(widths, {table: list(states)}, constrained, [None])
     for pin in INPUTS:
         found[f"input_{pin}"] = numpy.array([[0.002, 0.01, 0.002, 0.011], [0.002, 0.012, 0.002, 0.013]])
     found["leakage"] = numpy.arange(25, dtype=float).reshape(25, 1) + 3000
@@ -376,13 +389,12 @@ def test_select_constraint_is_the_larger_of_both_levels_in_either_order(first, s
     assert entry["fall_constraint"] == [[0.1, 0.2], [0.3, 0.4]]
 
 
-@pytest.mark.parametrize("slow, fast", [("pulse_reset_low_01", "pulse_reset_low_11"),
-                                        ("pulse_reset_low_11", "pulse_reset_low_01")])
+@pytest.mark.parametrize("slow, fast", [((0, 1), (1, 1)), ((1, 1), (0, 1))])
 def test_pulse_width_is_the_widest_side_state_in_either_order(slow, fast):
-    data = assemble(results(pulses={slow: 0.2361, fast: 0.2255}))
+    data = assemble(results(pulses={"reset_low": {slow: [0.2361, 0.2402], fast: [0.2255, 0.229]}}))
     entry = next(item for item in data["min_pulse_width"] if item["pin"] == "RESET_B")
-    assert entry["low"] == 0.2361
-    assert sorted(entry["states"]["low"].values())[-2:] == [0.2255, 0.2361]
+    assert entry["low"] == [0.2361, 0.2402] and entry["index_1"] == [0.02, 2.0]
+    assert sorted(entry["states"]["low"].values())[-2:] == [[0.2255, 0.229], [0.2361, 0.2402]]
 
 
 def test_record_holds_every_arc_with_its_type():
@@ -402,8 +414,12 @@ def test_record_holds_every_arc_with_its_type():
 
 def test_missing_search_result_fails():
     found = results()
-    del found["hold_SCE_fall_10"]
+    del found["hold_SCE"]["tables"]["hold_SCE_fall_10"]
     with pytest.raises(KeyError, match="hold_SCE_fall_10"):
+        assemble(found)
+    found = results()
+    del found["removal_SET_B"]
+    with pytest.raises(KeyError, match="removal_SET_B"):
         assemble(found)
 
 

@@ -7,9 +7,10 @@ from vemta.liberty import LibertyError
 KINDS = ("lu_table_template", "power_lut_template")
 
 
-def assemble(fragments, output, say=print):
+def assemble(fragments, output, say=print, omit=None):
     """Write one library from the fragment libraries of one corner, each a header and its cells, and return
-    its path."""
+    its path. omit maps a cell to the tables that the proof found off their direct runs, which the library
+    leaves out (leave_out)."""
     if not fragments:
         raise LibertyError("no fragments to assemble")
     paths = sorted((Path(path) for path in fragments), key=lambda path: (path.name, str(path)))
@@ -35,6 +36,8 @@ def assemble(fragments, output, say=print):
                 raise LibertyError(f"cell {name} is given twice, in {owner[name]} and in {path}")
             owner[name] = path
             rename_tables(cell, renamed, path)
+            for address in (omit or {}).get(name, []):
+                leave_out(cell, address, path)
             cells.append(cell)
     cells.sort(key=lambda cell: cell.names[0])
 
@@ -42,6 +45,10 @@ def assemble(fragments, output, say=print):
     for path, block in zip(paths, blocks):
         lines.append(f"   {path}")
         lines += [f"     {line}" for line in block]
+    left = sum(len(addresses) for addresses in (omit or {}).values())
+    if left:
+        lines.append(f"   without {left} tables that the off-grid proof found off their direct runs, which the "
+                     f"*.proof.json figures beside the fragments list")
     lines.append("*/")
     lines += header_lines(libraries[0], merged)
     for cell in cells:
@@ -174,6 +181,46 @@ def rename_tables(cell, renamed, path):
             name = group.names[0] if group.names else ""
             raise LibertyError(f"{path}, line {group.line}: {group.kind} ({name}) of cell {cell.names[0]} "
                                f"names no template of the fragment")
+
+
+# tables left out
+
+TABLE_KINDS = {"timing": ("rise_constraint", "fall_constraint"), "internal_power": ("rise_power", "fall_power")}
+
+
+def matches(group, address):
+    if group.kind == "leakage_power":
+        return (group.simple("when") or "").strip('"') == address["when"]
+    related = (group.simple("related_pin") or "").strip('"').split()
+    if address.get("related_pin") and related != [address["related_pin"]]:
+        return False
+    if address.get("when") and (group.simple("when") or "").strip('"') != address["when"]:
+        return False
+    return group.kind != "timing" or (group.simple("timing_type") or "").strip('"') == address["timing_type"]
+
+
+def leave_out(cell, address, path):
+    """Take one table out of a cell: a constraint or pulse-width table of a timing group, an internal-power table,
+    or a leakage state; a timing or power group left with no table goes too."""
+    what = f"{path}: {cell.names[0]} " + ", ".join(f"{key} {value}" for key, value in address.items())
+    if address["group"] == "leakage_power":
+        found = [item for item in cell.items if item[0] == "group" and item[1].kind == "leakage_power"
+                 and matches(item[1], address)]
+        if len(found) != 1:
+            raise LibertyError(f"{what}: {len(found)} leakage_power groups to leave out, not one")
+        cell.items.remove(found[0])
+        return
+    pins = [group for group in cell.groups("pin") if group.names[0] == address["pin"]]
+    groups = [group for pin in pins for group in pin.groups(address["group"]) if matches(group, address)]
+    tables = [(group, item) for group in groups for item in group.items
+              if item[0] == "group" and item[1].kind == address["table"]]
+    if len(tables) != 1:
+        raise LibertyError(f"{what}: {len(tables)} tables to leave out, not one")
+    group, item = tables[0]
+    group.items.remove(item)
+    if not any(entry[0] == "group" and entry[1].kind in TABLE_KINDS[address["group"]] for entry in group.items):
+        for pin in pins:
+            pin.items[:] = [entry for entry in pin.items if not (entry[0] == "group" and entry[1] is group)]
 
 
 # writing

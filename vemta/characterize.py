@@ -13,7 +13,7 @@ import numpy
 
 from vemta import cells, config as configuration, liberty, measure, raw, spice
 from vemta.measure import MeasurementError, NoCrossing
-from vemta.search import SecantSearch
+from vemta.search import AtLowEnd, SecantSearch
 
 # edge times and ramps are in ns, loads in pF, energies in pJ, leakage in pW
 
@@ -30,6 +30,7 @@ PREPARE = 0.5
 START = 3.0
 # rounds of grid refinement between the shipped indices
 REFINE_DEPTH = 3
+CONSTRAINT_DEPTH = 2
 # search windows run on after the test edge until the output has settled
 SEARCH_TAIL = 1.2
 SEARCH_AFTER_CLOCK = 1.1
@@ -380,7 +381,7 @@ def measure_bracket(raw_path, task):
         if not passes(high, None, task["pushout"], task["forbid"]):
             raise MeasurementError(f"search not bracketed: the test fails at the high end ({label})")
         reference = None if task["forbid"] else high[1]
-        if passes(low, reference, task["pushout"], task["forbid"]):
+        if passes(low, reference, task["pushout"], task["forbid"]) and not task.get("floor"):
             raise MeasurementError(f"search not bracketed: the test passes at the low end "
                                    f"({task['points'][k]['info']['label']})")
     return {"values": rows}
@@ -540,8 +541,12 @@ def table_process(stage, name, builder, states, slews, loads, edges, settings, l
                       "load": [round(value, 9) for value in sorted(set(index_2) - set(loads))]}}
 
 
-def search_process(stage, name, builder, grid, bracket, settings, forbid=False, seeds=None, coordinates=None):
+def search_process(stage, name, builder, grid, bracket, settings, forbid=False, seeds=None, coordinates=None,
+                   floor=False, predict=None):
     """A search at every grid point, one deck a round holding the probes of the unfinished points.
+
+    With floor, a test that passes at the low end of its interval takes that end as its result. With predict, a
+    function of a point's coordinates, and no seeds, every point starts at its prediction.
 
     The seed points are searched over their whole interval. The others start at the value interpolated
     between the seeds, simulated beside the far end, and search the whole interval from there; its ends are
@@ -558,33 +563,46 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
 
     def checked(indices, lows, highs, label):
         points = [builder(*grid[k], lows[k]) for k in indices] + [builder(*grid[k], highs[k]) for k in indices]
-        (result,) = yield [stage.task(f"{name} {label}", "bracket", points, pushout=pushout, forbid=forbid)]
+        extra = {"floor": True} if floor else {}
+        (result,) = yield [stage.task(f"{name} {label}", "bracket", points, pushout=pushout, forbid=forbid, **extra)]
         rows = result["values"]
         for n, k in enumerate(indices):
             transients[k] += 2
             if references[k] is None and not forbid:
                 references[k] = rows[len(indices) + n][1]
             low_row, high_row = rows[n], rows[len(indices) + n]
+            if floor and passes(low_row, references[k], pushout, forbid):
+                searches[k] = AtLowEnd(lows[k])
+                continue
             searches[k] = SecantSearch(lows[k], highs[k], resolution, pushout, f"{name} {grid[k]}")
             searches[k].bracket(passes(low_row, references[k], pushout, forbid), passes(high_row, None, pushout, forbid),
                                 pushout_of(low_row, references[k], forbid),
                                 pushout_of(high_row, references[k], forbid))
 
-    yield from checked(first, {k: full[k][0] for k in first}, {k: full[k][1] for k in first}, "bracket")
-    rounds = yield from bisect(stage, name, builder, grid, searches, references, pushout, forbid)
+    rounds = 0
+    if first:
+        yield from checked(first, {k: full[k][0] for k in first}, {k: full[k][1] for k in first}, "bracket")
+        rounds = yield from bisect(stage, name, builder, grid, searches, references, pushout, forbid)
 
     if rest:
-        predicted = interpolate({coordinates[k]: searches[k].result for k in first}, [coordinates[k] for k in rest])
-        # the seeds' slopes of the log push-out at their limits, interpolated, stand in where a point has only
-        # one probe with a push-out
-        gradients = {coordinates[k]: searches[k].gradient() for k in first}
         slopes = dict.fromkeys(rest)
-        if all(gradient is not None and gradient < 0 for gradient in gradients.values()):
-            slopes = dict(zip(rest, interpolate(gradients, [coordinates[k] for k in rest])))
+        if first:
+            predicted = interpolate({coordinates[k]: searches[k].result for k in first},
+                                    [coordinates[k] for k in rest])
+            # the seeds' slopes of the log push-out at their limits, interpolated, stand in where a point has
+            # only one probe with a push-out
+            gradients = {coordinates[k]: searches[k].gradient() for k in first}
+            if all(gradient is not None and gradient < 0 for gradient in gradients.values()):
+                slopes = dict(zip(rest, interpolate(gradients, [coordinates[k] for k in rest])))
+            found = [searches[k].result for k in first]
+        else:
+            if predict is None:
+                raise ValueError(f"{name}: points with neither seeds nor a prediction to start from")
+            predicted = [predict(*coordinates[k]) for k in rest]
+            found = predicted
         starts = {k: min(max(value, full[k][0] + resolution), full[k][1] - resolution)
                   for k, value in zip(rest, predicted)}
-        seeds_found = [searches[k].result for k in first]
-        step = max(0.03, 0.1 * (max(seeds_found) - min(seeds_found)))
+        step = max(0.03, 0.1 * (max(found) - min(found)))
 
         # every point takes the delay at its own far end as its reference: near a 10 % push-out the delay of
         # sg13g2_dfrbpq_2's hold moved by only 0.23 ps a picosecond of offset, so a reference 1 ps off, shared
@@ -628,6 +646,135 @@ def search_process(stage, name, builder, grid, bracket, settings, forbid=False, 
         transients[k] += search.probes
     return {"values": [searches[k].result for k in range(len(grid))], "references": references, "rounds": rounds,
             "transients": transients, "secants": [searches[k].secants for k in range(len(grid))]}
+
+
+def together(generators):
+    """Drive processes in step: each round hands over the decks of every live one, and each gets its own results."""
+    live, pending, values = {}, {}, {}
+    for k, generator in enumerate(generators):
+        try:
+            pending[k] = next(generator)
+            live[k] = generator
+        except StopIteration as stop:
+            values[k] = stop.value
+    while live:
+        keys = list(live)
+        results = yield [task for k in keys for task in pending[k]]
+        at = 0
+        for k in keys:
+            count = len(pending[k])
+            try:
+                pending[k] = live[k].send(results[at:at + count])
+            except StopIteration as stop:
+                values[k] = stop.value
+                del live[k]
+            at += count
+    return [values[k] for k in range(len(generators))]
+
+
+def interval_misses(probes, written, share, relative, floor):
+    """The midpoints where a written table, the greatest of its searches, misses linear interpolation between its
+    neighbours by more than share of the bound (relative of the probe's value or floor, whichever is larger)."""
+    added = {"index_1": set(), "index_2": set()}
+    worst = 0.0
+    for axis, middle, ends in probes:
+        for keys in written.values():
+            value = max(middle[key] for key in keys)
+            expected = 0.5 * (max(ends[0][key] for key in keys) + max(ends[1][key] for key in keys))
+            share_used = abs(value - expected) / max(relative * abs(value), floor)
+            worst = max(worst, share_used)
+            if share_used > share:
+                added[axis[0]].add(axis[1])
+    return added, worst
+
+
+def constraint_process(stage, searches, written, constrained, related, settings, floor=False):
+    """The searches of one constraint or pulse-width group over a grid that they share, refined where it bends.
+
+    searches maps a key to (name, point(c, r), builder(*point, value), bracket(*point), forbid); written maps
+    each written table to the keys whose greatest value it holds. The base grid is searched from its corners,
+    as search_process does. Then, as the delay tables are refined, the midpoint of every interval on the first,
+    middle and last row and column is searched, and an axis gains a midpoint where a written table misses linear
+    interpolation there by more than refine_share of the proof's bound; the new halves are probed in turn, for
+    CONSTRAINT_DEPTH rounds. Points after the base grid start from the table interpolated around them."""
+    index_1, index_2 = list(constrained), list(related)
+    found = {key: {} for key in searches}
+    transients, secants = {key: [] for key in searches}, {key: [] for key in searches}
+    rounds, added, probed, worst = 0, {"index_1": [], "index_2": []}, set(), 0.0
+    relative, floor_value, share = settings["proof_bound"], settings["proof_floor"], settings["refine_share"]
+    if not 0 < share <= 1:
+        raise MeasurementError(f"refine_share {share} must lie above 0 and at most 1")
+    first_key = next(iter(searches))
+
+    def search(points, label, seeds, table):
+        # a grid of one row or column has no corners, so a pulse's points are each searched whole
+        predictions = dict.fromkeys(searches)
+        if table is not None and not floor:
+            predictions = {key: functools.partial(liberty.interpolate, table[0], table[1], table[2][key])
+                           for key in searches}
+        elif seeds == []:
+            seeds = None
+        generators = [search_process(stage, f"{name}{label}", builder, [point(c, r) for c, r in points], bracket,
+                                     settings, forbid=forbid, seeds=seeds, coordinates=points, floor=floor,
+                                     predict=predictions[key])
+                      for key, (name, point, builder, bracket, forbid) in searches.items()]
+        results = yield from together(generators)
+        for key, result in zip(searches, results):
+            found[key].update(zip(points, result["values"]))
+            transients[key] += result["transients"]
+            secants[key] += result["secants"]
+        return max(result["rounds"] for result in results)
+
+    def current():
+        return (list(index_1), list(index_2),
+                {key: [[found[key][(c, r)] for r in index_2] for c in index_1] for key in searches})
+
+    points = [(c, r) for c in index_1 for r in index_2]
+    seeds = None
+    if len(index_1) > 1 and len(index_2) > 1:
+        seeds = [k for k, (c, r) in enumerate(points) if c in (index_1[0], index_1[-1]) and r in (index_2[0], index_2[-1])]
+    rounds += yield from search(points, "", seeds, None)
+
+    for depth in range(CONSTRAINT_DEPTH):
+        rows = sorted({index_2[0], index_2[len(index_2) // 2], index_2[-1]})
+        columns = sorted({index_1[0], index_1[len(index_1) // 2], index_1[-1]})
+        probes = []
+        for name, axis, lines in (("index_1", index_1, rows), ("index_2", index_2, columns)):
+            for left, right in zip(axis, axis[1:]):
+                if (name, left, right) in probed:
+                    continue
+                probed.add((name, left, right))
+                middle = round(0.5 * (left + right), 9)
+                for line in lines:
+                    at = (middle, line) if name == "index_1" else (line, middle)
+                    ends = [(left, line), (right, line)] if name == "index_1" else [(line, left), (line, right)]
+                    probes.append(((name, middle), at, ends))
+        if not probes:
+            break
+        missing = list(dict.fromkeys(at for _, at, _ in probes if at not in found[first_key]))
+        if missing:
+            rounds += yield from search(missing, f" probes {depth}", [], current())
+        more, miss = interval_misses([(axis, {key: found[key][at] for key in searches},
+                                       [{key: found[key][end] for key in searches} for end in ends])
+                                      for axis, at, ends in probes], written, share, relative, floor_value)
+        worst = max(worst, miss)
+        if not more["index_1"] and not more["index_2"]:
+            break
+        table = current()
+        added["index_1"] += sorted(more["index_1"])
+        added["index_2"] += sorted(more["index_2"])
+        index_1 = sorted(set(index_1) | more["index_1"])
+        index_2 = sorted(set(index_2) | more["index_2"])
+        missing = [(c, r) for c in index_1 for r in index_2 if (c, r) not in found[first_key]]
+        if missing:
+            rounds += yield from search(missing, f" added {depth}", [], table)
+
+    tables = {key: [[found[key][(c, r)] for r in index_2] for c in index_1] for key in searches}
+    return {"index_1": index_1, "index_2": index_2, "tables": tables,
+            "written": {name: numpy.max([tables[key] for key in keys], axis=0).tolist() for name, keys in written.items()},
+            "transients": [count for key in searches for count in transients[key]],
+            "secants": [count for key in searches for count in secants[key]], "rounds": rounds, "added": added,
+            "probe_miss": worst}
 
 
 def bisect(stage, name, builder, grid, searches, references, pushout, forbid):
@@ -841,6 +988,8 @@ def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, cho
     settings = dict(configuration.characterize_settings(config))
     cell_names, corners, budget = configuration.profile_selection(config, profile_name, chosen_cells, chosen_corners)
     settings["search_step"] = configuration.search_step(config, profile_name, SEARCH_STEP)
+    bounds = configuration.proof_bounds(config)
+    settings.update(proof_bound=bounds["bound"], proof_floor=bounds["floor"])
     build = Path(build)
     started = time.monotonic()
     cells_found = {name: find_cell(kit, settings, name) for name in cell_names}
@@ -958,7 +1107,18 @@ def check_process(stage, flop, kind, edge, index, load, settings):
 
     value, resolution = yield from fine_search(build, search_interval(flop, edge, constrained, related), settings,
                                                False, f"check {kind} {edge}")
-    return {"value": value, "resolution": resolution, "index": index}
+    return {"value": value, "resolution": resolution, "index": index, "slews": [constrained, related]}
+
+
+def grid_position(entry, slews, what):
+    """Row and column of the table at the fine check's slews, which a refined grid may have moved."""
+    found = []
+    for axis, value in zip(("index_1", "index_2"), slews):
+        matches = [k for k, index in enumerate(entry[axis]) if abs(index - value) <= 1e-9 * max(1.0, abs(value))]
+        if len(matches) != 1:
+            raise MeasurementError(f"{what}: {value:g} ns is not an index of its {axis}")
+        found.append(matches[0])
+    return found
 
 
 def compare_checks(record, results, settings, timing_types=(("setup", "setup_rising"), ("hold", "hold_rising")),
@@ -979,7 +1139,7 @@ def compare_checks(record, results, settings, timing_types=(("setup", "setup_ris
             checks.append({"what": what, "passed": False})
             failures.append(f"{what}: the record holds no such constraint to compare the fine search with")
             continue
-        i, j = fine["index"]
+        i, j = grid_position(entry, fine["slews"], what)
         coarse = entry[f"{edge}_constraint"][i][j]
         other = entry[f"{other_edge}_constraint"][i][j]
         difference = fine["value"] - coarse

@@ -17,6 +17,7 @@ from vemta.pelgrom import FitError
 from vemta.sigma import SigmaError
 from vemta.transistors import TransistorError
 from vemta.plots import PlotError
+from vemta.proof import ProofError
 from vemta.report import ReportError
 
 
@@ -129,7 +130,7 @@ def command_study(arguments, config):
 
 
 def command_liberty(arguments, config):
-    from vemta import assemble, liberty
+    from vemta import assemble, liberty, proof
     from vemta import sigma as sigma_stage
 
     kit = Kit(config)
@@ -149,6 +150,9 @@ def command_liberty(arguments, config):
                           valid_temperatures=corner.valid_temperatures, sigma=sigma)
             written.append(str(output))
             print(f"liberty: {output} ({len(part)} cells{', with ocv sigma tables' if sigma else ''})")
+            # a new fragment has not been proven yet, so the figures of the old one go
+            if fragments:
+                output.with_suffix(".proof.json").unlink(missing_ok=True)
             # the audit reads a fragment's transistor shares and left-out tables from the summary beside it
             if fragments and sigma:
                 shares = output.with_suffix(".sigma.json")
@@ -158,7 +162,7 @@ def command_liberty(arguments, config):
         if fragments:
             library = Path(fragments) / f"{corner.name}.lib"
             found = sorted((Path(fragments) / corner.name).glob("*.lib"))
-            assemble.assemble(found, library)
+            assemble.assemble(found, library, omit=proof.omissions(proof.read_figures(Path(fragments) / corner.name)))
             written.append(str(library))
             print(f"liberty: {library} assembled from {len(found)} fragments")
     update_manifest(arguments.build, profile.name, "liberty", {"cells": cells, "corners": [corner.name for corner in corners],
@@ -185,6 +189,45 @@ def command_verify(arguments, config):
                   "worst": worst, "corners": result["corners"],
                   "result": str(Path(arguments.build) / "verify" / profile.name / "sigma.json")}})
     return 0 if result["passed"] else 1
+
+
+def command_proof(arguments, config):
+    from vemta import assemble, proof
+
+    kit = Kit(config)
+    profile = configuration.profile(config, arguments.profile)
+    selected = chosen(arguments)
+    results = proof.run(config, kit, profile.name, arguments.build, arguments.jobs, selected["cells"],
+                        selected["corners"])
+    fragments = config["profile"][profile.name].get("fragments")
+    for result in results:
+        path = Path(arguments.build) / "proof" / profile.name / f"{result['corner']}.json"
+        print(proof.summary(result))
+        print(f"proof: wrote {path}")
+        for line in proof.spread(result):
+            print(f"spread: {line}")
+        if not fragments:
+            for line in proof.failures(result):
+                print(f"FAIL {line}")
+            continue
+        # a fragmented library leaves out what missed, and its report and figures are committed beside it
+        folder = Path(fragments) / result["corner"]
+        for cell in result["cells"]:
+            figures = proof.cell_figures(result, cell, arguments.build)
+            spice.write_atomic(folder / f"{cell}.proof.json", json.dumps(figures, indent=1) + "\n")
+        figures = proof.read_figures(folder)
+        library = Path(fragments) / f"{result['corner']}.lib"
+        assemble.assemble(sorted(folder.glob("*.lib")), library, omit=proof.omissions(figures))
+        report_path = Path(fragments) / f"{result['corner']}.proof.md"
+        spice.write_atomic(report_path, proof.report(result["corner"], figures, str(library)))
+        print(f"proof: {report_path}, and {library} assembled without the tables that missed")
+        for line in proof.failures(result):
+            print(f"left out or listed: {line}")
+    update_manifest(arguments.build, profile.name, "proof", {
+        "corners": {result["corner"]: {"passed": result["passed"], "comparisons": len(result["comparisons"]),
+                                       "missed": sum(not row["passed"] for row in result["comparisons"]),
+                                       "cost": result["cost"]} for result in results}})
+    return 0 if fragments or all(result["passed"] for result in results) else 1
 
 
 def command_audit(arguments, config):
@@ -252,7 +295,7 @@ def command_sigma(arguments, config):
 
 STAGES = {"devices": command_devices, "fit": command_fit, "inject": command_inject,
           "characterize": command_characterize, "sigma": command_sigma, "liberty": command_liberty,
-          "verify": command_verify,
+          "proof": command_proof, "verify": command_verify,
           "report": command_report}
 
 
@@ -316,6 +359,11 @@ def main(argv=None):
     sub.add_argument("--profile", default="ci")
     selection(sub)
     sub.set_defaults(handler=command_verify)
+    sub = commands.add_parser("proof", help="constraints, pulse widths, capacitance, leakage and power of the written "
+                                            "libraries against direct runs off the grid")
+    sub.add_argument("--profile", default="ci")
+    selection(sub)
+    sub.set_defaults(handler=command_proof)
     sub = commands.add_parser("audit", help="sigma/mean of the LVF tables in the assembled libraries against the limit")
     sub.add_argument("--libraries", help="folder of the assembled libraries and their fragments (default [audit] libraries)")
     sub.add_argument("--report", help="report path, its figures in the JSON of the same name (default [audit] report)")
@@ -331,6 +379,6 @@ def main(argv=None):
         return arguments.handler(arguments, config)
     except (configuration.ConfigError, KitError, LibertyError, spice.SimulationError, devices.MeasurementError,
             FitError, ReportError, PlotError, RewriteError, CellError, HeaderError,
-            MeasurementError, SigmaError, TransistorError) as error:
+            MeasurementError, SigmaError, TransistorError, ProofError) as error:
         print(f"vemta: {error}", file=sys.stderr)
         return 2

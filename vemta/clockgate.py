@@ -1,6 +1,5 @@
+import functools
 import json
-
-import numpy
 
 from vemta import characterize, spice
 from vemta.characterize import (ARC_STEP, FAST, INPUT_HOLD, PREPARE, PULSE_LONGEST, SEARCH_STEP, SEARCH_TAIL,
@@ -24,6 +23,14 @@ PULSES = ("clk_low_open", "clk_low_close")
 # the fine check: one setup and one hold of GATE rising at this grid point
 CHECKED = [("setup", "rise"), ("hold", "rise")]
 CHECK_INDEX = (1, 1)
+
+
+def grid_point(kind, pin, edge, constrained, related):
+    return kind, pin, edge, constrained, related
+
+
+def pulse_point(kind, slew, related):
+    return kind, slew
 
 
 class ClockGate:
@@ -145,30 +152,41 @@ class ClockGate:
         load = loads[0]
         for pin in ("GATE", "SCE"):
             for kind, _ in CONSTRAINTS:
-                for edge in ("rise", "fall"):
-                    grid = [(kind, pin, edge, c, r) for c in constrained for r in related]
-                    corners = [k for k, (*_, c, r) in enumerate(grid)
-                               if c in (constrained[0], constrained[-1]) and r in (related[0], related[-1])]
-                    processes[f"{kind}_{pin.lower()}_{edge}"] = characterize.search_process(
-                        stage, f"{kind} {pin} {edge}",
-                        lambda kind, pin, edge, c, r, offset: self.constraint(kind, pin, edge, c, r, offset, load),
-                        grid, lambda kind, pin, edge, c, r: search_interval(self, edge, c, r), settings,
-                        forbid=not FOLLOWS[(kind, edge)], seeds=corners, coordinates=[(c, r) for *_, c, r in grid])
+                searches = {edge: (f"{kind} {pin} {edge}", functools.partial(grid_point, kind, pin, edge),
+                                   lambda kind, pin, edge, c, r, offset: self.constraint(kind, pin, edge, c, r, offset,
+                                                                                         load),
+                                   lambda kind, pin, edge, c, r: search_interval(self, edge, c, r),
+                                   not FOLLOWS[(kind, edge)])
+                            for edge in ("rise", "fall")}
+                processes[f"{kind}_{pin.lower()}"] = characterize.constraint_process(
+                    stage, searches, {f"{edge}_constraint": [edge] for edge in ("rise", "fall")}, constrained, related,
+                    settings)
 
         for kind, edge in CHECKED:
             processes[f"check_{kind}"] = self.check_process(stage, kind, edge, load, settings)
 
-        for kind in PULSES:
-            processes[f"pulse_{kind}"] = characterize.search_process(
-                stage, f"pulse {kind}", lambda kind, slew, width: self.pulse(kind, slew, width, load),
-                [(kind, constrained[0])], lambda kind, slew: (self.ramp(slew, "fall") + 0.001, PULSE_LONGEST),
-                settings)
+        searches = {kind: (f"pulse {kind}", functools.partial(pulse_point, kind),
+                           lambda kind, slew, width: self.pulse(kind, slew, width, load),
+                           lambda kind, slew: (self.ramp(slew, "fall") + 0.001, self.ramp(slew, "fall") + PULSE_LONGEST),
+                           False)
+                    for kind in PULSES}
+        processes["pulse"] = characterize.constraint_process(stage, searches, {"fall_constraint": list(PULSES)},
+                                                             constrained, [None], settings, floor=True)
 
         for pin, clock in self.input_states():
             processes[f"input_{pin}_{clock}"] = characterize.single_process(
                 stage, f"{pin.upper()} alone with CLK={clock}", "input", [self.input(pin, clock, slew) for slew in passive])
         processes["leakage"] = characterize.leakage_process(stage, self, self.leakage_states())
         return processes
+
+    def proof_entries(self):
+        entries = [((pin, "CLK", timing_type, f"{edge}_constraint"), f"{kind}_{pin.lower()}", [edge])
+                   for pin in ("GATE", "SCE") for kind, timing_type in CONSTRAINTS for edge in ("rise", "fall")]
+        return entries + [(("CLK", "CLK", "min_pulse_width", "fall_constraint"), "pulse", list(PULSES))]
+
+    def proof_inputs(self):
+        return [(pin.upper(), self.input_condition(pin, clock), functools.partial(self.input, pin, clock))
+                for pin, clock in self.input_states()]
 
     def assemble(self, cell, corner, header, results, settings, paths):
         _, (constrained, related) = header["constraint"]
@@ -188,20 +206,24 @@ class ClockGate:
                  f"CLK arcs: slowest side states {[state_text(state) for state in clock['states']]}"]
 
         constraints = []
-        shape = (len(constrained), len(related))
         for pin in ("GATE", "SCE"):
             for kind, timing_type in CONSTRAINTS:
-                entry = {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "index_1": constrained,
-                         "index_2": related, "resolution": settings["resolution"]}
+                found = results[f"{kind}_{pin.lower()}"]
+                entry = {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "index_1": found["index_1"],
+                         "index_2": found["index_2"], "resolution": settings["resolution"]}
                 for edge in ("rise", "fall"):
-                    values = numpy.array(results[f"{kind}_{pin.lower()}_{edge}"]["values"]).reshape(shape)
-                    entry[f"{edge}_constraint"] = table_list(values)
+                    entry[f"{edge}_constraint"] = table_list(found["tables"][edge])
                 constraints.append(entry)
+                if found["added"]["index_1"] or found["added"]["index_2"]:
+                    notes.append(f"{timing_type} of {pin}: added constrained slews {found['added']['index_1']}, "
+                                 f"related slews {found['added']['index_2']}")
 
-        widths = {kind: round(float(results[f"pulse_{kind}"]["values"][0]), 6) for kind in PULSES}
-        pulses = [{"pin": "CLK", "slew": constrained[0], "resolution": settings["resolution"], "low": max(widths.values())}]
-        notes.append(f"CLK low pulse: {widths['clk_low_open'] * 1e3:.1f} ps for the latch to take a 1 and "
-                     f"{widths['clk_low_close'] * 1e3:.1f} ps to take a 0; the greater is written")
+        found = results["pulse"]
+        pulses = [{"pin": "CLK", "index_1": found["index_1"], "resolution": settings["resolution"],
+                   "low": [round(float(row[0]), 6) for row in found["written"]["fall_constraint"]]}]
+        widths = {kind: found["tables"][kind][0][0] for kind in PULSES}
+        notes.append(f"CLK low pulse at {found['index_1'][0]:g} ns: {widths['clk_low_open'] * 1e3:.1f} ps for the latch "
+                     f"to take a 1 and {widths['clk_low_close'] * 1e3:.1f} ps to take a 0; the greater is written")
 
         capacitance, inputs = {}, []
         for pin, clock_level in self.input_states():
@@ -293,7 +315,8 @@ class ClockGate:
         value, resolution = yield from characterize.fine_search(build, search_interval(self, edge, constrained, related),
                                                                 settings, not FOLLOWS[(kind, edge)],
                                                                 f"check {kind} {edge}")
-        return {"value": value, "resolution": resolution, "index": CHECK_INDEX, "edge": edge}
+        return {"value": value, "resolution": resolution, "index": CHECK_INDEX, "edge": edge,
+                "slews": [constrained, related]}
 
 
 def state_text(state):

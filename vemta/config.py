@@ -155,3 +155,18 @@ def full_selection(config, name):
         if corner not in known_corners:
             raise ConfigError(f"profile '{name}': corner {corner} is not in [corners]")
     return list(selected_cells), [known_corners[corner] for corner in selected_corners], entry.get("budget_characterize")
+
+
+def proof_bounds(config):
+    """The bound of the off-grid proof, a share of the direct run's value or a floor in ns, whichever is larger,
+    and how much finer its searches are than the stage's."""
+    entry = config.get("proof")
+    if not isinstance(entry, dict):
+        raise ConfigError("section [proof] is missing")
+    found = {}
+    for key in ("bound", "floor", "refine"):
+        value = entry.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+            raise ConfigError(f"[proof] {key} must be a number above 0")
+        found[key] = float(value)
+    return found

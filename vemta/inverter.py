@@ -105,7 +105,11 @@ def swept_capacitance(levels, capacitance, vdd):
         raise MeasurementError(f"{capacitance.size} capacitances for {levels.size} levels")
     if abs(levels[0]) > 1e-9 or abs(levels[-1] - vdd) > 1e-9 or numpy.any(numpy.diff(levels) <= 0):
         raise MeasurementError(f"the sweep runs from {levels[0]:g} to {levels[-1]:g} V, not from 0 to {vdd:g} V")
+    if not numpy.all(numpy.isfinite(capacitance)):
+        raise MeasurementError("a capacitance of the sweep is not a number")
     charge = float(numpy.sum(0.5 * (capacitance[1:] + capacitance[:-1]) * numpy.diff(levels)))
+    if not charge > 0:
+        raise MeasurementError(f"the sweep drew a charge of {charge:.4g} pC")
     return charge / vdd
 
 
@@ -271,6 +275,13 @@ class Inverter:
 
     def checks(self, record, results, settings):
         return compare_capacitance(record, results, self.input_pin)
+
+    def proof_entries(self):
+        return []
+
+    def proof_inputs(self):
+        # the input's energy goes into the arc's own tables, so no passive power group is written
+        return []
 
     def lvf_point(self, slew, load):
         """One point of the A to Y arc: A rises (Y falls), then A falls (Y rises)."""

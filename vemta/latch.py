@@ -1,6 +1,5 @@
+import functools
 import json
-
-import numpy
 
 from vemta import characterize, spice
 from vemta.characterize import (ARC_STEP, CLOCK_LOW, FAST, PREPARE, PULSE_LONGEST, SEARCH_AFTER_CLOCK,
@@ -16,6 +15,14 @@ CHECK_CLOSE = 4.0
 
 CONSTRAINTS = (("setup", "setup_falling"), ("hold", "hold_falling"))
 EDGES = ("rise", "fall")
+
+
+def grid_point(kind, edge, constrained, related):
+    return kind, edge, constrained, related
+
+
+def pulse_point(stored, slew, related):
+    return stored, slew
 
 
 class Latch:
@@ -185,7 +192,7 @@ class Latch:
 
         value, resolution = yield from characterize.fine_search(build, self.interval(edge, constrained, related),
                                                                 settings, kind == "hold", f"check {kind} {edge}")
-        return {"value": value, "resolution": resolution, "index": index}
+        return {"value": value, "resolution": resolution, "index": index, "slews": [constrained, related]}
 
     # the plan's interface to the stage (characterize.run) and to vemta sigma
 
@@ -202,23 +209,23 @@ class Latch:
         load = loads[0]
         # the setup's reference is a D-to-Q delay, which follows D's slew (the constrained axis)
         for kind, _ in CONSTRAINTS:
-            for edge in EDGES:
-                grid = [(kind, edge, c, r) for c in constrained for r in related]
-                corners = [k for k, (_, _, c, r) in enumerate(grid)
-                           if c in (constrained[0], constrained[-1]) and r in (related[0], related[-1])]
-                processes[f"{kind}_{edge}"] = characterize.search_process(
-                    stage, f"{kind} D {edge}",
-                    lambda kind, edge, c, r, offset: self.constraint(kind, edge, c, r, offset, load), grid,
-                    lambda kind, edge, c, r: self.interval(edge, c, r), settings, forbid=kind == "hold",
-                    seeds=corners, coordinates=[(c, r) for _, _, c, r in grid])
+            searches = {edge: (f"{kind} D {edge}", functools.partial(grid_point, kind, edge),
+                               lambda kind, edge, c, r, offset: self.constraint(kind, edge, c, r, offset, load),
+                               lambda kind, edge, c, r: self.interval(edge, c, r), kind == "hold")
+                        for edge in EDGES}
+            processes[kind] = characterize.constraint_process(
+                stage, searches, {f"{edge}_constraint": [edge] for edge in EDGES}, constrained, related, settings)
         for kind in ("setup", "hold"):
             processes[f"check_{kind}"] = self.check_process(stage, kind, "rise", (1, 1), load, settings)
 
         # a high pulse must write either level; the greater width is written
-        processes["pulse"] = characterize.search_process(
-            stage, "pulse GATE high", lambda stored, slew, width: self.pulse(stored, slew, width, load),
-            [(1, constrained[0]), (0, constrained[0])],
-            lambda stored, slew: (self.ramp(slew, "rise") + 0.001, PULSE_LONGEST), settings)
+        searches = {stored: (f"pulse GATE high storing {stored}", functools.partial(pulse_point, stored),
+                             lambda stored, slew, width: self.pulse(stored, slew, width, load),
+                             lambda stored, slew: (self.ramp(slew, "rise") + 0.001,
+                                                   self.ramp(slew, "rise") + PULSE_LONGEST), False)
+                    for stored in (1, 0)}
+        processes["pulse"] = characterize.constraint_process(stage, searches, {"rise_constraint": [1, 0]},
+                                                             constrained, [None], settings, floor=True)
 
         for pin in self.cell.inputs:
             node = pin.lower()
@@ -226,6 +233,14 @@ class Latch:
                                                                      [self.input(node, slew) for slew in passive])
         processes["leakage"] = characterize.leakage_process(stage, self, self.leakage_states())
         return processes
+
+    def proof_entries(self):
+        entries = [(("D", "GATE", timing_type, f"{edge}_constraint"), kind, [edge])
+                   for kind, timing_type in CONSTRAINTS for edge in EDGES]
+        return entries + [(("GATE", "GATE", "min_pulse_width", "rise_constraint"), "pulse", [1, 0])]
+
+    def proof_inputs(self):
+        return [(pin, self.input_condition(pin), functools.partial(self.input, pin.lower())) for pin in self.cell.inputs]
 
     def assemble(self, cell, corner, header, results, settings, paths):
         _, (constrained, related) = header["constraint"]
@@ -248,19 +263,22 @@ class Latch:
                          f"on the load axis; added slews {entry['added']['slew']}, loads {entry['added']['load']}")
 
         constraints = []
-        shape = (len(constrained), len(related))
         for kind, timing_type in CONSTRAINTS:
-            entry = {"pin": "D", "related_pin": "GATE", "timing_type": timing_type, "index_1": constrained,
-                     "index_2": related, "resolution": settings["resolution"]}
+            found = results[kind]
+            entry = {"pin": "D", "related_pin": "GATE", "timing_type": timing_type, "index_1": found["index_1"],
+                     "index_2": found["index_2"], "resolution": settings["resolution"]}
             for edge in EDGES:
-                values = numpy.array(results[f"{kind}_{edge}"]["values"]).reshape(shape)
-                entry[f"{edge}_constraint"] = table_list(values)
+                entry[f"{edge}_constraint"] = table_list(found["tables"][edge])
             constraints.append(entry)
+            if found["added"]["index_1"] or found["added"]["index_2"]:
+                notes.append(f"{timing_type} of D: added constrained slews {found['added']['index_1']}, related "
+                             f"slews {found['added']['index_2']}")
 
-        widths = [round(float(value), 6) for value in results["pulse"]["values"]]
-        pulse = {"pin": "GATE", "slew": constrained[0], "resolution": settings["resolution"], "high": max(widths)}
-        notes.append(f"GATE high pulse: {widths[0] * 1e3:.1f} ps to store a 1, {widths[1] * 1e3:.1f} ps to store "
-                     f"a 0; the greater is written")
+        found = results["pulse"]
+        pulse = {"pin": "GATE", "index_1": found["index_1"], "resolution": settings["resolution"],
+                 "high": [round(float(row[0]), 6) for row in found["written"]["rise_constraint"]]}
+        notes.append(f"GATE high pulse at {found['index_1'][0]:g} ns: {found['tables'][1][0][0] * 1e3:.1f} ps to store "
+                     f"a 1, {found['tables'][0][0][0] * 1e3:.1f} ps to store a 0; the greater is written")
 
         capacitance, inputs = {}, []
         for pin in self.cell.inputs:
@@ -289,7 +307,8 @@ class Latch:
                                     f"The hold uses no delay, because Q does not switch at the closing edge",
                       "min_pulse_width": f"GATE high, 50 % to 50 %, to {step}: the least width at which Q takes "
                                          f"the level that D set while GATE was low and keeps it, with a GATE-to-Q "
-                                         f"delay within {pushout} of that at a {PULSE_LONGEST:g} ns pulse; the "
+                                         f"delay within {pushout} of that at a pulse {PULSE_LONGEST:g} ns longer than "
+                                         f"its ramp; the "
                                          f"greater of storing a 1 and storing a 0",
                       "enable arc": f"GATE rising {CLOCK_LOW:g} ns after D has moved while GATE was low, one "
                                     f"edge storing a 1 and one storing a 0",

@@ -1,10 +1,10 @@
-import numpy
+import functools
 
 from vemta.characterize import (ARC_STEP, CLOCK_LOW, FAST, INPUT_HOLD, PREPARE, PULSE_LONGEST, SEARCH_AFTER_CLOCK,
                                 SEARCH_STEP, SEARCH_TAIL, START, check_process, clock_entries, compare_checks,
-                                corner_notes, edge_timing, input_entry, leakage_entry, leakage_process, ramp,
-                                search_interval, search_process, settle, single_process, state_label, table_list,
-                                table_process)
+                                constraint_process, corner_notes, edge_timing, input_entry, leakage_entry,
+                                leakage_process, ramp, search_interval, settle, single_process, state_label,
+                                table_list, table_process)
 
 # the reset path to Q is slower than the clock's: sg13g2_dfrbp_2 took 435 ps at the fastest point, past a
 # window of SETTLE alone
@@ -15,6 +15,7 @@ CONSTRAINTS = (("setup", "D", "setup_rising", ("rise", "fall")), ("hold", "D", "
                ("recovery", "RESET_B", "recovery_rising", ("rise",)), ("removal", "RESET_B", "removal_rising", ("rise",)))
 PULSES = (("clk_high", "CLK", "high"), ("clk_low", "CLK", "low"), ("reset_low", "RESET_B", "low"))
 PULSE_SIDES = [(0, 0), (0, 1), (1, 0), (1, 1)]
+PULSE_TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
 
 
 # stimulus of a flop with an active-low reset
@@ -190,6 +191,18 @@ class ResetFlop:
     def checks(self, record, results, settings):
         return compare_checks(record, results, settings)
 
+    def proof_entries(self):
+        """Each constraint and pulse-width table as (pin, related pin, timing type, table), with its process and
+        the searches whose greatest value it holds."""
+        entries = [((pin, "CLK", timing_type, f"{edge}_constraint"), kind, [edge])
+                   for kind, pin, timing_type, edges in CONSTRAINTS for edge in edges]
+        return entries + [((pin, pin, "min_pulse_width", PULSE_TABLES[level]), f"pulse_{kind}",
+                           PULSE_SIDES if kind == "reset_low" else [(0, 1)]) for kind, pin, level in PULSES]
+
+    def proof_inputs(self):
+        """Each passive input's power group as (pin, condition, stimulus at a slew)."""
+        return [(pin, self.input_condition(pin), functools.partial(self.input, pin.lower())) for pin in self.cell.inputs]
+
     def lvf_point(self, slew, load):
         """One point of the arcs that carry LVF: both clock edges, every output."""
         return self.clock_arc(slew, load)
@@ -230,30 +243,27 @@ def processes_for(stage, flop, settings):
 
     load = loads[0]
     for kind, pin, timing_type, edges in CONSTRAINTS:
-        for edge in edges:
-            grid = [(kind, edge, c, r) for c in constrained for r in related]
-            corners = [k for k, (_, _, c, r) in enumerate(grid)
-                       if c in (constrained[0], constrained[-1]) and r in (related[0], related[-1])]
-
-            def bracket(kind, edge, c, r):
-                return search_interval(flop, edge, c, r)
-
-            processes[f"{kind}_{edge}"] = search_process(
-                stage, f"{kind} {pin} {edge}", lambda kind, edge, c, r, offset: flop.constraint(kind, edge, c, r, offset, load),
-                grid, bracket, settings, forbid=kind == "removal", seeds=corners,
-                coordinates=[(c, r) for _, _, c, r in grid])
+        searches = {edge: (f"{kind} {pin} {edge}", functools.partial(grid_point, kind, edge),
+                           lambda kind, edge, c, r, offset: flop.constraint(kind, edge, c, r, offset, load),
+                           lambda kind, edge, c, r: search_interval(flop, edge, c, r), kind == "removal")
+                    for edge in edges}
+        processes[kind] = constraint_process(stage, searches, {f"{edge}_constraint": [edge] for edge in edges},
+                                             constrained, related, settings)
 
     for kind in ("setup", "hold"):
         processes[f"check_{kind}"] = check_process(stage, flop, kind, "rise", (1, 1), load, settings)
 
     # the reset pulse is searched from every side state and the widest is taken
-    pulse_slew = constrained[0]
     for kind, pin, level in PULSES:
         sides = PULSE_SIDES if kind == "reset_low" else [(0, 1)]
-        processes[f"pulse_{kind}"] = search_process(
-            stage, f"pulse {kind}", lambda kind, slew, clock, data, width: flop.pulse(kind, slew, width, load, (clock, data)),
-            [(kind, pulse_slew, *side) for side in sides],
-            lambda kind, slew, clock, data: (flop.ramp(slew, "rise") + 0.001, PULSE_LONGEST), settings)
+        searches = {side: (f"pulse {kind}" + (f" from {state_label(side)}" if len(sides) > 1 else ""),
+                           functools.partial(pulse_point, kind, side),
+                           lambda kind, slew, clock, data, width: flop.pulse(kind, slew, width, load, (clock, data)),
+                           lambda kind, slew, clock, data: (flop.ramp(slew, "rise") + 0.001,
+                                                            flop.ramp(slew, "rise") + PULSE_LONGEST), False)
+                    for side in sides}
+        processes[f"pulse_{kind}"] = constraint_process(stage, searches, {PULSE_TABLES[level]: sides}, constrained,
+                                                        [None], settings, floor=True)
 
     for pin in flop.cell.inputs:
         node = pin.lower()
@@ -264,11 +274,12 @@ def processes_for(stage, flop, settings):
     return processes
 
 
-def widest_side(widths):
-    """Index of the widest pulse of the side states."""
-    if not widths:
-        raise ValueError("no pulse width to choose from")
-    return max(range(len(widths)), key=lambda k: widths[k])
+def grid_point(kind, edge, constrained, related):
+    return kind, edge, constrained, related
+
+
+def pulse_point(kind, side, slew, related):
+    return (kind, slew, *side)
 
 
 def assemble(cell, corner, flop, header, results, settings, paths):
@@ -295,24 +306,29 @@ def assemble(cell, corner, flop, header, results, settings, paths):
     notes.append(f"RESET_B arcs: slowest side states {[state_label(state) for state in reset['states']]}")
 
     constraints = []
-    shape = (len(constrained), len(related))
     for kind, pin, timing_type, edges in CONSTRAINTS:
-        entry = {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "index_1": constrained,
-                 "index_2": related, "resolution": settings["resolution"]}
+        found = results[kind]
+        entry = {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "index_1": found["index_1"],
+                 "index_2": found["index_2"], "resolution": settings["resolution"]}
         for edge in edges:
-            values = numpy.array(results[f"{kind}_{edge}"]["values"]).reshape(shape)
-            entry[f"{edge}_constraint"] = table_list(values)
+            entry[f"{edge}_constraint"] = table_list(found["tables"][edge])
         constraints.append(entry)
+        if found["added"]["index_1"] or found["added"]["index_2"]:
+            notes.append(f"{timing_type} of {pin}: added constrained slews {found['added']['index_1']}, related "
+                         f"slews {found['added']['index_2']}")
 
     widths = {}
     for kind, pin, level in PULSES:
-        widths.setdefault(pin, {"pin": pin, "slew": constrained[0], "resolution": settings["resolution"]})
-        found = results[f"pulse_{kind}"]["values"]
-        widest = widest_side(found)
-        widths[pin][level] = round(float(found[widest]), 6)
-        if len(found) > 1:
-            sides = ", ".join(f"{state_label(side)} {value * 1e3:.1f} ps" for side, value in zip(PULSE_SIDES, found))
-            notes.append(f"{pin} {level} pulse: the widest of the side states ({sides}) is taken")
+        found = results[f"pulse_{kind}"]
+        entry = widths.setdefault(pin, {"pin": pin, "index_1": found["index_1"], "resolution": settings["resolution"]})
+        if entry["index_1"] != found["index_1"]:
+            # both levels of one pin share the table's index
+            raise ValueError(f"{pin}: the high and low pulse widths were searched at different slews")
+        entry[level] = [round(float(row[0]), 6) for row in found["written"][PULSE_TABLES[level]]]
+        if len(found["tables"]) > 1:
+            sides = ", ".join(f"{state_label(side)} {table[0][0] * 1e3:.1f} ps" for side, table in found["tables"].items())
+            notes.append(f"{pin} {level} pulse: the widest of the side states is taken (at {found['index_1'][0]:g} ns: "
+                         f"{sides})")
 
     capacitance, inputs = {}, []
     for pin in flop.cell.inputs:

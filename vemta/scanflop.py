@@ -1,9 +1,9 @@
-import numpy
+import functools
 
 from vemta import characterize
 from vemta.characterize import (ARC_STEP, FAST, INPUT_HOLD, PREPARE, PULSE_LONGEST,
                                 SEARCH_TAIL, SETTLE_PER_PF, START, table_list)
-from vemta.resetflop import ResetFlop
+from vemta.resetflop import PULSE_TABLES, ResetFlop
 
 # Q follows Q_N through one more stage and comes 0.46 ns after CLK at the lightest load, so the output windows
 # and the searches run on longer than the reset flop's
@@ -40,6 +40,14 @@ PULSES = (("clk_high", "CLK", "high", (1, 0)), ("clk_low", "CLK", "low", (1, 0))
           ("reset_low", "RESET_B", "low", tuple(ASYNC_STATES)), ("set_low", "SET_B", "low", tuple(ASYNC_STATES)))
 
 
+def scan_point(kind, pin, edge, select, constrained, related):
+    return kind, pin, edge, select, constrained, related
+
+
+def scan_pulse_point(kind, state, slew, related):
+    return kind, state, slew
+
+
 def mux(levels):
     return levels["scd"] if levels["sce"] else levels["d"]
 
@@ -50,10 +58,6 @@ def constant(levels):
 
 def async_label(state):
     return "CLK={} D={}".format(*state)
-
-
-def pulse_key(kind, state):
-    return f"pulse_{kind}_" + "".join(str(level) for level in (state if isinstance(state, tuple) else (state,)))
 
 
 def pulse_label(kind, state):
@@ -245,27 +249,31 @@ class ScanFlop(ResetFlop):
                                                       slews, loads, measured, settings)
 
         load = loads[0]
-        for name, kind, pin, edge, select in self.searches():
-            grid = [(kind, pin, edge, select, c, r) for c in constrained for r in related]
-            corners = [k for k, point in enumerate(grid)
-                       if point[4] in (constrained[0], constrained[-1]) and point[5] in (related[0], related[-1])]
-            label = f"{kind} {pin} {edge}" + ("" if select is None else " D={} SCD={}".format(*select))
-            processes[name] = characterize.search_process(
-                stage, label, lambda *point: self.scan_constraint(*point, load), grid,
-                lambda kind, pin, edge, select, c, r: characterize.search_interval(self, edge, c, r), settings,
-                forbid=kind == "removal", seeds=corners, coordinates=[point[4:] for point in grid])
+        for kind, pin in CONSTRAINTS:
+            searches, written = {}, {}
+            for name, search_kind, search_pin, edge, select in self.searches():
+                if (search_kind, search_pin) != (kind, pin):
+                    continue
+                label = f"{kind} {pin} {edge}" + ("" if select is None else " D={} SCD={}".format(*select))
+                searches[name] = (label, functools.partial(scan_point, kind, pin, edge, select),
+                                  lambda *point: self.scan_constraint(*point, load),
+                                  lambda kind, pin, edge, select, c, r: characterize.search_interval(self, edge, c, r),
+                                  kind == "removal")
+                written.setdefault(f"{edge}_constraint", []).append(name)
+            processes[f"{kind}_{pin}"] = characterize.constraint_process(stage, searches, written, constrained,
+                                                                         related, settings)
 
         for kind in ("setup", "hold"):
             processes[f"check_{kind}"] = characterize.check_process(stage, self, kind, "rise", (1, 1), load, settings)
 
-        pulse_slew = constrained[0]
         for kind, pin, level, states in PULSES:
-            for state in states:
-                processes[pulse_key(kind, state)] = characterize.search_process(
-                    stage, f"pulse {kind} {pulse_label(kind, state)}",
-                    lambda kind, state, slew, width: self.scan_pulse(kind, state, slew, width, load),
-                    [(kind, state, pulse_slew)],
-                    lambda kind, state, slew: (self.ramp(slew, "rise") + 0.001, PULSE_LONGEST), settings)
+            searches = {state: (f"pulse {kind} {pulse_label(kind, state)}", functools.partial(scan_pulse_point, kind, state),
+                                lambda kind, state, slew, width: self.scan_pulse(kind, state, slew, width, load),
+                                lambda kind, state, slew: (self.ramp(slew, "rise") + 0.001,
+                                                           self.ramp(slew, "rise") + PULSE_LONGEST), False)
+                        for state in states}
+            processes[f"pulse_{kind}"] = characterize.constraint_process(
+                stage, searches, {PULSE_TABLES[level]: list(states)}, constrained, [None], settings, floor=True)
 
         for pin in self.cell.inputs:
             node = pin.lower()
@@ -306,6 +314,14 @@ class ScanFlop(ResetFlop):
                     found.append((f"{kind}_{pin}_{edge}", kind, pin, edge, None))
         return found
 
+    def proof_entries(self):
+        entries = {}
+        for name, kind, pin, edge, _ in self.searches():
+            entries.setdefault((pin, "CLK", f"{kind}_rising", f"{edge}_constraint"), (f"{kind}_{pin}", []))[1].append(name)
+        found = [(address, process, keys) for address, (process, keys) in entries.items()]
+        return found + [((pin, pin, "min_pulse_width", PULSE_TABLES[level]), f"pulse_{kind}", list(states))
+                        for kind, pin, level, states in PULSES]
+
     def assemble(self, cell, corner, header, results, settings, paths):
         _, (constrained, related) = header["constraint"]
         _, (passive,) = header["passive"]
@@ -338,21 +354,22 @@ class ScanFlop(ResetFlop):
                          f"{[characterize.state_label(state) for state in entry['states']]}")
 
         constraints = []
-        shape = (len(constrained), len(related))
         for kind, pin in CONSTRAINTS:
-            entry = {"pin": pin, "related_pin": "CLK", "timing_type": f"{kind}_rising", "index_1": constrained,
-                     "index_2": related, "resolution": settings["resolution"]}
+            found = results[f"{kind}_{pin}"]
+            entry = {"pin": pin, "related_pin": "CLK", "timing_type": f"{kind}_rising", "index_1": found["index_1"],
+                     "index_2": found["index_2"], "resolution": settings["resolution"]}
             for name, search_kind, search_pin, edge, select in self.searches():
                 if (search_kind, search_pin) != (kind, pin):
                     continue
-                values = numpy.array(results[name]["values"]).reshape(shape)
                 key = f"{edge}_constraint"
                 if select is not None:
-                    entry.setdefault("levels", {})[f"{key} D={select[0]} SCD={select[1]}"] = table_list(values)
-                    if key in entry:
-                        values = numpy.maximum(values, entry[key])
-                entry[key] = table_list(values)
+                    entry.setdefault("levels", {})[f"{key} D={select[0]} SCD={select[1]}"] = table_list(
+                        found["tables"][name])
+                entry[key] = table_list(found["written"][key])
             constraints.append(entry)
+            if found["added"]["index_1"] or found["added"]["index_2"]:
+                notes.append(f"{kind}_rising of {pin}: added constrained slews {found['added']['index_1']}, related "
+                             f"slews {found['added']['index_2']}")
             if "levels" in entry:
                 counts = []
                 for label, table in entry["levels"].items():
@@ -364,14 +381,17 @@ class ScanFlop(ResetFlop):
 
         widths = {}
         for kind, pin, level, states in PULSES:
-            found = {pulse_label(kind, state): round(float(results[pulse_key(kind, state)]["values"][0]), 6)
-                     for state in states}
-            entry = widths.setdefault(pin, {"pin": pin, "slew": constrained[0], "resolution": settings["resolution"],
-                                            "states": {}})
-            entry[level] = max(found.values())
-            entry["states"][level] = found
-            notes.append(f"{pin} {level} pulse width at each side state: "
-                         + ", ".join(f"{label} {width * 1e3:.1f} ps" for label, width in found.items()))
+            found = results[f"pulse_{kind}"]
+            entry = widths.setdefault(pin, {"pin": pin, "index_1": found["index_1"],
+                                            "resolution": settings["resolution"], "states": {}})
+            if entry["index_1"] != found["index_1"]:
+                raise ValueError(f"{pin}: the high and low pulse widths were searched at different slews")
+            entry[level] = [round(float(row[0]), 6) for row in found["written"][PULSE_TABLES[level]]]
+            entry["states"][level] = {pulse_label(kind, state): [round(float(row[0]), 6) for row in table]
+                                      for state, table in found["tables"].items()}
+            notes.append(f"{pin} {level} pulse width at each side state at {found['index_1'][0]:g} ns: "
+                         + ", ".join(f"{pulse_label(kind, state)} {table[0][0] * 1e3:.1f} ps"
+                                     for state, table in found["tables"].items()))
 
         capacitance, inputs = {}, []
         for pin in self.cell.inputs:

@@ -133,3 +133,18 @@ class SecantSearch(Bisection):
             self.widths.append(width)
         else:
             self.widths = []
+
+
+class AtLowEnd:
+    """A search whose test already passes at the low end of its interval, which is its result: a pulse whose
+    width is its own ramp, the least that the stimulus can draw."""
+
+    done = True
+    probes = 0
+    secants = 0
+
+    def __init__(self, low):
+        self.low = self.high = self.result = low
+
+    def gradient(self):
+        return None

@@ -9,7 +9,8 @@ sequential cells and write Liberty with LVF sigma tables, AOCV derate tables and
 and part of release 2 exist now: sg13g2_dfrbp_1 at slow_1p08V_125C with nominal tables and LVF in the CI
 library `lib/ci/`, and full-profile libraries of every cell kind of the audit at the same corner and at the
 cold and the hot end of the team's low supply, `lib/slow_1p08V_125C.lib`, `lib/low_1p08V_m40C.lib` and
-`lib/low_1p08V_125C.lib`, each with its report `lib/CORNER.md`, signoff's verdict on the three in
+`lib/low_1p08V_125C.lib`, each with its report `lib/CORNER.md` and its off-grid proof `lib/CORNER.proof.md`,
+signoff's verdict on the three in
 `lib/signoff-lib.txt`, and the findings report `reports/audit.md`. No other corner is built. `doc/` is the reference manual.
 
 ## Commands
@@ -17,6 +18,7 @@ cold and the hot end of the team's low supply, `lib/slow_1p08V_125C.lib`, `lib/l
     make audit    # the spread findings of the committed libraries, into reports/audit.md
     make check    # unit tests, the ci profile and every signoff run of CI
     make full-cells CELLS=sg13g2_dfrbpq_1 CORNERS=slow_1p08V_125C   # one part of the full library
+    make proof CORNERS=slow_1p08V_125C    # the off-grid proof of a built corner's fragments
 
 `make audit` runs `vemta audit` on the committed libraries of the corners at 1.08 V and writes
 `reports/audit.md`, with no simulation. For each cell, LVF arc and corner it gives the largest sigma/mean of each
@@ -38,7 +40,10 @@ Each committed report changes only through its own target. `make ci-report` rewr
 the full-profile fragment `lib/CORNER/CELL.lib` of each cell and corner it names, with its report
 `lib/CORNER/CELL.md` and the sigma summary `lib/CORNER/CELL.sigma.json` that the audit reads, assembles `lib/CORNER.lib` from every fragment of the corner, runs the sigma gate on
 every fragment and `signoff run signoff/lib.toml` on the library, and writes the library's report
-`lib/CORNER.md` with each cell's figures and costs. `make seed-study` fits the CI profile at its own and four other base seeds, each also
+`lib/CORNER.md` with each cell's figures and costs. `make full-cells` also runs the off-grid proof of the cells it
+builds, and `make proof` runs it on the fragments already built: it writes each fragment's figures
+`lib/CORNER/CELL.proof.json` and the report `lib/CORNER.proof.md`, assembles `lib/CORNER.lib` again without
+the tables that missed, and reruns signoff on the libraries. `make seed-study` fits the CI profile at its own and four other base seeds, each also
 with the kparw and kparl swap planted in a copy of the package, and writes `reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed
 CI library `lib/ci/slow_1p08V_125C.lib`, which signoff's rebuilt check compares with the one that CI builds.
 The CI run of `make check` writes its reports to `build/report/devices.md` and `build/report/sigma.md`.
@@ -56,6 +61,17 @@ and templates from the shipped Liberty header, the operating conditions of the c
 sensitivity model. `vemta verify` reads the written LVF back and judges it against the Monte Carlo sigma at
 points that no table holds, to 15 % or 1 ps, whichever is larger. A table whose model misses is listed under
 `[[sigma.omit]]` in `vemta.toml` with its error, left out of the library, and stands in `signoff/pending`.
+`vemta proof` judges the tables that signoff compares only roughly: every constraint and pulse-width table,
+read back and interpolated as OpenSTA does, against the cell's own search at points that no table holds, with
+four times the resolution, and each pin capacitance, leakage state and internal-power table against a second
+run (a small-signal sweep, a settled transient, a direct transient off the grid). The bound is 5 % or 2 ps,
+whichever is larger. In CI it judges sg13g2_dfrbp_1 and fails on a miss; in the full profile a table that
+misses is left out of the assembled library and stands in `signoff/pending`.
+
+The constraint grids and the pulse widths are refined in the same way, on both axes, where a search at a
+midpoint misses the proof's bound (doc/release2.rst, Index grids). The committed libraries of the three corners
+were built before that, on the 4 x 4 grid with pulse widths at one slew, and the proof left the tables that
+missed out of them (`lib/CORNER.proof.md`).
 
 The shipped 7 x 7 delay template was refined on its load axis, keeping every shipped index, because the
 midpoint of the first load interval missed linear interpolation by up to 8.0 % on the CLK arcs and 2.7 % on
