@@ -353,6 +353,59 @@ fragmented library the figures of each cell go to ``lib/CORNER/CELL.proof.json``
 cannot be left out, so one that misses stays and stands on ``signoff/pending``. The sigma gate and signoff
 judge the fragments and the assembled library as before.
 
+The three committed corners were proven by ``make proof`` on their fragments, on 8 jobs of the 8-core machine,
+and the figures below are from ``lib/CORNER.proof.md``. The costs count every deck at what it cost when it
+ran, some of them beside the CI library's rebuild.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - constraints
+     - pulse widths
+     - capacitance
+     - leakage
+     - power
+     - tables left out
+     - cost (core-s)
+     - load average
+   * - slow_1p08V_125C
+     - 115 of 156
+     - 1 of 54
+     - 50 of 50
+     - 101 of 101
+     - 71 of 72
+     - 56
+     - 4725
+     - 11.2 to 10.8
+   * - low_1p08V_m40C
+     - 107 of 156
+     - 0 of 54
+     - 50 of 50
+     - 101 of 101
+     - 71 of 72
+     - 61
+     - 5038
+     - 10.4 to 3.7
+   * - low_1p08V_125C
+     - 118 of 156
+     - 0 of 54
+     - 50 of 50
+     - 101 of 101
+     - 70 of 72
+     - 54
+     - 3980
+     - 3.7 to 6.9
+
+Of the constraints that miss, 37, 42 and 33 (slow, -40 C, 125 C) do so at the first point, in the first
+interval of both axes, where the setup of D reads 13 to 25 ps high on the 4 x 4 grid. The recovery of SET_B of
+sg13g2_sdfbbp_1 misses at all three points, by 27 to 35 ps at the last, where its table bends. The pulse widths
+miss because each is one value at 0.0186 ns, while from 0.19 ns on a pulse can be no narrower than its ramp. The
+passive rise power of SET_B of sg13g2_sdfbbp_1, under 0.1 fJ, misses by 10 to 26 %, and the inverter's fall
+power at low_1p08V_125C by 6.4 %. In the
+CI profile on the refined grids the proof passes 18 of 18 figures, the nearest the hold of D falling at the last
+point (7.9 ps against 17.4 ps).
+
 Results at the CI corner
 ------------------------
 
@@ -372,10 +425,12 @@ whose library ``lib/ci/slow_1p08V_125C.lib`` holds, judged by ``signoff run sign
      - 1.66 %
      - 10 %
    * - constraints against the kit's tables, median
-     - 22 %, noted by signoff and not judged, because the kit's push-out definition is not known
+     - 22 %, noted by signoff and not judged, because the kit's push-out definition is not known; 25 % on the
+       refined grids at 0.5 ps (``make ci-library`` and ``signoff run signoff/lib_ci.toml`` with the proof)
      - none
    * - cost of the characterize stage
-     - 1005 core-s on 6 jobs (the same run), 950 core-s on 6 jobs at commit edb76fe
+     - 1005 core-s on 6 jobs (the same run), 950 core-s on 6 jobs at commit edb76fe; 1783 core-s on the refined
+       grids, on 8 jobs at a load average of 8 to 9
      - 1000 core-s
 
 signoff compares setup, hold, recovery, removal, pulse width, capacitance, leakage and energy only within a
@@ -803,7 +858,8 @@ operating point holds only the nets at a logic level (Measurements). A first att
 sg13g2_dfrbp_1, and its 1080 core-s of characterisation decks, run while the unit tests ran beside the 8 jobs,
 were taken from the cache. The figures below are from ``lib/low_1p08V_125C.md`` and from
 ``signoff run signoff/lib.toml`` on the three assembled libraries (signoff 1.6c, ``lib/signoff-lib.txt``), which
-ends SIGNOFF PASS: liberty 108 of 108, logic 66 of 66, arcs 897 of 897.
+ended SIGNOFF PASS: liberty 108 of 108, logic 66 of 66, arcs 897 of 897. Once the proof had left its misses out
+(Proof off the grid), the same run ends SIGNOFF PASS with arcs 726 of 726, and notes the arcs left out.
 
 .. list-table::
    :header-rows: 1
@@ -951,7 +1007,8 @@ Limits
 ------
 
 - Constraints pass while CLK to Q is pushed out by less than 10 % against the delay at the far end of the
-  search. The kit's definition is not published, and the median of the constraints against the kit is 22 %.
+  search. The kit's definition is not published, and the median of the constraints against the kit is 25 % on
+  the refined grids (22 % on the 4 x 4 grid).
 - The committed libraries of the three corners were built with 4 x 4 constraint grids, a resolution of 2 ps and
   pulse widths at one slew. The proof left out every table of theirs that missed (``lib/CORNER.proof.md``), so
   those libraries hold no setup check of the reset flops' D and no pulse width, until they are rebuilt with the

@@ -459,3 +459,19 @@ def test_sample_decks_of_one_or_two_groups():
     assert report.sample_decks([3]) == "one deck a sample holding every judged point"
     text = report.sample_decks([3, 1])
     assert text.startswith("2 decks a sample, which hold 3 and 1 of the judged points and run with the sample's seed")
+
+
+def test_library_report_gives_the_proof_with_its_cost(tmp_path):
+    figures = {"cell": "sg13g2_dfrbp_1", "corner": "slow_1p08V_125C", "worst": {}, "kept": [], "spread": [],
+               "counts": {"constraint": {"judged": 18, "passed": 13}, "capacitance state": {"judged": 20, "passed": 12}},
+               "left_out": [{"address": {"group": "timing"}, "figures": []}] * 5,
+               "cost": {"constraint": 196.6, "capacitance": 141.4}, "jobs": 8, "load": [4.1, 6.5]}
+    (tmp_path / "sg13g2_dfrbp_1.proof.json").write_text(json.dumps(figures))
+    text = "\n".join(report.proof_text(tmp_path, "slow_1p08V_125C"))
+    # the spread of capacitance over states is no part of the gate's count
+    assert "13 of the 18 figures" in text and "5 tables that missed" in text
+    assert "338 core-s (8 jobs at a load average of 4.1 to 6.5" in text
+    assert "has been proven off the grid yet" in "\n".join(report.proof_text(tmp_path / "none", "slow_1p08V_125C"))
+    (tmp_path / "sg13g2_dfrbp_1.proof.json").write_text("{")
+    with pytest.raises(report.ReportError, match="cannot be read"):
+        report.proof_text(tmp_path, "slow_1p08V_125C")

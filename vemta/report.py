@@ -773,6 +773,7 @@ def library(config, build, profile, corner, path, signoff):
            table(["cell", "arc", "table", "written", "point (ns, pF)", "error", "share of the bound"], table_rows)
            + "\n",
            *misses_text(config, corner),
+           *proof_text(fragments, corner),
            "## Cost\n",
            "A search point is one grid point of a constraint or one pulse width, and its transients include the "
            "checks of its interval's ends and its reference.\n",
@@ -786,6 +787,30 @@ def library(config, build, profile, corner, path, signoff):
            f"{whole / 3600 / 8:.1f} hours on 8 cores.\n"]
     spice.write_atomic(Path(path), "\n".join(out))
     return {"cells": built, "missing": missing, "mean": mean, "whole": whole, "characterize_sensitivity": both}
+
+
+def proof_text(fragments, corner):
+    """The off-grid proof of the corner's fragments, from the figures beside them, with its cost and load."""
+    from vemta import proof
+
+    try:
+        figures = proof.read_figures(fragments)
+    except proof.ProofError as error:
+        raise ReportError(str(error)) from error
+    if not figures:
+        return ["## Off-grid proof\n", "No fragment of this corner has been proven off the grid yet.\n"]
+    judged = sum(count["judged"] for entry in figures.values() for kind, count in entry["counts"].items()
+                 if kind in proof.GATING)
+    passed = sum(count["passed"] for entry in figures.values() for kind, count in entry["counts"].items()
+                 if kind in proof.GATING)
+    left = sum(len(entry["left_out"]) for entry in figures.values())
+    cost = sum(sum(entry["cost"].values()) for entry in figures.values())
+    runs = sorted({(entry["jobs"], tuple(entry["load"])) for entry in figures.values()})
+    loads = "; ".join(f"{jobs} jobs at a load average of {load[0]:.1f} to {load[1]:.1f}" for jobs, load in runs)
+    return ["## Off-grid proof\n",
+            f"{passed} of the {judged} figures that the proof judged for {len(figures)} cells lie within their bound, "
+            f"and {left} tables that missed are left out of the library (`{corner}.proof.md`). The proof took "
+            f"{cost:.0f} core-s ({loads}, counting the run's own simulations).\n"]
 
 
 def misses_text(config, corner, pending="signoff/pending"):

@@ -240,13 +240,13 @@ A Liberty pin holds one capacitance, measured in one state. In 122 other states 
 
 | cell | constraint | pulse width | capacitance | leakage | power | total |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 197 | 50 | 136 | 34 | 4 | 421 |
-| sg13g2_dfrbp_2 | 229 | 56 | 140 | 37 | 4 | 466 |
-| sg13g2_dfrbpq_1 | 200 | 50 | 119 | 33 | 4 | 405 |
-| sg13g2_dfrbpq_2 | 209 | 49 | 143 | 31 | 4 | 436 |
-| sg13g2_dlhq_1 | 99 | 8 | 33 | 10 | 2 | 153 |
+| sg13g2_dfrbp_1 | 197 | 50 | 117 | 28 | 4 | 396 |
+| sg13g2_dfrbp_2 | 229 | 56 | 143 | 30 | 4 | 463 |
+| sg13g2_dfrbpq_1 | 200 | 50 | 121 | 26 | 4 | 401 |
+| sg13g2_dfrbpq_2 | 209 | 49 | 135 | 29 | 4 | 426 |
+| sg13g2_dlhq_1 | 99 | 8 | 28 | 9 | 2 | 146 |
 | sg13g2_inv_1 | 0 | 0 | 1 | 0 | 0 | 2 |
-| sg13g2_sdfbbp_1 | 949 | 108 | 1446 | 130 | 10 | 2643 |
-| sg13g2_slgcp_1 | 243 | 8 | 81 | 18 | 4 | 354 |
+| sg13g2_sdfbbp_1 | 949 | 108 | 1377 | 109 | 10 | 2553 |
+| sg13g2_slgcp_1 | 243 | 8 | 69 | 15 | 4 | 339 |
 
-Core-seconds as each run measured them when its decks ran: 8 jobs at a load average of 4.1 to 4.1, counting the run's own simulations.
+Core-seconds as each run measured them when its decks ran: 8 jobs at a load average of 11.2 to 10.8, counting the run's own simulations.
