@@ -330,8 +330,9 @@ table holds. The bound is 5 % of the direct run's value, and for constraints and
      - the supply power at the end of a transient held in the state, over 1 us and then ten times longer, up
        to 1 ms, until its value at the end lies within 0.5 % of that at the middle
    * - internal power
-     - the tables of the LVF arcs at one point and every passive table at one slew
-     - a direct transient at the point, measured as the characterisation measures energy
+     - every arc's tables at one point and every passive table at one slew
+     - a direct transient at the point, measured as the characterisation measures energy; an arc written from
+       the side state of the longest delay (RESET_B, SET_B) is run in each side state and judged in the slowest
 
 The constraint points lie in the first interval of both axes, in the middle interval and in the last, at
 fractions of the interval that differ on the two axes and miss every midpoint that the refinement can add
@@ -353,9 +354,10 @@ fragmented library the figures of each cell go to ``lib/CORNER/CELL.proof.json``
 cannot be left out, so one that misses stays and stands on ``signoff/pending``. The sigma gate and signoff
 judge the fragments and the assembled library as before.
 
-The three committed corners were proven by ``make proof`` on their fragments, on 8 jobs of the 8-core machine,
-and the figures below are from ``lib/CORNER.proof.md``. The costs count every deck at what it cost when it
-ran, some of them beside the CI library's rebuild.
+The three committed corners were proven by ``make proof`` on their fragments, and the figures below are from
+``lib/CORNER.proof.md``. The decks ran in three runs, on 8 and 6 jobs of the 8-core machine, at load averages of
+1.2 to 11.2, which count the runs' own simulations and, in the first two, the rebuild of the CI library beside
+them. Each cost counts every deck at what it cost when it ran.
 
 .. list-table::
    :header-rows: 1
@@ -368,43 +370,39 @@ ran, some of them beside the CI library's rebuild.
      - power
      - tables left out
      - cost (core-s)
-     - load average
    * - slow_1p08V_125C
      - 115 of 156
      - 1 of 54
      - 50 of 50
      - 101 of 101
-     - 71 of 72
-     - 56
-     - 4725
-     - 11.2 to 10.8
+     - 82 of 84
+     - 57
+     - 4755
    * - low_1p08V_m40C
      - 107 of 156
      - 0 of 54
      - 50 of 50
      - 101 of 101
-     - 71 of 72
-     - 61
-     - 5038
-     - 10.4 to 3.7
+     - 81 of 84
+     - 63
+     - 5070
    * - low_1p08V_125C
      - 118 of 156
      - 0 of 54
      - 50 of 50
      - 101 of 101
-     - 70 of 72
-     - 54
-     - 3980
-     - 3.7 to 6.9
+     - 80 of 84
+     - 56
+     - 4011
 
 Of the constraints that miss, 37, 42 and 33 (slow, -40 C, 125 C) do so at the first point, in the first
 interval of both axes, where the setup of D reads 13 to 25 ps high on the 4 x 4 grid. The recovery of SET_B of
 sg13g2_sdfbbp_1 misses at all three points, by 27 to 35 ps at the last, where its table bends. The pulse widths
 miss because each is one value at 0.0186 ns, while from 0.19 ns on a pulse can be no narrower than its ramp. The
-passive rise power of SET_B of sg13g2_sdfbbp_1, under 0.1 fJ, misses by 10 to 26 %, and the inverter's fall
-power at low_1p08V_125C by 6.4 %. In the
-CI profile on the refined grids the proof passes 18 of 18 figures, the nearest the hold of D falling at the last
-point (7.9 ps against 17.4 ps).
+passive rise power of SET_B of sg13g2_sdfbbp_1, under 0.1 fJ, misses by 10 to 26 %, the inverter's fall power
+at low_1p08V_125C by 6.4 %, and the RESET_B to Q_N rise power of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 by 6 to 13 %
+at some corners (Limits). In the CI profile on the refined grids the proof passes 18 of 18 figures, the nearest
+the hold of D falling at the last point (7.9 ps against 17.4 ps).
 
 Results at the CI corner
 ------------------------
@@ -1013,8 +1011,11 @@ Limits
   pulse widths at one slew. The proof left out every table of theirs that missed (``lib/CORNER.proof.md``), so
   those libraries hold no setup check of the reset flops' D and no pulse width, until they are rebuilt with the
   refined grids.
-- The proof judges three constraint points a table, not every interval, and the internal power of the LVF arcs
-  and the passive inputs only; the power of the asynchronous arcs and of the latch's D to Q arc is not judged.
+- The proof judges three constraint points a table, not every interval, and each power table at one point.
+- An asynchronous arc's power table holds, at each grid point, the side state of the longest delay. Where two
+  states are about as slow and draw different energies, the table between grid points mixes them, and the
+  proof, which takes the slowest state at its own point, finds the RESET_B to Q_N rise power of sg13g2_dfrbp_2
+  and sg13g2_sdfbbp_1 6 to 13 % off at some corners.
 - A pin's capacitance is written from one state, and in other states it differs by up to 66 % (the clock gate's
   GATE with CLK high), which one Liberty value cannot follow.
 - A capacitance sweep's operating points start from the state's nets, but an operating point has no history, and

@@ -29,3 +29,13 @@ def slow_cell(kit, tmp_path_factory):
         return characterize.find_cell(kit, settings, name), corner, header
 
     return made
+
+
+def answered(process, rows):
+    """A characterisation process driven to its end, with rows(task) standing in for each deck's result."""
+    tasks = next(process)
+    try:
+        while True:
+            tasks = process.send([rows(task) for task in tasks])
+    except StopIteration as stop:
+        return stop.value

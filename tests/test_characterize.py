@@ -8,6 +8,7 @@ import pytest
 from vemta import characterize, resetflop
 from vemta import config as configuration
 from vemta.measure import Bisection, MeasurementError, crossing, integral, transition
+from conftest import answered
 
 CASES = Path(__file__).parent / "cases" / "characterize"
 
@@ -222,12 +223,7 @@ def searched(builder, rows, grid, full, seeds):
     settings = {"resolution": 0.002, "pushout": 0.1}
     process = characterize.search_process(FakeStage(), "test", builder, grid, lambda c, r: full, settings,
                                           seeds=seeds, coordinates=grid)
-    tasks = next(process)
-    try:
-        while True:
-            tasks = process.send([rows(task) for task in tasks])
-    except StopIteration as stop:
-        return stop.value
+    return answered(process, rows)
 
 
 GRID = [(c, r) for c in (0.0, 0.5, 1.0, 2.5) for r in (0.0, 0.5, 1.0, 2.5)]
@@ -313,12 +309,7 @@ def drive_constraint(boundaries, constrained, related, floor=False):
     settings = {"resolution": 0.002, "pushout": 0.1, "proof_bound": 0.05, "proof_floor": 0.002, "refine_share": 0.5}
     process = characterize.constraint_process(FakeStage(), searches, {"rise_constraint": list(boundaries)},
                                               constrained, related, settings, floor=floor)
-    tasks = next(process)
-    try:
-        while True:
-            tasks = process.send([rows(task) for task in tasks])
-    except StopIteration as stop:
-        return stop.value
+    return answered(process, rows)
 
 
 @pytest.mark.parametrize("rise, fall", [(0.1, 0.05), (0.05, 0.1)])

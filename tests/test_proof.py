@@ -12,6 +12,7 @@ from vemta.liberty import LibertyError
 from vemta.measure import MeasurementError
 from vemta.proof import CONSTRAINED, RELATED, ProofError
 from vemta.search import AtLowEnd
+from conftest import answered
 
 ROOT = Path(__file__).parent.parent
 
@@ -392,6 +393,22 @@ def test_power_against_hand_interpolation():
         proof.judge_power(library(), CELL, Plan(), found, 0.1, 0.04, 0.3, BOUNDS)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_side_arc_power_is_that_of_the_state_of_the_longest_delay_in_either_order(order):
+    # the CLK to Q rise table stands in for a side arc's: 0.0052875 pJ at the point, as above; the slower state
+    # (0.31 ns) carries an energy within 4 %, the faster one (0.30 ns) one 20 % off
+    rows = [[0.31, 0.1, 0.0052875 * 1.04], [0.30, 0.1, 0.0052875 * 1.2]]
+    states = ["CLK=0 D=1", "CLK=1 D=0"]
+    arc = {"related_pin": "CLK", "tables": [("Q", "rise_power", 0)], "rows": [rows[k] for k in order],
+           "states": [states[k] for k in order]}
+    found = {"arcs": None, "side_arcs": [arc], "inputs": []}
+    (row,) = proof.judge_power(library(), CELL, Plan(), found, 0.2, 0.04, 0.3, BOUNDS)
+    assert row["side_state"] == "CLK=0 D=1" and row["passed"]
+    assert row["reference"] == pytest.approx(0.0052875 * 1.04)
+    # a table left out of the judged list is not judged
+    assert proof.judge_power(library(), CELL, Plan(), found, 0.2, 0.04, 0.3, BOUNDS, [("Q", "CLK", "fall_power")]) == []
+
+
 # the grid of a constraint table
 
 @pytest.mark.parametrize("axis", ["index_1", "index_2"])
@@ -483,12 +500,7 @@ def drive(stage, process, boundary):
         return {"values": numpy.array([[1.0 if point["offset"] >= boundary(point["c"], point["r"]) else 0.0, 0.4]
                                        for point in task["points"]])}
 
-    tasks = next(process)
-    try:
-        while True:
-            tasks = process.send([rows(task) for task in tasks])
-    except StopIteration as stop:
-        return stop.value
+    return answered(process, rows)
 
 
 def floor_search(boundary, grid, floor, seeds=None):

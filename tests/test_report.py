@@ -470,7 +470,7 @@ def test_library_report_gives_the_proof_with_its_cost(tmp_path):
     text = "\n".join(report.proof_text(tmp_path, "slow_1p08V_125C"))
     # the spread of capacitance over states is no part of the gate's count
     assert "13 of the 18 figures" in text and "5 tables that missed" in text
-    assert "338 core-s (8 jobs at a load average of 4.1 to 6.5" in text
+    assert "338 core-s, of which 0 ran in its last run (8 jobs at a load average of 4.1 to 6.5" in text
     assert "has been proven off the grid yet" in "\n".join(report.proof_text(tmp_path / "none", "slow_1p08V_125C"))
     (tmp_path / "sg13g2_dfrbp_1.proof.json").write_text("{")
     with pytest.raises(report.ReportError, match="cannot be read"):

@@ -184,6 +184,10 @@ class ClockGate:
                    for pin in ("GATE", "SCE") for kind, timing_type in CONSTRAINTS for edge in ("rise", "fall")]
         return entries + [(("CLK", "CLK", "min_pulse_width", "fall_constraint"), "pulse", list(PULSES))]
 
+    def proof_power_arcs(self):
+        # the one arc is an LVF arc, which the power proof takes from lvf_point
+        return []
+
     def proof_inputs(self):
         return [(pin.upper(), self.input_condition(pin, clock), functools.partial(self.input, pin, clock))
                 for pin, clock in self.input_states()]

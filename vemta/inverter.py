@@ -279,6 +279,10 @@ class Inverter:
     def proof_entries(self):
         return []
 
+    def proof_power_arcs(self):
+        # the one arc is an LVF arc, which the power proof takes from lvf_point
+        return []
+
     def proof_inputs(self):
         # the input's energy goes into the arc's own tables, so no passive power group is written
         return []

@@ -239,6 +239,11 @@ class Latch:
                    for kind, timing_type in CONSTRAINTS for edge in EDGES]
         return entries + [(("GATE", "GATE", "min_pulse_width", "rise_constraint"), "pulse", [1, 0])]
 
+    def proof_power_arcs(self):
+        # D rises and then falls with GATE held high
+        return [("D", lambda state, slew, load: self.data_arc(slew, load), [None],
+                 [("Q", "rise_power", 0), ("Q", "fall_power", 3)])]
+
     def proof_inputs(self):
         return [(pin, self.input_condition(pin), functools.partial(self.input, pin.lower())) for pin in self.cell.inputs]
 

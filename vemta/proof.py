@@ -477,17 +477,29 @@ def leakage_process(stage, plan, wanted=None):
 
 
 def power_process(stage, plan, slew, load, passive_slew, arcs=None, inputs=None):
-    """One direct transient of the arcs that carry LVF at (slew, load), and one of each passive input at a slew."""
-    found = {"arcs": None, "inputs": []}
+    """One direct transient of the arcs that carry LVF at (slew, load), one of each other arc in each of its side
+    states, and one of each passive input at a slew."""
+    found = {"arcs": None, "side_arcs": [], "inputs": []}
     tasks = []
     if arcs is None or arcs:
         tasks.append(stage.task(f"power at {slew:g} ns, {load:g} pF", "edges", [plan.lvf_point(slew, load)]))
+    sides = [entry for entry in plan.proof_power_arcs()
+             if arcs is None or any((pin, entry[0], table) in arcs for pin, table, _ in entry[3])]
+    for related, builder, states, _ in sides:
+        tasks += [stage.task(f"{related} arc power at {slew:g} ns, {load:g} pF"
+                             + ("" if state is None else f" from {characterize.state_label(state)}"), "edges",
+                             [builder(state, slew, load)]) for state in states]
     chosen = [entry for entry in plan.proof_inputs() if inputs is None or entry[:2] in inputs]
     tasks += [stage.task(f"{pin} alone at {passive_slew:g} ns for power", "input", [builder(passive_slew)])
               for pin, when, builder in chosen]
     results = yield tasks
     if arcs is None or arcs:
         found["arcs"] = [float(value) for value in results.pop(0)["values"][0]]
+    for related, _, states, tables in sides:
+        rows = [[float(value) for value in results.pop(0)["values"][0]] for _ in states]
+        found["side_arcs"].append({"related_pin": related, "tables": tables, "rows": rows,
+                                   "states": [None if state is None else characterize.state_label(state)
+                                              for state in states]})
     for (pin, when, _), result in zip(chosen, results):
         row = result["values"][0]
         found["inputs"].append({"pin": pin, "when": when, "rise_power": float(row[1]), "fall_power": float(row[3]),
@@ -577,6 +589,18 @@ def judge_power(library, cell, plan, found, slew, load, passive_slew, bounds, ar
             rows.append({"cell": cell, "kind": "power", "pin": pin, "related_pin": related, "table": table_name,
                          "slew": round(slew, 6), "load": round(load, 6),
                          **judge(lookup(table, at), found["arcs"][column + 2], bounds["bound"], 0.0)})
+    for arc in found.get("side_arcs", []):
+        for pin, table_name, column in arc["tables"]:
+            if arcs is not None and (pin, arc["related_pin"], table_name) not in arcs:
+                continue
+            table = power_table(library, cell, pin, arc["related_pin"], table_name)
+            check_off_grid(table, at)
+            # the written table holds the side state of the longest delay, and so does the direct run
+            slowest = max(range(len(arc["rows"])), key=lambda k: arc["rows"][k][column])
+            rows.append({"cell": cell, "kind": "power", "pin": pin, "related_pin": arc["related_pin"],
+                         "table": table_name, "slew": round(slew, 6), "load": round(load, 6),
+                         "side_state": arc["states"][slowest],
+                         **judge(lookup(table, at), arc["rows"][slowest][column + 2], bounds["bound"], 0.0)})
     for entry in found["inputs"]:
         for name in ("rise_power", "fall_power"):
             table = power_table(library, cell, entry["pin"], None, name, when=entry["when"])
@@ -654,12 +678,13 @@ def run(config, kit, profile_name, build, jobs, chosen_cells=None, chosen_corner
             if f"{name}: power" in finished:
                 rows += judge_power(library, name, plans[name], finished[f"{name}: power"], slew, load,
                                     passive_slew, bounds, chosen["power"])
-        each = {}
+        each, simulated = {}, {}
         for process, entry in cost["processes"].items():
             cell = process.split(": ")[0]
             kind = kind_of(process)
             each.setdefault(cell, {}).setdefault(kind, 0.0)
             each[cell][kind] = round(each[cell][kind] + entry["core_seconds"], 1)
+            simulated[cell] = round(simulated.get(cell, 0.0) + entry["simulated_core_seconds"], 1)
         result = {"profile": profile_name, "corner": corner.name, "cells": cell_names,
                   "libraries": {name: str(path) for name, path in paths.items()},
                   "points": {name: [round(value, 6) for value in point] for name, point in points.items()},
@@ -670,6 +695,7 @@ def run(config, kit, profile_name, build, jobs, chosen_cells=None, chosen_corner
                   "cost": {"core_seconds": round(cost["core_seconds"], 1),
                            "simulated_core_seconds": round(cost["simulated_core_seconds"], 1),
                            "decks": cost["decks"], "simulated": cost["simulated"], "cells": each,
+                           "cells_simulated": simulated,
                            "wall_seconds": round(time.monotonic() - started, 1), "jobs": jobs,
                            "load": [round(load_before, 2), round(load_after, 2)]},
                   "ngspice": spice.version(), "kit": kit.name}
@@ -770,8 +796,8 @@ def cell_figures(result, cell, source):
             "bound": result["bound"], "floor": result["floor"], "resolution": result["resolution"],
             "stage_resolution": result["stage_resolution"], "points": result["points"],
             "power_point": result["power_point"], "counts": counts, "worst": worst_rows, "left_out": left,
-            "kept": kept, "spread": spread_rows, "cost": cost["cells"].get(cell, {}), "jobs": cost["jobs"],
-            "load": cost["load"]}
+            "kept": kept, "spread": spread_rows, "cost": cost["cells"].get(cell, {}),
+            "simulated": cost.get("cells_simulated", {}).get(cell, 0.0), "jobs": cost["jobs"], "load": cost["load"]}
 
 
 def read_figures(folder):
@@ -847,7 +873,11 @@ def report(corner, figures, library):
         lines.append(f"| {cell} | " + " | ".join(f"{cost.get(kind, 0):.0f}" for kind in GATING)
                      + f" | {sum(cost.values()):.0f} |")
     runs = sorted({(entry["jobs"], tuple(entry["load"])) for entry in figures.values()})
-    lines += ["", "Core-seconds as each run measured them when its decks ran: "
+    total = sum(sum(entry["cost"].values()) for entry in figures.values())
+    fresh = sum(entry.get("simulated", 0.0) for entry in figures.values())
+    lines += ["", f"Core-seconds as each deck measured them when it ran. Of the {total:.0f} core-s, {fresh:.0f} ran in "
+              f"the last run, on "
               + "; ".join(f"{jobs} jobs at a load average of {load[0]:.1f} to {load[1]:.1f}, counting the run's own "
-                          f"simulations" for jobs, load in runs) + ".", ""]
+                          f"simulations" for jobs, load in runs)
+              + ", and the rest came from the cache of earlier runs, at the loads that those saw.", ""]
     return "\n".join(lines)

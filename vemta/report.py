@@ -805,12 +805,14 @@ def proof_text(fragments, corner):
                  if kind in proof.GATING)
     left = sum(len(entry["left_out"]) for entry in figures.values())
     cost = sum(sum(entry["cost"].values()) for entry in figures.values())
+    fresh = sum(entry.get("simulated", 0.0) for entry in figures.values())
     runs = sorted({(entry["jobs"], tuple(entry["load"])) for entry in figures.values()})
     loads = "; ".join(f"{jobs} jobs at a load average of {load[0]:.1f} to {load[1]:.1f}" for jobs, load in runs)
     return ["## Off-grid proof\n",
             f"{passed} of the {judged} figures that the proof judged for {len(figures)} cells lie within their bound, "
             f"and {left} tables that missed are left out of the library (`{corner}.proof.md`). The proof took "
-            f"{cost:.0f} core-s ({loads}, counting the run's own simulations).\n"]
+            f"{cost:.0f} core-s, of which {fresh:.0f} ran in its last run ({loads}, counting the run's own "
+            f"simulations) and the rest came from the cache.\n"]
 
 
 def misses_text(config, corner, pending="signoff/pending"):

@@ -199,6 +199,13 @@ class ResetFlop:
         return entries + [((pin, pin, "min_pulse_width", PULSE_TABLES[level]), f"pulse_{kind}",
                            PULSE_SIDES if kind == "reset_low" else [(0, 1)]) for kind, pin, level in PULSES]
 
+    def proof_power_arcs(self):
+        """Arcs whose power tables hold the side state of the longest delay, as (related pin, builder(state, slew,
+        load), side states, [(output pin, power table, column of its delay)])."""
+        tables = [(output.upper(), "fall_power" if output == "q" else "rise_power", 3 * n)
+                  for n, output in enumerate(self.outputs)]
+        return [("RESET_B", self.reset_arc, [(0, 0), (0, 1), (1, 0), (1, 1)], tables)]
+
     def proof_inputs(self):
         """Each passive input's power group as (pin, condition, stimulus at a slew)."""
         return [(pin, self.input_condition(pin), functools.partial(self.input, pin.lower())) for pin in self.cell.inputs]

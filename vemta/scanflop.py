@@ -314,6 +314,14 @@ class ScanFlop(ResetFlop):
                     found.append((f"{kind}_{pin}_{edge}", kind, pin, edge, None))
         return found
 
+    def proof_power_arcs(self):
+        entries = []
+        for control, builder in (("RESET_B", self.reset_arc), ("SET_B", self.set_arc)):
+            tables = [(output.upper(), "fall_power" if (output == "q") == (control == "RESET_B") else "rise_power",
+                       3 * n) for n, output in enumerate(self.outputs)]
+            entries.append((control, builder, list(ASYNC_STATES), tables))
+        return entries
+
     def proof_entries(self):
         entries = {}
         for name, kind, pin, edge, _ in self.searches():

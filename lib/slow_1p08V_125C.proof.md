@@ -11,31 +11,31 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 | sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0055467, direct 0.0056551, -1.92% against 5% | 0.38 |
 | sg13g2_dfrbp_1 | capacitance state | 20 | 12 | sg13g2_dfrbp_1 D rise_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0019989, direct 0.0012494, +59.99% against 5% | 12.00 |
 | sg13g2_dfrbp_1 | leakage | 13 | 13 | sg13g2_dfrbp_1 leakage_power !CLK&!D&RESET_B&!Q&Q_N: written 2357.8, direct 2349.1, +0.37% against 5% | 0.07 |
-| sg13g2_dfrbp_1 | power | 10 | 10 | sg13g2_dfrbp_1 CLK->Q rise_power: written 0.018475, direct 0.018388, +0.47% against 5% | 0.09 |
+| sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK->Q rise_power: written 0.018475, direct 0.018388, +0.47% against 5% | 0.09 |
 | sg13g2_dfrbp_2 | constraint | 18 | 13 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written -5.5 ps, direct 5.6 ps, -11.1 ps against 2.0 ps | 5.56 |
 | sg13g2_dfrbp_2 | pulse width | 9 | 0 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 191.6 ps, direct 3454.1 ps, -3262.5 ps against 172.7 ps | 18.89 |
 | sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0055912, direct 0.0056996, -1.90% against 5% | 0.38 |
 | sg13g2_dfrbp_2 | capacitance state | 20 | 12 | sg13g2_dfrbp_2 D rise_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0017728, direct 0.0011284, +57.11% against 5% | 11.42 |
 | sg13g2_dfrbp_2 | leakage | 13 | 13 | sg13g2_dfrbp_2 leakage_power !CLK&D&RESET_B&Q&!Q_N: written 3451.8, direct 3432.7, +0.56% against 5% | 0.11 |
-| sg13g2_dfrbp_2 | power | 10 | 10 | sg13g2_dfrbp_2 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.007484, direct 0.0074673, +0.22% against 5% | 0.04 |
+| sg13g2_dfrbp_2 | power | 12 | 12 | sg13g2_dfrbp_2 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.007484, direct 0.0074673, +0.22% against 5% | 0.04 |
 | sg13g2_dfrbpq_1 | constraint | 18 | 13 | sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -49.8 ps, direct -36.3 ps, -13.6 ps against 2.0 ps | 6.79 |
 | sg13g2_dfrbpq_1 | pulse width | 9 | 0 | sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint last: written 127.5 ps, direct 3454.1 ps, -3326.6 ps against 172.7 ps | 19.26 |
 | sg13g2_dfrbpq_1 | capacitance | 6 | 6 | sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0055525, direct 0.0056615, -1.93% against 5% | 0.39 |
 | sg13g2_dfrbpq_1 | capacitance state | 20 | 12 | sg13g2_dfrbpq_1 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0019988, direct 0.0012494, +59.98% against 5% | 12.00 |
 | sg13g2_dfrbpq_1 | leakage | 13 | 13 | sg13g2_dfrbpq_1 leakage_power CLK&!D&RESET_B&Q: written 2383.5, direct 2395.4, -0.50% against 5% | 0.10 |
-| sg13g2_dfrbpq_1 | power | 8 | 8 | sg13g2_dfrbpq_1 CLK->Q rise_power: written 0.01554, direct 0.015388, +0.99% against 5% | 0.20 |
+| sg13g2_dfrbpq_1 | power | 9 | 9 | sg13g2_dfrbpq_1 CLK->Q rise_power: written 0.01554, direct 0.015388, +0.99% against 5% | 0.20 |
 | sg13g2_dfrbpq_2 | constraint | 18 | 13 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -47.3 ps, direct -35.1 ps, -12.2 ps against 2.0 ps | 6.08 |
 | sg13g2_dfrbpq_2 | pulse width | 9 | 0 | sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint last: written 129.5 ps, direct 3454.1 ps, -3324.6 ps against 172.7 ps | 19.25 |
 | sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0055899, direct 0.0056985, -1.91% against 5% | 0.38 |
 | sg13g2_dfrbpq_2 | capacitance state | 20 | 12 | sg13g2_dfrbpq_2 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0017728, direct 0.0011284, +57.11% against 5% | 11.42 |
 | sg13g2_dfrbpq_2 | leakage | 13 | 13 | sg13g2_dfrbpq_2 leakage_power CLK&!D&RESET_B&Q: written 2464.7, direct 2477.4, -0.51% against 5% | 0.10 |
-| sg13g2_dfrbpq_2 | power | 8 | 8 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0074776, direct 0.0074595, +0.24% against 5% | 0.05 |
+| sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0074776, direct 0.0074595, +0.24% against 5% | 0.05 |
 | sg13g2_dlhq_1 | constraint | 12 | 7 | sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 4.4 ps, direct -0.3 ps, +4.7 ps against 2.0 ps | 2.35 |
 | sg13g2_dlhq_1 | pulse width | 3 | 0 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 137.2 ps, direct 3454.1 ps, -3316.9 ps against 172.7 ps | 19.21 |
 | sg13g2_dlhq_1 | capacitance | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=0 Q=0: written 0.0028025, direct 0.0028045, -0.07% against 5% | 0.01 |
 | sg13g2_dlhq_1 | capacitance state | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=1 Q=1: written 0.0028025, direct 0.0028045, -0.07% against 5% | 0.01 |
 | sg13g2_dlhq_1 | leakage | 7 | 7 | sg13g2_dlhq_1 leakage_power !GATE&D&Q: written 1544, direct 1526.4, +1.15% against 5% | 0.23 |
-| sg13g2_dlhq_1 | power | 6 | 6 | sg13g2_dlhq_1 D rise_power !GATE&!Q: written 0.0016736, direct 0.0016657, +0.48% against 5% | 0.10 |
+| sg13g2_dlhq_1 | power | 8 | 8 | sg13g2_dlhq_1 D rise_power !GATE&!Q: written 0.0016736, direct 0.0016657, +0.48% against 5% | 0.10 |
 | sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A rise_capacitance Y=1: written 0.0029751, direct 0.0029762, -0.04% against 5% | 0.01 |
 | sg13g2_inv_1 | leakage | 3 | 3 | sg13g2_inv_1 leakage_power !A: written 131.91, direct 131.91, +0.00% against 5% | 0.00 |
 | sg13g2_inv_1 | power | 2 | 2 | sg13g2_inv_1 A->Y fall_power: written -0.00014598, direct -0.00014627, -0.20% against 5% | 0.04 |
@@ -44,7 +44,7 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 | sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0015154, direct 0.0015901, -4.70% against 5% | 0.94 |
 | sg13g2_sdfbbp_1 | capacitance state | 182 | 110 | sg13g2_sdfbbp_1 D rise_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0022736, direct 0.0014365, +58.28% against 5% | 11.66 |
 | sg13g2_sdfbbp_1 | leakage | 26 | 26 | sg13g2_sdfbbp_1 leakage_power !CLK&!D&RESET_B&SCD&SCE&SET_B&Q&!Q_N: written 3896.7, direct 3784.6, +2.96% against 5% | 0.59 |
-| sg13g2_sdfbbp_1 | power | 16 | 15 | sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 5.477e-05, direct 4.4953e-05, +21.84% against 5% | 4.37 |
+| sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 5.477e-05, direct 4.4953e-05, +21.84% against 5% | 4.37 |
 | sg13g2_slgcp_1 | constraint | 24 | 20 | sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint first: written 144.9 ps, direct 132.0 ps, +13.0 ps against 6.6 ps | 1.96 |
 | sg13g2_slgcp_1 | pulse width | 3 | 0 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 211.7 ps, direct 3454.1 ps, -3242.4 ps against 172.7 ps | 18.77 |
 | sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 SCE rise_capacitance CLK=0 GATE=0 GCLK=0: written 0.0021983, direct 0.0022408, -1.90% against 5% | 0.38 |
@@ -52,7 +52,7 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power !CLK&GATE&!SCE&!GCLK: written 1825, direct 1793.3, +1.77% against 5% | 0.35 |
 | sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.001122, direct 0.0011125, +0.86% against 5% | 0.17 |
 
-56 tables miss their bound and are left out of lib/slow_1p08V_125C.lib, each with its measured error at every judged point that missed:
+57 tables miss their bound and are left out of lib/slow_1p08V_125C.lib, each with its measured error at every judged point that missed:
 
 - sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint first: written 273.6 ps, direct 249.4 ps, +24.1 ps against 12.5 ps
 - sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint first: written 218.7 ps, direct 201.1 ps, +17.6 ps against 10.1 ps
@@ -104,6 +104,7 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 - sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint between: written 329.3 ps, direct 1546.0 ps, -1216.7 ps against 77.3 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint last: written 329.3 ps, direct 3454.1 ps, -3124.8 ps against 172.7 ps
 - sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 235.6 ps, direct 322.4 ps, -86.8 ps against 16.1 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 235.6 ps, direct 1546.0 ps, -1310.4 ps against 77.3 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 235.6 ps, direct 3454.1 ps, -3218.5 ps against 172.7 ps
 - sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint first: written 146.7 ps, direct 322.4 ps, -175.7 ps against 16.1 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint between: written 146.7 ps, direct 1546.0 ps, -1399.3 ps against 77.3 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 146.7 ps, direct 3454.1 ps, -3307.4 ps against 172.7 ps
+- sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.028384, direct 0.026689, +6.35% against 5%
 - sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 5.477e-05, direct 4.4953e-05, +21.84% against 5%
 - sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint first: written 198.3 ps, direct 184.4 ps, +14.0 ps against 9.2 ps
 - sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint first: written 144.9 ps, direct 132.0 ps, +13.0 ps against 6.6 ps
@@ -240,13 +241,13 @@ A Liberty pin holds one capacitance, measured in one state. In 122 other states 
 
 | cell | constraint | pulse width | capacitance | leakage | power | total |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 197 | 50 | 117 | 28 | 4 | 396 |
-| sg13g2_dfrbp_2 | 229 | 56 | 143 | 30 | 4 | 463 |
-| sg13g2_dfrbpq_1 | 200 | 50 | 121 | 26 | 4 | 401 |
-| sg13g2_dfrbpq_2 | 209 | 49 | 135 | 29 | 4 | 426 |
-| sg13g2_dlhq_1 | 99 | 8 | 28 | 9 | 2 | 146 |
+| sg13g2_dfrbp_1 | 197 | 50 | 117 | 28 | 9 | 401 |
+| sg13g2_dfrbp_2 | 229 | 56 | 143 | 30 | 10 | 468 |
+| sg13g2_dfrbpq_1 | 200 | 50 | 121 | 26 | 8 | 405 |
+| sg13g2_dfrbpq_2 | 209 | 49 | 135 | 29 | 8 | 430 |
+| sg13g2_dlhq_1 | 99 | 8 | 28 | 9 | 3 | 146 |
 | sg13g2_inv_1 | 0 | 0 | 1 | 0 | 0 | 2 |
-| sg13g2_sdfbbp_1 | 949 | 108 | 1377 | 109 | 10 | 2553 |
+| sg13g2_sdfbbp_1 | 949 | 108 | 1377 | 109 | 22 | 2565 |
 | sg13g2_slgcp_1 | 243 | 8 | 69 | 15 | 4 | 339 |
 
-Core-seconds as each run measured them when its decks ran: 8 jobs at a load average of 11.2 to 10.8, counting the run's own simulations.
+Core-seconds as each deck measured them when it ran. Of the 4756 core-s, 0 ran in the last run, on 6 jobs at a load average of 6.4 to 6.4, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
