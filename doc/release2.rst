@@ -665,6 +665,12 @@ search, a clean-clone run at commit 2d129b7 on 2 cores of an otherwise idle mach
 and the kit's Monte Carlo at 423 core-s, and ended in 44 minutes. Its device stage, which did not change, took
 a quarter longer than in the run before, so its core-seconds are not comparable with that run's.
 
+With the refined constraint grids and the proof, a clean-clone run at commit b0f4bab, pinned to 2 cores while
+another run of ``.ci/run`` and a 4-job characterisation used the other six, measured the devices at 1934, the
+nominal tables at 1771 (974 s), the sensitivity at 908, the kit's Monte Carlo at 394 and the proof at 149
+core-s, and ended in 52 minutes 48 seconds, within the hour that CI is given. The nominal tables are 1.8 times
+their budget, and their row stands on the pending list.
+
 Full profile
 ------------
 
