@@ -1022,8 +1022,8 @@ Limits
   states are about as slow and draw different energies, the table between grid points mixes them, and the
   proof, which takes the slowest state at its own point, finds the RESET_B to Q_N rise power of sg13g2_dfrbp_2
   and sg13g2_sdfbbp_1 6 to 13 % off at some corners.
-- A pin's capacitance is written from one state, and in other states it differs by up to 66 % (the clock gate's
-  GATE with CLK high), which one Liberty value cannot follow.
+- A pin's capacitance is written from one state, and in other states it differs by up to 73 % (the clock gate's
+  GATE at low_1p08V_125C), which one Liberty value cannot follow.
 - A capacitance sweep's operating points start from the state's nets, but an operating point has no history, and
   at a latch it may land on the other level. The measured state is judged even so, because the
   characterisation's transient kept the outputs there.
@@ -1031,7 +1031,7 @@ Limits
   adds the Q and Q_N groups counts it twice.
 - Capacitance is measured in one side state per pin at the fastest slew, and rise and fall are equal.
 - The constraint grids grow where they bend, so a cell's characterisation costs more than on the 4 x 4 grid (in
-  the CI profile 1783 core-s against about 700).
+  the CI profile 1771 and 1865 core-s in two clean-clone runs of ``.ci/run``, against 542 to 620 before).
 - The characterize stage took 1005 core-s on 6 parallel jobs against its budget of 1000 in one run, and 950 in
   another, while other runs shared the machine.
 - An energy is taken over a window whose end currents stand for the leakage, and nothing checks that the supply
