@@ -150,15 +150,60 @@ def test_midpoint_miss_is_the_worst_of_delay_and_slew_in_both_orders(delay_miss,
     assert flagged and worst == pytest.approx(0.05 / 1.05)
 
 
-@pytest.mark.parametrize("first, last", [(2e-6, 5e-6), (5e-6, 2e-6)])
-def test_supply_energy_takes_the_lesser_end_current_in_both_orders(first, last):
-    # 1 mA for 1 ns in the middle of a 4 ns window, over a leakage step from first to last
-    time = numpy.linspace(0.0, 4e-9, 4001)
-    current = numpy.where(time < 2e-9, first, last) + numpy.where((time >= 1.5e-9) & (time < 2.5e-9), 1e-3, 0.0)
-    data = {"time": time, "i(vvdd)": -current}
-    energy = characterize.supply_energy(data, 0.0, 4e-9, 1.2)
-    # by hand: the pulse's charge and the excess of the higher leakage over its half of the window
-    assert energy == pytest.approx(1.2 * (1e-3 * 1e-9 + 3e-6 * 2e-9), rel=1e-3)
+def energy_data(before, after, pulse=1e-3, stray=0.0, stray_at=None):
+    # 1 mA for 1 ns from 1.5 ns in a 4 ns window, over a leakage step at 2 ns, and a stray current of
+    # 0.1 ns where asked
+    time = numpy.linspace(-1e-9, 5e-9, 6001)
+    current = numpy.where(time < 2e-9, before, after) + numpy.where((time >= 1.5e-9) & (time < 2.5e-9), pulse, 0.0)
+    if stray_at is not None:
+        current = current + numpy.where((time >= stray_at) & (time < stray_at + 0.1e-9), stray, 0.0)
+    return {"time": time, "i(vvdd)": -current}
+
+
+@pytest.mark.parametrize("before, after", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_supply_energy_takes_each_end_current_on_its_side_of_the_state_change(before, after):
+    energy = characterize.supply_energy(energy_data(before, after), 0.0, 4e-9, 1.2, 2e-9)
+    # by hand: the pulse's charge alone, since each leakage is taken out on its own side
+    assert energy == pytest.approx(1.2 * 1e-3 * 1e-9, rel=1e-3)
+
+
+def test_supply_energy_with_the_state_change_at_the_wrong_moment_keeps_the_leakage_step():
+    # the step taken at 1 ns leaves the 3 uA difference over 1 ns in the energy, with its sign
+    energy = characterize.supply_energy(energy_data(2e-6, 5e-6), 0.0, 4e-9, 1.2, 1e-9)
+    assert energy == pytest.approx(1.2 * (1e-3 * 1e-9 - 3e-6 * 1e-9), rel=1e-3)
+
+
+@pytest.mark.parametrize("end", [0.0, 4e-9])
+def test_supply_energy_just_inside_the_quiet_limit_at_either_end(end):
+    # 0.5 % of the pulse's 1.2 pJ is 6 fJ; a stray of 49 uA over 0.1 ns at 1.2 V carries 5.9 fJ
+    data = energy_data(0.0, 0.0, stray=4.9e-5, stray_at=end - 0.3e-9)
+    characterize.supply_energy(data, 0.0, 4e-9, 1.2, 2e-9)
+
+
+@pytest.mark.parametrize("end, name", [(0.0, "start"), (4e-9, "end")])
+def test_supply_energy_just_past_the_quiet_limit_at_either_end_fails(end, name):
+    data = energy_data(0.0, 0.0, stray=5.1e-5, stray_at=end - 0.3e-9)
+    with pytest.raises(MeasurementError, match=f"not quiet at the energy window's {name}"):
+        characterize.supply_energy(data, 0.0, 4e-9, 1.2, 2e-9)
+
+
+def test_supply_energy_quiet_floor_for_a_small_energy():
+    # with no pulse the stray is the energy; 8 nA over 0.1 ns carries 0.96e-18 J, under the 1e-18 J floor, and 9 nA
+    # 1.08e-18 J
+    characterize.supply_energy(energy_data(0.0, 0.0, pulse=0.0, stray=8e-9, stray_at=3.7e-9), 0.0, 4e-9, 1.2, 2e-9)
+    with pytest.raises(MeasurementError, match="not quiet"):
+        characterize.supply_energy(energy_data(0.0, 0.0, pulse=0.0, stray=9e-9, stray_at=3.7e-9), 0.0, 4e-9, 1.2,
+                                   2e-9)
+
+
+def test_supply_energy_without_a_quiet_span_before_the_window_fails():
+    with pytest.raises(MeasurementError, match="outside"):
+        characterize.supply_energy(energy_data(0.0, 0.0), -0.8e-9, 4e-9, 1.2, 2e-9)
+
+
+def test_supply_energy_state_change_outside_the_window_fails():
+    with pytest.raises(MeasurementError, match="outside the energy window"):
+        characterize.supply_energy(energy_data(0.0, 0.0), 0.0, 4e-9, 1.2, 4.5e-9)
 
 
 # shipped header

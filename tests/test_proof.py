@@ -237,8 +237,9 @@ def edge_data(scale=1.0):
     # 14.4 uA for 0.15 ns is 2.16 fC, 14.112 uA is 2.1168 fC; over 1.08 V, 2 fF and 1.96 fF
     pin = scale * (pulse(time, 1.2, -14.4e-6) + pulse(time, 2.7, 14.112e-6))
     # 1 nA of leakage, and 20 uA for 0.15 ns from the supply in the falling window
-    supply = -(1e-9 + pulse(time, 2.9, 20e-6))
-    return {"time": time, "i(vd)": pin, "i(vvdd)": supply, "v(q)": numpy.zeros_like(time)}
+    supply = -(1e-9 + pulse(time, 2.8, 20e-6))
+    level = numpy.interp(time, numpy.array([1.2, 1.25, 2.7, 2.75]) * 1e-9, [0.0, VDD, VDD, 0.0])
+    return {"time": time, "i(vd)": pin, "i(vvdd)": supply, "v(q)": numpy.zeros_like(time), "v(d)": level}
 
 
 EDGE_INFO = {"pin": "d", "outputs": ["q"], "rise": (1.0, 2.0), "fall": (2.5, 3.5)}
@@ -665,8 +666,34 @@ def test_selection_of_each_profile(config):
     chosen = proof.selection(config, "ci")
     assert chosen["points"] == ["first", "last"] and ("D", "CLK", "setup_rising", "rise_constraint") in chosen["tables"]
     assert chosen["capacitance"] == ["D"] and chosen["power"] == [("Q", "CLK", "rise_power")] and chosen["inputs"] == []
-    assert proof.selection(config, "full") == {"points": ["first", "between", "last"], "tables": None,
-                                               "capacitance": None, "leakage": None, "power": None, "inputs": None}
+    full = proof.selection(config, "full")
+    assert {key: value for key, value in full.items() if key != "cases"} == {
+        "points": ["first", "between", "last"], "tables": None, "capacitance": None, "leakage": None, "power": None,
+        "inputs": None}
+    assert chosen["cases"] == [] and {"corner": "slow_1p08V_125C", "cell": "sg13g2_dfrbpq_1",
+                                      "table": ("Q", "CLK", "rise_power"), "point": (0.45, 0.15)} in full["cases"]
+
+
+@pytest.mark.parametrize("case, words", [
+    ({"corner": "slow_1p08V_125C", "cell": "sg13g2_dfrbpq_1", "table": ["Q", "CLK", "rise_power"]}, "each case"),
+    ({"corner": "slow_1p08V_125C", "cell": "sg13g2_dfrbpq_1", "table": ["Q", "CLK", "cell_rise"],
+      "point": [0.45, 0.15]}, "table"),
+    ({"corner": "slow_1p08V_125C", "cell": "sg13g2_dfrbpq_1", "table": ["Q", "CLK"], "point": [0.45, 0.15]},
+     "table"),
+    ({"corner": "slow_1p08V_125C", "cell": "sg13g2_dfrbpq_1", "table": ["Q", "CLK", "rise_power"],
+      "point": [0.45]}, "point"),
+    ({"corner": "slow_1p08V_125C", "cell": "sg13g2_dfrbpq_1", "table": ["Q", "CLK", "rise_power"],
+      "point": [0.45, 0.0]}, "point"),
+    ({"corner": "slow_1p08V_125C", "cell": "sg13g2_dfrbpq_1", "table": ["Q", "CLK", "rise_power"],
+      "point": ["0.45", 0.15]}, "point"),
+    ({"corner": 1, "cell": "sg13g2_dfrbpq_1", "table": ["Q", "CLK", "rise_power"], "point": [0.45, 0.15]},
+     "names"),
+])
+def test_garbled_proof_case_fails(config, case, words):
+    changed = copy.deepcopy(config)
+    changed["profile"]["ci"]["proof"]["cases"] = [case]
+    with pytest.raises(configuration.ConfigError, match=words):
+        proof.selection(changed, "ci")
 
 
 @pytest.mark.parametrize("key, value", [

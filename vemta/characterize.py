@@ -19,9 +19,9 @@ from vemta.search import AtLowEnd, SecantSearch
 
 # ramp of the edges that only set up a state
 FAST = 0.02
-# an output settles within this time after its input edge ends, plus the per-pF term
-SETTLE = 0.4
-SETTLE_PER_PF = 12.0
+# an output and the supply current settle within this time after the input edge ends, plus the per-pF term
+SETTLE = 1.2
+SETTLE_PER_PF = 30.0
 # clock low time that lets the master take D before the next measured edge; a delay measured 0.6 ns after
 # a state change still moved by 1 ps, which shifts a 10 % push-out boundary by 3 ps
 CLOCK_LOW = 1.0
@@ -42,7 +42,12 @@ SEARCH_STEP = 0.02
 SEARCH_EARLY = 0.4
 SEARCH_LATE = 0.8
 PULSE_LONGEST = 1.5
-INPUT_HOLD = 0.8
+INPUT_HOLD = 5.0
+# an energy window starts and ends on a quiet supply: over QUIET_SPAN before each end the supply current strays
+# from its level at that end by no more than QUIET_SHARE of the window's energy, or QUIET_FLOOR (J)
+QUIET_SPAN = 0.5
+QUIET_SHARE = 0.005
+QUIET_FLOOR = 1e-18
 
 
 class HeaderError(Exception):
@@ -102,7 +107,7 @@ def ramp(slew, thresholds, derate, edge="rise"):
 
 
 def settle(load):
-    return SETTLE + SETTLE_PER_PF * load
+    return SETTLE + QUIET_SPAN + SETTLE_PER_PF * load
 
 
 # gear integration with a tight truncation error limit (trtol 0.15) sets the step on the edges; against a
@@ -215,7 +220,7 @@ def measure_edge(data, edge, fractions, derate, vdd):
     slew = measure.transition(time, data[f"v({edge['output']})"], fractions[f"slew_lower_{edge_out}"] * vdd,
                               fractions[f"slew_upper_{edge_out}"] * vdd, edge["output_rising"], edge["start"],
                               edge["stop"]) / derate
-    energy = supply_energy(data, edge["start"], edge["stop"], vdd)
+    energy = supply_energy(data, edge["start"], edge["stop"], vdd, moment_out)
     for output, load in edge.get("loads", {}).items():
         wave = data[f"v({output})"]
         charged = level_at(time, wave, edge["stop"]) - level_at(time, wave, edge["start"])
@@ -223,11 +228,26 @@ def measure_edge(data, edge, fractions, derate, vdd):
     return [(moment_out - moment_in) * 1e9, slew * 1e9, energy * 1e12]
 
 
-def supply_energy(data, start, stop, vdd):
-    # the lesser supply current at the window's ends stands for the leakage, taken out over the window
+def supply_energy(data, start, stop, vdd, moment):
+    """Supply energy over the window less the leakage. The quiet current at the start is the leakage until
+    moment, where the state changes, and the quiet current at the end is the leakage after it. An end where the
+    supply is not quiet fails the measurement."""
     time, current = data["time"], -data["i(vvdd)"]
-    leakage = min(level_at(time, current, start), level_at(time, current, stop), key=abs)
-    return vdd * (measure.integral(time, current, start, stop) - leakage * (stop - start))
+    before, after = level_at(time, current, start), level_at(time, current, stop)
+    if not start <= moment <= stop:
+        raise MeasurementError(f"the state changes at {moment * 1e9:.4g} ns, outside the energy window "
+                               f"({start * 1e9:.4g} to {stop * 1e9:.4g} ns)")
+    leakage = before * (moment - start) + after * (stop - moment)
+    energy = vdd * (measure.integral(time, current, start, stop) - leakage)
+    limit = max(QUIET_SHARE * abs(energy), QUIET_FLOOR)
+    span = QUIET_SPAN * 1e-9
+    for name, end, level in (("start", start, before), ("end", stop, after)):
+        stray = vdd * measure.integral(time, numpy.abs(current - level), end - span, end)
+        if stray > limit:
+            raise MeasurementError(f"the supply is not quiet at the energy window's {name} ({end * 1e9:.4g} ns): "
+                                   f"over the {QUIET_SPAN:g} ns before it the current strays from its level by "
+                                   f"{stray * 1e15:.3g} fJ, against {limit * 1e15:.3g} fJ")
+    return energy
 
 
 def measure_search(data, edge, fractions, vdd):
@@ -261,7 +281,10 @@ def measure_input(data, info, vdd):
             if numpy.ptp(wave[(time >= start * 1e-9) & (time <= stop * 1e-9)]) > 0.1 * vdd:
                 raise MeasurementError(f"output {output} switched while {info['pin']} {name}s alone")
         charge = -measure.integral(time, data[f"i(v{info['pin']})"], start * 1e-9, stop * 1e-9)
-        values += [abs(charge) / vdd * 1e12, supply_energy(data, start * 1e-9, stop * 1e-9, vdd) * 1e12]
+        # with the outputs held, the state changes where the pin crosses half the supply
+        moment = measure.crossing(time, data[f"v({info['pin']})"], 0.5 * vdd, name == "rise", start * 1e-9,
+                                  stop * 1e-9)
+        values += [abs(charge) / vdd * 1e12, supply_energy(data, start * 1e-9, stop * 1e-9, vdd, moment) * 1e12]
     return values
 
 
@@ -984,7 +1007,17 @@ def write_json(path, record):
     spice.write_atomic(path, json.dumps(record, indent=1))
 
 
-def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, chosen_corners=None):
+# the processes that measure energy, with the leakage states, which vemta power runs again on their own
+ENERGY_PROCESSES = ("clk", "reset", "set", "gate", "data", "arcs", "leakage")
+
+
+def carries_energy(process):
+    return process in ENERGY_PROCESSES or process.startswith("input")
+
+
+def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, chosen_corners=None, energy_only=False):
+    """Characterise the cells at the corners into build/characterize, or with energy_only the arcs, input pins and
+    leakage alone into build/power."""
     settings = dict(configuration.characterize_settings(config))
     cell_names, corners, budget = configuration.profile_selection(config, profile_name, chosen_cells, chosen_corners)
     settings["search_step"] = configuration.search_step(config, profile_name, SEARCH_STEP)
@@ -1010,7 +1043,8 @@ def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, cho
             plan.search_step = settings["search_step"]
             plans[name] = plan
             for process, generator in plan.processes(stage, settings).items():
-                processes[f"{name}: {process}"] = generator
+                if not energy_only or carries_energy(process):
+                    processes[f"{name}: {process}"] = generator
         load_before = os.getloadavg()[0]
         finished, total = drive(processes, kit, build / "work" / "characterize", jobs)
         load_after = os.getloadavg()[0]
@@ -1022,8 +1056,11 @@ def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, cho
                     for field in ("core_seconds", "simulated_core_seconds", "decks", "simulated", "cached")}
             cost["load"] = [round(load_before, 2), round(load_after, 2)]
             record = plan.assemble(cell, corner, header, results, settings, {"run": profile_name})
-            record["checks"], failed = plan.checks(record, results, settings)
-            failures += [f"{name} {corner.name}: {line}" for line in failed]
+            if energy_only:
+                record["energy_only"] = True
+            else:
+                record["checks"], failed = plan.checks(record, results, settings)
+                failures += [f"{name} {corner.name}: {line}" for line in failed]
             record["core_seconds"] = round(cost["core_seconds"], 1)
             record["searches"] = {process: {"points": len(result["transients"]),
                                             "transients": int(sum(result["transients"])),
@@ -1031,7 +1068,7 @@ def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, cho
                                   for process, result in results.items()
                                   if isinstance(result, dict) and "transients" in result}
             record["manifest"] = str(manifest)
-            path = build / "characterize" / corner.name / f"{name}.json"
+            path = build / ("power" if energy_only else "characterize") / corner.name / f"{name}.json"
             write_json(path, record)
             written.append(str(path))
             costs[f"{corner.name}/{name}"] = cost

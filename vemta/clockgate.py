@@ -212,6 +212,8 @@ class ClockGate:
         constraints = []
         for pin in ("GATE", "SCE"):
             for kind, timing_type in CONSTRAINTS:
+                if f"{kind}_{pin.lower()}" not in results:
+                    continue
                 found = results[f"{kind}_{pin.lower()}"]
                 entry = {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "index_1": found["index_1"],
                          "index_2": found["index_2"], "resolution": settings["resolution"]}
@@ -222,12 +224,15 @@ class ClockGate:
                     notes.append(f"{timing_type} of {pin}: added constrained slews {found['added']['index_1']}, "
                                  f"related slews {found['added']['index_2']}")
 
-        found = results["pulse"]
-        pulses = [{"pin": "CLK", "index_1": found["index_1"], "resolution": settings["resolution"],
-                   "low": [round(float(row[0]), 6) for row in found["written"]["fall_constraint"]]}]
-        widths = {kind: found["tables"][kind][0][0] for kind in PULSES}
-        notes.append(f"CLK low pulse at {found['index_1'][0]:g} ns: {widths['clk_low_open'] * 1e3:.1f} ps for the latch "
-                     f"to take a 1 and {widths['clk_low_close'] * 1e3:.1f} ps to take a 0; the greater is written")
+        pulses = []
+        if "pulse" in results:
+            found = results["pulse"]
+            pulses.append({"pin": "CLK", "index_1": found["index_1"], "resolution": settings["resolution"],
+                           "low": [round(float(row[0]), 6) for row in found["written"]["fall_constraint"]]})
+            widths = {kind: found["tables"][kind][0][0] for kind in PULSES}
+            notes.append(f"CLK low pulse at {found['index_1'][0]:g} ns: {widths['clk_low_open'] * 1e3:.1f} ps for the "
+                         f"latch to take a 1 and {widths['clk_low_close'] * 1e3:.1f} ps to take a 0; the greater is "
+                         f"written")
 
         capacitance, inputs = {}, []
         for pin, clock_level in self.input_states():

@@ -47,11 +47,12 @@ class Latch:
         # and each measured GATE rise passes the new level on: the first stores a 1, the second a 0
         length = self.ramp(slew, "rise")
         first_data = PREPARE + FAST + DATA_AFTER_CLOSE
-        first = first_data + FAST + CLOCK_LOW
+        # GATE stays low until the supply is quiet, so that each window starts on it
+        first = first_data + FAST + max(CLOCK_LOW, settle(0.0))
         first_end = first + length + settle(load)
         close = first_end + 0.05
         second_data = close + FAST + DATA_AFTER_CLOSE
-        second = second_data + FAST + CLOCK_LOW
+        second = second_data + FAST + max(CLOCK_LOW, settle(0.0))
         stop = second + length + settle(load)
         pins = {"gate": ([1, 0, 1, 0, 1], [(PREPARE, FAST), (first, length), (close, FAST), (second, length)]),
                 "d": ([0, 1, 0], [(first_data, FAST), (second_data, FAST)])}
@@ -269,6 +270,8 @@ class Latch:
 
         constraints = []
         for kind, timing_type in CONSTRAINTS:
+            if kind not in results:
+                continue
             found = results[kind]
             entry = {"pin": "D", "related_pin": "GATE", "timing_type": timing_type, "index_1": found["index_1"],
                      "index_2": found["index_2"], "resolution": settings["resolution"]}
@@ -279,11 +282,13 @@ class Latch:
                 notes.append(f"{timing_type} of D: added constrained slews {found['added']['index_1']}, related "
                              f"slews {found['added']['index_2']}")
 
-        found = results["pulse"]
-        pulse = {"pin": "GATE", "index_1": found["index_1"], "resolution": settings["resolution"],
-                 "high": [round(float(row[0]), 6) for row in found["written"]["rise_constraint"]]}
-        notes.append(f"GATE high pulse at {found['index_1'][0]:g} ns: {found['tables'][1][0][0] * 1e3:.1f} ps to store "
-                     f"a 1, {found['tables'][0][0][0] * 1e3:.1f} ps to store a 0; the greater is written")
+        pulses = []
+        if "pulse" in results:
+            found = results["pulse"]
+            pulses.append({"pin": "GATE", "index_1": found["index_1"], "resolution": settings["resolution"],
+                           "high": [round(float(row[0]), 6) for row in found["written"]["rise_constraint"]]})
+            notes.append(f"GATE high pulse at {found['index_1'][0]:g} ns: {found['tables'][1][0][0] * 1e3:.1f} ps to "
+                         f"store a 1, {found['tables'][0][0][0] * 1e3:.1f} ps to store a 0; the greater is written")
 
         capacitance, inputs = {}, []
         for pin in self.cell.inputs:
@@ -297,7 +302,7 @@ class Latch:
         record = {"cell": cell.name, "corner": dict(corner.describe()), "netlist": str(cell.netlist),
                   "parasitics": settings["parasitics"], "run": paths["run"], "header": header["library"],
                   "thresholds": header["thresholds"], "arcs": arcs, "constraints": constraints,
-                  "min_pulse_width": [pulse], "capacitance": capacitance, "leakage": leakage,
+                  "min_pulse_width": pulses, "capacitance": capacitance, "leakage": leakage,
                   "internal_power": {"unit": "pJ", "arcs": power_arcs, "inputs": inputs},
                   "definitions": {
                       "constraint": f"offset between the 50 % points of D's edge and GATE's falling edge, "

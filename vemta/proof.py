@@ -61,7 +61,39 @@ def selection(config, profile_name):
                                                   and all(isinstance(part, str) for part in item) for item in value):
             raise configuration.ConfigError(f"profile '{profile_name}': proof {key} must be a list of {text}")
         found[key] = [item if length is None else tuple(item) for item in value]
+    found["cases"] = cases_of(entry.get("cases", []), profile_name)
     return found
+
+
+def cases_of(value, profile_name):
+    """Single points of single tables, judged beside the profile's own: a constraint or pulse-width table as
+    [pin, related pin, timing type, table] at [constrained, related transition], an internal-power table as
+    [pin, related pin, table] at [input transition, output load], each at one corner and cell."""
+    what = f"profile '{profile_name}': proof cases"
+    if not isinstance(value, list):
+        raise configuration.ConfigError(f"{what} must be a list of tables")
+    cases = []
+    for case in value:
+        if not isinstance(case, dict) or set(case) != {"corner", "cell", "table", "point"}:
+            raise configuration.ConfigError(f"{what}: each case holds corner, cell, table and point, not {case}")
+        table, point = case["table"], case["point"]
+        if (not isinstance(table, list) or len(table) not in (3, 4) or not all(isinstance(part, str) for part in table)
+                or (len(table) == 3 and table[2] not in ("rise_power", "fall_power"))):
+            raise configuration.ConfigError(f"{what}: table {table} is neither [pin, related pin, timing type, table] "
+                                            f"nor [pin, related pin, rise_power or fall_power]")
+        if (not isinstance(point, list) or len(point) != 2
+                or not all(isinstance(number, (int, float)) and number > 0 for number in point)):
+            raise configuration.ConfigError(f"{what}: point {point} is not two transitions or a transition and a "
+                                            f"load above 0")
+        if not isinstance(case["corner"], str) or not isinstance(case["cell"], str):
+            raise configuration.ConfigError(f"{what}: corner and cell must be names")
+        cases.append({"corner": case["corner"], "cell": case["cell"], "table": tuple(table),
+                      "point": (float(point[0]), float(point[1]))})
+    return cases
+
+
+def case_name(case):
+    return f"case {case['point'][0]:g}/{case['point'][1]:g}"
 
 
 # judging
@@ -648,13 +680,32 @@ def run(config, kit, profile_name, build, jobs, chosen_cells=None, chosen_corner
         passive_slew = point_on(passive, POWER_POINT[0], "passive slews")
         paths = library_paths(config, profile_name, build, corner.name, cell_names)
         libraries = {path: open_library(path) for path in set(paths.values())}
-        processes, entries, plans = {}, {}, {}
+        processes, entries, plans, cell_points = {}, {}, {}, {}
+        cases = [case for case in chosen["cases"] if case["corner"] == corner.name and case["cell"] in cells]
         for name, cell in cells.items():
             made, entries[name], resolution = search_processes(kit, cell, corner, header, build, stage_settings,
                                                                bounds["refine"], points, chosen["tables"])
             processes.update(made)
+            cell_points[name] = dict(points)
             stage = characterize.Stage(kit, cell, corner, header, build)
             plan = plans[name] = characterize.plan_class(cell)(cell, header)
+            for case in cases:
+                if case["cell"] != name:
+                    continue
+                if len(case["table"]) == 4:
+                    point = {case_name(case): case["point"]}
+                    made, found, _ = search_processes(kit, cell, corner, header, build, stage_settings,
+                                                      bounds["refine"], point, [case["table"]])
+                    if not found:
+                        raise ProofError(f"{name}: case {case['table']} names no constraint or pulse-width table "
+                                         f"of the plan")
+                    processes.update(made)
+                    cell_points[name].update(point)
+                    for address, by_point in found.items():
+                        entries[name].setdefault(address, {}).update(by_point)
+                else:
+                    processes[f"{name}: {case_name(case)}: power"] = power_process(
+                        stage, plan, *case["point"], passive_slew, [case["table"]], [])
             if chosen["capacitance"] is None or any(pin in cell.inputs for pin in chosen["capacitance"]):
                 processes[f"{name}: capacitance"] = capacitance_process(stage, plan, chosen["capacitance"])
             if chosen["leakage"] is None or chosen["leakage"]:
@@ -670,7 +721,7 @@ def run(config, kit, profile_name, build, jobs, chosen_cells=None, chosen_corner
         for name in cells:
             library = libraries[paths[name]]
             rows += [{"kind": "constraint" if row["timing_type"] != "min_pulse_width" else "pulse width", **row}
-                     for row in judge_searches(library, name, entries[name], finished, points, bounds)]
+                     for row in judge_searches(library, name, entries[name], finished, cell_points[name], bounds)]
             if f"{name}: capacitance" in finished:
                 rows += judge_capacitance(library, name, finished[f"{name}: capacitance"], bounds)
             if f"{name}: leakage" in finished:
@@ -678,6 +729,13 @@ def run(config, kit, profile_name, build, jobs, chosen_cells=None, chosen_corner
             if f"{name}: power" in finished:
                 rows += judge_power(library, name, plans[name], finished[f"{name}: power"], slew, load,
                                     passive_slew, bounds, chosen["power"])
+            for case in cases:
+                if case["cell"] == name and len(case["table"]) == 3:
+                    found = judge_power(library, name, plans[name], finished[f"{name}: {case_name(case)}: power"],
+                                        *case["point"], passive_slew, bounds, [case["table"]])
+                    if not found:
+                        raise ProofError(f"{name}: case {case['table']} names no power table of an arc")
+                    rows += [{**row, "point": case_name(case)} for row in found]
         each, simulated = {}, {}
         for process, entry in cost["processes"].items():
             cell = process.split(": ")[0]
@@ -688,6 +746,7 @@ def run(config, kit, profile_name, build, jobs, chosen_cells=None, chosen_corner
         result = {"profile": profile_name, "corner": corner.name, "cells": cell_names,
                   "libraries": {name: str(path) for name, path in paths.items()},
                   "points": {name: [round(value, 6) for value in point] for name, point in points.items()},
+                  "cases": [{**case, "table": list(case["table"]), "point": list(case["point"])} for case in cases],
                   "power_point": [round(slew, 6), round(load, 6), round(passive_slew, 6)],
                   "bound": bounds["bound"], "floor": bounds["floor"], "resolution": resolution,
                   "stage_resolution": stage_settings["resolution"], "comparisons": rows,

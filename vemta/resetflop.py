@@ -45,10 +45,12 @@ class ResetFlop:
 
     def clock_arc(self, slew, load):
         length = self.ramp(slew, "rise")
-        first = PREPARE
+        # the cell draws a settling current for some nanoseconds after the reset is released
+        first = START
         first_end = first + length + self.settle(load)
         clock_fall = first_end + 0.05
-        second = clock_fall + FAST + CLOCK_LOW
+        # the clock stays low until the supply is quiet again, so that the second window starts on it
+        second = clock_fall + FAST + max(CLOCK_LOW, self.settle(0.0))
         stop = second + length + self.settle(load)
         pins = {"reset_b": ([0, 1], [(0.02, FAST)]),
                 "d": ([1, 0], [(first_end, FAST)]),
@@ -66,7 +68,7 @@ class ResetFlop:
         """Ramp of an asserting edge, when the clock sets its side level, when the edge starts, and the end."""
         length = self.ramp(slew, "fall")
         clock_set = PREPARE + FAST + self.settle(load)
-        assert_at = clock_set + 0.05 + FAST + CLOCK_LOW
+        assert_at = clock_set + 0.05 + FAST + max(CLOCK_LOW, self.settle(0.0))
         return length, clock_set, assert_at, assert_at + length + self.settle(load) + RESET_SLACK
 
     def reset_arc(self, state, slew, load):
@@ -313,7 +315,10 @@ def assemble(cell, corner, flop, header, results, settings, paths):
     notes.append(f"RESET_B arcs: slowest side states {[state_label(state) for state in reset['states']]}")
 
     constraints = []
+    # a run of the energy-carrying processes alone (vemta power) has no constraint or pulse searches
     for kind, pin, timing_type, edges in CONSTRAINTS:
+        if kind not in results:
+            continue
         found = results[kind]
         entry = {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "index_1": found["index_1"],
                  "index_2": found["index_2"], "resolution": settings["resolution"]}
@@ -326,6 +331,8 @@ def assemble(cell, corner, flop, header, results, settings, paths):
 
     widths = {}
     for kind, pin, level in PULSES:
+        if f"pulse_{kind}" not in results:
+            continue
         found = results[f"pulse_{kind}"]
         entry = widths.setdefault(pin, {"pin": pin, "index_1": found["index_1"], "resolution": settings["resolution"]})
         if entry["index_1"] != found["index_1"]:

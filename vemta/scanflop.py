@@ -2,12 +2,12 @@ import functools
 
 from vemta import characterize
 from vemta.characterize import (ARC_STEP, FAST, INPUT_HOLD, PREPARE, PULSE_LONGEST,
-                                SEARCH_TAIL, SETTLE_PER_PF, START, table_list)
+                                QUIET_SPAN, SEARCH_TAIL, SETTLE_PER_PF, START, table_list)
 from vemta.resetflop import PULSE_TABLES, ResetFlop
 
 # Q follows Q_N through one more stage and comes 0.46 ns after CLK at the lightest load, so the output windows
 # and the searches run on longer than the reset flop's
-SETTLE = 0.8
+SETTLE = characterize.SETTLE + 0.4
 SEARCH_AFTER_CLOCK = 1.4
 
 # side states whose delays and slews lie within this of each other at every grid corner are taken as one (ns)
@@ -77,7 +77,7 @@ class ScanFlop(ResetFlop):
     after_clock = SEARCH_AFTER_CLOCK
 
     def settle(self, load):
-        return SETTLE + SETTLE_PER_PF * load
+        return SETTLE + QUIET_SPAN + SETTLE_PER_PF * load
 
     def quiet(self, pins):
         """The set and scan pins at their quiet levels, where the point does not drive them."""
@@ -363,6 +363,8 @@ class ScanFlop(ResetFlop):
 
         constraints = []
         for kind, pin in CONSTRAINTS:
+            if f"{kind}_{pin}" not in results:
+                continue
             found = results[f"{kind}_{pin}"]
             entry = {"pin": pin, "related_pin": "CLK", "timing_type": f"{kind}_rising", "index_1": found["index_1"],
                      "index_2": found["index_2"], "resolution": settings["resolution"]}
@@ -389,6 +391,8 @@ class ScanFlop(ResetFlop):
 
         widths = {}
         for kind, pin, level, states in PULSES:
+            if f"pulse_{kind}" not in results:
+                continue
             found = results[f"pulse_{kind}"]
             entry = widths.setdefault(pin, {"pin": pin, "index_1": found["index_1"],
                                             "resolution": settings["resolution"], "states": {}})

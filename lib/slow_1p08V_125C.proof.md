@@ -23,7 +23,7 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 | sg13g2_dfrbpq_1 | capacitance | 6 | 6 | sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0055525, direct 0.0056615, -1.93% against 5% | 0.39 |
 | sg13g2_dfrbpq_1 | capacitance state | 20 | 12 | sg13g2_dfrbpq_1 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0019988, direct 0.0012494, +59.98% against 5% | 12.00 |
 | sg13g2_dfrbpq_1 | leakage | 13 | 13 | sg13g2_dfrbpq_1 leakage_power CLK&!D&RESET_B&Q: written 2383.5, direct 2395.4, -0.50% against 5% | 0.10 |
-| sg13g2_dfrbpq_1 | power | 9 | 9 | sg13g2_dfrbpq_1 CLK->Q rise_power: written 0.01554, direct 0.015388, +0.99% against 5% | 0.20 |
+| sg13g2_dfrbpq_1 | power | 10 | 8 | sg13g2_dfrbpq_1 CLK->Q rise_power case 0.45/0.15: written 0.012897, direct 0.018004, -28.37% against 5% | 5.67 |
 | sg13g2_dfrbpq_2 | constraint | 18 | 13 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -47.3 ps, direct -35.1 ps, -12.2 ps against 2.0 ps | 6.08 |
 | sg13g2_dfrbpq_2 | pulse width | 9 | 0 | sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint last: written 129.5 ps, direct 3454.1 ps, -3324.6 ps against 172.7 ps | 19.25 |
 | sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0055899, direct 0.0056985, -1.91% against 5% | 0.38 |
@@ -52,7 +52,7 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power !CLK&GATE&!SCE&!GCLK: written 1825, direct 1793.3, +1.77% against 5% | 0.35 |
 | sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.001122, direct 0.0011125, +0.86% against 5% | 0.17 |
 
-57 tables miss their bound and are left out of lib/slow_1p08V_125C.lib, each with its measured error at every judged point that missed:
+58 tables miss their bound and are left out of lib/slow_1p08V_125C.lib, each with its measured error at every judged point that missed:
 
 - sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint first: written 273.6 ps, direct 249.4 ps, +24.1 ps against 12.5 ps
 - sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint first: written 218.7 ps, direct 201.1 ps, +17.6 ps against 10.1 ps
@@ -78,6 +78,7 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 - sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint first: written 127.5 ps, direct 322.4 ps, -194.9 ps against 16.1 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint between: written 127.5 ps, direct 1546.0 ps, -1418.5 ps against 77.3 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint last: written 127.5 ps, direct 3454.1 ps, -3326.6 ps against 172.7 ps
 - sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint first: written 273.6 ps, direct 322.4 ps, -48.7 ps against 16.1 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint between: written 273.6 ps, direct 1546.0 ps, -1272.4 ps against 77.3 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint last: written 273.6 ps, direct 3454.1 ps, -3180.5 ps against 172.7 ps
 - sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 184.8 ps, direct 350.1 ps, -165.3 ps against 17.5 ps; sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 184.8 ps, direct 1546.0 ps, -1361.2 ps against 77.3 ps; sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 184.8 ps, direct 3454.1 ps, -3269.3 ps against 172.7 ps
+- sg13g2_dfrbpq_1 CLK->Q rise_power: written 0.01554, direct 0.017858, -12.98% against 5%; sg13g2_dfrbpq_1 CLK->Q rise_power case 0.45/0.15: written 0.012897, direct 0.018004, -28.37% against 5%
 - sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint first: written 268.6 ps, direct 243.9 ps, +24.6 ps against 12.2 ps
 - sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint first: written 208.3 ps, direct 191.1 ps, +17.2 ps against 9.6 ps
 - sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -47.3 ps, direct -35.1 ps, -12.2 ps against 2.0 ps
@@ -243,11 +244,11 @@ A Liberty pin holds one capacitance, measured in one state. In 122 other states 
 |---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | 197 | 50 | 117 | 28 | 9 | 401 |
 | sg13g2_dfrbp_2 | 229 | 56 | 143 | 30 | 10 | 468 |
-| sg13g2_dfrbpq_1 | 200 | 50 | 121 | 26 | 8 | 405 |
+| sg13g2_dfrbpq_1 | 103 | 25 | 70 | 16 | 6 | 219 |
 | sg13g2_dfrbpq_2 | 209 | 49 | 135 | 29 | 8 | 430 |
 | sg13g2_dlhq_1 | 99 | 8 | 28 | 9 | 3 | 146 |
 | sg13g2_inv_1 | 0 | 0 | 1 | 0 | 0 | 2 |
 | sg13g2_sdfbbp_1 | 949 | 108 | 1377 | 109 | 22 | 2565 |
 | sg13g2_slgcp_1 | 243 | 8 | 69 | 15 | 4 | 339 |
 
-Core-seconds as each deck measured them when it ran. Of the 4756 core-s, 0 ran in the last run, on 6 jobs at a load average of 6.4 to 6.4, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 4570 core-s, 216 ran in the last run, on 4 jobs at a load average of 7.0 to 9.6, counting the run's own simulations; 6 jobs at a load average of 6.4 to 6.4, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
