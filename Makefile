@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 VEMTA := PYTHONPATH=$(CURDIR) $(PYTHON) -m vemta --jobs $(JOBS)
 comma := ,
 
-.PHONY: audit transistors check install test extract devices fit run signoff full full-cells proof ci-report ci-library seed-study
+.PHONY: audit transistors check install test extract devices fit run signoff full full-cells proof power ci-report ci-library seed-study
 
 # the spread of the committed libraries' LVF tables, into reports/audit.md, with no simulation
 audit: install
@@ -82,6 +82,15 @@ proof: install
 		$(VEMTA) --build build/full proof --profile full --cells $(comma_cells) --corners $$corner || exit 1; \
 	done
 	signoff run signoff/lib.toml > lib/signoff-lib.txt; status=$$?; cat lib/signoff-lib.txt; exit $$status
+
+# the timing arcs, internal power and pin capacitance of built fragments again, for instance make power
+# CORNERS=slow_1p08V_125C: vemta power writes them into each fragment lib/CORNER/CELL.lib with the report
+# lib/CORNER.power.md, and keeps the constraint, pulse-width, ocv sigma and leakage tables; the proof of each
+# corner and signoff's verdict follow as in make proof
+power: install
+	signoff extract signoff/lib.toml $(LIBRARY_CELLS) --to build/extracted --out build/signoff/extract
+	$(VEMTA) --build build/full power --profile full --cells $(comma_cells) --corners $(CORNERS)
+	$(MAKE) proof CORNERS=$(CORNERS)
 
 ci-report: install extract
 	$(VEMTA) run --profile ci --report reports/devices.md --sigma-report reports/sigma.md

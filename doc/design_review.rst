@@ -405,3 +405,9 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
        ``test_swap_between_grid_points_against_a_hand_calculation``,
        ``test_swap_in_the_last_interval_against_a_hand_calculation`` and
        ``test_one_committed_swap_against_a_hand_calculation``).
+   * - H1
+     - Clock-arc power at heavy loads read 28 % low (slow_1p08V_125C): windows began on reset settling
+       current, ended before Q settled.
+     - high
+     - Windows must start and end quiet, or the measurement fails.
+     - Proof case, ``make power``.

@@ -95,8 +95,19 @@ Measurements
 
 Each deck holds one cell instance and steps every point of its table in ``.control`` with ``alterparam``.
 The arc decks load both outputs. The driver is a straight ramp, and each point's transient window is sized from its input slew
-and load. A RESET_B arc's window is 0.4 ns longer than a clock arc's, because the reset path to Q of
-sg13g2_dfrbp_2 took 435 ps at the fastest point, past the clock arcs' window. Delays are taken at 50 % and transitions at 20 and 80 %, the thresholds of the shipped header, whose
+and load: it runs 1.7 ns plus 30 ns/pF past the end of the ramp, and 0.4 ns more for the scan flop. A RESET_B
+arc's window is 0.4 ns longer than a clock arc's, because the reset path to Q of sg13g2_dfrbp_2 took 435 ps at
+the fastest point, past the clock arcs' window.
+
+An energy window starts and ends on a quiet supply. The current at its start is the leakage until the output
+crosses its threshold (an input pin alone changes the state where it crosses half the supply), and the current
+at its end is the leakage after that. Over the 0.5 ns before each end the supply current may stray from that
+end's level by no more than 0.5 % of the window's energy, or 1e-18 J, and a window that strays further fails its
+measurement. The decks leave room for this. A flop's first measured clock edge comes 3 ns after the reset is
+released, because at slow_1p08V_125C the cell still drew 1.64 uA 0.46 ns after it. The clock or GATE stays low
+for a whole window's settling time before a second measured edge or an asserting reset, and an input pin alone
+holds each level for 5 ns, because after the SET_B rise of sg13g2_sdfbbp_1 the supply current decays with a time
+constant of about 2 ns. Delays are taken at 50 % and transitions at 20 and 80 %, the thresholds of the shipped header, whose
 ``slew_derate_from_library`` of 1 leaves the 20 to 80 % time as it is. A measurement that finds no
 crossing, and a search that does not bracket, stop the stage with the deck and its log. No value is filled in.
 A singular matrix at an operating point fails the run unless ngspice reports that gmin or source stepping then
@@ -132,7 +143,8 @@ capacitors and off transistors hold, needed source stepping at every point.
      - an operating point started from the nets that a transient left at a logic level
    * - internal power
      - CLK to Q and Q_N, and every input
-     - supply energy less leakage and the load's CV^2
+     - supply energy over a window with quiet ends, less the leakage on each side of the state change and the
+       load's CV^2
 
 The leakage's operating point holds, in its first pass, only the nets that the transient left within a tenth of
 the supply of a rail. A net between the rails is the inside of an off stack, and held there it sent one state of
@@ -337,7 +349,9 @@ table holds. The bound is 5 % of the direct run's value, and for constraints and
 The constraint points lie in the first interval of both axes, in the middle interval and in the last, at
 fractions of the interval that differ on the two axes and miss every midpoint that the refinement can add
 (``POINTS`` in ``vemta/proof.py``). The power point lies in the middle interval of the delay grid's slews and
-loads. A judged point that falls on an index of its table fails.
+loads. A judged point that falls on an index of its table fails. Beside these points the full profile judges
+single cases, each one table at one point where a run outside the proof found it off
+(``[[profile.full.proof.cases]]`` in ``vemta.toml``), with the same direct run and bound.
 
 A Liberty pin holds one capacitance. The gate judges it in the state that the characterisation measured it in,
 and every other state that keeps the outputs is a spread that is reported and stands on ``signoff/pending``. At the
@@ -354,10 +368,12 @@ fragmented library the figures of each cell go to ``lib/CORNER/CELL.proof.json``
 cannot be left out, so one that misses stays and stands on ``signoff/pending``. The sigma gate and signoff
 judge the fragments and the assembled library as before.
 
-The three committed corners were proven by ``make proof`` on their fragments, and the figures below are from
-``lib/CORNER.proof.md``. The decks ran in three runs, on 8 and 6 jobs of the 8-core machine, at load averages of
-1.2 to 11.2, which count the runs' own simulations and, in the first two, the rebuild of the CI library beside
-them. Each cost counts every deck at what it cost when it ran.
+The three committed corners were proven by ``make power`` after their arcs and power were rebuilt (below), and
+the figures are from ``lib/CORNER.proof.md``. The proof's decks ran in one run on 8 jobs of the 8-core machine,
+at load averages of 13 to 19, which count the run's own simulations, a niced characterisation of the same
+corners on 8 jobs and the rebuild of the CI library on 4. ``make power`` then ran once more from the cache, which
+wrote the committed reports, so they show no deck run in their last run. Each cost counts every deck at what it
+cost when it ran.
 
 .. list-table::
    :header-rows: 1
@@ -375,9 +391,9 @@ them. Each cost counts every deck at what it cost when it ran.
      - 1 of 54
      - 50 of 50
      - 101 of 101
-     - 82 of 84
+     - 83 of 85
      - 57
-     - 4755
+     - 2516
    * - low_1p08V_m40C
      - 107 of 156
      - 0 of 54
@@ -385,7 +401,7 @@ them. Each cost counts every deck at what it cost when it ran.
      - 101 of 101
      - 81 of 84
      - 63
-     - 5070
+     - 3084
    * - low_1p08V_125C
      - 118 of 156
      - 0 of 54
@@ -393,16 +409,29 @@ them. Each cost counts every deck at what it cost when it ran.
      - 101 of 101
      - 80 of 84
      - 56
-     - 4011
+     - 2347
 
 Of the constraints that miss, 37, 42 and 33 (slow, -40 C, 125 C) do so at the first point, in the first
 interval of both axes, where the setup of D reads 13 to 25 ps high on the 4 x 4 grid. The recovery of SET_B of
 sg13g2_sdfbbp_1 misses at all three points, by 27 to 35 ps at the last, where its table bends. The pulse widths
 miss because each is one value at 0.0186 ns, while from 0.19 ns on a pulse can be no narrower than its ramp. The
-passive rise power of SET_B of sg13g2_sdfbbp_1, under 0.1 fJ, misses by 10 to 26 %, the inverter's fall power
-at low_1p08V_125C by 6.4 %, and the RESET_B to Q_N rise power of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 by 6 to 13 %
-at some corners (Limits). In the CI profile on the refined grids the proof passes 18 of 18 figures, the nearest
-the hold of D falling at the last point (7.9 ps against 17.4 ps).
+passive rise power of SET_B of sg13g2_sdfbbp_1, under 0.14 fJ, misses by 10 to 14 %, the inverter's fall power
+at low_1p08V_125C by 6.3 %, and the RESET_B to Q_N rise power of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 by 6 to 13 %
+at some corners (Limits). The proof's case at slow_1p08V_125C, the CLK to Q rise power of sg13g2_dfrbpq_1 at
+0.45 ns and 0.15 pF, reads 18.03 fJ against a direct 18.00 fJ. In the CI profile on the refined grids the proof
+passes 18 of 18 figures, the nearest the hold of D falling at the last point (7.9 ps against 17.4 ps).
+
+``make power CORNERS=...`` rebuilds a built corner's timing arcs, input pins and leakage states
+(``vemta power``, the characterisation's energy-carrying processes alone), and puts their delay, transition,
+internal-power and pin capacitance tables into each fragment in place of the old ones. The constraint,
+pulse-width, ocv sigma and leakage tables stay, and ``lib/CORNER.power.md`` gives each cell's largest change.
+On the longer windows a flop's CLK to Q fall delay at 0.0186 ns and 0.3 pF grew by 14 ps (+1.1 %) at
+slow_1p08V_125C, and the D to Q fall of sg13g2_dlhq_1 and the CLK to GCLK fall of sg13g2_slgcp_1 by 58 to 60 ps
+(+4.6 and +5.1 %), because on the old ones the first edge's output had not reached its rail when the second edge
+came. The RESET_B to Q fall power of sg13g2_dfrbp_1 at 1.263 ns and 0.3 pF rose from 2.8 to 27.3 fJ, level with
+its values at light loads, from which the old table fell away above 0.108 pF. The ocv sigma tables were not rebuilt (pending row ``vemta:sigma:windows``). With the rebuilt
+tables ``signoff run signoff/lib.toml`` passes, with a kit median of 1.92 % at slow_1p08V_125C and every arc
+within its bound, the furthest the RESET_B to Q fall transition of sg13g2_dfrbp_2 between points, -3.9 %.
 
 Results at the CI corner
 ------------------------
@@ -1034,8 +1063,8 @@ Limits
   the CI profile 1771 and 1865 core-s in two clean-clone runs of ``.ci/run``, against 542 to 620 before).
 - The characterize stage took 1005 core-s on 6 parallel jobs against its budget of 1000 in one run, and 950 in
   another, while other runs shared the machine.
-- An energy is taken over a window whose end currents stand for the leakage, and nothing checks that the supply
-  is quiet at either end.
+- An energy window's ends are judged quiet over the 0.5 ns before each, so a tail that decays more slowly than
+  that and stays under 0.5 % of the energy there is not seen.
 - The sensitivity model is linear, and beta carries the kit's width draw beside its factuo draw.
 - The left-out parameters' variance is known only at the two screening points, and it is not added to the
   tables.

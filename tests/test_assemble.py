@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from vemta import liberty
-from vemta.assemble import assemble, inner_groups
+from vemta.assemble import assemble, inner_groups, rebuild_fragment
 from vemta.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases" / "assemble"
@@ -333,3 +333,177 @@ def test_opensta_reads_assembled_written_fragments(tmp_path, kit):
     fragments = [written_fragment(tmp_path, kit, cell, slew) for cell, slew in (("sg13g2_dfrbp_1", 1.9), ("sg13g2_dfrbp_2", 1.6))]
     text = read_in_opensta(build(tmp_path, fragments), ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2"])
     assert text.count(" CLK -> Q\n") == 2, text
+
+
+# rebuilt fragments
+
+POWERED = (
+    ("  cell (sg13g2_buf_1) {\n",
+     "  power_lut_template (power_template_3x3) {\n"
+     "    variable_1 : input_transition_time;\n"
+     "    variable_2 : total_output_net_capacitance;\n"
+     '    index_1 ("0.02, 0.2, 1");\n'
+     '    index_2 ("0.001, 0.02, 0.3");\n'
+     "  }\n"
+     "  cell (sg13g2_buf_1) {\n"),
+    ("    area : 5.4432;\n",
+     "    area : 5.4432;\n"
+     "    cell_leakage_power : 152.3;\n"
+     "    leakage_power () {\n"
+     '      when : "A";\n'
+     "      value : 171.6;\n"
+     "    }\n"),
+    ("      capacitance : 0.0023;\n",
+     "      capacitance : 0.0023;\n"
+     "      timing () {\n"
+     '        related_pin : "A";\n'
+     "        timing_type : min_pulse_width;\n"
+     "        rise_constraint (scalar) {\n"
+     '          values ("0.052");\n'
+     "        }\n"
+     "      }\n"),
+    ('            "0.0029, 0.0074");\n        }\n      }\n',
+     '            "0.0029, 0.0074");\n        }\n      }\n'
+     "      internal_power () {\n"
+     '        related_pin : "A";\n'
+     "        rise_power (power_template_3x3) {\n"
+     '          values ("0.0021, 0.0024, 0.0031", \\\n'
+     '            "0.0023, 0.0026, 0.0033", \\\n'
+     '            "0.0034, 0.0037, 0.0045");\n'
+     "        }\n"
+     "        fall_power (power_template_3x3) {\n"
+     '          values ("0.0018, 0.0021, 0.0027", \\\n'
+     '            "0.002, 0.0023, 0.0029", \\\n'
+     '            "0.003, 0.0033, 0.004");\n'
+     "        }\n"
+     "      }\n"),
+)
+ARC = '      timing () {\n        related_pin : "A";\n        timing_type : combinational;'
+PULSE = '      timing () {\n        related_pin : "A";\n        timing_type : min_pulse_width;'
+
+
+def group_text(text, opening):
+    start = text.index(opening)
+    pad = opening[:len(opening) - len(opening.lstrip())]
+    end = text.index(f"\n{pad}}}\n", start) + len(pad) + 3
+    return text[start:end]
+
+
+def table_text(text, kind):
+    return group_text(text, f"        {kind} (")
+
+
+def rebuild(tmp_path, kept, *replacements, note="rebuilt for tests"):
+    rebuilt = fragment(tmp_path, "rebuilt.lib", kept, *replacements)
+    output = tmp_path / "out" / "sg13g2_buf_1.lib"
+    output.parent.mkdir(exist_ok=True)
+    changes = rebuild_fragment(kept, rebuilt, output, note, lambda text: None)
+    return output, changes
+
+
+def change(changes, table, pin="X"):
+    return next(entry["change"] for entry in changes if entry["table"] == table and entry["pin"] == pin)
+
+
+def kept_groups(path):
+    cell = liberty.read_library(path).groups("cell")[0]
+    found = [tree(group, {}) for group in inner_groups(cell)
+             if group.kind in ("ocv_sigma_cell_rise", "leakage_power")
+             or group.simple("timing_type") == "min_pulse_width"]
+    return found, cell.simple("cell_leakage_power")
+
+
+def test_rebuild_takes_new_arc_and_power_tables(tmp_path):
+    kept = fragment(tmp_path, "kept.lib", BUF, *POWERED)
+    output, changes = rebuild(tmp_path, kept, ('"0.044, 0.049, 0.066, 0.165"', '"0.044, 0.049, 0.069, 0.165"'),
+                              ('"0.0023, 0.0026, 0.0033"', '"0.0023, 0.0026, 0.0031"'),
+                              ("      capacitance : 0.0023;", "      capacitance : 0.0025;"),
+                              # kept groups, which a rebuilt fragment lacks or holds with other values
+                              (group_text(kept.read_text(), PULSE), ""), ('"0.0029, 0.0074"', '"0.0031, 0.0079"'),
+                              ("value : 171.6;", "value : 180;"),
+                              ("cell_leakage_power : 152.3;", "cell_leakage_power : 160;"))
+    text = output.read_text()
+    assert '"0.044, 0.049, 0.069, 0.165"' in text and '"0.0023, 0.0026, 0.0031"' in text
+    assert "      capacitance : 0.0025;" in text
+
+    # 0.066 to 0.069 ns, 0.0033 to 0.0031 pJ, 0.0023 to 0.0025 pF
+    assert change(changes, "cell_rise") == pytest.approx((0.003, 0.066))
+    assert change(changes, "rise_power") == pytest.approx((-0.0002, 0.0033))
+    assert change(changes, "capacitance", "A") == pytest.approx((0.0002, 0.0023))
+    assert change(changes, "cell_fall")[0] == 0 and change(changes, "fall_power")[0] == 0
+
+    assert kept_groups(output) == kept_groups(kept)
+
+
+@pytest.mark.parametrize("first, last, expected", [
+    ("0.033", "0.207", (-0.005, 0.212)),
+    ("0.036", "0.21", (0.005, 0.031)),
+])
+def test_largest_change_is_picked(tmp_path, first, last, expected):
+    _, changes = rebuild(tmp_path, BUF, ('"0.031, 0.036, 0.052, 0.149"', f'"{first}, 0.036, 0.052, 0.149"'),
+                         ('"0.083, 0.089, 0.108, 0.212"', f'"0.083, 0.089, 0.108, {last}"'))
+    assert change(changes, "cell_rise") == pytest.approx(expected)
+
+
+def test_table_on_a_new_grid_adds_its_template(tmp_path):
+    output, changes = rebuild(tmp_path, BUF, ("delay_template_3x4", "delay_template_fine"),
+                              ('index_2 ("0.001, 0.01, 0.05, 0.3")', 'index_2 ("0.001, 0.006, 0.04, 0.25")'))
+    library = liberty.read_library(output)
+    axes = template_axes(library)
+    assert axes["delay_template_fine"][1][1] == (0.001, 0.006, 0.04, 0.25)
+    assert axes["delay_template_3x4"][1][1] == (0.001, 0.01, 0.05, 0.3)
+    assert table(library, "sg13g2_buf_1", "cell_fall")[0] == "delay_template_fine"
+    assert table(library, "sg13g2_buf_1", "rise_transition")[0] == "TIMING_DELAY_3x3"
+    liberty.read_library(assemble([output, INV], tmp_path / "library.lib", lambda text: None))
+    assert change(changes, "cell_rise") is None and change(changes, "cell_fall") is None
+    assert change(changes, "rise_transition") == (0, 0.012)
+
+
+def test_table_moved_to_a_grid_the_fragment_has(tmp_path):
+    rows = [[0.012, 0.021, 0.066, 0.431], [0.019, 0.027, 0.071, 0.436], [0.043, 0.05, 0.09, 0.447]]
+    moved = "\n".join(liberty.table_lines("rise_transition", "transition_template_3x4", rows, 4))
+    template = group_text(BUF.read_text(), "  lu_table_template (delay_template_3x4) {")
+    output, changes = rebuild(tmp_path, BUF, (table_text(BUF.read_text(), "rise_transition"), moved),
+                              (template, template + template.replace("delay_template_3x4", "transition_template_3x4")))
+    library = liberty.read_library(output)
+    assert "transition_template_3x4" not in template_axes(library)
+    grid = [[0.02, 0.2, 1], [0.001, 0.01, 0.05, 0.3]]
+    assert table(library, "sg13g2_buf_1", "rise_transition") == ("delay_template_3x4", grid, rows)
+    liberty.read_library(assemble([output, INV], tmp_path / "library.lib", lambda text: None))
+    assert change(changes, "rise_transition") is None
+
+
+def test_clashing_template_name_gets_a_free_name(tmp_path):
+    output, _ = rebuild(tmp_path, BUF, ('index_2 ("0.001, 0.01, 0.05, 0.3")', 'index_2 ("0.001, 0.006, 0.04, 0.25")'))
+    library = liberty.read_library(output)
+    axes = template_axes(library)
+    assert axes["delay_template_3x4"][1][1] == (0.001, 0.01, 0.05, 0.3)
+    assert axes["delay_template_3x4_2"][1][1] == (0.001, 0.006, 0.04, 0.25)
+    assert table(library, "sg13g2_buf_1", "cell_rise")[0] == "delay_template_3x4_2"
+    assert table(library, "sg13g2_buf_1", "cell_fall")[0] == "delay_template_3x4_2"
+
+
+def test_note_closes_the_opening_comment(tmp_path):
+    output, _ = rebuild(tmp_path, BUF, note="tables from vemta power, profile tests")
+    block = output.read_text().split("*/")[0].splitlines()
+    assert [line.strip() for line in block] == ["/* written by hand for tests/test_assemble.py, values made up",
+                                                "sg13g2_buf_1 from run tests_buf", "tables from vemta power, profile tests"]
+
+
+@pytest.mark.parametrize("cut, replacements, message", [
+    ((), [("sg13g2_buf_1", "sg13g2_buf_2")], r"holds sg13g2_buf_2, and .*kept.lib holds sg13g2_buf_1"),
+    ((), [("    pin (A) {\n      direction : input;\n      capacitance : 0.0023;\n    }\n", "")],
+     r"pins \['X'\], and .* has \['A', 'X'\]"),
+    ((ARC,), [], r"pin X: rebuilt arcs \[\], and the fragment has \[\('A', 'combinational', ''\)\]"),
+    (("      internal_power () {",), [], r"pin X: rebuilt internal_power of \[\], and the fragment has \[\('A', ''\)\]"),
+    ((), [("      capacitance : 0.0023;\n", "")], "pin A: capacitance in only one"),
+    ((), [('"0.044, 0.049, 0.066, 0.165"', '"0.044, 0.049, 0.o66, 0.165"')], "cell_rise values is not made of numbers"),
+    ((), [("    voltage : 1.08;", "    voltage : 1.2;")],
+     r"header differs from that of .*rebuilt.lib .* where .* has 'voltage : 1.2;'"),
+])
+def test_rebuild_failures(tmp_path, cut, replacements, message):
+    kept = fragment(tmp_path, "kept.lib", BUF, *POWERED)
+    text = kept.read_text()
+    with pytest.raises(LibertyError, match=message):
+        rebuild(tmp_path, kept, *((group_text(text, opening), "") for opening in (PULSE, *cut)), *replacements)
+    assert not (tmp_path / "out" / "sg13g2_buf_1.lib").exists()

@@ -673,12 +673,12 @@ def test_one_committed_swap_against_a_hand_calculation():
     swap = row(result, "sg13g2_dfrbp_1", "CLK->Q", "cell_rise")["swap"]
     point = next(point for point in swap["points"] if point["load"] == pytest.approx(0.0122))
     # sg13g2_dfrbp_2 CLK->Q at 2.5074 ns in lib/slow_1p08V_125C.lib: ocv_sigma_cell_rise 0.0414639 and 0.0414782 at
-    # 0.001 and 0.0234 pF, and cell_rise 0.83053 at 0.0122 pF, an index of its nominal table
+    # 0.001 and 0.0234 pF, and cell_rise 0.830609 at 0.0122 pF, an index of its nominal table
     text = (ROOT / "lib" / "slow_1p08V_125C.lib").read_text()
     assert '"0.0414639, 0.0414782, 0.0414736, 0.0430043"' in text
-    assert '"0.811659, 0.822331, 0.83053, 0.850058, 0.880772, 0.934507, 1.0264, 1.18091, 1.43908"' in text
+    assert '"0.811736, 0.822409, 0.830609, 0.850144, 0.880868, 0.93459, 1.02652, 1.181, 1.43916"' in text
     sigma = 0.0414639 + (0.0414782 - 0.0414639) * (0.0122 - 0.001) / (0.0234 - 0.001)
     assert (point["slew"], swap["cell"]) == (pytest.approx(2.5074), "sg13g2_dfrbp_2")
-    assert point["sigma"] == pytest.approx(sigma, rel=1e-9) and point["mean"] == pytest.approx(0.83053, rel=1e-9)
-    # 0.04147105 / 0.83053 = 4.99 %, which clears the 5.27 % of sg13g2_dfrbp_1 there
-    assert point["swap_ratio"] == pytest.approx(0.04147105 / 0.83053, rel=1e-9) and point["clears"]
+    assert point["sigma"] == pytest.approx(sigma, rel=1e-9) and point["mean"] == pytest.approx(0.830609, rel=1e-9)
+    # 0.04147105 / 0.830609 = 4.99 %, which clears the 5.27 % of sg13g2_dfrbp_1 there
+    assert point["swap_ratio"] == pytest.approx(0.04147105 / 0.830609, rel=1e-9) and point["clears"]

@@ -1,9 +1,10 @@
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
-from vemta import characterize, resetflop, spice
+from vemta import characterize, proof, resetflop, spice
 from vemta import config as configuration
 from vemta.measure import Bisection
 from vemta.search import SecantSearch
@@ -147,3 +148,21 @@ def test_leakage_keeps_the_stored_one_at_the_hot_low_corner(kit, slow_cell, tmp_
                                      tmp_path / "work", 1)
     # 17.3 nA from the supply at 1.08 V in the run that found this, against 37 uA in the metastable point
     assert 1e3 < finished["leakage"][0][0] < 1e5
+
+
+def test_clock_power_of_the_committed_slow_library_against_a_quiet_run(kit, slow_cell, tmp_path):
+    # the proof case of sg13g2_dfrbpq_1 at slow_1p08V_125C: with Q still rising at the end of the old window and
+    # the cell still settling from its reset at the first edge, the table read 12.9 fJ here
+    cell, corner, header = slow_cell("sg13g2_dfrbpq_1", "signoff/lib.toml")
+    stage = characterize.Stage(kit, cell, corner, header, tmp_path / "build")
+    plan = characterize.plan_class(cell)(cell, header)
+    table = ("Q", "CLK", "rise_power")
+    finished, _ = characterize.drive({"power": proof.power_process(stage, plan, 0.45, 0.15, 0.1, [table], [])}, kit,
+                                     tmp_path / "work", 1)
+    library = proof.open_library(Path(__file__).parent.parent / "lib" / "slow_1p08V_125C.lib")
+    (row,) = proof.judge_power(library, cell.name, plan, finished["power"], 0.45, 0.15, 0.1, {"bound": 0.05},
+                               [table])
+    # 18.0 fJ in the reckoning of the case: the supply energy from the clock ramp until Q has settled, less the
+    # static power before the edge and 0.15 pF * 1.08 V^2
+    assert row["reference"] == pytest.approx(0.0180, rel=0.01)
+    assert row["passed"], proof.describe(row)

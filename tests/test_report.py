@@ -475,3 +475,26 @@ def test_library_report_gives_the_proof_with_its_cost(tmp_path):
     (tmp_path / "sg13g2_dfrbp_1.proof.json").write_text("{")
     with pytest.raises(report.ReportError, match="cannot be read"):
         report.proof_text(tmp_path, "slow_1p08V_125C")
+
+
+def test_power_report_by_hand():
+    def entry(pin, table, change, related_pin="A"):
+        return {"pin": pin, "related_pin": related_pin, "when": "", "table": table, "change": change}
+
+    figures = {"sg13g2_buf_1": [entry("A", "capacitance", (0.0001, 0.0023), ""),
+                                entry("X", "cell_rise", (-0.005, 0.212)), entry("X", "cell_fall", (0.002, 0.035)),
+                                entry("X", "rise_transition", (0.0, 0.012)), entry("X", "fall_transition", None),
+                                entry("X", "rise_power", (0.0003, 0.0026)), entry("X", "fall_power", (-0.0001, 0.0019))],
+               "sg13g2_inv_1": [entry("Y", "cell_fall", (0.001, 0.009))]}
+    run = {"jobs": 2, "load": [1.5, 2.25], "wall_seconds": 3620.4, "manifest": "build/full/manifest.json",
+           "core_seconds": {"sg13g2_buf_1": 812.4, "sg13g2_inv_1": 403.3},
+           "simulated": {"sg13g2_buf_1": 100.2, "sg13g2_inv_1": 0.0}}
+    text = report.power("slow_1p08V_125C", figures, run)
+    # -5 ps of 212 ps, +0.3 fJ of 2.6 fJ, +0.1 fF of 2.3 fF
+    assert ("| sg13g2_buf_1 | -5.00 ps (-2.4%), A->X cell_rise | +0.00 ps (+0.0%), A->X rise_transition "
+            "| +0.30 fJ (+11.5%), A->X rise_power | +0.10 fF (+4.3%), A capacitance | 1 | 812 |") in text
+    assert "| sg13g2_inv_1 | +1.00 ps (+11.1%), A->Y cell_fall |  |  |  | 0 | 403 |" in text
+    assert "| tables on a new index | core-s |" in text
+    # 812.4 and 403.3 core-s
+    assert "took 1216 core-s at this corner" in text and "100 of them ran in the last run, which took 3620 s on 2 jobs" in text
+    assert "load average of 1.5 before and 2.25 after" in text

@@ -237,3 +237,225 @@ def group_lines(group, depth):
         else:
             out += liberty.item_lines(item, depth + 1)
     return out + [f"{pad}}}"]
+
+
+# a fragment's arc, power and capacitance tables from a rebuilt one
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CAPACITANCE = ("capacitance", "rise_capacitance", "fall_capacitance")
+CHECKS = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising", "recovery_falling",
+          "removal_rising", "removal_falling", "min_pulse_width", "non_seq_setup_rising", "non_seq_hold_rising")
+
+
+def numbers_of(group, name, what):
+    value = group.complex(name)
+    if value is None:
+        raise LibertyError(f"{what}: no {name}")
+    return [liberty.numbers(text, f"{what} {name}") for text in value]
+
+
+def table_numbers(group, templates, what):
+    """A table's values and its axes, its own indices where it has them, else its template's."""
+    template = templates.get(group.names[0]) if group.names else None
+    axes = [] if template is None else [values for _, values in liberty.template_axes(template, what)]
+    for position, name in enumerate(("index_1", "index_2")):
+        if group.complex(name) is not None:
+            own = tuple(numbers_of(group, name, what)[0])
+            axes = axes[:position] + [own] + axes[position + 1:]
+    if not axes:
+        raise LibertyError(f"{what}: no index and no template {group.names[0] if group.names else ''}")
+    return [liberty.rounded(values) for values in axes], numbers_of(group, "values", what)
+
+
+def keyed(groups, names, what):
+    found = {}
+    for group in groups:
+        key = tuple((group.simple(name) or "").strip('"') for name in names)
+        if key in found:
+            raise LibertyError(f"{what}: two {group.kind} groups with {', '.join(names)} {key}")
+        found[key] = group
+    return found
+
+
+def only_cell(library, path):
+    cells = library.groups("cell")
+    if len(cells) != 1:
+        raise LibertyError(f"{path}: {len(cells)} cells, and a fragment holds one")
+    return cells[0]
+
+
+def change_of(kept, rebuilt, templates, what):
+    """The greatest difference between two tables on one grid, with the kept value there; None where their
+    grids differ."""
+    (old_axes, old_values), (new_axes, new_values) = (table_numbers(kept, templates[0], what),
+                                                      table_numbers(rebuilt, templates[1], what))
+    for axes, values in ((old_axes, old_values), (new_axes, new_values)):
+        if [len(row) for row in values] != [len(axes[-1])] * (len(axes[0]) if len(axes) > 1 else 1):
+            raise LibertyError(f"{what}: the values do not fill the grid")
+    if old_axes != new_axes:
+        return None
+    pairs = [(b - a, a) for old_row, new_row in zip(old_values, new_values) for a, b in zip(old_row, new_row)]
+    return max(pairs, key=lambda pair: abs(pair[0]))
+
+
+def swap_tables(group, new_group, kinds, templates, what):
+    """Put the rebuilt group's tables of the given kinds in place of the kept group's, and return the changes."""
+    changes = []
+    for kind in kinds:
+        old, new = group.groups(kind), new_group.groups(kind)
+        if len(old) != len(new) or len(old) > 1:
+            raise LibertyError(f"{what}: {len(old)} {kind} tables kept and {len(new)} rebuilt")
+        if not old:
+            continue
+        changes.append((kind, change_of(old[0], new[0], templates, f"{what} {kind}"), new[0].names[0]))
+        group.items[:] = [("group", new[0]) if item[0] == "group" and item[1] is old[0] else item
+                          for item in group.items]
+    return changes
+
+
+def rebuild_fragment(fragment, rebuilt, output, note, say=print, *, part="arcs"):
+    """Write the fragment again with some tables of the rebuilt one: with part "arcs" its timing-arc,
+    internal-power and pin capacitance tables, with part "checks" its constraint and pulse-width groups. Every
+    other table stays, the ocv sigma and leakage tables among them. Returns each table's greatest change as
+    (new - old, old) at one grid point, None where the rebuilt table lies on another grid."""
+    if part not in ("arcs", "checks"):
+        raise ValueError(f"part {part} is neither arcs nor checks")
+    fragment, rebuilt = Path(fragment), Path(rebuilt)
+    library, other = liberty.read_library(fragment), liberty.read_library(rebuilt)
+    check_same_header(rebuilt, header_items(other), fragment, header_items(library))
+    cell, new_cell = only_cell(library, fragment), only_cell(other, rebuilt)
+    name = cell.names[0]
+    if new_cell.names != cell.names:
+        raise LibertyError(f"{rebuilt}: holds {new_cell.names[0]}, and {fragment} holds {name}")
+    pins = {group.names[0]: group for group in cell.groups("pin")}
+    new_pins = {group.names[0]: group for group in new_cell.groups("pin")}
+    if set(pins) != set(new_pins):
+        raise LibertyError(f"{rebuilt}: pins {sorted(new_pins)}, and {fragment} has {sorted(pins)}")
+
+    templates = tuple({item[1].names[0]: item[1] for item in source.items if is_template(item)}
+                      for source in (library, other))
+    changes, used = [], set()
+    for pin, group in pins.items():
+        what = f"{fragment}: {name} pin {pin}"
+        swap = swap_arcs if part == "arcs" else swap_checks
+        for entry in swap(group, new_pins[pin], templates, what):
+            used.add(entry.pop("template"))
+            changes.append({"pin": pin, **entry})
+    adopt_templates(library, other, used, pins.values(), {id(group) for group in inner_groups(new_cell)}, fragment,
+                    rebuilt)
+
+    block = comment_block(fragment)
+    lines = ["/* " + block[0], *[f"   {line}" for line in block[1:]], f"   {note}", "*/"]
+    lines += header_lines(library, [item[1] for item in library.items if is_template(item)])
+    lines += group_lines(cell, 1)
+    lines += ["}", ""]
+    spice.write_atomic(Path(output), "\n".join(lines))
+    say(f"liberty: {output}: {'timing-arc, internal-power and capacitance' if part == 'arcs' else 'constraint and pulse-width'} "
+        f"tables from {rebuilt}")
+    return changes
+
+
+def timings(group, what, checks):
+    found = keyed(group.groups("timing"), ("related_pin", "timing_type", "when"), what)
+    return {key: timing for key, timing in found.items() if (key[1] in CHECKS) == checks}
+
+
+def swap_arcs(group, new_group, templates, what):
+    changes = []
+    arcs, new_arcs = timings(group, what, False), timings(new_group, what, False)
+    if set(arcs) != set(new_arcs):
+        raise LibertyError(f"{what}: rebuilt arcs {sorted(new_arcs)}, and the fragment has {sorted(arcs)}")
+    for key, timing in arcs.items():
+        for kind, change, template in swap_tables(timing, new_arcs[key], DELAY_TABLES, templates,
+                                                  f"{what} {key[0]} {key[1]}"):
+            changes.append({"related_pin": key[0], "when": key[2], "table": kind, "change": change,
+                            "template": template})
+
+    powers = keyed(group.groups("internal_power"), ("related_pin", "when"), what)
+    new_powers = keyed(new_group.groups("internal_power"), ("related_pin", "when"), what)
+    if set(powers) != set(new_powers):
+        raise LibertyError(f"{what}: rebuilt internal_power of {sorted(new_powers)}, and the fragment has "
+                           f"{sorted(powers)}")
+    for key, power in powers.items():
+        for kind, change, template in swap_tables(power, new_powers[key], ("rise_power", "fall_power"), templates,
+                                                  f"{what} internal_power {key}"):
+            changes.append({"related_pin": key[0], "when": key[1], "table": kind, "change": change,
+                            "template": template})
+
+    for attribute in CAPACITANCE:
+        value = new_group.simple(attribute)
+        if (value is None) != (group.simple(attribute) is None):
+            raise LibertyError(f"{what}: {attribute} in only one of the fragment and the rebuilt one")
+        if value is not None:
+            old_value = liberty.numbers(group.simple(attribute), f"{what} {attribute}")[0]
+            new_value = liberty.numbers(value, f"{what} {attribute}")[0]
+            changes.append({"related_pin": "", "when": "", "table": attribute,
+                            "change": (new_value - old_value, old_value), "template": None})
+            group.items[:] = [("simple", attribute, value) if item[:2] == ("simple", attribute) else item
+                              for item in group.items]
+    return changes
+
+
+def swap_checks(group, new_group, templates, what):
+    """Put the rebuilt constraint and pulse-width groups in the place of the first kept one."""
+    checks, new_checks = timings(group, what, True), timings(new_group, what, True)
+    if set(checks) != set(new_checks):
+        raise LibertyError(f"{what}: rebuilt constraints {sorted(new_checks)}, and the fragment has {sorted(checks)}")
+    changes = []
+    for key, timing in checks.items():
+        for kind in ("rise_constraint", "fall_constraint"):
+            old, new = timing.groups(kind), new_checks[key].groups(kind)
+            if len(old) != len(new) or len(old) > 1:
+                raise LibertyError(f"{what} {key[0]} {key[1]}: {len(old)} {kind} tables kept and {len(new)} rebuilt")
+            if old:
+                where = f"{what} {key[0]} {key[1]} {kind}"
+                grids = [[len(axis) for axis in table_numbers(table, source, where)[0]]
+                         for table, source in ((old[0], templates[0]), (new[0], templates[1]))]
+                changes.append({"related_pin": key[0], "when": key[2], "table": f"{key[1]} {kind}",
+                                "change": change_of(old[0], new[0], templates, where), "grids": grids,
+                                "template": new[0].names[0]})
+    kept = set(map(id, checks.values()))
+    items, placed = [], False
+    for item in group.items:
+        if item[0] == "group" and id(item[1]) in kept:
+            if not placed:
+                items += [("group", new_checks[key]) for key in checks]
+                placed = True
+            continue
+        items.append(item)
+    group.items[:] = items
+    return changes
+
+
+def adopt_templates(library, other, used, pins, moved, fragment, rebuilt):
+    """Give each table moved over from the rebuilt fragment the fragment's template of its grid, or add the rebuilt
+    template under a free name."""
+    def axes(group, path):
+        return group.kind, tuple((variable, liberty.rounded(values))
+                                 for variable, values in liberty.template_axes(group, str(path)))
+
+    sigma = sigma_templates(library)
+    grids = {axes(item[1], fragment): item[1].names[0] for item in library.items
+             if is_template(item) and item[1].names[0] not in sigma}
+    taken = {item[1].names[0] for item in library.items if is_template(item)}
+    renamed = {}
+    for item in other.items:
+        if not is_template(item) or item[1].names[0] not in used:
+            continue
+        template, key = item[1], axes(item[1], rebuilt)
+        if key in grids:
+            renamed[template.names[0]] = grids[key]
+            continue
+        new, count = template.names[0], 1
+        while new in taken:
+            count += 1
+            new = f"{template.names[0]}_{count}"
+        last = max(index for index, entry in enumerate(library.items) if is_template(entry))
+        library.items.insert(last + 1, ("group", liberty.Group(template.kind, [new, *template.names[1:]],
+                                                               template.line, template.items)))
+        taken.add(new)
+        grids[key] = renamed[template.names[0]] = new
+    for pin in pins:
+        for group in inner_groups(pin):
+            if id(group) in moved and group.names and group.names[0] in renamed:
+                group.names = [renamed[group.names[0]], *group.names[1:]]

@@ -1055,7 +1055,8 @@ def run(config, kit, profile_name, build, jobs, manifest, chosen_cells=None, cho
             cost = {field: sum(entry[field] for key, entry in total["processes"].items() if key.startswith(prefix))
                     for field in ("core_seconds", "simulated_core_seconds", "decks", "simulated", "cached")}
             cost["load"] = [round(load_before, 2), round(load_after, 2)]
-            record = plan.assemble(cell, corner, header, results, settings, {"run": profile_name})
+            record = plan.assemble(cell, corner, header, results, {**settings, "energy_only": energy_only},
+                                   {"run": profile_name})
             if energy_only:
                 record["energy_only"] = True
             else:

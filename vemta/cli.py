@@ -277,6 +277,56 @@ def command_characterize(arguments, config):
     return 1 if result["failures"] else 0
 
 
+def command_power(arguments, config):
+    """The arcs, input pins and leakage of built fragments again, and their timing-arc, internal-power and pin
+    capacitance tables written into each fragment, whose constraint, pulse-width, ocv sigma and leakage tables
+    stay."""
+    from vemta import assemble, characterize, liberty, proof, report
+
+    kit = Kit(config)
+    profile = configuration.profile(config, arguments.profile)
+    fragments = config["profile"][profile.name].get("fragments")
+    if not fragments:
+        raise configuration.ConfigError(f"profile '{profile.name}' writes no fragments, so vemta power has none to "
+                                        f"rebuild; the whole library comes from vemta characterize and liberty")
+    manifest = manifest_path(arguments.build, profile.name)
+    selected = chosen(arguments)
+    cells, corners, _ = configuration.profile_selection(config, profile.name, **selected)
+    missing = [str(Path(fragments) / corner.name / f"{cell}.lib") for corner in corners for cell in cells
+               if not (Path(fragments) / corner.name / f"{cell}.lib").is_file()]
+    if missing:
+        raise LibertyError(f"no fragment to rebuild: {', '.join(missing)}")
+    result = characterize.run(config, kit, profile.name, arguments.build, arguments.jobs, manifest, cells,
+                              [corner.name for corner in corners], energy_only=True)
+    update_manifest(arguments.build, profile.name, "power", result)
+    rebuilt = Path(arguments.build) / "power"
+    for corner in corners:
+        record = {**config["corners"][corner.name], "name": corner.name}
+        folder = Path(fragments) / corner.name
+        figures, seconds, simulated = {}, {}, {}
+        for cell in cells:
+            output = rebuilt / corner.name / f"{cell}.lib"
+            liberty.write(record, [cell], rebuilt, kit.root, output, profile.name,
+                          valid_temperatures=corner.valid_temperatures)
+            note = f"timing-arc, internal-power and pin capacitance tables from vemta power, profile {profile.name} ({manifest})"
+            figures[cell] = assemble.rebuild_fragment(folder / f"{cell}.lib", output, folder / f"{cell}.lib", note)
+            seconds[cell] = result["runs"][f"{corner.name}/{cell}"]["core_seconds"]
+            simulated[cell] = result["runs"][f"{corner.name}/{cell}"]["simulated_core_seconds"]
+            # the rebuilt tables have not been proven yet
+            (folder / f"{cell}.proof.json").unlink(missing_ok=True)
+        run = {"jobs": result["jobs"], "load": result["runs"][f"{corner.name}/{cells[0]}"]["load"],
+               "wall_seconds": round(result["wall_seconds"], 1), "manifest": str(manifest), "core_seconds": seconds,
+               "simulated": simulated}
+        path = Path(fragments) / f"{corner.name}.power.md"
+        spice.write_atomic(path, report.power(corner.name, figures, run))
+        print(f"power: {path}")
+        library = Path(fragments) / f"{corner.name}.lib"
+        found = sorted(folder.glob("*.lib"))
+        assemble.assemble(found, library, omit=proof.omissions(proof.read_figures(folder)))
+        print(f"power: {library} assembled from {len(found)} fragments; make proof judges the rebuilt tables")
+    return 0
+
+
 def command_sigma(arguments, config):
     from vemta import sigma
 
@@ -351,6 +401,11 @@ def main(argv=None):
     sub.add_argument("--profile", default="ci")
     selection(sub)
     sub.set_defaults(handler=command_characterize)
+    sub = commands.add_parser("power", help="timing arcs, internal power and pin capacitance of built fragments, "
+                                            "characterised again while their constraint and ocv tables stay")
+    sub.add_argument("--profile", default="full")
+    selection(sub)
+    sub.set_defaults(handler=command_power)
     sub = commands.add_parser("sigma", help="LVF sigma by the sensitivity model and the kit's Monte Carlo")
     sub.add_argument("--profile", default="ci")
     selection(sub)

@@ -212,7 +212,7 @@ class ClockGate:
         constraints = []
         for pin in ("GATE", "SCE"):
             for kind, timing_type in CONSTRAINTS:
-                if f"{kind}_{pin.lower()}" not in results:
+                if settings.get("energy_only"):
                     continue
                 found = results[f"{kind}_{pin.lower()}"]
                 entry = {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "index_1": found["index_1"],
@@ -225,7 +225,7 @@ class ClockGate:
                                  f"related slews {found['added']['index_2']}")
 
         pulses = []
-        if "pulse" in results:
+        if not settings.get("energy_only"):
             found = results["pulse"]
             pulses.append({"pin": "CLK", "index_1": found["index_1"], "resolution": settings["resolution"],
                            "low": [round(float(row[0]), 6) for row in found["written"]["fall_constraint"]]})

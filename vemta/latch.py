@@ -270,7 +270,7 @@ class Latch:
 
         constraints = []
         for kind, timing_type in CONSTRAINTS:
-            if kind not in results:
+            if settings.get("energy_only"):
                 continue
             found = results[kind]
             entry = {"pin": "D", "related_pin": "GATE", "timing_type": timing_type, "index_1": found["index_1"],
@@ -283,7 +283,7 @@ class Latch:
                              f"slews {found['added']['index_2']}")
 
         pulses = []
-        if "pulse" in results:
+        if not settings.get("energy_only"):
             found = results["pulse"]
             pulses.append({"pin": "GATE", "index_1": found["index_1"], "resolution": settings["resolution"],
                            "high": [round(float(row[0]), 6) for row in found["written"]["rise_constraint"]]})

@@ -854,7 +854,9 @@ def cell_figures(result, cell, source):
             "cell": cell, "corner": result["corner"], "profile": result["profile"], "library": result["libraries"][cell],
             "bound": result["bound"], "floor": result["floor"], "resolution": result["resolution"],
             "stage_resolution": result["stage_resolution"], "points": result["points"],
-            "power_point": result["power_point"], "counts": counts, "worst": worst_rows, "left_out": left,
+            "power_point": result["power_point"],
+            "cases": [case for case in result.get("cases", []) if case["cell"] == cell],
+            "counts": counts, "worst": worst_rows, "left_out": left,
             "kept": kept, "spread": spread_rows, "cost": cost["cells"].get(cell, {}),
             "simulated": cost.get("cells_simulated", {}).get(cell, 0.0), "jobs": cost["jobs"], "load": cost["load"]}
 
@@ -897,6 +899,13 @@ def report(corner, figures, library):
               f"{first['power_point'][2]:g} ns) against a direct transient there. The bound is "
               f"{first['bound']:.0%} of the direct run's value or {first['floor'] * 1e3:g} ps, whichever is larger; "
               f"capacitance, leakage and power have no floor.", ""]
+    cases = [(cell, case) for cell, entry in figures.items() for case in entry.get("cases", [])]
+    if cases:
+        lines += ["Beside these points, single cases are judged where a direct run outside the proof missed a table "
+                  "(vemta.toml, [[profile.full.proof.cases]]):", ""]
+        lines += [f"- {cell} {' '.join(case['table'])} at {case['point'][0]:g} ns, {case['point'][1]:g} "
+                  f"{'pF' if len(case['table']) == 3 else 'ns'}" for cell, case in cases]
+        lines.append("")
     lines += ["| cell | kind | judged | within bound | nearest its bound or furthest past it | share of bound |",
               "|---|---|---|---|---|---|"]
     for cell, entry in figures.items():

@@ -317,7 +317,7 @@ def assemble(cell, corner, flop, header, results, settings, paths):
     constraints = []
     # a run of the energy-carrying processes alone (vemta power) has no constraint or pulse searches
     for kind, pin, timing_type, edges in CONSTRAINTS:
-        if kind not in results:
+        if settings.get("energy_only"):
             continue
         found = results[kind]
         entry = {"pin": pin, "related_pin": "CLK", "timing_type": timing_type, "index_1": found["index_1"],
@@ -331,7 +331,7 @@ def assemble(cell, corner, flop, header, results, settings, paths):
 
     widths = {}
     for kind, pin, level in PULSES:
-        if f"pulse_{kind}" not in results:
+        if settings.get("energy_only"):
             continue
         found = results[f"pulse_{kind}"]
         entry = widths.setdefault(pin, {"pin": pin, "index_1": found["index_1"], "resolution": settings["resolution"]})

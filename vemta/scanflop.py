@@ -363,7 +363,7 @@ class ScanFlop(ResetFlop):
 
         constraints = []
         for kind, pin in CONSTRAINTS:
-            if f"{kind}_{pin}" not in results:
+            if settings.get("energy_only"):
                 continue
             found = results[f"{kind}_{pin}"]
             entry = {"pin": pin, "related_pin": "CLK", "timing_type": f"{kind}_rising", "index_1": found["index_1"],
@@ -391,7 +391,7 @@ class ScanFlop(ResetFlop):
 
         widths = {}
         for kind, pin, level, states in PULSES:
-            if f"pulse_{kind}" not in results:
+            if settings.get("energy_only"):
                 continue
             found = results[f"pulse_{kind}"]
             entry = widths.setdefault(pin, {"pin": pin, "index_1": found["index_1"],

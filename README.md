@@ -19,6 +19,7 @@ signoff's verdict on the three in
     make check    # unit tests, the ci profile and every signoff run of CI
     make full-cells CELLS=sg13g2_dfrbpq_1 CORNERS=slow_1p08V_125C   # one part of the full library
     make proof CORNERS=slow_1p08V_125C    # the off-grid proof of a built corner's fragments
+    make power CORNERS=slow_1p08V_125C    # a built corner's arcs and power again, then its proof
 
 `make audit` runs `vemta audit` on the committed libraries of the corners at 1.08 V and writes
 `reports/audit.md`, with no simulation. For each cell, LVF arc and corner it gives the largest sigma/mean of each
@@ -43,7 +44,10 @@ every fragment and `signoff run signoff/lib.toml` on the library, and writes the
 `lib/CORNER.md` with each cell's figures and costs. `make full-cells` also runs the off-grid proof of the cells it
 builds, and `make proof` runs it on the fragments already built: it writes each fragment's figures
 `lib/CORNER/CELL.proof.json` and the report `lib/CORNER.proof.md`, assembles `lib/CORNER.lib` again without
-the tables that missed, and reruns signoff on the libraries. `make seed-study` fits the CI profile at its own and four other base seeds, each also
+the tables that missed, and reruns signoff on the libraries. `make power` characterises the arcs, input pins
+and leakage states of built fragments again (`vemta power`), puts their timing-arc, internal-power and pin
+capacitance tables into each fragment in place of the old ones, keeps its constraint, pulse-width, ocv sigma and
+leakage tables, writes the report `lib/CORNER.power.md` of what moved, and then runs `make proof`. `make seed-study` fits the CI profile at its own and four other base seeds, each also
 with the kparw and kparl swap planted in a copy of the package, and writes `reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed
 CI library `lib/ci/slow_1p08V_125C.lib`, which signoff's rebuilt check compares with the one that CI builds.
 The CI run of `make check` writes its reports to `build/report/devices.md` and `build/report/sigma.md`.

@@ -8,49 +8,49 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 |---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | constraint | 18 | 14 | sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint first: written -32.3 ps, direct -36.7 ps, +4.3 ps against 2.0 ps | 2.16 |
 | sg13g2_dfrbp_1 | pulse width | 9 | 0 | sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint last: written 124.6 ps, direct 3454.1 ps, -3329.5 ps against 172.7 ps | 19.28 |
-| sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0056903, direct 0.0057957, -1.82% against 5% | 0.36 |
-| sg13g2_dfrbp_1 | capacitance state | 22 | 14 | sg13g2_dfrbp_1 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0020409, direct 0.001205, +69.37% against 5% | 13.87 |
+| sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0057284, direct 0.0057957, -1.16% against 5% | 0.23 |
+| sg13g2_dfrbp_1 | capacitance state | 22 | 14 | sg13g2_dfrbp_1 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0020411, direct 0.001205, +69.39% against 5% | 13.88 |
 | sg13g2_dfrbp_1 | leakage | 13 | 13 | sg13g2_dfrbp_1 leakage_power !CLK&!D&RESET_B&!Q&Q_N: written 14342, direct 14251, +0.64% against 5% | 0.13 |
-| sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0078715, direct 0.0078523, +0.24% against 5% | 0.05 |
+| sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0079158, direct 0.0078966, +0.24% against 5% | 0.05 |
 | sg13g2_dfrbp_2 | constraint | 18 | 12 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written -35.9 ps, direct -31.5 ps, -4.4 ps against 2.0 ps | 2.18 |
 | sg13g2_dfrbp_2 | pulse width | 9 | 0 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 150.4 ps, direct 3454.1 ps, -3303.7 ps against 172.7 ps | 19.13 |
-| sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0057343, direct 0.0058401, -1.81% against 5% | 0.36 |
-| sg13g2_dfrbp_2 | capacitance state | 22 | 14 | sg13g2_dfrbp_2 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0018151, direct 0.0010839, +67.46% against 5% | 13.49 |
+| sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0057719, direct 0.0058401, -1.17% against 5% | 0.23 |
+| sg13g2_dfrbp_2 | capacitance state | 22 | 14 | sg13g2_dfrbp_2 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0018152, direct 0.0010839, +67.47% against 5% | 13.49 |
 | sg13g2_dfrbp_2 | leakage | 13 | 13 | sg13g2_dfrbp_2 leakage_power !CLK&!D&RESET_B&!Q&Q_N: written 18158, direct 18069, +0.49% against 5% | 0.10 |
-| sg13g2_dfrbp_2 | power | 12 | 11 | sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.026676, direct 0.023978, +11.26% against 5% | 2.25 |
+| sg13g2_dfrbp_2 | power | 12 | 11 | sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.026689, direct 0.023983, +11.28% against 5% | 2.26 |
 | sg13g2_dfrbpq_1 | constraint | 18 | 13 | sg13g2_dfrbpq_1 CLK->RESET_B recovery_rising rise_constraint first: written 227.3 ps, direct 208.7 ps, +18.6 ps against 10.4 ps | 1.78 |
 | sg13g2_dfrbpq_1 | pulse width | 9 | 0 | sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint last: written 100.8 ps, direct 3454.1 ps, -3353.3 ps against 172.7 ps | 19.42 |
-| sg13g2_dfrbpq_1 | capacitance | 6 | 6 | sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0056968, direct 0.0058021, -1.82% against 5% | 0.36 |
-| sg13g2_dfrbpq_1 | capacitance state | 22 | 14 | sg13g2_dfrbpq_1 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0020411, direct 0.001205, +69.39% against 5% | 13.88 |
+| sg13g2_dfrbpq_1 | capacitance | 6 | 6 | sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.005735, direct 0.0058021, -1.16% against 5% | 0.23 |
+| sg13g2_dfrbpq_1 | capacitance state | 22 | 14 | sg13g2_dfrbpq_1 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0020412, direct 0.001205, +69.40% against 5% | 13.88 |
 | sg13g2_dfrbpq_1 | leakage | 13 | 13 | sg13g2_dfrbpq_1 leakage_power !CLK&!D&RESET_B&!Q: written 13224, direct 13133, +0.69% against 5% | 0.14 |
-| sg13g2_dfrbpq_1 | power | 9 | 9 | sg13g2_dfrbpq_1 CLK->Q rise_power: written 0.017942, direct 0.017837, +0.59% against 5% | 0.12 |
+| sg13g2_dfrbpq_1 | power | 9 | 9 | sg13g2_dfrbpq_1 CLK rise_power !D&RESET_B&!Q: written 0.0079136, direct 0.0078935, +0.25% against 5% | 0.05 |
 | sg13g2_dfrbpq_2 | constraint | 18 | 13 | sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint first: written 223.2 ps, direct 204.5 ps, +18.7 ps against 10.2 ps | 1.83 |
 | sg13g2_dfrbpq_2 | pulse width | 9 | 0 | sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint last: written 99.6 ps, direct 3454.1 ps, -3354.5 ps against 172.7 ps | 19.42 |
-| sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0057331, direct 0.005839, -1.81% against 5% | 0.36 |
-| sg13g2_dfrbpq_2 | capacitance state | 22 | 14 | sg13g2_dfrbpq_2 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0018151, direct 0.0010839, +67.46% against 5% | 13.49 |
+| sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0057706, direct 0.005839, -1.17% against 5% | 0.23 |
+| sg13g2_dfrbpq_2 | capacitance state | 22 | 14 | sg13g2_dfrbpq_2 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0018152, direct 0.0010839, +67.47% against 5% | 13.49 |
 | sg13g2_dfrbpq_2 | leakage | 13 | 13 | sg13g2_dfrbpq_2 leakage_power !CLK&!D&RESET_B&!Q: written 15923, direct 15834, +0.56% against 5% | 0.11 |
-| sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.007858, direct 0.0078369, +0.27% against 5% | 0.05 |
+| sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0079013, direct 0.0078802, +0.27% against 5% | 0.05 |
 | sg13g2_dlhq_1 | constraint | 12 | 8 | sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 1.7 ps, direct -2.2 ps, +4.0 ps against 2.0 ps | 1.98 |
 | sg13g2_dlhq_1 | pulse width | 3 | 0 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 105.2 ps, direct 3454.1 ps, -3348.9 ps against 172.7 ps | 19.39 |
 | sg13g2_dlhq_1 | capacitance | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=0 Q=0: written 0.0028803, direct 0.002882, -0.06% against 5% | 0.01 |
 | sg13g2_dlhq_1 | capacitance state | 2 | 2 | sg13g2_dlhq_1 D fall_capacitance GATE=0 Q=1: written 0.0026624, direct 0.0026638, -0.05% against 5% | 0.01 |
 | sg13g2_dlhq_1 | leakage | 7 | 7 | sg13g2_dlhq_1 leakage_power !GATE&D&Q: written 10342, direct 10194, +1.46% against 5% | 0.29 |
-| sg13g2_dlhq_1 | power | 8 | 8 | sg13g2_dlhq_1 D rise_power !GATE&!Q: written 0.0019052, direct 0.0018937, +0.60% against 5% | 0.12 |
-| sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A rise_capacitance Y=1: written 0.0030643, direct 0.0030659, -0.05% against 5% | 0.01 |
+| sg13g2_dlhq_1 | power | 8 | 8 | sg13g2_dlhq_1 D rise_power !GATE&!Q: written 0.0019478, direct 0.0019364, +0.59% against 5% | 0.12 |
+| sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A fall_capacitance Y=1: written 0.0030644, direct 0.0030659, -0.05% against 5% | 0.01 |
 | sg13g2_inv_1 | leakage | 3 | 3 | sg13g2_inv_1 cell_leakage_power mean: written 1998.9, direct 1998.9, +0.00% against 5% | 0.00 |
-| sg13g2_inv_1 | power | 2 | 1 | sg13g2_inv_1 A->Y fall_power: written -0.00015535, direct -0.00016598, -6.41% against 5% | 1.28 |
+| sg13g2_inv_1 | power | 2 | 1 | sg13g2_inv_1 A->Y fall_power: written -0.00015714, direct -0.00016772, -6.31% against 5% | 1.26 |
 | sg13g2_sdfbbp_1 | constraint | 48 | 36 | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint first: written -5.4 ps, direct -14.4 ps, +9.0 ps against 2.0 ps | 4.52 |
 | sg13g2_sdfbbp_1 | pulse width | 12 | 0 | sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 113.7 ps, direct 3454.1 ps, -3340.4 ps against 172.7 ps | 19.34 |
-| sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0015769, direct 0.001649, -4.37% against 5% | 0.87 |
+| sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0016013, direct 0.001649, -2.89% against 5% | 0.58 |
 | sg13g2_sdfbbp_1 | capacitance state | 180 | 108 | sg13g2_sdfbbp_1 D rise_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023265, direct 0.0014198, +63.86% against 5% | 12.77 |
 | sg13g2_sdfbbp_1 | leakage | 26 | 26 | sg13g2_sdfbbp_1 leakage_power CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N: written 18609, direct 18500, +0.59% against 5% | 0.12 |
-| sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 8.174e-05, direct 6.4912e-05, +25.93% against 5% | 5.19 |
+| sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 0.00013445, direct 0.00011845, +13.51% against 5% | 2.70 |
 | sg13g2_slgcp_1 | constraint | 24 | 22 | sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint first: written -85.6 ps, direct -93.5 ps, +7.9 ps against 4.7 ps | 1.69 |
 | sg13g2_slgcp_1 | pulse width | 3 | 0 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 164.9 ps, direct 3454.1 ps, -3289.2 ps against 172.7 ps | 19.05 |
-| sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 CLK fall_capacitance GATE=0 SCE=0 GCLK=0: written 0.0045919, direct 0.0046632, -1.53% against 5% | 0.31 |
-| sg13g2_slgcp_1 | capacitance state | 16 | 4 | sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.002665, direct 0.0015404, +73.01% against 5% | 14.60 |
+| sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 CLK fall_capacitance GATE=0 SCE=0 GCLK=0: written 0.0046117, direct 0.0046632, -1.10% against 5% | 0.22 |
+| sg13g2_slgcp_1 | capacitance state | 16 | 4 | sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026652, direct 0.0015404, +73.02% against 5% | 14.60 |
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power !CLK&!GATE&!SCE&!GCLK: written 11072, direct 11072, -0.00% against 5% | 0.00 |
-| sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.0012502, direct 0.0012375, +1.03% against 5% | 0.21 |
+| sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.0012528, direct 0.00124, +1.03% against 5% | 0.21 |
 
 56 tables miss their bound and are left out of lib/low_1p08V_125C.lib, each with its measured error at every judged point that missed:
 
@@ -69,7 +69,7 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 - sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint first: written 162.4 ps, direct 322.4 ps, -160.0 ps against 16.1 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint between: written 162.4 ps, direct 1546.0 ps, -1383.6 ps against 77.3 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint last: written 162.4 ps, direct 3454.1 ps, -3291.7 ps against 172.7 ps
 - sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint first: written 203.6 ps, direct 322.4 ps, -118.8 ps against 16.1 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint between: written 203.6 ps, direct 1546.0 ps, -1342.4 ps against 77.3 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint last: written 203.6 ps, direct 3454.1 ps, -3250.5 ps against 172.7 ps
 - sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 150.4 ps, direct 322.4 ps, -172.0 ps against 16.1 ps; sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint between: written 150.4 ps, direct 1546.0 ps, -1395.6 ps against 77.3 ps; sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 150.4 ps, direct 3454.1 ps, -3303.7 ps against 172.7 ps
-- sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.026676, direct 0.023978, +11.26% against 5%
+- sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.026689, direct 0.023983, +11.28% against 5%
 - sg13g2_dfrbpq_1 CLK->D setup_rising rise_constraint first: written 222.7 ps, direct 205.5 ps, +17.3 ps against 10.3 ps
 - sg13g2_dfrbpq_1 CLK->D setup_rising fall_constraint first: written 165.2 ps, direct 152.4 ps, +12.8 ps against 7.6 ps
 - sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -64.9 ps, direct -69.5 ps, +4.6 ps against 3.5 ps
@@ -90,7 +90,7 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 - sg13g2_dlhq_1 GATE->D hold_falling rise_constraint first: written -128.2 ps, direct -139.5 ps, +11.3 ps against 7.0 ps
 - sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 1.7 ps, direct -2.2 ps, +4.0 ps against 2.0 ps
 - sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint first: written 105.2 ps, direct 322.4 ps, -217.2 ps against 16.1 ps; sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint between: written 105.2 ps, direct 1546.0 ps, -1440.8 ps against 77.3 ps; sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 105.2 ps, direct 3454.1 ps, -3348.9 ps against 172.7 ps
-- sg13g2_inv_1 A->Y fall_power: written -0.00015535, direct -0.00016598, -6.41% against 5%
+- sg13g2_inv_1 A->Y fall_power: written -0.00015714, direct -0.00016772, -6.31% against 5%
 - sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint first: written 211.2 ps, direct 194.5 ps, +16.7 ps against 9.7 ps
 - sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint first: written 217.2 ps, direct 199.4 ps, +17.8 ps against 10.0 ps
 - sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint first: written -121.6 ps, direct -110.3 ps, -11.3 ps against 5.5 ps
@@ -105,46 +105,46 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 - sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 251.0 ps, direct 322.4 ps, -71.4 ps against 16.1 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint between: written 251.0 ps, direct 1546.0 ps, -1295.1 ps against 77.3 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint last: written 251.0 ps, direct 3454.1 ps, -3203.1 ps against 172.7 ps
 - sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 186.8 ps, direct 322.4 ps, -135.5 ps against 16.1 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 186.8 ps, direct 1546.0 ps, -1359.2 ps against 77.3 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 186.8 ps, direct 3454.1 ps, -3267.3 ps against 172.7 ps
 - sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint first: written 113.7 ps, direct 322.4 ps, -208.6 ps against 16.1 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint between: written 113.7 ps, direct 1546.0 ps, -1432.3 ps against 77.3 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 113.7 ps, direct 3454.1 ps, -3340.4 ps against 172.7 ps
-- sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.02882, direct 0.027207, +5.93% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 8.174e-05, direct 6.4912e-05, +25.93% against 5%
+- sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.02891, direct 0.027247, +6.10% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 0.00013445, direct 0.00011845, +13.51% against 5%
 - sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint first: written -85.6 ps, direct -93.5 ps, +7.9 ps against 4.7 ps
 - sg13g2_slgcp_1 CLK->SCE hold_rising rise_constraint first: written -91.2 ps, direct -98.3 ps, +7.0 ps against 4.9 ps
 - sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint first: written 164.9 ps, direct 322.4 ps, -157.5 ps against 16.1 ps; sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint between: written 164.9 ps, direct 1546.0 ps, -1381.1 ps against 77.3 ps; sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 164.9 ps, direct 3454.1 ps, -3289.2 ps against 172.7 ps
 
 A Liberty pin holds one capacitance, measured in one state. In 116 other states that keep the outputs the pin's capacitance lies more than 5% from it; they gate nothing and stand on signoff/pending:
 
-- sg13g2_dfrbp_1 D rise_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0020407, direct 0.001205, +69.35% against 5%
-- sg13g2_dfrbp_1 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0020407, direct 0.001205, +69.35% against 5%
-- sg13g2_dfrbp_1 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0020409, direct 0.001205, +69.37% against 5%
-- sg13g2_dfrbp_1 D fall_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0020409, direct 0.001205, +69.37% against 5%
-- sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0056903, direct 0.0061667, -7.73% against 5%
-- sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0056903, direct 0.0062011, -8.24% against 5%
-- sg13g2_dfrbp_1 RESET_B fall_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0056952, direct 0.0061667, -7.65% against 5%
-- sg13g2_dfrbp_1 RESET_B fall_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0056952, direct 0.0062011, -8.16% against 5%
+- sg13g2_dfrbp_1 D rise_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0020408, direct 0.001205, +69.36% against 5%
+- sg13g2_dfrbp_1 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0020408, direct 0.001205, +69.36% against 5%
+- sg13g2_dfrbp_1 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0020411, direct 0.001205, +69.39% against 5%
+- sg13g2_dfrbp_1 D fall_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0020411, direct 0.001205, +69.39% against 5%
+- sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0057284, direct 0.0061667, -7.11% against 5%
+- sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0057284, direct 0.0062011, -7.62% against 5%
+- sg13g2_dfrbp_1 RESET_B fall_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0057333, direct 0.0061667, -7.03% against 5%
+- sg13g2_dfrbp_1 RESET_B fall_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0057333, direct 0.0062011, -7.54% against 5%
 - sg13g2_dfrbp_2 D rise_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0018146, direct 0.0010839, +67.41% against 5%
 - sg13g2_dfrbp_2 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0018146, direct 0.0010839, +67.41% against 5%
-- sg13g2_dfrbp_2 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0018151, direct 0.0010839, +67.46% against 5%
-- sg13g2_dfrbp_2 D fall_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0018151, direct 0.0010839, +67.46% against 5%
-- sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0057343, direct 0.0061749, -7.14% against 5%
-- sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0057343, direct 0.006234, -8.02% against 5%
-- sg13g2_dfrbp_2 RESET_B fall_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.005739, direct 0.0061749, -7.06% against 5%
-- sg13g2_dfrbp_2 RESET_B fall_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.005739, direct 0.006234, -7.94% against 5%
+- sg13g2_dfrbp_2 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0018152, direct 0.0010839, +67.47% against 5%
+- sg13g2_dfrbp_2 D fall_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0018152, direct 0.0010839, +67.47% against 5%
+- sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0057719, direct 0.0061749, -6.53% against 5%
+- sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0057719, direct 0.006234, -7.41% against 5%
+- sg13g2_dfrbp_2 RESET_B fall_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0057771, direct 0.0061749, -6.44% against 5%
+- sg13g2_dfrbp_2 RESET_B fall_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0057771, direct 0.006234, -7.33% against 5%
 - sg13g2_dfrbpq_1 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0020405, direct 0.001205, +69.34% against 5%
 - sg13g2_dfrbpq_1 D rise_capacitance CLK=1 RESET_B=0 Q=0: written 0.0020405, direct 0.001205, +69.34% against 5%
-- sg13g2_dfrbpq_1 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0020411, direct 0.001205, +69.39% against 5%
-- sg13g2_dfrbpq_1 D fall_capacitance CLK=1 RESET_B=0 Q=0: written 0.0020411, direct 0.001205, +69.39% against 5%
-- sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=1 Q=0: written 0.0056968, direct 0.0061711, -7.69% against 5%
-- sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=1 D=1 Q=0: written 0.0056968, direct 0.0062091, -8.25% against 5%
-- sg13g2_dfrbpq_1 RESET_B fall_capacitance CLK=0 D=1 Q=0: written 0.0057008, direct 0.0061711, -7.62% against 5%
-- sg13g2_dfrbpq_1 RESET_B fall_capacitance CLK=1 D=1 Q=0: written 0.0057008, direct 0.0062091, -8.19% against 5%
+- sg13g2_dfrbpq_1 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0020412, direct 0.001205, +69.40% against 5%
+- sg13g2_dfrbpq_1 D fall_capacitance CLK=1 RESET_B=0 Q=0: written 0.0020412, direct 0.001205, +69.40% against 5%
+- sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=1 Q=0: written 0.005735, direct 0.0061711, -7.07% against 5%
+- sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=1 D=1 Q=0: written 0.005735, direct 0.0062091, -7.63% against 5%
+- sg13g2_dfrbpq_1 RESET_B fall_capacitance CLK=0 D=1 Q=0: written 0.0057388, direct 0.0061711, -7.01% against 5%
+- sg13g2_dfrbpq_1 RESET_B fall_capacitance CLK=1 D=1 Q=0: written 0.0057388, direct 0.0062091, -7.57% against 5%
 - sg13g2_dfrbpq_2 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0018146, direct 0.0010839, +67.41% against 5%
 - sg13g2_dfrbpq_2 D rise_capacitance CLK=1 RESET_B=0 Q=0: written 0.0018146, direct 0.0010839, +67.41% against 5%
-- sg13g2_dfrbpq_2 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0018151, direct 0.0010839, +67.46% against 5%
-- sg13g2_dfrbpq_2 D fall_capacitance CLK=1 RESET_B=0 Q=0: written 0.0018151, direct 0.0010839, +67.46% against 5%
-- sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=1 Q=0: written 0.0057331, direct 0.0061757, -7.17% against 5%
-- sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=1 D=1 Q=0: written 0.0057331, direct 0.0062299, -7.98% against 5%
-- sg13g2_dfrbpq_2 RESET_B fall_capacitance CLK=0 D=1 Q=0: written 0.005738, direct 0.0061757, -7.09% against 5%
-- sg13g2_dfrbpq_2 RESET_B fall_capacitance CLK=1 D=1 Q=0: written 0.005738, direct 0.0062299, -7.90% against 5%
+- sg13g2_dfrbpq_2 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0018152, direct 0.0010839, +67.47% against 5%
+- sg13g2_dfrbpq_2 D fall_capacitance CLK=1 RESET_B=0 Q=0: written 0.0018152, direct 0.0010839, +67.47% against 5%
+- sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=1 Q=0: written 0.0057706, direct 0.0061757, -6.56% against 5%
+- sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=1 D=1 Q=0: written 0.0057706, direct 0.0062299, -7.37% against 5%
+- sg13g2_dfrbpq_2 RESET_B fall_capacitance CLK=0 D=1 Q=0: written 0.005776, direct 0.0061757, -6.47% against 5%
+- sg13g2_dfrbpq_2 RESET_B fall_capacitance CLK=1 D=1 Q=0: written 0.005776, direct 0.0062299, -7.29% against 5%
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023265, direct 0.0014198, +63.86% against 5%
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023265, direct 0.0014546, +59.94% against 5%
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023265, direct 0.0014198, +63.86% against 5%
@@ -153,94 +153,94 @@ A Liberty pin holds one capacitance, measured in one state. In 116 other states 
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023265, direct 0.0014546, +59.94% against 5%
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023265, direct 0.0014198, +63.86% against 5%
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023265, direct 0.0014555, +59.85% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023259, direct 0.0014198, +63.82% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023259, direct 0.0014546, +59.90% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023259, direct 0.0014198, +63.82% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023259, direct 0.0014547, +59.89% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023259, direct 0.0014198, +63.82% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023259, direct 0.0014546, +59.90% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023259, direct 0.0014198, +63.82% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023259, direct 0.0014555, +59.81% against 5%
-- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016126, direct 0.0020533, -21.46% against 5%
-- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016126, direct 0.0020533, -21.46% against 5%
-- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016126, direct 0.0020533, -21.46% against 5%
-- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=1 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016126, direct 0.0020534, -21.47% against 5%
-- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=1 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016126, direct 0.0020532, -21.46% against 5%
-- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0015769, direct 0.0020533, -23.20% against 5%
-- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0015769, direct 0.0020533, -23.20% against 5%
-- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0015769, direct 0.0020533, -23.20% against 5%
-- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=1 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0015769, direct 0.0020534, -23.20% against 5%
-- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=1 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0015769, direct 0.0020532, -23.20% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.003581, direct 0.0038911, -7.97% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.003581, direct 0.0043041, -16.80% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.003581, direct 0.0032646, +9.69% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.003581, direct 0.0038911, -7.97% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.003581, direct 0.0043041, -16.80% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.003581, direct 0.0032647, +9.69% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.003581, direct 0.0038911, -7.97% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.003581, direct 0.0032646, +9.69% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.003581, direct 0.003891, -7.97% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.003581, direct 0.0043041, -16.80% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.003581, direct 0.0032652, +9.67% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.003581, direct 0.0032653, +9.67% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.003581, direct 0.0032653, +9.67% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.003581, direct 0.0032652, +9.67% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.003581, direct 0.0032652, +9.67% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036396, direct 0.0038911, -6.46% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036396, direct 0.0043041, -15.44% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036396, direct 0.0032646, +11.49% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036396, direct 0.0038911, -6.46% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036396, direct 0.0043041, -15.44% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.0036396, direct 0.0032647, +11.48% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036396, direct 0.0038911, -6.46% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036396, direct 0.0032646, +11.49% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036396, direct 0.003891, -6.46% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036396, direct 0.0043041, -15.44% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.0036396, direct 0.0032652, +11.47% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036396, direct 0.0032653, +11.46% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036396, direct 0.0032653, +11.46% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036396, direct 0.0032652, +11.47% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036396, direct 0.0032652, +11.47% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074618, direct 0.0064775, +15.20% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074618, direct 0.0064775, +15.20% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074618, direct 0.0064775, +15.20% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074618, direct 0.0064775, +15.20% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074618, direct 0.0064775, +15.20% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=1 Q=1 Q_N=0: written 0.0074618, direct 0.0064775, +15.20% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074618, direct 0.0064775, +15.20% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074618, direct 0.0064775, +15.20% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074634, direct 0.0064775, +15.22% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074634, direct 0.0064775, +15.22% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074634, direct 0.0064775, +15.22% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074634, direct 0.0064775, +15.22% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074634, direct 0.0064775, +15.22% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=1 Q=1 Q_N=0: written 0.0074634, direct 0.0064775, +15.22% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074634, direct 0.0064775, +15.22% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074634, direct 0.0064775, +15.22% against 5%
-- sg13g2_slgcp_1 GATE rise_capacitance CLK=0 SCE=1 GCLK=0: written 0.0026635, direct 0.0015404, +72.91% against 5%
-- sg13g2_slgcp_1 GATE rise_capacitance CLK=1 SCE=1 GCLK=0: written 0.0026635, direct 0.0015404, +72.91% against 5%
-- sg13g2_slgcp_1 GATE rise_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026635, direct 0.0015404, +72.91% against 5%
-- sg13g2_slgcp_1 GATE fall_capacitance CLK=0 SCE=1 GCLK=0: written 0.002665, direct 0.0015404, +73.01% against 5%
-- sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=0: written 0.002665, direct 0.0015404, +73.01% against 5%
-- sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.002665, direct 0.0015404, +73.01% against 5%
-- sg13g2_slgcp_1 SCE rise_capacitance CLK=0 GATE=1 GCLK=0: written 0.0022809, direct 0.0018228, +25.13% against 5%
-- sg13g2_slgcp_1 SCE rise_capacitance CLK=1 GATE=1 GCLK=0: written 0.0022809, direct 0.0018228, +25.13% against 5%
-- sg13g2_slgcp_1 SCE rise_capacitance CLK=1 GATE=1 GCLK=1: written 0.0022809, direct 0.0018228, +25.13% against 5%
-- sg13g2_slgcp_1 SCE fall_capacitance CLK=0 GATE=1 GCLK=0: written 0.0022808, direct 0.0018228, +25.13% against 5%
-- sg13g2_slgcp_1 SCE fall_capacitance CLK=1 GATE=1 GCLK=0: written 0.0022808, direct 0.0018228, +25.13% against 5%
-- sg13g2_slgcp_1 SCE fall_capacitance CLK=1 GATE=1 GCLK=1: written 0.0022808, direct 0.0018228, +25.13% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023261, direct 0.0014198, +63.83% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023261, direct 0.0014546, +59.91% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023261, direct 0.0014198, +63.83% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023261, direct 0.0014547, +59.90% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023261, direct 0.0014198, +63.83% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023261, direct 0.0014546, +59.91% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023261, direct 0.0014198, +63.83% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023261, direct 0.0014555, +59.82% against 5%
+- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016251, direct 0.0020533, -20.86% against 5%
+- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016251, direct 0.0020533, -20.86% against 5%
+- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016251, direct 0.0020533, -20.85% against 5%
+- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=1 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016251, direct 0.0020534, -20.86% against 5%
+- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=1 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016251, direct 0.0020532, -20.85% against 5%
+- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016013, direct 0.0020533, -22.01% against 5%
+- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016013, direct 0.0020533, -22.02% against 5%
+- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016013, direct 0.0020533, -22.01% against 5%
+- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=1 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016013, direct 0.0020534, -22.02% against 5%
+- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=1 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016013, direct 0.0020532, -22.01% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0035678, direct 0.0038911, -8.31% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0035678, direct 0.0043041, -17.11% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0035678, direct 0.0032646, +9.29% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0035678, direct 0.0038911, -8.31% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0035678, direct 0.0043041, -17.11% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.0035678, direct 0.0032647, +9.28% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0035678, direct 0.0038911, -8.31% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0035678, direct 0.0032646, +9.29% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0035678, direct 0.003891, -8.31% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0035678, direct 0.0043041, -17.11% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.0035678, direct 0.0032652, +9.27% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0035678, direct 0.0032653, +9.26% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0035678, direct 0.0032653, +9.27% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0035678, direct 0.0032652, +9.27% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0035678, direct 0.0032652, +9.27% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036382, direct 0.0038911, -6.50% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036382, direct 0.0043041, -15.47% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036382, direct 0.0032646, +11.44% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036382, direct 0.0038911, -6.50% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036382, direct 0.0043041, -15.47% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.0036382, direct 0.0032647, +11.44% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036382, direct 0.0038911, -6.50% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036382, direct 0.0032646, +11.45% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036382, direct 0.003891, -6.50% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036382, direct 0.0043041, -15.47% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.0036382, direct 0.0032652, +11.42% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036382, direct 0.0032653, +11.42% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036382, direct 0.0032653, +11.42% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036382, direct 0.0032652, +11.42% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036382, direct 0.0032652, +11.42% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074866, direct 0.0064775, +15.58% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074866, direct 0.0064775, +15.58% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074866, direct 0.0064775, +15.58% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074866, direct 0.0064775, +15.58% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074866, direct 0.0064775, +15.58% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=1 Q=1 Q_N=0: written 0.0074866, direct 0.0064775, +15.58% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074866, direct 0.0064775, +15.58% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074866, direct 0.0064775, +15.58% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074879, direct 0.0064775, +15.60% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074879, direct 0.0064775, +15.60% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074879, direct 0.0064775, +15.60% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074879, direct 0.0064775, +15.60% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074879, direct 0.0064775, +15.60% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=1 Q=1 Q_N=0: written 0.0074879, direct 0.0064775, +15.60% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074879, direct 0.0064775, +15.60% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074879, direct 0.0064775, +15.60% against 5%
+- sg13g2_slgcp_1 GATE rise_capacitance CLK=0 SCE=1 GCLK=0: written 0.0026636, direct 0.0015404, +72.92% against 5%
+- sg13g2_slgcp_1 GATE rise_capacitance CLK=1 SCE=1 GCLK=0: written 0.0026636, direct 0.0015404, +72.92% against 5%
+- sg13g2_slgcp_1 GATE rise_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026636, direct 0.0015404, +72.92% against 5%
+- sg13g2_slgcp_1 GATE fall_capacitance CLK=0 SCE=1 GCLK=0: written 0.0026652, direct 0.0015404, +73.02% against 5%
+- sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=0: written 0.0026652, direct 0.0015404, +73.02% against 5%
+- sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026652, direct 0.0015404, +73.02% against 5%
+- sg13g2_slgcp_1 SCE rise_capacitance CLK=0 GATE=1 GCLK=0: written 0.0022982, direct 0.0018228, +26.08% against 5%
+- sg13g2_slgcp_1 SCE rise_capacitance CLK=1 GATE=1 GCLK=0: written 0.0022982, direct 0.0018228, +26.08% against 5%
+- sg13g2_slgcp_1 SCE rise_capacitance CLK=1 GATE=1 GCLK=1: written 0.0022982, direct 0.0018228, +26.08% against 5%
+- sg13g2_slgcp_1 SCE fall_capacitance CLK=0 GATE=1 GCLK=0: written 0.0022984, direct 0.0018228, +26.09% against 5%
+- sg13g2_slgcp_1 SCE fall_capacitance CLK=1 GATE=1 GCLK=0: written 0.0022984, direct 0.0018228, +26.09% against 5%
+- sg13g2_slgcp_1 SCE fall_capacitance CLK=1 GATE=1 GCLK=1: written 0.0022984, direct 0.0018228, +26.09% against 5%
 
 ## Cost
 
 | cell | constraint | pulse width | capacitance | leakage | power | total |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 192 | 31 | 114 | 18 | 8 | 363 |
-| sg13g2_dfrbp_2 | 204 | 31 | 125 | 23 | 8 | 391 |
-| sg13g2_dfrbpq_1 | 178 | 35 | 114 | 18 | 8 | 353 |
-| sg13g2_dfrbpq_2 | 170 | 31 | 109 | 16 | 7 | 333 |
-| sg13g2_dlhq_1 | 91 | 6 | 23 | 5 | 2 | 128 |
-| sg13g2_inv_1 | 0 | 0 | 1 | 0 | 0 | 2 |
-| sg13g2_sdfbbp_1 | 856 | 88 | 1103 | 66 | 19 | 2132 |
-| sg13g2_slgcp_1 | 227 | 6 | 62 | 11 | 3 | 309 |
+| sg13g2_dfrbp_1 | 107 | 19 | 59 | 12 | 5 | 203 |
+| sg13g2_dfrbp_2 | 122 | 22 | 68 | 12 | 6 | 229 |
+| sg13g2_dfrbpq_1 | 102 | 19 | 62 | 10 | 4 | 198 |
+| sg13g2_dfrbpq_2 | 104 | 19 | 64 | 10 | 4 | 202 |
+| sg13g2_dlhq_1 | 53 | 4 | 13 | 3 | 1 | 74 |
+| sg13g2_inv_1 | 0 | 0 | 1 | 0 | 0 | 1 |
+| sg13g2_sdfbbp_1 | 511 | 52 | 651 | 38 | 12 | 1265 |
+| sg13g2_slgcp_1 | 128 | 4 | 36 | 7 | 2 | 176 |
 
-Core-seconds as each deck measured them when it ran. Of the 4010 core-s, 0 ran in the last run, on 6 jobs at a load average of 6.1 to 5.8, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 2347 core-s, 0 ran in the last run, on 8 jobs at a load average of 8.6 to 8.6, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.

@@ -8,49 +8,49 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 |---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | constraint | 18 | 11 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint first: written 4.6 ps, direct 15.2 ps, -10.5 ps against 2.0 ps | 5.26 |
 | sg13g2_dfrbp_1 | pulse width | 9 | 0 | sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint last: written 129.5 ps, direct 3454.1 ps, -3324.6 ps against 172.7 ps | 19.25 |
-| sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.005628, direct 0.0057325, -1.82% against 5% | 0.36 |
+| sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.005641, direct 0.0057325, -1.60% against 5% | 0.32 |
 | sg13g2_dfrbp_1 | capacitance state | 22 | 14 | sg13g2_dfrbp_1 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0020474, direct 0.001279, +60.08% against 5% | 12.02 |
 | sg13g2_dfrbp_1 | leakage | 13 | 13 | sg13g2_dfrbp_1 leakage_power CLK&D&!RESET_B&!Q&Q_N: written 74.287, direct 74.451, -0.22% against 5% | 0.04 |
-| sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0073382, direct 0.0073227, +0.21% against 5% | 0.04 |
+| sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0073688, direct 0.0073532, +0.21% against 5% | 0.04 |
 | sg13g2_dfrbp_2 | constraint | 18 | 12 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written 16.3 ps, direct 25.6 ps, -9.4 ps against 2.0 ps | 4.70 |
 | sg13g2_dfrbp_2 | pulse width | 9 | 0 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 154.8 ps, direct 3454.1 ps, -3299.3 ps against 172.7 ps | 19.10 |
-| sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0056719, direct 0.0057771, -1.82% against 5% | 0.36 |
+| sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0056846, direct 0.0057771, -1.60% against 5% | 0.32 |
 | sg13g2_dfrbp_2 | capacitance state | 22 | 14 | sg13g2_dfrbp_2 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0018214, direct 0.001158, +57.29% against 5% | 11.46 |
 | sg13g2_dfrbp_2 | leakage | 13 | 13 | sg13g2_dfrbp_2 leakage_power CLK&D&!RESET_B&!Q&Q_N: written 89.782, direct 89.939, -0.17% against 5% | 0.03 |
-| sg13g2_dfrbp_2 | power | 12 | 11 | sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.025138, direct 0.023556, +6.71% against 5% | 1.34 |
+| sg13g2_dfrbp_2 | power | 12 | 11 | sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.025139, direct 0.023555, +6.73% against 5% | 1.35 |
 | sg13g2_dfrbpq_1 | constraint | 18 | 12 | sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -18.4 ps, direct -0.9 ps, -17.5 ps against 2.0 ps | 8.76 |
 | sg13g2_dfrbpq_1 | pulse width | 9 | 0 | sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint last: written 101.7 ps, direct 3454.1 ps, -3352.4 ps against 172.7 ps | 19.41 |
-| sg13g2_dfrbpq_1 | capacitance | 6 | 6 | sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0056345, direct 0.0057389, -1.82% against 5% | 0.36 |
+| sg13g2_dfrbpq_1 | capacitance | 6 | 6 | sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0056471, direct 0.0057389, -1.60% against 5% | 0.32 |
 | sg13g2_dfrbpq_1 | capacitance state | 22 | 14 | sg13g2_dfrbpq_1 D fall_capacitance CLK=1 RESET_B=0 Q=0: written 0.0020471, direct 0.001279, +60.06% against 5% | 12.01 |
 | sg13g2_dfrbpq_1 | leakage | 13 | 13 | sg13g2_dfrbpq_1 leakage_power CLK&D&RESET_B&!Q: written 73.307, direct 73.461, -0.21% against 5% | 0.04 |
-| sg13g2_dfrbpq_1 | power | 9 | 9 | sg13g2_dfrbpq_1 CLK rise_power !D&RESET_B&!Q: written 0.0073342, direct 0.00732, +0.19% against 5% | 0.04 |
+| sg13g2_dfrbpq_1 | power | 9 | 9 | sg13g2_dfrbpq_1 CLK rise_power !D&RESET_B&!Q: written 0.0073647, direct 0.0073505, +0.19% against 5% | 0.04 |
 | sg13g2_dfrbpq_2 | constraint | 18 | 13 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -19.7 ps, direct -0.2 ps, -19.5 ps against 2.0 ps | 9.73 |
 | sg13g2_dfrbpq_2 | pulse width | 9 | 0 | sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint last: written 104.8 ps, direct 3454.1 ps, -3349.2 ps against 172.7 ps | 19.39 |
-| sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0056717, direct 0.005776, -1.81% against 5% | 0.36 |
-| sg13g2_dfrbpq_2 | capacitance state | 20 | 12 | sg13g2_dfrbpq_2 D fall_capacitance CLK=1 RESET_B=0 Q=0: written 0.0018212, direct 0.001158, +57.28% against 5% | 11.46 |
+| sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0056845, direct 0.005776, -1.58% against 5% | 0.32 |
+| sg13g2_dfrbpq_2 | capacitance state | 20 | 12 | sg13g2_dfrbpq_2 D rise_capacitance CLK=1 RESET_B=0 Q=0: written 0.0018212, direct 0.001158, +57.28% against 5% | 11.46 |
 | sg13g2_dfrbpq_2 | leakage | 13 | 13 | sg13g2_dfrbpq_2 leakage_power CLK&D&!RESET_B&!Q: written 73.345, direct 73.503, -0.21% against 5% | 0.04 |
-| sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0073357, direct 0.0073207, +0.20% against 5% | 0.04 |
+| sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0073655, direct 0.0073505, +0.20% against 5% | 0.04 |
 | sg13g2_dlhq_1 | constraint | 12 | 6 | sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 16.6 ps, direct 11.9 ps, +4.7 ps against 2.0 ps | 2.34 |
 | sg13g2_dlhq_1 | pulse width | 3 | 0 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 109.2 ps, direct 3454.1 ps, -3344.9 ps against 172.7 ps | 19.37 |
-| sg13g2_dlhq_1 | capacitance | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=0 Q=0: written 0.0028925, direct 0.0028947, -0.08% against 5% | 0.02 |
-| sg13g2_dlhq_1 | capacitance state | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=1 Q=1: written 0.0028925, direct 0.0028947, -0.08% against 5% | 0.02 |
+| sg13g2_dlhq_1 | capacitance | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=0 Q=0: written 0.0028926, direct 0.0028947, -0.07% against 5% | 0.01 |
+| sg13g2_dlhq_1 | capacitance state | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=1 Q=1: written 0.0028926, direct 0.0028947, -0.07% against 5% | 0.01 |
 | sg13g2_dlhq_1 | leakage | 7 | 7 | sg13g2_dlhq_1 leakage_power !GATE&D&Q: written 48.169, direct 48.205, -0.08% against 5% | 0.02 |
-| sg13g2_dlhq_1 | power | 8 | 8 | sg13g2_dlhq_1 D rise_power !GATE&!Q: written 0.0016034, direct 0.0015962, +0.45% against 5% | 0.09 |
-| sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A fall_capacitance Y=1: written 0.0030792, direct 0.0030804, -0.04% against 5% | 0.01 |
+| sg13g2_dlhq_1 | power | 8 | 8 | sg13g2_dlhq_1 D rise_power !GATE&!Q: written 0.0016369, direct 0.0016297, +0.44% against 5% | 0.09 |
+| sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A rise_capacitance Y=1: written 0.0030793, direct 0.0030804, -0.03% against 5% | 0.01 |
 | sg13g2_inv_1 | leakage | 3 | 3 | sg13g2_inv_1 leakage_power A: written 8.281, direct 8.2806, +0.00% against 5% | 0.00 |
-| sg13g2_inv_1 | power | 2 | 2 | sg13g2_inv_1 A->Y rise_power: written 0.0031214, direct 0.0031034, +0.58% against 5% | 0.12 |
+| sg13g2_inv_1 | power | 2 | 2 | sg13g2_inv_1 A->Y rise_power: written 0.0031204, direct 0.0031111, +0.30% against 5% | 0.06 |
 | sg13g2_sdfbbp_1 | constraint | 48 | 35 | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint last: written 228.6 ps, direct 193.4 ps, +35.2 ps against 9.7 ps | 3.64 |
 | sg13g2_sdfbbp_1 | pulse width | 12 | 0 | sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 118.0 ps, direct 3454.1 ps, -3336.1 ps against 172.7 ps | 19.32 |
-| sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0015476, direct 0.0016167, -4.27% against 5% | 0.85 |
+| sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0015504, direct 0.0016167, -4.10% against 5% | 0.82 |
 | sg13g2_sdfbbp_1 | capacitance state | 176 | 114 | sg13g2_sdfbbp_1 D rise_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023336, direct 0.0015087, +54.68% against 5% | 10.94 |
 | sg13g2_sdfbbp_1 | leakage | 26 | 26 | sg13g2_sdfbbp_1 leakage_power CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N: written 119.91, direct 120.22, -0.26% against 5% | 0.05 |
-| sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.028434, direct 0.03262, -12.83% against 5% | 2.57 |
+| sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.028411, direct 0.032656, -13.00% against 5% | 2.60 |
 | sg13g2_slgcp_1 | constraint | 24 | 18 | sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint first: written 104.3 ps, direct 93.2 ps, +11.1 ps against 4.7 ps | 2.39 |
 | sg13g2_slgcp_1 | pulse width | 3 | 0 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 169.6 ps, direct 3454.1 ps, -3284.5 ps against 172.7 ps | 19.02 |
-| sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 CLK fall_capacitance GATE=0 SCE=0 GCLK=0: written 0.00457, direct 0.0046227, -1.14% against 5% | 0.23 |
+| sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 CLK fall_capacitance GATE=0 SCE=0 GCLK=0: written 0.0045781, direct 0.0046227, -0.96% against 5% | 0.19 |
 | sg13g2_slgcp_1 | capacitance state | 16 | 4 | sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026751, direct 0.0016798, +59.25% against 5% | 11.85 |
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power CLK&GATE&SCE&!GCLK: written 58.337, direct 58.485, -0.25% against 5% | 0.05 |
-| sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.00092078, direct 0.00091304, +0.85% against 5% | 0.17 |
+| sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.00092369, direct 0.00091596, +0.84% against 5% | 0.17 |
 
 63 tables miss their bound and are left out of lib/low_1p08V_m40C.lib, each with its measured error at every judged point that missed:
 
@@ -71,7 +71,7 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 - sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint first: written 176.6 ps, direct 322.4 ps, -145.8 ps against 16.1 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint between: written 176.6 ps, direct 1546.0 ps, -1369.4 ps against 77.3 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint last: written 176.6 ps, direct 3454.1 ps, -3277.5 ps against 172.7 ps
 - sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint first: written 206.3 ps, direct 322.4 ps, -116.0 ps against 16.1 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint between: written 206.3 ps, direct 1546.0 ps, -1339.7 ps against 77.3 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint last: written 206.3 ps, direct 3454.1 ps, -3247.8 ps against 172.7 ps
 - sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 154.8 ps, direct 327.6 ps, -172.7 ps against 16.4 ps; sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint between: written 154.8 ps, direct 1546.0 ps, -1391.2 ps against 77.3 ps; sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 154.8 ps, direct 3454.1 ps, -3299.3 ps against 172.7 ps
-- sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.025138, direct 0.023556, +6.71% against 5%
+- sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.025139, direct 0.023555, +6.73% against 5%
 - sg13g2_dfrbpq_1 CLK->D setup_rising rise_constraint first: written 216.3 ps, direct 193.1 ps, +23.1 ps against 9.7 ps
 - sg13g2_dfrbpq_1 CLK->D setup_rising fall_constraint first: written 163.0 ps, direct 145.4 ps, +17.5 ps against 7.3 ps
 - sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -18.4 ps, direct -0.9 ps, -17.5 ps against 2.0 ps
@@ -108,8 +108,8 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 - sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 271.1 ps, direct 322.4 ps, -51.3 ps against 16.1 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint between: written 271.1 ps, direct 1546.0 ps, -1274.9 ps against 77.3 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint last: written 271.1 ps, direct 3454.1 ps, -3183.0 ps against 172.7 ps
 - sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 191.1 ps, direct 322.4 ps, -131.2 ps against 16.1 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 191.1 ps, direct 1546.0 ps, -1354.9 ps against 77.3 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 191.1 ps, direct 3454.1 ps, -3263.0 ps against 172.7 ps
 - sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint first: written 118.0 ps, direct 322.4 ps, -204.3 ps against 16.1 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint between: written 118.0 ps, direct 1546.0 ps, -1428.0 ps against 77.3 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 118.0 ps, direct 3454.1 ps, -3336.1 ps against 172.7 ps
-- sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.028434, direct 0.03262, -12.83% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written -7.444e-05, direct -8.2257e-05, -9.50% against 5%
+- sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.028411, direct 0.032656, -13.00% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written -6.295e-05, direct -7.0251e-05, -10.39% against 5%
 - sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint first: written 156.2 ps, direct 145.4 ps, +10.8 ps against 7.3 ps
 - sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint first: written 104.3 ps, direct 93.2 ps, +11.1 ps against 4.7 ps
 - sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint first: written -86.5 ps, direct -93.0 ps, +6.5 ps against 4.6 ps
@@ -124,34 +124,34 @@ A Liberty pin holds one capacitance, measured in one state. In 106 other states 
 - sg13g2_dfrbp_1 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0020474, direct 0.001279, +60.08% against 5%
 - sg13g2_dfrbp_1 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0020471, direct 0.001279, +60.06% against 5%
 - sg13g2_dfrbp_1 D fall_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0020471, direct 0.001279, +60.06% against 5%
-- sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.005628, direct 0.0060839, -7.49% against 5%
-- sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.005628, direct 0.0061146, -7.96% against 5%
-- sg13g2_dfrbp_1 RESET_B fall_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0056302, direct 0.0060839, -7.46% against 5%
-- sg13g2_dfrbp_1 RESET_B fall_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0056302, direct 0.0061146, -7.92% against 5%
+- sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.005641, direct 0.0060839, -7.28% against 5%
+- sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.005641, direct 0.0061146, -7.75% against 5%
+- sg13g2_dfrbp_1 RESET_B fall_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0056431, direct 0.0060839, -7.25% against 5%
+- sg13g2_dfrbp_1 RESET_B fall_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0056431, direct 0.0061146, -7.71% against 5%
 - sg13g2_dfrbp_2 D rise_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0018214, direct 0.001158, +57.29% against 5%
 - sg13g2_dfrbp_2 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0018214, direct 0.001158, +57.29% against 5%
 - sg13g2_dfrbp_2 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0018212, direct 0.001158, +57.28% against 5%
 - sg13g2_dfrbp_2 D fall_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0018212, direct 0.001158, +57.28% against 5%
-- sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0056719, direct 0.0060956, -6.95% against 5%
-- sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0056719, direct 0.0061691, -8.06% against 5%
-- sg13g2_dfrbp_2 RESET_B fall_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0056756, direct 0.0060956, -6.89% against 5%
-- sg13g2_dfrbp_2 RESET_B fall_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0056756, direct 0.0061691, -8.00% against 5%
+- sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0056846, direct 0.0060956, -6.74% against 5%
+- sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0056846, direct 0.0061691, -7.85% against 5%
+- sg13g2_dfrbp_2 RESET_B fall_capacitance CLK=0 D=1 Q=0 Q_N=1: written 0.0056885, direct 0.0060956, -6.68% against 5%
+- sg13g2_dfrbp_2 RESET_B fall_capacitance CLK=1 D=1 Q=0 Q_N=1: written 0.0056885, direct 0.0061691, -7.79% against 5%
 - sg13g2_dfrbpq_1 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.002047, direct 0.001279, +60.05% against 5%
 - sg13g2_dfrbpq_1 D rise_capacitance CLK=1 RESET_B=0 Q=0: written 0.002047, direct 0.001279, +60.05% against 5%
 - sg13g2_dfrbpq_1 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0020471, direct 0.001279, +60.06% against 5%
 - sg13g2_dfrbpq_1 D fall_capacitance CLK=1 RESET_B=0 Q=0: written 0.0020471, direct 0.001279, +60.06% against 5%
-- sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=1 Q=0: written 0.0056345, direct 0.0060902, -7.48% against 5%
-- sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=1 D=1 Q=0: written 0.0056345, direct 0.0061175, -7.90% against 5%
-- sg13g2_dfrbpq_1 RESET_B fall_capacitance CLK=0 D=1 Q=0: written 0.0056375, direct 0.0060902, -7.43% against 5%
-- sg13g2_dfrbpq_1 RESET_B fall_capacitance CLK=1 D=1 Q=0: written 0.0056375, direct 0.0061175, -7.85% against 5%
-- sg13g2_dfrbpq_2 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0018211, direct 0.001158, +57.27% against 5%
-- sg13g2_dfrbpq_2 D rise_capacitance CLK=1 RESET_B=0 Q=0: written 0.0018211, direct 0.001158, +57.27% against 5%
+- sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=1 Q=0: written 0.0056471, direct 0.0060902, -7.28% against 5%
+- sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=1 D=1 Q=0: written 0.0056471, direct 0.0061175, -7.69% against 5%
+- sg13g2_dfrbpq_1 RESET_B fall_capacitance CLK=0 D=1 Q=0: written 0.0056503, direct 0.0060902, -7.22% against 5%
+- sg13g2_dfrbpq_1 RESET_B fall_capacitance CLK=1 D=1 Q=0: written 0.0056503, direct 0.0061175, -7.64% against 5%
+- sg13g2_dfrbpq_2 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0018212, direct 0.001158, +57.28% against 5%
+- sg13g2_dfrbpq_2 D rise_capacitance CLK=1 RESET_B=0 Q=0: written 0.0018212, direct 0.001158, +57.28% against 5%
 - sg13g2_dfrbpq_2 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0018212, direct 0.001158, +57.28% against 5%
 - sg13g2_dfrbpq_2 D fall_capacitance CLK=1 RESET_B=0 Q=0: written 0.0018212, direct 0.001158, +57.28% against 5%
-- sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=1 Q=0: written 0.0056717, direct 0.0060943, -6.93% against 5%
-- sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=1 D=1 Q=0: written 0.0056717, direct 0.0061599, -7.93% against 5%
-- sg13g2_dfrbpq_2 RESET_B fall_capacitance CLK=0 D=1 Q=0: written 0.0056737, direct 0.0060943, -6.90% against 5%
-- sg13g2_dfrbpq_2 RESET_B fall_capacitance CLK=1 D=1 Q=0: written 0.0056737, direct 0.0061599, -7.89% against 5%
+- sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=1 Q=0: written 0.0056845, direct 0.0060943, -6.72% against 5%
+- sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=1 D=1 Q=0: written 0.0056845, direct 0.0061599, -7.72% against 5%
+- sg13g2_dfrbpq_2 RESET_B fall_capacitance CLK=0 D=1 Q=0: written 0.0056864, direct 0.0060943, -6.69% against 5%
+- sg13g2_dfrbpq_2 RESET_B fall_capacitance CLK=1 D=1 Q=0: written 0.0056864, direct 0.0061599, -7.69% against 5%
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023336, direct 0.0015087, +54.68% against 5%
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023336, direct 0.0015129, +54.25% against 5%
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023336, direct 0.0015087, +54.68% against 5%
@@ -160,84 +160,84 @@ A Liberty pin holds one capacitance, measured in one state. In 106 other states 
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023336, direct 0.0015129, +54.25% against 5%
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023336, direct 0.0015087, +54.68% against 5%
 - sg13g2_sdfbbp_1 D rise_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023336, direct 0.0015129, +54.25% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023333, direct 0.0015087, +54.66% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023333, direct 0.0015129, +54.23% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023333, direct 0.0015087, +54.66% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023333, direct 0.0015129, +54.23% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023333, direct 0.0015087, +54.66% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023333, direct 0.0015129, +54.23% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023333, direct 0.0015087, +54.66% against 5%
-- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023333, direct 0.0015129, +54.23% against 5%
-- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016021, direct 0.0019766, -18.95% against 5%
-- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016021, direct 0.0019763, -18.94% against 5%
-- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016021, direct 0.0019766, -18.95% against 5%
-- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016021, direct 0.0019763, -18.94% against 5%
-- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=1 D=1 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016021, direct 0.0019766, -18.95% against 5%
-- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0015476, direct 0.0019766, -21.70% against 5%
-- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0015476, direct 0.0019763, -21.69% against 5%
-- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0015476, direct 0.0019766, -21.71% against 5%
-- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0015476, direct 0.0019763, -21.69% against 5%
-- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=1 D=1 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0015476, direct 0.0019766, -21.70% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036129, direct 0.0038299, -5.67% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036129, direct 0.0042362, -14.71% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036129, direct 0.0033826, +6.81% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036129, direct 0.0038299, -5.67% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036129, direct 0.0042362, -14.71% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.0036129, direct 0.0033827, +6.81% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036129, direct 0.0038299, -5.67% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036129, direct 0.0038299, -5.67% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036129, direct 0.0033827, +6.81% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036129, direct 0.0033826, +6.81% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036129, direct 0.0033823, +6.82% against 5%
-- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036129, direct 0.0033822, +6.82% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036515, direct 0.0042362, -13.80% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036515, direct 0.0033826, +7.95% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036515, direct 0.0042362, -13.80% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.0036515, direct 0.0033827, +7.95% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036515, direct 0.0033827, +7.95% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036515, direct 0.0033826, +7.95% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036515, direct 0.0033823, +7.96% against 5%
-- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036515, direct 0.0033822, +7.96% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074438, direct 0.0064366, +15.65% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074438, direct 0.0064366, +15.65% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074438, direct 0.0064366, +15.65% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074438, direct 0.0064366, +15.65% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074438, direct 0.0064366, +15.65% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=1 Q=1 Q_N=0: written 0.0074438, direct 0.0064366, +15.65% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074438, direct 0.0064366, +15.65% against 5%
-- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074438, direct 0.0064366, +15.65% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074458, direct 0.0064366, +15.68% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074458, direct 0.0064366, +15.68% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074458, direct 0.0064366, +15.68% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074458, direct 0.0064366, +15.68% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074458, direct 0.0064366, +15.68% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=1 Q=1 Q_N=0: written 0.0074458, direct 0.0064366, +15.68% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074458, direct 0.0064366, +15.68% against 5%
-- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074458, direct 0.0064366, +15.68% against 5%
-- sg13g2_slgcp_1 GATE rise_capacitance CLK=0 SCE=1 GCLK=0: written 0.0026747, direct 0.0016798, +59.22% against 5%
-- sg13g2_slgcp_1 GATE rise_capacitance CLK=1 SCE=1 GCLK=0: written 0.0026747, direct 0.0016798, +59.22% against 5%
-- sg13g2_slgcp_1 GATE rise_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026747, direct 0.0016798, +59.22% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023334, direct 0.0015087, +54.66% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023334, direct 0.0015129, +54.24% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023334, direct 0.0015087, +54.66% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023334, direct 0.0015129, +54.24% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023334, direct 0.0015087, +54.66% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023334, direct 0.0015129, +54.24% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023334, direct 0.0015087, +54.66% against 5%
+- sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023334, direct 0.0015129, +54.24% against 5%
+- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016023, direct 0.0019766, -18.94% against 5%
+- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0016023, direct 0.0019763, -18.93% against 5%
+- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016023, direct 0.0019766, -18.94% against 5%
+- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016023, direct 0.0019763, -18.93% against 5%
+- sg13g2_sdfbbp_1 SCD rise_capacitance CLK=1 D=1 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0016023, direct 0.0019766, -18.94% against 5%
+- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0015504, direct 0.0019766, -21.56% against 5%
+- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0015504, direct 0.0019763, -21.55% against 5%
+- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0015504, direct 0.0019766, -21.56% against 5%
+- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=1 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0015504, direct 0.0019763, -21.55% against 5%
+- sg13g2_sdfbbp_1 SCD fall_capacitance CLK=1 D=1 RESET_B=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0015504, direct 0.0019766, -21.56% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036035, direct 0.0038299, -5.91% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036035, direct 0.0042362, -14.93% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036035, direct 0.0033826, +6.53% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036035, direct 0.0038299, -5.91% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036035, direct 0.0042362, -14.93% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.0036035, direct 0.0033827, +6.53% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036035, direct 0.0038299, -5.91% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036035, direct 0.0038299, -5.91% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036035, direct 0.0033827, +6.53% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036035, direct 0.0033826, +6.53% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036035, direct 0.0033823, +6.54% against 5%
+- sg13g2_sdfbbp_1 SCE rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036035, direct 0.0033822, +6.54% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=0 Q_N=1: written 0.0036508, direct 0.0042362, -13.82% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036508, direct 0.0033826, +7.93% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SET_B=1 Q=1 Q_N=0: written 0.0036508, direct 0.0042362, -13.82% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=1 Q=1 Q_N=0: written 0.0036508, direct 0.0033827, +7.93% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036508, direct 0.0033827, +7.93% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=0 SCD=0 SET_B=1 Q=0 Q_N=1: written 0.0036508, direct 0.0033826, +7.93% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036508, direct 0.0033823, +7.94% against 5%
+- sg13g2_sdfbbp_1 SCE fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SET_B=0 Q=1 Q_N=0: written 0.0036508, direct 0.0033822, +7.94% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.007453, direct 0.0064366, +15.79% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.007453, direct 0.0064366, +15.79% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.007453, direct 0.0064366, +15.79% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.007453, direct 0.0064366, +15.79% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.007453, direct 0.0064366, +15.79% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=1 Q=1 Q_N=0: written 0.007453, direct 0.0064366, +15.79% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.007453, direct 0.0064366, +15.79% against 5%
+- sg13g2_sdfbbp_1 SET_B rise_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.007453, direct 0.0064366, +15.79% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074548, direct 0.0064366, +15.82% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074548, direct 0.0064366, +15.82% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074548, direct 0.0064366, +15.82% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 Q=1 Q_N=0: written 0.0074548, direct 0.0064366, +15.82% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 Q=1 Q_N=0: written 0.0074548, direct 0.0064366, +15.82% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=1 Q=1 Q_N=0: written 0.0074548, direct 0.0064366, +15.82% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=0 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074548, direct 0.0064366, +15.82% against 5%
+- sg13g2_sdfbbp_1 SET_B fall_capacitance CLK=1 D=1 RESET_B=1 SCD=0 SCE=0 Q=1 Q_N=0: written 0.0074548, direct 0.0064366, +15.82% against 5%
+- sg13g2_slgcp_1 GATE rise_capacitance CLK=0 SCE=1 GCLK=0: written 0.0026748, direct 0.0016798, +59.23% against 5%
+- sg13g2_slgcp_1 GATE rise_capacitance CLK=1 SCE=1 GCLK=0: written 0.0026748, direct 0.0016798, +59.23% against 5%
+- sg13g2_slgcp_1 GATE rise_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026748, direct 0.0016798, +59.23% against 5%
 - sg13g2_slgcp_1 GATE fall_capacitance CLK=0 SCE=1 GCLK=0: written 0.0026751, direct 0.0016798, +59.25% against 5%
 - sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=0: written 0.0026751, direct 0.0016798, +59.25% against 5%
 - sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026751, direct 0.0016798, +59.25% against 5%
-- sg13g2_slgcp_1 SCE rise_capacitance CLK=0 GATE=1 GCLK=0: written 0.0022584, direct 0.0017976, +25.64% against 5%
-- sg13g2_slgcp_1 SCE rise_capacitance CLK=1 GATE=1 GCLK=0: written 0.0022584, direct 0.0017976, +25.64% against 5%
-- sg13g2_slgcp_1 SCE rise_capacitance CLK=1 GATE=1 GCLK=1: written 0.0022584, direct 0.0017976, +25.64% against 5%
-- sg13g2_slgcp_1 SCE fall_capacitance CLK=0 GATE=1 GCLK=0: written 0.0022583, direct 0.0017976, +25.63% against 5%
-- sg13g2_slgcp_1 SCE fall_capacitance CLK=1 GATE=1 GCLK=0: written 0.0022583, direct 0.0017976, +25.63% against 5%
-- sg13g2_slgcp_1 SCE fall_capacitance CLK=1 GATE=1 GCLK=1: written 0.0022583, direct 0.0017976, +25.63% against 5%
+- sg13g2_slgcp_1 SCE rise_capacitance CLK=0 GATE=1 GCLK=0: written 0.0022707, direct 0.0017976, +26.32% against 5%
+- sg13g2_slgcp_1 SCE rise_capacitance CLK=1 GATE=1 GCLK=0: written 0.0022707, direct 0.0017976, +26.32% against 5%
+- sg13g2_slgcp_1 SCE rise_capacitance CLK=1 GATE=1 GCLK=1: written 0.0022707, direct 0.0017976, +26.32% against 5%
+- sg13g2_slgcp_1 SCE fall_capacitance CLK=0 GATE=1 GCLK=0: written 0.0022709, direct 0.0017976, +26.33% against 5%
+- sg13g2_slgcp_1 SCE fall_capacitance CLK=1 GATE=1 GCLK=0: written 0.0022709, direct 0.0017976, +26.33% against 5%
+- sg13g2_slgcp_1 SCE fall_capacitance CLK=1 GATE=1 GCLK=1: written 0.0022709, direct 0.0017976, +26.33% against 5%
 
 ## Cost
 
 | cell | constraint | pulse width | capacitance | leakage | power | total |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 203 | 42 | 138 | 58 | 9 | 450 |
-| sg13g2_dfrbp_2 | 225 | 47 | 140 | 63 | 10 | 485 |
-| sg13g2_dfrbpq_1 | 191 | 41 | 128 | 55 | 8 | 423 |
-| sg13g2_dfrbpq_2 | 208 | 45 | 144 | 59 | 8 | 464 |
-| sg13g2_dlhq_1 | 95 | 7 | 35 | 12 | 3 | 153 |
-| sg13g2_inv_1 | 0 | 0 | 1 | 0 | 0 | 2 |
-| sg13g2_sdfbbp_1 | 949 | 107 | 1470 | 191 | 22 | 2738 |
-| sg13g2_slgcp_1 | 225 | 8 | 75 | 43 | 4 | 355 |
+| sg13g2_dfrbp_1 | 111 | 23 | 111 | 32 | 5 | 282 |
+| sg13g2_dfrbp_2 | 122 | 26 | 106 | 44 | 5 | 304 |
+| sg13g2_dfrbpq_1 | 109 | 21 | 114 | 33 | 5 | 283 |
+| sg13g2_dfrbpq_2 | 117 | 25 | 79 | 30 | 5 | 256 |
+| sg13g2_dlhq_1 | 54 | 5 | 17 | 8 | 2 | 86 |
+| sg13g2_inv_1 | 0 | 0 | 1 | 0 | 0 | 1 |
+| sg13g2_sdfbbp_1 | 510 | 55 | 971 | 124 | 13 | 1673 |
+| sg13g2_slgcp_1 | 128 | 5 | 42 | 23 | 3 | 199 |
 
-Core-seconds as each deck measured them when it ran. Of the 5070 core-s, 0 ran in the last run, on 6 jobs at a load average of 6.1 to 6.1, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 3084 core-s, 0 ran in the last run, on 8 jobs at a load average of 8.6 to 8.6, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.

@@ -23,14 +23,14 @@ Its largest sigma/mean is 15.27 %, sg13g2_inv_1 A->Y cell_fall at 2.5074 ns, 0.0
 | sg13g2_dfrbp_1 | CLK->Q | cell_rise | 5.60 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 96 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 1 of 2 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
 | sg13g2_dfrbp_1 | CLK->Q | cell_fall | 5.63 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 97 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 0 of 2 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
 | sg13g2_dfrbp_1 | CLK->Q | rise_transition | 2.52 % | 0.174 | 0.0648 | 0 of 28 | none | none | X15 99 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
-| sg13g2_dfrbp_1 | CLK->Q | fall_transition | 3.86 % | 1.263 | 0.0648 | 0 of 28 | none | none | X29 92 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
+| sg13g2_dfrbp_1 | CLK->Q | fall_transition | 3.85 % | 1.263 | 0.0648 | 0 of 28 | none | none | X29 92 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
 | sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 6.07 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 97 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 0 of 2 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
 | sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 6.09 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0122 pF | X5 97 % | X5 (2 of 2) | sg13g2_dfrbp_2 clears 0 of 2 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
 | sg13g2_dfrbp_1 | CLK->Q_N | rise_transition | 2.57 % | 0.0186 | 0.0648 | 0 of 28 | none | none | X20 95 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
 | sg13g2_dfrbp_1 | CLK->Q_N | fall_transition | 3.63 % | 0.174 | 0.3 | 0 of 28 | none | none | X8 100 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md |
 | sg13g2_dfrbp_2 | CLK->Q | cell_rise | 5.11 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X8 95 % | X8 (1 of 1) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_2 | CLK->Q | cell_fall | 5.25 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X8 97 % | X8 (1 of 1) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q | rise_transition | 3.36 % | 0.0966 | 0.001 | 0 of 28 | none | none | X18 15 %, X34 11 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q | rise_transition | 3.37 % | 0.0966 | 0.001 | 0 of 28 | none | none | X18 15 %, X34 11 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_2 | CLK->Q | fall_transition | 2.69 % | 0.0966 | 0.0648 | 0 of 28 | none | none | X20 41 %, X21 41 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_2 | CLK->Q_N | cell_rise | 5.96 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X8 97 % | X8 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_2 | CLK->Q_N | cell_fall | 5.90 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X8 97 % | X8 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_2.md |
@@ -48,9 +48,9 @@ Its largest sigma/mean is 15.27 %, sg13g2_inv_1 A->Y cell_fall at 2.5074 ns, 0.0
 | sg13g2_dlhq_1 | GATE->Q | cell_fall | 5.93 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X10 97 % | X10 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
 | sg13g2_dlhq_1 | GATE->Q | rise_transition | 3.06 % | 0.0186 | 0.0234 | 0 of 28 | none | none | X15 82 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
 | sg13g2_dlhq_1 | GATE->Q | fall_transition | 3.68 % | 1.263 | 0.0234 | 0 of 28 | none | none | X16 94 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_dlhq_1.md |
-| sg13g2_inv_1 | A->Y | cell_rise | 12.84 % | 2.5074 | 0.001 | 4 of 90 | 1.263 to 2.5074 ns | 0.001 to 0.0066 pF | X0 60 %, X1 40 % | X1 (4 of 4), X0 (4 of 4) | not asked, not a required cell | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | cell_rise | 12.83 % | 2.5074 | 0.001 | 4 of 90 | 1.263 to 2.5074 ns | 0.001 to 0.0066 pF | X0 60 %, X1 40 % | X1 (4 of 4), X0 (4 of 4) | not asked, not a required cell | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
 | sg13g2_inv_1 | A->Y | cell_fall | 15.27 % | 2.5074 | 0.001 | 13 of 90 | 0.3294 to 2.5074 ns | 0.001 to 0.0234 pF | X0 95 % | X0 (13 of 13) | not asked, not a required cell | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
-| sg13g2_inv_1 | A->Y | rise_transition | 3.04 % | 0.0576 | 0.0038 | 0 of 90 | none | none | X1 82 %, X0 18 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | rise_transition | 3.05 % | 0.0576 | 0.0038 | 0 of 90 | none | none | X1 82 %, X0 18 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
 | sg13g2_inv_1 | A->Y | fall_transition | 3.77 % | 0.0576 | 0.039 | 0 of 90 | none | none | X0 100 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_inv_1.md |
 | sg13g2_sdfbbp_1 | CLK->Q | cell_rise | 4.40 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 95 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
 | sg13g2_sdfbbp_1 | CLK->Q | cell_fall | 4.68 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 96 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
@@ -62,7 +62,7 @@ Its largest sigma/mean is 15.27 %, sg13g2_inv_1 A->Y cell_fall at 2.5074 ns, 0.0
 | sg13g2_sdfbbp_1 | CLK->Q_N | fall_transition | 3.63 % | 1.263 | 0.3 | 0 of 28 | none | none | X27 100 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_sdfbbp_1.md |
 | sg13g2_slgcp_1 | CLK->GCLK | cell_rise | 8.73 % | 2.5074 | 0.001 | 4 of 28 | 1.263 to 2.5074 ns | 0.001 to 0.0648 pF | X18 97 % | X18 (4 of 4) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
 | sg13g2_slgcp_1 | CLK->GCLK | cell_fall | 5.33 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X10 63 %, X18 33 % | X10 (1 of 1), X18 (1 of 1) | no drive-strength variant in the kit clears it | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
-| sg13g2_slgcp_1 | CLK->GCLK | rise_transition | 2.54 % | 0.174 | 0.0234 | 0 of 28 | none | none | X15 99 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
+| sg13g2_slgcp_1 | CLK->GCLK | rise_transition | 2.53 % | 0.174 | 0.0234 | 0 of 28 | none | none | X15 99 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
 | sg13g2_slgcp_1 | CLK->GCLK | fall_transition | 3.74 % | 0.3294 | 0.0648 | 0 of 28 | none | none | X9 100 % | none | no finding | full profile, lib/slow_1p08V_125C/sg13g2_slgcp_1.md |
 
 ### Drive swap at slow_1p08V_125C
@@ -74,17 +74,17 @@ Each point of a finding is read from the drive-2 cell's own ocv_sigma and nomina
 | cell | arc | table | slew (ns) | load (pF) | sigma/mean | drive 2 | its sigma / mean (ns) | its sigma/mean | clears | transistors of the cell | transistors of the drive 2 | its grid point (ns, pF) | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 5.60 % | sg13g2_dfrbp_2 | 0.04146 / 0.8117 | 5.11 % | no | X5 96 % (nmos, gate CLK, drain clkneg) | X8 95 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.0122 | 5.27 % | sg13g2_dfrbp_2 | 0.04147 / 0.8305 | 4.99 % | yes | X5 96 % (nmos, gate CLK, drain clkneg) | X8 95 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.0122 | 5.27 % | sg13g2_dfrbp_2 | 0.04147 / 0.8306 | 4.99 % | yes | X5 96 % (nmos, gate CLK, drain clkneg) | X8 95 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_1 | CLK->Q | cell_fall | 2.5074 | 0.001 | 5.63 % | sg13g2_dfrbp_2 | 0.04027 / 0.7673 | 5.25 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_1 | CLK->Q | cell_fall | 2.5074 | 0.0122 | 5.31 % | sg13g2_dfrbp_2 | 0.04026 / 0.7885 | 5.11 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 2.5074 | 0.001 | 6.07 % | sg13g2_dfrbp_2 | 0.04014 / 0.6731 | 5.96 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 2.5074 | 0.0122 | 5.48 % | sg13g2_dfrbp_2 | 0.04016 / 0.7186 | 5.59 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.001 | 6.09 % | sg13g2_dfrbp_2 | 0.04092 / 0.6932 | 5.90 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.0122 | 5.45 % | sg13g2_dfrbp_2 | 0.04102 / 0.7482 | 5.48 % | no | X5 96 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
-| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 5.94 % | sg13g2_dfrbpq_2 | 0.04084 / 0.705 | 5.79 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X9 96 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.001 | 6.09 % | sg13g2_dfrbp_2 | 0.04092 / 0.6933 | 5.90 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.0122 | 5.45 % | sg13g2_dfrbp_2 | 0.04102 / 0.7483 | 5.48 % | no | X5 96 % (nmos, gate CLK, drain clkneg) | X8 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 5.94 % | sg13g2_dfrbpq_2 | 0.04084 / 0.7051 | 5.79 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X9 96 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.0234 | 5.19 % | sg13g2_dfrbpq_2 | 0.04096 / 0.7625 | 5.37 % | no | X5 96 % (nmos, gate CLK, drain clkneg) | X9 96 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.001 | 5.81 % | sg13g2_dfrbpq_2 | 0.04007 / 0.7088 | 5.65 % | no | X5 97 % (nmos, gate CLK, drain clkneg) | X9 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
-| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.0234 | 5.17 % | sg13g2_dfrbpq_2 | 0.04012 / 0.7612 | 5.27 % | no | X5 96 % (nmos, gate CLK, drain clkneg) | X9 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.0234 | 5.18 % | sg13g2_dfrbpq_2 | 0.04012 / 0.7612 | 5.27 % | no | X5 96 % (nmos, gate CLK, drain clkneg) | X9 97 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/slow_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 
 Each cell's tables come from the run that its sigma summary names.
 
@@ -132,12 +132,12 @@ Its largest sigma/mean is 13.98 %, sg13g2_inv_1 A->Y cell_fall at 2.5074 ns, 0.0
 | sg13g2_dfrbpq_2 | CLK->Q | fall_transition | 3.08 % | 0.0186 | 0.3 | 0 of 28 | none | none | X13 50 %, X33 50 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_2.md |
 | sg13g2_dlhq_1 | GATE->Q | cell_rise | 6.17 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X10 98 % | X10 (2 of 2) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
 | sg13g2_dlhq_1 | GATE->Q | cell_fall | 6.21 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X10 98 % | X10 (3 of 3) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
-| sg13g2_dlhq_1 | GATE->Q | rise_transition | 3.17 % | 0.174 | 0.0648 | 0 of 28 | none | none | X15 77 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
+| sg13g2_dlhq_1 | GATE->Q | rise_transition | 3.16 % | 0.174 | 0.0648 | 0 of 28 | none | none | X15 77 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
 | sg13g2_dlhq_1 | GATE->Q | fall_transition | 4.35 % | 0.174 | 0.0648 | 0 of 28 | none | none | X16 100 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_dlhq_1.md |
-| sg13g2_inv_1 | A->Y | cell_rise | 11.67 % | 2.5074 | 0.001 | 4 of 90 | 1.263 to 2.5074 ns | 0.001 to 0.0066 pF | X1 60 %, X0 40 % | X1 (4 of 4), X0 (4 of 4) | not asked, not a required cell | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | cell_rise | 11.66 % | 2.5074 | 0.001 | 4 of 90 | 1.263 to 2.5074 ns | 0.001 to 0.0066 pF | X1 60 %, X0 40 % | X1 (4 of 4), X0 (4 of 4) | not asked, not a required cell | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
 | sg13g2_inv_1 | A->Y | cell_fall | 13.98 % | 2.5074 | 0.001 | 14 of 90 | 0.3294 to 2.5074 ns | 0.001 to 0.039 pF | X0 97 % | X0 (14 of 14) | not asked, not a required cell | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
 | sg13g2_inv_1 | A->Y | rise_transition | 2.99 % | 0.174 | 0.039 | 0 of 90 | none | none | X1 97 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
-| sg13g2_inv_1 | A->Y | fall_transition | 4.42 % | 0.0381 | 0.039 | 0 of 90 | none | none | X0 100 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | fall_transition | 4.41 % | 0.0381 | 0.039 | 0 of 90 | none | none | X0 100 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_inv_1.md |
 | sg13g2_sdfbbp_1 | CLK->Q | cell_rise | 4.88 % | 2.5074 | 0.001 | 0 of 28 | none | none | X12 97 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
 | sg13g2_sdfbbp_1 | CLK->Q | cell_fall | 5.09 % | 2.5074 | 0.001 | 1 of 28 | 2.5074 ns | 0.001 pF | X12 98 % | X12 (1 of 1) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
 | sg13g2_sdfbbp_1 | CLK->Q | rise_transition | 2.70 % | 0.0186 | 0.0648 | 0 of 28 | none | none | X33 96 % | none | no finding | full profile, lib/low_1p08V_m40C/sg13g2_sdfbbp_1.md |
@@ -167,7 +167,7 @@ Each point of a finding is read from the drive-2 cell's own ocv_sigma and nomina
 | sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 2.5074 | 0.0122 | 5.92 % | sg13g2_dfrbp_2 | 0.0442 / 0.7398 | 5.97 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X8 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.001 | 6.32 % | sg13g2_dfrbp_2 | 0.045 / 0.7335 | 6.14 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X8 99 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.0122 | 5.81 % | sg13g2_dfrbp_2 | 0.04512 / 0.7773 | 5.80 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X8 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
-| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 6.22 % | sg13g2_dfrbpq_2 | 0.04494 / 0.7386 | 6.08 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X9 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 6.22 % | sg13g2_dfrbpq_2 | 0.04494 / 0.7387 | 6.08 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X9 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.0234 | 5.63 % | sg13g2_dfrbpq_2 | 0.04499 / 0.782 | 5.75 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X9 98 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.001 | 6.17 % | sg13g2_dfrbpq_2 | 0.04413 / 0.7325 | 6.02 % | no | X5 99 % (nmos, gate CLK, drain clkneg) | X9 99 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.0234 | 5.67 % | sg13g2_dfrbpq_2 | 0.04415 / 0.7717 | 5.72 % | no | X5 98 % (nmos, gate CLK, drain clkneg) | X9 99 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_m40C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
@@ -189,7 +189,7 @@ Each cell's tables come from the run that its sigma summary names.
 ## low_1p08V_125C
 
 Library lib/low_1p08V_125C.lib holds 8 cells. Beyond the required ones it holds sg13g2_dfrbpq_2 and sg13g2_inv_1.
-Its largest sigma/mean is 26.00 %, sg13g2_inv_1 A->Y cell_rise at 2.5074 ns, 0.001 pF.
+Its largest sigma/mean is 25.96 %, sg13g2_inv_1 A->Y cell_rise at 2.5074 ns, 0.001 pF.
 
 | cell | arc | table | largest sigma/mean | slew (ns) | load (pF) | points above 5 % | slews above | loads above | transistors at the largest | over the points above | drive swap | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -207,8 +207,8 @@ Its largest sigma/mean is 26.00 %, sg13g2_inv_1 A->Y cell_rise at 2.5074 ns, 0.0
 | sg13g2_dfrbp_2 | CLK->Q | fall_transition | 2.38 % | 0.6408 | 0.0648 | 0 of 28 | none | none | X21 39 %, X20 37 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_2 | CLK->Q_N | cell_rise | 6.82 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X8 94 % | X8 (3 of 3) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_2 | CLK->Q_N | cell_fall | 6.64 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X8 94 % | X8 (3 of 3) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q_N | rise_transition | 2.15 % | 0.0966 | 0.001 | 0 of 28 | none | none | X14 31 %, X29 27 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_2 | CLK->Q_N | fall_transition | 2.42 % | 0.174 | 0.001 | 0 of 28 | none | none | X23 32 %, X34 25 %, X16 16 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q_N | rise_transition | 2.16 % | 0.0966 | 0.001 | 0 of 28 | none | none | X14 31 %, X29 27 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_2 | CLK->Q_N | fall_transition | 2.43 % | 0.174 | 0.001 | 0 of 28 | none | none | X23 32 %, X34 25 %, X16 16 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_2.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 6.77 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X5 94 % | X5 (2 of 2) | sg13g2_dfrbpq_2 clears 0 of 2 | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_1.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 6.66 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X5 94 % | X5 (3 of 3) | sg13g2_dfrbpq_2 clears 0 of 3 | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_1.md |
 | sg13g2_dfrbpq_1 | CLK->Q | rise_transition | 3.19 % | 0.0966 | 0.0648 | 0 of 28 | none | none | X15 88 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_1.md |
@@ -216,12 +216,12 @@ Its largest sigma/mean is 26.00 %, sg13g2_inv_1 A->Y cell_rise at 2.5074 ns, 0.0
 | sg13g2_dfrbpq_2 | CLK->Q | cell_rise | 6.58 % | 2.5074 | 0.001 | 2 of 28 | 2.5074 ns | 0.001 to 0.0234 pF | X9 94 % | X9 (2 of 2) | not asked, not a required cell | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_2.md |
 | sg13g2_dfrbpq_2 | CLK->Q | cell_fall | 6.48 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.108 pF | X9 94 % | X9 (3 of 3) | not asked, not a required cell | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_2.md |
 | sg13g2_dfrbpq_2 | CLK->Q | rise_transition | 2.79 % | 1.263 | 0.108 | 0 of 28 | none | none | X21 38 %, X19 38 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_2.md |
-| sg13g2_dfrbpq_2 | CLK->Q | fall_transition | 3.13 % | 0.6408 | 0.108 | 0 of 28 | none | none | X33 36 %, X13 36 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_2 | CLK->Q | fall_transition | 3.14 % | 0.6408 | 0.108 | 0 of 28 | none | none | X33 36 %, X13 36 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_2.md |
 | sg13g2_dlhq_1 | GATE->Q | cell_rise | 7.15 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X10 93 % | X10 (3 of 3) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_125C/sg13g2_dlhq_1.md |
 | sg13g2_dlhq_1 | GATE->Q | cell_fall | 7.13 % | 2.5074 | 0.001 | 3 of 28 | 2.5074 ns | 0.001 to 0.0648 pF | X10 94 % | X10 (3 of 3) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_125C/sg13g2_dlhq_1.md |
 | sg13g2_dlhq_1 | GATE->Q | rise_transition | 3.53 % | 2.5074 | 0.0234 | 0 of 28 | none | none | X15 67 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dlhq_1.md |
 | sg13g2_dlhq_1 | GATE->Q | fall_transition | 3.35 % | 0.0966 | 0.3 | 0 of 28 | none | none | X16 100 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_dlhq_1.md |
-| sg13g2_inv_1 | A->Y | cell_rise | 26.00 % | 2.5074 | 0.001 | 12 of 100 | 0.6408 to 2.5074 ns | 0.001 to 0.0122 pF | X0 68 %, X1 32 % | X0 (12 of 12), X1 (12 of 12) | not asked, not a required cell | full profile, lib/low_1p08V_125C/sg13g2_inv_1.md |
+| sg13g2_inv_1 | A->Y | cell_rise | 25.96 % | 2.5074 | 0.001 | 12 of 100 | 0.6408 to 2.5074 ns | 0.001 to 0.0122 pF | X0 68 %, X1 32 % | X0 (12 of 12), X1 (12 of 12) | not asked, not a required cell | full profile, lib/low_1p08V_125C/sg13g2_inv_1.md |
 | sg13g2_inv_1 | A->Y | cell_fall | 18.66 % | 2.5074 | 0.001 | 23 of 100 | 0.174 to 2.5074 ns | 0.001 to 0.039 pF | X0 91 % | X0 (23 of 23) | not asked, not a required cell | full profile, lib/low_1p08V_125C/sg13g2_inv_1.md |
 | sg13g2_inv_1 | A->Y | rise_transition | 3.25 % | 0.0186 | 0.001 | 0 of 100 | none | none | X1 98 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_inv_1.md |
 | sg13g2_inv_1 | A->Y | fall_transition | 3.57 % | 0.0576 | 0.039 | 0 of 100 | none | none | X0 99 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_inv_1.md |
@@ -235,7 +235,7 @@ Its largest sigma/mean is 26.00 %, sg13g2_inv_1 A->Y cell_rise at 2.5074 ns, 0.0
 | sg13g2_sdfbbp_1 | CLK->Q_N | fall_transition | 3.35 % | 1.263 | 0.3 | 0 of 28 | none | none | X27 100 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_sdfbbp_1.md |
 | sg13g2_slgcp_1 | CLK->GCLK | cell_rise | 10.19 % | 2.5074 | 0.001 | 6 of 28 | 0.6408 to 2.5074 ns | 0.001 to 0.0648 pF | X18 93 % | X18 (6 of 6) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_125C/sg13g2_slgcp_1.md |
 | sg13g2_slgcp_1 | CLK->GCLK | cell_fall | 8.51 % | 2.5074 | 0.001 | 4 of 28 | 1.263 to 2.5074 ns | 0.001 to 0.0648 pF | X18 52 %, X10 46 % | X10 (4 of 4), X18 (4 of 4) | no drive-strength variant in the kit clears it | full profile, lib/low_1p08V_125C/sg13g2_slgcp_1.md |
-| sg13g2_slgcp_1 | CLK->GCLK | rise_transition | 3.07 % | 0.174 | 0.0648 | 0 of 28 | none | none | X15 96 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_slgcp_1.md |
+| sg13g2_slgcp_1 | CLK->GCLK | rise_transition | 3.06 % | 0.174 | 0.0648 | 0 of 28 | none | none | X15 96 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_slgcp_1.md |
 | sg13g2_slgcp_1 | CLK->GCLK | fall_transition | 3.45 % | 0.174 | 0.0648 | 0 of 28 | none | none | X9 96 % | none | no finding | full profile, lib/low_1p08V_125C/sg13g2_slgcp_1.md |
 
 ### Drive swap at low_1p08V_125C
@@ -246,16 +246,16 @@ Each point of a finding is read from the drive-2 cell's own ocv_sigma and nomina
 
 | cell | arc | table | slew (ns) | load (pF) | sigma/mean | drive 2 | its sigma / mean (ns) | its sigma/mean | clears | transistors of the cell | transistors of the drive 2 | its grid point (ns, pF) | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 6.34 % | sg13g2_dfrbp_2 | 0.03645 / 0.6363 | 5.73 % | no | X5 93 % (nmos, gate CLK, drain clkneg) | X8 93 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.0122 | 5.95 % | sg13g2_dfrbp_2 | 0.03646 / 0.6516 | 5.60 % | no | X5 93 % (nmos, gate CLK, drain clkneg) | X8 93 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 6.34 % | sg13g2_dfrbp_2 | 0.03645 / 0.6364 | 5.73 % | no | X5 93 % (nmos, gate CLK, drain clkneg) | X8 93 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q | cell_rise | 2.5074 | 0.0122 | 5.95 % | sg13g2_dfrbp_2 | 0.03646 / 0.6516 | 5.59 % | no | X5 93 % (nmos, gate CLK, drain clkneg) | X8 93 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_1 | CLK->Q | cell_fall | 2.5074 | 0.001 | 6.43 % | sg13g2_dfrbp_2 | 0.03567 / 0.5964 | 5.98 % | no | X5 94 % (nmos, gate CLK, drain clkneg) | X8 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_1 | CLK->Q | cell_fall | 2.5074 | 0.0122 | 6.06 % | sg13g2_dfrbp_2 | 0.03568 / 0.6135 | 5.82 % | no | X5 94 % (nmos, gate CLK, drain clkneg) | X8 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 2.5074 | 0.001 | 6.94 % | sg13g2_dfrbp_2 | 0.03557 / 0.5215 | 6.82 % | no | X5 94 % (nmos, gate CLK, drain clkneg) | X8 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbp_1 | CLK->Q_N | cell_rise | 2.5074 | 0.0122 | 6.25 % | sg13g2_dfrbp_2 | 0.0356 / 0.5582 | 6.38 % | no | X5 94 % (nmos, gate CLK, drain clkneg) | X8 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.001 | 6.91 % | sg13g2_dfrbp_2 | 0.03602 / 0.5422 | 6.64 % | no | X5 94 % (nmos, gate CLK, drain clkneg) | X8 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
-| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.0122 | 6.13 % | sg13g2_dfrbp_2 | 0.03612 / 0.5868 | 6.15 % | no | X5 93 % (nmos, gate CLK, drain clkneg) | X8 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.001 | 6.91 % | sg13g2_dfrbp_2 | 0.03602 / 0.5423 | 6.64 % | no | X5 94 % (nmos, gate CLK, drain clkneg) | X8 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
+| sg13g2_dfrbp_1 | CLK->Q_N | cell_fall | 2.5074 | 0.0122 | 6.13 % | sg13g2_dfrbp_2 | 0.03612 / 0.5869 | 6.15 % | no | X5 93 % (nmos, gate CLK, drain clkneg) | X8 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_125C/sg13g2_dfrbp_1.md and sg13g2_dfrbp_2.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.001 | 6.77 % | sg13g2_dfrbpq_2 | 0.03604 / 0.5475 | 6.58 % | no | X5 94 % (nmos, gate CLK, drain clkneg) | X9 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
-| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.0234 | 5.90 % | sg13g2_dfrbpq_2 | 0.0361 / 0.5943 | 6.07 % | no | X5 93 % (nmos, gate CLK, drain clkneg) | X9 93 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
+| sg13g2_dfrbpq_1 | CLK->Q | cell_rise | 2.5074 | 0.0234 | 5.90 % | sg13g2_dfrbpq_2 | 0.0361 / 0.5944 | 6.07 % | no | X5 93 % (nmos, gate CLK, drain clkneg) | X9 93 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.001 | 6.66 % | sg13g2_dfrbpq_2 | 0.03557 / 0.5493 | 6.48 % | no | X5 94 % (nmos, gate CLK, drain clkneg) | X9 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.001 | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.0234 | 5.91 % | sg13g2_dfrbpq_2 | 0.03558 / 0.5915 | 6.02 % | no | X5 94 % (nmos, gate CLK, drain clkneg) | X9 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
 | sg13g2_dfrbpq_1 | CLK->Q | cell_fall | 2.5074 | 0.0648 | 5.00 % | sg13g2_dfrbpq_2 | 0.0357 / 0.6529 | 5.47 % | no | X5 91 % (nmos, gate CLK, drain clkneg) | X9 94 % (nmos, gate CLK, drain clkneg) | 2.5074, 0.0234 | full profile, lib/low_1p08V_125C/sg13g2_dfrbpq_1.md and sg13g2_dfrbpq_2.md |
