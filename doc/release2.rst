@@ -700,6 +700,11 @@ nominal tables at 1771 (974 s), the sensitivity at 908, the kit's Monte Carlo at
 core-s, and ended in 52 minutes 48 seconds, within the hour that CI is given. The nominal tables are 1.8 times
 their budget, and their row stands on the pending list.
 
+With the quiet energy windows, a clean-clone run at commit b03fcd0, pinned to 2 cores while niced full-profile
+characterisations used every core at a lower priority, measured the devices at 1014, the nominal tables at 988
+(573 s), the sensitivity at 597, the kit's Monte Carlo at 270 and the proof at 77 core-s, and ended in 32
+minutes 50 seconds. The nominal tables came under their budget in this one run only, so their row stays.
+
 Full profile
 ------------
 
