@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 VEMTA := PYTHONPATH=$(CURDIR) $(PYTHON) -m vemta --jobs $(JOBS)
 comma := ,
 
-.PHONY: audit transistors check install test extract devices fit run signoff full full-cells proof power ci-report ci-library seed-study
+.PHONY: audit transistors check install test extract devices fit run signoff full full-cells proof power constraints ci-report ci-library seed-study
 
 # the spread of the committed libraries' LVF tables, into reports/audit.md, with no simulation
 audit: install
@@ -90,6 +90,14 @@ proof: install
 power: install
 	signoff extract signoff/lib.toml $(LIBRARY_CELLS) --to build/extracted --out build/signoff/extract
 	$(VEMTA) --build build/full power --profile full --cells $(comma_cells) --corners $(CORNERS)
+	$(MAKE) proof CORNERS=$(CORNERS)
+
+# the constraint and pulse-width tables of built fragments on refined grids, for instance make constraints
+# CORNERS=slow_1p08V_125C: vemta constraints characterises the cells again, writes those tables into each
+# fragment with the report lib/CORNER.constraints.md and keeps the others; the proof and signoff follow
+constraints: install
+	signoff extract signoff/lib.toml $(LIBRARY_CELLS) --to build/extracted --out build/signoff/extract
+	$(VEMTA) --build build/full constraints --profile full --cells $(comma_cells) --corners $(CORNERS)
 	$(MAKE) proof CORNERS=$(CORNERS)
 
 ci-report: install extract

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from vemta import liberty
-from vemta.assemble import assemble, inner_groups, rebuild_fragment
+from vemta.assemble import CHECKS, assemble, inner_groups, rebuild_fragment
 from vemta.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases" / "assemble"
@@ -507,3 +507,132 @@ def test_rebuild_failures(tmp_path, cut, replacements, message):
     with pytest.raises(LibertyError, match=message):
         rebuild(tmp_path, kept, *((group_text(text, opening), "") for opening in (PULSE, *cut)), *replacements)
     assert not (tmp_path / "out" / "sg13g2_buf_1.lib").exists()
+
+
+# rebuilt constraint and pulse-width groups
+
+CONSTRAINT_TEMPLATE = ("  lu_table_template (CONSTRAINT_4x4) {\n"
+                       "    variable_1 : constrained_pin_transition;\n"
+                       "    variable_2 : related_pin_transition;\n"
+                       '    index_1 ("0.02, 0.1, 0.4, 1");\n'
+                       '    index_2 ("0.02, 0.1, 0.4, 1");\n'
+                       "  }\n")
+PULSE_TEMPLATE = ("  lu_table_template (pulse_template_2) {\n"
+                  "    variable_1 : constrained_pin_transition;\n"
+                  '    index_1 ("0.02, 1");\n'
+                  "  }\n")
+RISE = [[0.031, 0.025, 0.018, 0.012], [0.044, 0.037, 0.029, 0.021], [0.061, 0.052, 0.043, 0.034],
+        [0.083, 0.072, 0.061, 0.05]]
+FALL = [[0.027, 0.022, 0.016, 0.011], [0.039, 0.033, 0.026, 0.019], [0.055, 0.047, 0.039, 0.031],
+        [0.076, 0.066, 0.056, 0.046]]
+
+
+def check_group(kind, template, rise, fall):
+    lines = ["      timing () {", '        related_pin : "A";', f"        timing_type : {kind};",
+             *liberty.table_lines("rise_constraint", template, rise, 4),
+             *liberty.table_lines("fall_constraint", template, fall, 4), "      }"]
+    return "\n".join(lines) + "\n"
+
+
+SETUP = check_group("setup_rising", "CONSTRAINT_4x4", RISE, FALL)
+SETUP_RISE = "\n".join(liberty.table_lines("rise_constraint", "CONSTRAINT_4x4", RISE, 4)) + "\n"
+# the powered case with a setup group before its pulse width, which here has a slew index
+CHECKED = (*POWERED,
+           ("  cell (sg13g2_buf_1) {\n", CONSTRAINT_TEMPLATE + PULSE_TEMPLATE + "  cell (sg13g2_buf_1) {\n"),
+           ('        rise_constraint (scalar) {\n          values ("0.052");\n',
+            '        rise_constraint (pulse_template_2) {\n          values ("0.052, 0.118");\n'),
+           (PULSE, SETUP + PULSE))
+
+
+def recheck(tmp_path, *replacements):
+    kept = fragment(tmp_path, "kept.lib", BUF, *CHECKED)
+    rebuilt = fragment(tmp_path, "rebuilt.lib", kept, *replacements)
+    output = tmp_path / "out" / "sg13g2_buf_1.lib"
+    output.parent.mkdir(exist_ok=True)
+    return kept, output, rebuild_fragment(kept, rebuilt, output, "rebuilt for tests", lambda text: None,
+                                          part="checks")
+
+
+def unchecked(path):
+    # the cell without its constraint and pulse-width groups
+    library = liberty.read_library(path)
+    cell = library.groups("cell")[0]
+    for pin in cell.groups("pin"):
+        pin.items[:] = [item for item in pin.items
+                        if item[0] != "group" or (item[1].simple("timing_type") or "").strip('"') not in CHECKS]
+    return tree(cell, template_axes(library))
+
+
+def test_recheck_takes_a_constraint_on_a_refined_grid(tmp_path):
+    rise = RISE[:2] + [[0.052, 0.044, 0.036, 0.027]] + RISE[2:]
+    fall = FALL[:2] + [[0.047, 0.04, 0.033, 0.025]] + FALL[2:]
+    refined = CONSTRAINT_TEMPLATE.replace("4x4", "5x4").replace('"0.02, 0.1, 0.4, 1"', '"0.02, 0.1, 0.25, 0.4, 1"', 1)
+    kept, output, changes = recheck(
+        tmp_path, (SETUP, check_group("setup_rising", "CONSTRAINT_5x4", rise, fall)),
+        (CONSTRAINT_TEMPLATE, CONSTRAINT_TEMPLATE + refined), ('"0.052, 0.118"', '"0.055, 0.118"'),
+        # kept groups, which the rebuilt fragment holds with other values
+        ('"0.044, 0.049, 0.066, 0.165"', '"0.044, 0.049, 0.069, 0.165"'),
+        ('"0.0023, 0.0026, 0.0033"', '"0.0023, 0.0026, 0.0031"'), ('"0.0029, 0.0074"', '"0.0031, 0.0079"'),
+        ("      capacitance : 0.0023;", "      capacitance : 0.0025;"), ("value : 171.6;", "value : 180;"))
+    library = liberty.read_library(output)
+    grid = [[0.02, 0.1, 0.25, 0.4, 1], [0.02, 0.1, 0.4, 1]]
+    assert table(library, "sg13g2_buf_1", "rise_constraint") == ("CONSTRAINT_5x4", grid, rise)
+    assert {"pin": "A", "related_pin": "A", "when": "", "table": "setup_rising rise_constraint", "change": None,
+            "grids": [[4, 4], [5, 4]]} in changes
+    assert change(changes, "setup_rising fall_constraint", "A") is None
+
+    # 0.052 to 0.055 ns on the pulse width's own grid
+    pulse = next(entry for entry in changes if entry["table"] == "min_pulse_width rise_constraint")
+    assert pulse["change"] == pytest.approx((0.003, 0.052)) and pulse["grids"] == [[2], [2]]
+
+    assert unchecked(output) == unchecked(kept)
+    liberty.read_library(assemble([output, INV], tmp_path / "library.lib", lambda text: None))
+
+
+@pytest.mark.parametrize("first, last, expected", [
+    ("0.034", "0.045", (-0.005, 0.05)),
+    ("0.036", "0.048", (0.005, 0.031)),
+])
+def test_recheck_picks_the_largest_change(tmp_path, first, last, expected):
+    _, _, changes = recheck(tmp_path, ('"0.031, 0.025, 0.018, 0.012"', f'"{first}, 0.025, 0.018, 0.012"'),
+                            ('"0.083, 0.072, 0.061, 0.05"', f'"0.083, 0.072, 0.061, {last}"'))
+    assert change(changes, "setup_rising rise_constraint", "A") == pytest.approx(expected)
+    assert change(changes, "setup_rising fall_constraint", "A")[0] == 0
+    assert all(entry["grids"][0] == entry["grids"][1] for entry in changes)
+
+
+@pytest.mark.parametrize("kept_cut, rebuilt_cut, message", [
+    ((), [(SETUP, "")], r"pin A: rebuilt constraints \[\('A', 'min_pulse_width', ''\)\], and the fragment has "
+                        r"\[\('A', 'min_pulse_width', ''\), \('A', 'setup_rising', ''\)\]"),
+    ((), [(SETUP, SETUP + SETUP.replace("setup_rising", "hold_rising"))],
+     r"pin A: rebuilt constraints \[\('A', 'hold_rising', ''\), .*\], and the fragment has \[\('A', 'min_pulse_width'"),
+    ((), [(SETUP_RISE, "")], "pin A A setup_rising: 1 rise_constraint tables kept and 0 rebuilt"),
+    ([(SETUP_RISE, "")], (), "pin A A setup_rising: 0 rise_constraint tables kept and 1 rebuilt"),
+])
+def test_recheck_failures(tmp_path, kept_cut, rebuilt_cut, message):
+    kept = fragment(tmp_path, "kept.lib", BUF, *CHECKED, *kept_cut)
+    rebuilt = fragment(tmp_path, "rebuilt.lib", BUF, *CHECKED, *rebuilt_cut)
+    output = tmp_path / "out" / "sg13g2_buf_1.lib"
+    with pytest.raises(LibertyError, match=message):
+        rebuild_fragment(kept, rebuilt, output, "rebuilt for tests", lambda text: None, part="checks")
+    assert not output.exists()
+
+
+def test_arc_rebuild_leaves_constraints_alone(tmp_path):
+    kept = fragment(tmp_path, "kept.lib", BUF, *CHECKED)
+    output, _ = rebuild(tmp_path, kept, ('"0.031, 0.025, 0.018, 0.012"', '"0.034, 0.025, 0.018, 0.012"'))
+    assert SETUP in output.read_text()
+
+
+def test_unknown_part_fails(tmp_path):
+    with pytest.raises(ValueError, match="part pulses is neither arcs nor checks"):
+        rebuild_fragment(BUF, BUF, tmp_path / "sg13g2_buf_1.lib", "rebuilt for tests", lambda text: None, part="pulses")
+
+
+def test_recheck_of_a_scalar_pulse_width(tmp_path):
+    # the writer gives a pulse width with no slew as a scalar table
+    kept = fragment(tmp_path, "kept.lib", BUF, *POWERED)
+    changes = rebuild_fragment(kept, kept, tmp_path / "out.lib", "note", lambda text: None, part="checks")
+    pulses = [change for change in changes if change["table"].startswith("min_pulse_width")]
+    assert pulses and all(change["grids"] == [[], []] and change["change"] == (0.0, change["change"][1])
+                          for change in pulses)

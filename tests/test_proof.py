@@ -674,6 +674,14 @@ def test_selection_of_each_profile(config):
                                       "table": ("Q", "CLK", "rise_power"), "point": (0.45, 0.15)} in full["cases"]
 
 
+def test_proof_case_of_a_cell_the_profile_lacks_fails(config):
+    changed = copy.deepcopy(config)
+    changed["profile"]["ci"]["proof"]["cases"] = [{"corner": "slow_1p08V_125C", "cell": "sg13g2_dfrbpq_1",
+                                                    "table": ["Q", "CLK", "rise_power"], "point": [0.45, 0.15]}]
+    with pytest.raises(configuration.ConfigError, match="does not hold"):
+        proof.selection(changed, "ci")
+
+
 @pytest.mark.parametrize("case, words", [
     ({"corner": "slow_1p08V_125C", "cell": "sg13g2_dfrbpq_1", "table": ["Q", "CLK", "rise_power"]}, "each case"),
     ({"corner": "slow_1p08V_125C", "cell": "sg13g2_dfrbpq_1", "table": ["Q", "CLK", "cell_rise"],
@@ -691,7 +699,7 @@ def test_selection_of_each_profile(config):
 ])
 def test_garbled_proof_case_fails(config, case, words):
     changed = copy.deepcopy(config)
-    changed["profile"]["ci"]["proof"]["cases"] = [case]
+    changed["profile"]["ci"]["proof"]["cases"] = [{**case, "cell": "sg13g2_dfrbp_1"} if "cell" in case else case]
     with pytest.raises(configuration.ConfigError, match=words):
         proof.selection(changed, "ci")
 

@@ -498,3 +498,26 @@ def test_power_report_by_hand():
     # 812.4 and 403.3 core-s
     assert "took 1216 core-s at this corner" in text and "100 of them ran in the last run, which took 3620 s on 2 jobs" in text
     assert "load average of 1.5 before and 2.25 after" in text
+
+
+def test_constraints_report_by_hand():
+    def entry(pin, related_pin, table, grids, change):
+        return {"pin": pin, "related_pin": related_pin, "when": "", "table": table, "change": change, "grids": grids}
+
+    figures = {"sg13g2_dfrbp_1": [entry("D", "CLK", "setup_rising rise_constraint", [[4, 4], [5, 4]], None),
+                                  entry("D", "CLK", "hold_rising fall_constraint", [[4, 4], [4, 4]], (0.002, 0.031))],
+               "sg13g2_dlhq_1": [entry("GATE", "GATE", "min_pulse_width rise_constraint", [[6], [8]], None),
+                                 entry("D", "GATE", "setup_falling rise_constraint", [[4, 4], [4, 4]],
+                                       (-0.0004, 0.118))]}
+    run = {"jobs": 2, "load": [1.5, 2.25], "wall_seconds": 3620.4, "manifest": "build/full/manifest.json",
+           "core_seconds": {"sg13g2_dfrbp_1": 812.4, "sg13g2_dlhq_1": 403.3},
+           "simulated": {"sg13g2_dfrbp_1": 100.2, "sg13g2_dlhq_1": 0.0}}
+    text = report.constraints("slow_1p08V_125C", figures, run)
+    assert "| sg13g2_dfrbp_1 | CLK->D | setup_rising rise_constraint | 4x4 | 5x4 |  |" in text
+    # 2 ps of 31 ps, -0.4 ps of 118 ps
+    assert "| sg13g2_dfrbp_1 | CLK->D | hold_rising fall_constraint | 4x4 | 4x4 | +2.0 ps |" in text
+    assert "| sg13g2_dlhq_1 | GATE->D | setup_falling rise_constraint | 4x4 | 4x4 | -0.4 ps |" in text
+    assert "| sg13g2_dlhq_1 | GATE->GATE | min_pulse_width rise_constraint | 6 | 8 |  |" in text
+    # 812.4 and 403.3 core-s
+    assert "took 1216 core-s at this corner" in text and "100 of them ran in the last run, which took 3620 s on 2 jobs" in text
+    assert "load average of 1.5 before and 2.25 after" in text and "build/full/manifest.json" in text

@@ -256,6 +256,8 @@ def numbers_of(group, name, what):
 
 def table_numbers(group, templates, what):
     """A table's values and its axes, its own indices where it has them, else its template's."""
+    if group.names == ["scalar"]:
+        return [], numbers_of(group, "values", what)
     template = templates.get(group.names[0]) if group.names else None
     axes = [] if template is None else [values for _, values in liberty.template_axes(template, what)]
     for position, name in enumerate(("index_1", "index_2")):
@@ -290,7 +292,8 @@ def change_of(kept, rebuilt, templates, what):
     (old_axes, old_values), (new_axes, new_values) = (table_numbers(kept, templates[0], what),
                                                       table_numbers(rebuilt, templates[1], what))
     for axes, values in ((old_axes, old_values), (new_axes, new_values)):
-        if [len(row) for row in values] != [len(axes[-1])] * (len(axes[0]) if len(axes) > 1 else 1):
+        shape = [len(axes[-1])] * (len(axes[0]) if len(axes) > 1 else 1) if axes else [1]
+        if [len(row) for row in values] != shape:
             raise LibertyError(f"{what}: the values do not fill the grid")
     if old_axes != new_axes:
         return None

@@ -327,6 +327,59 @@ def command_power(arguments, config):
     return 0
 
 
+def command_constraints(arguments, config):
+    """The whole characterisation of built fragments again, and their constraint and pulse-width groups written
+    into each fragment, whose other tables stay."""
+    from vemta import assemble, characterize, liberty, proof, report
+
+    kit = Kit(config)
+    profile = configuration.profile(config, arguments.profile)
+    fragments = config["profile"][profile.name].get("fragments")
+    if not fragments:
+        raise configuration.ConfigError(f"profile '{profile.name}' writes no fragments, so vemta constraints has "
+                                        f"none to rebuild; the whole library comes from vemta characterize and liberty")
+    manifest = manifest_path(arguments.build, profile.name)
+    cells, corners, _ = configuration.profile_selection(config, profile.name, **chosen(arguments))
+    missing = [str(Path(fragments) / corner.name / f"{cell}.lib") for corner in corners for cell in cells
+               if not (Path(fragments) / corner.name / f"{cell}.lib").is_file()]
+    if missing:
+        raise LibertyError(f"no fragment to rebuild: {', '.join(missing)}")
+    result = characterize.run(config, kit, profile.name, arguments.build, arguments.jobs, manifest, cells,
+                              [corner.name for corner in corners])
+    update_manifest(arguments.build, profile.name, "characterize", result)
+    for line in result["failures"]:
+        print(f"FAIL {line}")
+    if result["failures"]:
+        return 1
+    rebuilt = Path(arguments.build) / "constraints"
+    for corner in corners:
+        record = {**config["corners"][corner.name], "name": corner.name}
+        folder = Path(fragments) / corner.name
+        figures, seconds, simulated = {}, {}, {}
+        for cell in cells:
+            output = rebuilt / corner.name / f"{cell}.lib"
+            liberty.write(record, [cell], Path(arguments.build) / "characterize", kit.root, output, profile.name,
+                          valid_temperatures=corner.valid_temperatures)
+            note = f"constraint and pulse-width tables from vemta constraints, profile {profile.name} ({manifest})"
+            figures[cell] = assemble.rebuild_fragment(folder / f"{cell}.lib", output, folder / f"{cell}.lib", note,
+                                                      part="checks")
+            seconds[cell] = result["runs"][f"{corner.name}/{cell}"]["core_seconds"]
+            simulated[cell] = result["runs"][f"{corner.name}/{cell}"]["simulated_core_seconds"]
+            # the rebuilt tables have not been proven yet
+            (folder / f"{cell}.proof.json").unlink(missing_ok=True)
+        run = {"jobs": result["jobs"], "load": result["runs"][f"{corner.name}/{cells[0]}"]["load"],
+               "wall_seconds": round(result["wall_seconds"], 1), "manifest": str(manifest), "core_seconds": seconds,
+               "simulated": simulated}
+        path = Path(fragments) / f"{corner.name}.constraints.md"
+        spice.write_atomic(path, report.constraints(corner.name, figures, run))
+        print(f"constraints: {path}")
+        library = Path(fragments) / f"{corner.name}.lib"
+        found = sorted(folder.glob("*.lib"))
+        assemble.assemble(found, library, omit=proof.omissions(proof.read_figures(folder)))
+        print(f"constraints: {library} assembled from {len(found)} fragments; make proof judges the rebuilt tables")
+    return 0
+
+
 def command_sigma(arguments, config):
     from vemta import sigma
 
@@ -406,6 +459,11 @@ def main(argv=None):
     sub.add_argument("--profile", default="full")
     selection(sub)
     sub.set_defaults(handler=command_power)
+    sub = commands.add_parser("constraints", help="constraint and pulse-width tables of built fragments, "
+                                                  "characterised again on refined grids while their other tables stay")
+    sub.add_argument("--profile", default="full")
+    selection(sub)
+    sub.set_defaults(handler=command_constraints)
     sub = commands.add_parser("sigma", help="LVF sigma by the sensitivity model and the kit's Monte Carlo")
     sub.add_argument("--profile", default="ci")
     selection(sub)

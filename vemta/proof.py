@@ -62,6 +62,11 @@ def selection(config, profile_name):
             raise configuration.ConfigError(f"profile '{profile_name}': proof {key} must be a list of {text}")
         found[key] = [item if length is None else tuple(item) for item in value]
     found["cases"] = cases_of(entry.get("cases", []), profile_name)
+    profile = config["profile"][profile_name]
+    for case in found["cases"]:
+        if case["cell"] not in profile.get("cells", []) or case["corner"] not in profile.get("corners", []):
+            raise configuration.ConfigError(f"profile '{profile_name}': proof case of {case['cell']} at "
+                                            f"{case['corner']} names a cell or corner that the profile does not hold")
     return found
 
 

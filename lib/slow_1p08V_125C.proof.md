@@ -10,32 +10,32 @@ Beside these points, single cases are judged where a direct run outside the proo
 
 | cell | kind | judged | within bound | nearest its bound or furthest past it | share of bound |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | constraint | 18 | 13 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint first: written -22.9 ps, direct -11.0 ps, -11.9 ps against 2.0 ps | 5.93 |
-| sg13g2_dfrbp_1 | pulse width | 9 | 0 | sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint last: written 159.3 ps, direct 3454.1 ps, -3294.8 ps against 172.7 ps | 19.08 |
+| sg13g2_dfrbp_1 | constraint | 18 | 18 | sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint last: written -339.3 ps, direct -347.2 ps, +7.9 ps against 17.4 ps | 0.46 |
+| sg13g2_dfrbp_1 | pulse width | 9 | 9 | sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 369.2 ps, direct 352.4 ps, +16.8 ps against 17.6 ps | 0.95 |
 | sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.005578, direct 0.0056551, -1.36% against 5% | 0.27 |
 | sg13g2_dfrbp_1 | capacitance state | 20 | 12 | sg13g2_dfrbp_1 D rise_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0019989, direct 0.0012494, +59.99% against 5% | 12.00 |
 | sg13g2_dfrbp_1 | leakage | 13 | 13 | sg13g2_dfrbp_1 leakage_power !CLK&!D&RESET_B&!Q&Q_N: written 2357.8, direct 2349.1, +0.37% against 5% | 0.07 |
 | sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0075314, direct 0.0075131, +0.24% against 5% | 0.05 |
-| sg13g2_dfrbp_2 | constraint | 18 | 13 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written -5.5 ps, direct 5.6 ps, -11.1 ps against 2.0 ps | 5.56 |
-| sg13g2_dfrbp_2 | pulse width | 9 | 0 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 191.6 ps, direct 3454.1 ps, -3262.5 ps against 172.7 ps | 18.89 |
+| sg13g2_dfrbp_2 | constraint | 18 | 18 | sg13g2_dfrbp_2 CLK->D hold_rising fall_constraint last: written -331.5 ps, direct -339.3 ps, +7.8 ps against 17.0 ps | 0.46 |
+| sg13g2_dfrbp_2 | pulse width | 9 | 8 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 369.8 ps, direct 352.0 ps, +17.8 ps against 17.6 ps | 1.01 |
 | sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0056226, direct 0.0056996, -1.35% against 5% | 0.27 |
 | sg13g2_dfrbp_2 | capacitance state | 20 | 12 | sg13g2_dfrbp_2 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0017729, direct 0.0011284, +57.12% against 5% | 11.42 |
 | sg13g2_dfrbp_2 | leakage | 13 | 13 | sg13g2_dfrbp_2 leakage_power !CLK&D&RESET_B&Q&!Q_N: written 3451.8, direct 3432.7, +0.56% against 5% | 0.11 |
 | sg13g2_dfrbp_2 | power | 12 | 12 | sg13g2_dfrbp_2 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0075286, direct 0.0075119, +0.22% against 5% | 0.04 |
-| sg13g2_dfrbpq_1 | constraint | 18 | 13 | sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -49.8 ps, direct -36.3 ps, -13.6 ps against 2.0 ps | 6.79 |
-| sg13g2_dfrbpq_1 | pulse width | 9 | 0 | sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint last: written 127.5 ps, direct 3454.1 ps, -3326.6 ps against 172.7 ps | 19.26 |
+| sg13g2_dfrbpq_1 | constraint | 18 | 18 | sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -37.2 ps, direct -36.3 ps, -0.9 ps against 2.0 ps | 0.47 |
+| sg13g2_dfrbpq_1 | pulse width | 9 | 7 | sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint first: written 339.1 ps, direct 322.4 ps, +16.7 ps against 16.1 ps | 1.04 |
 | sg13g2_dfrbpq_1 | capacitance | 6 | 6 | sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0055837, direct 0.0056615, -1.37% against 5% | 0.27 |
 | sg13g2_dfrbpq_1 | capacitance state | 20 | 12 | sg13g2_dfrbpq_1 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0019988, direct 0.0012494, +59.98% against 5% | 12.00 |
 | sg13g2_dfrbpq_1 | leakage | 13 | 13 | sg13g2_dfrbpq_1 leakage_power CLK&!D&RESET_B&Q: written 2383.5, direct 2395.4, -0.50% against 5% | 0.10 |
 | sg13g2_dfrbpq_1 | power | 10 | 10 | sg13g2_dfrbpq_1 CLK rise_power !D&RESET_B&!Q: written 0.0075274, direct 0.0075111, +0.22% against 5% | 0.04 |
-| sg13g2_dfrbpq_2 | constraint | 18 | 13 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -47.3 ps, direct -35.1 ps, -12.2 ps against 2.0 ps | 6.08 |
-| sg13g2_dfrbpq_2 | pulse width | 9 | 0 | sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint last: written 129.5 ps, direct 3454.1 ps, -3324.6 ps against 172.7 ps | 19.25 |
+| sg13g2_dfrbpq_2 | constraint | 18 | 18 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -36.9 ps, direct -35.1 ps, -1.8 ps against 2.0 ps | 0.91 |
+| sg13g2_dfrbpq_2 | pulse width | 9 | 7 | sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 368.0 ps, direct 348.7 ps, +19.3 ps against 17.4 ps | 1.10 |
 | sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0056209, direct 0.0056985, -1.36% against 5% | 0.27 |
 | sg13g2_dfrbpq_2 | capacitance state | 20 | 12 | sg13g2_dfrbpq_2 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0017728, direct 0.0011284, +57.11% against 5% | 11.42 |
 | sg13g2_dfrbpq_2 | leakage | 13 | 13 | sg13g2_dfrbpq_2 leakage_power CLK&!D&RESET_B&Q: written 2464.7, direct 2477.4, -0.51% against 5% | 0.10 |
 | sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0075221, direct 0.007504, +0.24% against 5% | 0.05 |
-| sg13g2_dlhq_1 | constraint | 12 | 7 | sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 4.4 ps, direct -0.3 ps, +4.7 ps against 2.0 ps | 2.35 |
-| sg13g2_dlhq_1 | pulse width | 3 | 0 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 137.2 ps, direct 3454.1 ps, -3316.9 ps against 172.7 ps | 19.21 |
+| sg13g2_dlhq_1 | constraint | 12 | 12 | sg13g2_dlhq_1 GATE->D setup_falling fall_constraint first: written 18.7 ps, direct 17.8 ps, +0.9 ps against 2.0 ps | 0.44 |
+| sg13g2_dlhq_1 | pulse width | 3 | 3 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_dlhq_1 | capacitance | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=0 Q=0: written 0.0028026, direct 0.0028045, -0.07% against 5% | 0.01 |
 | sg13g2_dlhq_1 | capacitance state | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=1 Q=1: written 0.0028026, direct 0.0028045, -0.07% against 5% | 0.01 |
 | sg13g2_dlhq_1 | leakage | 7 | 7 | sg13g2_dlhq_1 leakage_power !GATE&D&Q: written 1544, direct 1526.4, +1.15% against 5% | 0.23 |
@@ -43,78 +43,30 @@ Beside these points, single cases are judged where a direct run outside the proo
 | sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A fall_capacitance Y=1: written 0.0029749, direct 0.0029762, -0.04% against 5% | 0.01 |
 | sg13g2_inv_1 | leakage | 3 | 3 | sg13g2_inv_1 leakage_power !A: written 131.91, direct 131.91, +0.00% against 5% | 0.00 |
 | sg13g2_inv_1 | power | 2 | 2 | sg13g2_inv_1 A->Y fall_power: written -0.00014619, direct -0.00014658, -0.26% against 5% | 0.05 |
-| sg13g2_sdfbbp_1 | constraint | 48 | 36 | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint first: written -4.2 ps, direct -11.0 ps, +6.9 ps against 2.0 ps | 3.44 |
-| sg13g2_sdfbbp_1 | pulse width | 12 | 1 | sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 146.7 ps, direct 3454.1 ps, -3307.4 ps against 172.7 ps | 19.15 |
+| sg13g2_sdfbbp_1 | constraint | 48 | 48 | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint last: written 196.8 ps, direct 191.6 ps, +5.2 ps against 9.6 ps | 0.54 |
+| sg13g2_sdfbbp_1 | pulse width | 12 | 10 | sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 371.0 ps, direct 322.4 ps, +48.6 ps against 16.1 ps | 3.02 |
 | sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0015292, direct 0.0015901, -3.83% against 5% | 0.77 |
 | sg13g2_sdfbbp_1 | capacitance state | 182 | 110 | sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0022745, direct 0.0014365, +58.34% against 5% | 11.67 |
 | sg13g2_sdfbbp_1 | leakage | 26 | 26 | sg13g2_sdfbbp_1 leakage_power !CLK&!D&RESET_B&SCD&SCE&SET_B&Q&!Q_N: written 3896.7, direct 3784.6, +2.96% against 5% | 0.59 |
 | sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 8.775e-05, direct 7.7898e-05, +12.65% against 5% | 2.53 |
-| sg13g2_slgcp_1 | constraint | 24 | 20 | sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint first: written 144.9 ps, direct 132.0 ps, +13.0 ps against 6.6 ps | 1.96 |
-| sg13g2_slgcp_1 | pulse width | 3 | 0 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 211.7 ps, direct 3454.1 ps, -3242.4 ps against 172.7 ps | 18.77 |
+| sg13g2_slgcp_1 | constraint | 24 | 24 | sg13g2_slgcp_1 CLK->GATE hold_rising fall_constraint last: written -324.7 ps, direct -332.5 ps, +7.8 ps against 16.6 ps | 0.47 |
+| sg13g2_slgcp_1 | pulse width | 3 | 3 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 SCE rise_capacitance CLK=0 GATE=0 GCLK=0: written 0.0022155, direct 0.0022408, -1.13% against 5% | 0.23 |
 | sg13g2_slgcp_1 | capacitance state | 22 | 4 | sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.0025973, direct 0.0015682, +65.63% against 5% | 13.13 |
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power !CLK&GATE&!SCE&!GCLK: written 1825, direct 1793.3, +1.77% against 5% | 0.35 |
 | sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.0011264, direct 0.0011168, +0.86% against 5% | 0.17 |
 
-57 tables miss their bound and are left out of lib/slow_1p08V_125C.lib, each with its measured error at every judged point that missed:
+9 tables miss their bound and are left out of lib/slow_1p08V_125C.lib, each with its measured error at every judged point that missed:
 
-- sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint first: written 273.6 ps, direct 249.4 ps, +24.1 ps against 12.5 ps
-- sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint first: written 218.7 ps, direct 201.1 ps, +17.6 ps against 10.1 ps
-- sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint first: written -22.9 ps, direct -11.0 ps, -11.9 ps against 2.0 ps
-- sg13g2_dfrbp_1 CLK->RESET_B recovery_rising rise_constraint first: written 281.1 ps, direct 257.7 ps, +23.4 ps against 12.9 ps
-- sg13g2_dfrbp_1 CLK->RESET_B removal_rising rise_constraint first: written -216.7 ps, direct -205.9 ps, -10.9 ps against 10.3 ps
-- sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint first: written 159.3 ps, direct 322.4 ps, -163.1 ps against 16.1 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint between: written 159.3 ps, direct 1546.0 ps, -1386.7 ps against 77.3 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint last: written 159.3 ps, direct 3454.1 ps, -3294.8 ps against 172.7 ps
-- sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint first: written 267.9 ps, direct 322.4 ps, -54.5 ps against 16.1 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint between: written 267.9 ps, direct 1546.0 ps, -1278.2 ps against 77.3 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint last: written 267.9 ps, direct 3454.1 ps, -3186.2 ps against 172.7 ps
-- sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 188.1 ps, direct 352.4 ps, -164.3 ps against 17.6 ps; sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 188.1 ps, direct 1546.0 ps, -1357.9 ps against 77.3 ps; sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 188.1 ps, direct 3454.1 ps, -3266.0 ps against 172.7 ps
-- sg13g2_dfrbp_2 CLK->D setup_rising rise_constraint first: written 260.2 ps, direct 237.1 ps, +23.1 ps against 11.9 ps
-- sg13g2_dfrbp_2 CLK->D setup_rising fall_constraint first: written 212.4 ps, direct 194.9 ps, +17.5 ps against 9.7 ps
-- sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written -5.5 ps, direct 5.6 ps, -11.1 ps against 2.0 ps
-- sg13g2_dfrbp_2 CLK->RESET_B recovery_rising rise_constraint first: written 269.6 ps, direct 247.1 ps, +22.5 ps against 12.4 ps
-- sg13g2_dfrbp_2 CLK->RESET_B removal_rising rise_constraint first: written -212.7 ps, direct -202.0 ps, -10.7 ps against 10.1 ps
-- sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint first: written 211.8 ps, direct 322.4 ps, -110.6 ps against 16.1 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint between: written 211.8 ps, direct 1546.0 ps, -1334.3 ps against 77.3 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint last: written 211.8 ps, direct 3454.1 ps, -3242.3 ps against 172.7 ps
-- sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint first: written 260.4 ps, direct 322.4 ps, -61.9 ps against 16.1 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint between: written 260.4 ps, direct 1546.0 ps, -1285.6 ps against 77.3 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint last: written 260.4 ps, direct 3454.1 ps, -3193.7 ps against 172.7 ps
-- sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 191.6 ps, direct 352.0 ps, -160.4 ps against 17.6 ps; sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint between: written 191.6 ps, direct 1546.0 ps, -1354.5 ps against 77.3 ps; sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 191.6 ps, direct 3454.1 ps, -3262.5 ps against 172.7 ps
-- sg13g2_dfrbpq_1 CLK->D setup_rising rise_constraint first: written 275.4 ps, direct 250.9 ps, +24.5 ps against 12.5 ps
-- sg13g2_dfrbpq_1 CLK->D setup_rising fall_constraint first: written 216.3 ps, direct 198.8 ps, +17.5 ps against 9.9 ps
-- sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -49.8 ps, direct -36.3 ps, -13.6 ps against 2.0 ps
-- sg13g2_dfrbpq_1 CLK->RESET_B recovery_rising rise_constraint first: written 282.9 ps, direct 259.2 ps, +23.6 ps against 13.0 ps
-- sg13g2_dfrbpq_1 CLK->RESET_B removal_rising rise_constraint first: written -214.6 ps, direct -203.8 ps, -10.8 ps against 10.2 ps
-- sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint first: written 127.5 ps, direct 322.4 ps, -194.9 ps against 16.1 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint between: written 127.5 ps, direct 1546.0 ps, -1418.5 ps against 77.3 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint last: written 127.5 ps, direct 3454.1 ps, -3326.6 ps against 172.7 ps
-- sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint first: written 273.6 ps, direct 322.4 ps, -48.7 ps against 16.1 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint between: written 273.6 ps, direct 1546.0 ps, -1272.4 ps against 77.3 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint last: written 273.6 ps, direct 3454.1 ps, -3180.5 ps against 172.7 ps
-- sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 184.8 ps, direct 350.1 ps, -165.3 ps against 17.5 ps; sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 184.8 ps, direct 1546.0 ps, -1361.2 ps against 77.3 ps; sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 184.8 ps, direct 3454.1 ps, -3269.3 ps against 172.7 ps
-- sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint first: written 268.6 ps, direct 243.9 ps, +24.6 ps against 12.2 ps
-- sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint first: written 208.3 ps, direct 191.1 ps, +17.2 ps against 9.6 ps
-- sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -47.3 ps, direct -35.1 ps, -12.2 ps against 2.0 ps
-- sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint first: written 277.2 ps, direct 253.8 ps, +23.4 ps against 12.7 ps
-- sg13g2_dfrbpq_2 CLK->RESET_B removal_rising rise_constraint first: written -208.7 ps, direct -198.0 ps, -10.7 ps against 9.9 ps
-- sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint first: written 129.5 ps, direct 322.4 ps, -192.9 ps against 16.1 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint between: written 129.5 ps, direct 1546.0 ps, -1416.5 ps against 77.3 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint last: written 129.5 ps, direct 3454.1 ps, -3324.6 ps against 172.7 ps
-- sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint first: written 275.1 ps, direct 322.4 ps, -47.2 ps against 16.1 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint between: written 275.1 ps, direct 1546.0 ps, -1270.9 ps against 77.3 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint last: written 275.1 ps, direct 3454.1 ps, -3179.0 ps against 172.7 ps
-- sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 184.1 ps, direct 348.7 ps, -164.6 ps against 17.4 ps; sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint between: written 184.1 ps, direct 1546.0 ps, -1362.0 ps against 77.3 ps; sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 184.1 ps, direct 3454.1 ps, -3270.0 ps against 172.7 ps
-- sg13g2_dlhq_1 GATE->D setup_falling fall_constraint first: written 15.8 ps, direct 17.8 ps, -2.1 ps against 2.0 ps; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint between: written 43.2 ps, direct 40.1 ps, +3.1 ps against 2.0 ps; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint last: written 26.8 ps, direct 24.1 ps, +2.8 ps against 2.0 ps
-- sg13g2_dlhq_1 GATE->D hold_falling rise_constraint first: written -157.5 ps, direct -167.4 ps, +9.9 ps against 8.4 ps
-- sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 4.4 ps, direct -0.3 ps, +4.7 ps against 2.0 ps
-- sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint first: written 137.2 ps, direct 322.4 ps, -185.1 ps against 16.1 ps; sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint between: written 137.2 ps, direct 1546.0 ps, -1408.8 ps against 77.3 ps; sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 137.2 ps, direct 3454.1 ps, -3316.9 ps against 172.7 ps
-- sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint first: written 263.7 ps, direct 241.5 ps, +22.2 ps against 12.1 ps
-- sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint first: written 285.4 ps, direct 265.5 ps, +20.0 ps against 13.3 ps
-- sg13g2_sdfbbp_1 CLK->D hold_rising rise_constraint first: written -202.2 ps, direct -192.1 ps, -10.1 ps against 9.6 ps
-- sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint first: written -156.3 ps, direct -140.9 ps, -15.4 ps against 7.0 ps
-- sg13g2_sdfbbp_1 CLK->SCD setup_rising rise_constraint first: written 296.6 ps, direct 276.5 ps, +20.1 ps against 13.8 ps
-- sg13g2_sdfbbp_1 CLK->SCD hold_rising fall_constraint first: written -184.5 ps, direct -175.6 ps, -8.9 ps against 8.8 ps
-- sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint first: written -131.1 ps, direct -120.4 ps, -10.7 ps against 6.0 ps
-- sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint first: written 79.7 ps, direct 73.6 ps, +6.1 ps against 3.7 ps
-- sg13g2_sdfbbp_1 CLK->RESET_B removal_rising rise_constraint first: written -18.0 ps, direct -15.6 ps, -2.4 ps against 2.0 ps
-- sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint first: written -4.2 ps, direct -11.0 ps, +6.9 ps against 2.0 ps; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint between: written 63.7 ps, direct 54.6 ps, +9.1 ps against 2.7 ps; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint last: written 219.0 ps, direct 191.6 ps, +27.4 ps against 9.6 ps
-- sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint first: written 173.1 ps, direct 322.4 ps, -149.3 ps against 16.1 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint between: written 173.1 ps, direct 1546.0 ps, -1372.9 ps against 77.3 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint last: written 173.1 ps, direct 3454.1 ps, -3281.0 ps against 172.7 ps
-- sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint between: written 329.3 ps, direct 1546.0 ps, -1216.7 ps against 77.3 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint last: written 329.3 ps, direct 3454.1 ps, -3124.8 ps against 172.7 ps
-- sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 235.6 ps, direct 322.4 ps, -86.8 ps against 16.1 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 235.6 ps, direct 1546.0 ps, -1310.4 ps against 77.3 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 235.6 ps, direct 3454.1 ps, -3218.5 ps against 172.7 ps
-- sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint first: written 146.7 ps, direct 322.4 ps, -175.7 ps against 16.1 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint between: written 146.7 ps, direct 1546.0 ps, -1399.3 ps against 77.3 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 146.7 ps, direct 3454.1 ps, -3307.4 ps against 172.7 ps
+- sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 369.8 ps, direct 352.0 ps, +17.8 ps against 17.6 ps
+- sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint first: written 339.1 ps, direct 322.4 ps, +16.7 ps against 16.1 ps
+- sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 368.2 ps, direct 350.1 ps, +18.1 ps against 17.5 ps
+- sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint first: written 339.7 ps, direct 322.4 ps, +17.4 ps against 16.1 ps
+- sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 368.0 ps, direct 348.7 ps, +19.3 ps against 17.4 ps
+- sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 371.0 ps, direct 322.4 ps, +48.6 ps against 16.1 ps
+- sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 338.8 ps, direct 322.4 ps, +16.5 ps against 16.1 ps
 - sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.028384, direct 0.026735, +6.17% against 5%
 - sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 8.775e-05, direct 7.7898e-05, +12.65% against 5%
-- sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint first: written 198.3 ps, direct 184.4 ps, +14.0 ps against 9.2 ps
-- sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint first: written 144.9 ps, direct 132.0 ps, +13.0 ps against 6.6 ps
-- sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint first: written 204.0 ps, direct 189.0 ps, +15.0 ps against 9.4 ps
-- sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint first: written 142.8 ps, direct 133.4 ps, +9.4 ps against 6.7 ps
-- sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint first: written 211.7 ps, direct 322.4 ps, -110.6 ps against 16.1 ps; sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint between: written 211.7 ps, direct 1546.0 ps, -1334.3 ps against 77.3 ps; sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 211.7 ps, direct 3454.1 ps, -3242.4 ps against 172.7 ps
 
 A Liberty pin holds one capacitance, measured in one state. In 122 other states that keep the outputs the pin's capacitance lies more than 5% from it; they gate nothing and stand on signoff/pending:
 
@@ -254,4 +206,4 @@ A Liberty pin holds one capacitance, measured in one state. In 122 other states 
 | sg13g2_sdfbbp_1 | 476 | 53 | 742 | 64 | 11 | 1346 |
 | sg13g2_slgcp_1 | 124 | 4 | 41 | 9 | 2 | 180 |
 
-Core-seconds as each deck measured them when it ran. Of the 2516 core-s, 0 ran in the last run, on 8 jobs at a load average of 8.6 to 8.6, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 2516 core-s, 0 ran in the last run, on 4 jobs at a load average of 17.5 to 17.5, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
