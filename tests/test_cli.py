@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 from vemta import cli
 
@@ -17,3 +18,18 @@ def test_stage_without_runs_is_replaced(tmp_path):
     cli.update_manifest(tmp_path, "ci", "fit", {"passed": False})
     cli.update_manifest(tmp_path, "ci", "fit", {"passed": True})
     assert json.loads(cli.manifest_path(tmp_path, "ci").read_text())["stages"]["fit"] == {"passed": True}
+
+
+def test_rebuild_of_a_profile_without_fragments_fails(capsys):
+    for command in ("power", "constraints"):
+        assert cli.main(["--build", "build/none", command, "--profile", "ci"]) == 2
+        assert "writes no fragments" in capsys.readouterr().err
+
+
+def test_rebuild_of_a_missing_fragment_fails(tmp_path, capsys):
+    text = Path("vemta.toml").read_text().replace('fragments = "lib"', f'fragments = "{tmp_path}"')
+    config = tmp_path / "vemta.toml"
+    config.write_text(text)
+    assert cli.main(["--config", str(config), "--build", str(tmp_path / "build"), "constraints", "--cells",
+                     "sg13g2_dfrbp_1", "--corners", "slow_1p08V_125C"]) == 2
+    assert "no fragment to rebuild" in capsys.readouterr().err

@@ -140,9 +140,10 @@ def left_out_setups(library):
     return found
 
 
-def check_parts(text, unchecked=()):
-    """Every part's paths must be timed, except a path whose capturing pin has no setup check in any of the
-    cells that its pattern names (unchecked lists those the library lacks), which must have none."""
+def check_parts(text, unchecked=(), used=None):
+    """Every part's paths must be timed, except a path whose capturing pin has no setup check in the cells of
+    its pattern that the part holds (used, by part; unchecked lists those the library lacks), which must have
+    none."""
     parts = parse_parts(text)
     assert set(parts) == set(PARTS), text
     for part, wanted in PATHS.items():
@@ -151,7 +152,8 @@ def check_parts(text, unchecked=()):
                      if matches(path["pins"][0], *launch) and matches(path["pins"][-1], *capture)
                      and (through is None or any(matches(row, *through) for row in path["pins"][1:-1]))
                      and all(row[0].startswith(f"{part}/") for row in path["pins"])]
-            named = {(cell, pin) for cell, pin in CAPTURING if re.fullmatch(capture[1], cell) and pin == capture[0]}
+            named = {(cell, pin) for cell, pin in CAPTURING if re.fullmatch(capture[1], cell) and pin == capture[0]
+                     and (used is None or cell in used[part])}
             lacking = named & set(unchecked)
             # which of the cells the mapping picks is its own choice, so only all or none may lack the check
             assert not lacking or lacking == named, f"{part}: only {sorted(lacking)} of {sorted(named)} lack a setup"
@@ -212,7 +214,8 @@ def test_every_part_has_a_timed_path(folder, source):
     held, cells = setup_pins(library)
     unchecked = {(cell, pin) for cell, pin in CAPTURING if cell in cells and (cell, pin) not in held}
     assert unchecked == (left_out_setups(library) & CAPTURING) - held, (unchecked, left_out_setups(library))
-    check_parts(text, unchecked)
+    netlist, _ = map_design(library, folder)
+    check_parts(text, unchecked, {part: {cell for cell, _, _ in instances(netlist, part)} for part in PARTS})
 
 
 def test_made_up_clock_to_q_is_timed_with_its_sigma(folder):

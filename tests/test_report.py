@@ -521,3 +521,12 @@ def test_constraints_report_by_hand():
     # 812.4 and 403.3 core-s
     assert "took 1216 core-s at this corner" in text and "100 of them ran in the last run, which took 3620 s on 2 jobs" in text
     assert "load average of 1.5 before and 2.25 after" in text and "build/full/manifest.json" in text
+
+
+def test_constraints_report_names_a_cell_that_kept_its_tables():
+    line = "sg13g2_dfrbpq_1 low_1p08V_125C: hold_rising rise_constraint of D: the stage found -0.1314 ns"
+    run = {"jobs": 8, "load": [1.0, 2.0], "wall_seconds": 10.0, "manifest": "build/full/manifest.json",
+           "core_seconds": {"sg13g2_dfrbpq_1": 500.0}, "simulated": {"sg13g2_dfrbpq_1": 0.0}}
+    text = report.constraints("low_1p08V_125C", {"sg13g2_dfrbpq_1": [line]}, run)
+    assert f"- {line}" in text and "keeps its old constraint and pulse-width tables" in text
+    assert "| sg13g2_dfrbpq_1 |" not in text

@@ -281,102 +281,77 @@ def command_power(arguments, config):
     """The arcs, input pins and leakage of built fragments again, and their timing-arc, internal-power and pin
     capacitance tables written into each fragment, whose constraint, pulse-width, ocv sigma and leakage tables
     stay."""
-    from vemta import assemble, characterize, liberty, proof, report
-
-    kit = Kit(config)
-    profile = configuration.profile(config, arguments.profile)
-    fragments = config["profile"][profile.name].get("fragments")
-    if not fragments:
-        raise configuration.ConfigError(f"profile '{profile.name}' writes no fragments, so vemta power has none to "
-                                        f"rebuild; the whole library comes from vemta characterize and liberty")
-    manifest = manifest_path(arguments.build, profile.name)
-    selected = chosen(arguments)
-    cells, corners, _ = configuration.profile_selection(config, profile.name, **selected)
-    missing = [str(Path(fragments) / corner.name / f"{cell}.lib") for corner in corners for cell in cells
-               if not (Path(fragments) / corner.name / f"{cell}.lib").is_file()]
-    if missing:
-        raise LibertyError(f"no fragment to rebuild: {', '.join(missing)}")
-    result = characterize.run(config, kit, profile.name, arguments.build, arguments.jobs, manifest, cells,
-                              [corner.name for corner in corners], energy_only=True)
-    update_manifest(arguments.build, profile.name, "power", result)
-    rebuilt = Path(arguments.build) / "power"
-    for corner in corners:
-        record = {**config["corners"][corner.name], "name": corner.name}
-        folder = Path(fragments) / corner.name
-        figures, seconds, simulated = {}, {}, {}
-        for cell in cells:
-            output = rebuilt / corner.name / f"{cell}.lib"
-            liberty.write(record, [cell], rebuilt, kit.root, output, profile.name,
-                          valid_temperatures=corner.valid_temperatures)
-            note = f"timing-arc, internal-power and pin capacitance tables from vemta power, profile {profile.name} ({manifest})"
-            figures[cell] = assemble.rebuild_fragment(folder / f"{cell}.lib", output, folder / f"{cell}.lib", note)
-            seconds[cell] = result["runs"][f"{corner.name}/{cell}"]["core_seconds"]
-            simulated[cell] = result["runs"][f"{corner.name}/{cell}"]["simulated_core_seconds"]
-            # the rebuilt tables have not been proven yet
-            (folder / f"{cell}.proof.json").unlink(missing_ok=True)
-        run = {"jobs": result["jobs"], "load": result["runs"][f"{corner.name}/{cells[0]}"]["load"],
-               "wall_seconds": round(result["wall_seconds"], 1), "manifest": str(manifest), "core_seconds": seconds,
-               "simulated": simulated}
-        path = Path(fragments) / f"{corner.name}.power.md"
-        spice.write_atomic(path, report.power(corner.name, figures, run))
-        print(f"power: {path}")
-        library = Path(fragments) / f"{corner.name}.lib"
-        found = sorted(folder.glob("*.lib"))
-        assemble.assemble(found, library, omit=proof.omissions(proof.read_figures(folder)))
-        print(f"power: {library} assembled from {len(found)} fragments; make proof judges the rebuilt tables")
-    return 0
+    return rebuild_fragments(arguments, config, "arcs")
 
 
 def command_constraints(arguments, config):
     """The whole characterisation of built fragments again, and their constraint and pulse-width groups written
     into each fragment, whose other tables stay."""
+    return rebuild_fragments(arguments, config, "checks")
+
+
+def rebuild_fragments(arguments, config, part):
     from vemta import assemble, characterize, liberty, proof, report
 
+    command, folder_name, what, writer = {
+        "arcs": ("power", "power", "timing-arc, internal-power and pin capacitance tables", report.power),
+        "checks": ("constraints", "constraints", "constraint and pulse-width tables", report.constraints)}[part]
     kit = Kit(config)
     profile = configuration.profile(config, arguments.profile)
     fragments = config["profile"][profile.name].get("fragments")
     if not fragments:
-        raise configuration.ConfigError(f"profile '{profile.name}' writes no fragments, so vemta constraints has "
-                                        f"none to rebuild; the whole library comes from vemta characterize and liberty")
+        raise configuration.ConfigError(f"profile '{profile.name}' writes no fragments, so vemta {command} has none "
+                                        f"to rebuild; the whole library comes from vemta characterize and liberty")
     manifest = manifest_path(arguments.build, profile.name)
     cells, corners, _ = configuration.profile_selection(config, profile.name, **chosen(arguments))
     missing = [str(Path(fragments) / corner.name / f"{cell}.lib") for corner in corners for cell in cells
                if not (Path(fragments) / corner.name / f"{cell}.lib").is_file()]
     if missing:
         raise LibertyError(f"no fragment to rebuild: {', '.join(missing)}")
+    energy_only = part == "arcs"
     result = characterize.run(config, kit, profile.name, arguments.build, arguments.jobs, manifest, cells,
-                              [corner.name for corner in corners])
-    update_manifest(arguments.build, profile.name, "characterize", result)
+                              [corner.name for corner in corners], energy_only=energy_only)
+    update_manifest(arguments.build, profile.name, "power" if energy_only else "characterize", result)
     for line in result["failures"]:
         print(f"FAIL {line}")
-    if result["failures"]:
+    # a cell whose own check failed keeps its old tables, and the report says so
+    failed = {}
+    for line in result["failures"]:
+        failed.setdefault(tuple(line.split(":")[0].split(" ")[:2]), []).append(line)
+    if failed and energy_only:
         return 1
-    rebuilt = Path(arguments.build) / "constraints"
+    characterized = Path(arguments.build) / ("power" if energy_only else "characterize")
+    rebuilt = Path(arguments.build) / folder_name
     for corner in corners:
         record = {**config["corners"][corner.name], "name": corner.name}
         folder = Path(fragments) / corner.name
         figures, seconds, simulated = {}, {}, {}
         for cell in cells:
+            if (cell, corner.name) in failed:
+                figures[cell] = failed[(cell, corner.name)]
+                print(f"{command}: {cell} at {corner.name} keeps its old {what}, since its own check failed")
+                continue
             output = rebuilt / corner.name / f"{cell}.lib"
-            liberty.write(record, [cell], Path(arguments.build) / "characterize", kit.root, output, profile.name,
+            liberty.write(record, [cell], characterized, kit.root, output, profile.name,
                           valid_temperatures=corner.valid_temperatures)
-            note = f"constraint and pulse-width tables from vemta constraints, profile {profile.name} ({manifest})"
+            note = f"{what} from vemta {command}, profile {profile.name} ({manifest})"
             figures[cell] = assemble.rebuild_fragment(folder / f"{cell}.lib", output, folder / f"{cell}.lib", note,
-                                                      part="checks")
-            seconds[cell] = result["runs"][f"{corner.name}/{cell}"]["core_seconds"]
-            simulated[cell] = result["runs"][f"{corner.name}/{cell}"]["simulated_core_seconds"]
+                                                      part=part)
             # the rebuilt tables have not been proven yet
             (folder / f"{cell}.proof.json").unlink(missing_ok=True)
+        for cell in cells:
+            seconds[cell] = result["runs"][f"{corner.name}/{cell}"]["core_seconds"]
+            simulated[cell] = result["runs"][f"{corner.name}/{cell}"]["simulated_core_seconds"]
         run = {"jobs": result["jobs"], "load": result["runs"][f"{corner.name}/{cells[0]}"]["load"],
                "wall_seconds": round(result["wall_seconds"], 1), "manifest": str(manifest), "core_seconds": seconds,
                "simulated": simulated}
-        path = Path(fragments) / f"{corner.name}.constraints.md"
-        spice.write_atomic(path, report.constraints(corner.name, figures, run))
-        print(f"constraints: {path}")
+        path = Path(fragments) / f"{corner.name}.{command}.md"
+        spice.write_atomic(path, writer(corner.name, figures, run))
+        print(f"{command}: {path}")
         library = Path(fragments) / f"{corner.name}.lib"
         found = sorted(folder.glob("*.lib"))
         assemble.assemble(found, library, omit=proof.omissions(proof.read_figures(folder)))
-        print(f"constraints: {library} assembled from {len(found)} fragments; make proof judges the rebuilt tables")
+        print(f"{command}: {library} assembled from {len(found)} fragments; make proof judges the rebuilt tables")
     return 0
 
 

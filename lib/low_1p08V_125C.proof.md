@@ -10,14 +10,14 @@ Beside these points, single cases are judged where a direct run outside the proo
 
 | cell | kind | judged | within bound | nearest its bound or furthest past it | share of bound |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | constraint | 19 | 14 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint case 0.25/0.8: written -41.8 ps, direct -58.9 ps, +17.1 ps against 2.9 ps | 5.82 |
-| sg13g2_dfrbp_1 | pulse width | 9 | 0 | sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint last: written 124.6 ps, direct 3454.1 ps, -3329.5 ps against 172.7 ps | 19.28 |
+| sg13g2_dfrbp_1 | constraint | 19 | 18 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint case 0.25/0.8: written -53.7 ps, direct -58.9 ps, +5.2 ps against 2.9 ps | 1.77 |
+| sg13g2_dfrbp_1 | pulse width | 9 | 9 | sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 331.2 ps, direct 322.4 ps, +8.8 ps against 16.1 ps | 0.55 |
 | sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0057284, direct 0.0057957, -1.16% against 5% | 0.23 |
 | sg13g2_dfrbp_1 | capacitance state | 22 | 14 | sg13g2_dfrbp_1 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0020411, direct 0.001205, +69.39% against 5% | 13.88 |
 | sg13g2_dfrbp_1 | leakage | 13 | 13 | sg13g2_dfrbp_1 leakage_power !CLK&!D&RESET_B&!Q&Q_N: written 14342, direct 14251, +0.64% against 5% | 0.13 |
 | sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0079158, direct 0.0078966, +0.24% against 5% | 0.05 |
-| sg13g2_dfrbp_2 | constraint | 18 | 12 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written -35.9 ps, direct -31.5 ps, -4.4 ps against 2.0 ps | 2.18 |
-| sg13g2_dfrbp_2 | pulse width | 9 | 0 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 150.4 ps, direct 3454.1 ps, -3303.7 ps against 172.7 ps | 19.13 |
+| sg13g2_dfrbp_2 | constraint | 18 | 18 | sg13g2_dfrbp_2 CLK->D hold_rising fall_constraint last: written -250.5 ps, direct -256.2 ps, +5.7 ps against 12.8 ps | 0.44 |
+| sg13g2_dfrbp_2 | pulse width | 9 | 9 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 331.1 ps, direct 322.4 ps, +8.7 ps against 16.1 ps | 0.54 |
 | sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0057719, direct 0.0058401, -1.17% against 5% | 0.23 |
 | sg13g2_dfrbp_2 | capacitance state | 22 | 14 | sg13g2_dfrbp_2 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0018152, direct 0.0010839, +67.47% against 5% | 13.49 |
 | sg13g2_dfrbp_2 | leakage | 13 | 13 | sg13g2_dfrbp_2 leakage_power !CLK&!D&RESET_B&!Q&Q_N: written 18158, direct 18069, +0.49% against 5% | 0.10 |
@@ -28,14 +28,14 @@ Beside these points, single cases are judged where a direct run outside the proo
 | sg13g2_dfrbpq_1 | capacitance state | 22 | 14 | sg13g2_dfrbpq_1 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0020412, direct 0.001205, +69.40% against 5% | 13.88 |
 | sg13g2_dfrbpq_1 | leakage | 13 | 13 | sg13g2_dfrbpq_1 leakage_power !CLK&!D&RESET_B&!Q: written 13224, direct 13133, +0.69% against 5% | 0.14 |
 | sg13g2_dfrbpq_1 | power | 9 | 9 | sg13g2_dfrbpq_1 CLK rise_power !D&RESET_B&!Q: written 0.0079136, direct 0.0078935, +0.25% against 5% | 0.05 |
-| sg13g2_dfrbpq_2 | constraint | 18 | 13 | sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint first: written 223.2 ps, direct 204.5 ps, +18.7 ps against 10.2 ps | 1.83 |
-| sg13g2_dfrbpq_2 | pulse width | 9 | 0 | sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint last: written 99.6 ps, direct 3454.1 ps, -3354.5 ps against 172.7 ps | 19.42 |
+| sg13g2_dfrbpq_2 | constraint | 18 | 18 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -64.4 ps, direct -66.7 ps, +2.3 ps against 3.3 ps | 0.68 |
+| sg13g2_dfrbpq_2 | pulse width | 9 | 9 | sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 329.8 ps, direct 322.4 ps, +7.4 ps against 16.1 ps | 0.46 |
 | sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0057706, direct 0.005839, -1.17% against 5% | 0.23 |
 | sg13g2_dfrbpq_2 | capacitance state | 22 | 14 | sg13g2_dfrbpq_2 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0018152, direct 0.0010839, +67.47% against 5% | 13.49 |
 | sg13g2_dfrbpq_2 | leakage | 13 | 13 | sg13g2_dfrbpq_2 leakage_power !CLK&!D&RESET_B&!Q: written 15923, direct 15834, +0.56% against 5% | 0.11 |
 | sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0079013, direct 0.0078802, +0.27% against 5% | 0.05 |
-| sg13g2_dlhq_1 | constraint | 12 | 8 | sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 1.7 ps, direct -2.2 ps, +4.0 ps against 2.0 ps | 1.98 |
-| sg13g2_dlhq_1 | pulse width | 3 | 0 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 105.2 ps, direct 3454.1 ps, -3348.9 ps against 172.7 ps | 19.39 |
+| sg13g2_dlhq_1 | constraint | 12 | 12 | sg13g2_dlhq_1 GATE->D setup_falling fall_constraint first: written 14.2 ps, direct 13.6 ps, +0.6 ps against 2.0 ps | 0.28 |
+| sg13g2_dlhq_1 | pulse width | 3 | 3 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_dlhq_1 | capacitance | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=0 Q=0: written 0.0028803, direct 0.002882, -0.06% against 5% | 0.01 |
 | sg13g2_dlhq_1 | capacitance state | 2 | 2 | sg13g2_dlhq_1 D fall_capacitance GATE=0 Q=1: written 0.0026624, direct 0.0026638, -0.05% against 5% | 0.01 |
 | sg13g2_dlhq_1 | leakage | 7 | 7 | sg13g2_dlhq_1 leakage_power !GATE&D&Q: written 10342, direct 10194, +1.46% against 5% | 0.29 |
@@ -43,37 +43,22 @@ Beside these points, single cases are judged where a direct run outside the proo
 | sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A fall_capacitance Y=1: written 0.0030644, direct 0.0030659, -0.05% against 5% | 0.01 |
 | sg13g2_inv_1 | leakage | 3 | 3 | sg13g2_inv_1 cell_leakage_power mean: written 1998.9, direct 1998.9, +0.00% against 5% | 0.00 |
 | sg13g2_inv_1 | power | 2 | 1 | sg13g2_inv_1 A->Y fall_power: written -0.00015714, direct -0.00016772, -6.31% against 5% | 1.26 |
-| sg13g2_sdfbbp_1 | constraint | 48 | 36 | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint first: written -5.4 ps, direct -14.4 ps, +9.0 ps against 2.0 ps | 4.52 |
-| sg13g2_sdfbbp_1 | pulse width | 12 | 0 | sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 113.7 ps, direct 3454.1 ps, -3340.4 ps against 172.7 ps | 19.34 |
+| sg13g2_sdfbbp_1 | constraint | 48 | 48 | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint last: written 221.2 ps, direct 213.7 ps, +7.5 ps against 10.7 ps | 0.70 |
+| sg13g2_sdfbbp_1 | pulse width | 12 | 12 | sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 324.3 ps, direct 322.4 ps, +2.0 ps against 16.1 ps | 0.12 |
 | sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0016013, direct 0.001649, -2.89% against 5% | 0.58 |
 | sg13g2_sdfbbp_1 | capacitance state | 180 | 108 | sg13g2_sdfbbp_1 D rise_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023265, direct 0.0014198, +63.86% against 5% | 12.77 |
 | sg13g2_sdfbbp_1 | leakage | 26 | 26 | sg13g2_sdfbbp_1 leakage_power CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N: written 18609, direct 18500, +0.59% against 5% | 0.12 |
 | sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 0.00013445, direct 0.00011845, +13.51% against 5% | 2.70 |
-| sg13g2_slgcp_1 | constraint | 24 | 22 | sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint first: written -85.6 ps, direct -93.5 ps, +7.9 ps against 4.7 ps | 1.69 |
-| sg13g2_slgcp_1 | pulse width | 3 | 0 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 164.9 ps, direct 3454.1 ps, -3289.2 ps against 172.7 ps | 19.05 |
+| sg13g2_slgcp_1 | constraint | 24 | 24 | sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint last: written 228.0 ps, direct 232.7 ps, -4.7 ps against 11.6 ps | 0.40 |
+| sg13g2_slgcp_1 | pulse width | 3 | 3 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 CLK fall_capacitance GATE=0 SCE=0 GCLK=0: written 0.0046117, direct 0.0046632, -1.10% against 5% | 0.22 |
 | sg13g2_slgcp_1 | capacitance state | 16 | 4 | sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026652, direct 0.0015404, +73.02% against 5% | 14.60 |
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power !CLK&!GATE&!SCE&!GCLK: written 11072, direct 11072, -0.00% against 5% | 0.00 |
 | sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.0012528, direct 0.00124, +1.03% against 5% | 0.21 |
 
-57 tables miss their bound and are left out of lib/low_1p08V_125C.lib, each with its measured error at every judged point that missed:
+13 tables miss their bound and are left out of lib/low_1p08V_125C.lib, each with its measured error at every judged point that missed:
 
-- sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint first: written 220.8 ps, direct 203.5 ps, +17.4 ps against 10.2 ps
-- sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint first: written 167.2 ps, direct 154.3 ps, +13.0 ps against 7.7 ps
-- sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint case 0.25/0.8: written -41.8 ps, direct -58.9 ps, +17.1 ps against 2.9 ps
-- sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint first: written -32.3 ps, direct -36.7 ps, +4.3 ps against 2.0 ps
-- sg13g2_dfrbp_1 CLK->RESET_B recovery_rising rise_constraint first: written 225.0 ps, direct 206.7 ps, +18.3 ps against 10.3 ps
-- sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint first: written 124.6 ps, direct 322.4 ps, -197.7 ps against 16.1 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint between: written 124.6 ps, direct 1546.0 ps, -1421.4 ps against 77.3 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint last: written 124.6 ps, direct 3454.1 ps, -3329.5 ps against 172.7 ps
-- sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint first: written 210.7 ps, direct 322.4 ps, -111.6 ps against 16.1 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint between: written 210.7 ps, direct 1546.0 ps, -1335.3 ps against 77.3 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint last: written 210.7 ps, direct 3454.1 ps, -3243.4 ps against 172.7 ps
-- sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 148.8 ps, direct 322.4 ps, -173.6 ps against 16.1 ps; sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 148.8 ps, direct 1546.0 ps, -1397.2 ps against 77.3 ps; sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 148.8 ps, direct 3454.1 ps, -3305.3 ps against 172.7 ps
-- sg13g2_dfrbp_2 CLK->D setup_rising rise_constraint first: written 209.8 ps, direct 194.0 ps, +15.8 ps against 9.7 ps
-- sg13g2_dfrbp_2 CLK->D setup_rising fall_constraint first: written 162.6 ps, direct 149.3 ps, +13.2 ps against 7.5 ps
-- sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written -35.9 ps, direct -31.5 ps, -4.4 ps against 2.0 ps
-- sg13g2_dfrbp_2 CLK->D hold_rising fall_constraint first: written -27.6 ps, direct -31.5 ps, +3.8 ps against 2.0 ps; sg13g2_dfrbp_2 CLK->D hold_rising fall_constraint between: written -144.8 ps, direct -152.6 ps, +7.8 ps against 7.6 ps
-- sg13g2_dfrbp_2 CLK->RESET_B recovery_rising rise_constraint first: written 215.5 ps, direct 198.4 ps, +17.1 ps against 9.9 ps
-- sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint first: written 162.4 ps, direct 322.4 ps, -160.0 ps against 16.1 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint between: written 162.4 ps, direct 1546.0 ps, -1383.6 ps against 77.3 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint last: written 162.4 ps, direct 3454.1 ps, -3291.7 ps against 172.7 ps
-- sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint first: written 203.6 ps, direct 322.4 ps, -118.8 ps against 16.1 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint between: written 203.6 ps, direct 1546.0 ps, -1342.4 ps against 77.3 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint last: written 203.6 ps, direct 3454.1 ps, -3250.5 ps against 172.7 ps
-- sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 150.4 ps, direct 322.4 ps, -172.0 ps against 16.1 ps; sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint between: written 150.4 ps, direct 1546.0 ps, -1395.6 ps against 77.3 ps; sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 150.4 ps, direct 3454.1 ps, -3303.7 ps against 172.7 ps
+- sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint case 0.25/0.8: written -53.7 ps, direct -58.9 ps, +5.2 ps against 2.9 ps
 - sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.026689, direct 0.023983, +11.28% against 5%
 - sg13g2_dfrbpq_1 CLK->D setup_rising rise_constraint first: written 222.7 ps, direct 205.5 ps, +17.3 ps against 10.3 ps
 - sg13g2_dfrbpq_1 CLK->D setup_rising fall_constraint first: written 165.2 ps, direct 152.4 ps, +12.8 ps against 7.6 ps
@@ -83,38 +68,9 @@ Beside these points, single cases are judged where a direct run outside the proo
 - sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint first: written 100.8 ps, direct 322.4 ps, -221.5 ps against 16.1 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint between: written 100.8 ps, direct 1546.0 ps, -1445.2 ps against 77.3 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint last: written 100.8 ps, direct 3454.1 ps, -3353.3 ps against 172.7 ps
 - sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint first: written 213.5 ps, direct 322.4 ps, -108.9 ps against 16.1 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint between: written 213.5 ps, direct 1546.0 ps, -1332.5 ps against 77.3 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint last: written 213.5 ps, direct 3454.1 ps, -3240.6 ps against 172.7 ps
 - sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 144.7 ps, direct 322.4 ps, -177.7 ps against 16.1 ps; sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 144.7 ps, direct 1546.0 ps, -1401.3 ps against 77.3 ps; sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 144.7 ps, direct 3454.1 ps, -3309.4 ps against 172.7 ps
-- sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint first: written 217.3 ps, direct 200.1 ps, +17.2 ps against 10.0 ps
-- sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint first: written 159.0 ps, direct 146.3 ps, +12.7 ps against 7.3 ps
-- sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -61.1 ps, direct -66.7 ps, +5.6 ps against 3.3 ps
-- sg13g2_dfrbpq_2 CLK->D hold_rising fall_constraint first: written -33.3 ps, direct -36.2 ps, +2.9 ps against 2.0 ps
-- sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint first: written 223.2 ps, direct 204.5 ps, +18.7 ps against 10.2 ps
-- sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint first: written 99.6 ps, direct 322.4 ps, -222.7 ps against 16.1 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint between: written 99.6 ps, direct 1546.0 ps, -1446.4 ps against 77.3 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint last: written 99.6 ps, direct 3454.1 ps, -3354.5 ps against 172.7 ps
-- sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint first: written 215.5 ps, direct 322.4 ps, -106.9 ps against 16.1 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint between: written 215.5 ps, direct 1546.0 ps, -1330.5 ps against 77.3 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint last: written 215.5 ps, direct 3454.1 ps, -3238.6 ps against 172.7 ps
-- sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 144.7 ps, direct 322.4 ps, -177.7 ps against 16.1 ps; sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint between: written 144.7 ps, direct 1546.0 ps, -1401.3 ps against 77.3 ps; sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 144.7 ps, direct 3454.1 ps, -3309.4 ps against 172.7 ps
-- sg13g2_dlhq_1 GATE->D setup_falling fall_constraint between: written 23.0 ps, direct 20.6 ps, +2.4 ps against 2.0 ps; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint last: written -3.5 ps, direct -6.0 ps, +2.4 ps against 2.0 ps
-- sg13g2_dlhq_1 GATE->D hold_falling rise_constraint first: written -128.2 ps, direct -139.5 ps, +11.3 ps against 7.0 ps
-- sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 1.7 ps, direct -2.2 ps, +4.0 ps against 2.0 ps
-- sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint first: written 105.2 ps, direct 322.4 ps, -217.2 ps against 16.1 ps; sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint between: written 105.2 ps, direct 1546.0 ps, -1440.8 ps against 77.3 ps; sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 105.2 ps, direct 3454.1 ps, -3348.9 ps against 172.7 ps
 - sg13g2_inv_1 A->Y fall_power: written -0.00015714, direct -0.00016772, -6.31% against 5%
-- sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint first: written 211.2 ps, direct 194.5 ps, +16.7 ps against 9.7 ps
-- sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint first: written 217.2 ps, direct 199.4 ps, +17.8 ps against 10.0 ps
-- sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint first: written -121.6 ps, direct -110.3 ps, -11.3 ps against 5.5 ps
-- sg13g2_sdfbbp_1 CLK->SCD setup_rising rise_constraint first: written 237.4 ps, direct 221.0 ps, +16.4 ps against 11.1 ps
-- sg13g2_sdfbbp_1 CLK->SCD setup_rising fall_constraint first: written 243.4 ps, direct 230.1 ps, +13.2 ps against 11.5 ps
-- sg13g2_sdfbbp_1 CLK->SCD hold_rising fall_constraint first: written -143.1 ps, direct -135.3 ps, -7.8 ps against 6.8 ps
-- sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint first: written -139.9 ps, direct -151.7 ps, +11.8 ps against 7.6 ps
-- sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint first: written -97.4 ps, direct -89.7 ps, -7.6 ps against 4.5 ps
-- sg13g2_sdfbbp_1 CLK->RESET_B removal_rising rise_constraint first: written -12.9 ps, direct -14.9 ps, +2.0 ps against 2.0 ps
-- sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint first: written -5.4 ps, direct -14.4 ps, +9.0 ps against 2.0 ps; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint between: written 65.4 ps, direct 55.8 ps, +9.6 ps against 2.8 ps; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint last: written 243.2 ps, direct 213.7 ps, +29.4 ps against 10.7 ps
-- sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint first: written 134.3 ps, direct 322.4 ps, -188.0 ps against 16.1 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint between: written 134.3 ps, direct 1546.0 ps, -1411.7 ps against 77.3 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint last: written 134.3 ps, direct 3454.1 ps, -3319.8 ps against 172.7 ps
-- sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 251.0 ps, direct 322.4 ps, -71.4 ps against 16.1 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint between: written 251.0 ps, direct 1546.0 ps, -1295.1 ps against 77.3 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint last: written 251.0 ps, direct 3454.1 ps, -3203.1 ps against 172.7 ps
-- sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 186.8 ps, direct 322.4 ps, -135.5 ps against 16.1 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 186.8 ps, direct 1546.0 ps, -1359.2 ps against 77.3 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 186.8 ps, direct 3454.1 ps, -3267.3 ps against 172.7 ps
-- sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint first: written 113.7 ps, direct 322.4 ps, -208.6 ps against 16.1 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint between: written 113.7 ps, direct 1546.0 ps, -1432.3 ps against 77.3 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 113.7 ps, direct 3454.1 ps, -3340.4 ps against 172.7 ps
 - sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.02891, direct 0.027247, +6.10% against 5%
 - sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 0.00013445, direct 0.00011845, +13.51% against 5%
-- sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint first: written -85.6 ps, direct -93.5 ps, +7.9 ps against 4.7 ps
-- sg13g2_slgcp_1 CLK->SCE hold_rising rise_constraint first: written -91.2 ps, direct -98.3 ps, +7.0 ps against 4.9 ps
-- sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint first: written 164.9 ps, direct 322.4 ps, -157.5 ps against 16.1 ps; sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint between: written 164.9 ps, direct 1546.0 ps, -1381.1 ps against 77.3 ps; sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 164.9 ps, direct 3454.1 ps, -3289.2 ps against 172.7 ps
 
 A Liberty pin holds one capacitance, measured in one state. In 116 other states that keep the outputs the pin's capacitance lies more than 5% from it; they gate nothing and stand on signoff/pending:
 
@@ -248,4 +204,4 @@ A Liberty pin holds one capacitance, measured in one state. In 116 other states 
 | sg13g2_sdfbbp_1 | 511 | 52 | 651 | 38 | 12 | 1265 |
 | sg13g2_slgcp_1 | 128 | 4 | 36 | 7 | 2 | 176 |
 
-Core-seconds as each deck measured them when it ran. Of the 2358 core-s, 11 ran in the last run, on 6 jobs at a load average of 7.3 to 7.4, counting the run's own simulations; 8 jobs at a load average of 8.6 to 8.6, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 2358 core-s, 0 ran in the last run, on 4 jobs at a load average of 8.1 to 8.1, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
