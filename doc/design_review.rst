@@ -411,3 +411,9 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
      - high
      - Windows must start and end quiet, or the measurement fails.
      - Proof case, ``make power``.
+   * - H2
+     - The hold of D read 17 ps high between grid points (low_1p08V_125C), since the committed corners kept 4 x 4
+       grids.
+     - high
+     - ``make constraints`` rebuilt them on refined grids; misses are left out.
+     - Proof case, ``make constraints``.

@@ -312,6 +312,16 @@ are 6 x 8 (setup), 9 x 9 (hold), 4 x 5 (recovery) and 4 x 7 (removal), and the p
 and 5 (RESET_B). That characterisation took 1783 core-s on 8 jobs at a load average of 8 to 9, which counts the
 proof of the full-profile corners running beside it.
 
+``make constraints CORNERS=...`` rebuilds a built corner's constraint and pulse-width tables on these grids
+(``vemta constraints``, a whole characterisation of which only those groups are used) and keeps the fragment's
+other tables, and ``lib/CORNER.constraints.md`` gives each table's grid before and after. A cell whose own
+check of the characterisation fails keeps its old tables. At the three committed corners the constraint grids
+grew from 4 x 4 to between 4 x 6 and 11 x 8 (most often 9 x 9), and the pulse widths take 5 or 6 slews. The
+characterisation of the eight cells took 15066
+(slow), 18058 (-40 C) and 15002 (125 C) core-s, counting the energy decks that ``make power`` had run before,
+niced on 8 jobs each while up to two other corners, a clean-clone ``.ci/run`` and the proofs ran beside them at
+load averages of 8 to 19.
+
 Proof off the grid
 ------------------
 
@@ -368,12 +378,13 @@ fragmented library the figures of each cell go to ``lib/CORNER/CELL.proof.json``
 cannot be left out, so one that misses stays and stands on ``signoff/pending``. The sigma gate and signoff
 judge the fragments and the assembled library as before.
 
-The three committed corners were proven by ``make power`` after their arcs and power were rebuilt (below), and
-the figures are from ``lib/CORNER.proof.md``. The proof's decks ran in one run on 8 jobs of the 8-core machine,
-at load averages of 13 to 19, which count the run's own simulations, a niced characterisation of the same
-corners on 8 jobs and the rebuild of the CI library on 4. ``make power`` then ran once more from the cache, which
-wrote the committed reports, so they show no deck run in their last run. Each cost counts every deck at what it
-cost when it ran.
+The three committed corners were proven by ``make power`` after their arcs and power were rebuilt, and by
+``make constraints`` after their constraints and pulse widths were rebuilt on refined grids (below). The figures
+are from ``lib/CORNER.proof.md``. The proof's decks ran in the run of ``make proof`` that followed ``vemta
+power``, on 8 jobs of the 8-core machine at load averages of 13 to 19, which count the run's own simulations, a
+niced characterisation of the same corners on 8 jobs and the rebuild of the CI library on 4. The later runs took
+the proof's searches from the cache, because a search does not depend on the written table, so the committed
+reports show few or no decks run in their last run. Each cost counts every deck at what it cost when it ran.
 
 .. list-table::
    :header-rows: 1
@@ -387,39 +398,42 @@ cost when it ran.
      - tables left out
      - cost (core-s)
    * - slow_1p08V_125C
-     - 115 of 156
-     - 1 of 54
+     - 156 of 156
+     - 47 of 54
      - 50 of 50
      - 101 of 101
      - 83 of 85
-     - 57
+     - 9
      - 2516
    * - low_1p08V_m40C
-     - 107 of 156
-     - 0 of 54
+     - 153 of 156
+     - 50 of 54
      - 50 of 50
      - 101 of 101
      - 81 of 84
-     - 63
+     - 10
      - 3084
    * - low_1p08V_125C
-     - 118 of 156
-     - 0 of 54
+     - 151 of 157
+     - 45 of 54
      - 50 of 50
      - 101 of 101
      - 80 of 84
-     - 56
-     - 2347
+     - 13
+     - 2358
 
-Of the constraints that miss, 37, 42 and 33 (slow, -40 C, 125 C) do so at the first point, in the first
-interval of both axes, where the setup of D reads 13 to 25 ps high on the 4 x 4 grid. The recovery of SET_B of
-sg13g2_sdfbbp_1 misses at all three points, by 27 to 35 ps at the last, where its table bends. The pulse widths
-miss because each is one value at 0.0186 ns, while from 0.19 ns on a pulse can be no narrower than its ramp. The
-passive rise power of SET_B of sg13g2_sdfbbp_1, under 0.14 fJ, misses by 10 to 14 %, the inverter's fall power
-at low_1p08V_125C by 6.3 %, and the RESET_B to Q_N rise power of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 by 6 to 13 %
-at some corners (Limits). The proof's case at slow_1p08V_125C, the CLK to Q rise power of sg13g2_dfrbpq_1 at
-0.45 ns and 0.15 pF, reads 18.03 fJ against a direct 18.00 fJ. In the CI profile on the refined grids the proof
-passes 18 of 18 figures, the nearest the hold of D falling at the last point (7.9 ps against 17.4 ps).
+Before the rebuild 115, 107 and 118 of the 156 constraints passed, and 1, 0 and 0 of the 54 pulse widths. On the
+refined grids the constraints that miss are the recovery of RESET_B and the removal of SET_B of sg13g2_sdfbbp_1
+at the middle point at low_1p08V_m40C (+9.1 and +7.0 ps against 7.2 and 5.5 ps), the hold of D rising of
+sg13g2_dfrbpq_2 there at the first point (-2.1 ps against 2.0 ps), the hold case of sg13g2_dfrbp_1 at
+low_1p08V_125C (+5.2 ps against 2.9 ps), and the 4 x 4 tables that sg13g2_dfrbpq_1 keeps at low_1p08V_125C
+(Limits). The pulse widths that miss are written 16.5 to 48.6 ps wider than the direct search at the first point,
+where the bound is 16.1 to 17.6 ps. The passive rise power of SET_B of sg13g2_sdfbbp_1, under 0.14 fJ, misses by
+10 to 14 %, the inverter's fall power at low_1p08V_125C by 6.3 %, and the RESET_B to Q_N rise power of
+sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 by 6 to 13 % at some corners (Limits). The proof's case at slow_1p08V_125C,
+the CLK to Q rise power of sg13g2_dfrbpq_1 at 0.45 ns and 0.15 pF, reads 18.03 fJ against a direct 18.00 fJ. In
+the CI profile on the refined grids the proof passes 18 of 18 figures, the nearest the hold of D falling at the
+last point (7.9 ps against 17.4 ps).
 
 ``make power CORNERS=...`` rebuilds a built corner's timing arcs, input pins and leakage states
 (``vemta power``, the characterisation's energy-carrying processes alone), and puts their delay, transition,
@@ -1047,10 +1061,12 @@ Limits
 - Constraints pass while CLK to Q is pushed out by less than 10 % against the delay at the far end of the
   search. The kit's definition is not published, and the median of the constraints against the kit is 25 % on
   the refined grids (22 % on the 4 x 4 grid).
-- The committed libraries of the three corners were built with 4 x 4 constraint grids, a resolution of 2 ps and
-  pulse widths at one slew. The proof left out every table of theirs that missed (``lib/CORNER.proof.md``), so
-  those libraries hold no setup check of the reset flops' D and no pulse width, until they are rebuilt with the
-  refined grids.
+- The constraint and pulse-width tables of the three committed corners lie on refined grids (``make
+  constraints``), but for sg13g2_dfrbpq_1 at low_1p08V_125C. There the characterisation's own check of one hold
+  point failed (1.6 ps against 1.55 ps), so the cell keeps its 4 x 4 grid at 2 ps with pulse widths at one slew,
+  and the proof left its setup of D and its pulse widths out.
+- Refinement probes the first, middle and last rows and columns, so a bend between them can stay. The hold of D
+  of sg13g2_dfrbp_1 at low_1p08V_125C reads 5.2 ps high at (0.25 ns, 0.8 ns), a proof case, and is left out.
 - The proof judges three constraint points a table, not every interval, and each power table at one point.
 - An asynchronous arc's power table holds, at each grid point, the side state of the longest delay. Where two
   states are about as slow and draw different energies, the table between grid points mixes them, and the

@@ -20,6 +20,7 @@ signoff's verdict on the three in
     make full-cells CELLS=sg13g2_dfrbpq_1 CORNERS=slow_1p08V_125C   # one part of the full library
     make proof CORNERS=slow_1p08V_125C    # the off-grid proof of a built corner's fragments
     make power CORNERS=slow_1p08V_125C    # a built corner's arcs and power again, then its proof
+    make constraints CORNERS=slow_1p08V_125C   # its constraints on refined grids, then its proof
 
 `make audit` runs `vemta audit` on the committed libraries of the corners at 1.08 V and writes
 `reports/audit.md`, with no simulation. For each cell, LVF arc and corner it gives the largest sigma/mean of each
@@ -47,7 +48,10 @@ builds, and `make proof` runs it on the fragments already built: it writes each 
 the tables that missed, and reruns signoff on the libraries. `make power` characterises the arcs, input pins
 and leakage states of built fragments again (`vemta power`), puts their timing-arc, internal-power and pin
 capacitance tables into each fragment in place of the old ones, keeps its constraint, pulse-width, ocv sigma and
-leakage tables, writes the report `lib/CORNER.power.md` of what moved, and then runs `make proof`. `make seed-study` fits the CI profile at its own and four other base seeds, each also
+leakage tables, writes the report `lib/CORNER.power.md` of what moved, and then runs `make proof`. `make
+constraints` does the same for the constraint and pulse-width tables (`vemta constraints`, a whole
+characterisation whose other tables are not used) with the report `lib/CORNER.constraints.md`; a cell whose
+own check of the characterisation fails keeps its old tables there. `make seed-study` fits the CI profile at its own and four other base seeds, each also
 with the kparw and kparl swap planted in a copy of the package, and writes `reports/seed-study.md` with `vemta study`. `make ci-library` rewrites the committed
 CI library `lib/ci/slow_1p08V_125C.lib`, which signoff's rebuilt check compares with the one that CI builds.
 The CI run of `make check` writes its reports to `build/report/devices.md` and `build/report/sigma.md`.
@@ -73,9 +77,9 @@ whichever is larger. In CI it judges sg13g2_dfrbp_1 and fails on a miss; in the 
 misses is left out of the assembled library and stands in `signoff/pending`.
 
 The constraint grids and the pulse widths are refined in the same way, on both axes, where a search at a
-midpoint misses the proof's bound (doc/release2.rst, Index grids). The committed libraries of the three corners
-were built before that, on the 4 x 4 grid with pulse widths at one slew, and the proof left the tables that
-missed out of them (`lib/CORNER.proof.md`).
+midpoint misses the proof's bound (doc/release2.rst, Index grids). `make constraints` rebuilt the committed
+corners' constraint and pulse-width tables on those grids (`lib/CORNER.constraints.md`), but for one cell
+whose own check failed, and the proof left the tables that missed out of the libraries (`lib/CORNER.proof.md`).
 
 The shipped 7 x 7 delay template was refined on its load axis, keeping every shipped index, because the
 midpoint of the first load interval missed linear interpolation by up to 8.0 % on the CLK arcs and 2.7 % on

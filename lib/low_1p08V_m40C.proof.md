@@ -6,32 +6,32 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 
 | cell | kind | judged | within bound | nearest its bound or furthest past it | share of bound |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | constraint | 18 | 11 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint first: written 4.6 ps, direct 15.2 ps, -10.5 ps against 2.0 ps | 5.26 |
-| sg13g2_dfrbp_1 | pulse width | 9 | 0 | sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint last: written 129.5 ps, direct 3454.1 ps, -3324.6 ps against 172.7 ps | 19.25 |
+| sg13g2_dfrbp_1 | constraint | 18 | 18 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint last: written -280.7 ps, direct -273.2 ps, -7.5 ps against 13.7 ps | 0.55 |
+| sg13g2_dfrbp_1 | pulse width | 9 | 8 | sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.4 ps, direct 328.2 ps, +17.2 ps against 16.4 ps | 1.05 |
 | sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.005641, direct 0.0057325, -1.60% against 5% | 0.32 |
 | sg13g2_dfrbp_1 | capacitance state | 22 | 14 | sg13g2_dfrbp_1 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0020474, direct 0.001279, +60.08% against 5% | 12.02 |
 | sg13g2_dfrbp_1 | leakage | 13 | 13 | sg13g2_dfrbp_1 leakage_power CLK&D&!RESET_B&!Q&Q_N: written 74.287, direct 74.451, -0.22% against 5% | 0.04 |
 | sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0073688, direct 0.0073532, +0.21% against 5% | 0.04 |
-| sg13g2_dfrbp_2 | constraint | 18 | 12 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written 16.3 ps, direct 25.6 ps, -9.4 ps against 2.0 ps | 4.70 |
-| sg13g2_dfrbp_2 | pulse width | 9 | 0 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 154.8 ps, direct 3454.1 ps, -3299.3 ps against 172.7 ps | 19.10 |
+| sg13g2_dfrbp_2 | constraint | 18 | 18 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written 24.0 ps, direct 25.6 ps, -1.7 ps against 2.0 ps | 0.85 |
+| sg13g2_dfrbp_2 | pulse width | 9 | 8 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.1 ps, direct 327.6 ps, +17.5 ps against 16.4 ps | 1.07 |
 | sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0056846, direct 0.0057771, -1.60% against 5% | 0.32 |
 | sg13g2_dfrbp_2 | capacitance state | 22 | 14 | sg13g2_dfrbp_2 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0018214, direct 0.001158, +57.29% against 5% | 11.46 |
 | sg13g2_dfrbp_2 | leakage | 13 | 13 | sg13g2_dfrbp_2 leakage_power CLK&D&!RESET_B&!Q&Q_N: written 89.782, direct 89.939, -0.17% against 5% | 0.03 |
 | sg13g2_dfrbp_2 | power | 12 | 11 | sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.025139, direct 0.023555, +6.73% against 5% | 1.35 |
-| sg13g2_dfrbpq_1 | constraint | 18 | 12 | sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -18.4 ps, direct -0.9 ps, -17.5 ps against 2.0 ps | 8.76 |
-| sg13g2_dfrbpq_1 | pulse width | 9 | 0 | sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint last: written 101.7 ps, direct 3454.1 ps, -3352.4 ps against 172.7 ps | 19.41 |
+| sg13g2_dfrbpq_1 | constraint | 18 | 18 | sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -2.2 ps, direct -0.9 ps, -1.3 ps against 2.0 ps | 0.63 |
+| sg13g2_dfrbpq_1 | pulse width | 9 | 8 | sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 344.7 ps, direct 327.0 ps, +17.6 ps against 16.4 ps | 1.08 |
 | sg13g2_dfrbpq_1 | capacitance | 6 | 6 | sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0056471, direct 0.0057389, -1.60% against 5% | 0.32 |
 | sg13g2_dfrbpq_1 | capacitance state | 22 | 14 | sg13g2_dfrbpq_1 D fall_capacitance CLK=1 RESET_B=0 Q=0: written 0.0020471, direct 0.001279, +60.06% against 5% | 12.01 |
 | sg13g2_dfrbpq_1 | leakage | 13 | 13 | sg13g2_dfrbpq_1 leakage_power CLK&D&RESET_B&!Q: written 73.307, direct 73.461, -0.21% against 5% | 0.04 |
 | sg13g2_dfrbpq_1 | power | 9 | 9 | sg13g2_dfrbpq_1 CLK rise_power !D&RESET_B&!Q: written 0.0073647, direct 0.0073505, +0.19% against 5% | 0.04 |
-| sg13g2_dfrbpq_2 | constraint | 18 | 13 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -19.7 ps, direct -0.2 ps, -19.5 ps against 2.0 ps | 9.73 |
-| sg13g2_dfrbpq_2 | pulse width | 9 | 0 | sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint last: written 104.8 ps, direct 3454.1 ps, -3349.2 ps against 172.7 ps | 19.39 |
+| sg13g2_dfrbpq_2 | constraint | 18 | 17 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -2.3 ps, direct -0.2 ps, -2.1 ps against 2.0 ps | 1.05 |
+| sg13g2_dfrbpq_2 | pulse width | 9 | 8 | sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 343.6 ps, direct 325.7 ps, +17.9 ps against 16.3 ps | 1.10 |
 | sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0056845, direct 0.005776, -1.58% against 5% | 0.32 |
 | sg13g2_dfrbpq_2 | capacitance state | 20 | 12 | sg13g2_dfrbpq_2 D rise_capacitance CLK=1 RESET_B=0 Q=0: written 0.0018212, direct 0.001158, +57.28% against 5% | 11.46 |
 | sg13g2_dfrbpq_2 | leakage | 13 | 13 | sg13g2_dfrbpq_2 leakage_power CLK&D&!RESET_B&!Q: written 73.345, direct 73.503, -0.21% against 5% | 0.04 |
 | sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0073655, direct 0.0073505, +0.20% against 5% | 0.04 |
-| sg13g2_dlhq_1 | constraint | 12 | 6 | sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 16.6 ps, direct 11.9 ps, +4.7 ps against 2.0 ps | 2.34 |
-| sg13g2_dlhq_1 | pulse width | 3 | 0 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 109.2 ps, direct 3454.1 ps, -3344.9 ps against 172.7 ps | 19.37 |
+| sg13g2_dlhq_1 | constraint | 12 | 12 | sg13g2_dlhq_1 GATE->D setup_falling fall_constraint first: written 6.2 ps, direct 5.4 ps, +0.8 ps against 2.0 ps | 0.42 |
+| sg13g2_dlhq_1 | pulse width | 3 | 3 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_dlhq_1 | capacitance | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=0 Q=0: written 0.0028926, direct 0.0028947, -0.07% against 5% | 0.01 |
 | sg13g2_dlhq_1 | capacitance state | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=1 Q=1: written 0.0028926, direct 0.0028947, -0.07% against 5% | 0.01 |
 | sg13g2_dlhq_1 | leakage | 7 | 7 | sg13g2_dlhq_1 leakage_power !GATE&D&Q: written 48.169, direct 48.205, -0.08% against 5% | 0.02 |
@@ -39,84 +39,31 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 | sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A rise_capacitance Y=1: written 0.0030793, direct 0.0030804, -0.03% against 5% | 0.01 |
 | sg13g2_inv_1 | leakage | 3 | 3 | sg13g2_inv_1 leakage_power A: written 8.281, direct 8.2806, +0.00% against 5% | 0.00 |
 | sg13g2_inv_1 | power | 2 | 2 | sg13g2_inv_1 A->Y rise_power: written 0.0031204, direct 0.0031111, +0.30% against 5% | 0.06 |
-| sg13g2_sdfbbp_1 | constraint | 48 | 35 | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint last: written 228.6 ps, direct 193.4 ps, +35.2 ps against 9.7 ps | 3.64 |
-| sg13g2_sdfbbp_1 | pulse width | 12 | 0 | sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 118.0 ps, direct 3454.1 ps, -3336.1 ps against 172.7 ps | 19.32 |
+| sg13g2_sdfbbp_1 | constraint | 48 | 46 | sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint between: written 117.8 ps, direct 110.8 ps, +7.0 ps against 5.5 ps | 1.26 |
+| sg13g2_sdfbbp_1 | pulse width | 12 | 12 | sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 334.8 ps, direct 322.4 ps, +12.4 ps against 16.1 ps | 0.77 |
 | sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0015504, direct 0.0016167, -4.10% against 5% | 0.82 |
 | sg13g2_sdfbbp_1 | capacitance state | 176 | 114 | sg13g2_sdfbbp_1 D rise_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023336, direct 0.0015087, +54.68% against 5% | 10.94 |
 | sg13g2_sdfbbp_1 | leakage | 26 | 26 | sg13g2_sdfbbp_1 leakage_power CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N: written 119.91, direct 120.22, -0.26% against 5% | 0.05 |
 | sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.028411, direct 0.032656, -13.00% against 5% | 2.60 |
-| sg13g2_slgcp_1 | constraint | 24 | 18 | sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint first: written 104.3 ps, direct 93.2 ps, +11.1 ps against 4.7 ps | 2.39 |
-| sg13g2_slgcp_1 | pulse width | 3 | 0 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 169.6 ps, direct 3454.1 ps, -3284.5 ps against 172.7 ps | 19.02 |
+| sg13g2_slgcp_1 | constraint | 24 | 24 | sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint last: written 584.0 ps, direct 592.6 ps, -8.6 ps against 29.6 ps | 0.29 |
+| sg13g2_slgcp_1 | pulse width | 3 | 3 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 CLK fall_capacitance GATE=0 SCE=0 GCLK=0: written 0.0045781, direct 0.0046227, -0.96% against 5% | 0.19 |
 | sg13g2_slgcp_1 | capacitance state | 16 | 4 | sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026751, direct 0.0016798, +59.25% against 5% | 11.85 |
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power CLK&GATE&SCE&!GCLK: written 58.337, direct 58.485, -0.25% against 5% | 0.05 |
 | sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.00092369, direct 0.00091596, +0.84% against 5% | 0.17 |
 
-63 tables miss their bound and are left out of lib/low_1p08V_m40C.lib, each with its measured error at every judged point that missed:
+10 tables miss their bound and are left out of lib/low_1p08V_m40C.lib, each with its measured error at every judged point that missed:
 
-- sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint first: written 214.9 ps, direct 192.7 ps, +22.2 ps against 9.6 ps
-- sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint first: written 163.4 ps, direct 147.3 ps, +16.1 ps against 7.4 ps
-- sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint first: written 4.6 ps, direct 15.2 ps, -10.5 ps against 2.0 ps; sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint between: written -130.9 ps, direct -123.0 ps, -7.9 ps against 6.2 ps
-- sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint first: written -8.7 ps, direct -10.8 ps, +2.1 ps against 2.0 ps
-- sg13g2_dfrbp_1 CLK->RESET_B recovery_rising rise_constraint first: written 221.7 ps, direct 199.6 ps, +22.1 ps against 10.0 ps
-- sg13g2_dfrbp_1 CLK->RESET_B removal_rising rise_constraint first: written -172.0 ps, direct -163.6 ps, -8.3 ps against 8.2 ps
-- sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint first: written 129.5 ps, direct 322.4 ps, -192.9 ps against 16.1 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint between: written 129.5 ps, direct 1546.0 ps, -1416.5 ps against 77.3 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint last: written 129.5 ps, direct 3454.1 ps, -3324.6 ps against 172.7 ps
-- sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint first: written 211.4 ps, direct 322.4 ps, -111.0 ps against 16.1 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint between: written 211.4 ps, direct 1546.0 ps, -1334.6 ps against 77.3 ps; sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint last: written 211.4 ps, direct 3454.1 ps, -3242.7 ps against 172.7 ps
-- sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 153.6 ps, direct 328.2 ps, -174.6 ps against 16.4 ps; sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 153.6 ps, direct 1546.0 ps, -1392.4 ps against 77.3 ps; sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 153.6 ps, direct 3454.1 ps, -3300.5 ps against 172.7 ps
-- sg13g2_dfrbp_2 CLK->D setup_rising rise_constraint first: written 204.9 ps, direct 183.2 ps, +21.7 ps against 9.2 ps
-- sg13g2_dfrbp_2 CLK->D setup_rising fall_constraint first: written 158.2 ps, direct 142.1 ps, +16.1 ps against 7.1 ps
-- sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written 16.3 ps, direct 25.6 ps, -9.4 ps against 2.0 ps; sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint between: written -110.0 ps, direct -103.4 ps, -6.6 ps against 5.2 ps
-- sg13g2_dfrbp_2 CLK->RESET_B recovery_rising rise_constraint first: written 211.4 ps, direct 191.4 ps, +19.9 ps against 9.6 ps
-- sg13g2_dfrbp_2 CLK->RESET_B removal_rising rise_constraint first: written -168.6 ps, direct -160.2 ps, -8.3 ps against 8.0 ps
-- sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint first: written 176.6 ps, direct 322.4 ps, -145.8 ps against 16.1 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint between: written 176.6 ps, direct 1546.0 ps, -1369.4 ps against 77.3 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width rise_constraint last: written 176.6 ps, direct 3454.1 ps, -3277.5 ps against 172.7 ps
-- sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint first: written 206.3 ps, direct 322.4 ps, -116.0 ps against 16.1 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint between: written 206.3 ps, direct 1546.0 ps, -1339.7 ps against 77.3 ps; sg13g2_dfrbp_2 CLK->CLK min_pulse_width fall_constraint last: written 206.3 ps, direct 3454.1 ps, -3247.8 ps against 172.7 ps
-- sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 154.8 ps, direct 327.6 ps, -172.7 ps against 16.4 ps; sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint between: written 154.8 ps, direct 1546.0 ps, -1391.2 ps against 77.3 ps; sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 154.8 ps, direct 3454.1 ps, -3299.3 ps against 172.7 ps
+- sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.4 ps, direct 328.2 ps, +17.2 ps against 16.4 ps
+- sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.1 ps, direct 327.6 ps, +17.5 ps against 16.4 ps
 - sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.025139, direct 0.023555, +6.73% against 5%
-- sg13g2_dfrbpq_1 CLK->D setup_rising rise_constraint first: written 216.3 ps, direct 193.1 ps, +23.1 ps against 9.7 ps
-- sg13g2_dfrbpq_1 CLK->D setup_rising fall_constraint first: written 163.0 ps, direct 145.4 ps, +17.5 ps against 7.3 ps
-- sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -18.4 ps, direct -0.9 ps, -17.5 ps against 2.0 ps
-- sg13g2_dfrbpq_1 CLK->D hold_rising fall_constraint first: written -12.8 ps, direct -14.8 ps, +2.0 ps against 2.0 ps
-- sg13g2_dfrbpq_1 CLK->RESET_B recovery_rising rise_constraint first: written 222.8 ps, direct 200.0 ps, +22.8 ps against 10.0 ps
-- sg13g2_dfrbpq_1 CLK->RESET_B removal_rising rise_constraint first: written -170.0 ps, direct -161.8 ps, -8.2 ps against 8.1 ps
-- sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint first: written 101.7 ps, direct 322.4 ps, -220.7 ps against 16.1 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint between: written 101.7 ps, direct 1546.0 ps, -1444.3 ps against 77.3 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint last: written 101.7 ps, direct 3454.1 ps, -3352.4 ps against 172.7 ps
-- sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint first: written 215.5 ps, direct 322.4 ps, -106.9 ps against 16.1 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint between: written 215.5 ps, direct 1546.0 ps, -1330.5 ps against 77.3 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint last: written 215.5 ps, direct 3454.1 ps, -3238.6 ps against 172.7 ps
-- sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 152.4 ps, direct 327.0 ps, -174.6 ps against 16.4 ps; sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 152.4 ps, direct 1546.0 ps, -1393.6 ps against 77.3 ps; sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 152.4 ps, direct 3454.1 ps, -3301.7 ps against 172.7 ps
-- sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint first: written 210.6 ps, direct 187.3 ps, +23.2 ps against 9.4 ps
-- sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint first: written 155.9 ps, direct 139.3 ps, +16.6 ps against 7.0 ps
-- sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -19.7 ps, direct -0.2 ps, -19.5 ps against 2.0 ps
-- sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint first: written 217.3 ps, direct 195.4 ps, +21.9 ps against 9.8 ps
-- sg13g2_dfrbpq_2 CLK->RESET_B removal_rising rise_constraint first: written -165.2 ps, direct -156.9 ps, -8.3 ps against 7.8 ps
-- sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint first: written 104.8 ps, direct 322.4 ps, -217.5 ps against 16.1 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint between: written 104.8 ps, direct 1546.0 ps, -1441.2 ps against 77.3 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint last: written 104.8 ps, direct 3454.1 ps, -3349.2 ps against 172.7 ps
-- sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint first: written 215.5 ps, direct 322.4 ps, -106.9 ps against 16.1 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint between: written 215.5 ps, direct 1546.0 ps, -1330.5 ps against 77.3 ps; sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint last: written 215.5 ps, direct 3454.1 ps, -3238.6 ps against 172.7 ps
-- sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 149.7 ps, direct 325.7 ps, -176.0 ps against 16.3 ps; sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint between: written 149.7 ps, direct 1546.0 ps, -1396.3 ps against 77.3 ps; sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint last: written 149.7 ps, direct 3454.1 ps, -3304.4 ps against 172.7 ps
-- sg13g2_dlhq_1 GATE->D setup_falling fall_constraint first: written 2.9 ps, direct 5.4 ps, -2.5 ps against 2.0 ps; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint between: written 37.8 ps, direct 35.2 ps, +2.6 ps against 2.0 ps; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint last: written 31.1 ps, direct 28.0 ps, +3.1 ps against 2.0 ps
-- sg13g2_dlhq_1 GATE->D hold_falling rise_constraint first: written -128.7 ps, direct -141.2 ps, +12.5 ps against 7.1 ps
-- sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 16.6 ps, direct 11.9 ps, +4.7 ps against 2.0 ps; sg13g2_dlhq_1 GATE->D hold_falling fall_constraint last: written -5.8 ps, direct -3.8 ps, -2.0 ps against 2.0 ps
-- sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint first: written 109.2 ps, direct 322.4 ps, -213.1 ps against 16.1 ps; sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint between: written 109.2 ps, direct 1546.0 ps, -1436.8 ps against 77.3 ps; sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 109.2 ps, direct 3454.1 ps, -3344.9 ps against 172.7 ps
-- sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint first: written 210.9 ps, direct 189.9 ps, +21.0 ps against 9.5 ps
-- sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint first: written 214.8 ps, direct 196.0 ps, +18.8 ps against 9.8 ps
-- sg13g2_sdfbbp_1 CLK->D hold_rising rise_constraint first: written -159.6 ps, direct -150.7 ps, -8.9 ps against 7.5 ps
-- sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint first: written -110.2 ps, direct -95.4 ps, -14.8 ps against 4.8 ps
-- sg13g2_sdfbbp_1 CLK->SCD setup_rising rise_constraint first: written 235.3 ps, direct 215.0 ps, +20.3 ps against 10.8 ps
-- sg13g2_sdfbbp_1 CLK->SCD setup_rising fall_constraint first: written 245.4 ps, direct 232.4 ps, +12.9 ps against 11.6 ps
-- sg13g2_sdfbbp_1 CLK->SCD hold_rising fall_constraint first: written -130.1 ps, direct -119.7 ps, -10.4 ps against 6.0 ps
-- sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint first: written -128.2 ps, direct -145.8 ps, +17.6 ps against 7.3 ps
-- sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint first: written -88.8 ps, direct -77.5 ps, -11.2 ps against 3.9 ps
-- sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint first: written 54.2 ps, direct 49.2 ps, +5.0 ps against 2.5 ps
-- sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint first: written -19.3 ps, direct -25.7 ps, +6.4 ps against 2.0 ps; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint between: written 58.0 ps, direct 49.3 ps, +8.7 ps against 2.5 ps; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint last: written 228.6 ps, direct 193.4 ps, +35.2 ps against 9.7 ps
-- sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint first: written 137.8 ps, direct 322.4 ps, -184.6 ps against 16.1 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint between: written 137.8 ps, direct 1546.0 ps, -1408.2 ps against 77.3 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint last: written 137.8 ps, direct 3454.1 ps, -3316.3 ps against 172.7 ps
-- sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 271.1 ps, direct 322.4 ps, -51.3 ps against 16.1 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint between: written 271.1 ps, direct 1546.0 ps, -1274.9 ps against 77.3 ps; sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint last: written 271.1 ps, direct 3454.1 ps, -3183.0 ps against 172.7 ps
-- sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 191.1 ps, direct 322.4 ps, -131.2 ps against 16.1 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 191.1 ps, direct 1546.0 ps, -1354.9 ps against 77.3 ps; sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 191.1 ps, direct 3454.1 ps, -3263.0 ps against 172.7 ps
-- sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint first: written 118.0 ps, direct 322.4 ps, -204.3 ps against 16.1 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint between: written 118.0 ps, direct 1546.0 ps, -1428.0 ps against 77.3 ps; sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint last: written 118.0 ps, direct 3454.1 ps, -3336.1 ps against 172.7 ps
+- sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 344.7 ps, direct 327.0 ps, +17.6 ps against 16.4 ps
+- sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -2.3 ps, direct -0.2 ps, -2.1 ps against 2.0 ps
+- sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 343.6 ps, direct 325.7 ps, +17.9 ps against 16.3 ps
+- sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint between: written 154.0 ps, direct 145.0 ps, +9.1 ps against 7.2 ps
+- sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint between: written 117.8 ps, direct 110.8 ps, +7.0 ps against 5.5 ps
 - sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.028411, direct 0.032656, -13.00% against 5%
 - sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written -6.295e-05, direct -7.0251e-05, -10.39% against 5%
-- sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint first: written 156.2 ps, direct 145.4 ps, +10.8 ps against 7.3 ps
-- sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint first: written 104.3 ps, direct 93.2 ps, +11.1 ps against 4.7 ps
-- sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint first: written -86.5 ps, direct -93.0 ps, +6.5 ps against 4.6 ps
-- sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint first: written 160.4 ps, direct 149.3 ps, +11.1 ps against 7.5 ps
-- sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint first: written 104.0 ps, direct 94.3 ps, +9.7 ps against 4.7 ps
-- sg13g2_slgcp_1 CLK->SCE hold_rising rise_constraint first: written -91.3 ps, direct -96.6 ps, +5.3 ps against 4.8 ps
-- sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint first: written 169.6 ps, direct 322.4 ps, -152.7 ps against 16.1 ps; sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint between: written 169.6 ps, direct 1546.0 ps, -1376.4 ps against 77.3 ps; sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 169.6 ps, direct 3454.1 ps, -3284.5 ps against 172.7 ps
 
 A Liberty pin holds one capacitance, measured in one state. In 106 other states that keep the outputs the pin's capacitance lies more than 5% from it; they gate nothing and stand on signoff/pending:
 
@@ -240,4 +187,4 @@ A Liberty pin holds one capacitance, measured in one state. In 106 other states 
 | sg13g2_sdfbbp_1 | 510 | 55 | 971 | 124 | 13 | 1673 |
 | sg13g2_slgcp_1 | 128 | 5 | 42 | 23 | 3 | 199 |
 
-Core-seconds as each deck measured them when it ran. Of the 3084 core-s, 0 ran in the last run, on 8 jobs at a load average of 8.6 to 8.6, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 3084 core-s, 0 ran in the last run, on 8 jobs at a load average of 0.2 to 0.2, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
