@@ -337,8 +337,8 @@ table holds. The bound is 5 % of the direct run's value, and for constraints and
    * - setup, hold, recovery, removal
      - the table read back from the library and interpolated as OpenSTA does (bilinear, linear beyond the
        last index)
-     - the cell's own search at the point, with the characterisation's pass criterion and four times its
-       resolution (0.125 ps)
+     - the cell's own search at the point, with the characterisation's pass criterion, four times its
+       resolution (0.125 ps) and a largest time step four times finer than the stage's
    * - minimum pulse width
      - as above, on the constrained transition; a table of one index holds its value
      - the same search at the point's slew

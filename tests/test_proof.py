@@ -512,6 +512,36 @@ def floor_search(boundary, grid, floor, seeds=None):
     return drive(stage, process, boundary), stage
 
 
+def test_proof_searches_at_a_finer_resolution_and_time_step(monkeypatch):
+    plans = []
+
+    class Plan:
+        def __init__(self, cell, header):
+            self.header = header
+            plans.append(self)
+
+        def processes(self, stage, settings):
+            self.settings = settings
+            return {"hold": "the hold process"}
+
+        def proof_entries(self):
+            return [(("D", "CLK", "hold_rising", "rise_constraint"), "hold", ["rise"])]
+
+    monkeypatch.setattr(characterize, "plan_class", lambda cell: Plan)
+    monkeypatch.setattr(characterize, "Stage", lambda *arguments: None)
+    cell = type("Cell", (), {"name": "cell"})()
+    header = {"constraint": ("constraint_template", [[0.1, 0.5], [0.2, 0.6]])}
+    processes, entries, resolution = proof.search_processes(
+        None, cell, None, header, "build", {"resolution": 0.0005, "search_step": 0.01}, 4,
+        {"first": (0.25, 0.8)}, None)
+    (plan,) = plans
+    assert plan.search_step == pytest.approx(0.0025) and plan.settings["resolution"] == pytest.approx(0.000125)
+    assert resolution == pytest.approx(0.000125)
+    assert plan.header["constraint"] == ("constraint_template", [[0.25], [0.8]])
+    assert processes == {"cell: first: hold": "the hold process"}
+    assert entries == {("D", "CLK", "hold_rising", "rise_constraint"): {"first": ("hold", ["rise"])}}
+
+
 def test_search_with_the_floor_takes_the_low_end():
     # the pulse at 0.5 ns already passes at 0.05 ns, its low end
     def boundary(c, r):

@@ -295,7 +295,8 @@ def lookup(table, at):
 # direct searches
 
 def search_processes(kit, cell, corner, header, build, stage_settings, relative_resolution, points, addresses):
-    """The plan's own constraint and pulse searches at each judged point, at a finer resolution.
+    """The plan's own constraint and pulse searches at each judged point, at a finer resolution and largest time
+    step.
 
     The plan is given a constraint grid of the one point, so every search is its own seed, searched over its
     whole interval after a deck that checks both ends."""
@@ -305,7 +306,9 @@ def search_processes(kit, cell, corner, header, build, stage_settings, relative_
         head = {**header, "constraint": (header["constraint"][0], [[constrained], [related]])}
         stage = characterize.Stage(kit, cell, corner, head, build)
         plan = characterize.plan_class(cell)(cell, head)
-        plan.search_step = stage_settings["search_step"]
+        # at the stage's 10 ps step the hold of sg13g2_dfrbp_1 at low_1p08V_m40C, (0.25, 0.8) ns, read 16.7 ps,
+        # and 18.8 to 18.9 ps at 2.5, 2 and 1 ps
+        plan.search_step = stage_settings["search_step"] / relative_resolution
         made = plan.processes(stage, fine)
         for address, process, keys in plan.proof_entries():
             if addresses is not None and address not in addresses:
@@ -896,7 +899,8 @@ def report(corner, figures, library):
     lines += [f"Every constraint and pulse-width table of every cell is read back from its fragment and interpolated "
               f"as OpenSTA does, at points that no table holds: {points} (constrained and related transition). Each "
               f"is judged against the cell's own search at that point, with the characterisation's pass criterion and "
-              f"a resolution of {first['resolution'] * 1e3:g} ps against the stage's {first['stage_resolution'] * 1e3:g} ps. "
+              f"a resolution of {first['resolution'] * 1e3:g} ps against the stage's {first['stage_resolution'] * 1e3:g} ps, "
+              f"and a largest time step finer by the same factor. "
               f"Each pin capacitance is judged against the charge of its small-signal capacitance over a DC sweep of "
               f"the pin in every state of the other pins that keeps the outputs, each leakage state against the "
               f"supply power at the end of a transient held in that state until it settles, and each internal-power "

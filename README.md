@@ -71,9 +71,9 @@ points that no table holds, to 15 % or 1 ps, whichever is larger. A table whose 
 `[[sigma.omit]]` in `vemta.toml` with its error, left out of the library, and stands in `signoff/pending`.
 `vemta proof` judges the tables that signoff compares only roughly: every constraint and pulse-width table,
 read back and interpolated as OpenSTA does, against the cell's own search at points that no table holds, with
-four times the resolution, and each pin capacitance, leakage state and internal-power table against a second
-run (a small-signal sweep, a settled transient, a direct transient off the grid). The bound is 5 % or 2 ps,
-whichever is larger. In CI it judges sg13g2_dfrbp_1 and fails on a miss; in the full profile a table that
+four times the resolution and a time step four times finer, and each pin capacitance, leakage state and
+internal-power table against a second run (a small-signal sweep, a settled transient, a direct transient off
+the grid). The bound is 5 % or 2 ps, whichever is larger. In CI it judges sg13g2_dfrbp_1 and fails on a miss; in the full profile a table that
 misses is left out of the assembled library and stands in `signoff/pending`.
 
 The constraint grids and the pulse widths are refined in the same way, on both axes, where a search at a
