@@ -415,5 +415,10 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
      - The hold of D read 17 ps high between grid points (low_1p08V_125C), since the committed corners kept 4 x 4
        grids.
      - high
-     - ``make constraints`` rebuilt them on refined grids; misses are left out.
+     - ``make constraints`` rebuilt them on grids probed in every interval; the case passes at +1.6 ps.
      - Proof case, ``make constraints``.
+   * - H3
+     - Seven hold tables missed by up to 6 ps between rows that refinement never probed.
+     - high
+     - Probes on every row and column; proof searches at a quarter step.
+     - Seven proof cases, ``make constraints``.

@@ -155,9 +155,11 @@ sg13g2_dfrbp_1 moved by at most 2e-5 of its value, so the libraries built before
 Each point of a constraint search takes as its reference the CLK to Q delay at the far end of its own interval.
 Near the 10 % push-out the hold of sg13g2_dfrbpq_2 moves the delay by only 0.23 ps a picosecond of offset, so a
 reference shared from another constrained slew, 1 ps apart, moved that hold by 4 ps. For the same reason the
-full profile's searches run at a largest step of 0.01 ns (``search_step``). At the CI profile's 0.02 ns the delay
-jittered by 0.2 ps from one offset to the next, which is 2 ps of hold. The CI profile keeps 0.02 ns, so its
-constraints can differ from the full profile's by a few picoseconds.
+full profile's searches run at a largest step of 0.01 ns (``search_step``). At 0.02 ns the delay jittered by
+0.2 ps from one offset to the next, which is 2 ps of hold, and the CI library's hold of D at the proof's first
+point was written 2.4 ps below the proof's search at a quarter of that step. The CI profile searches at
+0.005 ns. The committed corners were searched at 0.01 ns, and there the step alone moves a hold by up to 2.2 ps
+(sg13g2_dfrbp_1 at low_1p08V_m40C, (0.25 ns, 0.8 ns): 16.7 ps at 10 ps, 18.8 ps at 2.5 ps and 18.9 ps at 1 ps).
 
 A search point passes where the output settles and its CLK to output delay exceeds the reference by at most
 10 %, the push-out limit. The search (``SecantSearch`` in ``vemta/search.py``) keeps an interval whose low end
@@ -298,9 +300,10 @@ The slew axes keep their seven shipped points. The refined tables have their own
 The constraint and pulse-width grids are refined in the same way, with a search at each probed midpoint
 (``constraint_process`` in ``vemta/characterize.py``). The tables of one timing group share their grid, so an
 axis gains a midpoint where any of them misses linear interpolation there by more than the proof's bound,
-5 % of the value or 2 ps, whichever is larger (``refine_share = 1.0``). Probes run for two rounds on the first,
-middle and last rows and columns, and every point after the base grid starts from the table interpolated
-around it. A pulse width is searched at every slew of the constraint axis. The pulse is drawn from two ramps of
+5 % of the value or 2 ps, whichever is larger (``refine_share = 1.0``). The first round probes the midpoint of
+every interval of each axis on every row or column of the other. The second probes the new halves on every line
+and every interval of the new rows and columns. What the second round adds is not probed again. Every point
+after the base grid starts from the table interpolated around it. A pulse width is searched at every slew of the constraint axis. The pulse is drawn from two ramps of
 its slew, so it can be no narrower than one ramp (slew over 0.6), and where the test already passes at that
 width the width is taken (``floor``). From 0.27 ns on, every pulse width of sg13g2_dfrbp_1 at the slow corner
 in the CI profile is that of its ramp. The shipped library's lie close to their ramps too (0.852, 2.085 and
@@ -316,11 +319,11 @@ proof of the full-profile corners running beside it.
 (``vemta constraints``, a whole characterisation of which only those groups are used) and keeps the fragment's
 other tables, and ``lib/CORNER.constraints.md`` gives each table's grid before and after. A cell whose own
 check of the characterisation fails keeps its old tables. At the three committed corners the constraint grids
-grew from 4 x 4 to between 4 x 6 and 11 x 8 (most often 9 x 9), and the pulse widths take 5 or 6 slews. The
-characterisation of the eight cells took 15066
-(slow), 18058 (-40 C) and 15002 (125 C) core-s, counting the energy decks that ``make power`` had run before,
-niced on 8 jobs each while up to two other corners, a clean-clone ``.ci/run`` and the proofs ran beside them at
-load averages of 8 to 19.
+lie between 4 x 6 and 11 x 12 (3655, 4576 and 3106 points at slow_1p08V_125C, low_1p08V_m40C and
+low_1p08V_125C, against 3014, 3556 and 2685 when only the first, middle and last lines were probed), and the
+pulse widths take 5 or 6 slews. The characterisation of the eight cells took 17828 (slow), 20692 (-40 C) and
+17717 (125 C) core-s, all three corners at once, each niced on 8 jobs while the proofs and a CI-profile library
+ran beside them, at load averages of 6 to 48 on the 8-core machine.
 
 Proof off the grid
 ------------------
@@ -1065,8 +1068,12 @@ Limits
   constraints``), but for sg13g2_dfrbpq_1 at low_1p08V_125C. There the characterisation's own check of one hold
   point failed (1.6 ps against 1.55 ps), so the cell keeps its 4 x 4 grid at 2 ps with pulse widths at one slew,
   and the proof left its setup of D and its pulse widths out.
-- Refinement probes the first, middle and last rows and columns, so a bend between them can stay. The hold of D
-  of sg13g2_dfrbp_1 at low_1p08V_125C reads 5.2 ps high at (0.25 ns, 0.8 ns), a proof case, and is left out.
+- Refinement probes every interval of the constraint grids for two rounds, and the points that the second
+  round adds are not probed again. The eight hold cases at (0.25 ns, 0.8 ns) lie within 1.9 ps of the proof's
+  searches on the rebuilt tables.
+- The committed corners' constraints were searched at a largest step of 10 ps. At the proof's first point the
+  hold of D of sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 at low_1p08V_m40C is written 2.3 and 2.7 ps below the
+  proof's search at 2.5 ps, and both tables are left out.
 - The proof judges three constraint points a table, not every interval, and each power table at one point.
 - An asynchronous arc's power table holds, at each grid point, the side state of the longest delay. Where two
   states are about as slow and draw different energies, the table between grid points mixes them, and the

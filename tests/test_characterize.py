@@ -663,7 +663,7 @@ def test_search_step_out_of_range_fails(config, value):
 
 
 def test_search_step_of_each_profile(config):
-    assert configuration.search_step(config, "ci", characterize.SEARCH_STEP) == characterize.SEARCH_STEP
+    assert configuration.search_step(config, "ci", characterize.SEARCH_STEP) == 0.005
     assert configuration.search_step(config, "full", characterize.SEARCH_STEP) == 0.01
 
 

@@ -1,5 +1,9 @@
 import copy
 import json
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -614,6 +618,47 @@ def test_constraint_grid_gains_midpoints_where_the_table_bends():
     for i, c in enumerate(result["index_1"]):
         for j, r in enumerate(result["index_2"]):
             assert boundary(c, r) <= result["written"]["rise_constraint"][i][j] <= boundary(c, r) + 0.002
+
+
+def bend_between_lines():
+    """A bump in the constraint over 0.5 to 1 ns of the constrained slew that only the second row, 0.5 ns of the
+    related slew, reaches: zero on the other rows and at every shipped index."""
+    def boundary(c, r):
+        return 0.1 + 0.1 * c + 0.2 * max(0.0, 1 - abs(c - 0.75) / 0.25) * max(0.0, 1 - abs(r - 0.5) / 0.3)
+
+    slews = [0.02, 0.5, 1.0, 2.5]
+    searches = {"rise": ("hold", lambda c, r: (c, r), lambda c, r, offset: {"c": c, "r": r, "offset": offset},
+                         lambda c, r: (-1.0, 4.0), False)}
+    settings = {"resolution": 0.002, "pushout": 0.1, "proof_bound": 0.05, "proof_floor": 0.002, "refine_share": 0.5}
+    stage = Stage()
+    result = drive(stage, characterize.constraint_process(stage, searches, {"rise_constraint": ["rise"]}, slews, slews,
+                                                          settings), boundary)
+    return result, boundary
+
+
+def test_constraint_grid_is_probed_on_every_line():
+    result, boundary = bend_between_lines()
+    # the first, middle and last rows (0.02, 1.0 and 2.5 ns) see no bump; the row at 0.5 ns reads 0.2 ns above
+    # interpolation at 0.75 ns. Then the new column at 0.75 ns bends over the related slew: 0.04 ns at 0.26 ns
+    # against 0.1 ns between its ends, and 0.033 ns at 0.75 ns against 0.1 ns
+    assert result["added"] == {"index_1": [0.75], "index_2": [0.26, 0.75]}
+    assert result["index_1"] == [0.02, 0.5, 0.75, 1.0, 2.5]
+    assert result["index_2"] == [0.02, 0.26, 0.5, 0.75, 1.0, 2.5]
+    for i, c in enumerate(result["index_1"]):
+        for j, r in enumerate(result["index_2"]):
+            assert boundary(c, r) <= result["written"]["rise_constraint"][i][j] <= boundary(c, r) + 0.002
+
+
+def test_constraint_probes_on_three_lines_miss_the_bend(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "vemta", copy / "vemta", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "--quiet", "-p1", "-d", str(copy), "-i",
+                    str(ROOT / "tests" / "faults" / "constraint_probes_three_lines.patch")], check=True)
+    script = "import json, test_proof\nprint(json.dumps(test_proof.bend_between_lines()[0]['added']))\n"
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=120, cwd=tmp_path,
+                            env={**os.environ, "PYTHONPATH": os.pathsep.join([str(copy), str(ROOT / "tests")])})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert json.loads(result.stdout) == {"index_1": [], "index_2": []}
 
 
 # what the library leaves out

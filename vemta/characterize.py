@@ -716,10 +716,11 @@ def constraint_process(stage, searches, written, constrained, related, settings,
 
     searches maps a key to (name, point(c, r), builder(*point, value), bracket(*point), forbid); written maps
     each written table to the keys whose greatest value it holds. The base grid is searched from its corners,
-    as search_process does. Then, as the delay tables are refined, the midpoint of every interval on the first,
-    middle and last row and column is searched, and an axis gains a midpoint where a written table misses linear
-    interpolation there by more than refine_share of the proof's bound; the new halves are probed in turn, for
-    CONSTRAINT_DEPTH rounds. Points after the base grid start from the table interpolated around them."""
+    as search_process does. Then the midpoint of every interval of each axis is searched on every row or column
+    of the other, and an axis gains a midpoint where a written table misses linear interpolation there by more
+    than refine_share of the proof's bound. In the next round the new halves are probed on every line, and the
+    intervals of the new lines as well, for CONSTRAINT_DEPTH rounds; what the last round adds is not probed
+    again. Points after the base grid start from the table interpolated around them."""
     index_1, index_2 = list(constrained), list(related)
     found = {key: {} for key in searches}
     transients, secants = {key: [] for key in searches}, {key: [] for key in searches}
@@ -759,16 +760,16 @@ def constraint_process(stage, searches, written, constrained, related, settings,
     rounds += yield from search(points, "", seeds, None)
 
     for depth in range(CONSTRAINT_DEPTH):
-        rows = sorted({index_2[0], index_2[len(index_2) // 2], index_2[-1]})
-        columns = sorted({index_1[0], index_1[len(index_1) // 2], index_1[-1]})
+        # every line: probed on the first, middle and last alone, a bend of sg13g2_dfrbp_2's hold at
+        # low_1p08V_m40C went unseen and read 5.2 ps off the table
         probes = []
-        for name, axis, lines in (("index_1", index_1, rows), ("index_2", index_2, columns)):
+        for name, axis, lines in (("index_1", index_1, index_2), ("index_2", index_2, index_1)):
             for left, right in zip(axis, axis[1:]):
-                if (name, left, right) in probed:
-                    continue
-                probed.add((name, left, right))
                 middle = round(0.5 * (left + right), 9)
                 for line in lines:
+                    if (name, left, right, line) in probed:
+                        continue
+                    probed.add((name, left, right, line))
                     at = (middle, line) if name == "index_1" else (line, middle)
                     ends = [(left, line), (right, line)] if name == "index_1" else [(line, left), (line, right)]
                     probes.append(((name, middle), at, ends))

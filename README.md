@@ -76,8 +76,8 @@ internal-power table against a second run (a small-signal sweep, a settled trans
 the grid). The bound is 5 % or 2 ps, whichever is larger. In CI it judges sg13g2_dfrbp_1 and fails on a miss; in the full profile a table that
 misses is left out of the assembled library and stands in `signoff/pending`.
 
-The constraint grids and the pulse widths are refined in the same way, on both axes, where a search at a
-midpoint misses the proof's bound (doc/release2.rst, Index grids). `make constraints` rebuilt the committed
+The constraint grids and the pulse widths are refined on both axes where a search at the midpoint of an
+interval, on any row or column, misses the proof's bound (doc/release2.rst, Index grids). `make constraints` rebuilt the committed
 corners' constraint and pulse-width tables on those grids (`lib/CORNER.constraints.md`), but for one cell
 whose own check failed, and the proof left the tables that missed out of the libraries (`lib/CORNER.proof.md`).
 

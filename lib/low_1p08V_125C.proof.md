@@ -14,13 +14,13 @@ Beside these points, single cases are judged where a direct run outside the proo
 
 | cell | kind | judged | within bound | nearest its bound or furthest past it | share of bound |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | constraint | 20 | 18 | sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint case 0.25/0.8: written -0.5 ps, direct 3.3 ps, -3.8 ps against 2.0 ps | 1.90 |
+| sg13g2_dfrbp_1 | constraint | 20 | 20 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint case 0.25/0.8: written -56.8 ps, direct -58.4 ps, +1.6 ps against 2.9 ps | 0.55 |
 | sg13g2_dfrbp_1 | pulse width | 9 | 9 | sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 331.2 ps, direct 322.4 ps, +8.8 ps against 16.1 ps | 0.55 |
 | sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0057284, direct 0.0057957, -1.16% against 5% | 0.23 |
 | sg13g2_dfrbp_1 | capacitance state | 22 | 14 | sg13g2_dfrbp_1 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0020411, direct 0.001205, +69.39% against 5% | 13.88 |
 | sg13g2_dfrbp_1 | leakage | 13 | 13 | sg13g2_dfrbp_1 leakage_power !CLK&!D&RESET_B&!Q&Q_N: written 14342, direct 14251, +0.64% against 5% | 0.13 |
 | sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0079158, direct 0.0078966, +0.24% against 5% | 0.05 |
-| sg13g2_dfrbp_2 | constraint | 20 | 18 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint case 0.25/0.8: written -37.8 ps, direct -43.7 ps, +6.0 ps against 2.2 ps | 2.73 |
+| sg13g2_dfrbp_2 | constraint | 20 | 20 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint case 0.25/0.8: written -42.1 ps, direct -43.7 ps, +1.6 ps against 2.2 ps | 0.74 |
 | sg13g2_dfrbp_2 | pulse width | 9 | 9 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 331.1 ps, direct 322.4 ps, +8.7 ps against 16.1 ps | 0.54 |
 | sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0057719, direct 0.0058401, -1.17% against 5% | 0.23 |
 | sg13g2_dfrbp_2 | capacitance state | 22 | 14 | sg13g2_dfrbp_2 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0018152, direct 0.0010839, +67.47% against 5% | 13.49 |
@@ -32,13 +32,13 @@ Beside these points, single cases are judged where a direct run outside the proo
 | sg13g2_dfrbpq_1 | capacitance state | 22 | 14 | sg13g2_dfrbpq_1 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0020412, direct 0.001205, +69.40% against 5% | 13.88 |
 | sg13g2_dfrbpq_1 | leakage | 13 | 13 | sg13g2_dfrbpq_1 leakage_power !CLK&!D&RESET_B&!Q: written 13224, direct 13133, +0.69% against 5% | 0.14 |
 | sg13g2_dfrbpq_1 | power | 9 | 9 | sg13g2_dfrbpq_1 CLK rise_power !D&RESET_B&!Q: written 0.0079136, direct 0.0078935, +0.25% against 5% | 0.05 |
-| sg13g2_dfrbpq_2 | constraint | 19 | 18 | sg13g2_dfrbpq_2 CLK->D hold_rising fall_constraint case 0.25/0.8: written 3.7 ps, direct 7.6 ps, -3.9 ps against 2.0 ps | 1.96 |
+| sg13g2_dfrbpq_2 | constraint | 19 | 19 | sg13g2_dfrbpq_2 CLK->D hold_rising fall_constraint last: written -230.2 ps, direct -236.8 ps, +6.5 ps against 11.8 ps | 0.55 |
 | sg13g2_dfrbpq_2 | pulse width | 9 | 9 | sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 329.8 ps, direct 322.4 ps, +7.4 ps against 16.1 ps | 0.46 |
 | sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0057706, direct 0.005839, -1.17% against 5% | 0.23 |
 | sg13g2_dfrbpq_2 | capacitance state | 22 | 14 | sg13g2_dfrbpq_2 D fall_capacitance CLK=0 RESET_B=0 Q=0: written 0.0018152, direct 0.0010839, +67.47% against 5% | 13.49 |
 | sg13g2_dfrbpq_2 | leakage | 13 | 13 | sg13g2_dfrbpq_2 leakage_power !CLK&!D&RESET_B&!Q: written 15923, direct 15834, +0.56% against 5% | 0.11 |
 | sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0079013, direct 0.0078802, +0.27% against 5% | 0.05 |
-| sg13g2_dlhq_1 | constraint | 12 | 12 | sg13g2_dlhq_1 GATE->D setup_falling fall_constraint first: written 14.2 ps, direct 13.4 ps, +0.8 ps against 2.0 ps | 0.39 |
+| sg13g2_dlhq_1 | constraint | 12 | 12 | sg13g2_dlhq_1 GATE->D setup_falling fall_constraint last: written -5.6 ps, direct -6.2 ps, +0.6 ps against 2.0 ps | 0.30 |
 | sg13g2_dlhq_1 | pulse width | 3 | 3 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_dlhq_1 | capacitance | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=0 Q=0: written 0.0028803, direct 0.002882, -0.06% against 5% | 0.01 |
 | sg13g2_dlhq_1 | capacitance state | 2 | 2 | sg13g2_dlhq_1 D fall_capacitance GATE=0 Q=1: written 0.0026624, direct 0.0026638, -0.05% against 5% | 0.01 |
@@ -47,25 +47,21 @@ Beside these points, single cases are judged where a direct run outside the proo
 | sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A fall_capacitance Y=1: written 0.0030644, direct 0.0030659, -0.05% against 5% | 0.01 |
 | sg13g2_inv_1 | leakage | 3 | 3 | sg13g2_inv_1 cell_leakage_power mean: written 1998.9, direct 1998.9, +0.00% against 5% | 0.00 |
 | sg13g2_inv_1 | power | 2 | 1 | sg13g2_inv_1 A->Y fall_power: written -0.00015714, direct -0.00016772, -6.31% against 5% | 1.26 |
-| sg13g2_sdfbbp_1 | constraint | 48 | 48 | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint last: written 221.2 ps, direct 214.5 ps, +6.8 ps against 10.7 ps | 0.63 |
+| sg13g2_sdfbbp_1 | constraint | 48 | 48 | sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint last: written -276.7 ps, direct -284.1 ps, +7.3 ps against 14.2 ps | 0.52 |
 | sg13g2_sdfbbp_1 | pulse width | 12 | 12 | sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 324.3 ps, direct 322.4 ps, +2.0 ps against 16.1 ps | 0.12 |
 | sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0016013, direct 0.001649, -2.89% against 5% | 0.58 |
 | sg13g2_sdfbbp_1 | capacitance state | 180 | 108 | sg13g2_sdfbbp_1 D rise_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0023265, direct 0.0014198, +63.86% against 5% | 12.77 |
 | sg13g2_sdfbbp_1 | leakage | 26 | 26 | sg13g2_sdfbbp_1 leakage_power CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N: written 18609, direct 18500, +0.59% against 5% | 0.12 |
 | sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 0.00013445, direct 0.00011845, +13.51% against 5% | 2.70 |
-| sg13g2_slgcp_1 | constraint | 24 | 24 | sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint last: written 228.0 ps, direct 233.2 ps, -5.2 ps against 11.7 ps | 0.44 |
+| sg13g2_slgcp_1 | constraint | 24 | 24 | sg13g2_slgcp_1 CLK->SCE hold_rising fall_constraint last: written -208.5 ps, direct -213.5 ps, +5.0 ps against 10.7 ps | 0.47 |
 | sg13g2_slgcp_1 | pulse width | 3 | 3 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 CLK fall_capacitance GATE=0 SCE=0 GCLK=0: written 0.0046117, direct 0.0046632, -1.10% against 5% | 0.22 |
 | sg13g2_slgcp_1 | capacitance state | 16 | 4 | sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026652, direct 0.0015404, +73.02% against 5% | 14.60 |
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power !CLK&!GATE&!SCE&!GCLK: written 11072, direct 11072, -0.00% against 5% | 0.00 |
 | sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.0012528, direct 0.00124, +1.03% against 5% | 0.21 |
 
-17 tables miss their bound and are left out of lib/low_1p08V_125C.lib, each with its measured error at every judged point that missed:
+12 tables miss their bound and are left out of lib/low_1p08V_125C.lib, each with its measured error at every judged point that missed:
 
-- sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint case 0.25/0.8: written -53.7 ps, direct -58.4 ps, +4.7 ps against 2.9 ps
-- sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint case 0.25/0.8: written -0.5 ps, direct 3.3 ps, -3.8 ps against 2.0 ps
-- sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint case 0.25/0.8: written -37.8 ps, direct -43.7 ps, +6.0 ps against 2.2 ps
-- sg13g2_dfrbp_2 CLK->D hold_rising fall_constraint case 0.25/0.8: written 4.8 ps, direct 8.9 ps, -4.0 ps against 2.0 ps
 - sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.026689, direct 0.023983, +11.28% against 5%
 - sg13g2_dfrbpq_1 CLK->D setup_rising rise_constraint first: written 222.7 ps, direct 205.3 ps, +17.4 ps against 10.3 ps
 - sg13g2_dfrbpq_1 CLK->D setup_rising fall_constraint first: written 165.2 ps, direct 152.5 ps, +12.7 ps against 7.6 ps
@@ -75,7 +71,6 @@ Beside these points, single cases are judged where a direct run outside the proo
 - sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint first: written 100.8 ps, direct 322.4 ps, -221.5 ps against 16.1 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint between: written 100.8 ps, direct 1546.0 ps, -1445.2 ps against 77.3 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width rise_constraint last: written 100.8 ps, direct 3454.1 ps, -3353.3 ps against 172.7 ps
 - sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint first: written 213.5 ps, direct 322.4 ps, -108.9 ps against 16.1 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint between: written 213.5 ps, direct 1546.0 ps, -1332.5 ps against 77.3 ps; sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint last: written 213.5 ps, direct 3454.1 ps, -3240.6 ps against 172.7 ps
 - sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 144.7 ps, direct 322.4 ps, -177.7 ps against 16.1 ps; sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint between: written 144.7 ps, direct 1546.0 ps, -1401.3 ps against 77.3 ps; sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint last: written 144.7 ps, direct 3454.1 ps, -3309.4 ps against 172.7 ps
-- sg13g2_dfrbpq_2 CLK->D hold_rising fall_constraint case 0.25/0.8: written 3.7 ps, direct 7.6 ps, -3.9 ps against 2.0 ps
 - sg13g2_inv_1 A->Y fall_power: written -0.00015714, direct -0.00016772, -6.31% against 5%
 - sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.02891, direct 0.027247, +6.10% against 5%
 - sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 0.00013445, direct 0.00011845, +13.51% against 5%
@@ -212,4 +207,4 @@ A Liberty pin holds one capacitance, measured in one state. In 116 other states 
 | sg13g2_sdfbbp_1 | 1118 | 133 | 600 | 43 | 12 | 1907 |
 | sg13g2_slgcp_1 | 253 | 10 | 35 | 9 | 3 | 310 |
 
-Core-seconds as each deck measured them when it ran. Of the 3856 core-s, 2899 ran in the last run, on 8 jobs at a load average of 39.6 to 25.2, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 3856 core-s, 0 ran in the last run, on 8 jobs at a load average of 0.9 to 0.9, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.

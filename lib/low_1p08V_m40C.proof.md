@@ -12,13 +12,13 @@ Beside these points, single cases are judged where a direct run outside the proo
 
 | cell | kind | judged | within bound | nearest its bound or furthest past it | share of bound |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | constraint | 19 | 18 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint case 0.25/0.8: written 15.0 ps, direct 18.8 ps, -3.8 ps against 2.0 ps | 1.88 |
+| sg13g2_dfrbp_1 | constraint | 19 | 19 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint first: written 14.7 ps, direct 16.2 ps, -1.5 ps against 2.0 ps | 0.75 |
 | sg13g2_dfrbp_1 | pulse width | 9 | 8 | sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.4 ps, direct 328.5 ps, +16.9 ps against 16.4 ps | 1.03 |
 | sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.005641, direct 0.0057325, -1.60% against 5% | 0.32 |
 | sg13g2_dfrbp_1 | capacitance state | 22 | 14 | sg13g2_dfrbp_1 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0020474, direct 0.001279, +60.08% against 5% | 12.02 |
 | sg13g2_dfrbp_1 | leakage | 13 | 13 | sg13g2_dfrbp_1 leakage_power CLK&D&!RESET_B&!Q&Q_N: written 74.287, direct 74.451, -0.22% against 5% | 0.04 |
 | sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0073688, direct 0.0073532, +0.21% against 5% | 0.04 |
-| sg13g2_dfrbp_2 | constraint | 19 | 17 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint case 0.25/0.8: written 34.8 ps, direct 39.9 ps, -5.1 ps against 2.0 ps | 2.57 |
+| sg13g2_dfrbp_2 | constraint | 19 | 19 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint case 0.25/0.8: written 38.0 ps, direct 39.9 ps, -1.9 ps against 2.0 ps | 0.94 |
 | sg13g2_dfrbp_2 | pulse width | 9 | 8 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.1 ps, direct 327.7 ps, +17.3 ps against 16.4 ps | 1.06 |
 | sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0056846, direct 0.0057771, -1.60% against 5% | 0.32 |
 | sg13g2_dfrbp_2 | capacitance state | 22 | 14 | sg13g2_dfrbp_2 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0018214, direct 0.001158, +57.29% against 5% | 11.46 |
@@ -30,13 +30,13 @@ Beside these points, single cases are judged where a direct run outside the proo
 | sg13g2_dfrbpq_1 | capacitance state | 22 | 14 | sg13g2_dfrbpq_1 D fall_capacitance CLK=1 RESET_B=0 Q=0: written 0.0020471, direct 0.001279, +60.06% against 5% | 12.01 |
 | sg13g2_dfrbpq_1 | leakage | 13 | 13 | sg13g2_dfrbpq_1 leakage_power CLK&D&RESET_B&!Q: written 73.307, direct 73.461, -0.21% against 5% | 0.04 |
 | sg13g2_dfrbpq_1 | power | 9 | 9 | sg13g2_dfrbpq_1 CLK rise_power !D&RESET_B&!Q: written 0.0073647, direct 0.0073505, +0.19% against 5% | 0.04 |
-| sg13g2_dfrbpq_2 | constraint | 18 | 17 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -2.3 ps, direct 0.4 ps, -2.7 ps against 2.0 ps | 1.36 |
+| sg13g2_dfrbpq_2 | constraint | 18 | 17 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -2.3 ps, direct 0.4 ps, -2.7 ps against 2.0 ps | 1.33 |
 | sg13g2_dfrbpq_2 | pulse width | 9 | 8 | sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 343.6 ps, direct 325.8 ps, +17.8 ps against 16.3 ps | 1.09 |
 | sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0056845, direct 0.005776, -1.58% against 5% | 0.32 |
 | sg13g2_dfrbpq_2 | capacitance state | 20 | 12 | sg13g2_dfrbpq_2 D rise_capacitance CLK=1 RESET_B=0 Q=0: written 0.0018212, direct 0.001158, +57.28% against 5% | 11.46 |
 | sg13g2_dfrbpq_2 | leakage | 13 | 13 | sg13g2_dfrbpq_2 leakage_power CLK&D&!RESET_B&!Q: written 73.345, direct 73.503, -0.21% against 5% | 0.04 |
 | sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0073655, direct 0.0073505, +0.20% against 5% | 0.04 |
-| sg13g2_dlhq_1 | constraint | 12 | 12 | sg13g2_dlhq_1 GATE->D setup_falling fall_constraint first: written 6.2 ps, direct 5.0 ps, +1.2 ps against 2.0 ps | 0.61 |
+| sg13g2_dlhq_1 | constraint | 12 | 12 | sg13g2_dlhq_1 GATE->D hold_falling fall_constraint last: written -3.2 ps, direct -3.7 ps, +0.6 ps against 2.0 ps | 0.28 |
 | sg13g2_dlhq_1 | pulse width | 3 | 3 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_dlhq_1 | capacitance | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=0 Q=0: written 0.0028926, direct 0.0028947, -0.07% against 5% | 0.01 |
 | sg13g2_dlhq_1 | capacitance state | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=1 Q=1: written 0.0028926, direct 0.0028947, -0.07% against 5% | 0.01 |
@@ -45,33 +45,28 @@ Beside these points, single cases are judged where a direct run outside the proo
 | sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A rise_capacitance Y=1: written 0.0030793, direct 0.0030804, -0.03% against 5% | 0.01 |
 | sg13g2_inv_1 | leakage | 3 | 3 | sg13g2_inv_1 leakage_power A: written 8.281, direct 8.2806, +0.00% against 5% | 0.00 |
 | sg13g2_inv_1 | power | 2 | 2 | sg13g2_inv_1 A->Y rise_power: written 0.0031204, direct 0.0031111, +0.30% against 5% | 0.06 |
-| sg13g2_sdfbbp_1 | constraint | 49 | 46 | sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint between: written 117.8 ps, direct 110.8 ps, +7.1 ps against 5.5 ps | 1.28 |
+| sg13g2_sdfbbp_1 | constraint | 49 | 49 | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint last: written 200.2 ps, direct 194.1 ps, +6.1 ps against 9.7 ps | 0.63 |
 | sg13g2_sdfbbp_1 | pulse width | 12 | 12 | sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 334.8 ps, direct 322.4 ps, +12.4 ps against 16.1 ps | 0.77 |
 | sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0015504, direct 0.0016167, -4.10% against 5% | 0.82 |
 | sg13g2_sdfbbp_1 | capacitance state | 176 | 114 | sg13g2_sdfbbp_1 D rise_capacitance CLK=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=1 Q_N=0: written 0.0023336, direct 0.0015087, +54.68% against 5% | 10.94 |
 | sg13g2_sdfbbp_1 | leakage | 26 | 26 | sg13g2_sdfbbp_1 leakage_power CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N: written 119.91, direct 120.22, -0.26% against 5% | 0.05 |
 | sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.028411, direct 0.032656, -13.00% against 5% | 2.60 |
-| sg13g2_slgcp_1 | constraint | 24 | 24 | sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint last: written 584.0 ps, direct 592.6 ps, -8.5 ps against 29.6 ps | 0.29 |
+| sg13g2_slgcp_1 | constraint | 24 | 24 | sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint last: written 295.0 ps, direct 304.0 ps, -9.0 ps against 15.2 ps | 0.59 |
 | sg13g2_slgcp_1 | pulse width | 3 | 3 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 CLK fall_capacitance GATE=0 SCE=0 GCLK=0: written 0.0045781, direct 0.0046227, -0.96% against 5% | 0.19 |
 | sg13g2_slgcp_1 | capacitance state | 16 | 4 | sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.0026751, direct 0.0016798, +59.25% against 5% | 11.85 |
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power CLK&GATE&SCE&!GCLK: written 58.337, direct 58.485, -0.25% against 5% | 0.05 |
 | sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.00092369, direct 0.00091596, +0.84% against 5% | 0.17 |
 
-14 tables miss their bound and are left out of lib/low_1p08V_m40C.lib, each with its measured error at every judged point that missed:
+9 tables miss their bound and are left out of lib/low_1p08V_m40C.lib, each with its measured error at every judged point that missed:
 
-- sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint case 0.25/0.8: written 15.0 ps, direct 18.8 ps, -3.8 ps against 2.0 ps
 - sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.4 ps, direct 328.5 ps, +16.9 ps against 16.4 ps
-- sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint first: written 24.0 ps, direct 26.5 ps, -2.6 ps against 2.0 ps; sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint case 0.25/0.8: written 34.8 ps, direct 39.9 ps, -5.1 ps against 2.0 ps
 - sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.1 ps, direct 327.7 ps, +17.3 ps against 16.4 ps
 - sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.025139, direct 0.023555, +6.73% against 5%
 - sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -2.2 ps, direct 0.1 ps, -2.3 ps against 2.0 ps
 - sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 344.7 ps, direct 327.3 ps, +17.3 ps against 16.4 ps
 - sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -2.3 ps, direct 0.4 ps, -2.7 ps against 2.0 ps
 - sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 343.6 ps, direct 325.8 ps, +17.8 ps against 16.3 ps
-- sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint case 0.25/0.8: written 1.3 ps, direct 3.4 ps, -2.1 ps against 2.0 ps
-- sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint between: written 154.0 ps, direct 145.2 ps, +8.9 ps against 7.3 ps
-- sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint between: written 117.8 ps, direct 110.8 ps, +7.1 ps against 5.5 ps
 - sg13g2_sdfbbp_1 RESET_B->Q_N rise_power: written 0.028411, direct 0.032656, -13.00% against 5%
 - sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written -6.295e-05, direct -7.0251e-05, -10.39% against 5%
 
@@ -197,4 +192,4 @@ A Liberty pin holds one capacitance, measured in one state. In 106 other states 
 | sg13g2_sdfbbp_1 | 1144 | 132 | 810 | 109 | 11 | 2207 |
 | sg13g2_slgcp_1 | 251 | 10 | 42 | 20 | 2 | 325 |
 
-Core-seconds as each deck measured them when it ran. Of the 4289 core-s, 2828 ran in the last run, on 8 jobs at a load average of 23.2 to 42.0, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 4289 core-s, 0 ran in the last run, on 8 jobs at a load average of 0.9 to 0.9, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.

@@ -10,31 +10,31 @@ Beside these points, single cases are judged where a direct run outside the proo
 
 | cell | kind | judged | within bound | nearest its bound or furthest past it | share of bound |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | constraint | 18 | 18 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint first: written -11.8 ps, direct -10.4 ps, -1.4 ps against 2.0 ps | 0.68 |
+| sg13g2_dfrbp_1 | constraint | 18 | 18 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint first: written -11.6 ps, direct -10.4 ps, -1.2 ps against 2.0 ps | 0.61 |
 | sg13g2_dfrbp_1 | pulse width | 9 | 9 | sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 369.2 ps, direct 352.5 ps, +16.6 ps against 17.6 ps | 0.94 |
 | sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.005578, direct 0.0056551, -1.36% against 5% | 0.27 |
 | sg13g2_dfrbp_1 | capacitance state | 20 | 12 | sg13g2_dfrbp_1 D rise_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0019989, direct 0.0012494, +59.99% against 5% | 12.00 |
 | sg13g2_dfrbp_1 | leakage | 13 | 13 | sg13g2_dfrbp_1 leakage_power !CLK&!D&RESET_B&!Q&Q_N: written 2357.8, direct 2349.1, +0.37% against 5% | 0.07 |
 | sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0075314, direct 0.0075131, +0.24% against 5% | 0.05 |
-| sg13g2_dfrbp_2 | constraint | 18 | 18 | sg13g2_dfrbp_2 CLK->D hold_rising fall_constraint last: written -331.5 ps, direct -339.2 ps, +7.6 ps against 17.0 ps | 0.45 |
+| sg13g2_dfrbp_2 | constraint | 18 | 18 | sg13g2_dfrbp_2 CLK->D hold_rising fall_constraint last: written -329.2 ps, direct -339.2 ps, +9.9 ps against 17.0 ps | 0.58 |
 | sg13g2_dfrbp_2 | pulse width | 9 | 8 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 369.8 ps, direct 352.2 ps, +17.6 ps against 17.6 ps | 1.00 |
 | sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0056226, direct 0.0056996, -1.35% against 5% | 0.27 |
 | sg13g2_dfrbp_2 | capacitance state | 20 | 12 | sg13g2_dfrbp_2 D fall_capacitance CLK=0 RESET_B=0 Q=0 Q_N=1: written 0.0017729, direct 0.0011284, +57.12% against 5% | 11.42 |
 | sg13g2_dfrbp_2 | leakage | 13 | 13 | sg13g2_dfrbp_2 leakage_power !CLK&D&RESET_B&Q&!Q_N: written 3451.8, direct 3432.7, +0.56% against 5% | 0.11 |
 | sg13g2_dfrbp_2 | power | 12 | 12 | sg13g2_dfrbp_2 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0075286, direct 0.0075119, +0.22% against 5% | 0.04 |
-| sg13g2_dfrbpq_1 | constraint | 18 | 18 | sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -37.2 ps, direct -35.5 ps, -1.7 ps against 2.0 ps | 0.85 |
+| sg13g2_dfrbpq_1 | constraint | 18 | 18 | sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -37.1 ps, direct -35.5 ps, -1.6 ps against 2.0 ps | 0.81 |
 | sg13g2_dfrbpq_1 | pulse width | 9 | 7 | sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint first: written 339.1 ps, direct 322.4 ps, +16.7 ps against 16.1 ps | 1.04 |
 | sg13g2_dfrbpq_1 | capacitance | 6 | 6 | sg13g2_dfrbpq_1 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0055837, direct 0.0056615, -1.37% against 5% | 0.27 |
 | sg13g2_dfrbpq_1 | capacitance state | 20 | 12 | sg13g2_dfrbpq_1 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0019988, direct 0.0012494, +59.98% against 5% | 12.00 |
 | sg13g2_dfrbpq_1 | leakage | 13 | 13 | sg13g2_dfrbpq_1 leakage_power CLK&!D&RESET_B&Q: written 2383.5, direct 2395.4, -0.50% against 5% | 0.10 |
 | sg13g2_dfrbpq_1 | power | 10 | 10 | sg13g2_dfrbpq_1 CLK rise_power !D&RESET_B&!Q: written 0.0075274, direct 0.0075111, +0.22% against 5% | 0.04 |
-| sg13g2_dfrbpq_2 | constraint | 18 | 17 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -36.9 ps, direct -34.1 ps, -2.8 ps against 2.0 ps | 1.39 |
+| sg13g2_dfrbpq_2 | constraint | 18 | 18 | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -35.6 ps, direct -34.1 ps, -1.5 ps against 2.0 ps | 0.74 |
 | sg13g2_dfrbpq_2 | pulse width | 9 | 7 | sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 368.0 ps, direct 348.8 ps, +19.2 ps against 17.4 ps | 1.10 |
 | sg13g2_dfrbpq_2 | capacitance | 6 | 6 | sg13g2_dfrbpq_2 RESET_B rise_capacitance CLK=0 D=0 Q=0: written 0.0056209, direct 0.0056985, -1.36% against 5% | 0.27 |
 | sg13g2_dfrbpq_2 | capacitance state | 20 | 12 | sg13g2_dfrbpq_2 D rise_capacitance CLK=0 RESET_B=0 Q=0: written 0.0017728, direct 0.0011284, +57.11% against 5% | 11.42 |
 | sg13g2_dfrbpq_2 | leakage | 13 | 13 | sg13g2_dfrbpq_2 leakage_power CLK&!D&RESET_B&Q: written 2464.7, direct 2477.4, -0.51% against 5% | 0.10 |
 | sg13g2_dfrbpq_2 | power | 9 | 9 | sg13g2_dfrbpq_2 CLK rise_power !D&RESET_B&!Q: written 0.0075221, direct 0.007504, +0.24% against 5% | 0.05 |
-| sg13g2_dlhq_1 | constraint | 12 | 12 | sg13g2_dlhq_1 GATE->D setup_falling fall_constraint first: written 18.7 ps, direct 17.6 ps, +1.2 ps against 2.0 ps | 0.58 |
+| sg13g2_dlhq_1 | constraint | 12 | 12 | sg13g2_dlhq_1 GATE->D hold_falling fall_constraint first: written 0.6 ps, direct 0.0 ps, +0.5 ps against 2.0 ps | 0.27 |
 | sg13g2_dlhq_1 | pulse width | 3 | 3 | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_dlhq_1 | capacitance | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=0 Q=0: written 0.0028026, direct 0.0028045, -0.07% against 5% | 0.01 |
 | sg13g2_dlhq_1 | capacitance state | 4 | 4 | sg13g2_dlhq_1 GATE rise_capacitance D=1 Q=1: written 0.0028026, direct 0.0028045, -0.07% against 5% | 0.01 |
@@ -43,25 +43,24 @@ Beside these points, single cases are judged where a direct run outside the proo
 | sg13g2_inv_1 | capacitance | 4 | 4 | sg13g2_inv_1 A fall_capacitance Y=1: written 0.0029749, direct 0.0029762, -0.04% against 5% | 0.01 |
 | sg13g2_inv_1 | leakage | 3 | 3 | sg13g2_inv_1 leakage_power !A: written 131.91, direct 131.91, +0.00% against 5% | 0.00 |
 | sg13g2_inv_1 | power | 2 | 2 | sg13g2_inv_1 A->Y fall_power: written -0.00014619, direct -0.00014658, -0.26% against 5% | 0.05 |
-| sg13g2_sdfbbp_1 | constraint | 48 | 48 | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint last: written 196.8 ps, direct 191.7 ps, +5.0 ps against 9.6 ps | 0.52 |
+| sg13g2_sdfbbp_1 | constraint | 48 | 48 | sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint last: written -285.5 ps, direct -293.9 ps, +8.3 ps against 14.7 ps | 0.57 |
 | sg13g2_sdfbbp_1 | pulse width | 12 | 10 | sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 371.0 ps, direct 322.4 ps, +48.6 ps against 16.1 ps | 3.02 |
 | sg13g2_sdfbbp_1 | capacitance | 12 | 12 | sg13g2_sdfbbp_1 SCD fall_capacitance CLK=0 D=0 RESET_B=1 SCE=0 SET_B=1 Q=0 Q_N=1: written 0.0015292, direct 0.0015901, -3.83% against 5% | 0.77 |
 | sg13g2_sdfbbp_1 | capacitance state | 182 | 110 | sg13g2_sdfbbp_1 D fall_capacitance CLK=1 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1: written 0.0022745, direct 0.0014365, +58.34% against 5% | 11.67 |
 | sg13g2_sdfbbp_1 | leakage | 26 | 26 | sg13g2_sdfbbp_1 leakage_power !CLK&!D&RESET_B&SCD&SCE&SET_B&Q&!Q_N: written 3896.7, direct 3784.6, +2.96% against 5% | 0.59 |
 | sg13g2_sdfbbp_1 | power | 20 | 18 | sg13g2_sdfbbp_1 SET_B rise_power !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: written 8.775e-05, direct 7.7898e-05, +12.65% against 5% | 2.53 |
-| sg13g2_slgcp_1 | constraint | 24 | 24 | sg13g2_slgcp_1 CLK->GATE hold_rising fall_constraint last: written -324.7 ps, direct -332.3 ps, +7.6 ps against 16.6 ps | 0.46 |
+| sg13g2_slgcp_1 | constraint | 24 | 24 | sg13g2_slgcp_1 CLK->GATE hold_rising fall_constraint last: written -323.8 ps, direct -332.3 ps, +8.5 ps against 16.6 ps | 0.51 |
 | sg13g2_slgcp_1 | pulse width | 3 | 3 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint last: written 3454.1 ps, direct 3454.1 ps, -0.0 ps against 172.7 ps | 0.00 |
 | sg13g2_slgcp_1 | capacitance | 6 | 6 | sg13g2_slgcp_1 SCE rise_capacitance CLK=0 GATE=0 GCLK=0: written 0.0022155, direct 0.0022408, -1.13% against 5% | 0.23 |
 | sg13g2_slgcp_1 | capacitance state | 22 | 4 | sg13g2_slgcp_1 GATE fall_capacitance CLK=1 SCE=1 GCLK=1: written 0.0025973, direct 0.0015682, +65.63% against 5% | 13.13 |
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power !CLK&GATE&!SCE&!GCLK: written 1825, direct 1793.3, +1.77% against 5% | 0.35 |
 | sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.0011264, direct 0.0011168, +0.86% against 5% | 0.17 |
 
-10 tables miss their bound and are left out of lib/slow_1p08V_125C.lib, each with its measured error at every judged point that missed:
+9 tables miss their bound and are left out of lib/slow_1p08V_125C.lib, each with its measured error at every judged point that missed:
 
 - sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 369.8 ps, direct 352.2 ps, +17.6 ps against 17.6 ps
 - sg13g2_dfrbpq_1 CLK->CLK min_pulse_width fall_constraint first: written 339.1 ps, direct 322.4 ps, +16.7 ps against 16.1 ps
 - sg13g2_dfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 368.2 ps, direct 350.3 ps, +17.8 ps against 17.5 ps
-- sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint first: written -36.9 ps, direct -34.1 ps, -2.8 ps against 2.0 ps
 - sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint first: written 339.7 ps, direct 322.4 ps, +17.4 ps against 16.1 ps
 - sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 368.0 ps, direct 348.8 ps, +19.2 ps against 17.4 ps
 - sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint first: written 371.0 ps, direct 322.4 ps, +48.6 ps against 16.1 ps
@@ -207,4 +206,4 @@ A Liberty pin holds one capacitance, measured in one state. In 122 other states 
 | sg13g2_sdfbbp_1 | 1083 | 134 | 664 | 60 | 10 | 1952 |
 | sg13g2_slgcp_1 | 253 | 10 | 36 | 8 | 2 | 308 |
 
-Core-seconds as each deck measured them when it ran. Of the 3902 core-s, 3877 ran in the last run, on 8 jobs at a load average of 23.6 to 11.6, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 3902 core-s, 0 ran in the last run, on 8 jobs at a load average of 0.9 to 0.9, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
