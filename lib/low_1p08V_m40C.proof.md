@@ -7,18 +7,20 @@ Every constraint and pulse-width table of every cell is read back from its fragm
 Beside these points, single cases are judged where a direct run outside the proof missed a table (vemta.toml, [[profile.full.proof.cases]]):
 
 - sg13g2_dfrbp_1 D CLK hold_rising rise_constraint at 0.25 ns, 0.8 ns
+- sg13g2_dfrbp_1 D CLK hold_rising rise_constraint at 0.33 ns, 0.8 ns
 - sg13g2_dfrbp_2 D CLK hold_rising rise_constraint at 0.25 ns, 0.8 ns
+- sg13g2_dfrbp_2 D CLK hold_rising rise_constraint at 0.33 ns, 0.8 ns
 - sg13g2_sdfbbp_1 D CLK hold_rising fall_constraint at 0.25 ns, 0.8 ns
 
 | cell | kind | judged | within bound | nearest its bound or furthest past it | share of bound |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | constraint | 19 | 19 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint first: written 14.7 ps, direct 16.2 ps, -1.5 ps against 2.0 ps | 0.75 |
+| sg13g2_dfrbp_1 | constraint | 20 | 19 | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint case 0.33/0.8: written 0.9 ps, direct 3.6 ps, -2.7 ps against 2.0 ps | 1.36 |
 | sg13g2_dfrbp_1 | pulse width | 9 | 8 | sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.4 ps, direct 328.5 ps, +16.9 ps against 16.4 ps | 1.03 |
 | sg13g2_dfrbp_1 | capacitance | 6 | 6 | sg13g2_dfrbp_1 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.005641, direct 0.0057325, -1.60% against 5% | 0.32 |
 | sg13g2_dfrbp_1 | capacitance state | 22 | 14 | sg13g2_dfrbp_1 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0020474, direct 0.001279, +60.08% against 5% | 12.02 |
 | sg13g2_dfrbp_1 | leakage | 13 | 13 | sg13g2_dfrbp_1 leakage_power CLK&D&!RESET_B&!Q&Q_N: written 74.287, direct 74.451, -0.22% against 5% | 0.04 |
 | sg13g2_dfrbp_1 | power | 12 | 12 | sg13g2_dfrbp_1 CLK rise_power !D&RESET_B&!Q&Q_N: written 0.0073688, direct 0.0073532, +0.21% against 5% | 0.04 |
-| sg13g2_dfrbp_2 | constraint | 19 | 19 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint case 0.25/0.8: written 38.0 ps, direct 39.9 ps, -1.9 ps against 2.0 ps | 0.94 |
+| sg13g2_dfrbp_2 | constraint | 20 | 19 | sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint case 0.33/0.8: written 20.9 ps, direct 23.9 ps, -3.0 ps against 2.0 ps | 1.50 |
 | sg13g2_dfrbp_2 | pulse width | 9 | 8 | sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.1 ps, direct 327.7 ps, +17.3 ps against 16.4 ps | 1.06 |
 | sg13g2_dfrbp_2 | capacitance | 6 | 6 | sg13g2_dfrbp_2 RESET_B rise_capacitance CLK=0 D=0 Q=0 Q_N=1: written 0.0056846, direct 0.0057771, -1.60% against 5% | 0.32 |
 | sg13g2_dfrbp_2 | capacitance state | 22 | 14 | sg13g2_dfrbp_2 D rise_capacitance CLK=1 RESET_B=0 Q=0 Q_N=1: written 0.0018214, direct 0.001158, +57.29% against 5% | 11.46 |
@@ -58,9 +60,11 @@ Beside these points, single cases are judged where a direct run outside the proo
 | sg13g2_slgcp_1 | leakage | 13 | 13 | sg13g2_slgcp_1 leakage_power CLK&GATE&SCE&!GCLK: written 58.337, direct 58.485, -0.25% against 5% | 0.05 |
 | sg13g2_slgcp_1 | power | 12 | 12 | sg13g2_slgcp_1 GATE rise_power CLK&!SCE&!GCLK: written 0.00092369, direct 0.00091596, +0.84% against 5% | 0.17 |
 
-9 tables miss their bound and are left out of lib/low_1p08V_m40C.lib, each with its measured error at every judged point that missed:
+11 tables miss their bound and are left out of lib/low_1p08V_m40C.lib, each with its measured error at every judged point that missed:
 
+- sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint case 0.33/0.8: written 0.9 ps, direct 3.6 ps, -2.7 ps against 2.0 ps
 - sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.4 ps, direct 328.5 ps, +16.9 ps against 16.4 ps
+- sg13g2_dfrbp_2 CLK->D hold_rising rise_constraint case 0.33/0.8: written 20.9 ps, direct 23.9 ps, -3.0 ps against 2.0 ps
 - sg13g2_dfrbp_2 RESET_B->RESET_B min_pulse_width fall_constraint first: written 345.1 ps, direct 327.7 ps, +17.3 ps against 16.4 ps
 - sg13g2_dfrbp_2 RESET_B->Q_N rise_power: written 0.025139, direct 0.023555, +6.73% against 5%
 - sg13g2_dfrbpq_1 CLK->D hold_rising rise_constraint first: written -2.2 ps, direct 0.1 ps, -2.3 ps against 2.0 ps
@@ -183,8 +187,8 @@ A Liberty pin holds one capacitance, measured in one state. In 106 other states 
 
 | cell | constraint | pulse width | capacitance | leakage | power | total |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 245 | 57 | 71 | 31 | 6 | 410 |
-| sg13g2_dfrbp_2 | 280 | 64 | 77 | 32 | 6 | 459 |
+| sg13g2_dfrbp_1 | 285 | 57 | 71 | 29 | 5 | 447 |
+| sg13g2_dfrbp_2 | 311 | 60 | 77 | 32 | 5 | 485 |
 | sg13g2_dfrbpq_1 | 208 | 51 | 65 | 28 | 4 | 356 |
 | sg13g2_dfrbpq_2 | 226 | 53 | 81 | 30 | 4 | 394 |
 | sg13g2_dlhq_1 | 99 | 8 | 21 | 6 | 1 | 136 |
@@ -192,4 +196,4 @@ A Liberty pin holds one capacitance, measured in one state. In 106 other states 
 | sg13g2_sdfbbp_1 | 1144 | 132 | 810 | 109 | 11 | 2207 |
 | sg13g2_slgcp_1 | 251 | 10 | 42 | 20 | 2 | 325 |
 
-Core-seconds as each deck measured them when it ran. Of the 4289 core-s, 0 ran in the last run, on 8 jobs at a load average of 0.9 to 0.9, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 4352 core-s, 894 ran in the last run, on 8 jobs at a load average of 0.2 to 12.9, counting the run's own simulations; 8 jobs at a load average of 0.9 to 0.9, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
