@@ -422,3 +422,9 @@ whose part is not built yet names that part, and the part stands in ``signoff/pe
      - high
      - Probes on every row and column; proof searches at a quarter step.
      - Seven proof cases, ``make constraints``.
+   * - H4
+     - Two hold tables at -40 C missed by 3 ps inside the last round's halves, which nothing probes.
+     - high
+     - Not mended: refinement until no round adds a point took over an hour of CI's characterisation. Both
+       tables are left out.
+     - Two proof cases.

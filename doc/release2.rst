@@ -1070,10 +1070,13 @@ Limits
   and the proof left its setup of D and its pulse widths out.
 - Refinement probes every interval of the constraint grids for two rounds, and the points that the second
   round adds are not probed again. The eight hold cases at (0.25 ns, 0.8 ns) lie within 1.9 ps of the proof's
-  searches on the rebuilt tables.
+  searches on the rebuilt tables. At (0.33 ns, 0.8 ns), inside the halves that the second round made, the hold
+  rise of D of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at low_1p08V_m40C is written 2.7 and 3.0 ps below the proof's
+  search (two proof cases), and both tables are left out.
 - The committed corners' constraints were searched at a largest step of 10 ps. At the proof's first point the
   hold of D of sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 at low_1p08V_m40C is written 2.3 and 2.7 ps below the
-  proof's search at 2.5 ps, and both tables are left out.
+  proof's search at 2.5 ps, and both tables are left out. A finer step for the full profile waits for the
+  corners to be characterised again (pending row ``vemta:step:full``).
 - The proof judges three constraint points a table, not every interval, and each power table at one point.
 - An asynchronous arc's power table holds, at each grid point, the side state of the longest delay. Where two
   states are about as slow and draw different energies, the table between grid points mixes them, and the
