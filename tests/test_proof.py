@@ -936,6 +936,18 @@ def test_report_names_what_is_left_out_and_what_stays():
         proof.report("slow_1p08V_125C", {}, "lib/slow_1p08V_125C.lib")
 
 
+def test_report_gives_each_run_its_own_cells_and_cost():
+    first = proof.cell_figures(result(), CELL, "run")
+    other = {**first, "cell": "sg13g2_dfrbp_2", "jobs": 8, "load": [0.2, 12.9], "simulated": 431.4}
+    first.update(jobs=4, load=[1.0, 3.5], simulated=0.0)
+    text = proof.report("slow_1p08V_125C", {CELL: first, "sg13g2_dfrbp_2": other}, "lib/x.lib")
+    assert ("Of the 241 core-s, the last run of each cell ran these: 0 in the run of sg13g2_dfrbp_1, on 4 jobs at "
+            "a load average of 1.0 to 3.5, counting the run's own simulations; 431 in the run of sg13g2_dfrbp_2, on "
+            "8 jobs at a load average of 0.2 to 12.9, counting the run's own simulations. The rest came") in text
+    alone = proof.report("slow_1p08V_125C", {CELL: first}, "lib/x.lib")
+    assert "Of the 120 core-s, 0 ran in the last run, on 4 jobs at a load average of 1.0 to 3.5, counting" in alone
+
+
 def test_report_of_a_clean_proof():
     clean = result()
     clean["comparisons"] = [row for row in clean["comparisons"] if row["passed"]]

@@ -949,12 +949,24 @@ def report(corner, figures, library):
         cost = entry["cost"]
         lines.append(f"| {cell} | " + " | ".join(f"{cost.get(kind, 0):.0f}" for kind in GATING)
                      + f" | {sum(cost.values()):.0f} |")
-    runs = sorted({(entry["jobs"], tuple(entry["load"])) for entry in figures.values()})
+    # cells of one corner may come from separate runs, each with its own jobs and load
+    runs = {}
+    for cell, entry in figures.items():
+        run = runs.setdefault((entry["jobs"], tuple(entry["load"])), {"cells": [], "fresh": 0.0})
+        run["cells"].append(cell)
+        run["fresh"] += entry.get("simulated", 0.0)
     total = sum(sum(entry["cost"].values()) for entry in figures.values())
-    fresh = sum(entry.get("simulated", 0.0) for entry in figures.values())
-    lines += ["", f"Core-seconds as each deck measured them when it ran. Of the {total:.0f} core-s, {fresh:.0f} ran in "
-              f"the last run, on "
-              + "; ".join(f"{jobs} jobs at a load average of {load[0]:.1f} to {load[1]:.1f}, counting the run's own "
-                          f"simulations" for jobs, load in runs)
-              + ", and the rest came from the cache of earlier runs, at the loads that those saw.", ""]
+    text = f"Core-seconds as each deck measured them when it ran. Of the {total:.0f} core-s, "
+    if len(runs) == 1:
+        ((jobs, load), run), = runs.items()
+        text += (f"{run['fresh']:.0f} ran in the last run, on {jobs} jobs at a load average of {load[0]:.1f} to "
+                 f"{load[1]:.1f}, counting the run's own simulations, and the rest came from the cache of earlier "
+                 f"runs, at the loads that those saw.")
+    else:
+        text += ("the last run of each cell ran these: " + "; ".join(
+            f"{run['fresh']:.0f} in the run of {', '.join(run['cells'])}, on {jobs} jobs at a load average of "
+            f"{load[0]:.1f} to {load[1]:.1f}, counting the run's own simulations"
+            for (jobs, load), run in sorted(runs.items()))
+            + ". The rest came from the cache of earlier runs, at the loads that those saw.")
+    lines += ["", text, ""]
     return "\n".join(lines)

@@ -196,4 +196,4 @@ A Liberty pin holds one capacitance, measured in one state. In 106 other states 
 | sg13g2_sdfbbp_1 | 1144 | 132 | 810 | 109 | 11 | 2207 |
 | sg13g2_slgcp_1 | 251 | 10 | 42 | 20 | 2 | 325 |
 
-Core-seconds as each deck measured them when it ran. Of the 4352 core-s, 894 ran in the last run, on 8 jobs at a load average of 0.2 to 12.9, counting the run's own simulations; 8 jobs at a load average of 0.9 to 0.9, counting the run's own simulations, and the rest came from the cache of earlier runs, at the loads that those saw.
+Core-seconds as each deck measured them when it ran. Of the 4352 core-s, the last run of each cell ran these: 0 in the run of sg13g2_dfrbp_1, sg13g2_dfrbp_2, on 8 jobs at a load average of 0.2 to 0.2, counting the run's own simulations; 0 in the run of sg13g2_dfrbpq_1, sg13g2_dfrbpq_2, sg13g2_dlhq_1, sg13g2_inv_1, sg13g2_sdfbbp_1, sg13g2_slgcp_1, on 8 jobs at a load average of 0.9 to 0.9, counting the run's own simulations. The rest came from the cache of earlier runs, at the loads that those saw.
